@@ -1,0 +1,30 @@
+* Ring with the lane's loads (clk_mux on I, its two clk_buf, cps_sel with selection off)
+* at one band code and one vctrl: frequency from the last periods of buffered I.
+Vdd vdd 0 {vdd}
+Xb nb_cml nb_vco nb_cp vdd 0 bias_gen
+Xring vctrl b0 b1 b2 b3 b4 ip in qp qn nb_vco vdd 0 ring
+Xmux ip in qp qn cksel mxp mxn vdd 0 clk_mux
+Xcbl mxp mxn ckp ckn nb_cml vdd 0 clk_buf
+Xcbs mxp mxn rkp rkn nb_cml vdd 0 clk_buf
+Xsel dp dn ip in qp qn rkp rkn cps_en cksel vdd 0 cps_sel
+* the data latches' and demultiplexer's clock inputs as capacitance
+Cl1 ckp 0 4f
+Cl2 ckn 0 4f
+Cl3 rkp 0 2f
+Cl4 rkn 0 2f
+Vdp dp 0 {vdd-0.15}
+Vdn dn 0 {vdd-0.15}
+Vcps cps_en 0 0
+Vvc vctrl 0 @VCTRL@
+@BAND@
+.ic @IC@
+.tran 1p @TSTOP@ 0 1p
+.control
+run
+let vi = v(ip) - v(in)
+meas tran tc1 when vi=0 rise=@R1@
+meas tran tc2 when vi=0 rise=@R2@
+let fghz = (@R2@ - @R1@) / (tc2 - tc1) / 1e9
+echo "f_ghz = $&fghz"
+.endc
+.end
