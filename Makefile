@@ -24,7 +24,8 @@ channel: setup
 	$(PY) channel/stripline.py
 
 lane: setup
-	signoff sim signoff/rx.toml lane --corner tt | tee build/lane_tt.txt
+	@mkdir -p build
+	set -o pipefail; signoff sim signoff/rx.toml lane --corner tt | tee build/lane_tt.txt
 	$(PY) benches/plots.py build/signoff/rx.sim.lane/spec/lane/tt docs/plots
 
 test: setup
