@@ -166,10 +166,11 @@ def measure(w, c, nb):
         raise spice.SimError("lane: too few recovered-clock edges")
     ph = ((te - sources.IDLE) % ui) / ui * 2 * np.pi
     ph = np.unwrap(ph) / (2 * np.pi) * ui           # phase of each edge against the sent grid
-    # start frequency error: the ring's half-period over the sources' idle time (no data
-    # edges, so the pump is quiet) against one UI
+    # start frequency error: the ring's half-period before the first data edge reaches the
+    # receiver (idle 2 ns plus the channel's 2.2 ns; no data edges, so the pump is quiet),
+    # after the bias lines have come up, against one UI
     t_idle = _crossings(t, vck)
-    t_idle = t_idle[(t_idle > 0.8e-9) & (t_idle < sources.IDLE)]
+    t_idle = t_idle[(t_idle > sources.IDLE + 0.5e-9) & (t_idle < sources.IDLE + 2.0e-9)]
     if len(t_idle) < 4:
         raise spice.SimError("lane: the ring did not run during the idle time")
     start_ferr = (ui / np.mean(np.diff(t_idle)) - 1) * 100
