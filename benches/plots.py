@@ -28,7 +28,7 @@ def eye(rd, out, corner, title):
     te = _crossings(t, vck)
     te = te[te > t[-1] - 70e-9][:-2]          # the last 70 ns: well after settling
     ui = sources.UI
-    fig, ax = plt.subplots(figsize=(5, 3.4), dpi=100)
+    fig, ax = plt.subplots(figsize=(5, 3.4), dpi=80)
     tau = np.linspace(-ui, ui, 201)
     for s in te:
         ax.plot(tau * 1e12, np.interp(s + tau, t, vd) * 1e3, color="tab:blue", lw=0.3, alpha=0.25)
@@ -45,7 +45,7 @@ def channel(out):
     import channel as ch
     f = np.linspace(50e6, 12e9, 240)
     mm = ch.mixed(f)
-    fig, ax = plt.subplots(figsize=(5, 3.4), dpi=100)
+    fig, ax = plt.subplots(figsize=(5, 3.4), dpi=80)
     ax.plot(f / 1e9, 20 * np.log10(np.abs(mm.s[:, 1, 0])), label="victim Sdd21")
     ax.plot(f / 1e9, 20 * np.log10(np.abs(mm.s[:, 1, 2])), label="FEXT, aggressor to victim")
     ax.plot(f / 1e9, 20 * np.log10(np.abs(mm.s[:, 1, 3])), label="NEXT, receiver-end aggressor")

@@ -54,8 +54,8 @@ Vvh vhold 0 {vdd/2}
 .save v(xrx.dp) v(xrx.dn) v(xrx.ckp) v(xrx.ckn) v(vctrl) i(vdd) v(cksel) v(clk_word)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
 .option method=gear
-* 2 ps largest step: the lane at tt gave the same eye (193 vs 195 mV, 0.82 UI both) as
-* 1 ps steps with stand-ins for three blocks, in 44 CPU-minutes instead of 70 or more
+* 2 ps largest step: the whole lane at tt gave 193 mV and 0.82 UI with 2 ps steps in
+* 44 CPU-minutes, and 197 mV and 0.82 UI with 1 ps steps in 70 CPU-minutes
 .tran 1p @TSTOP@ 0 2p uic
 .control
 set wr_singlescale

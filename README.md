@@ -28,10 +28,38 @@ far end (50 ohm/side, 0.45 Vppd, 30 ps, RJ 0.5 ps)     channel: two coupled diff
 
 ## Results
 
-Run: `signoff run signoff/rx.toml` (whole sign-off, as `make test`), commit and run
-as named in each row. A figure marked pending is on `signoff/pending` with its reason.
+Run: `bash .ci/run` (that is `make test`, which is `signoff run signoff/rx.toml`) on a clean
+clone of commit 22c9344, 2026-12-19. Verdict: SIGNOFF OPEN. All 14 rows that have a bench
+passed, and every other row is on `signoff/pending`. The lane ran 1100 bits a corner with
+2 ps largest steps.
 
-RESULTS_TABLE
+| row (Specification) | limit | tt | ss | ff | status |
+|---|---|---|---|---|---|
+| eye_height (latch inputs, FEXT aggressor on) | >= 40 mV | 193.3 | 164.2 | 180.1 | met |
+| eye_width | >= 0.45 UI | 0.824 | 0.800 | 0.784 | met |
+| energy | <= 2.0 pJ/bit (tt) | 0.589 (6.74 mA) | 0.425 | 0.821 | met |
+| prbs_typical, bit_errors | 0 | 0 | 0 | 0 | met |
+| bits_checked | >= 500 | 696 | 776 | 872 | met |
+| lane_settled (phase drift over the counted bits) | <= 2 ps | 1.02 | 1.82 | 1.52 | met |
+| word_timing | >= 250 ps | 483 | 476 | 486 | met |
+| channel_loss (netlist, 4 GHz) | 13.8 to 14.2 dB | 14.07 | 14.07 | 14.07 | met |
+| fext (netlist, 4 GHz) | >= -35 dB | -30.5 | -30.5 | -30.5 | met |
+| pulse_match | <= 5 % | 3.16 | 3.16 | 3.16 | met |
+| tx_swing | 440 to 460 mVppd | 450 | 450 | 450 | met |
+| tx_edge (20-80 %) | 27 to 33 ps | 30.1 | 30.1 | 30.1 | met |
+| eye_height_near (stretch, ss, near-end PRBS31 added) | >= 30 mV | | 160.1 | | met |
+| vcm_startup (project's row, second review case 1) | <= 10 mV | 4.7 | 6.8 | 3.9 | met |
+| offset_*, vco_*, latch_*, cps_*, capture_range, jtol_hf, rj_stated, ber_bits, lock_time, model_eye, ami_eye, logic_*, flow_* | | | | | pending: benches, model, AMI and logic not built yet |
+
+Figures the lane also prints (same run): start band 16, 16 and 17; Kvco 8.2, 5.4 and
+9.7 GHz/V; loop natural frequency 19.6, 14.8 and 23.1 MHz with damping 1.16, 1.17 and
+0.99; settled at bit 322, 235 and 145 (tt, ss, ff). The lane used 3168, 3071 and 3332
+CPU-s, with seven benches sharing 8 cores. That is over the Architecture's budget of
+18 CPU-minutes a corner.
+
+Plots from the same run: `docs/plots/eye_tt.png`, `eye_ss.png` and `eye_ff.png` (the folded
+eye at the latch inputs), and `docs/plots/channel.png` (the model's loss and crosstalk).
+The datasheet is `docs/datasheet.md`.
 
 ## Use
 

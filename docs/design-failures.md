@@ -106,8 +106,10 @@ each swap from behavioural stand-in to transistors that broke the lane.
 - **Behavioural lane: "timestep too small" in the converter stand-in.** Cause: ideal
   tanh outputs with a 40 /V slope and no pole. Fix: 15 /V and a 2 ps output pole.
 - **Behavioural lane never settled (R = 2 kohm, C1 = 10 pF).** Cause: damping about 1.3
-  put a slow pole near 16 ns, a creep of 14 ps over 75 ns. Fix: loop sized for damping 1
-  from the measured ring gain (lane start) and the detector's gain.
+  put a slow pole near 16 ns, a creep of 14 ps over 75 ns. Fix: the loop is sized from the
+  transistor ring's measured gain (8.5 GHz/V at mid vctrl at tt) and the detector's gain
+  (0.2 uA/ps per pump unit with alternating data): R 700 ohm, C1 27 pF, C2 1 pF, ncp 2.
+  The lane prints the resulting natural frequency and damping at each corner.
 - **Settle point found in the turn of the first overshoot.** Cause: 16-bit means are
   moved by pattern jitter of +-2 ps with the transistor CTLE. Fix: 128-bit means from one
   128-bit window to the next, holding for 64 edges.
