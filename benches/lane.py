@@ -1,162 +1,279 @@
-"""Benches `blocks` and `lane` of ara-lock (one script, two modes; Architecture, "Benches").
+"""Bench `lane` of ara-lock: the whole transistor lane at the corner that signoff gives.
 
-    python3 benches/lane.py blocks    channel and far-end source rows
-    python3 benches/lane.py lane      the whole transistor lane at the corner signoff gives
+    python3 -m benches.lane
 
-Both run real ngspice decks at the corner that signoff gives ($SIGNOFF_HEADER,
-$SIGNOFF_NETLIST, $SIGNOFF_DIR), print every figure as `name = number` and cpu_s, and
-exit non-zero when a simulation fails or a figure cannot be measured. Nothing is cached
-and no other bench's output is read.
+1. Start: the ring's frequency with the lane's loads is measured at this corner over
+   band codes and vctrl (deck ring_curve); model/vco.py picks band and vctrl for 4.000 GHz.
+2. The whole deck (deck lane: sources, channel, coupling, rx_lane) runs closed-loop with
+   selection off for NBITS bits.
+3. Figures, as the Specification, Part 2 defines them: eye_height_mv, eye_width_ui,
+   energy_pj_per_bit, bit_errors, bits_checked, phase_drift_ps, word_margin_ps; and for
+   the review (finding R4) settle_bit and start_ferr_pct.
 """
 import os
 import sys
-
-# one thread a run: the model's linear algebra too
-for _v in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
-    os.environ[_v] = "1"
-import time
 from pathlib import Path
 
 import numpy as np
 
+from benches import sources, spice
+from model import vco as vco_model
+
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
-sys.path.insert(0, str(HERE))
-sys.path.insert(0, str(ROOT / "model"))
-sys.path.insert(0, str(ROOT / "channel"))
+DECKS = HERE / "decks" / "lane"
 
-import spice  # noqa: E402
-import sources  # noqa: E402
+NBITS = 1100               # Architecture, "Budgets": at most 1100 simulated bits a corner
+F_TARGET = 4.0e9
+SETTLE_WINDOW = 128        # bits: counting starts once the phase drifts < 1 ps over 128 bits
+SETTLE_PS = 1.0
 
-CHANNEL = ROOT / "channel" / "stripline.sp"
-DECKS = HERE / "decks"
-
-
-class Unmeasured(RuntimeError):
-    """A figure that could not be measured: the bench fails, it never prints a guess."""
+# Ring start state: stage k (1..4) at full swing with 45 degrees a stage.
+RING_STAGES = ["s1", "s2", "s3", "s4"]
+SWING = 0.30
 
 
-def deck_text(name, **subs):
-    text = (DECKS / f"{name}.sp").read_text()
-    for k, v in subs.items():
-        text = text.replace(f"@{k}@", str(v))
-    if "@" in "".join(l for l in text.splitlines() if not l.lstrip().startswith("*")):
-        raise Unmeasured(f"deck {name}: a placeholder was left unfilled")
-    return text
+def _si(x):
+    x = str(x)
+    mult = {"k": 1e3, "p": 1e-12, "n": 1e-9, "u": 1e-6, "f": 1e-15}
+    return float(x[:-1]) * mult[x[-1]] if x[-1] in mult else float(x)
 
 
-def fig(name, value, fmt="{:.4g}"):
-    if value is None or not np.isfinite(value):
-        raise Unmeasured(f"{name} could not be measured")
-    print(f"{name} = {fmt.format(value)}", flush=True)
+def lane_defaults():
+    """The IP's own loop values, read from rx_lane's parameter defaults (design review L4:
+    they live in rx/, and the bench overrides none of them)."""
+    import re
+    text = (ROOT / "rx" / "rx_lane.sp").read_text()
+    m = re.search(r"params:\s*(.*)", text)
+    if not m:
+        raise spice.SimError("rx_lane.sp states no parameter defaults")
+    return {k: _si(v) for k, v in re.findall(r"(\w+)=(\S+)", m.group(1))}
 
 
-# ---------------------------------------------------------------- blocks
-def blocks(rd):
+def _behavioural():
+    """Cells taken from benches/behavioural/ (a designer's run only, never under signoff)."""
+    names = [c for c in os.environ.get("ARA_BEHAVIOURAL", "").split(",") if c]
+    if names and os.environ.get("SIGNOFF_NETLIST"):
+        raise spice.SimError("ARA_BEHAVIOURAL is set under signoff: stand-ins are never signed off")
+    return {c: HERE / "behavioural" / f"{c}.sp" for c in names}
+
+
+def _ic_ring(prefix, vdd, ov):
+    lines = []
+    for k, s in enumerate(RING_STAGES):
+        a = SWING * np.cos(np.pi / 4 * k)
+        if "vco_cell" in ov:
+            lines.append(f"v({prefix}.x{k+1}.s)={2*a:.3f}")
+        else:
+            lines.append(f"v({prefix}.{s}p)={vdd - SWING/2 + a/2:.3f} "
+                         f"v({prefix}.{s}n)={vdd - SWING/2 - a/2:.3f}")
+    return " ".join(lines)
+
+
+def ring_freq(rd, code, vctrl, c, ov):
+    body = (DECKS / "ring_curve.sp").read_text()
+    band = "\n".join(f"Vb{i} b{i} 0 {c['vdd'] if (code >> i) & 1 else 0}" for i in range(5))
+    body = (body.replace("@VCTRL@", f"{vctrl:.4f}").replace("@BAND@", band)
+            .replace("@IC@", _ic_ring("xring", c["vdd"], ov))
+            .replace("@TSTOP@", "5n").replace("@R1@", "4").replace("@R2@", "10"))
+    name = f"ring_b{code:02d}_v{int(round(vctrl*1000)):03d}"
+    d = spice.write_deck(rd, name, body, parents=["ring"], overrides=ov)
+    f, _, cpu = spice.run(rd, d)
+    if "f_ghz" not in f:
+        raise spice.SimError(f"{name}: ring did not oscillate")
+    return f["f_ghz"] * 1e9, cpu
+
+
+def start_point(rd, c, ov):
+    """Band and vctrl for 4.000 GHz from measured points (model/vco.py decides)."""
     cpu = 0.0
-    # channel: loss and far-end crosstalk at 4 GHz
-    d = spice.write_deck(rd, "channel_ac", deck_text("channel_ac", CHANNEL=CHANNEL), cells=False)
-    f, _, c = spice.run(rd, d)
-    cpu += c
-    fig("channel_loss_db", f.get("channel_loss_db"))
-    fig("fext_db", f.get("fext_db"))
+    cache = {}
 
-    # channel pulse against the model's S21 (inverse FFT), same source waveform
-    d = spice.write_deck(rd, "channel_pulse", deck_text("channel_pulse", CHANNEL=CHANNEL), cells=False)
-    _, _, c = spice.run(rd, d)
-    cpu += c
-    w = spice.read_wrdata(rd / "pulse.dat")
-    t, vrx, vsrc = w["time"], w["vrx"], w["vsrc"]
-    dt = t[1] - t[0]
-    import channel as chmodel
-    n = len(t)
-    nfft = 1 << int(np.ceil(np.log2(1.3 * n)))
-    vs = np.zeros(nfft)
-    vs[:n] = vsrc
-    vm = chmodel.pulse(vs, dt)[:n]
-    peak = np.max(np.abs(vm))
-    err = np.max(np.abs(vrx - vm)) / peak * 100
-    fig("pulse_peak_mv", peak * 1e3)
-    fig("pulse_error_pct", err)
+    def meas(code, v):
+        nonlocal cpu
+        key = (code, round(v, 4))
+        if key not in cache:
+            cache[key], dc = ring_freq(rd, code, v, c, ov)
+            cpu += dc
+        return cache[key]
+    vmid = c["vdd"] / 2
+    code = vco_model.pick_band(lambda b: meas(b, vmid), F_TARGET)
+    vpts = vco_model.vctrl_points(c["vdd"])
+    curve = [(v, meas(code, v)) for v in vpts]
+    vc = vco_model.vctrl_for(curve, F_TARGET)
+    return code, vc, curve, cpu
 
-    # far-end source into a matched load
-    nb = 160
-    src = rd / "tx_source.inc"
-    src.write_text(sources.spice_source("victim", "svp", "svn", nb))
-    tstop = sources.IDLE + (nb + 2) * sources.UI
-    d = spice.write_deck(rd, "tx", deck_text("tx", SOURCE=src, TSTOP=f"{tstop:.4e}"), cells=False)
-    _, _, c = spice.run(rd, d)
-    cpu += c
-    w = spice.read_wrdata(rd / "tx.dat")
-    swing, rise = tx_figures(w["time"], w["vtx"], sources.bits_for("victim", nb))
-    fig("tx_swing_mvppd", swing * 1e3)
-    fig("tx_rise_ps", rise * 1e12)
 
-    # second review, case 1: power-up with discharged coupling capacitors; rx_term's
-    # driver must hold vcm while cal_en = 1 (deck rx_term_startup)
-    d = spice.write_deck(rd, "rx_term_startup", (DECKS / "rx_term_startup.sp").read_text())
-    f, _, c = spice.run(rd, d)
-    cpu += c
-    fig("vcm_err_mv", f.get("vcm_err_mv"))
-    fig("vcm_at_1us_v", f.get("vcm_at_1us_v"))
+def lane(rd):
+    c = spice.corner_params()
+    ov = _behavioural()
+    code, vc, curve, cpu = start_point(rd, c, ov)
+    kvco = vco_model.kvco(curve, vc)
+    print(f"start_band = {code}")
+    print(f"start_vctrl_v = {vc:.4f}")
+    print(f"kvco_ghz_per_v = {kvco/1e9:.3f}")
+    # detector gain: 0.2 uA/ps per pump unit with alternating data (detector bench),
+    # half that with PRBS7's transition density
+    lp = lane_defaults()
+    kpd = 0.1e-6 / 1e-12 * lp["cp_n"]
+    fn, zeta = vco_model.loop(kvco, F_TARGET, kpd, lp["lf_r"] * c["rscale"],
+                              lp["lf_c1"] * c["cscale"])
+    print(f"loop_fn_mhz = {fn/1e6:.1f}")
+    print(f"loop_damping = {zeta:.2f}")
+
+    nb = NBITS
+    if os.environ.get("ARA_NBITS") and not os.environ.get("SIGNOFF_NETLIST"):
+        nb = int(os.environ["ARA_NBITS"])      # a designer's shorter run, never signed off
+    src = rd / "lane_sources.inc"
+    text = sources.spice_source("victim", "vsp", "vsn", nb)
+    text += sources.spice_source("aggressor", "asp", "asn", nb + 2)
+    if c["near_aggressor"]:
+        # the near-end aggressor: a third source (PRBS31) at the receiver's end of the
+        # aggressor pair, in place of that end's termination
+        text += sources.spice_source("near", "nsp", "nsn", nb + 2)
+        agg_rx = "Rn1 nsp rap 50\nRn2 nsn ran 50\nCn1 rap 0 150f\nCn2 ran 0 150f"
+    else:
+        agg_rx = "Rt1 rap 0 50\nRt2 ran 0 50"
+    src.write_text(text)
+    band = "\n".join(f"Vb{i} band{i} 0 {c['vdd'] if (code >> i) & 1 else 0}" for i in range(5))
+    vcm = c["vdd"] * 11 / 14                     # rx_term's divider
+    ic = [f"v(vctrl)={vc:.4f}", f"v(xrx.xlf.nz)={vc:.4f}", _ic_ring("xrx.xring", c["vdd"], ov),
+          f"v(xrx.vcm)={vcm:.4f} v(padp)={vcm:.4f} v(padn)={vcm:.4f} v(rvp)=0 v(rvn)=0"]
+    tstop = sources.IDLE + (nb + 1) * sources.UI
+    body = (DECKS / "lane.sp").read_text()
+    subs = dict(CHANNEL=ROOT / "channel" / "stripline.sp", SOURCES=src, AGG_RX=agg_rx,
+                BAND=band, IC=" ".join(ic), TSTOP=f"{tstop:.5e}")
+    for k, v in subs.items():
+        body = body.replace(f"@{k}@", str(v))
+    d = spice.write_deck(rd, "lane", body,
+                         parents=["ctle", "ring", "pd", "demux", "rx_lane"], overrides=ov)
+    _, _, dc = spice.run(rd, d, timeout_s=4 * 3600)
+    cpu += dc
+    w = spice.read_wrdata(rd / "lane.dat")
+    figs = measure(w, c, nb)
+    for k, v in figs.items():
+        if v is None or not np.isfinite(v):
+            raise spice.SimError(f"lane: {k} could not be measured")
+        print(f"{k} = {v:.5g}", flush=True)
     return cpu
 
 
-def tx_figures(t, v, bits):
-    """Settled levels at the ends of runs of four or more equal bits; 20-80 % time of
-    every edge that has two settled bits on each side."""
-    ui, t0 = sources.UI, sources.IDLE
-    hi, lo = [], []
-    run = 1
-    for i in range(1, len(bits)):
-        run = run + 1 if bits[i] == bits[i - 1] else 1
-        end_next = i + 1 == len(bits) or bits[i + 1] != bits[i]
-        if run >= 4 and end_next:
-            te = t0 + (i + 1) * ui
-            sel = (t > te - 45e-12) & (t < te - 30e-12)   # before the next ramp starts
-            (hi if bits[i] else lo).append(np.mean(v[sel]))
-    if not hi or not lo:
-        raise Unmeasured("tx: no settled runs")
-    vh, vl = np.mean(hi), np.mean(lo)
-    swing = vh - vl
-    rises = []
-    for i in range(2, len(bits) - 2):
-        if bits[i - 2] == bits[i - 1] == 0 and bits[i] == bits[i + 1] == 1:
-            te = t0 + i * ui
-            sel = (t > te - 60e-12) & (t < te + 60e-12)
-            ts, vs = t[sel], v[sel]
-            x20 = vl + 0.2 * swing
-            x80 = vl + 0.8 * swing
-            t20 = np.interp(x20, vs, ts)
-            t80 = np.interp(x80, vs, ts)
-            rises.append(t80 - t20)
-    if not rises:
-        raise Unmeasured("tx: no clean rising edge")
-    return swing, float(np.mean(rises))
+def _crossings(t, v, level=0.0, direction=0):
+    s = v - level
+    i = np.nonzero((s[:-1] < 0) & (s[1:] >= 0) if direction > 0 else
+                   (s[:-1] > 0) & (s[1:] <= 0) if direction < 0 else
+                   (np.sign(s[:-1]) != np.sign(s[1:])) & (s[:-1] != 0))[0]
+    return t[i] - s[i] * (t[i + 1] - t[i]) / (s[i + 1] - s[i])
 
 
-# ---------------------------------------------------------------- main
-def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in ("blocks", "lane"):
-        print(__doc__, file=sys.stderr)
-        return 2
-    mode = sys.argv[1]
-    rd = spice.run_dir(f"{mode}_{spice.corner_params()['name']}")
-    t0 = os.times()
-    try:
-        if mode == "blocks":
-            cpu_children = blocks(rd)
-        else:
-            import lane_run
-            cpu_children = lane_run.lane(rd)
-    except (spice.SimError, Unmeasured) as e:
-        print(f"{mode}: FAILED: {e}", file=sys.stderr)
-        return 1
-    t1 = os.times()
-    own = (t1.user - t0.user) + (t1.system - t0.system)
-    print(f"cpu_s = {own + cpu_children:.1f}")
-    return 0
+def measure(w, c, nb):
+    ui = sources.UI
+    t = w["time"]
+    vd, vck = w["vd"], w["vck"]
+    sent = sources.bits_for("victim", nb)
+    # sampling edges: every zero crossing of ckrec (L1 samples on falling, L2 on rising)
+    te = _crossings(t, vck)
+    te = te[te > sources.IDLE + 4e-9]
+    if len(te) < 2 * SETTLE_WINDOW + 64:
+        raise spice.SimError("lane: too few recovered-clock edges")
+    ph = ((te - sources.IDLE) % ui) / ui * 2 * np.pi
+    ph = np.unwrap(ph) / (2 * np.pi) * ui           # phase of each edge against the sent grid
+    # start frequency error: the ring's half-period before the first data edge reaches the
+    # receiver (idle 2 ns plus the channel's 2.2 ns; no data edges, so the pump is quiet),
+    # after the bias lines have come up, against one UI
+    t_idle = _crossings(t, vck)
+    t_idle = t_idle[(t_idle > sources.IDLE + 0.5e-9) & (t_idle < sources.IDLE + 2.0e-9)]
+    if len(t_idle) < 4:
+        raise spice.SimError("lane: the ring did not run during the idle time")
+    start_ferr = (ui / np.mean(np.diff(t_idle)) - 1) * 100
+    # settle: the phase's 128-bit mean moves < 1 ps from one 128-bit window to the next
+    # (the same 128-bit means as row lane_settled, so pattern jitter averages out)
+    m = np.convolve(ph, np.ones(SETTLE_WINDOW) / SETTLE_WINDOW, mode="valid")
+    drift = np.abs(m[SETTLE_WINDOW:] - m[:-SETTLE_WINDOW])
+    # the first edge from which every 128-bit window of the next 64 edges drifts < 1 ps
+    # (a single flat window at the turn of an overshoot is not settling)
+    small = drift < SETTLE_PS * 1e-12
+    run = np.convolve(small.astype(int), np.ones(64, int), mode="valid")
+    ok = np.nonzero(run == 64)[0]
+    if len(ok) == 0:
+        raise spice.SimError("lane: the loop never settled (phase drift >= 1 ps / 128 bits)")
+    n0 = int(ok[0])
+    tc0 = te[n0]
+    cnt = te[n0:-2]
+    phc = ph[n0:-2]
+    if len(cnt) < 2 * SETTLE_WINDOW:
+        raise spice.SimError(f"lane: settled at edge {n0}, too late to count")
+    phase_drift = abs(np.mean(phc[-SETTLE_WINDOW:]) - np.mean(phc[:SETTLE_WINDOW]))
+    # eye folded on the recovered clock: which sent bit each counted edge samples
+    vs0 = np.interp(cnt, t, vd)
+    dec = (vs0 > 0).astype(int)
+    k0 = np.round((cnt - sources.IDLE) / ui).astype(int)
+    best = None
+    for lag in range(-40, 1):
+        idx = k0 + lag
+        good = (idx >= 0) & (idx < nb)
+        if good.sum() < 100:
+            continue
+        e = np.mean(dec[good] != sent[idx[good]])
+        if best is None or e < best[0]:
+            best = (e, lag)
+    if best is None:
+        raise spice.SimError("lane: cannot align samples with the sent bits")
+    idx = k0 + best[1]
+    good = (idx >= 0) & (idx < nb)
+    bits = sent[idx[good]]
+    cg = cnt[good]
+    taus = np.arange(-0.5, 0.5001, 1 / 125) * ui
+    hgt = []
+    for tau in taus:
+        v = np.interp(cg + tau, t, vd)
+        hgt.append(np.min(v[bits == 1]) - np.max(v[bits == 0]))
+    hgt = np.array(hgt)
+    i0 = int(np.argmin(np.abs(taus)))
+    eye_h = hgt[i0]
+    if eye_h > 0:
+        lo = i0
+        while lo > 0 and hgt[lo - 1] > 0:
+            lo -= 1
+        hi = i0
+        while hi < len(hgt) - 1 and hgt[hi + 1] > 0:
+            hi += 1
+        eye_w = (taus[hi] - taus[lo]) / ui
+    else:
+        eye_w = 0.0
+    # demultiplexed bits at every clk_word edge (d0 earliest), against the sent PRBS7
+    vdd = c["vdd"]
+    cw = _crossings(t, w["v(clk_word)"], vdd / 2)
+    cw = cw[(cw > tc0 + 6e-9) & (cw < t[-1] - 0.3e-9)]
+    if len(cw) < 8:
+        raise spice.SimError("lane: too few word-clock edges after settling")
+    dv = np.array([np.interp(cw, t, w[f"v(d{i})"]) for i in range(8)]) > vdd / 2
+    rx = dv.T.reshape(-1).astype(int)
+    period = 127
+    ref = sources.bits_for("victim", nb + 2 * period)
+    errs = []
+    for off in range(period):
+        seg = ref[off:off + len(rx)]
+        if len(seg) < len(rx):
+            seg = np.resize(ref[off % period:], len(rx))
+        errs.append(int(np.sum(seg[:len(rx)] != rx)))
+    bit_errors = min(errs)
+    # word timing: clk_word edges against d transitions over the counted words
+    trans = np.concatenate([_crossings(t, w[f"v(d{i})"], vdd / 2) for i in range(8)])
+    trans = trans[(trans > cw[0] - 1e-9) & (trans < cw[-1] + 1e-9)]
+    margin = min(np.min(np.abs(trans[:, None] - cw[None, :])) if len(trans) else 1e-9, 1e-9)
+    # energy over the counted bits
+    sel = (t >= tc0) & (t <= cnt[-1])
+    tt_, ii = t[sel], w["idd"][sel]
+    imean = np.trapezoid(ii, tt_) / (tt_[-1] - tt_[0])
+    energy = imean * vdd / 8e9
+    return dict(eye_height_mv=eye_h * 1e3, eye_width_ui=eye_w,
+                energy_pj_per_bit=energy * 1e12, supply_ma=imean * 1e3,
+                bit_errors=float(bit_errors), bits_checked=float(len(rx)),
+                phase_drift_ps=phase_drift * 1e12, word_margin_ps=margin * 1e12,
+                settle_bit=float(n0), start_ferr_pct=start_ferr,
+                sample_errors=float(round(best[0] * len(cg))))
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(spice.bench_main("lane", lane))

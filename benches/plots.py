@@ -1,6 +1,6 @@
 """Plots of ara-lock from a lane run: the folded eye at the latch inputs and the channel.
 
-    python3 benches/plots.py RUNDIR OUTDIR
+    python3 -m benches.plots RUNDIR OUTDIR
 
 RUNDIR is the lane bench's run folder (it holds lane.dat, written by the lane deck, and
 lane.log); OUTDIR receives eye_<corner>.png and channel.png. The channel plot is the
@@ -14,12 +14,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-HERE = Path(__file__).resolve().parent
-sys.path.insert(0, str(HERE))
-sys.path.insert(0, str(HERE.parent / "model"))
-import sources  # noqa: E402
-import spice  # noqa: E402
-from lane_run import _crossings  # noqa: E402
+from benches import sources, spice  # noqa: E402
+from benches.lane import _crossings  # noqa: E402
 
 
 def eye(rd, out, corner, title):
@@ -42,7 +38,7 @@ def eye(rd, out, corner, title):
 
 
 def channel(out):
-    import channel as ch
+    from model import channel as ch
     f = np.linspace(50e6, 12e9, 240)
     mm = ch.mixed(f)
     fig, ax = plt.subplots(figsize=(5, 3.4), dpi=80)

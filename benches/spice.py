@@ -10,7 +10,7 @@ A deck body is a plain ngspice deck without title, models or cells. It prints fi
 `name = number` and writes waveforms with wrdata into the run folder.
 
 Command line (a designer's run of one deck at one corner):
-    python3 benches/spice.py DECK [--corner tt] [--dir RUNDIR] [--parents ctle,pd]
+    python3 -m benches.spice DECK --corner tt|ss|ff [--dir RUNDIR] [--parents ctle,pd]
 """
 import argparse
 import os
@@ -22,7 +22,6 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 
 # Corner table of the Specification, Part 2 (used only outside signoff).
 CORNERS = {
@@ -37,6 +36,21 @@ class SimError(RuntimeError):
     """A simulation that failed: never a pass, never a zero."""
 
 
+class SetupError(SimError):
+    """A run that cannot start: no kit, an unknown corner. Never a silent default."""
+
+
+def pdk_root():
+    """The kit's root: $PDK_ROOT, which must hold ASAP7's models. No fallback path."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SetupError("PDK_ROOT is not set: point it at the folder that holds asap7/")
+    models = Path(root) / "asap7" / "models"
+    if not models.is_dir():
+        raise SetupError(f"PDK_ROOT={root} holds no asap7/models: this IP is on ASAP7")
+    return root
+
+
 def leaf_cells():
     """Leaf blocks as the signoff configuration lists them."""
     cfg = tomllib.loads((ROOT / "signoff" / "rx.toml").read_text())
@@ -44,10 +58,21 @@ def leaf_cells():
 
 
 def corner_params():
-    """The corner this run is at: signoff's environment, else tt."""
-    name = os.environ.get("SIGNOFF_CORNER", "tt")
-    base = dict(CORNERS.get(name, CORNERS["tt"]))
+    """The corner this run is at: signoff's environment (SIGNOFF_CORNER with its
+    SIGNOFF_* values), or a designer's --corner, which must name a corner of the
+    Specification's table. An unset or unknown corner stops the run."""
     env = os.environ
+    name = env.get("SIGNOFF_CORNER")
+    if not name:
+        raise SetupError("no corner: run under signoff, or give --corner tt|ss|ff")
+    if name not in CORNERS and not env.get("SIGNOFF_HEADER"):
+        raise SetupError(f"unknown corner '{name}': the Specification names tt, ss and ff")
+    if name not in CORNERS and not env.get("SIGNOFF_PROCESS"):
+        raise SetupError(f"corner '{name}' is not in the Specification's table and signoff gave no process")
+    base = dict(CORNERS.get(name, {}))
+    for k in ("vdd", "temp", "rscale", "cscale"):
+        if k not in base and f"SIGNOFF_{k.upper()}" not in env:
+            raise SetupError(f"corner '{name}': signoff gave no {k}")
     out = dict(
         name=name,
         vdd=float(env.get("SIGNOFF_VDD", base["vdd"])),
@@ -56,7 +81,7 @@ def corner_params():
         cscale=float(env.get("SIGNOFF_CSCALE", base["cscale"])),
         wire=float(env.get("SIGNOFF_WIRE", 1)),
         near_aggressor=int(float(env.get("SIGNOFF_NEAR_AGGRESSOR", 0))),
-        process=env.get("SIGNOFF_PROCESS", base["process"]).upper(),
+        process=env.get("SIGNOFF_PROCESS", base.get("process", "")).upper(),
     )
     return out
 
@@ -71,7 +96,7 @@ def _dev_header(rd, c):
     p = rd / "header.spice"
     p.write_text(
         f"* {c['name']} (designer's run outside signoff)\n"
-        f".include {PDK_ROOT}/asap7/models/ngspice/7nm_{c['process']}.pm\n"
+        f".include {pdk_root()}/asap7/models/ngspice/7nm_{c['process']}.pm\n"
         f".temp {c['temp']}\n.param vdd={c['vdd']}\n.param rscale={c['rscale']}\n"
         f".param cscale={c['cscale']}\n.param wire={c['wire']}\n"
         f".param near_aggressor={c['near_aggressor']}\n")
@@ -108,7 +133,7 @@ def write_deck(rd, name, body, parents=(), title=None, overrides=None, cells=Tru
         text += "\n.end\n"
     (rd / ".spiceinit").write_text(
         "set num_threads=1\n"
-        f"osdi {PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi\n")
+        f"osdi {pdk_root()}/asap7/models/osdi/bsimcmg.osdi\n")
     deck = rd / f"{name}.sp"
     deck.write_text(text)
     return deck
@@ -141,6 +166,46 @@ def run(rd, deck, timeout_s=3600):
     return figs, log, cpu
 
 
+class Unmeasured(SimError):
+    """A figure that could not be measured: the bench fails, it never prints a guess."""
+
+
+def fig(name, value, fmt="{:.5g}"):
+    """Print one figure as signoff reads it; a missing or non-finite value fails."""
+    import numpy as np
+    if value is None or not np.isfinite(value):
+        raise Unmeasured(f"{name} could not be measured")
+    print(f"{name} = {fmt.format(value)}", flush=True)
+
+
+def bench_main(name, body):
+    """Entry of a signoff bench: run body(run_folder) -> CPU seconds of its simulations,
+    print cpu_s (own plus ngspice's), exit non-zero on any failure."""
+    for v in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
+        os.environ[v] = "1"          # one thread a run: the model's linear algebra too
+    t0 = os.times()
+    try:
+        rd = run_dir(f"{name}_{corner_params()['name']}")
+        cpu_children = body(rd)
+    except SimError as e:
+        print(f"{name}: FAILED: {e}", file=sys.stderr)
+        return 1
+    t1 = os.times()
+    own = (t1.user - t0.user) + (t1.system - t0.system)
+    print(f"cpu_s = {own + cpu_children:.1f}", flush=True)
+    return 0
+
+
+def deck_text(bench, name, **subs):
+    """Deck body benches/decks/BENCH/NAME.sp with @KEY@ placeholders filled."""
+    text = (ROOT / "benches" / "decks" / bench / f"{name}.sp").read_text()
+    for k, v in subs.items():
+        text = text.replace(f"@{k}@", str(v))
+    if "@" in "".join(l for l in text.splitlines() if not l.lstrip().startswith("*")):
+        raise SimError(f"deck {bench}/{name}: a placeholder was left unfilled")
+    return text
+
+
 def read_wrdata(path):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     import numpy as np
@@ -153,20 +218,25 @@ def read_wrdata(path):
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("deck")
-    ap.add_argument("--corner", default="tt", choices=sorted(CORNERS))
+    ap.add_argument("--corner", required="SIGNOFF_CORNER" not in os.environ,
+                    help="tt, ss or ff (the Specification's table)")
     ap.add_argument("--dir", default=None)
     ap.add_argument("--parents", default="")
     ap.add_argument("--behavioural", default="", help="cells taken from benches/behavioural/")
     a = ap.parse_args()
     if "SIGNOFF_CORNER" not in os.environ:
+        if a.corner not in CORNERS:
+            print(f"spice: unknown corner '{a.corner}': the Specification names tt, ss and ff",
+                  file=sys.stderr)
+            return 2
         os.environ["SIGNOFF_CORNER"] = a.corner
-    rd = Path(a.dir) if a.dir else run_dir(Path(a.deck).stem + "_" + a.corner)
+    rd = Path(a.dir) if a.dir else run_dir(Path(a.deck).stem + "_" + os.environ["SIGNOFF_CORNER"])
     rd.mkdir(parents=True, exist_ok=True)
     ov = {c: ROOT / "benches" / "behavioural" / f"{c}.sp" for c in a.behavioural.split(",") if c}
     body = Path(a.deck).read_text()
-    deck = write_deck(rd, Path(a.deck).stem, body,
-                      parents=[p for p in a.parents.split(",") if p], overrides=ov)
     try:
+        deck = write_deck(rd, Path(a.deck).stem, body,
+                          parents=[p for p in a.parents.split(",") if p], overrides=ov)
         figs, log, cpu = run(rd, deck)
     except SimError as e:
         print(e, file=sys.stderr)

@@ -14,8 +14,7 @@ import numpy as np
 import skrf as rf
 from scipy.linalg import expm
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "channel"))
-import stripline  # noqa: E402
+from channel import stripline
 
 # 8 ports ordered so that scikit-rf's se2gmm pairs ports 2k and 2k+1:
 # d1 = far-end (transmitter) side of the victim, d2 = receiver side of the victim,

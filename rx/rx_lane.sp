@@ -5,12 +5,26 @@
 * Clocking: ring I and Q (buffered) -> clk_mux (cksel) -> ckrec; one clk_buf drives the
 * four detector latches, a second drives cps_sel's ckrec input and the demultiplexer, so
 * the selector's and dividers' loads never slow the latch clock.
-* Loop filter values come from the deck (.param lf_r, lf_c1, lf_c2, cp_n), set from the
-* measured ring gain and detector gain (Architecture, "Budgets": 30 to 50 MHz, damping >= 1).
+*
+* The IP's own values (design review L4) are this parent's defaults; a bench may override
+* one only by naming it, and every bench simulates this same rx_lane.
+*   lf_r  = 700 ohm, lf_c1 = 27 pF, lf_c2 = 1 pF: the type-2 loop from the measured Kvco
+*           (8.2 / 5.4 / 9.7 GHz/V at tt / ss / ff) and the detector's ~0.1 uA/ps a pump
+*           unit with PRBS7: fn 19.6 / 14.8 / 23.1 MHz, damping 1.16 / 1.17 / 0.99 (signoff
+*           run at 22c9344, README). C2 = C1/27 keeps the ripple pole above 8 x fn.
+*           Raising fn into the Architecture's 30 to 50 MHz is open (a margins item).
+*   cp_n  = 2: Icp = 25 uA; with R = 700 ohm the ERR pulse (2 Icp) steps vctrl by 35 mV,
+*           ~1.4 % of frequency at 8.2 GHz/V, and the pump stays centred (chargepump).
+*   lt_lsb = 0.314: the latch trims' LSB in the trim DAC's units, from the latch's
+*           measured uA per mV so that one code is <= 1.5 mV at the latch input
+*           (Architecture, block table).
+* vhold, where lf_hold parks vctrl, is vco_tune's own reference (ring port vhold): no
+* ideal source and no port.
 .subckt rx_lane padp padn vdd vss band0 band1 band2 band3 band4
 + ctrim_s ctrim0 ctrim1 ctrim2 ctrim3 ctrim4 etrim_s etrim0 etrim1 etrim2 etrim3 etrim4
-+ otrim_s otrim0 otrim1 otrim2 otrim3 otrim4 cal_en cps_en lf_hold vhold
++ otrim_s otrim0 otrim1 otrim2 otrim3 otrim4 cal_en cps_en lf_hold
 + d0 d1 d2 d3 d4 d5 d6 d7 clk_word cksel vctrl
++ params: lf_r=700 lf_c1=27p lf_c2=1p cp_n=2 lt_lsb=0.314
 Xbias nb_cml nb_vco nb_cp vdd vss bias_gen
 Xterm padp padn inp inn vcm cal_en vdd vss rx_term
 Xctle inp inn dp dn ctrim_s ctrim0 ctrim1 ctrim2 ctrim3 ctrim4 nb_cml vdd vss ctle
@@ -20,7 +34,7 @@ Xte etrim_s etrim0 etrim1 etrim2 etrim3 etrim4 t1p t1n nb_cml vdd vss trim_dac l
 Xto otrim_s otrim0 otrim1 otrim2 otrim3 otrim4 t2p t2n nb_cml vdd vss trim_dac lsb={lt_lsb}
 Xcp err errb ref refb vctrl nb_cp vdd vss chargepump ncp={cp_n}
 Xlf vctrl lf_hold vhold vss loop_filter r={lf_r} c1={lf_c1} c2={lf_c2}
-Xring vctrl band0 band1 band2 band3 band4 ip in qp qn nb_vco vdd vss ring
+Xring vctrl band0 band1 band2 band3 band4 ip in qp qn vhold nb_vco vdd vss ring
 Xmux ip in qp qn cksel mxp mxn vdd vss clk_mux
 Xcbl mxp mxn ckp ckn nb_cml vdd vss clk_buf
 Xcbs mxp mxn rkp rkn nb_cml vdd vss clk_buf

@@ -1,5 +1,8 @@
 * vco_tune: vctrl (0 to vdd, single-ended) to the differential tune voltage of the ring.
-* Ports: vctrl tunep tunen vdd vss
+* Ports: vctrl tunep tunen vref vdd vss
+* vref is the pair's reference (vdd/2): the loop filter's hold level vhold is taken from it,
+* so that lf_hold parks vctrl where the tune pair is balanced (design review L4: each
+* 10 mV between vhold and this reference is ~2 % of frequency).
 * An NMOS pair compares vctrl with vref = vdd/2 (the middle of the charge pump's
 * window, 0.15 to 0.55 V). Its tail is shared, so tunep + tunen stays near
 * 2 (vdd - I/2 x 12k), about 2 x 0.5 V at tt. vctrl rising raises tunep and lowers tunen,
@@ -12,14 +15,15 @@
 * The port list has no bias line, so the block makes its own: (vdd - Vgs)/R into a diode,
 * as bias_gen does, so that I*R of the loads holds over the resistor spread.
 * About 84 uA: 25 uA reference, 50 uA tail, 9 uA divider.
-.subckt vco_tune vctrl tunep tunen vdd vss
+.subckt vco_tune vctrl tunep tunen vref vdd vss
 * local reference: (0.7 - 0.42 V) / 11k = 25 uA into a two-fin diode (12.5 uA a fin,
 * the density of the nb lines, so the tail mirrors at the usual ratio)
 Rref vdd nbt {11k*rscale}
 N0 nbt nbt vss vss nmos_lvt l=20n nfin=2
 * tail: four fins = 50 uA
 N3 st nbt vss vss nmos_lvt l=20n nfin=4
-* vref = vdd/2 from a divider: 2 x 40k keeps it under 10 uA
+* vref = vdd/2 from a divider: 2 x 40k keeps it under 10 uA; it also drives the loop
+* filter's hold switch (a gate-free 4-fin NMOS to C1 + C2: only a transient load)
 Rd1 vdd vref {40k*rscale}
 Rd2 vref vss {40k*rscale}
 * pair: slvt with 16 fins, about 1.5 uA a fin, so Vgs ~ 0.22 V leaves the tail ~0.1 V

@@ -30,7 +30,7 @@ Rb2 b2 0 1meg
 Rb3 b3 0 1meg
 Rb4 b4 0 1meg
 Rvc vctrl 0 1meg
-Xr vctrl b0 b1 b2 b3 b4 ip in qp qn nb vdd 0 ring
+Xr vctrl b0 b1 b2 b3 b4 ip in qp qn vhold nb vdd 0 ring
 * lane loads on the buffered clocks: clock mux and selector samplers, ~4 fF a side
 Cip ip 0 4f
 Cin in 0 4f

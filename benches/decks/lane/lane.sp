@@ -9,7 +9,6 @@
 * DC operating point: TSPC storage nodes and the selector's comparators at 0 V input).
 .include @CHANNEL@
 .include @SOURCES@
-.param lf_r=@LF_R@ lf_c1=@LF_C1@ lf_c2=@LF_C2@ cp_n=@CP_N@ lt_lsb=@LT_LSB@
 Vdd vdd 0 {vdd}
 Rv1 vsp fvp 50
 Rv2 vsn fvn 50
@@ -25,7 +24,7 @@ Cc1 rvp padp 100n
 Cc2 rvn padn 100n
 Xrx padp padn vdd 0 band0 band1 band2 band3 band4
 + ctrim_s ctrim0 ctrim1 ctrim2 ctrim3 ctrim4 etrim_s etrim0 etrim1 etrim2 etrim3 etrim4
-+ otrim_s otrim0 otrim1 otrim2 otrim3 otrim4 cal_en cps_en lf_hold vhold
++ otrim_s otrim0 otrim1 otrim2 otrim3 otrim4 cal_en cps_en lf_hold
 + d0 d1 d2 d3 d4 d5 d6 d7 clk_word cksel vctrl rx_lane
 @BAND@
 Vct ctrim_s 0 0
@@ -49,7 +48,6 @@ Vo4 otrim4 0 0
 Vcal cal_en 0 0
 Vcps cps_en 0 0
 Vlfh lf_hold 0 0
-Vvh vhold 0 {vdd/2}
 .ic @IC@
 .save v(xrx.dp) v(xrx.dn) v(xrx.ckp) v(xrx.ckn) v(vctrl) i(vdd) v(cksel) v(clk_word)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)

@@ -2,7 +2,7 @@
 * at one band code and one vctrl: frequency from the last periods of buffered I.
 Vdd vdd 0 {vdd}
 Xb nb_cml nb_vco nb_cp vdd 0 bias_gen
-Xring vctrl b0 b1 b2 b3 b4 ip in qp qn nb_vco vdd 0 ring
+Xring vctrl b0 b1 b2 b3 b4 ip in qp qn vhold nb_vco vdd 0 ring
 Xmux ip in qp qn cksel mxp mxn vdd 0 clk_mux
 Xcbl mxp mxn ckp ckn nb_cml vdd 0 clk_buf
 Xcbs mxp mxn rkp rkn nb_cml vdd 0 clk_buf
