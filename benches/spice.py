@@ -87,7 +87,7 @@ def corner_params():
 
 
 def run_dir(default_name):
-    d = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "runs" / default_name))
+    d = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "runs" / default_name)).resolve()
     d.mkdir(parents=True, exist_ok=True)
     return d
 
@@ -230,7 +230,7 @@ def main():
                   file=sys.stderr)
             return 2
         os.environ["SIGNOFF_CORNER"] = a.corner
-    rd = Path(a.dir) if a.dir else run_dir(Path(a.deck).stem + "_" + os.environ["SIGNOFF_CORNER"])
+    rd = Path(a.dir).resolve() if a.dir else run_dir(Path(a.deck).stem + "_" + os.environ["SIGNOFF_CORNER"])
     rd.mkdir(parents=True, exist_ok=True)
     ov = {c: ROOT / "benches" / "behavioural" / f"{c}.sp" for c in a.behavioural.split(",") if c}
     body = Path(a.deck).read_text()

@@ -15,9 +15,8 @@
 VSUP vdd 0 {vdd}
 * second supply for the two DC-swept pumps, so that i_total_ma counts pd + one pump
 VSUP2 vdd2 0 {vdd}
-* nb: ideal 50 uA into a diode nmos_lvt nfin=4, as bias_gen makes it (not on vdd)
-IB 0 nb 50u
-NBD nb nb 0 0 nmos_lvt l=20n nfin=4
+* bias lines from bias_gen, as rx_lane has them (design review L4: no ideal nb)
+Xb nb vnb_vco nb_cp vdd 0 bias_gen
 * clock: each side between vdd and vdd - 0.3 V, 25 ps edges
 VCK ck 0 pulse({vdd-0.3} {vdd} 0 25p 25p 100p 250p)
 VCKB ckb 0 pulse({vdd} {vdd-0.3} 0 25p 25p 100p 250p)
@@ -31,12 +30,12 @@ CEP evp 0 2f
 CEN evn 0 2f
 COP odp 0 2f
 CON odn 0 2f
-XCP err errb ref refb vctrl nb vdd 0 chargepump
+XCP err errb ref refb vctrl nb_cp vdd 0 chargepump
 * vctrl held at mid-window; i(vct) > 0 when the pump sources current into vctrl
 VCT vctrl 0 {vdd/2}
 * compliance: pump XU with err = 1 (sources 2 Icp), pump XN with ref = 1 (sinks Icp)
-XU vdd2 0 0 vdd2 vu nb vdd2 0 chargepump
-XN 0 vdd2 vdd2 0 vn nb vdd2 0 chargepump
+XU vdd2 0 0 vdd2 vu nb_cp vdd2 0 chargepump
+XN 0 vdd2 vdd2 0 vn nb_cp vdd2 0 chargepump
 VU vu 0 {vdd/2}
 VN vn 0 {vdd/2}
 .tran 0.5p 2n 0 0.5p

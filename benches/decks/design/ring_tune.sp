@@ -1,6 +1,6 @@
 * ring_tune: frequency, band steps, fine range, Kvco, swing, start-up and current of the
 * ring (rx/ring.sp) with the lane's clock loads. Run:
-*   python3 benches/spice.py benches/decks/ring_tune.sp --corner tt --dir RUNDIR --parents ring
+*   python3 -m benches.spice benches/decks/design/ring_tune.sp --corner tt --dir RUNDIR --parents ring
 * Each point: operating point, then a transient started from it with stage 1's outputs
 * pulled apart by a small .ic imbalance; frequency from 3 periods of ip - in after 2.5 ns.
 * Start-up points use a 1 mV kick and 12 ns. One thread; nothing random.
@@ -8,11 +8,8 @@
 * supply of the ring alone (its current is i_ring); the bias stand-in has its own
 Vdd vdd 0 {vdd}
 Vdb vddb 0 {vdd}
-* nb stand-in for bias_gen's nb_vco: ideal 50 uA at tt into the diode nmos_lvt nfin=4,
-* scaled 1/rscale at the corners as bias_gen's (vdd - Vgs)/R keeps I*R over the resistor
-* spread (its vdd and Vgs terms are bias_gen's, not modelled here)
-Iref vddb nb {50u/rscale}
-N0 nb nb 0 0 nmos_lvt l=20n nfin=4
+* nb from bias_gen's nb_vco line, as in rx_lane (design review L4), on its own supply
+Xb nbc nb nbcp vddb 0 bias_gen
 * a start for Newton near the balanced point (the ring's outputs, the tune lines)
 .nodeset v(nb)=0.42 v(xr.s1p)=0.56 v(xr.s1n)=0.56 v(xr.s2p)=0.56 v(xr.s2n)=0.56
 + v(xr.s3p)=0.56 v(xr.s3n)=0.56 v(xr.s4p)=0.56 v(xr.s4n)=0.56 v(xr.tunep)=0.5 v(xr.tunen)=0.5
