@@ -2,10 +2,10 @@
 * Ports: vctrl lf_hold vhold vss
 *
 * R in series with C1 from vctrl to vss, C2 from vctrl to vss. r, c1, c2 are parameters;
-* the first cut (r = 2 k, c1 = 10 p, c2 = 0.5 p) is the integrator's starting point, set
-* from the measured Kvco and detector gain for 30 to 50 MHz and damping >= 1.
-* lf_hold (CMOS, 1 = vdd) closes an NMOS switch from vctrl to vhold (vhold mid-window,
-* from the bench). The block has no vdd, so a transmission gate (which needs lf_hold's
+* the IP's values are rx_lane's defaults (R 700 ohm, C1 27 pF, C2 1 pF) with their reasons
+* there; the defaults here are only a first cut for a stand-alone deck.
+* lf_hold (CMOS, 1 = vdd) closes an NMOS switch from vctrl to vhold (vco_tune's reference,
+* vdd/2, which rx_lane routes here through the ring's vhold port). The block has no vdd, so a transmission gate (which needs lf_hold's
 * complement) is not possible: an NMOS alone passes vhold up to ~vdd - 0.25 V, which
 * covers the pump's window.
 .subckt loop_filter vctrl lf_hold vhold vss params: r=2k c1=10p c2=0.5p

@@ -9,10 +9,11 @@
 * The IP's own values (design review L4) are this parent's defaults; a bench may override
 * one only by naming it, and every bench simulates this same rx_lane.
 *   lf_r  = 700 ohm, lf_c1 = 27 pF, lf_c2 = 1 pF: the type-2 loop from the measured Kvco
-*           (8.2 / 5.4 / 9.7 GHz/V at tt / ss / ff) and the detector's ~0.1 uA/ps a pump
-*           unit with PRBS7: fn 19.6 / 14.8 / 23.1 MHz, damping 1.16 / 1.17 / 0.99 (signoff
-*           run at 22c9344, README). C2 = C1/27 keeps the ripple pole above 8 x fn.
-*           Raising fn into the Architecture's 30 to 50 MHz is open (a margins item).
+*           (8.2 / 5.4 / 9.6 GHz/V at tt / ss / ff) and the detector's measured gain with
+*           PRBS7 (0.197 / 0.157 / 0.261 uA/ps at ncp = 2): fn 19.5 / 13.1 / 26.3 MHz,
+*           damping 1.16 / 1.03 / 1.13 (blocks bench, designer's runs of 2026-12-20 on the
+*           working tree). C2 = C1/27 keeps the ripple pole above 8 x fn. Raising fn into
+*           the Architecture's 30 to 50 MHz is open (a margins item of the corners' issue).
 *   cp_n  = 2: Icp = 25 uA; with R = 700 ohm the ERR pulse (2 Icp) steps vctrl by 35 mV,
 *           ~1.4 % of frequency at 8.2 GHz/V, and the pump stays centred (chargepump).
 *   lt_lsb = 0.314: the latch trims' LSB in the trim DAC's units, from the latch's

@@ -4,7 +4,8 @@
 * so that lf_hold parks vctrl where the tune pair is balanced (design review L4: each
 * 10 mV between vhold and this reference is ~2 % of frequency).
 * An NMOS pair compares vctrl with vref = vdd/2 (the middle of the charge pump's
-* window, 0.15 to 0.55 V). Its tail is shared, so tunep + tunen stays near
+* window, measured with bias_gen at ncp = 2: 0.21-0.465 V at tt, 0.215-0.425 V
+* at ss, 0.22-0.49 V at ff; chargepump). Its tail is shared, so tunep + tunen stays near
 * 2 (vdd - I/2 x 12k), about 2 x 0.5 V at tt. vctrl rising raises tunep and lowers tunen,
 * which steers the cells' tune current into their main pairs: the ring runs faster.
 * vctrl sees a gate only (no DC load on the loop filter). The gain is high (~3 V/V at
