@@ -1,6 +1,21 @@
 """Bench `blocks` of ara-lock (Architecture, "Benches"): the channel netlist against the
-model, the far-end source, rx_term's start-up (second review, case 1), at the corner that
-signoff gives.
+model, the far-end source, rx_term's start-up (second review, case 1), and the loop
+model's inputs and figures, at the corner that signoff gives.
+
+Loop model (Architecture, "Model"; Specification, Part 2, rows capture_range and
+lock_time): four short decks measure at this corner what model/cdr.py needs, each block
+biased from bias_gen (design review L4) and run with rx_lane's own defaults:
+    pump_window       Icp, up/down balance and the pump's compliance window (DC sweep)
+    pd_charge         detector + pump: mean pump current against the clock's phase, its
+                      slope (kpd, scaled to PRBS7's 64/127 transitions a bit) and zero
+    selector_latency  cps_sel behind the lane's clock path: data edge to cksel change,
+                      and when, against the latches' clock, its rule reads the clocks
+    ring_curve        the ring with the lane's loads: f(band, vctrl) at 11 points (band
+                      10000 over the pump's window, six more bands at vhold), one transient
+then the model's phase-domain loop (model/cdr.py, with model/sequencer.py) gives
+capture_range_pct (three seeds at each offset) and lock_time_us (worst of three seeds,
+the far end at 0 and +-300 ppm). The model's eye is half the Specification's eye_width
+limit (EYE_HALF_UI); the loop filter is rx_lane's, scaled by rscale and cscale.
 
     python3 -m benches.blocks
 
@@ -8,11 +23,14 @@ It runs real ngspice decks ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR), pr
 figure as `name = number` and cpu_s, and exits non-zero when a simulation fails or a
 figure cannot be measured. Nothing is cached and no other bench's output is read.
 """
+import os
+import re
 import sys
 
 import numpy as np
 
 from benches import sources, spice
+from model import cdr
 from model import channel as chmodel
 
 CHANNEL = spice.ROOT / "channel" / "stripline.sp"
@@ -65,6 +83,9 @@ def blocks(rd):
     cpu += c
     spice.fig("vcm_err_mv", f.get("vcm_err_mv"))
     spice.fig("vcm_at_1us_v", f.get("vcm_at_1us_v"))
+
+    # the loop model: its inputs measured here, then capture range and lock time
+    cpu += loop_model(rd, spice.corner_params())
     return cpu
 
 
@@ -100,6 +121,343 @@ def tx_figures(t, v, bits):
         raise spice.Unmeasured("tx: no clean rising edge")
     return swing, float(np.mean(rises))
 
+
+
+# ---------------------------------------------------------------- loop model
+# The loop model's inputs, measured at this corner (Architecture, "Model"; design review
+# L4: bias_gen, rx_lane's own values). Each deck is short; the ring's points share one
+# transient (band and vctrl stepped by PWL, each held just long enough).
+RING_HOLD0 = 1.0e-9         # first point: the ring starts from its .ic
+RING_SKIP = 0.15e-9         # after each step (the ring settles within a half period: tt,
+                            # 20 ps ramps, half periods equal from the first one on)
+RING_HALVES = 3.5           # then ~3.5 half periods of the point's expected frequency
+RING_DV = (-0.03, 0.0, 0.03)      # vctrl - vhold on band 10000 (Kvco), and the window's
+                                  # ends vlo and vhi (from the pump's deck)
+RING_BANDS = (17, 24, 31, 15, 8, 0)               # at vctrl = vhold
+RING_SWING = 0.30
+PD_SLIP = 1 / 50            # data bit time 1/50 longer than the clock's half period:
+PD_SPAN = 36e-12            # the data edges slide 2.5 ps a bit, from +36 ps to -36 ps
+SEL_FOFF = 0.04             # I and Q 4 % fast: alternating data's edges slide 0.02 cycle
+SEL_BITS = 52               # (~5 ps) a UI through the rule's regions, twice in 52 bits
+SEL_IDLE = 1.5e-9           # from rest: bias_gen (0.5 ns) and the clock path settle
+UI = 125e-12
+
+
+def _si(x):
+    mult = {"k": 1e3, "meg": 1e6, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+    m = re.fullmatch(r"([-+0-9.eE]+)([a-z]*)", x.strip().lower())
+    if not m or (m.group(2) and m.group(2) not in mult):
+        raise spice.SimError(f"rx_lane default '{x}' is not a number")
+    return float(m.group(1)) * (mult[m.group(2)] if m.group(2) else 1.0)
+
+
+def rx_lane_defaults():
+    """The IP's own loop values: rx_lane's parameter defaults (design review L4)."""
+    text = (spice.ROOT / "rx" / "rx_lane.sp").read_text()
+    m = re.search(r"params:\s*(.*)", text)
+    if not m:
+        raise spice.SimError("rx_lane.sp states no parameter defaults")
+    vals = {k: _si(v) for k, v in re.findall(r"(\w+)=(\S+)", m.group(1))}
+    for k in ("lf_r", "lf_c1", "lf_c2", "cp_n", "lt_lsb"):
+        if k not in vals:
+            raise spice.SimError(f"rx_lane.sp states no default for {k}")
+    return vals
+
+
+def _crossings(t, v, level=0.0):
+    """Times where v crosses level, either direction, linearly interpolated."""
+    s = v - level
+    i = np.nonzero((np.sign(s[:-1]) != np.sign(s[1:])) & (s[:-1] != 0))[0]
+    return t[i] - s[i] * (t[i + 1] - t[i]) / (s[i + 1] - s[i])
+
+
+def ring_points(vdd, vlo, vhi):
+    pts = [(16, vlo)] + [(16, vdd / 2 + dv) for dv in RING_DV] + [(16, vhi)]
+    pts += [(b, vdd / 2) for b in RING_BANDS]
+    return pts
+
+
+def ring_schedule(pts):
+    """Start of each point's hold and its end: long enough for 3.5 half periods after
+    RING_SKIP at a frequency below any corner's (3 % a band code from 4 GHz at band
+    10000, less 10 %: band 00000 ran at 2.38 GHz at ff, 3.2 % a code)."""
+    starts, t = [0.0], RING_HOLD0
+    ends = []
+    for i, (b, v) in enumerate(pts):
+        if i:
+            starts.append(t)
+            t += RING_SKIP + RING_HALVES / (2 * 4e9 * 1.03 ** (b - 16) / 1.1)
+        ends.append(t)
+    return starts, ends
+
+
+def _pwl(name, node, values, starts):
+    """PWL source holding values[i] from starts[i] (20 ps ramps)."""
+    words = [f"0 {values[0]:.4f}"]
+    for i in range(1, len(values)):
+        words.append(f"{starts[i]:.4e} {values[i - 1]:.4f} {starts[i] + 20e-12:.4e} {values[i]:.4f}")
+    lines = [f"{name} {node} 0 pwl("]
+    for i in range(0, len(words), 6):
+        lines.append("+ " + " ".join(words[i:i + 6]))
+    lines.append("+ )")
+    return "\n".join(lines)
+
+
+def measure_ring(rd, c, pump):
+    """f(band, vctrl) with the lane's loads: {(band, vctrl): Hz}."""
+    vdd = c["vdd"]
+    pts = ring_points(vdd, pump["vlo"], pump["vhi"])
+    starts, ends = ring_schedule(pts)
+    pwl = [_pwl("Vvc", "vctrl", [p[1] for p in pts], starts)]
+    for k in range(5):
+        pwl.append(_pwl(f"Vb{k}", f"b{k}", [vdd if (p[0] >> k) & 1 else 0.0 for p in pts], starts))
+    ic = []
+    for k, s in enumerate(["s1", "s2", "s3", "s4"]):
+        a = RING_SWING * np.cos(np.pi / 4 * k)
+        ic.append(f"v(xring.{s}p)={vdd - RING_SWING / 2 + a / 2:.3f} "
+                  f"v(xring.{s}n)={vdd - RING_SWING / 2 - a / 2:.3f}")
+    body = spice.deck_text("blocks", "ring_curve", PWL="\n".join(pwl), IC=" ".join(ic),
+                           TSTOP=f"{ends[-1]:.4e}", NPTS=len(pts))
+    d = spice.write_deck(rd, "ring_curve", body, parents=["ring"])
+    _, _, cpu = spice.run(rd, d)
+    w = spice.read_wrdata(rd / "ring_curve.dat")
+    t, vi = w["time"], w["vi"]
+    tc = _crossings(t, vi)
+    out, settle = {}, 0.0
+    for p, t0, t1 in zip(pts, starts, ends):
+        x = tc[(tc > t0 + RING_SKIP) & (tc < t1)]
+        if len(x) < 3:
+            raise spice.Unmeasured(f"ring_curve: band {p[0]} vctrl {p[1]:.3f}: {len(x)} "
+                                   f"crossings in its hold (stalled, or slower than planned)")
+        f = (len(x) - 1) / (x[-1] - x[0]) / 2
+        # settling: the window's first half period against its last
+        hp = np.diff(x)
+        settle = max(settle, abs(hp[0] / hp[-1] - 1) * 100)
+        out[p] = f
+    spice.fig("ring_settle_pct", settle)
+    return out, cpu
+
+
+def measure_pump(rd, c, lp):
+    """Icp, up/down balance and the compliance window around vhold = vdd/2."""
+    vdd = c["vdd"]
+    body = spice.deck_text("blocks", "pump_window", NCP=int(lp["cp_n"]), VDD=f"{vdd:.4f}")
+    d = spice.write_deck(rd, "pump_window", body)
+    _, _, cpu = spice.run(rd, d)
+    w = spice.read_wrdata(rd / "pump_window.dat")
+    v = w[[k for k in w if k not in ("iup", "idn")][0]]
+    iup, idn = w["iup"], w["idn"]
+    m = int(np.argmin(np.abs(v - vdd / 2)))
+    u0, d0 = iup[m], idn[m]
+    if not (u0 > 0 and d0 > 0):
+        raise spice.Unmeasured("pump_window: no pump current at vhold")
+    ok = (np.abs(iup / u0 - 1) <= 0.1) & (np.abs(idn / d0 - 1) <= 0.1)
+    lo = m
+    while lo > 0 and ok[lo - 1]:
+        lo -= 1
+    hi = m
+    while hi < len(v) - 1 and ok[hi + 1]:
+        hi += 1
+    return dict(icp=d0, iup=u0, vlo=float(v[lo]), vhi=float(v[hi]),
+                updn_pct=(u0 / (2 * d0) - 1) * 100), cpu
+
+
+def measure_pd(rd, c, lp):
+    """Mean pump current against the clock's lateness x behind the eye centre:
+    kpd near lock (A per s, alternating data) and the lock point (x at zero current)."""
+    uid = UI * (1 + PD_SLIP)
+    nbits = int(round(2 * PD_SPAN / (UI * PD_SLIP))) + 4
+    t_start = 1.0e-9
+    # clock crossings at 12.5 ps + k UI; the first data crossing after t_start (at TD +
+    # 12.5 ps) sits UI/2 + PD_SPAN before the next one: x starts at +PD_SPAN and falls
+    # 2.5 ps a bit through the lock point
+    td = t_start + UI - (UI / 2 + PD_SPAN)
+    tstop = td + nbits * uid
+    body = spice.deck_text("blocks", "pd_charge", SLIP=f"1/{int(round(1/PD_SLIP))}",
+                           SPAN=f"{PD_SPAN*1e12:.0f} ps",
+                           TD=f"{td:.5e}", PW=f"{uid - 25e-12:.5e}", PER=f"{2 * uid:.5e}",
+                           LSB=f"{lp['lt_lsb']:g}", NCP=int(lp["cp_n"]), TSTOP=f"{tstop:.5e}")
+    d = spice.write_deck(rd, "pd_charge", body, parents=["pd"])
+    _, _, cpu = spice.run(rd, d)
+    w = spice.read_wrdata(rd / "pd_charge.dat")
+    t, vd, vck, icp = w["time"], w["vd"], w["vck"], w["icp"]
+    tdat = _crossings(t, vd)
+    tck = _crossings(t, vck)
+    tdat = tdat[(tdat > t_start) & (tdat < t[-1] - 2 * UI)]
+    xs, cur = [], []
+    x_prev = None
+    for e in tdat:
+        nxt = tck[tck > e]
+        if not len(nxt):
+            continue
+        x = (nxt[0] - e) - UI / 2
+        # one clock period centred on this edge holds the charge of this edge and of the
+        # one before (ERR, then REF a half period later): its phase is their mean
+        if x_prev is not None:
+            sel = (t >= e - UI) & (t <= e + UI)
+            cur.append(np.trapezoid(icp[sel], t[sel]) / (t[sel][-1] - t[sel][0]))
+            xs.append((x + x_prev) / 2)
+        x_prev = x
+    xs, cur = np.array(xs), np.array(cur)
+    if len(xs) < 20:
+        raise spice.Unmeasured("pd_charge: too few data edges")
+    o = np.argsort(xs)
+    xs, cur = xs[o], cur[o]
+    # lock point: the zero crossing with rising current nearest x = 0
+    z = np.nonzero((cur[:-1] < 0) & (cur[1:] >= 0))[0]
+    if not len(z):
+        raise spice.Unmeasured("pd_charge: the pump current never crosses zero rising")
+    j = z[np.argmin(np.abs(xs[z]))]
+    x0 = xs[j] - cur[j] * (xs[j + 1] - xs[j]) / (cur[j + 1] - cur[j])
+    sel = np.abs(xs - x0) < 25e-12
+    if sel.sum() < 8:
+        raise spice.Unmeasured("pd_charge: too few points near lock")
+    kalt = np.polyfit(xs[sel], cur[sel], 1)[0]
+    return dict(kpd_alt=kalt, x0=x0, imax=float(np.max(cur)), imin=float(np.min(cur)),
+                table=(xs, cur)), cpu
+
+
+def measure_selector(rd, c):
+    """cps_sel with the lane's clock path: the time from a data edge to the cksel change it
+    causes (worst and mean), the clock path's delay, and when, against the latches' clock,
+    the rule reads ckrec's sign and I and Q's order (model/cdr.py's sel_adv_ck and
+    sel_adv_iq)."""
+    vdd = c["vdd"]
+    nbits = SEL_BITS
+    t0 = SEL_IDLE
+    # alternating data: a decision at every UI, the edges sliding 0.5 foff cycles a UI
+    pts = [(0.0, -0.15)]
+    for i in range(nbits):
+        te = t0 + i * UI
+        pts += [(te, 0.15 if i % 2 else -0.15), (te + 30e-12, -0.15 if i % 2 else 0.15)]
+    lines = []
+    for name, node, sign in (("Vdp", "datap", 1), ("Vdn", "datan", -1)):
+        words = [f"{tt:.5e} {vdd - 0.15 + sign * vv:.4f}" for tt, vv in pts]
+        lines.append(f"{name} {node} 0 pwl(")
+        lines += ["+ " + " ".join(words[i:i + 6]) for i in range(0, len(words), 6)]
+        lines.append("+ )")
+    tstop = t0 + nbits * UI
+    fck = 4e9 * (1 + SEL_FOFF)
+    body = spice.deck_text("blocks", "selector_latency", FOFF=f"{SEL_FOFF:g}",
+                           IDLE=f"{SEL_IDLE*1e9:.1f} ns",
+                           FCK=f"{fck:.6e}", DATA="\n".join(lines), TSTOP=f"{tstop:.4e}")
+    d = spice.write_deck(rd, "selector_latency", body)
+    _, _, cpu = spice.run(rd, d)
+    w = spice.read_wrdata(rd / "selector_latency.dat")
+    t = w["time"]
+    tdat = _crossings(t, w["vd"])
+    tsel = _crossings(t, w["v(cksel)"], vdd / 2)
+    tsel = tsel[tsel > t0 + 0.3e-9]
+    tdat = tdat[tdat > t0]
+    # latency: each cksel change against the latest data edge at least 60 ps before it
+    # (cps_sel's select register is clocked by the data edge delayed ~65 ps)
+    lat = []
+    for tc in tsel:
+        cand = tdat[tdat <= tc - 60e-12]
+        if len(cand):
+            lat.append(tc - cand[-1])
+    if len(lat) < 4:
+        raise spice.Unmeasured(f"selector_latency: {len(lat)} cksel changes, need >= 4")
+    # the clock path: the latches' clock (clk_mux, clk_buf) behind I
+    ti = _crossings(t, w["vi"])
+    tl = _crossings(t, w["vck"])
+    ti, tl = ti[ti > t0], tl[tl > t0]
+    dmb = [x - ti[ti < x][-1] for x in tl if len(ti[ti < x])]
+    if len(dmb) < 8:
+        raise spice.Unmeasured("selector_latency: the latches' clock did not run")
+    lead = float(np.median(dmb))
+    # the decision each data edge made: cksel 5 ps after the slowest change seen (the
+    # next edge's decision lands a UI plus a latency later)
+    lmax = max(lat)
+    ks = w["v(cksel)"] > vdd / 2
+    dec = []
+    for e in tdat[tdat > t0 + 0.5e-9]:       # the first four flush cps_sel's registers
+        tq = e + lmax + 5e-12
+        if tq < t[-1]:
+            dec.append((e, int(ks[np.searchsorted(t, tq)])))
+    ed = np.array([d[0] for d in dec])
+    got = np.array([d[1] for d in dec])
+    # against the rule x = (I > Q) xor (ckrec > 0) with ckrec's sign read adv_ck and I, Q's
+    # order adv_iq before the data edge, on the latches' clock (the model's frame: I and Q
+    # reach cps_sel `lead` ahead of it). Both are sought within an eighth of a cycle
+    # either side of 0 (~30 ps: a gate delay or two; wider, the x = 1 region's two ends
+    # can swap roles and a second, unphysical family of pairs explains the same
+    # decisions); the answer is the centre of the set of pairs that explain the most.
+    g = np.arange(-0.125, 0.125, 1 / 800)
+    thl = 2 * np.pi * fck * (ed - lead)
+    a = np.array([np.sin(thl - 2 * np.pi * x) > -np.cos(thl - 2 * np.pi * x) for x in g])
+    b = np.array([np.sin(thl - 2 * np.pi * x) > 0 for x in g])
+    miss = np.array([[int(np.sum((a[i] != b[j]).astype(int) != got)) for j in range(len(g))]
+                     for i in range(len(g))])
+    ii, jj = np.nonzero(miss == miss.min())
+    adv_iq = float(np.mean(g[ii])) / fck
+    adv_ck = float(np.mean(g[jj])) / fck
+    span = max(np.ptp(g[ii]), np.ptp(g[jj])) / fck
+    return dict(worst=float(np.max(lat)), mean=float(np.mean(lat)), n=len(lat),
+                adv_ck=adv_ck, adv_iq=adv_iq, span=float(span), lead=lead,
+                misses=int(miss.min()), decisions=len(dec)), cpu
+
+EYE_HALF_UI = 0.225         # the model's eye: half the Specification's eye_width limit
+                            # (0.45 UI), the narrowest eye the lane may have
+LOCK_SEEDS = ((1, 0.0), (2, +300.0), (3, -300.0))   # (seed, far end in ppm): lock_time
+
+
+def loop_model(rd, c):
+    """Measure the loop's inputs at this corner, then the model's figures."""
+    lp = rx_lane_defaults()
+    cpu = 0.0
+    pump, dc = measure_pump(rd, c, lp)
+    cpu += dc
+    pd, dc = measure_pd(rd, c, lp)
+    cpu += dc
+    sel, dc = measure_selector(rd, c)
+    cpu += dc
+    ring, dc = measure_ring(rd, c, pump)
+    cpu += dc
+    run = f"blocks bench at {c['name']}, {os.environ.get('SIGNOFF_DIR', rd)}"
+    p = cdr.from_measurements(c["name"], ring, c["vdd"], pump, pd, sel, lp, c["rscale"],
+                              c["cscale"], EYE_HALF_UI, run)
+    b0 = cdr.start_band(p)
+    spice.fig("ring_f_b10000_ghz", p.f(16, p.vhold) / 1e9)
+    spice.fig("ring_step_pct", (p.f(17, p.vhold) / p.f(16, p.vhold) - 1) * 100)
+    spice.fig("ring_fine_lo_pct", (p.f(16, p.vlo) / p.f(16, p.vhold) - 1) * 100)
+    spice.fig("ring_fine_hi_pct", (p.f(16, p.vhi) / p.f(16, p.vhold) - 1) * 100)
+    spice.fig("start_band", b0)
+    spice.fig("kvco_ghz_per_v", p.kvco / 1e9)
+    spice.fig("icp_ua", p.icp * 1e6)
+    spice.fig("pump_updn_pct", pump["updn_pct"])
+    spice.fig("vctrl_lo_v", p.vlo)
+    spice.fig("vctrl_hi_v", p.vhi)
+    spice.fig("vhold_v", p.vhold)
+    spice.fig("kpd_ua_per_ps", p.kpd * 1e-12 * 1e6)
+    spice.fig("pd_lock_ps", p.pd_offset * 1e12)
+    spice.fig("sel_latency_ps", p.sel_latency * 1e12)
+    spice.fig("sel_latency_mean_ps", sel["mean"] * 1e12)
+    spice.fig("sel_adv_ck_ps", p.sel_adv_ck * 1e12)
+    spice.fig("sel_adv_iq_ps", p.sel_adv_iq * 1e12)
+    spice.fig("sel_adv_span_ps", sel["span"] * 1e12)
+    spice.fig("sel_rule_misses", sel["misses"])
+    spice.fig("clk_path_ps", sel["lead"] * 1e12)
+    fn, zeta = p.loop()
+    spice.fig("loop_fn_mhz", fn / 1e6)
+    spice.fig("loop_damping", zeta)
+    # the values measured here, for the record of model/cdr.py's table (MEASURED)
+    (rd / "loop_params.txt").write_text(repr(p) + "\n")
+    # capture range (Specification, Part 2): both signs, the smaller
+    cap = cdr.capture_detail(p)
+    spice.fig("capture_pos_pct", cap["+"][0] * 100)
+    spice.fig("capture_neg_pct", cap["-"][0] * 100)
+    spice.fig("capture_range_pct", 100 * min(cap["+"][0], cap["-"][0]))
+    # lock time: reset release to the first error-free word, worst of the seeds
+    worst = 0.0
+    for seed, ppm in LOCK_SEEDS:
+        tl = cdr.lock_time(p, seed=seed, data_ppm=ppm)
+        if not np.isfinite(tl):
+            raise spice.Unmeasured(f"lock_time: seed {seed} at {ppm:+.0f} ppm never reached TRACK")
+        spice.fig(f"lock_time_us_seed{seed}", tl * 1e6)
+        worst = max(worst, tl)
+    spice.fig("lock_time_us", worst * 1e6)
+    return cpu
 
 
 if __name__ == "__main__":
