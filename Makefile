@@ -1,7 +1,10 @@
 # ara-lock: 8 Gb/s NRZ receiver slice on ASAP7.
-#   make lane   set up, run the whole lane at tt through signoff, print its table, plot
-#   make test   set up, run the whole sign-off (signoff run), print the pending list;
-#               fails on SIGNOFF FAIL or ERROR (SIGNOFF OPEN lists only pending items)
+#   make lane   set up, run one whole lane at tt through signoff, print its figures, plot
+#   make test   set up, check the runner and the logic, run the whole sign-off (signoff
+#               run), print the pending list; fails on SIGNOFF FAIL or ERROR (SIGNOFF OPEN
+#               lists only pending items)
+#   make rtl    synthesise rx_logic with Yosys (read_slang): no error, no latch
+#   make channel  write channel/stripline.sp from its generator
 SHELL := /bin/bash
 VENV  := $(CURDIR)/.venv
 PY    := $(VENV)/bin/python3
@@ -9,13 +12,16 @@ export PATH := $(VENV)/bin:$(PATH)
 export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: setup lane test channel plots clean
+.PHONY: setup lane test rtl channel plots clean
 
 setup: $(VENV)/.done
 
 $(VENV)/.done: requirements.txt
 	@command -v ngspice >/dev/null || { echo "setup: ngspice is not installed"; exit 1; }
 	@command -v signoff >/dev/null || { echo "setup: signoff (the project's sign-off tool) is not on PATH"; exit 1; }
+	@command -v yosys >/dev/null || { echo "setup: yosys (with read_slang) is not on PATH"; exit 1; }
+	@command -v iverilog >/dev/null || { apt-get update -qq && apt-get install -y -qq iverilog; }
+	@[ -n "$$PDK_ROOT" ] && [ -d "$$PDK_ROOT/asap7/models" ] || { echo "setup: PDK_ROOT must hold the ASAP7 kit (asap7/models)"; exit 1; }
 	/usr/bin/python3 -m venv $(VENV) || { apt-get update -qq && apt-get install -y -qq python3-venv && /usr/bin/python3 -m venv $(VENV); }
 	$(PY) -m pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
 	touch $@
@@ -23,15 +29,25 @@ $(VENV)/.done: requirements.txt
 channel: setup
 	$(PY) channel/stripline.py
 
+rtl:
+	@mkdir -p build
+	yosys -q -l build/rtl_synth.log -s rtl/synth.ys && echo "rtl: rx_logic synthesised, no latch"
+
 lane: setup
 	@mkdir -p build
-	set -o pipefail; signoff sim signoff/rx.toml lane --corner tt | tee build/lane_tt.txt
-	$(PY) benches/plots.py build/signoff/rx.sim.lane/spec/lane/tt docs/plots
+	set -o pipefail; signoff sim signoff/rx.toml lane --corner tt --at near_aggressor=0 \
+	  --out build/signoff/lane | tee build/lane_tt.txt
+	$(PY) -m benches.plots build/signoff/lane/spec/lane/tt docs/plots
 
 test: setup
 	@mkdir -p build
+	$(PY) -m tests.runner_checks
+	$(MAKE) --no-print-directory rtl
 	signoff run signoff/rx.toml 2>&1 | tee build/signoff_run.txt; \
 	echo "---- signoff/pending (items not met or not built yet)"; cat signoff/pending; \
+	echo "---- CPU of this run's benches (cpu_s summed over every bench run)"; \
+	grep -h '^cpu_s = ' build/signoff/rx/spec/*/*/command.log 2>/dev/null | \
+	  awk '{s += $$3; n++} END {printf "%d bench runs, %.0f CPU-s = %.1f CPU-min\n", n, s, s / 60}'; \
 	last=$$(tail -n 1 build/signoff_run.txt); echo "$$last"; \
 	case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) exit 0;; *) exit 1;; esac
 

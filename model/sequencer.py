@@ -27,7 +27,9 @@ States (the 4-bit `state` of rx_logic):
                 BAND_TARGET kept, lo on a tie (review R11). Each count: band set,
                 SETTLE_REF periods, then a BAND_REF window. A retry enters BAND with the
                 neighbouring band (below if the last count was above its target, else
-                above; held at 0 and 31), counted once, no bisection.
+                above; held at 0 and 31), counted once, no bisection. A retry waits there,
+                before its count, until vcm_ok is high (case S1); VCM_WAIT_REF periods of
+                waiting give FAIL code 1.
     5 ACQUIRE   lf_hold 0, cps_en 1. Back-to-back LOCK_REF windows; lock = two consecutive
                 windows each with a count of LOCK_TARGET +- LOCK_TOL and no cksel change
                 (review R1, R2). ACQ_TIMEOUT periods without lock: retry.
@@ -273,9 +275,12 @@ class Sequencer:
     def _band_tick(self):
         self.ticks += 1
         if self._band_phase == "settle":
-            if self.ticks >= SETTLE_REF:
+            retry = self._band_plan and self._band_plan[0][0] == "once"
+            if self.ticks >= SETTLE_REF and (not retry or self.vcm_ok):
                 self._band_phase = "count"
                 self._start_window()
+            elif retry and self.ticks >= SETTLE_REF + VCM_WAIT_REF - 1:
+                self._fail(1)                   # a retry waits for vcm (case S1)
             return
         if self.ticks < BAND_REF:
             return

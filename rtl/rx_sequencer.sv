@@ -21,6 +21,8 @@
 //                    periods, then a BAND_REF window. A retry enters BAND with the
 //                    neighbouring band instead (below if the last count was above its
 //                    target, else above; held at 0 and 31), counts it once, no bisection.
+//                    A retry waits in BAND, before its count, until vcm_ok is high (case
+//                    S1); VCM_WAIT_REF periods of waiting there give FAIL code 1.
 //        5 ACQUIRE   lf_hold 0, cps_en 1. Back-to-back LOCK_REF windows; lock = two
 //                    consecutive windows each with a count of LOCK_TARGET +- LOCK_TOL and no
 //                    cksel change seen (R1, R2). ACQ_TIMEOUT periods without lock: retry.
@@ -276,9 +278,14 @@ module rx_sequencer #(
           // ------------------------------------------------------------------- BAND
           S_BAND: begin
             case (ph)
-              P_SET: begin                             // settle after the band change
-                tmr <= tmr + 12'd1;
-                if (tmr >= SETTLE_REF) ph <= P_ASK;
+              P_SET: begin                             // settle after the band change;
+                tmr <= tmr + 12'd1;                    // a retry also waits for vcm_ok (S1)
+                if (tmr >= SETTLE_REF && (bstep != B_RETRY || vcm_ok_sync[1])) begin
+                  ph <= P_ASK;
+                end else if (bstep == B_RETRY && tmr >= SETTLE_REF + VCM_WAIT_REF - 1) begin
+                  state     <= S_FAIL;                 // vcm never came back: code 1
+                  fail_code <= 3'd1;
+                end
               end
               P_ASK: if (!fc_busy) ph <= P_WAIT;       // fc_start is high this period
               default:

@@ -1,0 +1,1 @@
+"""cocotb testbench of the logic (rx_logic) against the model of the lane."""
