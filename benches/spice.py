@@ -139,7 +139,7 @@ def write_deck(rd, name, body, parents=(), title=None, overrides=None, cells=Tru
     return deck
 
 
-_ERR = re.compile(r"(^|\s)(error|Error|ERROR)\b|aborted|Timestep too small|"
+_ERR = re.compile(r"(^|\s)(error|Error|ERROR)\b|aborted|Timestep too small|Traceback|"
                   r"simulation\(s\) aborted|no such vector|could not find|IC on non-existent node",
                   re.M)
 _FIG = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$", re.M)

@@ -1,163 +1,278 @@
 * cps_sel: clock phase selector (Jalali et al., CICC 2013, Section II and Fig. 3).
-* On every data edge (both directions) it samples sign(I - Q) and sign(ckrec) and loads
-*   cksel = (I > Q) XOR (ckrec > 0)        (cksel = 0 selects I, 1 selects Q)
+* On every data edge (both directions) it takes sign(I' - Q') and sign(ckrec) and loads
+*   cksel = (I' > Q') XOR (ckrec > 0)      (cksel = 0 selects I, 1 selects Q)
 * i.e. with ckrec positive at the edge it picks the higher of I and Q, with ckrec negative
 * the lower. (The paper writes an XNOR because its mux takes CKI on select = 1.)
-* Form: three enable-gated comparators (CML -> CMOS: data, I - Q, ckrec); two double-edge
-* flip-flops clocked by the data sample sign(I - Q) and sign(ckrec); a static XOR; a hold
-* multiplexer; a third double-edge flip-flop on the data clock delayed ~65 ps (the select
-* register), so cksel changes once per decision, ~90 ps after the data edge, glitch-free.
-* cps_en = 0: comparator tails open (no current but leakage), their outputs parked high,
-* so the data clock stands still, and the select register reloads its own output: cksel is
-* frozen at its last value.
+* I' and Q' are I and Q as the latches' clock carries them, after clk_mux and clk_buf
+* (design review L2: compared before them, the swap boundary sat 10-11 ps off). The
+* comparison therefore passes a replica of that path (a mux stage and a clock-buffer
+* stage), so the rule's boundary, I' = Q' (45 degrees = 31.25 ps from the clock's peak at
+* 4 GHz), sits on the latches' clock at every corner. The replica follows the comparison,
+* not the clocks: a limiting CML path flattens I and Q at 45 degrees, where they must be
+* compared, so a front stage first forms I - Q (a square wave with its edges at the
+* I = Q instants) and that square wave runs through the replica.
+*
+* Form (all tails on one reference of bias_gen's density, 12.5 uA a fin):
+*   SA: I - Q front stage (four inputs) -> RM: clk_mux replica -> RB: clk_buf replica
+*       -> comparators CA, CA2 (CMOS) -> a1 = (I' > Q'), a2 = (I' < Q')
+*   SB: ckrec front stage (rp/rn: after clk_buf, like the latches' clock) -> CB -> b
+*   SD: data front stage -> comparators CD, CD2 -> the data clocks dr, df
+*   three double-edge flip-flops on the data clocks take a1, a2 and b; the rule (AOI22) on
+*   the samples; a hold multiplexer; a fourth double-edge flip-flop on the data clock
+*   delayed ~35 ps (the select register), so cksel changes once per decision, glitch-free.
+* A mirror comparator is ~10 ps slower on its output's fall than on its rise, so each
+* polarity has its own comparator and only rising outputs time the rule (a2 rises at the
+* 45-degree crossing, a1 at the 225-degree one; dr rises at rising data, df at falling).
+* The data clocks pass the same cells as a1 and a2 (comparator, minimum inverter, two more
+* inverters), so the sampling point tracks them over the corners. Measured boundaries
+* (selector_timing): see the datasheet.
+* Mismatch (L1; sigma = 30 mV / sqrt(nfin) a device, resistors ideal; input-referred,
+* with the gains measured at tt: SA 1.65 per volt of I - Q, RM 2.7, RB 2.0, SB/SD 3.3):
+*   SA 4 x 40 fins: 2 x 4.7 = 9.5 mV; RM pair 2 x 24 fins slvt: 8.7 mV / 1.65 = 5.3;
+*   RB pair 2 x 16: 10.6 / 4.5 = 2.4; CA pair and mirror 16 fins (<= 15 mV) / 9: 1.7;
+*   in all 11.3 mV per volt of I - Q.
+*   SB, SD pair 2 x 16 fins: 10.6 mV; CB, CD (<= 15 mV) / 3.3: 4.5; in all 11.5 mV.
+* cps_en = 0: the reference is cut and its line grounded, so every tail is off (leakage
+* only); the data comparators' outputs are parked high, so the data clocks stand still,
+* and the select register reloads its own output: cksel is frozen at its last value.
+* Current at tt (selector_timing, enabled): ~0.6 mA.
 * Ports: datap datan (CML data, common mode ~vdd-0.15 V, 50..300 mV), ip in qp qn (CML
-* I and Q), rp rn (CML ckrec after clk_buf), cps_en (CMOS), cksel (CMOS out), vdd vss.
+* I and Q from the ring's buffers), rp rn (CML ckrec after clk_buf), cps_en (CMOS),
+* cksel (CMOS out), vdd vss.
 .subckt cps_sel datap datan ip in qp qn rp rn cps_en cksel vdd vss
 
-* ---- enable (minimum inverter: enb drives two hold-gate PMOS) ----
+* ---- enable (minimum inverter: enb drives the reference switches and the hold gates) ----
 NE1 enb cps_en vss vss nmos_lvt l=20n nfin=1
 NE2 enb cps_en vdd vdd pmos_lvt l=20n nfin=1
 
-* ---- data comparator: NMOS pair, PMOS mirror, tail resistor, switch at the foot ----
-* pair nfin=2 at ~12 uA a side, PMOS mirror load: the output idles near vdd - |Vgs,p|,
-* about the inverter's trip; checked: +-25 mV a side of data still clocks every edge
-* (36 ps at full swing, 40/50 ps rise/fall at 50 mV)
-ND1 dm datap dcs vss nmos_lvt l=20n nfin=2
-ND2 do datan dcs vss nmos_lvt l=20n nfin=2
-ND3 dm dm vdd vdd pmos_lvt l=20n nfin=2
-ND4 do dm vdd vdd pmos_lvt l=20n nfin=2
-* tail: ~25 uA (the block draws 0.09 mA at tt with three comparators and the logic)
-RD dcs dsw {3.3k*rscale}
-* enable switch at the foot (Vgs = vdd): nfin=2 drops < 10 mV at 40 uA
-ND5 dsw cps_en vss vss nmos_lvt l=20n nfin=2
-* park the output high while disabled, so the data clock stands still
-ND6 do cps_en vdd vdd pmos_lvt l=20n nfin=1
-* ~1.5 uA into do: ~7 mV of input offset, so idle data (0 V differential, as at the lane's
-* start) gives a definite data clock and the operating point converges
-RDO vdd do {200k*rscale}
-* do high while datap > datan; four inverters: dk = data, dkb = not data; the two extra
-* stages make the clock path as slow as the sign paths below plus the latches' setup, so
-* sign(I - Q) and sign(ckrec) are taken as they stand at the data edge (within ~3 ps)
-ND7 d1 do vss vss nmos_lvt l=20n nfin=1
-ND8 d1 do vdd vdd pmos_lvt l=20n nfin=1
-ND9 d2 d1 vss vss nmos_lvt l=20n nfin=1
-ND10 d2 d1 vdd vdd pmos_lvt l=20n nfin=1
-ND11 dkb d2 vss vss nmos_lvt l=20n nfin=1
-ND12 dkb d2 vdd vdd pmos_lvt l=20n nfin=1
-* dk and dkb drive six TG gates each: nfin 2/2
-ND13 dk dkb vss vss nmos_lvt l=20n nfin=2
-ND14 dk dkb vdd vdd pmos_lvt l=20n nfin=2
+* ---- reference: 25 uA = (vdd - Vgs) / R into a diode of 2 fins (12.5 uA a fin, as
+* bias_gen), so I*R of the loads holds over rscale; PMOS switch at the top (4 fins: < 5 mV
+* at 25 uA), and nr pulled to vss when disabled so that every tail is off ----
+NRS rt enb vdd vdd pmos_lvt l=20n nfin=4
+RREF rt nr {11.2k*rscale}
+NRD nr nr vss vss nmos_lvt l=20n nfin=2
+NRO nr enb vss vss nmos_lvt l=20n nfin=1
+* 30 fF: the line stays within a few mV while the tails' drains kick it at 4 GHz
+CR nr vss {30f*cscale}
 
-* ---- (I - Q) comparator: two pairs on one tail sum (in + qp) against (ip + qn) ----
-* same density as the data comparator (4 x nfin=1 a side ~ 2 x nfin=2); its output is
-* high while I < Q, so one inverter gives a: the four-input stage is ~8 ps slower than the
-* ckrec comparator, and one inverter less brings sign(I - Q) and sign(ckrec) to the
-* registers within ~3 ps of each other, both sampled at the data edge
-NQ1 qm in qcs vss nmos_lvt l=20n nfin=1
-NQ2 qm qp qcs vss nmos_lvt l=20n nfin=1
-NQ3 qo ip qcs vss nmos_lvt l=20n nfin=1
-NQ4 qo qn qcs vss nmos_lvt l=20n nfin=1
-NQ5 qm qm vdd vdd pmos_lvt l=20n nfin=2
-NQ6 qo qm vdd vdd pmos_lvt l=20n nfin=2
-RQ qcs qsw {3.3k*rscale}
-NQ7 qsw cps_en vss vss nmos_lvt l=20n nfin=2
-NQ8 qo cps_en vdd vdd pmos_lvt l=20n nfin=1
-* qo high while I < Q: a = (I > Q); nfin 1/1 drives two TG gates
-NQ9 a qo vss vss nmos_lvt l=20n nfin=1
-NQ10 a qo vdd vdd pmos_lvt l=20n nfin=1
+* ---- SA: I - Q front stage: (ip, qn) against (in, qp) on one tail, sap - san = f(I - Q),
+* high while I > Q. 40 fins a device for the offset (above; ~2 fF on each ring buffer
+* output); 200 uA (tail 16 fins) into 2 kohm: 0.4 V a side, so its gain (2.0 at tt, 1.5
+* at ss) divides the replica's offsets, with edges about as fast as the ring's clk_buf,
+* so the mux replica behind it is driven as the real mux is ----
+NA1 san ip sas vss nmos_lvt l=20n nfin=40
+NA2 san qn sas vss nmos_lvt l=20n nfin=40
+NA3 sap in sas vss nmos_lvt l=20n nfin=40
+NA4 sap qp sas vss nmos_lvt l=20n nfin=40
+NAT sas nr vss vss nmos_lvt l=20n nfin=16
+RAP vdd sap {2.0k*rscale}
+RAN vdd san {2.0k*rscale}
 
-* ---- ckrec comparator: as the data comparator ----
-NR1 rm rp rcs vss nmos_lvt l=20n nfin=2
-NR2 ro rn rcs vss nmos_lvt l=20n nfin=2
-NR3 rm rm vdd vdd pmos_lvt l=20n nfin=2
-NR4 ro rm vdd vdd pmos_lvt l=20n nfin=2
-RR rcs rsw {3.3k*rscale}
-NR5 rsw cps_en vss vss nmos_lvt l=20n nfin=2
-NR6 ro cps_en vdd vdd pmos_lvt l=20n nfin=1
-* ro high while ckrec > 0: bb = not b, b = (ckrec > 0)
-NR7 bb ro vss vss nmos_lvt l=20n nfin=1
-NR8 bb ro vdd vdd pmos_lvt l=20n nfin=1
-NR9 b bb vss vss nmos_lvt l=20n nfin=1
-NR10 b bb vdd vdd pmos_lvt l=20n nfin=1
+* ---- RM: clk_mux replica (one clock pair, its tail always on while enabled): slvt pair
+* at 0.3 V a side like clk_mux, at a quarter of its current (50 uA, tail 4 fins) into
+* 6 kohm. 24 fins (for the offset): their drains stand in for clk_mux's two pairs on its
+* loads (2 x 12 fins) ----
+NM1 mn sap ms vss nmos_slvt l=20n nfin=24
+NM2 mp san ms vss nmos_slvt l=20n nfin=24
+NMT ms nr vss vss nmos_lvt l=20n nfin=4
+RMP vdd mp {6k*rscale}
+RMN vdd mn {6k*rscale}
 
-* ---- sample registers: double-edge flip-flops clocked by the data ----
-* each has latch a (open while its clock is low: takes D at rising data edges) and latch b
-* (open while high: takes D at falling edges); the holding latch drives the output, which
-* is the inverse of the sample. Minimum transmission gates and inverters (one or two gates
-* of load each). Sampling a and b apart (not their XOR) keeps each input a 125 ps wide
-* square wave, easy to sample even when the data edge sits near a boundary of the rule.
-* register A samples a = (I > Q): ya = not a(edge)
-NSA1 a dkb saa vss nmos_lvt l=20n nfin=1
-NSA2 a dk saa vdd pmos_lvt l=20n nfin=1
-NSA3 saab saa vss vss nmos_lvt l=20n nfin=1
-NSA4 saab saa vdd vdd pmos_lvt l=20n nfin=1
-NSA5 saaf saab vss vss nmos_lvt l=20n nfin=1
-NSA6 saaf saab vdd vdd pmos_lvt l=20n nfin=1
-NSA7 saaf dk saa vss nmos_lvt l=20n nfin=1
-NSA8 saaf dkb saa vdd pmos_lvt l=20n nfin=1
-NSA9 a dk sab vss nmos_lvt l=20n nfin=1
-NSA10 a dkb sab vdd pmos_lvt l=20n nfin=1
-NSA11 sabb sab vss vss nmos_lvt l=20n nfin=1
-NSA12 sabb sab vdd vdd pmos_lvt l=20n nfin=1
-NSA13 sabf sabb vss vss nmos_lvt l=20n nfin=1
-NSA14 sabf sabb vdd vdd pmos_lvt l=20n nfin=1
-NSA15 sabf dkb sab vss nmos_lvt l=20n nfin=1
-NSA16 sabf dk sab vdd pmos_lvt l=20n nfin=1
-NSA17 saab dk ya vss nmos_lvt l=20n nfin=1
-NSA18 saab dkb ya vdd pmos_lvt l=20n nfin=1
-NSA19 sabb dkb ya vss nmos_lvt l=20n nfin=1
-NSA20 sabb dk ya vdd pmos_lvt l=20n nfin=1
-* register B samples b = (ckrec > 0): yb = not b(edge)
-NSB1 b dkb sba vss nmos_lvt l=20n nfin=1
-NSB2 b dk sba vdd pmos_lvt l=20n nfin=1
-NSB3 sbab sba vss vss nmos_lvt l=20n nfin=1
-NSB4 sbab sba vdd vdd pmos_lvt l=20n nfin=1
-NSB5 sbaf sbab vss vss nmos_lvt l=20n nfin=1
-NSB6 sbaf sbab vdd vdd pmos_lvt l=20n nfin=1
-NSB7 sbaf dk sba vss nmos_lvt l=20n nfin=1
-NSB8 sbaf dkb sba vdd pmos_lvt l=20n nfin=1
-NSB9 b dk sbb vss nmos_lvt l=20n nfin=1
-NSB10 b dkb sbb vdd pmos_lvt l=20n nfin=1
-NSB11 sbbb sbb vss vss nmos_lvt l=20n nfin=1
-NSB12 sbbb sbb vdd vdd pmos_lvt l=20n nfin=1
-NSB13 sbbf sbbb vss vss nmos_lvt l=20n nfin=1
-NSB14 sbbf sbbb vdd vdd pmos_lvt l=20n nfin=1
-NSB15 sbbf dkb sbb vss nmos_lvt l=20n nfin=1
-NSB16 sbbf dk sbb vdd pmos_lvt l=20n nfin=1
-NSB17 sbab dk yb vss nmos_lvt l=20n nfin=1
-NSB18 sbab dkb yb vdd pmos_lvt l=20n nfin=1
-NSB19 sbbb dkb yb vss nmos_lvt l=20n nfin=1
-NSB20 sbbb dk yb vdd pmos_lvt l=20n nfin=1
-* ---- XOR of the samples: x = a(edge) XOR b(edge), the rule's cksel ----
-* static AOI22 (x = not(ra.rb + ya.yb)): only gates load the registers' outputs (a
-* transmission-gate XOR pulled ya/yb to mid-rail by charge sharing)
-NX1 ra ya vss vss nmos_lvt l=20n nfin=1
-NX2 ra ya vdd vdd pmos_lvt l=20n nfin=1
-NX3 rb yb vss vss nmos_lvt l=20n nfin=1
-NX4 rb yb vdd vdd pmos_lvt l=20n nfin=1
-* pull-down: two stacks of two; nfin=2 so a stack matches one nfin=1 inverter
-NX5 x ra xs1 vss nmos_lvt l=20n nfin=2
-NX6 xs1 rb vss vss nmos_lvt l=20n nfin=2
-NX7 x ya xs2 vss nmos_lvt l=20n nfin=2
-NX8 xs2 yb vss vss nmos_lvt l=20n nfin=2
-* pull-up: (ra | rb) in series with (ya | yb); nfin=2 for the two-high stack
-NX9 xp1 ra vdd vdd pmos_lvt l=20n nfin=2
-NX10 xp1 rb vdd vdd pmos_lvt l=20n nfin=2
-NX11 x ya xp1 vdd pmos_lvt l=20n nfin=2
-NX12 x yb xp1 vdd pmos_lvt l=20n nfin=2
+* ---- RB: clk_buf replica at a quarter of the current: 100 uA (tail 8 fins) into
+* 3.8 kohm (0.38 V a side as clk_buf's 950 ohm x 0.4 mA); 16 fins (for the offset), whose
+* gates load RM as a quarter of clk_mux's two clk_buf loads (2 x 32 fins). The latches'
+* clock pins (~3 fF a side on clk_buf) are stood in for by the two comparators' gates
+* (2 x 16 fins) ----
+NB1 bn mp bs vss nmos_lvt l=20n nfin=16
+NB2 bp mn bs vss nmos_lvt l=20n nfin=16
+NBT bs nr vss vss nmos_lvt l=20n nfin=8
+RBP vdd bp {3.8k*rscale}
+RBN vdd bn {3.8k*rscale}
 
-* ---- hold multiplexer: dd = cps_en ? x : cksel (the register reloads itself when off) ----
-NH1 x cps_en dd vss nmos_lvt l=20n nfin=1
-NH2 x enb dd vdd pmos_lvt l=20n nfin=1
+* ---- CA, CA2: comparators on the replica's output. A mirror comparator (NMOS pair into a
+* PMOS mirror) is fast on its output's rise and ~10 ps slower on its fall (its output idles
+* above the inverter's trip), so each polarity gets its own comparator and only rising
+* outputs time the rule: a1 = (I' > Q') rises fast at I' = Q' going down (the 225-degree
+* crossing), a2 = (I' < Q') rises fast at the 45-degree crossing. Pair and mirror 16 fins
+* (offset <= 15 mV with gm_p <= gm_n), 50 uA (tail 4 fins); two minimum inverters each
+* (the data clocks pass the same) ----
+NCA1 cam bp cas vss nmos_lvt l=20n nfin=16
+NCA2 ao bn cas vss nmos_lvt l=20n nfin=16
+NCA3 cam cam vdd vdd pmos_lvt l=20n nfin=16
+NCA4 ao cam vdd vdd pmos_lvt l=20n nfin=16
+NCAT cas nr vss vss nmos_lvt l=20n nfin=4
+NCC1 ccm bn ccs vss nmos_lvt l=20n nfin=16
+NCC2 ao2 bp ccs vss nmos_lvt l=20n nfin=16
+NCC3 ccm ccm vdd vdd pmos_lvt l=20n nfin=16
+NCC4 ao2 ccm vdd vdd pmos_lvt l=20n nfin=16
+NCCT ccs nr vss vss nmos_lvt l=20n nfin=4
+NIA1 a1b ao vss vss nmos_lvt l=20n nfin=1
+NIA2 a1b ao vdd vdd pmos_lvt l=20n nfin=1
+NIA3 a1 a1b vss vss nmos_lvt l=20n nfin=1
+NIA4 a1 a1b vdd vdd pmos_lvt l=20n nfin=1
+NIA5 a2b ao2 vss vss nmos_lvt l=20n nfin=1
+NIA6 a2b ao2 vdd vdd pmos_lvt l=20n nfin=1
+NIA7 a2 a2b vss vss nmos_lvt l=20n nfin=1
+NIA8 a2 a2b vdd vdd pmos_lvt l=20n nfin=1
+
+* ---- SB: ckrec front stage: pair 20 fins (9.5 mV), 50 uA (tail 4 fins) into 6.8 kohm
+* (0.34 V a side); gain 3.5 at tt, 2.6 at ss ----
+NFB1 sbn rp sbs vss nmos_lvt l=20n nfin=20
+NFB2 sbp rn sbs vss nmos_lvt l=20n nfin=20
+NFBT sbs nr vss vss nmos_lvt l=20n nfin=4
+RSBP vdd sbp {6.8k*rscale}
+RSBN vdd sbn {6.8k*rscale}
+* CB: as CA; ro high while ckrec > 0; b = (ckrec > 0), bb = not b. b changes at ckrec's
+* zero crossings, 45 degrees from the rule's boundary, so one comparator is enough
+NCB1 cbm sbp cbs vss nmos_lvt l=20n nfin=16
+NCB2 ro sbn cbs vss nmos_lvt l=20n nfin=16
+NCB3 cbm cbm vdd vdd pmos_lvt l=20n nfin=16
+NCB4 ro cbm vdd vdd pmos_lvt l=20n nfin=16
+NCBT cbs nr vss vss nmos_lvt l=20n nfin=4
+NIB1 bb ro vss vss nmos_lvt l=20n nfin=1
+NIB2 bb ro vdd vdd pmos_lvt l=20n nfin=1
+NIB3 b bb vss vss nmos_lvt l=20n nfin=1
+NIB4 b bb vdd vdd pmos_lvt l=20n nfin=1
+
+* ---- SD: data front stage, as SB; 20 fins a side load the CTLE output (~1 fF; the
+* latches put 32 fins there) ----
+NFD1 sdn datap sds vss nmos_lvt l=20n nfin=20
+NFD2 sdp datan sds vss nmos_lvt l=20n nfin=20
+NFDT sds nr vss vss nmos_lvt l=20n nfin=4
+RSDP vdd sdp {6.8k*rscale}
+RSDN vdd sdn {6.8k*rscale}
+* CD: do rises fast at rising data; CD2: do2 rises fast at falling data (as CA, CA2)
+NCD1 cdm sdp cds vss nmos_lvt l=20n nfin=16
+NCD2 do sdn cds vss nmos_lvt l=20n nfin=16
+NCD3 cdm cdm vdd vdd pmos_lvt l=20n nfin=16
+NCD4 do cdm vdd vdd pmos_lvt l=20n nfin=16
+NCDT cds nr vss vss nmos_lvt l=20n nfin=4
+NCE1 cem sdn ces vss nmos_lvt l=20n nfin=16
+NCE2 do2 sdp ces vss nmos_lvt l=20n nfin=16
+NCE3 cem cem vdd vdd pmos_lvt l=20n nfin=16
+NCE4 do2 cem vdd vdd pmos_lvt l=20n nfin=16
+NCET ces nr vss vss nmos_lvt l=20n nfin=4
+* park do and do2 high while disabled, so both data clocks stand still (register holds)
+NCDP do cps_en vdd vdd pmos_lvt l=20n nfin=1
+NCEP do2 cps_en vdd vdd pmos_lvt l=20n nfin=1
+* ~1 uA into each: a few mV, equal and opposite on the two edges, so idle data (0 V
+* differential, as at the lane's start) gives definite levels and the operating point
+* converges
+RDO vdd do {300k*rscale}
+RDO2 vdd do2 {300k*rscale}
+* data clocks: dr = rising data (fast edge: dr rising), df = falling data (df rising);
+* drb, dfb their complements; the registers close as dr rises and drb falls. A minimum
+* inverter as in the a paths (NIA1/2, NIA5/6), then the drivers: the registers close one
+* to two inverters after a1b/a2b settle for an edge on the boundary (their setup), and
+* the same cells time both paths over the corners (selector_timing). nfin 2/2: each driver
+* carries the gates of three registers and the select register's delay line
+ND1 dri do vss vss nmos_lvt l=20n nfin=1
+ND2 dri do vdd vdd pmos_lvt l=20n nfin=1
+ND3 dr dri vss vss nmos_lvt l=20n nfin=2
+ND4 dr dri vdd vdd pmos_lvt l=20n nfin=2
+ND5 drb dr vss vss nmos_lvt l=20n nfin=2
+ND6 drb dr vdd vdd pmos_lvt l=20n nfin=2
+ND7 dfi do2 vss vss nmos_lvt l=20n nfin=1
+ND8 dfi do2 vdd vdd pmos_lvt l=20n nfin=1
+ND9 df dfi vss vss nmos_lvt l=20n nfin=2
+ND10 df dfi vdd vdd pmos_lvt l=20n nfin=2
+ND11 dfb df vss vss nmos_lvt l=20n nfin=2
+ND12 dfb df vdd vdd pmos_lvt l=20n nfin=2
+
+* ---- sample registers: double-edge flip-flops on the data clocks, one for each of a1,
+* a2 and b (each a square wave 125 ps wide, easy to sample near a boundary of the rule;
+* sampling their combination instead left a pulse of 31 ps at most, which the latch could
+* not take at ss). Latch a of each is open while dr is low and closes on drb's fall: it
+* takes its input at rising data edges; latch b the same on df: falling data edges. The
+* latch that holds drives the output, the inverse of the sample:
+*   y1 = not a1(edge), y2 = not a2(edge), yb0 = not b(edge).
+* Minimum transmission gates and inverters (one or two gates of load each) ----
+NS11 a1 drb rS1a vss nmos_lvt l=20n nfin=1
+NS12 a1 dr rS1a vdd pmos_lvt l=20n nfin=1
+NS13 rS1ab rS1a vss vss nmos_lvt l=20n nfin=1
+NS14 rS1ab rS1a vdd vdd pmos_lvt l=20n nfin=1
+NS15 rS1af rS1ab vss vss nmos_lvt l=20n nfin=1
+NS16 rS1af rS1ab vdd vdd pmos_lvt l=20n nfin=1
+NS17 rS1af dr rS1a vss nmos_lvt l=20n nfin=1
+NS18 rS1af drb rS1a vdd pmos_lvt l=20n nfin=1
+NS19 a1 dfb rS1b vss nmos_lvt l=20n nfin=1
+NS110 a1 df rS1b vdd pmos_lvt l=20n nfin=1
+NS111 rS1bb rS1b vss vss nmos_lvt l=20n nfin=1
+NS112 rS1bb rS1b vdd vdd pmos_lvt l=20n nfin=1
+NS113 rS1bf rS1bb vss vss nmos_lvt l=20n nfin=1
+NS114 rS1bf rS1bb vdd vdd pmos_lvt l=20n nfin=1
+NS115 rS1bf df rS1b vss nmos_lvt l=20n nfin=1
+NS116 rS1bf dfb rS1b vdd pmos_lvt l=20n nfin=1
+NS117 rS1ab dr y1 vss nmos_lvt l=20n nfin=1
+NS118 rS1ab drb y1 vdd pmos_lvt l=20n nfin=1
+NS119 rS1bb df y1 vss nmos_lvt l=20n nfin=1
+NS120 rS1bb dfb y1 vdd pmos_lvt l=20n nfin=1
+NS21 a2 drb rS2a vss nmos_lvt l=20n nfin=1
+NS22 a2 dr rS2a vdd pmos_lvt l=20n nfin=1
+NS23 rS2ab rS2a vss vss nmos_lvt l=20n nfin=1
+NS24 rS2ab rS2a vdd vdd pmos_lvt l=20n nfin=1
+NS25 rS2af rS2ab vss vss nmos_lvt l=20n nfin=1
+NS26 rS2af rS2ab vdd vdd pmos_lvt l=20n nfin=1
+NS27 rS2af dr rS2a vss nmos_lvt l=20n nfin=1
+NS28 rS2af drb rS2a vdd pmos_lvt l=20n nfin=1
+NS29 a2 dfb rS2b vss nmos_lvt l=20n nfin=1
+NS210 a2 df rS2b vdd pmos_lvt l=20n nfin=1
+NS211 rS2bb rS2b vss vss nmos_lvt l=20n nfin=1
+NS212 rS2bb rS2b vdd vdd pmos_lvt l=20n nfin=1
+NS213 rS2bf rS2bb vss vss nmos_lvt l=20n nfin=1
+NS214 rS2bf rS2bb vdd vdd pmos_lvt l=20n nfin=1
+NS215 rS2bf df rS2b vss nmos_lvt l=20n nfin=1
+NS216 rS2bf dfb rS2b vdd pmos_lvt l=20n nfin=1
+NS217 rS2ab dr y2 vss nmos_lvt l=20n nfin=1
+NS218 rS2ab drb y2 vdd pmos_lvt l=20n nfin=1
+NS219 rS2bb df y2 vss nmos_lvt l=20n nfin=1
+NS220 rS2bb dfb y2 vdd pmos_lvt l=20n nfin=1
+NS31 b drb rS3a vss nmos_lvt l=20n nfin=1
+NS32 b dr rS3a vdd pmos_lvt l=20n nfin=1
+NS33 rS3ab rS3a vss vss nmos_lvt l=20n nfin=1
+NS34 rS3ab rS3a vdd vdd pmos_lvt l=20n nfin=1
+NS35 rS3af rS3ab vss vss nmos_lvt l=20n nfin=1
+NS36 rS3af rS3ab vdd vdd pmos_lvt l=20n nfin=1
+NS37 rS3af dr rS3a vss nmos_lvt l=20n nfin=1
+NS38 rS3af drb rS3a vdd pmos_lvt l=20n nfin=1
+NS39 b dfb rS3b vss nmos_lvt l=20n nfin=1
+NS310 b df rS3b vdd pmos_lvt l=20n nfin=1
+NS311 rS3bb rS3b vss vss nmos_lvt l=20n nfin=1
+NS312 rS3bb rS3b vdd vdd pmos_lvt l=20n nfin=1
+NS313 rS3bf rS3bb vss vss nmos_lvt l=20n nfin=1
+NS314 rS3bf rS3bb vdd vdd pmos_lvt l=20n nfin=1
+NS315 rS3bf df rS3b vss nmos_lvt l=20n nfin=1
+NS316 rS3bf dfb rS3b vdd pmos_lvt l=20n nfin=1
+NS317 rS3ab dr yb0 vss nmos_lvt l=20n nfin=1
+NS318 rS3ab drb yb0 vdd pmos_lvt l=20n nfin=1
+NS319 rS3bb df yb0 vss nmos_lvt l=20n nfin=1
+NS320 rS3bb dfb yb0 vdd pmos_lvt l=20n nfin=1
+* ---- the rule from the samples: xq = not(b0.y2 + yb0.y1) = b ? a2 : a1 = a XOR b, the
+* rule's cksel (b0 = not yb0). AOI22 with 2-fin stacks ----
+NX9 b0 yb0 vss vss nmos_lvt l=20n nfin=1
+NX10 b0 yb0 vdd vdd pmos_lvt l=20n nfin=1
+NX1 xq b0 xs1 vss nmos_lvt l=20n nfin=2
+NX2 xs1 y2 vss vss nmos_lvt l=20n nfin=2
+NX3 xq yb0 xs2 vss nmos_lvt l=20n nfin=2
+NX4 xs2 y1 vss vss nmos_lvt l=20n nfin=2
+NX5 xp1 b0 vdd vdd pmos_lvt l=20n nfin=2
+NX6 xp1 y2 vdd vdd pmos_lvt l=20n nfin=2
+NX7 xq yb0 xp1 vdd pmos_lvt l=20n nfin=2
+NX8 xq y1 xp1 vdd pmos_lvt l=20n nfin=2
+
+* ---- hold multiplexer: dd = cps_en ? xq : cksel (the select register reloads its own
+* output when off) ----
+NH1 xq cps_en dd vss nmos_lvt l=20n nfin=1
+NH2 xq enb dd vdd pmos_lvt l=20n nfin=1
 NH3 cksel enb dd vss nmos_lvt l=20n nfin=1
 NH4 cksel cps_en dd vdd pmos_lvt l=20n nfin=1
 
-* ---- select register: a third double-edge flip-flop on the data clock delayed by twelve
-* inverters (~65 ps: registers A and B plus the XOR settle in ~35 ps; the next data edge
-* comes 125 ps later), so cksel never carries the XOR's glitch when both samples flip on
-* one edge. Minimum inverters: the delay tracks the registers' over the corners ----
-NC1 c1 dk vss vss nmos_lvt l=20n nfin=1
-NC2 c1 dk vdd vdd pmos_lvt l=20n nfin=1
+* ---- select register: a third double-edge flip-flop on the rising-data clock delayed by
+* six minimum inverters (~35 ps: xq settles ~15 ps after dr or df; the next data edge
+* comes 125 ps later), so cksel changes once per decision. It loads on both edges of dr;
+* dr's rise follows rising data edges, its (slower) fall follows falling ones ----
+NC1 c1 dr vss vss nmos_lvt l=20n nfin=1
+NC2 c1 dr vdd vdd pmos_lvt l=20n nfin=1
 NC3 c2 c1 vss vss nmos_lvt l=20n nfin=1
 NC4 c2 c1 vdd vdd pmos_lvt l=20n nfin=1
 NC5 c3 c2 vss vss nmos_lvt l=20n nfin=1
@@ -168,39 +283,28 @@ NC9 c5 c4 vss vss nmos_lvt l=20n nfin=1
 NC10 c5 c4 vdd vdd pmos_lvt l=20n nfin=1
 NC11 c6 c5 vss vss nmos_lvt l=20n nfin=1
 NC12 c6 c5 vdd vdd pmos_lvt l=20n nfin=1
-NC13 c7 c6 vss vss nmos_lvt l=20n nfin=1
-NC14 c7 c6 vdd vdd pmos_lvt l=20n nfin=1
-NC15 c8 c7 vss vss nmos_lvt l=20n nfin=1
-NC16 c8 c7 vdd vdd pmos_lvt l=20n nfin=1
-NC17 c9 c8 vss vss nmos_lvt l=20n nfin=1
-NC18 c9 c8 vdd vdd pmos_lvt l=20n nfin=1
-NC19 c10 c9 vss vss nmos_lvt l=20n nfin=1
-NC20 c10 c9 vdd vdd pmos_lvt l=20n nfin=1
-NC21 c11 c10 vss vss nmos_lvt l=20n nfin=1
-NC22 c11 c10 vdd vdd pmos_lvt l=20n nfin=1
-NC23 c12 c11 vss vss nmos_lvt l=20n nfin=1
-NC24 c12 c11 vdd vdd pmos_lvt l=20n nfin=1
-NSF1 dd c11 sfa vss nmos_lvt l=20n nfin=1
-NSF2 dd c12 sfa vdd pmos_lvt l=20n nfin=1
+NSF1 dd c5 sfa vss nmos_lvt l=20n nfin=1
+NSF2 dd c6 sfa vdd pmos_lvt l=20n nfin=1
 NSF3 sfab sfa vss vss nmos_lvt l=20n nfin=1
 NSF4 sfab sfa vdd vdd pmos_lvt l=20n nfin=1
 NSF5 sfaf sfab vss vss nmos_lvt l=20n nfin=1
 NSF6 sfaf sfab vdd vdd pmos_lvt l=20n nfin=1
-NSF7 sfaf c12 sfa vss nmos_lvt l=20n nfin=1
-NSF8 sfaf c11 sfa vdd pmos_lvt l=20n nfin=1
-NSF9 dd c12 sfb vss nmos_lvt l=20n nfin=1
-NSF10 dd c11 sfb vdd pmos_lvt l=20n nfin=1
+NSF7 sfaf c6 sfa vss nmos_lvt l=20n nfin=1
+NSF8 sfaf c5 sfa vdd pmos_lvt l=20n nfin=1
+NSF9 dd c6 sfb vss nmos_lvt l=20n nfin=1
+NSF10 dd c5 sfb vdd pmos_lvt l=20n nfin=1
 NSF11 sfbb sfb vss vss nmos_lvt l=20n nfin=1
 NSF12 sfbb sfb vdd vdd pmos_lvt l=20n nfin=1
 NSF13 sfbf sfbb vss vss nmos_lvt l=20n nfin=1
 NSF14 sfbf sfbb vdd vdd pmos_lvt l=20n nfin=1
-NSF15 sfbf c11 sfb vss nmos_lvt l=20n nfin=1
-NSF16 sfbf c12 sfb vdd pmos_lvt l=20n nfin=1
-NSF17 sfab c12 y vss nmos_lvt l=20n nfin=1
-NSF18 sfab c11 y vdd pmos_lvt l=20n nfin=1
-NSF19 sfbb c11 y vss nmos_lvt l=20n nfin=1
-NSF20 sfbb c12 y vdd pmos_lvt l=20n nfin=1
-* output driver: nfin 2/2 for the mux's two TG gates, the hold gate and the lane's wire
+NSF15 sfbf c5 sfb vss nmos_lvt l=20n nfin=1
+NSF16 sfbf c6 sfb vdd pmos_lvt l=20n nfin=1
+NSF17 sfab c6 y vss nmos_lvt l=20n nfin=1
+NSF18 sfab c5 y vdd pmos_lvt l=20n nfin=1
+NSF19 sfbb c5 y vss nmos_lvt l=20n nfin=1
+NSF20 sfbb c6 y vdd pmos_lvt l=20n nfin=1
+* output driver: y = not dd(edge), cksel = not y = dd(edge); nfin 2/2 for the mux's two TG
+* gates, the hold gate and the lane's wire
 NO1 cksel y vss vss nmos_lvt l=20n nfin=2
 NO2 cksel y vdd vdd pmos_lvt l=20n nfin=2
 
@@ -218,63 +322,88 @@ Cw10 cksel vss {0.15f*wire}
 Cw11 vdd vss {0.15f*wire}
 Cw12 vss vss {0.15f*wire}
 Cw13 enb vss {0.15f*wire}
-Cw14 dm vss {0.15f*wire}
-Cw15 dcs vss {0.15f*wire}
-Cw16 do vss {0.15f*wire}
-Cw17 dsw vss {0.15f*wire}
-Cw18 d1 vss {0.15f*wire}
-Cw19 d2 vss {0.15f*wire}
-Cw20 dkb vss {0.15f*wire}
-Cw21 dk vss {0.15f*wire}
-Cw22 qm vss {0.15f*wire}
-Cw23 qcs vss {0.15f*wire}
-Cw24 qo vss {0.15f*wire}
-Cw25 qsw vss {0.15f*wire}
-Cw26 a vss {0.15f*wire}
-Cw27 rm vss {0.15f*wire}
-Cw28 rcs vss {0.15f*wire}
-Cw29 ro vss {0.15f*wire}
-Cw30 rsw vss {0.15f*wire}
-Cw31 bb vss {0.15f*wire}
-Cw32 b vss {0.15f*wire}
-Cw33 saa vss {0.15f*wire}
-Cw34 saab vss {0.15f*wire}
-Cw35 saaf vss {0.15f*wire}
-Cw36 sab vss {0.15f*wire}
-Cw37 sabb vss {0.15f*wire}
-Cw38 sabf vss {0.15f*wire}
-Cw39 ya vss {0.15f*wire}
-Cw40 sba vss {0.15f*wire}
-Cw41 sbab vss {0.15f*wire}
-Cw42 sbaf vss {0.15f*wire}
-Cw43 sbb vss {0.15f*wire}
-Cw44 sbbb vss {0.15f*wire}
-Cw45 sbbf vss {0.15f*wire}
-Cw46 yb vss {0.15f*wire}
-Cw47 ra vss {0.15f*wire}
-Cw48 rb vss {0.15f*wire}
-Cw49 x vss {0.15f*wire}
-Cw50 xs1 vss {0.15f*wire}
-Cw51 xs2 vss {0.15f*wire}
-Cw52 xp1 vss {0.15f*wire}
-Cw53 dd vss {0.15f*wire}
-Cw54 c1 vss {0.15f*wire}
-Cw55 c2 vss {0.15f*wire}
-Cw56 c3 vss {0.15f*wire}
-Cw57 c4 vss {0.15f*wire}
-Cw58 c5 vss {0.15f*wire}
-Cw59 c6 vss {0.15f*wire}
-Cw60 c7 vss {0.15f*wire}
-Cw61 c8 vss {0.15f*wire}
-Cw62 c9 vss {0.15f*wire}
-Cw63 c10 vss {0.15f*wire}
-Cw64 c11 vss {0.15f*wire}
-Cw65 c12 vss {0.15f*wire}
-Cw66 sfa vss {0.15f*wire}
-Cw67 sfab vss {0.15f*wire}
-Cw68 sfaf vss {0.15f*wire}
-Cw69 sfb vss {0.15f*wire}
-Cw70 sfbb vss {0.15f*wire}
-Cw71 sfbf vss {0.15f*wire}
-Cw72 y vss {0.15f*wire}
+Cw14 rt vss {0.15f*wire}
+Cw15 nr vss {0.15f*wire}
+Cw16 san vss {0.15f*wire}
+Cw17 sas vss {0.15f*wire}
+Cw18 sap vss {0.15f*wire}
+Cw19 mn vss {0.15f*wire}
+Cw20 ms vss {0.15f*wire}
+Cw21 mp vss {0.15f*wire}
+Cw22 bn vss {0.15f*wire}
+Cw23 bs vss {0.15f*wire}
+Cw24 bp vss {0.15f*wire}
+Cw25 cam vss {0.15f*wire}
+Cw26 cas vss {0.15f*wire}
+Cw27 ao vss {0.15f*wire}
+Cw28 ccm vss {0.15f*wire}
+Cw29 ccs vss {0.15f*wire}
+Cw30 ao2 vss {0.15f*wire}
+Cw31 a1b vss {0.15f*wire}
+Cw32 a1 vss {0.15f*wire}
+Cw33 a2b vss {0.15f*wire}
+Cw34 a2 vss {0.15f*wire}
+Cw35 sbn vss {0.15f*wire}
+Cw36 sbs vss {0.15f*wire}
+Cw37 sbp vss {0.15f*wire}
+Cw38 cbm vss {0.15f*wire}
+Cw39 cbs vss {0.15f*wire}
+Cw40 ro vss {0.15f*wire}
+Cw41 bb vss {0.15f*wire}
+Cw42 b vss {0.15f*wire}
+Cw43 sdn vss {0.15f*wire}
+Cw44 sds vss {0.15f*wire}
+Cw45 sdp vss {0.15f*wire}
+Cw46 cdm vss {0.15f*wire}
+Cw47 cds vss {0.15f*wire}
+Cw48 do vss {0.15f*wire}
+Cw49 cem vss {0.15f*wire}
+Cw50 ces vss {0.15f*wire}
+Cw51 do2 vss {0.15f*wire}
+Cw52 dri vss {0.15f*wire}
+Cw53 dr vss {0.15f*wire}
+Cw54 drb vss {0.15f*wire}
+Cw55 dfi vss {0.15f*wire}
+Cw56 df vss {0.15f*wire}
+Cw57 dfb vss {0.15f*wire}
+Cw58 rS1a vss {0.15f*wire}
+Cw59 rS1ab vss {0.15f*wire}
+Cw60 rS1af vss {0.15f*wire}
+Cw61 rS1b vss {0.15f*wire}
+Cw62 rS1bb vss {0.15f*wire}
+Cw63 rS1bf vss {0.15f*wire}
+Cw64 y1 vss {0.15f*wire}
+Cw65 rS2a vss {0.15f*wire}
+Cw66 rS2ab vss {0.15f*wire}
+Cw67 rS2af vss {0.15f*wire}
+Cw68 rS2b vss {0.15f*wire}
+Cw69 rS2bb vss {0.15f*wire}
+Cw70 rS2bf vss {0.15f*wire}
+Cw71 y2 vss {0.15f*wire}
+Cw72 rS3a vss {0.15f*wire}
+Cw73 rS3ab vss {0.15f*wire}
+Cw74 rS3af vss {0.15f*wire}
+Cw75 rS3b vss {0.15f*wire}
+Cw76 rS3bb vss {0.15f*wire}
+Cw77 rS3bf vss {0.15f*wire}
+Cw78 yb0 vss {0.15f*wire}
+Cw79 b0 vss {0.15f*wire}
+Cw80 xq vss {0.15f*wire}
+Cw81 xs1 vss {0.15f*wire}
+Cw82 xs2 vss {0.15f*wire}
+Cw83 xp1 vss {0.15f*wire}
+Cw84 dd vss {0.15f*wire}
+Cw85 c1 vss {0.15f*wire}
+Cw86 c2 vss {0.15f*wire}
+Cw87 c3 vss {0.15f*wire}
+Cw88 c4 vss {0.15f*wire}
+Cw89 c5 vss {0.15f*wire}
+Cw90 c6 vss {0.15f*wire}
+Cw91 sfa vss {0.15f*wire}
+Cw92 sfab vss {0.15f*wire}
+Cw93 sfaf vss {0.15f*wire}
+Cw94 sfb vss {0.15f*wire}
+Cw95 sfbb vss {0.15f*wire}
+Cw96 sfbf vss {0.15f*wire}
+Cw97 y vss {0.15f*wire}
 .ends cps_sel

@@ -24,11 +24,12 @@
 * d0 is always an odd-latch bit. The byte boundary against the sent data is set by the start
 * states of the 4->2 and 2->1 dividers (4 choices, 2 bits apart); the logic aligns.
 * The dividers' rst pins are tied to vss: they start by themselves (div2.sp).
-* Measured (benches/decks/demux_tt.sp, PRBS7, 1 fF on each d, 2 fF on clk_word): d changes
-* 510-515 ps after each clk_word edge at tt (513-523 ps at ss), so 485 ps (478 ps at ss) clear
-* of the next; 0 bit errors; 0.087 mA at tt (0.074 mA at ss); a quarter-period swap of ckrec
-* (one 62.5 ps half-cycle) costs no bit and no divider slip, and moves one clk_word edge by
-* 62.5 ps (margin 424 ps at tt, 416 ps at ss across it).
+* Measured (demux_timing deck, PRBS7, 1 fF on each d, 2 fF on clk_word; with the 24-fin
+* cml2cmos of design review L1): every d transition at least 485.7 / 478.1 / 489.4 ps from a
+* clk_word edge at tt / ss / ff; 0 bit errors; 0.187 / 0.154 / 0.261 mA (0.087 / 0.074 at
+* tt / ss with the 2-fin converters); a quarter-period swap of ckrec (one 62.5 ps
+* half-cycle) costs no bit and no divider slip, and moves one clk_word edge by ~65 ps
+* (margin 423.7 / 416.3 / 427.9 ps across it).
 .subckt demux evp evn odp odn ckp ckn d0 d1 d2 d3 d4 d5 d6 d7 clk_word vdd vss
 * converters: the same cell on clock and data, so their delays cancel in the sampling
 Xcev evp evn ev vdd vss cml2cmos

@@ -3,39 +3,55 @@
 *
 * Why CMOS: a CML Gilbert XOR is three high (tail, lower pair, upper pairs) and does not
 * fit at 0.665 V with inputs at vdd - 0.15 V. So each CML input goes through its own
-* current-mirror comparator (differential in, rail-to-rail out, no bias line needed) and
-* two inverters, and static CMOS gates make y = a xor b and yb = xnor. The comparator trips
-* at a = ab whatever the common mode, which matters here: a latch's output sits near
-* vdd - 0.06 V with ~0.1 V of swing while it tracks, and near vdd - 0.18 V with full swing
-* while it holds. Both inputs see identical paths, so the pulse width at y is the time
-* between the a and b crossings (linear in phase); what is left of a-versus-b skew
+* comparator (NMOS pair into a PMOS mirror with a self-biased tail, as in cml2cmos: no
+* bias line) and two inverters, and static CMOS gates make y = a xor b and yb = xnor. The
+* comparator trips at a = ab whatever the common mode, which matters here: a latch's
+* output swings about +-0.35 V around vdd - 0.17 V while it tracks a full input, and
+* holds +-0.35 V around vdd - 0.18 V.
+* Offset (design review L1): the comparators were 2-fin devices, ~43 mV input-referred
+* sigma (comparator_offset deck), against the latches' swing; now ~11 mV (sizes below).
+* Both inputs see identical paths, so the pulse width at y is the time between the a and b
+* crossings (linear in phase); what is left of a-versus-b skew
 * cancels because detector pulses start alternately on a and on b.
 *
 * Levels as built: a/ab, b/bb CML (0.3 to 0.7 V); y, yb CMOS 0 / vdd into chargepump.
-* Current: ~0.2 mA at tt (two comparators ~45 uA a branch, plus switching).
+* Current: 0.14 mA at tt with both comparators at balance (comparator_offset, i_xor_ma;
+* 0.11 mA at ss, 0.21 mA at ff), plus switching. Checked in the detector (pd_gain deck,
+* pd with pump, ideal clock and data): gain 0.39 / 0.31 / 0.51 uA/ps, lock point -0.2 /
+* +0.9 / -1.1 ps at tt / ss / ff.
 .subckt pd_xor a ab b bb y yb vdd vss
-* --- comparator for a: NA1 pulls oa by a, NPA1 mirrors ab's current from the diode NPA2.
-* NMOS rvt 2 fins: ~35 uA at 0.55 V in, ~55 uA at 0.65 V (the tracking latch's level).
-* PMOS slvt 4 fins: the diode then needs only Vsg ~0.3 V, so ma (and the idle oa) sit
-* near 0.35 V, at the inverter's trip point, and NA2 stays saturated like NA1 (a smaller
-* PMOS pushed ma to 0.15 V and the comparator would not flip on a 0.13 V input).
-NA1 oa a vss vss nmos_rvt l=20n nfin=2
-NA2 ma ab vss vss nmos_rvt l=20n nfin=2
-NPA2 ma ma vdd vdd pmos_slvt l=20n nfin=4
-NPA1 oa ma vdd vdd pmos_slvt l=20n nfin=4
+* --- comparator for a: NMOS pair into a PMOS mirror, self-biased tail (as cml2cmos):
+* NA2 (gate ab) feeds the diode NPA2, NA1 (gate a) the mirror side oa, so oa = not a.
+* The tail NTA's gate is the diode node ma: if the current grows, ma falls
+* and pulls it back; no bias line. Sizes for sigma (design review L1), from the
+* comparator_offset deck (+10 mV on each device in turn, 30 mV/sqrt(nfin) a device):
+* NA1/NA2 lvt 24 fins: 6.1 mV a device, input shift ~1.0 per volt;
+* NPA1/NPA2 lvt 24 fins: 6.1 mV a device, ~0.8 per volt (gm_p / gm_n);
+* inverter and tail: < 1 mV. Input-referred sigma 11.3 mV at tt, 11.1 at ss, 11.4 at ff
+* (figure xor_sigma_mv; at tt per device: 6.1, 6.1, 5.2, 4.9 mV; tail 0.2; inverter 0.7
+* and 0.6).
+* NTA 6 fins: the tail current that the mirror's diode level gives (i_xor_ma above).
+NA1 oa a ta vss nmos_lvt l=20n nfin=24
+NA2 ma ab ta vss nmos_lvt l=20n nfin=24
+NPA2 ma ma vdd vdd pmos_lvt l=20n nfin=24
+NPA1 oa ma vdd vdd pmos_lvt l=20n nfin=24
+NTA ta ma vss vss nmos_lvt l=20n nfin=6
 * --- comparator for b, identical
-NB1 ob b vss vss nmos_rvt l=20n nfin=2
-NB2 mb bb vss vss nmos_rvt l=20n nfin=2
-NPB2 mb mb vdd vdd pmos_slvt l=20n nfin=4
-NPB1 ob mb vdd vdd pmos_slvt l=20n nfin=4
+NB1 ob b tb vss nmos_lvt l=20n nfin=24
+NB2 mb bb tb vss nmos_lvt l=20n nfin=24
+NPB2 mb mb vdd vdd pmos_lvt l=20n nfin=24
+NPB1 ob mb vdd vdd pmos_lvt l=20n nfin=24
+NTB tb mb vss vss nmos_lvt l=20n nfin=6
 * --- restoring inverters: a1 = a, a2 = not a (and b1, b2); 2+2 fins each: a1 drives the
-* second inverter and four XOR gates (~0.6 fF), a2 four XOR gates; oa sees 0.2 fF
-NIA1N a1 oa vss vss nmos_lvt l=20n nfin=2
-NIA1P a1 oa vdd vdd pmos_lvt l=20n nfin=2
+* second inverter and four XOR gates (~0.6 fF), a2 four XOR gates. The first inverter is
+* pmos_slvt 3 over nmos_rvt 2: its trip sits near the mirror's balance level (ma, ~0.43 V
+* at tt), so the comparator's own offset stays ~1 mV (lvt 2/2 tripped at ~0.35 V: -6 mV)
+NIA1N a1 oa vss vss nmos_rvt l=20n nfin=2
+NIA1P a1 oa vdd vdd pmos_slvt l=20n nfin=3
 NIA2N a2 a1 vss vss nmos_lvt l=20n nfin=2
 NIA2P a2 a1 vdd vdd pmos_lvt l=20n nfin=2
-NIB1N b1 ob vss vss nmos_lvt l=20n nfin=2
-NIB1P b1 ob vdd vdd pmos_lvt l=20n nfin=2
+NIB1N b1 ob vss vss nmos_rvt l=20n nfin=2
+NIB1P b1 ob vdd vdd pmos_slvt l=20n nfin=3
 NIB2N b2 b1 vss vss nmos_lvt l=20n nfin=2
 NIB2P b2 b1 vdd vdd pmos_lvt l=20n nfin=2
 * --- y = a xor b (static CMOS)
@@ -82,4 +98,6 @@ CW20 yn1 vss {0.15f*wire}
 CW21 yn2 vss {0.15f*wire}
 CW22 yp1 vss {0.15f*wire}
 CW23 yp2 vss {0.15f*wire}
+CW24 ta vss {0.15f*wire}
+CW25 tb vss {0.15f*wire}
 .ends pd_xor

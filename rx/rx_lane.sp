@@ -16,16 +16,19 @@
 *           the Architecture's 30 to 50 MHz is open (a margins item of the corners' issue).
 *   cp_n  = 2: Icp = 25 uA; with R = 700 ohm the ERR pulse (2 Icp) steps vctrl by 35 mV,
 *           ~1.4 % of frequency at 8.2 GHz/V, and the pump stays centred (chargepump).
-*   lt_lsb = 0.314: the latch trims' LSB in the trim DAC's units, from the latch's
-*           measured uA per mV so that one code is <= 1.5 mV at the latch input
-*           (Architecture, block table).
+*   lt_lsb = 1.7: the latch trims' code-1 current in uA at tt (trim_dac's lsb). The
+*           latch needs 1.23 / 0.78 / 1.71 uA per mV at tt / ss / ff (latch_trim deck),
+*           so a step averages 1.50 / 1.78 / 1.47 mV at the latch input and 31 codes
+*           reach 47.4 / 55.5 / 46.2 mV (Architecture, block table: LSB <= 1.5 mV, range
+*           >= 46 mV; the window is ~1 % wide against a ~20 % spread of the latch's uA per
+*           mV over the corners, so ss's step is 1.78 mV: listed in the datasheet).
 * vhold, where lf_hold parks vctrl, is vco_tune's own reference (ring port vhold): no
 * ideal source and no port.
 .subckt rx_lane padp padn vdd vss band0 band1 band2 band3 band4
 + ctrim_s ctrim0 ctrim1 ctrim2 ctrim3 ctrim4 etrim_s etrim0 etrim1 etrim2 etrim3 etrim4
 + otrim_s otrim0 otrim1 otrim2 otrim3 otrim4 cal_en cps_en lf_hold
 + d0 d1 d2 d3 d4 d5 d6 d7 clk_word cksel vctrl
-+ params: lf_r=700 lf_c1=27p lf_c2=1p cp_n=2 lt_lsb=0.314
++ params: lf_r=700 lf_c1=27p lf_c2=1p cp_n=2 lt_lsb=1.7
 Xbias nb_cml nb_vco nb_cp vdd vss bias_gen
 Xterm padp padn inp inn vcm cal_en vdd vss rx_term
 Xctle inp inn dp dn ctrim_s ctrim0 ctrim1 ctrim2 ctrim3 ctrim4 nb_cml vdd vss ctle
