@@ -27,7 +27,7 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 channel: setup
-	$(PY) channel/stripline.py
+	$(PY) -m channel.stripline
 
 rtl:
 	@mkdir -p build
@@ -37,7 +37,7 @@ lane: setup
 	@mkdir -p build
 	set -o pipefail; signoff sim signoff/rx.toml lane --corner tt --at near_aggressor=0 \
 	  --out build/signoff/lane | tee build/lane_tt.txt
-	$(PY) -m benches.plots build/signoff/lane/spec/lane/tt docs/plots
+	$(PY) -m benches.plots build/signoff/lane/spec/lane/tt_near_aggressor_0.0 docs/plots
 
 test: setup
 	@mkdir -p build

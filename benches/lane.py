@@ -3,12 +3,18 @@
     python3 -m benches.lane
 
 1. Start: the ring's frequency with the lane's loads is measured at this corner over
-   band codes and vctrl (deck ring_curve); model/vco.py picks band and vctrl for 4.000 GHz.
+   band codes at mid vctrl (one short deck ring_curve a band that the bisection visits)
+   and over vctrl on the chosen band (one deck, vctrl stepped); model/vco.py picks band
+   and vctrl for 4.000 GHz.
 2. The whole deck (deck lane: sources, channel, coupling, rx_lane) runs closed-loop with
    selection off for NBITS bits.
 3. Figures, as the Specification, Part 2 defines them: eye_height_mv, eye_width_ui,
    energy_pj_per_bit, bit_errors, bits_checked, phase_drift_ps, word_margin_ps; and for
    the review (finding R4) settle_bit and start_ferr_pct.
+
+Designer's knobs, read only outside signoff (under signoff each must be unset): ARA_NBITS
+(bits simulated), ARA_SOLVER (klu or sparse), ARA_BEHAVIOURAL (stand-in cells), and the
+stimulus knobs of benches/sources.py (aggressor seed and offset, near-end seed, ppm).
 """
 import os
 import sys
@@ -23,7 +29,17 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 DECKS = HERE / "decks" / "lane"
 
-NBITS = 1100               # Architecture, "Budgets": at most 1100 simulated bits a corner
+# Bits simulated (design review L6): counting starts 6 ns (the demultiplexer's pipeline)
+# after the settle edge and needs 64 word-clock edges (>= 508 bits, four PRBS7 periods);
+# the first edge is read 4 ns after the idle. With 960 bits the run ends at 122.1 ns, so
+# a settle up to edge 366 still counts >= 508 bits (tt settled at 111 with rx/ as of
+# 2026-12-20 12:13; 322 / 235 / 145 at tt / ss / ff in the signoff run at 22c9344),
+# inside the Architecture's settle budget of 400 bits and run budget of 1000 bits.
+NBITS = 960
+# Linear solver of the lane deck: ngspice's default, Sparse 1.3. KLU (ARA_SOLVER=klu) was
+# tried beside Sparse on the same deck at tt (design review L6) and stopped unfinished
+# after 33 CPU-minutes; its effect on the eye is not shown under 2 %, so it is not kept.
+SOLVER = "sparse"
 F_TARGET = 4.0e9
 SETTLE_WINDOW = 128        # bits: counting starts once the phase drifts < 1 ps over 128 bits
 SETTLE_PS = 1.0
@@ -70,18 +86,53 @@ def _ic_ring(prefix, vdd, ov):
     return " ".join(lines)
 
 
-def ring_freq(rd, code, vctrl, c, ov):
-    body = (DECKS / "ring_curve.sp").read_text()
+RING_T0 = 0.15e-9          # first crossing read at a held level (the op starts the ring)
+RING_HOLD = 2.2e-9         # a band point: ~8 periods at 4 GHz, 5 at the lowest band
+SWEEP_HOLD = 1.2e-9        # a vctrl level of the sweep: >= 3 periods read at 3.4 GHz
+SWEEP_SETTLE = 0.3e-9      # after each 30 ps step of vctrl, before periods are read
+
+
+def _ring_deck(rd, name, code, vctrl_src, tstop, c, ov):
     band = "\n".join(f"Vb{i} b{i} 0 {c['vdd'] if (code >> i) & 1 else 0}" for i in range(5))
-    body = (body.replace("@VCTRL@", f"{vctrl:.4f}").replace("@BAND@", band)
-            .replace("@IC@", _ic_ring("xring", c["vdd"], ov))
-            .replace("@TSTOP@", "5n").replace("@R1@", "4").replace("@R2@", "10"))
-    name = f"ring_b{code:02d}_v{int(round(vctrl*1000)):03d}"
+    body = spice.deck_text("lane", "ring_curve", VCTRL=vctrl_src, BAND=band,
+                           IC=_ic_ring("xring", c["vdd"], ov), TSTOP=f"{tstop:.4e}")
     d = spice.write_deck(rd, name, body, parents=["ring"], overrides=ov)
-    f, _, cpu = spice.run(rd, d)
-    if "f_ghz" not in f:
-        raise spice.SimError(f"{name}: ring did not oscillate")
-    return f["f_ghz"] * 1e9, cpu
+    _, _, cpu = spice.run(rd, d)
+    w = spice.read_wrdata(rd / "ring.dat")
+    return _crossings(w["time"], w["vi"], 0.0, +1), cpu
+
+
+def _freq(tc, a, b, what):
+    x = tc[(tc >= a) & (tc <= b)]
+    if len(x) < 3:
+        raise spice.SimError(f"{what}: ring did not oscillate ({len(x)} rising crossings)")
+    return (len(x) - 1) / (x[-1] - x[0])
+
+
+def ring_freq(rd, code, vctrl, c, ov):
+    """Frequency of one band at one held vctrl."""
+    name = f"ring_b{code:02d}_v{int(round(vctrl*1000)):03d}"
+    tc, cpu = _ring_deck(rd, name, code, f"{vctrl:.4f}", RING_HOLD, c, ov)
+    return _freq(tc, RING_T0, RING_HOLD, name), cpu
+
+
+def ring_sweep(rd, code, levels, c, ov):
+    """Frequencies of one band at several vctrl levels in one deck (vctrl stepped)."""
+    pts, t = [], 0.0
+    for k, v in enumerate(levels):
+        if k:
+            pts.append((t + 30e-12, v))
+        else:
+            pts.append((0.0, v))
+        t += SWEEP_HOLD
+        pts.append((t, v))
+    pwl = "PWL(" + " ".join(f"{a:.4e} {v:.4f}" for a, v in pts) + ")"
+    tc, cpu = _ring_deck(rd, f"ring_b{code:02d}_sweep", code, pwl, t, c, ov)
+    out = []
+    for k, v in enumerate(levels):
+        a = k * SWEEP_HOLD + (SWEEP_SETTLE if k else RING_T0)
+        out.append(_freq(tc, a, (k + 1) * SWEEP_HOLD, f"ring band {code} at vctrl {v:.3f}"))
+    return out, cpu
 
 
 def start_point(rd, c, ov):
@@ -99,14 +150,31 @@ def start_point(rd, c, ov):
     vmid = c["vdd"] / 2
     code = vco_model.pick_band(lambda b: meas(b, vmid), F_TARGET)
     vpts = vco_model.vctrl_points(c["vdd"])
-    curve = [(v, meas(code, v)) for v in vpts]
+    rest = [v for v in vpts if (code, round(v, 4)) not in cache]
+    fs, dc = ring_sweep(rd, code, rest, c, ov)
+    cpu += dc
+    cache.update({(code, round(v, 4)): f for v, f in zip(rest, fs)})
+    curve = [(v, cache[(code, round(v, 4))]) for v in vpts]
     vc = vco_model.vctrl_for(curve, F_TARGET)
     return code, vc, curve, cpu
+
+
+def _knob(name):
+    """A designer's knob: None under signoff (where setting it is an error)."""
+    v = os.environ.get(name)
+    if v and os.environ.get("SIGNOFF_NETLIST"):
+        raise spice.SimError(f"{name} is set under signoff: the signed-off lane uses the bench's own value")
+    return v or None
 
 
 def lane(rd):
     c = spice.corner_params()
     ov = _behavioural()
+    try:
+        stim = sources.describe()
+    except sources.KnobError as e:
+        raise spice.SimError(str(e)) from e
+    print(f"lane: stimulus {stim}", file=sys.stderr)
     code, vc, curve, cpu = start_point(rd, c, ov)
     kvco = vco_model.kvco(curve, vc)
     print(f"start_band = {code}")
@@ -121,9 +189,10 @@ def lane(rd):
     print(f"loop_fn_mhz = {fn/1e6:.1f}")
     print(f"loop_damping = {zeta:.2f}")
 
-    nb = NBITS
-    if os.environ.get("ARA_NBITS") and not os.environ.get("SIGNOFF_NETLIST"):
-        nb = int(os.environ["ARA_NBITS"])      # a designer's shorter run, never signed off
+    nb = int(_knob("ARA_NBITS") or NBITS)      # a designer's other length, never signed off
+    solver = (_knob("ARA_SOLVER") or SOLVER).lower()
+    if solver not in ("klu", "sparse"):
+        raise spice.SimError(f"ARA_SOLVER={solver}: klu or sparse")
     src = rd / "lane_sources.inc"
     text = sources.spice_source("victim", "vsp", "vsn", nb)
     text += sources.spice_source("aggressor", "asp", "asn", nb + 2)
@@ -135,19 +204,21 @@ def lane(rd):
     else:
         agg_rx = "Rt1 rap 0 50\nRt2 ran 0 50"
     src.write_text(text)
-    band = "\n".join(f"Vb{i} band{i} 0 {c['vdd'] if (code >> i) & 1 else 0}" for i in range(5))
+    # band pins through the deck's CMOS inverters: input at 0 V gives a 1
+    band = "\n".join(f"Xb{i} {'0' if (code >> i) & 1 else 'vdd'} band{i} vdd 0 ctl_drv" for i in range(5))
     vcm = c["vdd"] * 11 / 14                     # rx_term's divider
     ic = [f"v(vctrl)={vc:.4f}", f"v(xrx.xlf.nz)={vc:.4f}", _ic_ring("xrx.xring", c["vdd"], ov),
           f"v(xrx.vcm)={vcm:.4f} v(padp)={vcm:.4f} v(padn)={vcm:.4f} v(rvp)=0 v(rvn)=0"]
-    tstop = sources.IDLE + (nb + 1) * sources.UI
-    body = (DECKS / "lane.sp").read_text()
+    tstop = sources.IDLE + (nb + 1) * sources.ui_of("victim")
     subs = dict(CHANNEL=ROOT / "channel" / "stripline.sp", SOURCES=src, AGG_RX=agg_rx,
-                BAND=band, IC=" ".join(ic), TSTOP=f"{tstop:.5e}")
-    for k, v in subs.items():
-        body = body.replace(f"@{k}@", str(v))
+                BAND=band, IC=" ".join(ic), TSTOP=f"{tstop:.5e}",
+                SOLVER="klu" if solver == "klu" else "")
+    body = spice.deck_text("lane", "lane", **subs)
     d = spice.write_deck(rd, "lane", body,
                          parents=["ctle", "ring", "pd", "demux", "rx_lane"], overrides=ov)
-    _, _, dc = spice.run(rd, d, timeout_s=4 * 3600)
+    _, log, dc = spice.run(rd, d, timeout_s=4 * 3600)
+    if solver == "klu" and "Using KLU" not in log:
+        raise spice.SimError("lane: the deck asked for KLU and ngspice did not use it")
     cpu += dc
     w = spice.read_wrdata(rd / "lane.dat")
     figs = measure(w, c, nb)
@@ -167,7 +238,7 @@ def _crossings(t, v, level=0.0, direction=0):
 
 
 def measure(w, c, nb):
-    ui = sources.UI
+    ui = sources.ui_of("victim")
     t = w["time"]
     vd, vck = w["vd"], w["vck"]
     sent = sources.bits_for("victim", nb)
@@ -185,7 +256,7 @@ def measure(w, c, nb):
     t_idle = t_idle[(t_idle > sources.IDLE + 0.5e-9) & (t_idle < sources.IDLE + 2.0e-9)]
     if len(t_idle) < 4:
         raise spice.SimError("lane: the ring did not run during the idle time")
-    start_ferr = (ui / np.mean(np.diff(t_idle)) - 1) * 100
+    start_ferr = (sources.UI / np.mean(np.diff(t_idle)) - 1) * 100   # against 8 Gb/s
     # settle: the phase's 128-bit mean moves < 1 ps from one 128-bit window to the next
     # (the same 128-bit means as row lane_settled, so pattern jitter averages out)
     m = np.convolve(ph, np.ones(SETTLE_WINDOW) / SETTLE_WINDOW, mode="valid")
@@ -223,24 +294,41 @@ def measure(w, c, nb):
     good = (idx >= 0) & (idx < nb)
     bits = sent[idx[good]]
     cg = cnt[good]
+    # eye height: inner opening (lowest 1 minus highest 0) at the sampling edge;
+    # eye width (design review L5): the span of phase around the sampling edge over which
+    # the eye stays open at 0 V, i.e. the lowest 1 above 0 and the highest 0 below 0
+    # (Specification, Part 2), its ends interpolated between 1/125 UI steps
     taus = np.arange(-0.5, 0.5001, 1 / 125) * ui
-    hgt = []
+    lo1, hi0 = [], []
     for tau in taus:
         v = np.interp(cg + tau, t, vd)
-        hgt.append(np.min(v[bits == 1]) - np.max(v[bits == 0]))
-    hgt = np.array(hgt)
+        lo1.append(np.min(v[bits == 1]))
+        hi0.append(np.max(v[bits == 0]))
+    lo1, hi0 = np.array(lo1), np.array(hi0)
     i0 = int(np.argmin(np.abs(taus)))
-    eye_h = hgt[i0]
-    if eye_h > 0:
+    eye_h = lo1[i0] - hi0[i0]
+    m0 = np.minimum(lo1, -hi0)              # > 0 where the eye is open at 0 V
+    if m0[i0] > 0:
         lo = i0
-        while lo > 0 and hgt[lo - 1] > 0:
+        while lo > 0 and m0[lo - 1] > 0:
             lo -= 1
         hi = i0
-        while hi < len(hgt) - 1 and hgt[hi + 1] > 0:
+        while hi < len(m0) - 1 and m0[hi + 1] > 0:
             hi += 1
-        eye_w = (taus[hi] - taus[lo]) / ui
+        t_lo = taus[lo] if lo == 0 else taus[lo] - (taus[lo] - taus[lo - 1]) * m0[lo] / (m0[lo] - m0[lo - 1])
+        t_hi = taus[hi] if hi == len(m0) - 1 else taus[hi] + (taus[hi + 1] - taus[hi]) * m0[hi] / (m0[hi] - m0[hi + 1])
+        eye_w = (t_hi - t_lo) / ui
     else:
         eye_w = 0.0
+    # the width as measured before L5 (inner opening positive at any threshold), printed
+    # beside it for comparison with earlier runs only
+    hgt = lo1 - hi0
+    lo = hi = i0
+    while hgt[i0] > 0 and lo > 0 and hgt[lo - 1] > 0:
+        lo -= 1
+    while hgt[i0] > 0 and hi < len(hgt) - 1 and hgt[hi + 1] > 0:
+        hi += 1
+    eye_w_inner = (taus[hi] - taus[lo]) / ui if hgt[i0] > 0 else 0.0
     # demultiplexed bits at every clk_word edge (d0 earliest), against the sent PRBS7
     vdd = c["vdd"]
     cw = _crossings(t, w["v(clk_word)"], vdd / 2)
@@ -267,7 +355,7 @@ def measure(w, c, nb):
     tt_, ii = t[sel], w["idd"][sel]
     imean = np.trapezoid(ii, tt_) / (tt_[-1] - tt_[0])
     energy = imean * vdd / 8e9
-    return dict(eye_height_mv=eye_h * 1e3, eye_width_ui=eye_w,
+    return dict(eye_height_mv=eye_h * 1e3, eye_width_ui=eye_w, eye_width_inner_ui=eye_w_inner,
                 energy_pj_per_bit=energy * 1e12, supply_ma=imean * 1e3,
                 bit_errors=float(bit_errors), bits_checked=float(len(rx)),
                 phase_drift_ps=phase_drift * 1e12, word_margin_ps=margin * 1e12,

@@ -3,11 +3,20 @@
     python3 -m benches.plots RUNDIR OUTDIR
 
 RUNDIR is the lane bench's run folder (it holds lane.dat, written by the lane deck, and
-lane.log); OUTDIR receives eye_<corner>.png and channel.png. The channel plot is the
-model's Sdd21 and far-end crosstalk (model/channel.py, the same RLGC as the netlist).
+lane.log); OUTDIR receives eye_<corner>.png, lane_training_<corner>.png (vctrl and the
+recovered clock's phase against the sent bits, from power-up through settling) and
+channel.png. The channel plot is the model's Sdd21 and far-end crosstalk
+(model/channel.py, the same RLGC as the netlist). Run it under the stimulus knobs of the
+lane run it plots (benches/sources.py), as the phase is taken against that run's bits.
 """
+import subprocess
 import sys
 from pathlib import Path
+
+if __name__ == "__main__" and __package__ in (None, ""):
+    # run as a file (`python3 benches/plots.py ...`): run again as the package's module
+    sys.exit(subprocess.call([sys.executable, "-m", "benches.plots", *sys.argv[1:]],
+                             cwd=Path(__file__).resolve().parents[1]))
 
 import matplotlib
 matplotlib.use("Agg")
@@ -37,6 +46,25 @@ def eye(rd, out, corner, title):
     fig.savefig(out / f"eye_{corner}.png")
 
 
+def training(rd, out, corner):
+    w = spice.read_wrdata(rd / "lane.dat")
+    t, vck, vc = w["time"], w["vck"], w["v(vctrl)"]
+    ui = sources.ui_of("victim")
+    te = _crossings(t, vck)
+    te = te[te > sources.IDLE + 4e-9]
+    ph = np.unwrap(((te - sources.IDLE) % ui) / ui * 2 * np.pi) / (2 * np.pi) * ui
+    fig, ax = plt.subplots(2, 1, figsize=(5, 4.2), dpi=80, sharex=True)
+    ax[0].plot(t * 1e9, vc * 1e3, lw=0.6)
+    ax[0].set_ylabel("vctrl (mV)")
+    ax[1].plot(te * 1e9, (ph - ph[-1]) * 1e12, lw=0.4)
+    ax[1].set_ylabel("clock phase vs data,\nfrom its final value (ps)")
+    ax[1].set_xlabel("time (ns)")
+    ax[0].set_title(f"lane training at {corner}: selection off, start from the model's vctrl",
+                    fontsize=9)
+    fig.tight_layout()
+    fig.savefig(out / f"lane_training_{corner}.png")
+
+
 def channel(out):
     from model import channel as ch
     f = np.linspace(50e6, 12e9, 240)
@@ -59,7 +87,8 @@ def channel(out):
 if __name__ == "__main__":
     rd, out = Path(sys.argv[1]), Path(sys.argv[2])
     out.mkdir(parents=True, exist_ok=True)
-    corner = rd.name if rd.name in ("tt", "ss", "ff") else "tt"
+    corner = next((c for c in ("tt", "ss", "ff") if rd.name.split("_")[0] == c), "tt")   # signoff names a folder tt or tt_near_aggressor_0.0
     title = sys.argv[3] if len(sys.argv) > 3 else f"folded eye at the latch inputs, {corner}"
     eye(rd, out, corner, title)
+    training(rd, out, corner)
     channel(out)

@@ -7,7 +7,17 @@ pad capacitance per side (in the deck), linear edges whose 20-80 % time into tha
 source idles at 0 V differential for 2 ns before its first bit. The victim sends PRBS7,
 the far-end aggressor PRBS15 from another seed with its bit clock 0.37 UI later, the
 near-end aggressor PRBS31.
+
+Other stimuli (design review L7: the lane must run to the end on stimuli other than the
+project's own) come from designer's knobs, read from the environment only outside
+signoff; under signoff every knob must be unset and the stimulus is the project's own:
+    ARA_AGG_SEED=N      far-end aggressor: LFSR start state and jitter seed from N
+    ARA_AGG_OFFSET=X    far-end aggressor: bit clock X UI after the victim's (0.37)
+    ARA_NEAR_SEED=N     near-end aggressor: LFSR start state and jitter seed from N
+    ARA_PPM=N           the far end (victim and far-end aggressor) N ppm off 8 Gb/s
 """
+import os
+
 import numpy as np
 
 UI = 125e-12            # 8 Gb/s exactly
@@ -27,6 +37,53 @@ SOURCES = {
 }
 
 
+KNOBS = ("ARA_AGG_SEED", "ARA_AGG_OFFSET", "ARA_NEAR_SEED", "ARA_PPM")
+
+
+class KnobError(RuntimeError):
+    """A designer's stimulus knob set under signoff."""
+
+
+def _knobs():
+    set_ = {k: os.environ[k] for k in KNOBS if os.environ.get(k)}
+    if set_ and os.environ.get("SIGNOFF_NETLIST"):
+        raise KnobError(f"stimulus knobs {sorted(set_)} are set under signoff: the signed-off "
+                        "stimulus is the project's own")
+    return set_
+
+
+def ppm():
+    """The far end's rate error in ppm (0: 8 Gb/s exactly, the project's stimulus)."""
+    return float(_knobs().get("ARA_PPM", 0))
+
+
+def ui_of(name):
+    """Bit time of a source: the far end's (victim, aggressor) moves with ARA_PPM."""
+    return UI / (1 + ppm() * 1e-6) if name in ("victim", "aggressor") else UI
+
+
+def source(name):
+    """(PRBS order, LFSR start state, jitter seed, offset in UI) with the knobs applied."""
+    order, state, seed, off = SOURCES[name]
+    k = _knobs()
+    if name == "aggressor":
+        if "ARA_AGG_SEED" in k:
+            n = int(k["ARA_AGG_SEED"])
+            state, seed = (0x1ACE * (n + 1) + 0x2B3) & 0x7FFF or 1, 1015 + 1000 * n
+        off = float(k.get("ARA_AGG_OFFSET", off))
+    if name == "near" and "ARA_NEAR_SEED" in k:
+        n = int(k["ARA_NEAR_SEED"])
+        state, seed = (0x2468ACE * (n + 1) + 0x1357) & 0x7FFFFFFF or 1, 1031 + 1000 * n
+    return order, state, seed, off
+
+
+def describe():
+    """One line naming the stimulus (for the run's log and the datasheet)."""
+    k = _knobs()
+    return ("project's own" if not k else
+            ", ".join(f"{x.lower().replace('ara_', '')}={k[x]}" for x in KNOBS if x in k))
+
+
 def prbs(order, nbits, state):
     n, m = PRBS[order]
     s = state & ((1 << n) - 1) or 1
@@ -38,7 +95,7 @@ def prbs(order, nbits, state):
     return out
 
 
-def edges(bits, t0, seed, ramp=RAMP, rj=RJ_RMS):
+def edges(bits, t0, seed, ramp=RAMP, rj=RJ_RMS, ui=UI):
     """PWL points (t, v_diff_open) for bits starting at t0; first bit at t0 + IDLE."""
     rng = np.random.default_rng(seed)
     amp = SWING_PPD          # open-circuit differential: +-0.45 V (2 x 0.225 V)
@@ -46,7 +103,7 @@ def edges(bits, t0, seed, ramp=RAMP, rj=RJ_RMS):
     pts = [(0.0, 0.0), (t0 + IDLE - ramp / 2, 0.0)]
     prev = None
     for i, b in enumerate(bits):
-        t = t0 + IDLE + i * UI + rng.normal(0, rj)
+        t = t0 + IDLE + i * ui + rng.normal(0, rj)
         if prev is None:
             pts.append((t + ramp / 2, lv(b)))
         elif b != prev:
@@ -57,13 +114,14 @@ def edges(bits, t0, seed, ramp=RAMP, rj=RJ_RMS):
 
 
 def bits_for(name, nbits):
-    order, state, _, _ = SOURCES[name]
+    order, state, _, _ = source(name)
     return prbs(order, nbits, state)
 
 
 def pwl_points(name, nbits):
-    order, state, seed, off = SOURCES[name]
-    return edges(prbs(order, nbits, state), off * UI, seed)
+    order, state, seed, off = source(name)
+    ui = ui_of(name)
+    return edges(prbs(order, nbits, state), off * ui, seed, ui=ui)
 
 
 def spice_source(name, nodep, noden, nbits, cm=0.0):

@@ -1,10 +1,15 @@
 """Board channel of ara-lock: two coupled differential striplines (victim and aggressor).
 
-This file states the stack-up, turns it into per-unit-length RLGC matrices, and writes
-the ngspice ladder `channel/stripline.sp` (generated: run `python3 channel/stripline.py`).
+This file states the stack-up and turns it into per-unit-length RLGC matrices.
 `model/channel.py` takes the same per-unit-length impedance and admittance from here and
-computes the line's S-parameters with scikit-rf, so the netlist and the model share one
-set of numbers.
+computes the line's S-parameters with scikit-rf; this file then writes the ngspice
+netlist `channel/stripline.sp` (generated: run `python3 channel/stripline.py`) as
+scikit-rf's vector fit of those S-parameters, with the line's delay taken out and
+realised by lossless T lines (design review L6: the RLGC ladder of 276 sections cost
+~390 CPU-s over a lane's 1100 bits, the fit ~65 CPU-s, and the ladder's own cut-off put
+its loss 0.14 dB and its pulse 3.2 % off the line it stood for). So the netlist and the
+model share one set of numbers, and pulse_match holds the one to the other.
+`python3 channel/stripline.py --ladder FILE` still writes the ladder, for comparison.
 
 Stack-up (symmetric stripline, inhomogeneous dielectric):
     plane
@@ -52,7 +57,7 @@ STACK = dict(
     k_r=1.7,          # skin-effect factor: plane return current and roughness
     length=None,      # set by LENGTH below, solved for 14.0 dB at 4 GHz
 )
-LENGTH = 0.3453       # m; the line alone loses 13.93 dB at 4 GHz, its 8 ps ladder 14.07 dB
+LENGTH = 0.3453       # m; the line (and its fitted netlist) loses 13.93 dB at 4 GHz (the old 8 ps ladder 14.07 dB)
 F_REF = 4e9
 N_COND = 4            # vp vn ap an
 NAMES = ["vp", "vn", "ap", "an"]
@@ -166,7 +171,7 @@ def zy(f, ln=None):
     return z, y
 
 
-def write_netlist(path, td_sec=8e-12, lump=4):
+def write_ladder(path, td_sec=8e-12, lump=4):
     """Ladder of sections of about td_sec delay each; the loss networks of `lump`
     consecutive sections are lumped into the last of them (loss per section is small,
     so lumping changes the response far less than the ladder's own cut-off does)."""
@@ -230,9 +235,258 @@ def write_netlist(path, td_sec=8e-12, lump=4):
     return nsec, td
 
 
-if __name__ == "__main__":
-    dst = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).with_name("stripline.sp")
-    n, td = write_netlist(dst)
+# ---------------------------------------------------------------- vector fit (design review L6)
+# The netlist the benches use is not the ladder but a rational fit of the line's own
+# S-parameters (model/channel.py, from the RLGC above), with the delay taken out.
+# A 4-conductor line between 50 ohm ports has, by its symmetry and reciprocity, two 4x4
+# blocks: through (transmitter side to receiver side, and back) and same-side (reflection
+# and near-end crosstalk). The through block arrives after the line's delay; the same-side
+# block has a part at once and an echo from the far end after two delays (the trailing
+# edge of the near-end crosstalk and the far end's reflection). So
+#     S_through(s) = T(s) exp(-s TAU)
+#     S_same(s)    = A(s) + E(s) exp(-s T_ECHO)
+# with T, A, E rational (scikit-rf's vector fit, common poles a block) and the delays
+# realised by lossless T lines (rel=10). A and E are split in time: A is the same-side
+# impulse response before T_ECHO, continued by an exponential so that it stays smooth;
+# E is the rest, from T_ECHO on. What lies beyond 3 TAU (the third transit, below 1e-3)
+# is left out; pulse_match holds the netlist to the model.
+Z_REF = 50.0
+FIT_FMAX = 30e9          # fit band: the far end's 50 ps ramps carry nothing above it
+FIT_DF = 5e6             # grid of the impulse response: 200 ns period, well past the settling
+T_CONT = 2e-9            # time constant of A's continuation past T_ECHO
+FIT_POLES = dict(T=(4, 12), A=(4, 30), E=(4, 10))   # (real, complex) poles of each block
+
+
+def _fit_grid():
+    """Frequencies of the fit: dense below 1 GHz, where the loss and echo ripple live."""
+    return np.unique(np.concatenate([[0.0], np.logspace(7, 9, 41),
+                                     np.arange(1.0e9, FIT_FMAX + 1, 0.1e9)]))
+
+
+def fastest_delay():
+    """The fastest mode's delay over the whole line at 30 GHz (from eig(L C))."""
     ln = line()
-    print(f"wrote {dst}: {n} sections, delay {td*1e12:.0f} ps, "
-          f"Z0 single {math.sqrt(ln['L'][0,0]/ln['C'][0,0]):.1f} ohm")
+    _, y = zy([FIT_FMAX], ln)
+    c_hf = (y[0] / (2j * math.pi * FIT_FMAX)).real
+    ev = np.linalg.eigvals(ln["L"] @ c_hf).real
+    return float(np.sqrt(ev.min()) * ln["length"])
+
+
+def split_model():
+    """(TAU, T_ECHO, f, T, A, E): the three 4x4 blocks on the fit grid (ports in the order
+    vp vn ap an; same for both ends by the line's symmetry)."""
+    from model import channel as chm            # the S-parameters of this same RLGC
+    tau = math.floor((fastest_delay() - 20e-12) / 10e-12) * 10e-12
+    t_echo = 2 * tau - 150e-12
+    near = [chm._ORDER.index(f"n_{x}") for x in NAMES]
+    far = [chm._ORDER.index(f"r_{x}") for x in NAMES]
+    # impulse response of the same-side block on a 5 MHz grid to 60 GHz, tapered above
+    # FIT_FMAX so that the time samples do not ring
+    fg = np.arange(0, int(round(2 * FIT_FMAX / FIT_DF)) + 1) * FIT_DF
+    fe = fg.copy()
+    fe[0] = 1e5
+    sg = chm.network(fe).s
+    sg[0] = sg[0].real
+    taper = np.where(fg < FIT_FMAX, 1.0,
+                     np.where(fg < 2 * FIT_FMAX, 0.5 * (1 + np.cos(np.pi * (fg - FIT_FMAX) / FIT_FMAX)), 0.0))
+    same = sg[:, near][:, :, near] * taper[:, None, None]
+    h = np.fft.irfft(same, axis=0)
+    dt = 1 / (h.shape[0] * FIT_DF)
+    t = np.arange(h.shape[0]) * dt
+    ks = int(round(t_echo / dt))
+    h_ref = h[ks - 8:ks].mean(0)                  # smoothed value at T_ECHO
+    cont = np.where(t[:, None, None] >= t_echo, h_ref * np.exp(-(t[:, None, None] - t_echo) / T_CONT), 0)
+    # A: 0 to T_ECHO, then the continuation, and the wrapped negative times past half the
+    # grid's period (the taper's ringing around the reflection at t = 0); E: T_ECHO to
+    # half the period
+    tc = t[:, None, None]
+    t_end = t[-1] / 2
+    ha = np.where((tc < t_echo) | (tc >= t_end), h, cont)
+    he = np.where((tc >= t_echo) & (tc < t_end), h - cont, 0)
+    f = _fit_grid()
+    fe = f.copy()
+    fe[0] = 1e5
+    s = chm.network(fe).s
+    s[0] = s[0].real
+    T = s[:, far][:, :, near] * np.exp(2j * np.pi * f * tau)[:, None, None]
+    # A and E on the fit grid by their Fourier sums, with the wrapped samples at their
+    # negative times and E's delay taken out
+    tn = np.where(t < t_end, t, t - h.shape[0] * dt)
+    A = (np.exp(-2j * np.pi * f[:, None] * tn[None, :]) @ ha.reshape(len(t), 16)).reshape(-1, 4, 4)
+    E = (np.exp(-2j * np.pi * f[:, None] * (tn[None, :] - ks * dt)) @ he.reshape(len(t), 16)).reshape(-1, 4, 4)
+    A[0] = A[0].real
+    E[0] = E[0].real
+    return tau, ks * dt, f, T, A, E
+
+
+def vector_fit(f, block, n_real, n_cmplx, spacing="lin"):
+    """scikit-rf's vector fit of one 4x4 block: poles, residues (16 x poles), constants."""
+    import logging
+    import warnings
+    import skrf as rf
+    from skrf.vectorFitting import VectorFitting
+    logging.getLogger("skrf").setLevel(logging.ERROR)
+    nw = rf.Network(frequency=rf.Frequency.from_f(f, unit="hz"), s=block, z0=Z_REF)
+    vf = VectorFitting(nw)
+    with warnings.catch_warnings():
+        warnings.simplefilter("ignore")
+        vf.vector_fit(n_poles_real=n_real, n_poles_cmplx=n_cmplx, init_pole_spacing=spacing)
+    return vf.poles, vf.residues, vf.constant_coeff
+
+
+def rational(poles, res, d, f):
+    """Response (len(f) x 4 x 4) of a fitted block; complex poles stand for their pairs."""
+    s = 2j * np.pi * np.asarray(f)[:, None]
+    out = np.zeros((len(f), 16), complex) + d[None, :]
+    for k, p in enumerate(poles):
+        if p.imag == 0:
+            out += res[:, k][None, :] / (s - p.real)
+        else:
+            out += res[:, k][None, :] / (s - p) + np.conj(res[:, k])[None, :] / (s - np.conj(p))
+    return out.reshape(len(f), 4, 4)
+
+
+def fitted():
+    """The three fitted blocks and their delays (deterministic: same numbers every run)."""
+    tau, t_echo, f, T, A, E = split_model()
+    fits = {k: vector_fit(f, blk, *FIT_POLES[k]) for k, blk in (("T", T), ("A", A), ("E", E))}
+    return dict(tau=tau, t_echo=t_echo, f=f, data=dict(T=T, A=A, E=E), fits=fits)
+
+
+def fit_s(fitd, f):
+    """8-port S (model/channel.py's port order) of the fitted netlist, for checks."""
+    from model import channel as chm
+    near = [chm._ORDER.index(f"n_{x}") for x in NAMES]
+    far = [chm._ORDER.index(f"r_{x}") for x in NAMES]
+    s = 2j * np.pi * np.asarray(f)
+    T = rational(*fitd["fits"]["T"], f) * np.exp(-s * fitd["tau"])[:, None, None]
+    S_same = rational(*fitd["fits"]["A"], f) + rational(*fitd["fits"]["E"], f) * np.exp(-s * fitd["t_echo"])[:, None, None]
+    out = np.zeros((len(f), 8, 8), complex)
+    for a, b in ((near, near), (far, far)):
+        out[np.ix_(range(len(f)), a, b)] = S_same
+    out[np.ix_(range(len(f)), far, near)] = T
+    out[np.ix_(range(len(f)), near, far)] = np.transpose(T, (0, 2, 1))
+    return out
+
+
+def _g(name, nplus, nminus, ctrl, gm):
+    return f"{name} {nplus} {nminus} {ctrl} gnd {gm:.7g}"
+
+
+def write_fit(path):
+    """Write the fitted netlist. Each port k: node P, Z_REF to node m_k, and m_k = 2 b_k
+    (E source), so that the incident wave a_k = v(P) - v(m_k)/2. Each a_k drives, for each
+    fitted block, a set of states (a node with C_ST to gnd a state: a real pole is one RC
+    node, a complex pair two nodes coupled by transconductances); b_k is the sum of the
+    states' contributions (transconductances into a 1 ohm node). Delays: a_k drives a
+    lossless T line (rel=10) into its matched load, and the delayed wave drives the
+    block's states."""
+    fd = fitted()
+    tau, t_echo = fd["tau"], fd["t_echo"]
+    ports = [f"n_{x}" for x in NAMES] + [f"r_{x}" for x in NAMES]
+    side = lambda k: k // 4          # 0: transmitter side, 1: receiver side
+    C_ST = 1e-12
+    out = []
+    out.append("* GENERATED by channel/stripline.py: do not edit; run `python3 channel/stripline.py`.")
+    out.append("* Two coupled differential striplines (victim vp/vn, aggressor ap/an), "
+               f"{LENGTH*1e3:.1f} mm, 14 dB at 4 GHz:")
+    out.append("* scikit-rf's vector fit of the S-parameters that model/channel.py computes from the")
+    out.append("* RLGC of channel/stripline.py (design review L6), 50 ohm ports:")
+    out.append(f"*   through   = T(s) exp(-s {tau*1e12:.0f}p)      (lossless T lines, rel=10, carry the delay)")
+    out.append(f"*   same side = A(s) + E(s) exp(-s {t_echo*1e12:.2f}p)  (reflection, near-end crosstalk, far-end echo)")
+    for k in ("T", "A", "E"):
+        p, _, _ = fd["fits"][k]
+        nr = int(np.sum(p.imag == 0))
+        out.append(f"*   {k}: {nr} real poles and {len(p) - nr} complex pairs, "
+                   f"{abs(p).min()/2/math.pi/1e9:.3g} to {abs(p).max()/2/math.pi/1e9:.3g} GHz")
+    out.append("* Each port: 50 ohm to m_k, m_k = 2 b_k; incident wave a_k = v(port) - v(m_k)/2.")
+    out.append("* States: a node with 1 pF to gnd a state, scaled by its pole; numerical parts, not")
+    out.append("* board parts, so no rscale/cscale and no wire load (the board has none either).")
+    out.append("* Ports: transmitter (far-end) side n_*, receiver side r_*; gnd is the planes.")
+    out.append(".subckt stripline " + " ".join(ports) + " gnd")
+    for k, pn in enumerate(ports):
+        out.append(f"Rp{k} {pn} m{k} {Z_REF:g}")
+        out.append(f"Ep{k} m{k} gnd b{k} gnd 2")
+        out.append(f"Ea{k} a{k} gnd poly(2) {pn} gnd m{k} gnd 0 1 -0.5")
+        out.append(f"Rb{k} b{k} gnd 1")
+        for tag, td in (("t", tau), ("e", t_echo)):
+            out.append(f"T{tag}{k} a{k} gnd a{tag}{k} gnd z0={Z_REF:g} td={td:.6e} rel=10")
+            out.append(f"R{tag}{k} a{tag}{k} gnd {Z_REF:g}")
+    nterm = 0
+    for blk, src_tag in (("A", ""), ("E", "e"), ("T", "t")):
+        poles, res, d = fd["fits"][blk]
+        for j in range(8):
+            u = f"a{src_tag}{j}"
+            outs = [i for i in range(8) if (side(i) != side(j)) == (blk == "T")]
+            states = []                          # (node, weight per 16-entry column)
+            for q, p in enumerate(poles):
+                x = f"x{blk}{j}_{q}"
+                w0 = abs(p)
+                if p.imag == 0:
+                    # C x' = -C w0 x + C w0 u  ->  x = u w0/(s + w0); term r/(s-p) u = x r/w0
+                    out.append(f"C{x} {x} gnd {C_ST:g}")
+                    out.append(f"R{x} {x} gnd {1/(C_ST*w0):.7g}")
+                    out.append(_g(f"G{x}", "gnd", x, u, C_ST * w0))
+                    states.append((x, res[:, q].real / w0))
+                else:
+                    # complex pair, state z = u w0/(s - p) = xr + j xi:
+                    # xr' = sr xr - si xi + w0 u,  xi' = si xr + sr xi;
+                    # r/(s-p) + conj = 2 Re(r z)/w0 = (2 rr xr - 2 ri xi)/w0
+                    sr, si = p.real, p.imag
+                    xr, xi = x + "r", x + "i"
+                    for n in (xr, xi):
+                        out.append(f"C{n} {n} gnd {C_ST:g}")
+                        out.append(f"R{n} {n} gnd {1/(-C_ST*sr):.7g}")
+                    out.append(_g(f"G{xr}u", "gnd", xr, u, C_ST * w0))
+                    out.append(_g(f"G{xr}c", xr, "gnd", xi, C_ST * si))
+                    out.append(_g(f"G{xi}c", "gnd", xi, xr, C_ST * si))
+                    states.append((xr, 2 * res[:, q].real / w0))
+                    states.append((xi, -2 * res[:, q].imag / w0))
+            for i in outs:
+                col = (i % 4) * 4 + (j % 4)       # block entry (receiving conductor, driving conductor)
+                for x, wgt in states:
+                    if abs(wgt[col]) > 1e-7:
+                        out.append(_g(f"Go{nterm}", "gnd", f"b{i}", x, wgt[col]))
+                        nterm += 1
+                if abs(d[col]) > 1e-7:
+                    out.append(_g(f"Go{nterm}", "gnd", f"b{i}", u, d[col].real))
+                    nterm += 1
+    out.append(".ends stripline")
+    Path(path).write_text("\n".join(out) + "\n")
+    return fd
+
+
+def check_fit(fd):
+    """Largest error of the fitted 8-port against the model over the fit band, and the
+    largest singular value (passivity) over a dense grid up to 60 GHz."""
+    from model import channel as chm
+    f = fd["f"]
+    fe = f.copy()
+    fe[0] = 1e5
+    s = chm.network(fe).s
+    s[0] = s[0].real
+    err = np.max(np.abs(fit_s(fd, f) - s))
+    fd_ = np.linspace(1e6, 60e9, 3000)
+    smax = np.max(np.linalg.svd(fit_s(fd, fd_), compute_uv=False))
+    return err, smax
+
+
+if __name__ == "__main__":
+    if __package__ in (None, ""):
+        # run as a file (`python3 channel/stripline.py`): the fit needs model/, so run this
+        # module again as part of the project's package tree, from the project's root
+        import subprocess
+        root = Path(__file__).resolve().parents[1]
+        sys.exit(subprocess.call([sys.executable, "-m", "channel.stripline", *sys.argv[1:]], cwd=root))
+    args = sys.argv[1:]
+    if args[:1] == ["--ladder"]:
+        # the RLGC ladder (the netlist before the fit), for a designer's comparison only
+        dst = Path(args[1])
+        n, td = write_ladder(dst)
+        print(f"wrote {dst}: ladder of {n} sections, delay {td*1e12:.0f} ps")
+        sys.exit(0)
+    dst = Path(args[0]) if args else Path(__file__).with_name("stripline.sp")
+    fd = write_fit(dst)
+    err, smax = check_fit(fd)
+    print(f"wrote {dst}: vector fit, delay {fd['tau']*1e12:.0f} ps, echo {fd['t_echo']*1e12:.1f} ps, "
+          f"largest |S error| {err:.2e} to {FIT_FMAX/1e9:.0f} GHz, largest singular value {smax:.4f}")

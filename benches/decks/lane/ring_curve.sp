@@ -1,5 +1,8 @@
 * Ring with the lane's loads (clk_mux on I, its two clk_buf, cps_sel with selection off)
-* at one band code and one vctrl: frequency from the last periods of buffered I.
+* at one band code, vctrl held or stepped (@VCTRL@: a level or a PWL of levels): the
+* bench reads the frequency of each held level from the rising zero crossings of
+* buffered I in ring.dat. The operating point (bias lines up) is solved with the ring
+* nodes held at full swing, so the ring runs at its own frequency from the first period.
 Vdd vdd 0 {vdd}
 Xb nb_cml nb_vco nb_cp vdd 0 bias_gen
 Xring vctrl b0 b1 b2 b3 b4 ip in qp qn vhold nb_vco vdd 0 ring
@@ -20,11 +23,10 @@ Vvc vctrl 0 @VCTRL@
 .ic @IC@
 .tran 1p @TSTOP@ 0 1p
 .control
+set wr_singlescale
+set wr_vecnames
 run
 let vi = v(ip) - v(in)
-meas tran tc1 when vi=0 rise=@R1@
-meas tran tc2 when vi=0 rise=@R2@
-let fghz = (@R2@ - @R1@) / (tc2 - tc1) / 1e9
-echo "f_ghz = $&fghz"
+wrdata ring.dat vi
 .endc
 .end
