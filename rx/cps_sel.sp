@@ -24,8 +24,9 @@
 * polarity has its own comparator and only rising outputs time the rule (a2 rises at the
 * 45-degree crossing, a1 at the 225-degree one; dr rises at rising data, df at falling).
 * The data clocks pass the same cells as a1 and a2 (comparator, minimum inverter, two more
-* inverters), so the sampling point tracks them over the corners. Measured boundaries
-* (selector_timing): see the datasheet.
+* inverters), so the sampling point tracks them over the corners. Measured (selector_timing,
+* data edge against the centre of the latches' clock; the rule's ideal is +-31.25 ps):
+* I -> Q at +32.0 / +34.5 / +30.7 ps, Q -> I at -31.0 / -28.5 / -32.4 ps (tt / ss / ff).
 * Mismatch (L1; sigma = 30 mV / sqrt(nfin) a device, resistors ideal; input-referred,
 * with the gains measured at tt: SA 1.65 per volt of I - Q, RM 2.7, RB 2.0, SB/SD 3.3):
 *   SA 4 x 40 fins: 2 x 4.7 = 9.5 mV; RM pair 2 x 24 fins slvt: 8.7 mV / 1.65 = 5.3;
@@ -35,7 +36,7 @@
 * cps_en = 0: the reference is cut and its line grounded, so every tail is off (leakage
 * only); the data comparators' outputs are parked high, so the data clocks stand still,
 * and the select register reloads its own output: cksel is frozen at its last value.
-* Current at tt (selector_timing, enabled): ~0.6 mA.
+* Current while enabled (selector_timing): 0.66 mA at tt, 0.50 at ss, 0.87 at ff; leakage off.
 * Ports: datap datan (CML data, common mode ~vdd-0.15 V, 50..300 mV), ip in qp qn (CML
 * I and Q from the ring's buffers), rp rn (CML ckrec after clk_buf), cps_en (CMOS),
 * cksel (CMOS out), vdd vss.

@@ -1,0 +1,316 @@
+"""Bench `cps` of ara-lock (Specification, Part 2: rows cps_pull, cps_frozen, cps_pulse;
+the project's row cps_quiet, design review L2): the transistor clock phase selector with
+the detector, charge pump, clock mux, clock buffers and the demultiplexer's clock path, on
+ideal I and Q, at the corner that signoff gives.
+
+    python3 -m benches.cps
+
+Runs (decks in benches/decks/cps/, all through $SIGNOFF_HEADER and $SIGNOFF_NETLIST):
+  pull  +4 % and -4 %: I and Q at 4 GHz x (1 +- 4 %), PRBS7 at 8 Gb/s, selection on,
+        102 ns; mean pump current over the last 100 ns over Icp, signed so that correcting
+        is positive (+4 %: the ring is fast, so a current out of vctrl corrects): fd_gain is
+        the smaller. Same runs: narrowest high or low pulse of ckrec (clk_mux's output, 0 V
+        differential = 50 % of its swing) after 2 ns: min_pulse_ps; the selector's latency
+        from a data edge to a cksel change: sel_latency_ps (largest), sel_latency_mean_ps.
+  frozen +4 %, selection on for 4 ns, then cps_en low: cksel toggles over the next 100 ns
+        (from 4.5 ns): toggles_disabled.
+  clock  0 %, 3 ns, selection off: the latches' clock against I (the delay of clk_mux and
+        clk_buf at this corner), to place the quiet run's data edges.
+  quiet  0 %, selection on, QUIET_NS: data edges spread over +-SPREAD_PS around the
+        detector's lock point (see body): quiet_toggles (row cps_quiet: 0). Only with
+        --quiet: about 4 CPU-hours a corner, so signoff's run leaves it out and the row
+        stands on signoff/pending.
+The detector's gain and lock point (kpd_ua_per_ps, lock_ps: data edge against the centre of
+the latches' clock) come from the two pull runs: each gives the mean phase of its edges and
+the mean pump current, and the pump current is -K (phase - lock) on the average.
+Prints every figure as `name = number` and cpu_s; exits non-zero when a simulation fails or
+a figure cannot be measured. Nothing is cached and no other bench's output is read.
+"""
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from benches import spice
+
+UI = 125e-12
+T0 = 2e-9                  # start-up before any measured window (operating point, bias)
+PULL_NS = 100.0            # Specification, Part 2: mean over 100 ns
+EDGE = 30e-12              # data edges, 0-100 % (ideal source)
+AMP = 0.1                  # data, volts a side (0.2 V differential peak, as at the CTLE output)
+QUIET_NS = 2560.0          # project's row cps_quiet: two lock windows of 128 reference periods
+SPREAD_PS = 15.0           # design review L2: the lane's edges against the latches' clock
+TMAX = "2p"                # largest time step (ASAP7 needs <= 2 ps here; see toolchain notes)
+# Data edges sit 0.37 ps off the 0.5 ps grid of the runs' time points: with every PWL
+# breakpoint on that grid, ngspice stopped at 15.875 ns with "Timestep too small" (tt, ss).
+GRID_OFF = 0.37e-12
+DATA_RC = 0.0              # (no filter on the data source: its 100 ohm adds ~0.3 ps)
+
+
+def prbs7(n, state=0x7F):
+    """PRBS7 (x^7 + x^6 + 1), n bits."""
+    out = []
+    for _ in range(n):
+        b = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | b) & 0x7F
+        out.append(b)
+    return np.array(out)
+
+
+def data_pwl(path, bits, t0, offsets=None):
+    """Differential data source dsrc (+-AMP) with linear EDGE ramps; bit k starts at
+    t0 + k UI (+ offsets[k] at an edge). Returns the edge crossing times."""
+    lv = np.where(bits > 0, AMP, -AMP)
+    t0 = t0 + GRID_OFF
+    pts = [(0.0, lv[0])]
+    edges = []
+    for k in range(1, len(bits)):
+        if bits[k] == bits[k - 1]:
+            continue
+        t = t0 + k * UI + (offsets[k] if offsets is not None else 0.0)
+        pts.append((t, lv[k - 1]))
+        pts.append((t + EDGE, lv[k]))
+        edges.append(t + EDGE / 2 + DATA_RC)
+    # a B-source's pwl() of time, not a PWL source: a PWL source puts a breakpoint on every
+    # corner, and at one of them (15.875 ns, tt and ss) ngspice stopped with "Timestep too
+    # small" on restarting; the expression sets none, and the 2 ps largest step follows it
+    lines = ["Bdat dsrc 0 V = pwl(time,"]
+    lines += [f"+ {t:.6e}, {v:.4f}," for t, v in pts[:-1]]
+    lines.append(f"+ {pts[-1][0]:.6e}, {pts[-1][1]:.4f})")
+    path.write_text("\n".join(lines) + "\n")
+    return np.array(edges)
+
+
+def xings(t, v, th=0.0):
+    s = v > th
+    i = np.nonzero(s[1:] != s[:-1])[0]
+    return t[i] + (th - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i]), s[i + 1]
+
+
+def latencies(t_sel, edges):
+    """Time from the data edge that triggered each cksel change to the change: the latest
+    edge at least 20 ps before it (edges come >= 125 ps apart)."""
+    out = []
+    for tc in t_sel:
+        k = np.searchsorted(edges, tc - 20e-12) - 1
+        if k >= 0:
+            out.append(tc - edges[k])
+    return np.array(out)
+
+
+def run_pull(rd, foff, name, pull_ns):
+    nb = int(np.ceil((T0 + pull_ns * 1e-9) / UI)) + 2
+    bits = prbs7(nb)
+    inc = rd / f"{name}_data.inc"
+    edges = data_pwl(inc, bits, 0.0)
+    tstop = T0 + pull_ns * 1e-9
+    body = spice.deck_text("cps", "pull", FOFF=foff, EN="{vdd}", DATA=inc, NAME=name,
+                           TSTOP=f"{tstop * 1e9:.3f}n", T0=f"{T0 * 1e9:.3f}n", TMAX=TMAX)
+    d = spice.write_deck(rd, name, body, parents=["pd"])
+    f, _, cpu = spice.run(rd, d)
+    w = spice.read_wrdata(rd / f"{name}.dat")
+    return f, w, edges, cpu
+
+
+def pulses(t, v, tmin):
+    tc, _ = xings(t, v)
+    tc = tc[tc > tmin]
+    if len(tc) < 3:
+        return None
+    return float(np.min(np.diff(tc)))
+
+
+def body(rd, pull_ns=PULL_NS, quiet_ns=QUIET_NS, pull_only=False, quiet=False):
+    cpu = 0.0
+    gains, minp, minp_latch, lats, means = [], [], [], [], []
+    icp = None
+    for foff, tag in ((0.04, "p4"), (-0.04, "m4")):
+        f, w, edges, c = run_pull(rd, foff, f"pull_{tag}", pull_ns)
+        cpu += c
+        spice.fig(f"cpu_pull_{tag}_s", c)
+        icp = f.get("icp_ua")
+        if icp is None or not icp > 0:
+            raise spice.Unmeasured(f"pull_{tag}: Icp not measured")
+        ip = f.get("ipump_ua")
+        if ip is None:
+            raise spice.Unmeasured(f"pull_{tag}: pump current not measured")
+        # +4 %: ring fast, correcting = out of vctrl (negative i(VCT)); -4 %: into vctrl
+        g = (-ip if foff > 0 else ip) / icp
+        spice.fig(f"fd_gain_{tag}", g)
+        spice.fig(f"ipump_ua_{tag}", ip)
+        gains.append(g)
+        t = w["time"]
+        mp = pulses(t, w["v(mxd)"], T0)
+        ml = pulses(t, w["v(ckd)"], T0)
+        if mp is None or ml is None:
+            raise spice.Unmeasured(f"pull_{tag}: ckrec has no edges")
+        minp.append(mp)
+        minp_latch.append(ml)
+        vh = 0.5 * float(np.max(w["v(cksel)"]))
+        tsel, _ = xings(t, w["v(cksel)"], vh)
+        tsel = tsel[tsel > T0]
+        spice.fig(f"toggles_{tag}", len(tsel))
+        lats.extend(latencies(tsel, edges))
+        # phase of each counted data edge against the centre of the latches' clock (midpoint
+        # of the crossings of ckp - ckn around it): its mean, for the detector's lock point
+        tck, _ = xings(t, w["v(ckd)"])
+        e = edges[(edges > T0) & (edges < t[-1])]
+        k = np.searchsorted(tck, e)
+        ok = (k > 0) & (k < len(tck))
+        ph = e[ok] - 0.5 * (tck[k[ok] - 1] + tck[k[ok]])
+        spice.fig(f"mean_phase_ps_{tag}", float(np.mean(ph)) * 1e12)
+        means.append((float(np.mean(ph)), ip * 1e-6))
+        # the divider chain divides: clk_word (ckw) edges every 4 ckrec periods on average
+        tw, _ = xings(t, w["v(ckw)"], vh)
+        tw = tw[tw > T0]
+        if len(tw) < 3:
+            raise spice.Unmeasured(f"pull_{tag}: the div2 chain gives no clk_word")
+        spice.fig(f"clk_word_mhz_{tag}", 1e-6 / (2 * np.mean(np.diff(tw))))
+    spice.fig("pull_ns", pull_ns)
+    spice.fig("fd_gain", min(gains))
+    spice.fig("icp_ua", icp)
+    spice.fig("min_pulse_ps", min(minp) * 1e12)
+    spice.fig("min_pulse_latch_ps", min(minp_latch) * 1e12)
+    if not lats:
+        raise spice.Unmeasured("no cksel change in the pull runs: no latency")
+    spice.fig("sel_latency_ps", float(np.max(lats)) * 1e12)
+    spice.fig("sel_latency_mean_ps", float(np.mean(lats)) * 1e12)
+    # the detector's gain and lock point from the two runs, as the pump sees them: mean
+    # current = -K (mean phase - lock), K in uA/ps (phase > 0: data edge after the centre)
+    (p1, i1), (p2, i2) = means
+    kpd = -(i1 - i2) / (p1 - p2)
+    spice.fig("kpd_ua_per_ps", kpd * 1e-6)
+    # with no positive gain there is no lock point (a broken rule can leave both runs' mean
+    # phases alike): the quiet run is then centred on the latches' clock and says so
+    on_lock = kpd > 0
+    lock = p1 + i1 / kpd if on_lock else 0.0
+    if on_lock:
+        spice.fig("lock_ps", lock * 1e12)
+    if pull_only:
+        spice.fig("pull_only", 1)
+        return cpu
+
+    # frozen: +4 %, cps_en falls at 4 ns
+    tstop = 4.5e-9 + pull_ns * 1e-9
+    nb = int(np.ceil(tstop / UI)) + 2
+    inc = rd / "frozen_data.inc"
+    data_pwl(inc, prbs7(nb), 0.0)
+    b = spice.deck_text("cps", "sel_only", FOFF=0.04, EN="pwl(0 {vdd} 4n {vdd} 4.02n 0)",
+                        DATA=inc, NAME="frozen", TSTOP=f"{tstop * 1e9:.3f}n", TMAX=TMAX,
+                        TCNT="4.5n", WR="* (no waveform)")
+    d = spice.write_deck(rd, "frozen", b)
+    f, _, c = spice.run(rd, d)
+    cpu += c
+    spice.fig("cpu_frozen_s", c)
+    spice.fig("toggles_disabled", f.get("toggles"))
+
+    # clock: the latches' clock against I at this corner, selection off (cksel = I)
+    inc = rd / "clock_data.inc"
+    data_pwl(inc, prbs7(30), 0.0)
+    b = spice.deck_text("cps", "sel_only", FOFF=0.0, EN="0", DATA=inc, NAME="clock",
+                        TSTOP="3n", TMAX=TMAX, TCNT="1n",
+                        WR="linearize v(ckd) v(cksel)\nwrdata clock.dat v(ckd) v(cksel)")
+    d = spice.write_deck(rd, "clock", b)
+    _, _, c = spice.run(rd, d)
+    cpu += c
+    w = spice.read_wrdata(rd / "clock.dat")
+    t = w["time"]
+    tck, up = xings(t, w["v(ckd)"])
+    m = tck > 1e-9
+    # I = sin: its zero crossings at n x 125 ps; the latches' clock follows I or Q
+    dl = (tck[m] - UI * np.round(tck[m] / UI))
+    sel_q = float(np.mean(w["v(cksel)"][t > 1e-9])) > vh
+    # I's crossings sit at n x 125 ps, Q's at 62.5 ps + n x 125 ps
+    dly = float(np.mean(dl)) + (UI / 2 if sel_q else 0.0)
+    if not 0 < dly < UI / 2:
+        raise spice.Unmeasured(f"clock: the latches' clock delay {dly * 1e12:.1f} ps is out of range")
+    spice.fig("clock_delay_ps", dly * 1e12)
+
+    # quiet: 0 %, selection on, edges spread around the centre of the latches' clock.
+    # Made only on request (--quiet): 2.56 us of this deck costs about 4 CPU-hours a corner
+    # (estimate from the 100 ns runs), past any bench limit, so under signoff the row
+    # cps_quiet is not measured and stands on signoff/pending with that reason.
+    if not quiet:
+        print("cps: the quiet run (row cps_quiet, 2.56 us) was not made: about 4 CPU-hours "
+              "a corner; run with --quiet", file=sys.stderr, flush=True)
+        return cpu
+    tq = T0 + quiet_ns * 1e-9
+    nb = int(np.ceil(tq / UI)) + 2
+    bits = prbs7(nb)
+    # the detector's lock point: the centre of the latches' clock (I peaks at 62.5 ps +
+    # n x 125 ps; half-rate, so its peaks and troughs are both eye edges), plus the clock
+    # path's delay, plus the lock point measured above on that centre
+    centre = UI / 2 + dly + lock
+    k = np.arange(nb)
+    tri = 2 * np.abs(((k / 61.0) % 1.0) - 0.5) * 2 - 1       # -1 .. 1, period 61 bits
+    off = centre - EDGE / 2 - GRID_OFF - DATA_RC + SPREAD_PS * 1e-12 * tri
+    inc = rd / "quiet_data.inc"
+    data_pwl(inc, bits, 0.0, offsets=off)
+    b = spice.deck_text("cps", "sel_only", FOFF=0.0, EN="{vdd}", DATA=inc, NAME="quiet",
+                        TSTOP=f"{tq * 1e9:.3f}n", TMAX=TMAX, TCNT=f"{T0 * 1e9:.3f}n",
+                        WR="* (no waveform)")
+    d = spice.write_deck(rd, "quiet", b)
+    f, _, c = spice.run(rd, d)
+    cpu += c
+    spice.fig("cpu_quiet_s", c)
+    spice.fig("quiet_ns", quiet_ns)
+    spice.fig("quiet_on_lock", int(on_lock))
+    spice.fig("quiet_spread_ps", SPREAD_PS)
+    spice.fig("quiet_toggles", f.get("toggles"))
+    return cpu
+
+
+def timing(path):
+    """Swaps of the designer's deck selector_timing (benches/decks/design): for each cksel
+    change, the phase of the data edge that triggered it against the centre of the
+    latches' clock (the midpoint of the clock crossings around the edge)."""
+    w = spice.read_wrdata(path)
+    t, ph, ck, cs = w["time"], w["v(ph)"] * 1e-12, w["v(ckd)"], w["v(cksel)"]
+    tck, _ = xings(t, ck)
+    tcs, up = xings(t, cs, 0.5 * float(np.max(cs)))
+    te = []
+    for n in range(int(t[-1] / UI) + 2):
+        x = n * UI + np.interp(n * UI, t, ph)
+        for _ in range(5):
+            x = n * UI + np.interp(x, t, ph)
+        if t[0] < x < t[-1]:
+            te.append(x)
+    te = np.array(te)
+
+    def phase(x):
+        k = np.searchsorted(tck, x)
+        return np.nan if k == 0 or k >= len(tck) else x - 0.5 * (tck[k - 1] + tck[k])
+
+    for tc, u in zip(tcs, up):
+        k = np.searchsorted(te, tc - 20e-12) - 1
+        if k < 1:
+            continue
+        b = 0.5 * (phase(te[k]) + phase(te[k - 1]))
+        print(f"t = {tc * 1e9:8.3f} ns  to {'Q' if u else 'I'}  latency {(tc - te[k]) * 1e12:6.1f} ps"
+              f"  boundary {b * 1e12:7.2f} ps")
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--pull-ns", type=float, default=PULL_NS,
+                    help="measured window of the pull and frozen runs (the rows ask 100 ns; "
+                         "pull_ns is printed)")
+    ap.add_argument("--quiet-ns", type=float, default=QUIET_NS,
+                    help="length of the quiet run (the row asks >= 2560 ns; quiet_ns is printed)")
+    ap.add_argument("--quiet", action="store_true",
+                    help="also make the quiet run (row cps_quiet; about 4 CPU-hours a corner)")
+    ap.add_argument("--pull-only", action="store_true",
+                    help="designer's run: the pull runs only (prints pull_only = 1)")
+    ap.add_argument("--timing", default=None,
+                    help="print the swaps of a selector_timing run (its sel_timing.dat) and stop")
+    a = ap.parse_args()
+    if a.timing:
+        timing(a.timing)
+        return 0
+    return spice.bench_main("cps", lambda rd: body(rd, a.pull_ns, a.quiet_ns, a.pull_only, a.quiet))
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,46 @@
+* cps/sel_only: the transistor selector in its clock loop, without the detector (rows
+* cps_frozen and cps_quiet, and the latches' clock delay that places the quiet run's edges).
+* Ideal CML I and Q at 4 GHz x (1 + @FOFF@) (Q lags I by 90 degrees; each side vdd - 0.15
+* +- 0.15 V) -> clk_mux -> two clk_buf as in rx_lane: one drives the latches' clock pins
+* (four cml_latch clock inputs, as in pd, their data inputs on the same data), the other
+* cps_sel's rp/rn and the demultiplexer's clock converter. Data: @DATA@. Bias from
+* bias_gen. cps_en: @EN@.
+.option reltol=1e-3 method=gear
+VSUP vdd 0 {vdd}
+VEN cps_en 0 @EN@
+Xbias nb_cml nb_vco nb_cp vdd 0 bias_gen
+Vip ip 0 sin({vdd-0.15} 0.15 {4e9*(1+@FOFF@)} 0 0 0)
+Vin in 0 sin({vdd-0.15} -0.15 {4e9*(1+@FOFF@)} 0 0 0)
+Vqp qp 0 sin({vdd-0.15} 0.15 {4e9*(1+@FOFF@)} 0 0 -90)
+Vqn qn 0 sin({vdd-0.15} -0.15 {4e9*(1+@FOFF@)} 0 0 -90)
+.include @DATA@
+* data source behind 100 ohm a side (~0.3 ps with the gates it drives)
+Bdp dpx 0 V = vdd - 0.15 + v(dsrc)
+Bdn dnx 0 V = vdd - 0.15 - v(dsrc)
+Rdp dpx dp 100
+Rdn dnx dn 100
+Xsel dp dn ip in qp qn rkp rkn cps_en cksel vdd 0 cps_sel
+Xmux ip in qp qn cksel mxp mxn vdd 0 clk_mux
+Xcbl mxp mxn ckp ckn nb_cml vdd 0 clk_buf
+Xcbs mxp mxn rkp rkn nb_cml vdd 0 clk_buf
+XL1 dp dn ckp ckn l1p l1n t1p t1n nb_cml vdd 0 cml_latch
+XL2 dp dn ckn ckp l2p l2n t2p t2n nb_cml vdd 0 cml_latch
+XL3 l1p l1n ckn ckp evp evn t3p t3n nb_cml vdd 0 cml_latch
+XL4 l2p l2n ckp ckn odp odn t4p t4n nb_cml vdd 0 cml_latch
+Xcck rkp rkn ck4 vdd 0 cml2cmos
+Bck ckd 0 V = v(ckp) - v(ckn)
+.control
+set wr_singlescale
+set wr_vecnames
+save v(ckd) v(cksel) v(vdd)
+tran 0.5p @TSTOP@ 0 @TMAX@
+* cksel toggles after @TCNT@ (a toggle = a crossing of vdd/2 between two time points)
+let vh = mean(v(vdd))/2
+let s = v(cksel) gt vh
+let tm = time gt @TCNT@
+let n = length(s)
+let ntog = mean(abs(s[1,n-1] - s[0,n-2]) * tm[1,n-1])*(n-1)
+echo "toggles = $&ntog"
+@WR@
+.endc
+.end

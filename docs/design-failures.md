@@ -60,6 +60,36 @@ each swap from behavioural stand-in to transistors that broke the lane.
   tail gate has no DC path during the reset's operating point. Fix: alter the sources
   instead.
 
+### The lane trains itself (design review L1, L3, L4)
+- **Pump up current 11.5 % over twice the down current at ncp = 2 (lock at -8.6 ps, review
+  L4).** Cause: the 9-fin up source was sized for ncp = 3, where the source had less Vsd
+  than the diode; rx_lane runs ncp = 2. Fix: 8 fins; -0.2 / -0.7 / +0.8 % at tt / ss / ff
+  (pump_centre deck, bias from bias_gen).
+- **Latch held swing 0.28 V at ss after the track tail was raised (L1).** Cause: the
+  regeneration tail had been sized on an ideal nb; bias_gen gives less at ss. Fix:
+  regeneration tail 20 fins: 0.325 V held at ss.
+- **Latch trim sensitivity over-estimated (0.87 against 0.52 uA/mV, old latch, tt).** Cause:
+  a linear estimate misses that the trim keeps pulling during regeneration. Fix: thresholds
+  found by bisection with the real trim DAC (latch_trim deck).
+- **24-fin comparator offset -6 to -7 mV of its own.** Cause: its first inverter tripped at
+  0.35 V against the 0.43 V balance level. Fix: slvt PMOS over rvt NMOS first inverter,
+  about 1 mV left.
+- **DC sweep of the old pd_xor did not converge at ff (node xx.oa).** Fix: a slow transient
+  ramp in its deck.
+- **CTLE trim range compressed to 77 mV at ss with the new DAC reference.** Cause: the DAC's
+  PMOS mirror output in triode (vbl about 0.48 V with 1-fin units). Fix: 2-fin unit cells,
+  0.285 V of headroom at ss; range 89.7 / 82.4 / 97.8 mV at the pads.
+- **A reference-size sweep of trim_dac showed a falsely low sigma.** Cause: the unit current
+  was not rescaled with the reference, so the cells compressed. Fix: P rescaled with it.
+- **Demux deck aborted at ff with a 5 ps largest step.** Fix: a 2 ps step (the whole deck
+  runs at every corner); the cause inside the even converter was not isolated.
+- **Open: latch trim LSB against range.** <= 1.5 mV and >= 46 mV with 31 codes leave a
+  1 % window, and the latch's uA per mV moves ~20 % over the corners: at lt_lsb = 1.7 the
+  step at ss averages 1.78 mV. **Open: latch trim DAC full-scale sigma** 5.7 / 4.8 / 6.0 %
+  at tt / ss / ff against the Architecture's 5 % (the CTLE's DAC is at 4.5 / 3.1 / 5.0 %);
+  a 64-fin reference would cost ~0.38 mA a DAC (estimate, not run). The CTLE trim's LSB at
+  ff is 3.15 mV against <= 3 mV (its range at ss sets it).
+
 ## Ring (vco_cell, vco_tune, clk_buf, ring)
 - **Ring stalled at ss, band 11111, top of the window.** Cause: no cross-coupled current
   was left, so the loop gain fell below one. Fix: an always-on 2-fin cross-coupled tail.
@@ -121,3 +151,93 @@ each swap from behavioural stand-in to transistors that broke the lane.
   the stand-in's capacitor node (x), not the transistor loop filter's (nz); ngspice only
   warned and C1 started at 0 V. Fix: the node name, and the runner now fails on any
   initial condition set on a node that does not exist.
+
+### The lane's cost and robustness (design review L5, L6, L7)
+- **The channel's vector fit would not fit its same-side terms (error 0.025, as large as
+  the data).** Cause: reflection and near-end crosstalk carry a second event two line
+  delays later, which no rational function without that delay follows. Fix: the impulse
+  response split in time at 4033 ps with a smooth tail handed from one part to the other;
+  the later part is fitted behind a second lossless T line.
+- **The split gave spurious poles at multiples of 20 MHz.** Cause: on a 20 MHz grid the
+  reflection's slow tail wrapped into negative times, and interpolation between grid points
+  rippled. Fix: a 5 MHz grid, the spectrum computed at the fit frequencies with signed times.
+- **The lane's vctrl sweep stopped with "ring did not oscillate".** Cause: a 1.0 ns hold at
+  3.6 GHz gave three crossings, one fewer than required. Fix: 1.2 ns holds, three crossings.
+- **A designer's lane ran twice and its output was overwritten.** Cause: its run script was
+  edited while bash still read it. Fix: the first run's data kept; running scripts are
+  never edited (copies are run).
+- **Eye height at tt moved from 193 mV to 215-219 mV (+11 to +13 %), supply from 6.74 to
+  8.11 mA.** The channel's fit explains under 1 % (its loss is 13.93 dB against the
+  ladder's 14.07 dB; pulse peak 193.3 against 192.5 mV). The rest came with the L1 and L3
+  changes to the latches, comparators and trim DACs (their loads and currents on the CTLE
+  outputs); no controlled comparison was run, so the share of each change is not known.
+- **The lane still costs ~3 times its budget: 3480-3680 CPU-s at tt against 1200 (review
+  L6; designer's runs of 2026-12-20 with 8 to 11 processes on 8 cores).** Attempts: (1) the
+  channel as a vector fit: the channel's own cost over 1100 bits 391 -> 65 CPU-s, pulse
+  error 3.16 -> 0.009 %; (2) 1100 -> 960 bits (settle up to bit 366 still counts 508);
+  (3) KLU beside Sparse: the same CPU at equal wall time, stopped unfinished, not kept;
+  (4) a 4 ps largest step on a 9.6 ns piece of the lane: 235.5 against 232.4 CPU-s at
+  2 ps, so the step is set by the error control, not the cap. Cause: the solver takes
+  3.4 Newton iterations a time point at ~1.6 ps a step, ~45 ms an iteration on 3977
+  equations: the transistor blocks dominate. Stand-ins for the selector and mux saved 18 %
+  of a short lane, for the latches, XORs and trims 14 % (profile runs, designer's). Open.
+- **L7: the two reviewed aborts no longer occur with the control pins driven as the logic
+  drives them (CMOS inverters from vdd, not ideal sources on many gates)**: the near-end
+  aggressor with aggressor seed 2 ran to the end, and the far end +300 ppm ran past the
+  87 ns abort to 92 ns. The old aborts were not reproduced on the old deck, so the cure is
+  shown by those runs only; three more stimuli were not run.
+
+## Logic (rtl/) and its tests (tb/)
+- **`dist` as a function name did not parse.** Cause: a SystemVerilog keyword. Fix: `count_dist`.
+- **Temporaries in named blocks of an always_ff with asynchronous reset taken as state
+  ("asynchronous load value missing").** Fix: that arithmetic in always_comb and wires.
+- **Icarus 13: "constant selects in always_* not fully supported".** Fix: part-selects on wires.
+- **PRBS error counter 38 gate levels deep in the clk_word domain.** Cause: one 32-bit
+  saturating ripple add in a 1 ns cycle. Fix: bytes with registered carries, summed on the
+  ref_clk side.
+- **Falling-edge capture register with an asynchronous reset: -1077 ps (own estimate,
+  unbuffered reset net).** Cause: its reset release was timed against half a period. Fix:
+  no reset on that data register; word_valid from a rising-edge flag.
+- **Mode and lock multiplexers inside the PRBS prediction chain.** Fix: the four cases
+  computed apart, then selected (slack 197 -> 278 ps in the own estimate).
+- **A retry did not wait for vcm in range (second review, case 1).** Cause: only RESET
+  tested vcm_ok. Fix: a retry waits in BAND before its count; 1024 periods of waiting give
+  FAIL code 1. The S1 test's new part fails on the old sequencer and passes on the new.
+- **cocotb at one Python call a clk_word edge: ~84 us of CPU an edge.** Fix: a player in the
+  testbench plays chunks of up to 256 edges and stops at the first edge where rx_logic's
+  controls change; the model is rewound to that edge.
+- **Reads in the same time step returned old values of flops of the same edge.** Cause:
+  non-blocking ordering. Fix: the tests read 1 fs later.
+- **A register write in the first ref periods after reset was dropped while pready = 1.**
+  Cause: rx_regs is held in reset until its two-flop synchroniser releases. Fix in the
+  testbench: the bus is used 3 ref edges after release. The RTL still answers pready = 1
+  during those periods (listed in the review).
+- **The R2 test first missed its fault.** Cause: the model's loop pulls in within one lock
+  window, so a lock rule without the cksel condition still locked near the right rate. Fix:
+  the test also checks that no cksel change, as rx_logic samples it, fell in the two
+  windows before lock; the fault then shows 14 to 54 changes.
+- **Calibration matched by trim code gave false failures.** Cause: codes repeat between
+  steps. Fix: decision i of the model against rx_logic's vote i.
+
+## Loop model (model/cdr.py, model/sequencer.py) and the blocks bench
+- **pd_charge deck cost 144 CPU-s (a full-UI slip at 0.5 ps steps).** Fix: +-36 ps at
+  2.5 ps a bit with 1 ps steps, 33 CPU-s; each window takes the mean phase of its two edges.
+- **ring_curve deck: 15 points of 1.2 ns cost ~4 CPU-min and bands 8 and 0 gave too few
+  crossings.** Fix: each point held 0.15 ns plus 3.5 half-periods, 11 points, vctrl at the
+  pump's measured window ends (~90-100 CPU-s).
+- **ring_curve at ff: band 0 ran at 2.38 GHz (3.2 % a code at the bottom), past the
+  schedule's 2.5 % a code.** Fix: holds planned at 3 % a code less 10 %.
+- **First selector fit read the clocks 27-40 ps before the data edge; the model then lost
+  capture at +-4 % at ss.** Cause: the deck fed cps_sel's ckrec input with ideal I (no
+  clk_mux, clk_buf), decisions were read too late and before the registers flushed, and
+  the search admitted an unphysical second solution. Fix: the lane's clock path in the
+  deck, alternating data, each decision read at the slowest latency + 5 ps with the first
+  four dropped, the two reads fitted apart within +-1/8 cycle.
+- **Selector deck with bias_gen had no operating point (nb_cml).** Fix: start from rest
+  (uic), 1.5 ns before the first data edge.
+- **Capture at -8.5 % depended on the seed.** Cause: the selector's ~100 ps latency plus up
+  to half a ring period waiting for the mux is late against the data's phase rotation at
+  large offsets. Fix: an offset counts as captured only if seeds 1 to 3 all lock, and a run
+  held at a rail for 3 us is a failure.
+- **Lock-time check passed all-zero words during calibration.** Cause: the self-seeding
+  checker sees a zero history. Fix: a constant word counts as an error.

@@ -1,24 +1,32 @@
 # Design review: findings, the test that covers each, status
 
-Findings R1 to R11 are the design review of the plan ("Design review of the plan");
-S1 and S2 are the cases of its second review (the project's issue "Cases from a second
-review of the plan"), entered here in the project's own words. Status: **built** (the
-fix is in the design and its test runs in CI), **built, test pending** (the fix is in,
-its test is on the pending list), **not built** (the part is not built yet; the rule is
-in its description and the item is on `signoff/pending`).
+Findings R1 to R11 are the design review of the plan ("Design review of the plan"); S1 and
+S2 are the cases of its second review (the project's issue "Cases from a second review of
+the plan"), entered here in the project's own words; L1 to L7 are the review of the built
+lane ("Review of the built lane"). Status: **built** (the fix is in the design and its
+test runs in CI), **built, test pending** (the fix is in, its test is on the pending
+list), **not built** (the part is not built yet; the item is on `signoff/pending`).
+Figures name their run; "signoff run" is the run named in the README's Results.
 
 | ID | failing case, in short | test that covers it | status |
 |---|---|---|---|
-| R1 | lock/monitor windows of 1000 ppm on a 320 count fire at +300 ppm | cocotb against the model at 0 and +-300 ppm, 200 us in TRACK | not built (rx_sequencer, rx_freq_count) |
-| R2 | with selection on, clk_word counts 320 though the ring is 3 % off | cocotb, ring 3 % and 4 % off, cps_en falls only within 0.1 % | not built (sequencer; cksel is already an rx_lane output) |
-| R3 | a late swap leaves runts on ckrec | row cps_pulse (cps bench, mux + cml2cmos + dividers) | clk_mux with retimed select built; cps bench not built |
-| R4 | the lane could not settle (slow loop, charged coupling capacitors, arbitrary ring phase) | row lane_settled; the lane prints settle_bit and start_ferr_pct | built: sources idle 2 ns at 0 V differential, ring nodes start at full swing, loop filter at the model's vctrl, counting starts once the phase drifts < 1 ps over 128 bits. Row lane_settled met: 1.02, 1.82 and 1.52 ps (tt, ss, ff; the signoff run in the README) |
-| R5 | offset_sigma with fixed seeds fails half the time | row offset_sigma, from the netlists as written | not built (mismatch bench) |
-| R6 | d<7:0> launched by the edge that toggles clk_word; even and odd half a cycle apart | row word_timing (lane) | built: odd retimed onto even's phase, d launched on the 1 GHz edge opposite clk_word's. Row word_timing met: 483, 476 and 486 ps (tt, ss, ff; same run) |
-| R7 | a 16-bit vote on the CTLE trim ties; latch trims too small | row offset_residual over 64 seeds | trims built (sign + 5 bits, latch LSB sized from the latch's measured uA per mV); mismatch bench and sequencer not built |
-| R8 | compute budget did not fit 2 cores | every bench prints cpu_s | built for blocks and lane; the sum is checked once all benches exist |
-| R9 | ring spread: linear band cells, resistor spread | rows vco_step, vco_overlap, vco_top (vco bench, 12 points) | bias_gen (I*R holds) and 32 ratio-weighted bands built; vco bench not built |
-| R10 | the sequencer runs on the ring it tunes; power-up state | row vco_start; cocotb with clk_word stopped | rx_lane has band and lf_hold ports for reset band 10000 and lf_hold = 1; vco bench and rx_clk_alive not built |
-| R11 | bisection leaves a whole band step; retries repeat the band; cps_en stays on in FAIL | cocotb over data rates spanning every band | band choice rule in model/vco.py (bisection, then the nearer neighbour); sequencer not built |
-| S1 | discharged 100 nF coupling capacitors: a weak vcm divider takes milliseconds, so calibration sees a dead common mode | start-up deck benches/decks/rx_term_startup.sp (vcm within 10 mV at 1 us with the capacitors discharged, far end at 0 V) | rx_term fixed: a switched push-pull vcm driver holds vcm while cal_en = 1. The project's row vcm_startup (blocks bench) is met: 4.7, 6.8 and 3.9 mV (tt, ss, ff; same run). The vcm-in-range gate of calibration and retries belongs to the sequencer, which is not built yet |
-| S2 | rx_clk_alive samples a locked 500 MHz clk_word with ref_clk flops: five times 100 MHz reads constant, so the lane resets itself | cocotb with the lane locked at 0 and +-300 ppm | not built (rx_clk_alive: clk_word is divided by 32 in its own domain and the ref_clk flops watch that toggle) |
+| R1 | lock/monitor windows of 1000 ppm on a 320 count fire at +300 ppm | cocotb `r1_s2_track_ppm` (0 and +-300 ppm, random ref phase, 200 us in TRACK: no loss) and `r1_rate_step` (a 0.5 % step flagged within two monitor windows), logic bench | built: lock 640 +- 2 over 128 ref periods, monitor 5120 +- 6 over 1024, loss after two misses, retry count cleared by a good window (rx_sequencer, rx_freq_count) |
+| R2 | with selection on, clk_word counts 320 though the ring is 3 % off | cocotb `r2_lock_needs_ring` (ring 3 % and 4 % off at the smallest Icp, the ss loop: cps_en falls only with the ring within 0.1 %); fault `lock_without_cksel` must fail it | built: lock also needs no cksel change in either window; cksel synchronised on clk_word and each change stretched before it crosses to ref_clk |
+| R3 | a late swap leaves runts on ckrec | row cps_pulse (cps bench, mux + cml2cmos + dividers) | STATUS_R3 |
+| R4 | the lane could not settle | row lane_settled; the lane prints settle_bit and start_ferr_pct | built: sources idle 2 ns at 0 V differential, ring nodes start at full swing, loop filter at the model's vctrl, counting starts once the phase drifts < 1 ps over 128 bits. STATUS_R4 |
+| R5 | offset_sigma with fixed seeds fails half the time | row offset_sigma, from the netlists as written | STATUS_R5 |
+| R6 | d<7:0> launched by the edge that toggles clk_word | row word_timing (lane) | built: odd retimed onto even's phase, d launched on the 1 GHz edge opposite clk_word's. STATUS_R6 |
+| R7 | a 16-bit vote on the CTLE trim ties; latch trims too small | row offset_residual over 64 seeds; the mismatch bench prints the largest trim code | built: CTLE trim on the even bits, then L2's trim on the odd bits, then L1's on the even bits, each decision a vote over 64 words (model/calibration.py, rx_sequencer, cocotb `calibration_codes`). STATUS_R7 |
+| R8 | compute budget did not fit 2 cores | every bench prints cpu_s; `make test` prints the run's total | STATUS_R8 |
+| R9 | ring spread: linear band cells, resistor spread | rows vco_step, vco_overlap, vco_top (vco bench) | bias_gen (I*R holds) and 32 ratio-weighted bands built; vco bench not built (the corners' issue) |
+| R10 | the sequencer runs on the ring it tunes; power-up state | row vco_start; cocotb `r10_clock_stop` | logic built: reset band 10000 and lf_hold = 1 until ACQUIRE; rx_clk_alive holds the sequencer in RESET and raises clk_dead while clk_word is dead, then a normal start (`r10_clock_stop` passes). vco_start not built (vco bench, the corners' issue) |
+| R11 | bisection leaves a whole band step; retries repeat the band; cps_en stays on in FAIL | cocotb `r11_every_band` (rates across all 32 bands, 4 % steps, +-300 ppm) | built: both final neighbours counted and the nearer kept; a retry tries the neighbouring band; cps_en falls on every exit from ACQUIRE. The R11 part "vctrl inside the pump's window after the 0 to 105 C drift" needs the vco bench (not built) |
+| S1 | discharged 100 nF coupling capacitors: calibration sees a dead common mode | row vcm_startup (blocks bench); cocotb `s1_vcm_wait` (calibration waits in RESET; FAIL code 1 after 1024 periods; a retry waits in BAND until vcm_ok rises) | rx_term's switched vcm driver built (row vcm_startup STATUS_S1); the sequencer's gate of calibration and retries built. Not built: a vcm-in-range comparator in rx_term to drive rx_logic's vcm_ok (listed on pending as review_S1_vcm_detector) |
+| S2 | ref_clk flops sampling a 500 MHz clk_word read it constant | cocotb `r1_s2_track_ppm` (locked at 0 and +-300 ppm for 200 us: clk_dead never rises) and `r10_clock_stop` (a stopped clock raises it) | built: rx_clk_alive divides clk_word by 32 in its own domain; three ref_clk flops watch that toggle |
+| L1 | comparators after the latches see +-88 mV with sigma ~50 mV; lock point moves ~7 ps a sigma | project row lock_offset (mismatch bench: worst shift of the detector's lock point over 64 seeds <= 10 ps, every corner) | built: latch track tail 4 -> 12 fins (tracking swing 0.350 / 0.311 / 0.370 V with +-0.3 V in, held 0.354 / 0.325 / 0.354 V, tt / ss / ff); pd_xor and cml2cmos comparators 24-fin pair and mirror, sigma 11.3 / 11.1 / 11.4 mV; the selector's comparators: STATUS_L1SEL. STATUS_L1 |
+| L2 | selector's swap boundary 10-11 ps off the latches' clock: cksel toggles at lock, lock never declared | project row cps_quiet (cps bench: no cksel toggle over >= 2.56 us at 0 % offset with the lane's data-edge spread, every corner) | STATUS_L2 |
+| L3 | trim DAC full scale on 1-fin mirrors (28 % sigma); CTLE trim short at ss | row offset_residual (mismatch on the DAC devices too; the bench prints the largest code used) | built: trim DAC references two-high stacks of 32-fin devices; full-scale sigma 4.5 / 3.1 / 5.0 % at the CTLE's LSB and 5.7 / 4.8 / 6.0 % at the latch's (tt / ss / ff; comparator_offset and trim_dac_fs decks, designer's runs of 2026-12-20): the latch DAC misses the Architecture's 5 % at tt and ff (listed in the datasheet). CTLE trim range 89.7 / 82.4 / 97.8 mV at the pads. Latch sigma stated with both pairs in cml_latch (11.7 / 12.5 / 11.4 mV). STATUS_L3 |
+| L4 | the IP's loop values live in a bench; vhold ideal; pump centred for ncp 3; block decks on an ideal nb | every bench simulates the same rx_lane; block decks use bias_gen | built: lf_r, lf_c1, lf_c2, cp_n, lt_lsb are rx_lane's defaults with their reasons, and the lane reads them from rx_lane; vhold is vco_tune's reference through the ring's vhold port; the up source sized for ncp = 2 (-0.2 / -0.7 / +0.8 % at tt / ss / ff, pump_centre deck); the designer decks pd_gain, ring_tune and latch_resolve take nb from bias_gen |
+| L5 | eye_width taken where the inner opening is positive at any threshold; bits_checked limit 500 | rows eye_width (at 0 V) and bits_checked (>= 508) | STATUS_L5 |
+| L6 | the lane cost 2664 CPU-s (95-100 CPU-min on another host) | each bench's cpu_s; `make test` prints the run's total | STATUS_L6 |
+| L7 | the lane aborts ("Timestep too small") on other stimuli | the lane at tt on five stimuli of the project's choosing, once, outside CI (datasheet); the near-end variant at every corner in CI | STATUS_L7 |
