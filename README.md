@@ -3,10 +3,13 @@
 ara-lock is an 8 Gb/s NRZ receiver slice for ASAP7 (7 nm predictive FinFET models) at
 0.7 V ± 5 % and 0 to 105 °C. It takes the signal from the pad to a 16-bit word. Clock
 recovery is a half-rate ring-oscillator CDR, and its frequency acquisition is clock phase
-selection. The IP is pre-layout, with hand-written SPICE blocks.
+selection. The IP is pre-layout, with hand-written SPICE blocks, SystemVerilog logic that
+trains the lane (offset calibration, band search against the 100 MHz reference,
+acquisition by clock phase selection, lock detect, tracking) and a Python model of the
+loop that the logic is tested against.
 
-Planned but not built yet (see `signoff/pending`): the SystemVerilog logic, the Python
-model's peak-distortion and loop parts, and the IBIS-AMI model.
+Planned but not built yet (see `signoff/pending`): the vco and latch benches, the model's
+peak-distortion eye and jitter tolerance, the IBIS-AMI model and the logic's OpenROAD flow.
 
 ## Block diagram
 
@@ -24,70 +27,98 @@ far end (50 ohm/side, 0.45 Vppd, 30 ps, RJ 0.5 ps)     channel: two coupled diff
    ckrec -> clk_buf -> latches;  clk_buf -> cps_sel, demux
    even/odd -> demux: cml2cmos, odd retimed, div2 4 -> 2 -> 1 GHz, dff 1:2 x 2 -> d<7:0> @ 1 GHz,
                clk_word 500 MHz
+ rx_logic (rtl/): rx_deser16 (d<7:0> on both clk_word edges -> word<15:0>), rx_prbs_check
+   (PRBS7/PRBS31), rx_cal_vote + rx_sequencer (RESET, CAL_CTLE, CAL_ODD, CAL_EVEN, BAND,
+   ACQUIRE, TRACK, FAIL) -> band<4:0>, trims, cal_en, cps_en, lf_hold; rx_freq_count
+   (clk_word against ref_clk 100 MHz, cksel watched); rx_clk_alive; rx_regs (APB)
 ```
 
 ## Results
 
-Run: `bash .ci/run` (that is `make test`, which is `signoff run signoff/rx.toml`) on a clean
-clone of commit 22c9344, 2026-12-19. Verdict: SIGNOFF OPEN. All 14 rows that have a bench
-passed, and every other row is on `signoff/pending`. The lane ran 1100 bits a corner with
-2 ps largest steps.
+Run: `bash .ci/run` (that is `make test`: the runner checks, the logic's synthesis, then
+`signoff run signoff/rx.toml`) on a clean clone of commit c87379f beside a copy of
+`shared/`, empty HOME, CI=true, 2026-12-20, 90 minutes on 8 cores. Verdict: SIGNOFF OPEN,
+exit 0; the lock check passed; the two logic faults were caught. Every row that misses or
+has no figure is on `signoff/pending`. The lane ran 960 bits a corner with 2 ps largest
+steps. The benches' cpu_s add up to 28160 CPU-s (469 CPU-min, 14 bench runs that printed
+cpu_s; the mismatch runs at tt and ff printed none), over the 240 CPU-min budget.
 
-| row (Specification) | limit | tt | ss | ff | status |
+| row (Specification; project's rows marked) | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| eye_height (latch inputs, FEXT aggressor on) | >= 40 mV | 193.3 | 164.2 | 180.1 | met |
-| eye_width | >= 0.45 UI | 0.824 | 0.800 | 0.784 | met |
-| energy | <= 2.0 pJ/bit (tt) | 0.589 (6.74 mA) | 0.425 | 0.821 | met |
+| eye_height (latch inputs, FEXT aggressor on) | >= 40 mV | 215.3 | 177.7 | 184.8 | met |
+| eye_width (at 0 V) | >= 0.45 UI | 0.834 | 0.807 | 0.811 | met |
+| energy | <= 2.0 pJ/bit (tt) | 0.709 (8.10 mA) | (0.514) | (0.986) | met |
 | prbs_typical, bit_errors | 0 | 0 | 0 | 0 | met |
-| bits_checked | >= 500 | 696 | 776 | 872 | met |
-| lane_settled (phase drift over the counted bits) | <= 2 ps | 1.02 | 1.82 | 1.52 | met |
+| bits_checked | >= 508 | 704 | 744 | 576 | met |
+| lane_settled | <= 2 ps | 1.85 | 1.94 | 0.27 | met |
 | word_timing | >= 250 ps | 483 | 476 | 486 | met |
-| channel_loss (netlist, 4 GHz) | 13.8 to 14.2 dB | 14.07 | 14.07 | 14.07 | met |
-| fext (netlist, 4 GHz) | >= -35 dB | -30.5 | -30.5 | -30.5 | met |
-| pulse_match | <= 5 % | 3.16 | 3.16 | 3.16 | met |
+| eye_height_near (stretch, near-end PRBS31 added) | >= 30 mV | 212.1 | 174.1 | 180.2 | met |
+| capture_range (model) | >= 4 % | 9.3 | 7.5 | 9.4 | met |
+| lock_time (stretch, model) | <= 20 us | 7.79 | 7.81 | 7.86 | met |
+| cps_pull | >= 0.1 | -0.010 | -0.015 | -0.007 | missed (pending) |
+| cps_frozen | 0 | 0 | 0 | 0 | met |
+| cps_pulse | >= 50 ps | 59.9 | 61.1 | 60.2 | met |
+| cps_quiet (project's, review L2) | 0 | | | | not measured: the 2.56 us run costs ~4 CPU-h a corner (pending) |
+| offset_residual, offset_seeds, offset_sigma, lock_offset (project's, review L1) | <= 12 mV, >= 64, >= 30 mV, <= 10 ps | stopped at 60 min in the residual search (seeds 64 and sigma 30.30 printed) | 4.5 mV, 64, 30.30, 5.06 ps | stopped: no operating point for one slice | not measured at tt and ff (pending) |
+| logic_tests, logic_failures | >= 10, 0 | 11, 0 | | | met |
+| channel_loss (netlist, 4 GHz) | 13.8 to 14.2 dB | 13.93 | 13.93 | 13.93 | met |
+| fext (netlist, 4 GHz) | >= -35 dB | -30.4 | -30.4 | -30.4 | met |
+| pulse_match | <= 5 % | 0.009 | 0.009 | 0.009 | met |
 | tx_swing | 440 to 460 mVppd | 450 | 450 | 450 | met |
 | tx_edge (20-80 %) | 27 to 33 ps | 30.1 | 30.1 | 30.1 | met |
-| eye_height_near (stretch, ss, near-end PRBS31 added) | >= 30 mV | | 160.1 | | met |
-| vcm_startup (project's row, second review case 1) | <= 10 mV | 4.7 | 6.8 | 3.9 | met |
-| offset_*, vco_*, latch_*, cps_*, capture_range, jtol_hf, rj_stated, ber_bits, lock_time, model_eye, ami_eye, logic_*, flow_* | | | | | pending: benches, model, AMI and logic not built yet |
+| vcm_startup (project's, second review case 1) | <= 10 mV | 4.7 | 6.8 | 3.9 | met |
+| vco_*, latch_*, jtol_hf, rj_stated, ber_bits, model_eye, ami_eye, flow_* | | | | | pending: benches, model and AMI parts not built yet |
 
-Figures the lane also prints (same run): start band 16, 16 and 17; Kvco 8.2, 5.4 and
-9.7 GHz/V; loop natural frequency 19.6, 14.8 and 23.1 MHz with damping 1.16, 1.17 and
-0.99; settled at bit 322, 235 and 145 (tt, ss, ff). The lane used 3168, 3071 and 3332
-CPU-s, with seven benches sharing 8 cores. That is over the Architecture's budget of
-18 CPU-minutes a corner.
+Figures the benches also print (same run): lane cpu_s 3047 / 2901 / 3160 (near-end
+variant 3381 / 3251 / 3568), settled at bit 171 / 132 / 302, start band 16 / 16 / 17;
+blocks: Kvco 8.23 / 5.38 / 9.60 GHz/V, detector 0.197 / 0.157 / 0.261 uA/ps, Icp 23.9 /
+18.2 / 31.6 uA, loop 19.5 / 13.1 / 26.3 MHz with damping 1.16 / 1.03 / 1.13, selector
+latency up to 96 / 138 / 76 ps; cps: fd_gain at -4 % 0.226 / 0.159 / 0.255, cpu_s 1952 /
+2103 / 2244; mismatch at ss 1541 CPU-s, largest trim code 25 (28 at tt before the stop).
 
-Plots from the same run: `docs/plots/eye_tt.png`, `eye_ss.png` and `eye_ff.png` (the folded
-eye at the latch inputs), and `docs/plots/channel.png` (the model's loss and crosstalk).
-The datasheet is `docs/datasheet.md`.
+Plots: `docs/plots/eye_tt.png`, `eye_ss.png`, `eye_ff.png` (folded eye at the latch inputs)
+and `docs/plots/lane_training_tt.png` (vctrl and clock phase from power-up) from the lane
+runs of the same run; `docs/plots/training_tt.png` (the model's training from reset,
+designer's run of 2026-12-20); `docs/plots/channel.png` (the model's loss and crosstalk).
+The datasheet is `docs/datasheet.md`; the design review's findings and their tests are in
+`docs/review.md`.
 
 ## Use
 
-The machine needs `ngspice` (45, with OSDI) and the ASAP7 kit under `$PDK_ROOT`. It also
-needs **`signoff`**, the project's sign-off tool. The last line of a signoff run is its
+The machine needs `ngspice` (45, with OSDI), the ASAP7 kit under `$PDK_ROOT`, Yosys with
+read_slang and Icarus Verilog (installed from Debian if missing). It also needs
+**`signoff`**, the project's sign-off tool. The last line of a signoff run is its
 verdict, and only **SIGNOFF PASS** is signed off. **SIGNOFF OPEN** means that every
 failing item is on `signoff/pending`.
 
 The following two commands do all the set-up on a fresh machine. Each one creates
-`.venv` and installs the pinned `requirements.txt`.
+`.venv` and installs the pinned `requirements.txt` (numpy, scipy, scikit-rf, matplotlib,
+cocotb).
 
-    make lane    # the whole transistor lane at tt through signoff: prints its figures,
-                 # writes docs/plots/eye_tt.png and docs/plots/channel.png
-    make test    # signoff run signoff/rx.toml; prints signoff/pending; fails on FAIL/ERROR
+    make lane    # one whole transistor lane at tt through signoff (near-end aggressor
+                 # off): prints its figures, writes docs/plots/eye_tt.png and channel.png
+    make test    # checks the bench runner, synthesises the logic (no latch), runs
+                 # signoff run signoff/rx.toml, prints signoff/pending and the run's CPU;
+                 # fails on SIGNOFF FAIL or ERROR
 
 `.ci/run` calls `make test`.
 
 To work on one block, run one deck at one corner with
-`python3 benches/spice.py benches/decks/DECK.sp --corner tt --dir RUNDIR`. Use
-`signoff sim signoff/rx.toml lane --corner tt` for one bench.
+`python3 -m benches.spice benches/decks/design/DECK.sp --corner tt --dir RUNDIR` (an
+unknown corner or an unset `PDK_ROOT` stops it). Use
+`signoff sim signoff/rx.toml BENCH --corner tt` for one bench, `make rtl` for the logic's
+synthesis check and `make -C tb` for the cocotb tests alone.
 
 ## Layout of the repository
 
 | folder | what |
 |---|---|
-| `rx/` | one `.subckt` a file: leaf blocks (the signoff cells) and the parents `ctle`, `ring`, `pd`, `demux`, `rx_lane` |
-| `channel/` | `stripline.py`, which states the stack-up and writes `stripline.sp` (a generated file, committed with its generator) |
-| `benches/` | `lane.py` (benches `blocks` and `lane`), `spice.py` (runs one deck at one corner), `sources.py` (far-end PWL), `decks/`, `behavioural/` (stand-ins used while closing the lane, never signed off) |
-| `model/` | `channel.py` (S-parameters with scikit-rf from the same RLGC), `vco.py` (band and vctrl choice) |
-| `signoff/` | `rx.toml` (benches, cells), `rx.limits.toml` (locked copy of the specification's limits), `pending` |
+| `rx/` | one `.subckt` a file: leaf blocks (the signoff cells) and the parents `ctle`, `ring`, `pd`, `demux`, `rx_lane`; the IP's own values (loop filter, pump, latch-trim LSB) are `rx_lane`'s defaults |
+| `channel/` | `stripline.py`, which states the stack-up and writes `stripline.sp` (a generated file, committed with its generator: scikit-rf's vector fit behind lossless T lines) |
+| `benches/` | one script a signoff bench (`blocks.py`, `lane.py`, `cps.py`, `mismatch.py`, `logic.py`), `spice.py` (the shared runner), `sources.py` (far-end PWL), `plots.py`, `decks/BENCH/` (a deck folder a bench; `decks/design/` holds the designers' block decks), `behavioural/` (stand-ins used while closing the lane, never signed off) |
+| `model/` | a package: `channel.py` (S-parameters with scikit-rf), `vco.py` (band and vctrl choice), `calibration.py` (the calibration's steps and codes), `cdr.py` (the phase-domain loop), `sequencer.py` (the sequencer's steps and time-outs) |
+| `rtl/` | the logic in SystemVerilog, one module a file; `synth.ys` (Yosys check) |
+| `tb/` | cocotb tests of the logic against the model, on Icarus |
+| `tests/` | checks of the bench runner (no silent kit or corner) |
+| `signoff/` | `rx.toml` (benches, cells, the project's rows, faults), `rx.limits.toml` (locked copy of the specification's limits), `pending`, `faults/` (deliberate test bugs, applied to copies only) |
 | `docs/` | `blocks.md` (interfaces and levels), `datasheet.md`, `review.md` (design-review findings and their tests), `design-failures.md`, `plots/` |

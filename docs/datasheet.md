@@ -1,4 +1,4 @@
-# ara-lock datasheet (first-cut transistors, pre-layout)
+# ara-lock datasheet (pre-layout transistors, logic and loop model)
 
 8 Gb/s NRZ receiver slice for the host port of an inference accelerator. ASAP7
 predictive FinFET models, 0.7 V ± 5 %, 0 to 105 °C. The slice takes the signal from the
@@ -10,65 +10,134 @@ Each figure names the run that made it.
 - Far end: 50 Ω a side, 0.45 Vppd into 100 Ω, 30 ps 20-80 % edges, 0.5 ps rms RJ, and
   150 fF pads. Victim PRBS7. Aggressor PRBS15 with another seed, 0.37 UI later.
 - Channel: two coupled differential striplines on a lossy laminate (tan δ 0.035), 345 mm
-  long, about 100 Ω differential. The stack-up is in `channel/stripline.py`. Differential
-  loss at 4 GHz is 13.93 dB for the line (`python3 model/channel.py`) and 14.07 dB for its
-  276-section ladder (the netlist, blocks bench of the signoff run under Results). FEXT at
-  4 GHz is -30.4 dB (line) and -30.5 dB (netlist). Board coupling is 100 nF in each leg.
+  long, about 100 Ω differential. The stack-up is in `channel/stripline.py`, which writes
+  the netlist `channel/stripline.sp` as scikit-rf's vector fit of the model's 8-port
+  S-parameters: the delay (2090 ps) taken out before fitting and carried by lossless T
+  lines, the same-side terms split at 4033 ps with their far-end echo behind a second T
+  line (design review L6). Differential loss at 4 GHz is 13.93 dB for the line
+  (`python3 -m model.channel`); the netlist's figures are the blocks bench's, in Results.
+  Over 1100 bits the fitted netlist cost 64.6 CPU-s against the former 276-section
+  ladder's 391.2 (designer's runs of 2026-12-20). Board coupling is 100 nF in each leg.
 - Corners: tt 0.700 V 25 °C; ss 0.665 V 105 °C with R and C +15 %; ff 0.735 V 0 °C
   with R and C -15 %. Every net carries 0.15 fF × wire.
 
 ## Blocks as built (tt)
-Forms and currents below are from each designer's block deck in `benches/decks/`. These
-decks were run at tt with `python3 benches/spice.py` on the working tree before commit
-20842a7. The whole lane draws 6.74 mA at tt in the signoff run named under Results.
+Forms are as in `rx/`. Currents below are from each designer's block deck in
+`benches/decks/design/` and the benches' decks, run at tt on the working tree of
+2026-12-20 (before the commit that the README's Results name) unless a commit is named;
+the first cut's figures (commit 20842a7) are kept where a block did not change. The whole
+lane's supply current is the lane bench's, in Results.
 
 | block | form | current |
 |---|---|---|
 | bias_gen | three (vdd - Vgs)/R references, 50 uA each into a 4-fin diode | 0.15 mA |
 | rx_term | 2 x 50 Ω to vcm = 11/14 vdd, 150 fF pads, PMOS series and shunt switches; class-AB vcm driver while cal_en = 1 | 0.05 mA (10 mA while driving discharged coupling capacitors) |
-| ctle (2 x ctle_stage + trim_dac) | slvt pairs, split tails, Rs-Cs degeneration, 600 Ω loads; trim on stage 1 | 1.0 mA |
-| cml_latch x 4 | track pair and regeneration pair on separate tails, clock AC-coupled onto the tail gates | 0.2 mA each |
-| pd_xor x 2 | CML-to-CMOS comparators into static CMOS XOR | about 0.03 mA each |
-| chargepump | steered 2 Icp (ERR) and Icp (REF), Icp = 12.5 uA x ncp | 4 Icp |
-| loop_filter | R + C1, C2, NMOS hold switch | 0 |
+| ctle (2 x ctle_stage + trim_dac) | slvt pairs, split tails, Rs-Cs degeneration, 600 Ω loads; trim on stage 1 (lsb 4.8 uA: 2.89 / 2.66 / 3.15 mV a step at the pads, range 89.7 / 82.4 / 97.8 mV, tt / ss / ff) | 1.0 mA + the trim DAC |
+| trim_dac x 3 | sign + 5 bits, current steering; reference two-high stacks of 32-fin devices (full-scale sigma 4.5 % at the CTLE's LSB, 5.7 % at the latches'), unit cells 2-fin 4-high stacks | 0.38 mA each at code 0 |
+| cml_latch x 4 | track pair (12-fin track tail: +-0.35 V tracking with +-0.3 V in), regeneration pair 32 fins on a 20-fin tail (0.354 V held); offset sigma 11.7 mV with both pairs; resolves 10 mV in 11.6 ps at 4 GHz | 0.256 mA each |
+| pd_xor x 2 | 24-fin NMOS pair into a 24-fin PMOS mirror with a self-biased tail (sigma 11.3 mV), slvt/rvt first inverter, static CMOS XOR | 0.14 mA each (both comparators at balance) |
+| chargepump | steered 2 Icp (ERR) and Icp (REF), Icp = 12.5 uA x ncp, ncp = 2 (23.9 uA with bias_gen), up against twice down -0.2 % | 4 Icp = 0.1 mA |
+| loop_filter | R 700 Ω + C1 27 pF, C2 1 pF (rx_lane's defaults), NMOS hold switch to vhold = vco_tune's reference | 0 |
 | ring (4 x vco_cell, vco_tune, 2 x clk_buf) | resistor-loaded pairs, cross-coupled pair steered by the tune pair, 32 ratio-weighted bands | 3.4 mA |
-| cps_sel | data, I - Q and ckrec comparators, double-edge registers, cksel = (I > Q) xor (ckrec > 0) | 0.09 mA on, leakage off |
+| cps_sel | I - Q through a quarter-current replica of clk_mux + clk_buf, one comparator a polarity (sigma 11.6 mV worst), three double-edge registers, rule formed after sampling, select register | 0.66 mA on, leakage off |
 | clk_mux | CML mux with mirrored switched tails, select retimed on Q | 0.21 mA |
 | clk_buf x 2 (ckrec) | CML, 950 Ω loads | 0.35 mA each |
-| demux (3 cml2cmos, div2 x 3, 19 dff) | self-biased converters, TSPC with keepers | 0.09 mA |
+| demux (3 cml2cmos, div2 x 3, 19 dff) | 24-fin comparator converters (sigma 11.3 mV), TSPC with keepers | 0.19 mA |
 
 Interfaces and levels: `docs/blocks.md`.
 
 ## Results
 
-Run: `bash .ci/run` (that is `make test`, which is `signoff run signoff/rx.toml`) on a clean
-clone of commit 22c9344, 2026-12-19. Verdict: SIGNOFF OPEN. All 14 rows that have a bench
-passed, and every other row is on `signoff/pending`. The lane ran 1100 bits a corner with
-2 ps largest steps.
+The README's Results, repeated: the figures below are all from that one run.
 
-| row (Specification) | limit | tt | ss | ff | status |
+Run: `bash .ci/run` (that is `make test`: the runner checks, the logic's synthesis, then
+`signoff run signoff/rx.toml`) on a clean clone of commit c87379f beside a copy of
+`shared/`, empty HOME, CI=true, 2026-12-20, 90 minutes on 8 cores. Verdict: SIGNOFF OPEN,
+exit 0; the lock check passed; the two logic faults were caught. Every row that misses or
+has no figure is on `signoff/pending`. The lane ran 960 bits a corner with 2 ps largest
+steps. The benches' cpu_s add up to 28160 CPU-s (469 CPU-min, 14 bench runs that printed
+cpu_s; the mismatch runs at tt and ff printed none), over the 240 CPU-min budget.
+
+| row (Specification; project's rows marked) | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| eye_height (latch inputs, FEXT aggressor on) | >= 40 mV | 193.3 | 164.2 | 180.1 | met |
-| eye_width | >= 0.45 UI | 0.824 | 0.800 | 0.784 | met |
-| energy | <= 2.0 pJ/bit (tt) | 0.589 (6.74 mA) | 0.425 | 0.821 | met |
+| eye_height (latch inputs, FEXT aggressor on) | >= 40 mV | 215.3 | 177.7 | 184.8 | met |
+| eye_width (at 0 V) | >= 0.45 UI | 0.834 | 0.807 | 0.811 | met |
+| energy | <= 2.0 pJ/bit (tt) | 0.709 (8.10 mA) | (0.514) | (0.986) | met |
 | prbs_typical, bit_errors | 0 | 0 | 0 | 0 | met |
-| bits_checked | >= 500 | 696 | 776 | 872 | met |
-| lane_settled (phase drift over the counted bits) | <= 2 ps | 1.02 | 1.82 | 1.52 | met |
+| bits_checked | >= 508 | 704 | 744 | 576 | met |
+| lane_settled | <= 2 ps | 1.85 | 1.94 | 0.27 | met |
 | word_timing | >= 250 ps | 483 | 476 | 486 | met |
-| channel_loss (netlist, 4 GHz) | 13.8 to 14.2 dB | 14.07 | 14.07 | 14.07 | met |
-| fext (netlist, 4 GHz) | >= -35 dB | -30.5 | -30.5 | -30.5 | met |
-| pulse_match | <= 5 % | 3.16 | 3.16 | 3.16 | met |
+| eye_height_near (stretch, near-end PRBS31 added) | >= 30 mV | 212.1 | 174.1 | 180.2 | met |
+| capture_range (model) | >= 4 % | 9.3 | 7.5 | 9.4 | met |
+| lock_time (stretch, model) | <= 20 us | 7.79 | 7.81 | 7.86 | met |
+| cps_pull | >= 0.1 | -0.010 | -0.015 | -0.007 | missed (pending) |
+| cps_frozen | 0 | 0 | 0 | 0 | met |
+| cps_pulse | >= 50 ps | 59.9 | 61.1 | 60.2 | met |
+| cps_quiet (project's, review L2) | 0 | | | | not measured: the 2.56 us run costs ~4 CPU-h a corner (pending) |
+| offset_residual, offset_seeds, offset_sigma, lock_offset (project's, review L1) | <= 12 mV, >= 64, >= 30 mV, <= 10 ps | stopped at 60 min in the residual search (seeds 64 and sigma 30.30 printed) | 4.5 mV, 64, 30.30, 5.06 ps | stopped: no operating point for one slice | not measured at tt and ff (pending) |
+| logic_tests, logic_failures | >= 10, 0 | 11, 0 | | | met |
+| channel_loss (netlist, 4 GHz) | 13.8 to 14.2 dB | 13.93 | 13.93 | 13.93 | met |
+| fext (netlist, 4 GHz) | >= -35 dB | -30.4 | -30.4 | -30.4 | met |
+| pulse_match | <= 5 % | 0.009 | 0.009 | 0.009 | met |
 | tx_swing | 440 to 460 mVppd | 450 | 450 | 450 | met |
 | tx_edge (20-80 %) | 27 to 33 ps | 30.1 | 30.1 | 30.1 | met |
-| eye_height_near (stretch, ss, near-end PRBS31 added) | >= 30 mV | | 160.1 | | met |
-| vcm_startup (project's row, second review case 1) | <= 10 mV | 4.7 | 6.8 | 3.9 | met |
-| offset_*, vco_*, latch_*, cps_*, capture_range, jtol_hf, rj_stated, ber_bits, lock_time, model_eye, ami_eye, logic_*, flow_* | | | | | pending: benches, model, AMI and logic not built yet |
+| vcm_startup (project's, second review case 1) | <= 10 mV | 4.7 | 6.8 | 3.9 | met |
+| vco_*, latch_*, jtol_hf, rj_stated, ber_bits, model_eye, ami_eye, flow_* | | | | | pending: benches, model and AMI parts not built yet |
 
-Figures the lane also prints (same run): start band 16, 16 and 17; Kvco 8.2, 5.4 and
-9.7 GHz/V; loop natural frequency 19.6, 14.8 and 23.1 MHz with damping 1.16, 1.17 and
-0.99; settled at bit 322, 235 and 145 (tt, ss, ff). The lane used 3168, 3071 and 3332
-CPU-s, with seven benches sharing 8 cores. That is over the Architecture's budget of
-18 CPU-minutes a corner.
+Figures the benches also print (same run): lane cpu_s 3047 / 2901 / 3160 (near-end
+variant 3381 / 3251 / 3568), settled at bit 171 / 132 / 302, start band 16 / 16 / 17;
+blocks: Kvco 8.23 / 5.38 / 9.60 GHz/V, detector 0.197 / 0.157 / 0.261 uA/ps, Icp 23.9 /
+18.2 / 31.6 uA, loop 19.5 / 13.1 / 26.3 MHz with damping 1.16 / 1.03 / 1.13, selector
+latency up to 96 / 138 / 76 ps; cps: fd_gain at -4 % 0.226 / 0.159 / 0.255, cpu_s 1952 /
+2103 / 2244; mismatch at ss 1541 CPU-s, largest trim code 25 (28 at tt before the stop).
+
+Plots: `docs/plots/eye_tt.png`, `eye_ss.png`, `eye_ff.png` (folded eye at the latch inputs)
+and `docs/plots/lane_training_tt.png` (vctrl and clock phase from power-up) from the lane
+runs of the same run; `docs/plots/training_tt.png` (the model's training from reset,
+designer's run of 2026-12-20); `docs/plots/channel.png` (the model's loss and crosstalk).
+The datasheet is `docs/datasheet.md`; the design review's findings and their tests are in
+`docs/review.md`.
+
+## Training: logic and model
+The logic (`rtl/`) runs on ref_clk (sequencer, registers) and clk_word (word, checker,
+counts, calibration vote). Sequence from reset (Architecture, "Logic"): RESET (band
+10000, lf_hold, cal_en; waits for vcm in range) -> CAL_CTLE -> CAL_ODD -> CAL_EVEN (sign
+then five bits a trim, each decision a vote over 64 words, `model/calibration.py`) ->
+BAND (bisection over 64-period counts, both final neighbours counted) -> ACQUIRE
+(selection on; lock = two 128-period windows of 640 +- 2 with no cksel change) -> TRACK
+(selection off; 1024-period windows of 5120 +- 6, loss after two misses, at most three
+retries on the neighbouring band, then FAIL with a code). A retry waits for vcm in range
+as calibration does. `rtl/` synthesises with Yosys (read_slang): 2761 generic cells, 579
+flops, no latch (`make rtl`).
+
+The loop model (`model/cdr.py`) steps the phase-domain loop at every I or Q edge with the
+corner's measured ring curve, detector gain, pump current and window, loop filter and the
+selector's rule with its measured latency; the blocks bench measures these at its corner
+and prints capture_range and lock_time (Results). The training trace at tt, from the
+model with the sequencer's steps (`model/sequencer.py`), is `docs/plots/training_tt.png`
+(designer's run of 2026-12-20 on the working tree, `python3 -m model.cdr tt --plot`).
+
+The cocotb tests of the logic against the model (`tb/`, logic bench; figures from the
+designer's run of 2026-12-20 at the commit of the Results' run less the retry's vcm gate,
+whose own test part ran separately): R2 locks at +-3 and +-4 % ring offset with the ring
+within 0.0001 % when cps_en falls; R11 trains on all 32 bands (4 % steps, +-300 ppm) in
+11.1 to 15.7 us with no retry; R1/S2 hold TRACK for 200 us at 0 and +-300 ppm with no
+loss and clk_dead never high; a +-0.5 % step is flagged 19.2 / 16.6 us after it.
+
+## The lane on other stimuli (design review L7)
+The lane's control pins are driven as the logic drives them, through CMOS inverters from
+vdd (the reviewed aborts blamed ideal sources on gates). Designer's runs at tt, outside
+signoff, 2026-12-20, on the working tree of their start time (before the selector's final
+version), with the stimulus knobs of `benches/sources.py`:
+
+| run | stimulus | bits | eye (mV / UI at 0 V) | errors | counted | drift (ps) | CPU-s |
+|---|---|---|---|---|---|---|---|
+| project's own | PRBS7, aggressor PRBS15 +0.37 UI | 960 | 215.2 / 0.832 | 0 | 768 | 1.68 | ~3480 |
+| s1 | near-end PRBS31 on, aggressor seed 2 (the reviewed abort at 68 ns) | 960 | 218.6 / 0.809 | 0 | 632 | 0.69 | 3684 |
+| s2 | far end +300 ppm (the reviewed abort at 87 ns) | 720 | 215.3 / 0.843 | 0 | 464 | 2.04 | 2726 |
+
+Both reviewed stimuli ran to the end. Three more of the five asked were not run (on
+`signoff/pending`); s2 is a shortened run and counts fewer than 508 bits.
 
 ## How the lane was closed
 The lane was first closed on behavioural stand-ins (`benches/behavioural/`). Transistor
@@ -95,9 +164,18 @@ ring's measured gain and the detector's gain. It used 2427 CPU-s and drew 6.5 mA
 The whole lane at ss and ff with 1 ps steps (commit 95fe6e6, same runs) gave 0 errors,
 168 and 181 mV, 0.80 and 0.79 UI, and drifts of 0.18 and 1.60 ps.
 
-## Known limits of this first cut
-- Only the whole lane has been simulated at every corner. The block margins at ss and ff
-  come from the designers' block decks, which were run at tt and ss only. See "Design failures" for the open items:
-  CTLE linearity and trim range at ss, vco_tune's saturation, the selector's boundary
-  decisions at ss, and the demux at ff.
-- The lane costs more CPU than the architecture's budget (see cpu_s).
+## Known limits
+- cps_pull misses at every corner (the selector keeps the edges near the latches' clock at
+  +4 %, but the pump nets about zero there); cps_quiet is not measured (cost).
+- The mismatch bench gives figures at ss only: at tt it ran past its 60 minutes in the
+  residual search, at ff one slice found no operating point.
+- The lane costs ~3 times the 20 CPU-min of design review L6; one signoff run is ~2 times
+  its 240 CPU-min budget and took 90 minutes on 8 cores.
+- The latch trim's step at ss averages 1.78 mV (target <= 1.5) and its DAC's full-scale
+  sigma is 5.7 / 6.0 % at tt / ff (target 5 %); the CTLE trim's step at ff is 3.15 mV
+  (target 3). The loop's natural frequency is 13-26 MHz against the Architecture's 30-50.
+- The model's latches decide at random within 0.275 UI of a transition, and in TRACK at
+  tt its loop wanders enough to give a bit error rate of ~1.5e-3 in the logic's tests
+  (the transistor lane has no errors): the model's phase noise is not yet checked against
+  the lane.
+- Nothing at wire = 2 or at the crossed corners has been run.

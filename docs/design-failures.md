@@ -120,6 +120,57 @@ each swap from behavioural stand-in to transistors that broke the lane.
 - **Open: no DC operating point at exactly 0 V differential data,** and about 11 % of
   decisions wrong near the rule's boundaries at ss (timing not centred over corners).
 
+### Selector centred on the latches' clock (design review L2) and the cps bench
+- **First cut dithered: cksel toggled on every edge from about 28 ps at tt.** Cause: the
+  mirror comparators are about 10 ps slower falling than rising, which spread the swap
+  boundaries from 12.6 to 37.4 ps. Fix: one comparator per polarity; only rising outputs
+  time the rule.
+- **Sampling the combined rule in one register: boundary at +47 ps at tt, no Q -> I swap
+  at ss.** Cause: the rule leaves a pulse of at most 31 ps (24.5 ps at ss), shorter than
+  the register's setup. Fix: a1, a2 and b each sampled (125 ps square waves), the rule
+  formed after sampling.
+- **A data-clock delay of extra inverters tracked badly (+17 ps at ss against +6.5 ps on
+  the I - Q path), boundary past 41 ps at ss.** Fix: the data clocks built from copies of
+  the I - Q path's cells.
+- **Copying the register's transmission gate and feedback inverters into the data clocks
+  moved the boundary ~15 ps early.** Reverted.
+- **After an inverting stage was removed, the registers closed on the slow edges.** Caught
+  in the debug deck and fixed.
+- **First L1 sizing of the selector's comparators: 13.6 and 12.4 mV at ss.** Cause: the
+  front stages lose gain at ss. Fix: resized (SA 40 fins and 2 kohm, RM 24, RB 16, SB/SD
+  20 fins, comparators 16 fins at 50 uA): 11.6 mV worst.
+- **cps bench: the div2 chain has no static operating point (nb_cml).** Fix: start from
+  power-up (uic) with 2 ns to settle.
+- **cps bench: "Timestep too small" at 15.875 ns (tt, ss) at a corner of the data source's
+  PWL.** Corners moved off the grid, an RC filter, a series R, itl4 and gmin did not help.
+  Fix: the data as a B-source pwl(time, ...) expression, which sets no breakpoints.
+- **Open: cps_pull fails at every corner (fd_gain -0.010 / -0.015 / -0.007 at +4 %,
+  0.226 / 0.159 / 0.255 at -4 %).** At +4 % the selector keeps the data edges near the
+  latches' clock (+15.5 / +10.5 / +13.9 ps) but the pump nets about zero there; a fit of
+  the two runs puts the detector's lock point ~15 ps after the latches' clock, which a
+  direct sweep did not confirm. Moving the boundary ~14 ps later made +4 % worse (-0.066).
+  Cause not found.
+
+## Mismatch bench (offsets after trim and lock point over 64 seeds)
+- **One deck of 65 slices took over 5 CPU-min a step.** Cause: BSIM-CMG through OSDI never
+  converges on its first Newton attempt, so every operating point goes through gmin
+  stepping, whose cost grows faster than the deck. Fix: decks of 8 slices with noopiter.
+- **A balanced .nodeset failed, and latches started from a held decision.** Cause: the
+  latches are bistable at DC (the clock is AC-coupled) and converters and XORs sat at
+  their balance point. Fix: tail gates, off-tail drains and holding outputs held at a held
+  1 by .ic.
+- **The previous step's operating point as .nodeset failed a step outright.** Cause: a
+  one-bit code change is too far for Newton. Fix: dropped.
+- **rx_term in every deck failed whole runs at ss (xterm.st).** Fix: vcm measured once
+  (vcm_level deck) and applied by an ideal source.
+- **The lock deck's first data edge at the start of its averaging window gave a wrong
+  current curve.** Fix: the first edge inside the first data period.
+- **A 5 ps largest step stalled the latch waveform.** Fix: 2 ps, checked against 1 ps at
+  reltol 1e-4 (same flip points at 0.125 mV resolution, 5 slices, tt).
+- **Open: at tt and ff some seeds' slices find no operating point at some codes (trouble
+  node nb_cml) and the bench stops.** Untried: hold nb_cml at its level too; one ngspice
+  session per group (needs a session call in the shared runner).
+
 ## Demultiplexer (cml2cmos, div2, dff, demux)
 - **No operating point of the demux.** Cause: floating TSPC storage nodes; a floating
   divider output held the next divider's clock at mid-rail, where its stages form a ring.
@@ -166,8 +217,9 @@ each swap from behavioural stand-in to transistors that broke the lane.
 - **A designer's lane ran twice and its output was overwritten.** Cause: its run script was
   edited while bash still read it. Fix: the first run's data kept; running scripts are
   never edited (copies are run).
-- **Eye height at tt moved from 193 mV to 215-219 mV (+11 to +13 %), supply from 6.74 to
-  8.11 mA.** The channel's fit explains under 1 % (its loss is 13.93 dB against the
+- **Eye height moved from 193.3 / 164.2 / 180.1 mV to 215.3 / 177.7 / 184.8 mV at tt / ss /
+  ff (+11 / +8 / +3 %; signoff run of c87379f against that of 22c9344), supply at tt from
+  6.74 to 8.10 mA (0.589 -> 0.709 pJ/bit).** The channel's fit explains under 1 % (its loss is 13.93 dB against the
   ladder's 14.07 dB; pulse peak 193.3 against 192.5 mV). The rest came with the L1 and L3
   changes to the latches, comparators and trim DACs (their loads and currents on the CTLE
   outputs); no controlled comparison was run, so the share of each change is not known.
