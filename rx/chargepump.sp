@@ -20,7 +20,8 @@
 * Current: Icp (bias) + 2 Icp (up) + Icp (down) from vdd = 4 Icp = 0.1 mA at ncp = 2.
 .subckt chargepump err errb ref refb vctrl nb vdd vss params: ncp=2
 * --- bias: ncp fins from nb make Icp into the PMOS diode NPB. slvt 4 fins: Vsg ~0.33 V
-* at 37.5 uA, so the up source keeps ~0.3 V of Vsd (lvt 2 fins needed 0.5 V and starved it)
+* at 37.5 uA (ncp = 3, where it was sized; less at ncp = 2's 25 uA), so the up source keeps
+* ~0.3 V of Vsd (lvt 2 fins needed 0.5 V and starved it)
 NBN pb nb vss vss nmos_lvt l=20n nfin={ncp}
 NPB pb pb vdd vdd pmos_slvt l=20n nfin=4
 * --- up: PMOS source 8 fins against the diode's 4 -> 2 Icp at node su. At ncp = 2 the
@@ -34,7 +35,7 @@ NSU2 vss err su vdd pmos_slvt l=20n nfin=8
 * --- down: NMOS sink ncp fins from nb -> Icp at node sd
 NDN sd nb vss vss nmos_lvt l=20n nfin={ncp}
 * steering: NSD1 from vctrl while ref = 1, NSD2 from vdd while refb = 1; slvt 4 fins drop
-* ~0.05 V at 37.5 uA, leaving the sink ~0.3 V at mid-window
+* ~0.05 V at 37.5 uA (sized at ncp = 3; less at ncp = 2), leaving the sink ~0.3 V at mid-window
 NSD1 vctrl ref sd vss nmos_slvt l=20n nfin=4
 NSD2 vdd refb sd vss nmos_slvt l=20n nfin=4
 * wire load on every net

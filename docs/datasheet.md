@@ -117,12 +117,14 @@ and prints capture_range and lock_time (Results). The training trace at tt, from
 model with the sequencer's steps (`model/sequencer.py`), is `docs/plots/training_tt.png`
 (designer's run of 2026-12-20 on the working tree, `python3 -m model.cdr tt --plot`).
 
-The cocotb tests of the logic against the model (`tb/`, logic bench; figures from the
-designer's run of 2026-12-20 at the commit of the Results' run less the retry's vcm gate,
-whose own test part ran separately): R2 locks at +-3 and +-4 % ring offset with the ring
-within 0.0001 % when cps_en falls; R11 trains on all 32 bands (4 % steps, +-300 ppm) in
-11.1 to 15.7 us with no retry; R1/S2 hold TRACK for 200 us at 0 and +-300 ppm with no
-loss and clk_dead never high; a +-0.5 % step is flagged 19.2 / 16.6 us after it.
+The cocotb tests of the logic against the model (`tb/`, logic bench) all passed in the
+signoff run of c87379f (11 tests, 0 failures, 502 CPU-s). The figures that follow are from
+the designer's run of 2026-12-20 on the RTL before the retry's vcm gate (that gate's own
+test part ran separately, and the whole set again in the signoff run): R2 locks at +-3
+and +-4 % ring offset with the ring within 0.0001 % when cps_en falls; R11 trains on all
+32 bands (4 % steps, +-300 ppm) in 11.1 to 15.7 us with no retry; R1/S2 hold TRACK for
+200 us at 0 and +-300 ppm with no loss and clk_dead never high; a +-0.5 % step is flagged
+19.2 / 16.6 us after it.
 
 ## The lane on other stimuli (design review L7)
 The lane's control pins are driven as the logic drives them, through CMOS inverters from
