@@ -1,6 +1,6 @@
 """Bench `blocks` of ara-lock (Architecture, "Benches"): the channel netlist against the
-model, the far-end source, rx_term's start-up (second review, case 1), and the loop
-model's inputs and figures, at the corner that signoff gives.
+model, the far-end source, rx_term's start-up and vcm_det's window (second review,
+case 1), and the loop model's inputs and figures, at the corner that signoff gives.
 
 Loop model (Architecture, "Model"; Specification, Part 2, rows capture_range and
 lock_time): four short decks measure at this corner what model/cdr.py needs, each block
@@ -83,6 +83,15 @@ def blocks(rd):
     cpu += c
     spice.fig("vcm_err_mv", f.get("vcm_err_mv"))
     spice.fig("vcm_at_1us_v", f.get("vcm_at_1us_v"))
+
+    # second review, case 1: vcm_det, the in-range flag that holds calibration and
+    # retries (deck vcm_window: vcm swept across the window, both ways)
+    d = spice.write_deck(rd, "vcm_window", spice.deck_text("blocks", "vcm_window"))
+    f, _, c = spice.run(rd, d)
+    cpu += c
+    for k in ("vcm_ok_lo_mv", "vcm_ok_hi_mv", "vcm_ok_lo_down_mv", "vcm_ok_hi_down_mv",
+              "vcm_window_mv"):
+        spice.fig(k, f.get(k))
 
     # the loop model: its inputs measured here, then capture range and lock time
     cpu += loop_model(rd, spice.corner_params())
