@@ -30,8 +30,16 @@ the skin effect, series R-C shunt branches for the dielectric) fitted once over
 50 MHz to 30 GHz; those branch values ARE the channel (model and netlist use them).
 """
 import math
+import os
 import sys
 from pathlib import Path
+
+# One BLAS thread, set before numpy loads: the vector fit's poles depend on the order of
+# the sums, and with several threads the fit of block A came out with other poles
+# (83.2 GHz top pole with one thread, 238 GHz with eight; 2026-12-20), so the netlist
+# would depend on the machine that wrote it.
+for _v in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ[_v] = "1"
 
 import numpy as np
 from scipy.optimize import nnls
@@ -399,7 +407,7 @@ def write_fit(path):
         nr = int(np.sum(p.imag == 0))
         out.append(f"*   {k}: {nr} real poles and {len(p) - nr} complex pairs, "
                    f"{abs(p).min()/2/math.pi/1e9:.3g} to {abs(p).max()/2/math.pi/1e9:.3g} GHz")
-    out.append("* Each port: 50 ohm to m_k, m_k = 2 b_k; incident wave a_k = v(port) - v(m_k)/2.")
+    out.append("* Each port: 50 ohm to m_k, m_k = 2 b_k; incident wave a_k = v(port) - v(m_k)/2 = v(port) - v(b_k).")
     out.append("* States: a node with 1 pF to gnd a state, scaled by its pole; numerical parts, not")
     out.append("* board parts, so no rscale/cscale and no wire load (the board has none either).")
     out.append("* Ports: transmitter (far-end) side n_*, receiver side r_*; gnd is the planes.")
@@ -407,7 +415,10 @@ def write_fit(path):
     for k, pn in enumerate(ports):
         out.append(f"Rp{k} {pn} m{k} {Z_REF:g}")
         out.append(f"Ep{k} m{k} gnd b{k} gnd 2")
-        out.append(f"Ea{k} a{k} gnd poly(2) {pn} gnd m{k} gnd 0 1 -0.5")
+        # a_k = v(P) - v(m_k)/2 = v(P) - v(b_k): a linear E source with a differential
+        # control (a poly form would become an XSPICE device, and with one in the
+        # circuit ngspice cuts the time-step tolerance trtol to 1 for the whole lane)
+        out.append(f"Ea{k} a{k} gnd {pn} b{k} 1")
         out.append(f"Rb{k} b{k} gnd 1")
         for tag, td in (("t", tau), ("e", t_echo)):
             out.append(f"T{tag}{k} a{k} gnd a{tag}{k} gnd z0={Z_REF:g} td={td:.6e} rel=10")
