@@ -17,6 +17,7 @@ Designer's knobs, read only outside signoff (under signoff each must be unset): 
 stimulus knobs of benches/sources.py (aggressor seed and offset, near-end seed, ppm).
 """
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -58,7 +59,6 @@ def _si(x):
 def lane_defaults():
     """The IP's own loop values, read from rx_lane's parameter defaults (design review L4:
     they live in rx/, and the bench overrides none of them)."""
-    import re
     text = (ROOT / "rx" / "rx_lane.sp").read_text()
     m = re.search(r"params:\s*(.*)", text)
     if not m:
@@ -220,6 +220,17 @@ def lane(rd):
     if solver == "klu" and "Using KLU" not in log:
         raise spice.SimError("lane: the deck asked for KLU and ngspice did not use it")
     cpu += dc
+    # the solver's own counts (design review L6), from the deck's rusage: the cost record
+    # of every run; and the time-step control the deck's comparison was made with (ngspice's
+    # trtol, not the 1 that XSPICE 'A' devices impose: see the deck)
+    if "Reducing trtol to 1" in log:
+        raise spice.SimError("lane: ngspice cut trtol to 1 (XSPICE 'A' devices); the deck's xtrtol did not hold")
+    for name, key in (("tran_points", "Transient timepoints"), ("tran_rejected", "Rejected timepoints"),
+                      ("tran_iterations", "Transient iterations")):
+        m = re.search(rf"^{key}\s*=\s*(\d+)", log, re.M)
+        if not m:
+            raise spice.SimError(f"lane: '{key}' missing from the solver's rusage")
+        print(f"{name} = {int(m.group(1))}", flush=True)
     w = spice.read_wrdata(rd / "lane.dat")
     figs = measure(w, c, nb)
     for k, v in figs.items():

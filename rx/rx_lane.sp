@@ -23,14 +23,17 @@
 *           >= 46 mV; the window is ~1 % wide against a ~20 % spread of the latch's uA per
 *           mV over the corners, so ss's step is 1.78 mV: listed in the datasheet).
 * vhold, where lf_hold parks vctrl, is vco_tune's own reference (ring port vhold): no
-* ideal source and no port.
+* ideal source and no port. vcm_ok is the logic's common-mode flag (vcm_det).
 .subckt rx_lane padp padn vdd vss band0 band1 band2 band3 band4
 + ctrim_s ctrim0 ctrim1 ctrim2 ctrim3 ctrim4 etrim_s etrim0 etrim1 etrim2 etrim3 etrim4
 + otrim_s otrim0 otrim1 otrim2 otrim3 otrim4 cal_en cps_en lf_hold
-+ d0 d1 d2 d3 d4 d5 d6 d7 clk_word cksel vctrl
++ d0 d1 d2 d3 d4 d5 d6 d7 clk_word cksel vctrl vcm_ok
 + params: lf_r=700 lf_c1=27p lf_c2=1p cp_n=2 lt_lsb=1.7
 Xbias nb_cml nb_vco nb_cp vdd vss bias_gen
 Xterm padp padn inp inn vcm cal_en vdd vss rx_term
+* vcm in range for rx_logic's vcm_ok (second review, case S1): calibration and retries
+* wait for it; on the CML bias line, 30 uA at tt
+Xvdet vcm nb_cml vcm_ok vdd vss vcm_det
 Xctle inp inn dp dn ctrim_s ctrim0 ctrim1 ctrim2 ctrim3 ctrim4 nb_cml vdd vss ctle
 Xpd dp dn ckp ckn evp evn odp odn err errb ref refb t1p t1n t2p t2n nb_cml vdd vss pd
 * latch trims: L1 (even) and L2 (odd); lsb sized for the latch's mV per uA

@@ -25,7 +25,7 @@ Cc2 rvn padn 100n
 Xrx padp padn vdd 0 band0 band1 band2 band3 band4
 + ctrim_s ctrim0 ctrim1 ctrim2 ctrim3 ctrim4 etrim_s etrim0 etrim1 etrim2 etrim3 etrim4
 + otrim_s otrim0 otrim1 otrim2 otrim3 otrim4 cal_en cps_en lf_hold
-+ d0 d1 d2 d3 d4 d5 d6 d7 clk_word cksel vctrl rx_lane
++ d0 d1 d2 d3 d4 d5 d6 d7 clk_word cksel vctrl vcm_ok rx_lane
 * The IP's control pins (band, trims, cal_en, cps_en, lf_hold) are driven as the logic
 * drives them: each by a CMOS inverter from vdd (design review L7: the aborts named the
 * branch currents of the ideal sources that sat straight on lf_hold's and cps_en's gates,
@@ -62,12 +62,28 @@ Xlfh vdd lf_hold vdd 0 ctl_drv
 .save v(xrx.dp) v(xrx.dn) v(xrx.ckp) v(xrx.ckn) v(vctrl) i(vdd) v(cksel) v(clk_word)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
 .option method=gear @SOLVER@
-* 2 ps largest step: the whole lane at tt gave 193 mV and 0.82 UI with 2 ps steps in
-* 44 CPU-minutes, and 197 mV and 0.82 UI with 1 ps steps in 70 CPU-minutes
+* Time step (design review L6). The channel's poly(2) E sources are XSPICE 'A' devices in
+* ngspice, and with any 'A' device ngspice cuts trtol to 1 for the whole circuit ("Reducing
+* trtol to 1 for xspice 'A' devices"): every lane run before this deck ran at trtol 1.
+* The channel's generator now writes those sources as linear E sources (no 'A' device);
+* `set xtrtol=7` (in .control, before run) stays as a guard and gives ngspice's default
+* trtol should an 'A' device return; the largest step stays 2 ps. Compared on 320 bits (same stimulus, netlist, start and
+* corner a pair; eye over the recovered-clock edges 120 to the end; CPU-s on a shared host):
+*   tt, rx/ as landed:
+*     trtol 1, 2 ps (before)  213.37 mV 0.8449 UI  24539 points (799 rejected) 85370 iterations 1092 CPU-s
+*     trtol 7, 2 ps (kept)    213.32 mV 0.8449 UI  23024 points (1 rejected)   81042 iterations  948 CPU-s
+*     trtol 7, 4 ps           214.87 mV 0.8403 UI  12729 points (40 rejected)  50370 iterations  595 CPU-s
+*   ss, rx/ with a detector change that was not kept (ERR shortened; same netlist a pair):
+*     trtol 1, 2 ps (before)  145.01 mV 0.4837 UI  24544 points (802 rejected) 81471 iterations 1050 CPU-s
+*     trtol 7, 2 ps (kept)    145.27 mV 0.4850 UI  23024 points (1 rejected)   77391 iterations 1214 CPU-s
+*     trtol 7, 4 ps           139.07 mV 0.4643 UI  12729 points (40 rejected)  47916 iterations  539 CPU-s
+* A 4 ps step settles vctrl 1-2 mV higher and moves the eye 4.3 % at ss, so the largest step
+* stays 2 ps; with 8 ps the run stopped at 22 ps ("Timestep too small").
 .tran 1p @TSTOP@ 0 2p uic
 .control
 set wr_singlescale
 set wr_vecnames
+set xtrtol=7
 run
 let vd = v(xrx.dp) - v(xrx.dn)
 let vck = v(xrx.ckp) - v(xrx.ckn)

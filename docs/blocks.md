@@ -24,6 +24,7 @@ every block ends with `vdd vss`.
 | digital controls (band, trims, `cal_en`, `cps_en`, `lf_hold`), `cksel`, demux outputs | CMOS, 1 = vdd |
 | CML data and clocks (CTLE output, latch outputs, buffered clocks, ckrec) | differential; each side between about vdd and vdd - 0.3 V; common mode about vdd - 0.15 V |
 | pad / CTLE input common mode (`vcm`) | set by `rx_term`, chosen for the CTLE input pair (stated in `rx_term.sp`) |
+| `vcm_ok` (rx_lane output, from `vcm_det`) | CMOS, 1 while `vcm` is within about +-40 mV of its target (11/14 vdd); asynchronous, synchronised by the logic |
 | bias lines `nb_cml`, `nb_vco`, `nb_cp` | gate of a diode-connected `nmos_lvt nfin=4` that carries 50 uA at tt; a tail of `nfin=4k` mirrors about k x 50 uA. The reference current is (vdd - Vgs)/R from an ideal `{R*rscale}`, so I*R of a resistor load holds over the resistor spread |
 | `vctrl` | 0 to vdd; the charge pump's compliance window is stated in `chargepump.sp`; `vhold` is mid-window |
 
