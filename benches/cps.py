@@ -22,7 +22,12 @@ Runs (decks in benches/decks/cps/, all through $SIGNOFF_HEADER and $SIGNOFF_NETL
         stands on signoff/pending.
 The detector's gain and lock point (kpd_ua_per_ps, lock_ps: data edge against the centre of
 the latches' clock) come from the two pull runs: each gives the mean phase of its edges and
-the mean pump current, and the pump current is -K (phase - lock) on the average.
+the mean pump current, and the pump current is -K (phase - lock) on the average. They are
+apparent figures, not the static ones: the latches decide 10-11 ps before their clock
+crosses, so edges in those last ps before a crossing pull as if they came after it, and
+under selection at +-4 % the edges sweep through them: the static lock point (selection
+off, phase held) is +1.3 ps at tt while these runs gave lock_ps = +16.7 ps (designer's
+static runs of 2026-12-20 and the signoff run of c87379f).
 Prints every figure as `name = number` and cpu_s; exits non-zero when a simulation fails or
 a figure cannot be measured. Nothing is cached and no other bench's output is read.
 """

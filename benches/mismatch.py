@@ -18,40 +18,62 @@ offset_seeds, offset_sigma; design review L1, L3, R5, R7; the project's row lock
    leaf names replaced, and rx_lane's own parameter values. Deck delvtrand_check shows on
    one device of each type that BSIM-CMG through OSDI takes delvtrand on the instance line
    and moves the threshold by that amount (+x lowers |Vt| by x).
-2. Calibration replayed. Every seed has its own slice with its own trim sources; the 65
-   slices (64 seeds and one without mismatch) run in decks of GROUP slices, since
-   ngspice's operating point costs more than in proportion to a deck's size.
-   model/calibration.py's calibrate() runs once a seed, in lock step: each of its 18
-   decisions is one short transient of all seeds (deck offset_decision), the input
-   isolated as rx_term holds it with cal_en = 1 (inp = inn = vcm, at the level that
-   rx_term makes with cal_en = 1, deck vcm_level), ideal 4 GHz CML clock. The calibration's slices leave out the XOR and the pump
-   (nothing of the decision passes through them). A decision is the deciding latch's
-   first bit, read as the demultiplexer sees it (L1 through L3 and its converter for
-   "ctle" and "even", L2 through L4 for "odd"), the bench being noiseless: the operating
-   point is found with every latch held at its clocked state (.ic: tail gates at the
-   levels that deck clock_levels measures with the clock running, the drain of the tail
-   that is off, and a holding latch's outputs at a held 1), so the deciding latch tracks
-   its input with no held bit; the clock's first edge makes it sample, and its converter's
-   output is read 87.5 ps later. Then, with cal_en = 0, for each seed and data latch,
+2. No operating point is searched for a slice. Deck start powers the slice without
+   mismatch up from 0 V (supply ramped in 100 ps, `uic`) with its 4 GHz clock running,
+   trims at code 0 and the input isolated, for T_START (40 clock periods); start_settle_mv
+   is the largest change of a node inside the CTLE stages, trims, latches and converters
+   over its last clock period (the latches' tail gates, RB x CC ~1 ns, settle last), and
+   the bench stops if it exceeds START_SETTLE. (Deck vcm_level still takes rx_term's
+   operating point: rx_term alone, no seed, no latch.)
+   Every other deck starts all its slices (`uic`) from that state, node by node (.ic of
+   every node but the devices' internal ones; the supply and clock nodes included, as
+   ngspice takes capacitor charges from the .ic values), at the same clock phase; each
+   slice's own mismatch then settles in the first periods (SETTLE_FIRST).
+3. Calibration replayed. The 65 slices (64 seeds and one without mismatch) run in two
+   ngspice sessions (at most two processes), each one transient driven through ngspice's
+   pipe mode: the bench stops the transient, reads the converters' outputs, `alter`s the
+   trim sources, and resumes; the clock runs throughout (ideal 4 GHz CML, each side
+   between vdd and vdd - 0.3 V, 25 ps edges, as clk_buf gives the latches; L1 samples at
+   12.5 ps + n 250 ps, L2 at 137.5 ps + n 250 ps). model/calibration.py's calibrate()
+   runs once a seed, in lock step: each of its 18 decisions is one latch decision of
+   every slice, the deciding latch's bit as the demultiplexer sees it (L1 through L3 and
+   its converter for "ctle" and "even", L2 through L4 for "odd"), read on the converter's
+   output 87.5 ps after the sample (and 10 ps before, where it must already hold the same
+   CMOS level). The input is isolated as rx_term holds it with cal_en = 1 (inp = inn =
+   vcm, at the level that rx_term makes with cal_en = 1, deck vcm_level). A decision is
+   the first sample of its latch at least SETTLE_SHORT after the trims change, or
+   SETTLE_LONG when a trim moves by BIG_CODE LSB or more: settling measured on the slice
+   without mismatch at tt (designer's runs of 2026-12-20: a 16-LSB CTLE-trim step is 5 %
+   from its final value at the latch input 162 ps after the change, 0.2 % after 412 ps;
+   an 8 mV input step 8 % and 0.5 %), so no trial is decided more than ~0.5 mV at the
+   latch input from its settled value. The calibration's slices leave out the XOR and the
+   pump (nothing of the decision passes through them).
+   Then, with cal_en = 0 (vcm at rx_term's mission level), for each seed and data latch,
    the differential input at which that latch flips is found by bisection over a fixed
-   count of steps, applied at the CTLE's input around rx_term's mission vcm, which
-   equals the pads at DC (rx_term's series switches carry no DC current). offset_residual_mv: worst magnitude over
-   latches and seeds; max_trim_code: the largest trim magnitude used (R7: none may be at
-   full scale).
-3. Lock point (design review L1). The slices with their XOR and charge pump, trims at
+   count of steps, applied at the CTLE's input around rx_term's mission vcm, which equals
+   the pads at DC (rx_term's series switches carry no DC current); an input move of BIG_VIN
+   or more waits SETTLE_LONG. offset_residual_mv: worst magnitude over latches and seeds;
+   max_trim_code: the largest trim magnitude used (R7: none may be at full scale).
+4. Lock point (design review L1). The slices with their XOR and charge pump, trims at
    the calibrated codes, 8 Gb/s alternating data (100 mVppd, 30 ps edges) at the CTLE
    input, each charge pump into its own ideal vctrl source at vdd/2 (deck lock_point;
-   the pump is not drawn). The lock point is the data phase at which the pump's mean
-   current over one data period is zero, interpolated per seed between two phases
-   around the lock of the slice without mismatch. lock_offset_ps: worst shift from it.
+   the pump is not drawn), one batch transient a session from the start state: data at
+   the first phase, then at the second. The lock point is the data phase at which the
+   pump's mean current over one data period (after LOCK_SETTLE) is zero, interpolated per
+   seed between the two phases around the lock of the slice without mismatch.
+   lock_offset_ps: worst shift from it.
 The slices without XOR and pump (calibration) and with them (lock point) carry the same
-drawn values, device by device.
+drawn values, device by device. A session or deck that fails (ngspice's error, a time step
+too small, a value not read) stops the bench with its name and ngspice's words; nothing is
+retried and no slice is skipped.
 """
+import math
 import os
-import queue
 import re
+import subprocess
 import sys
 import threading
+import queue
 
 import numpy as np
 
@@ -61,7 +83,7 @@ from model import calibration as cal
 SEEDS = list(range(1, 65))            # Specification, Part 2: seeds 1 to 64, fixed
 SIGMA_1FIN = 0.030                    # V: sigma of one fin (30 mV / sqrt(nfin nf))
 POOLED_SIGMA = 0.0303                 # V: the pooled set is scaled to this (R5)
-GROUP = 8                             # slices a deck
+SESSIONS = 2                          # ngspice processes at a time (slices split in two)
 CUT = ("ctle_stage", "trim_dac", "cml_latch", "pd_xor", "cml2cmos")   # drawn leaves
 SLICE_TYPES = ("bias_gen", "ctle", "pd", "trim_dac", "chargepump")    # taken from rx_lane
 NOT_IN_CAL = ("pd_xor", "chargepump")  # left out of the calibration's slices
@@ -69,17 +91,31 @@ TRIMS = ("ctrim", "etrim", "otrim")   # rx_lane's trim ports: ctle, even (L1), o
 TRIM_OF = {"ctle": "ctrim", "even": "etrim", "odd": "otrim"}
 FULL_SCALE = 2 ** cal.BITS - 1
 
-TSTEP = "2p"                          # largest time step of the transients
-T_READ = 100e-12                      # the deciding latch samples at 12.5 ps; its bit is
-T_STOP = "0.105n"                     # read on the converter output at 100 ps, where it
-T_SETTLED = 10e-12                    # must have held its level for 10 ps
+TSTEP = "2p"                          # print step of the transients
+TMAX = "2p"                           # largest time step of the transients (4 to 8 ps
+                                      # end in "Timestep too small" at bias_gen's nb_cml)
+PERIOD = 250e-12                      # 4 GHz clock
+T_SAMPLE = {"even": 12.5e-12, "odd": 137.5e-12}   # L1 / L2 sample at these + n PERIOD
+T_READ = 87.5e-12                     # converter output read this long after the sample,
+T_CHECK = 10e-12                      # and this long before, at the same CMOS level
+SETTLE_FIRST = 700e-12                # from the start state to the first decision
+SETTLE_SHORT = 150e-12                # trims moved by less than BIG_CODE LSB
+SETTLE_LONG = 400e-12                 # trims moved by BIG_CODE or more, input by BIG_VIN
+BIG_CODE = 8                          # LSB
+BIG_VIN = 0.004                       # V at the pads
+T_START = 10e-9                       # power-up of the start deck (40 clock periods)
+START_SETTLE = 1e-3                   # V: largest change over its last period allowed
 
 RES_RANGE = 0.016                     # V: bisection range at the pads, +-
 RES_STEPS = 5                         # 32 mV / 2^5 = 1 mV at the end; the middle is taken
 
-LOCK_PHASES = (65e-12, 90e-12)        # s: data edge at the pads against the clock (the
-LOCK_REFINE = 0                       # slice without mismatch locks near 77 ps at tt);
-                                      # regula-falsi steps per seed after the two
+LOCK_PHASES = (65e-12, 95e-12)        # s: data edge at the pads against the clock (the
+                                      # slice without mismatch locks at 78.8 / 71.5 / 85.6 ps
+                                      # at tt / ss / ff, seeds within 6 ps of it: designer's
+                                      # runs of 2026-12-20 with (55, 80), which extrapolated
+                                      # 12 / 0 / 65 lock points)
+LOCK_SETTLE = 500e-12                 # before the first average; LOCK_SWITCH after the
+LOCK_SWITCH = 250e-12                 # change of phase before the second
 LOCK_AMP = 0.100                      # V: peak-to-peak differential data at the pads
 LOCK_EDGE = 30e-12                    # s: 0 to 100 % edge of the data
 UI = 125e-12
@@ -242,9 +278,9 @@ class Drawer:
     carries delvtrand=@Dn@, a placeholder keyed by (seed, path, device) and filled once
     all seeds are drawn (so that the pooled set is scaled first, and so that both
     variants of the slice carry the same value on the same device). Leaves not in CUT
-    keep their names. drop: cells left out (their nets tied to vss by 1 Gohm).
-    latch_nodes collects, per slice tag, the global node names of every cml_latch's
-    q, qb, clock input ck and the two tail gates its clock inputs couple to (for .ic)."""
+    keep their names. drop: cells left out (their nets tied to vss by 1 Gohm); the
+    instance paths left out are collected in `dropped` (relative to the slice), so that
+    the start state gives no .ic to their nodes."""
 
     def __init__(self, subs):
         self.subs = subs
@@ -252,7 +288,8 @@ class Drawer:
         self.fins = []        # nfin * nf of placeholder n
         self.seed_of = []
         self.defs = []
-        self.latch_nodes = {}
+        self.dropped = set()
+        self.analog = set()       # instance paths of the drawn analog leaves
 
     def copy(self, sub, ctx, path, seed, drop, nets, tag):
         """Copy sub (parameter values ctx) for seed (0: without mismatch); nets maps its
@@ -270,6 +307,7 @@ class Drawer:
                 if cell not in self.subs:
                     raise spice.SimError(f"mismatch: {sub.name} uses {cell}, which no netlist holds")
                 if cell in drop:
+                    self.dropped.add(nets["@prefix"][len(f"x{tag}"):] + "." + name.lower())
                     gnd = sub.ports[-1]
                     for k, nd in enumerate(dict.fromkeys(nodes)):
                         if nd not in ("vdd", gnd, "0"):
@@ -284,12 +322,8 @@ class Drawer:
                 cnets = {"@prefix": prefix}
                 for pt, nd in zip(child.ports, nodes):
                     cnets[pt] = nets.get(nd, nets["@prefix"] + "." + nd)
-                if cell == "cml_latch":
-                    gk, gkb, tk, tkb = clock_gates(child)
-                    self.latch_nodes.setdefault(tag, []).append(dict(
-                        q=cnets["q"], qb=cnets["qb"], ck=cnets["ck"],
-                        gck=f"{prefix}.{gk}", gckb=f"{prefix}.{gkb}",
-                        tck=cnets.get(tk, f"{prefix}.{tk}"), tckb=cnets.get(tkb, f"{prefix}.{tkb}")))
+                if cell in CUT and cell != "pd_xor":
+                    self.analog.add(prefix[len(f"x{tag}"):])
                 if cell in CUT or any(l[0] in "xX" for l in child.body):
                     newname = self.copy(child, cctx, f"{path}_{name.lower()}", seed, drop,
                                         cnets, tag)
@@ -326,45 +360,20 @@ TAGS = ["n"] + [f"s{s}" for s in SEEDS]
 SEED_OF_TAG = {"n": 0, **{f"s{s}": s for s in SEEDS}}
 
 
-def clock_gates(latch):
-    """The internal nodes that cml_latch's ck and ckb couple to (capacitors from the
-    clock ports onto the tail gates), and the drains of the two tails they drive: the
-    bench holds them at their clocked levels while the operating point is found."""
-    found = {}
-    for line in latch.body:
-        tok = line.split()
-        if tok[0][0] in "cC" and len(tok) >= 4:
-            a, b = tok[1].lower(), tok[2].lower()
-            for port in ("ck", "ckb"):
-                if port in (a, b):
-                    other = b if a == port else a
-                    if other not in latch.ports:
-                        found.setdefault(port, []).append(other)
-    if len(found.get("ck", [])) != 1 or len(found.get("ckb", [])) != 1:
-        raise spice.SimError("mismatch: cml_latch's clock inputs do not each couple to one "
-                             f"tail gate by a capacitor ({found}): the bench's start needs it")
-    gates = (found["ck"][0], found["ckb"][0])
-    tails = []
-    for g in gates:
-        drains = [l.split()[1].lower() for l in latch.body
-                  if l[0] in "nN" and len(l.split()) > 3 and l.split()[2].lower() == g]
-        if len(drains) != 1:
-            raise spice.SimError(f"mismatch: cml_latch's tail gate {g} drives {len(drains)} "
-                                 "devices: the bench's start needs one tail a gate")
-        tails.append(drains[0])
-    return gates + tuple(tails)
+TAGS = ["n"] + [f"s{s}" for s in SEEDS]
+SEED_OF_TAG = {"n": 0, **{f"s{s}": s for s in SEEDS}}
 
 
 def groups():
-    """The slices split into decks of at most GROUP (the operating point's cost grows
-    faster than the number of slices in one deck)."""
-    return [TAGS[i:i + GROUP] for i in range(0, len(TAGS), GROUP)]
+    """The slices split over the SESSIONS ngspice processes."""
+    k = math.ceil(len(TAGS) / SESSIONS)
+    return [TAGS[i:i + k] for i in range(0, len(TAGS), k)]
 
 
 def build_netlists(rd, c):
     """Write slices_VARIANT_gK.sp (variant cal: no XOR, no pump; lock: all) holding the
-    copies of group K's slices. Returns ({variant: [path of group K]}, {variant: {tag:
-    [latch nodes]}}); slices_lock_all.sp holds every drawn value (offset_sigma)."""
+    copies of session K's slices. Returns ({variant: [path of session K]}, {variant:
+    instance paths left out}); slices_lock_all.sp holds every drawn value (offset_sigma)."""
     leaves = parse_subckts(leaf_text())
     missing = [x for x in CUT + ("bias_gen", "chargepump") if x not in leaves]
     if missing:
@@ -377,16 +386,16 @@ def build_netlists(rd, c):
     ctx = {k: evaluate(v, {}) for k, v in sl.params.items()}
     ctx.update(vdd=c["vdd"], rscale=c["rscale"], cscale=c["cscale"], wire=c["wire"])
     dr = Drawer(subs)
-    texts, nodes = {}, {}
+    texts, dropped = {}, {}
     for variant, drop in (("lock", ()), ("cal", NOT_IN_CAL)):
-        dr.latch_nodes = {}
+        dr.dropped = set()
         for tag in TAGS:
             dr.defs = []
             nets = {"@prefix": f"x{tag}"}
             nets.update(zip(sl.ports, slice_nodes(tag)))
             dr.copy(sl, ctx, "", SEED_OF_TAG[tag], drop, nets, tag)
             texts[(variant, tag)] = "\n".join(dr.defs)
-        nodes[variant] = dict(dr.latch_nodes)
+        dropped[variant] = set(dr.dropped)
     fins = np.array(dr.fins)
     seed_of = np.array(dr.seed_of)
     z = np.empty(len(fins))
@@ -409,7 +418,8 @@ def build_netlists(rd, c):
     everything = rd / "slices_lock_all.sp"
     everything.write_text("".join(p.read_text() for p in paths["lock"]))
     paths["all"] = everything
-    return paths, nodes
+    dropped["analog"] = set(dr.analog)
+    return paths, dropped
 
 
 def written_sigma(path):
@@ -474,83 +484,143 @@ def slice_inst(tag, codes, vdd):
     return out
 
 
-def ic_lines(nodes, lv, ck_high):
-    """.ic of every slice's latches for the operating point: each latch's tail gates (and
-    the drain of the tail that is off, which DC alone leaves all but floating) at the
-    levels of its clock phase (ck high at t = 0: latches clocked on ck track, those
-    on ckb hold; the reverse if ck is low), and a holding latch's outputs at a held 1
-    (the levels of deck clock_levels). So the operating point has one solution (no latch
-    is bistable, no converter or XOR sits at its balance), the deciding latch starts
-    tracking its input with no held bit, and the clock's first edge (0 to 25 ps) makes it
-    sample. The other data latch, going from hold to track at that edge, kicks its held
-    1 back onto the CTLE output alike in every decision, calibrating or measuring."""
-    out = {}
-    for tag in TAGS:
-        lines = []
-        for l in nodes[tag]:
-            tracking = (l["ck"] == "ck") == ck_high
-            g = lv["track"] if tracking else lv["hold"]
-            line = f".ic v({l['gck']})={g[0]:.5f} v({l['gckb']})={g[1]:.5f}"
-            # the tail whose gate is low: its drain is all but floating at DC
-            if tracking:
-                line += f" v({l['tckb']})={lv['tail_off'][0]:.5f}"
-            else:
-                line += f" v({l['tck']})={lv['tail_off'][1]:.5f}"
-            if not tracking:
-                hq, hqb = lv["held"]
-                line += f" v({l['q']})={hq:.5f} v({l['qb']})={hqb:.5f}"
-            lines.append(line)
-        out[tag] = "\n".join(lines)
+def clock():
+    """Ideal CML clock, each side between vdd and vdd - 0.3 V, 25 ps edges; ck starts high
+    and falls from 0 to 25 ps: L1 samples at 12.5 ps + n 250 ps, L2 at 137.5 ps + n 250 ps."""
+    return ("VCK ck 0 pulse({vdd} {vdd-0.3} 0 25p 25p 100p 250p)\n"
+            "VCKB ckb 0 pulse({vdd-0.3} {vdd} 0 25p 25p 100p 250p)")
+
+
+def input_lines(tag, drive):
+    """The CTLE input of one slice around vcm: inp/inn = vcm +- drive / 2."""
+    return [f"Bip_{tag} inp_{tag} 0 v = v(vcm) + ({drive}) / 2",
+            f"Bin_{tag} inn_{tag} 0 v = v(vcm) - ({drive}) / 2"]
+
+
+def ic_lines(state, tags, dropped, codes, vdd):
+    """.ic of every node of the slices `tags` from the start state (the slice without
+    mismatch, tag n): its nodes xn.* and *_n renamed for each tag, the supply and clock
+    nodes once. Left out: the devices' internal nodes (no .ic reaches them), vcm (an
+    ideal source that the inputs read), nodes under instances that this variant leaves
+    out. Trim-bit nodes take the values of `codes` {tag: codes}, as their sources do."""
+    bits = {}
+    for tag in tags:
+        for trim, port in TRIM_OF.items():
+            for b, nm in zip(cal.code_bits(*codes[tag][trim]), ("_s", "0", "1", "2", "3", "4")):
+                bits[f"{port}{nm}_{tag}"] = vdd if b else 0.0
+    out = []
+    for name, val in state.items():
+        node = name[2:-1]
+        if "#" in node or node == "vcm":
+            continue
+        if node.startswith("xn."):
+            rel = node[2:]
+            if any(rel.startswith(d + ".") for d in dropped):
+                continue
+            out += [f".ic v(x{tag}{rel})={val:.6g}" for tag in tags]
+        elif node.endswith("_n"):
+            for tag in tags:
+                nd = node[:-2] + f"_{tag}"
+                out.append(f".ic v({nd})={bits.get(nd, val):.6g}")
+        else:
+            out.append(f".ic v({node})={val:.6g}")
     return out
 
 
-def clock(ck_high):
-    """Ideal CML clock, each side between vdd and vdd - 0.3 V, 25 ps edges, first edge at
-    0 to 25 ps (crossing at 12.5 ps): ck_high, ck starts high and falls (L1 samples first),
-    else ck starts low and rises (L2 samples first)."""
-    lo, hi = "{vdd-0.3}", "{vdd}"
-    a, b = (hi, lo) if ck_high else (lo, hi)
-    return (f"VCK ck 0 pulse({a} {b} 0 25p 25p 100p 250p)\n"
-            f"VCKB ckb 0 pulse({b} {a} 0 25p 25p 100p 250p)")
+def read_start(path, analog):
+    """Start state (last point) and its settling: the largest change over the last clock
+    period of a node inside the drawn analog leaves (CTLE stages, trims, latches,
+    converters; the devices' internal nodes left out; instance paths `analog`). Nodes
+    between stacked devices of static gates, which only leakage sets, are not counted."""
+    w = read_raw(path)
+    t = w["time"]
+    if t[-1] < T_START * (1 - 1e-9) or t[0] > T_START - PERIOD:
+        raise spice.Unmeasured(f"{path.name}: start transient cut short")
+    state, worst, where = {}, 0.0, None
+    for n, v in w.items():
+        if not n.startswith("v("):
+            continue
+        state[n] = float(v[-1])
+        node = n[2:-1]
+        if "#" in node or not any(node[2:].startswith(d + ".") for d in analog):
+            continue
+        ch = abs(float(v[-1]) - float(np.interp(t[-1] - PERIOD, t, v)))
+        if ch > worst:
+            worst, where = ch, node
+    return state, worst, where
+
+
+class Session:
+    """One ngspice process in pipe mode on one deck: the bench sends commands, each batch
+    ending in an echo of a marker, and reads ngspice's answer up to it. Everything that
+    ngspice says goes to NAME.log; an error in it stops the bench."""
+    MARK = "@@mismatch_done@@"
+
+    def __init__(self, rd, name, deck):
+        self.name, self.rd = name, rd
+        self.logf = open(rd / f"{name}.log", "w")
+        self.p = subprocess.Popen(["ngspice", "-p", deck.name], cwd=rd, stdin=subprocess.PIPE,
+                                  stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                  bufsize=1)
+        self.running = False
+
+    def send(self, lines):
+        try:
+            self.p.stdin.write("\n".join(lines) + f"\necho {self.MARK}\n")
+            self.p.stdin.flush()
+        except BrokenPipeError as e:
+            raise spice.SimError(f"{self.name}: ngspice has ended; log {self.rd / self.name}.log") from e
+
+    def collect(self):
+        out = []
+        while True:
+            line = self.p.stdout.readline()
+            if not line:
+                self.logf.write("".join(out))
+                self.logf.flush()
+                raise spice.SimError(f"{self.name}: ngspice ended (exit {self.p.poll()}); log "
+                                     f"{self.rd / self.name}.log\n" + "".join(out[-15:]))
+            if line.strip() == self.MARK:
+                break
+            out.append(line)
+        text = "".join(out)
+        self.logf.write(text)
+        self.logf.flush()
+        m = spice._ERR.search(text)
+        if m:
+            raise spice.SimError(f"{self.name}: ngspice says '{m.group(0).strip()}'; log "
+                                 f"{self.rd / self.name}.log\n" + "".join(out[-15:]))
+        return text
+
+    def close(self):
+        try:
+            self.p.stdin.write("quit\n")
+            self.p.stdin.close()
+        except BrokenPipeError:
+            pass
+        rest = self.p.stdout.read()
+        self.logf.write(rest)
+        self.logf.close()
+        self.p.wait()
+
+
+_VAL = re.compile(r"^\s*(\S+)\[k\]\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 
 
 class Bench:
     def __init__(self, rd, c):
-        self.rd, self.c, self.cpu, self.n = rd, c, 0.0, 0
-        self.unresolved = 0
-        self.retries = 0
+        self.rd, self.c, self.cpu = rd, c, 0.0
+        self.n = 0                   # decisions taken
+        self.now = 0.0               # session time of the last change
+        self.applied = {}            # tag -> codes as the sources hold them
+        self.vin = {}                # tag -> V at the pads
+        self.sessions = []
 
     def run(self, name, text):
         d = spice.write_deck(self.rd, name, text)
         figs, _, cpu = spice.run(self.rd, d)
         self.cpu += cpu
         return figs
-
-    def levels(self, paths, nodes):
-        """Clocked levels of the latches in the slice without mismatch (deck
-        clock_levels): 3 ps before L1 samples, with ck high, the tail gates of a latch
-        whose ck input is on ck (tracking) and of one whose ck input is on ckb (holding),
-        and the holding latch's output common mode."""
-        c = self.c
-        lat = nodes["cal"]["n"]
-        trk = [l for l in lat if l["ck"] == "ck"]
-        hld = [l for l in lat if l["ck"] == "ckb"]
-        if not trk or not hld:
-            raise spice.SimError("mismatch: the pd's latches are not clocked on both phases")
-        a, b = trk[0], hld[0]
-        vecs = [a["gck"], a["gckb"], b["gck"], b["gckb"], b["q"], b["qb"], a["tckb"], b["tck"]]
-        body = "\n".join(slice_inst("n", {t: (0, 0) for t in cal.ORDER}, c["vdd"]) +
-                         ["Bip_n inp_n 0 v = v(vcm)", "Bin_n inn_n 0 v = v(vcm)"])
-        meas = "\n".join(f"meas tran lv{k} find v({v}) at=884.5p" for k, v in enumerate(vecs))
-        text = spice.deck_text("mismatch", "clock_levels", SLICES=paths["cal"][0],
-                               INSTANCES=body, MEAS=meas)
-        f = self.run("clock_levels", text)
-        try:
-            v = [f[f"lv{k}"] for k in range(len(vecs))]
-        except KeyError as e:
-            raise spice.Unmeasured(f"clock_levels: {e} not measured")
-        return dict(track=(v[0], v[1]), hold=(v[2], v[3]), cm=(v[4] + v[5]) / 2,
-                    held=(max(v[4], v[5]), min(v[4], v[5])), tail_off=(v[6], v[7]))
 
     def vcm_levels(self):
         """rx_term's vcm with cal_en = 1 and = 0 (deck vcm_level)."""
@@ -560,113 +630,190 @@ class Bench:
         except KeyError as e:
             raise spice.Unmeasured(f"vcm_level: {e} not measured")
 
-    def solve(self, gname, deck, tags, build, **subs):
-        """Run deck for the slices `tags` (build(tags) -> (instance lines, .ic lines)).
-        If ngspice finds no operating point, each half runs on its own, down to a lone
-        slice, which runs once more with ngspice's plain Newton start first (noopiter
-        off): one slice that the solver finds hard must not stop the others. A lone
-        slice's second failure stops the bench. Returns [(tags, figures, waveforms)]."""
-        body, ic = build(tags)
-        text = spice.deck_text("mismatch", deck, INSTANCES="\n".join(body), IC="\n".join(ic),
-                               RAW=f"{gname}.raw", **subs)
-        try:
-            figs = self.run(gname, text)
-        except spice.SimError as e:
-            if "operating point" not in str(e) and "initial timepoint" not in str(e):
-                raise
-            self.retries += 1
-            if len(tags) > 1:
-                h = len(tags) // 2
-                print(f"mismatch: {gname}: no operating point; its slices run in halves",
-                      file=sys.stderr, flush=True)
-                return (self.solve(gname + "a", deck, tags[:h], build, **subs) +
-                        self.solve(gname + "b", deck, tags[h:], build, **subs))
-            print(f"mismatch: {gname}: no operating point; once more without noopiter",
-                  file=sys.stderr, flush=True)
-            figs = self.run(gname, text.replace(" noopiter", ""))
-        w = read_raw(self.rd / f"{gname}.raw")
-        (self.rd / f"{gname}.raw").unlink()       # waveforms are not kept
-        return [(tags, figs, w)]
+    def start(self, paths, dropped):
+        """Deck start: the slice without mismatch powered up from 0 V."""
+        zero = {t: (0, 0) for t in cal.ORDER}
+        body = slice_inst("n", zero, self.c["vdd"]) + input_lines("n", "0") 
+        body = [l.replace("v(vcm)", "v(vcm) * v(vdd) / {vdd}") if l.startswith("Bi") else l
+                for l in body]
+        text = spice.deck_text("mismatch", "start", SLICES=paths["lock"][0], INSTANCES="\n".join(body),
+                               VCM=f"{self.vcm[True]:.6f}", CLOCK=clock(), TSTEP=TSTEP, TMAX=TMAX,
+                               TSTOP=f"{T_START:.6e}", TSAVE=f"{T_START - PERIOD - 10e-12:.6e}",
+                               RAW="start.raw")
+        self.run("start", text)
+        raw = self.rd / "start.raw"
+        state, worst, where = read_start(raw, dropped["analog"])
+        raw.unlink()                                 # waveforms are not kept
+        return state, worst, where
 
-    def decide(self, name, paths, ics, latch, codes, vin, cal_en):
-        """One transient of every slice (a deck a group); the first bit of `latch`
-        ('even' or 'odd') of each. ics {latch: {tag: .ic lines}}, codes {tag: codes},
-        vin {tag: V at the pads}. Returns {tag: 0 or 1}."""
+    # ---- calibration and flip points: two ngspice sessions in pipe mode
+    def open_sessions(self, paths, dropped, state):
         c = self.c
-        out = "ev" if latch == "even" else "od"
-        half = c["vdd"] / 2
-
-        def build(tags):
-            body, ic = [], []
-            for tag in tags:
-                body += slice_inst(tag, codes[tag], c["vdd"])
-                v = vin.get(tag, 0.0)
-                body.append(f"Bip_{tag} inp_{tag} 0 v = v(vcm) + {v / 2:.6e}")
-                body.append(f"Bin_{tag} inn_{tag} 0 v = v(vcm) - {v / 2:.6e}")
-                ic.append(ics[latch][tag])
-            return body, ic
-
-        dec = {}
+        zero = {t: (0, 0) for t in cal.ORDER}
+        t0 = os.times()
         for k, grp in enumerate(groups()):
-            parts = self.solve(f"{name}_g{k}", "offset_decision", grp, build,
-                               SLICES=paths["cal"][k], TSTEP=TSTEP, TSTOP=T_STOP,
-                               CLOCK=clock(latch == "even"), VCM=f"{self.vcm[cal_en]:.6f}")
-            for tags, _, w in parts:
-                t = w.get("time")
-                if t is None or t[-1] < T_READ * (1 - 1e-6):
-                    raise spice.Unmeasured(f"{name}_g{k}: transient missing or cut short")
-                for tag in tags:
-                    col = w.get(f"v({out}_{tag})")
-                    if col is None:
-                        raise spice.Unmeasured(f"{name}_g{k}: no vector {out}_{tag}")
-                    v, v0 = np.interp([T_READ, T_READ - T_SETTLED], t, col)
-                    if abs(v - half) < 0.4 * c["vdd"] or (v > half) != (v0 > half):
-                        self.unresolved += 1      # not settled at a CMOS level when read
-                    dec[tag] = 1 if v > half else 0
+            body, save = [], []
+            for tag in grp:
+                body += slice_inst(tag, zero, c["vdd"])
+                body.append(f"Vin_{tag} din_{tag} 0 0")
+                body += input_lines(tag, f"v(din_{tag})")
+                save += [f"v(ev_{tag})", f"v(od_{tag})"]
+                self.applied[tag] = dict(zero)
+                self.vin[tag] = 0.0
+            ic = ic_lines(state, grp, dropped["cal"], {t: zero for t in grp}, c["vdd"])
+            text = spice.deck_text("mismatch", "offset_session", SLICES=paths["cal"][k],
+                                   VCM=f"{self.vcm[True]:.6f}", CLOCK=clock(),
+                                   INSTANCES="\n".join(body), IC="\n".join(ic),
+                                   SAVE=".save " + " ".join(save))
+            deck = spice.write_deck(self.rd, f"offset_session_{k}", text)
+            s = Session(self.rd, f"offset_session_{k}", deck)
+            s.tags = grp
+            self.sessions.append(s)
+        self.t0 = t0
+        self.tstop = (SETTLE_FIRST + 2 * PERIOD * (6 * len(cal.ORDER) + 2 * (RES_STEPS + 1)) + 4 * PERIOD)
+
+    def close_sessions(self):
+        for s in self.sessions:
+            s.close()
+        t1 = os.times()
+        self.cpu += (t1.children_user - self.t0.children_user) + (t1.children_system - self.t0.children_system)
+        self.sessions = []
+
+    def advance(self, t, cmds_of):
+        """Run every session to time t (first accepted point after it); before that,
+        send cmds_of(session). Returns {tag: (ev, od)} at that point."""
+        for s in self.sessions:
+            go = "resume" if s.running else f"tran {TSTEP} {self.tstop:.6e} 0 {TMAX} uic"
+            s.running = True
+            prints = [f"print time[k] " + " ".join(f"v(ev_{g})[k] v(od_{g})[k]" for g in s.tags[i:i + 8])
+                      for i in range(0, len(s.tags), 8)]
+            s.send(["delete all"] + cmds_of(s) + [f"stop when time > {t:.6e}", go,
+                                                  "let k = length(time) - 1"] + prints)
+        out = {}
+        for s in self.sessions:
+            text = s.collect()
+            vals = {}
+            for name, v in _VAL.findall(text):
+                vals[name.lower()] = float(v)
+            tt = vals.get("time")
+            if tt is None or tt < t or tt > t + 20e-12:
+                raise spice.Unmeasured(f"{s.name}: the transient did not stop just after "
+                                       f"{t * 1e12:.1f} ps (time {tt})")
+            for g in s.tags:
+                try:
+                    out[g] = (vals[f"v(ev_{g})"], vals[f"v(od_{g})"])
+                except KeyError as e:
+                    raise spice.Unmeasured(f"{s.name}: {e} not read at {t * 1e12:.1f} ps")
+        return out
+
+    def decide(self, name, latch, codes, vin, vcm, settle):
+        """Apply codes {tag: codes}, vin {tag: V at the pads} and vcm; take the next
+        decision of `latch` at least `settle` later in every slice. Returns {tag: 0/1}."""
+        vdd = self.c["vdd"]
+        alters = {}
+        for s in self.sessions:
+            cmds = []
+            for tag in s.tags:
+                for trim, port in TRIM_OF.items():
+                    new, old = codes[tag][trim], self.applied[tag][trim]
+                    if new != old:
+                        for b, b0, nm in zip(cal.code_bits(*new), cal.code_bits(*old),
+                                             ("_s", "0", "1", "2", "3", "4")):
+                            if b != b0:
+                                cmds.append(f"alter v{port}{nm}_{tag} dc={vdd if b else 0}")
+                if vin.get(tag, 0.0) != self.vin[tag]:
+                    cmds.append(f"alter vin_{tag} dc={vin.get(tag, 0.0):.6e}")
+            if vcm is not None:
+                cmds.append(f"alter vvcm dc={vcm:.6f}")
+            alters[s.name] = cmds
+        for tag in codes:
+            self.applied[tag] = dict(codes[tag])
+            self.vin[tag] = vin.get(tag, 0.0)
+        ts = T_SAMPLE[latch]
+        n = math.ceil((self.now + settle - ts) / PERIOD - 1e-9)
+        t_read = ts + n * PERIOD + T_READ
+        if t_read > self.tstop:
+            raise spice.SimError(f"{name}: past the sessions' end ({self.tstop * 1e9:.2f} ns)")
+        before = self.advance(t_read - T_CHECK, lambda s: alters[s.name])
+        after = self.advance(t_read, lambda s: [])
+        self.now = t_read
+        k = 0 if latch == "even" else 1
+        half, lvl = vdd / 2, 0.4 * vdd
+        dec = {}
+        for tag in codes:
+            v0, v1 = before[tag][k], after[tag][k]
+            if abs(v1 - half) < lvl or abs(v0 - half) < lvl or (v0 > half) != (v1 > half):
+                raise spice.Unmeasured(f"{name}: slice {tag}'s {latch} bit is not a settled CMOS "
+                                       f"level at {(t_read - T_CHECK) * 1e12:.1f} and "
+                                       f"{t_read * 1e12:.1f} ps ({v0:.3f}, {v1:.3f} V)")
+            dec[tag] = 1 if v1 > half else 0
         self.n += 1
-        print(f"mismatch: {name} done, ngspice cpu so far {self.cpu:.0f} s", file=sys.stderr, flush=True)
+        print(f"mismatch: {name}: {latch} read at {t_read * 1e12:.1f} ps", file=sys.stderr, flush=True)
         return dec
 
-    def lock_currents(self, name, paths, ics, codes, phase):
-        """Mean pump current of every slice (a deck a group) with alternating data whose
-        edges sit at phase[tag] + n UI at the pads. Returns {tag: A}, > 0 while sourcing
-        into vctrl."""
-
-        def build(tags):
-            body, ic = [], []
-            for tag in tags:
-                body += slice_inst(tag, codes[tag], self.c["vdd"])
-                td = (phase[tag] - LOCK_EDGE / 2) % (2 * UI)   # first edge in the first period
-                a = LOCK_AMP / 4
-                body.append(f"Vdat_{tag} dat_{tag} 0 pulse({-a:.4e} {a:.4e} {td:.5e} "
-                            f"{LOCK_EDGE:.3e} {LOCK_EDGE:.3e} {UI - LOCK_EDGE:.5e} {2 * UI:.5e})")
-                body.append(f"Bip_{tag} inp_{tag} 0 v = v(vcm) + v(dat_{tag})")
-                body.append(f"Bin_{tag} inn_{tag} 0 v = v(vcm) - v(dat_{tag})")
-                ic.append(ics["even"][tag])
-            return body, ic
-
-        cur = {}
+    # ---- lock point: one batch transient a session
+    def lock_currents(self, paths, dropped, state, codes):
+        """Mean pump current of every slice at each phase of LOCK_PHASES. Returns
+        {tag: [A at each phase]}, > 0 while sourcing into vctrl."""
+        c = self.c
+        a = LOCK_AMP / 4
+        src = []
+        for k, ph in enumerate(LOCK_PHASES):
+            td = (ph - LOCK_EDGE / 2) % (2 * UI)          # first edge in the first period
+            src.append(f"Vdat{k} dat{k} 0 pulse({-a:.4e} {a:.4e} {td:.5e} {LOCK_EDGE:.3e} "
+                       f"{LOCK_EDGE:.3e} {UI - LOCK_EDGE:.5e} {2 * UI:.5e})")
+        t_sw = LOCK_SETTLE + 2 * UI
+        win = [(LOCK_SETTLE, t_sw), (t_sw + LOCK_SWITCH, t_sw + LOCK_SWITCH + 2 * UI)]
+        src.append(f"Vsel sel 0 pwl(0 1 {t_sw:.5e} 1 {t_sw + 5e-12:.5e} 0)")
+        src.append("Bdat dat 0 v = v(sel) * v(dat0) + (1 - v(sel)) * v(dat1)")
+        decks, runs = [], []
         for k, grp in enumerate(groups()):
-            parts = self.solve(f"{name}_g{k}", "lock_point", grp, build, SLICES=paths["lock"][k],
-                               TSTEP=TSTEP, CLOCK=clock(True), VCM=f"{self.vcm[False]:.6f}")
-            for tags, figs, w in parts:
-                t = w.get("time")
-                t0, t1 = figs.get("avg_from"), figs.get("avg_to")
-                if t is None or t0 is None or t1 is None or t[-1] < t1 * (1 - 1e-6):
-                    raise spice.Unmeasured(f"{name}_g{k}: averaging window missing")
-                sel = (t >= t0) & (t <= t1 * (1 + 1e-9))
-                for tag in tags:
-                    col = w.get(f"i(vct_{tag})", w.get(f"vct_{tag}#branch"))
-                    if col is None:
-                        raise spice.Unmeasured(f"{name}_g{k}: no current of vct_{tag}")
-                    cur[tag] = float(np.trapezoid(col[sel], t[sel]) / (t[sel][-1] - t[sel][0]))
-        print(f"mismatch: {name} done, ngspice cpu so far {self.cpu:.0f} s", file=sys.stderr, flush=True)
+            body, save, meas, names = list(src), [], [], []
+            for tag in grp:
+                body += slice_inst(tag, codes[tag], c["vdd"]) + input_lines(tag, "2 * v(dat)")
+                save.append(f"i(vct_{tag})")
+                for j, (w0, w1) in enumerate(win):
+                    meas.append(f"meas tran ip{j}_{tag} avg i(vct_{tag}) from={w0:.5e} to={w1:.5e}")
+                    names.append(f"ip{j}_{tag}")
+            meas += [f"print {' '.join(names[i:i + 8])}" for i in range(0, len(names), 8)]
+            ic = ic_lines(state, grp, dropped["lock"], codes, c["vdd"])
+            text = spice.deck_text("mismatch", "lock_point", SLICES=paths["lock"][k],
+                                   VCM=f"{self.vcm[False]:.6f}", CLOCK=clock(),
+                                   INSTANCES="\n".join(body), IC="\n".join(ic),
+                                   SAVE=".save " + " ".join(save), TSTEP=TSTEP, TMAX=TMAX,
+                                   TSTOP=f"{win[1][1]:.6e}", MEAS="\n".join(meas))
+            decks.append((spice.write_deck(self.rd, f"lock_point_{k}", text), grp))
+        res, errs = {}, []
+
+        def one(deck, grp):
+            try:
+                figs, _, _ = spice.run(self.rd, deck)
+                res[deck.stem] = (figs, grp)
+            except spice.SimError as e:
+                errs.append(e)
+        t0 = os.times()
+        th = [threading.Thread(target=one, args=d) for d in decks]
+        for x in th:
+            x.start()
+        for x in th:
+            x.join()
+        t1 = os.times()
+        self.cpu += (t1.children_user - t0.children_user) + (t1.children_system - t0.children_system)
+        if errs:
+            raise errs[0]
+        cur = {}
+        for name, (figs, grp) in res.items():
+            for tag in grp:
+                try:
+                    cur[tag] = [figs[f"ip{j}_{tag}"] for j in range(len(LOCK_PHASES))]
+                except KeyError as e:
+                    raise spice.Unmeasured(f"{name}: {e} not measured")
         return cur
 
 
 def calibrate_all(step):
     """calibration.calibrate() once a seed, in lock step: step(requests {seed: (trim,
-    codes)}) -> {seed: decision} runs one transient for all of them."""
+    codes)}) -> {seed: decision} takes one decision of all of them."""
     inbox = queue.Queue()
     answer = {s: queue.Queue() for s in SEEDS}
 
@@ -700,6 +847,11 @@ def calibrate_all(step):
     return result
 
 
+def code_move(a, b):
+    """Largest move of any trim between two code sets, in LSB."""
+    return max(abs(cal.signed(*a[t]) - cal.signed(*b[t])) for t in cal.ORDER)
+
+
 def bracket(points):
     """The two points nearest the zero of the current, sign change first."""
     p = sorted(points)
@@ -726,7 +878,7 @@ def mismatch(rd):
                                    "does not move the threshold by 30 mV")
         spice.fig(k, f[k])
 
-    paths, nodes = build_netlists(rd, c)
+    paths, dropped = build_netlists(rd, c)
     sigma, ndev = written_sigma(paths["all"])
     spice.fig("seeds", len(SEEDS), "{:d}")
     spice.fig("devices_drawn", ndev, "{:d}")
@@ -735,47 +887,67 @@ def mismatch(rd):
     B.vcm = B.vcm_levels()
     spice.fig("vcm_cal_v", B.vcm[True], "{:.4f}")
     spice.fig("vcm_mission_v", B.vcm[False], "{:.4f}")
-    lv = B.levels(paths, nodes)
-    ics = {"even": ic_lines(nodes["cal"], lv, True), "odd": ic_lines(nodes["cal"], lv, False)}
+    state, settle, where = B.start(paths, dropped)
+    spice.fig("start_settle_mv", settle * 1e3, "{:.4f}")
+    print(f"mismatch: start: largest change over the last period at {where}", file=sys.stderr)
+    if settle > START_SETTLE:
+        raise spice.SimError(f"start: node {where} still moves {settle * 1e3:.3f} mV a period "
+                             f"after {T_START * 1e9:.0f} ns (limit {START_SETTLE * 1e3:.1f} mV)")
+
     zero = {t: (0, 0) for t in cal.ORDER}
+    B.open_sessions(paths, dropped, state)
+    first = [True]
 
     def step(asks):
-        codes = {t: dict(zero) for t in TAGS}
+        codes = {t: dict(B.applied[t]) for t in TAGS}
         latch = {cal.LATCH_OF[tr] for tr, _ in asks.values()}
         if len(latch) != 1:
             raise spice.SimError(f"calibration out of step: {latch}")
         for s, (_, cd) in asks.items():
-            codes[f"s{s}"] = cd
-        dec = B.decide(f"offset_decision_{B.n:02d}", paths, ics, latch.pop(), codes, {}, True)
+            codes[f"s{s}"] = dict(cd)
+        move = max(code_move(codes[t], B.applied[t]) for t in TAGS)
+        settle = SETTLE_FIRST if first[0] else SETTLE_LONG if move >= BIG_CODE else SETTLE_SHORT
+        first[0] = False
+        dec = B.decide(f"offset_decision_{B.n:02d}", latch.pop(), codes, {}, None, settle)
         return {s: dec[f"s{s}"] for s in asks}
 
-    res = calibrate_all(step)
-    spice.fig("calibration_steps", B.n, "{:d}")
-    codes = {"n": dict(zero)}
-    for s in SEEDS:
-        codes[f"s{s}"] = res[s][0]
-    used = [m for s in SEEDS for (_, m) in res[s][0].values()]
-    spice.fig("max_trim_code", max(used), "{:d}")
-    spice.fig("codes_at_full_scale", sum(m == FULL_SCALE for m in used), "{:d}")
+    try:
+        res = calibrate_all(step)
+        spice.fig("calibration_steps", B.n, "{:d}")
+        codes = {"n": dict(zero)}
+        for s in SEEDS:
+            codes[f"s{s}"] = dict(res[s][0])
+        used = [m for s in SEEDS for (_, m) in res[s][0].values()]
+        spice.fig("max_trim_code", max(used), "{:d}")
+        spice.fig("codes_at_full_scale", sum(m == FULL_SCALE for m in used), "{:d}")
 
-    # residual: each data latch's flip point at the pads, by bisection
-    flips, bound = {}, []
-    for latch in ("even", "odd"):
-        lo = {t: -RES_RANGE for t in TAGS}
-        hi = {t: RES_RANGE for t in TAGS}
-        for k in range(RES_STEPS):
-            mid = {t: (lo[t] + hi[t]) / 2 for t in TAGS}
-            dec = B.decide(f"offset_flip_{latch}_{k}", paths, ics, latch, codes, mid, False)
+        # residual: each data latch's flip point at the pads, by bisection (cal_en = 0)
+        flips, bound = {}, []
+        vcm = B.vcm[False]
+        for latch in ("even", "odd"):
+            lo = {t: -RES_RANGE for t in TAGS}
+            hi = {t: RES_RANGE for t in TAGS}
+            for k in range(RES_STEPS):
+                mid = {t: (lo[t] + hi[t]) / 2 for t in TAGS}
+                big = (vcm is not None or max(abs(mid[t] - B.vin[t]) for t in TAGS) >= BIG_VIN
+                       or max(code_move(codes[t], B.applied[t]) for t in TAGS) >= 1)
+                dec = B.decide(f"offset_flip_{latch}_{k}", latch, codes, mid, vcm,
+                               SETTLE_LONG if big else SETTLE_SHORT)
+                vcm = None
+                for t in TAGS:
+                    if dec[t]:
+                        hi[t] = mid[t]
+                    else:
+                        lo[t] = mid[t]
             for t in TAGS:
-                if dec[t]:
-                    hi[t] = mid[t]
-                else:
-                    lo[t] = mid[t]
-        for t in TAGS:
-            flips[(t, latch)] = (lo[t] + hi[t]) / 2
-            if lo[t] == -RES_RANGE or hi[t] == RES_RANGE:
-                bound.append((t, latch))
-                flips[(t, latch)] = -RES_RANGE if lo[t] == -RES_RANGE else RES_RANGE
+                flips[(t, latch)] = (lo[t] + hi[t]) / 2
+                if lo[t] == -RES_RANGE or hi[t] == RES_RANGE:
+                    bound.append((t, latch))
+                    flips[(t, latch)] = -RES_RANGE if lo[t] == -RES_RANGE else RES_RANGE
+    finally:
+        B.close_sessions()
+    print(f"mismatch: calibration and flip points done, ngspice cpu so far {B.cpu:.0f} s",
+          file=sys.stderr, flush=True)
     for t, latch in bound:
         print(f"mismatch: {t} {latch}: no flip inside +-{RES_RANGE * 1e3:.0f} mV; its figure "
               "is that bound", file=sys.stderr)
@@ -792,37 +964,23 @@ def mismatch(rd):
     spice.fig("offset_residual_mv", worst * 1e3)
 
     # lock point of the detector, per seed, trims at the calibrated codes
-    ics_lock = {"even": ic_lines(nodes["lock"], lv, True)}
-    pts = {t: [] for t in TAGS}
-    for k, ph in enumerate(LOCK_PHASES):
-        cur = B.lock_currents(f"lock_point_{k}", paths, ics_lock, codes, {t: ph for t in TAGS})
-        for t in TAGS:
-            pts[t].append((ph, cur[t]))
-    for r in range(LOCK_REFINE):
-        nxt = {}
-        for t in TAGS:
-            b = bracket(pts[t]) or tuple(sorted(pts[t], key=lambda p: abs(p[1]))[:2])
-            nxt[t] = root(b)
-        cur = B.lock_currents(f"lock_point_r{r}", paths, ics_lock, codes, nxt)
-        for t in TAGS:
-            pts[t].append((nxt[t], cur[t]))
+    cur = B.lock_currents(paths, dropped, state, codes)
     lp, extrapolated = {}, 0
     for t in TAGS:
-        b = bracket(pts[t])
-        if b is None:                 # outside the points: the line through the nearest two
+        pts = list(zip(LOCK_PHASES, cur[t]))
+        b = bracket(pts)
+        if b is None:                 # outside the points: the line through the two
             extrapolated += 1
-            b = tuple(sorted(pts[t], key=lambda p: abs(p[1]))[:2])
-            print(f"mismatch: lock point of {t} extrapolated from {sorted(pts[t])}", file=sys.stderr)
+            b = tuple(sorted(pts))
+            print(f"mismatch: lock point of {t} extrapolated from {sorted(pts)}", file=sys.stderr)
         if b[0][1] == b[1][1]:
-            raise spice.Unmeasured(f"lock point of {t}: flat pump current {sorted(pts[t])}")
+            raise spice.Unmeasured(f"lock point of {t}: flat pump current {sorted(pts)}")
         lp[t] = root(b)
     shift = np.array([lp[f"s{s}"] - lp["n"] for s in SEEDS])
     spice.fig("lock_nominal_ps", lp["n"] * 1e12)
     spice.fig("lock_offset_ps", np.max(np.abs(shift)) * 1e12)
     spice.fig("lock_offset_sigma_ps", np.std(shift, ddof=1) * 1e12)
     spice.fig("lock_points_extrapolated", extrapolated, "{:d}")
-    spice.fig("unresolved_reads", B.unresolved, "{:d}")
-    spice.fig("op_retries", B.retries, "{:d}")
     return B.cpu
 
 

@@ -1,23 +1,22 @@
-* lock_point: the detector's mean pump current in every slice at the data phases the
-* bench gives (bench mismatch; design review L1). Each slice (one without mismatch, one a
-* seed) takes 8 Gb/s alternating data at its CTLE input, inp/inn = vcm +- dat/2 around
-* vcm (an ideal source at rx_term's level with cal_en = 0, deck vcm_level), with its
-* trims at the codes its calibration gave; its pd
-* (four latches, two XOR) drives its own chargepump into an ideal vctrl source at vdd/2.
-* i(Vct) > 0 while the pump sources into vctrl. Ideal 4 GHz CML clock, each side between
-* vdd and vdd - 0.3 V, 25 ps edges: the latches sample at 12.5 ps + n 125 ps. The mean
-* current is taken over avg_from .. avg_to (one data period, after one of settling).
-.option method=gear reltol=1e-3 vntol=1e-5 abstol=1e-10 klu noopiter
+* lock_point: the detector's mean pump current in every slice of one half (bench
+* mismatch; design review L1). Each slice (one without mismatch, one a seed) takes
+* 8 Gb/s alternating data at its CTLE input, inp/inn = vcm +- dat around vcm (an ideal
+* source at rx_term's level with cal_en = 0, deck vcm_level), with its trims at the codes
+* its calibration gave; its pd (four latches, two XOR) drives its own chargepump into an
+* ideal vctrl source at vdd/2. i(Vct) > 0 while the pump sources into vctrl. Ideal 4 GHz
+* CML clock, each side between vdd and vdd - 0.3 V, 25 ps edges: the latches sample at
+* 12.5 ps + n 125 ps. The data take the first phase until sel falls, then the second;
+* each mean is taken over one data period. No operating point: the transient starts
+* (uic) from the start deck's state, node by node (.ic).
+.option method=gear reltol=1e-3 vntol=1e-5 abstol=1e-10 klu
 .include @SLICES@
 VSUP vdd 0 {vdd}
 VVCM vcm 0 @VCM@
 @CLOCK@
 @INSTANCES@
 @IC@
+@SAVE@
 .control
-tran @TSTEP@ 0.5n 0 @TSTEP@
-echo "avg_from = 0.25e-9"
-echo "avg_to = 0.5e-9"
-set filetype=binary
-write @RAW@
+tran @TSTEP@ @TSTOP@ 0 @TMAX@ uic
+@MEAS@
 .endc
