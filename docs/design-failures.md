@@ -293,3 +293,47 @@ each swap from behavioural stand-in to transistors that broke the lane.
   held at a rail for 3 us is a failure.
 - **Lock-time check passed all-zero words during calibration.** Cause: the self-seeding
   checker sees a zero history. Fix: a constant word counts as an error.
+
+## Third session of the lane-training issue (2026-12-20, evening)
+- **cps_pull about zero at +4 % (selector rule right, detector wrong).** Cause, from the
+  designer's static runs (selection off, phase held in plateaus): a cml_latch decides
+  10-11 ps before its clock pins cross (an edge 10.4 ps before the crossing is taken by
+  32 / 71 / 32 % of the latches at tt / ss / ff, 14.5 ps before by all), while ERR ends
+  only when the other latch starts to track, after the crossing. The detector's
+  characteristic therefore wraps at about +50 ps instead of +62.5 ps, and under selection
+  at +-4 % the edges sweep through those last picoseconds and pull the wrong way, about
+  +3 uA in both directions. The bench's two-point lock_ps (+16.7 ps) hid this: the static
+  lock point is +1.3 ps. Fix tried (attempt 3): ERR shortened by three minimum slvt
+  inverters before the pump and the selector's data clocks delayed by two inverters:
+  fd_gain 0.135 / 0.102 / 0.104. Not kept: on a 320-bit lane at ss the eye fell from
+  178.1 mV / 0.822 UI to 145.0 mV / 0.484 UI, since a CMOS delay stretches more at ss than
+  the latch's lead does. Open: a delay that tracks the latch, or the latch's lead itself
+  (its 20-fin regeneration tail against the 12-fin track tail is the likely cause, not
+  checked device by device).
+- **Every lane run ran at trtol 1.** Cause: the channel's poly(2) E sources become XSPICE
+  devices in ngspice, and with any such device ngspice cuts trtol to 1 for the whole
+  circuit ("Reducing trtol to 1 for xspice 'A' devices"); `.option trtol` is then ignored,
+  so the earlier "trtol" and "4 ps step" trials also ran at 1. Fix: the generator writes
+  them as linear E sources with a differential control (the same a_k = v(port) - v(b_k));
+  the lane deck keeps `set xtrtol=7` as a guard and lane.py fails on "Reducing trtol to 1".
+  Gain: 6 % fewer points at 2 ps, eye within 0.3 % (320 bits, tt and ss).
+- **A 4 ps largest step moved the lock at ss.** vctrl settled 1-2 mV higher and the eye
+  moved 4.3 % (0.7 % at tt); with 8 ps the start from initial conditions stopped at 22 ps.
+  Fix: the step stays 2 ps.
+- **The channel's vector fit depended on the BLAS thread count.** With eight threads block
+  A's fit took other poles (top pole 238 GHz against 83.2 GHz with one). Fix: the
+  generator sets one thread before numpy loads; it then rewrites the committed fit exactly.
+- **Mismatch bench: no operating point at tt and ff.** Cause: a DC operating point was
+  searched for every decision on clocked, bistable latches held only by initial
+  conditions (also ~70 % of its cost). Fix: one powered-up start state (supply ramped from
+  0 V, clock running), every later deck starts from it node by node, and the calibration's
+  decisions come from two long ngspice sessions stopped, read, altered and resumed.
+  On the way: tail gates jumped to 1.03 V until the supply and clock nodes had initial
+  conditions too (ngspice takes capacitor charges from them); an initial condition on vcm
+  gave "doAnalyses: out of memory" (cause not found; vcm left out); steps above 2 ps stop
+  with "Timestep too small" at bias_gen's nb_cml (cause not found; step kept at 2 ps).
+- **vcm_det's high trip at +22 mV instead of +40 (tt).** Cause: with an lvt input pair the
+  tail node sat so high at the 0.59 V common mode that the comparator's output could not
+  fall under the inverter's threshold. Fix: rvt input pair (-39 / +37 mV at tt).
+- **vcm_window deck stopped with "Timestep too small" at nb_cml** with a 1 ns largest step
+  as the comparators switched. Fix: 0.2 ns largest step (5 CPU-s).

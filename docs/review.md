@@ -21,10 +21,10 @@ Figures name their run; "signoff run" is the run named in the README's Results.
 | R9 | ring spread: linear band cells, resistor spread | rows vco_step, vco_overlap, vco_top (vco bench) | bias_gen (I*R holds) and 32 ratio-weighted bands built; vco bench not built (the corners' issue) |
 | R10 | the sequencer runs on the ring it tunes; power-up state | row vco_start; cocotb `r10_clock_stop` | logic built: reset band 10000 and lf_hold = 1 until ACQUIRE; rx_clk_alive holds the sequencer in RESET and raises clk_dead while clk_word is dead, then a normal start (`r10_clock_stop` passes). vco_start not built (vco bench, the corners' issue) |
 | R11 | bisection leaves a whole band step; retries repeat the band; cps_en stays on in FAIL | cocotb `r11_every_band` (rates across all 32 bands, 4 % steps, +-300 ppm) | built: both final neighbours counted and the nearer kept; a retry tries the neighbouring band; cps_en falls on every exit from ACQUIRE. The R11 part "vctrl inside the pump's window after the 0 to 105 C drift" needs the vco bench (not built) |
-| S1 | discharged 100 nF coupling capacitors: calibration sees a dead common mode | row vcm_startup (blocks bench); cocotb `s1_vcm_wait` (calibration waits in RESET; FAIL code 1 after 1024 periods; a retry waits in BAND until vcm_ok rises) | rx_term's switched vcm driver built (row vcm_startup met: 4.7 / 6.8 / 3.9 mV, signoff run); the sequencer's gate of calibration and retries built. Not built: a vcm-in-range comparator in rx_term to drive rx_logic's vcm_ok (listed on pending as review_S1_vcm_detector) |
+| S1 | discharged 100 nF coupling capacitors: calibration sees a dead common mode | rows vcm_startup and vcm_window (blocks bench); cocotb `s1_vcm_wait` (calibration waits in RESET; FAIL code 1 after 1024 periods; a retry waits in BAND until vcm_ok rises) | rx_term's switched vcm driver built (row vcm_startup met: 4.7 / 6.8 / 3.9 mV, signoff run); the sequencer's gate of calibration and retries built. vcm_det built (a window comparator on vcm, +-40 mV around the target, its output rx_lane's vcm_ok pin): project row vcm_window (blocks bench, vcm swept both ways), -39 / +37 mV at tt (designer's runs of 2026-12-20: -37 / +34 at ss, -41 / +41 at ff) |
 | S2 | ref_clk flops sampling a 500 MHz clk_word read it constant | cocotb `r1_s2_track_ppm` (locked at 0 and +-300 ppm for 200 us: clk_dead never rises) and `r10_clock_stop` (a stopped clock raises it) | built: rx_clk_alive divides clk_word by 32 in its own domain; three ref_clk flops watch that toggle |
 | L1 | comparators after the latches see +-88 mV with sigma ~50 mV; lock point moves ~7 ps a sigma | project row lock_offset (mismatch bench: worst shift of the detector's lock point over 64 seeds <= 10 ps, every corner) | built: latch track tail 4 -> 12 fins (tracking swing 0.350 / 0.311 / 0.370 V with +-0.3 V in, held 0.354 / 0.325 / 0.354 V, tt / ss / ff); pd_xor and cml2cmos comparators 24-fin pair and mirror, sigma 11.3 / 11.1 / 11.4 mV; the selector's comparators: 11.6 mV worst (cps_sel, designer's runs). Row lock_offset: 5.06 ps at ss (signoff run); no figure at tt and ff (the bench stopped): pending |
-| L2 | selector's swap boundary 10-11 ps off the latches' clock: cksel toggles at lock, lock never declared | project row cps_quiet (cps bench: no cksel toggle over >= 2.56 us at 0 % offset with the lane's data-edge spread, every corner) | built: I - Q passes a quarter-current replica of clk_mux + clk_buf; swap boundaries +32.0/-31.0, +34.5/-28.5, +30.7/-32.4 ps against the latches' clock (tt / ss / ff, selector_timing deck, designer's runs). Row cps_quiet not measured: its 2.56 us run costs ~4 CPU-h a corner (pending). Row cps_pull misses at every corner (pending, with its attempts) |
+| L2 | selector's swap boundary 10-11 ps off the latches' clock: cksel toggles at lock, lock never declared | project row cps_quiet (cps bench: no cksel toggle over >= 2.56 us at 0 % offset with the lane's data-edge spread, every corner) | built: I - Q passes a quarter-current replica of clk_mux + clk_buf; swap boundaries +32.0/-31.0, +34.5/-28.5, +30.7/-32.4 ps against the latches' clock (tt / ss / ff, selector_timing deck, designer's runs). Row cps_quiet not measured: its 2.56 us run costs ~4 CPU-h a corner (pending). Row cps_pull misses at every corner (pending, three attempts): the latches decide 10-11 ps before their clock crosses, so the detector's characteristic wraps early and edges swept through that zone under selection pull the wrong way; a CMOS ERR shortener met cps_pull but cost the lane's ss eye, not kept |
 | L3 | trim DAC full scale on 1-fin mirrors (28 % sigma); CTLE trim short at ss | row offset_residual (mismatch on the DAC devices too; the bench prints the largest code used) | built: trim DAC references two-high stacks of 32-fin devices; full-scale sigma 4.5 / 3.1 / 5.0 % at the CTLE's LSB and 5.7 / 4.8 / 6.0 % at the latch's (tt / ss / ff; comparator_offset and trim_dac_fs decks, designer's runs of 2026-12-20): the latch DAC misses the Architecture's 5 % at tt and ff (listed in the datasheet). CTLE trim range 89.7 / 82.4 / 97.8 mV at the pads. Latch sigma stated with both pairs in cml_latch (11.7 / 12.5 / 11.4 mV). Row offset_residual: see R7 |
 | L4 | the IP's loop values live in a bench; vhold ideal; pump centred for ncp 3; block decks on an ideal nb | every bench simulates the same rx_lane; block decks use bias_gen | built: lf_r, lf_c1, lf_c2, cp_n, lt_lsb are rx_lane's defaults with their reasons, and the lane reads them from rx_lane; vhold is vco_tune's reference through the ring's vhold port; the up source sized for ncp = 2 (-0.2 / -0.7 / +0.8 % at tt / ss / ff, pump_centre deck); the designer decks pd_gain, ring_tune and latch_resolve take nb from bias_gen |
 | L5 | eye_width taken where the inner opening is positive at any threshold; bits_checked limit 500 | rows eye_width (at 0 V) and bits_checked (>= 508) | built: eye_width taken at 0 V (0.834 / 0.807 / 0.811 UI, signoff run; the old definition printed beside it as eye_width_inner_ui); bits_checked 704 / 744 / 576 against 508 |
