@@ -49,54 +49,65 @@ Interfaces and levels: `docs/blocks.md`.
 
 ## Results
 
-The README's Results, repeated: the figures below are all from that one run.
+The README's Results, repeated: the figures below are from the runs named there.
 
 Run: `bash .ci/run` (that is `make test`: the runner checks, the logic's synthesis, then
-`signoff run signoff/rx.toml`) on a clean clone of commit c87379f beside a copy of
-`shared/`, empty HOME, CI=true, 2026-12-20, 90 minutes on 8 cores. Verdict: SIGNOFF OPEN,
-exit 0; the lock check passed; the two logic faults were caught. Every row that misses or
-has no figure is on `signoff/pending`. The lane ran 960 bits a corner with 2 ps largest
-steps. The benches' cpu_s add up to 28160 CPU-s (469 CPU-min, 14 bench runs that printed
-cpu_s; the mismatch runs at tt and ff printed none), over the 240 CPU-min budget.
+`signoff run signoff/rx.toml`) on a clean clone of commit eb1ac1e beside a copy of
+`shared/`, empty HOME, CI=true, started 2026-12-20 20:42 on 8 cores (the "signoff run"
+below). The figures are those of its bench runs that had finished when this table was
+written (22:00): the lane without the near-end aggressor, cps at tt and ss, mismatch,
+blocks. The cps run at ff, the logic bench, the near-end lanes and the faults were still
+running; their figures below are from the previous signoff run (commit c87379f, 90
+minutes, SIGNOFF OPEN, exit 0, the lock check passed, both logic faults caught), marked
+(c87379f), on a netlist that differs only by vcm_det and the channel's linear sources.
+Every row that misses or has no figure is on `signoff/pending`. The lane ran 960 bits a
+corner with 2 ps largest steps at trtol 7 (66862 time points at tt, 71568 before).
 
 | row (Specification; project's rows marked) | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| eye_height (latch inputs, FEXT aggressor on) | >= 40 mV | 215.3 | 177.7 | 184.8 | met |
-| eye_width (at 0 V) | >= 0.45 UI | 0.834 | 0.807 | 0.811 | met |
-| energy | <= 2.0 pJ/bit (tt) | 0.709 (8.10 mA) | (0.514) | (0.986) | met |
+| eye_height (latch inputs, FEXT aggressor on) | >= 40 mV | 215.3 | 180.4 | 184.8 | met |
+| eye_width (at 0 V) | >= 0.45 UI | 0.834 | 0.805 | 0.811 | met |
+| energy | <= 2.0 pJ/bit (tt) | 0.711 | (0.516) | (0.989) | met |
 | prbs_typical, bit_errors | 0 | 0 | 0 | 0 | met |
-| bits_checked | >= 508 | 704 | 744 | 576 | met |
-| lane_settled | <= 2 ps | 1.85 | 1.94 | 0.27 | met |
+| bits_checked | >= 508 | 704 | 736 | 576 | met |
+| lane_settled | <= 2 ps | 1.86 | 1.89 | 0.26 | met |
 | word_timing | >= 250 ps | 483 | 476 | 486 | met |
-| eye_height_near (stretch, near-end PRBS31 added) | >= 30 mV | 212.1 | 174.1 | 180.2 | met |
+| eye_height_near (stretch, near-end PRBS31 added; c87379f) | >= 30 mV | 212.1 | 174.1 | 180.2 | met |
 | capture_range (model) | >= 4 % | 9.3 | 7.5 | 9.4 | met |
 | lock_time (stretch, model) | <= 20 us | 7.79 | 7.81 | 7.86 | met |
-| cps_pull | >= 0.1 | -0.010 | -0.015 | -0.007 | missed (pending) |
-| cps_frozen | 0 | 0 | 0 | 0 | met |
-| cps_pulse | >= 50 ps | 59.9 | 61.1 | 60.2 | met |
+| cps_pull | >= 0.1 | -0.010 | -0.015 | -0.007 (c87379f) | missed (pending, three attempts) |
+| cps_frozen | 0 | 0 | 0 | 0 (c87379f) | met |
+| cps_pulse | >= 50 ps | 59.9 | 61.1 | 60.2 (c87379f) | met |
 | cps_quiet (project's, review L2) | 0 | | | | not measured: the 2.56 us run costs ~4 CPU-h a corner (pending) |
-| offset_residual, offset_seeds, offset_sigma, lock_offset (project's, review L1) | <= 12 mV, >= 64, >= 30 mV, <= 10 ps | stopped at 60 min in the residual search (seeds 64 and sigma 30.30 printed) | 4.5 mV, 64, 30.30, 5.06 ps | stopped: no operating point for one slice | not measured at tt and ff (pending) |
-| logic_tests, logic_failures | >= 10, 0 | 11, 0 | | | met |
+| offset_residual | <= 12 mV | 3.5 | 8.5 | 3.5 | met |
+| offset_seeds, offset_sigma | >= 64, >= 30 mV | 64, 30.30 | 64, 30.30 | 64, 30.30 | met |
+| lock_offset (project's, review L1) | <= 10 ps | 3.93 | 6.17 | 2.93 | met |
+| logic_tests, logic_failures (c87379f) | >= 10, 0 | 11, 0 | | | met |
 | channel_loss (netlist, 4 GHz) | 13.8 to 14.2 dB | 13.93 | 13.93 | 13.93 | met |
 | fext (netlist, 4 GHz) | >= -35 dB | -30.4 | -30.4 | -30.4 | met |
 | pulse_match | <= 5 % | 0.009 | 0.009 | 0.009 | met |
 | tx_swing | 440 to 460 mVppd | 450 | 450 | 450 | met |
 | tx_edge (20-80 %) | 27 to 33 ps | 30.1 | 30.1 | 30.1 | met |
 | vcm_startup (project's, second review case 1) | <= 10 mV | 4.7 | 6.8 | 3.9 | met |
+| vcm_window (project's, second review case 1) | >= 20 mV | 37.4 | 33.6 | 40.7 | met |
 | vco_*, latch_*, jtol_hf, rj_stated, ber_bits, model_eye, ami_eye, flow_* | | | | | pending: benches, model and AMI parts not built yet |
 
-Figures the benches also print (same run): lane cpu_s 3047 / 2901 / 3160 (near-end
-variant 3381 / 3251 / 3568), settled at bit 171 / 132 / 302, start band 16 / 16 / 17;
-blocks: Kvco 8.23 / 5.38 / 9.60 GHz/V, detector 0.197 / 0.157 / 0.261 uA/ps, Icp 23.9 /
-18.2 / 31.6 uA, loop 19.5 / 13.1 / 26.3 MHz with damping 1.16 / 1.03 / 1.13, selector
-latency up to 96 / 138 / 76 ps; cps: fd_gain at -4 % 0.226 / 0.159 / 0.255, cpu_s 1952 /
-2103 / 2244; mismatch at ss 1541 CPU-s, largest trim code 25 (28 at tt before the stop).
+Figures the benches also print (signoff run): lane cpu_s 3488 / 3371 / 3479 (beside
+three more lanes of a designer's run for the first 20 minutes), settled at bit 170 / 146
+/ 302, start band 16 / 16 / 17; blocks: Kvco 8.23 / 5.38 / 9.60 GHz/V, detector 0.197 /
+0.157 / 0.261 uA/ps, Icp 23.9 / 18.2 / 31.6 uA, loop 19.5 / 13.1 / 26.3 MHz with damping
+1.16 / 1.03 / 1.13; cps: fd_gain at -4 % 0.226 / 0.159, cpu_s 2044 / 1995 (tt / ss);
+mismatch cpu_s 2796 / 2733 / 2845, largest trim code 28 / 24 / 28. The run's total CPU
+and time are not in this table (it was written before the run ended); the previous run
+took 469 CPU-min, over the 240 budget, and this one is of the same order (pending:
+run_budget).
 
-Plots: `docs/plots/eye_tt.png`, `eye_ss.png`, `eye_ff.png` (folded eye at the latch inputs)
-and `docs/plots/lane_training_tt.png` (vctrl and clock phase from power-up) from the lane
-runs of the same run; `docs/plots/training_tt.png` (the model's training from reset,
-designer's run of 2026-12-20); `docs/plots/channel.png` (the model's loss and crosstalk).
-The datasheet is `docs/datasheet.md`; the design review's findings and their tests are in
+Plots: `docs/plots/eye_tt.png`, `eye_ss.png`, `eye_ff.png` (folded eye at the latch inputs,
+on the crossings of the latches' clock pins) and `docs/plots/lane_training_tt.png` (vctrl
+and clock phase from power-up) from the lane runs of the signoff run;
+`docs/plots/training_tt.png` (the model's training from reset, designer's run of
+2026-12-20); `docs/plots/channel.png` (the model's loss and crosstalk). The datasheet is
+`docs/datasheet.md`; the design review's findings and their tests are in
 `docs/review.md`.
 
 ## Training: logic and model
@@ -168,12 +179,20 @@ The whole lane at ss and ff with 1 ps steps (commit 95fe6e6, same runs) gave 0 e
 168 and 181 mV, 0.80 and 0.79 UI, and drifts of 0.18 and 1.60 ps.
 
 ## Known limits
-- cps_pull misses at every corner (the selector keeps the edges near the latches' clock at
-  +4 %, but the pump nets about zero there); cps_quiet is not measured (cost).
-- The mismatch bench gives figures at ss only: at tt it ran past its 60 minutes in the
-  residual search, at ff one slice found no operating point.
-- The lane costs ~3 times the 20 CPU-min of design review L6; one signoff run is ~2 times
-  its 240 CPU-min budget and took 90 minutes on 8 cores.
+- cps_pull misses at every corner. The latches decide 10-11 ps before their clock pins
+  cross, while ERR ends after the crossing, so the detector's characteristic wraps at
+  about +50 ps instead of +62.5 ps; under selection at +4 % the edges sweep through that
+  zone and the pump nets about zero. A CMOS shortener of ERR met the row (0.135 / 0.102 /
+  0.104 in the cps bench) but moved the lane's eye at the clock crossing to 200.8 / 150.4
+  / 184.2 mV and 0.787 / 0.756 / 0.810 UI, with a drift of 2.10 ps at tt (the whole lane,
+  designer's runs of 2026-12-20, outside signoff), so it was not kept. cps_quiet is not
+  measured (cost).
+- The lane's eye is taken at the crossing of the latches' clock pins, while the latches
+  decide about 11 ps before it (designer's static runs): the eye at the decision instant
+  is not yet reported.
+- The lane costs ~2.5 times the 20 CPU-min of design review L6; one signoff run is about
+  twice its 240 CPU-min budget. The mismatch bench costs ~45 CPU-min a corner against the
+  Architecture's 8.
 - The latch trim's step at ss averages 1.78 mV (target <= 1.5) and its DAC's full-scale
   sigma is 5.7 / 6.0 % at tt / ff (target 5 %); the CTLE trim's step at ff is 3.15 mV
   (target 3). The loop's natural frequency is 13-26 MHz against the Architecture's 30-50.

@@ -307,7 +307,9 @@ each swap from behavioural stand-in to transistors that broke the lane.
   inverters before the pump and the selector's data clocks delayed by two inverters:
   fd_gain 0.135 / 0.102 / 0.104. Not kept: on a 320-bit lane at ss the eye fell from
   178.1 mV / 0.822 UI to 145.0 mV / 0.484 UI, since a CMOS delay stretches more at ss than
-  the latch's lead does. Open: a delay that tracks the latch, or the latch's lead itself
+  the latch's lead does; the whole lane (960 bits, outside signoff, on a copy of the tree)
+  then gave 200.8 / 150.4 / 184.2 mV and 0.787 / 0.756 / 0.810 UI at tt / ss / ff, and a
+  drift of 2.10 ps at tt, over lane_settled's 2 ps. Open: a delay that tracks the latch, or the latch's lead itself
   (its 20-fin regeneration tail against the 12-fin track tail is the likely cause, not
   checked device by device).
 - **Every lane run ran at trtol 1.** Cause: the channel's poly(2) E sources become XSPICE
