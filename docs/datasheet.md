@@ -97,10 +97,12 @@ three more lanes of a designer's run for the first 20 minutes), settled at bit 1
 / 302, start band 16 / 16 / 17; blocks: Kvco 8.23 / 5.38 / 9.60 GHz/V, detector 0.197 /
 0.157 / 0.261 uA/ps, Icp 23.9 / 18.2 / 31.6 uA, loop 19.5 / 13.1 / 26.3 MHz with damping
 1.16 / 1.03 / 1.13; cps: fd_gain at -4 % 0.226 / 0.159, cpu_s 2044 / 1995 (tt / ss);
-mismatch cpu_s 2796 / 2733 / 2845, largest trim code 28 / 24 / 28. The run's total CPU
-and time are not in this table (it was written before the run ended); the previous run
-took 469 CPU-min, over the 240 budget, and this one is of the same order (pending:
-run_budget).
+mismatch cpu_s 2796 / 2733 / 2845, largest trim code 28 / 24 / 28. The run ended at 22:33
+with SIGNOFF OPEN, exit 0, the lock check passed and both logic faults caught: 624 CPU-min
+over 16 bench runs and 111 minutes, over the 240 CPU-min and 75-minute budgets (pending:
+run_budget). Its cps ff, logic and near-end figures, read after this table was written:
+cps_frozen 0, cps_pulse 60.2 ps, fd_gain -0.007 at ff; 11 tests, 0 failures; near-end eye
+212.0 / 175.2 / 180.3 mV.
 
 Plots: `docs/plots/eye_tt.png`, `eye_ss.png`, `eye_ff.png` (folded eye at the latch inputs,
 on the crossings of the latches' clock pins) and `docs/plots/lane_training_tt.png` (vctrl
