@@ -166,7 +166,8 @@ def from_measurements(corner, ring, vdd, pump, pd, sel, lane, rscale, cscale,
 
 # The values the blocks bench measured at each corner, for the cocotb tests only (never
 # for a signoff figure: the bench measures its own corner each run). Each row names the
-# run that made it.
+# run that made it. r, c1 and c2 are rx_lane's defaults times the corner's rscale and
+# cscale, not measurements: c1 is 13.5 pF since 2026-12-21 (27 pF in the named runs).
 MEASURED = {
     # SIGNOFF_CORNER=<corner> python3 -m benches.blocks, by hand (its figures: capture range
     # 9.3 / 7.5 / 9.4 %, lock time 7.79 / 7.81 / 7.86 us at tt / ss / ff); cps_sel changed
@@ -177,7 +178,7 @@ MEASURED = {
         tune_band=16, tune_v=(0.2100, 0.3200, 0.3500, 0.3800, 0.4650),
         tune_f=(3.62851e+09, 3.76861e+09, 4.00395e+09, 4.26221e+09, 4.41235e+09),
         vlo=0.2100, vhi=0.4650, vhold=0.3500, kvco=8.22668e+09, kpd=196708,
-        icp=2.38613e-05, r=700, c1=2.7e-11, c2=1e-12, sel_latency=9.5386e-11,
+        icp=2.38613e-05, r=700, c1=1.35e-11, c2=1e-12, sel_latency=9.5386e-11,
         eye_half_ui=0.225, pd_offset=-1.27904e-12, sel_adv_ck=6.46034e-12,
         sel_adv_iq=7.66226e-12,
         run="h6_model: python3 -m benches.blocks at tt, 2026-12-20 12:34, rx/ of the work tree then"),
@@ -187,7 +188,7 @@ MEASURED = {
         tune_band=16, tune_v=(0.2150, 0.3025, 0.3325, 0.3625, 0.4250),
         tune_f=(3.68436e+09, 3.83378e+09, 3.98647e+09, 4.15672e+09, 4.32818e+09),
         vlo=0.2150, vhi=0.4250, vhold=0.3325, kvco=5.3824e+09, kpd=156945,
-        icp=1.81792e-05, r=805, c1=3.105e-11, c2=1.15e-12, sel_latency=1.38312e-10,
+        icp=1.81792e-05, r=805, c1=1.5525e-11, c2=1.15e-12, sel_latency=1.38312e-10,
         eye_half_ui=0.225, pd_offset=-6.46304e-13, sel_adv_ck=1.51743e-11,
         sel_adv_iq=6.76082e-12,
         run="h6_model: python3 -m benches.blocks at ss, 2026-12-20 12:40, rx/ of the work tree then"),
@@ -197,7 +198,7 @@ MEASURED = {
         tune_band=16, tune_v=(0.2200, 0.3375, 0.3675, 0.3975, 0.4900),
         tune_f=(3.51331e+09, 3.63693e+09, 3.91551e+09, 4.21287e+09, 4.33931e+09),
         vlo=0.2200, vhi=0.4900, vhold=0.3675, kvco=9.59898e+09, kpd=261300,
-        icp=3.15588e-05, r=595, c1=2.295e-11, c2=8.5e-13, sel_latency=7.51539e-11,
+        icp=3.15588e-05, r=595, c1=1.1475e-11, c2=8.5e-13, sel_latency=7.51539e-11,
         eye_half_ui=0.225, pd_offset=-1.85169e-12, sel_adv_ck=7.36178e-12,
         sel_adv_iq=1.35216e-12,
         run="h6_model: python3 -m benches.blocks at ff, 2026-12-20 12:33, rx/ of the work tree then"),

@@ -2,7 +2,7 @@
 * Ports: vctrl lf_hold vhold vss
 *
 * R in series with C1 from vctrl to vss, C2 from vctrl to vss. r, c1, c2 are parameters;
-* the IP's values are rx_lane's defaults (R 700 ohm, C1 27 pF, C2 1 pF) with their reasons
+* the IP's values are rx_lane's defaults (R 700 ohm, C1 13.5 pF, C2 1 pF) with their reasons
 * there; the defaults here are only a first cut for a stand-alone deck.
 * lf_hold (CMOS, 1 = vdd) closes an NMOS switch from vctrl to vhold (vco_tune's reference,
 * vdd/2, which rx_lane routes here through the ring's vhold port). The block has no vdd, so a transmission gate (which needs lf_hold's

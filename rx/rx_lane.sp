@@ -8,12 +8,17 @@
 *
 * The IP's own values (design review L4) are this parent's defaults; a bench may override
 * one only by naming it, and every bench simulates this same rx_lane.
-*   lf_r  = 700 ohm, lf_c1 = 27 pF, lf_c2 = 1 pF: the type-2 loop from the measured Kvco
-*           (8.2 / 5.4 / 9.6 GHz/V at tt / ss / ff) and the detector's measured gain with
-*           PRBS7 (0.197 / 0.157 / 0.261 uA/ps at ncp = 2): fn 19.5 / 13.1 / 26.3 MHz,
-*           damping 1.16 / 1.03 / 1.13 (blocks bench, designer's runs of 2026-12-20 on the
-*           working tree). C2 = C1/27 keeps the ripple pole above 8 x fn. Raising fn into
-*           the Architecture's 30 to 50 MHz is open (a margins item of the corners' issue).
+*   lf_r  = 700 ohm, lf_c1 = 13.5 pF, lf_c2 = 1 pF: the type-2 loop from the measured
+*           Kvco (8.2 / 5.4 / 9.6 GHz/V at tt / ss / ff) and the detector's measured gain
+*           with PRBS7 (0.197 / 0.157 / 0.261 uA/ps at ncp = 2): fn 27.6 / 18.6 / 37.2 MHz,
+*           damping 0.82 / 0.73 / 0.80 (model/cdr.py's loop() at the blocks bench's
+*           figures). C1 was 27 pF (fn 19.5 / 13.1 / 26.3 MHz, damping 1.16 / 1.03 / 1.13):
+*           its slow pole (~150 bits) left 1.2-2.2 ps of tail in the counted bits, so row
+*           lane_settled sat at 1.86 / 1.89 ps against 2 and read 2.22 ps on another
+*           aggressor pattern (design failures); with 13.5 pF the phase model gives a mean
+*           drift of 0.87 / 0.73 / 0.88 ps against 1.42 / 1.47 / 1.23 ps (8 seeds a corner).
+*           C2 = C1/13.5 keeps the ripple pole (R C1 C2 / (C1 + C2) = 0.65 ns, 245 MHz)
+*           near 9 x fn at tt. The Architecture's 30 to 50 MHz is reached at ff only.
 *   cp_n  = 2: Icp = 25 uA; with R = 700 ohm the ERR pulse (2 Icp) steps vctrl by 35 mV,
 *           ~1.4 % of frequency at 8.2 GHz/V, and the pump stays centred (chargepump).
 *   lt_lsb = 1.7: the latch trims' code-1 current in uA at tt (trim_dac's lsb). The
@@ -28,7 +33,7 @@
 + ctrim_s ctrim0 ctrim1 ctrim2 ctrim3 ctrim4 etrim_s etrim0 etrim1 etrim2 etrim3 etrim4
 + otrim_s otrim0 otrim1 otrim2 otrim3 otrim4 cal_en cps_en lf_hold
 + d0 d1 d2 d3 d4 d5 d6 d7 clk_word cksel vctrl vcm_ok
-+ params: lf_r=700 lf_c1=27p lf_c2=1p cp_n=2 lt_lsb=1.7
++ params: lf_r=700 lf_c1=13.5p lf_c2=1p cp_n=2 lt_lsb=1.7
 Xbias nb_cml nb_vco nb_cp vdd vss bias_gen
 Xterm padp padn inp inn vcm cal_en vdd vss rx_term
 * vcm in range for rx_logic's vcm_ok (second review, case S1): calibration and retries

@@ -151,9 +151,15 @@ version), with the stimulus knobs of `benches/sources.py`:
 | project's own | PRBS7, aggressor PRBS15 +0.37 UI | 960 | 215.2 / 0.832 | 0 | 768 | 1.68 | ~3480 |
 | s1 | near-end PRBS31 on, aggressor seed 2 (the reviewed abort at 68 ns) | 960 | 218.6 / 0.809 | 0 | 632 | 0.69 | 3684 |
 | s2 | far end +300 ppm (the reviewed abort at 87 ns) | 720 | 215.3 / 0.843 | 0 | 464 | 2.04 | 2726 |
+| s3 | far end -300 ppm | 960 | 215.4 / 0.839 | 0 | 712 | 1.68 | 4242 |
+| s4 | aggressor seed 3, aggressor 0.12 UI after the victim | 960 | 235.5 / 0.791 | 0 | 680 | **2.22** | 4157 |
+| s5 | near-end PRBS31 on (near seed 4), far end +150 ppm | 960 | 211.8 / 0.820 | 0 | 560 | 0.20 | 4270 |
 
-Both reviewed stimuli ran to the end. Three more of the five asked were not run (on
-`signoff/pending`); s2 is a shortened run and counts fewer than 508 bits.
+All five ran to the end with no error. s1 and s2 ran on the tree of 2026-12-20; s3 to s5
+ran on commit eb1ac1e (loop C1 27 pF) on 2026-12-21, three at a time beside a signoff
+run, so their CPU-s are those of a shared host. s2 is a shortened run and counts fewer
+than 508 bits. s4's drift of 2.22 ps is over row lane_settled's 2 ps: the loop's slow
+pole (design failures), after which C1 became 13.5 pF; s1 to s5 were not rerun on it.
 
 ## How the lane was closed
 The lane was first closed on behavioural stand-ins (`benches/behavioural/`). Transistor

@@ -339,3 +339,31 @@ each swap from behavioural stand-in to transistors that broke the lane.
   fall under the inverter's threshold. Fix: rvt input pair (-39 / +37 mV at tt).
 - **vcm_window deck stopped with "Timestep too small" at nb_cml** with a 1 ns largest step
   as the comparators switched. Fix: 0.2 ns largest step (5 CPU-s).
+
+## Fourth session of the lane-training issue (2026-12-21)
+- **CI failed on the landing host (exit 2 after 6066 s, SIGNOFF FAIL, failed: spec) on the
+  tree that passed here (eb1ac1e, SIGNOFF OPEN).** The part of CI's output that could be
+  read here shows only its tail: 15 bench runs printed cpu_s where this host's run had 16,
+  and the failed item's name is not in it, so the cause is not known. Checked here:
+  - ngspice's results do move with the host's maths library: with glibc's FMA and AVX2
+    paths turned off (GLIBC_TUNABLES), libm's exp, log and pow gave other last bits. The
+    blocks and mismatch figures of a whole signoff run made so were the same as the
+    normal run's to every printed digit. The lanes of that run were stopped at their
+    115 minutes, because the host was shared with four more ngspice runs and the non-FMA
+    maths is slower, so the lane's sensitivity was not seen.
+  - Row lane_settled is the thinnest margin of the run (1.86 / 1.89 ps against 2), and the
+    L7 stimulus s4 (aggressor seed 3, offset 0.12 UI) read 2.22 ps: a lane on a host whose
+    rounding differs can miss it.
+  - The cps and mismatch benches stop at 60 minutes and took 34-39 and 36 minutes here;
+    the mismatch bench took 55 minutes on a shared host.
+  Fixes, both for causes that were seen here, neither known to be CI's: the loop's slow
+  pole (below), and 100 minutes for the cps and mismatch benches.
+- **lane_settled sat at the edge of its limit, and missed on another stimulus.** Cause: the
+  loop's slow pole. With C1 = 27 pF (damping 1.16 / 1.03 / 1.13) the slower root lies at
+  about 150 bits; counting starts once the 128-bit mean moves under 1 ps, which leaves up
+  to about (1 ps / 128 bits) x 150 bits = 1.2 ps of tail to come, plus the wander of the
+  means (0.5 ps and more). The phase model (model/cdr.py, 8 seeds a corner, same settle
+  rule) gave a mean drift of 1.42 / 1.47 / 1.23 ps, largest 1.72 / 1.84 / 1.46. Fix: C1 =
+  13.5 pF (fn 27.6 / 18.6 / 37.2 MHz, damping 0.82 / 0.73 / 0.80): the model's mean drift
+  0.87 / 0.73 / 0.88 ps, largest 1.19 / 1.03 / 1.15; capture range 9.3 / 7.5 / 9.3 % and
+  lock time 7.79 / 7.81 / 7.86 us (blocks bench, designer's runs of 2026-12-21).

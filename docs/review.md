@@ -29,4 +29,4 @@ Figures name their run; "signoff run" is the run named in the README's Results.
 | L4 | the IP's loop values live in a bench; vhold ideal; pump centred for ncp 3; block decks on an ideal nb | every bench simulates the same rx_lane; block decks use bias_gen | built: lf_r, lf_c1, lf_c2, cp_n, lt_lsb are rx_lane's defaults with their reasons, and the lane reads them from rx_lane; vhold is vco_tune's reference through the ring's vhold port; the up source sized for ncp = 2 (-0.2 / -0.7 / +0.8 % at tt / ss / ff, pump_centre deck); the designer decks pd_gain, ring_tune and latch_resolve take nb from bias_gen |
 | L5 | eye_width taken where the inner opening is positive at any threshold; bits_checked limit 500 | rows eye_width (at 0 V) and bits_checked (>= 508) | built: eye_width taken at 0 V (0.834 / 0.807 / 0.811 UI, signoff run; the old definition printed beside it as eye_width_inner_ui); bits_checked 704 / 744 / 576 against 508 |
 | L6 | the lane cost 2664 CPU-s (95-100 CPU-min on another host) | each bench's cpu_s; `make test` prints the run's total | partly: the channel is scikit-rf's vector fit behind lossless T lines (its own cost over 1100 bits 391 -> 65 CPU-s; pulse_match 0.009 %), 960 bits; KLU gave no gain; the channel's poly sources had cut ngspice's trtol to 1 for the whole lane, now linear (trtol 7: 66862 time points at tt against 71568); a 4 ps step moves the eye 4.3 % at ss. The lane still costs 3371-3488 CPU-s a run (signoff run, plain lanes, on a loaded host) against 1200: pending (lane_cost, five attempts) |
-| L7 | the lane aborts ("Timestep too small") on other stimuli | the lane at tt on five stimuli of the project's choosing, once, outside CI (datasheet); the near-end variant at every corner in CI | partly: the control pins are driven by CMOS inverters as the logic drives them; the near-end variant ran at every corner in the signoff run; outside CI the lane at tt ran to the end on 2 of 5 other stimuli (the two reviewed aborts; datasheet): pending (review_L7_stimuli) |
+| L7 | the lane aborts ("Timestep too small") on other stimuli | the lane at tt on five stimuli of the project's choosing, once, outside CI (datasheet); the near-end variant at every corner in CI | built: the control pins are driven by CMOS inverters as the logic drives them; outside CI the lane at tt ran to the end with no error on all five other stimuli (the two reviewed aborts, far end -300 ppm, another aggressor seed and offset, the near-end aggressor with the far end +150 ppm; datasheet, designer's runs of 2026-12-20 and 2026-12-21); one of them (s4) drifted 2.22 ps, over row lane_settled, which led to the loop's C1 of 13.5 pF (design failures) |
