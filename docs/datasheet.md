@@ -38,7 +38,7 @@ lane's supply current is the lane bench's, in Results.
 | cml_latch x 4 | track pair (12-fin track tail: +-0.35 V tracking with +-0.3 V in), regeneration pair 32 fins on a 20-fin tail (0.354 V held); offset sigma 11.7 mV with both pairs; resolves 10 mV in 11.6 ps at 4 GHz | 0.256 mA each |
 | pd_xor x 2 | 24-fin NMOS pair into a 24-fin PMOS mirror with a self-biased tail (sigma 11.3 mV), slvt/rvt first inverter, static CMOS XOR | 0.14 mA each (both comparators at balance) |
 | chargepump | steered 2 Icp (ERR) and Icp (REF), Icp = 12.5 uA x ncp, ncp = 2 (23.9 uA with bias_gen), up against twice down -0.2 % | 4 Icp = 0.1 mA |
-| loop_filter | R 700 Ω + C1 27 pF, C2 1 pF (rx_lane's defaults), NMOS hold switch to vhold = vco_tune's reference | 0 |
+| loop_filter | R 700 Ω + C1 13.5 pF, C2 1 pF (rx_lane's defaults; C1 was 27 pF until 2026-12-21), NMOS hold switch to vhold = vco_tune's reference | 0 |
 | ring (4 x vco_cell, vco_tune, 2 x clk_buf) | resistor-loaded pairs, cross-coupled pair steered by the tune pair, 32 ratio-weighted bands | 3.4 mA |
 | cps_sel | I - Q through a quarter-current replica of clk_mux + clk_buf, one comparator a polarity (sigma 11.6 mV worst), three double-edge registers, rule formed after sampling, select register | 0.66 mA on, leakage off |
 | clk_mux | CML mux with mirrored switched tails, select retimed on Q | 0.21 mA |
@@ -52,37 +52,32 @@ Interfaces and levels: `docs/blocks.md`.
 The README's Results, repeated: the figures below are from the runs named there.
 
 Run: `bash .ci/run` (that is `make test`: the runner checks, the logic's synthesis, then
-`signoff run signoff/rx.toml`) on a clean clone of commit eb1ac1e beside a copy of
-`shared/`, empty HOME, CI=true, started 2026-12-20 20:42 on 8 cores (the "signoff run"
-below). The figures are those of its bench runs that had finished when this table was
-written (22:00): the lane without the near-end aggressor, cps at tt and ss, mismatch,
-blocks. The cps run at ff, the logic bench, the near-end lanes and the faults were still
-running; their figures below are from the previous signoff run (commit c87379f, 90
-minutes, SIGNOFF OPEN, exit 0, the lock check passed, both logic faults caught), marked
-(c87379f), on a netlist that differs only by vcm_det and the channel's linear sources.
-Every row that misses or has no figure is on `signoff/pending`. The lane ran 960 bits a
-corner with 2 ps largest steps at trtol 7 (66862 time points at tt, 71568 before).
+`signoff run signoff/rx.toml`) on a clean clone of commit efc9e3b beside a copy of
+`shared/`, empty HOME, CI=true, started 2026-12-21 03:07 on 8 cores with nothing else
+running (the "signoff run" below); it ended SIGNOFF OPEN, exit 0, after 108 minutes.
+Every row that misses or has no figure is on `signoff/pending`. The
+lane ran 960 bits a corner with 2 ps largest steps at trtol 7.
 
 | row (Specification; project's rows marked) | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| eye_height (latch inputs, FEXT aggressor on) | >= 40 mV | 215.3 | 180.4 | 184.8 | met |
-| eye_width (at 0 V) | >= 0.45 UI | 0.834 | 0.805 | 0.811 | met |
+| eye_height (latch inputs, FEXT aggressor on) | >= 40 mV | 215.5 | 179.3 | 185.0 | met |
+| eye_width (at 0 V) | >= 0.45 UI | 0.838 | 0.809 | 0.809 | met |
 | energy | <= 2.0 pJ/bit (tt) | 0.711 | (0.516) | (0.989) | met |
 | prbs_typical, bit_errors | 0 | 0 | 0 | 0 | met |
-| bits_checked | >= 508 | 704 | 736 | 576 | met |
-| lane_settled | <= 2 ps | 1.86 | 1.89 | 0.26 | met |
+| bits_checked | >= 508 | 720 | 800 | 768 | met |
+| lane_settled | <= 2 ps | 1.14 | 0.84 | 0.75 | met |
 | word_timing | >= 250 ps | 483 | 476 | 486 | met |
-| eye_height_near (stretch, near-end PRBS31 added; c87379f) | >= 30 mV | 212.1 | 174.1 | 180.2 | met |
-| capture_range (model) | >= 4 % | 9.3 | 7.5 | 9.4 | met |
+| eye_height_near (stretch, near-end PRBS31 added) | >= 30 mV | 211.9 | 175.4 | 180.1 | met |
+| capture_range (model) | >= 4 % | 9.3 | 7.5 | 9.3 | met |
 | lock_time (stretch, model) | <= 20 us | 7.79 | 7.81 | 7.86 | met |
-| cps_pull | >= 0.1 | -0.010 | -0.015 | -0.007 (c87379f) | missed (pending, three attempts) |
-| cps_frozen | 0 | 0 | 0 | 0 (c87379f) | met |
-| cps_pulse | >= 50 ps | 59.9 | 61.1 | 60.2 (c87379f) | met |
-| cps_quiet (project's, review L2) | 0 | | | | not measured: the 2.56 us run costs ~4 CPU-h a corner (pending) |
+| cps_pull | >= 0.1 | -0.010 | -0.015 | -0.007 | missed (pending, three attempts) |
+| cps_frozen | 0 | 0 | 0 | 0 | met |
+| cps_pulse | >= 50 ps | 59.9 | 61.1 | 60.2 | met |
+| cps_quiet (project's, review L2) | 0 | | | | not measured: the 2.56 us run costs ~3-4 CPU-h a corner (pending) |
 | offset_residual | <= 12 mV | 3.5 | 8.5 | 3.5 | met |
 | offset_seeds, offset_sigma | >= 64, >= 30 mV | 64, 30.30 | 64, 30.30 | 64, 30.30 | met |
 | lock_offset (project's, review L1) | <= 10 ps | 3.93 | 6.17 | 2.93 | met |
-| logic_tests, logic_failures (c87379f) | >= 10, 0 | 11, 0 | | | met |
+| logic_tests, logic_failures | >= 10, 0 | 11, 0 | | | met |
 | channel_loss (netlist, 4 GHz) | 13.8 to 14.2 dB | 13.93 | 13.93 | 13.93 | met |
 | fext (netlist, 4 GHz) | >= -35 dB | -30.4 | -30.4 | -30.4 | met |
 | pulse_match | <= 5 % | 0.009 | 0.009 | 0.009 | met |
@@ -92,17 +87,13 @@ corner with 2 ps largest steps at trtol 7 (66862 time points at tt, 71568 before
 | vcm_window (project's, second review case 1) | >= 20 mV | 37.4 | 33.6 | 40.7 | met |
 | vco_*, latch_*, jtol_hf, rj_stated, ber_bits, model_eye, ami_eye, flow_* | | | | | pending: benches, model and AMI parts not built yet |
 
-Figures the benches also print (signoff run): lane cpu_s 3488 / 3371 / 3479 (beside
-three more lanes of a designer's run for the first 20 minutes), settled at bit 170 / 146
-/ 302, start band 16 / 16 / 17; blocks: Kvco 8.23 / 5.38 / 9.60 GHz/V, detector 0.197 /
-0.157 / 0.261 uA/ps, Icp 23.9 / 18.2 / 31.6 uA, loop 19.5 / 13.1 / 26.3 MHz with damping
-1.16 / 1.03 / 1.13; cps: fd_gain at -4 % 0.226 / 0.159, cpu_s 2044 / 1995 (tt / ss);
-mismatch cpu_s 2796 / 2733 / 2845, largest trim code 28 / 24 / 28. The run ended at 22:33
-with SIGNOFF OPEN, exit 0, the lock check passed and both logic faults caught: 624 CPU-min
-over 16 bench runs and 111 minutes, over the 240 CPU-min and 75-minute budgets (pending:
-run_budget). Its cps ff, logic and near-end figures, read after this table was written:
-cps_frozen 0, cps_pulse 60.2 ps, fd_gain -0.007 at ff; 11 tests, 0 failures; near-end eye
-212.0 / 175.2 / 180.3 mV.
+Figures the benches also print (signoff run): lane cpu_s 3845 / 3569 / 3841 (plain),
+settled at bit 155 / 79 / 114 (170 / 146 / 302 with C1 27 pF in the run of eb1ac1e);
+blocks: Kvco 8.23 / 5.38 / 9.60 GHz/V, loop 27.6 / 18.6 / 37.2 MHz with damping 0.82 /
+0.73 / 0.80; mismatch cpu_s 3127 / 3067 / 3166, largest trim code 28 / 24 / 28.
+cps cpu_s 2162 / 2060 / 2307, fd_gain at -4 % as before. The lock check passed and both
+logic faults were caught. The run took 666 CPU-min over 16 bench runs and 108 minutes,
+over the 240 CPU-min and 75-minute budgets (pending: run_budget).
 
 Plots: `docs/plots/eye_tt.png`, `eye_ss.png`, `eye_ff.png` (folded eye at the latch inputs,
 on the crossings of the latches' clock pins) and `docs/plots/lane_training_tt.png` (vctrl
