@@ -367,3 +367,6 @@ each swap from behavioural stand-in to transistors that broke the lane.
   13.5 pF (fn 27.6 / 18.6 / 37.2 MHz, damping 0.82 / 0.73 / 0.80): the model's mean drift
   0.87 / 0.73 / 0.88 ps, largest 1.19 / 1.03 / 1.15; capture range 9.3 / 7.5 / 9.3 % and
   lock time 7.79 / 7.81 / 7.86 us (blocks bench, designer's runs of 2026-12-21).
+  On the lane (signoff run of efc9e3b, 2026-12-21): lane_settled 1.14 / 0.84 / 0.75 ps
+  against 1.86 / 1.89 / 0.26 with 27 pF; settled at bit 155 / 79 / 114; eye 215.5 / 179.3 /
+  185.0 mV and 0.838 / 0.809 / 0.809 UI (within 0.6 % of eb1ac1e's); 0 errors.
