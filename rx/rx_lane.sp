@@ -11,12 +11,14 @@
 *   lf_r  = 700 ohm, lf_c1 = 13.5 pF, lf_c2 = 1 pF: the type-2 loop from the measured
 *           Kvco (8.2 / 5.4 / 9.6 GHz/V at tt / ss / ff) and the detector's measured gain
 *           with PRBS7 (0.197 / 0.157 / 0.261 uA/ps at ncp = 2): fn 27.6 / 18.6 / 37.2 MHz,
-*           damping 0.82 / 0.73 / 0.80 (model/cdr.py's loop() at the blocks bench's
-*           figures). C1 was 27 pF (fn 19.5 / 13.1 / 26.3 MHz, damping 1.16 / 1.03 / 1.13):
+*           damping 0.82 / 0.73 / 0.80 (blocks bench, signoff run of efc9e3b,
+*           2026-12-21). C1 was 27 pF (fn 19.5 / 13.1 / 26.3 MHz, damping 1.16 / 1.03 / 1.13):
 *           its slow pole (~150 bits) left 1.2-2.2 ps of tail in the counted bits, so row
 *           lane_settled sat at 1.86 / 1.89 ps against 2 and read 2.22 ps on another
 *           aggressor pattern (design failures); with 13.5 pF the phase model gives a mean
-*           drift of 0.87 / 0.73 / 0.88 ps against 1.42 / 1.47 / 1.23 ps (8 seeds a corner).
+*           drift of 0.87 / 0.73 / 0.88 ps against 1.42 / 1.47 / 1.23 ps (8 seeds a corner,
+*           designer's runs of 2026-12-21); the lane gave 1.14 / 0.84 / 0.75 ps (signoff
+*           run of efc9e3b).
 *           C2 = C1/13.5 keeps the ripple pole (R C1 C2 / (C1 + C2) = 0.65 ns, 245 MHz)
 *           near 9 x fn at tt. The Architecture's 30 to 50 MHz is reached at ff only.
 *   cp_n  = 2: Icp = 25 uA; with R = 700 ohm the ERR pulse (2 Icp) steps vctrl by 35 mV,

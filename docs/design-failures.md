@@ -362,8 +362,8 @@ each swap from behavioural stand-in to transistors that broke the lane.
   loop's slow pole. With C1 = 27 pF (damping 1.16 / 1.03 / 1.13) the slower root lies at
   about 150 bits; counting starts once the 128-bit mean moves under 1 ps, which leaves up
   to about (1 ps / 128 bits) x 150 bits = 1.2 ps of tail to come, plus the wander of the
-  means (0.5 ps and more). The phase model (model/cdr.py, 8 seeds a corner, same settle
-  rule) gave a mean drift of 1.42 / 1.47 / 1.23 ps, largest 1.72 / 1.84 / 1.46. Fix: C1 =
+  means (0.5 ps and more). The phase model (model/cdr.py's Lane driven by a designer's script outside the
+  repository, designer's runs of 2026-12-21, 8 seeds a corner, the lane's settle rule) gave a mean drift of 1.42 / 1.47 / 1.23 ps, largest 1.72 / 1.84 / 1.46. Fix: C1 =
   13.5 pF (fn 27.6 / 18.6 / 37.2 MHz, damping 0.82 / 0.73 / 0.80): the model's mean drift
   0.87 / 0.73 / 0.88 ps, largest 1.19 / 1.03 / 1.15; capture range 9.3 / 7.5 / 9.3 % and
   lock time 7.79 / 7.81 / 7.86 us (blocks bench, designer's runs of 2026-12-21).
