@@ -32,11 +32,13 @@ DECKS = HERE / "decks" / "lane"
 
 # Bits simulated (design review L6): counting starts 6 ns (the demultiplexer's pipeline)
 # after the settle edge and needs 64 word-clock edges (>= 508 bits, four PRBS7 periods);
-# the first edge is read 4 ns after the idle. With 960 bits the run ends at 122.1 ns, so
-# a settle up to edge 366 still counts >= 508 bits (tt settled at 111 with rx/ as of
-# 2026-12-20 12:13; 322 / 235 / 145 at tt / ss / ff in the signoff run at 22c9344),
-# inside the Architecture's settle budget of 400 bits and run budget of 1000 bits.
-NBITS = 960
+# the first edge is read 4 ns after the idle. With 896 bits the run ends at 114.1 ns, so
+# a settle up to edge 302 still counts >= 508 bits, inside the Architecture's settle
+# budget of 400 bits and run budget of 1000 bits. The six lanes of the signoff run of
+# efc9e3b (960 bits, 2 ps steps) settled at edges 43 to 160; the L7 stimuli run on the
+# loop's earlier C1 (27 pF) counted 560 to 712 of 960 bits, i.e. settled near edges 170 to
+# 320 (the last over this length's limit: they are to be rerun at this length).
+NBITS = 896
 # Linear solver of the lane deck: ngspice's default, Sparse 1.3. KLU (ARA_SOLVER=klu) was
 # tried beside Sparse on the same deck at tt (design review L6) and stopped unfinished
 # after 33 CPU-minutes; its effect on the eye is not shown under 2 %, so it is not kept.

@@ -67,19 +67,34 @@ Xlfh vdd lf_hold vdd 0 ctl_drv
 * trtol to 1 for xspice 'A' devices"): every lane run before this deck ran at trtol 1.
 * The channel's generator now writes those sources as linear E sources (no 'A' device);
 * `set xtrtol=7` (in .control, before run) stays as a guard and gives ngspice's default
-* trtol should an 'A' device return; the largest step stays 2 ps. Compared on 320 bits (same stimulus, netlist, start and
+* trtol should an 'A' device return. Compared on 320 bits (same stimulus, netlist, start and
 * corner a pair; eye over the recovered-clock edges 120 to the end; CPU-s on a shared host):
-*   tt, rx/ as landed:
+*   tt, rx/ of 2026-12-20:
 *     trtol 1, 2 ps (before)  213.37 mV 0.8449 UI  24539 points (799 rejected) 85370 iterations 1092 CPU-s
-*     trtol 7, 2 ps (kept)    213.32 mV 0.8449 UI  23024 points (1 rejected)   81042 iterations  948 CPU-s
+*     trtol 7, 2 ps           213.32 mV 0.8449 UI  23024 points (1 rejected)   81042 iterations  948 CPU-s
 *     trtol 7, 4 ps           214.87 mV 0.8403 UI  12729 points (40 rejected)  50370 iterations  595 CPU-s
 *   ss, rx/ with a detector change that was not kept (ERR shortened; same netlist a pair):
 *     trtol 1, 2 ps (before)  145.01 mV 0.4837 UI  24544 points (802 rejected) 81471 iterations 1050 CPU-s
-*     trtol 7, 2 ps (kept)    145.27 mV 0.4850 UI  23024 points (1 rejected)   77391 iterations 1214 CPU-s
+*     trtol 7, 2 ps           145.27 mV 0.4850 UI  23024 points (1 rejected)   77391 iterations 1214 CPU-s
 *     trtol 7, 4 ps           139.07 mV 0.4643 UI  12729 points (40 rejected)  47916 iterations  539 CPU-s
-* A 4 ps step settles vctrl 1-2 mV higher and moves the eye 4.3 % at ss, so the largest step
-* stays 2 ps; with 8 ps the run stopped at 22 ps ("Timestep too small").
-.tran 1p @TSTOP@ 0 2p uic
+* Compared again on the design as landed at 4827eaf (C1 13.5 pF), 400 bits, every corner,
+* trtol 7, eye over edges 250 to the end (117 bits; over 150 to the end in brackets), eight
+* runs at once (designer's runs of 2026-12-21):
+*     tt  2 ps  219.44 mV 0.848 UI (0.848)  vctrl 349.8 mV  28491 points 100559 iterations
+*     tt  4 ps  217.96 mV 0.848 UI (0.840)  vctrl 351.0 mV  15754 points  62605 iterations
+*     ss  2 ps  188.95 mV 0.832 UI (0.816)  vctrl 335.1 mV  28491 points  93404 iterations
+*     ss  3 ps  188.50 mV 0.824 UI (0.792)  vctrl 335.9 mV  19920 points  71327 iterations
+*     ss  4 ps  187.96 mV 0.824 UI (0.776)  vctrl 336.9 mV  15754 points  58653 iterations
+*     ff  2 ps  197.52 mV 0.840 UI (0.840)  vctrl 365.3 mV  28492 points 101491 iterations
+*     ff  3 ps  197.35 mV 0.840 UI (0.832)  vctrl 365.7 mV  19920 points  76260 iterations
+*     ff  4 ps  196.89 mV 0.840 UI (0.832)  vctrl 366.3 mV  15754 points  65199 iterations
+* With 4 ps the eye height moves 0.3-0.7 % and the width one 1/125 UI step on settled bits;
+* vctrl settles 1.2-1.8 mV higher (the ring runs ~0.3 % slower at the larger step and the
+* loop corrects it), and at ss the phase was still moving over edges 150-250, where the
+* width read 4.9 % lower. The largest step is 4 ps (36-38 % fewer iterations than 2 ps); the
+* whole lane's figures at 4 ps are the signoff run's. With 8 ps the run stopped at 22 ps
+* ("Timestep too small").
+.tran 1p @TSTOP@ 0 4p uic
 .control
 set wr_singlescale
 set wr_vecnames
