@@ -46,7 +46,13 @@ EDGE = 30e-12              # data edges, 0-100 % (ideal source)
 AMP = 0.1                  # data, volts a side (0.2 V differential peak, as at the CTLE output)
 QUIET_NS = 2560.0          # project's row cps_quiet: two lock windows of 128 reference periods
 SPREAD_PS = 15.0           # design review L2: the lane's edges against the latches' clock
-TMAX = "2p"                # largest time step (ASAP7 needs <= 2 ps here; see toolchain notes)
+TMAX = "3p"                # largest time step. 4 ps stopped at 5.4 ps with "Timestep too small"
+                           # at bias_gen's nb_cml (tt). 3 ps against 2 ps at tt (designer's run
+                           # of 2026-12-21 beside a signoff run; the 2 ps figures are that run's):
+                           # fd_gain -0.0086 / 0.2229 at +4 / -4 % (-0.0102 / 0.2258),
+                           # min_pulse 59.76 ps (59.85), lock_ps 17.53 (16.74), kpd 0.181
+                           # uA/ps (0.190); pull runs 631 / 542 CPU-s (999 / 741, the signoff
+                           # run's on a busier host)
 # Data edges sit 0.37 ps off the 0.5 ps grid of the runs' time points: with every PWL
 # breakpoint on that grid, ngspice stopped at 15.875 ns with "Timestep too small" (tt, ss).
 GRID_OFF = 0.37e-12
@@ -79,7 +85,7 @@ def data_pwl(path, bits, t0, offsets=None):
         edges.append(t + EDGE / 2 + DATA_RC)
     # a B-source's pwl() of time, not a PWL source: a PWL source puts a breakpoint on every
     # corner, and at one of them (15.875 ns, tt and ss) ngspice stopped with "Timestep too
-    # small" on restarting; the expression sets none, and the 2 ps largest step follows it
+    # small" on restarting; the expression sets none, and the largest step (TMAX) follows it
     lines = ["Bdat dsrc 0 V = pwl(time,"]
     lines += [f"+ {t:.6e}, {v:.4f}," for t, v in pts[:-1]]
     lines.append(f"+ {pts[-1][0]:.6e}, {pts[-1][1]:.4f})")
@@ -256,7 +262,10 @@ def body(rd, pull_ns=PULL_NS, quiet_ns=QUIET_NS, pull_only=False, quiet=False):
                         TSTOP=f"{tq * 1e9:.3f}n", TMAX=TMAX, TCNT=f"{T0 * 1e9:.3f}n",
                         WR="* (no waveform)")
     d = spice.write_deck(rd, "quiet", b)
-    f, _, c = spice.run(rd, d)
+    # the runner's default limit is one hour of wall time; a designer's quiet run at tt
+    # (2026-12-21, on a host shared with a signoff run) was stopped by it, so the quiet run
+    # gets eight hours
+    f, _, c = spice.run(rd, d, timeout_s=8 * 3600)
     cpu += c
     spice.fig("cpu_quiet_s", c)
     spice.fig("quiet_ns", quiet_ns)
