@@ -46,13 +46,13 @@ EDGE = 30e-12              # data edges, 0-100 % (ideal source)
 AMP = 0.1                  # data, volts a side (0.2 V differential peak, as at the CTLE output)
 QUIET_NS = 2560.0          # project's row cps_quiet: two lock windows of 128 reference periods
 SPREAD_PS = 15.0           # design review L2: the lane's edges against the latches' clock
-TMAX = "3p"                # largest time step. 4 ps stopped at 5.4 ps with "Timestep too small"
-                           # at bias_gen's nb_cml (tt). 3 ps against 2 ps at tt (designer's run
-                           # of 2026-12-21 beside a signoff run; the 2 ps figures are that run's):
-                           # fd_gain -0.0086 / 0.2229 at +4 / -4 % (-0.0102 / 0.2258),
-                           # min_pulse 59.76 ps (59.85), lock_ps 17.53 (16.74), kpd 0.181
-                           # uA/ps (0.190); pull runs 631 / 542 CPU-s (999 / 741, the signoff
-                           # run's on a busier host)
+TMAX = "2p"                # largest time step. 4 ps stopped at 5.4 ps with "Timestep too small"
+                           # at bias_gen's nb_cml (tt). 3 ps ran at tt (designer's run of
+                           # 2026-12-21: fd_gain -0.0086 / 0.2229 at +4 / -4 % for -0.0102 /
+                           # 0.2258, min_pulse 59.76 ps for 59.85, 25-30 % less CPU) but was
+                           # not kept: with 3 ps the mismatch bench stopped at ff ("Timestep
+                           # too small", signoff run of 33c8fa9), and 3 ps was not shown at
+                           # ss and ff here
 # Data edges sit 0.37 ps off the 0.5 ps grid of the runs' time points: with every PWL
 # breakpoint on that grid, ngspice stopped at 15.875 ns with "Timestep too small" (tt, ss).
 GRID_OFF = 0.37e-12

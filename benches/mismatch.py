@@ -92,15 +92,12 @@ TRIM_OF = {"ctle": "ctrim", "even": "etrim", "odd": "otrim"}
 FULL_SCALE = 2 ** cal.BITS - 1
 
 TSTEP = "2p"                          # print step of the transients
-TMAX = "3p"                           # largest time step of the transients (4 to 8 ps
-                                      # end in "Timestep too small" at bias_gen's nb_cml).
-                                      # 3 ps against 2 ps at tt (designer's run of
-                                      # 2026-12-21 beside a signoff run, whose 2 ps figures
-                                      # these are): 63 of 64 seeds gave the same trim codes
-                                      # and flip points; seed 37's odd trim read 23 for 24
-                                      # and its flips moved by 1 mV (one step); offset_
-                                      # residual 3.5 mV (3.5), lock_offset 4.00 ps (3.93),
-                                      # 2247 CPU-s (3067)
+TMAX = "2p"                           # largest time step of the transients (4 to 8 ps
+                                      # end in "Timestep too small" at bias_gen's nb_cml;
+                                      # 3 ps gave tt's figures within one trim code and
+                                      # 1 mV of 2 ps's at 27 % less CPU, but stopped at ff
+                                      # 0.28 ns into offset_session_0, signoff run of
+                                      # 33c8fa9, 2026-12-21)
 PERIOD = 250e-12                      # 4 GHz clock
 T_SAMPLE = {"even": 12.5e-12, "odd": 137.5e-12}   # L1 / L2 sample at these + n PERIOD
 T_READ = 87.5e-12                     # converter output read this long after the sample,
