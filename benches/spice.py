@@ -131,9 +131,19 @@ def write_deck(rd, name, body, parents=(), title=None, overrides=None, cells=Tru
     text = (title or f"* ara-lock {name} at {c['name']}") + "\n" + "\n".join(inc) + "\n" + body
     if not text.rstrip().endswith(".end"):
         text += "\n.end\n"
-    (rd / ".spiceinit").write_text(
-        "set num_threads=1\n"
-        f"osdi {pdk_root()}/asap7/models/osdi/bsimcmg.osdi\n")
+    # ngspice reads .spiceinit (one thread; the kit's BSIM-CMG through OSDI) when it starts.
+    # A bench that starts a session and then writes its next deck (mismatch: two pipe-mode
+    # sessions in one folder) must not empty the file under a starting ngspice: a rewrite
+    # truncated it, and one session came up without the OSDI model ("Unknown model type
+    # bsimcmg_va", signoff run of e0ad408, mismatch at tt). So it is written only when its
+    # text changes, and then whole (a new file renamed over the old).
+    init = rd / ".spiceinit"
+    want = ("set num_threads=1\n"
+            f"osdi {pdk_root()}/asap7/models/osdi/bsimcmg.osdi\n")
+    if not init.exists() or init.read_text() != want:
+        tmp = rd / ".spiceinit.new"
+        tmp.write_text(want)
+        os.replace(tmp, init)
     deck = rd / f"{name}.sp"
     deck.write_text(text)
     return deck
