@@ -36,31 +36,37 @@ far end (50 ohm/side, 0.45 Vppd, 30 ps, RJ 0.5 ps)     channel: two coupled diff
 ## Results
 
 Run: `bash .ci/run` (that is `make test`: the runner checks, the logic's synthesis, then
-`signoff run signoff/rx.toml`) on a clean clone of commit efc9e3b beside a copy of
-`shared/`, empty HOME, CI=true, started 2026-12-21 03:07 on 8 cores with nothing else
-running (the "signoff run" below); it ended SIGNOFF OPEN, exit 0, after 108 minutes.
-Every row that misses or has no figure is on `signoff/pending`. The
-lane ran 960 bits a corner with 2 ps largest steps at trtol 7.
+`signoff run signoff/rx.toml`) on a clean clone of commit e0ad408 beside a copy of
+`shared/`, empty HOME, CI=true, started 2026-12-21 09:48 on 8 cores with nothing else
+running for its first 52 minutes (the "signoff run" below). Its mismatch bench at tt
+stopped at once: one of its two ngspice sessions came up without the kit's transistor
+model, a race on the runner's `.spiceinit` (design failures), so that run ended
+SIGNOFF FAIL, exit 2, after 83 minutes (82 of them in the spec checks). The race was
+mended in commit 6c75134, which changes nothing else a bench simulates, and the mismatch
+bench at tt was run again there through `signoff sim` (the "mismatch run at tt" below,
+beside the end of the signoff run). No signoff run of 6c75134
+as a whole was made. Every row that misses or has no figure is on `signoff/pending`.
+The lane ran 896 bits a corner with 4 ps largest steps at trtol 7.
 
 | row (Specification; project's rows marked) | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| eye_height (latch inputs, FEXT aggressor on) | >= 40 mV | 215.5 | 179.3 | 185.0 | met |
-| eye_width (at 0 V) | >= 0.45 UI | 0.838 | 0.809 | 0.809 | met |
+| eye_height (latch inputs, FEXT aggressor on) | >= 40 mV | 214.4 | 180.1 | 184.4 | met |
+| eye_width (at 0 V) | >= 0.45 UI | 0.817 | 0.817 | 0.810 | met |
 | energy | <= 2.0 pJ/bit (tt) | 0.711 | (0.516) | (0.989) | met |
 | prbs_typical, bit_errors | 0 | 0 | 0 | 0 | met |
-| bits_checked | >= 508 | 720 | 800 | 768 | met |
-| lane_settled | <= 2 ps | 1.14 | 0.84 | 0.75 | met |
-| word_timing | >= 250 ps | 483 | 476 | 486 | met |
-| eye_height_near (stretch, near-end PRBS31 added) | >= 30 mV | 211.9 | 175.4 | 180.1 | met |
+| bits_checked | >= 508 | 664 | 640 | 704 | met |
+| lane_settled | <= 2 ps | 0.90 | 0.44 | 0.76 | met |
+| word_timing | >= 250 ps | 482 | 475 | 485 | met |
+| eye_height_near (stretch, near-end PRBS31 added) | >= 30 mV | 210.6 | 174.0 | 179.9 | met |
 | capture_range (model) | >= 4 % | 9.3 | 7.5 | 9.3 | met |
 | lock_time (stretch, model) | <= 20 us | 7.79 | 7.81 | 7.86 | met |
 | cps_pull | >= 0.1 | -0.010 | -0.015 | -0.007 | missed (pending, three attempts) |
 | cps_frozen | 0 | 0 | 0 | 0 | met |
 | cps_pulse | >= 50 ps | 59.9 | 61.1 | 60.2 | met |
 | cps_quiet (project's, review L2) | 0 | | | | not measured: the 2.56 us run costs ~3-4 CPU-h a corner (pending) |
-| offset_residual | <= 12 mV | 3.5 | 8.5 | 3.5 | met |
-| offset_seeds, offset_sigma | >= 64, >= 30 mV | 64, 30.30 | 64, 30.30 | 64, 30.30 | met |
-| lock_offset (project's, review L1) | <= 10 ps | 3.93 | 6.17 | 2.93 | met |
+| offset_residual | <= 12 mV | 3.5 | 8.5 | 3.5 | met (tt: the mismatch run at tt) |
+| offset_seeds, offset_sigma | >= 64, >= 30 mV | 64, 30.30 | 64, 30.30 | 64, 30.30 | met (tt: the mismatch run at tt) |
+| lock_offset (project's, review L1) | <= 10 ps | 3.93 | 6.17 | 2.93 | met (tt: the mismatch run at tt) |
 | logic_tests, logic_failures | >= 10, 0 | 11, 0 | | | met |
 | channel_loss (netlist, 4 GHz) | 13.8 to 14.2 dB | 13.93 | 13.93 | 13.93 | met |
 | fext (netlist, 4 GHz) | >= -35 dB | -30.4 | -30.4 | -30.4 | met |
@@ -71,13 +77,16 @@ lane ran 960 bits a corner with 2 ps largest steps at trtol 7.
 | vcm_window (project's, second review case 1) | >= 20 mV | 37.4 | 33.6 | 40.7 | met |
 | vco_*, latch_*, jtol_hf, rj_stated, ber_bits, model_eye, ami_eye, flow_* | | | | | pending: benches, model and AMI parts not built yet |
 
-Figures the benches also print (signoff run): lane cpu_s 3845 / 3569 / 3841 (plain),
-settled at bit 155 / 79 / 114 (170 / 146 / 302 with C1 27 pF in the run of eb1ac1e);
+Figures the benches also print (signoff run): lane cpu_s 2394 / 2250 / 2537 (plain) and
+2595 / 2525 / 2725 (near-end), settled at bit 148 / 178 / 113, 138556 / 130463 / 143996
+solver iterations (3569-3930 CPU-s with 2 ps steps and 960 bits in the run of efc9e3b);
 blocks: Kvco 8.23 / 5.38 / 9.60 GHz/V, loop 27.6 / 18.6 / 37.2 MHz with damping 0.82 /
-0.73 / 0.80; mismatch cpu_s 3127 / 3067 / 3166, largest trim code 28 / 24 / 28.
-cps cpu_s 2162 / 2060 / 2307, fd_gain at -4 % as before. The lock check passed and both
-logic faults were caught. The run took 666 CPU-min over 16 bench runs and 108 minutes,
-over the 240 CPU-min and 75-minute budgets (pending: run_budget).
+0.73 / 0.80; mismatch cpu_s 2876 (mismatch run at tt) / 3008 / 3093, largest trim code
+28 / 24 / 28; cps cpu_s 2356 / 2334 / 2284, fd_gain at -4 % as before. The lock check
+passed and both logic faults were caught.
+The signoff run took 491 CPU-min (15 bench runs with cpu_s, the mismatch bench at tt
+having stopped) and 83 minutes; with the mismatch run at tt, 539 CPU-min, over the
+240 CPU-min and 75-minute budgets (pending: run_budget).
 
 Plots: `docs/plots/eye_tt.png`, `eye_ss.png`, `eye_ff.png` (folded eye at the latch inputs,
 on the crossings of the latches' clock pins) and `docs/plots/lane_training_tt.png` (vctrl

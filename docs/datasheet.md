@@ -52,31 +52,37 @@ Interfaces and levels: `docs/blocks.md`.
 The README's Results, repeated: the figures below are from the runs named there.
 
 Run: `bash .ci/run` (that is `make test`: the runner checks, the logic's synthesis, then
-`signoff run signoff/rx.toml`) on a clean clone of commit efc9e3b beside a copy of
-`shared/`, empty HOME, CI=true, started 2026-12-21 03:07 on 8 cores with nothing else
-running (the "signoff run" below); it ended SIGNOFF OPEN, exit 0, after 108 minutes.
-Every row that misses or has no figure is on `signoff/pending`. The
-lane ran 960 bits a corner with 2 ps largest steps at trtol 7.
+`signoff run signoff/rx.toml`) on a clean clone of commit e0ad408 beside a copy of
+`shared/`, empty HOME, CI=true, started 2026-12-21 09:48 on 8 cores with nothing else
+running for its first 52 minutes (the "signoff run" below). Its mismatch bench at tt
+stopped at once: one of its two ngspice sessions came up without the kit's transistor
+model, a race on the runner's `.spiceinit` (design failures), so that run ended
+SIGNOFF FAIL, exit 2, after 83 minutes (82 of them in the spec checks). The race was
+mended in commit 6c75134, which changes nothing else a bench simulates, and the mismatch
+bench at tt was run again there through `signoff sim` (the "mismatch run at tt" below,
+beside the end of the signoff run). No signoff run of 6c75134
+as a whole was made. Every row that misses or has no figure is on `signoff/pending`.
+The lane ran 896 bits a corner with 4 ps largest steps at trtol 7.
 
 | row (Specification; project's rows marked) | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| eye_height (latch inputs, FEXT aggressor on) | >= 40 mV | 215.5 | 179.3 | 185.0 | met |
-| eye_width (at 0 V) | >= 0.45 UI | 0.838 | 0.809 | 0.809 | met |
+| eye_height (latch inputs, FEXT aggressor on) | >= 40 mV | 214.4 | 180.1 | 184.4 | met |
+| eye_width (at 0 V) | >= 0.45 UI | 0.817 | 0.817 | 0.810 | met |
 | energy | <= 2.0 pJ/bit (tt) | 0.711 | (0.516) | (0.989) | met |
 | prbs_typical, bit_errors | 0 | 0 | 0 | 0 | met |
-| bits_checked | >= 508 | 720 | 800 | 768 | met |
-| lane_settled | <= 2 ps | 1.14 | 0.84 | 0.75 | met |
-| word_timing | >= 250 ps | 483 | 476 | 486 | met |
-| eye_height_near (stretch, near-end PRBS31 added) | >= 30 mV | 211.9 | 175.4 | 180.1 | met |
+| bits_checked | >= 508 | 664 | 640 | 704 | met |
+| lane_settled | <= 2 ps | 0.90 | 0.44 | 0.76 | met |
+| word_timing | >= 250 ps | 482 | 475 | 485 | met |
+| eye_height_near (stretch, near-end PRBS31 added) | >= 30 mV | 210.6 | 174.0 | 179.9 | met |
 | capture_range (model) | >= 4 % | 9.3 | 7.5 | 9.3 | met |
 | lock_time (stretch, model) | <= 20 us | 7.79 | 7.81 | 7.86 | met |
 | cps_pull | >= 0.1 | -0.010 | -0.015 | -0.007 | missed (pending, three attempts) |
 | cps_frozen | 0 | 0 | 0 | 0 | met |
 | cps_pulse | >= 50 ps | 59.9 | 61.1 | 60.2 | met |
 | cps_quiet (project's, review L2) | 0 | | | | not measured: the 2.56 us run costs ~3-4 CPU-h a corner (pending) |
-| offset_residual | <= 12 mV | 3.5 | 8.5 | 3.5 | met |
-| offset_seeds, offset_sigma | >= 64, >= 30 mV | 64, 30.30 | 64, 30.30 | 64, 30.30 | met |
-| lock_offset (project's, review L1) | <= 10 ps | 3.93 | 6.17 | 2.93 | met |
+| offset_residual | <= 12 mV | 3.5 | 8.5 | 3.5 | met (tt: the mismatch run at tt) |
+| offset_seeds, offset_sigma | >= 64, >= 30 mV | 64, 30.30 | 64, 30.30 | 64, 30.30 | met (tt: the mismatch run at tt) |
+| lock_offset (project's, review L1) | <= 10 ps | 3.93 | 6.17 | 2.93 | met (tt: the mismatch run at tt) |
 | logic_tests, logic_failures | >= 10, 0 | 11, 0 | | | met |
 | channel_loss (netlist, 4 GHz) | 13.8 to 14.2 dB | 13.93 | 13.93 | 13.93 | met |
 | fext (netlist, 4 GHz) | >= -35 dB | -30.4 | -30.4 | -30.4 | met |
@@ -87,13 +93,16 @@ lane ran 960 bits a corner with 2 ps largest steps at trtol 7.
 | vcm_window (project's, second review case 1) | >= 20 mV | 37.4 | 33.6 | 40.7 | met |
 | vco_*, latch_*, jtol_hf, rj_stated, ber_bits, model_eye, ami_eye, flow_* | | | | | pending: benches, model and AMI parts not built yet |
 
-Figures the benches also print (signoff run): lane cpu_s 3845 / 3569 / 3841 (plain),
-settled at bit 155 / 79 / 114 (170 / 146 / 302 with C1 27 pF in the run of eb1ac1e);
+Figures the benches also print (signoff run): lane cpu_s 2394 / 2250 / 2537 (plain) and
+2595 / 2525 / 2725 (near-end), settled at bit 148 / 178 / 113, 138556 / 130463 / 143996
+solver iterations (3569-3930 CPU-s with 2 ps steps and 960 bits in the run of efc9e3b);
 blocks: Kvco 8.23 / 5.38 / 9.60 GHz/V, loop 27.6 / 18.6 / 37.2 MHz with damping 0.82 /
-0.73 / 0.80; mismatch cpu_s 3127 / 3067 / 3166, largest trim code 28 / 24 / 28.
-cps cpu_s 2162 / 2060 / 2307, fd_gain at -4 % as before. The lock check passed and both
-logic faults were caught. The run took 666 CPU-min over 16 bench runs and 108 minutes,
-over the 240 CPU-min and 75-minute budgets (pending: run_budget).
+0.73 / 0.80; mismatch cpu_s 2876 (mismatch run at tt) / 3008 / 3093, largest trim code
+28 / 24 / 28; cps cpu_s 2356 / 2334 / 2284, fd_gain at -4 % as before. The lock check
+passed and both logic faults were caught.
+The signoff run took 491 CPU-min (15 bench runs with cpu_s, the mismatch bench at tt
+having stopped) and 83 minutes; with the mismatch run at tt, 539 CPU-min, over the
+240 CPU-min and 75-minute budgets (pending: run_budget).
 
 Plots: `docs/plots/eye_tt.png`, `eye_ss.png`, `eye_ff.png` (folded eye at the latch inputs,
 on the crossings of the latches' clock pins) and `docs/plots/lane_training_tt.png` (vctrl
@@ -134,23 +143,25 @@ and +-4 % ring offset with the ring within 0.0001 % when cps_en falls; R11 train
 ## The lane on other stimuli (design review L7)
 The lane's control pins are driven as the logic drives them, through CMOS inverters from
 vdd (the reviewed aborts blamed ideal sources on gates). Designer's runs at tt, outside
-signoff, 2026-12-20, on the working tree of their start time (before the selector's final
-version), with the stimulus knobs of `benches/sources.py`:
+signoff, 2026-12-21 08:31 to 09:36, on commit a225773 (loop C1 13.5 pF, 896 bits, 4 ps
+largest step: the lane as signed off), with the stimulus knobs of `benches/sources.py`;
+the five ran at once beside two signoff runs, so their CPU-s are those of a shared host:
 
-| run | stimulus | bits | eye (mV / UI at 0 V) | errors | counted | drift (ps) | CPU-s |
-|---|---|---|---|---|---|---|---|
-| project's own | PRBS7, aggressor PRBS15 +0.37 UI | 960 | 215.2 / 0.832 | 0 | 768 | 1.68 | ~3480 |
-| s1 | near-end PRBS31 on, aggressor seed 2 (the reviewed abort at 68 ns) | 960 | 218.6 / 0.809 | 0 | 632 | 0.69 | 3684 |
-| s2 | far end +300 ppm (the reviewed abort at 87 ns) | 720 | 215.3 / 0.843 | 0 | 464 | 2.04 | 2726 |
-| s3 | far end -300 ppm | 960 | 215.4 / 0.839 | 0 | 712 | 1.68 | 4242 |
-| s4 | aggressor seed 3, aggressor 0.12 UI after the victim | 960 | 235.5 / 0.791 | 0 | 680 | **2.22** | 4157 |
-| s5 | near-end PRBS31 on (near seed 4), far end +150 ppm | 960 | 211.8 / 0.820 | 0 | 560 | 0.20 | 4270 |
+| run | stimulus | bits | eye (mV / UI at 0 V) | errors | counted | settled at bit | drift (ps) | CPU-s |
+|---|---|---|---|---|---|---|---|---|
+| project's own (signoff run of a225773) | PRBS7, aggressor PRBS15 +0.37 UI | 896 | 214.4 / 0.817 | 0 | 664 | 148 | 0.90 | 2424 |
+| s1 | near-end PRBS31 on, aggressor seed 2 (the reviewed abort at 68 ns) | 896 | 217.8 / 0.807 | 0 | 624 | 185 | 0.41 | 2340 |
+| s2 | far end +300 ppm (the reviewed abort at 87 ns) | 896 | 214.5 / 0.818 | 0 | 664 | 147 | 0.94 | 2197 |
+| s3 | far end -300 ppm | 896 | 214.4 / 0.816 | 0 | 664 | 149 | 0.91 | 2204 |
+| s4 | aggressor seed 3, aggressor 0.12 UI after the victim | 896 | 235.3 / 0.767 | 0 | 704 | 106 | 0.50 | 2203 |
+| s5 | near-end PRBS31 on (near seed 4), far end +150 ppm | 896 | 210.7 / 0.826 | 0 | 648 | 162 | 0.75 | 2321 |
 
-All five ran to the end with no error. s1 and s2 ran on the tree of 2026-12-20; s3 to s5
-ran on commit eb1ac1e (loop C1 27 pF) on 2026-12-21, three at a time beside a signoff
-run, so their CPU-s are those of a shared host. s2 is a shortened run and counts fewer
-than 508 bits. s4's drift of 2.22 ps is over row lane_settled's 2 ps: the loop's slow
-pole (design failures), after which C1 became 13.5 pF; s1 to s5 were not rerun on it.
+All five ran to the end with no error and counted at least 508 bits. The same five ran
+before on the loop's earlier C1 (27 pF), 960 bits and 2 ps steps (s1 and s2 on the tree of
+2026-12-20, s2 shortened to 720 bits; s3 to s5 on commit eb1ac1e): eyes 218.6 / 215.3 /
+215.4 / 235.5 / 211.8 mV, no error, and drifts 0.69 / 2.04 / 1.68 / 2.22 / 0.20 ps, two
+of them over row lane_settled's 2 ps; that slow pole is why C1 became 13.5 pF (design
+failures).
 
 ## How the lane was closed
 The lane was first closed on behavioural stand-ins (`benches/behavioural/`). Transistor

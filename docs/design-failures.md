@@ -370,3 +370,64 @@ each swap from behavioural stand-in to transistors that broke the lane.
   On the lane (signoff run of efc9e3b, 2026-12-21): lane_settled 1.14 / 0.84 / 0.75 ps
   against 1.86 / 1.89 / 0.26 with 27 pF; settled at bit 155 / 79 / 114; eye 215.5 / 179.3 /
   185.0 mV and 0.838 / 0.809 / 0.809 UI (within 0.6 % of eb1ac1e's); 0 errors.
+
+## Fifth session of the lane-training issue (2026-12-21, morning)
+- **CI failed again on the landing host (4827eaf: exit 2 after 6929 s, SIGNOFF FAIL).**
+  What could be read of its output: 15 bench runs printed cpu_s where this host's run of
+  the same tree had 16, summing 40015 CPU-s (this host: 39962 over 16), and the run
+  lasted 115.5 minutes, which is the lane's `minutes` (115). The failed item is not
+  named in the part shown, so this is an inference: one lane was stopped at its 115
+  minutes. Signoff runs eight bench runs at a time (seen here: the blocks at tt and ss,
+  the three plain lanes and the three mismatch runs start first; in the run of a225773
+  the last near-end lane and the cps runs started only when slots freed, 41 minutes in),
+  so the last lane starts late and runs beside others. Cause: the lane's cost (design
+  review L6), 3569-3930 CPU-s a run, six runs. Fix: see the next two notes; the run's
+  total fell from 666 to the figure in the README. A second cause that fits the same output was found
+  later (the note on .spiceinit below).
+- **The lane's largest step of 2 ps took 1.6 times the iterations of 4 ps for the same
+  eye.** Compared on 400 bits at tt, ss and ff (designer's runs of 2026-12-21, numbers in
+  the lane deck's comment): with 4 ps the eye height moved 0.3-0.7 % and the width one
+  1/125 UI step on settled bits; vctrl settled 1.2-1.8 mV higher (the ring runs about
+  0.3 % slower at the larger step and the loop takes it out). The earlier objection to
+  4 ps (the eye 4.3 % lower at ss) came from a detector change that was not kept. Fix:
+  4 ps. At the same time the run went from 960 to 896 bits (a settle up to edge 302 still
+  counts >= 508 bits; the six lanes of a225773's signoff run settled at edges 96 to
+  215). In the signoff run
+  of a225773 (which shared the host with designer's runs) the lane gave
+  214.4 / 180.1 / 184.4 mV, 0.817 / 0.817 / 0.810 UI, drift 0.90 / 0.44 / 0.76 ps,
+  settled at 148 / 178 / 113, 664 / 640 / 704 bits counted, 0 errors, at 2424 / 2297 /
+  2535 CPU-s (3845 / 3569 / 3841 in the run of efc9e3b). The height moved < 0.5 %; the
+  width at tt moved -2.5 % (0.838 before), over other counted bits. The lane is still
+  twice the Architecture's 1200 CPU-s (pending: lane_cost). The five L7 stimuli ran again
+  on this lane at tt with no error (datasheet); s4, which had drifted 2.22 ps, drifted
+  0.50 ps.
+- **The cps bench stopped at 5.4 ps with "Timestep too small" at nb_cml with a 4 ps step**
+  (tt), like the mismatch bench at 4 to 8 ps; its cause is not found.
+- **With a 3 ps step the mismatch bench stopped at ff** ("Timestep too small" 0.28 ns into
+  its first calibration session, signoff run of 33c8fa9, 2026-12-21), though at tt it had
+  run to the end with the same trim codes and flips as 2 ps on 63 of 64 seeds (seed 37's
+  odd trim 23 for 24), offset_residual 3.5 mV and lock_offset 4.00 ps (3.93), at 27 %
+  less CPU. The cps bench with 3 ps ran at tt (fd_gain -0.0086 / 0.2229, cps_pulse
+  59.76 ps, 1578 CPU-s). Cause of the stop not found. Fix: both benches back to 2 ps; that
+  signoff run was stopped when the failure was seen, and the run of e0ad408 was made
+  instead.
+- **The cps bench's quiet run could never finish.** Cause: the runner's default limit of
+  one hour of wall time, which the bench's quiet call kept; a designer's quiet run at tt
+  (the bench's decks through the same call, data edges on the static lock point,
+  +1.3 ps) was stopped by it after an hour beside a signoff run. Fix: the quiet run gets
+  eight hours. cps_quiet still has no figure.
+- **A mismatch session came up without the kit's transistor model** (signoff run of
+  e0ad408, 2026-12-21, at tt; ss and ff ran): ngspice said "Unknown model type bsimcmg_va"
+  and "Unable to find definition of model nmos_lvt" in offset_session_0, while
+  offset_session_1 of the same run loaded it. Cause: the runner rewrote `.spiceinit` (the
+  file that loads BSIM-CMG through OSDI) each time a deck was written, and the mismatch
+  bench starts its first pipe-mode session and then writes the second session's deck in
+  the same folder, so the first ngspice could read the file while it was empty. A bench
+  that fails so prints no cpu_s: the landing host's 15 of 16 bench runs fit this as well
+  as a lane's time-out, so which of the two failed there is not known. Fix: the runner
+  writes `.spiceinit` only when its text changes, and then whole (a new file renamed over
+  the old). The mismatch bench at tt then ran to the end through `signoff sim` on commit
+  6c75134: offset_residual 3.5 mV, lock_offset 3.93 ps, 2876 CPU-s, as before. The signoff
+  run of e0ad408 ended as the landing host's runs did: exit 2, SIGNOFF FAIL, "failed:
+  spec", 15 bench runs with cpu_s.
+
