@@ -288,6 +288,16 @@ def measure(w, c, nb):
     if len(cnt) < 2 * SETTLE_WINDOW:
         raise spice.SimError(f"lane: settled at edge {n0}, too late to count")
     phase_drift = abs(np.mean(phc[-SETTLE_WINDOW:]) - np.mean(phc[:SETTLE_WINDOW]))
+    # where the loop holds the data edges (design review L2; the cps bench's quiet run
+    # spreads its edges over this range): every zero crossing of the latches' input over
+    # the counted edges, against the centre between the two recovered-clock crossings
+    # around it (+ = after the centre)
+    td = _crossings(t, vd)
+    td = td[(td > cnt[0]) & (td < cnt[-1])]
+    kk = np.searchsorted(te, td)
+    edge_off = td - 0.5 * (te[kk - 1] + te[kk])
+    if len(edge_off) < 64:
+        raise spice.SimError(f"lane: {len(edge_off)} data edges over the counted bits")
     # eye folded on the recovered clock: which sent bit each counted edge samples
     vs0 = np.interp(cnt, t, vd)
     dec = (vs0 > 0).astype(int)
@@ -373,6 +383,9 @@ def measure(w, c, nb):
                 bit_errors=float(bit_errors), bits_checked=float(len(rx)),
                 phase_drift_ps=phase_drift * 1e12, word_margin_ps=margin * 1e12,
                 settle_bit=float(n0), start_ferr_pct=start_ferr,
+                data_edge_mean_ps=float(np.mean(edge_off)) * 1e12,
+                data_edge_min_ps=float(np.min(edge_off)) * 1e12,
+                data_edge_max_ps=float(np.max(edge_off)) * 1e12,
                 sample_errors=float(round(best[0] * len(cg))))
 
 

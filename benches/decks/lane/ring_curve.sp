@@ -21,7 +21,14 @@ Vcps cps_en 0 0
 Vvc vctrl 0 @VCTRL@
 @BAND@
 .ic @IC@
-.tran 1p @TSTOP@ 0 1p
+* Largest step 4 ps, the whole lane's own (design review L6): the start point is read at
+* the step that the lane runs, where the ring runs ~0.3 % slower than at 2 ps (the lane
+* deck's comparison), and the start costs ~40 CPU-s instead of ~130 at 1 ps (the bench's
+* CPU less the lane deck's; designer's 400-bit runs at tt of 2026-12-21: start vctrl
+* 0.3498 V for 0.3493 V, the same eye over edges 250 to the end, 217.96 mV; whole lanes
+* at tt / ss / ff: the same eyes, settle edges and solver iterations within a few counts
+* of the signoff run of e0ad408)
+.tran 1p @TSTOP@ 0 4p
 .control
 set wr_singlescale
 set wr_vecnames
