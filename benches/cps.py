@@ -16,10 +16,10 @@ Runs (decks in benches/decks/cps/, all through $SIGNOFF_HEADER and $SIGNOFF_NETL
         (from 4.5 ns): toggles_disabled.
   clock  0 %, 3 ns, selection off: the latches' clock against I (the delay of clk_mux and
         clk_buf at this corner), to place the quiet run's data edges.
-  quiet  0 %, selection on, QUIET_NS: data edges spread over +-SPREAD_PS around the
-        detector's lock point (see body): quiet_toggles (row cps_quiet: 0). Only with
-        --quiet: about 4 CPU-hours a corner, so signoff's run leaves it out and the row
-        stands on signoff/pending.
+  quiet  0 %, selection on, QUIET_NS in QUIET_SEGS consecutive segments: data edges
+        spread over +-SPREAD_PS around where the lane's loop holds them (LANE_EDGE_PS):
+        quiet_toggles (row cps_quiet: 0). Only with --quiet: about 3-4 CPU-hours a corner,
+        so signoff's run leaves it out and the row stands on signoff/pending.
 The detector's gain and lock point (kpd_ua_per_ps, lock_ps: data edge against the centre of
 the latches' clock) come from the two pull runs: each gives the mean phase of its edges and
 the mean pump current, and the pump current is -K (phase - lock) on the average. They are
@@ -34,6 +34,7 @@ a figure cannot be measured. Nothing is cached and no other bench's output is re
 import argparse
 import os
 import sys
+import threading
 
 import numpy as np
 
@@ -45,7 +46,16 @@ PULL_NS = 100.0            # Specification, Part 2: mean over 100 ns
 EDGE = 30e-12              # data edges, 0-100 % (ideal source)
 AMP = 0.1                  # data, volts a side (0.2 V differential peak, as at the CTLE output)
 QUIET_NS = 2560.0          # project's row cps_quiet: two lock windows of 128 reference periods
-SPREAD_PS = 15.0           # design review L2: the lane's edges against the latches' clock
+SPREAD_PS = 15.0           # design review L2: the quiet run's edges, +- around the lane's
+                           # mean (the lane's own span is narrower: see LANE_EDGE_PS)
+# Where the lane's loop holds the data edges (mean of every zero crossing at the latches'
+# input over the counted bits against the centre between the recovered-clock crossings
+# around it, the lane bench's data_edge_mean_ps): designer's whole lanes of 2026-12-21
+# (896 bits, the project's own stimulus, the tree of this bench). Their spans (min, max):
+# tt -13.4 / +9.5 ps, ss -15.3 / +7.6, ff -11.8 / +11.7, each inside the quiet run's
+# mean +- SPREAD_PS. The quiet run centres its edges here.
+LANE_EDGE_PS = {"tt": -2.07, "ss": -4.28, "ff": -1.10}
+QUIET_SEGS = 8             # the quiet run in 8 consecutive segments, one process each
 TMAX = "2p"                # largest time step. 4 ps stopped at 5.4 ps with "Timestep too small"
                            # at bias_gen's nb_cml (tt). 3 ps ran at tt (designer's run of
                            # 2026-12-21: fd_gain -0.0086 / 0.2229 at +4 / -4 % for -0.0102 /
@@ -132,7 +142,8 @@ def pulses(t, v, tmin):
     return float(np.min(np.diff(tc)))
 
 
-def body(rd, pull_ns=PULL_NS, quiet_ns=QUIET_NS, pull_only=False, quiet=False):
+def pulls(rd, pull_ns, pull_only):
+    """The pull runs (+-4 %) and the frozen run: CPU seconds."""
     cpu = 0.0
     gains, minp, minp_latch, lats, means = [], [], [], [], []
     icp = None
@@ -193,7 +204,7 @@ def body(rd, pull_ns=PULL_NS, quiet_ns=QUIET_NS, pull_only=False, quiet=False):
     kpd = -(i1 - i2) / (p1 - p2)
     spice.fig("kpd_ua_per_ps", kpd * 1e-6)
     # with no positive gain there is no lock point (a broken rule can leave both runs' mean
-    # phases alike): the quiet run is then centred on the latches' clock and says so
+    # phases alike), and lock_ps is not printed
     on_lock = kpd > 0
     lock = p1 + i1 / kpd if on_lock else 0.0
     if on_lock:
@@ -215,7 +226,14 @@ def body(rd, pull_ns=PULL_NS, quiet_ns=QUIET_NS, pull_only=False, quiet=False):
     cpu += c
     spice.fig("cpu_frozen_s", c)
     spice.fig("toggles_disabled", f.get("toggles"))
+    return cpu
 
+
+def body(rd, pull_ns=PULL_NS, quiet_ns=QUIET_NS, pull_only=False, quiet=False, quiet_only=False):
+    cpu = 0.0 if quiet_only else pulls(rd, pull_ns, pull_only)
+    if pull_only:
+        return cpu
+    vh = spice.corner_params()["vdd"] / 2      # cksel's CMOS threshold
     # clock: the latches' clock against I at this corner, selection off (cksel = I)
     inc = rd / "clock_data.inc"
     data_pwl(inc, prbs7(30), 0.0)
@@ -238,40 +256,73 @@ def body(rd, pull_ns=PULL_NS, quiet_ns=QUIET_NS, pull_only=False, quiet=False):
         raise spice.Unmeasured(f"clock: the latches' clock delay {dly * 1e12:.1f} ps is out of range")
     spice.fig("clock_delay_ps", dly * 1e12)
 
-    # quiet: 0 %, selection on, edges spread around the centre of the latches' clock.
-    # Made only on request (--quiet): 2.56 us of this deck costs about 4 CPU-hours a corner
-    # (estimate from the 100 ns runs), past any bench limit, so under signoff the row
-    # cps_quiet is not measured and stands on signoff/pending with that reason.
+    # quiet: 0 %, selection on, the data edges where the lane's loop holds them.
+    # Made only on request (--quiet): 2.56 us of this deck costs about 3-4 CPU-hours a
+    # corner, past any bench limit, so under signoff the row cps_quiet is not measured and
+    # stands on signoff/pending with that reason.
     if not quiet:
-        print("cps: the quiet run (row cps_quiet, 2.56 us) was not made: about 4 CPU-hours "
+        print("cps: the quiet run (row cps_quiet, 2.56 us) was not made: about 3-4 CPU-hours "
               "a corner; run with --quiet", file=sys.stderr, flush=True)
         return cpu
-    tq = T0 + quiet_ns * 1e-9
-    nb = int(np.ceil(tq / UI)) + 2
-    bits = prbs7(nb)
-    # the detector's lock point: the centre of the latches' clock (I peaks at 62.5 ps +
-    # n x 125 ps; half-rate, so its peaks and troughs are both eye edges), plus the clock
-    # path's delay, plus the lock point measured above on that centre
-    centre = UI / 2 + dly + lock
-    k = np.arange(nb)
+    corner = spice.corner_params()["name"]
+    if corner not in LANE_EDGE_PS:
+        raise spice.SimError(f"cps: no lane measurement of the data edges at corner {corner}")
+    # the centre of the latches' clock (I peaks at 62.5 ps + n x 125 ps; half-rate, so its
+    # peaks and troughs are both eye edges) plus the clock path's delay, plus where the
+    # lane's loop holds the data edges against that centre
+    centre = UI / 2 + dly + LANE_EDGE_PS[corner] * 1e-12
+    spice.fig("quiet_centre_ps", LANE_EDGE_PS[corner])
+    # the stimulus: PRBS7, each edge moved by a triangle of +-SPREAD_PS over 61 bits; it
+    # repeats after lcm(127, 61) = 7747 bits, and bit g of the run is bit g mod 7747
+    per = 127 * 61
+    k = np.arange(per)
+    pattern = prbs7(per)
     tri = 2 * np.abs(((k / 61.0) % 1.0) - 0.5) * 2 - 1       # -1 .. 1, period 61 bits
-    off = centre - EDGE / 2 - GRID_OFF - DATA_RC + SPREAD_PS * 1e-12 * tri
-    inc = rd / "quiet_data.inc"
-    data_pwl(inc, bits, 0.0, offsets=off)
-    b = spice.deck_text("cps", "sel_only", FOFF=0.0, EN="{vdd}", DATA=inc, NAME="quiet",
-                        TSTOP=f"{tq * 1e9:.3f}n", TMAX=TMAX, TCNT=f"{T0 * 1e9:.3f}n",
-                        WR="* (no waveform)")
-    d = spice.write_deck(rd, "quiet", b)
-    # the runner's default limit is one hour of wall time; a designer's quiet run at tt
-    # (2026-12-21, on a host shared with a signoff run) was stopped by it, so the quiet run
-    # gets eight hours
-    f, _, c = spice.run(rd, d, timeout_s=8 * 3600)
-    cpu += c
-    spice.fig("cpu_quiet_s", c)
+    spread = centre - EDGE / 2 - GRID_OFF - DATA_RC + SPREAD_PS * 1e-12 * tri
+    # QUIET_SEGS consecutive segments of quiet_ns / QUIET_SEGS, one process each; a segment
+    # starts T0 (16 bits) before its first counted bit, with the selector at rest (I
+    # selected), which is its state in one long run as long as it never toggles; so the
+    # sum over segments is 0 exactly when one run over quiet_ns would count 0
+    seg_ns = quiet_ns / QUIET_SEGS
+    n0 = int(round(T0 / UI))
+    nseg = int(round(seg_ns * 1e-9 / UI))
+    tq = T0 + seg_ns * 1e-9
+    decks = []
+    for j in range(QUIET_SEGS):
+        g = (j * nseg - n0 + np.arange(int(np.ceil(tq / UI)) + 2)) % per
+        inc = rd / f"quiet_{j}_data.inc"
+        data_pwl(inc, pattern[g], 0.0, offsets=spread[g])
+        b = spice.deck_text("cps", "sel_only", FOFF=0.0, EN="{vdd}", DATA=inc,
+                            NAME=f"quiet_{j}", TSTOP=f"{tq * 1e9:.3f}n", TMAX=TMAX,
+                            TCNT=f"{T0 * 1e9:.3f}n", WR="* (no waveform)")
+        decks.append(spice.write_deck(rd, f"quiet_{j}", b))
+    res = [None] * QUIET_SEGS
+
+    def one(j):
+        try:
+            res[j] = spice.run(rd, decks[j], timeout_s=8 * 3600)
+        except spice.SimError as e:
+            res[j] = e
+    th = [threading.Thread(target=one, args=(j,)) for j in range(QUIET_SEGS)]
+    for x in th:
+        x.start()
+    for x in th:
+        x.join()
+    tog = 0.0
+    for j, r in enumerate(res):
+        if not isinstance(r, tuple):
+            raise spice.SimError(f"quiet_{j}: {r}")
+        f, _, c = r
+        if f.get("toggles") is None:
+            raise spice.Unmeasured(f"quiet_{j}: toggles not printed")
+        cpu += c
+        tog += f["toggles"]
+        spice.fig(f"quiet_toggles_{j}", f["toggles"])
+    spice.fig("cpu_quiet_s", sum(r[2] for r in res))
     spice.fig("quiet_ns", quiet_ns)
-    spice.fig("quiet_on_lock", int(on_lock))
+    spice.fig("quiet_segments", QUIET_SEGS)
     spice.fig("quiet_spread_ps", SPREAD_PS)
-    spice.fig("quiet_toggles", f.get("toggles"))
+    spice.fig("quiet_toggles", tog)
     return cpu
 
 
@@ -315,6 +366,8 @@ def main():
                     help="length of the quiet run (the row asks >= 2560 ns; quiet_ns is printed)")
     ap.add_argument("--quiet", action="store_true",
                     help="also make the quiet run (row cps_quiet; about 4 CPU-hours a corner)")
+    ap.add_argument("--quiet-only", action="store_true",
+                    help="designer's run: the clock run and the quiet run only")
     ap.add_argument("--pull-only", action="store_true",
                     help="designer's run: the pull runs only (prints pull_only = 1)")
     ap.add_argument("--timing", default=None,
@@ -323,7 +376,8 @@ def main():
     if a.timing:
         timing(a.timing)
         return 0
-    return spice.bench_main("cps", lambda rd: body(rd, a.pull_ns, a.quiet_ns, a.pull_only, a.quiet))
+    return spice.bench_main("cps", lambda rd: body(rd, a.pull_ns, a.quiet_ns, a.pull_only,
+                                                       a.quiet or a.quiet_only, a.quiet_only))
 
 
 if __name__ == "__main__":
