@@ -18,7 +18,7 @@ Runs (decks in benches/decks/cps/, all through $SIGNOFF_HEADER and $SIGNOFF_NETL
         clk_buf at this corner), to place the quiet run's data edges.
   quiet  0 %, selection on, QUIET_NS in QUIET_SEGS consecutive segments: data edges
         spread over +-SPREAD_PS around where the lane's loop holds them (LANE_EDGE_PS):
-        quiet_toggles (row cps_quiet: 0). Only with --quiet: about 3-4 CPU-hours a corner,
+        quiet_toggles (row cps_quiet: 0). Only with --quiet: about 3 CPU-hours a corner,
         so signoff's run leaves it out and the row stands on signoff/pending.
 The detector's gain and lock point (kpd_ua_per_ps, lock_ps: data edge against the centre of
 the latches' clock) come from the two pull runs: each gives the mean phase of its edges and
@@ -257,11 +257,12 @@ def body(rd, pull_ns=PULL_NS, quiet_ns=QUIET_NS, pull_only=False, quiet=False, q
     spice.fig("clock_delay_ps", dly * 1e12)
 
     # quiet: 0 %, selection on, the data edges where the lane's loop holds them.
-    # Made only on request (--quiet): 2.56 us of this deck costs about 3-4 CPU-hours a
-    # corner, past any bench limit, so under signoff the row cps_quiet is not measured and
+    # Made only on request (--quiet): 2.56 us of this deck costs about 3 CPU-hours a
+    # corner (eight segments of ~1300 CPU-s, designer's runs of 2026-12-21), past any
+    # bench limit, so under signoff the row cps_quiet is not measured and
     # stands on signoff/pending with that reason.
     if not quiet:
-        print("cps: the quiet run (row cps_quiet, 2.56 us) was not made: about 3-4 CPU-hours "
+        print("cps: the quiet run (row cps_quiet, 2.56 us) was not made: about 3 CPU-hours "
               "a corner; run with --quiet", file=sys.stderr, flush=True)
         return cpu
     corner = spice.corner_params()["name"]
@@ -303,22 +304,28 @@ def body(rd, pull_ns=PULL_NS, quiet_ns=QUIET_NS, pull_only=False, quiet=False, q
             res[j] = spice.run(rd, decks[j], timeout_s=8 * 3600)
         except spice.SimError as e:
             res[j] = e
+    # CPU over the whole block, as the mismatch bench counts its threads: the runner's
+    # own figure for one run counts every child that ends while that run is open, so
+    # under threads its sum counts a segment once for each segment that ends after it
+    t0 = os.times()
     th = [threading.Thread(target=one, args=(j,)) for j in range(QUIET_SEGS)]
     for x in th:
         x.start()
     for x in th:
         x.join()
+    t1 = os.times()
+    cq = (t1.children_user - t0.children_user) + (t1.children_system - t0.children_system)
     tog = 0.0
     for j, r in enumerate(res):
         if not isinstance(r, tuple):
             raise spice.SimError(f"quiet_{j}: {r}")
-        f, _, c = r
+        f = r[0]
         if f.get("toggles") is None:
             raise spice.Unmeasured(f"quiet_{j}: toggles not printed")
-        cpu += c
         tog += f["toggles"]
         spice.fig(f"quiet_toggles_{j}", f["toggles"])
-    spice.fig("cpu_quiet_s", sum(r[2] for r in res))
+    cpu += cq
+    spice.fig("cpu_quiet_s", cq)
     spice.fig("quiet_ns", quiet_ns)
     spice.fig("quiet_segments", QUIET_SEGS)
     spice.fig("quiet_spread_ps", SPREAD_PS)
@@ -365,7 +372,7 @@ def main():
     ap.add_argument("--quiet-ns", type=float, default=QUIET_NS,
                     help="length of the quiet run (the row asks >= 2560 ns; quiet_ns is printed)")
     ap.add_argument("--quiet", action="store_true",
-                    help="also make the quiet run (row cps_quiet; about 4 CPU-hours a corner)")
+                    help="also make the quiet run (row cps_quiet; about 3 CPU-hours a corner)")
     ap.add_argument("--quiet-only", action="store_true",
                     help="designer's run: the clock run and the quiet run only")
     ap.add_argument("--pull-only", action="store_true",
