@@ -1,0 +1,427 @@
+"""Bench `vco` of ara-lock: the ring's frequency over its band codes and fine-tune range,
+and its start-up from rest, at the corner that signoff gives (Specification, Part 2, rows
+vco_low, vco_high, vco_top, vco_step, vco_overlap and vco_start, which hold at 0 and 105 C;
+with wire = 2, rows vco_low_wire2 and vco_high_wire2).
+
+    python3 -m benches.vco
+
+Three decks, each the ring loaded as in rx_lane (clk_mux on I and Q, its two clk_buf,
+cps_sel with selection off, the latches' and demultiplexer's clock inputs as capacitance)
+and biased from bias_gen:
+  vco/pump_window  the charge pump's compliance window (vlo, vhi) at rx_lane's cp_n: one
+                   DC sweep, each current within 10 % of its value at vdd/2
+  vco/ring_sweep   every band code 0..31 at vctrl = vlo, vdd/2 and vhi (96 points) in ONE
+                   transient, band code and vctrl stepped by B sources (piecewise-linear
+                   functions of time, 20 ps ramps); in each hold's window the half period
+                   from the four stages' zero crossings and stage 1's swing
+  vco/ring_start   from rest (balanced operating point) with a 1 mV kick on stage 1, band
+                   codes 00000, 10000, 11111 at vctrl = 0, vhold (vdd/2) and vdd: time
+                   until |v(s1p) - v(s1n)| first reaches 80 % of its final peak
+
+Figures (stdout, `name = number`):
+  fmin_ghz         lowest frequency over all 96 points (rows vco_low, vco_low_wire2)
+  fmax_ghz         highest frequency over all 96 points (rows vco_high, vco_top,
+                   vco_high_wire2)
+  band_step_pct    largest f(k+1)/f(k) - 1 over adjacent band codes at vctrl = vdd/2
+                   (row vco_step)
+  overlap_pct      smallest f_hi(k)/f_lo(k+1) - 1 over k, f_hi at vhi, f_lo at vlo
+                   (row vco_overlap)
+  ring_swing_v     smallest differential peak |v(s1p) - v(s1n)| of ring stage 1 over
+                   the 96 points (the wire-load report)
+  start_ns         worst start-up time over the nine cases (row vco_start)
+  vlo_v, vhi_v     the pump's compliance window the sweep used
+  ring_settle_pct  largest change of the half period across a point's window, first
+                   whole half period against the last (how settled the points were read)
+and cpu_s. Every band's three frequencies and each start-up case go to stderr. The bench
+exits non-zero when a simulation fails or a figure cannot be measured; nothing is cached
+and no other bench's output is read.
+"""
+import re
+import sys
+
+import numpy as np
+
+from benches import spice
+
+# ---------------------------------------------------------------- integration
+# Largest step 4 ps, trapezoidal rule (decks' comments: the comparison against 1 ps).
+TMAX = 4e-12
+
+# ---------------------------------------------------------------- sweep schedule
+# Each point is held for a settling time, then a window of WINDOW_HALVES half periods at
+# the planned frequency (f_plan, below every corner's), in which the zero crossings of the
+# four stages' differential outputs give the half period.
+# After a band code step the ring settles slowly: each switched band cell connects a tail
+# gate to nb_vco, whose 200 fF decoupling in bias_gen recovers in ~0.5 ns, and at the top
+# codes the swing settles at the pace of the ring's small excess gain. In runs with long
+# holds (designer's runs of 2026-12-21 at tt and ss, ten half periods a point) a point read
+# 0.15 ns after its step was up to 0.3 % (tt) / 0.35 % (ss) slow after a band step and up
+# to 1.3 % off after a vctrl step at band 11111 (ss). With the skips below every point was
+# within 0.056 % (tt) / 0.083 % (ss, 105 C) of those runs' settled values, and the figures
+# read band_step_pct 3.126 for 3.127 (tt) and 2.671 for 2.673 (ss), overlap_pct 15.99 for
+# 15.92 and 14.32 for 14.26, fmax_ghz 6.459 for 6.458 and 6.230 for 6.235; the sweep is
+# 62 ns of simulated time. (A shorter schedule, 0.2 ns after a vctrl step and the vdd/2
+# points reached from vlo at even codes and from vhi at odd ones, read up to 0.24 % off at
+# ss and band_step_pct 2.89 for 2.67: settling left with opposite signs at neighbours.)
+RAMP = 20e-12               # band and vctrl edges
+SWEEP_FIRST = 0.8e-9        # the first point: the ring starts from its .ic at full swing
+SKIP_BAND0 = 0.4e-9         # after a band code step (and vctrl from vhi down to vlo):
+SKIP_BAND_BIT = 0.1e-9      #   0.4 ns + 0.1 ns for each bit that changes (more band cells
+                            #   switched, a larger kick on nb_vco)
+SKIP_VCTRL = 0.25e-9        # after a vctrl step (the tune pair and the swing settle),
+SKIP_VCTRL_TOP = 0.35e-9    #   plus this from band code 11100 up (the smallest excess gain)
+TOP_CODE = 0b11100
+WINDOW_HALVES = 1.5         # the window: 1.5 planned half periods, in which the four
+SWEEP_MIN_HALVES = 2        #   stages' zero crossings (45 degrees apart) give at least
+                            #   this many whole half periods (same stage, crossing to
+                            #   crossing; all four stages have the ring's half period)
+F_PLAN0 = {0: 1.8e9, 1: 2.1e9, 2: 2.35e9}   # band 00000 at vlo, vdd/2, vhi
+F_PLAN_CODE = 1.025                          # a band code step
+RING_IC_SWING = 0.25        # .ic of the first point: each side's swing, 45 degrees a stage
+
+
+# ---------------------------------------------------------------- start-up
+KICK = 1e-3                 # Specification: a 1 mV kick
+FRACTION = 0.8              # Specification: 80 % of the final swing
+START_BANDS = (0b00000, 0b10000, 0b11111)
+START_VCTRL = ("0", "vhold", "vdd")
+START_CHUNK = 0.3e-9        # settledness is judged on chunks of this length (each
+                            #   holds a peak of |v(s1p) - v(s1n)|: half periods <= 0.26 ns)
+START_FIRST = 2 * START_CHUNK
+START_WINDOW = 15e-9        # the longest a case may run (>= 12 ns)
+START_SETTLED = 0.01        # last chunk's peak within 1 % of the chunk before
+START_FLOOR = 0.02          # and above 20 mV
+
+
+def rx_lane_ncp():
+    """rx_lane's pump units cp_n (its params line): the IP's own value."""
+    text = (spice.ROOT / "rx" / "rx_lane.sp").read_text()
+    m = re.search(r"params:\s*(.*)", text)
+    if not m:
+        raise spice.SimError("rx_lane.sp states no parameter defaults")
+    vals = dict(re.findall(r"(\w+)=(\S+)", m.group(1)))
+    if "cp_n" not in vals or not re.fullmatch(r"\d+", vals["cp_n"]):
+        raise spice.SimError("rx_lane.sp states no whole cp_n")
+    return int(vals["cp_n"])
+
+
+# ---------------------------------------------------------------- pump window
+def measure_pump(rd, c, ncp):
+    """The compliance window (vlo, vhi): each steered current within 10 % of its value at
+    vhold = vdd/2, as the blocks bench reads it."""
+    vdd = c["vdd"]
+    body = spice.deck_text("vco", "pump_window", NCP=ncp, VDD=f"{vdd:.4f}")
+    d = spice.write_deck(rd, "pump_window", body)
+    _, _, cpu = spice.run(rd, d)
+    w = spice.read_wrdata(rd / "pump_window.dat")
+    v = w[[k for k in w if k not in ("iup", "idn")][0]]
+    iup, idn = w["iup"], w["idn"]
+    m = int(np.argmin(np.abs(v - vdd / 2)))
+    u0, d0 = iup[m], idn[m]
+    if not (u0 > 0 and d0 > 0):
+        raise spice.Unmeasured("pump_window: no pump current at vhold")
+    ok = (np.abs(iup / u0 - 1) <= 0.1) & (np.abs(idn / d0 - 1) <= 0.1)
+    lo = m
+    while lo > 0 and ok[lo - 1]:
+        lo -= 1
+    hi = m
+    while hi < len(v) - 1 and ok[hi + 1]:
+        hi += 1
+    if lo == 0 or hi == len(v) - 1:
+        raise spice.Unmeasured("pump_window: the window reaches the sweep's end")
+    return float(v[lo]), float(v[hi]), cpu
+
+
+# ---------------------------------------------------------------- ring sweep
+def sweep_points():
+    """(band, level) in sweep order, level 0 = vlo, 1 = vdd/2, 2 = vhi: each band code at
+    vlo, vdd/2, vhi, then the next code at vlo. The slow settling after a band step (bias
+    line and band cells) is paid once a band, at its vlo point; the vdd/2 and vhi points
+    follow vctrl steps upward, always in the same direction, so what remains of a step's
+    settling has the same sign at every band and cancels in the ratios of neighbouring
+    bands (band_step_pct, overlap_pct)."""
+    return [(b, lv) for b in range(32) for lv in (0, 1, 2)]
+
+
+def f_plan(b, lv):
+    """A frequency below every corner's at this point: it sizes the windows only. Measured
+    (designer's runs of 2026-12-21): band 00000 at vlo / vdd/2 / vhi at 2.19 / 2.56 / 2.86
+    GHz at tt, 2.48 / 2.76 / 2.99 at ss (105 C), 2.00 / 2.38 / 2.71 at ff (0 C); 2.4 to
+    3.0 % a code. A window of WINDOW_HALVES planned half periods holds at least two whole
+    half periods while the point runs at f_plan or faster; a point slower than that may
+    fail the bench (too few half periods), and stderr names the slowest point against
+    the plan."""
+    return F_PLAN0[lv] * F_PLAN_CODE ** b
+
+
+def skip_after(prev, b, lv):
+    if prev is None:
+        return SWEEP_FIRST
+    if prev[0] != b:
+        return SKIP_BAND0 + SKIP_BAND_BIT * bin(prev[0] ^ b).count("1")
+    return SKIP_VCTRL + (SKIP_VCTRL_TOP if b >= TOP_CODE else 0.0)
+
+
+def schedule(pts):
+    """Start of each point's hold, start of its measured window, end of its hold."""
+    starts, reads, ends, t, prev = [], [], [], 0.0, None
+    for b, lv in pts:
+        skip = skip_after(prev, b, lv)
+        prev = (b, lv)
+        starts.append(t)
+        reads.append(t + skip)
+        t += skip + WINDOW_HALVES / (2 * f_plan(b, lv))
+        ends.append(t)
+    return starts, reads, ends
+
+
+def _pwl(name, node, values, starts, tend):
+    """A B source: a piecewise-linear function of time that holds values[i] from
+    starts[i] with RAMP edges. A function and not a PWL source, so that the edges set no
+    breakpoints: with PWL sources the sweep stopped at the same band step (45.2 ns) at tt
+    and at ss, 'Timestep too small' at a step of 5e-24 s, and with xmu = 0.49 or 100 ohm in
+    series too. The function extrapolates its last segment, so it ends on a flat one past
+    the run (without it the band lines ran away after their last edge)."""
+    words = [f"0, {values[0]:.4f}"]
+    for i in range(1, len(values)):
+        if values[i] != values[i - 1]:
+            words.append(f"{starts[i]:.5e}, {values[i - 1]:.4f}, "
+                         f"{starts[i] + RAMP:.5e}, {values[i]:.4f}")
+    words.append(f"{tend:.5e}, {values[-1]:.4f}")
+    lines = [f"{name} {node} 0 V = pwl(time,"]
+    for i in range(0, len(words), 4):
+        lines.append("+ " + ", ".join(words[i:i + 4]) + ("," if i + 4 < len(words) else ")"))
+    return "\n".join(lines)
+
+
+def crossings(t, v):
+    """Times where v crosses 0, either direction, linearly interpolated."""
+    i = np.nonzero((np.sign(v[:-1]) != np.sign(v[1:])) & (v[:-1] != 0))[0]
+    return t[i] - v[i] * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+
+
+def measure_sweep(rd, c, vlo, vhi):
+    """{(band, level): (Hz, differential peak V, drift)} over the 96 points."""
+    vdd = c["vdd"]
+    level = {0: vlo, 1: vdd / 2, 2: vhi}
+    pts = sweep_points()
+    starts, reads, ends = schedule(pts)
+    tend = ends[-1] + 1e-9
+    src = [_pwl("Bvc", "vctrl", [level[p[1]] for p in pts], starts, tend)]
+    for k in range(5):
+        src.append(_pwl(f"Bb{k}", f"b{k}", [vdd if (p[0] >> k) & 1 else 0.0 for p in pts],
+                        starts, tend))
+    ic = []
+    for k in range(4):
+        a = RING_IC_SWING * np.cos(np.pi / 4 * k)
+        cm = vdd - RING_IC_SWING / 2
+        ic.append(f"v(xring.s{k + 1}p)={cm + a / 2:.4f} v(xring.s{k + 1}n)={cm - a / 2:.4f}")
+    body = spice.deck_text("vco", "ring_sweep", SRC="\n".join(src), IC=" ".join(ic),
+                           TSTOP=f"{ends[-1]:.5e}", TMAX=f"{TMAX * 1e12:g}p", NPTS=len(pts))
+    d = spice.write_deck(rd, "ring_sweep", body, parents=["ring"])
+    (rd / "ring_sweep.dat").unlink(missing_ok=True)
+    _, _, cpu = spice.run(rd, d)
+    if not (rd / "ring_sweep.dat").exists():
+        raise spice.Unmeasured("ring_sweep: no waveform written")
+    w = spice.read_wrdata(rd / "ring_sweep.dat")
+    t = w["time"]
+    if t[-1] < ends[-1] * (1 - 1e-6):
+        raise spice.SimError(f"ring_sweep stopped at {t[-1]:.4e} s of {ends[-1]:.4e} s")
+    vd = [w[f"v{k}"] for k in range(1, 5)]
+    tc = [crossings(t, v) for v in vd]
+    out = {}
+    for p, t0, t1 in zip(pts, reads, ends):
+        halves = []          # (midpoint, length) of every whole half period in the window
+        for x in tc:
+            x = x[(x > t0) & (x < t1)]
+            halves += [((a + b) / 2, b - a) for a, b in zip(x[:-1], x[1:])]
+        if len(halves) < SWEEP_MIN_HALVES:
+            raise spice.Unmeasured(f"ring_sweep: band {p[0]:05b} at vctrl {level[p[1]]:.3f} V: "
+                                   f"{len(halves)} half periods in its window (stalled, or "
+                                   f"slower than planned)")
+        halves.sort()
+        hp = np.array([h[1] for h in halves])
+        m = (t >= t0) & (t <= t1)
+        out[p] = (1 / (2 * float(np.mean(hp))),
+                  float(np.max(np.abs(vd[0][m]))),
+                  abs(hp[-1] / hp[0] - 1),
+                  1 / (2 * float(np.mean(hp))) / f_plan(*p))
+    return out, cpu
+
+
+# ---------------------------------------------------------------- start-up
+def start_cases(vdd):
+    lv = {"0": 0.0, "vhold": vdd / 2, "vdd": vdd}
+    return [(b, name, lv[name]) for b in START_BANDS for name in START_VCTRL]
+
+
+def start_control(cases):
+    """The control text. For each band code its operating point at vctrl = vhold (the
+    balanced state: every stage's two sides equal) gives each stage's common level; then
+    for each of its cases a transient from that level on both sides of every stage, stage
+    1's sides KICK apart, run in chunks until the swing has settled. (At vctrl = 0 and vdd
+    the balanced level differs from vhold's by at most 1.3 mV at tt, 0.541 to 0.577 V over
+    the bands; one operating point a band saves six of nine, ~1.3 CPU-s each.)"""
+    out = []
+    bands = sorted({b for b, _, _ in cases})
+    vhold = [vc for _, name, vc in cases if name == "vhold"][0]
+    for b in bands:
+        bits = "\n".join(f"alterparam b{i}={(b >> i) & 1}" for i in range(5))
+        out.append(f"""* ==== band {b:05b}: its balanced state at vctrl = vhold
+{bits}
+alterparam vc={vhold:.4f}
+reset
+op
+let cm1 = (v(xring.s1p)+v(xring.s1n))/2
+let cm2 = (v(xring.s2p)+v(xring.s2n))/2
+let cm3 = (v(xring.s3p)+v(xring.s3n))/2
+let cm4 = (v(xring.s4p)+v(xring.s4n))/2
+let asym = abs(v(xring.s1p)-v(xring.s1n))
+let asym = asym + abs(v(xring.s2p)-v(xring.s2n))
+let asym = asym + abs(v(xring.s3p)-v(xring.s3n))
+let asym = asym + abs(v(xring.s4p)-v(xring.s4n))
+echo "rest{b}: $&cm1 $&cm2 $&cm3 $&cm4 $&asym"
+alterparam v1=$&cm1
+alterparam v2=$&cm2
+alterparam v3=$&cm3
+alterparam v4=$&cm4
+""")
+        for k, (bb, name, vc) in enumerate(cases):
+            if bb != b:
+                continue
+            out.append(f"""* ---- case {k}: band {b:05b}, vctrl = {name}
+alterparam vc={vc:.4f}
+reset
+let tn = {START_FIRST:.4e}
+stop when time > $&tn
+tran 1p {START_WINDOW:.4e} 0 {TMAX * 1e12:g}p
+let done = 0
+while done = 0
+  let n = length(time)
+  let tl = time[n-1]
+  if tl > {START_WINDOW - 2 * TMAX:.4e}
+    let done = 1
+  else
+    let avd = abs(v(xring.s1p)-v(xring.s1n))
+    let ta = tl - {START_CHUNK:.4e}
+    let tb = tl - {2 * START_CHUNK:.4e}
+    meas tran pa max avd from=$&ta to=$&tl
+    meas tran pb max avd from=$&tb to=$&ta
+    if pa > {START_FLOOR} & abs(pa-pb) < {START_SETTLED}*pa
+      let done = 1
+    else
+      let tn = tl + {START_CHUNK:.4e}
+      delete all
+      stop when time > $&tn
+      resume
+    end
+  end
+end
+delete all
+let vd = v(xring.s1p)-v(xring.s1n)
+wrdata start_{k}.dat vd
+""")
+    return "\n".join(out)
+
+
+def measure_start(rd, c):
+    """[(band, vctrl name, seconds to 80 %, final peak V, settled)] for the nine cases."""
+    cases = start_cases(c["vdd"])
+    for k in range(len(cases)):
+        (rd / f"start_{k}.dat").unlink(missing_ok=True)
+    body = spice.deck_text("vco", "ring_start", KICK=f"{KICK * 1e3:g}m", CASES=start_control(cases),
+                           CHUNK=f"{START_CHUNK * 1e9:g} ns", SETTLED=f"{START_SETTLED:.0%}",
+                           FLOOR=START_FLOOR, WINDOW=f"{START_WINDOW * 1e9:g} ns")
+    d = spice.write_deck(rd, "ring_start", body, parents=["ring"])
+    _, log, cpu = spice.run(rd, d)
+    rest = dict(re.findall(r"^rest(\d+):\s*(.*)$", log, re.M))
+    res = []
+    for k, (b, name, vc) in enumerate(cases):
+        if str(b) not in rest:
+            raise spice.Unmeasured(f"ring_start band {b:05b}: no operating point reported")
+        asym = float(rest[str(b)].split()[-1])
+        if not asym < 1e-6:
+            raise spice.Unmeasured(f"ring_start: band {b:05b}: the operating point at vhold is "
+                                   f"not balanced (sum of |p - n| = {asym:.3g} V)")
+        f = rd / f"start_{k}.dat"
+        if not f.exists():
+            raise spice.Unmeasured(f"ring_start: band {b:05b}, vctrl {name}: no waveform written")
+        w = spice.read_wrdata(f)
+        t, vd = w["time"], w["vd"]
+        if abs(vd[0] - KICK) > 0.05 * KICK:
+            raise spice.Unmeasured(f"ring_start: band {b:05b}, vctrl {name}: started from "
+                                   f"{vd[0] * 1e3:.3f} mV, not the kick")
+        settled = t[-1] < START_WINDOW - 2 * TMAX
+        a = np.abs(vd)
+        peak = float(np.max(a[t >= t[-1] - START_CHUNK]))
+        j = np.nonzero(a >= FRACTION * peak)[0]
+        if peak < START_FLOOR or len(j) == 0 or j[0] == 0:
+            res.append((b, name, None, peak, False))
+            continue
+        i = j[0]
+        lvl = FRACTION * peak
+        t80 = t[i - 1] + (lvl - a[i - 1]) * (t[i] - t[i - 1]) / (a[i] - a[i - 1])
+        res.append((b, name, float(t80), peak, settled))
+    return res, cpu
+
+
+# ---------------------------------------------------------------- bench
+def body(rd):
+    c = spice.corner_params()
+    cpu = 0.0
+    ncp = rx_lane_ncp()
+    vlo, vhi, cp = measure_pump(rd, c, ncp)
+    cpu += cp
+    print(f"vco: pump window {vlo:.3f} .. {vhi:.3f} V at cp_n = {ncp} ({cp:.1f} CPU-s)",
+          file=sys.stderr)
+
+    pts, cp = measure_sweep(rd, c, vlo, vhi)
+    cpu += cp
+    slow = min(pts, key=lambda p: pts[p][3])
+    print(f"vco: ring_sweep {cp:.1f} CPU-s; slowest point against the schedule's plan: band "
+          f"{slow[0]:05b} level {slow[1]} at {pts[slow][3]:.3f} x f_plan", file=sys.stderr)
+    print("vco: band    f(vlo)   f(vdd/2)  f(vhi)  GHz   smallest swing V", file=sys.stderr)
+    for b in range(32):
+        f = [pts[(b, lv)][0] / 1e9 for lv in (0, 1, 2)]
+        sw = min(pts[(b, lv)][1] for lv in (0, 1, 2))
+        print(f"vco: {b:05b}  {f[0]:7.4f}  {f[1]:7.4f}  {f[2]:7.4f}        {sw:.4f}", file=sys.stderr)
+    fs = np.array([v[0] for v in pts.values()])
+    steps = [pts[(b + 1, 1)][0] / pts[(b, 1)][0] - 1 for b in range(31)]
+    overlaps = [pts[(b, 2)][0] / pts[(b + 1, 0)][0] - 1 for b in range(31)]
+    if min(steps) <= 0:
+        k = int(np.argmin(steps))
+        print(f"vco: band {k + 1:05b} is not faster than {k:05b} at vdd/2", file=sys.stderr)
+
+    res, cp = measure_start(rd, c)
+    cpu += cp
+    print(f"vco: ring_start {cp:.1f} CPU-s", file=sys.stderr)
+    worst, bound = 0.0, False
+    for b, name, t80, peak, settled in res:
+        if t80 is None or not settled:
+            bound = True
+            print(f"vco: start band {b:05b} vctrl {name}: not settled within "
+                  f"{START_WINDOW * 1e9:g} ns (last peak {peak * 1e3:.1f} mV); start_ns below "
+                  f"is the window's length, a lower bound only", file=sys.stderr)
+            worst = max(worst, START_WINDOW)
+        else:
+            print(f"vco: start band {b:05b} vctrl {name}: {t80 * 1e9:.3f} ns to 80 % of "
+                  f"{peak * 1e3:.1f} mV", file=sys.stderr)
+            worst = max(worst, t80)
+
+    spice.fig("vlo_v", vlo, "{:.4f}")
+    spice.fig("vhi_v", vhi, "{:.4f}")
+    spice.fig("fmin_ghz", float(fs.min()) / 1e9)
+    spice.fig("fmax_ghz", float(fs.max()) / 1e9)
+    spice.fig("band_step_pct", max(steps) * 100)
+    spice.fig("overlap_pct", min(overlaps) * 100)
+    spice.fig("ring_swing_v", min(v[1] for v in pts.values()), "{:.4f}")
+    spice.fig("ring_settle_pct", max(v[2] for v in pts.values()) * 100, "{:.3f}")
+    spice.fig("start_ns", worst * 1e9)
+    if bound:
+        print("vco: start_ns is a lower bound (a case did not settle in its window)",
+              file=sys.stderr)
+    return cpu
+
+
+if __name__ == "__main__":
+    sys.exit(spice.bench_main("vco", body))

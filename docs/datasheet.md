@@ -35,7 +35,7 @@ lane's supply current is the lane bench's, in Results.
 | ctle (2 x ctle_stage + trim_dac) | slvt pairs, split tails, Rs-Cs degeneration, 600 Ω loads; trim on stage 1 (lsb 4.8 uA: 2.89 / 2.66 / 3.15 mV a step at the pads, range 89.7 / 82.4 / 97.8 mV, tt / ss / ff) | 1.0 mA + the trim DAC |
 | vcm_det | window comparator on vcm: a ladder at the divider's ratio +- 40 mV, two 5-transistor comparators (32-fin rvt pairs, sigma 7.5 mV) on nb_cml, NOR into vcm_ok (second review, case S1); trips -39 / +37 mV at tt (-37 / +34 ss, -41 / +41 ff; vcm_window deck, designer's runs) | 0.03 mA |
 | trim_dac x 3 | sign + 5 bits, current steering; reference two-high stacks of 32-fin devices (full-scale sigma 4.5 % at the CTLE's LSB, 5.7 % at the latches'), unit cells 2-fin 4-high stacks | 0.38 mA each at code 0 |
-| cml_latch x 4 | track pair (12-fin track tail: +-0.35 V tracking with +-0.3 V in), regeneration pair 32 fins on a 20-fin tail (0.354 V held); offset sigma 11.7 mV with both pairs; resolves 10 mV in 11.6 ps at 4 GHz | 0.256 mA each |
+| cml_latch x 4 | track pair (12-fin track tail: +-0.35 V tracking with +-0.3 V in), regeneration pair 32 fins on a 20-fin tail (0.354 V held); offset sigma 11.7 mV with both pairs; resolves 10 mV in 16.9 ps at 4 GHz loaded as in the lane (latch bench; 11.6 ps into 1 fF in the designer's deck) | 0.256 mA each |
 | pd_xor x 2 | 24-fin NMOS pair into a 24-fin PMOS mirror with a self-biased tail (sigma 11.3 mV), slvt/rvt first inverter, static CMOS XOR | 0.14 mA each (both comparators at balance) |
 | chargepump | steered 2 Icp (ERR) and Icp (REF), Icp = 12.5 uA x ncp, ncp = 2 (23.9 uA with bias_gen), up against twice down -0.2 % | 4 Icp = 0.1 mA |
 | loop_filter | R 700 Ω + C1 13.5 pF, C2 1 pF (rx_lane's defaults; C1 was 27 pF until 2026-12-21), NMOS hold switch to vhold = vco_tune's reference | 0 |
@@ -162,6 +162,64 @@ before on the loop's earlier C1 (27 pF), 960 bits and 2 ps steps (s1 and s2 on t
 215.4 / 235.5 / 211.8 mV, no error, and drifts 0.69 / 2.04 / 1.68 / 2.22 / 0.20 ps, two
 of them over row lane_settled's 2 ps; that slow pole is why C1 became 13.5 pF (design
 failures).
+
+## Doubled wire loads (wire = 2)
+Nothing analog is drawn on ASAP7; every net carries 0.15 fF × wire, and wire = 2 stands in
+for the layout. The latch bench as `signoff sim signoff/rx.toml latch --corner X`
+(designer's runs of 2026-12-21 of the bench committed in 3b38534), wire = 1
+and wire = 2 side by side:
+
+| latch | tt | ss | ff |
+|---|---|---|---|
+| resolve_ps (10 mV, to 80 % of full swing), wire 1 / 2 | 16.9 / 19.2 | 26.5 / 30.7 | 12.8 / 14.0 |
+| held_swing_v, wire 1 / 2 | 0.351 / 0.348 | 0.319 / 0.314 | 0.352 / 0.351 |
+| track_gain at the edge, wire 1 / 2 | 4.78 / 4.43 | 2.67 / 2.54 | 8.78 / 8.08 |
+
+The resolve time grows 9-16 % with the doubled wire and the held swing loses 1-5 mV; row
+latch_resolve (<= 100 ps) keeps a margin of more than 3x.
+
+The whole lane at tt with wire = 2 (designer's run of 2026-12-21 outside CI, 896 bits,
+the tree of d1e36b2), beside the same lane at wire = 1 in the same session:
+
+| lane at tt | wire 1 | wire 2 |
+|---|---|---|
+| eye height (mV) / width at 0 V (UI) | 214.4 / 0.817 | 213.9 / 0.840 |
+| bit errors / bits counted | 0 / 664 | 0 / 664 |
+| energy (pJ/bit) | 0.711 | 0.713 |
+| settled at bit / drift (ps) | 148 / 0.89 | 153 / 1.09 |
+| start vctrl (V) | 0.3498 | 0.3534 |
+
+## Crossed corners (designer's runs, outside CI)
+The locked corners pair slow transistors with a low supply, heat and slow passives, and
+fast with fast. Four crossings, each block's shortest bench once, designer's runs of
+2026-12-21 on commit d1e36b2's tree (the benches' own figures; the other runs of the
+session shared the host):
+- X1: ss transistors at 0 °C (0.665 V, R and C +15 %)
+- X2: ff transistors at 105 °C and 0.665 V (R and C -15 %)
+- X3: ff transistors with R and C +15 % (0.735 V, 0 °C)
+- X4: ss transistors with R and C -15 % (0.665 V, 105 °C)
+
+| bench: figure | X1 | X2 | X3 | X4 | limit (locked corners' row) |
+|---|---|---|---|---|---|
+| latch: resolve_ps | 22.0 | 18.1 | 14.3 | 23.8 | <= 100 (latch_resolve) |
+| latch: held_swing_v | 0.354 | 0.314 | 0.313 | 0.306 | >= 0.3 (design review L1) |
+| blocks: vcm_err_mv | 5.5 | 5.5 | 2.6 | **10.5** | <= 10 (vcm_startup) |
+| blocks: vcm_window_mv | 34.7 | 35.4 | 42.0 | 30.3 | >= 20 (vcm_window) |
+| blocks: ring at band 10000, vhold (GHz) | 3.96 | 4.04 | stopped | 5.12 | |
+| blocks: capture_range_pct | 8.3 | 8.2 | stopped | 5.4 | >= 4 (capture_range) |
+| blocks: lock_time_us | 7.85 | 7.78 | stopped | 7.19 | <= 20 (lock_time) |
+| blocks: loop fn (MHz) / damping | 21.7 / 0.85 | 27.5 / 0.59 | stopped | 21.0 / 0.45 | |
+
+What failed there:
+- X4: rx_term's vcm start-up misses by 0.5 mV (10.5 mV 1 us after power-up against the
+  project's 10 mV). Not mended; listed.
+- X3: the blocks bench stopped at its ring curve ("band 16 vctrl 0.367: 2 crossings in its
+  hold"): with ff transistors and resistors +15 % the ring runs slower than the bench's
+  hold plan assumes (its holds are sized for ~4 GHz less 10 % at band 10000). The
+  stop is the bench's planning, not shown to be the ring's; the ring's range there
+  is the vco bench's to measure.
+- X4: the loop's damping falls to 0.45 (Kvco and the detector's gain move apart); the
+  model still locks (capture 5.4 %).
 
 ## How the lane was closed
 The lane was first closed on behavioural stand-ins (`benches/behavioural/`). Transistor

@@ -431,3 +431,66 @@ each swap from behavioural stand-in to transistors that broke the lane.
   run of e0ad408 ended as the landing host's runs did: exit 2, SIGNOFF FAIL, "failed:
   spec", 15 bench runs with cpu_s.
 
+
+## Sixth session (2026-12-21, afternoon): costs, the quiet run, the latch bench, crossed corners
+- **The cps bench at a 4 ps largest step: the start mended, then a stop at 8.93 ns.**
+  (Designer's runs of 2026-12-21 at tt, the pull run at +4 %.) The first stop at 5.4 ps
+  ("Timestep too small", nb_cml) went away when both supplies rose from 0 V in 100 ps
+  instead of stepping at time 0 under `uic`. The run then stopped at 8.934 ns, again "at
+  nb_cml", with a 9 ns or a 102 ns stop time (a 10 ns stop time passed that point).
+  Every time point up to the stop was 4 ps: the truncation-error control never shortened a
+  step through the CMOS edges (a converter output moved 0.44 V in one step), and trtol 1
+  or 2 gave the same stop at the same time. Trapezoidal integration went to 41 ns, abstol
+  1e-10 to 6.8 ns, itl4 100, rshunt and gmin changed nothing. Cause: inferred, not shown:
+  the step is held at its largest by nothing but TMAX, so a 4 ps step across a fast edge
+  leaves a point from which Newton cannot go on. Not kept; the bench stays at 2 ps.
+- **The mismatch bench at 4 ps stopped 0.289 ns into its second calibration session**
+  ("Timestep too small" at a slice's even converter, tt). Not kept; 2 ps.
+- **Lane solver settings, 400 bits at tt, eye over edges 250 to the end** (designer's runs
+  of 2026-12-21, six at once; gear 4 ps as landed: 217.96 mV, 62605 iterations, 671 s of
+  analysis; gear 2 ps on the same design earlier: 219.44 mV): reltol 2e-3 217.78 mV,
+  60672 iterations (-3 %); trapezoidal at 4 ps 219.16 mV, 60447 iterations (-3.5 %, and
+  nearer the 2 ps eye); gear at 6 ps stopped at 47.6 ns and trapezoidal at 6 ps at 12.5 ns
+  ("Timestep too small" at the channel's end, rvp). None kept: a few per cent, and the
+  trapezoidal lane was not shown at ss, ff or on other stimuli.
+- **The lane's cost depends on how busy the host is.** Whole lanes at tt / ss / ff on this
+  session's tree, three at a time beside three to six other runs: 1457 / 1368 / 1486 CPU-s
+  for 138554 / 130471 / 143983 solver iterations; in the signoff run of e0ad408 (eight or
+  more processes on 8 cores) the same lanes took 2394 / 2250 / 2537 CPU-s for 138556 /
+  130463 / 143996 iterations: ~10.5 ms an iteration here against ~17 there. The 1200
+  CPU-s of design review L6 is missed either way; the iteration count is the host-free
+  measure.
+- **The quiet run had been centred on an apparent lock point.** The cps bench placed the
+  quiet run's edges at the pull runs' two-point lock_ps (+16.7 ps at tt) +- 15 ps, i.e. up
+  to +31.7 ps, at the selector's swap boundary, while whole lanes hold their data edges at
+  -2.07 / -4.28 / -1.10 ps (tt / ss / ff, spans -13.4 to +11.7 ps; the lane's new
+  data_edge_* figures). Fix: the quiet run is centred on the lane's mean and spread +- 15 ps.
+  With that, designer's quiet runs of 2.56 us (eight segments of 320 ns at once) counted 0
+  cksel toggles at tt, ss and ff (2026-12-21).
+- **The quiet run printed ~4.5 times its CPU.** Cause: its eight segments run in threads,
+  and the runner's per-run CPU is the change in the process's reaped-children time, so a
+  run counts every segment that ends while it is open. Fix: the quiet run counts CPU once
+  over the whole threaded block (as the mismatch bench already did); a 4 ns check printed
+  103 CPU-s for the 426 it printed before.
+- **Crossed corners (designer's runs): X4 (ss transistors, R and C -15 %) misses
+  vcm_startup by 0.5 mV** (10.5 mV against 10), and **at X3 (ff transistors, R and C
+  +15 %) the blocks bench stopped at its ring curve**: band 16 gave two crossings in a
+  hold planned for ~3.6 GHz or faster. Not mended; listed in the datasheet's crossed-corner
+  table.
+- **vco bench (built this session by a helper; designer's runs of 2026-12-21):**
+  - With PWL voltage sources on the band pins the ring sweep stopped with "Timestep too
+    small" at 45.2262 ns at tt and at ss (also with xmu 0.49 or 100 ohm in series): the
+    sources' edge breakpoints. Fix: B sources holding a piecewise-linear function of time
+    (no breakpoints), as the cps bench's data source.
+  - A B source's pwl() extends its last segment, so after their last edge the band lines
+    rose to tens of volts and the ring died. Fix: every function ends on a flat segment
+    past the run.
+  - `alterparam b0=.. b1=..` on one line applied only the first assignment, so the start-up
+    cases ran the wrong band codes. Fix: one assignment a line.
+  - Points read 0.15 ns after a step were 0.3 / 0.35 % slow (tt / ss) after a band step and
+    up to 1.3 % off after a vctrl step at band 11111 (ss): a switched band cell's tail gate
+    draws on nb_vco, whose 200 fF recovers in ~0.5 ns. Fix: holds of 0.4 ns + 0.1 ns a bit
+    changed after a band step, 0.25 ns (0.6 ns from code 11100 up) after a vctrl step;
+    every point then within 0.056 / 0.083 % of ten-half-period holds.
+  - Gear at 4 ps read the ring 0.07-0.9 % slow; the trapezoidal rule at 4 ps reads 0.02 to
+    0.22 % below 1 ps over all 96 points at tt (fmax 6.458 GHz for 6.472), and is kept.
