@@ -52,26 +52,21 @@ Interfaces and levels: `docs/blocks.md`.
 The README's Results, repeated: the figures below are from the runs named there.
 
 Run: `bash .ci/run` (that is `make test`: the runner checks, the logic's synthesis, then
-`signoff run signoff/rx.toml`) on a clean clone of commit e0ad408 beside a copy of
-`shared/`, empty HOME, CI=true, started 2026-12-21 09:48 on 8 cores with nothing else
-running for its first 52 minutes (the "signoff run" below). Its mismatch bench at tt
-stopped at once: one of its two ngspice sessions came up without the kit's transistor
-model, a race on the runner's `.spiceinit` (design failures), so that run ended
-SIGNOFF FAIL, exit 2, after 83 minutes (82 of them in the spec checks). The race was
-mended in commit 6c75134, which changes nothing else a bench simulates, and the mismatch
-bench at tt was run again there through `signoff sim` (the "mismatch run at tt" below,
-beside the end of the signoff run). No signoff run of 6c75134
-as a whole was made. Every row that misses or has no figure is on `signoff/pending`.
-The lane ran 896 bits a corner with 4 ps largest steps at trtol 7.
+`signoff run signoff/rx.toml`) on a clean clone of commit 39e3dbb beside a copy of
+`shared/`, empty HOME, CI=true, started 2026-12-21 15:49 on 8 cores with nothing else
+running (the "signoff run" below). It ended SIGNOFF OPEN, exit 0, after 54 minutes (53 of
+them in the spec checks: 34 of 45 items passed, every failing item on `signoff/pending`);
+the lock check passed and both logic faults were caught. The lane ran 896 bits a corner
+with 4 ps largest steps at trtol 7.
 
 | row (Specification; project's rows marked) | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
 | eye_height (latch inputs, FEXT aggressor on) | >= 40 mV | 214.4 | 180.1 | 184.4 | met |
-| eye_width (at 0 V) | >= 0.45 UI | 0.817 | 0.817 | 0.810 | met |
+| eye_width (at 0 V) | >= 0.45 UI | 0.817 | 0.817 | 0.811 | met |
 | energy | <= 2.0 pJ/bit (tt) | 0.711 | (0.516) | (0.989) | met |
 | prbs_typical, bit_errors | 0 | 0 | 0 | 0 | met |
-| bits_checked | >= 508 | 664 | 640 | 704 | met |
-| lane_settled | <= 2 ps | 0.90 | 0.44 | 0.76 | met |
+| bits_checked | >= 508 | 664 | 648 | 704 | met |
+| lane_settled | <= 2 ps | 0.89 | 0.53 | 0.76 | met |
 | word_timing | >= 250 ps | 482 | 475 | 485 | met |
 | eye_height_near (stretch, near-end PRBS31 added) | >= 30 mV | 210.6 | 174.0 | 179.9 | met |
 | capture_range (model) | >= 4 % | 9.3 | 7.5 | 9.3 | met |
@@ -79,10 +74,19 @@ The lane ran 896 bits a corner with 4 ps largest steps at trtol 7.
 | cps_pull | >= 0.1 | -0.010 | -0.015 | -0.007 | missed (pending, three attempts) |
 | cps_frozen | 0 | 0 | 0 | 0 | met |
 | cps_pulse | >= 50 ps | 59.9 | 61.1 | 60.2 | met |
-| cps_quiet (project's, review L2) | 0 | | | | not measured: the 2.56 us run costs ~3-4 CPU-h a corner (pending) |
-| offset_residual | <= 12 mV | 3.5 | 8.5 | 3.5 | met (tt: the mismatch run at tt) |
-| offset_seeds, offset_sigma | >= 64, >= 30 mV | 64, 30.30 | 64, 30.30 | 64, 30.30 | met (tt: the mismatch run at tt) |
-| lock_offset (project's, review L1) | <= 10 ps | 3.93 | 6.17 | 2.93 | met (tt: the mismatch run at tt) |
+| cps_quiet (project's, review L2) | 0 | (0) | (0) | (0) | not measured under signoff (~3 CPU-h a corner; pending); in brackets the designer's quiet runs of 2026-12-21 over 2.56 us |
+| offset_residual | <= 12 mV | 3.5 | 8.5 | 3.5 | met |
+| offset_seeds, offset_sigma | >= 64, >= 30 mV | 64, 30.30 | 64, 30.30 | 64, 30.30 | met |
+| lock_offset (project's, review L1) | <= 10 ps | 3.93 | 6.17 | 2.93 | met |
+| vco_low (worst of 0 and 105 C) | <= 3.8 GHz | 2.39 | 2.48 | 2.30 | met |
+| vco_high (worst of 0 and 105 C) | >= 4.2 GHz | 6.41 | 6.23 | 6.40 | met |
+| vco_top (worst of 0 and 105 C) | <= 8 GHz | 6.47 | 6.38 | 6.43 | met |
+| vco_step (worst of 0 and 105 C) | <= 4 % | 3.27 | 2.91 | 3.55 | met |
+| vco_overlap (worst of 0 and 105 C) | >= 1 % | 15.1 | 14.3 | 15.5 | met |
+| vco_start (worst of 0 and 105 C) | <= 10 ns | 0.92 | 2.41 | 0.61 | met |
+| vco_low_wire2, vco_high_wire2 | <= 3.8, >= 4.2 GHz | 2.18, 6.42 | 2.45, 6.18 | 1.99, 6.39 | met |
+| latch_resolve | <= 100 ps | 16.9 | 26.5 | 12.8 | met |
+| latch_resolve_wire2 | <= 100 ps | 19.2 | 30.7 | 14.0 | met |
 | logic_tests, logic_failures | >= 10, 0 | 11, 0 | | | met |
 | channel_loss (netlist, 4 GHz) | 13.8 to 14.2 dB | 13.93 | 13.93 | 13.93 | met |
 | fext (netlist, 4 GHz) | >= -35 dB | -30.4 | -30.4 | -30.4 | met |
@@ -91,18 +95,19 @@ The lane ran 896 bits a corner with 4 ps largest steps at trtol 7.
 | tx_edge (20-80 %) | 27 to 33 ps | 30.1 | 30.1 | 30.1 | met |
 | vcm_startup (project's, second review case 1) | <= 10 mV | 4.7 | 6.8 | 3.9 | met |
 | vcm_window (project's, second review case 1) | >= 20 mV | 37.4 | 33.6 | 40.7 | met |
-| vco_*, latch_*, jtol_hf, rj_stated, ber_bits, model_eye, ami_eye, flow_* | | | | | pending: benches, model and AMI parts not built yet |
+| jtol_hf, rj_stated, ber_bits, model_eye, ami_eye, flow_* | | | | | pending: model and AMI parts and the flow not built yet |
 
-Figures the benches also print (signoff run): lane cpu_s 2394 / 2250 / 2537 (plain) and
-2595 / 2525 / 2725 (near-end), settled at bit 148 / 178 / 113, 138556 / 130463 / 143996
-solver iterations (3569-3930 CPU-s with 2 ps steps and 960 bits in the run of efc9e3b);
-blocks: Kvco 8.23 / 5.38 / 9.60 GHz/V, loop 27.6 / 18.6 / 37.2 MHz with damping 0.82 /
-0.73 / 0.80; mismatch cpu_s 2876 (mismatch run at tt) / 3008 / 3093, largest trim code
-28 / 24 / 28; cps cpu_s 2356 / 2334 / 2284, fd_gain at -4 % as before. The lock check
-passed and both logic faults were caught.
-The signoff run took 491 CPU-min (15 bench runs with cpu_s, the mismatch bench at tt
-having stopped) and 83 minutes; with the mismatch run at tt, 539 CPU-min, over the
-240 CPU-min and 75-minute budgets (pending: run_budget).
+Figures the benches also print (signoff run): lane cpu_s 1497 / 1427 / 1580 (plain) and
+1518 / 1437 / 1557 (near-end), settled at bit 148 / 169 / 112, 138554 / 130471 / 143983
+solver iterations (the same counts as in the run of e0ad408, where the same lanes took
+2250-2537 CPU-s on a busier host); data edges held at -2.07 / -4.28 / -1.10 ps from the
+centre of the latches' clock (spans -13.4 to +11.7 ps); blocks: Kvco 8.23 / 5.38 / 9.60
+GHz/V, loop 27.6 / 18.6 / 37.2 MHz with damping 0.82 / 0.73 / 0.80; mismatch cpu_s
+2052 / 2000 / 2095, largest trim code 28 / 24 / 28; cps cpu_s 1315 / 1265 / 1355,
+fd_gain at -4 % 0.226 / 0.159 / 0.255; vco cpu_s 186-220 a run (nine runs), latch
+18-33 (six), blocks 141-177, logic 289.
+The signoff run took 364 CPU-min over 31 bench runs and 54 minutes: inside the
+75-minute budget, over the 240 CPU-min one (pending: run_budget).
 
 Plots: `docs/plots/eye_tt.png`, `eye_ss.png`, `eye_ff.png` (folded eye at the latch inputs,
 on the crossings of the latches' clock pins) and `docs/plots/lane_training_tt.png` (vctrl
@@ -165,15 +170,27 @@ failures).
 
 ## Doubled wire loads (wire = 2)
 Nothing analog is drawn on ASAP7; every net carries 0.15 fF × wire, and wire = 2 stands in
-for the layout. The latch bench as `signoff sim signoff/rx.toml latch --corner X`
-(designer's runs of 2026-12-21 of the bench committed in 3b38534), wire = 1
-and wire = 2 side by side:
+for the layout. Figures from the signoff run of the Results (commit 39e3dbb). The wire = 2
+runs are at each corner's own temperature (tt 25 °C, ss 105 °C, ff 0 °C); the ring's
+wire = 1 runs are at 0 and 105 °C, so ss and ff compare at the same temperature and tt's
+wire = 2 figures sit between its 0 and 105 °C ones.
 
-| latch | tt | ss | ff |
+| ring (vco bench) | tt 0 °C / 105 °C, wire 1 | tt 25 °C, wire 2 | ss 105 °C, wire 1 / 2 | ff 0 °C, wire 1 / 2 |
+|---|---|---|---|---|
+| range over the pump's window, fmin - fmax (GHz) | 2.13 - 6.47 / 2.39 - 6.41 | 2.18 - 6.42 | 2.48 - 6.23 / 2.45 - 6.18 | 2.00 - 6.43 / 1.99 - 6.39 |
+| largest band step (%) | 3.27 / 2.75 | 3.10 | 2.67 / 2.68 | 3.55 / 3.52 |
+| smallest overlap (%) | 16.1 / 15.1 | 16.0 | 14.3 / 14.4 | 16.3 / 16.3 |
+| start-up, worst of nine (ns) | 0.38 / 0.92 | 0.45 | 2.41 / 2.43 | 0.36 / 0.36 |
+| smallest differential peak of a stage (V) | 0.188 / 0.145 | 0.182 | 0.082 / 0.083 | 0.220 / 0.220 |
+
+The doubled wire moves the ring's top down 0.5-0.8 % and its bottom by under 1 %; steps,
+overlap, start-up and swing move by less than their spread over temperature. The ff/0 °C
+top over the ss/105 °C/wire 2 top is 6.427 / 6.181 = 1.04 (design review R9: <= 1.45).
+
+| latch (latch bench) | tt | ss | ff |
 |---|---|---|---|
 | resolve_ps (10 mV, to 80 % of full swing), wire 1 / 2 | 16.9 / 19.2 | 26.5 / 30.7 | 12.8 / 14.0 |
 | held_swing_v, wire 1 / 2 | 0.351 / 0.348 | 0.319 / 0.314 | 0.352 / 0.351 |
-| track_gain at the edge, wire 1 / 2 | 4.78 / 4.43 | 2.67 / 2.54 | 8.78 / 8.08 |
 
 The resolve time grows 9-16 % with the doubled wire and the held swing loses 1-5 mV; row
 latch_resolve (<= 100 ps) keeps a margin of more than 3x.
@@ -253,14 +270,16 @@ The whole lane at ss and ff with 1 ps steps (commit 95fe6e6, same runs) gave 0 e
   zone and the pump nets about zero. A CMOS shortener of ERR met the row (0.135 / 0.102 /
   0.104 in the cps bench) but moved the lane's eye at the clock crossing to 200.8 / 150.4
   / 184.2 mV and 0.787 / 0.756 / 0.810 UI, with a drift of 2.10 ps at tt (the whole lane,
-  designer's runs of 2026-12-20, outside signoff), so it was not kept. cps_quiet is not
-  measured (cost).
+  designer's runs of 2026-12-20, outside signoff), so it was not kept. cps_quiet is
+  measured only outside signoff (0 toggles at every corner, designer's runs of
+  2026-12-21; ~3 CPU-h a corner).
 - The lane's eye is taken at the crossing of the latches' clock pins, while the latches
   decide about 11 ps before it (designer's static runs): the eye at the decision instant
   is not yet reported.
-- The lane costs ~2.5 times the 20 CPU-min of design review L6; one signoff run is about
-  twice its 240 CPU-min budget. The mismatch bench costs ~45 CPU-min a corner against the
-  Architecture's 8.
+- The lane costs 24-26 CPU-min a run against the 20 of design review L6 on a quiet host,
+  and ~40 on a busy one (same solver iterations); one signoff run takes 364 CPU-min against
+  its 240 (54 minutes, inside its 75). The mismatch bench costs ~34 CPU-min a corner
+  against the Architecture's 8, the cps bench ~22 against 4.
 - The latch trim's step at ss averages 1.78 mV (target <= 1.5) and its DAC's full-scale
   sigma is 5.7 / 6.0 % at tt / ff (target 5 %); the CTLE trim's step at ff is 3.15 mV
   (target 3). The loop's natural frequency is 13-26 MHz against the Architecture's 30-50.
@@ -268,4 +287,10 @@ The whole lane at ss and ff with 1 ps steps (commit 95fe6e6, same runs) gave 0 e
   tt its loop wanders enough to give a bit error rate of ~1.5e-3 in the logic's tests
   (the transistor lane has no errors): the model's phase noise is not yet checked against
   the lane.
-- Nothing at wire = 2 or at the crossed corners has been run.
+- At ss/105 C the ring's differential peak at band 11111 is 82 mV (106 and 123 mV at 11110
+  and 11101) at the top of the pump's window, under the 0.12 V that clk_buf's notes ask of
+  its input (vco bench; the lane runs at band 10000 or 10001, where the swing is larger).
+  No row covers it; the top bands at ss/105 C are a margin to mend.
+- Crossed corners: X4 misses vcm_startup by 0.5 mV, and at X3 the blocks bench's ring
+  curve stopped on its own hold plan (section "Crossed corners"); the CTLE, the selector
+  with its detector, and the whole lane were not run at the crossed corners.

@@ -17,16 +17,16 @@ Figures name their run; "signoff run" is the run named in the README's Results.
 | R5 | offset_sigma with fixed seeds fails half the time | row offset_sigma, from the netlists as written | built: the mismatch bench scales the pooled set to 30.3 mV before writing; offset_sigma 30.30 at tt, ss and ff (signoff run) |
 | R6 | d<7:0> launched by the edge that toggles clk_word | row word_timing (lane) | built: odd retimed onto even's phase, d launched on the 1 GHz edge opposite clk_word's. Row word_timing met: 483 / 476 / 486 ps (signoff run) |
 | R7 | a 16-bit vote on the CTLE trim ties; latch trims too small | row offset_residual over 64 seeds; the mismatch bench prints the largest trim code | built: CTLE trim on the even bits, then L2's trim on the odd bits, then L1's on the even bits, each decision a vote over 64 words (model/calibration.py, rx_sequencer, cocotb `calibration_codes`). Row offset_residual met: 3.5 / 8.5 / 3.5 mV, largest code 28 / 24 / 28 of 31 (signoff run) |
-| R8 | compute budget did not fit 2 cores | every bench prints cpu_s; `make test` prints the run's total | partly: every bench prints cpu_s and `make test` prints the total: 539 CPU-min in the signoff run of e0ad408 with the mismatch run at tt (666 in efc9e3b's), over the 240 budget (pending: lane_cost, cps_cost, mismatch_cost, run_budget) |
-| R9 | ring spread: linear band cells, resistor spread | rows vco_step, vco_overlap, vco_top (vco bench) | bias_gen (I*R holds) and 32 ratio-weighted bands built; vco bench not built (the corners' issue) |
-| R10 | the sequencer runs on the ring it tunes; power-up state | row vco_start; cocotb `r10_clock_stop` | logic built: reset band 10000 and lf_hold = 1 until ACQUIRE; rx_clk_alive holds the sequencer in RESET and raises clk_dead while clk_word is dead, then a normal start (`r10_clock_stop` passes). vco_start not built (vco bench, the corners' issue) |
-| R11 | bisection leaves a whole band step; retries repeat the band; cps_en stays on in FAIL | cocotb `r11_every_band` (rates across all 32 bands, 4 % steps, +-300 ppm) | built: both final neighbours counted and the nearer kept; a retry tries the neighbouring band; cps_en falls on every exit from ACQUIRE. The R11 part "vctrl inside the pump's window after the 0 to 105 C drift" needs the vco bench (not built) |
+| R8 | compute budget did not fit 2 cores | every bench prints cpu_s; `make test` prints the run's total | partly: every bench prints cpu_s and `make test` prints the total: 364 CPU-min and 54 minutes in the signoff run of 39e3dbb (539 and 83 in e0ad408's on a busier host), over the 240 CPU-min budget, inside the 75 minutes (pending: lane_cost, cps_cost, mismatch_cost, run_budget) |
+| R9 | ring spread: linear band cells, resistor spread | rows vco_step, vco_overlap, vco_top (vco bench, nine runs: every corner at 0 and 105 C, and wire = 2) | built: bias_gen (I*R holds) and 32 ratio-weighted bands. vco bench built: band_step_pct 2.67-3.55 % (<= 4), overlap_pct 14.3-16.3 % (>= 1), fmax 6.18-6.47 GHz (<= 8); the ff/0 C top over the ss/105 C/wire 2 top 6.427 / 6.181 = 1.04 (<= 1.45) (`signoff sim` runs of the bench of 39e3dbb, 2026-12-21; the README names the signoff run's) |
+| R10 | the sequencer runs on the ring it tunes; power-up state | row vco_start; cocotb `r10_clock_stop` | logic built: reset band 10000 and lf_hold = 1 until ACQUIRE; rx_clk_alive holds the sequencer in RESET and raises clk_dead while clk_word is dead, then a normal start (`r10_clock_stop` passes). Row vco_start met: worst 0.92 / 2.41 / 0.61 ns at tt / ss / ff over 0 and 105 C (band 11111 at ss/105 C the slowest; `signoff sim` runs of 39e3dbb's bench) |
+| R11 | bisection leaves a whole band step; retries repeat the band; cps_en stays on in FAIL | cocotb `r11_every_band` (rates across all 32 bands, 4 % steps, +-300 ppm) | built: both final neighbours counted and the nearer kept; a retry tries the neighbouring band; cps_en falls on every exit from ACQUIRE. The R11 part "vctrl inside the pump's window after the 0 to 105 C drift": from the vco bench's tables (same runs), the band nearest 4 GHz at mid vctrl at 0 C still holds 4 GHz inside the pump's window at 105 C, and the other way round, at every corner, with at least 6.7 % to either end |
 | S1 | discharged 100 nF coupling capacitors: calibration sees a dead common mode | rows vcm_startup and vcm_window (blocks bench); cocotb `s1_vcm_wait` (calibration waits in RESET; FAIL code 1 after 1024 periods; a retry waits in BAND until vcm_ok rises) | rx_term's switched vcm driver built (row vcm_startup met: 4.7 / 6.8 / 3.9 mV, signoff run); the sequencer's gate of calibration and retries built. vcm_det built (a window comparator on vcm, +-40 mV around the target, its output rx_lane's vcm_ok pin): project row vcm_window (blocks bench, vcm swept both ways), window 37.4 / 33.6 / 40.7 mV, the smaller side (signoff run) |
 | S2 | ref_clk flops sampling a 500 MHz clk_word read it constant | cocotb `r1_s2_track_ppm` (locked at 0 and +-300 ppm for 200 us: clk_dead never rises) and `r10_clock_stop` (a stopped clock raises it) | built: rx_clk_alive divides clk_word by 32 in its own domain; three ref_clk flops watch that toggle |
-| L1 | comparators after the latches see +-88 mV with sigma ~50 mV; lock point moves ~7 ps a sigma | project row lock_offset (mismatch bench: worst shift of the detector's lock point over 64 seeds <= 10 ps, every corner) | built: latch track tail 4 -> 12 fins (tracking swing 0.350 / 0.311 / 0.370 V with +-0.3 V in, held 0.354 / 0.325 / 0.354 V, tt / ss / ff); pd_xor and cml2cmos comparators 24-fin pair and mirror, sigma 11.3 / 11.1 / 11.4 mV; the selector's comparators: 11.6 mV worst (cps_sel, designer's runs). Row lock_offset met: 3.93 / 6.17 / 2.93 ps (signoff run; no operating point searched, lock bracketed at 65 and 95 ps) |
-| L2 | selector's swap boundary 10-11 ps off the latches' clock: cksel toggles at lock, lock never declared | project row cps_quiet (cps bench: no cksel toggle over >= 2.56 us at 0 % offset with the lane's data-edge spread, every corner) | built: I - Q passes a quarter-current replica of clk_mux + clk_buf; swap boundaries +32.0/-31.0, +34.5/-28.5, +30.7/-32.4 ps against the latches' clock (tt / ss / ff, selector_timing deck, designer's runs). Row cps_quiet not measured: its 2.56 us run costs ~3-4 CPU-h a corner (pending); a designer's quiet run at tt anchored on the static lock point was stopped by the runner's one-hour limit, which the bench's quiet call kept (now eight hours). Row cps_pull misses at every corner (pending, three attempts): the latches decide 10-11 ps before their clock crosses, so the detector's characteristic wraps early and edges swept through that zone under selection pull the wrong way; a CMOS ERR shortener met cps_pull but cost the lane's ss eye, not kept |
+| L1 | comparators after the latches see +-88 mV with sigma ~50 mV; lock point moves ~7 ps a sigma | project row lock_offset (mismatch bench: worst shift of the detector's lock point over 64 seeds <= 10 ps, every corner) | built: latch track tail 4 -> 12 fins (tracking swing 0.350 / 0.311 / 0.370 V with +-0.3 V in, held 0.354 / 0.325 / 0.354 V, tt / ss / ff); pd_xor and cml2cmos comparators 24-fin pair and mirror, sigma 11.3 / 11.1 / 11.4 mV; the selector's comparators: 11.6 mV worst (cps_sel, designer's runs). Row lock_offset met: 3.93 / 6.17 / 2.93 ps (signoff run; no operating point searched, lock bracketed at 65 and 95 ps). The latch bench (built this session) holds the latches as the lane loads them: held |q - qb| 0.351 / 0.319 / 0.352 V, 0.348 / 0.314 / 0.351 V with wire = 2 (`signoff sim`, 2026-12-21) |
+| L2 | selector's swap boundary 10-11 ps off the latches' clock: cksel toggles at lock, lock never declared | project row cps_quiet (cps bench: no cksel toggle over >= 2.56 us at 0 % offset with the lane's data-edge spread, every corner) | built: I - Q passes a quarter-current replica of clk_mux + clk_buf; swap boundaries +32.0/-31.0, +34.5/-28.5, +30.7/-32.4 ps against the latches' clock (tt / ss / ff, selector_timing deck, designer's runs). Row cps_quiet: 0 cksel toggles at tt, ss and ff over 2.56 us, data edges at the lane's measured mean (-2.07 / -4.28 / -1.10 ps) +- 15 ps (designer's quiet runs of 2026-12-21, eight 320 ns segments each, outside signoff); not measured under signoff (~3 CPU-h a corner), so it stays on pending with those figures. Row cps_pull misses at every corner (pending, three attempts): the latches decide 10-11 ps before their clock crosses, so the detector's characteristic wraps early and edges swept through that zone under selection pull the wrong way; a CMOS ERR shortener met cps_pull but cost the lane's ss eye, not kept |
 | L3 | trim DAC full scale on 1-fin mirrors (28 % sigma); CTLE trim short at ss | row offset_residual (mismatch on the DAC devices too; the bench prints the largest code used) | built: trim DAC references two-high stacks of 32-fin devices; full-scale sigma 4.5 / 3.1 / 5.0 % at the CTLE's LSB and 5.7 / 4.8 / 6.0 % at the latch's (tt / ss / ff; comparator_offset and trim_dac_fs decks, designer's runs of 2026-12-20): the latch DAC misses the Architecture's 5 % at tt and ff (listed in the datasheet). CTLE trim range 89.7 / 82.4 / 97.8 mV at the pads. Latch sigma stated with both pairs in cml_latch (11.7 / 12.5 / 11.4 mV). Row offset_residual: see R7 |
 | L4 | the IP's loop values live in a bench; vhold ideal; pump centred for ncp 3; block decks on an ideal nb | every bench simulates the same rx_lane; block decks use bias_gen | built: lf_r, lf_c1, lf_c2, cp_n, lt_lsb are rx_lane's defaults with their reasons, and the lane reads them from rx_lane; vhold is vco_tune's reference through the ring's vhold port; the up source sized for ncp = 2 (-0.2 / -0.7 / +0.8 % at tt / ss / ff, pump_centre deck); the designer decks pd_gain, ring_tune and latch_resolve take nb from bias_gen |
 | L5 | eye_width taken where the inner opening is positive at any threshold; bits_checked limit 500 | rows eye_width (at 0 V) and bits_checked (>= 508) | built: eye_width taken at 0 V (0.834 / 0.807 / 0.811 UI, signoff run; the old definition printed beside it as eye_width_inner_ui); bits_checked 704 / 744 / 576 against 508 |
-| L6 | the lane cost 2664 CPU-s (95-100 CPU-min on another host) | each bench's cpu_s; `make test` prints the run's total | partly: the channel is scikit-rf's vector fit behind lossless T lines (its own cost over 1100 bits 391 -> 65 CPU-s; pulse_match 0.009 %); KLU gave no gain; the channel's poly sources had cut ngspice's trtol to 1 for the whole lane, now linear; the largest step is 4 ps (eye height within 0.3-0.7 % of 2 ps's at tt / ss / ff on 400 bits, 36-38 % fewer iterations) and the run 896 bits. The lane costs 2250-2725 CPU-s a run (signoff run of e0ad408; 3569-3930 before) against 1200: pending (lane_cost, six attempts). The landing host's run of 4827eaf failed with one bench run short of cpu_s after 115.5 minutes: a lane at its 115-minute limit or the runner's .spiceinit race (design failures), inferred |
+| L6 | the lane cost 2664 CPU-s (95-100 CPU-min on another host) | each bench's cpu_s; `make test` prints the run's total | partly: the channel is scikit-rf's vector fit behind lossless T lines (its own cost over 1100 bits 391 -> 65 CPU-s; pulse_match 0.009 %); KLU gave no gain; the channel's poly sources had cut ngspice's trtol to 1 for the whole lane, now linear; the largest step is 4 ps (eye height within 0.3-0.7 % of 2 ps's at tt / ss / ff on 400 bits, 36-38 % fewer iterations) and the run 896 bits. The start's ring decks run at the lane's 4 ps (start ~40 CPU-s for ~130). The lane costs 1427-1580 CPU-s a run in the signoff run of 39e3dbb and 2250-2725 in that of e0ad408 on a busier host, for the same solver iteration counts, against 1200: pending (lane_cost, eight attempts). The landing host's run of 4827eaf failed with one bench run short of cpu_s after 115.5 minutes: a lane at its 115-minute limit or the runner's .spiceinit race (design failures), inferred |
 | L7 | the lane aborts ("Timestep too small") on other stimuli | the lane at tt on five stimuli of the project's choosing, once, outside CI (datasheet); the near-end variant at every corner in CI | built: the control pins are driven by CMOS inverters as the logic drives them; outside CI the lane at tt as signed off (commit a225773: C1 13.5 pF, 896 bits, 4 ps steps) ran to the end with no error on all five other stimuli (the two reviewed aborts, far end -300 ppm, another aggressor seed and offset, the near-end aggressor with the far end +150 ppm), counting 624-704 bits, drift 0.41-0.94 ps (datasheet, designer's runs of 2026-12-21); the near-end variant ran at every corner in the signoff run. On the loop's earlier C1 (27 pF) two of them had drifted over row lane_settled (2.04, 2.22 ps), which led to C1 = 13.5 pF |
