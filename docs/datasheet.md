@@ -226,8 +226,26 @@ session shared the host):
 | blocks: capture_range_pct | 8.3 | 8.2 | stopped | 5.4 | >= 4 (capture_range) |
 | blocks: lock_time_us | 7.85 | 7.78 | stopped | 7.19 | <= 20 (lock_time) |
 | blocks: loop fn (MHz) / damping | 21.7 / 0.85 | 27.5 / 0.59 | stopped | 21.0 / 0.45 | |
+| vco: fmin - fmax (GHz) | 2.25 - 6.38 | 2.41 - 6.38 | 1.35 - 5.03 (*) | 3.56 - 6.93 | <= 3.8, >= 4.2, <= 8 |
+| vco: band_step_pct | 2.91 | 2.73 | **4.34** (*) | 2.03 | <= 4 (vco_step) |
+| vco: overlap_pct | 15.9 | 14.9 | 17.2 (*) | 5.5 | >= 1 (vco_overlap) |
+| vco: start_ns, worst of nine | 0.54 | 1.01 | 0.29 (*) | **no start** at 11111, vctrl vhold and vdd | <= 10 (vco_start) |
+| vco: smallest stage peak (V) | 0.149 | 0.130 | 0.248 (*) | **0.000** (11111 at vhi; 9 mV at 11101) | |
+
+(*) X3 with the vco bench's frequency plan lowered by 28 % in a copy (the bench as committed
+stopped there: band 00000 at vlo ran below its plan, 1 half period in its window).
 
 What failed there:
+- X4: **the ring stalls at the top bands**: at band 11111 it does not start from rest with
+  vctrl at vhold or vdd (no swing after 15 ns), and in the sweep the stage peak falls to
+  1-9 mV at codes 11101 to 11111. Cause not established (the top codes steer the most
+  current out of the cross-coupled pair, and ss transistors give the least gain; bias_gen
+  holds I*R over the resistor spread, so the low R alone does not explain it). Not
+  mended; listed (the
+  lane runs at band 10000 or 10001, which starts in 0.5 ns there). The locked ss/105 C
+  corner shows the same weakness on a smaller scale (82 mV at 11111).
+- X3: vco_step reads 4.34 % (row's 4 %) at the bottom codes, and the vco bench's frequency
+  plan is too high for this crossing (it stops rather than read a point).
 - X4: rx_term's vcm start-up misses by 0.5 mV (10.5 mV 1 us after power-up against the
   project's 10 mV). Not mended; listed.
 - X3: the blocks bench stopped at its ring curve ("band 16 vctrl 0.367: 2 crossings in its

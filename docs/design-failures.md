@@ -494,3 +494,9 @@ each swap from behavioural stand-in to transistors that broke the lane.
     every point then within 0.056 / 0.083 % of ten-half-period holds.
   - Gear at 4 ps read the ring 0.07-0.9 % slow; the trapezoidal rule at 4 ps reads 0.02 to
     0.22 % below 1 ps over all 96 points at tt (fmax 6.458 GHz for 6.472), and is kept.
+- **Crossed corners, the ring (designer's runs of the vco bench, 2026-12-21):** at X4 (ss
+  transistors, R and C -15 %) the ring does not start at band 11111 with vctrl at vhold or
+  vdd, and codes 11101-11111 hold 0-9 mV of stage swing; at X3 (ff transistors, R and C
+  +15 %) the bench stopped on its frequency plan, and with the plan lowered in a copy
+  vco_step read 4.34 %. Cause of the stall not established; not mended (the plan also
+  needs room for slow passives with fast transistors); listed in the datasheet.
