@@ -309,6 +309,8 @@ The whole lane at ss and ff with 1 ps steps (commit 95fe6e6, same runs) gave 0 e
   and 11101) at the top of the pump's window, under the 0.12 V that clk_buf's notes ask of
   its input (vco bench; the lane runs at band 10000 or 10001, where the swing is larger).
   No row covers it; the top bands at ss/105 C are a margin to mend.
-- Crossed corners: X4 misses vcm_startup by 0.5 mV, and at X3 the blocks bench's ring
-  curve stopped on its own hold plan (section "Crossed corners"); the CTLE, the selector
-  with its detector, and the whole lane were not run at the crossed corners.
+- Crossed corners (section "Crossed corners"): at X4 the ring stalls at its top bands
+  (no start at 11111 with vctrl at vhold or vdd) and vcm_startup misses by 0.5 mV; at X3
+  vco_step reads 4.34 %, and the blocks and vco benches stop on their own frequency plans.
+  The CTLE, the selector with its detector, and the whole lane were not run at the
+  crossed corners.
