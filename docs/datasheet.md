@@ -35,7 +35,7 @@ lane's supply current is the lane bench's, in Results.
 | ctle (2 x ctle_stage + trim_dac) | slvt pairs, split tails, Rs-Cs degeneration, 600 Ω loads; trim on stage 1 (lsb 4.8 uA: 2.89 / 2.66 / 3.15 mV a step at the pads, range 89.7 / 82.4 / 97.8 mV, tt / ss / ff) | 1.0 mA + the trim DAC |
 | vcm_det | window comparator on vcm: a ladder at the divider's ratio +- 40 mV, two 5-transistor comparators (32-fin rvt pairs, sigma 7.5 mV) on nb_cml, NOR into vcm_ok (second review, case S1); trips -39 / +37 mV at tt (-37 / +34 ss, -41 / +41 ff; vcm_window deck, designer's runs) | 0.03 mA |
 | trim_dac x 3 | sign + 5 bits, current steering; reference two-high stacks of 32-fin devices (full-scale sigma 4.5 % at the CTLE's LSB, 5.7 % at the latches'), unit cells 2-fin 4-high stacks | 0.38 mA each at code 0 |
-| cml_latch x 4 | track pair (12-fin track tail: +-0.35 V tracking with +-0.3 V in), regeneration pair 32 fins on a 20-fin tail (0.354 V held); offset sigma 11.7 mV with both pairs; resolves 10 mV in 16.9 ps at 4 GHz loaded as in the lane (latch bench; 11.6 ps into 1 fF in the designer's deck) | 0.256 mA each |
+| cml_latch x 4 | track pair (12-fin track tail: +-0.35 V tracking with +-0.3 V in), regeneration pair 32 fins on a 20-fin tail (0.354 V held); offset sigma 11.7 mV with both pairs; resolves 10 mV in 16.9 ps at 4 GHz loaded as in the lane (latch bench, signoff run of the Results; 11.6 ps into 1 fF in the designer's deck) | 0.256 mA each |
 | pd_xor x 2 | 24-fin NMOS pair into a 24-fin PMOS mirror with a self-biased tail (sigma 11.3 mV), slvt/rvt first inverter, static CMOS XOR | 0.14 mA each (both comparators at balance) |
 | chargepump | steered 2 Icp (ERR) and Icp (REF), Icp = 12.5 uA x ncp, ncp = 2 (23.9 uA with bias_gen), up against twice down -0.2 % | 4 Icp = 0.1 mA |
 | loop_filter | R 700 Ω + C1 13.5 pF, C2 1 pF (rx_lane's defaults; C1 was 27 pF until 2026-12-21), NMOS hold switch to vhold = vco_tune's reference | 0 |

@@ -500,3 +500,7 @@ each swap from behavioural stand-in to transistors that broke the lane.
   +15 %) the bench stopped on its frequency plan, and with the plan lowered in a copy
   vco_step read 4.34 %. Cause of the stall not established; not mended (the plan also
   needs room for slow passives with fast transistors); listed in the datasheet.
+- **Latch bench, first run: L2's sampling edges read "off the clock's grid".** Cause: the
+  linearized clock difference is exactly 0 V on the 0.5 ps grid, and a sign test counted
+  each crossing twice. Fix: crossings taken where ck - ckb > 0 changes (designer's run of
+  2026-12-21 at tt).
