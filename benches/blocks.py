@@ -6,10 +6,12 @@ Loop model (Architecture, "Model"; Specification, Part 2, rows capture_range and
 lock_time): four short decks measure at this corner what model/cdr.py needs, each block
 biased from bias_gen (design review L4) and run with rx_lane's own defaults:
     pump_window       Icp, up/down balance and the pump's compliance window (DC sweep)
-    pd_charge         detector + pump: mean pump current against the clock's phase, its
-                      slope (kpd, scaled to PRBS7's 64/127 transitions a bit) and zero
-    selector_latency  cps_sel behind the lane's clock path: data edge to cksel change,
-                      and when, against the latches' clock, its rule reads the clocks
+    detector          (deck cps/detector, benches/loopfit.py) detector + pump: mean pump
+                      current against the data edge's phase over a whole UI and past both
+                      wraps: the model's table, its lock point, gain and wraps
+    selector_fit      (deck cps/selector_fit) cps_sel at +4 % and -4 % with clk_mux held:
+                      its decisions against the rule SEL_RULE, each comparison's read time
+                      and the latency
     ring_curve        the ring with the lane's loads: f(band, vctrl) at 11 points (band
                       10000 over the pump's window, six more bands at vhold), one transient
 then the model's phase-domain loop (model/cdr.py, with model/sequencer.py) gives
@@ -29,7 +31,7 @@ import sys
 
 import numpy as np
 
-from benches import sources, spice
+from benches import loopfit, sources, spice
 from model import cdr
 from model import channel as chmodel
 
@@ -144,11 +146,8 @@ RING_DV = (-0.03, 0.0, 0.03)      # vctrl - vhold on band 10000 (Kvco), and the 
                                   # ends vlo and vhi (from the pump's deck)
 RING_BANDS = (17, 24, 31, 15, 8, 0)               # at vctrl = vhold
 RING_SWING = 0.30
-PD_SLIP = 1 / 50            # data bit time 1/50 longer than the clock's half period:
-PD_SPAN = 36e-12            # the data edges slide 2.5 ps a bit, from +36 ps to -36 ps
-SEL_FOFF = 0.04             # I and Q 4 % fast: alternating data's edges slide 0.02 cycle
-SEL_BITS = 52               # (~5 ps) a UI through the rule's regions, twice in 52 bits
-SEL_IDLE = 1.5e-9           # from rest: bias_gen (0.5 ns) and the clock path settle
+SEL_RULE = "old"            # the rule cps_sel implements (model/cdr.py, SEL_RULES)
+BLEED = 0.0                 # A: the pump bleed while cps_en (none in the circuit yet)
 UI = 125e-12
 
 
@@ -271,141 +270,6 @@ def measure_pump(rd, c, lp):
                 updn_pct=(u0 / (2 * d0) - 1) * 100), cpu
 
 
-def measure_pd(rd, c, lp):
-    """Mean pump current against the clock's lateness x behind the eye centre:
-    kpd near lock (A per s, alternating data) and the lock point (x at zero current)."""
-    uid = UI * (1 + PD_SLIP)
-    nbits = int(round(2 * PD_SPAN / (UI * PD_SLIP))) + 4
-    t_start = 1.0e-9
-    # clock crossings at 12.5 ps + k UI; the first data crossing after t_start (at TD +
-    # 12.5 ps) sits UI/2 + PD_SPAN before the next one: x starts at +PD_SPAN and falls
-    # 2.5 ps a bit through the lock point
-    td = t_start + UI - (UI / 2 + PD_SPAN)
-    tstop = td + nbits * uid
-    body = spice.deck_text("blocks", "pd_charge", SLIP=f"1/{int(round(1/PD_SLIP))}",
-                           SPAN=f"{PD_SPAN*1e12:.0f} ps",
-                           TD=f"{td:.5e}", PW=f"{uid - 25e-12:.5e}", PER=f"{2 * uid:.5e}",
-                           LSB=f"{lp['lt_lsb']:g}", NCP=int(lp["cp_n"]), TSTOP=f"{tstop:.5e}")
-    d = spice.write_deck(rd, "pd_charge", body, parents=["pd"])
-    _, _, cpu = spice.run(rd, d)
-    w = spice.read_wrdata(rd / "pd_charge.dat")
-    t, vd, vck, icp = w["time"], w["vd"], w["vck"], w["icp"]
-    tdat = _crossings(t, vd)
-    tck = _crossings(t, vck)
-    tdat = tdat[(tdat > t_start) & (tdat < t[-1] - 2 * UI)]
-    xs, cur = [], []
-    x_prev = None
-    for e in tdat:
-        nxt = tck[tck > e]
-        if not len(nxt):
-            continue
-        x = (nxt[0] - e) - UI / 2
-        # one clock period centred on this edge holds the charge of this edge and of the
-        # one before (ERR, then REF a half period later): its phase is their mean
-        if x_prev is not None:
-            sel = (t >= e - UI) & (t <= e + UI)
-            cur.append(np.trapezoid(icp[sel], t[sel]) / (t[sel][-1] - t[sel][0]))
-            xs.append((x + x_prev) / 2)
-        x_prev = x
-    xs, cur = np.array(xs), np.array(cur)
-    if len(xs) < 20:
-        raise spice.Unmeasured("pd_charge: too few data edges")
-    o = np.argsort(xs)
-    xs, cur = xs[o], cur[o]
-    # lock point: the zero crossing with rising current nearest x = 0
-    z = np.nonzero((cur[:-1] < 0) & (cur[1:] >= 0))[0]
-    if not len(z):
-        raise spice.Unmeasured("pd_charge: the pump current never crosses zero rising")
-    j = z[np.argmin(np.abs(xs[z]))]
-    x0 = xs[j] - cur[j] * (xs[j + 1] - xs[j]) / (cur[j + 1] - cur[j])
-    sel = np.abs(xs - x0) < 25e-12
-    if sel.sum() < 8:
-        raise spice.Unmeasured("pd_charge: too few points near lock")
-    kalt = np.polyfit(xs[sel], cur[sel], 1)[0]
-    return dict(kpd_alt=kalt, x0=x0, imax=float(np.max(cur)), imin=float(np.min(cur)),
-                table=(xs, cur)), cpu
-
-
-def measure_selector(rd, c):
-    """cps_sel with the lane's clock path: the time from a data edge to the cksel change it
-    causes (worst and mean), the clock path's delay, and when, against the latches' clock,
-    the rule reads ckrec's sign and I and Q's order (model/cdr.py's sel_adv_ck and
-    sel_adv_iq)."""
-    vdd = c["vdd"]
-    nbits = SEL_BITS
-    t0 = SEL_IDLE
-    # alternating data: a decision at every UI, the edges sliding 0.5 foff cycles a UI
-    pts = [(0.0, -0.15)]
-    for i in range(nbits):
-        te = t0 + i * UI
-        pts += [(te, 0.15 if i % 2 else -0.15), (te + 30e-12, -0.15 if i % 2 else 0.15)]
-    lines = []
-    for name, node, sign in (("Vdp", "datap", 1), ("Vdn", "datan", -1)):
-        words = [f"{tt:.5e} {vdd - 0.15 + sign * vv:.4f}" for tt, vv in pts]
-        lines.append(f"{name} {node} 0 pwl(")
-        lines += ["+ " + " ".join(words[i:i + 6]) for i in range(0, len(words), 6)]
-        lines.append("+ )")
-    tstop = t0 + nbits * UI
-    fck = 4e9 * (1 + SEL_FOFF)
-    body = spice.deck_text("blocks", "selector_latency", FOFF=f"{SEL_FOFF:g}",
-                           IDLE=f"{SEL_IDLE*1e9:.1f} ns",
-                           FCK=f"{fck:.6e}", DATA="\n".join(lines), TSTOP=f"{tstop:.4e}")
-    d = spice.write_deck(rd, "selector_latency", body)
-    _, _, cpu = spice.run(rd, d)
-    w = spice.read_wrdata(rd / "selector_latency.dat")
-    t = w["time"]
-    tdat = _crossings(t, w["vd"])
-    tsel = _crossings(t, w["v(cksel)"], vdd / 2)
-    tsel = tsel[tsel > t0 + 0.3e-9]
-    tdat = tdat[tdat > t0]
-    # latency: each cksel change against the latest data edge at least 60 ps before it
-    # (cps_sel's select register is clocked by the data edge delayed ~65 ps)
-    lat = []
-    for tc in tsel:
-        cand = tdat[tdat <= tc - 60e-12]
-        if len(cand):
-            lat.append(tc - cand[-1])
-    if len(lat) < 4:
-        raise spice.Unmeasured(f"selector_latency: {len(lat)} cksel changes, need >= 4")
-    # the clock path: the latches' clock (clk_mux, clk_buf) behind I
-    ti = _crossings(t, w["vi"])
-    tl = _crossings(t, w["vck"])
-    ti, tl = ti[ti > t0], tl[tl > t0]
-    dmb = [x - ti[ti < x][-1] for x in tl if len(ti[ti < x])]
-    if len(dmb) < 8:
-        raise spice.Unmeasured("selector_latency: the latches' clock did not run")
-    lead = float(np.median(dmb))
-    # the decision each data edge made: cksel 5 ps after the slowest change seen (the
-    # next edge's decision lands a UI plus a latency later)
-    lmax = max(lat)
-    ks = w["v(cksel)"] > vdd / 2
-    dec = []
-    for e in tdat[tdat > t0 + 0.5e-9]:       # the first four flush cps_sel's registers
-        tq = e + lmax + 5e-12
-        if tq < t[-1]:
-            dec.append((e, int(ks[np.searchsorted(t, tq)])))
-    ed = np.array([d[0] for d in dec])
-    got = np.array([d[1] for d in dec])
-    # against the rule x = (I > Q) xor (ckrec > 0) with ckrec's sign read adv_ck and I, Q's
-    # order adv_iq before the data edge, on the latches' clock (the model's frame: I and Q
-    # reach cps_sel `lead` ahead of it). Both are sought within an eighth of a cycle
-    # either side of 0 (~30 ps: a gate delay or two; wider, the x = 1 region's two ends
-    # can swap roles and a second, unphysical family of pairs explains the same
-    # decisions); the answer is the centre of the set of pairs that explain the most.
-    g = np.arange(-0.125, 0.125, 1 / 800)
-    thl = 2 * np.pi * fck * (ed - lead)
-    a = np.array([np.sin(thl - 2 * np.pi * x) > -np.cos(thl - 2 * np.pi * x) for x in g])
-    b = np.array([np.sin(thl - 2 * np.pi * x) > 0 for x in g])
-    miss = np.array([[int(np.sum((a[i] != b[j]).astype(int) != got)) for j in range(len(g))]
-                     for i in range(len(g))])
-    ii, jj = np.nonzero(miss == miss.min())
-    adv_iq = float(np.mean(g[ii])) / fck
-    adv_ck = float(np.mean(g[jj])) / fck
-    span = max(np.ptp(g[ii]), np.ptp(g[jj])) / fck
-    return dict(worst=float(np.max(lat)), mean=float(np.mean(lat)), n=len(lat),
-                adv_ck=adv_ck, adv_iq=adv_iq, span=float(span), lead=lead,
-                misses=int(miss.min()), decisions=len(dec)), cpu
-
 EYE_HALF_UI = 0.225         # the model's eye: half the Specification's eye_width limit
                             # (0.45 UI), the narrowest eye the lane may have
 LOCK_SEEDS = ((1, 0.0), (2, +300.0), (3, -300.0))   # (seed, far end in ppm): lock_time
@@ -417,15 +281,18 @@ def loop_model(rd, c):
     cpu = 0.0
     pump, dc = measure_pump(rd, c, lp)
     cpu += dc
-    pd, dc = measure_pd(rd, c, lp)
-    cpu += dc
-    sel, dc = measure_selector(rd, c)
-    cpu += dc
+    det = loopfit.detector(rd, c, int(lp["cp_n"]))
+    cpu += det["cpu"]
+    loopfit.detector_figures(det)
+    loopfit.write_table(rd / "detector_table.txt", det)
+    sel = loopfit.selector_fit(rd, c, SEL_RULE)
+    cpu += sel["cpu"]
+    loopfit.selector_figures(sel)
     ring, dc = measure_ring(rd, c, pump)
     cpu += dc
     run = f"blocks bench at {c['name']}, {os.environ.get('SIGNOFF_DIR', rd)}"
-    p = cdr.from_measurements(c["name"], ring, c["vdd"], pump, pd, sel, lp, c["rscale"],
-                              c["cscale"], EYE_HALF_UI, run)
+    p = cdr.from_measurements(c["name"], ring, c["vdd"], pump, det, sel, lp, c["rscale"],
+                              c["cscale"], EYE_HALF_UI, run, rule=SEL_RULE, bleed=BLEED)
     b0 = cdr.start_band(p)
     spice.fig("ring_f_b10000_ghz", p.f(16, p.vhold) / 1e9)
     spice.fig("ring_step_pct", (p.f(17, p.vhold) / p.f(16, p.vhold) - 1) * 100)
@@ -440,17 +307,16 @@ def loop_model(rd, c):
     spice.fig("vhold_v", p.vhold)
     spice.fig("kpd_ua_per_ps", p.kpd * 1e-12 * 1e6)
     spice.fig("pd_lock_ps", p.pd_offset * 1e12)
+    spice.fig("pd_wrap_lo_ps", (det["wrap_lo"] + 0.0) * 1e12)
+    spice.fig("pd_wrap_hi_ps", p.pd_wrap * 1e12)
+    spice.fig("pd_latch_lead_ps", p.pd_lead * 1e12)
     spice.fig("sel_latency_ps", p.sel_latency * 1e12)
-    spice.fig("sel_latency_mean_ps", sel["mean"] * 1e12)
-    spice.fig("sel_adv_ck_ps", p.sel_adv_ck * 1e12)
-    spice.fig("sel_adv_iq_ps", p.sel_adv_iq * 1e12)
-    spice.fig("sel_adv_span_ps", sel["span"] * 1e12)
-    spice.fig("sel_rule_misses", sel["misses"])
+    spice.fig("sel_latency_max_ps", sel["latency_max"] * 1e12)
     spice.fig("clk_path_ps", sel["lead"] * 1e12)
     fn, zeta = p.loop()
     spice.fig("loop_fn_mhz", fn / 1e6)
     spice.fig("loop_damping", zeta)
-    # the values measured here, for the record of model/cdr.py's table (MEASURED)
+    # the values measured here, for model/params_gen.py (the cocotb tests' table)
     (rd / "loop_params.txt").write_text(repr(p) + "\n")
     # capture range (Specification, Part 2): both signs, the smaller
     cap = cdr.capture_detail(p)

@@ -16,8 +16,17 @@ Runs (decks in benches/decks/cps/, all through $SIGNOFF_HEADER and $SIGNOFF_NETL
         (from 4.5 ns): toggles_disabled.
   clock  0 %, 3 ns, selection off: the latches' clock against I (the delay of clk_mux and
         clk_buf at this corner), to place the quiet run's data edges.
+  detector  the loop model's detector (benches/loopfit.py, deck detector): mean pump
+        current against the data edge's phase over a whole UI and past both wraps, clk_mux
+        at I; its lock point, gain, wraps and the latches' lead (det_*).
+  selector  the loop model's selector (deck selector_fit) at +4 % and -4 %: cps_sel's
+        decisions with clk_mux held, against the rule SEL_RULE with each comparison read
+        its own time before the data edge; latency (sel_*).
+  model  the loop model (model/cdr.py) on those two and Icp, under the pull runs'
+        conditions: model_fd_gain_p4 / _m4 and fd_gain_model_diff, the larger difference
+        from the transistors' fd_gain_p4 / _m4 (design review T1).
   quiet  0 %, selection on, QUIET_NS in QUIET_SEGS consecutive segments: data edges
-        spread over +-SPREAD_PS around where the lane's loop holds them (LANE_EDGE_PS):
+        spread over +-SPREAD_PS around the detector's lock point (its deck, above):
         quiet_toggles (row cps_quiet: 0). Only with --quiet: about 3 CPU-hours a corner,
         so signoff's run leaves it out and the row stands on signoff/pending.
 The detector's gain and lock point (kpd_ua_per_ps, lock_ps: data edge against the centre of
@@ -38,7 +47,8 @@ import threading
 
 import numpy as np
 
-from benches import spice
+from benches import loopfit, spice
+from model import cdr
 
 UI = 125e-12
 T0 = 2e-9                  # start-up before any measured window (operating point, bias)
@@ -46,15 +56,10 @@ PULL_NS = 100.0            # Specification, Part 2: mean over 100 ns
 EDGE = 30e-12              # data edges, 0-100 % (ideal source)
 AMP = 0.1                  # data, volts a side (0.2 V differential peak, as at the CTLE output)
 QUIET_NS = 2560.0          # project's row cps_quiet: two lock windows of 128 reference periods
-SPREAD_PS = 15.0           # design review L2: the quiet run's edges, +- around the lane's
-                           # mean (the lane's own span is narrower: see LANE_EDGE_PS)
-# Where the lane's loop holds the data edges (mean of every zero crossing at the latches'
-# input over the counted bits against the centre between the recovered-clock crossings
-# around it, the lane bench's data_edge_mean_ps): designer's whole lanes of 2026-12-21
-# (896 bits, the project's own stimulus, the tree of this bench). Their spans (min, max):
-# tt -13.4 / +9.5 ps, ss -15.3 / +7.6, ff -11.8 / +11.7, each inside the quiet run's
-# mean +- SPREAD_PS. The quiet run centres its edges here.
-LANE_EDGE_PS = {"tt": -2.07, "ss": -4.28, "ff": -1.10}
+SPREAD_PS = 15.0           # design review L2: the quiet run's edges, +- around the detector's
+                           # lock point (this bench's detector deck)
+SEL_RULE = "old"           # the rule cps_sel implements (model/cdr.py, SEL_RULES)
+BLEED = 0.0                # A: the pump bleed while cps_en (none in the circuit yet)
 QUIET_SEGS = 8             # the quiet run in 8 consecutive segments, one process each
 TMAX = "2p"                # largest time step. 4 ps stopped at 5.4 ps with "Timestep too small"
                            # at bias_gen's nb_cml (tt). 3 ps ran at tt (designer's run of
@@ -229,10 +234,66 @@ def pulls(rd, pull_ns, pull_only):
     return cpu
 
 
-def body(rd, pull_ns=PULL_NS, quiet_ns=QUIET_NS, pull_only=False, quiet=False, quiet_only=False):
-    cpu = 0.0 if quiet_only else pulls(rd, pull_ns, pull_only)
+def pull_figures(rd):
+    """The transistors' fd_gain at +4 % and -4 %, from the pull runs' logs in this run
+    folder (the same figures pulls() printed)."""
+    out = {}
+    for foff, tag in ((0.04, "p4"), (-0.04, "m4")):
+        log = rd / f"pull_{tag}.log"
+        f = {k: float(v) for k, v in spice._FIG.findall(log.read_text())} if log.exists() else {}
+        if not f.get("icp_ua") or "ipump_ua" not in f:
+            raise spice.Unmeasured(f"pull_{tag}: no pump current in its log")
+        out[tag] = (-f["ipump_ua"] if foff > 0 else f["ipump_ua"]) / f["icp_ua"]
+    return out
+
+
+def model_pull(rd, c):
+    """The detector and selector decks at this corner, the loop model built on them, and
+    the model's pull under this bench's pull conditions: (fd_gain by sign, the detector's
+    figures, CPU seconds)."""
+    lp = rx_lane_ncp()
+    det = loopfit.detector(rd, c, lp)
+    loopfit.detector_figures(det)
+    loopfit.write_table(rd / "detector_table.txt", det)
+    sel = loopfit.selector_fit(rd, c, SEL_RULE)
+    loopfit.selector_figures(sel)
+    p = cdr.pull_params(c["name"], c["vdd"], det["icp"], det, sel, rule=SEL_RULE, bleed=BLEED,
+                        run=f"cps bench at {c['name']}, {rd}")
+    # the model's time 0 is a rising crossing of the latches' clock, the clock path's
+    # delay after I's; bit k of the pull runs crosses at k UI + GRID_OFF + EDGE / 2
+    t_first = GRID_OFF + EDGE / 2 + DATA_RC - sel["lead"]
+    g = {}
+    for foff, tag in ((0.04, "p4"), (-0.04, "m4")):
+        g[tag] = cdr.pull(p, foff, t_first, t_start=T0, t_meas=PULL_NS * 1e-9)
+        spice.fig(f"model_fd_gain_{tag}", g[tag])
+    spice.fig("model_fd_gain", min(g.values()))
+    return g, det, det["cpu"] + sel["cpu"]
+
+
+def rx_lane_ncp():
+    """rx_lane's pump size (its parameter cp_n)."""
+    import re
+    text = (spice.ROOT / "rx" / "rx_lane.sp").read_text()
+    m = re.search(r"\bcp_n=(\d+)", text)
+    if not m:
+        raise spice.SimError("rx_lane.sp states no default for cp_n")
+    return int(m.group(1))
+
+
+def body(rd, pull_ns=PULL_NS, quiet_ns=QUIET_NS, pull_only=False, quiet=False, quiet_only=False,
+         model_only=False):
+    c = spice.corner_params()
+    cpu = 0.0 if (quiet_only or model_only) else pulls(rd, pull_ns, pull_only)
     if pull_only:
         return cpu
+    g, det, dc = model_pull(rd, c)
+    cpu += dc
+    if model_only:
+        spice.fig("model_only", 1)
+        return cpu
+    if not quiet_only:
+        tr = pull_figures(rd)
+        spice.fig("fd_gain_model_diff", max(abs(g[k] - tr[k]) for k in g))
     vh = spice.corner_params()["vdd"] / 2      # cksel's CMOS threshold
     # clock: the latches' clock against I at this corner, selection off (cksel = I)
     inc = rd / "clock_data.inc"
@@ -265,14 +326,11 @@ def body(rd, pull_ns=PULL_NS, quiet_ns=QUIET_NS, pull_only=False, quiet=False, q
         print("cps: the quiet run (row cps_quiet, 2.56 us) was not made: about 3 CPU-hours "
               "a corner; run with --quiet", file=sys.stderr, flush=True)
         return cpu
-    corner = spice.corner_params()["name"]
-    if corner not in LANE_EDGE_PS:
-        raise spice.SimError(f"cps: no lane measurement of the data edges at corner {corner}")
     # the centre of the latches' clock (I peaks at 62.5 ps + n x 125 ps; half-rate, so its
-    # peaks and troughs are both eye edges) plus the clock path's delay, plus where the
-    # lane's loop holds the data edges against that centre
-    centre = UI / 2 + dly + LANE_EDGE_PS[corner] * 1e-12
-    spice.fig("quiet_centre_ps", LANE_EDGE_PS[corner])
+    # peaks and troughs are both eye edges) plus the clock path's delay, plus the detector's
+    # lock point against that centre (this bench's detector deck)
+    centre = UI / 2 + dly + det["lock"]
+    spice.fig("quiet_centre_ps", det["lock"] * 1e12)
     # the stimulus: PRBS7, each edge moved by a triangle of +-SPREAD_PS over 61 bits; it
     # repeats after lcm(127, 61) = 7747 bits, and bit g of the run is bit g mod 7747
     per = 127 * 61
@@ -377,6 +435,9 @@ def main():
                     help="designer's run: the clock run and the quiet run only")
     ap.add_argument("--pull-only", action="store_true",
                     help="designer's run: the pull runs only (prints pull_only = 1)")
+    ap.add_argument("--model-only", action="store_true",
+                    help="designer's run: the detector and selector decks and the model's pull "
+                         "only (prints model_only = 1)")
     ap.add_argument("--timing", default=None,
                     help="print the swaps of a selector_timing run (its sel_timing.dat) and stop")
     a = ap.parse_args()
@@ -384,7 +445,8 @@ def main():
         timing(a.timing)
         return 0
     return spice.bench_main("cps", lambda rd: body(rd, a.pull_ns, a.quiet_ns, a.pull_only,
-                                                       a.quiet or a.quiet_only, a.quiet_only))
+                                                       a.quiet or a.quiet_only, a.quiet_only,
+                                                       a.model_only))
 
 
 if __name__ == "__main__":

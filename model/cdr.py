@@ -9,14 +9,22 @@ ring      theta (cycles of I) grows at f(band, vctrl) (1 + ring_offset). Q is I 
           L1 (even bit). f(band, vctrl) = F(band) g(vctrl): F from the bands measured at
           vhold (log-linear between them: the bands are ratio-weighted), g the measured
           fine-tune curve of band 10000 over its value at vhold.
-detector  the half-rate linear detector (Savoj-Razavi) with ideal latches:
-              ERR(t) = data(t) xor s_last      from a data edge to the next ckrec edge
-              REF(t) = s_last xor s_prev       one half period after each transition
-          and the pump i = i_up ERR - i_dn REF, scaled to the measured detector:
-              i_up = 2 Icp a,  a = kpd UI / (2 Icp rho)      rho = 64/127 (PRBS7)
-              i_dn = Icp b,    b = a (1 + 4 x0 / T0)         T0 = 250 ps
-          so that the mean current is kpd (t_err - T/4 - x0) for a transition t_err before
-          the sampling edge: kpd at PRBS7's density, lock x0 behind the eye centre.
+detector  the half-rate linear detector (Savoj-Razavi) as built, from its measured
+          characteristic (the cps bench's detector deck): i_tab(x), the mean pump current
+          at one transition a UI against the data edge's phase x, over one period between
+          its wraps. Its latches decide L = UI/2 - x_wrap before their clock crosses, so a
+          transition at e is decided at the first ckrec edge t_c with e < t_c - L, and adds
+              q = UI i_tab(x),   x = e - (t_c - UI/2)
+          at t_c: the charge of its ERR pulse (up, 2 Icp) and its REF pulse (down, Icp).
+          The table holds for half periods of UI; otherwise each pulse's width follows the
+          clock (REF lasts from t_c to the next ckrec edge t_n; ERR, for an edge before
+          x_pin, is pinned to the previous ckrec edge t_p and lasts to t_c):
+              q += -Icp (t_n - t_c - UI)  +  2 Icp (t_c - t_p - UI) [x < x_pin]
+          Two transitions decided at one edge (a swap's longer half period) leave the bit
+          as it was: no REF, and ERR between them, q = 2 Icp (e2 - e1). The data latches
+          sample at t_c - L too. kpd and pd_offset (the slope near lock at PRBS7's density
+          and the clock lateness at zero current) summarise i_tab for the linear loop.
+bleed     with cps_en, a constant current `bleed` sunk from vctrl.
 filter    R + C1 in series and C2 shunt on vctrl (rx_lane's values x rscale / cscale),
           exact for a constant current over each interval:
               Ct = C1 + C2,  tau = R C1 C2 / Ct,  u = vctrl - v(C1)
@@ -24,15 +32,18 @@ filter    R + C1 in series and C2 shunt on vctrl (rx_lane's values x rscale / cs
               vctrl = vavg + u C1 / Ct,   v(C1) = vavg - u C2 / Ct
           vctrl and C1 clamp to the pump's compliance window [vlo, vhi] (the pump gives no
           current beyond it); lf_hold ties both to vhold.
-selector  with cps_en, at each data edge (either direction):
-              x = (I > Q) xor (ckrec > 0)        (sinusoidal I and Q at that instant)
-          the clock phase selection rule (Jalali et al., "An 8mW frequency detector for
-          10Gb/s half-rate CDR using clock phase selection", CICC 2013, Section III), as
-          cps_sel reads it: ckrec's sign sel_adv_ck and I and Q's order sel_adv_iq before
-          the data edge, both against the latches' clock (the model's clock): cps_sel's
-          comparators are slower than its data path, and it takes I and Q from the ring,
-          ahead of the latches' clock by clk_mux and clk_buf.
-          cksel takes x sel_latency later (cps_sel's measured delay); clk_mux takes cksel
+selector  with cps_en, at each data edge (either direction), on sinusoidal I' and Q' (Q'
+          a quarter period behind) of the latches' clock, each read its own time before
+          the edge (sel_adv_a, sel_adv_c, sel_adv_k: cps_sel's comparators are slower than
+          its data path):
+              a = (I' > Q'),   c = (I' + Q' > 0),   k = (ckrec > 0)
+          and the rule sel_rule (select_next):
+              "old"     next = a xor k      (Jalali et al., "An 8mW frequency detector for
+                        10Gb/s half-rate CDR using clock phase selection", CICC 2013, III)
+              "late45"  I selected: next = a xor k;  Q selected: next = not (c xor k)
+                        (a clock is released only in the last 45 degrees before its own
+                        crossing, on the late side)
+          cksel takes next sel_latency later (cps_sel's measured delay); clk_mux takes cksel
           at each Q edge and swaps in the quarter period after it, in which I and Q agree,
           so a swap moves ckrec by a quarter period and never adds or drops an edge. From
           data edge to swap: sel_latency plus up to half a period.
@@ -97,11 +108,18 @@ class LoopParams:
     r: float                 # ohm (x rscale)
     c1: float                # F (x cscale)
     c2: float                # F (x cscale)
-    sel_latency: float       # s, data edge to cksel (cps_sel, worst measured)
+    sel_latency: float       # s, data edge to cksel (cps_sel, mean over both signs)
     eye_half_ui: float       # UI
+    pd_x: tuple              # s: the detector's table, data edge phase (one period)
+    pd_i: tuple              # A: mean pump current at one transition a UI
+    pd_wrap: float           # s: phase at which the charge wraps (the table's upper end)
+    pd_pin: float            # s: ERR pinned to the previous clock edge below this phase
     pd_offset: float = 0.0   # s: the clock's lateness at which the pump nets zero
-    sel_adv_ck: float = 0.0  # s: the rule reads ckrec's sign this long before the data edge
-    sel_adv_iq: float = 0.0  # s: and I and Q's order this long before it
+    sel_rule: str = "old"    # the selector's rule (SEL_RULES)
+    sel_adv_a: float = 0.0   # s: the rule reads (I' > Q') this long before the data edge
+    sel_adv_c: float = 0.0   # s: (I' + Q' > 0) (rule "late45")
+    sel_adv_k: float = 0.0   # s: (ckrec > 0)
+    bleed: float = 0.0       # A sunk from vctrl while cps_en
     rj: float = 0.5e-12      # s rms on every data edge (far end, Specification Part 2)
     run: str = ""            # the run that measured these values
 
@@ -129,6 +147,11 @@ class LoopParams:
         """The ring's frequency at a band code and vctrl, Hz."""
         return self.f_band(band) * self.tune_ratio(vctrl)
 
+    @property
+    def pd_lead(self):
+        """How long before its clock crosses a latch decides."""
+        return UI / 2 - self.pd_wrap
+
     def loop(self):
         """Natural frequency (Hz) and damping of the linear type-2 loop at vhold."""
         kv = self.kvco / F_TARGET
@@ -136,11 +159,12 @@ class LoopParams:
         return wn / (2 * math.pi), self.r * self.c1 * wn / 2
 
 
-def from_measurements(corner, ring, vdd, pump, pd, sel, lane, rscale, cscale,
-                      eye_half_ui, run):
-    """LoopParams from the blocks bench's measurements at one corner.
-    ring {(band, vctrl): Hz}; pump {icp, vlo, vhi}; pd {kpd_alt (alternating data), x0};
-    sel {worst, adv_ck, adv_iq}; lane: rx_lane's defaults {lf_r, lf_c1, lf_c2}."""
+def from_measurements(corner, ring, vdd, pump, det, sel, lane, rscale, cscale,
+                      eye_half_ui, run, rule="old", bleed=0.0):
+    """LoopParams from a bench's measurements at one corner.
+    ring {(band, vctrl): Hz}; pump {icp, vlo, vhi}; det: the detector deck's
+    {slope, lock, wrap_hi, pin, x_per, i_per} (benches/loopfit.py); sel: the selector fit's
+    {latency, adv_a, adv_c, adv_k}; lane: rx_lane's defaults {lf_r, lf_c1, lf_c2}."""
     vhold = vdd / 2
     mid = {b: f for (b, v), f in ring.items() if abs(v - vhold) < 1e-6}
     tune = sorted((v, f) for (b, v), f in ring.items() if b == 16)
@@ -152,64 +176,64 @@ def from_measurements(corner, ring, vdd, pump, pd, sel, lane, rscale, cscale,
     i = int(np.searchsorted(tv, vhold + 1e-6))
     kvco = (tf[i] - tf[i - 2]) / (tv[i] - tv[i - 2]) if i >= 2 and i < len(tv) else \
         float(np.gradient(tf, tv)[np.argmin(np.abs(tv - vhold))])
+    if rule == "late45" and sel.get("adv_c") is None:
+        raise ValueError(f"{corner}: rule 'late45' needs the read time of (I' + Q' > 0)")
     return LoopParams(
         corner=corner, band_codes=tuple(int(b) for b in sorted(mid)),
         band_f=tuple(float(mid[b]) for b in sorted(mid)),
         tune_band=16, tune_v=tuple(float(v) for v in tv), tune_f=tuple(float(f) for f in tf),
         vlo=float(pump["vlo"]), vhi=float(pump["vhi"]), vhold=float(vhold), kvco=float(kvco),
-        kpd=float(pd["kpd_alt"] * PRBS7_DENSITY), icp=float(pump["icp"]),
+        kpd=float(det["slope"] * PRBS7_DENSITY), icp=float(pump["icp"]),
         r=float(lane["lf_r"] * rscale), c1=float(lane["lf_c1"] * cscale),
-        c2=float(lane["lf_c2"] * cscale), sel_latency=float(sel["worst"]),
-        eye_half_ui=float(eye_half_ui), pd_offset=float(pd["x0"]),
-        sel_adv_ck=float(sel["adv_ck"]), sel_adv_iq=float(sel["adv_iq"]), run=run)
+        c2=float(lane["lf_c2"] * cscale), sel_latency=float(sel["latency"]),
+        eye_half_ui=float(eye_half_ui),
+        pd_x=tuple(round(float(x), 16) for x in det["x_per"]),
+        pd_i=tuple(round(float(y), 12) for y in det["i_per"]),
+        pd_wrap=float(det["wrap_hi"]), pd_pin=float(det["pin"]), pd_offset=float(-det["lock"]),
+        sel_rule=rule, sel_adv_a=float(sel["adv_a"]), sel_adv_c=float(sel.get("adv_c") or 0.0),
+        sel_adv_k=float(sel["adv_k"]), bleed=float(bleed), run=run)
 
 
-# The values the blocks bench measured at each corner, for the cocotb tests only (never
-# for a signoff figure: the bench measures its own corner each run). Each row names the
-# run that made it. r, c1 and c2 are rx_lane's defaults times the corner's rscale and
-# cscale, not measurements: c1 is 13.5 pF since 2026-12-21 (27 pF in the named runs).
-MEASURED = {
-    # SIGNOFF_CORNER=<corner> python3 -m benches.blocks, by hand (its figures: capture range
-    # 9.3 / 7.5 / 9.4 %, lock time 7.79 / 7.81 / 7.86 us at tt / ss / ff); cps_sel changed
-    # between the runs (design review L2, in progress): ss read a later one than tt and ff
-    "tt": LoopParams(
-        corner="tt", band_codes=(0, 8, 15, 16, 17, 24, 31),
-        band_f=(2.55978e+09, 3.22868e+09, 3.89731e+09, 4.00395e+09, 4.11274e+09, 4.90513e+09, 5.87086e+09),
-        tune_band=16, tune_v=(0.2100, 0.3200, 0.3500, 0.3800, 0.4650),
-        tune_f=(3.62851e+09, 3.76861e+09, 4.00395e+09, 4.26221e+09, 4.41235e+09),
-        vlo=0.2100, vhi=0.4650, vhold=0.3500, kvco=8.22668e+09, kpd=196708,
-        icp=2.38613e-05, r=700, c1=1.35e-11, c2=1e-12, sel_latency=9.5386e-11,
-        eye_half_ui=0.225, pd_offset=-1.27904e-12, sel_adv_ck=6.46034e-12,
-        sel_adv_iq=7.66226e-12,
-        run="h6_model: python3 -m benches.blocks at tt, 2026-12-20 12:34, rx/ of the work tree then"),
-    "ss": LoopParams(
-        corner="ss", band_codes=(0, 8, 15, 16, 17, 24, 31),
-        band_f=(2.75663e+09, 3.32155e+09, 3.8994e+09, 3.98647e+09, 4.07831e+09, 4.76844e+09, 5.62085e+09),
-        tune_band=16, tune_v=(0.2150, 0.3025, 0.3325, 0.3625, 0.4250),
-        tune_f=(3.68436e+09, 3.83378e+09, 3.98647e+09, 4.15672e+09, 4.32818e+09),
-        vlo=0.2150, vhi=0.4250, vhold=0.3325, kvco=5.3824e+09, kpd=156945,
-        icp=1.81792e-05, r=805, c1=1.5525e-11, c2=1.15e-12, sel_latency=1.38312e-10,
-        eye_half_ui=0.225, pd_offset=-6.46304e-13, sel_adv_ck=1.51743e-11,
-        sel_adv_iq=6.76082e-12,
-        run="h6_model: python3 -m benches.blocks at ss, 2026-12-20 12:40, rx/ of the work tree then"),
-    "ff": LoopParams(
-        corner="ff", band_codes=(0, 8, 15, 16, 17, 24, 31),
-        band_f=(2.38339e+09, 3.09479e+09, 3.80846e+09, 3.91551e+09, 4.02858e+09, 4.87204e+09, 5.87202e+09),
-        tune_band=16, tune_v=(0.2200, 0.3375, 0.3675, 0.3975, 0.4900),
-        tune_f=(3.51331e+09, 3.63693e+09, 3.91551e+09, 4.21287e+09, 4.33931e+09),
-        vlo=0.2200, vhi=0.4900, vhold=0.3675, kvco=9.59898e+09, kpd=261300,
-        icp=3.15588e-05, r=595, c1=1.1475e-11, c2=8.5e-13, sel_latency=7.51539e-11,
-        eye_half_ui=0.225, pd_offset=-1.85169e-12, sel_adv_ck=7.36178e-12,
-        sel_adv_iq=1.35216e-12,
-        run="h6_model: python3 -m benches.blocks at ff, 2026-12-20 12:33, rx/ of the work tree then"),
-}
-
-
+# The loop parameters of each corner for the cocotb tests only (never for a signoff figure:
+# a bench measures its own corner each run), from the module that model/params_gen.py
+# writes from the blocks bench's runs (loop_params.txt).
 def corner_params(name):
-    """The corner's LoopParams as last measured (see MEASURED)."""
-    if name not in MEASURED:
-        raise KeyError(f"no measured loop parameters for corner '{name}' (have {sorted(MEASURED)})")
-    return MEASURED[name]
+    """The corner's LoopParams as generated from the blocks bench's runs (model/params.py)."""
+    from model import params
+    if name not in params.MEASURED:
+        raise KeyError(f"no measured loop parameters for corner '{name}' "
+                       f"(have {sorted(params.MEASURED)})")
+    return params.MEASURED[name]
+
+
+SEL_RULES = ("old", "late45")
+
+
+def __getattr__(name):
+    """cdr.MEASURED: the generated table (model/params.py), read when first asked for."""
+    if name == "MEASURED":
+        from model import params
+        return params.MEASURED
+    raise AttributeError(name)
+
+
+def comparisons(th_a, th_c, th_k, sel):
+    """The selector's comparisons on I' = sin, Q' = -cos, each at its own phase (cycles of
+    I'): a = (I' > Q'), c = (I' + Q' > 0), k = (ckrec > 0), ckrec = I' (sel 0) or Q'."""
+    pa, pc, pk = 2 * math.pi * th_a, 2 * math.pi * th_c, 2 * math.pi * th_k
+    a = math.sin(pa) > -math.cos(pa)
+    c = math.sin(pc) - math.cos(pc) > 0
+    k = (math.sin(pk) if sel == 0 else -math.cos(pk)) > 0
+    return a, c, k
+
+
+def select_next(rule, sel, a, c, k):
+    """cksel's next value under the rule (see the module's text)."""
+    if rule == "old" or sel == 0:
+        return int(a != k)
+    if rule == "late45":
+        return int(c == k)
+    raise ValueError(f"unknown selector rule '{rule}' (have {SEL_RULES})")
 
 
 class Lane:
@@ -222,16 +246,19 @@ class Lane:
     (CTLE's seen by both latches), for the calibration.
     """
 
-    def __init__(self, params, data_ppm=0.0, ring_offset=None, seed=1, prbs=7, offsets_mv=None):
+    def __init__(self, params, data_ppm=0.0, ring_offset=None, seed=1, prbs=7, offsets_mv=None,
+                 t_first=None):
         p = self.params = params
         self.rng = random.Random(seed)
         self.ui_d = UI / (1 + data_ppm * 1e-6)
         self.ring_k = 1.0 + (ring_offset or 0.0)
         self.ct = p.c1 + p.c2
         self.tau = p.r * p.c1 * p.c2 / self.ct
-        a = p.kpd * UI / (2 * p.icp * PRBS7_DENSITY)
-        self.i_up = 2 * p.icp * a
-        self.i_dn = p.icp * a * (1 + 4 * p.pd_offset / T0)
+        if p.sel_rule not in SEL_RULES:
+            raise ValueError(f"unknown selector rule '{p.sel_rule}' (have {SEL_RULES})")
+        self._pd_x = np.array(p.pd_x)
+        self._pd_q = UI * np.array(p.pd_i)       # charge a transition, C
+        self._lead = p.pd_lead
         # fine-tune table over the window (linear between 256 steps) and band frequencies
         n = 256
         self._gv0, self._gdv, self._gn = p.vlo, (p.vhi - p.vlo) / n, n
@@ -256,16 +283,16 @@ class Lane:
         self.cksel_toggles = 0
         self.swaps = 0
         self._pend = deque()         # (time, value) of cksel changes on their way
-        self.s_last = 0
-        self.s_prev = 0
-        self.err = 0
-        self.ref = 0
+        self.q_pump = 0.0            # charge the pump has put into vctrl, C
+        self._undecided = deque()    # transitions not yet decided by a latch
+        self._t_ck = None            # the last ckrec edge
+        self._ref_open = False       # a REF pulse runs from it
         # data: bits k-1, k (current, from edge e_cur), k+1 (from e_next)
         self.prbs = prbs
         n_, m_ = PRBS_TAPS[prbs]
         self._lfsr = (0x7F if prbs == 7 else self.rng.getrandbits(31)) or 1
         self._taps = (n_ - 1, m_ - 1, (1 << n_) - 1)
-        self.t0 = -self.rng.uniform(0.1, 0.9) * self.ui_d
+        self.t0 = -self.rng.uniform(0.1, 0.9) * self.ui_d if t_first is None else t_first
         self._k = 0
         self.b_cur = self._gen_bit()
         self.b_prev = self.b_cur
@@ -324,13 +351,30 @@ class Lane:
         return self._g[i] + (x - i) * (self._g[i + 1] - self._g[i])
 
     def _integrate(self, i, dt):
-        """The loop filter under a constant pump current i for dt."""
-        if self.lf_hold or dt <= 0:
+        """The loop filter under a constant current i for dt."""
+        if dt <= 0:
+            return
+        self.q_pump += i * dt
+        if self.lf_hold:
             return
         p = self.params
         ex = math.exp(-dt / self.tau)
         self.vavg += i * dt / self.ct
         self.u = self.u * ex + i * self.tau / p.c2 * (1 - ex)
+        self._clamp()
+
+    def _charge(self, q):
+        """A charge q into vctrl at once: C2 takes it (R keeps it from C1)."""
+        self.q_pump += q
+        if self.lf_hold:
+            return
+        self.vavg += q / self.ct
+        self.u += q / self.params.c2
+        self._clamp()
+
+    def _clamp(self):
+        """vctrl and C1 within the pump's compliance window."""
+        p = self.params
         vc = self.vavg + self.u * p.c1 / self.ct
         if vc > p.vhi or vc < p.vlo:
             v1 = self.vavg - self.u * p.c2 / self.ct
@@ -348,25 +392,57 @@ class Lane:
              self.rng.gauss(0, CAL_NOISE_MV))
         return 1 if v > 0 else 0
 
+    def _detect(self, t):
+        """A ckrec edge at t: the charge of the transitions its latch decides."""
+        p = self.params
+        if self._ref_open:                      # REF lasted from the last edge to this one
+            self._charge(-p.icp * (t - self._t_ck - UI))
+        done = []
+        while self._undecided and self._undecided[0] < t - self._lead:
+            done.append(self._undecided.popleft())
+        if len(done) % 2:
+            e = done[-1]
+            x = e - (t - UI / 2)
+            q = float(np.interp(x, self._pd_x, self._pd_q))
+            if x < p.pd_pin and self._t_ck is not None:
+                q += 2 * p.icp * (t - self._t_ck - UI)
+            self._charge(q)
+        for e1, e2 in zip(done[0:-1:2], done[1::2]):
+            self._charge(2 * p.icp * (e2 - e1))
+        self._ref_open = len(done) % 2 == 1
+        self._t_ck = t
+
     def _ck_edge(self, rising):
-        """A sampling edge of ckrec at self.t: the detector's latches and the bit given."""
+        """A sampling edge of ckrec at self.t: the detector's latches (deciding L before
+        the edge) and the bit given."""
         t = self.t
-        s = self.b_cur
-        self.ref = s ^ self.s_last
-        self.s_prev = self.s_last
-        self.s_last = s
-        self.err = 0
+        self._detect(t)
         if self.cal_en:
             return self._latch_cal("odd" if rising else "even")
+        ts = t - self._lead
         zone = (0.5 - self.params.eye_half_ui) * self.ui_d
-        d1 = t - self.e_cur
-        d2 = self.e_next - t
+        if self.e_cur > ts:                     # the latest transition came after it
+            s = self.b_prev
+            if self.b_cur != s and self.e_cur - ts < zone:
+                return self.rng.getrandbits(1)
+            return s
+        s = self.b_cur
+        d1 = ts - self.e_cur
+        d2 = self.e_next - ts
         if d1 <= d2:
             if self.b_prev != s and d1 < zone:
                 return self.rng.getrandbits(1)
         elif self.b_next != s and d2 < zone:
             return self.rng.getrandbits(1)
         return s
+
+    def _select(self, e, f, t):
+        """The selector's decision at data edge e (the ring at f, the quarter from t)."""
+        p = self.params
+        th = self.m / 4 + (e - t) * f          # cycles of I' at the edge
+        a, c, k = comparisons(th - p.sel_adv_a * f, th - p.sel_adv_c * f,
+                              th - p.sel_adv_k * f, self.sel)
+        self._pend.append((e + p.sel_latency, select_next(p.sel_rule, self.sel, a, c, k)))
 
     def _quarter(self):
         """Step one quarter period; return None, or (rising, bit) at a ckrec edge."""
@@ -375,27 +451,20 @@ class Lane:
         dt = 0.25 / f
         t = self.t
         t_end = t + dt
-        ts = t
         while self.e_next < t_end:
             e = self.e_next
             nb = self.b_next
             if nb != self.b_cur:
-                self._integrate(self.i_up * self.err - self.i_dn * self.ref, e - ts)
-                ts = e
-                self.err = nb ^ self.s_last
+                self._undecided.append(e)
                 if self.cps_en:
-                    ph = 2 * math.pi * (self.m / 4 + (e - t - p.sel_adv_ck) * f)
-                    ck = math.sin(ph) if self.sel == 0 else -math.cos(ph)
-                    ph += 2 * math.pi * (p.sel_adv_ck - p.sel_adv_iq) * f
-                    iv = math.sin(ph)
-                    qv = -math.cos(ph)
-                    self._pend.append((e + p.sel_latency, 1 if (iv > qv) != (ck > 0) else 0))
+                    self._select(e, f, t)
             self.b_prev, self.b_cur, self.e_cur = self.b_cur, nb, e
             self.sent += 1
             self._k += 1
             self.b_next = self._gen_bit()
             self.e_next = self.t0 + (self._k + 1) * self.ui_d + p.rj * self.rng.gauss(0, 1)
-        self._integrate(self.i_up * self.err - self.i_dn * self.ref, t_end - ts)
+        if self.cps_en and p.bleed:
+            self._integrate(-p.bleed, dt)
         self.t = t_end
         self.m += 1
         pend = self._pend
@@ -522,6 +591,36 @@ def capture_range(params, seeds=CAPTURE_SEEDS):
     Part 2, row capture_range)."""
     d = capture_detail(params, seeds)
     return 100 * min(d["+"][0], d["-"][0])
+
+
+def pull_params(corner, vdd, icp, det, sel, rule="old", bleed=0.0, run=""):
+    """LoopParams for the open-loop pull only (pull): the detector, pump and selector as
+    measured; the ring and filter are not used there (the pull sets the ring's frequency
+    and holds vctrl), so they stand at a notional ring of 4 GHz at every band and vctrl."""
+    ring = {(b, v): F_TARGET * (1 + 1e-3 * (b - 16)) * (1 + 1e-3 * (v - vdd / 2))
+            for b in (0, 16, 31) for v in (vdd / 2 - 0.1, vdd / 2, vdd / 2 + 0.1)}
+    return from_measurements(corner, ring, vdd, dict(icp=icp, vlo=vdd / 2 - 0.1, vhi=vdd / 2 + 0.1),
+                             det, sel, dict(lf_r=1.0, lf_c1=1e-12, lf_c2=1e-12), 1.0, 1.0,
+                             0.5, run, rule=rule, bleed=bleed)
+
+
+def pull(params, foff, t_first, t_start=2e-9, t_meas=100e-9):
+    """Open-loop pull under the cps bench's conditions: the ring at exactly
+    4 GHz x (1 + foff), vctrl held, selection on, PRBS7 at 8 Gb/s from the LFSR's all-ones
+    state, bit k from t_first + k UI on the latches' clock (I' rising at t = 0), no
+    jitter; the mean pump current over t_meas after t_start over Icp, signed so that
+    correcting is positive (foff > 0: the ring is fast, a current out of vctrl corrects)."""
+    from dataclasses import replace
+    lane = Lane(replace(params, rj=0.0), seed=1, t_first=t_first)
+    lane.set_controls(band=16, cps_en=True, lf_hold=True, cal_en=False)
+    lane.ring_k = F_TARGET * (1 + foff) / lane.f_ring()
+    while lane.t < t_start:
+        lane._quarter()
+    t0, q0 = lane.t, lane.q_pump
+    while lane.t < t_start + t_meas:
+        lane._quarter()
+    i = (lane.q_pump - q0) / (lane.t - t0)
+    return (-i if foff > 0 else i) / params.icp
 
 
 class PrbsChecker:
