@@ -463,8 +463,7 @@ class Lane:
             self._k += 1
             self.b_next = self._gen_bit()
             self.e_next = self.t0 + (self._k + 1) * self.ui_d + p.rj * self.rng.gauss(0, 1)
-        if self.cps_en and p.bleed:
-            self._integrate(-p.bleed, dt)
+        self._integrate(-p.bleed if self.cps_en else 0.0, dt)
         self.t = t_end
         self.m += 1
         pend = self._pend
