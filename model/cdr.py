@@ -54,6 +54,10 @@ data      PRBS7 (or PRBS31) at 8 Gb/s (1 + data_ppm 1e-6), random jitter rj on e
           less its trims, plus noise (model/calibration.py's convention: s = 1 moves the
           output negative). The ring's own jitter is not modelled.
 
+Open-loop pull (pull; the cps bench's conditions): the ring at exactly 4 GHz x (1 + foff),
+vctrl held, selection on, PRBS7 at 8 Gb/s without jitter; fd_gain is the mean pump charge
+over 100 ns after 2 ns, over Icp, signed so that correcting is positive.
+
 Capture range (Specification, Part 2): the ring at its band's centre (the band the search
 picks for 4 GHz, vctrl = vhold), selection on, data at 2 f_centre (1 + offset); locked is
 the sequencer's rule, two consecutive 128-period windows each with a count of 640 +- 2 and
