@@ -66,6 +66,14 @@ TMAX = "2p"                # largest time step. 4 ps stopped at 5.4 ps with "Tim
 # Data edges sit 0.37 ps off the 0.5 ps grid of the runs' time points: with every PWL
 # breakpoint on that grid, ngspice stopped at 15.875 ns with "Timestep too small" (tt, ss).
 GRID_OFF = 0.37e-12
+TRIG_MIN = 45e-12          # the selector's rule settles >= 50 ps after its data edge (design
+                           # review T4), so no edge nearer a cksel change than this triggered it
+# Release zone of the rule (design review T2): the last 45 degrees before the selected
+# clock's crossing on the late side, (+31.25, +62.5) ps against its centre as the latches'
+# clock carries it, widened by ZONE_TOL on each side for the boundaries' measured offsets
+# (selector_timing: the I' = Q' boundary within 3.3 ps of +-31.25 ps at tt / ss / ff; the
+# ckrec comparator's delay 4-5 ps off the data clocks' before T3's fix)
+ZONE_TOL = 6e-12
 DATA_RC = 0.0              # (no filter on the data source: its 100 ohm adds ~0.3 ps)
 
 
@@ -109,15 +117,51 @@ def xings(t, v, th=0.0):
     return t[i] + (th - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i]), s[i + 1]
 
 
+def triggers(t_sel, edges):
+    """Index of the data edge that triggered each cksel change: the latest edge at least
+    TRIG_MIN before it (edges come >= 125 ps apart); -1 when there is none."""
+    return np.array([np.searchsorted(edges, tc - TRIG_MIN) - 1 for tc in t_sel], dtype=int)
+
+
 def latencies(t_sel, edges):
-    """Time from the data edge that triggered each cksel change to the change: the latest
-    edge at least 20 ps before it (edges come >= 125 ps apart)."""
-    out = []
-    for tc in t_sel:
-        k = np.searchsorted(edges, tc - 20e-12) - 1
-        if k >= 0:
-            out.append(tc - edges[k])
-    return np.array(out)
+    """Time from the data edge that triggered each cksel change to the change."""
+    k = triggers(t_sel, edges)
+    return np.array([tc - edges[j] for tc, j in zip(t_sel, k) if j >= 0])
+
+
+def edge_phases(t, ckd, edges):
+    """Phase of each data edge against the centre of the latches' clock (midpoint of the
+    crossings of ckp - ckn around it; positive = after the centre), and the centre's
+    polarity (True: ckp - ckn high there). NaN outside the clock's crossings."""
+    tck, _ = xings(t, ckd)
+    k = np.searchsorted(tck, edges)
+    ok = (k > 0) & (k < len(tck))
+    ph = np.full(len(edges), np.nan)
+    pos = np.zeros(len(edges), dtype=bool)
+    mid = 0.5 * (tck[k[ok] - 1] + tck[k[ok]])
+    ph[ok] = edges[ok] - mid
+    pos[ok] = np.interp(mid, t, ckd) > 0
+    return ph, pos
+
+
+def swap_zone(t, w, edges, tsel):
+    """For each cksel change: the phase of the edge that triggered it against the centre of
+    the latches' clock then selected (I before a change to Q, Q before a change to I) and
+    that centre's polarity; and, for every other edge after T0, the same for the edges that
+    held. An edge up to ZONE_TOL past the selected clock's crossing is read against the
+    centre before it (its phase + 125 ps), so the release zone is (31.25 - ZONE_TOL,
+    62.5 + ZONE_TOL) ps."""
+    e = edges[(edges > T0) & (edges < t[-1])]
+    ph, pos = edge_phases(t, w["v(ckd)"], e)
+    late = ph < -UI / 2 + ZONE_TOL
+    ph = np.where(late, ph + UI, ph)
+    pos = np.where(late, ~pos, pos)
+    vh = 0.5 * float(np.max(w["v(cksel)"]))
+    selq = np.interp(e, t, w["v(cksel)"]) > vh
+    trig = triggers(tsel, e)
+    sw = np.zeros(len(e), dtype=bool)
+    sw[trig[trig >= 0]] = True
+    return ph, pos, selq, sw
 
 
 def run_pull(rd, foff, name, pull_ns):
@@ -145,7 +189,7 @@ def pulses(t, v, tmin):
 def pulls(rd, pull_ns, pull_only):
     """The pull runs (+-4 %) and the frozen run: CPU seconds."""
     cpu = 0.0
-    gains, minp, minp_latch, lats, means = [], [], [], [], []
+    gains, minp, minp_latch, lats, means, zones = [], [], [], [], [], []
     icp = None
     for foff, tag in ((0.04, "p4"), (-0.04, "m4")):
         f, w, edges, c = run_pull(rd, foff, f"pull_{tag}", pull_ns)
@@ -174,6 +218,7 @@ def pulls(rd, pull_ns, pull_only):
         tsel = tsel[tsel > T0]
         spice.fig(f"toggles_{tag}", len(tsel))
         lats.extend(latencies(tsel, edges))
+        zones.append(swap_zone(t, w, edges, tsel))
         # phase of each counted data edge against the centre of the latches' clock (midpoint
         # of the crossings of ckp - ckn around it): its mean, for the detector's lock point
         tck, _ = xings(t, w["v(ckd)"])
@@ -198,6 +243,38 @@ def pulls(rd, pull_ns, pull_only):
         raise spice.Unmeasured("no cksel change in the pull runs: no latency")
     spice.fig("sel_latency_ps", float(np.max(lats)) * 1e12)
     spice.fig("sel_latency_mean_ps", float(np.mean(lats)) * 1e12)
+    # swaps against the release zone (design review T2, T4), both pull runs
+    ph, pos, selq, sw = (np.concatenate(x) for x in zip(*zones))
+    lo, hi = UI / 4 - ZONE_TOL, UI / 2 + ZONE_TOL
+    out = sw & ~((ph > lo) & (ph < hi))
+    spice.fig("zone_tol_ps", ZONE_TOL * 1e12)
+    spice.fig("swaps_counted", int(np.sum(sw)))
+    spice.fig("swaps_outside_zone", int(np.sum(out)))
+    for j in np.nonzero(out)[0]:
+        print(f"cps: swap outside the zone: {'Q' if selq[j] else 'I'} selected, edge at "
+              f"{ph[j] * 1e12:+.1f} ps from a {'high' if pos[j] else 'low'} centre",
+              file=sys.stderr)
+    # the boundaries for each selected clock and each polarity of its centre (the crossing
+    # ahead: ckrec falling after a high centre, rising after a low one; T3): the zone's
+    # lower edge lies between the latest holding edge below the earliest swap and that
+    # swap; its upper edge between the latest swap and the earliest holding edge after it
+    for q in (False, True):
+        for hp in (True, False):
+            m = (selq == q) & (pos == hp) & np.isfinite(ph)
+            s_ph, h_ph = ph[m & sw], ph[m & ~sw]
+            tag = f"{'q' if q else 'i'}_{'high' if hp else 'low'}"
+            if len(s_ph) == 0:
+                continue
+            a = s_ph.min()
+            below = h_ph[(h_ph < a) & (h_ph > 0)]
+            spice.fig(f"bnd_lo_{tag}_swap_ps", a * 1e12)
+            if len(below):
+                spice.fig(f"bnd_lo_{tag}_hold_ps", below.max() * 1e12)
+            b = s_ph.max()
+            above = h_ph[h_ph > b]
+            spice.fig(f"bnd_hi_{tag}_swap_ps", b * 1e12)
+            if len(above):
+                spice.fig(f"bnd_hi_{tag}_hold_ps", above.min() * 1e12)
     # the detector's gain and lock point from the two runs, as the pump sees them: mean
     # current = -K (mean phase - lock), K in uA/ps (phase > 0: data edge after the centre)
     (p1, i1), (p2, i2) = means

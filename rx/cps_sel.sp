@@ -116,6 +116,48 @@ NIA6 a2b ao2 vdd vdd pmos_lvt l=20n nfin=1
 NIA7 a2 a2b vss vss nmos_lvt l=20n nfin=1
 NIA8 a2 a2b vdd vdd pmos_lvt l=20n nfin=1
 
+* ---- SC: I + Q front stage, as SA: (ip, qp) against (in, qn), sup - sun = f(I + Q), high
+* while I + Q > 0 (the 135- and 315-degree crossings: the rule's boundary with Q selected).
+* Same sizes as SA for the same offset; ~2 fF more on each ring buffer output ----
+NU1 sun ip sus vss nmos_lvt l=20n nfin=40
+NU2 sun qp sus vss nmos_lvt l=20n nfin=40
+NU3 sup in sus vss nmos_lvt l=20n nfin=40
+NU4 sup qn sus vss nmos_lvt l=20n nfin=40
+NUT sus nr vss vss nmos_lvt l=20n nfin=16
+RUP vdd sup {2.0k*rscale}
+RUN vdd sun {2.0k*rscale}
+* RM2, RB2: the clk_mux and clk_buf replicas of RM and RB, same sizes, on I + Q
+NUM1 mun sup mus vss nmos_slvt l=20n nfin=24
+NUM2 mup sun mus vss nmos_slvt l=20n nfin=24
+NUMT mus nr vss vss nmos_lvt l=20n nfin=4
+RUMP vdd mup {6k*rscale}
+RUMN vdd mun {6k*rscale}
+NUB1 bun mup bus vss nmos_lvt l=20n nfin=16
+NUB2 bup mun bus vss nmos_lvt l=20n nfin=16
+NUBT bus nr vss vss nmos_lvt l=20n nfin=8
+RUBP vdd bup {3.8k*rscale}
+RUBN vdd bun {3.8k*rscale}
+* CU, CU2: as CA, CA2 (one comparator a polarity, rising outputs time the rule):
+* u1 = (I' + Q' > 0), u2 = (I' + Q' < 0); two minimum inverters each
+NCU1 cum bup cus vss nmos_lvt l=20n nfin=16
+NCU2 uo bun cus vss nmos_lvt l=20n nfin=16
+NCU3 cum cum vdd vdd pmos_lvt l=20n nfin=16
+NCU4 uo cum vdd vdd pmos_lvt l=20n nfin=16
+NCUT cus nr vss vss nmos_lvt l=20n nfin=4
+NCV1 cvm bun cvs vss nmos_lvt l=20n nfin=16
+NCV2 uo2 bup cvs vss nmos_lvt l=20n nfin=16
+NCV3 cvm cvm vdd vdd pmos_lvt l=20n nfin=16
+NCV4 uo2 cvm vdd vdd pmos_lvt l=20n nfin=16
+NCVT cvs nr vss vss nmos_lvt l=20n nfin=4
+NIU1 u1b uo vss vss nmos_lvt l=20n nfin=1
+NIU2 u1b uo vdd vdd pmos_lvt l=20n nfin=1
+NIU3 u1 u1b vss vss nmos_lvt l=20n nfin=1
+NIU4 u1 u1b vdd vdd pmos_lvt l=20n nfin=1
+NIU5 u2b uo2 vss vss nmos_lvt l=20n nfin=1
+NIU6 u2b uo2 vdd vdd pmos_lvt l=20n nfin=1
+NIU7 u2 u2b vss vss nmos_lvt l=20n nfin=1
+NIU8 u2 u2b vdd vdd pmos_lvt l=20n nfin=1
+
 * ---- SB: ckrec front stage: pair 20 fins (9.5 mV), 50 uA (tail 4 fins) into 6.8 kohm
 * (0.34 V a side); gain 3.5 at tt, 2.6 at ss ----
 NFB1 sbn rp sbs vss nmos_lvt l=20n nfin=20
@@ -248,8 +290,52 @@ NS317 rS3ab dr yb0 vss nmos_lvt l=20n nfin=1
 NS318 rS3ab drb yb0 vdd pmos_lvt l=20n nfin=1
 NS319 rS3bb df yb0 vss nmos_lvt l=20n nfin=1
 NS320 rS3bb dfb yb0 vdd pmos_lvt l=20n nfin=1
-* ---- the rule from the samples: xq = not(b0.y2 + yb0.y1) = b ? a2 : a1 = a XOR b, the
-* rule's cksel (b0 = not yb0). AOI22 with 2-fin stacks ----
+* u1, u2 as a1, a2: y3 = not u1(edge), y4 = not u2(edge)
+NS41 u1 drb rS4a vss nmos_lvt l=20n nfin=1
+NS42 u1 dr rS4a vdd pmos_lvt l=20n nfin=1
+NS43 rS4ab rS4a vss vss nmos_lvt l=20n nfin=1
+NS44 rS4ab rS4a vdd vdd pmos_lvt l=20n nfin=1
+NS45 rS4af rS4ab vss vss nmos_lvt l=20n nfin=1
+NS46 rS4af rS4ab vdd vdd pmos_lvt l=20n nfin=1
+NS47 rS4af dr rS4a vss nmos_lvt l=20n nfin=1
+NS48 rS4af drb rS4a vdd pmos_lvt l=20n nfin=1
+NS49 u1 dfb rS4b vss nmos_lvt l=20n nfin=1
+NS410 u1 df rS4b vdd pmos_lvt l=20n nfin=1
+NS411 rS4bb rS4b vss vss nmos_lvt l=20n nfin=1
+NS412 rS4bb rS4b vdd vdd pmos_lvt l=20n nfin=1
+NS413 rS4bf rS4bb vss vss nmos_lvt l=20n nfin=1
+NS414 rS4bf rS4bb vdd vdd pmos_lvt l=20n nfin=1
+NS415 rS4bf df rS4b vss nmos_lvt l=20n nfin=1
+NS416 rS4bf dfb rS4b vdd pmos_lvt l=20n nfin=1
+NS417 rS4ab dr y3 vss nmos_lvt l=20n nfin=1
+NS418 rS4ab drb y3 vdd pmos_lvt l=20n nfin=1
+NS419 rS4bb df y3 vss nmos_lvt l=20n nfin=1
+NS420 rS4bb dfb y3 vdd pmos_lvt l=20n nfin=1
+NS51 u2 drb rS5a vss nmos_lvt l=20n nfin=1
+NS52 u2 dr rS5a vdd pmos_lvt l=20n nfin=1
+NS53 rS5ab rS5a vss vss nmos_lvt l=20n nfin=1
+NS54 rS5ab rS5a vdd vdd pmos_lvt l=20n nfin=1
+NS55 rS5af rS5ab vss vss nmos_lvt l=20n nfin=1
+NS56 rS5af rS5ab vdd vdd pmos_lvt l=20n nfin=1
+NS57 rS5af dr rS5a vss nmos_lvt l=20n nfin=1
+NS58 rS5af drb rS5a vdd pmos_lvt l=20n nfin=1
+NS59 u2 dfb rS5b vss nmos_lvt l=20n nfin=1
+NS510 u2 df rS5b vdd pmos_lvt l=20n nfin=1
+NS511 rS5bb rS5b vss vss nmos_lvt l=20n nfin=1
+NS512 rS5bb rS5b vdd vdd pmos_lvt l=20n nfin=1
+NS513 rS5bf rS5bb vss vss nmos_lvt l=20n nfin=1
+NS514 rS5bf rS5bb vdd vdd pmos_lvt l=20n nfin=1
+NS515 rS5bf df rS5b vss nmos_lvt l=20n nfin=1
+NS516 rS5bf dfb rS5b vdd pmos_lvt l=20n nfin=1
+NS517 rS5ab dr y4 vss nmos_lvt l=20n nfin=1
+NS518 rS5ab drb y4 vdd pmos_lvt l=20n nfin=1
+NS519 rS5bb df y4 vss nmos_lvt l=20n nfin=1
+NS520 rS5bb dfb y4 vdd pmos_lvt l=20n nfin=1
+* ---- the rule from the samples (1 = release the selected clock, i.e. swap):
+*   I selected: release when (I' > Q') XOR (ckrec > 0):   xq = not(b0.y2 + yb0.y1)
+*   Q selected: release when (I' + Q' > 0) XOR (ckrec > 0): rq = not(b0.y4 + yb0.y3)
+* (b0 = not yb0; each clock is released only in the last 45 degrees before its own
+* crossing, on the late side). AOI22 with 2-fin stacks ----
 NX9 b0 yb0 vss vss nmos_lvt l=20n nfin=1
 NX10 b0 yb0 vdd vdd pmos_lvt l=20n nfin=1
 NX1 xq b0 xs1 vss nmos_lvt l=20n nfin=2
@@ -260,11 +346,35 @@ NX5 xp1 b0 vdd vdd pmos_lvt l=20n nfin=2
 NX6 xp1 y2 vdd vdd pmos_lvt l=20n nfin=2
 NX7 xq yb0 xp1 vdd pmos_lvt l=20n nfin=2
 NX8 xq y1 xp1 vdd pmos_lvt l=20n nfin=2
+NQ1 rq b0 qs1 vss nmos_lvt l=20n nfin=2
+NQ2 qs1 y4 vss vss nmos_lvt l=20n nfin=2
+NQ3 rq yb0 qs2 vss nmos_lvt l=20n nfin=2
+NQ4 qs2 y3 vss vss nmos_lvt l=20n nfin=2
+NQ5 qp1 b0 vdd vdd pmos_lvt l=20n nfin=2
+NQ6 qp1 y4 vdd vdd pmos_lvt l=20n nfin=2
+NQ7 rq yb0 qp1 vdd pmos_lvt l=20n nfin=2
+NQ8 rq y3 qp1 vdd pmos_lvt l=20n nfin=2
+* the next selection from the register's own output: nx = cksel ? not rq : xq, formed as
+* nxb = not(cksel.rqb + cselb.xq) (AOI22, 2-fin stacks) and a minimum inverter
+NQ9 rqb rq vss vss nmos_lvt l=20n nfin=1
+NQ10 rqb rq vdd vdd pmos_lvt l=20n nfin=1
+NQ11 cselb cksel vss vss nmos_lvt l=20n nfin=1
+NQ12 cselb cksel vdd vdd pmos_lvt l=20n nfin=1
+NN1 nxb cksel ns1 vss nmos_lvt l=20n nfin=2
+NN2 ns1 rqb vss vss nmos_lvt l=20n nfin=2
+NN3 nxb cselb ns2 vss nmos_lvt l=20n nfin=2
+NN4 ns2 xq vss vss nmos_lvt l=20n nfin=2
+NN5 np1 cksel vdd vdd pmos_lvt l=20n nfin=2
+NN6 np1 rqb vdd vdd pmos_lvt l=20n nfin=2
+NN7 nxb cselb np1 vdd pmos_lvt l=20n nfin=2
+NN8 nxb xq np1 vdd pmos_lvt l=20n nfin=2
+NN9 nx nxb vss vss nmos_lvt l=20n nfin=1
+NN10 nx nxb vdd vdd pmos_lvt l=20n nfin=1
 
-* ---- hold multiplexer: dd = cps_en ? xq : cksel (the select register reloads its own
+* ---- hold multiplexer: dd = cps_en ? nx : cksel (the select register reloads its own
 * output when off) ----
-NH1 xq cps_en dd vss nmos_lvt l=20n nfin=1
-NH2 xq enb dd vdd pmos_lvt l=20n nfin=1
+NH1 nx cps_en dd vss nmos_lvt l=20n nfin=1
+NH2 nx enb dd vdd pmos_lvt l=20n nfin=1
 NH3 cksel enb dd vss nmos_lvt l=20n nfin=1
 NH4 cksel cps_en dd vdd pmos_lvt l=20n nfin=1
 
@@ -407,4 +517,48 @@ Cw94 sfb vss {0.15f*wire}
 Cw95 sfbb vss {0.15f*wire}
 Cw96 sfbf vss {0.15f*wire}
 Cw97 y vss {0.15f*wire}
+Cw98 sun vss {0.15f*wire}
+Cw99 sus vss {0.15f*wire}
+Cw100 sup vss {0.15f*wire}
+Cw101 mun vss {0.15f*wire}
+Cw102 mus vss {0.15f*wire}
+Cw103 mup vss {0.15f*wire}
+Cw104 bun vss {0.15f*wire}
+Cw105 bus vss {0.15f*wire}
+Cw106 bup vss {0.15f*wire}
+Cw107 cum vss {0.15f*wire}
+Cw108 cus vss {0.15f*wire}
+Cw109 uo vss {0.15f*wire}
+Cw110 cvm vss {0.15f*wire}
+Cw111 cvs vss {0.15f*wire}
+Cw112 uo2 vss {0.15f*wire}
+Cw113 u1b vss {0.15f*wire}
+Cw114 u1 vss {0.15f*wire}
+Cw115 u2b vss {0.15f*wire}
+Cw116 u2 vss {0.15f*wire}
+Cw117 rS4a vss {0.15f*wire}
+Cw118 rS4ab vss {0.15f*wire}
+Cw119 rS4af vss {0.15f*wire}
+Cw120 rS4b vss {0.15f*wire}
+Cw121 rS4bb vss {0.15f*wire}
+Cw122 rS4bf vss {0.15f*wire}
+Cw123 y3 vss {0.15f*wire}
+Cw124 rS5a vss {0.15f*wire}
+Cw125 rS5ab vss {0.15f*wire}
+Cw126 rS5af vss {0.15f*wire}
+Cw127 rS5b vss {0.15f*wire}
+Cw128 rS5bb vss {0.15f*wire}
+Cw129 rS5bf vss {0.15f*wire}
+Cw130 y4 vss {0.15f*wire}
+Cw131 rq vss {0.15f*wire}
+Cw132 qs1 vss {0.15f*wire}
+Cw133 qs2 vss {0.15f*wire}
+Cw134 qp1 vss {0.15f*wire}
+Cw135 rqb vss {0.15f*wire}
+Cw136 cselb vss {0.15f*wire}
+Cw137 nxb vss {0.15f*wire}
+Cw138 ns1 vss {0.15f*wire}
+Cw139 ns2 vss {0.15f*wire}
+Cw140 np1 vss {0.15f*wire}
+Cw141 nx vss {0.15f*wire}
 .ends cps_sel
