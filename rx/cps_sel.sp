@@ -165,8 +165,8 @@ NFB2 sbp rn sbs vss nmos_lvt l=20n nfin=20
 NFBT sbs nr vss vss nmos_lvt l=20n nfin=4
 RSBP vdd sbp {6.8k*rscale}
 RSBN vdd sbn {6.8k*rscale}
-* CB: as CA; ro high while ckrec > 0; b = (ckrec > 0), bb = not b. b changes at ckrec's
-* zero crossings, 45 degrees from the rule's boundary, so one comparator is enough
+* CB: as CA; ro high while ckrec > 0; b = (ckrec > 0), bb = not b; ro rises fast at
+* ckrec's rising crossing
 NCB1 cbm sbp cbs vss nmos_lvt l=20n nfin=16
 NCB2 ro sbn cbs vss nmos_lvt l=20n nfin=16
 NCB3 cbm cbm vdd vdd pmos_lvt l=20n nfin=16
@@ -176,6 +176,17 @@ NIB1 bb ro vss vss nmos_lvt l=20n nfin=1
 NIB2 bb ro vdd vdd pmos_lvt l=20n nfin=1
 NIB3 b bb vss vss nmos_lvt l=20n nfin=1
 NIB4 b bb vdd vdd pmos_lvt l=20n nfin=1
+* CB2: as CB on the other polarity (T3): ro2 rises fast at ckrec's falling crossing,
+* kn = (ckrec < 0); so b's rise times one crossing and kn's rise the other, as a1/a2
+NCF1 cfm sbn cfs vss nmos_lvt l=20n nfin=16
+NCF2 ro2 sbp cfs vss nmos_lvt l=20n nfin=16
+NCF3 cfm cfm vdd vdd pmos_lvt l=20n nfin=16
+NCF4 ro2 cfm vdd vdd pmos_lvt l=20n nfin=16
+NCFT cfs nr vss vss nmos_lvt l=20n nfin=4
+NIB5 knb ro2 vss vss nmos_lvt l=20n nfin=1
+NIB6 knb ro2 vdd vdd pmos_lvt l=20n nfin=1
+NIB7 kn knb vss vss nmos_lvt l=20n nfin=1
+NIB8 kn knb vdd vdd pmos_lvt l=20n nfin=1
 
 * ---- SD: data front stage, as SB; 20 fins a side load the CTLE output (~1 fF; the
 * latches put 32 fins there) ----
@@ -290,6 +301,27 @@ NS317 rS3ab dr yb0 vss nmos_lvt l=20n nfin=1
 NS318 rS3ab drb yb0 vdd pmos_lvt l=20n nfin=1
 NS319 rS3bb df yb0 vss nmos_lvt l=20n nfin=1
 NS320 rS3bb dfb yb0 vdd pmos_lvt l=20n nfin=1
+* kn as b: ykn = not kn(edge)
+NS61 kn drb rS6a vss nmos_lvt l=20n nfin=1
+NS62 kn dr rS6a vdd pmos_lvt l=20n nfin=1
+NS63 rS6ab rS6a vss vss nmos_lvt l=20n nfin=1
+NS64 rS6ab rS6a vdd vdd pmos_lvt l=20n nfin=1
+NS65 rS6af rS6ab vss vss nmos_lvt l=20n nfin=1
+NS66 rS6af rS6ab vdd vdd pmos_lvt l=20n nfin=1
+NS67 rS6af dr rS6a vss nmos_lvt l=20n nfin=1
+NS68 rS6af drb rS6a vdd pmos_lvt l=20n nfin=1
+NS69 kn dfb rS6b vss nmos_lvt l=20n nfin=1
+NS610 kn df rS6b vdd pmos_lvt l=20n nfin=1
+NS611 rS6bb rS6b vss vss nmos_lvt l=20n nfin=1
+NS612 rS6bb rS6b vdd vdd pmos_lvt l=20n nfin=1
+NS613 rS6bf rS6bb vss vss nmos_lvt l=20n nfin=1
+NS614 rS6bf rS6bb vdd vdd pmos_lvt l=20n nfin=1
+NS615 rS6bf df rS6b vss nmos_lvt l=20n nfin=1
+NS616 rS6bf dfb rS6b vdd pmos_lvt l=20n nfin=1
+NS617 rS6ab dr ykn vss nmos_lvt l=20n nfin=1
+NS618 rS6ab drb ykn vdd pmos_lvt l=20n nfin=1
+NS619 rS6bb df ykn vss nmos_lvt l=20n nfin=1
+NS620 rS6bb dfb ykn vdd pmos_lvt l=20n nfin=1
 * u1, u2 as a1, a2: y3 = not u1(edge), y4 = not u2(edge)
 NS41 u1 drb rS4a vss nmos_lvt l=20n nfin=1
 NS42 u1 dr rS4a vdd pmos_lvt l=20n nfin=1
@@ -332,56 +364,137 @@ NS518 rS5ab drb y4 vdd pmos_lvt l=20n nfin=1
 NS519 rS5bb df y4 vss nmos_lvt l=20n nfin=1
 NS520 rS5bb dfb y4 vdd pmos_lvt l=20n nfin=1
 * ---- the rule from the samples (1 = release the selected clock, i.e. swap):
-*   I selected: release when (I' > Q') XOR (ckrec > 0):   xq = not(b0.y2 + yb0.y1)
-*   Q selected: release when (I' + Q' > 0) XOR (ckrec > 0): rq = not(b0.y4 + yb0.y3)
-* (b0 = not yb0; each clock is released only in the last 45 degrees before its own
-* crossing, on the late side). AOI22 with 2-fin stacks ----
+*   I selected: release when (I' > Q') XOR (ckrec > 0):   xq = not(b0.y2 + k0.y1)
+*   Q selected: release when (I' + Q' > 0) XOR (ckrec > 0): rq = not(b0.y4 + k0.y3)
+* (b0 = b(edge), k0 = kn(edge); each clock is released only in the last 45 degrees before
+* its own crossing, on the late side). Just after a crossing b0 and k0 can both be 1 (one
+* comparator's slow fall): xq = a1.a2 = 0 and rq = u1.u2 = 0 there (hold), which is the
+* rule's answer after either crossing. AOI22 with 2-fin stacks ----
+NX11 k0 ykn vss vss nmos_lvt l=20n nfin=1
+NX12 k0 ykn vdd vdd pmos_lvt l=20n nfin=1
 NX9 b0 yb0 vss vss nmos_lvt l=20n nfin=1
 NX10 b0 yb0 vdd vdd pmos_lvt l=20n nfin=1
 NX1 xq b0 xs1 vss nmos_lvt l=20n nfin=2
 NX2 xs1 y2 vss vss nmos_lvt l=20n nfin=2
-NX3 xq yb0 xs2 vss nmos_lvt l=20n nfin=2
+NX3 xq k0 xs2 vss nmos_lvt l=20n nfin=2
 NX4 xs2 y1 vss vss nmos_lvt l=20n nfin=2
 NX5 xp1 b0 vdd vdd pmos_lvt l=20n nfin=2
 NX6 xp1 y2 vdd vdd pmos_lvt l=20n nfin=2
-NX7 xq yb0 xp1 vdd pmos_lvt l=20n nfin=2
+NX7 xq k0 xp1 vdd pmos_lvt l=20n nfin=2
 NX8 xq y1 xp1 vdd pmos_lvt l=20n nfin=2
 NQ1 rq b0 qs1 vss nmos_lvt l=20n nfin=2
 NQ2 qs1 y4 vss vss nmos_lvt l=20n nfin=2
-NQ3 rq yb0 qs2 vss nmos_lvt l=20n nfin=2
+NQ3 rq k0 qs2 vss nmos_lvt l=20n nfin=2
 NQ4 qs2 y3 vss vss nmos_lvt l=20n nfin=2
 NQ5 qp1 b0 vdd vdd pmos_lvt l=20n nfin=2
 NQ6 qp1 y4 vdd vdd pmos_lvt l=20n nfin=2
-NQ7 rq yb0 qp1 vdd pmos_lvt l=20n nfin=2
+NQ7 rq k0 qp1 vdd pmos_lvt l=20n nfin=2
 NQ8 rq y3 qp1 vdd pmos_lvt l=20n nfin=2
-* the next selection from the register's own output: nx = cksel ? not rq : xq, formed as
-* nxb = not(cksel.rqb + cselb.xq) (AOI22, 2-fin stacks) and a minimum inverter
-NQ9 rqb rq vss vss nmos_lvt l=20n nfin=1
-NQ10 rqb rq vdd vdd pmos_lvt l=20n nfin=1
+* ---- which clock ckrec follows (design failure of the new rule's first build: clk_mux
+* swaps up to 155 ps after cksel, so a rule on the register's own output read ckrec's sign
+* from the clock still on ckrec). At I's crossings (0, 180 degrees) I - Q and I + Q differ
+* in sign, at Q's (90, 270) they agree: qx = (I' > Q') xnor (I' + Q' > 0) taken at each
+* crossing of ckrec (a double-edge flip-flop on b, 31 ps from the comparisons' own
+* boundaries) gives ye = 1 while ckrec follows I. AOI22 (2-fin stacks) and minimum gates ----
+NW1 qx a1 ws1 vss nmos_lvt l=20n nfin=2
+NW2 ws1 u2 vss vss nmos_lvt l=20n nfin=2
+NW3 qx a2 ws2 vss nmos_lvt l=20n nfin=2
+NW4 ws2 u1 vss vss nmos_lvt l=20n nfin=2
+NW5 wp1 a1 vdd vdd pmos_lvt l=20n nfin=2
+NW6 wp1 u2 vdd vdd pmos_lvt l=20n nfin=2
+NW7 qx a2 wp1 vdd pmos_lvt l=20n nfin=2
+NW8 qx u1 wp1 vdd pmos_lvt l=20n nfin=2
+NS71 qx bb rS7a vss nmos_lvt l=20n nfin=1
+NS72 qx b rS7a vdd pmos_lvt l=20n nfin=1
+NS73 rS7ab rS7a vss vss nmos_lvt l=20n nfin=1
+NS74 rS7ab rS7a vdd vdd pmos_lvt l=20n nfin=1
+NS75 rS7af rS7ab vss vss nmos_lvt l=20n nfin=1
+NS76 rS7af rS7ab vdd vdd pmos_lvt l=20n nfin=1
+NS77 rS7af b rS7a vss nmos_lvt l=20n nfin=1
+NS78 rS7af bb rS7a vdd pmos_lvt l=20n nfin=1
+NS79 qx b rS7b vss nmos_lvt l=20n nfin=1
+NS710 qx bb rS7b vdd pmos_lvt l=20n nfin=1
+NS711 rS7bb rS7b vss vss nmos_lvt l=20n nfin=1
+NS712 rS7bb rS7b vdd vdd pmos_lvt l=20n nfin=1
+NS713 rS7bf rS7bb vss vss nmos_lvt l=20n nfin=1
+NS714 rS7bf rS7bb vdd vdd pmos_lvt l=20n nfin=1
+NS715 rS7bf bb rS7b vss nmos_lvt l=20n nfin=1
+NS716 rS7bf b rS7b vdd pmos_lvt l=20n nfin=1
+NS717 rS7ab b ye vss nmos_lvt l=20n nfin=1
+NS718 rS7ab bb ye vdd pmos_lvt l=20n nfin=1
+NS719 rS7bb bb ye vss nmos_lvt l=20n nfin=1
+NS720 rS7bb b ye vdd pmos_lvt l=20n nfin=1
+* ye taken at the data edges like a1: ys = not ye(edge) = 1 while ckrec followed Q
+NS81 ye drb rS8a vss nmos_lvt l=20n nfin=1
+NS82 ye dr rS8a vdd pmos_lvt l=20n nfin=1
+NS83 rS8ab rS8a vss vss nmos_lvt l=20n nfin=1
+NS84 rS8ab rS8a vdd vdd pmos_lvt l=20n nfin=1
+NS85 rS8af rS8ab vss vss nmos_lvt l=20n nfin=1
+NS86 rS8af rS8ab vdd vdd pmos_lvt l=20n nfin=1
+NS87 rS8af dr rS8a vss nmos_lvt l=20n nfin=1
+NS88 rS8af drb rS8a vdd pmos_lvt l=20n nfin=1
+NS89 ye dfb rS8b vss nmos_lvt l=20n nfin=1
+NS810 ye df rS8b vdd pmos_lvt l=20n nfin=1
+NS811 rS8bb rS8b vss vss nmos_lvt l=20n nfin=1
+NS812 rS8bb rS8b vdd vdd pmos_lvt l=20n nfin=1
+NS813 rS8bf rS8bb vss vss nmos_lvt l=20n nfin=1
+NS814 rS8bf rS8bb vdd vdd pmos_lvt l=20n nfin=1
+NS815 rS8bf df rS8b vss nmos_lvt l=20n nfin=1
+NS816 rS8bf dfb rS8b vdd pmos_lvt l=20n nfin=1
+NS817 rS8ab dr ys vss nmos_lvt l=20n nfin=1
+NS818 rS8ab drb ys vdd pmos_lvt l=20n nfin=1
+NS819 rS8bb df ys vss nmos_lvt l=20n nfin=1
+NS820 rS8bb dfb ys vdd pmos_lvt l=20n nfin=1
+NE3 ysb ys vss vss nmos_lvt l=20n nfin=1
+NE4 ysb ys vdd vdd pmos_lvt l=20n nfin=1
+* ---- next selection. The rule runs on the clock that ckrec followed (ys), and it may
+* change cksel only while cksel agrees with it (a swap not yet on ckrec is left to land):
+*   rb = not(ys.rq + ysb.xq)                   (not: the clock in effect is released)
+*   eqb = ys xor cksel = not(ys.cksel + ysb.cselb)
+*   t = not(rb + eqb + enb)                    (swap now; 0 while cps_en is low)
+*   dd = cksel xor t = not(cksel.t + cselb.tb) (static, no pass gate on dd: T4)
+* AOI22 and NOR3 with 2-fin stacks (NOR3's PMOS 3 fins) ----
 NQ11 cselb cksel vss vss nmos_lvt l=20n nfin=1
 NQ12 cselb cksel vdd vdd pmos_lvt l=20n nfin=1
-NN1 nxb cksel ns1 vss nmos_lvt l=20n nfin=2
-NN2 ns1 rqb vss vss nmos_lvt l=20n nfin=2
-NN3 nxb cselb ns2 vss nmos_lvt l=20n nfin=2
+NN1 rb ys ns1 vss nmos_lvt l=20n nfin=2
+NN2 ns1 rq vss vss nmos_lvt l=20n nfin=2
+NN3 rb ysb ns2 vss nmos_lvt l=20n nfin=2
 NN4 ns2 xq vss vss nmos_lvt l=20n nfin=2
-NN5 np1 cksel vdd vdd pmos_lvt l=20n nfin=2
-NN6 np1 rqb vdd vdd pmos_lvt l=20n nfin=2
-NN7 nxb cselb np1 vdd pmos_lvt l=20n nfin=2
-NN8 nxb xq np1 vdd pmos_lvt l=20n nfin=2
-NN9 nx nxb vss vss nmos_lvt l=20n nfin=1
-NN10 nx nxb vdd vdd pmos_lvt l=20n nfin=1
+NN5 np1 ys vdd vdd pmos_lvt l=20n nfin=2
+NN6 np1 rq vdd vdd pmos_lvt l=20n nfin=2
+NN7 rb ysb np1 vdd pmos_lvt l=20n nfin=2
+NN8 rb xq np1 vdd pmos_lvt l=20n nfin=2
+NG1 eqb ys gs1 vss nmos_lvt l=20n nfin=2
+NG2 gs1 cksel vss vss nmos_lvt l=20n nfin=2
+NG3 eqb ysb gs2 vss nmos_lvt l=20n nfin=2
+NG4 gs2 cselb vss vss nmos_lvt l=20n nfin=2
+NG5 gp1 ys vdd vdd pmos_lvt l=20n nfin=2
+NG6 gp1 cksel vdd vdd pmos_lvt l=20n nfin=2
+NG7 eqb ysb gp1 vdd pmos_lvt l=20n nfin=2
+NG8 eqb cselb gp1 vdd pmos_lvt l=20n nfin=2
+NT1 t rb vss vss nmos_lvt l=20n nfin=1
+NT2 t eqb vss vss nmos_lvt l=20n nfin=1
+NT3 t enb vss vss nmos_lvt l=20n nfin=1
+NT4 tp1 rb vdd vdd pmos_lvt l=20n nfin=3
+NT5 tp2 eqb tp1 vdd pmos_lvt l=20n nfin=3
+NT6 t enb tp2 vdd pmos_lvt l=20n nfin=3
+NT7 tb t vss vss nmos_lvt l=20n nfin=1
+NT8 tb t vdd vdd pmos_lvt l=20n nfin=1
+NH1 dd cksel hs1 vss nmos_lvt l=20n nfin=2
+NH2 hs1 t vss vss nmos_lvt l=20n nfin=2
+NH3 dd cselb hs2 vss nmos_lvt l=20n nfin=2
+NH4 hs2 tb vss vss nmos_lvt l=20n nfin=2
+NH5 hp1 cksel vdd vdd pmos_lvt l=20n nfin=2
+NH6 hp1 t vdd vdd pmos_lvt l=20n nfin=2
+NH7 dd cselb hp1 vdd pmos_lvt l=20n nfin=2
+NH8 dd tb hp1 vdd pmos_lvt l=20n nfin=2
 
-* ---- hold multiplexer: dd = cps_en ? nx : cksel (the select register reloads its own
-* output when off) ----
-NH1 nx cps_en dd vss nmos_lvt l=20n nfin=1
-NH2 nx enb dd vdd pmos_lvt l=20n nfin=1
-NH3 cksel enb dd vss nmos_lvt l=20n nfin=1
-NH4 cksel cps_en dd vdd pmos_lvt l=20n nfin=1
-
-* ---- select register: a third double-edge flip-flop on the rising-data clock delayed by
-* six minimum inverters (~35 ps: xq settles ~15 ps after dr or df; the next data edge
-* comes 125 ps later), so cksel changes once per decision. It loads on both edges of dr;
-* dr's rise follows rising data edges, its (slower) fall follows falling ones ----
+* ---- select register: a double-edge flip-flop on the rising-data clock delayed by fourteen
+* minimum inverters (T4): the rule settles ~60-80 ps after the data edge and its inputs
+* change again only after the next edge (>= 125 ps) and the data clocks' delay (~26 ps),
+* so the register loads inside that window, once per decision, glitch-free. It loads on
+* both edges of dr; dr's rise follows rising data edges, its (slower) fall follows falling
+* ones ----
 NC1 c1 dr vss vss nmos_lvt l=20n nfin=1
 NC2 c1 dr vdd vdd pmos_lvt l=20n nfin=1
 NC3 c2 c1 vss vss nmos_lvt l=20n nfin=1
@@ -394,28 +507,44 @@ NC9 c5 c4 vss vss nmos_lvt l=20n nfin=1
 NC10 c5 c4 vdd vdd pmos_lvt l=20n nfin=1
 NC11 c6 c5 vss vss nmos_lvt l=20n nfin=1
 NC12 c6 c5 vdd vdd pmos_lvt l=20n nfin=1
-NSF1 dd c5 sfa vss nmos_lvt l=20n nfin=1
-NSF2 dd c6 sfa vdd pmos_lvt l=20n nfin=1
+NC13 c7 c6 vss vss nmos_lvt l=20n nfin=1
+NC14 c7 c6 vdd vdd pmos_lvt l=20n nfin=1
+NC15 c8 c7 vss vss nmos_lvt l=20n nfin=1
+NC16 c8 c7 vdd vdd pmos_lvt l=20n nfin=1
+NC17 c9 c8 vss vss nmos_lvt l=20n nfin=1
+NC18 c9 c8 vdd vdd pmos_lvt l=20n nfin=1
+NC19 c10 c9 vss vss nmos_lvt l=20n nfin=1
+NC20 c10 c9 vdd vdd pmos_lvt l=20n nfin=1
+NC21 c11 c10 vss vss nmos_lvt l=20n nfin=1
+NC22 c11 c10 vdd vdd pmos_lvt l=20n nfin=1
+NC23 c12 c11 vss vss nmos_lvt l=20n nfin=1
+NC24 c12 c11 vdd vdd pmos_lvt l=20n nfin=1
+NC25 c13 c12 vss vss nmos_lvt l=20n nfin=1
+NC26 c13 c12 vdd vdd pmos_lvt l=20n nfin=1
+NC27 c14 c13 vss vss nmos_lvt l=20n nfin=1
+NC28 c14 c13 vdd vdd pmos_lvt l=20n nfin=1
+NSF1 dd c13 sfa vss nmos_lvt l=20n nfin=1
+NSF2 dd c14 sfa vdd pmos_lvt l=20n nfin=1
 NSF3 sfab sfa vss vss nmos_lvt l=20n nfin=1
 NSF4 sfab sfa vdd vdd pmos_lvt l=20n nfin=1
 NSF5 sfaf sfab vss vss nmos_lvt l=20n nfin=1
 NSF6 sfaf sfab vdd vdd pmos_lvt l=20n nfin=1
-NSF7 sfaf c6 sfa vss nmos_lvt l=20n nfin=1
-NSF8 sfaf c5 sfa vdd pmos_lvt l=20n nfin=1
-NSF9 dd c6 sfb vss nmos_lvt l=20n nfin=1
-NSF10 dd c5 sfb vdd pmos_lvt l=20n nfin=1
+NSF7 sfaf c14 sfa vss nmos_lvt l=20n nfin=1
+NSF8 sfaf c13 sfa vdd pmos_lvt l=20n nfin=1
+NSF9 dd c14 sfb vss nmos_lvt l=20n nfin=1
+NSF10 dd c13 sfb vdd pmos_lvt l=20n nfin=1
 NSF11 sfbb sfb vss vss nmos_lvt l=20n nfin=1
 NSF12 sfbb sfb vdd vdd pmos_lvt l=20n nfin=1
 NSF13 sfbf sfbb vss vss nmos_lvt l=20n nfin=1
 NSF14 sfbf sfbb vdd vdd pmos_lvt l=20n nfin=1
-NSF15 sfbf c5 sfb vss nmos_lvt l=20n nfin=1
-NSF16 sfbf c6 sfb vdd pmos_lvt l=20n nfin=1
-NSF17 sfab c6 y vss nmos_lvt l=20n nfin=1
-NSF18 sfab c5 y vdd pmos_lvt l=20n nfin=1
-NSF19 sfbb c5 y vss nmos_lvt l=20n nfin=1
-NSF20 sfbb c6 y vdd pmos_lvt l=20n nfin=1
+NSF15 sfbf c13 sfb vss nmos_lvt l=20n nfin=1
+NSF16 sfbf c14 sfb vdd pmos_lvt l=20n nfin=1
+NSF17 sfab c14 y vss nmos_lvt l=20n nfin=1
+NSF18 sfab c13 y vdd pmos_lvt l=20n nfin=1
+NSF19 sfbb c13 y vss nmos_lvt l=20n nfin=1
+NSF20 sfbb c14 y vdd pmos_lvt l=20n nfin=1
 * output driver: y = not dd(edge), cksel = not y = dd(edge); nfin 2/2 for the mux's two TG
-* gates, the hold gate and the lane's wire
+* gates, the rule's gates and the lane's wire
 NO1 cksel y vss vss nmos_lvt l=20n nfin=2
 NO2 cksel y vdd vdd pmos_lvt l=20n nfin=2
 
@@ -554,11 +683,60 @@ Cw131 rq vss {0.15f*wire}
 Cw132 qs1 vss {0.15f*wire}
 Cw133 qs2 vss {0.15f*wire}
 Cw134 qp1 vss {0.15f*wire}
-Cw135 rqb vss {0.15f*wire}
-Cw136 cselb vss {0.15f*wire}
-Cw137 nxb vss {0.15f*wire}
-Cw138 ns1 vss {0.15f*wire}
-Cw139 ns2 vss {0.15f*wire}
-Cw140 np1 vss {0.15f*wire}
-Cw141 nx vss {0.15f*wire}
+Cw135 cselb vss {0.15f*wire}
+Cw136 ns1 vss {0.15f*wire}
+Cw137 ns2 vss {0.15f*wire}
+Cw138 np1 vss {0.15f*wire}
+Cw139 cfm vss {0.15f*wire}
+Cw140 cfs vss {0.15f*wire}
+Cw141 ro2 vss {0.15f*wire}
+Cw142 knb vss {0.15f*wire}
+Cw143 kn vss {0.15f*wire}
+Cw144 rS6a vss {0.15f*wire}
+Cw145 rS6ab vss {0.15f*wire}
+Cw146 rS6af vss {0.15f*wire}
+Cw147 rS6b vss {0.15f*wire}
+Cw148 rS6bb vss {0.15f*wire}
+Cw149 rS6bf vss {0.15f*wire}
+Cw150 ykn vss {0.15f*wire}
+Cw151 k0 vss {0.15f*wire}
+Cw152 hs1 vss {0.15f*wire}
+Cw153 hs2 vss {0.15f*wire}
+Cw154 hp1 vss {0.15f*wire}
+Cw155 c7 vss {0.15f*wire}
+Cw156 c8 vss {0.15f*wire}
+Cw157 c9 vss {0.15f*wire}
+Cw158 c10 vss {0.15f*wire}
+Cw159 c11 vss {0.15f*wire}
+Cw160 c12 vss {0.15f*wire}
+Cw161 qx vss {0.15f*wire}
+Cw162 ws1 vss {0.15f*wire}
+Cw163 ws2 vss {0.15f*wire}
+Cw164 wp1 vss {0.15f*wire}
+Cw165 rS7a vss {0.15f*wire}
+Cw166 rS7ab vss {0.15f*wire}
+Cw167 rS7af vss {0.15f*wire}
+Cw168 rS7b vss {0.15f*wire}
+Cw169 rS7bb vss {0.15f*wire}
+Cw170 rS7bf vss {0.15f*wire}
+Cw171 ye vss {0.15f*wire}
+Cw172 rS8a vss {0.15f*wire}
+Cw173 rS8ab vss {0.15f*wire}
+Cw174 rS8af vss {0.15f*wire}
+Cw175 rS8b vss {0.15f*wire}
+Cw176 rS8bb vss {0.15f*wire}
+Cw177 rS8bf vss {0.15f*wire}
+Cw178 ys vss {0.15f*wire}
+Cw179 ysb vss {0.15f*wire}
+Cw180 rb vss {0.15f*wire}
+Cw181 eqb vss {0.15f*wire}
+Cw182 gs1 vss {0.15f*wire}
+Cw183 gs2 vss {0.15f*wire}
+Cw184 gp1 vss {0.15f*wire}
+Cw185 t vss {0.15f*wire}
+Cw186 tp1 vss {0.15f*wire}
+Cw187 tp2 vss {0.15f*wire}
+Cw188 tb vss {0.15f*wire}
+Cw189 c13 vss {0.15f*wire}
+Cw190 c14 vss {0.15f*wire}
 .ends cps_sel
