@@ -66,7 +66,7 @@ TMAX = "2p"                # largest time step. 4 ps stopped at 5.4 ps with "Tim
 # Data edges sit 0.37 ps off the 0.5 ps grid of the runs' time points: with every PWL
 # breakpoint on that grid, ngspice stopped at 15.875 ns with "Timestep too small" (tt, ss).
 GRID_OFF = 0.37e-12
-TRIG_MIN = 45e-12          # the selector's rule settles >= 50 ps after its data edge (design
+TRIG_MIN = 55e-12          # the selector's rule settles >= 50 ps after its data edge (design
                            # review T4), so no edge nearer a cksel change than this triggered it
 # Release zone of the rule (design review T2): the last 45 degrees before the selected
 # clock's crossing on the late side, (+31.25, +62.5) ps against its centre as the latches'
@@ -74,6 +74,8 @@ TRIG_MIN = 45e-12          # the selector's rule settles >= 50 ps after its data
 # (selector_timing: the I' = Q' boundary within 3.3 ps of +-31.25 ps at tt / ss / ff; the
 # ckrec comparator's delay 4-5 ps off the data clocks' before T3's fix)
 ZONE_TOL = 6e-12
+SWAP_BUSY = 3 * UI         # after a cksel change: clk_mux's latency (<= 155 ps) and a
+                           # crossing of ckrec before the rule acts again
 DATA_RC = 0.0              # (no filter on the data source: its 100 ohm adds ~0.3 ps)
 
 
@@ -161,7 +163,11 @@ def swap_zone(t, w, edges, tsel):
     trig = triggers(tsel, e)
     sw = np.zeros(len(e), dtype=bool)
     sw[trig[trig >= 0]] = True
-    return ph, pos, selq, sw
+    # edges the selector leaves alone while a swap is on its way (cksel changed, ckrec not
+    # yet moved: up to clk_mux's latency and one crossing of ckrec): not held by the rule
+    k = np.searchsorted(tsel, e) - 1
+    busy = (k >= 0) & (e - tsel[np.maximum(k, 0)] < SWAP_BUSY)
+    return ph, pos, selq, sw, busy
 
 
 def run_pull(rd, foff, name, pull_ns):
@@ -205,6 +211,12 @@ def pulls(rd, pull_ns, pull_only):
         g = (-ip if foff > 0 else ip) / icp
         spice.fig(f"fd_gain_{tag}", g)
         spice.fig(f"ipump_ua_{tag}", ip)
+        # the bleed (cps_bleed, selection on) alone, out of vctrl; i(VCT) already nets it
+        ib = f.get("ibleed_ua")
+        if ib is None:
+            raise spice.Unmeasured(f"pull_{tag}: the bleed's current not measured")
+        spice.fig(f"ibleed_ua_{tag}", ib)
+        spice.fig(f"ibleed_icp_{tag}", ib / icp)
         gains.append(g)
         t = w["time"]
         mp = pulses(t, w["v(mxd)"], T0)
@@ -244,7 +256,7 @@ def pulls(rd, pull_ns, pull_only):
     spice.fig("sel_latency_ps", float(np.max(lats)) * 1e12)
     spice.fig("sel_latency_mean_ps", float(np.mean(lats)) * 1e12)
     # swaps against the release zone (design review T2, T4), both pull runs
-    ph, pos, selq, sw = (np.concatenate(x) for x in zip(*zones))
+    ph, pos, selq, sw, busy = (np.concatenate(x) for x in zip(*zones))
     lo, hi = UI / 4 - ZONE_TOL, UI / 2 + ZONE_TOL
     out = sw & ~((ph > lo) & (ph < hi))
     spice.fig("zone_tol_ps", ZONE_TOL * 1e12)
@@ -258,10 +270,11 @@ def pulls(rd, pull_ns, pull_only):
     # ahead: ckrec falling after a high centre, rising after a low one; T3): the zone's
     # lower edge lies between the latest holding edge below the earliest swap and that
     # swap; its upper edge between the latest swap and the earliest holding edge after it
+    # (edges within SWAP_BUSY of a cksel change are not counted as holding)
     for q in (False, True):
         for hp in (True, False):
             m = (selq == q) & (pos == hp) & np.isfinite(ph)
-            s_ph, h_ph = ph[m & sw], ph[m & ~sw]
+            s_ph, h_ph = ph[m & sw], ph[m & ~sw & ~busy]
             tag = f"{'q' if q else 'i'}_{'high' if hp else 'low'}"
             if len(s_ph) == 0:
                 continue

@@ -1,48 +1,17 @@
-* cps_sel: clock phase selector (Jalali et al., CICC 2013, Section II and Fig. 3).
-* On every data edge (both directions) it takes sign(I' - Q') and sign(ckrec) and loads
-*   cksel = (I' > Q') XOR (ckrec > 0)      (cksel = 0 selects I, 1 selects Q)
-* i.e. with ckrec positive at the edge it picks the higher of I and Q, with ckrec negative
-* the lower. (The paper writes an XNOR because its mux takes CKI on select = 1.)
-* I' and Q' are I and Q as the latches' clock carries them, after clk_mux and clk_buf
-* (design review L2: compared before them, the swap boundary sat 10-11 ps off). The
-* comparison therefore passes a replica of that path (a mux stage and a clock-buffer
-* stage), so the rule's boundary, I' = Q' (45 degrees = 31.25 ps from the clock's peak at
-* 4 GHz), sits on the latches' clock at every corner. The replica follows the comparison,
-* not the clocks: a limiting CML path flattens I and Q at 45 degrees, where they must be
-* compared, so a front stage first forms I - Q (a square wave with its edges at the
-* I = Q instants) and that square wave runs through the replica.
-*
-* Form (all tails on one reference of bias_gen's density, 12.5 uA a fin):
-*   SA: I - Q front stage (four inputs) -> RM: clk_mux replica -> RB: clk_buf replica
-*       -> comparators CA, CA2 (CMOS) -> a1 = (I' > Q'), a2 = (I' < Q')
-*   SB: ckrec front stage (rp/rn: after clk_buf, like the latches' clock) -> CB -> b
-*   SD: data front stage -> comparators CD, CD2 -> the data clocks dr, df
-*   three double-edge flip-flops on the data clocks take a1, a2 and b; the rule (AOI22) on
-*   the samples; a hold multiplexer; a fourth double-edge flip-flop on the data clock
-*   delayed ~35 ps (the select register), so cksel changes once per decision, glitch-free.
-* A mirror comparator is ~10 ps slower on its output's fall than on its rise, so each
-* polarity has its own comparator and only rising outputs time the rule (a2 rises at the
-* 45-degree crossing, a1 at the 225-degree one; dr rises at rising data, df at falling).
-* The data clocks pass the same cells as a1 and a2 (comparator, minimum inverter, two more
-* inverters), so the sampling point tracks them over the corners. Measured (selector_timing,
-* data edge against the centre of the latches' clock; the rule's ideal is +-31.25 ps):
-* I -> Q at +32.0 / +34.5 / +30.7 ps, Q -> I at -31.0 / -28.5 / -32.4 ps (tt / ss / ff).
-* Mismatch (L1; sigma = 30 mV / sqrt(nfin) a device, resistors ideal; input-referred,
-* with the gains measured at tt: SA 1.65 per volt of I - Q, RM 2.7, RB 2.0, SB/SD 3.3):
-*   SA 4 x 40 fins: 2 x 4.7 = 9.5 mV; RM pair 2 x 24 fins slvt: 8.7 mV / 1.65 = 5.3;
-*   RB pair 2 x 16: 10.6 / 4.5 = 2.4; CA pair and mirror 16 fins (<= 15 mV) / 9: 1.7;
-*   in all 11.3 mV per volt of I - Q.
-*   SB, SD pair 2 x 16 fins: 10.6 mV; CB, CD (<= 15 mV) / 3.3: 4.5; in all 11.5 mV.
-* cps_en = 0: the reference is cut and its line grounded, so every tail is off (leakage
-* only); the data comparators' outputs are parked high, so the data clocks stand still,
-* and the select register reloads its own output: cksel is frozen at its last value.
-* Current while enabled (selector_timing): 0.66 mA at tt, 0.50 at ss, 0.87 at ff; leakage off.
+* cps_sel: clock phase selector (Jalali et al., CICC 2013, Section II and Fig. 3) with the
+* release rule of design review T2: on each data edge the selected clock is released only
+* when the edge lies in the last 45 degrees before that clock's crossing on the late side
+* (+31.25..+62.5 ps from its centre), and held everywhere else. With a = (I' > Q'),
+* c = (I' + Q' > 0), k = (ckrec > 0): I selected -> swap on a xor k; Q selected -> swap on
+* c xor k. I', Q': I and Q as the latches' clock carries them (each comparison passes a
+* replica of clk_mux and clk_buf). cksel = 0 selects I. cps_en = 0: every tail off
+* (leakage only), the data clocks stand still and cksel is frozen.
 * Ports: datap datan (CML data, common mode ~vdd-0.15 V, 50..300 mV), ip in qp qn (CML
 * I and Q from the ring's buffers), rp rn (CML ckrec after clk_buf), cps_en (CMOS),
 * cksel (CMOS out), vdd vss.
 .subckt cps_sel datap datan ip in qp qn rp rn cps_en cksel vdd vss
 
-* ---- enable (minimum inverter: enb drives the reference switches and the hold gates) ----
+* ---- enable (minimum inverter: enb drives the reference switches and the rule's enable) ----
 NE1 enb cps_en vss vss nmos_lvt l=20n nfin=1
 NE2 enb cps_en vdd vdd pmos_lvt l=20n nfin=1
 
@@ -56,6 +25,14 @@ NRO nr enb vss vss nmos_lvt l=20n nfin=1
 * 30 fF: the line stays within a few mV while the tails' drains kick it at 4 GHz
 CR nr vss {30f*cscale}
 
+* Mismatch of the comparisons (design review L1; sigma = 30 mV / sqrt(nfin) a device,
+* resistors ideal; input-referred with the gains measured at tt: SA 1.65 per volt of I - Q,
+* RM 2.7, RB 2.0, SB/SD 3.3):
+*   SA 4 x 40 fins: 2 x 4.7 = 9.5 mV; RM pair 2 x 24 fins slvt: 8.7 mV / 1.65 = 5.3;
+*   RB pair 2 x 16: 10.6 / 4.5 = 2.4; CA pair and mirror 16 fins (<= 15 mV) / 9: 1.7;
+*   in all 11.3 mV per volt of I - Q. SC, RM2, RB2 and CU, CU2 repeat these devices,
+*   loads and currents on I + Q: 11.3 mV per volt of I + Q.
+*   SB, SD pair 2 x 20 fins: 9.5 mV; CB, CB2, CD, CD2 (<= 15 mV) / 3.3: 4.5; in all 10.5 mV.
 * ---- SA: I - Q front stage: (ip, qn) against (in, qp) on one tail, sap - san = f(I - Q),
 * high while I > Q. 40 fins a device for the offset (above; ~2 fF on each ring buffer
 * output); 200 uA (tail 16 fins) into 2 kohm: 0.4 V a side, so its gain (2.0 at tt, 1.5
@@ -117,8 +94,8 @@ NIA7 a2 a2b vss vss nmos_lvt l=20n nfin=1
 NIA8 a2 a2b vdd vdd pmos_lvt l=20n nfin=1
 
 * ---- SC: I + Q front stage, as SA: (ip, qp) against (in, qn), sup - sun = f(I + Q), high
-* while I + Q > 0 (the 135- and 315-degree crossings: the rule's boundary with Q selected).
-* Same sizes as SA for the same offset; ~2 fF more on each ring buffer output ----
+* while I + Q > 0 (its zeros lie 45 degrees after Q's centres: the rule's boundary with Q
+* selected). Same sizes as SA for the same offset; ~2 fF more on each ring buffer output ----
 NU1 sun ip sus vss nmos_lvt l=20n nfin=40
 NU2 sun qp sus vss nmos_lvt l=20n nfin=40
 NU3 sup in sus vss nmos_lvt l=20n nfin=40
@@ -218,8 +195,8 @@ RDO2 vdd do2 {300k*rscale}
 * drb, dfb their complements; the registers close as dr rises and drb falls. A minimum
 * inverter as in the a paths (NIA1/2, NIA5/6), then the drivers: the registers close one
 * to two inverters after a1b/a2b settle for an edge on the boundary (their setup), and
-* the same cells time both paths over the corners (selector_timing). nfin 2/2: each driver
-* carries the gates of three registers and the select register's delay line
+* the same cells time both paths over the corners. nfin 2/2: each driver carries the
+* gates of seven registers and the select register's delay line
 ND1 dri do vss vss nmos_lvt l=20n nfin=1
 ND2 dri do vdd vdd pmos_lvt l=20n nfin=1
 ND3 dr dri vss vss nmos_lvt l=20n nfin=2
@@ -234,7 +211,7 @@ ND11 dfb df vss vss nmos_lvt l=20n nfin=2
 ND12 dfb df vdd vdd pmos_lvt l=20n nfin=2
 
 * ---- sample registers: double-edge flip-flops on the data clocks, one for each of a1,
-* a2 and b (each a square wave 125 ps wide, easy to sample near a boundary of the rule;
+* a2, b, kn, u1, u2 and ye (the first six square waves 125 ps wide, easy to sample near a boundary of the rule;
 * sampling their combination instead left a pulse of 31 ps at most, which the latch could
 * not take at ss). Latch a of each is open while dr is low and closes on drb's fall: it
 * takes its input at rising data edges; latch b the same on df: falling data edges. The
@@ -390,12 +367,15 @@ NQ5 qp1 b0 vdd vdd pmos_lvt l=20n nfin=2
 NQ6 qp1 y4 vdd vdd pmos_lvt l=20n nfin=2
 NQ7 rq k0 qp1 vdd pmos_lvt l=20n nfin=2
 NQ8 rq y3 qp1 vdd pmos_lvt l=20n nfin=2
-* ---- which clock ckrec follows (design failure of the new rule's first build: clk_mux
-* swaps up to 155 ps after cksel, so a rule on the register's own output read ckrec's sign
-* from the clock still on ckrec). At I's crossings (0, 180 degrees) I - Q and I + Q differ
+* ---- which clock ckrec follows: clk_mux swaps up to 155 ps after cksel, and until then
+* ckrec's sign is the old clock's, so the rule runs on the clock that ckrec follows, not on
+* the register's output. At I's crossings (0, 180 degrees) I - Q and I + Q differ
 * in sign, at Q's (90, 270) they agree: qx = (I' > Q') xnor (I' + Q' > 0) taken at each
-* crossing of ckrec (a double-edge flip-flop on b, 31 ps from the comparisons' own
-* boundaries) gives ye = 1 while ckrec follows I. AOI22 (2-fin stacks) and minimum gates ----
+* crossing of ckrec gives ye = 1 while ckrec follows I. The comparisons' boundaries lie
+* 31 ps either side of the crossing, but a comparator's fall is ~10 ps slower than its rise,
+* so qx settles only ~20 ps after b moves: the double-edge flip-flop takes qx on b delayed
+* by two minimum inverters (bd2; bd3 its complement), inside qx's window. AOI22 (2-fin
+* stacks) and minimum gates ----
 NW1 qx a1 ws1 vss nmos_lvt l=20n nfin=2
 NW2 ws1 u2 vss vss nmos_lvt l=20n nfin=2
 NW3 qx a2 ws2 vss nmos_lvt l=20n nfin=2
@@ -404,26 +384,32 @@ NW5 wp1 a1 vdd vdd pmos_lvt l=20n nfin=2
 NW6 wp1 u2 vdd vdd pmos_lvt l=20n nfin=2
 NW7 qx a2 wp1 vdd pmos_lvt l=20n nfin=2
 NW8 qx u1 wp1 vdd pmos_lvt l=20n nfin=2
-NS71 qx bb rS7a vss nmos_lvt l=20n nfin=1
-NS72 qx b rS7a vdd pmos_lvt l=20n nfin=1
+NW9 bd1 b vss vss nmos_lvt l=20n nfin=1
+NW10 bd1 b vdd vdd pmos_lvt l=20n nfin=1
+NW11 bd2 bd1 vss vss nmos_lvt l=20n nfin=1
+NW12 bd2 bd1 vdd vdd pmos_lvt l=20n nfin=1
+NW13 bd3 bd2 vss vss nmos_lvt l=20n nfin=1
+NW14 bd3 bd2 vdd vdd pmos_lvt l=20n nfin=1
+NS71 qx bd3 rS7a vss nmos_lvt l=20n nfin=1
+NS72 qx bd2 rS7a vdd pmos_lvt l=20n nfin=1
 NS73 rS7ab rS7a vss vss nmos_lvt l=20n nfin=1
 NS74 rS7ab rS7a vdd vdd pmos_lvt l=20n nfin=1
 NS75 rS7af rS7ab vss vss nmos_lvt l=20n nfin=1
 NS76 rS7af rS7ab vdd vdd pmos_lvt l=20n nfin=1
-NS77 rS7af b rS7a vss nmos_lvt l=20n nfin=1
-NS78 rS7af bb rS7a vdd pmos_lvt l=20n nfin=1
-NS79 qx b rS7b vss nmos_lvt l=20n nfin=1
-NS710 qx bb rS7b vdd pmos_lvt l=20n nfin=1
+NS77 rS7af bd2 rS7a vss nmos_lvt l=20n nfin=1
+NS78 rS7af bd3 rS7a vdd pmos_lvt l=20n nfin=1
+NS79 qx bd2 rS7b vss nmos_lvt l=20n nfin=1
+NS710 qx bd3 rS7b vdd pmos_lvt l=20n nfin=1
 NS711 rS7bb rS7b vss vss nmos_lvt l=20n nfin=1
 NS712 rS7bb rS7b vdd vdd pmos_lvt l=20n nfin=1
 NS713 rS7bf rS7bb vss vss nmos_lvt l=20n nfin=1
 NS714 rS7bf rS7bb vdd vdd pmos_lvt l=20n nfin=1
-NS715 rS7bf bb rS7b vss nmos_lvt l=20n nfin=1
-NS716 rS7bf b rS7b vdd pmos_lvt l=20n nfin=1
-NS717 rS7ab b ye vss nmos_lvt l=20n nfin=1
-NS718 rS7ab bb ye vdd pmos_lvt l=20n nfin=1
-NS719 rS7bb bb ye vss nmos_lvt l=20n nfin=1
-NS720 rS7bb b ye vdd pmos_lvt l=20n nfin=1
+NS715 rS7bf bd3 rS7b vss nmos_lvt l=20n nfin=1
+NS716 rS7bf bd2 rS7b vdd pmos_lvt l=20n nfin=1
+NS717 rS7ab bd2 ye vss nmos_lvt l=20n nfin=1
+NS718 rS7ab bd3 ye vdd pmos_lvt l=20n nfin=1
+NS719 rS7bb bd3 ye vss nmos_lvt l=20n nfin=1
+NS720 rS7bb bd2 ye vdd pmos_lvt l=20n nfin=1
 * ye taken at the data edges like a1: ys = not ye(edge) = 1 while ckrec followed Q
 NS81 ye drb rS8a vss nmos_lvt l=20n nfin=1
 NS82 ye dr rS8a vdd pmos_lvt l=20n nfin=1
@@ -739,4 +725,7 @@ Cw187 tp2 vss {0.15f*wire}
 Cw188 tb vss {0.15f*wire}
 Cw189 c13 vss {0.15f*wire}
 Cw190 c14 vss {0.15f*wire}
+Cw191 bd1 vss {0.15f*wire}
+Cw192 bd2 vss {0.15f*wire}
+Cw193 bd3 vss {0.15f*wire}
 .ends cps_sel

@@ -7,11 +7,13 @@
 * Data: 1010 at 8 Gb/s, +-0.1 V a side around vdd - 0.15 V, edges ~28 ps (20-80 %), made as
 * tanh(2 sin(2 pi 4 GHz (t - dly))): its edges sit at dly + n x 125 ps. dly ramps from I's
 * peak + 25 ps up to I's peak + 59 ps (at 10 ns) and back (at 18.5 ns), 0.5 ps a bit, so
-* the edges cross the rule's 45-degree boundary (I' = Q') once each way: I -> Q going up,
-* Q -> I coming down. wrdata writes the data delay, the latches' clock, cksel and ckrec
+* the edges cross the rule's 45-degree boundary (I' = Q') going up: I -> Q. Under the rule
+* of design review T2 Q is then held: the edges stay 3.5-37.5 ps before Q's centre, outside
+* its release zone. wrdata writes the data delay, the latches' clock, cksel and ckrec
 * (mux output); `python3 -m benches.cps --timing RUNDIR/sel_timing.dat` prints each swap
 * with the phase of the data edge that triggered it, against the centre of the latches'
-* clock (ideal boundary: +31.25 ps with I selected, -31.25 ps with Q).
+* clock (ideal boundary: +31.25 ps with I selected). The run starts from power-up (uic):
+* the selector's registers have no unique operating point, and the current is read from 1.5 ns.
 .option reltol=1e-3 method=gear
 Vc vddc 0 {vdd}
 Vm vddm 0 {vdd}
@@ -43,7 +45,7 @@ Bmx mxd 0 V = v(mxp) - v(mxn)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.5p 18.5n 0 2p
+tran 0.5p 18.5n 0 2p uic
 meas tran icps avg i(vc) from=1.5n to=18.5n
 let i_cps_ma = -icps*1e3
 print i_cps_ma
