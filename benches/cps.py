@@ -11,7 +11,12 @@ Runs (decks in benches/decks/cps/, all through $SIGNOFF_HEADER and $SIGNOFF_NETL
         is positive (+4 %: the ring is fast, so a current out of vctrl corrects): fd_gain is
         the smaller. Same runs: narrowest high or low pulse of ckrec (clk_mux's output, 0 V
         differential = 50 % of its swing) after 2 ns: min_pulse_ps; the selector's latency
-        from a data edge to a cksel change: sel_latency_ps (largest), sel_latency_mean_ps.
+        from a data edge to a cksel change: sel_latency_ps (largest), sel_latency_mean_ps;
+        for every cksel change, the phase of the data edge that triggered it against the
+        centre of the latches' clock then selected: swaps_outside_zone (changes whose edge
+        lay outside the release zone, design review T4), swaps_counted, and the zone's
+        boundaries for each clock and each polarity of its centre (bnd_*); the pump's
+        bleed (cps_bleed) alone: ibleed_ua, ibleed_icp.
   frozen +4 %, selection on for 4 ns, then cps_en low: cksel toggles over the next 100 ns
         (from 4.5 ns): toggles_disabled.
   clock  0 %, 3 ns, selection off: the latches' clock against I (the delay of clk_mux and
@@ -66,8 +71,10 @@ TMAX = "2p"                # largest time step. 4 ps stopped at 5.4 ps with "Tim
 # Data edges sit 0.37 ps off the 0.5 ps grid of the runs' time points: with every PWL
 # breakpoint on that grid, ngspice stopped at 15.875 ns with "Timestep too small" (tt, ss).
 GRID_OFF = 0.37e-12
-TRIG_MIN = 55e-12          # the selector's rule settles >= 50 ps after its data edge (design
-                           # review T4), so no edge nearer a cksel change than this triggered it
+TRIG_MIN = 90e-12          # cps_sel's select register loads >= 121 ps after its data edge
+                           # at tt (T4; designer's run dbg4_tt) and edges come >= 125 ps
+                           # apart: the edge that triggered a change is the latest at least
+                           # this far before it (latencies up to 215 ps are read right)
 # Release zone of the rule (design review T2): the last 45 degrees before the selected
 # clock's crossing on the late side, (+31.25, +62.5) ps against its centre as the latches'
 # clock carries it, widened by ZONE_TOL on each side for the boundaries' measured offsets
@@ -147,12 +154,12 @@ def edge_phases(t, ckd, edges):
 
 
 def swap_zone(t, w, edges, tsel):
-    """For each cksel change: the phase of the edge that triggered it against the centre of
-    the latches' clock then selected (I before a change to Q, Q before a change to I) and
-    that centre's polarity; and, for every other edge after T0, the same for the edges that
-    held. An edge up to ZONE_TOL past the selected clock's crossing is read against the
-    centre before it (its phase + 125 ps), so the release zone is (31.25 - ZONE_TOL,
-    62.5 + ZONE_TOL) ps."""
+    """For every data edge after T0: its phase against the centre of the latches' clock,
+    that centre's polarity, the selection then (cksel at the edge: I before a change to Q,
+    Q before a change to I), whether it triggered a cksel change, and whether it came
+    within SWAP_BUSY of a change. An edge up to ZONE_TOL past the selected clock's crossing
+    is read against the centre before it (its phase + 125 ps), so the release zone is
+    (31.25 - ZONE_TOL, 62.5 + ZONE_TOL) ps."""
     e = edges[(edges > T0) & (edges < t[-1])]
     ph, pos = edge_phases(t, w["v(ckd)"], e)
     late = ph < -UI / 2 + ZONE_TOL

@@ -475,12 +475,13 @@ NH6 hp1 t vdd vdd pmos_lvt l=20n nfin=2
 NH7 dd cselb hp1 vdd pmos_lvt l=20n nfin=2
 NH8 dd tb hp1 vdd pmos_lvt l=20n nfin=2
 
-* ---- select register: a double-edge flip-flop on the rising-data clock delayed by fourteen
-* minimum inverters (T4): the rule settles ~60-80 ps after the data edge and its inputs
-* change again only after the next edge (>= 125 ps) and the data clocks' delay (~26 ps),
-* so the register loads inside that window, once per decision, glitch-free. It loads on
-* both edges of dr; dr's rise follows rising data edges, its (slower) fall follows falling
-* ones ----
+* ---- select register: a double-edge flip-flop on the rising-data clock delayed by eighteen
+* minimum inverters (T4): the rule's output dd settles <= 101 / 130 ps after the data edge
+* at tt / ss and the next edge moves it >= ~200 ps after at ss, and the register loads at
+* 121 / 135 ps (tt) and 158 / 179 ps (ss) for the two polarities (dr's slow fall), >= 20 ps
+* after dd settles (designer's runs dbg4_tt, dbg4_ss; with fourteen inverters it loaded at
+* 132 / 152 ps at ss and one decision waited an edge). It loads on both edges of dr; dr's
+* rise follows rising data edges, its (slower) fall falling ones ----
 NC1 c1 dr vss vss nmos_lvt l=20n nfin=1
 NC2 c1 dr vdd vdd pmos_lvt l=20n nfin=1
 NC3 c2 c1 vss vss nmos_lvt l=20n nfin=1
@@ -509,26 +510,34 @@ NC25 c13 c12 vss vss nmos_lvt l=20n nfin=1
 NC26 c13 c12 vdd vdd pmos_lvt l=20n nfin=1
 NC27 c14 c13 vss vss nmos_lvt l=20n nfin=1
 NC28 c14 c13 vdd vdd pmos_lvt l=20n nfin=1
-NSF1 dd c13 sfa vss nmos_lvt l=20n nfin=1
-NSF2 dd c14 sfa vdd pmos_lvt l=20n nfin=1
+NC29 c15 c14 vss vss nmos_lvt l=20n nfin=1
+NC30 c15 c14 vdd vdd pmos_lvt l=20n nfin=1
+NC31 c16 c15 vss vss nmos_lvt l=20n nfin=1
+NC32 c16 c15 vdd vdd pmos_lvt l=20n nfin=1
+NC33 c17 c16 vss vss nmos_lvt l=20n nfin=1
+NC34 c17 c16 vdd vdd pmos_lvt l=20n nfin=1
+NC35 c18 c17 vss vss nmos_lvt l=20n nfin=1
+NC36 c18 c17 vdd vdd pmos_lvt l=20n nfin=1
+NSF1 dd c17 sfa vss nmos_lvt l=20n nfin=1
+NSF2 dd c18 sfa vdd pmos_lvt l=20n nfin=1
 NSF3 sfab sfa vss vss nmos_lvt l=20n nfin=1
 NSF4 sfab sfa vdd vdd pmos_lvt l=20n nfin=1
 NSF5 sfaf sfab vss vss nmos_lvt l=20n nfin=1
 NSF6 sfaf sfab vdd vdd pmos_lvt l=20n nfin=1
-NSF7 sfaf c14 sfa vss nmos_lvt l=20n nfin=1
-NSF8 sfaf c13 sfa vdd pmos_lvt l=20n nfin=1
-NSF9 dd c14 sfb vss nmos_lvt l=20n nfin=1
-NSF10 dd c13 sfb vdd pmos_lvt l=20n nfin=1
+NSF7 sfaf c18 sfa vss nmos_lvt l=20n nfin=1
+NSF8 sfaf c17 sfa vdd pmos_lvt l=20n nfin=1
+NSF9 dd c18 sfb vss nmos_lvt l=20n nfin=1
+NSF10 dd c17 sfb vdd pmos_lvt l=20n nfin=1
 NSF11 sfbb sfb vss vss nmos_lvt l=20n nfin=1
 NSF12 sfbb sfb vdd vdd pmos_lvt l=20n nfin=1
 NSF13 sfbf sfbb vss vss nmos_lvt l=20n nfin=1
 NSF14 sfbf sfbb vdd vdd pmos_lvt l=20n nfin=1
-NSF15 sfbf c13 sfb vss nmos_lvt l=20n nfin=1
-NSF16 sfbf c14 sfb vdd pmos_lvt l=20n nfin=1
-NSF17 sfab c14 y vss nmos_lvt l=20n nfin=1
-NSF18 sfab c13 y vdd pmos_lvt l=20n nfin=1
-NSF19 sfbb c13 y vss nmos_lvt l=20n nfin=1
-NSF20 sfbb c14 y vdd pmos_lvt l=20n nfin=1
+NSF15 sfbf c17 sfb vss nmos_lvt l=20n nfin=1
+NSF16 sfbf c18 sfb vdd pmos_lvt l=20n nfin=1
+NSF17 sfab c18 y vss nmos_lvt l=20n nfin=1
+NSF18 sfab c17 y vdd pmos_lvt l=20n nfin=1
+NSF19 sfbb c17 y vss nmos_lvt l=20n nfin=1
+NSF20 sfbb c18 y vdd pmos_lvt l=20n nfin=1
 * output driver: y = not dd(edge), cksel = not y = dd(edge); nfin 2/2 for the mux's two TG
 * gates, the rule's gates and the lane's wire
 NO1 cksel y vss vss nmos_lvt l=20n nfin=2
@@ -728,4 +737,8 @@ Cw190 c14 vss {0.15f*wire}
 Cw191 bd1 vss {0.15f*wire}
 Cw192 bd2 vss {0.15f*wire}
 Cw193 bd3 vss {0.15f*wire}
+Cw194 c15 vss {0.15f*wire}
+Cw195 c16 vss {0.15f*wire}
+Cw196 c17 vss {0.15f*wire}
+Cw197 c18 vss {0.15f*wire}
 .ends cps_sel

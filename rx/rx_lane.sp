@@ -47,6 +47,8 @@ Xpd dp dn ckp ckn evp evn odp odn err errb ref refb t1p t1n t2p t2n nb_cml vdd v
 Xte etrim_s etrim0 etrim1 etrim2 etrim3 etrim4 t1p t1n nb_cml vdd vss trim_dac lsb={lt_lsb}
 Xto otrim_s otrim0 otrim1 otrim2 otrim3 otrim4 t2p t2n nb_cml vdd vss trim_dac lsb={lt_lsb}
 Xcp err errb ref refb vctrl nb_cp vdd vss chargepump ncp={cp_n}
+* the pump's bleed while selection is on (cps_bleed: ~0.1 Icp at cp_n = 2 out of vctrl; off in TRACK)
+Xbleed cps_en vctrl nb_cp vdd vss cps_bleed
 Xlf vctrl lf_hold vhold vss loop_filter r={lf_r} c1={lf_c1} c2={lf_c2}
 Xring vctrl band0 band1 band2 band3 band4 ip in qp qn vhold nb_vco vdd vss ring
 Xmux ip in qp qn cksel mxp mxn vdd vss clk_mux

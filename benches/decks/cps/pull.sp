@@ -8,7 +8,9 @@
 * vdd/2 (vco_tune's reference, where lf_hold parks vctrl) by VCT, so its current is
 * measured: i(VCT) > 0 when the pump sources into vctrl (the ring speeds up). Two more pumps
 * on their own supply, with static inputs, give Icp (REF steering, down) and 2 Icp (ERR, up).
-* Bias from bias_gen. cps_en: @EN@. The run starts from power-up (uic: every node at 0 V,
+* The pump's bleed (cps_bleed) sinks from vctrl while cps_en is high, as in rx_lane; a
+* second one on its own source (VBM) gives its current. Bias from bias_gen. cps_en: @EN@.
+* The run starts from power-up (uic: every node at 0 V,
 * the supplies applied): the div2 chain has no static operating point; T0 lets it settle.
 .option reltol=1e-3 method=gear
 VSUP vdd 0 {vdd}
@@ -41,7 +43,12 @@ Xdv4 ck4 ck4b ck2 ck2b 0 vdd 0 div2
 Xdv2 ck2b ck2 ck1 ck1b 0 vdd 0 div2
 Xdv1 ck1b ck1 ckw ckwb 0 vdd 0 div2
 Xcp err errb ref refb vctrl nb_cp vdd 0 chargepump ncp=2
+* the pump's bleed while selection is on (as in rx_lane); the pump nets it in i(VCT)
+Xbl cps_en vctrl nb_cp vdd 0 cps_bleed
 VCT vctrl 0 {vdd/2}
+* a second bleed on its own source at vdd/2: its current alone (VBM)
+Xblm cps_en vbm nb_cp vdd2 0 cps_bleed
+VBM vbm 0 {vdd/2}
 * Icp as built: XN sinks Icp (ref = 1), XU sources 2 Icp (err = 1), both at vdd/2
 XU vdd2 0 0 vdd2 vu nb_cp vdd2 0 chargepump ncp=2
 XN 0 vdd2 vdd2 0 vn nb_cp vdd2 0 chargepump ncp=2
@@ -52,15 +59,17 @@ Bmx mxd 0 V = v(mxp) - v(mxn)
 .control
 set wr_singlescale
 set wr_vecnames
-save v(mxd) v(ckd) v(cksel) v(ckw) vct#branch vn#branch vu#branch
+save v(mxd) v(ckd) v(cksel) v(ckw) vct#branch vn#branch vu#branch vbm#branch
 tran 0.5p @TSTOP@ 0 @TMAX@ uic
 meas tran ipump avg i(vct) from=@T0@ to=@TSTOP@
 meas tran idn avg i(vn) from=@T0@ to=@TSTOP@
 meas tran iup avg i(vu) from=@T0@ to=@TSTOP@
+meas tran ibl avg i(vbm) from=@T0@ to=@TSTOP@
 let ipump_ua = ipump*1e6
 let icp_ua = -idn*1e6
 let icp_up_ua = iup*1e6/2
-print ipump_ua icp_ua icp_up_ua
+let ibleed_ua = -ibl*1e6
+print ipump_ua icp_ua icp_up_ua ibleed_ua
 linearize v(mxd) v(ckd) v(cksel) v(ckw)
 wrdata @NAME@.dat v(mxd) v(ckd) v(cksel) v(ckw)
 .endc
