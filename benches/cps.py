@@ -452,7 +452,7 @@ def timing(path):
         return np.nan if k == 0 or k >= len(tck) else x - 0.5 * (tck[k - 1] + tck[k])
 
     for tc, u in zip(tcs, up):
-        k = np.searchsorted(te, tc - 20e-12) - 1
+        k = np.searchsorted(te, tc - TRIG_MIN) - 1
         if k < 1:
             continue
         b = 0.5 * (phase(te[k]) + phase(te[k - 1]))

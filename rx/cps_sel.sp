@@ -24,6 +24,8 @@ NRD nr nr vss vss nmos_lvt l=20n nfin=2
 NRO nr enb vss vss nmos_lvt l=20n nfin=1
 * 30 fF: the line stays within a few mV while the tails' drains kick it at 4 GHz
 CR nr vss {30f*cscale}
+* current while enabled: 1.14 / 0.88 / 1.50 mA at tt / ss / ff (selector_timing, designer's
+* runs st3_tt, st3_ss, st3_ff of 2026-12-21)
 
 * Mismatch of the comparisons (design review L1; sigma = 30 mV / sqrt(nfin) a device,
 * resistors ideal; input-referred with the gains measured at tt: SA 1.65 per volt of I - Q,

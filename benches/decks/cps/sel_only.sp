@@ -4,7 +4,9 @@
 * +- 0.15 V) -> clk_mux -> two clk_buf as in rx_lane: one drives the latches' clock pins
 * (four cml_latch clock inputs, as in pd, their data inputs on the same data), the other
 * cps_sel's rp/rn and the demultiplexer's clock converter. Data: @DATA@. Bias from
-* bias_gen. cps_en: @EN@.
+* bias_gen. cps_en: @EN@. The run starts from power-up (uic, as the pull deck): with the
+* selector of design review T2-T4 the operating point failed ("Timestep too small" at
+* nb_cml, I and Q at a zero crossing at t = 0; signoff run so_cps_tt of 2026-12-21).
 .option reltol=1e-3 method=gear
 VSUP vdd 0 {vdd}
 VEN cps_en 0 @EN@
@@ -33,7 +35,7 @@ Bck ckd 0 V = v(ckp) - v(ckn)
 set wr_singlescale
 set wr_vecnames
 save v(ckd) v(cksel) v(vdd)
-tran 0.5p @TSTOP@ 0 @TMAX@
+tran 0.5p @TSTOP@ 0 @TMAX@ uic
 * cksel toggles after @TCNT@ (a toggle = a crossing of vdd/2 between two time points)
 let vh = mean(v(vdd))/2
 let s = v(cksel) gt vh
