@@ -146,8 +146,7 @@ RING_DV = (-0.03, 0.0, 0.03)      # vctrl - vhold on band 10000 (Kvco), and the 
                                   # ends vlo and vhi (from the pump's deck)
 RING_BANDS = (17, 24, 31, 15, 8, 0)               # at vctrl = vhold
 RING_SWING = 0.30
-SEL_RULE = "old"            # the rule cps_sel implements (model/cdr.py, SEL_RULES)
-BLEED = 0.0                 # A: the pump bleed while cps_en (none in the circuit yet)
+SEL_RULE = "late45"         # the rule cps_sel implements (model/cdr.py, SEL_RULES)
 UI = 125e-12
 
 
@@ -292,7 +291,7 @@ def loop_model(rd, c):
     cpu += dc
     run = f"blocks bench at {c['name']}, {os.environ.get('SIGNOFF_DIR', rd)}"
     p = cdr.from_measurements(c["name"], ring, c["vdd"], pump, det, sel, lp, c["rscale"],
-                              c["cscale"], EYE_HALF_UI, run, rule=SEL_RULE, bleed=BLEED)
+                              c["cscale"], EYE_HALF_UI, run, rule=SEL_RULE, bleed=det["ibleed"])
     b0 = cdr.start_band(p)
     spice.fig("ring_f_b10000_ghz", p.f(16, p.vhold) / 1e9)
     spice.fig("ring_step_pct", (p.f(17, p.vhold) / p.f(16, p.vhold) - 1) * 100)

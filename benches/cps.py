@@ -63,8 +63,7 @@ AMP = 0.1                  # data, volts a side (0.2 V differential peak, as at 
 QUIET_NS = 2560.0          # project's row cps_quiet: two lock windows of 128 reference periods
 SPREAD_PS = 15.0           # design review L2: the quiet run's edges, +- around the detector's
                            # lock point (this bench's detector deck)
-SEL_RULE = "old"           # the rule cps_sel implements (model/cdr.py, SEL_RULES)
-BLEED = 0.0                # A: the pump bleed while cps_en (none in the circuit yet)
+SEL_RULE = "late45"        # the rule cps_sel implements (model/cdr.py, SEL_RULES)
 QUIET_SEGS = 8             # the quiet run in 8 consecutive segments, one process each
 TMAX = "2p"                # largest time step. 4 ps stopped at 5.4 ps with "Timestep too small"
                            # at bias_gen's nb_cml (tt). 3 ps ran at tt (designer's run of
@@ -354,7 +353,7 @@ def model_pull(rd, c):
     loopfit.write_table(rd / "detector_table.txt", det)
     sel = loopfit.selector_fit(rd, c, SEL_RULE)
     loopfit.selector_figures(sel)
-    p = cdr.pull_params(c["name"], c["vdd"], det["icp"], det, sel, rule=SEL_RULE, bleed=BLEED,
+    p = cdr.pull_params(c["name"], c["vdd"], det["icp"], det, sel, rule=SEL_RULE, bleed=det["ibleed"],
                         run=f"cps bench at {c['name']}, {rd}")
     # the model's time 0 is a rising crossing of the latches' clock, the clock path's
     # delay after I's; bit k of the pull runs crosses at k UI + GRID_OFF + EDGE / 2

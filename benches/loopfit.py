@@ -151,7 +151,11 @@ def detector_analyse(rd, f, nbits, cpu):
     j = below[0]
     y0 = i_pl - DET_PIN_DROP * icp
     pin = float(x[j - 1] + (y0 - i[j - 1]) * (x[j] - x[j - 1]) / (i[j] - i[j - 1]))
+    ib = f.get("ibleed_ua")
+    if ib is None or not np.isfinite(ib):
+        raise spice.Unmeasured("detector: the bleed's current not measured")
     return dict(icp=icp, icp_up=f.get("icp_up_ua", np.nan) * 1e-6, pin=pin, i_plateau=i_pl,
+                ibleed=ib * 1e-6,
                 lock=lock, slope=slope, wrap_lo=w_lo, wrap_hi=w_hi,
                 lead=UI / 2 - w_hi, x=x, i=i, x_per=x[per], i_per=i[per],
                 imax=float(np.max(i)), imin=float(np.min(i)), cpu=cpu)
@@ -171,6 +175,8 @@ def detector_figures(det):
     spice.fig("det_plateau_icp", det["i_plateau"] / det["icp"])
     spice.fig("det_imax_icp", det["imax"] / det["icp"])
     spice.fig("det_imin_icp", det["imin"] / det["icp"])
+    spice.fig("det_ibleed_ua", det["ibleed"] * 1e6)
+    spice.fig("det_ibleed_icp", det["ibleed"] / det["icp"])
     spice.fig("cpu_detector_s", det["cpu"])
 
 

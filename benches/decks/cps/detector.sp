@@ -4,7 +4,8 @@
 * converter and cps_sel's ckrec input (its front stage as 2 fF a side). The detector (pd:
 * four cml_latch, two pd_xor) drives the chargepump at rx_lane's ncp (@NCP@), whose vctrl
 * is held at vdd/2 by VCT, so its current is read: i(VCT) > 0 while the pump sources into
-* vctrl. Two pumps on their own supply with static inputs give Icp (down) and 2 Icp (up).
+* vctrl. Two pumps on their own supply with static inputs give Icp (down) and 2 Icp (up),
+* and a cps_bleed on its own source with cps_en high gives the bleed.
 * Bias from bias_gen. Data as in the pull deck (+-0.1 V a side around vdd - 0.15 V, 30 ps
 * edges, 100 ohm a side) but alternating, one transition a bit, with a bit time @SLIP@
 * longer than the clock's half period: the edges slide @STEP@ a bit against the latches'
@@ -39,18 +40,23 @@ XU vdd2 0 0 vdd2 vu nb_cp vdd2 0 chargepump ncp=@NCP@
 XN 0 vdd2 vdd2 0 vn nb_cp vdd2 0 chargepump ncp=@NCP@
 VU vu 0 {vdd/2}
 VN vn 0 {vdd/2}
+* the pump's bleed (cps_bleed) with selection on, alone on its own source: its current
+Xblm vdd2 vbm nb_cp vdd2 0 cps_bleed
+VBM vbm 0 {vdd/2}
 Bck ckd 0 V = v(ckp) - v(ckn)
 Bdd dd 0 V = v(dp) - v(dn)
 .control
 set wr_singlescale
 set wr_vecnames
-save v(ckd) v(dd) vct#branch vn#branch vu#branch
+save v(ckd) v(dd) vct#branch vn#branch vu#branch vbm#branch
 tran 0.5p @TSTOP@ 0 @TMAX@
 meas tran idn avg i(vn) from=@T0@ to=@TSTOP@
 meas tran iup avg i(vu) from=@T0@ to=@TSTOP@
+meas tran ibl avg i(vbm) from=@T0@ to=@TSTOP@
 let icp_ua = -idn*1e6
 let icp_up_ua = iup*1e6/2
-print icp_ua icp_up_ua
+let ibleed_ua = -ibl*1e6
+print icp_ua icp_up_ua ibleed_ua
 let ipump = i(vct)
 wrdata @NAME@.dat v(ckd) v(dd) ipump
 .endc
