@@ -188,6 +188,14 @@ NCET ces nr vss vss nmos_lvt l=20n nfin=4
 * park do and do2 high while disabled, so both data clocks stand still (register holds)
 NCDP do cps_en vdd vdd pmos_lvt l=20n nfin=1
 NCEP do2 cps_en vdd vdd pmos_lvt l=20n nfin=1
+* the other comparators' outputs parked high too: with the tails off they are held by leakage
+* alone, and the lane's operating point (selection off) did not converge (design failures)
+NCAP ao cps_en vdd vdd pmos_lvt l=20n nfin=1
+NCCP ao2 cps_en vdd vdd pmos_lvt l=20n nfin=1
+NCUP uo cps_en vdd vdd pmos_lvt l=20n nfin=1
+NCVP uo2 cps_en vdd vdd pmos_lvt l=20n nfin=1
+NCBP ro cps_en vdd vdd pmos_lvt l=20n nfin=1
+NCFP ro2 cps_en vdd vdd pmos_lvt l=20n nfin=1
 * ~1 uA into each: a few mV, equal and opposite on the two edges, so idle data (0 V
 * differential, as at the lane's start) gives definite levels and the operating point
 * converges

@@ -504,3 +504,49 @@ each swap from behavioural stand-in to transistors that broke the lane.
   linearized clock difference is exactly 0 V on the 0.5 ps grid, and a sign test counted
   each crossing twice. Fix: crossings taken where ck - ckb > 0 changes (designer's run of
   2026-12-21 at tt).
+
+## Clock phase selection that pulls both ways (2026-12-21, evening)
+
+Designer's runs outside signoff on the tree of this session (cps bench `--pull-only`, the
+blocks bench and the model's own runs); each names its run folder's tag.
+
+- **Selector, rule keyed on the select register's own output (attempt 1, runs a1_*).** With
+  an I + Q comparison added and the rule "release the selected clock only in the last 45
+  degrees before its crossing, late side" taken on cksel, fd_gain at +4 % was 0.002 / 0.040
+  / 0.008 (tt / ss / ff, 40 ns) and 37-39 of 101-112 swaps fell outside the release zone.
+  Cause: clk_mux swaps up to 155 ps after cksel changes, so for that long ckrec still
+  carries the old clock while the rule already judges the edge as if the new one were
+  selected, and swaps back. Fix: the rule runs on the clock ckrec actually follows (at each
+  ckrec crossing, (I' > Q') xnor (I' + Q' > 0) says whose crossing it was), and cksel may
+  change only while that agrees with it.
+- **Selector stuck after one toggle at ss (attempt 2, a2_ss).** The flip-flop that tracks
+  which clock ckrec follows sampled its input ~8 ps after it settled (a mirror comparator's
+  slow fall). Fix: it is clocked from b delayed by two inverters.
+- **A decision waited an edge at ss (dbg3_ss).** With the select register's clock through
+  fourteen inverters it loaded at 132 ps while its input settled at 123 ps. Fix: eighteen
+  inverters (the register loads at 121-135 / 158-179 ps, its input settles by 101 / 130 ps,
+  tt / ss; the next data edge is at least 125 ps after the one that decided).
+- **Operating point of the selector's decks.** sel_only (the frozen run) and selector_timing
+  stopped at their operating point ("Timestep too small" at nb_cml) with cps_en high and I
+  at a zero crossing at t = 0. Fix: both start from power-up (uic), as the pull deck does.
+- **Loop model, filter frozen.** The model's first version relaxed the R-C1 branch only when
+  a bleed was set, so the loop rang by +-2 % and never locked (first blocks runs at tt and
+  ss, stopped). Fix: the relaxation runs always.
+- **Loop model, detector not linear.** Measured over a whole UI, the detector's current
+  stays at about +1 Icp for ~28 ps after its lower wrap (ERR pinned to the previous clock
+  edge) before its linear part: a linear detector with a lead would be wrong there. Fix:
+  the model runs on the measured table.
+- **Model against transistors, one set of read times for both signs.** Fitted at each sign
+  alone, the old selector's comparisons were read 5.3 ps early at +4 % and 4.1 ps late at
+  -4 % (tt): one set leaves ~8 % of the decisions unexplained, and the model missed the
+  transistors by 0.054 / 0.088 / 0.040 on the old selector. Fix in progress: the mended
+  selector times both ckrec polarities with their own comparators (T3).
+- **cps bench at a 4 ps largest step, three more tries (cost, design review T8).** At tt:
+  the step alone (tstep 1 ps): stopped at 5.8 ps ("Timestep too small" at nb_cml); with
+  the supplies ramped in 100 ps and the data's corners rounded by 5 ps: stopped at
+  7.19 ns; with trapezoidal integration too: stopped at 20.8 ns, each at nb_cml. Cause not
+  found (the lane runs the same blocks at 4 ps). Not kept; the bench stays at 2 ps.
+- **A pump fault that the model could show.** With the pump's up source at half its size
+  (ERR at 1 Icp instead of 2), the detector deck's current never nets to zero, and the
+  blocks bench stops ("the plateau after the wrap has no end before lock"): a stop, not a
+  figure, so it cannot serve as a fault that a row catches.
