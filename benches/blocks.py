@@ -9,7 +9,7 @@ biased from bias_gen (design review L4) and run with rx_lane's own defaults:
     detector          (deck cps/detector, benches/loopfit.py) detector + pump: mean pump
                       current against the data edge's phase over a whole UI and past both
                       wraps: the model's table, its lock point, gain and wraps
-    selector_fit      (deck cps/selector_fit) cps_sel at +4 % and -4 % with clk_mux held:
+    selector_fit      (deck cps/selector_fit) cps_sel at +4 % and -4 %, clk_mux on cksel:
                       its decisions against the rule SEL_RULE, each comparison's read time
                       and the latency
     ring_curve        the ring with the lane's loads: f(band, vctrl) at 11 points (band
@@ -287,6 +287,13 @@ def loop_model(rd, c):
     sel = loopfit.selector_fit(rd, c, SEL_RULE)
     cpu += sel["cpu"]
     loopfit.selector_figures(sel)
+    if not sel["ok"]:
+        # the model would run on a selector that its rule does not describe: its figures
+        # (capture range, lock time) are not made, and their rows fail as not measured
+        print(f"blocks: the selector's decisions do not follow rule '{SEL_RULE}' "
+              f"(sel_fit_miss_pct above the row sel_fit's 12 %): no model figures",
+              file=sys.stderr, flush=True)
+        return cpu
     ring, dc = measure_ring(rd, c, pump)
     cpu += dc
     run = f"blocks bench at {c['name']}, {os.environ.get('SIGNOFF_DIR', rd)}"

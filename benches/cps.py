@@ -25,7 +25,7 @@ Runs (decks in benches/decks/cps/, all through $SIGNOFF_HEADER and $SIGNOFF_NETL
         current against the data edge's phase over a whole UI and past both wraps, clk_mux
         at I; its lock point, gain, wraps and the latches' lead (det_*).
   selector  the loop model's selector (deck selector_fit) at +4 % and -4 %: cps_sel's
-        decisions with clk_mux held, against the rule SEL_RULE with each comparison read
+        decisions with clk_mux on cksel, against the rule SEL_RULE with each comparison read
         its own time before the data edge; latency (sel_*).
   model  the loop model (model/cdr.py) on those two and Icp, under the pull runs'
         conditions: model_fd_gain_p4 / _m4 and fd_gain_model_diff, the larger difference
@@ -353,6 +353,12 @@ def model_pull(rd, c):
     loopfit.write_table(rd / "detector_table.txt", det)
     sel = loopfit.selector_fit(rd, c, SEL_RULE)
     loopfit.selector_figures(sel)
+    if not sel["ok"]:
+        # the model would run on a selector that its rule does not describe: no model
+        # figures, and the row cps_model fails as not measured
+        print(f"cps: the selector's decisions do not follow rule '{SEL_RULE}': no model pull",
+              file=sys.stderr, flush=True)
+        return None, det, det["cpu"] + sel["cpu"]
     p = cdr.pull_params(c["name"], c["vdd"], det["icp"], det, sel, rule=SEL_RULE, bleed=det["ibleed"],
                         run=f"cps bench at {c['name']}, {rd}")
     # the model's time 0 is a rising crossing of the latches' clock, the clock path's
@@ -387,7 +393,7 @@ def body(rd, pull_ns=PULL_NS, quiet_ns=QUIET_NS, pull_only=False, quiet=False, q
     if model_only:
         spice.fig("model_only", 1)
         return cpu
-    if not quiet_only:
+    if not quiet_only and g is not None:
         tr = pull_figures(rd)
         spice.fig("fd_gain_model_diff", max(abs(g[k] - tr[k]) for k in g))
     vh = spice.corner_params()["vdd"] / 2      # cksel's CMOS threshold

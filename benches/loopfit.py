@@ -11,11 +11,13 @@ detector(rd, c, ncp): decks cps/detector. Alternating data slides through a whol
                charge wraps from -Icp UI to +Icp UI; two, a UI apart
         lead   UI/2 - upper wrap: how long before its clock crosses a latch decides
 selector_fit(rd, c, rule): decks cps/selector_fit, at +4 % and -4 %. cps_sel decides on
-    alternating data with clk_mux held at I, then at Q (so its decisions are a function of
-    the phase only); each decision against the rule (model/cdr.py, select_next) with each
-    comparison read a fixed time before the data edge on the latches' clock:
+    alternating data in its clock loop (cksel drives clk_mux, as in the lane); at each data
+    edge the clock ckrec follows (from the latches' clock crossings against I and Q) and
+    whether the edge changed cksel, edges left out while a swap is in flight; each decision
+    against the rule (model/cdr.py, select_next) with each comparison read a fixed time
+    before the data edge on the latches' clock:
         adv_a  (I' > Q'),  adv_c  (I' + Q' > 0, rule "late45" only),  adv_k  (ckrec > 0)
-    and the latency, data edge to cksel change.
+    and the latency, data edge to cksel change. A poor fit does not fail (ok, misses).
 Each bench runs these decks itself: no bench reads another's results.
 """
 import numpy as np
@@ -35,18 +37,26 @@ DET_PIN_SKIP = 6e-12       # the plateau after the lower wrap: from this far pas
 DET_PIN_DROP = 0.03        # and its end where the current falls this far (x Icp) below it
 EDGE = 30e-12
 TMAX = "2p"                # as the pull runs
-# selector fit: I and Q at 4 GHz x (1 + foff); alternating data at a bit time whose
-# slide against the clock is 1/49.5 of a cycle a bit, so two passes interleave
+# selector fit: I and Q at 4 GHz x (1 + foff), clk_mux driven by cps_sel (the closed clock
+# loop); alternating data at 8 Gb/s, whose slide against the clock (foff: 1/50 of a cycle a
+# bit at 4 %) carries the edges through the rule's regions, a swap about every 12 bits
 SEL_FOFFS = (0.04, -0.04)
-SEL_BITS = 100             # a bit is one decision; two passes of the rule's regions
-SEL_IDLE = 1.5e-9          # from rest: bias_gen and the clock path settle
-SEL_SWAP = 0.6e-9          # clk_mux moves from I to Q: decisions in this gap are not fitted
-SEL_SLIDE = 1 / 49.5
+SEL_BITS = 72              # a bit is one data edge, one decision; 5..6 swaps a sign
+SEL_IDLE = 1.5e-9          # from power-up: bias_gen and the clock path settle
+SEL_START = 4              # decisions fitted from this many bits after SEL_IDLE
+SEL_TRIG = 90e-12          # a cksel change's edge: the latest at least this far before it
+                           # (edges 125 ps apart: latencies of 90..215 ps are read right; data
+                           # edge to cksel 107..200 ps over tt / ss / ff, runs fit/m_* and
+                           # fit/m3_* of 2026-12-21)
+SEL_MIN_DEC = 20           # fewer decisions a sign: no fit
+SEL_SPREAD = 4.8e-12       # edges spread over this (a bit's drift at 4 %, 0.02 cycles) off
+                           # the 125 ps grid by a golden-ratio sequence: on the grid the edges
+                           # meet each boundary on a lattice, and the read times' spans were
+                           # 4.7 ps at tt / ss / ff (runs fit/m2_*); spread, 2.2..2.8 (fit/m3_*)
 SEL_GRID = np.arange(-0.125, 0.125, 1 / 800)   # read times searched (cycles)
-SEL_MAX_MISS = 0.12        # read times that leave more than 12 % of the decisions unexplained
-                           # are no fit: the circuit does not implement that comparison (a
-                           # wrong rule leaves about a quarter); one set of read times for both
-                           # signs leaves ~8 % at tt: the reads move with the drift's direction
+SEL_MAX_MISS = 0.12        # the fit is ok when at most this share of the decisions is
+                           # unexplained (<= 1 % at tt / ss / ff; rule "old" on the same
+                           # decisions leaves 17.5 % at tt, run fit/m3_tt)
 
 
 def crossings(t, v, level=0.0):
@@ -189,56 +199,94 @@ def write_table(path, det):
 
 # ---------------------------------------------------------------- selector
 def _selector_run(rd, foff):
-    """One selector_fit deck at 4 GHz x (1 + foff): (data edges, their selected clock,
-    decisions, latencies, clock frequency, the latches' clock delay behind I), cpu."""
+    """One selector_fit deck at 4 GHz x (1 + foff), the selector in its clock loop: for each
+    data edge fitted, the clock ckrec followed then (sel) and the next selection (got: sel,
+    changed when the edge triggered a cksel change); the latencies, clock frequency and the
+    latches' clock delay behind I (lead); cpu."""
     fck = 4e9 * (1 + foff)
-    bit = (0.5 + np.sign(foff) * SEL_SLIDE) / fck
-    half = SEL_BITS // 2
-    t_swap = SEL_IDLE + half * bit
-    tstop = t_swap + SEL_SWAP + half * bit + 2 * UI
-    td = SEL_IDLE - EDGE / 2
+    tstop = SEL_IDLE + SEL_BITS * UI + 2 * UI
     tag = f"selector_{'p' if foff > 0 else 'm'}{abs(round(foff * 100))}"
-    body = spice.deck_text("cps", "selector_fit", FOFF=f"{foff:g}", TD=f"{td:.5e}",
-                           PW=f"{bit - EDGE:.5e}", PER=f"{2 * bit:.5e}", BIT=f"{bit * 1e12:.3f} ps",
-                           TSWAP=f"{t_swap:.5e}", TSTOP=f"{tstop:.5e}", TMAX=TMAX, NAME=tag)
+    # alternating data +-0.1 V from SEL_IDLE, edge k (crossing) at SEL_IDLE + k UI + its
+    # spread; a B-source's pwl() of time, as the pull deck's data (no breakpoints)
+    nb = SEL_BITS + 2
+    kk = np.arange(nb)
+    te = SEL_IDLE + UI * kk + SEL_SPREAD * (np.mod(kk * 0.6180339887, 1) - 0.5)
+    lv = 0.1 * np.where(np.arange(nb + 1) % 2 == 0, -1, 1)         # volts a side
+    pts = [(0.0, lv[0])]
+    for k, x in enumerate(te):
+        pts += [(x - EDGE / 2, lv[k]), (x + EDGE / 2, lv[k + 1])]
+    inc = rd / f"{tag}_data.inc"
+    inc.write_text("Bdat dsrc 0 V = pwl(time,\n" + ",\n".join(f"+ {a:.6e}, {v:.4f}" for a, v in pts)
+                   + ")\n")
+    body = spice.deck_text("cps", "selector_fit", FOFF=f"{foff:g}", DATA=inc,
+                           SPREAD=f"{SEL_SPREAD / 2 * 1e12:g} ps", TSTOP=f"{tstop:.5e}",
+                           TMAX=TMAX, NAME=tag)
     d = spice.write_deck(rd, tag, body)
-    _, _, cpu = spice.run(rd, d)
-    w = spice.read_wrdata(rd / f"{tag}.dat")
-    t, ck, dd, vi, ks = w["time"], w["v(ckd)"], w["v(dd)"], w["v(vi)"], w["v(cksel)"]
+    try:
+        _, _, cpu = spice.run(rd, d)
+        w = spice.read_wrdata(rd / f"{tag}.dat")
+    except (spice.SimError, OSError) as ex:
+        raise spice.Unmeasured(f"{tag}: the deck failed: {ex}") from ex
+    t, ck, dd, ks = w["time"], w["v(ckd)"], w["v(dd)"], w["v(cksel)"]
     vh = 0.5 * spice.corner_params()["vdd"]
-    ted, rise = crossings(t, dd)
-    rise = rise[ted > SEL_IDLE - UI / 2]
+    ted, _ = crossings(t, dd)
     ted = ted[ted > SEL_IDLE - UI / 2]
     tsel, _ = crossings(t, ks, vh)
-    tsel = tsel[tsel > SEL_IDLE + 4 * bit]
-    # latency: each cksel change against the latest data edge at least 60 ps before it
-    # (the select register loads 60-75 ps after the edge)
-    lat = []
-    for tc in tsel:
-        cand = ted[ted <= tc - 60e-12]
-        if len(cand):
-            lat.append(tc - cand[-1])
-    if len(lat) < 4:
-        raise spice.Unmeasured(f"{tag}: {len(lat)} cksel changes, need >= 4")
-    lat = np.array(lat)
-    # the latches' clock behind I while I is selected
-    ti, _ = crossings(t, vi)
+    tsel = tsel[tsel > SEL_IDLE]
+    if len(tsel) == 0:
+        raise spice.Unmeasured(f"{tag}: no cksel change after {SEL_IDLE * 1e9:g} ns")
+    # the latches' clock: its crossings, in cycles modulo a half cycle, sit the clock path's
+    # delay (lead) after I's crossings (I followed) or after Q's (Q followed)
+    def cmean(x):                                   # mean of phases modulo a half cycle
+        return float(np.mod(np.angle(np.mean(np.exp(4j * np.pi * x))) / (4 * np.pi), 0.5))
+
+    def dist(x):                                    # distance from 0 modulo a half cycle
+        return np.abs(np.mod(x + 0.25, 0.5) - 0.25)
+
+    p_i = cmean(fck * crossings(t, w["v(vi)"])[0])
+    p_q = cmean(fck * crossings(t, w["v(vq)"])[0])
     tl, _ = crossings(t, ck)
-    ti = ti[(ti > SEL_IDLE / 2) & (ti < t_swap)]
-    tl = tl[(tl > SEL_IDLE / 2) & (tl < t_swap)]
-    dl = [x - ti[ti < x][-1] for x in tl if len(ti[ti < x])]
-    if len(dl) < 8:
-        raise spice.Unmeasured(f"{tag}: the latches' clock did not run")
-    lead = float(np.median(dl))
-    # each edge's decision: cksel after the slowest change, before the next edge's lands
-    tq = ted + float(np.max(lat)) + 5e-12
-    keep = (ted > SEL_IDLE + 4 * bit) & (tq < t[-1]) & \
-        ((ted < t_swap - UI) | (ted > t_swap + SEL_SWAP))
+    tl = tl[tl > SEL_IDLE / 2]
+    ph = fck * tl
+    # lead: first from the crossings before the data starts (no decision, cksel still), then
+    # from every crossing within 1/16 cycle of it (not those of a swap in flight)
+    n0 = int(np.sum(tl < min(tsel[0], SEL_IDLE)))
+    if n0 < 4:
+        raise spice.Unmeasured(f"{tag}: the latches' clock did not run before the data started")
+    q0 = np.interp(tl[:n0], t, ks) > vh
+    lead = cmean(ph[:n0] - np.where(q0, p_q, p_i))                 # cycles
+    for _ in range(2):
+        lq = dist(ph - p_q - lead) < dist(ph - p_i - lead)          # Q followed
+        res = ph - np.where(lq, p_q, p_i)
+        lead = cmean(res[dist(res - lead) < 1 / 16])
+    lq = dist(ph - p_q - lead) < dist(ph - p_i - lead)
+    # each edge: the clock followed at its latest crossing of the latches' clock
+    k = np.searchsorted(tl, ted) - 1
+    ok = k >= 0
+    # each cksel change's edge (the latest at least SEL_TRIG before it) and its latency
+    trig = np.searchsorted(ted, tsel - SEL_TRIG) - 1
+    lat = np.array([tc - ted[j] for tc, j in zip(tsel, trig) if j >= 0])
+    # swaps in flight: after a change's edge until the latches' clock follows the new clock
+    busy = np.zeros(len(ted), bool)
+    for tc, j in zip(tsel, trig):
+        new = np.interp(tc + 5e-12, t, ks) > vh
+        after = np.nonzero((tl > tc) & (lq == new))[0]
+        t_done = tl[after[0]] if len(after) else t[-1]
+        busy |= (ted > (ted[j] if j >= 0 else tc - UI)) & (ted <= t_done)
+    sel = np.where(ok, lq[np.maximum(k, 0)], False).astype(int)
+    changed = np.zeros(len(ted), bool)
+    changed[trig[trig >= 0]] = True
+    # the register's state at the edge agrees with the clock followed (else in flight)
+    agree = (np.interp(ted, t, ks) > vh) == (sel == 1)
+    keep = ok & ~busy & agree & (ted > SEL_IDLE + SEL_START * UI) & \
+        (ted + SEL_TRIG + UI < t[-1])
+    if int(keep.sum()) < SEL_MIN_DEC:
+        raise spice.Unmeasured(f"{tag}: {int(keep.sum())} decisions, need >= {SEL_MIN_DEC}")
     e = ted[keep]
-    got = np.interp(tq[keep], t, ks) > vh
-    sel = (e > t_swap).astype(int)
-    return dict(e=e, sel=sel, got=got, rise=rise[keep], lat=lat, fck=fck, lead=lead,
-                tag=tag), cpu
+    s_ = sel[keep]
+    got = (s_ == 1) != changed[keep]
+    return dict(e=e, sel=s_, got=got, lat=lat, fck=fck, lead=lead / fck, tag=tag,
+                swaps=len(tsel), busy=int(np.sum(busy | ~agree))), cpu
 
 
 def _rule_table(runs, rule, adv):
@@ -263,7 +311,8 @@ def _centre(miss, grid):
 
 def selector_fit(rd, c, rule):
     """cps_sel's read times and latency at +4 % and -4 % for the rule named (see the
-    module's text). Fails when a comparison of the rule cannot be fitted."""
+    module's text). A poor fit does not fail: ok is False when the fitted read times leave
+    more than SEL_MAX_MISS of the decisions unexplained."""
     if rule not in cdr.SEL_RULES:
         raise spice.SimError(f"selector_fit: unknown rule '{rule}' (have {cdr.SEL_RULES})")
     runs, cpu = [], 0.0
@@ -284,11 +333,6 @@ def selector_fit(rd, c, rule):
         x = A[:, None, U] != K[None, :, U]                   # (a, k, edges)
         miss_ak += np.sum(x != G[None, None, U], axis=2)
     (ga, gk), (sa, sk) = _centre(miss_ak, g)
-    n_ak = sum(int(u.sum()) for u in use)
-    if miss_ak.min() > SEL_MAX_MISS * n_ak:
-        raise spice.Unmeasured(f"selector_fit: no read times of (I' > Q') and (ckrec > 0) explain "
-                               f"the decisions (best leaves {miss_ak.min()} of {n_ak}): the "
-                               f"circuit does not implement rule '{rule}'")
     out = dict(rule=rule, adv_a=ga, adv_k=gk, span_a=sa, span_k=sk, adv_c=None, span_c=None)
     misses = int(miss_ak.min())
     if rule == "late45":
@@ -300,11 +344,9 @@ def selector_fit(rd, c, rule):
             x = ~(C[:, U] != K[ik, U][None, :])
             miss_c += np.sum(x != G[None, U], axis=1)
             n_c += int(U.sum())
-        if n_c == 0 or miss_c.min() > SEL_MAX_MISS * n_c:
-            raise spice.Unmeasured(f"selector_fit: no read time of (I' + Q' > 0) explains the "
-                                   f"decisions with Q selected (best leaves {miss_c.min()} of "
-                                   f"{n_c}): the circuit has no I + Q path, rule 'late45' cannot "
-                                   f"be fitted")
+        if n_c == 0:
+            raise spice.Unmeasured("selector_fit: no decision with Q followed, (I' + Q' > 0) "
+                                   "cannot be fitted")
         j = np.nonzero(miss_c == miss_c.min())[0]
         out.update(adv_c=float(np.mean(g[j])), span_c=float(np.ptp(g[j])))
         misses += int(miss_c.min())
@@ -322,6 +364,7 @@ def selector_fit(rd, c, rule):
             out[k] = float(out[k] * np.mean(1 / fck))
     out.update(latency=float(np.mean(lat)), latency_max=float(np.max(lat)),
                latency_min=float(np.min(lat)), misses=misses, decisions=n_all,
+               ok=bool(misses <= SEL_MAX_MISS * n_all),
                lead=float(np.mean([r["lead"] for r in runs])), cpu=cpu)
     # each run's misses at the fitted read times, on the model's own rule
     for r in runs:
@@ -342,6 +385,7 @@ def selector_figures(s):
     spice.fig("sel_adv_span_ps", max(v for k, v in s.items()
                                      if k.startswith("span_") and v is not None) * 1e12)
     spice.fig("sel_fit_misses", s["misses"])
+    spice.fig("sel_fit_miss_pct", 100.0 * s["misses"] / s["decisions"])
     for k, v in s.items():
         if k.startswith("misses_"):
             spice.fig(f"sel_fit_{k}", v)
@@ -351,5 +395,6 @@ def selector_figures(s):
             spice.fig(f"sel_{k}_ps", v * 1e12)
     spice.fig("sel_fit_latency_ps", s["latency"] * 1e12)
     spice.fig("sel_fit_latency_max_ps", s["latency_max"] * 1e12)
+    spice.fig("sel_fit_latency_min_ps", s["latency_min"] * 1e12)
     spice.fig("sel_fit_clk_path_ps", s["lead"] * 1e12)
     spice.fig("cpu_selector_fit_s", s["cpu"])

@@ -43,7 +43,8 @@ selector  with cps_en, at each data edge (either direction), on sinusoidal I' an
               "late45"  I selected: next = a xor k;  Q selected: next = not (c xor k)
                         (a clock is released only in the last 45 degrees before its own
                         crossing, on the late side)
-          cksel takes next sel_latency later (cps_sel's measured delay); clk_mux takes cksel
+          cksel takes next sel_latency later (cps_sel's measured delay), under "late45" only
+          while cksel agrees with the clock ckrec followed at the edge; clk_mux takes cksel
           at each Q edge and swaps in the quarter period after it, in which I and Q agree,
           so a swap moves ckrec by a quarter period and never adds or drops an edge. From
           data edge to swap: sel_latency plus up to half a period.
@@ -446,7 +447,8 @@ class Lane:
         th = self.m / 4 + (e - t) * f          # cycles of I' at the edge
         a, c, k = comparisons(th - p.sel_adv_a * f, th - p.sel_adv_c * f,
                               th - p.sel_adv_k * f, self.sel)
-        self._pend.append((e + p.sel_latency, select_next(p.sel_rule, self.sel, a, c, k)))
+        self._pend.append((e + p.sel_latency, select_next(p.sel_rule, self.sel, a, c, k),
+                           self.sel))
 
     def _quarter(self):
         """Step one quarter period; return None, or (rising, bit) at a ckrec edge."""
@@ -472,7 +474,11 @@ class Lane:
         self.m += 1
         pend = self._pend
         while pend and pend[0][0] <= t_end:
-            v = pend.popleft()[1]
+            _, v, s_edge = pend.popleft()
+            # the mended selector ("late45") changes cksel only while it agrees with the
+            # clock ckrec followed at the edge: a swap not yet on ckrec is left to land
+            if p.sel_rule == "late45" and self.cksel != s_edge:
+                continue
             if v != self.cksel:
                 self.cksel = v
                 self.cksel_toggles += 1

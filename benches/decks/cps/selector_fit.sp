@@ -1,11 +1,14 @@
-* cps/selector_fit: cps_sel's decisions against the phase, for the loop model's selector.
-* Ideal CML I and Q at 4 GHz x (1 + @FOFF@) (as in the pull deck) -> clk_mux -> two clk_buf
-* as in rx_lane: one drives the latches' clock pins (four cml_latch as in pd, on the same
-* data), the other cps_sel's ckrec input and the demultiplexer's clock converter. clk_mux's
-* select is not cps_sel's output but held: I until @TSWAP@, then Q, so each decision is a
-* function of the data edge's phase only. Alternating data (as in the pull deck: +-0.1 V
-* a side, 30 ps edges, 100 ohm a side) at a bit time of @BIT@, a decision at every edge.
-* Bias from bias_gen; cps_en high. From rest (uic): cps_sel has no operating point.
+* cps/selector_fit: cps_sel's decisions in its clock loop, for the loop model's selector.
+* Ideal CML I and Q at 4 GHz x (1 + @FOFF@) (as in the pull deck; Q lags I by 90 degrees)
+* -> clk_mux, its select driven by cps_sel's cksel (the closed clock loop, as in rx_lane and
+* the pull deck) -> two clk_buf as in rx_lane: one drives the latches' clock pins (four
+* cml_latch as in pd, on the same data), the other cps_sel's rp/rn and the demultiplexer's
+* clock converter. Alternating data at 8 Gb/s (@DATA@: +-0.1 V a side, 30 ps edges,
+* 100 ohm a side, as in the pull deck), a decision at every edge, each edge moved by up to
+* +-@SPREAD@ off its 125 ps grid; the clock's drift against the data (@FOFF@) carries the
+* edges through the rule's regions and the selector swaps as in the loop. Bias from
+* bias_gen; cps_en high. From power-up (uic): cps_sel has no operating point with cps_en
+* high.
 .option reltol=1e-3 method=gear
 VSUP vdd 0 {vdd}
 VEN cps_en 0 {vdd}
@@ -14,16 +17,14 @@ Vip ip 0 sin({vdd-0.15} 0.15 {4e9*(1+@FOFF@)} 0 0 0)
 Vin in 0 sin({vdd-0.15} -0.15 {4e9*(1+@FOFF@)} 0 0 0)
 Vqp qp 0 sin({vdd-0.15} 0.15 {4e9*(1+@FOFF@)} 0 0 -90)
 Vqn qn 0 sin({vdd-0.15} -0.15 {4e9*(1+@FOFF@)} 0 0 -90)
-Vds dsrc 0 pulse(-0.1 0.1 @TD@ 30p 30p @PW@ @PER@)
+.include @DATA@
+* data source behind 100 ohm a side (~0.3 ps with the gates it drives)
 Bdp dpx 0 V = vdd - 0.15 + v(dsrc)
 Bdn dnx 0 V = vdd - 0.15 - v(dsrc)
 Rdp dpx dp 100
 Rdn dnx dn 100
-Vks ks 0 pwl(0 0 @TSWAP@ 0 {@TSWAP@+20p} {vdd})
 Xsel dp dn ip in qp qn rkp rkn cps_en cksel vdd 0 cps_sel
-* cksel drives clk_mux's select in the lane (two transmission-gate gates and wire)
-Cks cksel 0 2f
-Xmux ip in qp qn ks mxp mxn vdd 0 clk_mux
+Xmux ip in qp qn cksel mxp mxn vdd 0 clk_mux
 Xcbl mxp mxn ckp ckn nb_cml vdd 0 clk_buf
 Xcbs mxp mxn rkp rkn nb_cml vdd 0 clk_buf
 XL1 dp dn ckp ckn l1p l1n t1p t1n nb_cml vdd 0 cml_latch
@@ -34,11 +35,12 @@ Xcck rkp rkn ck4 vdd 0 cml2cmos
 Bck ckd 0 V = v(ckp) - v(ckn)
 Bdd dd 0 V = v(dp) - v(dn)
 Bvi vi 0 V = v(ip) - v(in)
+Bvq vq 0 V = v(qp) - v(qn)
 .control
 set wr_singlescale
 set wr_vecnames
-save v(ckd) v(dd) v(vi) v(cksel)
+save v(ckd) v(dd) v(vi) v(vq) v(cksel)
 tran 0.5p @TSTOP@ 0 @TMAX@ uic
-wrdata @NAME@.dat v(ckd) v(dd) v(vi) v(cksel)
+wrdata @NAME@.dat v(ckd) v(dd) v(vi) v(vq) v(cksel)
 .endc
 .end
