@@ -539,8 +539,26 @@ blocks bench and the model's own runs); each names its run folder's tag.
 - **Model against transistors, one set of read times for both signs.** Fitted at each sign
   alone, the old selector's comparisons were read 5.3 ps early at +4 % and 4.1 ps late at
   -4 % (tt): one set leaves ~8 % of the decisions unexplained, and the model missed the
-  transistors by 0.054 / 0.088 / 0.040 on the old selector. Fix in progress: the mended
-  selector times both ckrec polarities with their own comparators (T3).
+  transistors by 0.054 / 0.088 / 0.040 on the old selector. On the mended selector (both
+  ckrec polarities timed by their own comparators, T3) one set explains 99-100 % of the
+  decisions, and the gap is 0.050 / 0.037 / 0.025, all of it at -4 % (row cps_model,
+  pending).
+- **Selector fit with clk_mux held (signoff sim cps runs of c5896b0).** The fit's deck held
+  the mux at I, then at Q; the mended selector changes cksel only while cksel agrees with
+  the clock ckrec follows, so it changed once and the bench stopped ("selector_p4: 2 cksel
+  changes, need >= 4") at every corner. Fix: the fit runs in the closed clock loop (the mux
+  on cksel, as in the lane), with the clock followed read from the latches' clock, and the
+  edges of a swap in flight left out.
+- **The lane's start with the mended selector (signoff sim lane runs of c5896b0).** The
+  ring decks of the lane's start stopped at their operating point (tt band 15, ff band 19,
+  "Timestep too small" at nb_cml) and the lane at ff 4.7 ps into its start from power-up.
+  Cause: with cps_en low the selector's tails are off and its new comparators' outputs were
+  held by leakage alone. Tried first: 1 pS shunts on every node (passed tt's operating
+  point, not ff's) and a 1e-15 charge tolerance (passed ff's start), not kept. Fix, in the
+  circuit: every comparator output is parked high by a 1-fin PMOS while disabled, as the
+  data comparators' were; every deck then ran, and the lane's eye is 214.4 / 180.1 / 184.4
+  mV, 0.815 / 0.817 / 0.811 UI at tt / ss / ff, as before the change (signoff sim lane runs
+  of 97bf949).
 - **cps bench at a 4 ps largest step, three more tries (cost, design review T8).** At tt:
   the step alone (tstep 1 ps): stopped at 5.8 ps ("Timestep too small" at nb_cml); with
   the supplies ramped in 100 ps and the data's corners rounded by 5 ps: stopped at
