@@ -61,7 +61,10 @@ Xlfh vdd lf_hold vdd 0 ctl_drv
 .ic @IC@
 .save v(xrx.dp) v(xrx.dn) v(xrx.ckp) v(xrx.ckn) v(vctrl) i(vdd) v(cksel) v(clk_word)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
-.option method=gear @SOLVER@
+* chgtol 1e-15 (ngspice's default 1e-14): with the mended selector the start from power-up
+* with the near-end aggressor stopped 4.7 ps in at ff ("Timestep too small"); a tighter
+* charge tolerance passes it (design failures)
+.option method=gear chgtol=1e-15 @SOLVER@
 * Time step (design review L6). The channel's poly(2) E sources are XSPICE 'A' devices in
 * ngspice, and with any 'A' device ngspice cuts trtol to 1 for the whole circuit ("Reducing
 * trtol to 1 for xspice 'A' devices"): every lane run before this deck ran at trtol 1.
