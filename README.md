@@ -36,29 +36,35 @@ far end (50 ohm/side, 0.45 Vppd, 30 ps, RJ 0.5 ps)     channel: two coupled diff
 ## Results
 
 Run: `bash .ci/run` (that is `make test`: the runner checks, the logic's synthesis, then
-`signoff run signoff/rx.toml`) on a clean clone of commit 39e3dbb beside a copy of
-`shared/`, empty HOME, CI=true, started 2026-12-21 15:49 on 8 cores with nothing else
-running (the "signoff run" below). It ended SIGNOFF OPEN, exit 0, after 54 minutes (53 of
-them in the spec checks: 34 of 45 items passed, every failing item on `signoff/pending`);
-the lock check passed and both logic faults were caught. The lane ran 896 bits a corner
-with 4 ps largest steps at trtol 7.
+`signoff run signoff/rx.toml`) on a clean clone of commit cc62a0a beside a copy of
+`shared/`, empty HOME, CI=true, started 2026-12-22 00:18 UTC on 8 cores (the "signoff run"
+below; beside it, four blocks runs of ~200 CPU-s and, in its last 23 minutes, three lane
+runs). It ended SIGNOFF OPEN, exit 0, after 65 minutes: spec 37 of 48 items passed, every
+failing item on `signoff/pending`; the lock check passed and the three faults were caught.
+The lane ran 896 bits a corner with 4 ps largest steps at trtol 7. The lane with the
+near-end aggressor at ff stopped 4.7 ps into its start in that run (a stretch row, not
+measured there); the lane deck's charge tolerance was then tightened (commit e278af8), and
+the six lanes ran again (designer's `signoff sim` runs, figures below the table).
 
 | row (Specification; project's rows marked) | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
 | eye_height (latch inputs, FEXT aggressor on) | >= 40 mV | 214.4 | 180.1 | 184.4 | met |
-| eye_width (at 0 V) | >= 0.45 UI | 0.817 | 0.817 | 0.811 | met |
+| eye_width (at 0 V) | >= 0.45 UI | 0.815 | 0.817 | 0.811 | met |
 | energy | <= 2.0 pJ/bit (tt) | 0.711 | (0.516) | (0.989) | met |
 | prbs_typical, bit_errors | 0 | 0 | 0 | 0 | met |
-| bits_checked | >= 508 | 664 | 648 | 704 | met |
-| lane_settled | <= 2 ps | 0.89 | 0.53 | 0.76 | met |
+| bits_checked | >= 508 | 664 | 656 | 704 | met |
+| lane_settled | <= 2 ps | 0.89 | 0.57 | 0.77 | met |
 | word_timing | >= 250 ps | 482 | 475 | 485 | met |
-| eye_height_near (stretch, near-end PRBS31 added) | >= 30 mV | 210.6 | 174.0 | 179.9 | met |
-| capture_range (model) | >= 4 % | 9.3 | 7.5 | 9.3 | met |
-| lock_time (stretch, model) | <= 20 us | 7.79 | 7.81 | 7.86 | met |
-| cps_pull | >= 0.1 | -0.010 | -0.015 | -0.007 | missed (pending, three attempts) |
+| eye_height_near (stretch, near-end PRBS31 added) | >= 30 mV | 210.6 | 174.2 | (stopped) | met at tt and ss; ff stopped at its start (see above) |
+| capture_range (model on the measured detector and selector) | >= 4 % | 9.3 | 7.5 | 10.2 | met |
+| lock_time (stretch, model) | <= 20 us | 7.79 | 7.80 | 7.86 | met |
+| sel_fit (project's, review T1) | <= 12 % | 0 | 0.9 | 0.8 | met |
+| cps_pull | >= 0.1 | 0.209 | 0.210 | 0.197 | met |
+| cps_model (project's, review T1) | <= 0.03 | 0.050 | 0.037 | 0.025 | missed at tt and ss (pending, three attempts) |
+| cps_swaps (project's, review T4) | 0 | 0 | 0 | 0 | met |
 | cps_frozen | 0 | 0 | 0 | 0 | met |
-| cps_pulse | >= 50 ps | 59.9 | 61.1 | 60.2 | met |
-| cps_quiet (project's, review L2) | 0 | (0) | (0) | (0) | not measured under signoff (~3 CPU-h a corner; pending); in brackets the designer's quiet runs of 2026-12-21 over 2.56 us |
+| cps_pulse | >= 50 ps | 59.8 | 61.1 | 60.2 | met |
+| cps_quiet (project's, review L2) | 0 | (0) | (0) | (0) | not measured under signoff (~3 CPU-h a corner; pending); in brackets the designer's quiet runs of 2026-12-21 over 2.56 us, on the selector before its mending |
 | offset_residual | <= 12 mV | 3.5 | 8.5 | 3.5 | met |
 | offset_seeds, offset_sigma | >= 64, >= 30 mV | 64, 30.30 | 64, 30.30 | 64, 30.30 | met |
 | lock_offset (project's, review L1) | <= 10 ps | 3.93 | 6.17 | 2.93 | met |
@@ -81,17 +87,23 @@ with 4 ps largest steps at trtol 7.
 | vcm_window (project's, second review case 1) | >= 20 mV | 37.4 | 33.6 | 40.7 | met |
 | jtol_hf, rj_stated, ber_bits, model_eye, ami_eye, flow_* | | | | | pending: model and AMI parts and the flow not built yet |
 
-Figures the benches also print (signoff run): lane cpu_s 1497 / 1427 / 1580 (plain) and
-1518 / 1437 / 1557 (near-end), settled at bit 148 / 169 / 112, 138554 / 130471 / 143983
-solver iterations (the same counts as in the run of e0ad408, where the same lanes took
-2250-2537 CPU-s on a busier host); data edges held at -2.07 / -4.28 / -1.10 ps from the
-centre of the latches' clock (spans -13.4 to +11.7 ps); blocks: Kvco 8.23 / 5.38 / 9.60
-GHz/V, loop 27.6 / 18.6 / 37.2 MHz with damping 0.82 / 0.73 / 0.80; mismatch cpu_s
-2052 / 2000 / 2095, largest trim code 28 / 24 / 28; cps cpu_s 1315 / 1265 / 1355,
-fd_gain at -4 % 0.226 / 0.159 / 0.255; vco cpu_s 186-220 a run (nine runs), latch
-18-33 (six), blocks 141-177, logic 289.
-The signoff run took 364 CPU-min over 31 bench runs and 54 minutes: inside the
-75-minute budget, over the 240 CPU-min one (pending: run_budget).
+Figures the benches also print (signoff run): lane cpu_s 1266 / 1197 / 1312 (plain) and
+1304 / 1248 (near-end, tt / ss), settled at bit 149 / 161 / 112; blocks: detector lock
++1.06 / +0.01 / +1.67 ps with wraps -71.5 / +54.4 ps at tt, loop 27.4 / 18.5 / 37.0 MHz;
+cps: fd_gain at +4 % 0.217 / 0.259 / 0.197 and at -4 % 0.209 / 0.210 / 0.226, the model's
+0.224 / 0.269 / 0.199 and 0.259 / 0.247 / 0.251, bleed 0.106 / 0.108 / 0.104 Icp, cpu_s
+1749 / 1690 / 1802; mismatch cpu_s 1442 / 1400 / 1450; vco cpu_s 190-222 a run (nine
+runs), latch 13-16 (six), blocks 215-226, logic 272. The signoff run took 312 CPU-min over
+the 30 bench runs that printed cpu_s (the stopped lane printed none) and 65 minutes: over
+the 240 CPU-min and 45 minutes of the budget (pending: run_budget).
+
+The six lanes with the lane deck's charge tolerance at 1e-15 (commit e278af8, `signoff sim
+signoff/rx.toml lane --corner tt|ss|ff`, 2026-12-22, beside the end of the signoff run):
+eye height 214.5 / 180.1 / 184.3 mV plain and 210.8 / 174.1 / 179.4 mV with the near-end
+aggressor (tt / ss / ff), eye width 0.840 / 0.817 / 0.809 and 0.803 / 0.791 / 0.754 UI, no
+error, 600-720 bits counted, cpu_s 1236-1461. Against the signoff run's default tolerance
+the eye heights moved by 0.1 % or less and the widths by 0.3 % or less, except the plain
+lane's width at tt (0.815 to 0.840 UI, +3.1 %).
 
 Plots: `docs/plots/eye_tt.png`, `eye_ss.png`, `eye_ff.png` (folded eye at the latch inputs,
 on the crossings of the latches' clock pins) and `docs/plots/lane_training_tt.png` (vctrl

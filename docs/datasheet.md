@@ -301,6 +301,10 @@ The whole lane at ss and ff with 1 ps steps (commit 95fe6e6, same runs) gave 0 e
   against 0.209 / 0.210 / 0.226), so its capture range on the slow side may read high by
   a similar share. cps_quiet is measured only outside signoff, and its 2.56 us were not
   rerun on the mended selector, whose release zone lies only on the late side.
+- The lane deck runs at a charge tolerance of 1e-15 (ngspice's default 1e-14): with the
+  mended selector the start from power-up stopped at ff otherwise. It moved the plain
+  lane's eye width at tt from 0.815 to 0.840 UI (+3.1 %, over the 2 % that design review
+  L7 allows a solver option); every other eye figure moved by 0.3 % or less (README).
 - The lane's eye is taken at the crossing of the latches' clock pins, while the latches
   decide about 11 ps before it (designer's static runs): the eye at the decision instant
   is not yet reported.

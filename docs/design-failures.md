@@ -568,3 +568,13 @@ blocks bench and the model's own runs); each names its run folder's tag.
   (ERR at 1 Icp instead of 2), the detector deck's current never nets to zero, and the
   blocks bench stops ("the plateau after the wrap has no end before lock"): a stop, not a
   figure, so it cannot serve as a fault that a row catches.
+- **The lane with the near-end aggressor at ff stopped at its start (CI run of cc62a0a).**
+  With the comparator outputs parked, the plain lanes ran, but the near-end variant at ff
+  stopped 4.7 ps into its start from power-up ("Timestep too small", node rvp), as the
+  plain ff lane had before the parking. Fix: the lane deck's charge tolerance 1e-15
+  (ngspice's default 1e-14; commit e278af8). All six lanes then ran; against the default
+  tolerance their eye heights moved by 0.1 % or less and their widths by 0.3 % or less,
+  except the plain lane's width at tt (0.815 to 0.840 UI, +3.1 %), over the 2 % that design
+  review L7 allows a solver option: listed in the datasheet. The cause inside the selector's
+  start was not found.
+
