@@ -31,7 +31,7 @@ Figures name their run; "signoff run" is the run named in the README's Results.
 | L5 | eye_width taken where the inner opening is positive at any threshold; bits_checked limit 500 | rows eye_width (at 0 V) and bits_checked (>= 508) | built: eye_width taken at 0 V (0.834 / 0.807 / 0.811 UI, signoff run; the old definition printed beside it as eye_width_inner_ui); bits_checked 704 / 744 / 576 against 508 |
 | L6 | the lane cost 2664 CPU-s (95-100 CPU-min on another host) | each bench's cpu_s; `make test` prints the run's total | partly: the channel is scikit-rf's vector fit behind lossless T lines (its own cost over 1100 bits 391 -> 65 CPU-s; pulse_match 0.009 %); KLU gave no gain; the channel's poly sources had cut ngspice's trtol to 1 for the whole lane, now linear; the largest step is 4 ps (eye height within 0.3-0.7 % of 2 ps's at tt / ss / ff on 400 bits, 36-38 % fewer iterations) and the run 896 bits. The start's ring decks run at the lane's 4 ps (start ~40 CPU-s for ~130). The lane costs 1427-1580 CPU-s a run in the signoff run of 39e3dbb and 2250-2725 in that of e0ad408 on a busier host, for the same solver iteration counts, against 1200: pending (lane_cost, eight attempts). The landing host's run of 4827eaf failed with one bench run short of cpu_s after 115.5 minutes: a lane at its 115-minute limit or the runner's .spiceinit race (design failures), inferred |
 | L7 | the lane aborts ("Timestep too small") on other stimuli | the lane at tt on five stimuli of the project's choosing, once, outside CI (datasheet); the near-end variant at every corner in CI | built: the control pins are driven by CMOS inverters as the logic drives them; outside CI the lane at tt as signed off (commit a225773: C1 13.5 pF, 896 bits, 4 ps steps) ran to the end with no error on all five other stimuli (the two reviewed aborts, far end -300 ppm, another aggressor seed and offset, the near-end aggressor with the far end +150 ppm), counting 624-704 bits, drift 0.41-0.94 ps (datasheet, designer's runs of 2026-12-21); the near-end variant ran at every corner in the signoff run. On the loop's earlier C1 (27 pF) two of them had drifted over row lane_settled (2.04, 2.22 ps), which led to C1 = 13.5 pF |
-| T1 | the loop model's detector had ideal latches (wrap at +-62.5 ps) where the transistors' spans -76 / +49 ps around lock; selector read times fitted at +4 % only; model fd_gain +0.10 where the transistors gave -0.01 | project row cps_model (cps bench: the model on the detector and selector that the bench measures, under its own pull conditions, against the transistors' fd_gain, <= 0.03 at both signs); project row sel_fit (blocks bench: the selector's decisions that the model's rule does not explain, <= 12 %); row capture_range on that model | built, row cps_model pending: the detector is measured over a whole UI past both wraps (lock +1.06 / +0.01 / +1.67 ps, wraps -71.5 / +54.4, -70.0 / +54.0, -72.9 / +53.1 ps at tt / ss / ff) and the model runs on its table; the selector's read times and latency are fitted at +4 % and -4 % in the closed clock loop (sel_fit 0 / 0.9 / 0.8 %). The model gives fd_gain 0.224 / 0.259, 0.269 / 0.247, 0.199 / 0.251 (+4 % / -4 %) against the transistors' 0.217 / 0.209, 0.259 / 0.210, 0.196 / 0.226: cps_model 0.050 / 0.037 / 0.025, pending with three attempts. capture_range 9.3 / 7.5 / 10.2 %, lock_time 7.79 / 7.80 / 7.86 us (`signoff sim` blocks runs of 394e926, 2026-12-21) |
+| T1 | the loop model's detector had ideal latches (wrap at +-62.5 ps) where the transistors' spans -76 / +49 ps around lock; selector read times fitted at +4 % only; model fd_gain +0.10 where the transistors gave -0.01 | project row cps_model (cps bench: the model on the detector and selector that the bench measures, under its own pull conditions, against the transistors' fd_gain, <= 0.03 at both signs); project row sel_fit (blocks bench: the selector's decisions that the model's rule does not explain, <= 12 %); row capture_range on that model, with the fault `tune_degeneration` (vco_tune's degeneration ten times too large: capture_range 1.7 / 1.3 / 1.7 % on patched copies) | built, row cps_model pending: the detector is measured over a whole UI past both wraps (lock +1.06 / +0.01 / +1.67 ps, wraps -71.5 / +54.4, -70.0 / +54.0, -72.9 / +53.1 ps at tt / ss / ff) and the model runs on its table; the selector's read times and latency are fitted at +4 % and -4 % in the closed clock loop (sel_fit 0 / 0.9 / 0.8 %). The model gives fd_gain 0.224 / 0.259, 0.269 / 0.247, 0.199 / 0.251 (+4 % / -4 %) against the transistors' 0.217 / 0.209, 0.259 / 0.210, 0.196 / 0.226: cps_model 0.050 / 0.037 / 0.025, pending with three attempts. capture_range 9.3 / 7.5 / 10.2 %, lock_time 7.79 / 7.80 / 7.86 us (`signoff sim` blocks runs of 394e926, 2026-12-21) |
 | T2 | with Q selected the rule held Q until its own crossing and the swap landed past the detector's wrap: cps_pull -0.010 / -0.015 / -0.007 at +4 % | row cps_pull; the lane's eye within 5 % of its figures before the change; fault `selector_rule_inverted` (its patch on the new netlist) on project row sel_fit | built: the selected clock is released only when the data edge lies in the last 45 degrees before its crossing on the late side (an I + Q comparison beside I - Q, the rule run on the clock that ckrec follows); a pump bleed of 0.103-0.108 Icp sinks from vctrl only while cps_en is high (cps_bleed), balancing the two signs. cps_pull 0.209 / 0.210 / 0.196 (fd_gain_p4 0.217 / 0.259 / 0.196, fd_gain_m4 0.209 / 0.210 / 0.226; `signoff sim` cps runs of c5896b0); cps_frozen 0, cps_pulse 59.8 / 61.1 / 60.2 ps. The lane's eye 214.4 / 180.1 / 184.4 mV, 0.815 / 0.817 / 0.811 UI, no error, energy 0.711 pJ/bit at tt (`signoff sim` lane runs of 97bf949, near-end aggressor off). The inverted rule leaves 23.2 % of the selector's decisions unexplained at ss (blocks bench on a patched copy) and gave fd_gain -0.026 at +4 % at tt (40 ns pull run); entered as a fault on sel_fit, not on cps_pull, whose catch would rerun the cps bench (~1600 CPU-s) at every corner |
 | T3 | the ckrec comparator was one-sided: b followed ckrec 21.4 ps after a rising crossing and 30.0 ps after a falling one | the cps bench prints the swap boundaries for both polarities (bnd_*); T4's row | built: a second comparator (kn = ckrec < 0), so each crossing is timed by a rising comparator output. Lower boundaries (I selected, high and low centres) +31.0 / +35.9 ps at tt, +40.1 / +35.3 at ss, +31.7 / +36.5 at ff; upper boundaries 59.9-67.4 ps (`signoff sim` cps runs of c5896b0) |
 | T4 | the select register loaded 60-75 ps after the data edge while the rule settled at 50-60 ps; a stale input loaded wrong swaps | project row cps_swaps (cksel changes in the pull runs whose data edge lay outside the release zone +25.25..+68.5 ps, = 0) | built: the select register is clocked through eighteen inverters (it loads at 121-135 / 158-179 ps, its input settles by 101 / 130 ps at tt / ss) and fed by static gates. cps_swaps 0 of 127 / 125 / 127 (`signoff sim` cps runs of c5896b0) |
