@@ -40,8 +40,8 @@ lane's supply current is the lane bench's, in Results.
 | chargepump | steered 2 Icp (ERR) and Icp (REF), Icp = 12.5 uA x ncp, ncp = 2 (23.9 uA with bias_gen), up against twice down -0.2 % | 4 Icp = 0.1 mA |
 | loop_filter | R 700 Ω + C1 13.5 pF, C2 1 pF (rx_lane's defaults; C1 was 27 pF until 2026-12-21), NMOS hold switch to vhold = vco_tune's reference | 0 |
 | ring (4 x vco_cell, vco_tune, 2 x clk_buf) | resistor-loaded pairs, cross-coupled pair steered by the tune pair, 32 ratio-weighted bands | 3.4 mA |
-| cps_sel | I - Q and I + Q, each through a quarter-current replica of clk_mux + clk_buf, one comparator a polarity (sigma 11.3 mV per volt of I +- Q; ckrec 10.5 mV), double-edge sample registers; the selected clock released only in the last 45 degrees before its crossing on the late side, the rule run on the clock ckrec follows; select register 18 inverters after the data edge, fed by static gates | 1.14 / 0.88 / 1.50 mA on (tt / ss / ff), leakage off |
-| cps_bleed | five 1-fin NMOS in series on nb_cp, switched by cps_en: 0.103-0.108 Icp from vctrl while selection is on | 2.5 uA on, pA off |
+| cps_sel | I - Q and I + Q, each through a quarter-current replica of clk_mux + clk_buf, one comparator a polarity (sigma 11.3 mV per volt of I +- Q; ckrec 10.5 mV), double-edge sample registers; the selected clock released only in the last 45 degrees before its crossing on the late side, the rule run on the clock ckrec follows; select register 18 inverters after the data edge, fed by static gates (sigma from the device sizes, stated in cps_sel) | 1.14 / 0.88 / 1.50 mA on (tt / ss / ff; selector_timing deck, designer's runs st3_tt, st3_ss, st3_ff of 2026-12-21 on the selector of 967cbb8), leakage off |
+| cps_bleed | five 1-fin NMOS in series on nb_cp, switched by cps_en: 0.106 / 0.108 / 0.104 Icp from vctrl while selection is on (cps bench's pull runs, CI run of cc62a0a) | 2.5 / 2.0 / 3.3 uA on (same runs), 16 / 179 / 8 pA off (operating points, designer's runs bleed_dc2 of 2026-12-21) |
 | clk_mux | CML mux with mirrored switched tails, select retimed on Q | 0.21 mA |
 | clk_buf x 2 (ckrec) | CML, 950 Ω loads | 0.35 mA each |
 | demux (3 cml2cmos, div2 x 3, 19 dff) | 24-fin comparator converters (sigma 11.3 mV), TSPC with keepers | 0.19 mA |
@@ -136,7 +136,8 @@ flops, no latch (`make rtl`).
 The loop model (`model/cdr.py`) steps the phase-domain loop at every I or Q edge with the
 corner's measured ring curve, the detector's measured characteristic over a whole UI (each
 transition adds the table's charge at its phase; the latches decide 8.1 / 8.5 / 9.4 ps
-before their clock crosses, so the characteristic wraps at -71.5 / +54.4 ps at tt), pump
+before their clock crosses, so the characteristic wraps at -71.5 / +54.4 ps at tt; `signoff sim` blocks runs of
+394e926), pump
 current and window, the bleed, the loop filter, and the selector's rule with its read
 times and latency fitted at +4 % and -4 % in the closed clock loop; the blocks bench
 measures these at its corner and prints capture_range and lock_time (Results), and the
@@ -298,20 +299,21 @@ The whole lane at ss and ff with 1 ps steps (commit 95fe6e6, same runs) gave 0 e
 ## Known limits
 - cps_model misses at tt and ss: under the pull runs' conditions the loop model holds the
   transistors within 0.01 at +4 % but runs 0.025-0.05 high at -4 % (0.259 / 0.247 / 0.251
-  against 0.209 / 0.210 / 0.226), so its capture range on the slow side may read high by
+  against 0.209 / 0.210 / 0.226 in the CI run of cc62a0a), so its capture range on the slow side may read high by
   a similar share. cps_quiet is measured only outside signoff, and its 2.56 us were not
   rerun on the mended selector, whose release zone lies only on the late side.
 - The lane deck runs at a charge tolerance of 1e-15 (ngspice's default 1e-14): with the
   mended selector the start from power-up stopped at ff otherwise. It moved the plain
   lane's eye width at tt from 0.815 to 0.840 UI (+3.1 %, over the 2 % that design review
-  L7 allows a solver option); every other eye figure moved by 0.3 % or less (README).
+  L7 allows a solver option); every other eye figure moved by 0.3 % or less (`signoff sim` lane runs of e278af8
+  against the CI run of cc62a0a; README).
 - The lane's eye is taken at the crossing of the latches' clock pins, while the latches
   decide about 11 ps before it (designer's static runs): the eye at the decision instant
   is not yet reported.
 - The lane costs 24-26 CPU-min a run against the 20 of design review L6 on a quiet host,
   and ~40 on a busy one (same solver iterations); one signoff run takes 364 CPU-min against
   its 240 (54 minutes, inside its 75). The mismatch bench costs ~34 CPU-min a corner
-  against the Architecture's 8, the cps bench ~27 against 4.
+  against the Architecture's 8, the cps bench 28-30 against 4 (CI run of cc62a0a).
 - The latch trim's step at ss averages 1.78 mV (target <= 1.5) and its DAC's full-scale
   sigma is 5.7 / 6.0 % at tt / ff (target 5 %); the CTLE trim's step at ff is 3.15 mV
   (target 3). The loop's natural frequency is 13-26 MHz against the Architecture's 30-50.

@@ -568,6 +568,14 @@ blocks bench and the model's own runs); each names its run folder's tag.
   (ERR at 1 Icp instead of 2), the detector deck's current never nets to zero, and the
   blocks bench stops ("the plateau after the wrap has no end before lock"): a stop, not a
   figure, so it cannot serve as a fault that a row catches.
+  Three more candidates on copies (blocks bench at tt, ss, ff, commit 394e926): the bleed's
+  stack cut to two devices stopped the detector deck at its operating point; the bleed's
+  enable inverted gave capture_range 9.1 / 7.5 / 9.4 % and the pump's steering switches in
+  lvt 9.3 / 7.5 / 10.2 %, both still met. Cause: the model's capture range equals the
+  band's fine-tune reach over the pump's window, not a figure of the selector's pull. Fix:
+  the fault tune_degeneration (vco_tune's degeneration 20 kohm for 2 kohm) shrinks that
+  reach, capture_range 1.7 / 1.3 / 1.7 % (and 1.3 % at ss under `signoff sim` on a
+  patched clone).
 - **The lane with the near-end aggressor at ff stopped at its start (CI run of cc62a0a).**
   With the comparator outputs parked, the plain lanes ran, but the near-end variant at ff
   stopped 4.7 ps into its start from power-up ("Timestep too small", node rvp), as the
