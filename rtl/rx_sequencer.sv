@@ -13,6 +13,12 @@
 //                    0 (s = first decision d0), then b4..b0 in turn, a bit kept while the
 //                    decision equals d0; 6 decisions a trim, each a vote of rx_cal_vote
 //                    asked one ref period after the code reached the output.
+//                    vcm_ok low (after its synchroniser) in any CAL_* state abandons the
+//                    calibration, whose decisions a dead common mode has made void (case
+//                    S1): back to RESET with the trims 0 and RESET's timer from 0, so the
+//                    calibration starts again at CAL_CTLE once vcm_ok is high, or FAIL
+//                    code 1 follows as in RESET. A vote in flight is let finish and its
+//                    decision dropped (a new vote starts only once it is done).
 //        4 BAND      cal_en 0, lf_hold 1. Bisection on band[4:0] from 10000: for b4..b0
 //                    the bit is kept when the count is not above BAND_TARGET (the ring
 //                    rises with the band code). Then both final neighbours (lo = result,
@@ -243,6 +249,15 @@ module rx_sequencer #(
           end
           // ---------------------------------------------------- CAL_CTLE, ODD, EVEN
           S_CAL_CTLE, S_CAL_ODD, S_CAL_EVEN: begin
+            if (!vcm_ok_sync[1]) begin                 // common mode lost: start again (S1)
+              state    <= S_RESET;
+              ph       <= P_SET;
+              tmr      <= '0;
+              cal_step <= '0;
+              ctrim_i  <= '0;
+              etrim_i  <= '0;
+              otrim_i  <= '0;
+            end else
             case (ph)
               P_SET:  ph <= P_ASK;                     // the code reaches the output flop
               P_ASK:  if (!vote_busy) ph <= P_WAIT;    // vote_start is high this period

@@ -23,11 +23,16 @@ TESTS = [
     ("tb.test_regs", "registers"),
     ("tb.test_sequencer", "calibration_codes"),
     ("tb.test_sequencer", "s1_vcm_wait"),
+    ("tb.test_sequencer", "s1_vcm_in_cal"),
     ("tb.test_sequencer", "r10_clock_stop"),
     ("tb.test_sequencer", "r2_lock_needs_ring"),
     ("tb.test_sequencer", "r11_every_band"),
+    ("tb.test_sequencer", "r11_next_band"),
+    ("tb.test_sequencer", "r11_retry_to_fail"),
     ("tb.test_sequencer", "r1_s2_track_ppm"),
     ("tb.test_sequencer", "r1_rate_step"),
+    ("tb.test_sequencer", "r1_one_miss"),
+    ("tb.test_sequencer", "r1_retry_cleared"),
 ]
 
 RANDOM_SEED = 1     # cocotb's own random module; the tests draw from their own seeded sources

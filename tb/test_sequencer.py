@@ -393,33 +393,59 @@ async def r11_every_band(dut):
 @cocotb.test()
 async def r1_s2_track_ppm(dut):
     """Design review R1 and second review S2: the far end at 0, +300 and -300 ppm against
-    the reference, a random ref_clk phase each: lock, then 200 us in TRACK with no loss
-    event (TRACK and locked held, no retry) and clk_dead never raised."""
+    the reference, a random ref_clk phase each. At the entry to TRACK the PRBS7 counters
+    are cleared (CTRL, clear_counters) and read back as cleared, so the acquisition's
+    errors do not count. Then 200 us in TRACK: every monitor window counts 5120 +- 6 (no
+    miss at all), TRACK and locked held, no retry, clk_dead never raised, and the checker
+    stayed locked with zero errors over the bits of those 200 us (its bit count within
+    1 % of the far end's bits since the clear)."""
     p = params()
     for k, ppm in enumerate((0.0, 300.0, -300.0)):
         lane = cdr.Lane(p, data_ppm=ppm, seed=41 + k)
         meter = harness.EdgeLog()
         drv, hist, apb, _ = await harness.start_bench(dut, lane, f"r1_s2_track_ppm_{k}",
                                                       probe=meter)
+        counts = watch_counts(dut)
         t0 = now_ns()
         t_lock = await to_track(dut, what=f"{ppm:+.0f} ppm: lock")
-        await Timer(TRACK_NS, "ns")
+        err_acq = await apb.read(regmap.ERR_COUNT)
+        await apb.write(regmap.CTRL, regmap.ctrl_word(clear_counters=1))
+        t_clr = now_ns()
+        await Timer(10 * REF_NS, "ns")     # the clear's synchroniser, the counters' handshake
+        e0 = await apb.read(regmap.ERR_COUNT)
+        b0 = await apb.read(regmap.BIT_COUNT)
+        t_b0 = now_ns()
+        assert e0 == 0 and b0 <= 8 * (t_b0 - t_clr) + 256, (
+            f"{ppm:+.0f} ppm: counters not cleared at TRACK's entry: {e0} errors in {b0} bits "
+            f"{(t_b0 - t_clr) / REF_NS:.0f} ref periods after the clear")
+        await sleep_until(t_lock + TRACK_NS)
+        st = await apb.read(regmap.STATUS)
+        freq = await apb.read(regmap.FREQ)
+        errs = await apb.read(regmap.ERR_COUNT)
+        nbits = await apb.read(regmap.BIT_COUNT)
+        t_end = now_ns()
+        mon = [c for t, s, c, _ in counts if s == regmap.TRACK]
+        want_bits = (t_end - t_clr) * 8 * (1 + ppm * 1e-6)       # 8 bits a ns at 8 Gb/s
+        dut._log.info("%+.0f ppm: TRACK at %.2f us (PRBS7 errors before it %d), %.0f us held, "
+                      "%d monitor windows %d..%d, ring %+.4f %%; in TRACK %d errors in %d "
+                      "bits (%.0f sent)", ppm, (t_lock - t0) / 1000, err_acq, TRACK_NS / 1000,
+                      len(mon), min(mon), max(mon), 100 * ring_err(meter, drv, 8000), errs,
+                      nbits, want_bits)
         moved = hist.changes("state", t_lock + 1e-3)
         assert not moved, f"{ppm:+.0f} ppm: left TRACK: {states_text(hist, t_lock)}"
         assert not [v for t, v in hist.changes("locked", t_lock + 1e-3) if v == 0], \
             f"{ppm:+.0f} ppm: locked fell in TRACK"
         assert not [v for t, v in hist.changes("clk_dead", t0) if v == 1], \
             f"{ppm:+.0f} ppm: clk_dead rose with the lane running"
-        st = await apb.read(regmap.STATUS)
-        freq = await apb.read(regmap.FREQ)
-        errs = await apb.read(regmap.ERR_COUNT)
-        nbits = await apb.read(regmap.BIT_COUNT)
         assert regmap.field(st, "retries") == 0, f"{ppm:+.0f} ppm: retries {regmap.field(st, 'retries')}"
+        assert len(mon) >= int(TRACK_NS / MON_NS) - 1, f"{ppm:+.0f} ppm: {len(mon)} monitor windows"
+        bad = [c for c in mon if abs(c - 5120) > 6]
+        assert not bad, f"{ppm:+.0f} ppm: monitor windows missed in TRACK: {bad}"
         assert abs(freq - 5120) <= 6, f"{ppm:+.0f} ppm: last monitor count {freq}"
         assert regmap.field(st, "prbs_locked") == 1, f"{ppm:+.0f} ppm: the PRBS7 checker is not locked"
-        dut._log.info("%+.0f ppm: TRACK at %.2f us, %.0f us held, last count %d, ring %+.4f %%, "
-                      "PRBS7 errors %d in %d bits", ppm, (t_lock - t0) / 1000, TRACK_NS / 1000,
-                      freq, 100 * ring_err(meter, drv, 8000), errs, nbits)
+        assert errs == 0, f"{ppm:+.0f} ppm: {errs} PRBS7 errors in {nbits} bits in TRACK"
+        assert abs(nbits - want_bits) <= 0.01 * want_bits, \
+            f"{ppm:+.0f} ppm: the checker counted {nbits} bits in TRACK, {want_bits:.0f} sent"
 
 
 def watch_windows(dut):
@@ -472,3 +498,300 @@ async def r1_rate_step(dut):
         dut._log.info("%+.1f %% step: flagged %.2f us after the step, at the end of window %d "
                       "after it (the first held %.0f %% of it)", step / 1e4,
                       (t_flag - t_step) / 1000, len(counted), 100 * first_share)
+
+
+# ------------------------------------------------------------------------------------------
+# Design review of the trained lane, T5: tests that fail when their feature breaks.
+def watch_counts(dut):
+    """rx_freq_count's completed windows as (done time ns, state that asked, count, moved):
+    the state is read as done rises, before the sequencer acts on the count."""
+    counts = []
+    fc = dut.dut.u_freq
+
+    async def watch():
+        while True:
+            await fc.done.value_change
+            await Timer(1, "fs")
+            if uint(fc.done):
+                counts.append((now_ns(), uint(dut.state), uint(fc.count), uint(fc.moved)))
+    harness.keep_task(cocotb.start_soon(watch()))
+    return counts
+
+
+def state_spans(hist, state, t_end):
+    """[(entry, exit)] of each stay in `state`, in ns (exit t_end while still there)."""
+    spans, t_in, prev = [], None, None
+    for t, v in hist.changes("state"):
+        if v == state and prev != state:
+            t_in = t
+        elif v != state and prev == state:
+            spans.append((t_in, t))
+        prev = v
+    if prev == state:
+        spans.append((t_in, t_end))
+    return spans
+
+
+async def sleep_until(t_ns):
+    if t_ns > now_ns():
+        await Timer(round((t_ns - now_ns()) * 1e6), "fs")
+
+
+async def first_window_after(gates, t_ns, limit_ns=4 * REF_NS + 1):
+    """The rise time of the first rx_freq_count window that opens at or after t_ns."""
+    t_end = now_ns() + limit_ns
+    while now_ns() < t_end:
+        for r, _ in gates:
+            if r >= t_ns:
+                return r
+        await Timer(REF_NS, "ns")
+    raise AssertionError(f"no count window opened within {limit_ns:.0f} ns of {t_ns:.1f} ns")
+
+
+@cocotb.test()
+async def r11_next_band(dut):
+    """Design review R11 (the neighbour comparison): a ring with 4 % band steps, the data
+    3 % above band b (1 % below band b + 1) at +-300 ppm. The bisection ends on b (b + 1
+    counts above the target); the two final neighbours b and b + 1 are counted and the
+    nearer, b + 1, is kept. Asserted: the last two counts of the search were on b and
+    b + 1, ACQUIRE ran on b + 1, the lane reached TRACK in that first ACQUIRE with no
+    retry, on band b + 1, with the ring's mean over the last lock window within 0.1 % of
+    the data's half rate. Cases: b = 15 (b + 1 is the bisection's first code, 10000) and
+    b = 30 (b + 1 is the top band, 31)."""
+    p = stepped_params(params())
+    for k, (b, ppm) in enumerate(((15, 300.0), (30, -300.0))):
+        f_data = F_TARGET * (1 + ppm * 1e-6)
+        off = f_data / (p.f(b, p.vhold) * 1.03) - 1.0     # data 3 % above band b at vhold
+        lane = cdr.Lane(p, data_ppm=ppm, ring_offset=off, seed=300 + k)
+        meter = harness.EdgeLog()
+        drv, hist, apb, _ = await harness.start_bench(dut, lane, f"r11_next_band_{k}",
+                                                      probe=meter)
+        counts = watch_counts(dut)
+        t0 = now_ns()
+        await wait_until(dut, state_is(dut, regmap.ACQUIRE, regmap.FAIL), 20_000.0,
+                         f"band {b}: the band search")
+        t_acq = now_ns()
+        await Timer(2 * REF_NS, "ns")                   # the chosen band reaches its flop
+        band_acq = uint(dut.band)
+        # the band counted in each BAND window: the band output when its count was asked
+        searched = [hist.value_at("band", t - 66 * REF_NS) for t, st, _, _ in counts
+                    if st == regmap.BAND]
+        await to_track(dut, what=f"3 % above band {b}, {ppm:+.0f} ppm: lock")
+        st = await apb.read(regmap.STATUS)
+        e = ring_err(meter, drv)
+        dut._log.info("3 %% above band %d, %+.0f ppm: bands counted %s, ACQUIRE on %d, TRACK "
+                      "%.2f us after ACQUIRE on band %d, retries %d, ring %+.4f %%", b, ppm,
+                      searched, band_acq, (now_ns() - t_acq) / 1000, regmap.field(st, "band"),
+                      regmap.field(st, "retries"), 100 * e)
+        assert searched[-2:] == [b, b + 1], \
+            f"band {b}: the search's last two counts were on {searched[-2:]}, not {[b, b + 1]}"
+        assert band_acq == b + 1, f"band {b}: ACQUIRE on band {band_acq}, not the nearer {b + 1}"
+        assert regmap.field(st, "band") == b + 1 and regmap.field(st, "retries") == 0, \
+            f"band {b}: TRACK on band {regmap.field(st, 'band')} after " \
+            f"{regmap.field(st, 'retries')} retries ({states_text(hist, t0)})"
+        assert len(state_spans(hist, regmap.ACQUIRE, now_ns())) == 1, \
+            f"band {b}: more than one ACQUIRE ({states_text(hist, t0)})"
+        assert abs(e) <= 1e-3, f"band {b}: locked with the ring {e:+.3%} off the data"
+
+
+@cocotb.test()
+async def r11_retry_to_fail(dut):
+    """Design review R11 (retries): the far end 5000 ppm fast, outside the lock window's
+    640 +- 2 at any band, so ACQUIRE can never lock. Asserted: four ACQUIREs, each ended by
+    its time-out (2048 ref periods); each retry enters BAND on the neighbour of the band
+    before it, below when that ACQUIRE's last count was above 640, else above (its BAND
+    count on that band, lf_hold 1); cps_en high only within ACQUIRE and low one reference
+    period (10 ns) after every ACQUIRE exit; after the third retry's time-out, FAIL with
+    code 2, retries 3, cps_en 0 and lf_hold 1, held."""
+    p = params()
+    lane = cdr.Lane(p, data_ppm=5000.0, seed=310)
+    drv, hist, apb, _ = await harness.start_bench(dut, lane, "r11_retry_to_fail")
+    counts = watch_counts(dut)
+    t0 = now_ns()
+    await wait_until(dut, state_is(dut, regmap.FAIL, regmap.TRACK), LOCK_LIMIT_NS,
+                     "FAIL after three retries")
+    t_fail = now_ns()
+    assert uint(dut.state) == regmap.FAIL and uint(dut.fail_code) == 2, \
+        f"state {uint(dut.state)}, fail_code {uint(dut.fail_code)}: {states_text(hist, t0)}"
+    await Timer(50 * REF_NS, "ns")
+    t_end = now_ns()
+    st = await apb.read(regmap.STATUS)
+    acq = state_spans(hist, regmap.ACQUIRE, t_end)
+    bands = [hist.value_at("band", t_in + 2 * REF_NS) for t_in, _ in acq]
+    last = [[c for t, s, c, _ in counts if s == regmap.ACQUIRE and t_in < t < t_out]
+            for t_in, t_out in acq]
+    dut._log.info("ACQUIREs on bands %s, their last lock counts %s, FAIL %.2f us after reset "
+                  "release; %s", bands, [c[-1] if c else None for c in last],
+                  (t_fail - drv.release_ns) / 1000, states_text(hist, t0))
+    assert len(acq) == 4, f"{len(acq)} ACQUIREs, not 4 (the first and three retries)"
+    for i, (t_in, t_out) in enumerate(acq):
+        n = (t_out - t_in) / REF_NS
+        assert 2048 - 1 <= n <= 2048 + 1, f"ACQUIRE {i} lasted {n:.1f} ref periods, not 2048"
+        assert last[i], f"ACQUIRE {i}: no lock window completed"
+        if i < 3:
+            step = -1 if last[i][-1] > 640 else 1
+            want = min(31, max(0, bands[i] + step))
+            assert bands[i + 1] == want, (
+                f"retry {i + 1}: ACQUIRE on band {bands[i + 1]} after band {bands[i]} whose "
+                f"last count was {last[i][-1]}; the neighbour {want} wanted (bands {bands})")
+            # the retry's one BAND count, on that band, with the loop held
+            t_b = t_out + REF_NS + 1e-3
+            retry_bands = {hist.value_at("band", t_b)} | \
+                {v for t, v in hist.changes("band", t_b) if t < acq[i + 1][0]}
+            assert retry_bands <= {want}, f"retry {i + 1}: bands {retry_bands} in BAND"
+            assert hist.value_at("lf_hold", t_out + REF_NS + 1e-3) == 1, \
+                f"retry {i + 1}: lf_hold not 1 in BAND"
+    # cps_en: high only from an ACQUIRE entry to one ref period after its exit
+    eps = 1e-3
+    for t, v in hist.changes("cps_en", t0):
+        if v:
+            assert any(abs(t - (t_in + REF_NS)) <= eps for t_in, _ in acq), \
+                f"cps_en rose at {t / 1000:.3f} us, not one period after an ACQUIRE entry"
+    for i, (_, t_out) in enumerate(acq):
+        assert hist.value_at("cps_en", t_out + REF_NS + eps) == 0, (
+            f"cps_en still high one reference period after the exit of ACQUIRE {i} "
+            f"(at {t_out / 1000:.3f} us)")
+    assert uint(dut.state) == regmap.FAIL and uint(dut.fail_code) == 2, "FAIL did not hold"
+    assert regmap.field(st, "retries") == 3, f"STATUS retries {regmap.field(st, 'retries')}, not 3"
+    assert {v for t, v in hist.changes("cps_en", t_fail + REF_NS + eps)} <= {0} and \
+        uint(dut.cps_en) == 0, "cps_en high in FAIL"
+    assert hist.value_at("lf_hold", t_fail + REF_NS + eps) == 1 and uint(dut.lf_hold) == 1 and \
+        not [v for t, v in hist.changes("lf_hold", t_fail + REF_NS + eps) if v == 0], \
+        "lf_hold not held at 1 in FAIL"
+
+
+@cocotb.test()
+async def r1_one_miss(dut):
+    """Design review R1 (loss after two misses): locked at 0 ppm, the far end steps by
+    +0.5 % for the middle half of the first monitor window in TRACK and back to 0 ppm, so
+    that window counts ~13 over 5120 (outside +-6) and the next counts 5120. Asserted:
+    that window missed and the next was good, and the one miss flagged nothing: TRACK and
+    locked held, no retry, to the end of the next window."""
+    p = params()
+    lane = cdr.Lane(p, data_ppm=0.0, seed=320)
+    drv, hist, apb, _ = await harness.start_bench(dut, lane, "r1_one_miss")
+    counts = watch_counts(dut)
+    gates = watch_windows(dut)
+    t_lock = await to_track(dut, what="lock at 0 ppm")
+    t_w = await first_window_after(gates, t_lock)
+    await sleep_until(t_w + 0.25 * MON_NS)
+    harness.set_data_ppm(drv, 5000.0)
+    await sleep_until(t_w + 0.75 * MON_NS)
+    harness.set_data_ppm(drv, 0.0)
+    await sleep_until(t_w + 2 * MON_NS + 10 * REF_NS)
+    mon = [(t, c) for t, s, c, _ in counts if s == regmap.TRACK]
+    st = await apb.read(regmap.STATUS)
+    dut._log.info("monitor counts in TRACK %s", [c for _, c in mon])
+    assert len(mon) >= 2, f"{len(mon)} monitor windows completed, not 2"
+    assert abs(mon[0][1] - 5120) > 6, f"the stepped window counted {mon[0][1]}: no miss made"
+    assert abs(mon[1][1] - 5120) <= 6, f"the window after the step counted {mon[1][1]}"
+    assert not hist.changes("state", t_lock + 1e-3), \
+        f"one missed window flagged a loss: {states_text(hist, t_lock)}"
+    assert not [v for t, v in hist.changes("locked", t_lock + 1e-3) if v == 0], "locked fell"
+    assert regmap.field(st, "retries") == 0, f"retries {regmap.field(st, 'retries')}"
+
+
+@cocotb.test()
+async def r1_retry_cleared(dut):
+    """Design review R1 (the retry count clears after a good window): locked at 0 ppm, the
+    far end steps by +0.5 % early in the first monitor window and stays there until the
+    loss is flagged (two misses), then returns to 0 ppm. Asserted: the retry (retries 1)
+    goes to the band below (the counts were above), the lane locks again in that retry's
+    ACQUIRE with retries still 1, and the first good monitor window of the new TRACK
+    clears the count to 0 (read within 4 ref periods of that window's count)."""
+    p = params()
+    lane = cdr.Lane(p, data_ppm=0.0, seed=330)
+    drv, hist, apb, _ = await harness.start_bench(dut, lane, "r1_retry_cleared")
+    counts = watch_counts(dut)
+    gates = watch_windows(dut)
+    t_lock = await to_track(dut, what="lock at 0 ppm")
+    band0 = uint(dut.band)
+    t_w = await first_window_after(gates, t_lock)
+    await sleep_until(t_w + 0.2 * MON_NS)
+    harness.set_data_ppm(drv, 5000.0)
+    await wait_until(dut, lambda: uint(dut.locked) == 0, 3 * MON_NS, "the loss flagged")
+    harness.set_data_ppm(drv, 0.0)
+    t_loss = now_ns()
+    await Timer(3 * REF_NS, "ns")
+    st = await apb.read(regmap.STATUS)
+    assert uint(dut.state) == regmap.BAND and regmap.field(st, "retries") == 1, \
+        f"after the loss: {states_text(hist, t_lock)}, STATUS 0x{st:08x}"
+    t_re = await to_track(dut, limit_ns=(72 + 2048 + 20) * REF_NS, what="lock in the retry")
+    st1 = await apb.read(regmap.STATUS)
+    t_w2 = await first_window_after(gates, t_re)
+    # the first monitor window of the new TRACK returns; read STATUS at once after it
+    await sleep_until(t_w2 + MON_NS + 4 * REF_NS)
+    while not [1 for t, s, _, _ in counts if s == regmap.TRACK and t > t_w2]:
+        await Timer(REF_NS, "ns")
+    t_c, _, c2, _ = [x for x in counts if x[1] == regmap.TRACK and x[0] > t_w2][0]
+    st2 = await apb.read(regmap.STATUS)
+    t_read = now_ns()
+    dut._log.info("band %d, loss at %.2f us, retry on band %d, TRACK again %.2f us later with "
+                  "retries %d; first window %d, then retries %d", band0, t_loss / 1000,
+                  regmap.field(st1, "band"), (t_re - t_loss) / 1000,
+                  regmap.field(st1, "retries"), c2, regmap.field(st2, "retries"))
+    assert regmap.field(st1, "band") == max(0, band0 - 1), \
+        f"the retry locked on band {regmap.field(st1, 'band')}, not {band0} - 1"
+    assert regmap.field(st1, "retries") == 1, \
+        f"retries {regmap.field(st1, 'retries')} on entering TRACK again, not 1"
+    assert abs(c2 - 5120) <= 6, f"the first window of the new TRACK counted {c2}"
+    assert uint(dut.state) == regmap.TRACK and regmap.field(st2, "retries") == 0, (
+        f"retries {regmap.field(st2, 'retries')} {(t_read - t_c) / REF_NS:.0f} ref periods "
+        f"after a good window, not 0 ({states_text(hist, t_re)})")
+
+
+@cocotb.test()
+async def s1_vcm_in_cal(dut):
+    """Second review S1 (vcm_ok falling during calibration): the sequencer abandons the
+    calibration (rx_sequencer's header, states 1-3). (a) vcm_ok falls in CAL_ODD: within
+    3 ref periods (two synchronising flops and the state flop) the state is RESET, and one
+    period later the controls are RESET's (cal_en 1, lf_hold 1, cps_en 0, band 10000, trims
+    0); RESET holds while vcm_ok stays low (100 periods); once it rises, the calibration
+    starts again at CAL_CTLE (within 3 periods) and runs all three trims to BAND.
+    (b) vcm_ok falls in CAL_EVEN and stays low: FAIL code 1 after RESET's 16 and 1024
+    periods of waiting, counted from the abort."""
+    p = params()
+    lane = cdr.Lane(p, seed=340)
+    drv, hist, apb, _ = await harness.start_bench(dut, lane, "s1_vcm_in_cal")
+    t0 = now_ns()
+    await wait_until(dut, state_is(dut, regmap.CAL_ODD), 10_000.0, "CAL_ODD")
+    await Timer(7 * REF_NS, "ns")
+    dut.vcm_ok.value = 0
+    t_low = now_ns()
+    await wait_until(dut, state_is(dut, regmap.RESET), 3 * REF_NS + 1,
+                     "RESET after vcm_ok fell in CAL_ODD")
+    t_rst = now_ns()
+    await Timer(round(REF_NS * 1e6) + 1000, "fs")
+    c = harness.read_ctrl(dut)
+    zero = {"ctle": (0, 0), "odd": (0, 0), "even": (0, 0)}
+    assert (c["cal_en"], c["lf_hold"], c["cps_en"], c["band"]) == (True, True, False, 16) and \
+        c["trims"] == zero, f"controls one period after the abort: {c}"
+    await Timer(100 * REF_NS, "ns")
+    assert not hist.changes("state", t_rst) and uint(dut.state) == regmap.RESET, \
+        f"left RESET with vcm_ok low: {states_text(hist, t0)}"
+    dut.vcm_ok.value = 1
+    t_up = now_ns()
+    await wait_until(dut, state_is(dut, regmap.CAL_CTLE), 3 * REF_NS + 1,
+                     "CAL_CTLE once vcm_ok rose again")
+    await wait_until(dut, state_is(dut, regmap.BAND, regmap.FAIL), 10_000.0,
+                     "the calibration done again")
+    assert uint(dut.state) == regmap.BAND, f"after the new calibration: {states_text(hist, t0)}"
+    seq = [v for t, v in hist.changes("state", t_up)]
+    assert seq == [regmap.CAL_CTLE, regmap.CAL_ODD, regmap.CAL_EVEN, regmap.BAND], \
+        f"states after vcm_ok rose: {states_text(hist, t_up)}"
+    dut._log.info("(a) RESET %.1f ref periods after vcm_ok fell in CAL_ODD; calibration "
+                  "again from CAL_CTLE, BAND %.2f us after vcm_ok rose", (t_rst - t_low) / REF_NS,
+                  (now_ns() - t_up) / 1000)
+    # (b) a fall in CAL_EVEN that lasts: FAIL code 1
+    drv, hist, apb, _ = await harness.start_bench(dut, lane, "s1_vcm_in_cal_b")
+    await wait_until(dut, state_is(dut, regmap.CAL_EVEN), 10_000.0, "CAL_EVEN")
+    dut.vcm_ok.value = 0
+    await wait_until(dut, state_is(dut, regmap.RESET), 3 * REF_NS + 1,
+                     "RESET after vcm_ok fell in CAL_EVEN")
+    t_rst = now_ns()
+    await wait_until(dut, state_is(dut, regmap.FAIL), (16 + 1024 + 4) * REF_NS,
+                     "FAIL code 1 with vcm_ok held low")
+    n = (now_ns() - t_rst) / REF_NS
+    assert uint(dut.fail_code) == 1, f"fail_code {uint(dut.fail_code)}, not 1"
+    assert 16 + 1024 - 1 <= n <= 16 + 1024 + 1, f"FAIL {n:.1f} ref periods after the abort"
+    dut._log.info("(b) FAIL code 1 %.1f ref periods after the abort in CAL_EVEN", n)
