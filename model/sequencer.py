@@ -20,7 +20,8 @@ States (the 4-bit `state` of rx_logic):
     3 CAL_EVEN  L1's trim on the even latch's bits        /   then b4..b0, 6 decisions a trim
                 A decision: after a code change wait SETTLE_WORDS words, then count the
                 latch's bits over VOTE_WORDS words (8 bits of that latch a word), 1 when
-                more than half are 1.
+                more than half are 1. vcm_ok low in any of them: back to RESET with the
+                trims 0 and RESET's wait from 0 (case S1; rx_sequencer's header).
     4 BAND      cal_en 0, lf_hold 1. Bisection on band[4:0] from 10000: for b4..b0 the bit
                 is kept when the count is not above BAND_TARGET; then both final neighbours
                 (lo, lo + 1; 30 and 31 at the top) are counted and the one nearer to
@@ -175,6 +176,13 @@ class Sequencer:
                     self.wait += 1
                     if self.wait >= VCM_WAIT_REF:
                         self._fail(1)
+        elif st in CAL_STATES and not self.vcm_ok:
+            # vcm_ok low in calibration: its decisions are void; RESET again (case S1)
+            self._goto(RESET)
+            self.wait = 0
+            self.band = BAND_START
+            self.trims = {n: (0, 0) for n in calibration.ORDER}
+            self.cal_en, self.lf_hold, self.cps_en = True, True, False
         elif st == BAND:
             self._band_tick()
         elif st == ACQUIRE:

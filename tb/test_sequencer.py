@@ -682,13 +682,13 @@ async def r1_one_miss(dut):
     mon = [(t, c) for t, s, c, _ in counts if s == regmap.TRACK]
     st = await apb.read(regmap.STATUS)
     dut._log.info("monitor counts in TRACK %s", [c for _, c in mon])
-    assert len(mon) >= 2, f"{len(mon)} monitor windows completed, not 2"
-    assert abs(mon[0][1] - 5120) > 6, f"the stepped window counted {mon[0][1]}: no miss made"
-    assert abs(mon[1][1] - 5120) <= 6, f"the window after the step counted {mon[1][1]}"
+    assert mon and abs(mon[0][1] - 5120) > 6, f"the stepped window counted {mon[:1]}: no miss made"
     assert not hist.changes("state", t_lock + 1e-3), \
         f"one missed window flagged a loss: {states_text(hist, t_lock)}"
     assert not [v for t, v in hist.changes("locked", t_lock + 1e-3) if v == 0], "locked fell"
     assert regmap.field(st, "retries") == 0, f"retries {regmap.field(st, 'retries')}"
+    assert len(mon) >= 2, f"{len(mon)} monitor windows completed, not 2"
+    assert abs(mon[1][1] - 5120) <= 6, f"the window after the step counted {mon[1][1]}"
 
 
 @cocotb.test()
