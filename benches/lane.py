@@ -30,21 +30,28 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 DECKS = HERE / "decks" / "lane"
 
-# Bits simulated (design review L6): counting starts 6 ns (the demultiplexer's pipeline)
+# Bits simulated (design review L6, T7): counting starts 6 ns (the demultiplexer's pipeline)
 # after the settle edge and needs 64 word-clock edges (>= 508 bits, four PRBS7 periods);
-# the first edge is read 4 ns after the idle. With 896 bits the run ends at 114.1 ns, so
-# a settle up to edge 302 still counts >= 508 bits, inside the Architecture's settle
-# budget of 400 bits and run budget of 1000 bits. The six lanes of the signoff run of
-# efc9e3b (960 bits, 2 ps steps) settled at edges 43 to 160; the L7 stimuli run on the
-# loop's earlier C1 (27 pF) counted 560 to 712 of 960 bits, i.e. settled near edges 170 to
-# 320 (the last over this length's limit: they are to be rerun at this length).
-NBITS = 896
+# the first edge is read 4 ns after the idle. With 960 bits the run ends at 122.0 ns, so a
+# settle up to edge ~370 still counts >= 508 bits. Under the settle rule below, the six
+# lanes of the designer's `signoff sim` runs of e278af8 settle at edges 200-282, and five
+# other stimuli with both aggressors on (three at tt, two at ss, far end -300 to +400 ppm;
+# designer's runs of bc685f4, 2026-12-22, datasheet) at 259-313, each measured again on
+# its 896-bit waveform: 960 leaves ~60 edges over the latest, inside the Architecture's
+# settle budget of 400 bits and run budget of 1000 bits.
+NBITS = 960
 # Linear solver of the lane deck: ngspice's default, Sparse 1.3. KLU (ARA_SOLVER=klu) was
 # tried beside Sparse on the same deck at tt (design review L6) and stopped unfinished
 # after 33 CPU-minutes; its effect on the eye is not shown under 2 %, so it is not kept.
 SOLVER = "sparse"
 F_TARGET = 4.0e9
 SETTLE_WINDOW = 128        # bits: counting starts once the phase drifts < 1 ps over 128 bits
+SETTLE_MEAN = 256          # bits: the phase is taken as its mean over this window, centred on
+                           # each edge (design review T7: with both aggressors on, the 128-bit
+                           # mean wanders +-1.5 ps after lock, and the rule on it settled at
+                           # edges 387 and 423 on two of five other stimuli)
+SETTLE_HOLD = 64           # edges: the rule must hold this long (not a single flat window at
+                           # the turn of an overshoot)
 SETTLE_PS = 1.0
 
 # Ring start state: stage k (1..4) at full swing with 45 degrees a stage.
@@ -258,7 +265,7 @@ def measure(w, c, nb):
     # sampling edges: every zero crossing of ckrec (L1 samples on falling, L2 on rising)
     te = _crossings(t, vck)
     te = te[te > sources.IDLE + 4e-9]
-    if len(te) < 2 * SETTLE_WINDOW + 64:
+    if len(te) < SETTLE_MEAN + SETTLE_WINDOW + SETTLE_HOLD + 2 * SETTLE_WINDOW:
         raise spice.SimError("lane: too few recovered-clock edges")
     ph = ((te - sources.IDLE) % ui) / ui * 2 * np.pi
     ph = np.unwrap(ph) / (2 * np.pi) * ui           # phase of each edge against the sent grid
@@ -270,17 +277,19 @@ def measure(w, c, nb):
     if len(t_idle) < 4:
         raise spice.SimError("lane: the ring did not run during the idle time")
     start_ferr = (sources.UI / np.mean(np.diff(t_idle)) - 1) * 100   # against 8 Gb/s
-    # settle: the phase's 128-bit mean moves < 1 ps from one 128-bit window to the next
-    # (the same 128-bit means as row lane_settled, so pattern jitter averages out)
-    m = np.convolve(ph, np.ones(SETTLE_WINDOW) / SETTLE_WINDOW, mode="valid")
+    # settle (Specification, Part 2, bits_checked; design review T7): the phase's mean over
+    # SETTLE_MEAN bits centred on an edge moves < 1 ps over the next SETTLE_WINDOW bits, at
+    # every one of SETTLE_HOLD edges in a row; the settle edge is the centre of the first
+    # of those windows. m[k] is the mean of ph[k : k + SETTLE_MEAN], centred on k + 128.
+    m = np.convolve(ph, np.ones(SETTLE_MEAN) / SETTLE_MEAN, mode="valid")
     drift = np.abs(m[SETTLE_WINDOW:] - m[:-SETTLE_WINDOW])
-    # the first edge from which every 128-bit window of the next 64 edges drifts < 1 ps
-    # (a single flat window at the turn of an overshoot is not settling)
     small = drift < SETTLE_PS * 1e-12
-    run = np.convolve(small.astype(int), np.ones(64, int), mode="valid")
-    ok = np.nonzero(run == 64)[0]
+    run = np.convolve(small.astype(int), np.ones(SETTLE_HOLD, int), mode="valid")
+    ok = np.nonzero(run == SETTLE_HOLD)[0]
     if len(ok) == 0:
-        raise spice.SimError("lane: the loop never settled (phase drift >= 1 ps / 128 bits)")
+        raise spice.SimError("lane: the loop never settled (the 256-bit mean phase drifts"
+                             " >= 1 ps over 128 bits)")
+    ok = ok + SETTLE_MEAN // 2
     n0 = int(ok[0])
     tc0 = te[n0]
     cnt = te[n0:-2]
