@@ -586,3 +586,33 @@ blocks bench and the model's own runs); each names its run folder's tag.
   review L7 allows a solver option: listed in the datasheet. The cause inside the selector's
   start was not found.
 
+
+## Tests that fail when the logic breaks, a lane that settles on any stimulus, a run inside its budget (2026-12-22)
+- **The sequencer had no answer to vcm_ok falling during calibration (design review T5,
+  second review S1).** Calibration went on with the common mode gone, so its decisions
+  were void. Cause: S1's gate covered only RESET and retries. Fix: in CAL_CTLE, CAL_ODD or
+  CAL_EVEN, vcm_ok low (after its synchroniser) returns the sequencer to RESET with trims
+  0; calibration starts again from CAL_CTLE once vcm_ok is high, or FAIL code 1 follows
+  as in RESET. It is documented in rx_sequencer's header, mirrored in model/sequencer.py,
+  and asserted by s1_vcm_in_cal.
+- **s1_vcm_in_cal's first version failed on the correct logic.** It compared the state
+  changes after the abort with {RESET}, but the abort's own change fell 1 fs before the
+  time it compared from. Fix: it asserts no change after the abort and the state RESET.
+- **r1_one_miss first failed with a side message on its planted break.** It checked the
+  window count before the flag. Fix: it checks the flag first and names it.
+- **The lane's settle rule missed on two of five other stimuli (design review T7).** The
+  rule then took the phase's mean over 128 bits. With both aggressors on, that mean
+  wanders by +-1.5 ps over 128 bits long after lock (near-end PRBS31 and far-end PRBS15
+  through the loop's 21-28 MHz bandwidth). Two runs settled only at edges 387 and 423, and
+  counted 424 and 392 bits against 508. Both had no error: s1 = near seed 5, aggressor seed
+  6 at 0.21 UI, far end +250 ppm, tt; s5 = near seed 13, aggressor seed 14 at 0.82 UI,
+  +300 ppm, ss (designer's runs of bc685f4, 896 bits). s1's drift between its first and
+  last 128 counted bits was 2.17 ps.
+  Cause: a 128-bit mean does not average out the aggressors' low-frequency pattern
+  content.
+  Fix: the phase's mean over 256 bits centred on each edge, with its drift over 128 bits
+  under 1 ps at 64 edges in a row. The settle edge is the centre of the first window.
+  Measured again on the same eleven waveforms (six lanes of e278af8 and these five), it
+  settles at edges 200-313. The drift is 0.05-1.45 ps, and eye heights and widths stay
+  within 2 % (one outside-CI width +2.2 %). The lane runs 960 bits (896 before), so a
+  settle up to edge ~370 still counts 508 bits.
