@@ -130,7 +130,8 @@ BAND (bisection over 64-period counts, both final neighbours counted) -> ACQUIRE
 (selection on; lock = two 128-period windows of 640 +- 2 with no cksel change) -> TRACK
 (selection off; 1024-period windows of 5120 +- 6, loss after two misses, at most three
 retries on the neighbouring band, then FAIL with a code). A retry waits for vcm in range
-as calibration does. `rtl/` synthesises with Yosys (read_slang): 2761 generic cells, 579
+as calibration does; vcm_ok falling during calibration returns the sequencer to RESET with
+trims 0, and calibration starts again once vcm is in range (FAIL code 1 as in RESET). `rtl/` synthesises with Yosys (read_slang): 2761 generic cells, 579
 flops, no latch (`make rtl`).
 
 The loop model (`model/cdr.py`) steps the phase-domain loop at every I or Q edge with the
@@ -151,14 +152,25 @@ set by the ring's tuning, not by the selector's pull. The training trace at tt, 
 model with the sequencer's steps (`model/sequencer.py`), is `docs/plots/training_tt.png`
 (designer's run of 2026-12-20 on the working tree, `python3 -m model.cdr tt --plot`).
 
-The cocotb tests of the logic against the model (`tb/`, logic bench) all passed in the
-signoff run of c87379f (11 tests, 0 failures, 502 CPU-s). The figures that follow are from
-the designer's run of 2026-12-20 on the RTL before the retry's vcm gate (that gate's own
-test part ran separately, and the whole set again in the signoff run): R2 locks at +-3
-and +-4 % ring offset with the ring within 0.0001 % when cps_en falls; R11 trains on all
-32 bands (4 % steps, +-300 ppm) in 11.1 to 15.7 us with no retry; R1/S2 hold TRACK for
-200 us at 0 and +-300 ppm with no loss and clk_dead never high; a +-0.5 % step is flagged
-19.2 / 16.6 us after it.
+The cocotb tests of the logic against the model (`tb/`, logic bench): 16 tests, 0 failures,
+302.9 CPU-s in a designer's run of c63ca66 (2026-12-22; the signoff run's figures are in
+the Results). Each test added for design review T5 was run once on a copy with its feature
+broken, and failed there:
+
+| test | asserts | failed on a copy with |
+|---|---|---|
+| r11_next_band | data 3 % above band b (b = 15 at +300 ppm, 30 at -300 ppm): the search's last two counts on b and b + 1, ACQUIRE and TRACK on b + 1 at the first try, ring within 0.1 % | no neighbour comparison |
+| r11_retry_to_fail | data +5000 ppm (cannot lock): four ACQUIREs of 2048 +- 1 periods, each retry to the neighbour its last count names (16, 15, 14, 13), cps_en low within 10 ns of every ACQUIRE exit, FAIL code 2 after the third retry with cps_en 0 and lf_hold 1, held | a retry on the same band (the fault retry_same_band); cps_en held after a time-out; no retry limit |
+| r1_s2_track_ppm | at 0 and +-300 ppm: the counters cleared at TRACK's entry, then over 200 us every window 5120 +- 6, no loss, no retry, clk_dead low, 0 PRBS7 errors in ~1.6 M bits | the counters' clear never pulsing (2074 errors counted) |
+| r1_one_miss | a +0.5 % step over half of one monitor window: that window missed, the next good, no loss flagged | a loss flagged on one miss |
+| r1_retry_cleared | a loss in TRACK, a retry to band - 1, TRACK again with retries 1, and the first good window clears the count to 0 | a good window leaving the retry count |
+| s1_vcm_in_cal | vcm_ok falling in CAL_ODD: RESET within 3 periods with trims 0, then CAL_CTLE -> CAL_ODD -> CAL_EVEN -> BAND once it rises; vcm_ok falling in CAL_EVEN for good: FAIL code 1 1040 periods later | vcm_ok ignored in calibration (the logic before this session) |
+
+With every fix of finding R11 undone at once, r11_next_band, r11_retry_to_fail and
+r1_retry_cleared fail (designer's runs of 2026-12-22). The older figures, from the
+designer's run of 2026-12-20: R2 locks at +-3 and +-4 % ring offset with the ring within
+0.0001 % when cps_en falls; R11 trains on all 32 bands (4 % steps, +-300 ppm) in 11.1 to
+15.7 us with no retry; a +-0.5 % step is flagged 19.2 / 16.6 us after it.
 
 ## The lane on other stimuli (design review L7)
 The lane's control pins are driven as the logic drives them, through CMOS inverters from
