@@ -35,4 +35,5 @@ Figures name their run; "signoff run" is the run named in the README's Results.
 | T2 | with Q selected the rule held Q until its own crossing and the swap landed past the detector's wrap: cps_pull -0.010 / -0.015 / -0.007 at +4 % | row cps_pull; the lane's eye within 5 % of its figures before the change; fault `selector_rule_inverted` (its patch on the new netlist) on project row sel_fit | built: the selected clock is released only when the data edge lies in the last 45 degrees before its crossing on the late side (an I + Q comparison beside I - Q, the rule run on the clock that ckrec follows); a pump bleed of 0.103-0.108 Icp sinks from vctrl only while cps_en is high (cps_bleed), balancing the two signs. cps_pull 0.209 / 0.210 / 0.196 (fd_gain_p4 0.217 / 0.259 / 0.196, fd_gain_m4 0.209 / 0.210 / 0.226; `signoff sim` cps runs of c5896b0); cps_frozen 0, cps_pulse 59.8 / 61.1 / 60.2 ps. The lane's eye 214.4 / 180.1 / 184.4 mV, 0.815 / 0.817 / 0.811 UI, no error, energy 0.711 pJ/bit at tt (`signoff sim` lane runs of 97bf949, near-end aggressor off). The inverted rule leaves 23.2 % of the selector's decisions unexplained at ss (blocks bench on a patched copy) and gave fd_gain -0.026 at +4 % at tt (40 ns pull run); entered as a fault on sel_fit, not on cps_pull, whose catch would rerun the cps bench (~1600 CPU-s) at every corner |
 | T3 | the ckrec comparator was one-sided: b followed ckrec 21.4 ps after a rising crossing and 30.0 ps after a falling one | the cps bench prints the swap boundaries for both polarities (bnd_*); T4's row | built: a second comparator (kn = ckrec < 0), so each crossing is timed by a rising comparator output. Lower boundaries (I selected, high and low centres) +31.0 / +35.9 ps at tt, +40.1 / +35.3 at ss, +31.7 / +36.5 at ff; upper boundaries 59.9-67.4 ps (`signoff sim` cps runs of c5896b0) |
 | T4 | the select register loaded 60-75 ps after the data edge while the rule settled at 50-60 ps; a stale input loaded wrong swaps | project row cps_swaps (cksel changes in the pull runs whose data edge lay outside the release zone +25.25..+68.5 ps, = 0) | built: the select register is clocked through eighteen inverters (it loads at 121-135 / 158-179 ps, its input settles by 101 / 130 ps at tt / ss) and fed by static gates. cps_swaps 0 of 127 / 125 / 127 (`signoff sim` cps runs of c5896b0) |
+| T5 | the logic's tests were weaker than their names: with every R11 fix undone all 11 passed; no test reached FAIL code 2, asserted TRACK's errors, kept a one-miss window from flagging, cleared the retry count with a good window, or dropped vcm_ok in calibration | logic bench (logic_tests >= 16): r11_next_band, r11_retry_to_fail, r1_s2_track_ppm (counters cleared at TRACK's entry, zero errors over 200 us at 0 and +-300 ppm), r1_one_miss, r1_retry_cleared, s1_vcm_in_cal; the fault `retry_same_band` (a retry repeats its band) caught by r11_retry_to_fail in the signoff run | built: 16 tests, 0 failures, 302.9 CPU-s (designer's run of c63ca66); each new test failed on a copy with its feature broken, and with every R11 fix undone three of them fail (datasheet). The sequencer had no answer to vcm_ok falling in calibration: it now returns to RESET with trims 0 (s1_vcm_in_cal) |
 | T6 | the cocotb tests' parameter table was hand-edited and stale | `python3 -m model.params_gen RUNDIRS --check` regenerates it and compares | built: model/params.py is generated from the blocks bench's own loop_params.txt of the `signoff sim` blocks runs of 394e926 at tt, ss and ff, its header naming the command and runs; the cocotb suite runs on it |
