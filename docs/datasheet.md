@@ -172,28 +172,37 @@ designer's run of 2026-12-20: R2 locks at +-3 and +-4 % ring offset with the rin
 0.0001 % when cps_en falls; R11 trains on all 32 bands (4 % steps, +-300 ppm) in 11.1 to
 15.7 us with no retry; a +-0.5 % step is flagged 19.2 / 16.6 us after it.
 
-## The lane on other stimuli (design review L7)
-The lane's control pins are driven as the logic drives them, through CMOS inverters from
-vdd (the reviewed aborts blamed ideal sources on gates). Designer's runs at tt, outside
-signoff, 2026-12-21 08:31 to 09:36, on commit a225773 (loop C1 13.5 pF, 896 bits, 4 ps
-largest step: the lane as signed off), with the stimulus knobs of `benches/sources.py`;
-the five ran at once beside two signoff runs, so their CPU-s are those of a shared host:
+## The lane on other stimuli (design review L7, T7)
+Five stimuli with both aggressors on (the near-end PRBS31 at another seed, the far-end
+aggressor at another seed and bit offset, the far end a few hundred ppm off 8 Gb/s), set
+with the stimulus knobs of `benches/sources.py`. Designer's runs outside signoff, commit
+392f7c6 (the lane as it is signed off: 960 bits, 4 ps largest step, the settle rule on
+the phase's 256-bit mean), 2026-12-22 03:27 to 04:00 UTC. The five ran at once beside a
+two-session mismatch run, so their CPU-s are those of a shared host:
 
-| run | stimulus | bits | eye (mV / UI at 0 V) | errors | counted | settled at bit | drift (ps) | CPU-s |
-|---|---|---|---|---|---|---|---|---|
-| project's own (signoff run of a225773) | PRBS7, aggressor PRBS15 +0.37 UI | 896 | 214.4 / 0.817 | 0 | 664 | 148 | 0.90 | 2424 |
-| s1 | near-end PRBS31 on, aggressor seed 2 (the reviewed abort at 68 ns) | 896 | 217.8 / 0.807 | 0 | 624 | 185 | 0.41 | 2340 |
-| s2 | far end +300 ppm (the reviewed abort at 87 ns) | 896 | 214.5 / 0.818 | 0 | 664 | 147 | 0.94 | 2197 |
-| s3 | far end -300 ppm | 896 | 214.4 / 0.816 | 0 | 664 | 149 | 0.91 | 2204 |
-| s4 | aggressor seed 3, aggressor 0.12 UI after the victim | 896 | 235.3 / 0.767 | 0 | 704 | 106 | 0.50 | 2203 |
-| s5 | near-end PRBS31 on (near seed 4), far end +150 ppm | 896 | 210.7 / 0.826 | 0 | 648 | 162 | 0.75 | 2321 |
+| run | corner | near seed | aggressor seed, offset | far end | eye (mV / UI at 0 V) | errors | counted | settled at edge | drift (ps) | CPU-s |
+|---|---|---|---|---|---|---|---|---|---|---|
+| m1 | tt | 5 | 6, 0.21 UI | +250 ppm | 223.4 / 0.756 | 0 | 616 | 259 | 1.12 | 1984 |
+| m2 | tt | 7 | 8, 0.63 UI | -300 ppm | 202.3 / 0.855 | 0 | 584 | 289 | 0.12 | 1911 |
+| m3 | tt | 9 | 10, 0.37 UI | +400 ppm | 205.7 / 0.816 | 0 | 600 | 277 | 0.10 | 1950 |
+| m4 | ss | 11 | 12, 0.05 UI | -250 ppm | 186.1 / 0.758 | 0 | 568 | 313 | 0.47 | 1780 |
+| m5 | ss | 13 | 14, 0.82 UI | +300 ppm | 176.5 / 0.765 | 0 | 576 | 307 | 2.34 | 1870 |
 
-All five ran to the end with no error and counted at least 508 bits. The same five ran
-before on the loop's earlier C1 (27 pF), 960 bits and 2 ps steps (s1 and s2 on the tree of
-2026-12-20, s2 shortened to 720 bits; s3 to s5 on commit eb1ac1e): eyes 218.6 / 215.3 /
-215.4 / 235.5 / 211.8 mV, no error, and drifts 0.69 / 2.04 / 1.68 / 2.22 / 0.20 ps, two
-of them over row lane_settled's 2 ps; that slow pole is why C1 became 13.5 pF (design
-failures).
+All five ran to the end with no error and counted at least 508 bits. "Drift" is row
+lane_settled's measure: the change of the phase between the first and last 128 counted
+bits. m5's 2.34 ps is over that row's 2 ps. The row is measured on the project's own
+stimulus. On these stimuli the phase's 128-bit mean still wanders by about +-1.5 ps after
+lock, from the aggressors' pattern content.
+
+The same five stimuli ran first on 896 bits under the earlier settle rule (the 128-bit
+mean; commit bc685f4). m1 settled at edge 387 and m5 at 423, counting 424 and 392 bits
+against 508, both with no error. That led to the rule on the 256-bit mean and the 960
+bits (design failures).
+
+The L7 stimuli of 2026-12-21 ran at tt on commit a225773, 896 bits, under the earlier
+rule. They were: the two reviewed aborts, far end -300 ppm, another aggressor seed and
+offset, and the near-end aggressor with the far end +150 ppm. All ran to the end with no
+error and counted 624-704 bits.
 
 ## Doubled wire loads (wire = 2)
 Nothing analog is drawn on ASAP7; every net carries 0.15 fF × wire, and wire = 2 stands in
