@@ -116,7 +116,7 @@ START_SETTLE = 1e-3                   # V: largest change over its last period a
 DECISION = os.environ.get("MISMATCH_DECISION", "dc")   # dc: sign of the tracking latch's
                                       # held DC output; edge: after one sampling edge
 TSTEP_HELD = "10p"                    # print step of the held-clock sessions
-TMAX_HELD = "50p"                     # largest time step there
+TMAX_HELD = "50p" if DECISION == "dc" else "10p"   # largest time step there
 SETTLE_DC_FIRST = 1e-9                # from the running clock's start state to the first
 SETTLE_DC = 400e-12                   # decision; from a change of codes, input or vcm
 T_SETTLED = 100e-12                   # the deciding output is also read this much earlier
@@ -125,10 +125,11 @@ EDGE_GAP = 5e-12                      # from a slot's start to its clock edge
 ALTER_STEP = 1e-12                    # a breakpoint this soon after each change of sources
 LEAD = 30e-12                         # a breakpoint of ck this long before each DC read
 READ_LATE = 25e-12                    # a read is the first accepted point after its time
-T_HOLD_READ = 75e-12                  # edge decision read this long after its edge starts
+T_HOLD_READ = 77e-12                  # edge decision read this long after its edge starts
 DENSE = 2e-12                         # largest step over the sampling edge and T_DENSE
 T_DENSE = 40e-12                      # after it (the latch regenerating)
 HELD_MIN = 0.15                       # V: a held decision's smallest |q - qb|
+CLOCK_SWING = 0.3                     # V: ck - ckb while ck is high (clock())
 
 RES_RANGE = 0.016                     # V: bisection range at the pads, +-
 RES_STEPS = 5                         # 32 mV / 2^5 = 1 mV at the end; the middle is taken
@@ -413,7 +414,11 @@ def hold_clock(lines, ports):
     out = [l for l, t in el if t[0] not in gone]
     for g in gates:
         pin = caps[g][1]
-        out.append(f"B{caps[g][0]} {g} {ports[-1]} v = v(nb) + {{track_{g}}}")
+        if DECISION == "edge":              # the gate follows the held clock's level
+            out.append(f"B{caps[g][0]} {g} {ports[-1]} v = v(nb) + {{track_{g}}} * "
+                       f"(v(ck) - v(ckb)) / {CLOCK_SWING}")
+        else:
+            out.append(f"B{caps[g][0]} {g} {ports[-1]} v = v(nb) + {{track_{g}}}")
     return out
 
 
@@ -591,6 +596,8 @@ def schedule(vdd):
         pts += [(ts + ALTER_STEP, lvl), (ts + EDGE_GAP, lvl)]
         if want != lvl:
             pts += [(ts + EDGE_GAP, lvl), (ts + EDGE_GAP + EDGE, want)]
+            pts += [(ts + EDGE_GAP + k * DENSE, lvl + (want - lvl) * min(1.0, k * DENSE / EDGE))
+                    for k in range(1, int((EDGE + T_DENSE) / DENSE) + 1)]
             lvl = want
         t_dc = ts + (SETTLE_DC_FIRST if j == 0 else SETTLE_DC)
         pts += [(t_dc - T_SETTLED - LEAD, lvl), (t_dc - LEAD, lvl)]
@@ -598,11 +605,10 @@ def schedule(vdd):
         if DECISION == "edge":
             other = 2 * vdd - 0.3 - lvl
             t_read = t_dc + T_HOLD_READ
-            pts += [(t_dc + DENSE / 2, lvl), (t_dc + EDGE, other)]
-            k = 1
-            while k * DENSE <= T_DENSE:
-                pts.append((t_dc + EDGE + k * DENSE, other))
-                k += 1
+            pts += [(t_dc - 5 * DENSE, lvl), (t_dc - 3 * DENSE, lvl), (t_dc - DENSE, lvl),
+                    (t_dc + DENSE / 2, lvl)]
+            pts += [(t_dc + DENSE / 2 + k * DENSE, lvl + (other - lvl) * min(1.0, k * DENSE / EDGE))
+                    for k in range(1, int((EDGE + T_DENSE) / DENSE) + 1)]
             lvl = other
         slots.append((lt, t_dc, t_read))
         ts = t_read
@@ -764,6 +770,7 @@ class Bench:
         self.vin = {}                # tag -> V at the pads
         self.sessions = []
         self.trace = []              # (decision, tag, deciding output before its edge)
+        self.flipped = 0             # edge decisions against the sign before the edge
 
     def run(self, name, text):
         d = spice.write_deck(self.rd, name, text)
@@ -915,6 +922,7 @@ class Bench:
                         f"{(t_read - T_CHECK) * 1e12:.1f} and {t_read * 1e12:.1f} ps "
                         f"({v0[tag]:.3f}, {v1[tag]:.3f} V)")
                 dec[tag] = 1 if v1[tag] > 0 else 0
+                self.flipped += (held[tag] > 0) != (v1[tag] > 0)
         self.n += 1
         print(f"mismatch: {name}: {latch} at {t_dc * 1e12:.1f} ps", file=sys.stderr, flush=True)
         return dec
@@ -1115,6 +1123,9 @@ def mismatch(rd):
                 fh.write(f"{name} {tag} {v * 1e3:+.4f}\n")
     print(f"mismatch: deciding outputs settled within {B.settled * 1e3:.4f} mV over the last "
           f"{T_SETTLED * 1e12:.0f} ps before each decision", file=sys.stderr)
+    if DECISION == "edge":
+        print(f"mismatch: {B.flipped} of {B.n * len(TAGS)} edge decisions against the sign of "
+              "the tracking output before the edge", file=sys.stderr)
     print(f"mismatch: calibration and flip points done, ngspice cpu so far {B.cpu:.0f} s",
           file=sys.stderr, flush=True)
     for t, latch in bound:
