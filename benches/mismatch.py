@@ -63,7 +63,20 @@ offset_seeds, offset_sigma; design review L1, L3, R5, R7; the project's row lock
    seed between the two phases around the lock of the slice without mismatch.
    lock_offset_ps: worst shift from it.
 The slices without XOR and pump (calibration) and with them (lock point) carry the same
-drawn values, device by device. A session or deck that fails (ngspice's error, a time step
+drawn values, device by device.
+Not replayed on operating points (design review T8): two attempts at tt against this
+replay's own codes (signoff run of bc685f4, 2026-12-22: cpu_s 1709.7, 1417 CPU-s to the end
+of the flip points). (1) Every latch held tracking (each clocked tail gate an ideal source
+at nb plus its offset at the end of a tracking half), slices settled to DC by a
+transient with no clock edge, the decision the sign of L1's or L2's differential output:
+codes equal on 4 of 64 seeds, the odd trim more than one code off on 43 (the
+regeneration pair's mismatch, which decides a near-zero tracked input, is left out),
+max_trim_code 31 (one at full scale), 396 CPU-s. (2) The same DC settle, then one 25 ps
+sampling edge on gates that follow the held clock: codes equal on 43 seeds, off by one
+on 8, more on 13, worst flip 8.5 mV, cpu_s 2675.7 (10 ps steps: the held-clock slices
+stopped with 'Timestep too small' at nb_cml with 20 and 50 ps steps at edges, and with
+KLU or gear after 50 ps steps). Designer's runs of 2026-12-22, commits 6360698 and
+d343f9a. A session or deck that fails (ngspice's error, a time step
 too small, a value not read) stops the bench with its name and ngspice's words; nothing is
 retried and no slice is skipped.
 """
@@ -87,9 +100,6 @@ SESSIONS = 2                          # ngspice processes at a time (slices spli
 CUT = ("ctle_stage", "trim_dac", "cml_latch", "pd_xor", "cml2cmos")   # drawn leaves
 SLICE_TYPES = ("bias_gen", "ctle", "pd", "trim_dac", "chargepump")    # taken from rx_lane
 NOT_IN_CAL = ("pd_xor", "chargepump")  # left out of the calibration's slices
-NOT_IN_DC = NOT_IN_CAL + ("cml2cmos",)  # the held-clock slices: decisions read on L1 / L2
-HELD_CELL = "cml_latch"               # whose clock coupling is held in the dc variant
-HELD_GATES = ("gt", "gr")             # its track and regeneration tails' gates
 TRIMS = ("ctrim", "etrim", "otrim")   # rx_lane's trim ports: ctle, even (L1), odd (L2)
 TRIM_OF = {"ctle": "ctrim", "even": "etrim", "odd": "otrim"}
 FULL_SCALE = 2 ** cal.BITS - 1
@@ -112,24 +122,6 @@ BIG_CODE = 8                          # LSB
 BIG_VIN = 0.004                       # V at the pads
 T_START = 10e-9                       # power-up of the start deck (40 clock periods)
 START_SETTLE = 1e-3                   # V: largest change over its last period allowed
-
-DECISION = os.environ.get("MISMATCH_DECISION", "dc")   # dc: sign of the tracking latch's
-                                      # held DC output; edge: after one sampling edge
-TSTEP_HELD = "10p"                    # print step of the held-clock sessions
-TMAX_HELD = "50p" if DECISION == "dc" else "10p"   # largest time step there
-SETTLE_DC_FIRST = 1e-9                # from the running clock's start state to the first
-SETTLE_DC = 400e-12                   # decision; from a change of codes, input or vcm
-T_SETTLED = 100e-12                   # the deciding output is also read this much earlier
-EDGE = 25e-12                         # clock edges of the held-clock sessions
-EDGE_GAP = 5e-12                      # from a slot's start to its clock edge
-ALTER_STEP = 1e-12                    # a breakpoint this soon after each change of sources
-LEAD = 30e-12                         # a breakpoint of ck this long before each DC read
-READ_LATE = 25e-12                    # a read is the first accepted point after its time
-T_HOLD_READ = 77e-12                  # edge decision read this long after its edge starts
-DENSE = 2e-12                         # largest step over the sampling edge and T_DENSE
-T_DENSE = 40e-12                      # after it (the latch regenerating)
-HELD_MIN = 0.15                       # V: a held decision's smallest |q - qb|
-CLOCK_SWING = 0.3                     # V: ck - ckb while ck is high (clock())
 
 RES_RANGE = 0.016                     # V: bisection range at the pads, +-
 RES_STEPS = 5                         # 32 mV / 2^5 = 1 mV at the end; the middle is taken
@@ -315,7 +307,6 @@ class Drawer:
         self.defs = []
         self.dropped = set()
         self.analog = set()       # instance paths of the drawn analog leaves
-        self.held = False         # the clock's coupling to the tails held (variant dc)
 
     def copy(self, sub, ctx, path, seed, drop, nets, tag):
         """Copy sub (parameter values ctx) for seed (0: without mismatch); nets maps its
@@ -374,8 +365,6 @@ class Drawer:
                 lines.append(" ".join(keep) + f" nfin={nfin:g}{extra} delvtrand=@D{self.key[key]}@")
             else:
                 lines.append(line)
-        if self.held and sub.name == HELD_CELL:
-            lines = hold_clock(lines, sub.ports)
         newname = f"{sub.name}_s{seed}{path}"
         head = f".subckt {newname} " + " ".join(sub.ports)
         if sub.params:
@@ -386,66 +375,6 @@ class Drawer:
 
 TAGS = ["n"] + [f"s{s}" for s in SEEDS]
 SEED_OF_TAG = {"n": 0, **{f"s{s}": s for s in SEEDS}}
-
-
-def hold_clock(lines, ports):
-    """The latch held tracking: each tail gate that a capacitor couples to a clock pin (ck
-    or ckb) and a resistor biases from nb is set by an ideal source to vss at nb +
-    track_GATE, a deck parameter: that gate's offset from nb at the end of a tracking
-    half in the start state (track tail on, regeneration tail low). Every latch of the
-    slice then tracks, L1 and L2 alike; the capacitor and resistor go. The source is to
-    vss, not from nb (the gates' charge comes through the capacitor from the clock in the
-    circuit). A latch held so has one operating point (a holding latch has three)."""
-    clk = {"ck": "ckb", "ckb": "ck"}
-    if not set(clk) <= set(ports) or "nb" not in ports:
-        raise spice.SimError(f"mismatch: {HELD_CELL} has no ck, ckb and nb ports")
-    el = [(l, l.split()) for l in lines]
-    caps = {t[2].lower() if t[1].lower() in clk else t[1].lower(): (t[0], t[1].lower()
-            if t[1].lower() in clk else t[2].lower())
-            for l, t in el if t[0][0] in "cC" and len(t) >= 4
-            and (t[1].lower() in clk) != (t[2].lower() in clk)}
-    res = {(t[1].lower() if t[2].lower() == "nb" else t[2].lower()): t[0]
-           for l, t in el if t[0][0] in "rR" and "nb" in (t[1].lower(), t[2].lower())}
-    gates = [g for g in caps if g in res]
-    if sorted(gates) != sorted(HELD_GATES):
-        raise spice.SimError(f"mismatch: {HELD_CELL}'s clocked tail gates are {gates}, "
-                             f"not {list(HELD_GATES)}")
-    gone = {caps[g][0] for g in gates} | {res[g] for g in gates}
-    out = [l for l, t in el if t[0] not in gone]
-    for g in gates:
-        pin = caps[g][1]
-        if DECISION == "edge":              # the gate follows the held clock's level
-            out.append(f"B{caps[g][0]} {g} {ports[-1]} v = v(nb) + {{track_{g}}} * "
-                       f"(v(ck) - v(ckb)) / {CLOCK_SWING}")
-        else:
-            out.append(f"B{caps[g][0]} {g} {ports[-1]} v = v(nb) + {{track_{g}}}")
-    return out
-
-
-def latch_nodes(subs):
-    """Where the data latches are, relative to a slice: {'even'|'odd': (instance path,
-    output p, output n)} (L1 clocked by ck, L2 by ckb, both on the CTLE's output), and
-    the slice's node on the latches' nb."""
-    lane, pd = subs["rx_lane"], subs["pd"]
-    for line in lane.body:
-        if line[0] in "xX" and split_instance(line)[2] == "pd":
-            name, nodes, _, _ = split_instance(line)
-            break
-    else:
-        raise spice.SimError("mismatch: rx_lane has no pd instance")
-    pnets = dict(zip(pd.ports, nodes))
-    out = {}
-    for line in pd.body:
-        if line[0] in "xX" and split_instance(line)[2] == HELD_CELL:
-            ln, ld, _, _ = split_instance(line)
-            lp = dict(zip(subs[HELD_CELL].ports, ld))
-            if lp["d"] == "d" and lp["db"] == "db":
-                key = "even" if lp["ck"] == "ck" else "odd"
-                out[key] = (f"{name.lower()}.{ln.lower()}", f"{name.lower()}.{lp['q']}",
-                            f"{name.lower()}.{lp['qb']}")
-    if set(out) != {"even", "odd"}:
-        raise spice.SimError("mismatch: pd has no data latch on ck and on ckb")
-    return out, pnets["nb"]
 
 
 def groups():
@@ -471,9 +400,8 @@ def build_netlists(rd, c):
     ctx.update(vdd=c["vdd"], rscale=c["rscale"], cscale=c["cscale"], wire=c["wire"])
     dr = Drawer(subs)
     texts, dropped = {}, {}
-    for variant, drop in (("lock", ()), ("cal", NOT_IN_CAL), ("dc", NOT_IN_DC)):
+    for variant, drop in (("lock", ()), ("cal", NOT_IN_CAL)):
         dr.dropped = set()
-        dr.held = variant == "dc"
         for tag in TAGS:
             dr.defs = []
             nets = {"@prefix": f"x{tag}"}
@@ -492,7 +420,7 @@ def build_netlists(rd, c):
     fill = {k: re.sub(r"@D(\d+)@", lambda m: f"{dvt[int(m.group(1))]:.6e}", t)
             for k, t in texts.items()}
     paths = {}
-    for variant in ("lock", "cal", "dc"):
+    for variant in ("lock", "cal"):
         paths[variant] = []
         for k, grp in enumerate(groups()):
             p = rd / f"slices_{variant}_g{k}.sp"
@@ -504,7 +432,6 @@ def build_netlists(rd, c):
     everything.write_text("".join(p.read_text() for p in paths["lock"]))
     paths["all"] = everything
     dropped["analog"] = set(dr.analog)
-    dropped["latches"], dropped["nb"] = latch_nodes(subs)
     return paths, dropped
 
 
@@ -568,74 +495,6 @@ def slice_inst(tag, codes, vdd):
     out.append(f"X{tag} " + " ".join(slice_nodes(tag)) + f" mm_slice_s{SEED_OF_TAG[tag]}")
     out.append(f"Vct_{tag} vctrl_{tag} 0 {{vdd/2}}")
     return out
-
-
-def track_level(latch, vdd):
-    """ck's level while `latch` (even: L1 on ck; odd: L2 on ckb) tracks."""
-    return vdd if latch == "even" else vdd - 0.3
-
-
-def schedule(vdd):
-    """The decisions of the calibration (model/calibration.py's order) and of the two
-    bisections, one slot each: (latch, t_dc, t_read), and ck's PWL points. A slot starts
-    at the previous slot's read: codes, input and vcm change there, ck moves (EDGE) to the
-    level at which its latch tracks, and the deciding output is read at t_dc, its settled
-    DC value. DECISION edge: ck then makes the latch's sampling edge from t_dc (with
-    breakpoints every DENSE over the edge and T_DENSE after it) and the held decision is
-    read at t_read, else t_read = t_dc. No read time is a breakpoint of ck (a stop there
-    made a second one a rounding error away: 'Timestep too small'), but ck has one LEAD
-    before each DC read: a stop (which sets a breakpoint) reached by 50 ps steps stopped
-    the next step on resuming ('Timestep too small' at nb_cml, gear, designer's runs of
-    2026-12-22 at tt); with the step cut at LEAD before it, it did not."""
-    latches = [cal.LATCH_OF[t] for t in cal.ORDER for _ in range(1 + cal.BITS)]
-    latches += ["even"] * RES_STEPS + ["odd"] * RES_STEPS
-    lvl = vdd                            # the start state: ck high (L1 tracking)
-    pts, slots, ts = [(0.0, lvl)], [], 0.0
-    for j, lt in enumerate(latches):
-        want = track_level(lt, vdd) if DECISION == "edge" else lvl
-        pts += [(ts + ALTER_STEP, lvl), (ts + EDGE_GAP, lvl)]
-        if want != lvl:
-            pts += [(ts + EDGE_GAP, lvl), (ts + EDGE_GAP + EDGE, want)]
-            pts += [(ts + EDGE_GAP + k * DENSE, lvl + (want - lvl) * min(1.0, k * DENSE / EDGE))
-                    for k in range(1, int((EDGE + T_DENSE) / DENSE) + 1)]
-            lvl = want
-        t_dc = ts + (SETTLE_DC_FIRST if j == 0 else SETTLE_DC)
-        pts += [(t_dc - T_SETTLED - LEAD, lvl), (t_dc - LEAD, lvl)]
-        t_read = t_dc
-        if DECISION == "edge":
-            other = 2 * vdd - 0.3 - lvl
-            t_read = t_dc + T_HOLD_READ
-            pts += [(t_dc - 5 * DENSE, lvl), (t_dc - 3 * DENSE, lvl), (t_dc - DENSE, lvl),
-                    (t_dc + DENSE / 2, lvl)]
-            pts += [(t_dc + DENSE / 2 + k * DENSE, lvl + (other - lvl) * min(1.0, k * DENSE / EDGE))
-                    for k in range(1, int((EDGE + T_DENSE) / DENSE) + 1)]
-            lvl = other
-        slots.append((lt, t_dc, t_read))
-        ts = t_read
-    pts.append((ts + 40e-12, lvl))
-    out = []
-    for t, v in sorted(pts):
-        if out and t - out[-1][0] < 1e-15:
-            continue
-        out.append((t, v))
-    return slots, out
-
-
-def held_clock(pts):
-    """ck and ckb as PWL sources on the points of schedule() (ckb the complement)."""
-    hi_lo = max(v for _, v in pts) + min(v for _, v in pts)
-    ck = " ".join(f"{t:.6e} {v:.6f}" for t, v in pts)
-    ckb = " ".join(f"{t:.6e} {hi_lo - v:.6f}" for t, v in pts)
-    return f"VCK ck 0 pwl({ck})\nVCKB ckb 0 pwl({ckb})"
-
-
-def held_shares(state, latches, nb):
-    """track_gt, track_gr: the tail gates' offsets from nb in the slice without mismatch
-    at the start state's end, where L1 is at the end of its tracking half (its sampling
-    edge is next)."""
-    path = latches["even"][0]
-    nbv = state[f"v(xn.{nb})"]
-    return {g: state[f"v(xn.{path}.{g})"] - nbv for g in HELD_GATES}
 
 
 def clock():
@@ -769,8 +628,6 @@ class Bench:
         self.applied = {}            # tag -> codes as the sources hold them
         self.vin = {}                # tag -> V at the pads
         self.sessions = []
-        self.trace = []              # (decision, tag, deciding output before its edge)
-        self.flipped = 0             # edge decisions against the sign before the edge
 
     def run(self, name, text):
         d = spice.write_deck(self.rd, name, text)
@@ -802,14 +659,10 @@ class Bench:
         raw.unlink()                                 # waveforms are not kept
         return state, worst, where
 
-    # ---- calibration and flip points: two ngspice sessions in pipe mode, clock held
-    def open_sessions(self, paths, dropped, state, holds):
-        """Start the two sessions of held-clock slices (variant dc) from the start state,
-        on the schedule of every decision (schedule())."""
+    # ---- calibration and flip points: two ngspice sessions in pipe mode
+    def open_sessions(self, paths, dropped, state):
         c = self.c
         zero = {t: (0, 0) for t in cal.ORDER}
-        self.latches = dropped["latches"]
-        self.slots, pts = schedule(c["vdd"])
         t0 = os.times()
         decks = []
         for k, grp in enumerate(groups()):
@@ -818,26 +671,24 @@ class Bench:
                 body += slice_inst(tag, zero, c["vdd"])
                 body.append(f"Vin_{tag} din_{tag} 0 0")
                 body += input_lines(tag, f"v(din_{tag})")
-                for lt in ("even", "odd"):
-                    save += [f"v(x{tag}.{self.latches[lt][1]})", f"v(x{tag}.{self.latches[lt][2]})"]
+                save += [f"v(ev_{tag})", f"v(od_{tag})"]
                 self.applied[tag] = dict(zero)
                 self.vin[tag] = 0.0
-            ic = ic_lines(state, grp, dropped["dc"], {t: zero for t in grp}, c["vdd"])
-            text = spice.deck_text("mismatch", "offset_held", SLICES=paths["dc"][k],
-                                   VCM=f"{self.vcm[True]:.6f}", CLOCK=held_clock(pts),
-                                   HOLDS=" ".join(f"track_{g}={v:.6f}" for g, v in holds.items()),
+            ic = ic_lines(state, grp, dropped["cal"], {t: zero for t in grp}, c["vdd"])
+            text = spice.deck_text("mismatch", "offset_session", SLICES=paths["cal"][k],
+                                   VCM=f"{self.vcm[True]:.6f}", CLOCK=clock(),
                                    INSTANCES="\n".join(body), IC="\n".join(ic),
                                    SAVE=".save " + " ".join(save))
             decks.append((spice.write_deck(self.rd, f"offset_session_{k}", text), grp))
         # every deck written before any session starts: outside signoff, write_deck
-        # rewrites the leaf netlist that a starting session reads
+        # rewrites the leaf netlist that a starting session reads ("unknown subckt
+        # bias_gen" in session 0, designer's run of 2026-12-22)
         for deck, grp in decks:
             s = Session(self.rd, deck.stem, deck)
             s.tags = grp
             self.sessions.append(s)
         self.t0 = t0
-        self.tstop = self.slots[-1][2] + 20e-12
-        self.settled = 0.0           # largest change of a deciding output over T_SETTLED
+        self.tstop = (SETTLE_FIRST + 2 * PERIOD * (6 * len(cal.ORDER) + 2 * (RES_STEPS + 1)) + 4 * PERIOD)
 
     def close_sessions(self):
         for s in self.sessions:
@@ -846,17 +697,15 @@ class Bench:
         self.cpu += (t1.children_user - self.t0.children_user) + (t1.children_system - self.t0.children_system)
         self.sessions = []
 
-    def advance(self, t, cmds_of, latch):
-        """Run every session to time t (a breakpoint of the clock's source, where the stop
-        sets one too) and stop at the next accepted point, at most READ_LATE later; before
-        that, send cmds_of(session). Returns {tag: latch's differential output} there."""
-        lp, ln = self.latches[latch][1], self.latches[latch][2]
+    def advance(self, t, cmds_of):
+        """Run every session to time t (first accepted point after it); before that,
+        send cmds_of(session). Returns {tag: (ev, od)} at that point."""
         for s in self.sessions:
-            go = "resume" if s.running else f"tran {TSTEP_HELD} {self.tstop:.6e} 0 {TMAX_HELD} uic"
+            go = "resume" if s.running else f"tran {TSTEP} {self.tstop:.6e} 0 {TMAX} uic"
             s.running = True
-            names = [f"v(x{g}.{lp})[k] v(x{g}.{ln})[k]" for g in s.tags]
-            prints = ["print time[k] " + " ".join(names[i:i + 6]) for i in range(0, len(names), 6)]
-            s.send(["delete all"] + cmds_of(s) + [f"stop when time > {t:.8e}", go,
+            prints = [f"print time[k] " + " ".join(f"v(ev_{g})[k] v(od_{g})[k]" for g in s.tags[i:i + 8])
+                      for i in range(0, len(s.tags), 8)]
+            s.send(["delete all"] + cmds_of(s) + [f"stop when time > {t:.6e}", go,
                                                   "let k = length(time) - 1"] + prints)
         out = {}
         for s in self.sessions:
@@ -865,20 +714,19 @@ class Bench:
             for name, v in _VAL.findall(text):
                 vals[name.lower()] = float(v)
             tt = vals.get("time")
-            if tt is None or tt < t or tt > t + READ_LATE:
+            if tt is None or tt < t or tt > t + 20e-12:
                 raise spice.Unmeasured(f"{s.name}: the transient did not stop just after "
-                                       f"{t * 1e12:.2f} ps (time {tt})")
+                                       f"{t * 1e12:.1f} ps (time {tt})")
             for g in s.tags:
                 try:
-                    out[g] = vals[f"v(x{g}.{lp})"] - vals[f"v(x{g}.{ln})"]
+                    out[g] = (vals[f"v(ev_{g})"], vals[f"v(od_{g})"])
                 except KeyError as e:
                     raise spice.Unmeasured(f"{s.name}: {e} not read at {t * 1e12:.1f} ps")
         return out
 
-    def decide(self, name, latch, codes, vin, vcm):
-        """Apply codes {tag: codes}, vin {tag: V at the pads} and vcm at the start of the
-        next slot of the schedule; take that slot's decision of `latch` in every slice.
-        Returns {tag: 0/1}."""
+    def decide(self, name, latch, codes, vin, vcm, settle):
+        """Apply codes {tag: codes}, vin {tag: V at the pads} and vcm; take the next
+        decision of `latch` at least `settle` later in every slice. Returns {tag: 0/1}."""
         vdd = self.c["vdd"]
         alters = {}
         for s in self.sessions:
@@ -899,32 +747,26 @@ class Bench:
         for tag in codes:
             self.applied[tag] = dict(codes[tag])
             self.vin[tag] = vin.get(tag, 0.0)
-        if self.n >= len(self.slots):
-            raise spice.SimError(f"{name}: more decisions than the schedule holds")
-        want, t_dc, t_read = self.slots[self.n]
-        if want != latch:
-            raise spice.SimError(f"{name}: the schedule has {want} here, the replay asks {latch}")
-        early = self.advance(t_dc - T_SETTLED, lambda s: alters[s.name], latch)
-        held = self.advance(t_dc, lambda s: [], latch)
+        ts = T_SAMPLE[latch]
+        n = math.ceil((self.now + settle - ts) / PERIOD - 1e-9)
+        t_read = ts + n * PERIOD + T_READ
+        if t_read > self.tstop:
+            raise spice.SimError(f"{name}: past the sessions' end ({self.tstop * 1e9:.2f} ns)")
+        before = self.advance(t_read - T_CHECK, lambda s: alters[s.name])
+        after = self.advance(t_read, lambda s: [])
+        self.now = t_read
+        k = 0 if latch == "even" else 1
+        half, lvl = vdd / 2, 0.4 * vdd
+        dec = {}
         for tag in codes:
-            self.settled = max(self.settled, abs(held[tag] - early[tag]))
-            self.trace.append((name, tag, held[tag]))
-        if DECISION == "dc":
-            dec = {tag: 1 if held[tag] > 0 else 0 for tag in codes}
-        else:
-            v0 = self.advance(t_read - T_CHECK, lambda s: [], latch)
-            v1 = self.advance(t_read, lambda s: [], latch)
-            dec = {}
-            for tag in codes:
-                if min(abs(v0[tag]), abs(v1[tag])) < HELD_MIN or (v0[tag] > 0) != (v1[tag] > 0):
-                    raise spice.Unmeasured(
-                        f"{name}: slice {tag}'s {latch} latch holds no decision at "
-                        f"{(t_read - T_CHECK) * 1e12:.1f} and {t_read * 1e12:.1f} ps "
-                        f"({v0[tag]:.3f}, {v1[tag]:.3f} V)")
-                dec[tag] = 1 if v1[tag] > 0 else 0
-                self.flipped += (held[tag] > 0) != (v1[tag] > 0)
+            v0, v1 = before[tag][k], after[tag][k]
+            if abs(v1 - half) < lvl or abs(v0 - half) < lvl or (v0 > half) != (v1 > half):
+                raise spice.Unmeasured(f"{name}: slice {tag}'s {latch} bit is not a settled CMOS "
+                                       f"level at {(t_read - T_CHECK) * 1e12:.1f} and "
+                                       f"{t_read * 1e12:.1f} ps ({v0:.3f}, {v1:.3f} V)")
+            dec[tag] = 1 if v1 > half else 0
         self.n += 1
-        print(f"mismatch: {name}: {latch} at {t_dc * 1e12:.1f} ps", file=sys.stderr, flush=True)
+        print(f"mismatch: {name}: {latch} read at {t_read * 1e12:.1f} ps", file=sys.stderr, flush=True)
         return dec
 
     # ---- lock point: one batch transient a session
@@ -1071,10 +913,8 @@ def mismatch(rd):
                              f"after {T_START * 1e9:.0f} ns (limit {START_SETTLE * 1e3:.1f} mV)")
 
     zero = {t: (0, 0) for t in cal.ORDER}
-    holds = held_shares(state, dropped["latches"], dropped["nb"])
-    print("mismatch: held tracking: " + ", ".join(f"track_{g} = {v * 1e3:+.1f} mV" for g, v in holds.items()),
-          file=sys.stderr)
-    B.open_sessions(paths, dropped, state, holds)
+    B.open_sessions(paths, dropped, state)
+    first = [True]
 
     def step(asks):
         codes = {t: dict(B.applied[t]) for t in TAGS}
@@ -1083,7 +923,10 @@ def mismatch(rd):
             raise spice.SimError(f"calibration out of step: {latch}")
         for s, (_, cd) in asks.items():
             codes[f"s{s}"] = dict(cd)
-        dec = B.decide(f"offset_decision_{B.n:02d}", latch.pop(), codes, {}, None)
+        move = max(code_move(codes[t], B.applied[t]) for t in TAGS)
+        settle = SETTLE_FIRST if first[0] else SETTLE_LONG if move >= BIG_CODE else SETTLE_SHORT
+        first[0] = False
+        dec = B.decide(f"offset_decision_{B.n:02d}", latch.pop(), codes, {}, None, settle)
         return {s: dec[f"s{s}"] for s in asks}
 
     try:
@@ -1104,7 +947,10 @@ def mismatch(rd):
             hi = {t: RES_RANGE for t in TAGS}
             for k in range(RES_STEPS):
                 mid = {t: (lo[t] + hi[t]) / 2 for t in TAGS}
-                dec = B.decide(f"offset_flip_{latch}_{k}", latch, codes, mid, vcm)
+                big = (vcm is not None or max(abs(mid[t] - B.vin[t]) for t in TAGS) >= BIG_VIN
+                       or max(code_move(codes[t], B.applied[t]) for t in TAGS) >= 1)
+                dec = B.decide(f"offset_flip_{latch}_{k}", latch, codes, mid, vcm,
+                               SETTLE_LONG if big else SETTLE_SHORT)
                 vcm = None
                 for t in TAGS:
                     if dec[t]:
@@ -1118,14 +964,6 @@ def mismatch(rd):
                     flips[(t, latch)] = -RES_RANGE if lo[t] == -RES_RANGE else RES_RANGE
     finally:
         B.close_sessions()
-        with open(rd / "decisions.txt", "w") as fh:
-            for name, tag, v in B.trace:
-                fh.write(f"{name} {tag} {v * 1e3:+.4f}\n")
-    print(f"mismatch: deciding outputs settled within {B.settled * 1e3:.4f} mV over the last "
-          f"{T_SETTLED * 1e12:.0f} ps before each decision", file=sys.stderr)
-    if DECISION == "edge":
-        print(f"mismatch: {B.flipped} of {B.n * len(TAGS)} edge decisions against the sign of "
-              "the tracking output before the edge", file=sys.stderr)
     print(f"mismatch: calibration and flip points done, ngspice cpu so far {B.cpu:.0f} s",
           file=sys.stderr, flush=True)
     for t, latch in bound:
