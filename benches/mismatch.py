@@ -73,10 +73,11 @@ codes equal on 4 of 64 seeds, the odd trim more than one code off on 43 (the
 regeneration pair's mismatch, which decides a near-zero tracked input, is left out),
 max_trim_code 31 (one at full scale), 396 CPU-s. (2) The same DC settle, then one 25 ps
 sampling edge on gates that follow the held clock: codes equal on 43 seeds, off by one
-on 8, more on 13, worst flip 8.5 mV, cpu_s 2675.7 (10 ps steps: the held-clock slices
-stopped with 'Timestep too small' at nb_cml with 20 and 50 ps steps at edges, and with
-KLU or gear after 50 ps steps). Designer's runs of 2026-12-22, commits 6360698 and
-d343f9a. A session or deck that fails (ngspice's error, a time step
+on 8, more on 13, worst flip 8.5 mV, cpu_s 2675.7 (trapezoidal, sparse solver, 10 ps
+steps and 2 ps breakpoints over every clock edge: with larger steps or without those
+breakpoints, clock edges and stops after large steps ended the held-clock sessions with
+'Timestep too small', mostly at nb_cml; with KLU or gear sooner). Designer's runs of
+2026-12-22, commits 6360698 and d343f9a. A session or deck that fails (ngspice's error, a time step
 too small, a value not read) stops the bench with its name and ngspice's words; nothing is
 retried and no slice is skipped.
 """
