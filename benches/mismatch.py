@@ -77,9 +77,10 @@ on 8, more on 13, worst flip 8.5 mV, cpu_s 2675.7 (trapezoidal, sparse solver, 1
 steps and 2 ps breakpoints over every clock edge: with larger steps or without those
 breakpoints, clock edges and stops after large steps ended the held-clock sessions with
 'Timestep too small', mostly at nb_cml; with KLU or gear sooner). Designer's runs of
-2026-12-22, commits 6360698 and d343f9a. A session or deck that fails (ngspice's error, a time step
-too small, a value not read) stops the bench with its name and ngspice's words; nothing is
-retried and no slice is skipped.
+2026-12-22, commits 6360698 and d343f9a.
+A session or deck that fails (ngspice's error, a time step too small, a value not read)
+stops the bench with its name and ngspice's words; nothing is retried and no slice is
+skipped.
 """
 import math
 import os
