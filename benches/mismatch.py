@@ -63,9 +63,24 @@ offset_seeds, offset_sigma; design review L1, L3, R5, R7; the project's row lock
    seed between the two phases around the lock of the slice without mismatch.
    lock_offset_ps: worst shift from it.
 The slices without XOR and pump (calibration) and with them (lock point) carry the same
-drawn values, device by device. A session or deck that fails (ngspice's error, a time step
-too small, a value not read) stops the bench with its name and ngspice's words; nothing is
-retried and no slice is skipped.
+drawn values, device by device.
+Not replayed on operating points (design review T8): two attempts at tt against this
+replay's own codes (signoff run of bc685f4, 2026-12-22: cpu_s 1709.7, 1417 CPU-s to the end
+of the flip points). (1) Every latch held tracking (each clocked tail gate an ideal source
+at nb plus its offset at the end of a tracking half), slices settled to DC by a
+transient with no clock edge, the decision the sign of L1's or L2's differential output:
+codes equal on 4 of 64 seeds, the odd trim more than one code off on 43 (the
+regeneration pair's mismatch, which decides a near-zero tracked input, is left out),
+max_trim_code 31 (one at full scale), 396 CPU-s. (2) The same DC settle, then one 25 ps
+sampling edge on gates that follow the held clock: codes equal on 43 seeds, off by one
+on 8, more on 13, worst flip 8.5 mV, cpu_s 2675.7 (trapezoidal, sparse solver, 10 ps
+steps and 2 ps breakpoints over every clock edge: with larger steps or without those
+breakpoints, clock edges and stops after large steps ended the held-clock sessions with
+'Timestep too small', mostly at nb_cml; with KLU or gear sooner). Designer's runs of
+2026-12-22, commits 6360698 and d343f9a.
+A session or deck that fails (ngspice's error, a time step too small, a value not read)
+stops the bench with its name and ngspice's words; nothing is retried and no slice is
+skipped.
 """
 import math
 import os
@@ -364,10 +379,6 @@ TAGS = ["n"] + [f"s{s}" for s in SEEDS]
 SEED_OF_TAG = {"n": 0, **{f"s{s}": s for s in SEEDS}}
 
 
-TAGS = ["n"] + [f"s{s}" for s in SEEDS]
-SEED_OF_TAG = {"n": 0, **{f"s{s}": s for s in SEEDS}}
-
-
 def groups():
     """The slices split over the SESSIONS ngspice processes."""
     k = math.ceil(len(TAGS) / SESSIONS)
@@ -655,6 +666,7 @@ class Bench:
         c = self.c
         zero = {t: (0, 0) for t in cal.ORDER}
         t0 = os.times()
+        decks = []
         for k, grp in enumerate(groups()):
             body, save = [], []
             for tag in grp:
@@ -669,8 +681,12 @@ class Bench:
                                    VCM=f"{self.vcm[True]:.6f}", CLOCK=clock(),
                                    INSTANCES="\n".join(body), IC="\n".join(ic),
                                    SAVE=".save " + " ".join(save))
-            deck = spice.write_deck(self.rd, f"offset_session_{k}", text)
-            s = Session(self.rd, f"offset_session_{k}", deck)
+            decks.append((spice.write_deck(self.rd, f"offset_session_{k}", text), grp))
+        # every deck written before any session starts: outside signoff, write_deck
+        # rewrites the leaf netlist that a starting session reads ("unknown subckt
+        # bias_gen" in session 0, designer's run of 2026-12-22)
+        for deck, grp in decks:
+            s = Session(self.rd, deck.stem, deck)
             s.tags = grp
             self.sessions.append(s)
         self.t0 = t0
