@@ -616,3 +616,21 @@ blocks bench and the model's own runs); each names its run folder's tag.
   settles at edges 200-313. The drift is 0.05-1.45 ps, and eye heights and widths stay
   within 2 % (one outside-CI width +2.2 %). The lane runs 960 bits (896 before), so a
   settle up to edge ~370 still counts 508 bits.
+- **The mismatch bench's calibration on operating points did not hold (design review T8).**
+  Two attempts at tt (designer's runs of 2026-12-22), each compared seed by seed with the
+  transient replay's trim codes:
+  - Every latch held tracking and settled to DC, each decision the sign of L1's or L2's
+    output: all three codes equal on 4 of 64 seeds, and the odd trim more than one code
+    off on 43 (up to 10). Cause: a clocked decision on a near-zero tracked input is made
+    by the hold-phase pair, whose mismatch (about 4.8 mV a latch at tt) a DC point leaves
+    out.
+  - The same DC settle followed by one real sampling edge a decision: 43 seeds equal, 8
+    off by one, 13 more. It cost 2676 CPU-s against the transient replay's 1417-1710.
+  Fix: none kept; the transient replay stays, and its cost stays on pending (mismatch_cost).
+  On the way:
+  - held-clock sessions stopped with "Timestep too small" at nb_cml, unless each clock
+    edge had 2 ps breakpoints;
+  - held tail-gate sources written from nb drew every edge's gate charge from nb_cml
+    (fixed: sourced to vss);
+  - outside signoff, the bench rewrote the leaf netlist while its first session was still
+    starting ("unknown subckt bias_gen"); it now writes every deck before a session starts.
