@@ -36,26 +36,23 @@ far end (50 ohm/side, 0.45 Vppd, 30 ps, RJ 0.5 ps)     channel: two coupled diff
 ## Results
 
 Run: `bash .ci/run` (that is `make test`: the runner checks, the logic's synthesis, then
-`signoff run signoff/rx.toml`) on a clean clone of commit cc62a0a beside a copy of
-`shared/`, empty HOME, CI=true, started 2026-12-22 00:18 UTC on 8 cores (the "signoff run"
-below; beside it, four blocks runs of ~200 CPU-s and, in its last 23 minutes, three lane
-runs). It ended SIGNOFF OPEN, exit 0, after 65 minutes: spec 37 of 48 items passed, every
-failing item on `signoff/pending`; the lock check passed and the three faults were caught.
-The lane ran 896 bits a corner with 4 ps largest steps at trtol 7. The lane with the
-near-end aggressor at ff stopped 4.7 ps into its start in that run (a stretch row, not
-measured there); the lane deck's charge tolerance was then tightened (commit e278af8), and
-the six lanes ran again (designer's `signoff sim` runs, figures below the table).
+`signoff run signoff/rx.toml`) on a clean clone of commit e00e9cd beside a copy of
+`shared/`, empty HOME, CI=true, 2026-12-22 04:58 to 06:17 UTC on 8 cores, with nothing
+else of this project running (the "signoff run" below). It ended SIGNOFF OPEN, exit 0,
+after 79.5 minutes: spec 37 of 48 items passed, every failing item on `signoff/pending`;
+the lock check passed and the five faults were caught. The lane ran 960 bits a corner
+with 4 ps largest steps, the settle rule on the phase's 256-bit mean (design review T7).
 
 | row (Specification; project's rows marked) | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| eye_height (latch inputs, FEXT aggressor on) | >= 40 mV | 214.4 | 180.1 | 184.4 | met |
-| eye_width (at 0 V) | >= 0.45 UI | 0.815 | 0.817 | 0.811 | met |
+| eye_height (latch inputs, FEXT aggressor on) | >= 40 mV | 214.5 | 180.2 | 184.3 | met |
+| eye_width (at 0 V) | >= 0.45 UI | 0.831 | 0.813 | 0.803 | met |
 | energy | <= 2.0 pJ/bit (tt) | 0.711 | (0.516) | (0.989) | met |
 | prbs_typical, bit_errors | 0 | 0 | 0 | 0 | met |
-| bits_checked | >= 508 | 664 | 656 | 704 | met |
-| lane_settled | <= 2 ps | 0.89 | 0.57 | 0.77 | met |
+| bits_checked | >= 508 | 616 | 616 | 648 | met (near-end lanes 592 / 600 / 680) |
+| lane_settled | <= 2 ps | 0.51 | 0.04 | 0.25 | met (near-end lanes 0.87 / 0.96 / 1.18) |
 | word_timing | >= 250 ps | 482 | 475 | 485 | met |
-| eye_height_near (stretch, near-end PRBS31 added) | >= 30 mV | 210.6 | 174.2 | (stopped) | met at tt and ss; ff stopped at its start (see above) |
+| eye_height_near (stretch, near-end PRBS31 added) | >= 30 mV | 210.8 | 175.9 | 179.4 | met |
 | capture_range (model on the measured detector and selector) | >= 4 % | 9.3 | 7.5 | 10.2 | met |
 | lock_time (stretch, model) | <= 20 us | 7.79 | 7.80 | 7.86 | met |
 | sel_fit (project's, review T1) | <= 12 % | 0 | 0.9 | 0.8 | met |
@@ -77,7 +74,7 @@ the six lanes ran again (designer's `signoff sim` runs, figures below the table)
 | vco_low_wire2, vco_high_wire2 | <= 3.8, >= 4.2 GHz | 2.18, 6.42 | 2.45, 6.18 | 1.99, 6.39 | met |
 | latch_resolve | <= 100 ps | 16.9 | 26.5 | 12.8 | met |
 | latch_resolve_wire2 | <= 100 ps | 19.2 | 30.7 | 14.0 | met |
-| logic_tests, logic_failures | >= 10, 0 | 11, 0 | | | met |
+| logic_tests, logic_failures | >= 10, 0 | 16, 0 | | | met (the issue of the logic's tests asks for >= 16) |
 | channel_loss (netlist, 4 GHz) | 13.8 to 14.2 dB | 13.93 | 13.93 | 13.93 | met |
 | fext (netlist, 4 GHz) | >= -35 dB | -30.4 | -30.4 | -30.4 | met |
 | pulse_match | <= 5 % | 0.009 | 0.009 | 0.009 | met |
@@ -87,27 +84,24 @@ the six lanes ran again (designer's `signoff sim` runs, figures below the table)
 | vcm_window (project's, second review case 1) | >= 20 mV | 37.4 | 33.6 | 40.7 | met |
 | jtol_hf, rj_stated, ber_bits, model_eye, ami_eye, flow_* | | | | | pending: model and AMI parts and the flow not built yet |
 
-Figures the benches also print (signoff run): lane cpu_s 1266 / 1197 / 1312 (plain) and
-1304 / 1248 (near-end, tt / ss), settled at bit 149 / 161 / 112; blocks: detector lock
-+1.06 / +0.01 / +1.67 ps with wraps -71.5 / +54.4 ps at tt, loop 27.4 / 18.5 / 37.0 MHz;
-cps: fd_gain at +4 % 0.217 / 0.259 / 0.197 and at -4 % 0.209 / 0.210 / 0.226, the model's
-0.224 / 0.269 / 0.199 and 0.259 / 0.247 / 0.251, bleed 0.106 / 0.108 / 0.104 Icp, cpu_s
-1749 / 1690 / 1802; mismatch cpu_s 1442 / 1400 / 1450; vco cpu_s 190-222 a run (nine
-runs), latch 13-16 (six), blocks 215-226, logic 272. The signoff run took 312 CPU-min over
-the 30 bench runs that printed cpu_s (the stopped lane printed none) and 65 minutes: over
-the 240 CPU-min and 45 minutes of the budget (pending: run_budget).
-
-The six lanes with the lane deck's charge tolerance at 1e-15 (commit e278af8, `signoff sim
-signoff/rx.toml lane --corner tt|ss|ff`, 2026-12-22, beside the end of the signoff run):
-eye height 214.5 / 180.1 / 184.3 mV plain and 210.8 / 174.1 / 179.4 mV with the near-end
-aggressor (tt / ss / ff), eye width 0.840 / 0.817 / 0.809 and 0.803 / 0.791 / 0.754 UI, no
-error, 600-720 bits counted, cpu_s 1236-1461. Against the signoff run's default tolerance
-the eye heights moved by 0.1 % or less and the widths by 0.3 % or less, except the plain
-lane's width at tt (0.815 to 0.840 UI, +3.1 %).
+Figures the benches also print (signoff run): lane cpu_s 1703 / 1588 / 1698 (plain) and
+1903 / 1842 / 1925 (near-end aggressor), tt / ss / ff, for 150-181 thousand solver
+iterations, settled at edges 264 / 262 / 228 and 282 / 276 / 200; blocks: detector lock
++1.06 / +0.01 / +1.67 ps with wraps -71.5 / +54.4 ps at tt; cps: fd_gain at +4 % 0.217 /
+0.259 / 0.197 and at -4 % 0.209 / 0.210 / 0.226, cps_model 0.050 / 0.037 / 0.025, bleed
+0.106 / 0.108 / 0.104 Icp, cpu_s 2111 / 2030 / 2085; mismatch cpu_s 1629 / 1585 / 1633
+(offset_residual 3.5 / 8.5 / 3.5 mV, max_trim_code 28 / 24 / 28, lock_offset 3.93 / 6.17 /
+2.93 ps); vco cpu_s 208-275 a run (nine runs), latch 18-28 (six), blocks 218-237, logic 328
+(16 tests). The signoff run took 418 CPU-min over its 31 bench runs and 79.5 minutes, over
+the 240 CPU-min and 45 minutes of the budget (pending: run_budget). The benches' cpu_s
+rose 10-20 % against the CI run of cc62a0a (312 CPU-min, 65 minutes). For the lane this is
+the host, not the work: at tt it took 10.7 ms a solver iteration here against 8.8 ms in the
+designer's `signoff sim` run of e278af8. The lanes also ran 960 bits for 896 (+7 %
+iterations).
 
 Plots: `docs/plots/eye_tt.png`, `eye_ss.png`, `eye_ff.png` (folded eye at the latch inputs,
 on the crossings of the latches' clock pins) and `docs/plots/lane_training_tt.png` (vctrl
-and clock phase from power-up) from the lane runs of the signoff run;
+and clock phase from power-up) from the lane runs of the signoff run of e00e9cd;
 `docs/plots/training_tt.png` (the model's training from reset, designer's run of
 2026-12-20); `docs/plots/channel.png` (the model's loss and crosstalk). The datasheet is
 `docs/datasheet.md`; the design review's findings and their tests are in

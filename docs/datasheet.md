@@ -53,32 +53,32 @@ Interfaces and levels: `docs/blocks.md`.
 The README's Results, repeated: the figures below are from the runs named there.
 
 Run: `bash .ci/run` (that is `make test`: the runner checks, the logic's synthesis, then
-`signoff run signoff/rx.toml`) on a clean clone of commit 39e3dbb beside a copy of
-`shared/`, empty HOME, CI=true, started 2026-12-21 15:49 on 8 cores with nothing else
-running (the "signoff run" below). It ended SIGNOFF OPEN, exit 0, after 54 minutes (53 of
-them in the spec checks: 34 of 45 items passed, every failing item on `signoff/pending`);
-the lock check passed and both logic faults were caught. The lane ran 896 bits a corner
-with 4 ps largest steps at trtol 7.
+`signoff run signoff/rx.toml`) on a clean clone of commit e00e9cd beside a copy of
+`shared/`, empty HOME, CI=true, 2026-12-22 04:58 to 06:17 UTC on 8 cores, with nothing
+else of this project running (the "signoff run" below). It ended SIGNOFF OPEN, exit 0,
+after 79.5 minutes: spec 37 of 48 items passed, every failing item on `signoff/pending`;
+the lock check passed and the five faults were caught. The lane ran 960 bits a corner
+with 4 ps largest steps, the settle rule on the phase's 256-bit mean (design review T7).
 
 | row (Specification; project's rows marked) | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| eye_height (latch inputs, FEXT aggressor on) | >= 40 mV | 214.4 | 180.1 | 184.4 | met |
-| eye_width (at 0 V) | >= 0.45 UI | 0.817 | 0.817 | 0.811 | met |
+| eye_height (latch inputs, FEXT aggressor on) | >= 40 mV | 214.5 | 180.2 | 184.3 | met |
+| eye_width (at 0 V) | >= 0.45 UI | 0.831 | 0.813 | 0.803 | met |
 | energy | <= 2.0 pJ/bit (tt) | 0.711 | (0.516) | (0.989) | met |
 | prbs_typical, bit_errors | 0 | 0 | 0 | 0 | met |
-| bits_checked | >= 508 | 664 | 648 | 704 | met |
-| lane_settled | <= 2 ps | 0.89 | 0.53 | 0.76 | met |
+| bits_checked | >= 508 | 616 | 616 | 648 | met (near-end lanes 592 / 600 / 680) |
+| lane_settled | <= 2 ps | 0.51 | 0.04 | 0.25 | met (near-end lanes 0.87 / 0.96 / 1.18) |
 | word_timing | >= 250 ps | 482 | 475 | 485 | met |
-| eye_height_near (stretch, near-end PRBS31 added) | >= 30 mV | 210.6 | 174.0 | 179.9 | met |
-| capture_range (model on the measured detector and selector) | >= 4 % | 9.3 | 7.5 | 10.2 | met (`signoff sim` blocks runs of 394e926) |
-| lock_time (stretch, model) | <= 20 us | 7.79 | 7.80 | 7.86 | met (same runs) |
-| sel_fit (project's, review T1) | <= 12 % | 0 | 0.9 | 0.8 | met (same runs) |
-| cps_pull | >= 0.1 | 0.209 | 0.210 | 0.196 | met (`signoff sim` cps runs of c5896b0: +4 % 0.217 / 0.259 / 0.196, -4 % 0.209 / 0.210 / 0.226) |
-| cps_model (project's, review T1) | <= 0.03 | 0.050 | 0.037 | 0.025 | missed at tt and ss (pending, three attempts; model from designer's runs of 394e926) |
-| cps_swaps (project's, review T4) | 0 | 0 | 0 | 0 | met (cps runs of c5896b0) |
+| eye_height_near (stretch, near-end PRBS31 added) | >= 30 mV | 210.8 | 175.9 | 179.4 | met |
+| capture_range (model on the measured detector and selector) | >= 4 % | 9.3 | 7.5 | 10.2 | met |
+| lock_time (stretch, model) | <= 20 us | 7.79 | 7.80 | 7.86 | met |
+| sel_fit (project's, review T1) | <= 12 % | 0 | 0.9 | 0.8 | met |
+| cps_pull | >= 0.1 | 0.209 | 0.210 | 0.197 | met |
+| cps_model (project's, review T1) | <= 0.03 | 0.050 | 0.037 | 0.025 | missed at tt and ss (pending, three attempts) |
+| cps_swaps (project's, review T4) | 0 | 0 | 0 | 0 | met |
 | cps_frozen | 0 | 0 | 0 | 0 | met |
-| cps_pulse | >= 50 ps | 59.8 | 61.1 | 60.2 | met (cps runs of c5896b0) |
-| cps_quiet (project's, review L2) | 0 | (0) | (0) | (0) | not measured under signoff (~3 CPU-h a corner; pending); in brackets the designer's quiet runs of 2026-12-21 over 2.56 us, on the selector before its mending (not rerun) |
+| cps_pulse | >= 50 ps | 59.8 | 61.1 | 60.2 | met |
+| cps_quiet (project's, review L2) | 0 | (0) | (0) | (0) | not measured under signoff (~3 CPU-h a corner; pending); in brackets the designer's quiet runs of 2026-12-21 over 2.56 us, on the selector before its mending |
 | offset_residual | <= 12 mV | 3.5 | 8.5 | 3.5 | met |
 | offset_seeds, offset_sigma | >= 64, >= 30 mV | 64, 30.30 | 64, 30.30 | 64, 30.30 | met |
 | lock_offset (project's, review L1) | <= 10 ps | 3.93 | 6.17 | 2.93 | met |
@@ -91,7 +91,7 @@ with 4 ps largest steps at trtol 7.
 | vco_low_wire2, vco_high_wire2 | <= 3.8, >= 4.2 GHz | 2.18, 6.42 | 2.45, 6.18 | 1.99, 6.39 | met |
 | latch_resolve | <= 100 ps | 16.9 | 26.5 | 12.8 | met |
 | latch_resolve_wire2 | <= 100 ps | 19.2 | 30.7 | 14.0 | met |
-| logic_tests, logic_failures | >= 10, 0 | 11, 0 | | | met |
+| logic_tests, logic_failures | >= 10, 0 | 16, 0 | | | met (the issue of the logic's tests asks for >= 16) |
 | channel_loss (netlist, 4 GHz) | 13.8 to 14.2 dB | 13.93 | 13.93 | 13.93 | met |
 | fext (netlist, 4 GHz) | >= -35 dB | -30.4 | -30.4 | -30.4 | met |
 | pulse_match | <= 5 % | 0.009 | 0.009 | 0.009 | met |
@@ -101,21 +101,24 @@ with 4 ps largest steps at trtol 7.
 | vcm_window (project's, second review case 1) | >= 20 mV | 37.4 | 33.6 | 40.7 | met |
 | jtol_hf, rj_stated, ber_bits, model_eye, ami_eye, flow_* | | | | | pending: model and AMI parts and the flow not built yet |
 
-Figures the benches also print (signoff run): lane cpu_s 1497 / 1427 / 1580 (plain) and
-1518 / 1437 / 1557 (near-end), settled at bit 148 / 169 / 112, 138554 / 130471 / 143983
-solver iterations (the same counts as in the run of e0ad408, where the same lanes took
-2250-2537 CPU-s on a busier host); data edges held at -2.07 / -4.28 / -1.10 ps from the
-centre of the latches' clock (spans -13.4 to +11.7 ps); blocks: Kvco 8.23 / 5.38 / 9.60
-GHz/V, loop 27.6 / 18.6 / 37.2 MHz with damping 0.82 / 0.73 / 0.80; mismatch cpu_s
-2052 / 2000 / 2095, largest trim code 28 / 24 / 28; cps cpu_s 1315 / 1265 / 1355,
-fd_gain at -4 % 0.226 / 0.159 / 0.255; vco cpu_s 186-220 a run (nine runs), latch
-18-33 (six), blocks 141-177, logic 289.
-The signoff run took 364 CPU-min over 31 bench runs and 54 minutes: inside the
-75-minute budget, over the 240 CPU-min one (pending: run_budget).
+Figures the benches also print (signoff run): lane cpu_s 1703 / 1588 / 1698 (plain) and
+1903 / 1842 / 1925 (near-end aggressor), tt / ss / ff, for 150-181 thousand solver
+iterations, settled at edges 264 / 262 / 228 and 282 / 276 / 200; blocks: detector lock
++1.06 / +0.01 / +1.67 ps with wraps -71.5 / +54.4 ps at tt; cps: fd_gain at +4 % 0.217 /
+0.259 / 0.197 and at -4 % 0.209 / 0.210 / 0.226, cps_model 0.050 / 0.037 / 0.025, bleed
+0.106 / 0.108 / 0.104 Icp, cpu_s 2111 / 2030 / 2085; mismatch cpu_s 1629 / 1585 / 1633
+(offset_residual 3.5 / 8.5 / 3.5 mV, max_trim_code 28 / 24 / 28, lock_offset 3.93 / 6.17 /
+2.93 ps); vco cpu_s 208-275 a run (nine runs), latch 18-28 (six), blocks 218-237, logic 328
+(16 tests). The signoff run took 418 CPU-min over its 31 bench runs and 79.5 minutes, over
+the 240 CPU-min and 45 minutes of the budget (pending: run_budget). The benches' cpu_s
+rose 10-20 % against the CI run of cc62a0a (312 CPU-min, 65 minutes). For the lane this is
+the host, not the work: at tt it took 10.7 ms a solver iteration here against 8.8 ms in the
+designer's `signoff sim` run of e278af8. The lanes also ran 960 bits for 896 (+7 %
+iterations).
 
 Plots: `docs/plots/eye_tt.png`, `eye_ss.png`, `eye_ff.png` (folded eye at the latch inputs,
 on the crossings of the latches' clock pins) and `docs/plots/lane_training_tt.png` (vctrl
-and clock phase from power-up) from the lane runs of the signoff run;
+and clock phase from power-up) from the lane runs of the signoff run of e00e9cd;
 `docs/plots/training_tt.png` (the model's training from reset, designer's run of
 2026-12-20); `docs/plots/channel.png` (the model's loss and crosstalk). The datasheet is
 `docs/datasheet.md`; the design review's findings and their tests are in
@@ -206,7 +209,7 @@ error and counted 624-704 bits.
 
 ## Doubled wire loads (wire = 2)
 Nothing analog is drawn on ASAP7; every net carries 0.15 fF × wire, and wire = 2 stands in
-for the layout. Figures from the signoff run of the Results (commit 39e3dbb). The wire = 2
+for the layout. Figures from the signoff run of commit 39e3dbb (2026-12-21). The wire = 2
 runs are at each corner's own temperature (tt 25 °C, ss 105 °C, ff 0 °C); the ring's
 wire = 1 runs are at 0 and 105 °C, so ss and ff compare at the same temperature and tt's
 wire = 2 figures sit between its 0 and 105 °C ones.
@@ -331,10 +334,12 @@ The whole lane at ss and ff with 1 ps steps (commit 95fe6e6, same runs) gave 0 e
 - The lane's eye is taken at the crossing of the latches' clock pins, while the latches
   decide about 11 ps before it (designer's static runs): the eye at the decision instant
   is not yet reported.
-- The lane costs 24-26 CPU-min a run against the 20 of design review L6 on a quiet host,
-  and ~40 on a busy one (same solver iterations); one signoff run takes 364 CPU-min against
-  its 240 (54 minutes, inside its 75). The mismatch bench costs ~34 CPU-min a corner
-  against the Architecture's 8, the cps bench 28-30 against 4 (CI run of cc62a0a).
+- The lane costs 26-32 CPU-min a run at 960 bits against the 20 of design review L6, the
+  mismatch bench 26-27 CPU-min a corner against the Architecture's 8, the cps bench 34-35
+  against 4; one signoff run took 418 CPU-min and 79.5 minutes against 240 and 45 (CI run
+  of e00e9cd, on a host 10-20 % slower than that of the run of cc62a0a: 312 CPU-min, 65
+  minutes). The mismatch bench's calibration replayed on operating points did not hold to
+  its transient replay (design review T8, design failures).
 - The latch trim's step at ss averages 1.78 mV (target <= 1.5) and its DAC's full-scale
   sigma is 5.7 / 6.0 % at tt / ff (target 5 %); the CTLE trim's step at ff is 3.15 mV
   (target 3). The loop's natural frequency is 13-26 MHz against the Architecture's 30-50.

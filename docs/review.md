@@ -38,3 +38,4 @@ Figures name their run; "signoff run" is the run named in the README's Results.
 | T5 | the logic's tests were weaker than their names: with every R11 fix undone all 11 passed; no test reached FAIL code 2, asserted TRACK's errors, kept a one-miss window from flagging, cleared the retry count with a good window, or dropped vcm_ok in calibration | logic bench (logic_tests >= 16): r11_next_band, r11_retry_to_fail, r1_s2_track_ppm (counters cleared at TRACK's entry, zero errors over 200 us at 0 and +-300 ppm), r1_one_miss, r1_retry_cleared, s1_vcm_in_cal; the fault `retry_same_band` (a retry repeats its band) caught by r11_retry_to_fail in the signoff run | built: 16 tests, 0 failures, 302.9 CPU-s (designer's run of c63ca66); each new test failed on a copy with its feature broken, and with every R11 fix undone three of them fail (datasheet). The sequencer had no answer to vcm_ok falling in calibration: it now returns to RESET with trims 0 (s1_vcm_in_cal) |
 | T6 | the cocotb tests' parameter table was hand-edited and stale | `python3 -m model.params_gen RUNDIRS --check` regenerates it and compares | built: model/params.py is generated from the blocks bench's own loop_params.txt of the `signoff sim` blocks runs of 394e926 at tt, ss and ff, its header naming the command and runs; the cocotb suite runs on it |
 | T7 | the lane's bit budget was tuned to its own stimulus: on other aggressor patterns with the near-end aggressor on it settled late or never | rows bits_checked and eye_height_near at every corner in CI (near-end aggressor on); outside CI, five stimuli with both aggressors on, three at tt and two at ss (datasheet) | built: the settle rule takes the phase's mean over 256 bits centred on each edge (drift < 1 ps over 128 bits at 64 edges in a row), and the lane runs 960 bits. On five stimuli (other near and far seeds, aggressor at 0.05-0.82 UI, far end -300 to +400 ppm) the lane settled at edges 259-313 and counted 568-616 bits with no error (designer's runs of 392f7c6). Under the earlier rule on the 128-bit mean, two of the same five counted 424 and 392 bits. One of the five (m5, ss) drifted 2.34 ps between its first and last counted bits, over row lane_settled's 2 ps; that row is measured on the project's stimulus |
+| T8 | one sign-off run cost 298-364 CPU-min against 240 and 54-100 minutes against 45; the mismatch bench 1616-2095 CPU-s a corner against 8 CPU-min | each bench's cpu_s; `make test` prints the run's total; the README gives the run's CPU and minutes | not met, pending (run_budget, mismatch_cost, cps_cost, lane_cost). The calibration replayed on operating points did not hold to the transient replay's trim codes at tt: with the latches held tracking, all three codes matched on 4 of 64 seeds; with a sampling edge after the DC settle, 43 of 64, at 2676 CPU-s (designer's runs of 2026-12-22, design failures). So the transient replay stays: mismatch 1629 / 1585 / 1633 CPU-s. The whole run took 418 CPU-min and 79.5 minutes (CI run of e00e9cd); every bench's cpu_s rose 10-20 % on that host against the run of cc62a0a, and the lanes run 960 bits for T7 |
