@@ -65,7 +65,7 @@ offset_seeds, offset_sigma; design review L1, L3, R5, R7; the project's row lock
 The slices without XOR and pump (calibration) and with them (lock point) carry the same
 drawn values, device by device.
 Not replayed on operating points (design review T8): two attempts at tt against this
-replay's own codes (signoff run of bc685f4, 2026-12-22: cpu_s 1709.7, 1417 CPU-s to the end
+replay's own codes (`signoff sim` run of bc685f4, 2026-12-22: cpu_s 1709.7, 1417 CPU-s to the end
 of the flip points). (1) Every latch held tracking (each clocked tail gate an ideal source
 at nb plus its offset at the end of a tracking half), slices settled to DC by a
 transient with no clock edge, the decision the sign of L1's or L2's differential output:

@@ -634,3 +634,8 @@ blocks bench and the model's own runs); each names its run folder's tag.
     (fixed: sourced to vss);
   - outside signoff, the bench rewrote the leaf netlist while its first session was still
     starting ("unknown subckt bias_gen"); it now writes every deck before a session starts.
+- **The cps bench at a 4 ps largest step with the lane deck's charge tolerance (cost,
+  design review T8).** The lane's start had been mended by chgtol 1e-15, so the pull deck
+  was tried with it at 4 ps: the +4 % pull run stopped 6.83 ns in ("Timestep too small" at
+  nb_cml; designer's run of 392f7c6 at tt, 40 ns pull). Cause not found. Not kept; the
+  bench stays at 2 ps and its cost on pending (cps_cost).
