@@ -134,8 +134,8 @@ BAND (bisection over 64-period counts, both final neighbours counted) -> ACQUIRE
 (selection off; 1024-period windows of 5120 +- 6, loss after two misses, at most three
 retries on the neighbouring band, then FAIL with a code). A retry waits for vcm in range
 as calibration does; vcm_ok falling during calibration returns the sequencer to RESET with
-trims 0, and calibration starts again once vcm is in range (FAIL code 1 as in RESET). `rtl/` synthesises with Yosys (read_slang): 2761 generic cells, 579
-flops, no latch (`make rtl`).
+trims 0, and calibration starts again once vcm is in range (FAIL code 1 as in RESET). `rtl/` synthesises with Yosys (read_slang): 2819 generic cells, 579
+flops, no latch (`make rtl` on the logic of c63ca66, 2026-12-22).
 
 The loop model (`model/cdr.py`) steps the phase-domain loop at every I or Q edge with the
 corner's measured ring curve, the detector's measured characteristic over a whole UI (each
@@ -337,8 +337,8 @@ The whole lane at ss and ff with 1 ps steps (commit 95fe6e6, same runs) gave 0 e
 - The lane costs 26-32 CPU-min a run at 960 bits against the 20 of design review L6, the
   mismatch bench 26-27 CPU-min a corner against the Architecture's 8, the cps bench 34-35
   against 4; one signoff run took 418 CPU-min and 79.5 minutes against 240 and 45 (CI run
-  of e00e9cd, on a host 10-20 % slower than that of the run of cc62a0a: 312 CPU-min, 65
-  minutes). The mismatch bench's calibration replayed on operating points did not hold to
+  of e00e9cd, where every bench took 10-20 % more CPU than in the CI run of cc62a0a: 312
+  CPU-min, 65 minutes). The mismatch bench's calibration replayed on operating points did not hold to
   its transient replay (design review T8, design failures).
 - The latch trim's step at ss averages 1.78 mV (target <= 1.5) and its DAC's full-scale
   sigma is 5.7 / 6.0 % at tt / ff (target 5 %); the CTLE trim's step at ff is 3.15 mV
