@@ -134,8 +134,8 @@ BAND (bisection over 64-period counts, both final neighbours counted) -> ACQUIRE
 (selection off; 1024-period windows of 5120 +- 6, loss after two misses, at most three
 retries on the neighbouring band, then FAIL with a code). A retry waits for vcm in range
 as calibration does; vcm_ok falling during calibration returns the sequencer to RESET with
-trims 0, and calibration starts again once vcm is in range (FAIL code 1 as in RESET). `rtl/` synthesises with Yosys (read_slang): 2819 generic cells, 579
-flops, no latch (`make rtl` on the logic of c63ca66, 2026-12-22).
+trims 0, and calibration starts again once vcm is in range (FAIL code 1 as in RESET).
+`rtl/` synthesises with Yosys (read_slang): 2819 generic cells, 579 flops, no latch (`make rtl` on the logic of c63ca66, 2026-12-22).
 
 The loop model (`model/cdr.py`) steps the phase-domain loop at every I or Q edge with the
 corner's measured ring curve, the detector's measured characteristic over a whole UI (each
