@@ -19,6 +19,17 @@ capture_range_pct (three seeds at each offset) and lock_time_us (worst of three 
 the far end at 0 and +-300 ppm). The model's eye is half the Specification's eye_width
 limit (EYE_HALF_UI); the loop filter is rx_lane's, scaled by rscale and cscale.
 
+Jitter tolerance (model/jtol.py; rows jtol_hf, rj_stated, ber_bits): two more decks,
+    front_noise       rx_term + CTLE + the latches' input load: AC response from the
+                      source to the latch inputs, and the output noise (.noise)
+    ring_noise        the ring at the loop's lock (band, vctrl): the cells' current, the
+                      slew at a stage's crossings, the frequency
+give the random jitter (source, ring, input noise over the eye's slope: rj_rms_ps) and the
+eye at the latch inputs (channel model x the measured response: ISI and the far-end
+aggressor); the loop stepped with sinusoidal jitter at ten times its bandwidth, 1e6
+counted bits an amplitude, gives jtol_hf_uipp. The chains are held to cdr.py's scalar
+loop at one point (hold_*).
+
     python3 -m benches.blocks
 
 It runs real ngspice decks ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR), prints every
@@ -338,6 +349,171 @@ def loop_model(rd, c):
         spice.fig(f"lock_time_us_seed{seed}", tl * 1e6)
         worst = max(worst, tl)
     spice.fig("lock_time_us", worst * 1e6)
+    cpu += jitter_tolerance(rd, c, p)
+    return cpu
+
+
+# ---------------------------------------------------------------- jitter tolerance
+# model/jtol.py on this corner's LoopParams, its random jitter measured here (Specification,
+# Part 2, rows jtol_hf, rj_stated, ber_bits): the front end's noise and AC response (deck
+# front_noise), the ring at lock (deck ring_noise), the pulse at the latch inputs from the
+# channel model and that response.
+JTOL_AMPS = tuple(round(0.10 + 0.05 * i, 2) for i in range(15))   # SJ, UIpp: 0.10 .. 0.80
+JTOL_LIMIT_AMPS = tuple(round(0.05 + 0.025 * i, 3) for i in range(12))   # 0.05 .. 0.325
+JTOL_CHAINS = 1000          # chains a point, each counting JTOL_BITS after jtol.WARM
+JTOL_BITS = 1000            # so 1e6 counted bits a point (row ber_bits)
+HOLD_AMP = 0.60             # UIpp: the scalar loop against the chains, errors counted
+HOLD_PHASES = 10            # runs of 2000 counted bits each (2e4 bits)
+PULSE_DT = 1e-12
+RING_TSTOP = 3e-9           # the ring's transient; read over its last RING_READ
+RING_READ = 1.5e-9
+
+
+def front_end(rd, c):
+    """Deck front_noise: output noise (V rms) and H(f), source to latch inputs."""
+    d = spice.write_deck(rd, "front_noise", spice.deck_text("blocks", "front_noise"),
+                         parents=["ctle"])
+    f, _, cpu = spice.run(rd, d)
+    if "front_onoise_v" not in f:
+        raise spice.Unmeasured("front_noise: no output noise")
+    w = spice.read_wrdata(rd / "front_ac.dat")
+    return f["front_onoise_v"], f.get("front_inoise_v"), w["frequency"], w["hre"] + 1j * w["him"], cpu
+
+
+def latch_pulses(fa, ha):
+    """One bit of the far-end source (open circuit 0.9 Vppd, the sources' linear ramps) at
+    the latch inputs: the channel model's far end into 100 ohm, as a Thevenin source of
+    twice that behind the line, times H; victim and far-end crosstalk."""
+    n = 8192
+    t = np.arange(n) * PULSE_DT
+    a, r = 2 * sources.SWING_PPD, sources.RAMP
+    vs = np.interp(t, [0, 1e-9, 1e-9 + r, 1e-9 + UI, 1e-9 + UI + r], [0, 0, a, a, 0])
+    fr = np.fft.rfftfreq(n, PULSE_DT)
+    h = np.interp(fr, fa, ha.real) + 1j * np.interp(fr, fa, ha.imag)
+    h[fr > fa[-1]] = 0
+    out = []
+    for which in ((1, 0), (1, 2)):
+        p = chmodel.pulse(vs, PULSE_DT, which=which)
+        out.append(np.fft.irfft(np.fft.rfft(p) * 2 * h, n))
+    return out
+
+
+def eye_half(pv, px):
+    """The eye's half width at 0 V (UI) from the pulses: PRBS7's crossings about their mean
+    (ISI), each moved by the crosstalk's peak distortion over its slope (FEXT)."""
+    from model import jtol
+    dev, slope = jtol.crossings(pv, PULSE_DT)
+    n_ui = int(round(UI / PULSE_DT))
+    xt = 0.5 * max(np.sum(np.abs(px[j::n_ui])) for j in range(n_ui))
+    zone = float(np.max(np.abs(dev) + xt / slope))
+    return 0.5 - zone / UI, float(dev.max() - dev.min()), xt
+
+
+def ring_at_lock(rd, c, p, band, vctrl):
+    """Deck ring_noise: the cells' current a stage, the differential slew at stage 1's
+    crossings and its largest, and the frequency."""
+    vdd = c["vdd"]
+    ic = []
+    for k, s in enumerate(["s1", "s2", "s3", "s4"]):
+        a = RING_SWING * np.cos(np.pi / 4 * k)
+        ic.append(f"v({s}p)={vdd - RING_SWING / 2 + a / 2:.3f} v({s}n)={vdd - RING_SWING / 2 - a / 2:.3f}")
+    bands = "\n".join(f"Vb{k} b{k} 0 {vdd if (band >> k) & 1 else 0.0:.4f}" for k in range(5))
+    body = spice.deck_text("blocks", "ring_noise", VCTRL=f"{vctrl:.5f}", BANDS=bands,
+                           IC=" ".join(ic), TSTOP=f"{RING_TSTOP:.4e}")
+    d = spice.write_deck(rd, "ring_noise", body)
+    _, _, cpu = spice.run(rd, d)
+    w = spice.read_wrdata(rd / "ring_noise.dat")
+    t, v, i = w["time"], w["vs1"], w["icell"]
+    tc = _crossings(t, v)
+    tc = tc[tc > RING_TSTOP - RING_READ]
+    if len(tc) < 5:
+        raise spice.Unmeasured(f"ring_noise: {len(tc)} crossings (stalled)")
+    f0 = (len(tc) - 1) / (tc[-1] - tc[0]) / 2
+    sel = (t >= tc[0]) & (t <= tc[-1])
+    dv = np.gradient(v, t)
+    sr = np.abs(np.interp(tc, t, dv))
+    return dict(f0=f0, i_stage=float(np.mean(np.abs(i[sel]))) / 4, sr_cross=float(np.mean(sr)),
+                sr_max=float(np.max(np.abs(dv[sel])))), cpu
+
+
+def jitter_tolerance(rd, c, p):
+    from dataclasses import replace
+    from model import jtol
+    cpu = 0.0
+    band, vlock, xs = jtol.lock_point(p)
+    fbw = jtol.loop_bandwidth(p)
+    fsj = jtol.SJ_PER_BW * fbw
+    spice.fig("loop_bw_mhz", fbw / 1e6)
+    spice.fig("sj_freq_mhz", fsj / 1e6)
+    spice.fig("jtol_vctrl_lock_v", vlock)
+    # random jitter: source, ring, input noise over the eye's slope
+    von, vin, fa, ha, dc = front_end(rd, c)
+    cpu += dc
+    pv, px = latch_pulses(fa, ha)
+    dev, slope = jtol.crossings(pv, PULSE_DT)
+    rj_noise = jtol.noise_rj(von, slope)
+    ring, dc = ring_at_lock(rd, c, p, band, vlock)
+    cpu += dc
+    rj_ring, kappa2, sc, cnode = jtol.ring_rj(p, ring["i_stage"], ring["sr_cross"], ring["sr_max"],
+                                            ring["f0"], c["temp"])
+    rj = float(np.sqrt(jtol.SOURCE_RJ ** 2 + rj_ring ** 2 + rj_noise ** 2))
+    spice.fig("front_noise_mv", von * 1e3)
+    spice.fig("latch_pulse_peak_mv", 0.5 * np.max(pv) * 1e3)
+    spice.fig("eye_slope_mv_per_ps", float(np.mean(slope)) * 1e-9)
+    spice.fig("ring_lock_ghz", ring["f0"] / 1e9)
+    spice.fig("ring_stage_ma", ring["i_stage"] * 1e3)
+    spice.fig("ring_slew_mv_per_ps", ring["sr_cross"] * 1e-9)
+    spice.fig("ring_node_ff", cnode * 1e15)
+    spice.fig("ring_crossing_jitter_fs", sc * 1e15)
+    spice.fig("ring_kappa_fs_per_rtns", np.sqrt(kappa2 * 1e-9) * 1e15)
+    spice.fig("rj_source_ps", jtol.SOURCE_RJ * 1e12)
+    spice.fig("rj_ring_ps", rj_ring * 1e12)
+    spice.fig("rj_noise_ps", rj_noise * 1e12)
+    spice.fig("rj_rms_ps", rj * 1e12)
+    # the eye at the latch inputs (ISI and the far-end aggressor's peak distortion)
+    eh, isi_pp, xt = eye_half(pv, px)
+    spice.fig("jtol_isi_pp_ps", isi_pp * 1e12)
+    spice.fig("jtol_fext_mv", xt * 1e3)
+    spice.fig("jtol_eye_ui", 2 * eh)
+    pe = replace(p, eye_half_ui=eh)
+    # the chains held to cdr.py's scalar loop at one point (2e4 bits)
+    ph = np.linspace(0, 2 * np.pi, HOLD_PHASES, endpoint=False)
+    s = jtol.scalar_point(pe, HOLD_AMP, fsj, ph)
+    v = jtol.vector_point(pe, HOLD_AMP, fsj, ph)
+    spice.fig("hold_scalar_errors", s["errors"])
+    spice.fig("hold_vector_errors", v["errors"])
+    spice.fig("hold_scalar_track_rms_ps", s["track_rms"] * 1e12)
+    spice.fig("hold_vector_track_rms_ps", v["track_rms"] * 1e12)
+    spice.fig("hold_bits", min(s["bits"], v["bits"]))
+    # the sweep: 1e6 counted bits a point, BER extrapolated with rj
+    pts = jtol.sweep(pe, JTOL_AMPS, fsj, rj, n_chain=JTOL_CHAINS, n_count=JTOL_BITS)
+    lim = jtol.sweep(p, JTOL_LIMIT_AMPS, fsj, rj, n_chain=JTOL_CHAINS, n_count=JTOL_BITS, seed=2)
+    jtol.write_points(rd / "jtol_points.txt", pts, dict(
+        corner=c["name"], run=p.run, rj_ps=rj * 1e12, sj_mhz=fsj / 1e6, eye_ui=2 * eh,
+        limit_eye_ui=2 * p.eye_half_ui), lim)
+    for d in pts:
+        print(f"jtol point: {d['amp']:.2f} UIpp, {d['bits']} bits, {d['errors']} errors "
+              f"(predicted {d['pred_errors']:.1f}), {d['slipped']} chains slipped, BER at rj "
+              f"{d['ber']:.3e}, smallest margin "
+              f"{d['margin_min'] * 1e12:.2f} ps, tracking {d['track_mean'] * 1e12:.2f} "
+              f"+- {d['track_rms'] * 1e12:.2f} ps", flush=True)
+    # the extrapolation's check: at the largest amplitude with counted errors and no slip,
+    # the counted errors against those the same sum predicts at the chains' own RJ
+    chk = [d for d in pts if d["errors"] > 0 and d["slipped"] == 0]
+    if not chk:
+        raise spice.Unmeasured("jtol: no point with counted errors and no slip")
+    spice.fig("jtol_check_amp_uipp", chk[-1]["amp"])
+    spice.fig("jtol_check_errors", chk[-1]["errors"])
+    spice.fig("jtol_check_predicted_errors", chk[-1]["pred_errors"])
+    spice.fig("jtol_track_mean_ps", pts[0]["track_mean"] * 1e12)
+    spice.fig("bits_counted", min(d["bits"] for d in pts + lim))
+    a_lim = jtol.tolerance(lim)
+    if a_lim is None:
+        print("blocks: the limit eye's sweep does not bracket 1e-12 (no jtol_limit_eye_uipp)",
+              file=sys.stderr, flush=True)
+    else:
+        spice.fig("jtol_limit_eye_uipp", a_lim)
+    spice.fig("jtol_hf_uipp", jtol.tolerance(pts))
     return cpu
 
 

@@ -48,7 +48,8 @@ selector  with cps_en, at each data edge (either direction), on sinusoidal I' an
           at each Q edge and swaps in the quarter period after it, in which I and Q agree,
           so a swap moves ckrec by a quarter period and never adds or drops an edge. From
           data edge to swap: sel_latency plus up to half a period.
-data      PRBS7 (or PRBS31) at 8 Gb/s (1 + data_ppm 1e-6), random jitter rj on every edge.
+data      PRBS7 (or PRBS31) at 8 Gb/s (1 + data_ppm 1e-6), random jitter rj on every edge
+          and, for jitter tolerance (model/jtol.py), sinusoidal jitter sj.
           A latch gives the sent bit when its sampling instant lies more than
           (1/2 - eye_half_ui) UI from a transition; nearer, either bit at random. With
           cal_en the input is isolated and each latch decides the sign of its offsets
@@ -248,11 +249,12 @@ class Lane:
     ring_offset: the ring's frequency off its measured curve (0.02 = 2 % fast).
     seed: data phase, jitter, decisions near transitions, calibration noise.
     prbs: 7 or 31. offsets_mv: {"ctle", "odd", "even"}: offsets at the latch inputs in mV
-    (CTLE's seen by both latches), for the calibration.
+    (CTLE's seen by both latches), for the calibration. sj: sinusoidal jitter on the
+    data edges (peak s, Hz, phase rad): edge k moves by peak sin(2 pi f k UI + phase).
     """
 
     def __init__(self, params, data_ppm=0.0, ring_offset=None, seed=1, prbs=7, offsets_mv=None,
-                 t_first=None):
+                 t_first=None, sj=None):
         p = self.params = params
         self.rng = random.Random(seed)
         self.ui_d = UI / (1 + data_ppm * 1e-6)
@@ -303,7 +305,8 @@ class Lane:
         self.b_prev = self.b_cur
         self.e_cur = self.t0
         self.b_next = self._gen_bit()
-        self.e_next = self.t0 + self.ui_d + p.rj * self.rng.gauss(0, 1)
+        self.sj = sj
+        self.e_next = self._edge(1)
         self.sent = 0                # bits sent so far (index of b_cur)
         # clk_word
         self.t_word = 0.0
@@ -345,6 +348,15 @@ class Lane:
         bit = ((s >> a) ^ (s >> b)) & 1
         self._lfsr = ((s << 1) | bit) & mask
         return bit
+
+    def _edge(self, k):
+        """Time of data edge k: its place on the far end's grid, the sinusoidal jitter
+        (if any) and the random jitter."""
+        t = self.t0 + k * self.ui_d
+        if self.sj is not None:
+            a, f, ph = self.sj
+            t += a * math.sin(2 * math.pi * f * k * self.ui_d + ph)
+        return t + self.params.rj * self.rng.gauss(0, 1)
 
     def _g_of(self, v):
         x = (v - self._gv0) / self._gdv
@@ -468,7 +480,7 @@ class Lane:
             self.sent += 1
             self._k += 1
             self.b_next = self._gen_bit()
-            self.e_next = self.t0 + (self._k + 1) * self.ui_d + p.rj * self.rng.gauss(0, 1)
+            self.e_next = self._edge(self._k + 1)
         self._integrate(-p.bleed if self.cps_en else 0.0, dt)
         self.t = t_end
         self.m += 1
