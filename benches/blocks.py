@@ -362,7 +362,8 @@ JTOL_AMPS = tuple(round(0.10 + 0.05 * i, 2) for i in range(15))   # SJ, UIpp: 0.
 JTOL_LIMIT_AMPS = tuple(round(0.05 + 0.025 * i, 3) for i in range(12))   # 0.05 .. 0.325
 JTOL_CHAINS = 1000          # chains a point, each counting JTOL_BITS after jtol.WARM
 JTOL_BITS = 1000            # so 1e6 counted bits a point (row ber_bits)
-HOLD_AMP = 0.60             # UIpp: the scalar loop against the chains, errors counted
+HOLD_AMP = 0.55             # UIpp: the scalar loop against the chains, errors counted
+                            # and no cycle slip at any corner (ff slips from 0.6)
 HOLD_PHASES = 10            # runs of 2000 counted bits each (2e4 bits)
 PULSE_DT = 1e-12
 RING_TSTOP = 3e-9           # the ring's transient; read over its last RING_READ
@@ -485,6 +486,7 @@ def jitter_tolerance(rd, c, p):
     spice.fig("hold_scalar_track_rms_ps", s["track_rms"] * 1e12)
     spice.fig("hold_vector_track_rms_ps", v["track_rms"] * 1e12)
     spice.fig("hold_bits", min(s["bits"], v["bits"]))
+    spice.fig("hold_vector_slipped", v["slipped"])
     # the sweep: 1e6 counted bits a point, BER extrapolated with rj
     pts = jtol.sweep(pe, JTOL_AMPS, fsj, rj, n_chain=JTOL_CHAINS, n_count=JTOL_BITS)
     lim = jtol.sweep(p, JTOL_LIMIT_AMPS, fsj, rj, n_chain=JTOL_CHAINS, n_count=JTOL_BITS, seed=2)

@@ -477,8 +477,9 @@ def write_points(path, pts, head, limit_pts=()):
     path.write_text("\n".join(lines) + "\n")
 
 
-def plot(points_file, png):
-    """BER against SJ amplitude: the extrapolation at the stated RJ and the counted errors."""
+def plot(points_file, png, run=""):
+    """BER against SJ amplitude: the extrapolation at the stated RJ and the counted errors;
+    run names the run that made the points."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -504,7 +505,9 @@ def plot(points_file, png):
     ax.set_ylabel("BER")
     ax.legend(fontsize=6, loc="lower right")
     ax.set_title(f"{head['corner']}: jitter tolerance, 1e6 bits a point (model)", fontsize=9)
-    fig.tight_layout()
+    if run:
+        fig.text(0.01, 0.01, run, fontsize=6, color="0.3")
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
     fig.savefig(png)
 
 
@@ -513,5 +516,6 @@ if __name__ == "__main__":
     ap = argparse.ArgumentParser(description="Plot a blocks run's jitter-tolerance points.")
     ap.add_argument("points", help="jtol_points.txt in a blocks bench's run folder")
     ap.add_argument("png")
+    ap.add_argument("--run", default="", help="the run that made the points, printed on the plot")
     a = ap.parse_args()
-    plot(a.points, a.png)
+    plot(a.points, a.png, a.run)
