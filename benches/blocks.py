@@ -446,6 +446,9 @@ def jitter_tolerance(rd, c, p):
     fsj = jtol.SJ_PER_BW * fbw
     spice.fig("loop_bw_mhz", fbw / 1e6)
     spice.fig("sj_freq_mhz", fsj / 1e6)
+    # the stepped loop's jitter transfer at f_bw (the linear loop's 0.707) and at the SJ
+    spice.fig("loop_h_at_bw", jtol.transfer(p, fbw))
+    spice.fig("loop_h_at_sj", jtol.transfer(p, fsj))
     spice.fig("jtol_vctrl_lock_v", vlock)
     # random jitter: source, ring, input noise over the eye's slope
     von, vin, fa, ha, dc = front_end(rd, c)

@@ -15,7 +15,8 @@ the linearised loop with the measured values, C2 included:
     G(s) = kpd (Kvco / 4 GHz) Z(s) / s,   Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s tau)),
     tau = R C1 C2 / (C1 + C2)
 
-and the SJ is at f_sj = 10 f_bw. Each chain runs WARM ckrec edges before it counts, so the
+and the SJ is at f_sj = 10 f_bw. The stepped loop's own |H| (transfer: small SJ, no RJ,
+the sampling instants fitted to the SJ) is printed beside it at f_bw and f_sj. Each chain runs WARM ckrec edges before it counts, so the
 loop's response to the SJ has settled (its slowest time constant, 1 / (zeta wn), is a few
 ns).
 
@@ -343,6 +344,7 @@ class Chains:
         mr = np.where(trr, dr - ts - self.zone, np.inf)
         ml = np.where(self.slip, -np.inf, ml)
         mr = np.where(self.slip, np.inf, mr)
+        self.ts = ts
         return (out != b) | self.slip, ml, mr, te
 
     def run(self, n_warm, n_count, sigmas):
@@ -402,6 +404,32 @@ def sweep(p, amps, f_sj, sigma, n_chain=1000, n_count=1000, seed=1, n_warm=WARM)
                         track_mean=float(mean),
                         track_rms=float(math.sqrt(max(r["s2"][sl].sum() / n_ok - mean ** 2, 0)))))
     return out
+
+
+def transfer(p, f, amp=0.02, n_chain=8, n_count=4000, seed=5):
+    """|H| of the stepped loop at f: small SJ (amp UIpp), no RJ; each chain's sampling
+    instants, less a straight line, fitted to the SJ's sine and cosine at the meant bits."""
+    ph = np.linspace(0, 2 * math.pi, n_chain, endpoint=False)
+    ch = Chains(p, np.full(n_chain, amp), f, ph, np.full(n_chain, 0x7F), seed, rj=0.0)
+    ts, kk = [], []
+    done = 0
+    while done < WARM + n_count:
+        if ch._quarter() is None:
+            continue
+        done += 1
+        if done > WARM:
+            ts.append(ch.ts.copy())
+            kk.append(ch.kk.copy())
+    if ch.slip.any():
+        raise RuntimeError("jtol: a chain slipped while its transfer was measured")
+    ts, kk = np.array(ts), np.array(kk)
+    h = []
+    for j in range(n_chain):
+        arg = 2 * math.pi * f * kk[:, j] * UI + ph[j]
+        a = np.column_stack([np.ones(len(arg)), kk[:, j], np.sin(arg), np.cos(arg)])
+        c = np.linalg.lstsq(a, ts[:, j], rcond=None)[0]
+        h.append(math.hypot(c[2], c[3]) / (amp / 2 * UI))
+    return float(np.mean(h))
 
 
 def tolerance(points, target=1e-12):
