@@ -63,7 +63,8 @@ Random jitter (rj_stated):
           the ring's random walk: sigma_ring^2 = kappa^2 / (4 zeta wn).
   noise   the front end's output noise (rx_term + CTLE + the latches' input load, .noise
           at the corner) over the eye's slope at the crossing, rms over PRBS7's crossings
-          of the pulse at the latch inputs (channel x the measured AC response).
+          of the pulse at the latch inputs (channel x the measured AC response): the
+          input-referred noise over the slope referred to the same input.
 """
 import math
 
