@@ -13,7 +13,9 @@ biased from bias_gen (design review L4) and run with rx_lane's own defaults:
                       its decisions against the rule SEL_RULE, each comparison's read time
                       and the latency
     ring_curve        the ring with the lane's loads: f(band, vctrl) at 11 points (band
-                      10000 over the pump's window, six more bands at vhold), one transient
+                      10000 over the pump's window, six more bands at vhold), one transient,
+                      its holds planned from a short first run (ring_plan) of its two
+                      slowest points
 then the model's phase-domain loop (model/cdr.py, with model/sequencer.py) gives
 capture_range_pct (three seeds at each offset) and lock_time_us (worst of three seeds,
 the far end at 0 and +-300 ppm). The model's eye is half the Specification's eye_width
@@ -146,6 +148,18 @@ RING_DV = (-0.03, 0.0, 0.03)      # vctrl - vhold on band 10000 (Kvco), and the 
                                   # ends vlo and vhi (from the pump's deck)
 RING_BANDS = (17, 24, 31, 15, 8, 0)               # at vctrl = vhold
 RING_SWING = 0.30
+# The holds are planned for 4 GHz at band 10000 less 10 %, 3 % a code (ring_plan_f). A
+# short first run (ring_plan) measures the two points that run slowest against that plan,
+# band 10000 at vlo and band 00000 at vhold, with holds sized for RING_PLAN_FLOOR; where
+# either runs below RING_PLAN_MARGIN x its plan, the whole plan is lowered by that ratio.
+# At the locked corners (the blocks runs of the IP's model table) those points run at
+# 0.966 / 1.051 (ff), 0.998 / 1.129 (tt) and 1.013 / 1.216 (ss) x the plan, so there the
+# holds are the ones above. At X3 (ff transistors, R and C +15 %) the ring ran so much
+# slower that band 10000 at vlo gave 2 crossings in its hold.
+RING_PLAN_FLOOR = 1.0e9     # the plan run's holds: 3.5 half periods at 1 GHz
+RING_PLAN_TMAX = 4e-12      # the plan run's largest step (4 ps reads up to ~1 % low; the
+                            # curve itself is read at 1 ps)
+RING_PLAN_MARGIN = 0.9      # 3.5 x 0.9 = 3.15 half periods: >= 3 crossings in a hold
 SEL_RULE = "late45"         # the rule cps_sel implements (model/cdr.py, SEL_RULES)
 UI = 125e-12
 
@@ -184,16 +198,23 @@ def ring_points(vdd, vlo, vhi):
     return pts
 
 
-def ring_schedule(pts):
+def ring_plan_f(b, k=1.0):
+    """The frequency that sizes band b's hold: 3 % a band code from 4 GHz at band 10000,
+    less 10 % (band 00000 ran at 2.38 GHz at ff, 3.2 % a code), times k (ring_plan)."""
+    return k * 4e9 * 1.03 ** (b - 16) / 1.1
+
+
+def ring_schedule(pts, plan):
     """Start of each point's hold and its end: long enough for 3.5 half periods after
-    RING_SKIP at a frequency below any corner's (3 % a band code from 4 GHz at band
-    10000, less 10 %: band 00000 ran at 2.38 GHz at ff, 3.2 % a code)."""
-    starts, t = [0.0], RING_HOLD0
+    RING_SKIP at plan(band), a frequency below the point's; the first hold at least
+    RING_HOLD0 (the ring starts from its .ic)."""
+    starts = [0.0]
+    t = max(RING_HOLD0, RING_SKIP + RING_HALVES / (2 * plan(pts[0][0])))
     ends = []
     for i, (b, v) in enumerate(pts):
         if i:
             starts.append(t)
-            t += RING_SKIP + RING_HALVES / (2 * 4e9 * 1.03 ** (b - 16) / 1.1)
+            t += RING_SKIP + RING_HALVES / (2 * plan(b))
         ends.append(t)
     return starts, ends
 
@@ -211,10 +232,27 @@ def _pwl(name, node, values, starts):
 
 
 def measure_ring(rd, c, pump):
-    """f(band, vctrl) with the lane's loads: {(band, vctrl): Hz}."""
+    """f(band, vctrl) with the lane's loads: {(band, vctrl): Hz}. The plan run first
+    (RING_PLAN_MARGIN), then the 11 points on the plan it leaves."""
     vdd = c["vdd"]
-    pts = ring_points(vdd, pump["vlo"], pump["vhi"])
-    starts, ends = ring_schedule(pts)
+    pre = [(16, pump["vlo"]), (0, vdd / 2)]
+    f, _, cpu = ring_run(rd, pre, lambda b: RING_PLAN_FLOOR, "ring_plan", RING_PLAN_TMAX)
+    k = min(1.0, min(f[p] / (RING_PLAN_MARGIN * ring_plan_f(p[0])) for p in pre))
+    print(f"blocks: ring_plan {cpu:.1f} CPU-s; band 10000 at vlo {f[pre[0]] / 1e9:.3f} GHz, "
+          f"band 00000 at vhold {f[pre[1]] / 1e9:.3f} GHz: plan x {k:.3f}",
+          file=sys.stderr, flush=True)
+    out, settle, dc = ring_run(rd, ring_points(vdd, pump["vlo"], pump["vhi"]),
+                               lambda b: ring_plan_f(b, k), "ring_curve")
+    spice.fig("ring_settle_pct", settle)
+    return out, cpu + dc
+
+
+def ring_run(rd, pts, plan, name, tmax=1e-12):
+    """One transient of deck blocks/ring_curve over pts, holds sized by plan(band), largest
+    step tmax: ({(band, vctrl): Hz}, largest settling in %, CPU-s)."""
+    c = spice.corner_params()
+    vdd = c["vdd"]
+    starts, ends = ring_schedule(pts, plan)
     pwl = [_pwl("Vvc", "vctrl", [p[1] for p in pts], starts)]
     for k in range(5):
         pwl.append(_pwl(f"Vb{k}", f"b{k}", [vdd if (p[0] >> k) & 1 else 0.0 for p in pts], starts))
@@ -224,25 +262,28 @@ def measure_ring(rd, c, pump):
         ic.append(f"v(xring.{s}p)={vdd - RING_SWING / 2 + a / 2:.3f} "
                   f"v(xring.{s}n)={vdd - RING_SWING / 2 - a / 2:.3f}")
     body = spice.deck_text("blocks", "ring_curve", PWL="\n".join(pwl), IC=" ".join(ic),
-                           TSTOP=f"{ends[-1]:.4e}", NPTS=len(pts))
-    d = spice.write_deck(rd, "ring_curve", body, parents=["ring"])
+                           TSTOP=f"{ends[-1]:.4e}", NPTS=len(pts), DAT=f"{name}.dat",
+                           TMAX=f"{tmax * 1e12:g}p")
+    d = spice.write_deck(rd, name, body, parents=["ring"])
+    (rd / f"{name}.dat").unlink(missing_ok=True)
     _, _, cpu = spice.run(rd, d)
-    w = spice.read_wrdata(rd / "ring_curve.dat")
+    if not (rd / f"{name}.dat").exists():
+        raise spice.Unmeasured(f"{name}: no waveform written")
+    w = spice.read_wrdata(rd / f"{name}.dat")
     t, vi = w["time"], w["vi"]
     tc = _crossings(t, vi)
     out, settle = {}, 0.0
     for p, t0, t1 in zip(pts, starts, ends):
         x = tc[(tc > t0 + RING_SKIP) & (tc < t1)]
         if len(x) < 3:
-            raise spice.Unmeasured(f"ring_curve: band {p[0]} vctrl {p[1]:.3f}: {len(x)} "
+            raise spice.Unmeasured(f"{name}: band {p[0]} vctrl {p[1]:.3f}: {len(x)} "
                                    f"crossings in its hold (stalled, or slower than planned)")
         f = (len(x) - 1) / (x[-1] - x[0]) / 2
         # settling: the window's first half period against its last
         hp = np.diff(x)
         settle = max(settle, abs(hp[0] / hp[-1] - 1) * 100)
         out[p] = f
-    spice.fig("ring_settle_pct", settle)
-    return out, cpu
+    return out, settle, cpu
 
 
 def measure_pump(rd, c, lp):

@@ -10,6 +10,8 @@ cps_sel with selection off, the latches' and demultiplexer's clock inputs as cap
 and biased from bias_gen:
   vco/pump_window  the charge pump's compliance window (vlo, vhi) at rx_lane's cp_n: one
                    DC sweep, each current within 10 % of its value at vdd/2
+  vco/ring_plan    band 00000 at vlo, vdd/2 and vhi, windows sized for PLAN_FLOOR: sets the
+                   sweep's frequency plan where the ring runs below it (crossed corners)
   vco/ring_sweep   every band code 0..31 at vctrl = vlo, vdd/2 and vhi (96 points) in ONE
                    transient, band code and vctrl stepped by B sources (piecewise-linear
                    functions of time, 20 ps ramps); in each hold's window the half period
@@ -78,6 +80,15 @@ SWEEP_MIN_HALVES = 2        #   stages' zero crossings (45 degrees apart) give a
 F_PLAN0 = {0: 1.8e9, 1: 2.1e9, 2: 2.35e9}   # band 00000 at vlo, vdd/2, vhi
 F_PLAN_CODE = 1.025                          # a band code step
 RING_IC_SWING = 0.25        # .ic of the first point: each side's swing, 45 degrees a stage
+# The plan is checked against the ring first: band 00000 at vlo, vdd/2 and vhi in a short
+# transient whose windows are sized for PLAN_FLOOR. A level whose measured frequency is
+# below PLAN_MARGIN x its F_PLAN0 gets the measured frequency / PLAN_MARGIN as its plan
+# (every band code of that level scales with it); otherwise its plan stays F_PLAN0. The
+# locked corners' slowest (ff at 0 C: 2.00 / 2.38 / 2.71 GHz) lie 11-15 % above F_PLAN0,
+# so there the schedule is the one above. At X3 (ff transistors, R and C +15 %) band 00000
+# ran at 1.35 GHz at vlo, 25 % below F_PLAN0, and the fixed plan stopped the bench.
+PLAN_FLOOR = 0.8e9          # the plan run's windows: 1.5 half periods at 0.8 GHz
+PLAN_MARGIN = 1.05
 
 
 # ---------------------------------------------------------------- start-up
@@ -143,7 +154,7 @@ def sweep_points():
     return [(b, lv) for b in range(32) for lv in (0, 1, 2)]
 
 
-def f_plan(b, lv):
+def f_plan(b, lv, scale=(1.0, 1.0, 1.0)):
     """A frequency below every corner's at this point: it sizes the windows only. Measured
     (designer's runs of 2026-12-21): band 00000 at vlo / vdd/2 / vhi at 2.19 / 2.56 / 2.86
     GHz at tt, 2.48 / 2.76 / 2.99 at ss (105 C), 2.00 / 2.38 / 2.71 at ff (0 C); 2.4 to
@@ -151,7 +162,12 @@ def f_plan(b, lv):
     half periods while the point runs at f_plan or faster; a point slower than that may
     fail the bench (too few half periods), and stderr names the slowest point against
     the plan."""
-    return F_PLAN0[lv] * F_PLAN_CODE ** b
+    return F_PLAN0[lv] * scale[lv] * F_PLAN_CODE ** b
+
+
+def plan_scale(pre):
+    """Each level's factor on F_PLAN0 from the plan run's band 00000 (see PLAN_MARGIN)."""
+    return tuple(min(1.0, pre[(0, lv)][0] / (PLAN_MARGIN * F_PLAN0[lv])) for lv in (0, 1, 2))
 
 
 def skip_after(prev, b, lv):
@@ -162,15 +178,16 @@ def skip_after(prev, b, lv):
     return SKIP_VCTRL + (SKIP_VCTRL_TOP if b >= TOP_CODE else 0.0)
 
 
-def schedule(pts):
-    """Start of each point's hold, start of its measured window, end of its hold."""
+def schedule(pts, plan):
+    """Start of each point's hold, start of its measured window, end of its hold; plan(b, lv)
+    is the frequency that sizes a point's window."""
     starts, reads, ends, t, prev = [], [], [], 0.0, None
     for b, lv in pts:
         skip = skip_after(prev, b, lv)
         prev = (b, lv)
         starts.append(t)
         reads.append(t + skip)
-        t += skip + WINDOW_HALVES / (2 * f_plan(b, lv))
+        t += skip + WINDOW_HALVES / (2 * plan(b, lv))
         ends.append(t)
     return starts, reads, ends
 
@@ -200,12 +217,12 @@ def crossings(t, v):
     return t[i] - v[i] * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
 
 
-def measure_sweep(rd, c, vlo, vhi):
-    """{(band, level): (Hz, differential peak V, drift)} over the 96 points."""
+def measure_sweep(rd, c, vlo, vhi, pts, plan, name="ring_sweep"):
+    """{(band, level): (Hz, differential peak V, drift, f / plan)} over the points pts, each
+    window sized by plan(b, lv); deck vco/ring_sweep, run as NAME."""
     vdd = c["vdd"]
     level = {0: vlo, 1: vdd / 2, 2: vhi}
-    pts = sweep_points()
-    starts, reads, ends = schedule(pts)
+    starts, reads, ends = schedule(pts, plan)
     tend = ends[-1] + 1e-9
     src = [_pwl("Bvc", "vctrl", [level[p[1]] for p in pts], starts, tend)]
     for k in range(5):
@@ -217,16 +234,17 @@ def measure_sweep(rd, c, vlo, vhi):
         cm = vdd - RING_IC_SWING / 2
         ic.append(f"v(xring.s{k + 1}p)={cm + a / 2:.4f} v(xring.s{k + 1}n)={cm - a / 2:.4f}")
     body = spice.deck_text("vco", "ring_sweep", SRC="\n".join(src), IC=" ".join(ic),
-                           TSTOP=f"{ends[-1]:.5e}", TMAX=f"{TMAX * 1e12:g}p", NPTS=len(pts))
-    d = spice.write_deck(rd, "ring_sweep", body, parents=["ring"])
-    (rd / "ring_sweep.dat").unlink(missing_ok=True)
+                           TSTOP=f"{ends[-1]:.5e}", TMAX=f"{TMAX * 1e12:g}p", NPTS=len(pts),
+                           DAT=f"{name}.dat")
+    d = spice.write_deck(rd, name, body, parents=["ring"])
+    (rd / f"{name}.dat").unlink(missing_ok=True)
     _, _, cpu = spice.run(rd, d)
-    if not (rd / "ring_sweep.dat").exists():
-        raise spice.Unmeasured("ring_sweep: no waveform written")
-    w = spice.read_wrdata(rd / "ring_sweep.dat")
+    if not (rd / f"{name}.dat").exists():
+        raise spice.Unmeasured(f"{name}: no waveform written")
+    w = spice.read_wrdata(rd / f"{name}.dat")
     t = w["time"]
     if t[-1] < ends[-1] * (1 - 1e-6):
-        raise spice.SimError(f"ring_sweep stopped at {t[-1]:.4e} s of {ends[-1]:.4e} s")
+        raise spice.SimError(f"{name} stopped at {t[-1]:.4e} s of {ends[-1]:.4e} s")
     vd = [w[f"v{k}"] for k in range(1, 5)]
     tc = [crossings(t, v) for v in vd]
     out = {}
@@ -236,7 +254,7 @@ def measure_sweep(rd, c, vlo, vhi):
             x = x[(x > t0) & (x < t1)]
             halves += [((a + b) / 2, b - a) for a, b in zip(x[:-1], x[1:])]
         if len(halves) < SWEEP_MIN_HALVES:
-            raise spice.Unmeasured(f"ring_sweep: band {p[0]:05b} at vctrl {level[p[1]]:.3f} V: "
+            raise spice.Unmeasured(f"{name}: band {p[0]:05b} at vctrl {level[p[1]]:.3f} V: "
                                    f"{len(halves)} half periods in its window (stalled, or "
                                    f"slower than planned)")
         halves.sort()
@@ -245,7 +263,7 @@ def measure_sweep(rd, c, vlo, vhi):
         out[p] = (1 / (2 * float(np.mean(hp))),
                   float(np.max(np.abs(vd[0][m]))),
                   abs(hp[-1] / hp[0] - 1),
-                  1 / (2 * float(np.mean(hp))) / f_plan(*p))
+                  1 / (2 * float(np.mean(hp))) / plan(*p))
     return out, cpu
 
 
@@ -375,7 +393,16 @@ def body(rd):
     print(f"vco: pump window {vlo:.3f} .. {vhi:.3f} V at cp_n = {ncp} ({cp:.1f} CPU-s)",
           file=sys.stderr)
 
-    pts, cp = measure_sweep(rd, c, vlo, vhi)
+    pre, cp = measure_sweep(rd, c, vlo, vhi, [(0, lv) for lv in (0, 1, 2)],
+                            lambda b, lv: PLAN_FLOOR, name="ring_plan")
+    cpu += cp
+    scale = plan_scale(pre)
+    print(f"vco: ring_plan {cp:.1f} CPU-s; band 00000 at "
+          f"{' / '.join(f'{pre[(0, lv)][0] / 1e9:.3f}' for lv in (0, 1, 2))} GHz, plan x "
+          f"{' / '.join(f'{k:.3f}' for k in scale)} (vlo / vdd/2 / vhi)", file=sys.stderr)
+
+    pts, cp = measure_sweep(rd, c, vlo, vhi, sweep_points(),
+                            lambda b, lv: f_plan(b, lv, scale))
     cpu += cp
     slow = min(pts, key=lambda p: pts[p][3])
     print(f"vco: ring_sweep {cp:.1f} CPU-s; slowest point against the schedule's plan: band "

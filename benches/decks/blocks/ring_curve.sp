@@ -5,6 +5,8 @@
 * points; the ring settles within a half period of a step, so each point is held for
 * 0.15 ns plus ~3.5 half periods) and the bench reads the frequency of buffered I over
 * the last part of each hold from the wrdata file.
+* The bench first runs this deck on two points (ring_plan: band 10000 at vlo, band 00000
+* at vhold, 4 ps largest step) to size the holds where the ring runs slower than planned.
 Vdd vdd 0 {vdd}
 Xb nb_cml nb_vco nb_cp vdd 0 bias_gen
 Xring vctrl b0 b1 b2 b3 b4 ip in qp qn vhold nb_vco vdd 0 ring
@@ -26,12 +28,12 @@ Vcps cps_en 0 0
 * ring nodes started at full swing, 45 degrees a stage
 .ic @IC@
 .option method=gear
-.tran 1p @TSTOP@ 0 1p
+.tran 1p @TSTOP@ 0 @TMAX@
 .control
 set wr_singlescale
 set wr_vecnames
 run
 let vi = v(ip) - v(in)
-wrdata ring_curve.dat vi v(vctrl)
+wrdata @DAT@ vi v(vctrl)
 .endc
 .end

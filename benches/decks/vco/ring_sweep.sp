@@ -49,6 +49,6 @@ let v1 = v(xring.s1p) - v(xring.s1n)
 let v2 = v(xring.s2p) - v(xring.s2n)
 let v3 = v(xring.s3p) - v(xring.s3n)
 let v4 = v(xring.s4p) - v(xring.s4n)
-wrdata ring_sweep.dat v1 v2 v3 v4
+wrdata @DAT@ v1 v2 v3 v4
 .endc
 .end
