@@ -11,6 +11,14 @@
 3. Figures, as the Specification, Part 2 defines them: eye_height_mv, eye_width_ui,
    energy_pj_per_bit, bit_errors, bits_checked, phase_drift_ps, word_margin_ps; and for
    the review (finding R4) settle_bit and start_ferr_pct.
+4. The model's eye (row model_eye): the AC deck ctle_ac (pads to latch inputs, at this
+   corner) measures the CTLE's response and the pads' impedance; model/ctle.py fits poles
+   and zeros to it; model/pda.py takes the same victim and aggressor bits through the
+   channel and the fitted CTLE and samples them at this run's mean sampling phase:
+   model_eye_height_mv, model_eye_error_pct, and the peak-distortion budgets (pda_*).
+
+A saved run folder's figures are recomputed with `python3 -m benches.lane --from RUNDIR`
+(a designer's entry; see offline()).
 
 Designer's knobs, read only outside signoff (under signoff each must be unset): ARA_NBITS
 (bits simulated), ARA_SOLVER (klu or sparse), ARA_BEHAVIOURAL (stand-in cells), and the
@@ -24,6 +32,8 @@ from pathlib import Path
 import numpy as np
 
 from benches import sources, spice
+from model import ctle as ctle_model
+from model import pda
 from model import vco as vco_model
 
 HERE = Path(__file__).resolve().parent
@@ -241,12 +251,79 @@ def lane(rd):
             raise spice.SimError(f"lane: '{key}' missing from the solver's rusage")
         print(f"{name} = {int(m.group(1))}", flush=True)
     w = spice.read_wrdata(rd / "lane.dat")
-    figs = measure(w, c, nb)
+    figs, samp = measure(w, c, nb)
+    _print(figs)
+    # the model's eye on the same bits (Specification, Part 2, model_eye)
+    mfigs, dc, _ = model_eye(rd, c, ov, w, samp, nb, figs["eye_height_mv"])
+    _print(mfigs)
+    return cpu + dc
+
+
+def _print(figs):
     for k, v in figs.items():
         if v is None or not np.isfinite(v):
             raise spice.SimError(f"lane: {k} could not be measured")
         print(f"{k} = {v:.5g}", flush=True)
-    return cpu
+
+
+def model_eye(rd, c, ov, w, samp, nb, h_lane, ac_dat=None):
+    """The Python model's eye against the lane's (row model_eye). The lane's own AC deck
+    (pads to latch inputs, at this corner) gives the CTLE response, which model/ctle.py
+    fits with poles and zeros, and the receiver's input impedance; model/pda.py takes the
+    same victim and aggressor bits through the channel and the fitted CTLE by
+    superposition. The model is sampled at the lane's mean sampling phase of this run:
+    each counted bit at its start plus the mean, over the counted edges, of the recovered
+    clock's crossing after the start of the bit it samples; its eye height there is
+    model_eye_height_mv. ac_dat: a saved ctle_ac.dat to use instead of running the deck
+    (the designer's offline entry only). Returns (figures, CPU-s of ngspice, detail for
+    the plots)."""
+    cpu = 0.0
+    if ac_dat is None:
+        d = spice.write_deck(rd, "ctle_ac", spice.deck_text("lane", "ctle_ac"),
+                             parents=["ctle", "pd"], overrides=ov)
+        acf, _, cpu = spice.run(rd, d)
+        ac_dat = rd / "ctle_ac.dat"
+        noise = acf.get("ac_noise_rms_v")
+    else:
+        log = Path(ac_dat).with_name("ctle_ac.log").read_text()
+        noise = dict((k, float(v)) for k, v in spice._FIG.findall(log)).get("ac_noise_rms_v")
+    if noise is None:
+        raise spice.SimError("ctle_ac: no ac_noise_rms_v in its log")
+    f, h, zin = ctle_model.read_ac(ac_dat)
+    fit = ctle_model.fit(f, h, corner=c["name"], source=str(ac_dat))
+    zf, g_in, c_in, zerr = pda.zin_fit(f, zin)
+    ui = sources.ui_of("victim")
+    p = pda.pulses(fit, zf, ui, near_on=bool(c["near_aggressor"]))
+    streams = [("victim", sources.bits_for("victim", nb), sources.IDLE, ui)]
+    _, _, _, off = sources.source("aggressor")
+    ua = sources.ui_of("aggressor")
+    streams.append(("far", sources.bits_for("aggressor", nb + 2), sources.IDLE + off * ua, ua))
+    if c["near_aggressor"]:
+        streams.append(("near", sources.bits_for("near", nb + 2), sources.IDLE, sources.ui_of("near")))
+    tm, vm = pda.waveform(p, streams, w["time"][-1])
+    ts, bits, idx = samp["ts"], samp["bits"], samp["idx"]
+    start = sources.IDLE + idx * ui                 # start of each sampled bit at the source
+    tau = float(np.mean(ts - start))                # the lane's mean sampling phase
+    h_model = pda.eye_height(tm, vm, start + tau, bits)
+    # the model at its own best phase, and the lane's waveform at its mean phase
+    taus = tau + np.arange(-0.5, 0.5001, 1 / 125) * ui
+    hs = np.array([pda.eye_height(tm, vm, start + x, bits) for x in taus])
+    ib = int(np.argmax(hs))
+    h_lane_fixed = pda.eye_height(w["time"], w["vd"], start + tau, bits)
+    figs = dict(ctle_dc_gain_db=20 * np.log10(abs(fit.k)),
+                ctle_gain_4g_db=20 * np.log10(abs(fit.h(4e9))),
+                ctle_fit_err_db=fit.err_db, ctle_fit_err_deg=fit.err_deg,
+                ctle_zin_ohm=1 / g_in, ctle_zin_ff=c_in * 1e15, ctle_zin_err_pct=zerr * 100,
+                model_sample_phase_ps=tau * 1e12,
+                model_eye_height_mv=h_model * 1e3,
+                model_eye_error_pct=abs(h_model * 1e3 - h_lane) / h_lane * 100,
+                model_eye_best_mv=hs[ib] * 1e3, model_best_phase_ps=(taus[ib] - tau) * 1e12,
+                eye_height_mean_phase_mv=h_lane_fixed * 1e3)
+    figs.update(pda.budget(p, tau, off, c["name"], fit.k, noise))
+    print(f"lane: model CTLE {fit.describe()}", file=sys.stderr)
+    detail = dict(fit=fit, f=f, h=h, lane=(w["time"], w["vd"]), model=(tm, vm), ts_lane=ts,
+                  ts_model=start + tau)
+    return figs, cpu, detail
 
 
 def _crossings(t, v, level=0.0, direction=0):
@@ -395,8 +472,55 @@ def measure(w, c, nb):
                 data_edge_mean_ps=float(np.mean(edge_off)) * 1e12,
                 data_edge_min_ps=float(np.min(edge_off)) * 1e12,
                 data_edge_max_ps=float(np.max(edge_off)) * 1e12,
-                sample_errors=float(round(best[0] * len(cg))))
+                sample_errors=float(round(best[0] * len(cg)))), \
+        dict(ts=cg, bits=bits, idx=idx[good])
+
+
+def offline(argv):
+    """A designer's entry: the lane's figures and the model's eye from a saved run folder.
+
+        SIGNOFF_CORNER=tt python3 -m benches.lane --from RUNDIR [--ac] [--plot DIR]
+
+    RUNDIR holds the lane's lane.dat; the AC deck runs in RUNDIR/model (again with --ac,
+    else its saved ctle_ac.dat is used when there). Run it under the stimulus knobs and
+    corner of the lane run it reads."""
+    import argparse
+    ap = argparse.ArgumentParser(description=offline.__doc__,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--from", dest="rundir", required=True)
+    ap.add_argument("--ac", action="store_true", help="run the AC deck even if saved")
+    ap.add_argument("--plot", default=None, help="folder for model_eye_<corner>.png")
+    a = ap.parse_args(argv)
+    if os.environ.get("SIGNOFF_NETLIST"):
+        print("lane --from is a designer's entry, never under signoff", file=sys.stderr)
+        return 2
+    try:
+        c = spice.corner_params()
+        src = Path(a.rundir).resolve()
+        w = spice.read_wrdata(src / "lane.dat")
+        nb = int(round((w["time"][-1] - sources.IDLE) / sources.ui_of("victim"))) - 1
+        figs, samp = measure(w, c, nb)
+        _print(figs)
+        md = src / "model"
+        md.mkdir(exist_ok=True)
+        saved = md / "ctle_ac.dat"
+        mfigs, _, detail = model_eye(md, c, _behavioural(), w, samp, nb, figs["eye_height_mv"],
+                                     ac_dat=None if a.ac or not saved.exists() else saved)
+        _print(mfigs)
+        if a.plot:
+            from benches import plots
+            out = Path(a.plot)
+            out.mkdir(parents=True, exist_ok=True)
+            plots.model_eye(out, c["name"], detail,
+                            f"lane {figs['eye_height_mv']:.1f} mV, model "
+                            f"{mfigs['model_eye_height_mv']:.1f} mV ({c['name']})")
+    except spice.SimError as e:
+        print(f"lane: FAILED: {e}", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":
+    if len(sys.argv) > 1:
+        sys.exit(offline(sys.argv[1:]))
     sys.exit(spice.bench_main("lane", lane))

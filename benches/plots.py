@@ -84,6 +84,39 @@ def channel(out):
     fig.savefig(out / "channel.png")
 
 
+def model_eye(out, corner, d, title):
+    """The lane's AC response with its pole-zero fit, and the lane's eye beside the model's
+    on the same bits (d: model_eye's detail from benches/lane.py)."""
+    fit, f, h = d["fit"], d["f"], d["h"]
+    fig, ax = plt.subplots(1, 2, figsize=(8, 3.4), dpi=80)
+    ax[0].semilogx(f / 1e9, 20 * np.log10(np.abs(h)), lw=2, color="0.6", label="measured (AC deck)")
+    ax[0].semilogx(f / 1e9, 20 * np.log10(np.abs(fit.h(f))), "--", lw=1, label="poles and zeros")
+    ax[0].axvline(4, color="k", lw=0.6)
+    ax[0].set_xlabel("frequency (GHz)")
+    ax[0].set_ylabel("pads to latch inputs (dB)")
+    ax[0].set_xlim(1e-2, 40)
+    ax[0].grid(alpha=0.3)
+    ax[0].legend(fontsize=7)
+    ax[0].set_title(f"CTLE at {corner}: fit within {fit.err_db:.2f} dB to 8 GHz", fontsize=9)
+    ui = sources.ui_of("victim")
+    tau = np.linspace(-ui, ui, 201)
+    for ts, (t, v), col in ((d["ts_lane"], d["lane"], "tab:blue"),
+                            (d["ts_model"], d["model"], "tab:orange")):
+        for x in ts[::2]:
+            ax[1].plot(tau * 1e12, np.interp(x + tau, t, v) * 1e3, color=col, lw=0.3, alpha=0.2)
+    ax[1].plot([], [], color="tab:blue", label="lane (transistors), its clock")
+    ax[1].plot([], [], color="tab:orange", label="model, lane's mean phase")
+    ax[1].axvline(0, color="k", lw=0.6)
+    ax[1].axhline(0, color="k", lw=0.6)
+    ax[1].set_xlabel("time from the sampling instant (ps)")
+    ax[1].set_ylabel("latch inputs, differential (mV)")
+    ax[1].legend(fontsize=7, loc="lower left")
+    ax[1].set_title(title, fontsize=9)
+    fig.tight_layout()
+    fig.savefig(out / f"model_eye_{corner}.png")
+    plt.close(fig)
+
+
 if __name__ == "__main__":
     rd, out = Path(sys.argv[1]), Path(sys.argv[2])
     out.mkdir(parents=True, exist_ok=True)
