@@ -321,8 +321,13 @@ def model_eye(rd, c, ov, w, samp, nb, h_lane, ac_dat=None):
                 eye_height_mean_phase_mv=h_lane_fixed * 1e3)
     figs.update(pda.budget(p, tau, off, c["name"], fit.k, noise))
     print(f"lane: model CTLE {fit.describe()}", file=sys.stderr)
+    # margin scan for the plot: the lane's eye at fixed phases, the model's, and the
+    # peak-distortion worst case
+    hl = np.array([pda.eye_height(w["time"], w["vd"], start + x, bits) for x in taus])
+    hp = np.array([2 * (h0 - isi - xt) for h0, isi, xt in
+                   (pda.peak_distortion(p, x, off) for x in taus)])
     detail = dict(fit=fit, f=f, h=h, lane=(w["time"], w["vd"]), model=(tm, vm), ts_lane=ts,
-                  ts_model=start + tau)
+                  ts_model=start + tau, scan=(taus - tau, hl, hs, hp))
     return figs, cpu, detail
 
 

@@ -88,7 +88,7 @@ def model_eye(out, corner, d, title):
     """The lane's AC response with its pole-zero fit, and the lane's eye beside the model's
     on the same bits (d: model_eye's detail from benches/lane.py)."""
     fit, f, h = d["fit"], d["f"], d["h"]
-    fig, ax = plt.subplots(1, 2, figsize=(8, 3.4), dpi=80)
+    fig, ax = plt.subplots(1, 3, figsize=(12, 3.4), dpi=80)
     ax[0].semilogx(f / 1e9, 20 * np.log10(np.abs(h)), lw=2, color="0.6", label="measured (AC deck)")
     ax[0].semilogx(f / 1e9, 20 * np.log10(np.abs(fit.h(f))), "--", lw=1, label="poles and zeros")
     ax[0].axvline(4, color="k", lw=0.6)
@@ -112,6 +112,18 @@ def model_eye(out, corner, d, title):
     ax[1].set_ylabel("latch inputs, differential (mV)")
     ax[1].legend(fontsize=7, loc="lower left")
     ax[1].set_title(title, fontsize=9)
+    x, hl, hm, hp = d["scan"]
+    ax[2].plot(x * 1e12, hl * 1e3, label="lane, its waveform at fixed phases")
+    ax[2].plot(x * 1e12, hm * 1e3, label="model, same bits")
+    ax[2].plot(x * 1e12, hp * 1e3, label="model, peak distortion (worst case)")
+    ax[2].axvline(0, color="k", lw=0.6)
+    ax[2].axhline(0, color="k", lw=0.6)
+    ax[2].set_ylim(bottom=-150)
+    ax[2].set_xlabel("sampling phase from the lane's mean (ps)")
+    ax[2].set_ylabel("inner eye height (mV)")
+    ax[2].grid(alpha=0.3)
+    ax[2].legend(fontsize=7, loc="lower center")
+    ax[2].set_title("margin scan", fontsize=9)
     fig.tight_layout()
     fig.savefig(out / f"model_eye_{corner}.png")
     plt.close(fig)
