@@ -63,6 +63,8 @@ SETTLE_MEAN = 256          # bits: the phase is taken as its mean over this wind
 SETTLE_HOLD = 64           # edges: the rule must hold this long (not a single flat window at
                            # the turn of an overshoot)
 SETTLE_PS = 1.0
+FIT_MAX_DB = 0.5           # the CTLE's pole-zero fit must hold the measured response this
+                           # close to 8 GHz, or the model's eye is not the lane's CTLE's
 
 # Ring start state: stage k (1..4) at full swing with 45 degrees a stage.
 RING_STAGES = ["s1", "s2", "s3", "s4"]
@@ -289,8 +291,14 @@ def model_eye(rd, c, ov, w, samp, nb, h_lane, ac_dat=None):
         noise = dict((k, float(v)) for k, v in spice._FIG.findall(log)).get("ac_noise_rms_v")
     if noise is None:
         raise spice.SimError("ctle_ac: no ac_noise_rms_v in its log")
-    f, h, zin = ctle_model.read_ac(ac_dat)
+    try:
+        f, h, zin = ctle_model.read_ac(ac_dat)
+    except (OSError, ValueError) as e:
+        raise spice.SimError(f"ctle_ac: {e}") from e
     fit = ctle_model.fit(f, h, corner=c["name"], source=str(ac_dat))
+    if not fit.err_db <= FIT_MAX_DB:
+        raise spice.SimError(f"ctle_ac: the pole-zero fit misses the measured response by "
+                             f"{fit.err_db:.2f} dB (> {FIT_MAX_DB} dB) below 8 GHz")
     zf, g_in, c_in, zerr = pda.zin_fit(f, zin)
     ui = sources.ui_of("victim")
     p = pda.pulses(fit, zf, ui, near_on=bool(c["near_aggressor"]))
