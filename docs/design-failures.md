@@ -639,3 +639,57 @@ blocks bench and the model's own runs); each names its run folder's tag.
   was tried with it at 4 ps: the +4 % pull run stopped 6.83 ns in ("Timestep too small" at
   nb_cml; designer's run of 392f7c6 at tt, 40 ns pull). Cause not found. Not kept; the
   bench stays at 2 ps and its cost on pending (cps_cost).
+
+## Corners, crossed corners, the eye model and jitter tolerance (2026-12-22, afternoon)
+- **The vco and blocks benches stopped at the crossing X3** (ff transistors, R and C
+  +15 %). Cause: fixed frequency plans sized for the locked corners, while the ring at X3
+  ran 25-30 % below them. Fix: a short first run of the slowest points sets the plan where
+  the ring runs below it; every figure at tt is unchanged (`signoff sim` runs before and
+  after, datasheet "Crossed corners").
+- **Open: the ring stalls at band 11111 at X4** (ss transistors, R and C -15 %, 0.665 V,
+  105 °C). Cause: the loop gain around the ring at -180 degrees is 0.51 at vdd and 0.85 at
+  vhold (1.25 at locked ss, 3.82 at tt). With R -15 % bias_gen's current rises, Vgs rises
+  with it and I x R falls to 0.190 V (ss 0.216), so gm_in x R is 1.09, and at the top
+  code the cross-coupled pair is nearly off (deck design/ring_loop). Proposed fix, measured
+  on a copy and not applied: N9 2 -> 8, N3 24 -> 28 and N6 6 -> 8 fins in vco_cell (loop
+  gain 1.77, start 0.96 ns at X4). It moves every band (band 10000 at tt 4.00 -> 3.80 GHz),
+  so the lane, cps, mismatch and blocks runs would all have to be redone first.
+- **Open: band step 4.35 % at X3's bottom codes** (row vco_step 4 %). Cause: log f is
+  convex in the code, and at band 00000 gm_cc x R is 1.77 at X3 (1.26 at tt), where the
+  stage delay is most sensitive to each fin of cross-coupled current. The same copy as
+  above gives 3.50 %; N3 24 -> 28 alone gives 3.66 %. Not applied.
+- **Two design decks wrote empty post-processing scripts** (ctle_compress, ring_vctrl).
+  Cause: ngspice takes `>` in a `shell` line as its own redirection. Fix: `| tee FILE`, as
+  the demux deck does.
+- **The CTLE pole-zero fit ran away on a test response.** An unbounded fit on a response
+  with 3 ps of excess delay sent its poles to overflow. Cause: the delay needs more poles
+  than the order had, and nothing held the poles in range. Fix: a bounded trust-region
+  fit (100 MHz to 1 THz) on the complex log from 1 MHz to 16 GHz; on the measured
+  responses two zeros and four poles hold 0.07 dB and 0.6 degrees to 8 GHz.
+- **The peak-distortion superposition placed each bit 0.5 ns late.** The pulse's
+  pre-window was counted twice in the bit train's index. It was found on a synthetic CTLE
+  before any comparison with the lane, and fixed.
+- **Jitter tolerance at the Specification's narrowest eye misses** (0.167 / 0.143 / 0.139
+  UIpp at tt / ss / ff against 0.25, printed as jtol_limit_eye_uipp). Cause: the loop
+  locks with the latches sampling 8.5-11 ps before the centre between the data edges
+  (they decide 8 ps before their clock crosses, and the detector nets zero 1 ps later),
+  and an eye of 0.45 UI leaves only ~19 ps on the early side. Fix: row jtol_hf uses the
+  eye at the latch inputs that the blocks bench measures at its corner (0.79 / 0.74 / 0.79
+  UI; the transistor lane's eye_width is 0.80-0.83 UI). The early sampling point still
+  costs about 0.15 UIpp; a clock delay that tracks the latch (design review T2) would
+  return it.
+- **The jitter-tolerance stepper slipped at its first hold point** (0.70 UIpp: every
+  chain slipped a cycle, and the stepper stopped on its ring-buffer check), and one chain
+  of ten slipped at 0.60 UIpp at ff. Cause: beyond about 0.6 UIpp at ten times the
+  bandwidth the detector's table wraps. Fix: a slipped chain counts an error at every
+  later sample and is never dropped, and the hold against the scalar loop is at 0.55 UIpp,
+  where no chain slips at any corner.
+- **Open: the demultiplexer's operating point** (deck design/demux_op, static clock) does
+  not converge at ss or at tt, by Newton, gmin or source stepping, with or without
+  rshunt: each try stops at the even converter's self-biased node. Cause not established.
+  The lane and the demux deck start from uic, so neither depends on it. The entry "the
+  demux bench aborts at ff" above is out of date: the timing deck now runs at ff (word
+  margin 489.4 ps, 0 errors).
+- **Open: CTLE linearity, measured again.** The 1 dB point is 0.19-0.20 V differential at
+  DC at tt, ss and ff (0.18 V at X3; deck design/ctle_compress), not the 0.15 V written
+  above, and still under the planned ±0.25 V.
