@@ -245,55 +245,236 @@ the tree of d1e36b2), beside the same lane at wire = 1 in the same session:
 | settled at bit / drift (ps) | 148 / 0.89 | 153 / 1.09 |
 | start vctrl (V) | 0.3498 | 0.3534 |
 
+## Eye model against the transistor lane (row model_eye)
+The lane bench holds the Python model to the transistors in one run. After its own
+figures, the lane runs a small AC deck of its own at its corner (deck lane/ctle_ac: 50 ohm
+source, 100 nF coupling, rx_term with cal_en = 0, the CTLE at trim code 0 biased from
+bias_gen, and on the latch inputs what rx_lane puts there). It measures the response
+from the pads to the latch inputs, the pads' input impedance and the output noise.
+`model/ctle.py` fits a DC gain, two real zeros and four real poles to that response.
+`model/pda.py` builds the pulse at the latch inputs from the far-end source, the
+channel's S-parameters closed by each port's termination, and the fitted CTLE. It then
+forms the eye for the same victim and aggressor bits by superposition, sampled at the
+lane's own mean sampling phase of that run.
+
+The figures below come from designer's lane runs of 3a1b1c8 on 2026-12-22 (960 bits,
+near-end aggressor off), with the model run offline on their saved waveforms at commit
+46090e9. The hook inside the bench gave the same figures at tt (designer's run of
+72506e4, and a `signoff sim` lane run of ad1085a: 2.8789 %). With the near-end aggressor
+on at ss, the lane gave 175.89 mV and the model 179.06 mV, an error of 1.80 % (designer's
+run of ad1085a).
+
+| | tt | ss | ff |
+|---|---|---|---|
+| CTLE, pads to latch inputs: DC gain (dB) | -1.51 | -3.36 | -0.69 |
+| gain at 4 GHz (dB) | +9.28 | +7.28 | +8.41 |
+| fitted zeros (GHz) | 1.59, 1.59 | 1.21, 1.21 | 2.21, 2.21 |
+| fitted poles (GHz) | 4.0, 4.0, 17.5, 17.5 | 2.67, 2.67, 14.1, 14.1 | 5.96, 5.96, 22.0, 22.0 |
+| fit's worst error to 8 GHz (dB / degrees) | 0.015 / 0.36 | 0.061 / 0.54 | 0.011 / 0.23 |
+| lane eye_height_mv | 214.49 | 180.16 | 184.33 |
+| model_eye_height_mv (lane's mean phase) | 220.66 | 182.79 | 191.31 |
+| model_eye_error_pct (limit 20) | 2.88 | 1.46 | 3.79 |
+| model's eye at its own best phase (mV; offset from the lane's phase) | 222.5 (-7.5 ps) | 194.9 (-12.5 ps) | 192.8 (+4.5 ps) |
+
+The model reads 1.5-3.8 % high. The cause is the CTLE's large-signal compression, which
+a pole-zero fit leaves out: the lane's outer levels (~200 mV) come out 7-11 % below the
+model's, and the inner eye only 1.5-3.8 %. The sources' edge jitter is not the cause (the
+model on the exact jittered source waveforms gives 221.0 / 183.3 / 190.4 mV). The model's
+best phase lies 7.5 ps and 12.5 ps before the lane's sampling phase at tt and ss, so the
+loop holds the sampling instant late of the eye's centre there; at ss this costs 12 mV of
+eye height in the model.
+
+Voltage budget at the lane's mean phase (peak distortion, half eye, mV at the latch
+inputs). The offset is offset_residual at the pads times the CTLE's DC gain; the
+sensitivity is half the 10 mV of row latch_resolve; the noise is 3 sigma of the AC deck's
+output noise, as the Architecture counts it.
+
+| | tt | ss | ff |
+|---|---|---|---|
+| main cursor | 153.1 | 140.4 | 132.4 |
+| ISI | 50.2 | 53.4 | 49.9 |
+| crosstalk (far end) | 17.0 | 14.9 | 13.2 |
+| offset | 2.9 | 5.8 | 3.2 |
+| sensitivity / 2 | 5.0 | 5.0 | 5.0 |
+| noise, 3 sigma (sigma 2.04 / 1.80 / 2.23 mV) | 6.1 | 5.4 | 6.7 |
+| margin (half eye) | 71.8 | 56.0 | 54.4 |
+
+Timing budget (UI at 0 V; RJ is 2 x 3 x the root-sum-square of the Architecture's 1 ps
+for the clock and the source's 0.5 ps):
+
+| | tt | ss | ff |
+|---|---|---|---|
+| ISI | 0.182 | 0.234 | 0.206 |
+| crosstalk | 0.066 | 0.076 | 0.068 |
+| RJ | 0.054 | 0.054 | 0.054 |
+| width left | 0.699 | 0.637 | 0.672 |
+
+At ss the ISI (53.4 mV) is over the Architecture's eye budget of 50 mV and the main
+cursor (140 mV) under its ~150 mV, and the timing crosstalk (0.076 UI) is over its 0.05 UI.
+The eye itself keeps a wide margin over its row. Plots: `docs/plots/model_eye_tt.png` and
+`model_eye_ss.png` (the AC response with its fit, the lane's and the model's eyes on the
+same bits, and the margin scan against phase; from the runs above).
+
+## Jitter tolerance (rows jtol_hf, rj_stated, ber_bits)
+The blocks bench steps the loop of `model/cdr.py` with the corner's measured parameters in
+`model/jtol.py`, for many independent chains at once. Selection is off, the band and
+vctrl are those of lock, and each chain starts at lock with its own PRBS7 state, source
+RJ and SJ phase. Each chain warms up for 400 clock edges and then counts 1000 bits; 1000
+chains make 1e6 counted bits an amplitude, at 15 amplitudes from 0.10 to 0.80 UIpp. The
+SJ is at ten times the loop bandwidth, the -3 dB point of the linearised loop's jitter
+transfer with C2 included. For the extrapolation each counted sample's deterministic
+margin to the eye's closed zone gives BER = mean of Q(margin / RJ), and the amplitude at
+1e-12 is interpolated in Q^-1(BER). The eye is the one the bench measures at the latch
+inputs (PRBS7's crossing spread and the far-end aggressor's peak distortion, from the
+channel model and the front end's measured AC response).
+
+Two checks run in every blocks run. First, the same sum at the chains' own RJ predicts the
+counted errors (tt at 0.60 UIpp: 10704 predicted, 10714 counted). Second, the vectorised
+chains are held to `cdr.Lane`'s scalar loop at 0.55 UIpp over 2e4 bits (errors 41 / 49,
+152 / 167 and 162 / 158 at tt / ss / ff; tracking rms equal within 0.002 ps).
+
+The figures are from `signoff sim` blocks runs of 9b01d8b on 2026-12-22 (runs
+blocks3_tt, blocks3_ss and blocks3_ff):
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| jtol_hf_uipp | 0.433 | 0.363 | 0.392 | >= 0.25 |
+| rj_rms_ps | 0.947 | 1.369 | 0.885 | >= 0.5 |
+| far-end source / ring / input noise (ps) | 0.50 / 0.63 / 0.50 | 0.50 / 1.15 / 0.56 | 0.50 / 0.44 / 0.58 | |
+| bits_counted | 1e6 | 1e6 | 1e6 | >= 1e6 |
+| loop bandwidth / SJ frequency (MHz) | 66.4 / 664 | 41.2 / 412 | 88.0 / 880 | |
+| eye at the latch inputs (UI) | 0.790 | 0.738 | 0.793 | |
+| jtol at the Specification's narrowest eye, 0.45 UI (UIpp) | 0.167 | 0.143 | 0.139 | |
+
+The ring's term comes from deck blocks/ring_noise (the cells' current and crossing slew)
+with a stated excess-noise factor of 3; that factor is stated, not measured. A .noise run
+of one stage held at balance gave about three times the jitter per crossing, but that
+stage's gain at balance is +15, so its stationary noise over-states what a 30-70 ps
+crossing collects. With that larger term, tt would still give 0.347 UIpp at 2.09 ps RJ
+(designer's sweep). The input noise term is deck blocks/front_noise's 1.99 / 1.75 / 2.18 mV
+rms at the latch inputs over the eye's slope of 3.99 / 3.15 / 3.76 mV/ps. Only the
+source's RJ is in the stepped loop; the ring and noise terms enter the extrapolation.
+
+At the Specification's narrowest eye the tolerance misses (last row): the loop locks with
+the latches sampling 8.5-11 ps before the eye's centre. Plot: `docs/plots/jtol_tt.png`
+(BER against SJ amplitude at tt, from run blocks3_tt). Jitter tolerance adds about 40
+CPU-s to a blocks run (3.7-3.9 CPU-min a corner).
+
+## Margins of the front end and the clock path (designer's runs, outside CI)
+These are the margins the lane's notes asked for, measured with the design decks on
+commit 704baf4's tree on 2026-12-22.
+
+The CTLE's 1 dB compression (deck design/ctle_compress, differential input, trim code 0):
+
+| corner | DC gain (dB) | 1 dB point at DC (V) | gain at 4 GHz (dB) | 1 dB point at 4 GHz, at the pads (V) |
+|---|---|---|---|---|
+| tt | -1.51 | 0.201 | 9.24 | 0.077 |
+| ss | -3.31 | 0.187 / 0.196 (+ / -) | 7.16 | 0.076 |
+| ff | -0.69 | 0.199 | 8.40 | 0.101 |
+| X3 | +0.37 | 0.179 | 14.26 | 0.053 |
+| X4 | -4.90 | 0.202 / 0.211 | 2.14 | 0.124 |
+
+The CTLE compresses by 1 dB at 0.19-0.20 V at DC, below the planned ±0.25 V at every
+corner. Its DC gain at ss is -3.36 dB from the AC deck, 0.36 dB outside the budget of -3
+to 0 dB. Both are open (`signoff/pending`, margins).
+
+vco_tune's saturation against the pump's window (decks design/ring_vctrl and
+design/pump_centre, band 10000, vctrl stepped from 0 to vdd; plot
+`docs/plots/ring_vctrl.png` from these runs):
+
+| corner | pump window (V) | ring tunes over, 2-98 % of its span (V) | largest Kvco (GHz/V) |
+|---|---|---|---|
+| tt | 0.210 - 0.465 | 0.264 - 0.426 | 8.50 at 0.350 V |
+| ss | 0.215 - 0.425 | 0.210 - 0.439 | 5.42 at 0.350 V |
+| ff | 0.220 - 0.490 | 0.299 - 0.439 | 9.89 at 0.375 V |
+
+At tt and ff the ring saturates inside the pump's window on both sides, so in the outer
+40-80 mV of the window the loop's gain is about zero and vctrl can wander there without
+moving the frequency. At ss the tuning spans the window.
+
+The demultiplexer's timing deck (design/demux_timing) runs at ff: word margin 489.4 ps,
+427.9 ps across two clock swaps, 0 bit errors (designer's run demux_timing_ff, 289 CPU-s).
+Its operating point at ss (deck design/demux_op, static clock) does not converge, nor
+does it at tt; each try stops at the even converter's self-biased node. The lane and the
+timing deck start from uic and do not depend on it.
+
 ## Crossed corners (designer's runs, outside CI)
 The locked corners pair slow transistors with a low supply, heat and slow passives, and
-fast with fast. Four crossings, each block's shortest bench once, designer's runs of
-2026-12-21 on commit d1e36b2's tree (the benches' own figures; the other runs of the
-session shared the host):
-- X1: ss transistors at 0 °C (0.665 V, R and C +15 %)
-- X2: ff transistors at 105 °C and 0.665 V (R and C -15 %)
-- X3: ff transistors with R and C +15 % (0.735 V, 0 °C)
-- X4: ss transistors with R and C -15 % (0.665 V, 105 °C)
+fast with fast. We ran each block's shortest bench once at four crossings. The crossings
+are set in the environment (SIGNOFF_CORNER, SIGNOFF_RSCALE, SIGNOFF_CSCALE, SIGNOFF_VDD,
+SIGNOFF_TEMP), and the locked corners stay as they are.
+
+| crossing | transistors | R and C | supply | temperature |
+|---|---|---|---|---|
+| X1 | ss | +15 % | 0.665 V | 0 °C |
+| X2 | ff | -15 % | 0.665 V | 105 °C |
+| X3 | ff | +15 % | 0.735 V | 0 °C |
+| X4 | ss | -15 % | 0.665 V | 105 °C |
+
+The X1, X2 and X4 columns are designer's runs of 2026-12-21 on commit d1e36b2. The X3
+column is from designer's runs of 704baf4 on 2026-12-22 (runs vco_x3 and blocks_x3), after
+the vco and blocks benches learned to plan their ring windows from a first short run; on
+d1e36b2 both benches had stopped at X3 on their own frequency plans.
 
 | bench: figure | X1 | X2 | X3 | X4 | limit (locked corners' row) |
 |---|---|---|---|---|---|
 | latch: resolve_ps | 22.0 | 18.1 | 14.3 | 23.8 | <= 100 (latch_resolve) |
 | latch: held_swing_v | 0.354 | 0.314 | 0.313 | 0.306 | >= 0.3 (design review L1) |
-| blocks: vcm_err_mv | 5.5 | 5.5 | 2.6 | **10.5** | <= 10 (vcm_startup) |
+| blocks: vcm_err_mv | 5.5 | 5.5 | 2.55 | **10.5** | <= 10 (vcm_startup) |
 | blocks: vcm_window_mv | 34.7 | 35.4 | 42.0 | 30.3 | >= 20 (vcm_window) |
-| blocks: ring at band 10000, vhold (GHz) | 3.96 | 4.04 | stopped | 5.12 | |
-| blocks: capture_range_pct | 8.3 | 8.2 | stopped | 5.4 | >= 4 (capture_range) |
-| blocks: lock_time_us | 7.85 | 7.78 | stopped | 7.19 | <= 20 (lock_time) |
-| blocks: loop fn (MHz) / damping | 21.7 / 0.85 | 27.5 / 0.59 | stopped | 21.0 / 0.45 | |
-| vco: fmin - fmax (GHz) | 2.25 - 6.38 | 2.41 - 6.38 | 1.35 - 5.03 (*) | 3.56 - 6.93 | <= 3.8, >= 4.2, <= 8 |
-| vco: band_step_pct | 2.91 | 2.73 | **4.34** (*) | 2.03 | <= 4 (vco_step) |
-| vco: overlap_pct | 15.9 | 14.9 | 17.2 (*) | 5.5 | >= 1 (vco_overlap) |
-| vco: start_ns, worst of nine | 0.54 | 1.01 | 0.29 (*) | **no start** at 11111, vctrl vhold and vdd | <= 10 (vco_start) |
-| vco: smallest stage peak (V) | 0.149 | 0.130 | 0.248 (*) | **0.000** (11111 at vhi; 9 mV at 11101) | |
+| blocks: ring at band 10000, vhold (GHz) | 3.96 | 4.04 | 2.96 | 5.12 | |
+| blocks: capture_range_pct | 8.3 | 8.2 | 11.3 | 5.4 | >= 4 (capture_range) |
+| blocks: lock_time_us | 7.85 | 7.78 | 8.80 | 7.19 | <= 20 (lock_time) |
+| blocks: loop fn (MHz) / damping | 21.7 / 0.85 | 27.5 / 0.59 | 28.0 / 1.10 | 21.0 / 0.45 | |
+| vco: fmin - fmax (GHz) | 2.25 - 6.38 | 2.41 - 6.38 | 1.35 - 5.03 | 3.56 - 6.93 | <= 3.8, >= 4.2, <= 8 |
+| vco: band_step_pct | 2.91 | 2.73 | **4.35** | 2.03 | <= 4 (vco_step) |
+| vco: overlap_pct | 15.9 | 14.9 | 17.2 | 5.5 | >= 1 (vco_overlap) |
+| vco: start_ns, worst of nine | 0.54 | 1.01 | 0.29 | **no start** at 11111, vctrl vhold and vdd | <= 10 (vco_start) |
+| vco: smallest stage peak (V) | 0.149 | 0.130 | 0.248 | **0.000** (11111 at vhi; 9 mV at 11101) | |
 
-(*) X3 with the vco bench's frequency plan lowered by 28 % in a copy (the bench as committed
-stopped there: band 00000 at vlo ran below its plan, 1 half period in its window).
+The CTLE's own deck (design/ctle_ac) at the crossings, with tt, ss and ff beside them
+(designer's runs of 704baf4, 2026-12-22):
 
-What failed there:
-- X4: **the ring stalls at the top bands**: at band 11111 it does not start from rest with
-  vctrl at vhold or vdd (no swing after 15 ns), and in the sweep the stage peak falls to
-  1-9 mV at codes 11101 to 11111. Cause not established (the top codes steer the most
-  current out of the cross-coupled pair, and ss transistors give the least gain; bias_gen
-  holds I*R over the resistor spread, so the low R alone does not explain it). Not
-  mended; listed (the
-  lane runs at band 10000 or 10001, which starts in 0.5 ns there). The locked ss/105 C
-  corner shows the same weakness on a smaller scale (82 mV at 11111).
-- X3: vco_step reads 4.34 % (row's 4 %) at the bottom codes, and the vco bench's frequency
-  plan is too high for this crossing (it stops rather than read a point).
+| | tt | ss | ff | X1 | X2 | X3 | X4 | budget |
+|---|---|---|---|---|---|---|---|---|
+| DC gain (dB) | -1.51 | **-3.36** | -0.69 | -1.77 | -2.91 | **+0.37** | **-4.94** | -3 to 0 |
+| peaking at 4 GHz (dB) | 10.76 | 10.54 | 9.10 | 11.80 | **8.05** | **13.92** | **7.08** | 9 to 12 |
+| trim range (mV) | 89.7 | 82.4 | 97.8 | **77.6** | 87.9 | 101.5 | **73.0** | >= 80 (L3) |
+| trim LSB (mV) | 2.89 | 2.66 | 3.15 | 2.50 | 2.83 | 3.28 | 2.35 | <= 3 |
+
+The CTLE's Rs-Cs zero and its loads follow the passives while its gm follows the
+transistors, so the crossings move its peaking out of its band in both directions. At X4
+the CTLE gives 2.1 dB at 4 GHz against 9.3 dB at tt, so the lane's eye there is at risk;
+the lane was not run at any crossing.
+
+What failed at the crossings:
+- X4: **the ring stalls at the top bands.** At band 11111 it does not start from rest with
+  vctrl at vhold or vdd, and in the sweep the stage peak falls to 1-9 mV at codes 11101
+  to 11111. The loop gain around the ring at -180 degrees is 0.51 at vdd and 0.85 at
+  vhold (1.25 at the locked ss corner, 3.82 at tt; deck design/ring_loop). With R -15 %
+  bias_gen's current and Vgs rise, so I x R falls to 0.190 V against ss's 0.216 V, and at
+  the top code the cross-coupled pair is nearly off. The lane runs at band 10000 or 10001,
+  which starts in 0.5 ns there.
+- X3: vco_step reads 4.35 % at the bottom codes (the row's 4 %). The steps fall smoothly
+  from 4.35 % to 2.9 % at the top; at band 00000 the cross-coupled pair's gm x R is 1.77
+  (1.26 at tt), where the stage delay is most sensitive to each fin of cross-coupled
+  current.
 - X4: rx_term's vcm start-up misses by 0.5 mV (10.5 mV 1 us after power-up against the
-  project's 10 mV). Not mended; listed.
-- X3: the blocks bench stopped at its ring curve ("band 16 vctrl 0.367: 2 crossings in its
-  hold"): with ff transistors and resistors +15 % the ring runs slower than the bench's
-  hold plan assumes (its holds are sized for ~4 GHz less 10 % at band 10000). The
-  stop is the bench's planning, not shown to be the ring's; the ring's range there
-  is the vco bench's to measure.
+  project's 10 mV).
+- X3, X4, X2, X1: the CTLE leaves its DC-gain, peaking or trim-range budget (table above).
 - X4: the loop's damping falls to 0.45 (Kvco and the detector's gain move apart); the
   model still locks (capture 5.4 %).
+
+One mend for both ring failures was measured on a copy of the tree and not applied: in
+vco_cell, the fixed cross-coupled tail N9 2 -> 8 fins, the main tail N3 24 -> 28 and the
+tune tail N6 6 -> 8 (about 12 % more ring current). It starts the ring at X4's band 11111
+in 0.96 ns (loop gain 1.77), brings X3's step to 3.50 %, and widens the locked corners'
+ring margins (ss/105 °C swing 0.082 -> 0.200 V; ff/0 °C step 3.55 -> 2.79 %). It also moves
+every band, so band 10000 at tt falls from 4.00 to 3.80 GHz and the start band moves from
+16 to 18. The lane, cps, mismatch and blocks runs of the locked corners would have to be
+redone with it, so these failures stay listed here and on `signoff/pending`
+(crossed_corners). The designer's runs are vco_*_mendABT and blocks_*_mendABT of
+2026-12-22.
 
 ## How the lane was closed
 The lane was first closed on behavioural stand-ins (`benches/behavioural/`). Transistor
