@@ -8,21 +8,25 @@
 *
 * The IP's own values (design review L4) are this parent's defaults; a bench may override
 * one only by naming it, and every bench simulates this same rx_lane.
-*   lf_r  = 700 ohm, lf_c1 = 13.5 pF, lf_c2 = 1 pF: the type-2 loop from the measured
-*           Kvco (8.2 / 5.4 / 9.6 GHz/V at tt / ss / ff) and the detector's measured gain
-*           with PRBS7 (0.197 / 0.157 / 0.261 uA/ps at ncp = 2): fn 27.6 / 18.6 / 37.2 MHz,
-*           damping 0.82 / 0.73 / 0.80 (blocks bench, signoff run of efc9e3b,
-*           2026-12-21). C1 was 27 pF (fn 19.5 / 13.1 / 26.3 MHz, damping 1.16 / 1.03 / 1.13):
-*           its slow pole (~150 bits) left 1.2-2.2 ps of tail in the counted bits, so row
-*           lane_settled sat at 1.86 / 1.89 ps against 2 and read 2.22 ps on another
-*           aggressor pattern (design failures); with 13.5 pF the phase model gives a mean
-*           drift of 0.87 / 0.73 / 0.88 ps against 1.42 / 1.47 / 1.23 ps (8 seeds a corner,
-*           designer's runs of 2026-12-21); the lane gave 1.14 / 0.84 / 0.75 ps (signoff
-*           run of efc9e3b).
-*           C2 = C1/13.5 keeps the ripple pole (R C1 C2 / (C1 + C2) = 0.65 ns, 245 MHz)
-*           near 9 x fn at tt. The Architecture's 30 to 50 MHz is reached at ff only.
-*   cp_n  = 2: Icp = 25 uA; with R = 700 ohm the ERR pulse (2 Icp) steps vctrl by 35 mV,
-*           ~1.4 % of frequency at 8.2 GHz/V, and the pump stays centred (chargepump).
+*   lf_r  = 1.7 kohm, lf_c1 = 6.2 pF, lf_c2 = 0.4 pF: the type-2 loop from the measured
+*           Kvco (8.2 / 5.4 / 9.6 GHz/V at tt / ss / ff) and detector gain with PRBS7
+*           (0.195 / 0.156 / 0.259 uA/ps at ncp = 2), wn^2 = kpd Kvco / (f0 C1),
+*           zeta = R C1 wn / 2: fn 40.5 / 27.3 / 54.6 MHz, damping 1.34 / 1.20 / 1.31
+*           (blocks bench). Kvco kpd / cscale spreads 4.0 x from ss to ff, so fn spreads
+*           2.0 x and no R, C1 or ncp fits all three corners into the Architecture's 30 to
+*           50 MHz (1.67 x): C1 centres the spread on it in log (ss 9 % under, ff 9 % over).
+*           R gives damping >= 1.2 at every corner, so the crossings keep ~0.75 (ss
+*           transistors, fast passives) and ~0.97 (ff at 105 C, 0.665 V); more R slows the
+*           overdamped loop's slow pole (70 / 86 / 50 bits now), the tail that C1 = 27 pF
+*           left in the counted bits (design failures).
+*           C2 = C1 / 15.5: ripple pole R C1 C2 / (C1 + C2) = 0.64 ns (249 MHz), 2.6 x the
+*           gain crossover at tt (phase margin 60 degrees at every corner). One transition's
+*           ERR (2 Icp, UI/2) and REF (Icp, UI) move C2 by 2 Icp UI/2 / C2 = 7.5 mV, a phase
+*           wobble of ~1.4 / 0.6 / 2.6 ps peak after each transition at tt / ss / ff.
+*           C1 is half the area of the 13.5 pF it replaces.
+*   cp_n  = 2: Icp = 24 uA from bias_gen; the pump's balance (-0.2 %) and window are
+*           sized here (chargepump). More units would not lower the wobble: for the same
+*           fn and damping C2 grows with Icp.
 *   lt_lsb = 1.7: the latch trims' code-1 current in uA at tt (trim_dac's lsb). The
 *           latch needs 1.23 / 0.78 / 1.71 uA per mV at tt / ss / ff (latch_trim deck),
 *           so a step averages 1.50 / 1.78 / 1.47 mV at the latch input and 31 codes
