@@ -39,7 +39,7 @@
 + ctrim_s ctrim0 ctrim1 ctrim2 ctrim3 ctrim4 etrim_s etrim0 etrim1 etrim2 etrim3 etrim4
 + otrim_s otrim0 otrim1 otrim2 otrim3 otrim4 cal_en cps_en lf_hold
 + d0 d1 d2 d3 d4 d5 d6 d7 clk_word cksel vctrl vcm_ok
-+ params: lf_r=1300 lf_c1=10p lf_c2=0.65p cp_n=2 lt_lsb=1.7
++ params: lf_r=1150 lf_c1=10p lf_c2=0.65p cp_n=2 lt_lsb=1.7
 Xbias nb_cml nb_vco nb_cp vdd vss bias_gen
 Xterm padp padn inp inn vcm cal_en vdd vss rx_term
 * vcm in range for rx_logic's vcm_ok (second review, case S1): calibration and retries
