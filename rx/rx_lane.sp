@@ -8,25 +8,27 @@
 *
 * The IP's own values (design review L4) are this parent's defaults; a bench may override
 * one only by naming it, and every bench simulates this same rx_lane.
-*   lf_r  = 1.7 kohm, lf_c1 = 6.2 pF, lf_c2 = 0.4 pF: the type-2 loop from the measured
+*   lf_r  = 1.15 kohm, lf_c1 = 10 pF, lf_c2 = 0.65 pF: the type-2 loop from the measured
 *           Kvco (8.2 / 5.4 / 9.6 GHz/V at tt / ss / ff) and detector gain with PRBS7
 *           (0.195 / 0.156 / 0.259 uA/ps at ncp = 2), wn^2 = kpd Kvco / (f0 C1),
-*           zeta = R C1 wn / 2: fn 40.5 / 27.3 / 54.6 MHz, damping 1.34 / 1.20 / 1.31
+*           zeta = R C1 wn / 2: fn 31.9 / 21.5 / 43.0 MHz, damping 1.15 / 1.03 / 1.12
 *           (blocks bench). Kvco kpd / cscale spreads 4.0 x from ss to ff, so fn spreads
-*           2.0 x and no R, C1 or ncp fits all three corners into the Architecture's 30 to
-*           50 MHz (1.67 x): C1 centres the spread on it in log (ss 9 % under, ff 9 % over).
-*           R gives damping >= 1.2 at every corner, so the crossings keep ~0.75 (ss
-*           transistors, fast passives) and ~0.97 (ff at 105 C, 0.665 V); more R slows the
-*           overdamped loop's slow pole (70 / 86 / 50 bits now), the tail that C1 = 27 pF
-*           left in the counted bits (design failures).
-*           C2 = C1 / 15.5: ripple pole R C1 C2 / (C1 + C2) = 0.64 ns (249 MHz), 2.6 x the
-*           gain crossover at tt (phase margin 60 degrees at every corner). One transition's
-*           ERR (2 Icp, UI/2) and REF (Icp, UI) move C2 by 2 Icp UI/2 / C2 = 7.5 mV, a phase
-*           wobble of ~1.4 / 0.6 / 2.6 ps peak after each transition at tt / ss / ff.
-*           C1 is half the area of the 13.5 pF it replaces.
+*           2.0 x whatever R, C1 or ncp, against the Architecture's 30 to 50 MHz (1.67 x).
+*           C1 is the smallest that the lane's start allows: before the first data edge the
+*           idle detector nets ~Icp into vctrl, and that charge's offset on C1 must stay
+*           under the phase-only pull-in at ff (6.2 pF, fn 54.6 MHz there, ran away:
+*           design failures). R keeps damping >= 1 at ss, no more: the overdamped loop's
+*           slow pole (69 / 75 / 48 bits) is the tail left in the counted bits (1.3 kohm
+*           settled the lanes later; design failures). Crossings: ~0.63 at ss transistors
+*           with fast passives, ~0.83 at ff, 105 C, 0.665 V.
+*           C2 = C1 / 15.4: ripple pole R C1 C2 / (C1 + C2) = 0.70 ns (227 MHz), ~3 x the
+*           gain crossover (phase margin 62 degrees at every corner). One transition's ERR
+*           (2 Icp, UI/2) and REF (Icp, UI) move C2 by 2 Icp UI/2 / C2 = 4.6 mV, a phase
+*           wobble of ~0.9 / 0.4 / 1.6 ps peak after each transition at tt / ss / ff.
+*           C1 takes 74 % of the 13.5 pF area it replaces.
 *   cp_n  = 2: Icp = 24 uA from bias_gen; the pump's balance (-0.2 %) and window are
-*           sized here (chargepump). More units would not lower the wobble: for the same
-*           fn and damping C2 grows with Icp.
+*           sized here (chargepump). More units would change neither the wobble nor the
+*           start's offset: for the same fn and damping C1 and C2 grow with Icp.
 *   lt_lsb = 1.7: the latch trims' code-1 current in uA at tt (trim_dac's lsb). The
 *           latch needs 1.23 / 0.78 / 1.71 uA per mV at tt / ss / ff (latch_trim deck),
 *           so a step averages 1.50 / 1.78 / 1.47 mV at the latch input and 31 codes
