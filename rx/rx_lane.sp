@@ -14,10 +14,10 @@
 *           zeta = R C1 wn / 2: fn 31.9 / 21.5 / 43.0 MHz, damping 1.15 / 1.03 / 1.12
 *           (blocks bench). Kvco kpd / cscale spreads 4.0 x from ss to ff, so fn spreads
 *           2.0 x whatever R, C1 or ncp, against the Architecture's 30 to 50 MHz (1.67 x).
-*           C1 is the smallest that the lane's start allows: before the first data edge the
-*           idle detector nets ~Icp into vctrl, and that charge's offset on C1 must stay
-*           under the phase-only pull-in at ff (6.2 pF, fn 54.6 MHz there, ran away:
-*           design failures). R keeps damping >= 1 at ss, no more: the overdamped loop's
+*           C1 no smaller, for the lane's start: before the first data edge the idle
+*           detector nets ~Icp into vctrl, and that charge's offset on C1 must stay under
+*           the phase-only pull-in at ff with the 13.5 pF loop's margin (phase model; 6.2 pF,
+*           fn 54.6 MHz there, ran away: design failures). R keeps damping >= 1 at ss, no more: the overdamped loop's
 *           slow pole (69 / 75 / 48 bits) is the tail left in the counted bits (1.3 kohm
 *           settled the lanes later; design failures). Crossings: ~0.63 at ss transistors
 *           with fast passives, ~0.83 at ff, 105 C, 0.665 V.
