@@ -17,9 +17,9 @@
 *           C1 no smaller, for the lane's start: before the first data edge the idle
 *           detector nets ~Icp into vctrl, and that charge's offset on C1 must stay under
 *           the phase-only pull-in at ff with the 13.5 pF loop's margin (phase model; 6.2 pF,
-*           fn 54.6 MHz there, ran away: design failures). R keeps damping >= 1 at ss, no more: the overdamped loop's
-*           slow pole (69 / 75 / 48 bits) is the tail left in the counted bits (1.3 kohm
-*           settled the lanes later; design failures). Crossings: ~0.63 at ss transistors
+*           fn 54.6 MHz there, ran away: design failures). R keeps damping >= 1 at ss, no
+*           more: the overdamped loop's slow pole (69 / 75 / 48 bits) is the tail left in
+*           the counted bits (1.3 kohm settled the lanes later; design failures). Crossings: ~0.63 at ss transistors
 *           with fast passives, ~0.83 at ff, 105 C, 0.665 V.
 *           C2 = C1 / 15.4: ripple pole R C1 C2 / (C1 + C2) = 0.70 ns (227 MHz), ~3 x the
 *           gain crossover (phase margin 62 degrees at every corner). One transition's ERR
