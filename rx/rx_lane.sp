@@ -16,11 +16,12 @@
 *           2.0 x whatever R, C1 or ncp, against the Architecture's 30 to 50 MHz (1.67 x).
 *           C1 no smaller, for the lane's start: before the first data edge the idle
 *           detector nets ~Icp into vctrl, and that charge's offset on C1 must stay under
-*           the phase-only pull-in at ff with the 13.5 pF loop's margin (phase model; 6.2 pF,
-*           fn 54.6 MHz there, ran away: design failures). R keeps damping >= 1 at ss, no
-*           more: the overdamped loop's slow pole (69 / 75 / 48 bits) is the tail left in
-*           the counted bits (1.3 kohm settled the lanes later; design failures). Crossings: ~0.63 at ss transistors
-*           with fast passives, ~0.83 at ff, 105 C, 0.665 V.
+*           the phase-only pull-in at ff with the 13.5 pF loop's margin (phase model;
+*           6.2 pF, fn 54.6 MHz there, ran away: design failures). R keeps damping >= 1 at
+*           ss, no more: the overdamped loop's slow pole (69 / 75 / 48 bits) is the tail
+*           left in the counted bits (1.3 kohm settled the lanes later; design failures).
+*           Crossings: ~0.63 at ss transistors with fast passives, ~0.83 at ff, 105 C,
+*           0.665 V.
 *           C2 = C1 / 15.4: ripple pole R C1 C2 / (C1 + C2) = 0.70 ns (227 MHz), ~3 x the
 *           gain crossover (phase margin 62 degrees at every corner). One transition's ERR
 *           (2 Icp, UI/2) and REF (Icp, UI) move C2 by 2 Icp UI/2 / C2 = 4.6 mV, a phase
