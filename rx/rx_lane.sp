@@ -8,21 +8,28 @@
 *
 * The IP's own values (design review L4) are this parent's defaults; a bench may override
 * one only by naming it, and every bench simulates this same rx_lane.
-*   lf_r  = 700 ohm, lf_c1 = 13.5 pF, lf_c2 = 1 pF: the type-2 loop from the measured
-*           Kvco (8.2 / 5.4 / 9.6 GHz/V at tt / ss / ff) and the detector's measured gain
-*           with PRBS7 (0.197 / 0.157 / 0.261 uA/ps at ncp = 2): fn 27.6 / 18.6 / 37.2 MHz,
-*           damping 0.82 / 0.73 / 0.80 (blocks bench, signoff run of efc9e3b,
-*           2026-12-21). C1 was 27 pF (fn 19.5 / 13.1 / 26.3 MHz, damping 1.16 / 1.03 / 1.13):
-*           its slow pole (~150 bits) left 1.2-2.2 ps of tail in the counted bits, so row
-*           lane_settled sat at 1.86 / 1.89 ps against 2 and read 2.22 ps on another
-*           aggressor pattern (design failures); with 13.5 pF the phase model gives a mean
-*           drift of 0.87 / 0.73 / 0.88 ps against 1.42 / 1.47 / 1.23 ps (8 seeds a corner,
-*           designer's runs of 2026-12-21); the lane gave 1.14 / 0.84 / 0.75 ps (signoff
-*           run of efc9e3b).
-*           C2 = C1/13.5 keeps the ripple pole (R C1 C2 / (C1 + C2) = 0.65 ns, 245 MHz)
-*           near 9 x fn at tt. The Architecture's 30 to 50 MHz is reached at ff only.
-*   cp_n  = 2: Icp = 25 uA; with R = 700 ohm the ERR pulse (2 Icp) steps vctrl by 35 mV,
-*           ~1.4 % of frequency at 8.2 GHz/V, and the pump stays centred (chargepump).
+*   lf_r  = 1.15 kohm, lf_c1 = 10 pF, lf_c2 = 0.65 pF: the type-2 loop from the measured
+*           Kvco (8.2 / 5.4 / 9.6 GHz/V at tt / ss / ff) and detector gain with PRBS7
+*           (0.195 / 0.156 / 0.259 uA/ps at ncp = 2), wn^2 = kpd Kvco / (f0 C1),
+*           zeta = R C1 wn / 2: fn 31.9 / 21.5 / 43.0 MHz, damping 1.15 / 1.03 / 1.12
+*           (blocks bench). Kvco kpd / cscale spreads 4.0 x from ss to ff, so fn spreads
+*           2.0 x whatever R, C1 or ncp, against the Architecture's 30 to 50 MHz (1.67 x).
+*           C1 no smaller, for the lane's start: before the first data edge the idle
+*           detector nets ~Icp into vctrl, and that charge's offset on C1 must stay under
+*           the phase-only pull-in at ff with the 13.5 pF loop's margin (phase model;
+*           6.2 pF, fn 54.6 MHz there, ran away: design failures). R keeps damping >= 1 at
+*           ss, no more: the overdamped loop's slow pole (69 / 75 / 48 bits) is the tail
+*           left in the counted bits (1.3 kohm settled the lanes later; design failures).
+*           Crossings: ~0.63 at ss transistors with fast passives, ~0.83 at ff, 105 C,
+*           0.665 V.
+*           C2 = C1 / 15.4: ripple pole R C1 C2 / (C1 + C2) = 0.70 ns (227 MHz), ~3 x the
+*           gain crossover (phase margin 62 degrees at every corner). One transition's ERR
+*           (2 Icp, UI/2) and REF (Icp, UI) move C2 by 2 Icp UI/2 / C2 = 4.6 mV, a phase
+*           wobble of ~0.9 / 0.4 / 1.6 ps peak after each transition at tt / ss / ff.
+*           C1 takes 74 % of the 13.5 pF area it replaces.
+*   cp_n  = 2: Icp = 24 uA from bias_gen; the pump's balance (-0.2 %) and window are
+*           sized here (chargepump). More units would change neither the wobble nor the
+*           start's offset: for the same fn and damping C1 and C2 grow with Icp.
 *   lt_lsb = 1.7: the latch trims' code-1 current in uA at tt (trim_dac's lsb). The
 *           latch needs 1.23 / 0.78 / 1.71 uA per mV at tt / ss / ff (latch_trim deck),
 *           so a step averages 1.50 / 1.78 / 1.47 mV at the latch input and 31 codes
@@ -35,7 +42,7 @@
 + ctrim_s ctrim0 ctrim1 ctrim2 ctrim3 ctrim4 etrim_s etrim0 etrim1 etrim2 etrim3 etrim4
 + otrim_s otrim0 otrim1 otrim2 otrim3 otrim4 cal_en cps_en lf_hold
 + d0 d1 d2 d3 d4 d5 d6 d7 clk_word cksel vctrl vcm_ok
-+ params: lf_r=700 lf_c1=13.5p lf_c2=1p cp_n=2 lt_lsb=1.7
++ params: lf_r=1150 lf_c1=10p lf_c2=0.65p cp_n=2 lt_lsb=1.7
 Xbias nb_cml nb_vco nb_cp vdd vss bias_gen
 Xterm padp padn inp inn vcm cal_en vdd vss rx_term
 * vcm in range for rx_logic's vcm_ok (second review, case S1): calibration and retries
