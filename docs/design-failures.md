@@ -693,3 +693,45 @@ blocks bench and the model's own runs); each names its run folder's tag.
 - **Open: CTLE linearity, measured again.** The 1 dB point is 0.19-0.20 V differential at
   DC at tt, ss and ff (0.18 V at X3; deck design/ctle_compress), not the 0.15 V written
   above, and still under the planned ±0.25 V.
+- **Loop bandwidth, attempt 1: the ff lane never locked at 40 MHz.**
+  What failed: R 1.7 kohm, C1 6.2 pF, C2 0.4 pF (fn 40.5 / 27.3 / 54.6 MHz, damping 1.34 /
+  1.20 / 1.31 at tt / ss / ff; blocks runs of 7a1e50a, capture and lock time unchanged)
+  kept every row at tt and ss, but the ff lane never settled: "the loop never settled", the
+  256-bit mean phase moving 1.03-1.48 ns over every 128 bits (designer's run of 7a1e50a,
+  /work/runs/loopbw/lane_ff, 960 bits, 167090 solver iterations). The recovered clock ran
+  7.5 % fast when the first data edge arrived, came down to 5.4 % and then slipped away to
+  10 % fast, vctrl climbing 0.365 -> 0.44 V (docs/plots/loop_start_ff.png).
+  Cause: the lane starts with its sources idle (2 ns at 0 V differential plus the
+  channel's 2.2 ns). With no input the detector nets about +Icp into vctrl from ~1 ns on,
+  and the charge stays on C1: vctrl rose 53 mV by 4 ns at ff with 6.2 pF against 23 mV
+  with 13.5 pF, and start_ferr_pct at tt read 7.0 against 3.2 %. For a given fn, C1 =
+  kpd Kvco / (f0 wn^2), and the idle charge grows with Icp as kpd does, so the start's
+  frequency offset on C1 grows as fn^2 whatever the pump size, while the phase-only
+  pull-in (selection is off in the lane) grows only about as fn. In the phase model, from
+  an offset of C1 on the fast side, this loop gives up at +5.0 % at ff (the 13.5 pF loop at
+  +3.0 %); with the idle's charge on C1 it never locked at ff (0 of 8 seeds). Past the
+  pull-in, the linear detector's mean current while slipping is positive (its table's mean
+  over a period), so a fast ring is pushed faster.
+  Fix: C1 10 pF (attempt 2 on): the model's pull-in at ff (4.25 %) stays above the idle's
+  offset (~3.7 %) by the margin the 13.5 pF loop had. fn then tops out at 31.9 / 21.5 /
+  43.0 MHz. A higher fn needs the idle pump current gone (the detector with no input) or a
+  start that holds vctrl until data arrives; neither is a loop value.
+
+- **Loop bandwidth, attempt 2: the overdamped loop settled the lanes later.**
+  What failed: R 1.3 kohm, C1 10 pF, C2 0.65 pF (damping 1.30 / 1.16 / 1.27) kept every
+  row, but the lanes settled at edges 328 / 217 / 293 against 264 / 262 / 228 (CI run of
+  e00e9cd), leaving 544 counted bits at tt against the row's 508, and ss's drift read 1.01
+  ps against 0.04 (designer's runs of ba21d59, /work/runs/loopbw/lane2_{tt,ss,ff}).
+  Cause: two. At tt and ff the start's offset on the smaller C1 (start_ferr_pct 5.3 / 8.3
+  against 3.2 / 5.4 %) takes longer to pull in. And an overdamped loop's slow pole,
+  wn (zeta - sqrt(zeta^2 - 1)), is 85 / 104 / 61 bits at damping 1.3, slower than the
+  13.5 pF loop's ringing (57 / 95 / 43 bits): its tail moves the 256-bit mean by less than
+  the settle rule's 1 ps over 128 bits before it is over, so at ss the rule passed at
+  edge 217 and the tail's last ~1 ps landed in the counted bits.
+  Fix: R 1.15 kohm (attempt 3), damping 1.15 / 1.03 / 1.12, no more than >= 1 at ss needs:
+  slow pole 69 / 75 / 48 bits. The lanes settled at 200 / 241 / 284 with 672 / 640 / 592
+  bits counted and drift 0.30 / 0.85 / 0.23 ps (designer's runs of deeca96). ff still
+  settles 56 edges later than the 13.5 pF loop, from the start's offset on C1 (7.8 against
+  5.4 %), and ss's drift stays at 0.85 against 0.04 ps: the same slow tail, and where the
+  settle rule lands on the stimulus's own +-0.5 ps wander of the 256-bit mean (the same
+  wander in every run, from edge ~350 on).
