@@ -245,6 +245,109 @@ the tree of d1e36b2), beside the same lane at wire = 1 in the same session:
 | settled at bit / drift (ps) | 148 / 0.89 | 153 / 1.09 |
 | start vctrl (V) | 0.3498 | 0.3534 |
 
+## The loop's bandwidth and damping
+The loop values are rx_lane's defaults: R 1.15 kohm, C1 10 pF, C2 0.65 pF and two pump
+units (before: 700 ohm, 13.5 pF, 1 pF).
+The type-2 loop from the blocks bench's measured gains (detector gain with PRBS7, Kvco at
+vhold on band 10000, Icp from bias_gen): wn^2 = kpd (Kvco / f0) / C1, zeta = R C1 wn / 2.
+Designer's `signoff sim` blocks runs of commit deeca96, 2026-12-22
+(runs blocks3_tt, blocks3_ss, blocks3_ff):
+
+| | tt | ss | ff |
+|---|---|---|---|
+| Kvco (GHz/V) / kpd (uA/ps) / Icp (uA) | 8.23 / 0.195 / 23.9 | 5.38 / 0.156 / 18.2 | 9.60 / 0.259 / 31.6 |
+| loop_fn_mhz | 31.9 | 21.5 | 43.0 |
+| loop_damping | 1.15 | 1.03 | 1.12 |
+| capture_range_pct | 9.3 | 7.5 | 10.2 |
+| lock_time_us | 7.79 | 7.80 | 7.86 |
+| blocks cpu_s | 188.9 | 183.4 | 190.4 |
+| (R 700 ohm, C1 13.5 pF, as before: fn / damping) | 27.4 / 0.81 | 18.5 / 0.73 | 37.0 / 0.79 |
+
+Capture range and lock time read the same in all three attempts' blocks runs (capture is
+the band's fine-tune reach over the pump's window, datasheet). From the same measured gains
+(designer's calculation): gain crossover 67 / 42 / 89 MHz, phase margin 62 degrees at each
+corner with C2, closed-loop peaking 1.4 / 1.6 / 1.4 dB (was 2.2 / 2.5 / 2.3 dB), -3 dB
+jitter transfer 105 / 64 / 139 MHz (was 66 / 41 / 88). The overdamped loop's slow pole is
+69 / 75 / 48 bits (the 13.5 pF loop's ringing decayed in 57 / 95 / 43 bits).
+
+Budget row "loop" (Architecture: 30 to 50 MHz, damping >= 1): damping met at every corner;
+bandwidth met at tt (31.9) and ff (43.0), not at ss (21.5). Two limits:
+- Kvco x kpd / cscale grows 4.0 x from ss to ff, so fn spreads 2.0 x over the corners
+  whatever R, C1 or the number of pump units; 30 to 50 MHz is 1.67 x. No loop value fits
+  all three corners.
+- The lane's start: before the first data edge the detector, with no input, nets about
+  +Icp into vctrl, and the charge's offset on C1 must stay under the phase-only pull-in
+  (selection is off in the lane) at ff. C1 = 6.2 pF (fn 40.5 / 27.3 / 54.6 MHz) ran away
+  at ff (design failures); 10 pF keeps the 13.5 pF loop's margin in the model (only 6.2
+  and 10 pF were run as lanes). This sets the ceiling on fn, not the 50 MHz.
+Crossed corners (gains of the crossed-corner blocks runs of d1e36b2, scaled to the new
+values; not rerun): ss transistors with fast passives 24.3 MHz / 0.63 (was 20.9 / 0.45),
+ff at 105 C and 0.665 V 32.0 / 0.83 (was 27.5 / 0.59), ss at 0 C 25.2 / 1.20 (was 21.7 /
+0.85), ff with slow passives 37.0 / 1.77 (phase margin 53 degrees, was 59).
+
+Ripple: each transition's ERR (2 Icp for ~UI/2) and REF (Icp for ~UI) move C2 by
+2 Icp (UI/2) / C2 = 4.6 mV at tt (3.0 mV with 1 pF) before R shares it with C1; the
+ring's phase follows by Kvco/f0 times that triangle's area, ~0.9 / 0.4 / 1.6 ps peak at
+tt / ss / ff after each transition (was 0.6 / 0.25 / 1.0 ps), gone within the ripple
+pole's 0.70 ns. The phase model steps each decision's net charge and does not show it;
+the lane's eye width at 0 V moved 0.831 -> 0.809, 0.813 -> 0.812, 0.803 -> 0.800 UI
+(not shown to be this wobble alone).
+
+Capacitor area: C1 10 pF is 74 % of the 13.5 pF before; C2 0.65 pF. ASAP7 has no MIM
+capacitor, so both would be MOS capacitors in a drawn layout.
+
+The lane prints its own loop_fn_mhz / loop_damping (32.2 / 1.16 at tt, 24.4 / 1.17 at ss,
+37.9 / 0.99 at ff) from its start-point Kvco and a fixed 0.1 uA/ps a pump unit; the blocks
+bench's figures above use the detector's measured gain at each corner (ff's is 0.259, not
+0.2 uA/ps), so the lane's printed ff damping under 1 is the print's assumption.
+
+cps bench: cp_n and Icp did not change, and its pull runs hold vctrl with a source (no
+loop filter), so none of its figures should move; it was not run.
+
+Plot: docs/plots/loop_start_ff.png (vctrl and the recovered clock's rate from power-up,
+the three attempts' ff lanes).
+
+Lanes of the three attempts against the unchanged lane:
+Designer's runs (`SIGNOFF_CORNER=X SIGNOFF_DIR=... python3 -m benches.lane`, 960 bits, the
+project's stimulus), 2026-12-22, three at once on a host shared with other sessions. The
+unchanged lane: CI run of e00e9cd (datasheet).
+
+| figure | tt: e00e9cd / 1 / 2 / 3 | ss: e00e9cd / 1 / 2 / 3 | ff: e00e9cd / 1 / 2 / 3 |
+|---|---|---|---|
+| R / C1 / C2 | 700 / 13.5p / 1p; 1700 / 6.2p / 0.4p; 1300 / 10p / 0.65p; 1150 / 10p / 0.65p | | |
+| eye height (mV) | 214.5 / 214.5 / 214.7 / 214.6 | 180.2 / 179.7 / 179.5 / 179.6 | 184.3 / - / 184.3 / 184.5 |
+| eye width (UI at 0 V) | 0.831 / 0.795 / 0.811 / 0.809 | 0.813 / 0.805 / 0.810 / 0.812 | 0.803 / - / 0.799 / 0.800 |
+| bit errors | 0 / 0 / 0 / 0 | 0 / 0 / 0 / 0 | 0 / never settled / 0 / 0 |
+| bits counted | 616 / 584 / 544 / 672 | 616 / 712 / 664 / 640 | 648 / - / 584 / 592 |
+| settled at edge | 264 / 294 / 328 / 200 | 262 / 167 / 217 / 241 | 228 / - / 293 / 284 |
+| phase drift (ps) | 0.51 / 0.25 / 0.34 / 0.30 | 0.04 / 0.87 / 1.01 / 0.85 | 0.25 / - / 0.19 / 0.23 |
+| word margin (ps) | 482 / 480.7 / 481.8 / 481.6 | 475 / 474.2 / 474.7 / 474.7 | 485 / - / 483.9 / 484.1 |
+| energy (pJ/bit) | 0.711 / 0.711 / 0.711 / 0.711 | (0.516) / 0.516 / 0.516 / 0.516 | (0.989) / - / 0.989 / 0.989 |
+| start_ferr_pct | (3.2) / 7.0 / 5.3 / 5.0 | (1.4) / 1.05 / 1.25 / 1.28 | (5.4) / - / 8.3 / 7.8 |
+| cpu_s | 1703 / 1204.5 / 1153.3 / 1210.5 | 1588 / 1113.7 / 1096.7 / 1163.7 | 1698 / (1217 s elapsed, failed) / 1191.4 / 1253.9 |
+
+Runs: attempt 1 lane_tt, lane_ss, lane_ff (commit 7a1e50a), attempt 2
+lane2_{tt,ss,ff} (commit ba21d59), attempt 3 lane3_{tt,ss,ff} (commit deeca96).
+start_ferr_pct of the unchanged lane in brackets is from another session's designer's runs
+of the unchanged lane on this host (not the CI run, which the datasheet does not list it
+for).
+
+The lane on two of the other stimuli (design review L7, T7), kept values:
+Designer's runs of deeca96 (tree of 78b8d3c's netlist), 2026-12-22, both aggressors on
+(SIGNOFF_NEAR_AGGRESSOR=1 and the stimulus knobs of benches/sources.py), against the same
+stimuli on 392f7c6 with the 13.5 pF loop (datasheet, "The lane on other stimuli"):
+
+| run | corner | near seed | aggressor seed, offset | far end | eye (mV / UI at 0 V) | errors | counted | settled at edge | drift (ps) | CPU-s |
+|---|---|---|---|---|---|---|---|---|---|---|
+| m1, 13.5 pF loop | tt | 5 | 6, 0.21 UI | +250 ppm | 223.4 / 0.756 | 0 | 616 | 259 | 1.12 | 1984 |
+| m1, kept loop | tt | 5 | 6, 0.21 UI | +250 ppm | 223.4 / 0.743 | 0 | 680 | 200 | 0.76 | 1234.5 |
+| m5, 13.5 pF loop | ss | 13 | 14, 0.82 UI | +300 ppm | 176.5 / 0.765 | 0 | 576 | 307 | 2.34 | 1870 |
+| m5, kept loop | ss | 13 | 14, 0.82 UI | +300 ppm | 171.2 / 0.761 | 0 | 616 | 265 | 1.65 | 1233.3 |
+
+Runs lane3_m1_tt and lane3_m5_ss. m5, over lane_settled's 2 ps
+with the 13.5 pF loop, now reads 1.65 ps; both settle earlier and count more bits. m5's
+eye height is 5.3 mV lower (-3 %). Only two of the five stimuli were rerun.
+
 ## Eye model against the transistor lane (row model_eye)
 The lane bench holds the Python model to the transistors in one run. After its own
 figures, the lane runs a small AC deck of its own at its corner (deck lane/ctle_ac: 50 ohm

@@ -698,7 +698,7 @@ blocks bench and the model's own runs); each names its run folder's tag.
   1.20 / 1.31 at tt / ss / ff; blocks runs of 7a1e50a, capture and lock time unchanged)
   kept every row at tt and ss, but the ff lane never settled: "the loop never settled", the
   256-bit mean phase moving 1.03-1.48 ns over every 128 bits (designer's run of 7a1e50a,
-  /work/runs/loopbw/lane_ff, 960 bits, 167090 solver iterations). The recovered clock ran
+  run lane_ff, 960 bits, 167090 solver iterations). The recovered clock ran
   7.5 % fast when the first data edge arrived, came down to 5.4 % and then slipped away to
   10 % fast, vctrl climbing 0.365 -> 0.44 V (docs/plots/loop_start_ff.png).
   Cause: the lane starts with its sources idle (2 ns at 0 V differential plus the
@@ -721,7 +721,7 @@ blocks bench and the model's own runs); each names its run folder's tag.
   What failed: R 1.3 kohm, C1 10 pF, C2 0.65 pF (damping 1.30 / 1.16 / 1.27) kept every
   row, but the lanes settled at edges 328 / 217 / 293 against 264 / 262 / 228 (CI run of
   e00e9cd), leaving 544 counted bits at tt against the row's 508, and ss's drift read 1.01
-  ps against 0.04 (designer's runs of ba21d59, /work/runs/loopbw/lane2_{tt,ss,ff}).
+  ps against 0.04 (designer's runs lane2_tt, lane2_ss, lane2_ff of ba21d59).
   Cause: two. At tt and ff the start's offset on the smaller C1 (start_ferr_pct 5.3 / 8.3
   against 3.2 / 5.4 %) takes longer to pull in. And an overdamped loop's slow pole,
   wn (zeta - sqrt(zeta^2 - 1)), is 85 / 104 / 61 bits at damping 1.3, slower than the
