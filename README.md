@@ -8,8 +8,8 @@ trains the lane (offset calibration, band search against the 100 MHz reference,
 acquisition by clock phase selection, lock detect, tracking) and a Python model of the
 loop that the logic is tested against.
 
-Planned but not built yet (see `signoff/pending`): the model's peak-distortion eye and
-jitter tolerance, the IBIS-AMI model and the logic's OpenROAD flow.
+Planned but not built yet (see `signoff/pending`): the IBIS-AMI model and the logic's
+OpenROAD flow.
 
 ## Block diagram
 

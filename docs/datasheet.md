@@ -626,7 +626,7 @@ The whole lane at ss and ff with 1 ps steps (commit 95fe6e6, same runs) gave 0 e
   its transient replay (design review T8, design failures).
 - The latch trim's step at ss averages 1.78 mV (target <= 1.5) and its DAC's full-scale
   sigma is 5.7 / 6.0 % at tt / ff (target 5 %); the CTLE trim's step at ff is 3.15 mV
-  (target 3). The loop's natural frequency is 13-26 MHz against the Architecture's 30-50.
+  (target 3). The loop's natural frequency is 31.9 / 21.5 / 43.0 MHz at tt / ss / ff with damping 1.15 / 1.03 / 1.12 (section "The loop's bandwidth and damping"): the Architecture's 30-50 MHz is missed at ss, and no loop value alone can meet it at every corner.
 - The model's latches decide at random within 0.275 UI of a transition, and in TRACK at
   tt its loop wanders enough to give a bit error rate of ~1.5e-3 in the logic's tests
   (the transistor lane has no errors): the model's phase noise is not yet checked against
@@ -637,6 +637,12 @@ The whole lane at ss and ff with 1 ps steps (commit 95fe6e6, same runs) gave 0 e
   No row covers it; the top bands at ss/105 C are a margin to mend.
 - Crossed corners (section "Crossed corners"): at X4 the ring stalls at its top bands
   (no start at 11111 with vctrl at vhold or vdd) and vcm_startup misses by 0.5 mV; at X3
-  vco_step reads 4.34 %, and the blocks and vco benches stop on their own frequency plans.
-  The CTLE, the selector with its detector, and the whole lane were not run at the
-  crossed corners.
+  vco_step reads 4.35 %. A mend of vco_cell for both was measured on a copy and not
+  applied. The CTLE leaves its gain, peaking or trim budget at every crossing. The
+  selector with its detector, the mismatch bench and the whole lane were not run at the
+  crossings.
+- The CTLE compresses by 1 dB at 0.19-0.20 V differential (DC), below the planned
+  ±0.25 V, and its DC gain at ss is -3.36 dB against the budget's -3 to 0 dB.
+- The eye model leaves out the CTLE's compression and reads 1.5-3.8 % high. Jitter
+  tolerance uses the eye measured at the latch inputs; at the Specification's narrowest
+  eye of 0.45 UI it would be 0.14-0.17 UIpp, because the loop samples 8.5-11 ps early.
