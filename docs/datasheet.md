@@ -53,23 +53,24 @@ Interfaces and levels: `docs/blocks.md`.
 The README's Results, repeated: the figures below are from the runs named there.
 
 Run: `bash .ci/run` (that is `make test`: the runner checks, the logic's synthesis, then
-`signoff run signoff/rx.toml`) on a clean clone of commit e00e9cd beside a copy of
-`shared/`, empty HOME, CI=true, 2026-12-22 04:58 to 06:17 UTC on 8 cores, with nothing
-else of this project running (the "signoff run" below). It ended SIGNOFF OPEN, exit 0,
-after 79.5 minutes: spec 37 of 48 items passed, every failing item on `signoff/pending`;
-the lock check passed and the five faults were caught. The lane ran 960 bits a corner
-with 4 ps largest steps, the settle rule on the phase's 256-bit mean (design review T7).
+`signoff run signoff/rx.toml`) on a clean clone of commit c3d9b54 beside a copy of
+`shared/`, empty HOME, CI=true, 2026-12-22 14:59:54 to 16:14:26 UTC on 8 cores, with nothing
+else of this project running (the "signoff run" below). It ended SIGNOFF OPEN after 74.5
+minutes: spec 41 of 48 items passed, every failing item on `signoff/pending`; the lock
+check passed and the five faults were caught. The lane ran 960 bits a corner with 4 ps
+largest steps, the settle rule on the phase's 256-bit mean (design review T7), and the
+loop filter of R 1.15 kohm, C1 10 pF and C2 0.65 pF.
 
 | row (Specification; project's rows marked) | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| eye_height (latch inputs, FEXT aggressor on) | >= 40 mV | 214.5 | 180.2 | 184.3 | met |
-| eye_width (at 0 V) | >= 0.45 UI | 0.831 | 0.813 | 0.803 | met |
+| eye_height (latch inputs, FEXT aggressor on) | >= 40 mV | 214.6 | 179.6 | 184.5 | met |
+| eye_width (at 0 V) | >= 0.45 UI | 0.809 | 0.812 | 0.800 | met |
 | energy | <= 2.0 pJ/bit (tt) | 0.711 | (0.516) | (0.989) | met |
 | prbs_typical, bit_errors | 0 | 0 | 0 | 0 | met |
-| bits_checked | >= 508 | 616 | 616 | 648 | met (near-end lanes 592 / 600 / 680) |
-| lane_settled | <= 2 ps | 0.51 | 0.04 | 0.25 | met (near-end lanes 0.87 / 0.96 / 1.18) |
-| word_timing | >= 250 ps | 482 | 475 | 485 | met |
-| eye_height_near (stretch, near-end PRBS31 added) | >= 30 mV | 210.8 | 175.9 | 179.4 | met |
+| bits_checked | >= 508 | 672 | 640 | 592 | met (near-end lanes 608 / 656 / 616) |
+| lane_settled | <= 2 ps | 0.30 | 0.85 | 0.23 | met (near-end lanes 0.70 / 1.52 / 0.23) |
+| word_timing | >= 250 ps | 482 | 475 | 484 | met |
+| eye_height_near (stretch, near-end PRBS31 added) | >= 30 mV | 210.5 | 174.1 | 180.9 | met |
 | capture_range (model on the measured detector and selector) | >= 4 % | 9.3 | 7.5 | 10.2 | met |
 | lock_time (stretch, model) | <= 20 us | 7.79 | 7.80 | 7.86 | met |
 | sel_fit (project's, review T1) | <= 12 % | 0 | 0.9 | 0.8 | met |
@@ -99,27 +100,36 @@ with 4 ps largest steps, the settle rule on the phase's 256-bit mean (design rev
 | tx_edge (20-80 %) | 27 to 33 ps | 30.1 | 30.1 | 30.1 | met |
 | vcm_startup (project's, second review case 1) | <= 10 mV | 4.7 | 6.8 | 3.9 | met |
 | vcm_window (project's, second review case 1) | >= 20 mV | 37.4 | 33.6 | 40.7 | met |
-| jtol_hf, rj_stated, ber_bits, model_eye, ami_eye, flow_* | | | | | pending: model and AMI parts and the flow not built yet |
+| jtol_hf (model, SJ at ten times the loop bandwidth, 1e-12) | >= 0.25 UIpp | 0.410 | 0.394 | 0.394 | met |
+| rj_stated (source, ring, input noise, rss) | >= 0.5 ps | 0.861 | 1.166 | 0.840 | met |
+| ber_bits | >= 1e6 | 1e6 | 1e6 | 1e6 | met |
+| model_eye (model against the lane, same bits) | <= 20 % | 2.85 | 1.61 | 3.61 | met (near-end lanes 3.25 / 1.56 / 2.67) |
+| ami_eye, flow_setup, flow_hold, flow_drc, flow_period | | | | | pending: the AMI model and the flow are not built yet |
 
-Figures the benches also print (signoff run): lane cpu_s 1703 / 1588 / 1698 (plain) and
-1903 / 1842 / 1925 (near-end aggressor), tt / ss / ff, for 150-181 thousand solver
-iterations, settled at edges 264 / 262 / 228 and 282 / 276 / 200; blocks: detector lock
-+1.06 / +0.01 / +1.67 ps with wraps -71.5 / +54.4 ps at tt; cps: fd_gain at +4 % 0.217 /
-0.259 / 0.197 and at -4 % 0.209 / 0.210 / 0.226, cps_model 0.050 / 0.037 / 0.025, bleed
-0.106 / 0.108 / 0.104 Icp, cpu_s 2111 / 2030 / 2085; mismatch cpu_s 1629 / 1585 / 1633
-(offset_residual 3.5 / 8.5 / 3.5 mV, max_trim_code 28 / 24 / 28, lock_offset 3.93 / 6.17 /
-2.93 ps); vco cpu_s 208-275 a run (nine runs), latch 18-28 (six), blocks 218-237, logic 328
-(16 tests). The signoff run took 418 CPU-min over its 31 bench runs and 79.5 minutes, over
-the 240 CPU-min and 45 minutes of the budget (pending: run_budget). The benches' cpu_s
-rose 10-20 % against the CI run of cc62a0a (312 CPU-min, 65 minutes). For the lane this is
-the host, not the work: at tt it took 10.7 ms a solver iteration here against 8.8 ms in the
-designer's `signoff sim` run of e278af8. The lanes also ran 960 bits for 896 (+7 %
-iterations).
+Figures the benches also print (signoff run): lane cpu_s 1444 / 1357 / 1471 (plain) and
+1586 / 1499 / 1628 (near-end aggressor), tt / ss / ff, for 150-181 thousand solver
+iterations, settled at edges 200 / 241 / 284 and 268 / 223 / 261; blocks: detector lock
++1.06 / +0.01 / +1.67 ps with wraps -71.5 / +54.4 ps at tt, loop fn 31.9 / 21.5 / 43.0 MHz
+with damping 1.15 / 1.03 / 1.12, jitter-transfer bandwidth 105 / 64 / 139 MHz; cps: fd_gain
+at +4 % 0.217 / 0.259 / 0.197 and at -4 % 0.209 / 0.210 / 0.226, cps_model 0.050 / 0.037 /
+0.025, cpu_s 1833 / 1747 / 1886; mismatch cpu_s 1461 / 1416 / 1476 (offset_residual 3.5 /
+8.5 / 3.5 mV, max_trim_code 28 / 24 / 28, lock_offset 3.93 / 6.17 / 2.93 ps); vco cpu_s
+206-238 a run (nine runs), latch 14-17 (six), blocks 292-301 (jitter tolerance adds about
+40), logic 376 (16 tests). The signoff run took 370 CPU-min over its 31 bench runs and
+74.5 minutes: inside the 75 minutes that the corners' issue allows, over its 240 CPU-min
+and over the Architecture's 45 minutes (pending: run_budget). The run before, of e00e9cd,
+took 418 CPU-min and 79.5 minutes for the same benches less the eye model and jitter
+tolerance.
 
 Plots: `docs/plots/eye_tt.png`, `eye_ss.png`, `eye_ff.png` (folded eye at the latch inputs,
 on the crossings of the latches' clock pins) and `docs/plots/lane_training_tt.png` (vctrl
-and clock phase from power-up) from the lane runs of the signoff run of e00e9cd;
-`docs/plots/training_tt.png` (the model's training from reset, designer's run of
+and clock phase from power-up) from the lane runs of the signoff run of e00e9cd, on the loop
+before its new values; `docs/plots/model_eye_tt.png` and `model_eye_ss.png` (the CTLE's fit,
+the lane's and the model's eyes on the same bits, designer's lane runs of 3a1b1c8);
+`docs/plots/jtol_tt.png` (BER against SJ amplitude, `signoff sim` blocks run of 9b01d8b);
+`docs/plots/ring_vctrl.png` (the ring's tuning against the pump's window, designer's runs
+of 704baf4); `docs/plots/loop_start_ff.png` (the three loop attempts' ff lanes from
+power-up); `docs/plots/training_tt.png` (the model's training from reset, designer's run of
 2026-12-20); `docs/plots/channel.png` (the model's loss and crosstalk). The datasheet is
 `docs/datasheet.md`; the design review's findings and their tests are in
 `docs/review.md`.
@@ -458,6 +468,11 @@ crossing collects. With that larger term, tt would still give 0.347 UIpp at 2.09
 rms at the latch inputs over the eye's slope of 3.99 / 3.15 / 3.76 mV/ps. Only the
 source's RJ is in the stepped loop; the ring and noise terms enter the extrapolation.
 
+With the loop's new values (R 1.15 kohm, C1 10 pF, C2 0.65 pF) the CI run of c3d9b54 gives
+jtol_hf 0.410 / 0.394 / 0.394 UIpp, rj_rms_ps 0.861 / 1.166 / 0.840, 1e6 bits counted a
+point, a jitter-transfer bandwidth of 105 / 64 / 139 MHz (SJ at ten times that), and
+0.162 / 0.165 / 0.141 UIpp at the narrowest eye. The table above is the loop before.
+
 At the Specification's narrowest eye the tolerance misses (last row): the loop locks with
 the latches sampling 8.5-11 ps before the eye's centre. Plot: `docs/plots/jtol_tt.png`
 (BER against SJ amplitude at tt, from run blocks3_tt). Jitter tolerance adds about 40
@@ -618,11 +633,10 @@ The whole lane at ss and ff with 1 ps steps (commit 95fe6e6, same runs) gave 0 e
 - The lane's eye is taken at the crossing of the latches' clock pins, while the latches
   decide about 11 ps before it (designer's static runs): the eye at the decision instant
   is not yet reported.
-- The lane costs 26-32 CPU-min a run at 960 bits against the 20 of design review L6, the
-  mismatch bench 26-27 CPU-min a corner against the Architecture's 8, the cps bench 34-35
-  against 4; one signoff run took 418 CPU-min and 79.5 minutes against 240 and 45 (CI run
-  of e00e9cd, where every bench took 10-20 % more CPU than in the CI run of cc62a0a: 312
-  CPU-min, 65 minutes). The mismatch bench's calibration replayed on operating points did not hold to
+- The lane costs 23-27 CPU-min a run at 960 bits against the 20 of design review L6, the
+  mismatch bench 24-25 CPU-min a corner against the Architecture's 8, the cps bench 29-31
+  against 4; one signoff run took 370 CPU-min and 74.5 minutes against 240 and 45 (CI run
+  of c3d9b54; 418 CPU-min and 79.5 minutes in the CI run of e00e9cd). The mismatch bench's calibration replayed on operating points did not hold to
   its transient replay (design review T8, design failures).
 - The latch trim's step at ss averages 1.78 mV (target <= 1.5) and its DAC's full-scale
   sigma is 5.7 / 6.0 % at tt / ff (target 5 %); the CTLE trim's step at ff is 3.15 mV

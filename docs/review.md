@@ -14,11 +14,11 @@ Figures name their run; "signoff run" is the run named in the README's Results.
 | R1 | lock/monitor windows of 1000 ppm on a 320 count fire at +300 ppm | cocotb `r1_s2_track_ppm` (0 and +-300 ppm, random ref phase, 200 us in TRACK: no loss) and `r1_rate_step` (a 0.5 % step flagged within two monitor windows), logic bench | built: lock 640 +- 2 over 128 ref periods, monitor 5120 +- 6 over 1024, loss after two misses, retry count cleared by a good window (rx_sequencer, rx_freq_count) |
 | R2 | with selection on, clk_word counts 320 though the ring is 3 % off | cocotb `r2_lock_needs_ring` (ring 3 % and 4 % off at the smallest Icp, the ss loop: cps_en falls only with the ring within 0.1 %); fault `lock_without_cksel` must fail it | built: lock also needs no cksel change in either window; cksel synchronised on clk_word and each change stretched before it crosses to ref_clk |
 | R3 | a late swap leaves runts on ckrec | row cps_pulse (cps bench, mux + cml2cmos + dividers) | built: clk_mux retimes its select; row cps_pulse met: 59.9 / 61.1 / 60.2 ps (tt / ss / ff, signoff run) |
-| R4 | the lane could not settle | row lane_settled; the lane prints settle_bit and start_ferr_pct | built: sources idle 2 ns at 0 V differential, ring nodes start at full swing, loop filter at the model's vctrl, counting starts once the phase drifts < 1 ps over 128 bits. Row lane_settled met: 1.85 / 1.94 / 0.27 ps (signoff run); settled at bit 171 / 132 / 302 |
+| R4 | the lane could not settle | row lane_settled; the lane prints settle_bit and start_ferr_pct | built: sources idle 2 ns at 0 V differential, ring nodes start at full swing, loop filter at the model's vctrl, counting starts once the phase drifts < 1 ps over 128 bits. Row lane_settled met: 1.85 / 1.94 / 0.27 ps (signoff run); settled at bit 171 / 132 / 302. The loop's values were changed for the plan's damping >= 1 (R 1.15 kohm, C1 10 pF, C2 0.65 pF): damping 1.15 / 1.03 / 1.12 and natural frequency 31.9 / 21.5 / 43.0 MHz at tt / ss / ff (blocks bench, CI run of c3d9b54); the plan's 30-50 MHz is missed at ss and stays on pending (loop_bandwidth, three attempts). In that run lane_settled reads 0.30 / 0.85 / 0.23 ps, settled at edges 200 / 241 / 284 |
 | R5 | offset_sigma with fixed seeds fails half the time | row offset_sigma, from the netlists as written | built: the mismatch bench scales the pooled set to 30.3 mV before writing; offset_sigma 30.30 at tt, ss and ff (signoff run) |
 | R6 | d<7:0> launched by the edge that toggles clk_word | row word_timing (lane) | built: odd retimed onto even's phase, d launched on the 1 GHz edge opposite clk_word's. Row word_timing met: 483 / 476 / 486 ps (signoff run) |
 | R7 | a 16-bit vote on the CTLE trim ties; latch trims too small | row offset_residual over 64 seeds; the mismatch bench prints the largest trim code | built: CTLE trim on the even bits, then L2's trim on the odd bits, then L1's on the even bits, each decision a vote over 64 words (model/calibration.py, rx_sequencer, cocotb `calibration_codes`). Row offset_residual met: 3.5 / 8.5 / 3.5 mV, largest code 28 / 24 / 28 of 31 (signoff run) |
-| R8 | compute budget did not fit 2 cores | every bench prints cpu_s; `make test` prints the run's total | partly: every bench prints cpu_s and `make test` prints the total: 364 CPU-min and 54 minutes in the signoff run of 39e3dbb (539 and 83 in e0ad408's on a busier host), over the 240 CPU-min budget, inside the 75 minutes (pending: lane_cost, cps_cost, mismatch_cost, run_budget) |
+| R8 | compute budget did not fit 2 cores | every bench prints cpu_s; `make test` prints the run's total | partly: every bench prints cpu_s and `make test` prints the total: 364 CPU-min and 54 minutes in the signoff run of 39e3dbb (539 and 83 in e0ad408's on a busier host), over the 240 CPU-min budget, inside the 75 minutes (pending: lane_cost, cps_cost, mismatch_cost, run_budget). Jitter tolerance now runs in the blocks bench only (model/jtol.py, about 40 CPU-s a corner); blocks took 300 / 293 / 292 CPU-s in the CI run of c3d9b54 |
 | R9 | ring spread: linear band cells, resistor spread | rows vco_step, vco_overlap, vco_top (vco bench, nine runs: every corner at 0 and 105 C, and wire = 2) | built: bias_gen (I*R holds) and 32 ratio-weighted bands. vco bench built: band_step_pct 2.67-3.55 % (<= 4), overlap_pct 14.3-16.3 % (>= 1), fmax 6.18-6.47 GHz (<= 8); the ff/0 C top over the ss/105 C/wire 2 top 6.427 / 6.181 = 1.04 (<= 1.45) (`signoff sim` runs of the bench of 39e3dbb, 2026-12-21; the README names the signoff run's) |
 | R10 | the sequencer runs on the ring it tunes; power-up state | row vco_start; cocotb `r10_clock_stop` | logic built: reset band 10000 and lf_hold = 1 until ACQUIRE; rx_clk_alive holds the sequencer in RESET and raises clk_dead while clk_word is dead, then a normal start (`r10_clock_stop` passes). Row vco_start met: worst 0.92 / 2.41 / 0.61 ns at tt / ss / ff over 0 and 105 C (band 11111 at ss/105 C the slowest; `signoff sim` runs of 39e3dbb's bench) |
 | R11 | bisection leaves a whole band step; retries repeat the band; cps_en stays on in FAIL | cocotb `r11_every_band` (rates across all 32 bands, 4 % steps, +-300 ppm) | built: both final neighbours counted and the nearer kept; a retry tries the neighbouring band; cps_en falls on every exit from ACQUIRE. The R11 part "vctrl inside the pump's window after the 0 to 105 C drift": from the vco bench's tables (same runs), the band nearest 4 GHz at mid vctrl at 0 C still holds 4 GHz inside the pump's window at 105 C, and the other way round, at every corner, with at least 6.7 % to either end |
@@ -36,6 +36,6 @@ Figures name their run; "signoff run" is the run named in the README's Results.
 | T3 | the ckrec comparator was one-sided: b followed ckrec 21.4 ps after a rising crossing and 30.0 ps after a falling one | the cps bench prints the swap boundaries for both polarities (bnd_*); T4's row | built: a second comparator (kn = ckrec < 0), so each crossing is timed by a rising comparator output. Lower boundaries (I selected, high and low centres) +31.0 / +35.9 ps at tt, +40.1 / +35.3 at ss, +31.7 / +36.5 at ff; upper boundaries 59.9-67.4 ps (`signoff sim` cps runs of c5896b0) |
 | T4 | the select register loaded 60-75 ps after the data edge while the rule settled at 50-60 ps; a stale input loaded wrong swaps | project row cps_swaps (cksel changes in the pull runs whose data edge lay outside the release zone +25.25..+68.5 ps, = 0) | built: the select register is clocked through eighteen inverters (it loads at 121-135 / 158-179 ps, its input settles by 101 / 130 ps at tt / ss) and fed by static gates. cps_swaps 0 of 127 / 125 / 127 (`signoff sim` cps runs of c5896b0) |
 | T5 | the logic's tests were weaker than their names: with every R11 fix undone all 11 passed; no test reached FAIL code 2, asserted TRACK's errors, kept a one-miss window from flagging, cleared the retry count with a good window, or dropped vcm_ok in calibration | logic bench (logic_tests >= 16): r11_next_band, r11_retry_to_fail, r1_s2_track_ppm (counters cleared at TRACK's entry, zero errors over 200 us at 0 and +-300 ppm), r1_one_miss, r1_retry_cleared, s1_vcm_in_cal; the fault `retry_same_band` (a retry repeats its band) caught by r11_retry_to_fail in the signoff run | built: 16 tests, 0 failures, 302.9 CPU-s (designer's run of c63ca66); each new test failed on a copy with its feature broken, and with every R11 fix undone three of them fail (datasheet). The sequencer had no answer to vcm_ok falling in calibration: it now returns to RESET with trims 0 (s1_vcm_in_cal) |
-| T6 | the cocotb tests' parameter table was hand-edited and stale | `python3 -m model.params_gen RUNDIRS --check` regenerates it and compares | built: model/params.py is generated from the blocks bench's own loop_params.txt of the `signoff sim` blocks runs of 394e926 at tt, ss and ff, its header naming the command and runs; the cocotb suite runs on it |
+| T6 | the cocotb tests' parameter table was hand-edited and stale | `python3 -m model.params_gen RUNDIRS --check` regenerates it and compares | built: model/params.py is generated from the blocks bench's own loop_params.txt of the `signoff sim` blocks runs of 394e926 at tt, ss and ff, its header naming the command and runs; the cocotb suite runs on it. Regenerated after the loop's new values from the `signoff sim` blocks runs of deeca96 (only R, C1 and C2 moved; the generator's check passes, and the logic bench ran 16 tests with 0 failures on it) |
 | T7 | the lane's bit budget was tuned to its own stimulus: on other aggressor patterns with the near-end aggressor on it settled late or never | rows bits_checked and eye_height_near at every corner in CI (near-end aggressor on); outside CI, five stimuli with both aggressors on, three at tt and two at ss (datasheet) | built: the settle rule takes the phase's mean over 256 bits centred on each edge (drift < 1 ps over 128 bits at 64 edges in a row), and the lane runs 960 bits. On five stimuli (other near and far seeds, aggressor at 0.05-0.82 UI, far end -300 to +400 ppm) the lane settled at edges 259-313 and counted 568-616 bits with no error (designer's runs of 392f7c6). Under the earlier rule on the 128-bit mean, two of the same five counted 424 and 392 bits. One of the five (m5, ss) drifted 2.34 ps between its first and last counted bits, over row lane_settled's 2 ps; that row is measured on the project's stimulus |
-| T8 | one sign-off run cost 298-364 CPU-min against 240 and 54-100 minutes against 45; the mismatch bench 1616-2095 CPU-s a corner against 8 CPU-min | each bench's cpu_s; `make test` prints the run's total; the README gives the run's CPU and minutes | not met, pending (run_budget, mismatch_cost, cps_cost, lane_cost). The calibration replayed on operating points did not hold to the transient replay's trim codes at tt: with the latches held tracking, all three codes matched on 4 of 64 seeds; with a sampling edge after the DC settle, 43 of 64, at 2676 CPU-s (designer's runs of 2026-12-22, design failures). So the transient replay stays: mismatch 1629 / 1585 / 1633 CPU-s. The whole run took 418 CPU-min and 79.5 minutes (CI run of e00e9cd); every bench's cpu_s rose 10-20 % on that host against the run of cc62a0a, and the lanes run 960 bits for T7 |
+| T8 | one sign-off run cost 298-364 CPU-min against 240 and 54-100 minutes against 45; the mismatch bench 1616-2095 CPU-s a corner against 8 CPU-min | each bench's cpu_s; `make test` prints the run's total; the README gives the run's CPU and minutes | not met, pending (run_budget, mismatch_cost, cps_cost, lane_cost). The calibration replayed on operating points did not hold to the transient replay's trim codes at tt: with the latches held tracking, all three codes matched on 4 of 64 seeds; with a sampling edge after the DC settle, 43 of 64, at 2676 CPU-s (designer's runs of 2026-12-22, design failures). So the transient replay stays: mismatch 1629 / 1585 / 1633 CPU-s. The whole run took 418 CPU-min and 79.5 minutes (CI run of e00e9cd); every bench's cpu_s rose 10-20 % on that host against the run of cc62a0a, and the lanes run 960 bits for T7. In the CI run of c3d9b54, with jitter tolerance and the eye model added, the run took 370 CPU-min and 74.5 minutes (lanes 1357-1628, cps 1747-1886, mismatch 1416-1476 CPU-s) |
