@@ -478,6 +478,18 @@ the latches sampling 8.5-11 ps before the eye's centre. Plot: `docs/plots/jtol_t
 (BER against SJ amplitude at tt, from run blocks3_tt). Jitter tolerance adds about 40
 CPU-s to a blocks run (3.7-3.9 CPU-min a corner).
 
+Each new model row was tried once on a copy of the tree with its feature broken (patches in
+`tests/planted/`, each a deliberate test bug; designer's runs of 2026-12-22 on 4ab8ef1's tree,
+outside CI):
+
+| planted bug | run | row | figure (unbroken, CI run of c3d9b54) | result |
+|---|---|---|---|---|
+| the eye model's CTLE reduced to its DC gain | lane offline entry on the tt lane waveform of the CI run | model_eye | 104.3 % (2.85 %) | missed |
+| jitter tolerance takes half the measured eye | `signoff sim` blocks at tt | jtol_hf | 0.123 UIpp (0.410) | missed |
+| SJ amplitude read as peak, not peak-to-peak | `signoff sim` blocks at tt | jtol_hf | no figure: the bench stopped ("a chain did not start at lock") | not measured, a failure |
+| stated RJ keeps only the ring's term | `signoff sim` blocks at ff | rj_stated | 0.347 ps (0.840) | missed |
+| a tenth of the chains counted | `signoff sim` blocks at tt | ber_bits | 1e5 (1e6) | missed |
+
 ## Margins of the front end and the clock path (designer's runs, outside CI)
 These are the margins the lane's notes asked for, measured with the design decks on
 commit 704baf4's tree on 2026-12-22.

@@ -645,32 +645,39 @@ blocks bench and the model's own runs); each names its run folder's tag.
   +15 %). Cause: fixed frequency plans sized for the locked corners, while the ring at X3
   ran 25-30 % below them. Fix: a short first run of the slowest points sets the plan where
   the ring runs below it; every figure at tt is unchanged (`signoff sim` runs before and
-  after, datasheet "Crossed corners").
+  after on 3a1b1c8 and 704baf4, and designer's runs vco_x3 and blocks_x3 of 704baf4; datasheet
+  "Crossed corners").
 - **Open: the ring stalls at band 11111 at X4** (ss transistors, R and C -15 %, 0.665 V,
   105 °C). Cause: the loop gain around the ring at -180 degrees is 0.51 at vdd and 0.85 at
   vhold (1.25 at locked ss, 3.82 at tt). With R -15 % bias_gen's current rises, Vgs rises
   with it and I x R falls to 0.190 V (ss 0.216), so gm_in x R is 1.09, and at the top
-  code the cross-coupled pair is nearly off (deck design/ring_loop). Proposed fix, measured
-  on a copy and not applied: N9 2 -> 8, N3 24 -> 28 and N6 6 -> 8 fins in vco_cell (loop
-  gain 1.77, start 0.96 ns at X4). It moves every band (band 10000 at tt 4.00 -> 3.80 GHz),
+  code the cross-coupled pair is nearly off (deck design/ring_loop, designer's runs of
+  704baf4, 2026-12-22). Proposed fix, measured on a copy and not applied: N9 2 -> 8, N3 24 -> 28 and N6 6 -> 8 fins in vco_cell (loop
+  gain 1.77, start 0.96 ns at X4; designer's runs vco_x4_mendABT and loop_ABT of 704baf4
+  with the copy's vco_cell). It moves every band (band 10000 at tt 4.00 -> 3.80 GHz),
   so the lane, cps, mismatch and blocks runs would all have to be redone first.
 - **Open: band step 4.35 % at X3's bottom codes** (row vco_step 4 %). Cause: log f is
   convex in the code, and at band 00000 gm_cc x R is 1.77 at X3 (1.26 at tt), where the
   stage delay is most sensitive to each fin of cross-coupled current. The same copy as
-  above gives 3.50 %; N3 24 -> 28 alone gives 3.66 %. Not applied.
-- **Two design decks wrote empty post-processing scripts** (ctle_compress, ring_vctrl).
+  above gives 3.50 %; N3 24 -> 28 alone gives 3.66 % (designer's runs vco_x3, vco_x3_mendB
+  and vco_x3_mendABT of 704baf4). Not applied.
+- **Two design decks wrote empty post-processing scripts** (ctle_compress, ring_vctrl;
+  the first designer's runs of 2026-12-22, before 7b6989a).
   Cause: ngspice takes `>` in a `shell` line as its own redirection. Fix: `| tee FILE`, as
   the demux deck does.
 - **The CTLE pole-zero fit ran away on a test response.** An unbounded fit on a response
   with 3 ps of excess delay sent its poles to overflow. Cause: the delay needs more poles
   than the order had, and nothing held the poles in range. Fix: a bounded trust-region
   fit (100 MHz to 1 THz) on the complex log from 1 MHz to 16 GHz; on the measured
-  responses two zeros and four poles hold 0.07 dB and 0.6 degrees to 8 GHz.
+  responses two zeros and four poles hold 0.07 dB and 0.6 degrees to 8 GHz (the lanes'
+  AC decks, designer's offline runs of 46090e9 on the lane runs of 3a1b1c8).
 - **The peak-distortion superposition placed each bit 0.5 ns late.** The pulse's
-  pre-window was counted twice in the bit train's index. It was found on a synthetic CTLE
-  before any comparison with the lane, and fixed.
+  pre-window was counted twice in the bit train's index (the eye read -0.42 V on a
+  synthetic CTLE, a designer's check before 72506e4, before any comparison with the lane).
+  Fixed: the train is indexed from the bit's start alone.
 - **Jitter tolerance at the Specification's narrowest eye misses** (0.167 / 0.143 / 0.139
-  UIpp at tt / ss / ff against 0.25, printed as jtol_limit_eye_uipp). Cause: the loop
+  UIpp at tt / ss / ff against 0.25, printed as jtol_limit_eye_uipp; `signoff sim` blocks
+  runs of 9b01d8b, and 0.162 / 0.165 / 0.141 in the CI run of c3d9b54). Cause: the loop
   locks with the latches sampling 8.5-11 ps before the centre between the data edges
   (they decide 8 ps before their clock crosses, and the detector nets zero 1 ps later),
   and an eye of 0.45 UI leaves only ~19 ps on the early side. Fix: row jtol_hf uses the
@@ -680,7 +687,8 @@ blocks bench and the model's own runs); each names its run folder's tag.
   return it.
 - **The jitter-tolerance stepper slipped at its first hold point** (0.70 UIpp: every
   chain slipped a cycle, and the stepper stopped on its ring-buffer check), and one chain
-  of ten slipped at 0.60 UIpp at ff. Cause: beyond about 0.6 UIpp at ten times the
+  of ten slipped at 0.60 UIpp at ff (`signoff sim` blocks runs of d32f521's working tree and
+  8aff8a4). Cause: beyond about 0.6 UIpp at ten times the
   bandwidth the detector's table wraps. Fix: a slipped chain counts an error at every
   later sample and is never dropped, and the hold against the scalar loop is at 0.55 UIpp,
   where no chain slips at any corner.
@@ -689,16 +697,18 @@ blocks bench and the model's own runs); each names its run folder's tag.
   rshunt: each try stops at the even converter's self-biased node. Cause not established.
   The lane and the demux deck start from uic, so neither depends on it. The entry "the
   demux bench aborts at ff" above is out of date: the timing deck now runs at ff (word
-  margin 489.4 ps, 0 errors).
+  margin 489.4 ps, 0 errors; designer's run demux_timing_ff of 704baf4). The operating-point
+  runs are demux_op_ss and demux_op_tt of the same tree.
 - **Open: CTLE linearity, measured again.** The 1 dB point is 0.19-0.20 V differential at
-  DC at tt, ss and ff (0.18 V at X3; deck design/ctle_compress), not the 0.15 V written
+  DC at tt, ss and ff (0.18 V at X3; deck design/ctle_compress, designer's runs of 704baf4),
+  not the 0.15 V written
   above, and still under the planned ±0.25 V.
 - **Loop bandwidth, attempt 1: the ff lane never locked at 40 MHz.**
   What failed: R 1.7 kohm, C1 6.2 pF, C2 0.4 pF (fn 40.5 / 27.3 / 54.6 MHz, damping 1.34 /
   1.20 / 1.31 at tt / ss / ff; blocks runs of 7a1e50a, capture and lock time unchanged)
   kept every row at tt and ss, but the ff lane never settled: "the loop never settled", the
   256-bit mean phase moving 1.03-1.48 ns over every 128 bits (designer's run of 7a1e50a,
-  run lane_ff, 960 bits, 167090 solver iterations). The recovered clock ran
+  designer's run lane_ff, 960 bits, 167090 solver iterations). The recovered clock ran
   7.5 % fast when the first data edge arrived, came down to 5.4 % and then slipped away to
   10 % fast, vctrl climbing 0.365 -> 0.44 V (docs/plots/loop_start_ff.png).
   Cause: the lane starts with its sources idle (2 ns at 0 V differential plus the
