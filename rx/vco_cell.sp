@@ -24,21 +24,23 @@ R2 vdd outp {450*rscale}
 * stays near 0.4 V and sm keeps the tails saturated at 0.665 V
 N1 outn inp sm vss nmos_lvt l=20n nfin=56
 N2 outp inn sm vss nmos_lvt l=20n nfin=56
-* fixed main tail: 24 fins = 300 uA; sets the step size (one fin ~ 2.5 % of the cell)
-N3 sm nb vss vss nmos_lvt l=20n nfin=24
+* fixed main tail: 28 fins = 350 uA; sets the step size (one fin ~ 2.5 % of the cell);
+* 28 rather than 24 flattens log f at the bottom codes, where gm_cc x R is largest
+N3 sm nb vss vss nmos_lvt l=20n nfin=28
 * cross-coupled pair: 40 fins for up to 39 fins (0.49 mA) of fixed, band and tune tail
 N7 outn outp sc vss nmos_lvt l=20n nfin=40
 N8 outp outn sc vss nmos_lvt l=20n nfin=40
-* fixed cross-coupled tail: 2 fins = 25 uA always on, so that at band 11111 with the
-* tune current all in the main pair the loop gain stays above one at ss / 105 C
-* (without it the ring stalled there)
-N9 sc nb vss vss nmos_lvt l=20n nfin=2
-* tune pair: steers 75 uA between main (tunep) and cross-coupled (tunen) pair, which
+* fixed cross-coupled tail: 8 fins = 100 uA always on, so that at band 11111 with the
+* tune current all in the main pair the loop gain around the ring stays above one with
+* ss transistors, R -15 %, 0.665 V and 105 C (with 2 fins it was 0.51 there and the ring
+* did not start)
+N9 sc nb vss vss nmos_lvt l=20n nfin=8
+* tune pair: steers 100 uA (N6, 8 fins) between main (tunep) and cross-coupled (tunen) pair, which
 * is a fine range of about +-10 % at tt, -8/+9 % at ss (>= +-5 %); 16 fins so it steers fully
 * in about +-0.15 V and leaves Vds for its tail
 N4 sm tunep st vss nmos_lvt l=20n nfin=16
 N5 sc tunen st vss nmos_lvt l=20n nfin=16
-N6 st nb vss vss nmos_lvt l=20n nfin=6
+N6 st nb vss vss nmos_lvt l=20n nfin=8
 * delay capacitors: 730 fins of gate (~45 fF) a side put band 10000 at 4 GHz
 NC1 vss outp vss vss nmos_lvt l=20n nfin=10 nf=73
 NC2 vss outn vss vss nmos_lvt l=20n nfin=10 nf=73
