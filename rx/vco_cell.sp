@@ -41,7 +41,11 @@ N9 sc nb vss vss nmos_lvt l=20n nfin=8
 N4 sm tunep st vss nmos_lvt l=20n nfin=16
 N5 sc tunen st vss nmos_lvt l=20n nfin=16
 N6 st nb vss vss nmos_lvt l=20n nfin=8
-* delay capacitors: 730 fins of gate (~45 fF) a side put band 10000 at 4 GHz
+* delay capacitors: 730 fins of gate (~45 fF) a side put band 10000 at ~3.8 GHz at tt, so
+* 4 GHz falls mid-code (bands 10010-10011) at the locked corners and still inside the code
+* range at the crossed ones (band 00010 with ss, R -15 %, 105 C; band 11110 with ff,
+* R +15 %, 0 C), >= 5 % from either end of its band's fine range; fewer fins (band 10000
+* at 4 GHz at tt) would leave 4 GHz on band 00000, 4 % above its bottom, with ss, R -15 %
 NC1 vss outp vss vss nmos_lvt l=20n nfin=10 nf=73
 NC2 vss outn vss vss nmos_lvt l=20n nfin=10 nf=73
 * band cells, flattened (one subckt a file). Cell k: the bit picks which of two tails
