@@ -15,6 +15,22 @@ Figures, over the last four sampling edges of each latch (after 1.3 ns):
   full_swing_v   the full differential output: mean of the held extremes' magnitudes
   held_swing_v   the smaller held extreme |q - qb| (design review L1: >= 0.3 V)
   track_gain     |q - qb| / |d - db| at the sampling edge (small-signal, 10 mV)
+Deck latch/pump_ratio (design review P1, project row pump_ratio): 65 copies of the pump as
+rx_lane wires it (bias_gen's nb_cp into chargepump and cps_bleed), one without mismatch and
+one for each of the Specification's seeds 1 to 64, in which every transistor of the three
+cells carries delvtrand drawn with the mismatch bench's law (its draw(): sigma 30 mV /
+sqrt(nfin nf), the pooled one-fin-scaled set scaled to 30.3 mV). DC at vctrl = vhold =
+vdd/2: up (err = 1), down (ref = 1) and the bleed (cps_en = 1). Deck latch/pump_window: the
+compliance window of the pump without mismatch (DC sweep of vctrl).
+  pump_ratio_pct        worst over the seeds of |r_seed / r_nominal - 1|, r = up / (2 down),
+                        r_nominal the copy without mismatch (row pump_ratio: matching)
+  pump_ratio_sigma_pct  their standard deviation (ddof = 1); pump_ratio_lo_pct, _hi_pct the
+                        extremes with their signs
+  pump_ratio_nominal    r_nominal, the design ratio (judged by the lane's sample_offset row)
+  bleed_ratio_pct       the same for bleed / down (bleed_ratio_sigma_pct beside it)
+  icp_ua, idn_ua, bleed_ua, bleed_icp   Icp = up / 2, the down and bleed currents, bleed / Icp
+  cp_vlo_v, cp_vhi_v    the window: each steered current within 10 % of its value at vhold
+  pump_seeds, pump_sigma_mv   seeds run; sigma of the written offsets x sqrt(nfin nf)
 Prints every figure as `name = number` and cpu_s; exits non-zero when a simulation fails,
 a latch decides the wrong sign, or a figure cannot be measured.
 """
@@ -23,7 +39,7 @@ import sys
 
 import numpy as np
 
-from benches import spice
+from benches import mismatch, spice
 
 VIN = 0.010                # Specification, Part 2: 10 mV differential input
 PERIOD = 250e-12           # 4 GHz clock
@@ -68,9 +84,123 @@ def resolve(t, q, d, edges):
     return np.array(out), held, full, np.array(gain)
 
 
+PUMP_CELLS = ("bias_gen", "chargepump", "cps_bleed")   # rx_lane's pump, all drawn
+
+
+def pump_copies(c, ncp):
+    """Instances and drawn subcircuits of the 65 pump copies: tag n without mismatch (the
+    cells as given), tag sK with seed K. Returns (netlist text, tags, fins, delvtrand)."""
+    subs = mismatch.parse_subckts(mismatch.leaf_text())
+    missing = [x for x in PUMP_CELLS if x not in subs]
+    if missing:
+        raise spice.SimError(f"latch: the leaf netlist lacks {missing}")
+    glob = dict(vdd=c["vdd"], rscale=c["rscale"], cscale=c["cscale"], wire=c["wire"])
+    inst = {"chargepump": {"ncp": str(ncp)}}
+    fins, seed_of, defs, lines = [], [], [], []
+    for seed in [0] + mismatch.SEEDS:
+        names = {}
+        for cell in PUMP_CELLS:
+            sub = subs[cell]
+            if seed == 0:
+                names[cell] = cell
+                continue
+            ctx = dict(glob)
+            ctx.update({k: mismatch.evaluate(v, ctx) for k, v in sub.params.items()})
+            ctx.update({k: mismatch.evaluate(v, ctx) for k, v in inst.get(cell, {}).items()})
+            body = []
+            for line in sub.body:
+                if line[0] in "nN":
+                    kv = dict(t.split("=", 1) for t in line.split() if "=" in t)
+                    kv = {k.lower(): v for k, v in kv.items()}
+                    if "delvtrand" in kv:
+                        raise spice.SimError(f"latch: {cell} already sets delvtrand")
+                    fins.append(mismatch.evaluate(kv.get("nfin", "1"), ctx) *
+                                mismatch.evaluate(kv.get("nf", "1"), ctx))
+                    seed_of.append(seed)
+                    line = f"{line} delvtrand=@D{len(fins) - 1}@"
+                elif line[0] in "xX":
+                    raise spice.SimError(f"latch: {cell} holds an instance; the copy draws devices only")
+                body.append(line)
+            names[cell] = f"{cell}_s{seed}"
+            head = f".subckt {names[cell]} " + " ".join(sub.ports)
+            if sub.params:
+                head += " params: " + " ".join(f"{k}={v}" for k, v in sub.params.items())
+            defs.append("\n".join([head] + body + [f".ends {names[cell]}"]))
+        t = "n" if seed == 0 else f"s{seed}"
+        lines += [f"Xb{t} nbc{t} nbv{t} nb{t} vdd 0 {names['bias_gen']}",
+                  f"Xp{t} err errb ref refb vc{t} nb{t} vdd 0 {names['chargepump']} ncp={ncp}",
+                  f"Xl{t} cps_en vb{t} nb{t} vdd 0 {names['cps_bleed']}",
+                  f"Vc{t} vc{t} 0 {{vdd/2}}",
+                  f"Vb{t} vb{t} 0 {{vdd/2}}"]
+    dvt = mismatch.draw(fins, seed_of)
+    text = "\n".join(defs + lines)
+    text = re.sub(r"@D(\d+)@", lambda m: f"{dvt[int(m.group(1))]:.6e}", text)
+    tags = ["n"] + [f"s{s}" for s in mismatch.SEEDS]
+    return text, tags, np.array(fins), dvt
+
+
+def pump(rd, p):
+    """The pump's ratio and bleed over the 64 seeds, and its compliance window."""
+    c = spice.corner_params()
+    ncp = int(p["cp_n"])
+    text, tags, fins, dvt = pump_copies(c, ncp)
+    rd_up = "\n".join(f"let u{t} = i(vc{t})\nlet b{t} = -i(vb{t})\n"
+                       f"echo \"up_{t} = $&u{t}\"\necho \"bleed_{t} = $&b{t}\"" for t in tags)
+    rd_dn = "\n".join(f"let d{t} = -i(vc{t})\necho \"dn_{t} = $&d{t}\"" for t in tags)
+    vdd = f"{c['vdd']:.4f}"
+    b = spice.deck_text("latch", "pump_ratio", VDD=vdd, COPIES=text, READ_UP=rd_up, READ_DN=rd_dn)
+    deck = spice.write_deck(rd, "pump_ratio", b)
+    figs, _, cpu = spice.run(rd, deck)
+    try:
+        up = np.array([figs[f"up_{t}"] for t in tags])
+        dn = np.array([figs[f"dn_{t}"] for t in tags])
+        bl = np.array([figs[f"bleed_{t}"] for t in tags])
+    except KeyError as e:
+        raise spice.Unmeasured(f"pump_ratio: no current {e} in the log")
+    if np.any(up <= 0) or np.any(dn <= 0) or np.any(bl <= 0):
+        raise spice.Unmeasured("pump_ratio: a copy gives no up, down or bleed current at vhold")
+    r = up / (2 * dn)
+    q = bl / dn
+    er = (r[1:] / r[0] - 1) * 100
+    eq = (q[1:] / q[0] - 1) * 100
+    spice.fig("pump_seeds", len(er))
+    spice.fig("pump_sigma_mv", float(np.std(dvt * np.sqrt(fins), ddof=1)) * 1e3)
+    spice.fig("pump_ratio_pct", float(np.max(np.abs(er))))
+    spice.fig("pump_ratio_sigma_pct", float(np.std(er, ddof=1)))
+    spice.fig("pump_ratio_lo_pct", float(np.min(er)))
+    spice.fig("pump_ratio_hi_pct", float(np.max(er)))
+    spice.fig("pump_ratio_nominal", float(r[0]))
+    spice.fig("bleed_ratio_pct", float(np.max(np.abs(eq))))
+    spice.fig("bleed_ratio_sigma_pct", float(np.std(eq, ddof=1)))
+    spice.fig("icp_ua", up[0] / 2 * 1e6)
+    spice.fig("idn_ua", dn[0] * 1e6)
+    spice.fig("bleed_ua", bl[0] * 1e6)
+    spice.fig("bleed_icp", bl[0] / (up[0] / 2))
+    # compliance window of the pump without mismatch
+    b = spice.deck_text("latch", "pump_window", NCP=ncp, VDD=vdd)
+    deck = spice.write_deck(rd, "pump_window", b)
+    _, _, c2 = spice.run(rd, deck)
+    w = spice.read_wrdata(rd / "pump_window.dat")
+    v = w[[k for k in w if k not in ("iup", "idn")][0]]
+    iup, idn = w["iup"], w["idn"]
+    m = int(np.argmin(np.abs(v - c["vdd"] / 2)))
+    u0, d0 = iup[m], idn[m]
+    if not (u0 > 0 and d0 > 0):
+        raise spice.Unmeasured("pump_window: no pump current at vhold")
+    ok = (np.abs(iup / u0 - 1) <= 0.1) & (np.abs(idn / d0 - 1) <= 0.1)
+    lo = hi = m
+    while lo > 0 and ok[lo - 1]:
+        lo -= 1
+    while hi < len(v) - 1 and ok[hi + 1]:
+        hi += 1
+    spice.fig("cp_vlo_v", float(v[lo]))
+    spice.fig("cp_vhi_v", float(v[hi]))
+    return cpu + c2
+
+
 def body(rd):
     p = rx_lane_params()
-    cpu = 0.0
+    cpu = pump(rd, p)
     res, helds, fulls, gains = [], [], [], []
     for name, td, t0, qp, qn in (("l1", "190p", T_L1, "xpd.l1p", "xpd.l1n"),
                                  ("l2", "65p", T_L2, "xpd.l2p", "xpd.l2n")):

@@ -385,6 +385,20 @@ def groups():
     return [TAGS[i:i + k] for i in range(0, len(TAGS), k)]
 
 
+def draw(fins, seed_of):
+    """The Specification's mismatch law: delvtrand of device n (nfin x nf = fins[n], of seed
+    seed_of[n]), drawn seed by seed (default_rng(seed), devices in netlist order), sigma
+    30 mV / sqrt(fins), the pooled one-fin-scaled set then scaled to POOLED_SIGMA (ddof = 1)."""
+    fins = np.asarray(fins, dtype=float)
+    seed_of = np.asarray(seed_of)
+    z = np.empty(len(fins))
+    for s in np.unique(seed_of):
+        idx = np.nonzero(seed_of == s)[0]
+        z[idx] = np.random.default_rng(int(s)).standard_normal(len(idx))
+    dvt = z * SIGMA_1FIN / np.sqrt(fins)
+    return dvt * POOLED_SIGMA / np.std(dvt * np.sqrt(fins), ddof=1)
+
+
 def build_netlists(rd, c):
     """Write slices_VARIANT_gK.sp (variant cal: no XOR, no pump; lock: all) holding the
     copies of session K's slices. Returns ({variant: [path of session K]}, {variant:
@@ -411,14 +425,7 @@ def build_netlists(rd, c):
             dr.copy(sl, ctx, "", SEED_OF_TAG[tag], drop, nets, tag)
             texts[(variant, tag)] = "\n".join(dr.defs)
         dropped[variant] = set(dr.dropped)
-    fins = np.array(dr.fins)
-    seed_of = np.array(dr.seed_of)
-    z = np.empty(len(fins))
-    for s in SEEDS:
-        idx = np.nonzero(seed_of == s)[0]
-        z[idx] = np.random.default_rng(s).standard_normal(len(idx))
-    dvt = z * SIGMA_1FIN / np.sqrt(fins)
-    dvt *= POOLED_SIGMA / np.std(dvt * np.sqrt(fins), ddof=1)
+    dvt = draw(dr.fins, dr.seed_of)
     fill = {k: re.sub(r"@D(\d+)@", lambda m: f"{dvt[int(m.group(1))]:.6e}", t)
             for k, t in texts.items()}
     paths = {}
