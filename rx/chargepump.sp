@@ -30,9 +30,15 @@
 * ss / ff; the PMOS stacks run at 6.25 uA per fin-column, Vsg ~0.33 V at tt (designer's
 * characterisation of stacks of 1 to 64 devices). The drain-end devices weigh most (a
 * uniform stack of 32 gives 0.72 % of current sigma where equal weights would give 0.60 %).
-* Sigma of up / (2 down) over the 64 seeds: see the latch bench's pump_ratio; the 2 / 4 /
-* 8-fin minimum-length mirrors that were here gave sigma 26 %, -51 to +81 % (design review
-* P1).
+* Over the 64 seeds (latch bench, pump_ratio, every device of bias_gen, chargepump and
+* cps_bleed drawn) up / (2 down) has sigma 1.13 / 1.02 / 1.17 % at tt / ss / ff, worst
+* -4.0 / -3.4 / -4.1 %; the 2 / 4 / 8-fin minimum-length mirrors that were here gave
+* sigma 26 %, -51 to +81 % (design review P1).
+* Compliance window (each steered current within 10 % of its value at vhold): 0.19-0.51 /
+* 0.21-0.44 / 0.19-0.555 V (was 0.21-0.465 / 0.215-0.425 / 0.22-0.49 V).
+* Switching: a 62.5 ps up pulse carries 3.4 / 7.3 / 3.0 % less than its current times its
+* width, a 125 ps down pulse 1.1 / 2.0 / 0.9 % less (was 2.9 / 3.2 / 2.8 % and 1.0 / 1.1 /
+* 0.9 %): the stacks' drains on su and sd (pump_centre deck).
 * Current: Icp (bias) + 2 Icp (up) + 1.16 Icp (down) from vdd = 4.16 Icp at ncp = 2.
 .subckt chargepump err errb ref refb vctrl nb vdd vss params: ncp=2 dnfin=74
 * --- bias: NBN (32 in series of 32 ncp fins, gates on nb) makes Icp into the PMOS diode

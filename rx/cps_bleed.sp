@@ -12,17 +12,19 @@ NE2 enb cps_en vdd vdd pmos_lvt l=20n nfin=1
 NT1 nb cps_en ng vss nmos_lvt l=20n nfin=1
 NT2 nb enb ng vdd pmos_lvt l=20n nfin=1
 NT3 ng enb vss vss nmos_lvt l=20n nfin=1
-* sink: 48 NMOS of 10 fins in series on nb, one device 48 x 20 nm long: 12.4 uA x 10 / 48
-* = 2.6 uA, 0.105 of the 25 uA Icp, the fraction it had as five 1-fin devices against the
-* pump's old 2-fin down sink (0.103 / 0.106 / 0.102 Icp at tt / ss / ff). The size
+* sink: 64 NMOS of 13 fins in series on nb, one device 64 x 20 nm long: 12.4 uA x 13 / 64
+* = 2.5 uA; 2.53 / 2.00 / 3.28 uA at tt / ss / ff, 0.102 / 0.103 / 0.102 of Icp (latch
+* bench), the fraction it had as five 1-fin devices against the pump's old 2-fin down sink
+* (0.103 / 0.106 / 0.102 Icp). The size
 * balances the selector's pull between a fast and a slow ring: b = (fd_gain(-4 %) -
 * fd_gain(+4 %)) / 2 was 0.096 / 0.081 / 0.103 Icp without a bleed (cps bench, designer's
 * 40 ns pull runs a3_tt, a3_ss, a2_ff).
 * Matching against the down sink (design review P1): each device draws its own offset, so
-* the stack averages over 480 fins, sigma 1.4 mV, ~1.3 % of the current at gm/Id 9.2 per
-* V (tt); five 1-fin devices gave sigma 14 % (latch bench, bleed_ratio). The stack is
-* twice as long as the pump's down stack since it carries a tenth of its current at the
-* same gate voltage.
+* the stack averages over about 832 fins. Over the 64 seeds bleed / down has sigma 1.40 /
+* 1.26 / 1.43 % at tt / ss / ff, worst 4.7 / 4.1 / 4.7 % (latch bench, bleed_ratio); five
+* 1-fin devices gave sigma 14 %, 48 of 10 fins 1.7 % (worst 6.9 %). The stack is twice as
+* long as the pump's down stack since it carries a tenth of its current at the same gate
+* voltage.
 NB1 vctrl ng s1 vss nmos_lvt l=20n nfin=13
 NB2 s1 ng s2 vss nmos_lvt l=20n nfin=13
 NB3 s2 ng s3 vss nmos_lvt l=20n nfin=13
