@@ -31,14 +31,15 @@
 * characterisation of stacks of 1 to 64 devices). The drain-end devices weigh most (a
 * uniform stack of 32 gives 0.72 % of current sigma where equal weights would give 0.60 %).
 * Over the 64 seeds (latch bench, pump_ratio, every device of bias_gen, chargepump and
-* cps_bleed drawn) up / (2 down) has sigma 1.13 / 1.02 / 1.17 % at tt / ss / ff, worst
-* -4.0 / -3.4 / -4.1 %; the 2 / 4 / 8-fin minimum-length mirrors that were here gave
+* cps_bleed drawn) up / (2 down) has sigma 1.12 / 1.01 / 1.16 % at tt / ss / ff, worst
+* -4.0 / -3.3 / -4.1 %; the 2 / 4 / 8-fin minimum-length mirrors that were here gave
 * sigma 26 %, -51 to +81 % (design review P1).
 * Compliance window (each steered current within 10 % of its value at vhold): 0.19-0.51 /
 * 0.21-0.44 / 0.19-0.555 V (was 0.21-0.465 / 0.215-0.425 / 0.22-0.49 V).
-* Switching: a 62.5 ps up pulse carries 3.4 / 7.3 / 3.0 % less than its current times its
-* width, a 125 ps down pulse 1.1 / 2.0 / 0.9 % less (was 2.9 / 3.2 / 2.8 % and 1.0 / 1.1 /
-* 0.9 %): the stacks' drains on su and sd (pump_centre deck).
+* Switching (pump_centre deck, at vhold): a 62.5 ps up pulse carries +0.0 / +2.8 / -0.6 %
+* more than its current times its width, a 125 ps down pulse -1.1 / -2.0 / -0.9 % (was
+* -2.9 / -3.2 / -2.8 % and -1.0 / -1.1 / -0.9 %); the ratio of the pulses' charges is
+* 0.874 / 0.901 / 0.868 (was 0.978 / 0.971 / 0.989).
 * Current: Icp (bias) + 2 Icp (up) + 1.16 Icp (down) from vdd = 4.16 Icp at ncp = 2.
 .subckt chargepump err errb ref refb vctrl nb vdd vss params: ncp=2 dnfin=74
 * --- bias: NBN (32 in series of 32 ncp fins, gates on nb) makes Icp into the PMOS diode
@@ -127,12 +128,15 @@ NPU22 pu22 pb pu21 vdd pmos_slvt l=20n nfin={96*ncp}
 NPU23 pu23 pb pu22 vdd pmos_slvt l=20n nfin={96*ncp}
 NPU24 su pb pu23 vdd pmos_slvt l=20n nfin={96*ncp}
 * steering: NSU1 to vctrl while errb is low (err = 1), NSU2 dumps to vss while err is low.
-* NSU1 slvt 8 fins drops ~0.03 V at 50 uA and the source stays saturated. NSU2 only 4 fins:
+* NSU1 slvt 8 fins drops ~0.03 V at 50 uA and the source stays saturated. NSU2 only 3 fins:
 * its Vsg at 2 Icp holds su while dumping near where NSU1 holds it while steering to vctrl,
-* so the source stack's drain (96 ncp fins, several fF) swings little at each edge (8 fins
-* lost 7.5 % of a 62.5 ps up pulse's charge at tt, 4 fins 3.4 %: pump_centre deck)
+* so the source stack's drain (96 ncp fins, several fF) swings little at each edge. A
+* 62.5 ps up pulse at vhold carries +0.0 / +2.8 / -0.6 % of its current times its width at
+* tt / ss / ff (8 fins: -7.5 % at tt; 4 fins: -3.4 / -7.3 / -3.0 %; the 8-fin source that
+* was here: -2.9 / -3.2 / -2.8 %; pump_centre deck). Over vctrl it moves like the old one:
+* +3.8 / -7.5 % at 0.28 / 0.42 V at tt (was +0.2 / -7.8 %)
 NSU1 vctrl errb su vdd pmos_slvt l=20n nfin=8
-NSU2 vss err su vdd pmos_slvt l=20n nfin=4
+NSU2 vss err su vdd pmos_slvt l=20n nfin=3
 * --- down: NMOS sink NDN, 32 in series of dnfin fins, gates on nb: dnfin / (32 ncp) Icp
 * (74 fins: 1.16 Icp, 28.8 uA at tt) at node sd
 NDN1 sd nb dn1 vss nmos_lvt l=20n nfin={dnfin}
