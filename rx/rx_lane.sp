@@ -27,8 +27,8 @@
 *           (2 Icp, UI/2) and REF (Icp, UI) move C2 by 2 Icp UI/2 / C2 = 4.6 mV, a phase
 *           wobble of ~0.9 / 0.4 / 1.6 ps peak after each transition at tt / ss / ff.
 *           C1 takes 74 % of the 13.5 pF area it replaces.
-*   cp_n  = 2: Icp = 24 uA from bias_gen; the pump's balance (-0.2 %) and window are
-*           sized here (chargepump). More units would change neither the wobble nor the
+*   cp_n  = 2: Icp = 25 uA from bias_gen, down 1.16 Icp; the pump's design ratio
+*           up / (2 down) = 0.864 (design review P2) and window are sized here (chargepump). More units would change neither the wobble nor the
 *           start's offset: for the same fn and damping C1 and C2 grow with Icp.
 *   lt_lsb = 1.7: the latch trims' code-1 current in uA at tt (trim_dac's lsb). The
 *           latch needs 1.23 / 0.78 / 1.71 uA per mV at tt / ss / ff (latch_trim deck),
