@@ -359,7 +359,8 @@ def model_pull(rd, c):
         print(f"cps: the selector's decisions do not follow rule '{SEL_RULE}': no model pull",
               file=sys.stderr, flush=True)
         return None, det, det["cpu"] + sel["cpu"]
-    p = cdr.pull_params(c["name"], c["vdd"], det["icp"], det, sel, rule=SEL_RULE, bleed=det["ibleed"],
+    p = cdr.pull_params(c["name"], c["vdd"], det["icp"], 2 * det["icp_up"], det, sel,
+                        rule=SEL_RULE, bleed=det["ibleed"],
                         run=f"cps bench at {c['name']}, {rd}")
     # the model's time 0 is a rising crossing of the latches' clock, the clock path's
     # delay after I's; bit k of the pull runs crosses at k UI + GRID_OFF + EDGE / 2

@@ -110,7 +110,8 @@ class LoopParams:
     vhold: float             # where lf_hold parks vctrl (vco_tune's reference, vdd/2)
     kvco: float              # Hz/V at vhold on tune_band
     kpd: float               # A per s of timing error, PRBS7's transition density
-    icp: float               # A
+    icp: float               # A: the down current, which REF sinks
+    iup: float               # A: the up current, which ERR sources (2 Icp by design)
     r: float                 # ohm (x rscale)
     c1: float                # F (x cscale)
     c2: float                # F (x cscale)
@@ -168,7 +169,7 @@ class LoopParams:
 def from_measurements(corner, ring, vdd, pump, det, sel, lane, rscale, cscale,
                       eye_half_ui, run, rule="old", bleed=0.0):
     """LoopParams from a bench's measurements at one corner.
-    ring {(band, vctrl): Hz}; pump {icp, vlo, vhi}; det: the detector deck's
+    ring {(band, vctrl): Hz}; pump {icp, iup, vlo, vhi}; det: the detector deck's
     {slope, lock, wrap_hi, pin, x_per, i_per} (benches/loopfit.py); sel: the selector fit's
     {latency, adv_a, adv_c, adv_k}; lane: rx_lane's defaults {lf_r, lf_c1, lf_c2}."""
     vhold = vdd / 2
@@ -182,6 +183,8 @@ def from_measurements(corner, ring, vdd, pump, det, sel, lane, rscale, cscale,
     i = int(np.searchsorted(tv, vhold + 1e-6))
     kvco = (tf[i] - tf[i - 2]) / (tv[i] - tv[i - 2]) if i >= 2 and i < len(tv) else \
         float(np.gradient(tf, tv)[np.argmin(np.abs(tv - vhold))])
+    if not (pump["icp"] > 0 and pump["iup"] > 0):
+        raise ValueError(f"{corner}: the pump's up or down current is not measured")
     if rule == "late45" and sel.get("adv_c") is None:
         raise ValueError(f"{corner}: rule 'late45' needs the read time of (I' + Q' > 0)")
     return LoopParams(
@@ -189,7 +192,7 @@ def from_measurements(corner, ring, vdd, pump, det, sel, lane, rscale, cscale,
         band_f=tuple(float(mid[b]) for b in sorted(mid)),
         tune_band=16, tune_v=tuple(float(v) for v in tv), tune_f=tuple(float(f) for f in tf),
         vlo=float(pump["vlo"]), vhi=float(pump["vhi"]), vhold=float(vhold), kvco=float(kvco),
-        kpd=float(det["slope"] * PRBS7_DENSITY), icp=float(pump["icp"]),
+        kpd=float(det["slope"] * PRBS7_DENSITY), icp=float(pump["icp"]), iup=float(pump["iup"]),
         r=float(lane["lf_r"] * rscale), c1=float(lane["lf_c1"] * cscale),
         c2=float(lane["lf_c2"] * cscale), sel_latency=float(sel["latency"]),
         eye_half_ui=float(eye_half_ui),
@@ -422,10 +425,10 @@ class Lane:
             x = e - (t - UI / 2)
             q = float(np.interp(x, self._pd_x, self._pd_q))
             if x < p.pd_pin and self._t_ck is not None:
-                q += 2 * p.icp * (t - self._t_ck - UI)
+                q += p.iup * (t - self._t_ck - UI)
             self._charge(q)
         for e1, e2 in zip(done[0:-1:2], done[1::2]):
-            self._charge(2 * p.icp * (e2 - e1))
+            self._charge(p.iup * (e2 - e1))
         self._ref_open = len(done) % 2 == 1
         self._t_ck = t
 
@@ -614,13 +617,13 @@ def capture_range(params, seeds=CAPTURE_SEEDS):
     return 100 * min(d["+"][0], d["-"][0])
 
 
-def pull_params(corner, vdd, icp, det, sel, rule="old", bleed=0.0, run=""):
+def pull_params(corner, vdd, icp, iup, det, sel, rule="old", bleed=0.0, run=""):
     """LoopParams for the open-loop pull only (pull): the detector, pump and selector as
     measured; the ring and filter are not used there (the pull sets the ring's frequency
     and holds vctrl), so they stand at a notional ring of 4 GHz at every band and vctrl."""
     ring = {(b, v): F_TARGET * (1 + 1e-3 * (b - 16)) * (1 + 1e-3 * (v - vdd / 2))
             for b in (0, 16, 31) for v in (vdd / 2 - 0.1, vdd / 2, vdd / 2 + 0.1)}
-    return from_measurements(corner, ring, vdd, dict(icp=icp, vlo=vdd / 2 - 0.1, vhi=vdd / 2 + 0.1),
+    return from_measurements(corner, ring, vdd, dict(icp=icp, iup=iup, vlo=vdd / 2 - 0.1, vhi=vdd / 2 + 0.1),
                              det, sel, dict(lf_r=1.0, lf_c1=1e-12, lf_c2=1e-12), 1.0, 1.0,
                              0.5, run, rule=rule, bleed=bleed)
 

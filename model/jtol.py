@@ -302,7 +302,7 @@ class Chains:
             e = self._at(self.E, self.J)
             tr = dec & (self._at(self.B, self.J) != self._at(self.B, self.J - 1))
             pair = tr & pend
-            self._charge(2 * p.icp * (e - e_p), pair)
+            self._charge(p.iup * (e - e_p), pair)
             e_p = np.where(tr & ~pend, e, e_p)
             pend = pend ^ tr
             self.J += dec
@@ -310,7 +310,7 @@ class Chains:
             raise RuntimeError("jtol: more transitions at one edge than the ring buffer follows")
         x = e_p - (t - UI / 2)
         q = np.interp(x, self.pd_x, self.pd_q)
-        q += np.where((x < p.pd_pin) & has_ck, 2 * p.icp * (t - self.t_ck - UI), 0.0)
+        q += np.where((x < p.pd_pin) & has_ck, p.iup * (t - self.t_ck - UI), 0.0)
         self._charge(q, pend)
         self.ref_open = pend
         self.t_ck = t.copy()
