@@ -25,8 +25,11 @@ Jitter tolerance (model/jtol.py; rows jtol_hf, rj_stated, ber_bits): two more de
     front_noise       rx_term + CTLE + the latches' input load: AC response from the
                       source to the latch inputs, and the output noise (.noise)
     ring_noise        the ring at the loop's lock (band, vctrl): the cells' current, the
-                      slew at a stage's crossings, the frequency
-give the random jitter (source, ring, input noise over the eye's slope: rj_rms_ps) and the
+                      slew at a stage's crossings, the frequency at lock
+give the random jitter (source; ring: its measured kappa from model/ring_jitter.py, run by
+benches/ring_jitter.py at this corner's lock, through the loop; input noise over the eye's
+slope: rj_rms_ps; the bench fails if the file lacks the corner or was measured at another
+band or vctrl) and the
 eye at the latch inputs (channel model x the measured response: ISI and the far-end
 aggressor); the loop stepped with sinusoidal jitter at ten times its bandwidth, 1e6
 counted bits an amplitude, gives jtol_hf_uipp. The chains are held to cdr.py's scalar
@@ -407,6 +410,8 @@ HOLD_AMP = 0.55             # UIpp: the scalar loop against the chains, errors c
                             # and no cycle slip at any corner (ff slips from 0.6)
 HOLD_PHASES = 10            # runs of 2000 counted bits each (2e4 bits)
 PULSE_DT = 1e-12
+RING_MEAS_DV = 0.01         # V: the ring's jitter run within this of the lock's vctrl
+                            # (~2 % of frequency at Kvco ~8 GHz/V)
 RING_TSTOP = 3e-9           # the ring's transient; read over its last RING_READ
 RING_READ = 1.5e-9
 
@@ -499,8 +504,20 @@ def jitter_tolerance(rd, c, p):
     rj_noise = jtol.noise_rj(von, slope)
     ring, dc = ring_at_lock(rd, c, p, band, vlock)
     cpu += dc
-    rj_ring, kappa2, sc, cnode = jtol.ring_rj(p, ring["i_stage"], ring["sr_cross"], ring["sr_max"],
-                                            ring["f0"], c["temp"])
+    # the ring's term from its measured jitter (model/ring_jitter.py, design review P3): the
+    # corner must be there, measured at this lock's band, or the estimate stops
+    try:
+        kappa2, meas = jtol.ring_kappa2(c["name"])
+    except KeyError as e:
+        raise spice.Unmeasured(f"rj_ring: {e}") from e
+    if meas["band"] != band:
+        raise spice.Unmeasured(f"rj_ring: model/ring_jitter.py's {c['name']} run is of band "
+                               f"{meas['band']}, the loop locks on band {band}: measure it again")
+    if abs(meas["vctrl"] - vlock) > RING_MEAS_DV:
+        raise spice.Unmeasured(f"rj_ring: model/ring_jitter.py's {c['name']} run is at vctrl "
+                               f"{meas['vctrl']:.4f} V, the lock at {vlock:.4f} V: measure it again")
+    print(f"blocks: ring jitter from {meas['run']}", flush=True)
+    rj_ring = jtol.ring_rj(p, kappa2)
     rj = float(np.sqrt(jtol.SOURCE_RJ ** 2 + rj_ring ** 2 + rj_noise ** 2))
     spice.fig("front_noise_mv", von * 1e3)
     spice.fig("latch_pulse_peak_mv", 0.5 * np.max(pv) * 1e3)
@@ -508,9 +525,20 @@ def jitter_tolerance(rd, c, p):
     spice.fig("ring_lock_ghz", ring["f0"] / 1e9)
     spice.fig("ring_stage_ma", ring["i_stage"] * 1e3)
     spice.fig("ring_slew_mv_per_ps", ring["sr_cross"] * 1e-9)
-    spice.fig("ring_node_ff", cnode * 1e15)
-    spice.fig("ring_crossing_jitter_fs", sc * 1e15)
+    spice.fig("ring_meas_vctrl_v", meas["vctrl"])
+    spice.fig("ring_meas_f0_ghz", meas["f0_ghz"])
+    spice.fig("ring_period_jitter_fs", meas["period_rms_fs"])
     spice.fig("ring_kappa_fs_per_rtns", np.sqrt(kappa2 * 1e-9) * 1e15)
+    # the free-running ring's accumulated jitter over the loop's time constant 1 / (zeta wn),
+    # read from the run's sigma(N) and from kappa
+    fn, zeta = p.loop()
+    tau = 1.0 / (zeta * 2 * np.pi * fn)
+    ns = np.array(sorted(meas["sigma_fs"]), float)
+    sg = np.array([meas["sigma_fs"][int(n)] for n in ns])
+    n_tau = tau * meas["f0_ghz"] * 1e9
+    spice.fig("ring_loop_tau_ns", tau * 1e9)
+    spice.fig("ring_sigma_tau_fs", float(np.exp(np.interp(np.log(n_tau), np.log(ns), np.log(sg)))))
+    spice.fig("ring_kappa_sigma_tau_fs", np.sqrt(kappa2 * tau) * 1e15)
     spice.fig("rj_source_ps", jtol.SOURCE_RJ * 1e12)
     spice.fig("rj_ring_ps", rj_ring * 1e12)
     spice.fig("rj_noise_ps", rj_noise * 1e12)

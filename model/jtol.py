@@ -54,13 +54,13 @@ errors: the bench prints both at the largest amplitude with counted errors and n
 
 Random jitter (rj_stated):
   source  0.5 ps rms (benches/sources.py).
-  ring    noise over slew at each stage's crossing: sigma_c^2 = 2 k T (1 + gamma a) /
-          (C SR^2), C = I / SR_max (the capacitance a side that the stage's current I
-          slews at its fastest), SR the differential slew at the crossing, gamma a = 3
-          (channel noise of the input and cross-coupled devices at the crossing against
-          the load's: a stated value, not measured); period jitter 2 N sigma_c^2 (N = 4 stages, two
-          crossings each a period), kappa^2 = 2 N sigma_c^2 f0; the type-2 loop high-passes
-          the ring's random walk: sigma_ring^2 = kappa^2 / (4 zeta wn).
+  ring    measured: the free-running ring at lock, with a seeded noise source across each of
+          its devices sized from that device's .noise at the ring's balanced operating point
+          (benches/ring_jitter.py, deck design/ring_jitter.sp; design review P3), gives the
+          accumulated jitter sigma(N)^2 = kappa^2 N T over 2000 cycles; the corner's kappa^2
+          is model/ring_jitter.py's (generated from the named runs). The type-2 loop
+          high-passes the ring's random walk: sigma_ring^2 = kappa^2 / (4 zeta wn), with the
+          loop's fn and zeta at this corner.
   noise   the front end's output noise (rx_term + CTLE + the latches' input load, .noise
           at the corner) over the eye's slope at the crossing, rms over PRBS7's crossings
           of the pulse at the latch inputs (channel x the measured AC response): the
@@ -75,12 +75,9 @@ from model import cdr
 
 UI = cdr.UI
 Q_1E12 = math.sqrt(2) * erfcinv(2e-12)      # 7.03
-K_B = 1.380649e-23
 SJ_PER_BW = 10                # SJ at ten times the loop bandwidth (Specification, Part 2)
 WARM = 400                    # ckrec edges before counting (50 ns)
 NB = 16                       # data edges held per chain (ring buffer)
-RING_GAMMA_A = 3.0            # gamma (gm_in + gm_x) R at a ring stage's crossing (stated)
-RING_STAGES = 4
 SOURCE_RJ = 0.5e-12           # far end (benches/sources.py, RJ_RMS)
 
 
@@ -130,15 +127,23 @@ def lock_point(p):
 
 
 # ---------------------------------------------------------------- random jitter
-def ring_rj(p, i_stage, sr_cross, sr_max, f0, temp_c):
-    """The ring's jitter after the loop, s rms (see the module's text); also kappa^2."""
-    kt = K_B * (temp_c + 273.15)
-    c = i_stage / sr_max
-    sc2 = 2 * kt * (1 + RING_GAMMA_A) / (c * sr_cross ** 2)
-    kappa2 = 2 * RING_STAGES * sc2 * f0
+def ring_kappa2(corner):
+    """The ring's measured kappa^2 (s) at this corner (model/ring_jitter.py) and the run it
+    comes from; a corner the file lacks stops the estimate (no stated fallback)."""
+    from model import ring_jitter
+    if corner not in ring_jitter.MEASURED:
+        raise KeyError(f"model/ring_jitter.py has no measured ring jitter at corner '{corner}'")
+    m = ring_jitter.MEASURED[corner]
+    if m["corner"] != corner:
+        raise KeyError(f"model/ring_jitter.py's entry '{corner}' is of corner '{m['corner']}'")
+    return m["kappa2"], m
+
+
+def ring_rj(p, kappa2):
+    """The ring's jitter after the loop, s rms: sigma^2 = kappa^2 / (4 zeta wn)."""
     fn, zeta = p.loop()
     wn = 2 * math.pi * fn
-    return math.sqrt(kappa2 / (4 * zeta * wn)), kappa2, math.sqrt(sc2), c
+    return math.sqrt(kappa2 / (4 * zeta * wn))
 
 
 def prbs7(n, state=0x7F):
