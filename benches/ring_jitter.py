@@ -242,18 +242,17 @@ def jitter(tc):
     """Period, period jitter, sigma(N) and the fit of sigma(N)^2 = a + kappa^2 N T."""
     per = np.diff(tc)
     t_mean = float(np.mean(per))
-    k = np.arange(len(tc))
-    dev = tc - (tc[0] + k * t_mean)
-    dev -= np.polyval(np.polyfit(k, dev, 1), k)
     sig = {}
     for n in NLIST:
         if n < len(tc) // 4:
             sig[n] = float(np.std(tc[n:] - tc[:-n] - n * t_mean))
-    ns = np.array(sorted(sig))
-    s2 = np.array([sig[n] ** 2 for n in ns])
-    # weighted: each sigma(N)^2 is known to about sqrt(2 N / M) of itself (M cycles)
-    w = 1.0 / (s2 * np.sqrt(2 * ns / len(tc)) + 1e-60)
-    a_, b_ = np.polyfit(ns * t_mean, s2, 1, w=w)
+    # fitted in ps^2 and cycles over N <= cycles / 20 (in seconds the solve is
+    # ill-conditioned), each point weighted by its error, ~sqrt(2 N / M) of sigma(N)^2
+    ns = np.array([n for n in sorted(sig) if n <= len(tc) / 20], float)
+    s2 = np.array([sig[int(n)] ** 2 for n in ns]) * 1e24
+    w = 1.0 / (np.maximum(s2, 1e-12) * np.sqrt(2 * ns / len(tc)))
+    b_, a_ = np.polyfit(ns, s2, 1, w=w)
+    b_, a_ = b_ * 1e-24 / t_mean, a_ * 1e-24
     return dict(period=t_mean, period_rms=float(np.std(per)), sigma=sig,
                 kappa2=float(b_), floor2=float(a_), cycles=len(per))
 
