@@ -5,9 +5,11 @@ offset_seeds, offset_sigma; design review L1, L3, R5, R7; the project's row lock
     python3 -m benches.mismatch
 
 1. Mismatch. The circuit under test is rx_lane's path from the CTLE input to the charge
-   pump: both ctle_stage, the three trim_dac (CTLE, L1, L2), the four cml_latch, both
-   pd_xor and the demultiplexer's data converters (cml2cmos on even and odd; the clock's
-   converter decides no bit and sets no lock point, so it is left out). Each of their
+   pump: the slice's bias_gen, both ctle_stage, the three trim_dac (CTLE, L1, L2), the
+   four cml_latch, both pd_xor, the chargepump, its cps_bleed (on vctrl and nb_cp as
+   rx_lane connects it, cps_en = 0 as in TRACK: off, its leakage only) and the
+   demultiplexer's data converters (cml2cmos on even and odd; the clock's converter
+   decides no bit and sets no lock point, so it is left out). Each of their
    transistors gets delvtrand drawn from a normal law, sigma = 30 mV / sqrt(nfin * nf),
    seed by seed (numpy's default_rng(seed), seeds 1 to 64, devices in netlist order). The
    pooled set of one-fin-scaled offsets is then scaled so that its sample standard
@@ -28,7 +30,11 @@ offset_seeds, offset_sigma; design review L1, L3, R5, R7; the project's row lock
    Every other deck starts all its slices (`uic`) from that state, node by node (.ic of
    every node but the devices' internal ones; the supply and clock nodes included, as
    ngspice takes capacitor charges from the .ic values), at the same clock phase; each
-   slice's own mismatch then settles in the first periods (SETTLE_FIRST).
+   slice's own mismatch then settles in the first periods (SETTLE_FIRST). The bias
+   lines are the exception: a drawn bias_gen moves its lines by up to ~26 mV and they
+   settle in ~0.5 ns (200 fF on ~1.7 kohm), so each slice's lines start at the operating
+   point of its own bias_gen alone (deck bias_op; bias_shift_max_mv: the largest move
+   from the slice without mismatch).
 3. Calibration replayed. The 65 slices (64 seeds and one without mismatch) run in two
    ngspice sessions (at most two processes), each one transient driven through ngspice's
    pipe mode: the bench stops the transient, reads the converters' outputs, `alter`s the
@@ -46,22 +52,25 @@ offset_seeds, offset_sigma; design review L1, L3, R5, R7; the project's row lock
    without mismatch at tt (designer's runs of 2026-12-20: a 16-LSB CTLE-trim step is 5 %
    from its final value at the latch input 162 ps after the change, 0.2 % after 412 ps;
    an 8 mV input step 8 % and 0.5 %), so no trial is decided more than ~0.5 mV at the
-   latch input from its settled value. The calibration's slices leave out the XOR and the
-   pump (nothing of the decision passes through them).
+   latch input from its settled value. The calibration's slices leave out the XOR, the
+   pump and the bleed (nothing of the decision passes through them); their bias_gen is
+   drawn.
    Then, with cal_en = 0 (vcm at rx_term's mission level), for each seed and data latch,
    the differential input at which that latch flips is found by bisection over a fixed
    count of steps, applied at the CTLE's input around rx_term's mission vcm, which equals
    the pads at DC (rx_term's series switches carry no DC current); an input move of BIG_VIN
    or more waits SETTLE_LONG. offset_residual_mv: worst magnitude over latches and seeds;
    max_trim_code: the largest trim magnitude used (R7: none may be at full scale).
-4. Lock point (design review L1). The slices with their XOR and charge pump, trims at
-   the calibrated codes, 8 Gb/s alternating data (100 mVppd, 30 ps edges) at the CTLE
-   input, each charge pump into its own ideal vctrl source at vdd/2 (deck lock_point;
-   the pump is not drawn), one batch transient a session from the start state: data at
-   the first phase, then at the second. The lock point is the data phase at which the
-   pump's mean current over one data period (after LOCK_SETTLE) is zero, interpolated per
-   seed between the two phases around the lock of the slice without mismatch.
-   lock_offset_ps: worst shift from it.
+4. Lock point (design review L1, P1). The slices with their XOR, drawn charge pump and
+   bleed, trims at the calibrated codes, 8 Gb/s alternating data (100 mVppd, 30 ps edges)
+   at the CTLE input, each charge pump into its own ideal vctrl source at vdd/2 (deck
+   lock_point), one batch transient a session from the start state, each slice's data
+   taking its phases one after the other. The lock point is the data phase at which the
+   pump's mean current over one data period (after LOCK_SETTLE, or LOCK_SWITCH after a
+   change of phase) is zero, interpolated between two phases that bracket it, never
+   extrapolated (lock_points below). lock_offset_ps: worst shift from the slice without
+   mismatch; lock_shift_min_ps / lock_shift_max_ps the extremes, lock_points_none the
+   slices with no zero inside the reach (their shift a bound), lock_passes the passes run.
 The slices without XOR and pump (calibration) and with them (lock point) carry the same
 drawn values, device by device.
 Not replayed on operating points (design review T8): two attempts at tt against this
@@ -99,9 +108,12 @@ SEEDS = list(range(1, 65))            # Specification, Part 2: seeds 1 to 64, fi
 SIGMA_1FIN = 0.030                    # V: sigma of one fin (30 mV / sqrt(nfin nf))
 POOLED_SIGMA = 0.0303                 # V: the pooled set is scaled to this (R5)
 SESSIONS = 2                          # ngspice processes at a time (slices split in two)
-CUT = ("ctle_stage", "trim_dac", "cml_latch", "pd_xor", "cml2cmos")   # drawn leaves
-SLICE_TYPES = ("bias_gen", "ctle", "pd", "trim_dac", "chargepump")    # taken from rx_lane
-NOT_IN_CAL = ("pd_xor", "chargepump")  # left out of the calibration's slices
+CUT = ("bias_gen", "ctle_stage", "trim_dac", "cml_latch", "pd_xor", "cml2cmos",
+       "chargepump", "cps_bleed")                                      # drawn leaves
+SETTLE_CELLS = ("bias_gen", "ctle_stage", "trim_dac", "cml_latch", "cml2cmos")  # start_settle
+SLICE_TYPES = ("bias_gen", "ctle", "pd", "trim_dac", "chargepump", "cps_bleed")  # from rx_lane
+NOT_IN_CAL = ("pd_xor", "chargepump", "cps_bleed")  # left out of the calibration's slices
+OFF_IN_TRACK = {"cps_bleed": "cps_en"}  # this input of that cell tied to vss (TRACK)
 TRIMS = ("ctrim", "etrim", "otrim")   # rx_lane's trim ports: ctle, even (L1), odd (L2)
 TRIM_OF = {"ctle": "ctrim", "even": "etrim", "odd": "otrim"}
 FULL_SCALE = 2 ** cal.BITS - 1
@@ -128,11 +140,17 @@ START_SETTLE = 1e-3                   # V: largest change over its last period a
 RES_RANGE = 0.016                     # V: bisection range at the pads, +-
 RES_STEPS = 5                         # 32 mV / 2^5 = 1 mV at the end; the middle is taken
 
-LOCK_PHASES = (65e-12, 95e-12)        # s: data edge at the pads against the clock (the
-                                      # slice without mismatch locks at 78.8 / 71.5 / 85.6 ps
-                                      # at tt / ss / ff, seeds within 6 ps of it: designer's
-                                      # runs of 2026-12-20 with (55, 80), which extrapolated
-                                      # 12 / 0 / 65 lock points)
+LOCK_PHASES = (65e-12, 95e-12)        # s: first pass, data edge at the pads against the
+                                      # clock (the slice without mismatch locks at 78.8 /
+                                      # 71.5 / 85.6 ps at tt / ss / ff; with the pump not
+                                      # drawn every seed lay within 6 ps of it)
+LOCK_REACH = (28e-12, 40e-12)         # s: phases searched before / after the nominal lock:
+                                      # the detector's current is linear from ~33-37 ps
+                                      # before it (ERR saturates) to ~41-47 ps after it
+                                      # (the wrap) at tt / ss / ff, a drawn pump's slices
+                                      # alike (designer's sweeps of 2026-12-22, 6-10 ps steps)
+LOCK_HALF = 6e-12                     # s: half the bracket of a later pass
+LOCK_PASSES = 3                       # passes at most (each a batch transient of its slices)
 LOCK_SETTLE = 500e-12                 # before the first average; LOCK_SWITCH after the
 LOCK_SWITCH = 250e-12                 # change of phase before the second
 LOCK_AMP = 0.100                      # V: peak-to-peak differential data at the pads
@@ -244,15 +262,20 @@ def leaf_text():
 
 def slice_sub(subs):
     """The part of rx_lane that the bench draws and drives: its bias_gen, ctle, pd, latch
-    trims and chargepump instances as rx_lane writes them (with rx_lane's parameter
-    defaults), and the demultiplexer's converters on even and odd, with the demux's ports
-    mapped onto rx_lane's nets. Ports: inp inn ckp ckn, the 18 trim bits, vctrl, ev, od
+    trims, chargepump and cps_bleed instances as rx_lane writes them (with rx_lane's
+    parameter defaults; the bleed's cps_en on vss, as in TRACK), and the demultiplexer's
+    converters on even and odd, with the demux's ports mapped onto rx_lane's nets. Ports: inp inn ckp ckn, the 18 trim bits, vctrl, ev, od
     (the converters' CMOS outputs), vdd, vss."""
     lane = subs["rx_lane"]
     body, pd_nodes = [], None
     for line in lane.body:
         if line[0] in "xX":
-            _, nodes, cell, _ = split_instance(line)
+            name, nodes, cell, pr = split_instance(line)
+            if cell in OFF_IN_TRACK:
+                # held off as in TRACK: its enable on vss (rx_lane drives it from cps_en)
+                k = subs[cell].ports.index(OFF_IN_TRACK[cell])
+                nodes = nodes[:k] + ["vss"] + nodes[k + 1:]
+                line = " ".join([name] + nodes + [cell] + [f"{a}={v}" for a, v in pr.items()])
             if cell in SLICE_TYPES:
                 body.append(line)
             if cell == "pd":
@@ -341,7 +364,7 @@ class Drawer:
                 cnets = {"@prefix": prefix}
                 for pt, nd in zip(child.ports, nodes):
                     cnets[pt] = nets.get(nd, nets["@prefix"] + "." + nd)
-                if cell in CUT and cell != "pd_xor":
+                if cell in SETTLE_CELLS:
                     self.analog.add(prefix[len(f"x{tag}"):])
                 if cell in CUT or any(l[0] in "xX" for l in child.body):
                     newname = self.copy(child, cctx, f"{path}_{name.lower()}", seed, drop,
@@ -355,6 +378,9 @@ class Drawer:
                 kv = {t.split("=", 1)[0].lower(): t.split("=", 1)[1] for t in tok if "=" in t}
                 if "delvtrand" in kv:
                     raise spice.SimError(f"mismatch: {sub.name} already sets delvtrand")
+                if "m" in kv:
+                    raise spice.SimError(f"mismatch: {sub.name}'s {tok[0]} has a multiplier m, "
+                                         "which the drawing law (sigma / sqrt(nfin nf)) does not name")
                 nfin = evaluate(kv.get("nfin", "1"), local)
                 nf = evaluate(kv.get("nf", "1"), local)
                 keep = [t for t in tok if not t.lower().startswith(("nfin=", "nf="))]
@@ -434,6 +460,10 @@ def build_netlists(rd, c):
     everything.write_text("".join(p.read_text() for p in paths["lock"]))
     paths["all"] = everything
     dropped["analog"] = set(dr.analog)
+    bias = [split_instance(l) for l in sl.body if split_instance(l)[2] == "bias_gen"]
+    if len(bias) != 1:
+        raise spice.SimError(f"mismatch: the slice holds {len(bias)} bias_gen, not one")
+    paths["bias"] = bias[0][:2]         # its instance name and nets in the slice
     return paths, dropped
 
 
@@ -512,12 +542,13 @@ def input_lines(tag, drive):
             f"Bin_{tag} inn_{tag} 0 v = v(vcm) - ({drive}) / 2"]
 
 
-def ic_lines(state, tags, dropped, codes, vdd):
+def ic_lines(state, tags, dropped, codes, vdd, over):
     """.ic of every node of the slices `tags` from the start state (the slice without
     mismatch, tag n): its nodes xn.* and *_n renamed for each tag, the supply and clock
     nodes once. Left out: the devices' internal nodes (no .ic reaches them), vcm (an
     ideal source that the inputs read), nodes under instances that this variant leaves
-    out. Trim-bit nodes take the values of `codes` {tag: codes}, as their sources do."""
+    out. Trim-bit nodes take the values of `codes` {tag: codes}, as their sources do,
+    and the nodes of `over` {node: V} (each slice's own bias lines) its values."""
     bits = {}
     for tag in tags:
         for trim, port in TRIM_OF.items():
@@ -532,7 +563,7 @@ def ic_lines(state, tags, dropped, codes, vdd):
             rel = node[2:]
             if any(rel.startswith(d + ".") for d in dropped):
                 continue
-            out += [f".ic v(x{tag}{rel})={val:.6g}" for tag in tags]
+            out += [f".ic v(x{tag}{rel})={over.get(f'x{tag}{rel}', val):.6g}" for tag in tags]
         elif node.endswith("_n"):
             for tag in tags:
                 nd = node[:-2] + f"_{tag}"
@@ -630,6 +661,7 @@ class Bench:
         self.applied = {}            # tag -> codes as the sources hold them
         self.vin = {}                # tag -> V at the pads
         self.sessions = []
+        self.bias = {}               # node -> V: each slice's own bias lines (bias_op)
 
     def run(self, name, text):
         d = spice.write_deck(self.rd, name, text)
@@ -644,6 +676,27 @@ class Bench:
             return {True: f["vcm_cal_v"], False: f["vcm_mission_v"]}
         except KeyError as e:
             raise spice.Unmeasured(f"vcm_level: {e} not measured")
+
+    def bias_levels(self, paths):
+        """Each slice's drawn bias_gen alone at its operating point (deck bias_op):
+        {node: V} for the slices' bias lines, x<tag>.<net>."""
+        inst, nets = paths["bias"]
+        lines = [n for n in nets if n not in ("vdd", "vss")]
+        body, prints, key = [], [], {}
+        for tag in TAGS:
+            nodes = ["vdd" if n == "vdd" else "0" if n == "vss" else f"{n}_{tag}" for n in nets]
+            body.append(f"Xb_{tag} " + " ".join(nodes) + f" bias_gen_s{SEED_OF_TAG[tag]}_{inst.lower()}")
+            for j, n in enumerate(lines):
+                key[f"b{j}_{tag}"] = f"x{tag}.{n}"
+                prints.append(f"let b{j}_{tag} = v({n}_{tag})")
+        names = list(key)
+        prints += [f"print {' '.join(names[i:i + 8])}" for i in range(0, len(names), 8)]
+        f = self.run("bias_op", spice.deck_text("mismatch", "bias_op", SLICES=paths["all"],
+                                                INSTANCES="\n".join(body), PRINT="\n".join(prints)))
+        try:
+            return {node: f[k] for k, node in key.items()}
+        except KeyError as e:
+            raise spice.Unmeasured(f"bias_op: {e} not measured")
 
     def start(self, paths, dropped):
         """Deck start: the slice without mismatch powered up from 0 V."""
@@ -676,7 +729,7 @@ class Bench:
                 save += [f"v(ev_{tag})", f"v(od_{tag})"]
                 self.applied[tag] = dict(zero)
                 self.vin[tag] = 0.0
-            ic = ic_lines(state, grp, dropped["cal"], {t: zero for t in grp}, c["vdd"])
+            ic = ic_lines(state, grp, dropped["cal"], {t: zero for t in grp}, c["vdd"], self.bias)
             text = spice.deck_text("mismatch", "offset_session", SLICES=paths["cal"][k],
                                    VCM=f"{self.vcm[True]:.6f}", CLOCK=clock(),
                                    INSTANCES="\n".join(body), IC="\n".join(ic),
@@ -772,37 +825,56 @@ class Bench:
         return dec
 
     # ---- lock point: one batch transient a session
-    def lock_currents(self, paths, dropped, state, codes):
-        """Mean pump current of every slice at each phase of LOCK_PHASES. Returns
-        {tag: [A at each phase]}, > 0 while sourcing into vctrl."""
+    def lock_currents(self, paths, dropped, state, codes, phases, name):
+        """Mean pump current of the slices `phases` {tag: [s, ...]} (the same count for
+        every tag), the phases taken one after the other in one batch transient a session
+        (decks NAME_K). Returns {tag: [A at each phase]}, > 0 while sourcing into vctrl."""
         c = self.c
         a = LOCK_AMP / 4
+        npha = {len(v) for v in phases.values()}
+        if len(npha) != 1:
+            raise spice.SimError(f"{name}: the slices have different numbers of phases")
+        npha = npha.pop()
+        # windows: the first after LOCK_SETTLE, each later one LOCK_SWITCH after its switch
+        win, t_sw = [], []
+        for j in range(npha):
+            w0 = LOCK_SETTLE if j == 0 else win[-1][1] + LOCK_SWITCH
+            if j:
+                t_sw.append(win[-1][1])
+            win.append((w0, w0 + 2 * UI))
+        edges = [0.0] + t_sw + [None]
         src = []
-        for k, ph in enumerate(LOCK_PHASES):
-            td = (ph - LOCK_EDGE / 2) % (2 * UI)          # first edge in the first period
-            src.append(f"Vdat{k} dat{k} 0 pulse({-a:.4e} {a:.4e} {td:.5e} {LOCK_EDGE:.3e} "
-                       f"{LOCK_EDGE:.3e} {UI - LOCK_EDGE:.5e} {2 * UI:.5e})")
-        t_sw = LOCK_SETTLE + 2 * UI
-        win = [(LOCK_SETTLE, t_sw), (t_sw + LOCK_SWITCH, t_sw + LOCK_SWITCH + 2 * UI)]
-        src.append(f"Vsel sel 0 pwl(0 1 {t_sw:.5e} 1 {t_sw + 5e-12:.5e} 0)")
-        src.append("Bdat dat 0 v = v(sel) * v(dat0) + (1 - v(sel)) * v(dat1)")
-        decks, runs = [], []
-        for k, grp in enumerate(groups()):
+        for j in range(npha):          # gate of phase j: 1 from its switch to the next
+            pts = ["0 1"] if j == 0 else ["0 0", f"{edges[j]:.5e} 0", f"{edges[j] + 5e-12:.5e} 1"]
+            if edges[j + 1] is not None:
+                pts += [f"{edges[j + 1]:.5e} 1", f"{edges[j + 1] + 5e-12:.5e} 0"]
+            src.append(f"Vg{j} g{j} 0 pwl({' '.join(pts)})")
+        tags = list(phases)
+        k = math.ceil(len(tags) / SESSIONS)
+        decks = []
+        for g, grp in enumerate(tags[i:i + k] for i in range(0, len(tags), k)):
             body, save, meas, names = list(src), [], [], []
             for tag in grp:
-                body += slice_inst(tag, codes[tag], c["vdd"]) + input_lines(tag, "2 * v(dat)")
+                mix = []
+                for j, ph in enumerate(phases[tag]):
+                    td = (ph - LOCK_EDGE / 2) % (2 * UI)      # first edge in the first period
+                    body.append(f"Vd{j}_{tag} d{j}_{tag} 0 pulse({-a:.4e} {a:.4e} {td:.5e} "
+                                f"{LOCK_EDGE:.3e} {LOCK_EDGE:.3e} {UI - LOCK_EDGE:.5e} {2 * UI:.5e})")
+                    mix.append(f"v(g{j}) * v(d{j}_{tag})")
+                body.append(f"Bdat_{tag} dat_{tag} 0 v = " + " + ".join(mix))
+                body += slice_inst(tag, codes[tag], c["vdd"]) + input_lines(tag, f"2 * v(dat_{tag})")
                 save.append(f"i(vct_{tag})")
                 for j, (w0, w1) in enumerate(win):
                     meas.append(f"meas tran ip{j}_{tag} avg i(vct_{tag}) from={w0:.5e} to={w1:.5e}")
                     names.append(f"ip{j}_{tag}")
             meas += [f"print {' '.join(names[i:i + 8])}" for i in range(0, len(names), 8)]
-            ic = ic_lines(state, grp, dropped["lock"], codes, c["vdd"])
-            text = spice.deck_text("mismatch", "lock_point", SLICES=paths["lock"][k],
+            ic = ic_lines(state, grp, dropped["lock"], codes, c["vdd"], self.bias)
+            text = spice.deck_text("mismatch", "lock_point", SLICES=paths["all"],
                                    VCM=f"{self.vcm[False]:.6f}", CLOCK=clock(),
                                    INSTANCES="\n".join(body), IC="\n".join(ic),
                                    SAVE=".save " + " ".join(save), TSTEP=TSTEP, TMAX=TMAX,
-                                   TSTOP=f"{win[1][1]:.6e}", MEAS="\n".join(meas))
-            decks.append((spice.write_deck(self.rd, f"lock_point_{k}", text), grp))
+                                   TSTOP=f"{win[-1][1]:.6e}", MEAS="\n".join(meas))
+            decks.append((spice.write_deck(self.rd, f"{name}_{g}", text), grp))
         res, errs = {}, []
 
         def one(deck, grp):
@@ -822,12 +894,12 @@ class Bench:
         if errs:
             raise errs[0]
         cur = {}
-        for name, (figs, grp) in res.items():
+        for dname, (figs, grp) in res.items():
             for tag in grp:
                 try:
-                    cur[tag] = [figs[f"ip{j}_{tag}"] for j in range(len(LOCK_PHASES))]
+                    cur[tag] = [figs[f"ip{j}_{tag}"] for j in range(npha)]
                 except KeyError as e:
-                    raise spice.Unmeasured(f"{name}: {e} not measured")
+                    raise spice.Unmeasured(f"{dname}: {e} not measured")
         return cur
 
 
@@ -872,18 +944,76 @@ def code_move(a, b):
     return max(abs(cal.signed(*a[t]) - cal.signed(*b[t])) for t in cal.ORDER)
 
 
-def bracket(points):
-    """The two points nearest the zero of the current, sign change first."""
+def bracket(points, tag):
+    """The two neighbouring phases between which the current changes sign, or None.
+    More than one sign change stops the bench: the bench takes the current as monotone
+    inside its reach, and a second zero would make the lock point ambiguous."""
     p = sorted(points)
-    for (x0, i0), (x1, i1) in zip(p, p[1:]):
-        if np.sign(i0) != np.sign(i1):
-            return (x0, i0), (x1, i1)
-    return None
+    found = [((x0, i0), (x1, i1)) for (x0, i0), (x1, i1) in zip(p, p[1:])
+             if np.sign(i0) != np.sign(i1)]
+    if len(found) > 1:
+        raise spice.Unmeasured(f"lock point of {tag}: the pump current changes sign "
+                               f"{len(found)} times over {p}")
+    return found[0] if found else None
 
 
 def root(b):
     (x0, i0), (x1, i1) = b
     return x0 - i0 * (x1 - x0) / (i1 - i0)
+
+
+def lock_points(B, paths, dropped, state, codes):
+    """Lock point of every slice, bracketed (never extrapolated). Pass 0: every slice at
+    LOCK_PHASES. A slice whose current keeps its sign over its phases so far gets two
+    more in the next pass, LOCK_HALF either side of the zero of the line through its two
+    points of smallest current, inside the reach (LOCK_REACH before and after the lock of
+    the slice without mismatch, where the detector is still linear); a zero beyond the reach sends the
+    pass to the reach's edge and a point 2 LOCK_HALF inside it. A slice whose current
+    keeps its sign at the reach's edge has no lock point inside it: its shift counts as
+    the distance to that edge (a bound, > 10 ps, so the row fails) and it is counted in
+    lock_points_none. After LOCK_PASSES passes a slice still without a bracket stops the
+    bench. Returns ({tag: s}, {tag: edge} of the slices without one, passes run)."""
+    pts = {t: [] for t in TAGS}
+    todo = {t: list(LOCK_PHASES) for t in TAGS}
+    none, lo, hi = {}, None, None
+    for p in range(LOCK_PASSES):
+        cur = B.lock_currents(paths, dropped, state, codes, todo, f"lock_point_{p}")
+        for t, ph in todo.items():
+            pts[t] += list(zip(ph, cur[t]))
+            print(f"mismatch: lock pass {p}: {t} " + " ".join(
+                f"{x * 1e12:.2f} ps {i * 1e6:+.3f} uA" for x, i in zip(ph, cur[t])), file=sys.stderr)
+        if p == 0:
+            b = bracket(pts["n"], "n")
+            if b is None:
+                raise spice.Unmeasured(f"the slice without mismatch has no lock point between "
+                                       f"{LOCK_PHASES} s: {pts['n']}")
+            lo, hi = root(b) - LOCK_REACH[0], root(b) + LOCK_REACH[1]
+        nxt = {}
+        for t in todo:
+            if bracket(pts[t], t) is not None:
+                continue
+            near = sorted(pts[t], key=lambda q: abs(q[1]))[:2]
+            if near[0][1] == near[1][1]:
+                raise spice.Unmeasured(f"lock point of {t}: flat pump current {sorted(pts[t])}")
+            est = root(near)
+            if lo < est < hi:
+                nxt[t] = [max(lo, est - LOCK_HALF), min(hi, est + LOCK_HALF)]
+                continue
+            edge, inward = (lo, 1) if est <= lo else (hi, -1)
+            if any(abs(x - edge) < 1e-15 for x, _ in pts[t]):
+                none[t] = edge                  # measured at the edge, no sign change
+                print(f"mismatch: {t} has no lock point inside the reach "
+                      f"{lo * 1e12:.1f}..{hi * 1e12:.1f} ps", file=sys.stderr)
+                continue
+            nxt[t] = [edge, min(hi, max(lo, edge + inward * 2 * LOCK_HALF))]
+        todo = nxt
+        if not todo:
+            break
+    if todo:
+        raise spice.Unmeasured(f"lock point not bracketed after {LOCK_PASSES} passes: "
+                               + "; ".join(f"{t} {sorted(pts[t])}" for t in todo))
+    lp = {t: (none[t] if t in none else root(bracket(pts[t], t))) for t in TAGS}
+    return lp, none, p + 1
 
 
 # ------------------------------------------------------------------ bench
@@ -904,6 +1034,10 @@ def mismatch(rd):
     spice.fig("devices_drawn", ndev, "{:d}")
     spice.fig("sigma_1fin_mv", sigma * 1e3, "{:.3f}")
 
+    B.bias = B.bias_levels(paths)
+    ref = {n[len("xn"):]: v for n, v in B.bias.items() if n.startswith("xn.")}
+    spice.fig("bias_shift_max_mv", 1e3 * max(abs(v - ref[n[n.index("."):]])
+                                            for n, v in B.bias.items()))
     B.vcm = B.vcm_levels()
     spice.fig("vcm_cal_v", B.vcm[True], "{:.4f}")
     spice.fig("vcm_mission_v", B.vcm[False], "{:.4f}")
@@ -984,23 +1118,15 @@ def mismatch(rd):
     spice.fig("offset_residual_mv", worst * 1e3)
 
     # lock point of the detector, per seed, trims at the calibrated codes
-    cur = B.lock_currents(paths, dropped, state, codes)
-    lp, extrapolated = {}, 0
-    for t in TAGS:
-        pts = list(zip(LOCK_PHASES, cur[t]))
-        b = bracket(pts)
-        if b is None:                 # outside the points: the line through the two
-            extrapolated += 1
-            b = tuple(sorted(pts))
-            print(f"mismatch: lock point of {t} extrapolated from {sorted(pts)}", file=sys.stderr)
-        if b[0][1] == b[1][1]:
-            raise spice.Unmeasured(f"lock point of {t}: flat pump current {sorted(pts)}")
-        lp[t] = root(b)
+    lp, none, passes = lock_points(B, paths, dropped, state, codes)
     shift = np.array([lp[f"s{s}"] - lp["n"] for s in SEEDS])
     spice.fig("lock_nominal_ps", lp["n"] * 1e12)
     spice.fig("lock_offset_ps", np.max(np.abs(shift)) * 1e12)
     spice.fig("lock_offset_sigma_ps", np.std(shift, ddof=1) * 1e12)
-    spice.fig("lock_points_extrapolated", extrapolated, "{:d}")
+    spice.fig("lock_shift_min_ps", np.min(shift) * 1e12)
+    spice.fig("lock_shift_max_ps", np.max(shift) * 1e12)
+    spice.fig("lock_points_none", len(none), "{:d}")
+    spice.fig("lock_passes", passes, "{:d}")
     return B.cpu
 
 

@@ -1,7 +1,7 @@
 * offset_session: the calibration and the flip points of one half of the slices (bench
 * mismatch), one transient that the bench drives through ngspice's pipe mode (stop,
 * read, alter, resume); this deck holds no analysis. The slices (one without mismatch,
-* one a seed with drawn delvtrand; XOR and pump left out) share the supply, vcm (an
+* one a seed with drawn delvtrand; XOR, pump and bleed left out) share the supply, vcm (an
 * ideal source at rx_term's level, deck vcm_level: with cal_en = 1 while calibrating,
 * altered to the cal_en = 0 level for the flip points) and an ideal 4 GHz CML clock
 * running throughout, as clk_buf gives the latches. Each slice has its own trim sources

@@ -1,4 +1,4 @@
-* start: the slice without mismatch (XOR and pump included) powered up from 0 V, with
+* start: the slice without mismatch (XOR, pump and bleed included) powered up from 0 V, with
 * no operating point searched (bench mismatch). The supply ramps in 100 ps, the CTLE
 * inputs follow it at rx_term's vcm with cal_en = 1 (input isolated), trims at code 0,
 * and the ideal 4 GHz CML clock runs from t = 0 (each side between vdd and vdd - 0.3 V,
