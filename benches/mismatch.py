@@ -65,7 +65,8 @@ offset_seeds, offset_sigma; design review L1, L3, R5, R7; the project's row lock
    bleed, trims at the calibrated codes, 8 Gb/s alternating data (100 mVppd, 30 ps edges)
    at the CTLE input, each charge pump into its own ideal vctrl source at vdd/2 (deck
    lock_point), one batch transient a session from the start state, each slice's data
-   taking its phases one after the other. The lock point is the data phase at which the
+   taking its phases one after the other: the slice without mismatch first, alone, then
+   the seeds around its lock point (lock_points). The lock point is the data phase at which the
    pump's mean current over one data period (after LOCK_SETTLE, or LOCK_SWITCH after a
    change of phase) is zero, interpolated between two phases that bracket it, never
    extrapolated (lock_points below). lock_offset_ps: worst shift from the slice without
@@ -140,15 +141,20 @@ START_SETTLE = 1e-3                   # V: largest change over its last period a
 RES_RANGE = 0.016                     # V: bisection range at the pads, +-
 RES_STEPS = 5                         # 32 mV / 2^5 = 1 mV at the end; the middle is taken
 
-LOCK_PHASES = (65e-12, 95e-12)        # s: first pass, data edge at the pads against the
-                                      # clock (the slice without mismatch locks at 78.8 /
-                                      # 71.5 / 85.6 ps at tt / ss / ff; with the pump not
-                                      # drawn every seed lay within 6 ps of it)
-LOCK_REACH = (28e-12, 40e-12)         # s: phases searched before / after the nominal lock:
+LOCK_PHASES = (65e-12, 95e-12)        # s: first pass of the slice without mismatch, data
+                                      # edge at the pads against the clock (it locks at
+                                      # 78.8 / 71.5 / 85.6 ps at tt / ss / ff)
+LOCK_WINDOW = (50e-12, 118e-12)       # s: its reach: the detector is linear there at
+                                      # every corner (sweeps below)
+LOCK_SPAN = (14e-12, 16e-12)          # s: the seeds' first pass, before / after its lock
+                                      # (with the pump not drawn every seed lay within 6 ps)
+LOCK_REACH = (28e-12, 30e-12)         # s: phases searched before / after the nominal lock:
                                       # the detector's current is linear from ~33-37 ps
                                       # before it (ERR saturates) to ~41-47 ps after it
                                       # (the wrap) at tt / ss / ff, a drawn pump's slices
-                                      # alike (designer's sweeps of 2026-12-22, 6-10 ps steps)
+                                      # alike (designer's sweeps of 2026-12-22, 6-10 ps
+                                      # steps); a pump ratio of 0.87 (design review P2)
+                                      # moves the lock ~9 ps nearer the wrap
 LOCK_HALF = 6e-12                     # s: half the bracket of a later pass
 LOCK_PASSES = 3                       # passes at most (each a batch transient of its slices)
 LOCK_SETTLE = 500e-12                 # before the first average; LOCK_SWITCH after the
@@ -962,32 +968,25 @@ def root(b):
     return x0 - i0 * (x1 - x0) / (i1 - i0)
 
 
-def lock_points(B, paths, dropped, state, codes):
-    """Lock point of every slice, bracketed (never extrapolated). Pass 0: every slice at
-    LOCK_PHASES. A slice whose current keeps its sign over its phases so far gets two
-    more in the next pass, LOCK_HALF either side of the zero of the line through its two
-    points of smallest current, inside the reach (LOCK_REACH before and after the lock of
-    the slice without mismatch, where the detector is still linear); a zero beyond the reach sends the
-    pass to the reach's edge and a point 2 LOCK_HALF inside it. A slice whose current
-    keeps its sign at the reach's edge has no lock point inside it: its shift counts as
-    the distance to that edge (a bound, > 10 ps, so the row fails) and it is counted in
-    lock_points_none. After LOCK_PASSES passes a slice still without a bracket stops the
-    bench. Returns ({tag: s}, {tag: edge} of the slices without one, passes run)."""
-    pts = {t: [] for t in TAGS}
-    todo = {t: list(LOCK_PHASES) for t in TAGS}
-    none, lo, hi = {}, None, None
+def lock_search(B, paths, dropped, state, codes, first, lo, hi, name):
+    """Lock points of the slices `first` {tag: [its first pass's two phases]}, bracketed,
+    never extrapolated, inside the reach lo..hi (s). A slice whose current keeps its sign
+    over its phases so far gets two more in the next pass, LOCK_HALF either side of the
+    zero of the line through its two points of smallest current; a zero beyond the reach
+    sends the pass to the reach's edge and a point 2 LOCK_HALF inside it. A slice whose
+    current keeps its sign at the reach's edge has no lock point inside it: its lock point
+    is that edge (a bound) and it is listed in the second value returned. After
+    LOCK_PASSES passes a slice still without a bracket stops the bench. Returns ({tag: s},
+    {tag: edge} of the slices without one, passes run)."""
+    pts = {t: [] for t in first}
+    todo = {t: list(v) for t, v in first.items()}
+    none = {}
     for p in range(LOCK_PASSES):
-        cur = B.lock_currents(paths, dropped, state, codes, todo, f"lock_point_{p}")
+        cur = B.lock_currents(paths, dropped, state, codes, todo, f"{name}_{p}")
         for t, ph in todo.items():
             pts[t] += list(zip(ph, cur[t]))
-            print(f"mismatch: lock pass {p}: {t} " + " ".join(
+            print(f"mismatch: {name} pass {p}: {t} " + " ".join(
                 f"{x * 1e12:.2f} ps {i * 1e6:+.3f} uA" for x, i in zip(ph, cur[t])), file=sys.stderr)
-        if p == 0:
-            b = bracket(pts["n"], "n")
-            if b is None:
-                raise spice.Unmeasured(f"the slice without mismatch has no lock point between "
-                                       f"{LOCK_PHASES} s: {pts['n']}")
-            lo, hi = root(b) - LOCK_REACH[0], root(b) + LOCK_REACH[1]
         nxt = {}
         for t in todo:
             if bracket(pts[t], t) is not None:
@@ -1012,8 +1011,29 @@ def lock_points(B, paths, dropped, state, codes):
     if todo:
         raise spice.Unmeasured(f"lock point not bracketed after {LOCK_PASSES} passes: "
                                + "; ".join(f"{t} {sorted(pts[t])}" for t in todo))
-    lp = {t: (none[t] if t in none else root(bracket(pts[t], t))) for t in TAGS}
+    lp = {t: (none[t] if t in none else root(bracket(pts[t], t))) for t in first}
     return lp, none, p + 1
+
+
+def lock_points(B, paths, dropped, state, codes):
+    """The slice without mismatch first, alone, from LOCK_PHASES inside LOCK_WINDOW; then
+    the seeds, their first pass at LOCK_SPAN around its lock point (nearly its own
+    phases, so that a seed near it is interpolated over the same curve), inside the reach
+    (LOCK_REACH before and after it). A seed with no lock point inside the reach counts
+    the distance to the reach's edge as its shift (a bound, 28 or 30 ps: the row fails)
+    and is counted in lock_points_none. Returns ({tag: s}, {tag: edge}, passes of the
+    seeds)."""
+    nom, out, _ = lock_search(B, paths, dropped, state, codes, {"n": list(LOCK_PHASES)},
+                              LOCK_WINDOW[0], LOCK_WINDOW[1], "lock_nominal")
+    if out:
+        raise spice.Unmeasured(f"the slice without mismatch has no lock point inside "
+                               f"{LOCK_WINDOW[0] * 1e12:.0f}..{LOCK_WINDOW[1] * 1e12:.0f} ps")
+    x = nom["n"]
+    first = {f"s{s}": [x - LOCK_SPAN[0], x + LOCK_SPAN[1]] for s in SEEDS}
+    lp, none, passes = lock_search(B, paths, dropped, state, codes, first,
+                                   x - LOCK_REACH[0], x + LOCK_REACH[1], "lock_point")
+    lp["n"] = x
+    return lp, none, passes
 
 
 # ------------------------------------------------------------------ bench
