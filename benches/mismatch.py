@@ -30,11 +30,14 @@ offset_seeds, offset_sigma; design review L1, L3, R5, R7; the project's row lock
    Every other deck starts all its slices (`uic`) from that state, node by node (.ic of
    every node but the devices' internal ones; the supply and clock nodes included, as
    ngspice takes capacitor charges from the .ic values), at the same clock phase; each
-   slice's own mismatch then settles in the first periods (SETTLE_FIRST). The bias
-   lines are the exception: a drawn bias_gen moves its lines by up to ~26 mV and they
-   settle in ~0.5 ns (200 fF on ~1.7 kohm), so each slice's lines start at the operating
-   point of its own bias_gen alone (deck bias_op; bias_shift_max_mv: the largest move
-   from the slice without mismatch).
+   slice's own mismatch then settles in the first periods (SETTLE_FIRST). The nodes of
+   bias_gen, chargepump and cps_bleed are the exception: a drawn bias_gen moves its lines
+   by up to ~31 mV, and the pump's series stacks take several ns on their own currents,
+   so each slice's start at the operating point of its own three cells alone (deck
+   supply_op, the pump's err and ref at 1, vctrl at vdd/2), each of those nodes held there
+   through 1 ohm for the first T_HOLD (with `uic` the devices' internal nodes start at
+   0 V and pulled the stacks off their .ic). bias_shift_max_mv: the largest move of a
+   bias line from the slice without mismatch.
 3. Calibration replayed. The 65 slices (64 seeds and one without mismatch) run in two
    ngspice sessions (at most two processes), each one transient driven through ngspice's
    pipe mode: the bench stops the transient, reads the converters' outputs, `alter`s the
@@ -115,6 +118,7 @@ SETTLE_CELLS = ("bias_gen", "ctle_stage", "trim_dac", "cml_latch", "cml2cmos")  
 SLICE_TYPES = ("bias_gen", "ctle", "pd", "trim_dac", "chargepump", "cps_bleed")  # from rx_lane
 NOT_IN_CAL = ("pd_xor", "chargepump", "cps_bleed")  # left out of the calibration's slices
 OFF_IN_TRACK = {"cps_bleed": "cps_en"}  # this input of that cell tied to vss (TRACK)
+OP_CELLS = ("bias_gen", "chargepump", "cps_bleed")  # their nodes start at their own DC
 TRIMS = ("ctrim", "etrim", "otrim")   # rx_lane's trim ports: ctle, even (L1), odd (L2)
 TRIM_OF = {"ctle": "ctrim", "even": "etrim", "odd": "otrim"}
 FULL_SCALE = 2 ** cal.BITS - 1
@@ -148,6 +152,7 @@ LOCK_WINDOW = (50e-12, 118e-12)       # s: its reach: the detector is linear the
                                       # every corner (sweeps below)
 LOCK_SPAN = (14e-12, 16e-12)          # s: the seeds' first pass, before / after its lock
                                       # (with the pump not drawn every seed lay within 6 ps)
+T_HOLD = 20e-12                       # s: mirror references held after a uic start
 LOCK_REACH = (28e-12, 30e-12)         # s: phases searched before / after the nominal lock:
                                       # the detector's current is linear from ~33-37 ps
                                       # before it (ERR saturates) to ~41-47 ps after it
@@ -473,10 +478,13 @@ def build_netlists(rd, c):
     everything.write_text("".join(p.read_text() for p in paths["lock"]))
     paths["all"] = everything
     dropped["analog"] = set(dr.analog)
-    bias = [split_instance(l) for l in sl.body if split_instance(l)[2] == "bias_gen"]
-    if len(bias) != 1:
-        raise spice.SimError(f"mismatch: the slice holds {len(bias)} bias_gen, not one")
-    paths["bias"] = bias[0][:2]         # its instance name and nets in the slice
+    op = [split_instance(l) for l in sl.body if split_instance(l)[2] in OP_CELLS]
+    if sorted(x[2] for x in op) != sorted(OP_CELLS):
+        raise spice.SimError(f"mismatch: the slice holds {[x[2] for x in op]}, not one each of {OP_CELLS}")
+    pump = [x for x in op if x[2] == "chargepump"][0]
+    ports = {nd: pt for pt, nd in zip(subs["chargepump"].ports, pump[1])
+             if pt not in ("nb", "vdd", "vss")}      # slice net -> the pump's port name
+    paths["op"] = (op, ports, dict(sl.params))
     return paths, dropped
 
 
@@ -674,7 +682,7 @@ class Bench:
         self.applied = {}            # tag -> codes as the sources hold them
         self.vin = {}                # tag -> V at the pads
         self.sessions = []
-        self.bias = {}               # node -> V: each slice's own bias lines (bias_op)
+        self.bias = {}               # node -> V: each slice's supply cells (supply_op)
 
     def run(self, name, text):
         d = spice.write_deck(self.rd, name, text)
@@ -690,26 +698,59 @@ class Bench:
         except KeyError as e:
             raise spice.Unmeasured(f"vcm_level: {e} not measured")
 
-    def bias_levels(self, paths):
-        """Each slice's drawn bias_gen alone at its operating point (deck bias_op):
-        {node: V} for the slices' bias lines, x<tag>.<net>."""
-        inst, nets = paths["bias"]
-        lines = [n for n in nets if n not in ("vdd", "vss")]
-        body, prints, key = [], [], {}
+    def supply_levels(self, paths):
+        """Each slice's drawn bias_gen, chargepump and cps_bleed alone at their operating
+        point (deck supply_op; the pump's err and ref at 1, vctrl at vdd/2): {node: V} for
+        every node of theirs in the slices (x<tag>.<net>, x<tag>.<instance>.<node>)."""
+        op, ports, params = paths["op"]
+        vdd = self.c["vdd"]
+        level = {"err": vdd, "errb": 0.0, "ref": vdd, "refb": 0.0, "vctrl": vdd / 2}
+        if set(ports.values()) != set(level):
+            raise spice.SimError(f"mismatch: the chargepump's ports {sorted(ports.values())} are "
+                                 f"not {sorted(level)}")
+        defs, body = [], []
         for tag in TAGS:
-            nodes = ["vdd" if n == "vdd" else "0" if n == "vss" else f"{n}_{tag}" for n in nets]
-            body.append(f"Xb_{tag} " + " ".join(nodes) + f" bias_gen_s{SEED_OF_TAG[tag]}_{inst.lower()}")
-            for j, n in enumerate(lines):
-                key[f"b{j}_{tag}"] = f"x{tag}.{n}"
-                prints.append(f"let b{j}_{tag} = v({n}_{tag})")
-        names = list(key)
-        prints += [f"print {' '.join(names[i:i + 8])}" for i in range(0, len(names), 8)]
-        f = self.run("bias_op", spice.deck_text("mismatch", "bias_op", SLICES=paths["all"],
-                                                INSTANCES="\n".join(body), PRINT="\n".join(prints)))
-        try:
-            return {node: f[k] for k, node in key.items()}
-        except KeyError as e:
-            raise spice.Unmeasured(f"bias_op: {e} not measured")
+            seed = SEED_OF_TAG[tag]
+            head = f".subckt mm_op_s{seed} " + " ".join(list(ports) + ["vdd", "vss"])
+            if params:
+                head += " params: " + " ".join(f"{k}={v}" for k, v in params.items())
+            lines = [" ".join([nm] + nd + [f"{cell}_s{seed}_{nm.lower()}"] +
+                              [f"{k}={v}" for k, v in pr.items()]) for nm, nd, cell, pr in op]
+            defs.append("\n".join([head] + lines + [f".ends mm_op_s{seed}"]))
+            for net, pt in ports.items():
+                body.append(f"Vop_{net}_{tag} {net}_{tag} 0 {level[pt]:.6f}")
+            body.append(f"X{tag} " + " ".join(f"{net}_{tag}" for net in ports) + f" vdd 0 mm_op_s{seed}")
+        raw = self.rd / "supply_op.raw"
+        self.run("supply_op", spice.deck_text("mismatch", "supply_op", SLICES=paths["all"],
+                                              DEFS="\n".join(defs), INSTANCES="\n".join(body),
+                                              RAW=raw.name))
+        w = read_raw(raw)
+        raw.unlink()
+        out = {}
+        for n, v in w.items():
+            node = n[2:-1] if n.startswith("v(") else ""
+            if "#" not in node and any(node.startswith(f"x{t}.") for t in TAGS):
+                out[node] = float(v[0])
+        missing = [t for t in TAGS if not any(k.startswith(f"x{t}.") for k in out)]
+        if missing:
+            raise spice.Unmeasured(f"supply_op: no node read for {missing}")
+        return out
+
+    def hold_lines(self, tags, dropped):
+        """Every node of each slice's bias_gen, chargepump and cps_bleed held at its
+        supply_op level through 1 ohm (a B source, no extra node) for the first T_HOLD.
+        With `uic` the devices' internal nodes start at 0 V, and the first step pulled
+        the pump's stacks off their .ic (its down sink's drain sd from 0.29 to 0.02 V, its
+        PMOS reference pb from 0.37 to 0.57-0.93 V), whence the stacks' capacitance took
+        several ns back on their own currents (designer's runs of 2026-12-22)."""
+        out = [f"Vhold hold 0 pwl(0 1 {T_HOLD:.4e} 1 {T_HOLD + 5e-12:.4e} 0)"]
+        for tag in tags:
+            for k, (node, v) in enumerate(n for n in self.bias.items() if n[0].startswith(f"x{tag}.")):
+                rel = node[len(f"x{tag}"):]
+                if any(rel.startswith(d + ".") for d in dropped):
+                    continue
+                out.append(f"Bh{k}_{tag} {node} 0 i = v(hold) * (v({node}) - {v:.6g})")
+        return out
 
     def start(self, paths, dropped):
         """Deck start: the slice without mismatch powered up from 0 V."""
@@ -742,6 +783,7 @@ class Bench:
                 save += [f"v(ev_{tag})", f"v(od_{tag})"]
                 self.applied[tag] = dict(zero)
                 self.vin[tag] = 0.0
+            body += self.hold_lines(grp, dropped["cal"])
             ic = ic_lines(state, grp, dropped["cal"], {t: zero for t in grp}, c["vdd"], self.bias)
             text = spice.deck_text("mismatch", "offset_session", SLICES=paths["cal"][k],
                                    VCM=f"{self.vcm[True]:.6f}", CLOCK=clock(),
@@ -866,7 +908,7 @@ class Bench:
         k = math.ceil(len(tags) / SESSIONS)
         decks = []
         for g, grp in enumerate(tags[i:i + k] for i in range(0, len(tags), k)):
-            body, save, meas, names = list(src), [], [], []
+            body, save, meas, names = list(src) + self.hold_lines(grp, dropped["lock"]), [], [], []
             for tag in grp:
                 mix = []
                 for j, ph in enumerate(phases[tag]):
@@ -1061,10 +1103,10 @@ def mismatch(rd):
     spice.fig("devices_drawn", ndev, "{:d}")
     spice.fig("sigma_1fin_mv", sigma * 1e3, "{:.3f}")
 
-    B.bias = B.bias_levels(paths)
-    ref = {n[len("xn"):]: v for n, v in B.bias.items() if n.startswith("xn.")}
-    spice.fig("bias_shift_max_mv", 1e3 * max(abs(v - ref[n[n.index("."):]])
-                                            for n, v in B.bias.items()))
+    B.bias = B.supply_levels(paths)
+    lines = [n for n in B.bias if n.startswith("xn.") and n.count(".") == 1]   # bias lines
+    spice.fig("bias_shift_max_mv", 1e3 * max(abs(B.bias[f"x{t}{n[2:]}"] - B.bias[n])
+                                            for n in lines for t in TAGS))
     B.vcm = B.vcm_levels()
     spice.fig("vcm_cal_v", B.vcm[True], "{:.4f}")
     spice.fig("vcm_mission_v", B.vcm[False], "{:.4f}")
