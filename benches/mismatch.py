@@ -33,7 +33,7 @@ offset_seeds, offset_sigma; design review L1, L3, R5, R7; the project's row lock
    slice's own mismatch then settles in the first periods (SETTLE_FIRST). The nodes of
    bias_gen, chargepump and cps_bleed are the exception: a drawn bias_gen moves its lines
    by up to ~31 mV, and the pump's series stacks take several ns on their own currents,
-   so each slice's start at the operating point of its own three cells alone (deck
+   so they start at the operating point of each slice's own three cells alone (deck
    supply_op, the pump's err and ref at 1, vctrl at vdd/2), each of those nodes held there
    through 1 ohm for the first T_HOLD (with `uic` the devices' internal nodes start at
    0 V and pulled the stacks off their .ic). bias_shift_max_mv: the largest move of a
@@ -700,7 +700,7 @@ class Bench:
 
     def supply_levels(self, paths):
         """Each slice's drawn bias_gen, chargepump and cps_bleed alone at their operating
-        point (deck supply_op; the pump's err and ref at 1, vctrl at vdd/2): {node: V} for
+        point (deck supply_op, one a slice; the pump's err and ref at 1, vctrl at vdd/2): {node: V} for
         every node of theirs in the slices (x<tag>.<net>, x<tag>.<instance>.<node>)."""
         op, ports, params = paths["op"]
         vdd = self.c["vdd"]
@@ -708,9 +708,10 @@ class Bench:
         if set(ports.values()) != set(level):
             raise spice.SimError(f"mismatch: the chargepump's ports {sorted(ports.values())} are "
                                  f"not {sorted(level)}")
-        defs, body = [], []
-        for tag in TAGS:
-            seed = SEED_OF_TAG[tag]
+        out = {}
+        for tag in TAGS:     # one deck a slice: all 65 in one deck found no operating
+            seed = SEED_OF_TAG[tag]   # point ('Timestep too small' at xn.nb_cp), each alone did
+            defs, body = [], []
             head = f".subckt mm_op_s{seed} " + " ".join(list(ports) + ["vdd", "vss"])
             if params:
                 head += " params: " + " ".join(f"{k}={v}" for k, v in params.items())
@@ -720,17 +721,16 @@ class Bench:
             for net, pt in ports.items():
                 body.append(f"Vop_{net}_{tag} {net}_{tag} 0 {level[pt]:.6f}")
             body.append(f"X{tag} " + " ".join(f"{net}_{tag}" for net in ports) + f" vdd 0 mm_op_s{seed}")
-        raw = self.rd / "supply_op.raw"
-        self.run("supply_op", spice.deck_text("mismatch", "supply_op", SLICES=paths["all"],
-                                              DEFS="\n".join(defs), INSTANCES="\n".join(body),
-                                              RAW=raw.name))
-        w = read_raw(raw)
-        raw.unlink()
-        out = {}
-        for n, v in w.items():
-            node = n[2:-1] if n.startswith("v(") else ""
-            if "#" not in node and any(node.startswith(f"x{t}.") for t in TAGS):
-                out[node] = float(v[0])
+            raw = self.rd / f"supply_op_{tag}.raw"
+            self.run(f"supply_op_{tag}", spice.deck_text(
+                "mismatch", "supply_op", SLICES=paths["lock"][[tag in g for g in groups()].index(True)],
+                DEFS="\n".join(defs), INSTANCES="\n".join(body), RAW=raw.name))
+            w = read_raw(raw)
+            raw.unlink()
+            for n, v in w.items():
+                node = n[2:-1] if n.startswith("v(") else ""
+                if "#" not in node and node.startswith(f"x{tag}."):
+                    out[node] = float(v[0])
         missing = [t for t in TAGS if not any(k.startswith(f"x{t}.") for k in out)]
         if missing:
             raise spice.Unmeasured(f"supply_op: no node read for {missing}")

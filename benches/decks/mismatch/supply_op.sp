@@ -1,4 +1,4 @@
-* supply_op: each slice's own bias_gen, chargepump and cps_bleed alone at their operating
+* supply_op: one slice's own bias_gen, chargepump and cps_bleed alone at their operating
 * point (bench mismatch). The copies are the slices' drawn cells (the slice without
 * mismatch and one a seed), wired as rx_lane wires them (cps_en on vss, as in TRACK), the
 * pump's err and ref at 1 (ref stands at 1 under alternating data, err half the time) and
