@@ -8,8 +8,9 @@
 * vdd and vdd - 0.3 V, 25 ps edges: the latches sample at 12.5 ps + n 125 ps. Each
 * slice's data take its own phases one after the other (gates g0, g1, ... switch them
 * over 5 ps); each mean is taken over one data period. No operating point: the transient
-* starts (uic) from the start deck's state, node by node (.ic), each slice's bias lines
-* at its own bias_gen's operating point.
+* starts (uic) from the start deck's state, node by node (.ic); each slice's bias_gen,
+* pump and bleed start at their own operating point (deck supply_op), held there through
+* 1 ohm for the first 20 ps (B sources Bh*).
 .option method=gear reltol=1e-3 vntol=1e-5 abstol=1e-10 klu
 .include @SLICES@
 VSUP vdd 0 {vdd}

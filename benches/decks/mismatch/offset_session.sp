@@ -8,7 +8,8 @@
 * and its own input, inp/inn = vcm +- din/2: din = 0 while calibrating (rx_term isolates
 * the input and ties it to vcm), else the bisection's value, equal at DC to the pads'
 * differential input. No operating point: the transient starts (uic) from the start
-* deck's state, node by node (.ic).
+* deck's state, node by node (.ic); each slice's bias lines start at its own bias_gen's
+* operating point (deck supply_op), held there through 1 ohm for the first 20 ps.
 .option method=gear reltol=1e-3 vntol=1e-5 abstol=1e-10 klu
 .include @SLICES@
 VSUP vdd 0 {vdd}
