@@ -157,8 +157,8 @@ LOCK_REACH = (28e-12, 30e-12)         # s: phases searched before / after the no
                                       # the detector's current is linear from ~33-37 ps
                                       # before it (ERR saturates) to ~41-47 ps after it
                                       # (the wrap) at tt / ss / ff, a drawn pump's slices
-                                      # alike (designer's sweeps of 2026-12-22, 6-10 ps
-                                      # steps); a pump ratio of 0.87 (design review P2)
+                                      # alike (designer's phase sweeps, 6-10 ps steps);
+                                      # a pump ratio of 0.87 (design review P2)
                                       # moves the lock ~9 ps nearer the wrap
 LOCK_HALF = 6e-12                     # s: half the bracket of a later pass
 LOCK_PASSES = 3                       # passes at most (each a batch transient of its slices)
@@ -742,7 +742,7 @@ class Bench:
         With `uic` the devices' internal nodes start at 0 V, and the first step pulled
         the pump's stacks off their .ic (its down sink's drain sd from 0.29 to 0.02 V, its
         PMOS reference pb from 0.37 to 0.57-0.93 V), whence the stacks' capacitance took
-        several ns back on their own currents (designer's runs of 2026-12-22)."""
+        several ns back on their own currents (designer's runs)."""
         out = [f"Vhold hold 0 pwl(0 1 {T_HOLD:.4e} 1 {T_HOLD + 5e-12:.4e} 0)"]
         for tag in tags:
             for k, (node, v) in enumerate(n for n in self.bias.items() if n[0].startswith(f"x{tag}.")):
