@@ -5,9 +5,11 @@ offset_seeds, offset_sigma; design review L1, L3, R5, R7; the project's row lock
     python3 -m benches.mismatch
 
 1. Mismatch. The circuit under test is rx_lane's path from the CTLE input to the charge
-   pump: both ctle_stage, the three trim_dac (CTLE, L1, L2), the four cml_latch, both
-   pd_xor and the demultiplexer's data converters (cml2cmos on even and odd; the clock's
-   converter decides no bit and sets no lock point, so it is left out). Each of their
+   pump: the slice's bias_gen, both ctle_stage, the three trim_dac (CTLE, L1, L2), the
+   four cml_latch, both pd_xor, the chargepump, its cps_bleed (on vctrl and nb_cp as
+   rx_lane connects it, cps_en = 0 as in TRACK: off, its leakage only) and the
+   demultiplexer's data converters (cml2cmos on even and odd; the clock's converter
+   decides no bit and sets no lock point, so it is left out). Each of their
    transistors gets delvtrand drawn from a normal law, sigma = 30 mV / sqrt(nfin * nf),
    seed by seed (numpy's default_rng(seed), seeds 1 to 64, devices in netlist order). The
    pooled set of one-fin-scaled offsets is then scaled so that its sample standard
@@ -28,7 +30,14 @@ offset_seeds, offset_sigma; design review L1, L3, R5, R7; the project's row lock
    Every other deck starts all its slices (`uic`) from that state, node by node (.ic of
    every node but the devices' internal ones; the supply and clock nodes included, as
    ngspice takes capacitor charges from the .ic values), at the same clock phase; each
-   slice's own mismatch then settles in the first periods (SETTLE_FIRST).
+   slice's own mismatch then settles in the first periods (SETTLE_FIRST). The nodes of
+   bias_gen, chargepump and cps_bleed are the exception: a drawn bias_gen moves its lines
+   by up to ~31 mV, and the pump's series stacks take several ns on their own currents,
+   so they start at the operating point of each slice's own three cells alone (deck
+   supply_op, the pump's err and ref at 1, vctrl at vdd/2), each of those nodes held there
+   through 1 ohm for the first T_HOLD (with `uic` the devices' internal nodes start at
+   0 V and pulled the stacks off their .ic). bias_shift_max_mv: the largest move of a
+   bias line from the slice without mismatch.
 3. Calibration replayed. The 65 slices (64 seeds and one without mismatch) run in two
    ngspice sessions (at most two processes), each one transient driven through ngspice's
    pipe mode: the bench stops the transient, reads the converters' outputs, `alter`s the
@@ -46,22 +55,26 @@ offset_seeds, offset_sigma; design review L1, L3, R5, R7; the project's row lock
    without mismatch at tt (designer's runs of 2026-12-20: a 16-LSB CTLE-trim step is 5 %
    from its final value at the latch input 162 ps after the change, 0.2 % after 412 ps;
    an 8 mV input step 8 % and 0.5 %), so no trial is decided more than ~0.5 mV at the
-   latch input from its settled value. The calibration's slices leave out the XOR and the
-   pump (nothing of the decision passes through them).
+   latch input from its settled value. The calibration's slices leave out the XOR, the
+   pump and the bleed (nothing of the decision passes through them); their bias_gen is
+   drawn.
    Then, with cal_en = 0 (vcm at rx_term's mission level), for each seed and data latch,
    the differential input at which that latch flips is found by bisection over a fixed
    count of steps, applied at the CTLE's input around rx_term's mission vcm, which equals
    the pads at DC (rx_term's series switches carry no DC current); an input move of BIG_VIN
    or more waits SETTLE_LONG. offset_residual_mv: worst magnitude over latches and seeds;
    max_trim_code: the largest trim magnitude used (R7: none may be at full scale).
-4. Lock point (design review L1). The slices with their XOR and charge pump, trims at
-   the calibrated codes, 8 Gb/s alternating data (100 mVppd, 30 ps edges) at the CTLE
-   input, each charge pump into its own ideal vctrl source at vdd/2 (deck lock_point;
-   the pump is not drawn), one batch transient a session from the start state: data at
-   the first phase, then at the second. The lock point is the data phase at which the
-   pump's mean current over one data period (after LOCK_SETTLE) is zero, interpolated per
-   seed between the two phases around the lock of the slice without mismatch.
-   lock_offset_ps: worst shift from it.
+4. Lock point (design review L1, P1). The slices with their XOR, drawn charge pump and
+   bleed, trims at the calibrated codes, 8 Gb/s alternating data (100 mVppd, 30 ps edges)
+   at the CTLE input, each charge pump into its own ideal vctrl source at vdd/2 (deck
+   lock_point), one batch transient a session from the start state, each slice's data
+   taking its phases one after the other: the slice without mismatch first, alone, then
+   the seeds around its lock point (lock_points). The lock point is the data phase at which the
+   pump's mean current over one data period (after LOCK_SETTLE, or LOCK_SWITCH after a
+   change of phase) is zero, interpolated between two phases that bracket it, never
+   extrapolated (lock_points below). lock_offset_ps: worst shift from the slice without
+   mismatch; lock_shift_min_ps / lock_shift_max_ps the extremes, lock_points_none the
+   slices with no zero inside the reach (their shift a bound), lock_passes the passes run.
 The slices without XOR and pump (calibration) and with them (lock point) carry the same
 drawn values, device by device.
 Not replayed on operating points (design review T8): two attempts at tt against this
@@ -99,9 +112,13 @@ SEEDS = list(range(1, 65))            # Specification, Part 2: seeds 1 to 64, fi
 SIGMA_1FIN = 0.030                    # V: sigma of one fin (30 mV / sqrt(nfin nf))
 POOLED_SIGMA = 0.0303                 # V: the pooled set is scaled to this (R5)
 SESSIONS = 2                          # ngspice processes at a time (slices split in two)
-CUT = ("ctle_stage", "trim_dac", "cml_latch", "pd_xor", "cml2cmos")   # drawn leaves
-SLICE_TYPES = ("bias_gen", "ctle", "pd", "trim_dac", "chargepump")    # taken from rx_lane
-NOT_IN_CAL = ("pd_xor", "chargepump")  # left out of the calibration's slices
+CUT = ("bias_gen", "ctle_stage", "trim_dac", "cml_latch", "pd_xor", "cml2cmos",
+       "chargepump", "cps_bleed")                                      # drawn leaves
+SETTLE_CELLS = ("bias_gen", "ctle_stage", "trim_dac", "cml_latch", "cml2cmos")  # start_settle
+SLICE_TYPES = ("bias_gen", "ctle", "pd", "trim_dac", "chargepump", "cps_bleed")  # from rx_lane
+NOT_IN_CAL = ("pd_xor", "chargepump", "cps_bleed")  # left out of the calibration's slices
+OFF_IN_TRACK = {"cps_bleed": "cps_en"}  # this input of that cell tied to vss (TRACK)
+OP_CELLS = ("bias_gen", "chargepump", "cps_bleed")  # their nodes start at their own DC
 TRIMS = ("ctrim", "etrim", "otrim")   # rx_lane's trim ports: ctle, even (L1), odd (L2)
 TRIM_OF = {"ctle": "ctrim", "even": "etrim", "odd": "otrim"}
 FULL_SCALE = 2 ** cal.BITS - 1
@@ -128,11 +145,23 @@ START_SETTLE = 1e-3                   # V: largest change over its last period a
 RES_RANGE = 0.016                     # V: bisection range at the pads, +-
 RES_STEPS = 5                         # 32 mV / 2^5 = 1 mV at the end; the middle is taken
 
-LOCK_PHASES = (65e-12, 95e-12)        # s: data edge at the pads against the clock (the
-                                      # slice without mismatch locks at 78.8 / 71.5 / 85.6 ps
-                                      # at tt / ss / ff, seeds within 6 ps of it: designer's
-                                      # runs of 2026-12-20 with (55, 80), which extrapolated
-                                      # 12 / 0 / 65 lock points)
+LOCK_PHASES = (65e-12, 95e-12)        # s: first pass of the slice without mismatch, data
+                                      # edge at the pads against the clock (it locks at
+                                      # 78.8 / 71.5 / 85.6 ps at tt / ss / ff)
+LOCK_WINDOW = (50e-12, 118e-12)       # s: its reach: the detector is linear there at
+                                      # every corner (sweeps below)
+LOCK_SPAN = (14e-12, 16e-12)          # s: the seeds' first pass, before / after its lock
+                                      # (with the pump not drawn every seed lay within 6 ps)
+T_HOLD = 20e-12                       # s: mirror references held after a uic start
+LOCK_REACH = (28e-12, 30e-12)         # s: phases searched before / after the nominal lock:
+                                      # the detector's current is linear from ~33-37 ps
+                                      # before it (ERR saturates) to ~41-47 ps after it
+                                      # (the wrap) at tt / ss / ff, a drawn pump's slices
+                                      # alike (designer's phase sweeps, 6-10 ps steps);
+                                      # a pump ratio of 0.87 (design review P2)
+                                      # moves the lock ~9 ps nearer the wrap
+LOCK_HALF = 6e-12                     # s: half the bracket of a later pass
+LOCK_PASSES = 3                       # passes at most (each a batch transient of its slices)
 LOCK_SETTLE = 500e-12                 # before the first average; LOCK_SWITCH after the
 LOCK_SWITCH = 250e-12                 # change of phase before the second
 LOCK_AMP = 0.100                      # V: peak-to-peak differential data at the pads
@@ -244,15 +273,20 @@ def leaf_text():
 
 def slice_sub(subs):
     """The part of rx_lane that the bench draws and drives: its bias_gen, ctle, pd, latch
-    trims and chargepump instances as rx_lane writes them (with rx_lane's parameter
-    defaults), and the demultiplexer's converters on even and odd, with the demux's ports
-    mapped onto rx_lane's nets. Ports: inp inn ckp ckn, the 18 trim bits, vctrl, ev, od
+    trims, chargepump and cps_bleed instances as rx_lane writes them (with rx_lane's
+    parameter defaults; the bleed's cps_en on vss, as in TRACK), and the demultiplexer's
+    converters on even and odd, with the demux's ports mapped onto rx_lane's nets. Ports: inp inn ckp ckn, the 18 trim bits, vctrl, ev, od
     (the converters' CMOS outputs), vdd, vss."""
     lane = subs["rx_lane"]
     body, pd_nodes = [], None
     for line in lane.body:
         if line[0] in "xX":
-            _, nodes, cell, _ = split_instance(line)
+            name, nodes, cell, pr = split_instance(line)
+            if cell in OFF_IN_TRACK:
+                # held off as in TRACK: its enable on vss (rx_lane drives it from cps_en)
+                k = subs[cell].ports.index(OFF_IN_TRACK[cell])
+                nodes = nodes[:k] + ["vss"] + nodes[k + 1:]
+                line = " ".join([name] + nodes + [cell] + [f"{a}={v}" for a, v in pr.items()])
             if cell in SLICE_TYPES:
                 body.append(line)
             if cell == "pd":
@@ -341,7 +375,7 @@ class Drawer:
                 cnets = {"@prefix": prefix}
                 for pt, nd in zip(child.ports, nodes):
                     cnets[pt] = nets.get(nd, nets["@prefix"] + "." + nd)
-                if cell in CUT and cell != "pd_xor":
+                if cell in SETTLE_CELLS:
                     self.analog.add(prefix[len(f"x{tag}"):])
                 if cell in CUT or any(l[0] in "xX" for l in child.body):
                     newname = self.copy(child, cctx, f"{path}_{name.lower()}", seed, drop,
@@ -355,6 +389,9 @@ class Drawer:
                 kv = {t.split("=", 1)[0].lower(): t.split("=", 1)[1] for t in tok if "=" in t}
                 if "delvtrand" in kv:
                     raise spice.SimError(f"mismatch: {sub.name} already sets delvtrand")
+                if "m" in kv:
+                    raise spice.SimError(f"mismatch: {sub.name}'s {tok[0]} has a multiplier m, "
+                                         "which the drawing law (sigma / sqrt(nfin nf)) does not name")
                 nfin = evaluate(kv.get("nfin", "1"), local)
                 nf = evaluate(kv.get("nf", "1"), local)
                 keep = [t for t in tok if not t.lower().startswith(("nfin=", "nf="))]
@@ -441,6 +478,13 @@ def build_netlists(rd, c):
     everything.write_text("".join(p.read_text() for p in paths["lock"]))
     paths["all"] = everything
     dropped["analog"] = set(dr.analog)
+    op = [split_instance(l) for l in sl.body if split_instance(l)[2] in OP_CELLS]
+    if sorted(x[2] for x in op) != sorted(OP_CELLS):
+        raise spice.SimError(f"mismatch: the slice holds {[x[2] for x in op]}, not one each of {OP_CELLS}")
+    pump = [x for x in op if x[2] == "chargepump"][0]
+    ports = {nd: pt for pt, nd in zip(subs["chargepump"].ports, pump[1])
+             if pt not in ("nb", "vdd", "vss")}      # slice net -> the pump's port name
+    paths["op"] = (op, ports, dict(sl.params))
     return paths, dropped
 
 
@@ -519,12 +563,13 @@ def input_lines(tag, drive):
             f"Bin_{tag} inn_{tag} 0 v = v(vcm) - ({drive}) / 2"]
 
 
-def ic_lines(state, tags, dropped, codes, vdd):
+def ic_lines(state, tags, dropped, codes, vdd, over):
     """.ic of every node of the slices `tags` from the start state (the slice without
     mismatch, tag n): its nodes xn.* and *_n renamed for each tag, the supply and clock
     nodes once. Left out: the devices' internal nodes (no .ic reaches them), vcm (an
     ideal source that the inputs read), nodes under instances that this variant leaves
-    out. Trim-bit nodes take the values of `codes` {tag: codes}, as their sources do."""
+    out. Trim-bit nodes take the values of `codes` {tag: codes}, as their sources do,
+    and the nodes of `over` {node: V} (each slice's own bias lines) its values."""
     bits = {}
     for tag in tags:
         for trim, port in TRIM_OF.items():
@@ -539,7 +584,7 @@ def ic_lines(state, tags, dropped, codes, vdd):
             rel = node[2:]
             if any(rel.startswith(d + ".") for d in dropped):
                 continue
-            out += [f".ic v(x{tag}{rel})={val:.6g}" for tag in tags]
+            out += [f".ic v(x{tag}{rel})={over.get(f'x{tag}{rel}', val):.6g}" for tag in tags]
         elif node.endswith("_n"):
             for tag in tags:
                 nd = node[:-2] + f"_{tag}"
@@ -637,6 +682,7 @@ class Bench:
         self.applied = {}            # tag -> codes as the sources hold them
         self.vin = {}                # tag -> V at the pads
         self.sessions = []
+        self.bias = {}               # node -> V: each slice's supply cells (supply_op)
 
     def run(self, name, text):
         d = spice.write_deck(self.rd, name, text)
@@ -651,6 +697,60 @@ class Bench:
             return {True: f["vcm_cal_v"], False: f["vcm_mission_v"]}
         except KeyError as e:
             raise spice.Unmeasured(f"vcm_level: {e} not measured")
+
+    def supply_levels(self, paths):
+        """Each slice's drawn bias_gen, chargepump and cps_bleed alone at their operating
+        point (deck supply_op, one a slice; the pump's err and ref at 1, vctrl at vdd/2): {node: V} for
+        every node of theirs in the slices (x<tag>.<net>, x<tag>.<instance>.<node>)."""
+        op, ports, params = paths["op"]
+        vdd = self.c["vdd"]
+        level = {"err": vdd, "errb": 0.0, "ref": vdd, "refb": 0.0, "vctrl": vdd / 2}
+        if set(ports.values()) != set(level):
+            raise spice.SimError(f"mismatch: the chargepump's ports {sorted(ports.values())} are "
+                                 f"not {sorted(level)}")
+        out = {}
+        for tag in TAGS:     # one deck a slice: all 65 in one deck found no operating
+            seed = SEED_OF_TAG[tag]   # point ('Timestep too small' at xn.nb_cp), each alone did
+            defs, body = [], []
+            head = f".subckt mm_op_s{seed} " + " ".join(list(ports) + ["vdd", "vss"])
+            if params:
+                head += " params: " + " ".join(f"{k}={v}" for k, v in params.items())
+            lines = [" ".join([nm] + nd + [f"{cell}_s{seed}_{nm.lower()}"] +
+                              [f"{k}={v}" for k, v in pr.items()]) for nm, nd, cell, pr in op]
+            defs.append("\n".join([head] + lines + [f".ends mm_op_s{seed}"]))
+            for net, pt in ports.items():
+                body.append(f"Vop_{net}_{tag} {net}_{tag} 0 {level[pt]:.6f}")
+            body.append(f"X{tag} " + " ".join(f"{net}_{tag}" for net in ports) + f" vdd 0 mm_op_s{seed}")
+            raw = self.rd / f"supply_op_{tag}.raw"
+            self.run(f"supply_op_{tag}", spice.deck_text(
+                "mismatch", "supply_op", SLICES=paths["lock"][[tag in g for g in groups()].index(True)],
+                DEFS="\n".join(defs), INSTANCES="\n".join(body), RAW=raw.name))
+            w = read_raw(raw)
+            raw.unlink()
+            for n, v in w.items():
+                node = n[2:-1] if n.startswith("v(") else ""
+                if "#" not in node and node.startswith(f"x{tag}."):
+                    out[node] = float(v[0])
+        missing = [t for t in TAGS if not any(k.startswith(f"x{t}.") for k in out)]
+        if missing:
+            raise spice.Unmeasured(f"supply_op: no node read for {missing}")
+        return out
+
+    def hold_lines(self, tags, dropped):
+        """Every node of each slice's bias_gen, chargepump and cps_bleed held at its
+        supply_op level through 1 ohm (a B source, no extra node) for the first T_HOLD.
+        With `uic` the devices' internal nodes start at 0 V, and the first step pulled
+        the pump's stacks off their .ic (its down sink's drain sd from 0.29 to 0.02 V, its
+        PMOS reference pb from 0.37 to 0.57-0.93 V), whence the stacks' capacitance took
+        several ns back on their own currents (designer's runs)."""
+        out = [f"Vhold hold 0 pwl(0 1 {T_HOLD:.4e} 1 {T_HOLD + 5e-12:.4e} 0)"]
+        for tag in tags:
+            for k, (node, v) in enumerate(n for n in self.bias.items() if n[0].startswith(f"x{tag}.")):
+                rel = node[len(f"x{tag}"):]
+                if any(rel.startswith(d + ".") for d in dropped):
+                    continue
+                out.append(f"Bh{k}_{tag} {node} 0 i = v(hold) * (v({node}) - {v:.6g})")
+        return out
 
     def start(self, paths, dropped):
         """Deck start: the slice without mismatch powered up from 0 V."""
@@ -683,7 +783,8 @@ class Bench:
                 save += [f"v(ev_{tag})", f"v(od_{tag})"]
                 self.applied[tag] = dict(zero)
                 self.vin[tag] = 0.0
-            ic = ic_lines(state, grp, dropped["cal"], {t: zero for t in grp}, c["vdd"])
+            body += self.hold_lines(grp, dropped["cal"])
+            ic = ic_lines(state, grp, dropped["cal"], {t: zero for t in grp}, c["vdd"], self.bias)
             text = spice.deck_text("mismatch", "offset_session", SLICES=paths["cal"][k],
                                    VCM=f"{self.vcm[True]:.6f}", CLOCK=clock(),
                                    INSTANCES="\n".join(body), IC="\n".join(ic),
@@ -779,37 +880,56 @@ class Bench:
         return dec
 
     # ---- lock point: one batch transient a session
-    def lock_currents(self, paths, dropped, state, codes):
-        """Mean pump current of every slice at each phase of LOCK_PHASES. Returns
-        {tag: [A at each phase]}, > 0 while sourcing into vctrl."""
+    def lock_currents(self, paths, dropped, state, codes, phases, name):
+        """Mean pump current of the slices `phases` {tag: [s, ...]} (the same count for
+        every tag), the phases taken one after the other in one batch transient a session
+        (decks NAME_K). Returns {tag: [A at each phase]}, > 0 while sourcing into vctrl."""
         c = self.c
         a = LOCK_AMP / 4
+        npha = {len(v) for v in phases.values()}
+        if len(npha) != 1:
+            raise spice.SimError(f"{name}: the slices have different numbers of phases")
+        npha = npha.pop()
+        # windows: the first after LOCK_SETTLE, each later one LOCK_SWITCH after its switch
+        win, t_sw = [], []
+        for j in range(npha):
+            w0 = LOCK_SETTLE if j == 0 else win[-1][1] + LOCK_SWITCH
+            if j:
+                t_sw.append(win[-1][1])
+            win.append((w0, w0 + 2 * UI))
+        edges = [0.0] + t_sw + [None]
         src = []
-        for k, ph in enumerate(LOCK_PHASES):
-            td = (ph - LOCK_EDGE / 2) % (2 * UI)          # first edge in the first period
-            src.append(f"Vdat{k} dat{k} 0 pulse({-a:.4e} {a:.4e} {td:.5e} {LOCK_EDGE:.3e} "
-                       f"{LOCK_EDGE:.3e} {UI - LOCK_EDGE:.5e} {2 * UI:.5e})")
-        t_sw = LOCK_SETTLE + 2 * UI
-        win = [(LOCK_SETTLE, t_sw), (t_sw + LOCK_SWITCH, t_sw + LOCK_SWITCH + 2 * UI)]
-        src.append(f"Vsel sel 0 pwl(0 1 {t_sw:.5e} 1 {t_sw + 5e-12:.5e} 0)")
-        src.append("Bdat dat 0 v = v(sel) * v(dat0) + (1 - v(sel)) * v(dat1)")
-        decks, runs = [], []
-        for k, grp in enumerate(groups()):
-            body, save, meas, names = list(src), [], [], []
+        for j in range(npha):          # gate of phase j: 1 from its switch to the next
+            pts = ["0 1"] if j == 0 else ["0 0", f"{edges[j]:.5e} 0", f"{edges[j] + 5e-12:.5e} 1"]
+            if edges[j + 1] is not None:
+                pts += [f"{edges[j + 1]:.5e} 1", f"{edges[j + 1] + 5e-12:.5e} 0"]
+            src.append(f"Vg{j} g{j} 0 pwl({' '.join(pts)})")
+        tags = list(phases)
+        k = math.ceil(len(tags) / SESSIONS)
+        decks = []
+        for g, grp in enumerate(tags[i:i + k] for i in range(0, len(tags), k)):
+            body, save, meas, names = list(src) + self.hold_lines(grp, dropped["lock"]), [], [], []
             for tag in grp:
-                body += slice_inst(tag, codes[tag], c["vdd"]) + input_lines(tag, "2 * v(dat)")
+                mix = []
+                for j, ph in enumerate(phases[tag]):
+                    td = (ph - LOCK_EDGE / 2) % (2 * UI)      # first edge in the first period
+                    body.append(f"Vd{j}_{tag} d{j}_{tag} 0 pulse({-a:.4e} {a:.4e} {td:.5e} "
+                                f"{LOCK_EDGE:.3e} {LOCK_EDGE:.3e} {UI - LOCK_EDGE:.5e} {2 * UI:.5e})")
+                    mix.append(f"v(g{j}) * v(d{j}_{tag})")
+                body.append(f"Bdat_{tag} dat_{tag} 0 v = " + " + ".join(mix))
+                body += slice_inst(tag, codes[tag], c["vdd"]) + input_lines(tag, f"2 * v(dat_{tag})")
                 save.append(f"i(vct_{tag})")
                 for j, (w0, w1) in enumerate(win):
                     meas.append(f"meas tran ip{j}_{tag} avg i(vct_{tag}) from={w0:.5e} to={w1:.5e}")
                     names.append(f"ip{j}_{tag}")
             meas += [f"print {' '.join(names[i:i + 8])}" for i in range(0, len(names), 8)]
-            ic = ic_lines(state, grp, dropped["lock"], codes, c["vdd"])
-            text = spice.deck_text("mismatch", "lock_point", SLICES=paths["lock"][k],
+            ic = ic_lines(state, grp, dropped["lock"], codes, c["vdd"], self.bias)
+            text = spice.deck_text("mismatch", "lock_point", SLICES=paths["all"],
                                    VCM=f"{self.vcm[False]:.6f}", CLOCK=clock(),
                                    INSTANCES="\n".join(body), IC="\n".join(ic),
                                    SAVE=".save " + " ".join(save), TSTEP=TSTEP, TMAX=TMAX,
-                                   TSTOP=f"{win[1][1]:.6e}", MEAS="\n".join(meas))
-            decks.append((spice.write_deck(self.rd, f"lock_point_{k}", text), grp))
+                                   TSTOP=f"{win[-1][1]:.6e}", MEAS="\n".join(meas))
+            decks.append((spice.write_deck(self.rd, f"{name}_{g}", text), grp))
         res, errs = {}, []
 
         def one(deck, grp):
@@ -829,12 +949,12 @@ class Bench:
         if errs:
             raise errs[0]
         cur = {}
-        for name, (figs, grp) in res.items():
+        for dname, (figs, grp) in res.items():
             for tag in grp:
                 try:
-                    cur[tag] = [figs[f"ip{j}_{tag}"] for j in range(len(LOCK_PHASES))]
+                    cur[tag] = [figs[f"ip{j}_{tag}"] for j in range(npha)]
                 except KeyError as e:
-                    raise spice.Unmeasured(f"{name}: {e} not measured")
+                    raise spice.Unmeasured(f"{dname}: {e} not measured")
         return cur
 
 
@@ -879,18 +999,90 @@ def code_move(a, b):
     return max(abs(cal.signed(*a[t]) - cal.signed(*b[t])) for t in cal.ORDER)
 
 
-def bracket(points):
-    """The two points nearest the zero of the current, sign change first."""
+def bracket(points, tag):
+    """The two neighbouring phases between which the current changes sign, or None.
+    More than one sign change stops the bench: the bench takes the current as monotone
+    inside its reach, and a second zero would make the lock point ambiguous."""
     p = sorted(points)
-    for (x0, i0), (x1, i1) in zip(p, p[1:]):
-        if np.sign(i0) != np.sign(i1):
-            return (x0, i0), (x1, i1)
-    return None
+    found = [((x0, i0), (x1, i1)) for (x0, i0), (x1, i1) in zip(p, p[1:])
+             if np.sign(i0) != np.sign(i1)]
+    if len(found) > 1:
+        raise spice.Unmeasured(f"lock point of {tag}: the pump current changes sign "
+                               f"{len(found)} times over {p}")
+    return found[0] if found else None
 
 
 def root(b):
     (x0, i0), (x1, i1) = b
     return x0 - i0 * (x1 - x0) / (i1 - i0)
+
+
+def lock_search(B, paths, dropped, state, codes, first, lo, hi, name):
+    """Lock points of the slices `first` {tag: [its first pass's two phases]}, bracketed,
+    never extrapolated, inside the reach lo..hi (s). A slice whose current keeps its sign
+    over its phases so far gets two more in the next pass, LOCK_HALF either side of the
+    zero of the line through its two points of smallest current; a zero beyond the reach
+    sends the pass to the reach's edge and a point 2 LOCK_HALF inside it. A slice whose
+    current keeps its sign at the reach's edge has no lock point inside it: its lock point
+    is that edge (a bound) and it is listed in the second value returned. After
+    LOCK_PASSES passes a slice still without a bracket stops the bench. Returns ({tag: s},
+    {tag: edge} of the slices without one, passes run)."""
+    pts = {t: [] for t in first}
+    todo = {t: list(v) for t, v in first.items()}
+    none = {}
+    for p in range(LOCK_PASSES):
+        cur = B.lock_currents(paths, dropped, state, codes, todo, f"{name}_{p}")
+        for t, ph in todo.items():
+            pts[t] += list(zip(ph, cur[t]))
+            print(f"mismatch: {name} pass {p}: {t} " + " ".join(
+                f"{x * 1e12:.2f} ps {i * 1e6:+.3f} uA" for x, i in zip(ph, cur[t])), file=sys.stderr)
+        nxt = {}
+        for t in todo:
+            if bracket(pts[t], t) is not None:
+                continue
+            near = sorted(pts[t], key=lambda q: abs(q[1]))[:2]
+            if near[0][1] == near[1][1]:
+                raise spice.Unmeasured(f"lock point of {t}: flat pump current {sorted(pts[t])}")
+            est = root(near)
+            if lo < est < hi:
+                nxt[t] = [max(lo, est - LOCK_HALF), min(hi, est + LOCK_HALF)]
+                continue
+            edge, inward = (lo, 1) if est <= lo else (hi, -1)
+            if any(abs(x - edge) < 1e-15 for x, _ in pts[t]):
+                none[t] = edge                  # measured at the edge, no sign change
+                print(f"mismatch: {t} has no lock point inside the reach "
+                      f"{lo * 1e12:.1f}..{hi * 1e12:.1f} ps", file=sys.stderr)
+                continue
+            nxt[t] = [edge, min(hi, max(lo, edge + inward * 2 * LOCK_HALF))]
+        todo = nxt
+        if not todo:
+            break
+    if todo:
+        raise spice.Unmeasured(f"lock point not bracketed after {LOCK_PASSES} passes: "
+                               + "; ".join(f"{t} {sorted(pts[t])}" for t in todo))
+    lp = {t: (none[t] if t in none else root(bracket(pts[t], t))) for t in first}
+    return lp, none, p + 1
+
+
+def lock_points(B, paths, dropped, state, codes):
+    """The slice without mismatch first, alone, from LOCK_PHASES inside LOCK_WINDOW; then
+    the seeds, their first pass at LOCK_SPAN around its lock point (nearly its own
+    phases, so that a seed near it is interpolated over the same curve), inside the reach
+    (LOCK_REACH before and after it). A seed with no lock point inside the reach counts
+    the distance to the reach's edge as its shift (a bound, 28 or 30 ps: the row fails)
+    and is counted in lock_points_none. Returns ({tag: s}, {tag: edge}, passes of the
+    seeds)."""
+    nom, out, _ = lock_search(B, paths, dropped, state, codes, {"n": list(LOCK_PHASES)},
+                              LOCK_WINDOW[0], LOCK_WINDOW[1], "lock_nominal")
+    if out:
+        raise spice.Unmeasured(f"the slice without mismatch has no lock point inside "
+                               f"{LOCK_WINDOW[0] * 1e12:.0f}..{LOCK_WINDOW[1] * 1e12:.0f} ps")
+    x = nom["n"]
+    first = {f"s{s}": [x - LOCK_SPAN[0], x + LOCK_SPAN[1]] for s in SEEDS}
+    lp, none, passes = lock_search(B, paths, dropped, state, codes, first,
+                                   x - LOCK_REACH[0], x + LOCK_REACH[1], "lock_point")
+    lp["n"] = x
+    return lp, none, passes
 
 
 # ------------------------------------------------------------------ bench
@@ -911,6 +1103,10 @@ def mismatch(rd):
     spice.fig("devices_drawn", ndev, "{:d}")
     spice.fig("sigma_1fin_mv", sigma * 1e3, "{:.3f}")
 
+    B.bias = B.supply_levels(paths)
+    lines = [n for n in B.bias if n.startswith("xn.") and n.count(".") == 1]   # bias lines
+    spice.fig("bias_shift_max_mv", 1e3 * max(abs(B.bias[f"x{t}{n[2:]}"] - B.bias[n])
+                                            for n in lines for t in TAGS))
     B.vcm = B.vcm_levels()
     spice.fig("vcm_cal_v", B.vcm[True], "{:.4f}")
     spice.fig("vcm_mission_v", B.vcm[False], "{:.4f}")
@@ -991,23 +1187,15 @@ def mismatch(rd):
     spice.fig("offset_residual_mv", worst * 1e3)
 
     # lock point of the detector, per seed, trims at the calibrated codes
-    cur = B.lock_currents(paths, dropped, state, codes)
-    lp, extrapolated = {}, 0
-    for t in TAGS:
-        pts = list(zip(LOCK_PHASES, cur[t]))
-        b = bracket(pts)
-        if b is None:                 # outside the points: the line through the two
-            extrapolated += 1
-            b = tuple(sorted(pts))
-            print(f"mismatch: lock point of {t} extrapolated from {sorted(pts)}", file=sys.stderr)
-        if b[0][1] == b[1][1]:
-            raise spice.Unmeasured(f"lock point of {t}: flat pump current {sorted(pts)}")
-        lp[t] = root(b)
+    lp, none, passes = lock_points(B, paths, dropped, state, codes)
     shift = np.array([lp[f"s{s}"] - lp["n"] for s in SEEDS])
     spice.fig("lock_nominal_ps", lp["n"] * 1e12)
     spice.fig("lock_offset_ps", np.max(np.abs(shift)) * 1e12)
     spice.fig("lock_offset_sigma_ps", np.std(shift, ddof=1) * 1e12)
-    spice.fig("lock_points_extrapolated", extrapolated, "{:d}")
+    spice.fig("lock_shift_min_ps", np.min(shift) * 1e12)
+    spice.fig("lock_shift_max_ps", np.max(shift) * 1e12)
+    spice.fig("lock_points_none", len(none), "{:d}")
+    spice.fig("lock_passes", passes, "{:d}")
     return B.cpu
 
 
