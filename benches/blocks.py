@@ -400,7 +400,9 @@ def loop_model(rd, c):
 # front_noise), the ring at lock (deck ring_noise), the pulse at the latch inputs from the
 # channel model and that response.
 JTOL_AMPS = tuple(round(0.10 + 0.05 * i, 2) for i in range(15))   # SJ, UIpp: 0.10 .. 0.80
-JTOL_LIMIT_AMPS = tuple(round(0.05 + 0.025 * i, 3) for i in range(12))   # 0.05 .. 0.325
+# at the Specification's narrowest eye (0.45 UI; row jtol_narrow, design review P2): up to
+# 0.45 UIpp, so that a decision at the eye's centre (~0.35 UIpp) is still bracketed
+JTOL_LIMIT_AMPS = tuple(round(0.05 + 0.025 * i, 3) for i in range(17))   # 0.05 .. 0.45
 JTOL_CHAINS = 1000          # chains a point, each counting JTOL_BITS after jtol.WARM
 JTOL_BITS = 1000            # so 1e6 counted bits a point (row ber_bits)
 HOLD_AMP = 0.55             # UIpp: the scalar loop against the chains, errors counted
@@ -553,11 +555,15 @@ def jitter_tolerance(rd, c, p):
     spice.fig("jtol_check_predicted_errors", chk[-1]["pred_errors"])
     spice.fig("jtol_track_mean_ps", pts[0]["track_mean"] * 1e12)
     spice.fig("bits_counted", min(d["bits"] for d in pts + lim))
+    # jitter tolerance at the Specification's narrowest eye (row jtol_narrow, design review
+    # P2; jtol_limit_eye_uipp is its earlier name, printed beside it): no figure unless the
+    # sweep brackets 1e-12, so the row fails rather than reads a guess
     a_lim = jtol.tolerance(lim)
     if a_lim is None:
-        print("blocks: the limit eye's sweep does not bracket 1e-12 (no jtol_limit_eye_uipp)",
+        print("blocks: the narrow eye's sweep does not bracket 1e-12 (no jtol_narrow_uipp)",
               file=sys.stderr, flush=True)
     else:
+        spice.fig("jtol_narrow_uipp", a_lim)
         spice.fig("jtol_limit_eye_uipp", a_lim)
     spice.fig("jtol_hf_uipp", jtol.tolerance(pts))
     return cpu

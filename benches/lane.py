@@ -11,6 +11,12 @@
 3. Figures, as the Specification, Part 2 defines them: eye_height_mv, eye_width_ui,
    energy_pj_per_bit, bit_errors, bits_checked, phase_drift_ps, word_margin_ps; and for
    the review (finding R4) settle_bit and start_ferr_pct.
+   Where the lane decides (design review P2; row sample_offset): the deck decision (the
+   detector as rx_lane loads it, its clock through clk_mux and clk_buf, at this corner)
+   sweeps data edges of this lane's slope and level across L1's and L2's crossings, both
+   data signs: the edge time at which each latch's decision flips. sample_offset_ps is the
+   decision instant against the centre of the folded eye's open span at 0 V;
+   eye_height_decision_mv and eye_width_decision_ui are the eye there (decision_eye()).
 4. The model's eye (row model_eye): the AC deck ctle_ac (pads to latch inputs, at this
    corner) measures the CTLE's response and the pads' impedance; model/ctle.py fits poles
    and zeros to it; model/pda.py takes the same victim and aggressor bits through the
@@ -254,6 +260,14 @@ def lane(rd):
         print(f"{name} = {int(m.group(1))}", flush=True)
     w = spice.read_wrdata(rd / "lane.dat")
     figs, samp = measure(w, c, nb)
+    # where the latches decide (design review P2): the decision deck at this corner, at
+    # this lane's edge slope and level; no figure is printed unless it and the eye's centre
+    # are measured
+    f = samp["fold"]
+    dec, dc = decision_point(rd, c, ov, f["level"], f["slope"])
+    cpu += dc
+    figs.update(decision_eye(w, samp, dec))
+    figs["cpu_decision_s"] = dc
     _print(figs)
     # the model's eye on the same bits (Specification, Part 2, model_eye)
     mfigs, dc, _ = model_eye(rd, c, ov, w, samp, nb, figs["eye_height_mv"])
@@ -486,7 +500,224 @@ def measure(w, c, nb):
                 data_edge_min_ps=float(np.min(edge_off)) * 1e12,
                 data_edge_max_ps=float(np.max(edge_off)) * 1e12,
                 sample_errors=float(round(best[0] * len(cg)))), \
-        dict(ts=cg, bits=bits, idx=idx[good])
+        dict(ts=cg, bits=bits, idx=idx[good],
+             fold=dict(taus=taus, lo1=lo1, hi0=hi0,
+                       falling=np.interp(cg + 1e-12, t, vck) < np.interp(cg - 1e-12, t, vck),
+                       level=float(np.median(np.abs(vs0))),
+                       slope=float(np.median(np.abs(np.interp(td, t, np.gradient(vd, t))))),
+                       ck_slope=float(np.median(np.abs(np.interp(cnt, t, np.gradient(vck, t)))))))
+
+
+# ---------------------------------------------------------------- the decision instant
+# Design review P2: the latches decide before their clock pins cross, so the lane's eye
+# read at the crossing is not the eye the lane decides on. A short deck (decision: the pd
+# as rx_lane loads it, the clock through clk_mux and clk_buf) sweeps data edges across each
+# latch's sampling crossing, one offset a crossing, at this lane's own edge slope and level;
+# the data edge's time (its zero crossing at the latch inputs, against the clock pins'
+# crossing) at which the latch's held decision flips is where that latch decides. L1 (on
+# the clock's falling crossings) and L2 (rising), each with rising and falling data.
+DEC_T0 = 2.0e-9            # from 0 V (uic): bias_gen and the clock path settle before
+                           # the first edge (the lane's idle time)
+DEC_PATH = 11e-12          # clock path delay I -> latch clock pins (clk_mux and clk_buf,
+                           # ~10.6 ps at tt), to place the coarse sweep; each sweep is read
+                           # against the crossings it measures
+DEC_COARSE = (-36e-12, +12e-12, 3e-12)   # first sweep: edge against the crossing (from,
+                                         # to, step); it must bracket every flip
+DEC_FINE = (-2.5e-12, 2.5e-12, 0.5e-12)  # second sweep, around each flip the first found
+                                         # (held levels are +-0.4 V either side, so the
+                                         # first places it within half its step)
+DEC_READ = 0.25            # the held decision is read this many clock periods after the
+                           # crossing (mid-hold: the latch holds half a period)
+DEC_TMAX = "2p"            # largest time step: 1 ps and 0.5 ps moved each flip by
+                           # < 0.03 ps at tt and cost 2 and 4 times as much
+DEC_RAMP_MAX = 0.4         # the data ramp (2 level / slope) may take at most this many UI
+DEC_KEYS = (("l1", +1), ("l1", -1), ("l2", +1), ("l2", -1))
+
+
+def _dec_pwl(plan, level, slope):
+    """PWL points of the data source: start at the level the first edge leaves, then each
+    edge a linear ramp of the lane's slope through 0 V at its time."""
+    h = level / slope
+    pts = [(0.0, -plan[0][2] * level)]
+    for te, _, sign, _ in plan:
+        pts += [(te - h, -sign * level), (te + h, sign * level)]
+    return " ".join(f"{a:.9e} {v:.5f}" for a, v in pts)
+
+
+def _dec_plan(offsets, centre, path):
+    """Edges for one sweep: one edge at each clock crossing, L2 (rising crossing) and L1
+    (falling) in turn. First L2 falling and L1 rising data, one crossing with no edge, then
+    L1 falling and L2 rising: each of the four at every offset. centre[(latch, sign)] and
+    path[latch]: the crossings' place (s, after I's) and where each sweep is centred.
+    Returns [(edge time, latch, sign, nominal crossing)], the stop time."""
+    tp = 1 / F_TARGET                       # clock period
+    j = int(np.ceil(DEC_T0 / (tp / 2)))
+    j += j % 2                              # start on a rising crossing (L2)
+    plan = []
+    for seg in (0, 1):
+        for x in offsets:
+            for latch in (("l2", "l1") if seg == 0 else ("l1", "l2")):
+                sign = (-1 if latch == "l2" else +1) * (1 if seg == 0 else -1)
+                tc = j * tp / 2 + path[latch]
+                plan.append((tc + centre[(latch, sign)] + x, latch, sign, tc))
+                j += 1
+        j += 1                              # one crossing with no edge: the signs swap
+    return plan, j * tp / 2 + tp
+
+
+def _dec_run(rd, c, ov, name, offsets, centre, path, level, slope):
+    plan, tstop = _dec_plan(offsets, centre, path)
+    body = spice.deck_text("lane", "decision", DATA=_dec_pwl(plan, level, slope),
+                           TSTOP=f"{tstop:.5e}", TMAX=DEC_TMAX, T0=f"{DEC_T0 * 1e9:g} ns",
+                           STEP=f"{(offsets[1] - offsets[0]) * 1e12:g} ps",
+                           LSB=f"{lane_defaults()['lt_lsb']:g}",
+                           NCP=int(lane_defaults()["cp_n"]))
+    d = spice.write_deck(rd, name, body, parents=["pd"], overrides=ov)
+    _, _, cpu = spice.run(rd, d)
+    w = spice.read_wrdata(rd / "decision.dat")
+    (rd / "decision.dat").rename(rd / f"{name}.dat")
+    t, ck, dd = w["time"], w["v(ckd)"], w["v(dd)"]
+    tp = 1 / F_TARGET
+    tcr, tcf = _crossings(t, ck, 0.0, +1), _crossings(t, ck, 0.0, -1)
+    tdr, tdf = _crossings(t, dd, 0.0, +1), _crossings(t, dd, 0.0, -1)
+    pts = {k: [] for k in DEC_KEYS}
+    for te, latch, sign, tc in plan:
+        cr = tcf if latch == "l1" else tcr
+        tk = cr[np.argmin(np.abs(cr - tc))]
+        ed = tdr if sign > 0 else tdf
+        if not len(ed):
+            raise spice.SimError(f"{name}: no data edges at the latch inputs")
+        td = ed[np.argmin(np.abs(ed - te))]
+        if abs(td - te) > 0.2 * sources.UI or abs(tk - tc) > 0.25 * tp:
+            raise spice.SimError(f"{name}: an edge or a crossing is not where it was placed "
+                                 f"(edge {(td - te) * 1e12:+.1f} ps, crossing {(tk - tc) * 1e12:+.1f} ps)")
+        held = np.interp(tk + DEC_READ * tp, t, w[f"v({latch})"])
+        pts[(latch, sign)].append((td - tk, sign * held, tk - (tc - path[latch])))
+    # the deck's own edge and clock slopes at their crossings, beside the lane's
+    tds = np.array([p[0] for p in plan])
+    dsl = float(np.median(np.abs(np.interp(tds, t, np.gradient(dd, t)))))
+    tks = np.concatenate((tcr, tcf))
+    csl = float(np.median(np.abs(np.interp(tks[tks > DEC_T0], t, np.gradient(ck, t)))))
+    return pts, cpu, dsl, csl
+
+
+def _flip(p, what):
+    """Edge time (against the crossing) at which the held decision turns from the new
+    value (edge early) to the old (edge late); fails unless the sweep brackets one flip."""
+    p = sorted(p)
+    x = np.array([a for a, _, _ in p])
+    f = np.array([b for _, b, _ in p])
+    if not (f[0] > 0 and f[-1] < 0):
+        raise spice.SimError(f"decision: the sweep {x[0] * 1e12:+.1f}..{x[-1] * 1e12:+.1f} ps "
+                             f"does not bracket {what}'s flip (held {f[0]:+.3f} .. {f[-1]:+.3f} V)")
+    ch = np.nonzero(np.sign(f[:-1]) != np.sign(f[1:]))[0]
+    if len(ch) != 1:
+        raise spice.SimError(f"decision: {what}'s decision flips {len(ch)} times over the sweep")
+    k = ch[0]
+    return float(x[k] + f[k] * (x[k + 1] - x[k]) / (f[k] - f[k + 1]))
+
+
+def decision_point(rd, c, ov, level, slope):
+    """Where L1 and L2 decide against their clock pins' crossing, at this corner: a coarse
+    sweep over DEC_COARSE, then a fine one around each flip. Returns the figures and the
+    CPU-s."""
+    if not (level > 0 and slope > 0):
+        raise spice.SimError("decision: the lane's data level or slope is not measured")
+    if 2 * level / slope > DEC_RAMP_MAX * sources.UI:
+        raise spice.SimError(f"decision: the lane's edge ({2 * level / slope * 1e12:.0f} ps) "
+                             f"is too slow for one edge a crossing")
+    zero = {k: 0.0 for k in DEC_KEYS}
+    path = {"l1": DEC_PATH, "l2": DEC_PATH}
+    a, b, s = DEC_COARSE
+    pts, cpu, _, _ = _dec_run(rd, c, ov, "decision_coarse", np.arange(a, b + s / 2, s), zero,
+                              path, level, slope)
+    coarse = {k: _flip(pts[k], "/".join((k[0].upper(), "rising" if k[1] > 0 else "falling")))
+              for k in DEC_KEYS}
+    # the crossings as measured (I to the clock pins), for the fine sweep's placement
+    path = {lt: float(np.median([z for k in DEC_KEYS if k[0] == lt for _, _, z in pts[k]]))
+            for lt in ("l1", "l2")}
+    a, b, s = DEC_FINE
+    pts, dc, dsl, csl = _dec_run(rd, c, ov, "decision_fine", np.arange(a, b + s / 2, s), coarse,
+                                 path, level, slope)
+    cpu += dc
+    fine = {k: _flip(pts[k], "/".join((k[0].upper(), "rising" if k[1] > 0 else "falling")))
+            for k in DEC_KEYS}
+    return dict(flips=fine, coarse=coarse, deck_slope=dsl, deck_ck_slope=csl), cpu
+
+
+def _open_span(taus, lo1, hi0):
+    """The widest span of the fold's phase over which the eye is open at 0 V (the lowest 1
+    above 0 and the highest 0 below it), its ends interpolated as eye_width's; None if the
+    eye is open nowhere or the span reaches the fold's end (its edges unseen)."""
+    m0 = np.minimum(lo1, -hi0)
+    open_ = m0 > 0
+    best = None
+    k = 0
+    while k < len(m0):
+        if not open_[k]:
+            k += 1
+            continue
+        lo = k
+        while k + 1 < len(m0) and open_[k + 1]:
+            k += 1
+        hi = k
+        k += 1
+        if best is None or hi - lo > best[1] - best[0]:
+            best = (lo, hi)
+    if best is None or best[0] == 0 or best[1] == len(m0) - 1:
+        return None
+    lo, hi = best
+    t_lo = taus[lo] - (taus[lo] - taus[lo - 1]) * m0[lo] / (m0[lo] - m0[lo - 1])
+    t_hi = taus[hi] + (taus[hi + 1] - taus[hi]) * m0[hi] / (m0[hi] - m0[hi + 1])
+    return float(t_lo), float(t_hi)
+
+
+def decision_eye(w, samp, dec):
+    """The eye at the decision instant against the eye at the clock pins' crossing (design
+    review P2). The eye's centre: the midpoint of the span over which the folded eye (the
+    fold of eye_width, on the latches' clock crossings) is open at 0 V. The decision
+    instant: each crossing plus its own latch's decision offset (L1 on falling crossings,
+    L2 on rising; each the mean of its two data signs), from the decision deck at this
+    corner. sample_offset_ps: the mean decision instant against the centre (+ = after it).
+    The eye at the decision: its height with each bit read at its own latch's decision
+    instant; its width, twice the margin to the nearer end of the open span (the width of
+    the eye centred on the decision: the open span itself is the same wherever it is read,
+    so the figure that moves with the decision instant is its nearer margin)."""
+    fold = samp["fold"]
+    ui = sources.ui_of("victim")
+    span = _open_span(fold["taus"], fold["lo1"], fold["hi0"])
+    if span is None:
+        raise spice.SimError("lane: the folded eye has no open span at 0 V inside the fold: "
+                             "no eye centre")
+    t_lo, t_hi = span
+    centre = 0.5 * (t_lo + t_hi)
+    f = dec["flips"]
+    d1 = 0.5 * (f[("l1", +1)] + f[("l1", -1)])
+    d2 = 0.5 * (f[("l2", +1)] + f[("l2", -1)])
+    di = np.where(fold["falling"], d1, d2)
+    t_dec = float(np.mean(di))
+    v = np.interp(samp["ts"] + di, w["time"], w["vd"])
+    bits = samp["bits"]
+    h = float(np.min(v[bits == 1]) - np.max(v[bits == 0]))
+    early, late = t_dec - t_lo, t_hi - t_dec
+    out = {f"latch_decision_{k[0]}_{'rise' if k[1] > 0 else 'fall'}_ps": f[k] * 1e12
+           for k in DEC_KEYS}
+    out.update(latch_decision_ps=t_dec * 1e12,
+               latch_decision_spread_ps=(max(f.values()) - min(f.values())) * 1e12,
+               decision_fine_coarse_ps=max(abs(f[k] - dec["coarse"][k]) for k in DEC_KEYS) * 1e12,
+               decision_level_mv=fold["level"] * 1e3,
+               lane_edge_slope_mv_per_ps=fold["slope"] * 1e-9,
+               decision_edge_slope_mv_per_ps=dec["deck_slope"] * 1e-9,
+               lane_clock_slope_mv_per_ps=fold["ck_slope"] * 1e-9,
+               decision_clock_slope_mv_per_ps=dec["deck_ck_slope"] * 1e-9,
+               eye_open_from_ps=t_lo * 1e12, eye_open_to_ps=t_hi * 1e12,
+               eye_centre_ps=centre * 1e12,
+               sample_offset_ps=(t_dec - centre) * 1e12,
+               sample_offset_abs_ps=abs(t_dec - centre) * 1e12,
+               eye_height_decision_mv=h * 1e3,
+               eye_width_decision_ui=max(0.0, 2 * min(early, late)) / ui,
+               eye_margin_early_ps=early * 1e12, eye_margin_late_ps=late * 1e12)
+    return out
 
 
 def offline(argv):
@@ -513,9 +744,12 @@ def offline(argv):
         w = spice.read_wrdata(src / "lane.dat")
         nb = int(round((w["time"][-1] - sources.IDLE) / sources.ui_of("victim"))) - 1
         figs, samp = measure(w, c, nb)
-        _print(figs)
         md = src / "model"
         md.mkdir(exist_ok=True)
+        f = samp["fold"]
+        dec, _ = decision_point(md, c, _behavioural(), f["level"], f["slope"])
+        figs.update(decision_eye(w, samp, dec))
+        _print(figs)
         saved = md / "ctle_ac.dat"
         mfigs, _, detail = model_eye(md, c, _behavioural(), w, samp, nb, figs["eye_height_mv"],
                                      ac_dat=None if a.ac or not saved.exists() else saved)
