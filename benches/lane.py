@@ -264,7 +264,7 @@ def lane(rd):
     # this lane's edge slope and level; no figure is printed unless it and the eye's centre
     # are measured
     f = samp["fold"]
-    dec, dc = decision_point(rd, c, ov, f["level"], f["slope"])
+    dec, dc = decision_point(rd, c, ov, f["level"], f["slope"], f["ck_slope"])
     cpu += dc
     figs.update(decision_eye(w, samp, dec))
     figs["cpu_decision_s"] = dc
@@ -518,20 +518,25 @@ def measure(w, c, nb):
 # the clock's falling crossings) and L2 (rising), each with rising and falling data.
 DEC_T0 = 2.0e-9            # from 0 V (uic): bias_gen and the clock path settle before
                            # the first edge (the lane's idle time)
-DEC_PATH = 11e-12          # clock path delay I -> latch clock pins (clk_mux and clk_buf,
-                           # ~10.6 ps at tt), to place the coarse sweep; each sweep is read
-                           # against the crossings it measures
+DEC_PATH = 20e-12          # clock path delay, ring stage 1 -> latch clock pins (clk_buf,
+                           # clk_mux, clk_buf), to place the coarse sweep; each sweep is
+                           # read against the crossings it measures
 DEC_COARSE = (-36e-12, +12e-12, 3e-12)   # first sweep: edge against the crossing (from,
                                          # to, step); it must bracket every flip
-DEC_FINE = (-2.5e-12, 2.5e-12, 0.5e-12)  # second sweep, around each flip the first found
+DEC_FINE = (-3e-12, 3e-12, 0.5e-12)      # second sweep, around each flip the first found
                                          # (held levels are +-0.4 V either side, so the
-                                         # first places it within half its step)
+                                         # first places it within about half its step)
 DEC_READ = 0.25            # the held decision is read this many clock periods after the
                            # crossing (mid-hold: the latch holds half a period)
 DEC_TMAX = "2p"            # largest time step: 1 ps and 0.5 ps moved each flip by
                            # < 0.03 ps at tt and cost 2 and 4 times as much
-DEC_RAMP_MAX = 0.4         # the data ramp (2 level / slope) may take at most this many UI
+DEC_RAMP_MAX = 0.8         # the data ramp (2 level / slope) may take at most this many UI:
+                           # each ramp ends before the next edge's begins
 DEC_KEYS = (("l1", +1), ("l1", -1), ("l2", +1), ("l2", -1))
+DEC_AMPS = (0.08, 0.11, 0.14, 0.17, 0.20, 0.23)   # V a side: the ring stages' swings that the
+                           # clock-slope run steps through (the lane's clock slope at the pins
+                           # must fall inside the slopes they give)
+DEC_AMP_HOLD = 0.75e-9     # each swing held three clock periods; slopes read over the last two
 
 
 def _dec_pwl(plan, level, slope):
@@ -541,6 +546,8 @@ def _dec_pwl(plan, level, slope):
     pts = [(0.0, -plan[0][2] * level)]
     for te, _, sign, _ in plan:
         pts += [(te - h, -sign * level), (te + h, sign * level)]
+    if any(b[0] <= a[0] for a, b in zip(pts, pts[1:])):
+        raise spice.SimError("decision: the data ramps overlap (edge too slow for one a crossing)")
     return " ".join(f"{a:.9e} {v:.5f}" for a, v in pts)
 
 
@@ -565,13 +572,51 @@ def _dec_plan(offsets, centre, path):
     return plan, j * tp / 2 + tp
 
 
-def _dec_run(rd, c, ov, name, offsets, centre, path, level, slope):
-    plan, tstop = _dec_plan(offsets, centre, path)
-    body = spice.deck_text("lane", "decision", DATA=_dec_pwl(plan, level, slope),
+def _dec_body(data, amp, amp_note, tstop, step):
+    return spice.deck_text("lane", "decision", DATA=data, AMP=amp, AMP_NOTE=amp_note,
                            TSTOP=f"{tstop:.5e}", TMAX=DEC_TMAX, T0=f"{DEC_T0 * 1e9:g} ns",
-                           STEP=f"{(offsets[1] - offsets[0]) * 1e12:g} ps",
-                           LSB=f"{lane_defaults()['lt_lsb']:g}",
+                           STEP=step, LSB=f"{lane_defaults()['lt_lsb']:g}",
                            NCP=int(lane_defaults()["cp_n"]))
+
+
+def _dec_clock(rd, c, ov, target):
+    """The ring stages' swing (V a side) at which the clock's slope at the latches' pins is
+    the lane's (target, V/s): one run of the decision deck with the data held and the
+    swing stepped through DEC_AMPS, the slope at the pins' crossings read at each."""
+    pts, t = [], DEC_T0
+    for k, a in enumerate(DEC_AMPS):
+        pts += [(t - (DEC_T0 if k == 0 else 10e-12), a), (t + DEC_AMP_HOLD, a)]
+        t += DEC_AMP_HOLD
+    pts[0] = (0.0, DEC_AMPS[0])
+    amp = " ".join(f"{a:.5e} {v:.4f}" for a, v in pts)
+    body = _dec_body("0 0.1", amp, "swing stepped", t, "(none)")
+    d = spice.write_deck(rd, "decision_clock", body, parents=["pd"], overrides=ov)
+    _, _, cpu = spice.run(rd, d)
+    w = spice.read_wrdata(rd / "decision.dat")
+    (rd / "decision.dat").rename(rd / "decision_clock.dat")
+    tt, ck = w["time"], w["v(ckd)"]
+    tx = _crossings(tt, ck)
+    g = np.gradient(ck, tt)
+    sl = []
+    for k in range(len(DEC_AMPS)):
+        a = DEC_T0 + k * DEC_AMP_HOLD
+        x = tx[(tx > a + DEC_AMP_HOLD / 3) & (tx < a + DEC_AMP_HOLD)]
+        if len(x) < 3:
+            raise spice.SimError("decision_clock: the clock did not run at the pins")
+        sl.append(float(np.median(np.abs(np.interp(x, tt, g)))))
+    sl = np.array(sl)
+    if np.any(np.diff(sl) <= 0) or not sl[0] <= target <= sl[-1]:
+        raise spice.SimError(f"decision_clock: the lane's clock slope {target * 1e-9:.1f} mV/ps is not "
+                             f"inside the deck's {sl[0] * 1e-9:.1f}..{sl[-1] * 1e-9:.1f} mV/ps "
+                             f"(monotonic over the swings)")
+    return float(np.interp(target, sl, DEC_AMPS)), cpu
+
+
+def _dec_run(rd, c, ov, name, offsets, centre, path, level, slope, amp):
+    plan, tstop = _dec_plan(offsets, centre, path)
+    body = _dec_body(_dec_pwl(plan, level, slope), f"0 {amp:.4f}",
+                     f"{amp:.3f} V a side, set for the lane's clock slope", tstop,
+                     f"{(offsets[1] - offsets[0]) * 1e12:g} ps")
     d = spice.write_deck(rd, name, body, parents=["pd"], overrides=ov)
     _, _, cpu = spice.run(rd, d)
     w = spice.read_wrdata(rd / "decision.dat")
@@ -617,7 +662,7 @@ def _flip(p, what):
     return float(x[k] + f[k] * (x[k + 1] - x[k]) / (f[k] - f[k + 1]))
 
 
-def decision_point(rd, c, ov, level, slope):
+def decision_point(rd, c, ov, level, slope, ck_slope):
     """Where L1 and L2 decide against their clock pins' crossing, at this corner: a coarse
     sweep over DEC_COARSE, then a fine one around each flip. Returns the figures and the
     CPU-s."""
@@ -626,11 +671,13 @@ def decision_point(rd, c, ov, level, slope):
     if 2 * level / slope > DEC_RAMP_MAX * sources.UI:
         raise spice.SimError(f"decision: the lane's edge ({2 * level / slope * 1e12:.0f} ps) "
                              f"is too slow for one edge a crossing")
+    amp, cpu = _dec_clock(rd, c, ov, ck_slope)
     zero = {k: 0.0 for k in DEC_KEYS}
     path = {"l1": DEC_PATH, "l2": DEC_PATH}
     a, b, s = DEC_COARSE
-    pts, cpu, _, _ = _dec_run(rd, c, ov, "decision_coarse", np.arange(a, b + s / 2, s), zero,
-                              path, level, slope)
+    pts, dc, _, _ = _dec_run(rd, c, ov, "decision_coarse", np.arange(a, b + s / 2, s), zero,
+                             path, level, slope, amp)
+    cpu += dc
     coarse = {k: _flip(pts[k], "/".join((k[0].upper(), "rising" if k[1] > 0 else "falling")))
               for k in DEC_KEYS}
     # the crossings as measured (I to the clock pins), for the fine sweep's placement
@@ -638,11 +685,12 @@ def decision_point(rd, c, ov, level, slope):
             for lt in ("l1", "l2")}
     a, b, s = DEC_FINE
     pts, dc, dsl, csl = _dec_run(rd, c, ov, "decision_fine", np.arange(a, b + s / 2, s), coarse,
-                                 path, level, slope)
+                                 path, level, slope, amp)
     cpu += dc
     fine = {k: _flip(pts[k], "/".join((k[0].upper(), "rising" if k[1] > 0 else "falling")))
             for k in DEC_KEYS}
-    return dict(flips=fine, coarse=coarse, deck_slope=dsl, deck_ck_slope=csl), cpu
+    return dict(flips=fine, coarse=coarse, deck_slope=dsl, deck_ck_slope=csl, amp=amp,
+                path=float(np.mean(list(path.values())))), cpu
 
 
 def _open_span(taus, lo1, hi0):
@@ -710,6 +758,8 @@ def decision_eye(w, samp, dec):
                decision_edge_slope_mv_per_ps=dec["deck_slope"] * 1e-9,
                lane_clock_slope_mv_per_ps=fold["ck_slope"] * 1e-9,
                decision_clock_slope_mv_per_ps=dec["deck_ck_slope"] * 1e-9,
+               decision_ring_swing_mv=dec["amp"] * 1e3,
+               decision_clock_path_ps=dec["path"] * 1e12,
                eye_open_from_ps=t_lo * 1e12, eye_open_to_ps=t_hi * 1e12,
                eye_centre_ps=centre * 1e12,
                sample_offset_ps=(t_dec - centre) * 1e12,
@@ -747,7 +797,7 @@ def offline(argv):
         md = src / "model"
         md.mkdir(exist_ok=True)
         f = samp["fold"]
-        dec, _ = decision_point(md, c, _behavioural(), f["level"], f["slope"])
+        dec, _ = decision_point(md, c, _behavioural(), f["level"], f["slope"], f["ck_slope"])
         figs.update(decision_eye(w, samp, dec))
         _print(figs)
         saved = md / "ctle_ac.dat"

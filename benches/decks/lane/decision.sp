@@ -6,9 +6,12 @@
 * as rx_lane has it with selection off (20 fins a side, its tail off: the only part of
 * the selector on those nets); the rest of the selector and of the demultiplexer loads
 * neither the data nor the latches' clock.
-* The clock as rx_lane gives it: CML I and Q at 4 GHz -> clk_mux (cksel = 0, I) -> clk_buf
-* (Xcbl, the latches' own buffer) -> ckp/ckn; a second clk_buf (Xcbs) on the same mux
-* output, as in rx_lane. Bias from bias_gen.
+* The clock as rx_lane gives it: the ring's stages 1 and 3 (near-sinusoidal at 4 GHz, from
+* vdd down, @AMP_NOTE@) -> the ring's output clk_buf (XbI, XbQ) -> clk_mux (cksel = 0, I) ->
+* clk_buf (Xcbl, the latches' own buffer) -> ckp/ckn; a second clk_buf (Xcbs) on the same
+* mux output, as in rx_lane. Bias from bias_gen. The stages' swing is chosen by the bench
+* so that the clock's slope at the latches' pins is the lane's own (a first run of this
+* deck steps the swing with the data held).
 * Data: a PWL differential source (written by benches/lane.py) behind the CTLE's output
 * resistance into dp/dn, its edges at the lane's own slope and level, one edge at each
 * clock crossing, each pair of edges @STEP@ later against its crossing than the pair before
@@ -21,11 +24,21 @@
 .option method=gear reltol=1e-3
 Vdd vdd 0 {vdd}
 Xbias nb_cml nb_vco nb_cp vdd 0 bias_gen
-* ring I and Q as the ring's buffers carry them: CML, common mode vdd - 0.15 V, 0.15 V a side
-Vip ip 0 sin({vdd-0.15} 0.15 4e9 0 0 0)
-Vin in 0 sin({vdd-0.15} -0.15 4e9 0 0 0)
-Vqp qp 0 sin({vdd-0.15} 0.15 4e9 0 0 -90)
-Vqn qn 0 sin({vdd-0.15} -0.15 4e9 0 0 -90)
+* the ring's stages 1 (I) and 3 (Q): a side swings v(am) around vdd - v(am) (v(am) = 0.17 V
+* gives a stage slew of 2 pi 4 GHz 0.34 V = 8.5 mV/ps; the blocks bench's ring at lock:
+* 8.8 mV/ps at tt)
+Vam am 0 PWL(@AMP@)
+Bs1p s1p 0 V = vdd - v(am) + v(am)*sin(2*pi*4e9*time)
+Bs1n s1n 0 V = vdd - v(am) - v(am)*sin(2*pi*4e9*time)
+Bs3p s3p 0 V = vdd - v(am) - v(am)*cos(2*pi*4e9*time)
+Bs3n s3n 0 V = vdd - v(am) + v(am)*cos(2*pi*4e9*time)
+XbI s1p s1n ip in nb_vco vdd 0 clk_buf
+XbQ s3p s3n qp qn nb_vco vdd 0 clk_buf
+* the selector's clock inputs on I and Q (~4 fF a side, as the ring's notes give them)
+Csi1 ip 0 4f
+Csi2 in 0 4f
+Csq1 qp 0 4f
+Csq2 qn 0 4f
 Vlo lo 0 0
 Xmux ip in qp qn lo mxp mxn vdd 0 clk_mux
 Xcbl mxp mxn ckp ckn nb_cml vdd 0 clk_buf
