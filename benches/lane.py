@@ -583,11 +583,12 @@ def _dec_clock(rd, c, ov, target):
     """The ring stages' swing (V a side) at which the clock's slope at the latches' pins is
     the lane's (target, V/s): one run of the decision deck with the data held and the
     swing stepped through DEC_AMPS, the slope at the pins' crossings read at each."""
-    pts, t = [], DEC_T0
+    pts, t = [(0.0, DEC_AMPS[0])], DEC_T0
     for k, a in enumerate(DEC_AMPS):
-        pts += [(t - (DEC_T0 if k == 0 else 10e-12), a), (t + DEC_AMP_HOLD, a)]
+        if k:
+            pts.append((t + 10e-12, a))      # a 10 ps step to the next swing
+        pts.append((t + DEC_AMP_HOLD, a))
         t += DEC_AMP_HOLD
-    pts[0] = (0.0, DEC_AMPS[0])
     amp = " ".join(f"{a:.5e} {v:.4f}" for a, v in pts)
     body = _dec_body("0 0.1", amp, "swing stepped", t, "(none)")
     d = spice.write_deck(rd, "decision_clock", body, parents=["pd"], overrides=ov)
@@ -613,6 +614,9 @@ def _dec_clock(rd, c, ov, target):
 
 
 def _dec_run(rd, c, ov, name, offsets, centre, path, level, slope, amp):
+    """One sweep of the decision deck: for each of the four (latch, data sign), the edge's
+    time against its crossing, the held decision times the new bit's sign (> 0: the new
+    bit taken), and the crossing's delay after I's; and the deck's edge and clock slopes."""
     plan, tstop = _dec_plan(offsets, centre, path)
     body = _dec_body(_dec_pwl(plan, level, slope), f"0 {amp:.4f}",
                      f"{amp:.3f} V a side, set for the lane's clock slope", tstop,
