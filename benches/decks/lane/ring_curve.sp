@@ -21,6 +21,10 @@ Vcps cps_en 0 0
 Vvc vctrl 0 @VCTRL@
 @BAND@
 .ic @IC@
+* 1e12 ohm from every node to ground: with the larger tails of vco_cell the operating
+* point at band 10001 found no solution without it (at bands 10000 and 10010 the same
+* frequency to 1e-8 with and without)
+.option rshunt=1e12
 * Largest step 4 ps, the whole lane's own (design review L6): the start point is read at
 * the step that the lane runs, where the ring runs ~0.3 % slower than at 2 ps (the lane
 * deck's comparison), and the start costs ~40 CPU-s instead of ~130 at 1 ps (the bench's
