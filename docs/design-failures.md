@@ -745,3 +745,61 @@ blocks bench and the model's own runs); each names its run folder's tag.
   5.4 %), and ss's drift stays at 0.85 against 0.04 ps: the same slow tail, and where the
   settle rule lands on the stimulus's own +-0.5 ps wander of the 256-bit mean (the same
   wander in every run, from edge ~350 on).
+
+## The lock point where the eye is (design review P1, P2, P3, P6; 2026-12-22, evening)
+- **The first matched pump's NMOS drains sat apart at ss.** What failed: stacks of 24 NMOS
+  in series with the PMOS diode at 12.5 uA a fin-column gave a nominal ratio of 0.818 at ss
+  and a sigma of 2.35 % (designer's DC runs of the pump's 64 seeds). Cause: the PMOS diode's
+  0.45 V Vsg at ss left NBN's drain 0.085 V below NDN's. Fix: the PMOS stacks at 6.25 uA a
+  fin-column and 32 NMOS in series: sigma 1.12 / 1.01 / 1.16 % (`signoff sim` latch runs of
+  3d43208).
+- **A stack averages worse than 1/k.** The drain-end devices of a uniform stack weigh most
+  (sensitivity 0.93 per V at the drain end against 0.12 at the source end of 32), so the
+  current's sigma is 0.72 % where equal weights give 0.60 %. The stacks were sized with that
+  margin.
+- **The stacks' drains took charge from the pulses.** With 144-192 fins of stack drain on
+  su, a 62.5 ps up pulse lost 7.5 % of its charge at tt (the former pump 2.9 %). Fix: the
+  dump switches sized so that su and sd sit at the same voltage in both states (NSU2 8 -> 3
+  fins, NSD2 4 -> 2): within +2.8 / -2.0 % (pump_centre deck of 3d43208). A cascode on the
+  up source, fed by an 8-device bias branch, starved it (44.7 uA for 49.8, up pulses 7-19 %
+  short); dropped.
+- **The bleed against the down sink.** 48 devices of 10 fins gave a worst ratio error of
+  6.9 % over the 64 seeds, 64 of 13 fins 4.7 %, 78 of 16 fins 4.0 % (kept).
+- **The mismatch bench found no lock point with the stacked pump.** Every phase of the
+  slice without mismatch netted -36 to -38 uA (`signoff sim` mismatch run of 2409a29 at tt).
+  Cause: with `uic` the devices' internal nodes start at 0 V, and the first step pulled the
+  stacks off their `.ic` (sd 0.29 -> 0.02 V, pb 0.37 -> 0.57-0.93 V); their gate capacitance
+  (about 6900 fins of PMOS gate on pb) took nanoseconds to return. Fix: each slice's
+  bias_gen, pump and bleed start at their own operating point, held there for 20 ps through
+  1 ohm. One operating-point deck with all 65 slices stopped with "Timestep too small" at
+  nb_cp though each slice alone converged, so the bench solves one deck a slice.
+- **The lock moved about 0.6 of the ratio's formula.** At a design ratio of 0.865 the
+  formula (UI/2)(1/r - 1) gives +9.8 ps; the detector's lock point moved +4.8 / +1.4 / +7.2
+  ps at tt / ss / ff (`signoff sim` blocks runs of 3d43208 against 42bacf0), the mismatch
+  bench's nominal lock +7.5 ps at tt (run of 6bba335), and the lane's eye centre against its
+  decision +5.75 ps at tt (`signoff sim` lane runs of 213e861 and 539a7c9). Cause, in part:
+  the pulses' charges (the dynamic ratio of a 62.5 ps up pulse to a 125 ps down pulse is
+  0.874 / 0.901 / 0.868, pump_centre deck of 3d43208) and the size of the dump switches
+  (with NSU2 at 4 fins the detector's lock at tt moved +6.0 ps). With 0.865 the lane
+  decided 1.8 ps before the eye's centre at tt (met) and 4.6 ps at ss (missed). Second
+  attempt: 0.810 (dnfin 79).
+- **The ring's operating point at band 10001 after the vco_cell mend.** The lane's ring deck
+  at band 10001 and 0.35 V stopped with "Timestep too small; initial timepoint: trouble with
+  node nb_cml" at tt (bands 10000 and 10010 ran). Fix: `.option rshunt=1e12` in the lane's
+  ring deck; bands 10000 and 10010 give the same frequency to 1e-8 with and without it
+  (designer's runs of 51757b8's tree).
+- **The decision deck.** The first, with the whole selector and demultiplexer, found no
+  operating point (NaN at nb_cml) and cost 447 CPU-s for 10 ns: it now starts from 0 V with
+  2 ns of settling and holds only the parts on the detector's nets (33 CPU-s a sweep pair).
+  Ideal sine clocks into clk_mux gave 19.2 mV/ps at the latches' clock pins against the
+  lane's 29.8 and put the flip at -12.1 ps instead of -9.9: the deck now drives the ring's
+  output clk_buf with a swing stepped until its slope matches the lane's (29.9 against
+  29.8). The sweep plan first took the clock period as 125 ps, and the bench's own placement
+  check caught it.
+- **The ring's noise run.** A 2 ps hold and a 0.5 ps largest step cost 12 CPU-s a ns (every
+  hold change is a breakpoint): a 5 ps hold and a 1 ps step cost about 5. A 2 ps largest
+  step locked the crossings to the sources' 5 ps grid (every period 270.054 ps, no jitter,
+  frequency -7 %): 1 ps. Scaling every source by K = 10 lowered the ring's frequency by
+  0.9 %, so the runs use K = 1 with a K = 0 run for the numerical floor (0.10 fs of period
+  jitter at tt). The first fit of kappa in seconds was ill-conditioned and printed 0: the
+  generator fits sigma(N) in ps^2 against cycles.
