@@ -21,10 +21,11 @@ Vcps cps_en 0 0
 Vvc vctrl 0 @VCTRL@
 @BAND@
 .ic @IC@
-* 1e12 ohm from every node to ground: with the larger tails of vco_cell the operating
-* point at band 10001 found no solution without it (at bands 10000 and 10010 the same
-* frequency to 1e-8 with and without)
-.option rshunt=1e12
+* KLU: with the larger tails of vco_cell the default solver's operating point failed at
+* nb_cml at one band or another (10001 or 10010 at tt, with or without rshunt or gmin);
+* KLU solved every band from 01100 to 10111 at tt, ss and ff, and a band's frequency is the
+* same to 1e-7
+.option klu
 * Largest step 4 ps, the whole lane's own (design review L6): the start point is read at
 * the step that the lane runs, where the ring runs ~0.3 % slower than at 2 ps (the lane
 * deck's comparison), and the start costs ~40 CPU-s instead of ~130 at 1 ps (the bench's
