@@ -433,8 +433,10 @@ def measure(w, c, nb):
     # eye height: inner opening (lowest 1 minus highest 0) at the sampling edge;
     # eye width (design review L5): the span of phase around the sampling edge over which
     # the eye stays open at 0 V, i.e. the lowest 1 above 0 and the highest 0 below 0
-    # (Specification, Part 2), its ends interpolated between 1/125 UI steps
-    taus = np.arange(-0.5, 0.5001, 1 / 125) * ui
+    # (Specification, Part 2), its ends interpolated between 1/125 UI steps. The fold spans
+    # +-0.75 UI so that an eye 0.8 UI wide whose centre lies 10-15 ps from the crossing
+    # (the latches' lead) still closes inside it
+    taus = np.arange(-0.75, 0.7501, 1 / 125) * ui
     lo1, hi0 = [], []
     for tau in taus:
         v = np.interp(cg + tau, t, vd)
