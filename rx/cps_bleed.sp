@@ -12,97 +12,94 @@ NE2 enb cps_en vdd vdd pmos_lvt l=20n nfin=1
 NT1 nb cps_en ng vss nmos_lvt l=20n nfin=1
 NT2 nb enb ng vdd pmos_lvt l=20n nfin=1
 NT3 ng enb vss vss nmos_lvt l=20n nfin=1
-* sink: 78 NMOS of 16 fins in series on nb, one device 78 x 20 nm long: 12.4 uA x 16 / 78
-* = 2.5 uA; 2.56 / 2.02 / 3.31 uA at tt / ss / ff, 0.103 / 0.104 / 0.103 of Icp (latch
-* bench), the fraction it had as five 1-fin devices against the pump's old 2-fin down sink
-* (0.103 / 0.106 / 0.102 Icp). The size
-* balances the selector's pull between a fast and a slow ring: b = (fd_gain(-4 %) -
-* fd_gain(+4 %)) / 2 was 0.096 / 0.081 / 0.103 Icp without a bleed (cps bench, designer's
-* 40 ns pull runs a3_tt, a3_ss, a2_ff).
+* sink: 78 NMOS of 3 fins in series on nb, one device 78 x 20 nm long: 12.4 uA x 3 / 78
+* = 0.48 uA, about 0.015 of the down current. The pump's design ratio (0.853, chargepump)
+* adds a down current on every transition that acts while selection is on too, and it
+* takes over most of the balance that this bleed gave: b = (fd_gain(-4 %) - fd_gain(+4 %)) / 2
+* was 0.096 / 0.081 / 0.103 Icp with a ratio of 1 and no bleed, and with the ratio at 0.810
+* the pull read 0.107 at -4 % and 0.220 at +4 % with this bleed, 0.043 and 0.284 with the
+* 2.5 uA bleed of 16 fins (cps bench at tt, 40 ns pulls).
 * Matching against the down sink (design review P1): each device draws its own offset, so
-* the stack averages over about 1248 fins. Over the 64 seeds bleed / down has sigma 1.23 /
-* 1.11 / 1.25 % at tt / ss / ff, worst 4.0 / 3.4 / 4.0 % (latch bench, bleed_ratio); five
-* 1-fin devices gave 14 %, 48 of 10 fins 1.7 % (worst 6.9 %), 64 of 13 fins 1.4 % (worst
-* 4.7 %). The stack is over twice as long as the pump's down stack since it carries
-* a tenth of its current at the same gate voltage.
-NB1 vctrl ng s1 vss nmos_lvt l=20n nfin=16
-NB2 s1 ng s2 vss nmos_lvt l=20n nfin=16
-NB3 s2 ng s3 vss nmos_lvt l=20n nfin=16
-NB4 s3 ng s4 vss nmos_lvt l=20n nfin=16
-NB5 s4 ng s5 vss nmos_lvt l=20n nfin=16
-NB6 s5 ng s6 vss nmos_lvt l=20n nfin=16
-NB7 s6 ng s7 vss nmos_lvt l=20n nfin=16
-NB8 s7 ng s8 vss nmos_lvt l=20n nfin=16
-NB9 s8 ng s9 vss nmos_lvt l=20n nfin=16
-NB10 s9 ng s10 vss nmos_lvt l=20n nfin=16
-NB11 s10 ng s11 vss nmos_lvt l=20n nfin=16
-NB12 s11 ng s12 vss nmos_lvt l=20n nfin=16
-NB13 s12 ng s13 vss nmos_lvt l=20n nfin=16
-NB14 s13 ng s14 vss nmos_lvt l=20n nfin=16
-NB15 s14 ng s15 vss nmos_lvt l=20n nfin=16
-NB16 s15 ng s16 vss nmos_lvt l=20n nfin=16
-NB17 s16 ng s17 vss nmos_lvt l=20n nfin=16
-NB18 s17 ng s18 vss nmos_lvt l=20n nfin=16
-NB19 s18 ng s19 vss nmos_lvt l=20n nfin=16
-NB20 s19 ng s20 vss nmos_lvt l=20n nfin=16
-NB21 s20 ng s21 vss nmos_lvt l=20n nfin=16
-NB22 s21 ng s22 vss nmos_lvt l=20n nfin=16
-NB23 s22 ng s23 vss nmos_lvt l=20n nfin=16
-NB24 s23 ng s24 vss nmos_lvt l=20n nfin=16
-NB25 s24 ng s25 vss nmos_lvt l=20n nfin=16
-NB26 s25 ng s26 vss nmos_lvt l=20n nfin=16
-NB27 s26 ng s27 vss nmos_lvt l=20n nfin=16
-NB28 s27 ng s28 vss nmos_lvt l=20n nfin=16
-NB29 s28 ng s29 vss nmos_lvt l=20n nfin=16
-NB30 s29 ng s30 vss nmos_lvt l=20n nfin=16
-NB31 s30 ng s31 vss nmos_lvt l=20n nfin=16
-NB32 s31 ng s32 vss nmos_lvt l=20n nfin=16
-NB33 s32 ng s33 vss nmos_lvt l=20n nfin=16
-NB34 s33 ng s34 vss nmos_lvt l=20n nfin=16
-NB35 s34 ng s35 vss nmos_lvt l=20n nfin=16
-NB36 s35 ng s36 vss nmos_lvt l=20n nfin=16
-NB37 s36 ng s37 vss nmos_lvt l=20n nfin=16
-NB38 s37 ng s38 vss nmos_lvt l=20n nfin=16
-NB39 s38 ng s39 vss nmos_lvt l=20n nfin=16
-NB40 s39 ng s40 vss nmos_lvt l=20n nfin=16
-NB41 s40 ng s41 vss nmos_lvt l=20n nfin=16
-NB42 s41 ng s42 vss nmos_lvt l=20n nfin=16
-NB43 s42 ng s43 vss nmos_lvt l=20n nfin=16
-NB44 s43 ng s44 vss nmos_lvt l=20n nfin=16
-NB45 s44 ng s45 vss nmos_lvt l=20n nfin=16
-NB46 s45 ng s46 vss nmos_lvt l=20n nfin=16
-NB47 s46 ng s47 vss nmos_lvt l=20n nfin=16
-NB48 s47 ng s48 vss nmos_lvt l=20n nfin=16
-NB49 s48 ng s49 vss nmos_lvt l=20n nfin=16
-NB50 s49 ng s50 vss nmos_lvt l=20n nfin=16
-NB51 s50 ng s51 vss nmos_lvt l=20n nfin=16
-NB52 s51 ng s52 vss nmos_lvt l=20n nfin=16
-NB53 s52 ng s53 vss nmos_lvt l=20n nfin=16
-NB54 s53 ng s54 vss nmos_lvt l=20n nfin=16
-NB55 s54 ng s55 vss nmos_lvt l=20n nfin=16
-NB56 s55 ng s56 vss nmos_lvt l=20n nfin=16
-NB57 s56 ng s57 vss nmos_lvt l=20n nfin=16
-NB58 s57 ng s58 vss nmos_lvt l=20n nfin=16
-NB59 s58 ng s59 vss nmos_lvt l=20n nfin=16
-NB60 s59 ng s60 vss nmos_lvt l=20n nfin=16
-NB61 s60 ng s61 vss nmos_lvt l=20n nfin=16
-NB62 s61 ng s62 vss nmos_lvt l=20n nfin=16
-NB63 s62 ng s63 vss nmos_lvt l=20n nfin=16
-NB64 s63 ng s64 vss nmos_lvt l=20n nfin=16
-NB65 s64 ng s65 vss nmos_lvt l=20n nfin=16
-NB66 s65 ng s66 vss nmos_lvt l=20n nfin=16
-NB67 s66 ng s67 vss nmos_lvt l=20n nfin=16
-NB68 s67 ng s68 vss nmos_lvt l=20n nfin=16
-NB69 s68 ng s69 vss nmos_lvt l=20n nfin=16
-NB70 s69 ng s70 vss nmos_lvt l=20n nfin=16
-NB71 s70 ng s71 vss nmos_lvt l=20n nfin=16
-NB72 s71 ng s72 vss nmos_lvt l=20n nfin=16
-NB73 s72 ng s73 vss nmos_lvt l=20n nfin=16
-NB74 s73 ng s74 vss nmos_lvt l=20n nfin=16
-NB75 s74 ng s75 vss nmos_lvt l=20n nfin=16
-NB76 s75 ng s76 vss nmos_lvt l=20n nfin=16
-NB77 s76 ng s77 vss nmos_lvt l=20n nfin=16
-NB78 s77 ng vss vss nmos_lvt l=20n nfin=16
+* the stack averages over about 234 fins (bleed / down sigma about 2.6 %, which moves the
+* selection's balance by 0.0004 of the down current).
+NB1 vctrl ng s1 vss nmos_lvt l=20n nfin=3
+NB2 s1 ng s2 vss nmos_lvt l=20n nfin=3
+NB3 s2 ng s3 vss nmos_lvt l=20n nfin=3
+NB4 s3 ng s4 vss nmos_lvt l=20n nfin=3
+NB5 s4 ng s5 vss nmos_lvt l=20n nfin=3
+NB6 s5 ng s6 vss nmos_lvt l=20n nfin=3
+NB7 s6 ng s7 vss nmos_lvt l=20n nfin=3
+NB8 s7 ng s8 vss nmos_lvt l=20n nfin=3
+NB9 s8 ng s9 vss nmos_lvt l=20n nfin=3
+NB10 s9 ng s10 vss nmos_lvt l=20n nfin=3
+NB11 s10 ng s11 vss nmos_lvt l=20n nfin=3
+NB12 s11 ng s12 vss nmos_lvt l=20n nfin=3
+NB13 s12 ng s13 vss nmos_lvt l=20n nfin=3
+NB14 s13 ng s14 vss nmos_lvt l=20n nfin=3
+NB15 s14 ng s15 vss nmos_lvt l=20n nfin=3
+NB16 s15 ng s16 vss nmos_lvt l=20n nfin=3
+NB17 s16 ng s17 vss nmos_lvt l=20n nfin=3
+NB18 s17 ng s18 vss nmos_lvt l=20n nfin=3
+NB19 s18 ng s19 vss nmos_lvt l=20n nfin=3
+NB20 s19 ng s20 vss nmos_lvt l=20n nfin=3
+NB21 s20 ng s21 vss nmos_lvt l=20n nfin=3
+NB22 s21 ng s22 vss nmos_lvt l=20n nfin=3
+NB23 s22 ng s23 vss nmos_lvt l=20n nfin=3
+NB24 s23 ng s24 vss nmos_lvt l=20n nfin=3
+NB25 s24 ng s25 vss nmos_lvt l=20n nfin=3
+NB26 s25 ng s26 vss nmos_lvt l=20n nfin=3
+NB27 s26 ng s27 vss nmos_lvt l=20n nfin=3
+NB28 s27 ng s28 vss nmos_lvt l=20n nfin=3
+NB29 s28 ng s29 vss nmos_lvt l=20n nfin=3
+NB30 s29 ng s30 vss nmos_lvt l=20n nfin=3
+NB31 s30 ng s31 vss nmos_lvt l=20n nfin=3
+NB32 s31 ng s32 vss nmos_lvt l=20n nfin=3
+NB33 s32 ng s33 vss nmos_lvt l=20n nfin=3
+NB34 s33 ng s34 vss nmos_lvt l=20n nfin=3
+NB35 s34 ng s35 vss nmos_lvt l=20n nfin=3
+NB36 s35 ng s36 vss nmos_lvt l=20n nfin=3
+NB37 s36 ng s37 vss nmos_lvt l=20n nfin=3
+NB38 s37 ng s38 vss nmos_lvt l=20n nfin=3
+NB39 s38 ng s39 vss nmos_lvt l=20n nfin=3
+NB40 s39 ng s40 vss nmos_lvt l=20n nfin=3
+NB41 s40 ng s41 vss nmos_lvt l=20n nfin=3
+NB42 s41 ng s42 vss nmos_lvt l=20n nfin=3
+NB43 s42 ng s43 vss nmos_lvt l=20n nfin=3
+NB44 s43 ng s44 vss nmos_lvt l=20n nfin=3
+NB45 s44 ng s45 vss nmos_lvt l=20n nfin=3
+NB46 s45 ng s46 vss nmos_lvt l=20n nfin=3
+NB47 s46 ng s47 vss nmos_lvt l=20n nfin=3
+NB48 s47 ng s48 vss nmos_lvt l=20n nfin=3
+NB49 s48 ng s49 vss nmos_lvt l=20n nfin=3
+NB50 s49 ng s50 vss nmos_lvt l=20n nfin=3
+NB51 s50 ng s51 vss nmos_lvt l=20n nfin=3
+NB52 s51 ng s52 vss nmos_lvt l=20n nfin=3
+NB53 s52 ng s53 vss nmos_lvt l=20n nfin=3
+NB54 s53 ng s54 vss nmos_lvt l=20n nfin=3
+NB55 s54 ng s55 vss nmos_lvt l=20n nfin=3
+NB56 s55 ng s56 vss nmos_lvt l=20n nfin=3
+NB57 s56 ng s57 vss nmos_lvt l=20n nfin=3
+NB58 s57 ng s58 vss nmos_lvt l=20n nfin=3
+NB59 s58 ng s59 vss nmos_lvt l=20n nfin=3
+NB60 s59 ng s60 vss nmos_lvt l=20n nfin=3
+NB61 s60 ng s61 vss nmos_lvt l=20n nfin=3
+NB62 s61 ng s62 vss nmos_lvt l=20n nfin=3
+NB63 s62 ng s63 vss nmos_lvt l=20n nfin=3
+NB64 s63 ng s64 vss nmos_lvt l=20n nfin=3
+NB65 s64 ng s65 vss nmos_lvt l=20n nfin=3
+NB66 s65 ng s66 vss nmos_lvt l=20n nfin=3
+NB67 s66 ng s67 vss nmos_lvt l=20n nfin=3
+NB68 s67 ng s68 vss nmos_lvt l=20n nfin=3
+NB69 s68 ng s69 vss nmos_lvt l=20n nfin=3
+NB70 s69 ng s70 vss nmos_lvt l=20n nfin=3
+NB71 s70 ng s71 vss nmos_lvt l=20n nfin=3
+NB72 s71 ng s72 vss nmos_lvt l=20n nfin=3
+NB73 s72 ng s73 vss nmos_lvt l=20n nfin=3
+NB74 s73 ng s74 vss nmos_lvt l=20n nfin=3
+NB75 s74 ng s75 vss nmos_lvt l=20n nfin=3
+NB76 s75 ng s76 vss nmos_lvt l=20n nfin=3
+NB77 s76 ng s77 vss nmos_lvt l=20n nfin=3
+NB78 s77 ng vss vss nmos_lvt l=20n nfin=3
 * wire load on every net
 Cw1 cps_en vss {0.15f*wire}
 Cw2 vctrl vss {0.15f*wire}
