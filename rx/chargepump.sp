@@ -6,17 +6,16 @@
 * the recovered clock late against the data widens ERR, the net current is positive, vctrl
 * rises and the ring (faster with vctrl up) speeds up.
 *
-* Design ratio up / (2 down) = 32 ncp / dnfin = 64 / 75 = 0.853 at ncp = 2 (design review
+* Design ratio up / (2 down) = 32 ncp / dnfin = 64 / 77 = 0.831 at ncp = 2 (design review
 * P2). The lock balances 2 Icp t_ERR against Idn UI, so ERR nets zero at
-* t_ERR = (UI/2)(Idn / Icp), (UI/2)(1/r - 1) = +10.7 ps later than at r = 1. The lane
-* moves about 0.6 of that (the pulses' charges and the detector's own shape), so the
-* decision lands near the eye's centre, the latches' lead being ~10 ps at tt, ~11 ps at
-* ss. 75 lies between the two ratios measured in the lane: at 0.865 (74) the lane decided
-* 1.8 ps (tt) before the eye's centre, at 0.810 (79) 3.6 / 0.6 / 4.3 ps after it at
-* tt / ss / ff. The down current is raised rather than the up current lowered, since the
-* detector's gain follows the up current and the loop's damping at ss is only 1.05. To
-* retune the ratio, change dnfin alone (fins of each of the down stack's 32 devices; 64
-* gives 1.000).
+* t_ERR = (UI/2)(Idn / Icp): the lock moves later by about the latches' lead (~10 ps at
+* tt, ~11 ps at ss), and the decision lands near the eye's centre. 77 interpolates the two
+* ratios measured in the lane: at 0.865 (74) the lane decided 1.8 / 4.6 ps before the eye's
+* centre at tt / ss, at 0.810 (79) 3.6 / 0.6 / 4.3 ps after it at tt / ss / ff, about
+* 1.1 ps a fin of dnfin. The down current is raised rather than the up current lowered,
+* since the detector's gain follows the up current and the loop's damping at ss is only
+* 1.05. To retune the ratio, change dnfin alone (fins of each of the down stack's 32
+* devices; 64 gives 1.000).
 *
 * Both currents flow all the time and are steered (to vctrl, or dumped to the far rail),
 * so the sources never turn off and the 62.5 ps pulses keep their width.
@@ -43,8 +42,8 @@
 * more than its current times its width, a 125 ps down pulse -1.1 / -2.0 / -0.9 % (was
 * -2.9 / -3.2 / -2.8 % and -1.0 / -1.1 / -0.9 %); the ratio of the pulses' charges is
 * 0.874 / 0.901 / 0.868 (was 0.978 / 0.971 / 0.989).
-* Current: Icp (bias) + 2 Icp (up) + 1.17 Icp (down) from vdd = 4.17 Icp at ncp = 2.
-.subckt chargepump err errb ref refb vctrl nb vdd vss params: ncp=2 dnfin=75
+* Current: Icp (bias) + 2 Icp (up) + 1.20 Icp (down) from vdd = 4.20 Icp at ncp = 2.
+.subckt chargepump err errb ref refb vctrl nb vdd vss params: ncp=2 dnfin=77
 * --- bias: NBN (32 in series of 32 ncp fins, gates on nb) makes Icp into the PMOS diode
 * NPB (24 in series of 48 ncp fins): its Vsg leaves NBN's drain at pb about where NDN's
 * drain sits (sd ~0.29 V at tt), so the two NMOS stacks see the same Vds
@@ -141,7 +140,7 @@ NPU24 su pb pu23 vdd pmos_slvt l=20n nfin={96*ncp}
 NSU1 vctrl errb su vdd pmos_slvt l=20n nfin=8
 NSU2 vss err su vdd pmos_slvt l=20n nfin=3
 * --- down: NMOS sink NDN, 32 in series of dnfin fins, gates on nb: dnfin / (32 ncp) Icp
-* (75 fins: 1.17 Icp at ncp = 2) at node sd
+* (77 fins: 1.20 Icp at ncp = 2) at node sd
 NDN1 sd nb dn1 vss nmos_lvt l=20n nfin={dnfin}
 NDN2 dn1 nb dn2 vss nmos_lvt l=20n nfin={dnfin}
 NDN3 dn2 nb dn3 vss nmos_lvt l=20n nfin={dnfin}

@@ -13,7 +13,7 @@ NT1 nb cps_en ng vss nmos_lvt l=20n nfin=1
 NT2 nb enb ng vdd pmos_lvt l=20n nfin=1
 NT3 ng enb vss vss nmos_lvt l=20n nfin=1
 * sink: 78 NMOS of 3 fins in series on nb, one device 78 x 20 nm long: 12.4 uA x 3 / 78
-* = 0.48 uA, about 0.015 of the down current. The pump's design ratio (0.853, chargepump)
+* = 0.48 uA, about 0.015 of the down current. The pump's design ratio (0.831, chargepump)
 * adds a down current on every transition that acts while selection is on too, and it
 * takes over most of the balance that this bleed gave: b = (fd_gain(-4 %) - fd_gain(+4 %)) / 2
 * was 0.096 / 0.081 / 0.103 Icp with a ratio of 1 and no bleed, and with the ratio at 0.810
