@@ -37,11 +37,11 @@ lane's supply current is the lane bench's, in Results.
 | trim_dac x 3 | sign + 5 bits, current steering; reference two-high stacks of 32-fin devices (full-scale sigma 4.5 % at the CTLE's LSB, 5.7 % at the latches'), unit cells 2-fin 4-high stacks | 0.38 mA each at code 0 |
 | cml_latch x 4 | track pair (12-fin track tail: +-0.35 V tracking with +-0.3 V in), regeneration pair 32 fins on a 20-fin tail (0.354 V held); offset sigma 11.7 mV with both pairs; resolves 10 mV in 16.9 ps at 4 GHz loaded as in the lane (latch bench, signoff run of the Results; 11.6 ps into 1 fF in the designer's deck) | 0.256 mA each |
 | pd_xor x 2 | 24-fin NMOS pair into a 24-fin PMOS mirror with a self-biased tail (sigma 11.3 mV), slvt/rvt first inverter, static CMOS XOR | 0.14 mA each (both comparators at balance) |
-| chargepump | steered 2 Icp (ERR) and Icp (REF), Icp = 12.5 uA x ncp, ncp = 2 (23.9 uA with bias_gen), up against twice down -0.2 % | 4 Icp = 0.1 mA |
+| chargepump | steered 2 Icp (ERR) and 1.20 Icp (REF), Icp = 12.5 uA x ncp, ncp = 2; the ratio's mirrors series stacks (design ratio up / (2 down) 0.831; section "The lock point and the ring's jitter") | 4.2 Icp = 0.1 mA |
 | loop_filter | R 700 Ω + C1 13.5 pF, C2 1 pF (rx_lane's defaults; C1 was 27 pF until 2026-12-21), NMOS hold switch to vhold = vco_tune's reference | 0 |
 | ring (4 x vco_cell, vco_tune, 2 x clk_buf) | resistor-loaded pairs, cross-coupled pair steered by the tune pair, 32 ratio-weighted bands | 3.4 mA |
 | cps_sel | I - Q and I + Q, each through a quarter-current replica of clk_mux + clk_buf, one comparator a polarity (sigma 11.3 mV per volt of I +- Q; ckrec 10.5 mV), double-edge sample registers; the selected clock released only in the last 45 degrees before its crossing on the late side, the rule run on the clock ckrec follows; select register 18 inverters after the data edge, fed by static gates (sigma from the device sizes, stated in cps_sel) | 1.14 / 0.88 / 1.50 mA on (tt / ss / ff; selector_timing deck, designer's runs st3_tt, st3_ss, st3_ff of 2026-12-21 on the selector of 967cbb8), leakage off |
-| cps_bleed | five 1-fin NMOS in series on nb_cp, switched by cps_en: 0.106 / 0.108 / 0.104 Icp from vctrl while selection is on (cps bench's pull runs, CI run of cc62a0a) | 2.5 / 2.0 / 3.3 uA on (same runs), 16 / 179 / 8 pA off (operating points, designer's runs bleed_dc2 of 2026-12-21) |
+| cps_bleed | 78 NMOS of 3 fins in series on nb_cp, switched by cps_en: about 0.5 uA (0.02 Icp) from vctrl while selection is on; the pump's design ratio takes over the balance it gave (section "The lock point and the ring's jitter") | about 0.5 uA on, leakage off |
 | clk_mux | CML mux with mirrored switched tails, select retimed on Q | 0.21 mA |
 | clk_buf x 2 (ckrec) | CML, 950 Ω loads | 0.35 mA each |
 | demux (3 cml2cmos, div2 x 3, 19 dff) | 24-fin comparator converters (sigma 11.3 mV), TSPC with keepers | 0.19 mA |
@@ -489,6 +489,118 @@ outside CI):
 | SJ amplitude read as peak, not peak-to-peak | `signoff sim` blocks at tt | jtol_hf | no figure: the bench stopped ("a chain did not start at lock") | not measured, a failure |
 | stated RJ keeps only the ring's term | `signoff sim` blocks at ff | rj_stated | 0.347 ps (0.840) | missed |
 | a tenth of the chains counted | `signoff sim` blocks at tt | ber_bits | 1e5 (1e6) | missed |
+
+## The lock point and the ring's jitter (design review P1, P2, P3, P6)
+
+**The pump's ratio (P1).** The lock point rests on the pump's up current against twice
+its down current. We built the four mirrors that set that ratio as series stacks: NBN is
+32 devices of 64 fins in series, NDN 32 of 79, the PMOS diode NPB 24 of 96 and the up
+source NPU 24 of 192 (at ncp = 2). In the Specification's mismatch law each device of a
+stack draws its own offset, so a stack of k devices of m fins averages over about k x m
+fins, and the long device also runs at a lower gm/Id. The bleed was first a stack of 78
+devices of 16 fins (2.5 uA, matched to the down sink within 4.0 % worst), and is now 78 of
+3 fins (about 0.5 uA; see the decision's section below). The latch bench draws every transistor of bias_gen, chargepump and cps_bleed
+over the 64 seeds and solves all 65 pumps in one DC deck (row pump_ratio).
+
+| figure | tt | ss | ff | run |
+|---|---|---|---|---|
+| pump_ratio, worst \|r / r_nominal - 1\| (%) | 3.96 | 3.34 | 4.12 | `signoff sim` latch of 3d43208 (ratio 0.865) |
+| its sigma (%) | 1.12 | 1.01 | 1.16 | same |
+| bleed against down, worst (%) | 4.00 | 3.42 | 4.04 | same |
+| pump_ratio at ratio 0.810 (%) | 3.92 | | | `signoff sim` latch of 76aaa6d |
+| Icp (up / 2) and down current at 0.810 (uA) | 24.9 / 30.7 | | | same |
+| compliance window (V) | 0.19-0.51 | 0.21-0.44 | 0.19-0.555 | 3d43208 (was 0.21-0.465 / 0.215-0.425 / 0.22-0.49) |
+| 62.5 ps up pulse's charge against current x width (%) | +0.0 | +2.8 | -0.6 | pump_centre deck of 3d43208 (was -2.9 / -3.2 / -2.8) |
+
+With the former 2 / 4 / 8-fin mirrors on a copy (fault `pump_mirrors_minimum`), pump_ratio
+read 94.4 % at tt (sigma 30.2 %). The mismatch bench now draws the pump, the bleed (off, as
+in TRACK) and bias_gen in every slice, 27072 devices over the seeds. lock_offset read
+4.08 ps at tt with the matched pump at ratio 0.865 (sigma 1.89 ps, every seed bracketed;
+`signoff sim` mismatch run of 6bba335), and 30 ps or more with the former pump drawn (runs
+of ffe9ac0 and df611eb). offset_residual rose from 3.5 to 8.5 mV at tt, since bias_gen's
+lines now carry their own drawn offsets (up to 31.4 mV). The stacks cost about 185 devices
+in every bench that holds the pump and the bleed: the lane's cpu_s rose by about 5-10 %,
+the mismatch bench's lock part from about 250 to 440 CPU-s.
+
+**The decision at the eye's centre (P2).** The lane bench measures where its latches
+decide. A short deck of the lane's own detector, with the lane's loads, takes data edges at
+the lane's measured edge slope and level, swept across each sampling edge in 0.5 ps steps,
+with the clock through the ring's output buffer at the slope the lane's clock pins show.
+The data-edge time at which each latch's decision flips is its decision offset; the lane
+adds it to each clock crossing. sample_offset_ps is the mean decision instant against the
+centre of the folded eye's open span at 0 V. The latches decide 9.9 ps before their clock
+pins cross at tt and 11.2 ps at ss. The eye rows stay at the crossing, as the
+Specification measures them; the lane prints the eye at the decision beside them.
+
+| design ratio up / (2 down) | tt | ss | ff | runs |
+|---|---|---|---|---|
+| 1.000 (before): sample_offset (ps) | -7.52 | | | `signoff sim` lane of 213e861, vco_cell before P6 |
+| 0.865 (attempt 1) | -1.77 | -4.56 | | lanes of 539a7c9, vco_cell before P6 |
+| 0.810 (attempt 2) | +3.64 | +0.62 | +4.27 | lanes of 76aaa6d (ss, ff) and 544955a (tt), recomputed with the lane's offline entry after the fold was widened to +-0.75 UI |
+| 0.831 (attempt 3, kept) | CI_TT | CI_SS | CI_FF | the signoff run in the README's Results |
+
+The third ratio interpolates the first two at about 1.1 ps a fin of dnfin. At 0.810 the eye
+at the decision was 212.2 / 182.2 / 188.1 mV and the eye at the crossing 201.9 / 167.3 /
+178.0 mV (tt / ss / ff). The crossing's eye falls as the lock moves (ss 179.6 -> 167.3 mV at
+0.810, -6.9 %), because the crossing then lies 11-14 ps after the eye's centre, where the
+latches do not sample; the eye at the decision rose. The lock moved about 0.6 of the
+formula (UI/2)(1/r - 1) from 1.000 to 0.865, and about 1.1 times it from 0.865 to 0.810.
+
+The ratio's extra down current acts while selection is on, too. At 0.865 the cps bench's
+pull at tt read 0.243 at +4 % and 0.117 at -4 % (was 0.217 / 0.209; `signoff sim` cps run of
+bfef6c5, stopped after its pull runs); at 0.810 the 40 ns pulls read 0.284 and 0.043 with
+the 2.5 uA bleed, and 0.220 and 0.107 with the bleed cut to 0.45 uA (designer's runs on
+copies of 76aaa6d at tt). The bleed was sized to balance the two signs with a ratio of 1;
+the ratio now takes that role, so the bleed is cut to 78 devices of 3 fins. Row cps_pull
+at 0.831 is in the README's Results.
+
+Jitter tolerance at the Specification's narrowest eye (row jtol_narrow, >= 0.25 UIpp) reads
+0.206 / 0.161 / 0.206 UIpp at ratio 0.831 (`signoff sim` blocks runs of 918cb48) and
+0.223 / 0.183 / 0.202 UIpp at 0.810 (runs of 76aaa6d), against 0.166 / 0.168 / 0.132 before
+(42bacf0). A third attempt raised the pump to ncp = 3 for a
+faster loop at ss (fn 22.0 -> 26.4 MHz, the ring's term 1.62 -> 1.35 ps): 0.196 UIpp (designer's
+`signoff sim` blocks run on a copy of 76aaa6d). The measured ring jitter (P3) takes
+2 x 7.03 x 1.45-1.78 ps = 20-25 ps of the narrow eye's 56 ps before any sinusoidal jitter, so
+the row is out of reach without a quieter ring (more current in the ring's cells).
+
+**The ring's jitter, measured (P3).** `benches/ring_jitter.py` runs the ring at lock with
+the lane's loads, a gaussian TRRANDOM current source across each of its 231 noisy devices
+(sized from that device's `.noise` at the ring's balanced operating point, 5 ps hold, fixed
+seed), for 2000 cycles after 10 ns. `model/ring_jitter_gen.py` writes `model/ring_jitter.py`
+from those runs; the blocks bench takes the ring's term from it (kappa^2 / (4 zeta wn)) and
+fails if its corner, band or lock vctrl is missing or another's.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| period jitter (fs rms) | 634 | 636 | 631 |
+| kappa (fs / sqrt(ns)) | 1229 | 1235 | 1320 |
+| kappa of the former stated factor of 3 | 401 | 555 | 327 |
+| accumulated over 1 / (zeta wn) (ps) | 2.50 | 3.21 | 2.41 |
+| cpu_s | 2487 | 2486 | 2536 |
+
+Runs: ring_jitter at tt and ss of 38dab4b and at ff of 3c4f43d (same circuit). With the
+sources at zero the numerical floor is 0.10 fs of period jitter (tt, 300 cycles); with every
+source three times larger the period jitter over three is 657 fs (+4 %). Flicker noise is
+not modelled: the devices' 1/f corners are 0.56-3.2 MHz, under 5 % of the ring's term after a
+loop of 20-42 MHz. With the measured term rj_stated is 1.46 / 1.79 / 1.44 ps and jtol_hf
+0.442 / 0.386 / 0.441 UIpp, met (`signoff sim` blocks runs of 918cb48, ratio 0.831).
+
+**The ring at the crossed corners (P6).** vco_cell's fixed cross-coupled tail N9 went from
+2 to 8 fins, the main tail N3 from 24 to 28 and the tune tail N6 from 6 to 8. Rows
+vco_start_x3, vco_step_x3, vco_start_x4 and vco_step_x4 hold the ring at X3 and X4 at 0 and
+105 C (`signoff sim` vco run of ad2b571, 13 runs, 2828 CPU-s):
+
+| figure | X3 0 / 105 C | X4 0 / 105 C | limit |
+|---|---|---|---|
+| vco_start (ns) | 0.25 / 0.29 | 0.36 / 0.96 | <= 10 |
+| vco_step (%) | 3.50 / 2.87 | 1.99 / 1.74 | <= 4 |
+| range (GHz) | 1.33-4.56 / 1.60-4.59 | 3.35-7.21 / 3.65-6.80 | |
+
+Every band moved down by about 5 %: band 10000 at tt is 3.77 / 3.88 GHz at 0 / 105 C, and
+bisection picks bands 10010-10011 at the locked corners. At the locked corners the ring
+covers 2.53 GHz or lower to 5.62 GHz or higher, with steps of 2.79 % at most and starts
+within 0.44 ns (same run). With N9 back at 2 fins on a copy, vco_start_x4 read 15 ns: the
+ring did not start at X4, 105 C, band 11111, vctrl = vdd.
 
 ## Margins of the front end and the clock path (designer's runs, outside CI)
 These are the margins the lane's notes asked for, measured with the design decks on
