@@ -803,3 +803,23 @@ blocks bench and the model's own runs); each names its run folder's tag.
   0.9 %, so the runs use K = 1 with a K = 0 run for the numerical floor (0.10 fs of period
   jitter at tt). The first fit of kappa in seconds was ill-conditioned and printed 0: the
   generator fits sigma(N) in ps^2 against cycles.
+- **The ratio unbalanced the selection's pull.** What failed: with the design ratio at
+  0.865 the cps bench's pull at tt read 0.243 at +4 % and 0.117 at -4 % (was 0.217 / 0.209;
+  `signoff sim` cps run of bfef6c5), and at 0.810 the 40 ns pulls read 0.284 and 0.043,
+  under cps_pull's 0.1 (designer's runs on a copy of 76aaa6d at tt). Cause: the ratio's
+  extra down current flows on every transition with selection on as well, and adds to the
+  bleed, which had been sized to balance the two signs with a ratio of 1. Fix: the bleed
+  cut from 78 x 16 to 78 x 3 fins (0.220 / 0.107 at 0.810 with it, same runs), and the ratio
+  set to 0.831 where the two signs are expected to come close to balance. A cleaner mend is
+  left for the issue of clock phase selection closed-loop: the extra down current switched
+  off while cps_en is high (the TRACK offset that design review P4 names).
+- **The lane's fold was too narrow for a centred decision.** With the lock moved later the
+  eye's open span reached past -0.5 UI of the crossing, and the lane stopped with "the folded
+  eye has no open span at 0 V inside the fold" at tt, ss and ff (`signoff sim` lane runs of
+  76aaa6d and 544955a), after the whole transient. Cause: the fold spanned +-0.5 UI around
+  the crossing while the eye's centre sat 12-14 ps before it. Fix: the fold spans
+  +-0.75 UI; the saved runs were recomputed with the lane's offline entry.
+- **The ring deck's operating point, again.** `.option rshunt=1e12` moved the failure from
+  band 10001 to band 10010 at tt (`signoff sim` lane run of 76aaa6d); gmin alone failed at
+  10001. Fix: KLU, which solved every band from 01100 to 10111 at tt, ss and ff with the same
+  frequency to 1e-7 (designer's runs of the lane's ring deck).
