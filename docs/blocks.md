@@ -37,7 +37,12 @@ every block ends with `vdd vss`.
 - Latches: a latch clocked by `ck` is transparent while ck - ckb > 0 and holds while it is
   below. L1 (ckrec) and L2 (ckrecb) sample the data; L3 (ckrecb) retimes L1 into the even
   bit, L4 (ckrec) retimes L2 into the odd bit. ERR = L1 xor L2, REF = L3 xor L4, and the
-  charge pump sinks or sources 2 Icp by ERR and 1 Icp by REF (phase error = 2 ERR - REF).
+  charge pump sources 2 Icp by ERR and sinks 1.20 Icp by REF (phase error = 2 ERR - REF).
+  The down current is larger than Icp by design (up / (2 down) = 0.831): the latches
+  decide about 10 ps before their clock pins cross, and the larger down current moves the
+  lock point later by that lead, so that they decide at the eye's centre (design review
+  P2). The ratio's four mirrors are long series stacks, so that mismatch moves it by less
+  than 5 % over the Specification's seeds (design review P1).
 - Demultiplexer: even and odd (CML) through `cml2cmos`; odd retimed onto even's phase;
   div2 chain 4 -> 2 -> 1 GHz; d<7:0> at 1 GHz, launched on the 1 GHz edge opposite the one
   that toggles `clk_word` (500 MHz). Bit order: d0 is the earliest bit of each byte.
