@@ -7,7 +7,9 @@
 * state: a drawn bias line settles in ~0.5 ns (200 fF on ~1.7 kohm) and the pump's series
 * stacks in several ns, both longer than the first decisions or the lock point's first
 * window wait.
-.option klu
+* rshunt: the bleed's off stack (cps_en on vss) leaves internal nodes held by leakage
+* alone; 1 Tohm to ground gives the op a solution there and moves the bias lines < 20 uV.
+.option klu rshunt=1e12
 .include @SLICES@
 VSUP vdd 0 {vdd}
 @DEFS@
