@@ -823,3 +823,13 @@ blocks bench and the model's own runs); each names its run folder's tag.
   band 10001 to band 10010 at tt (`signoff sim` lane run of 76aaa6d); gmin alone failed at
   10001. Fix: KLU, which solved every band from 01100 to 10111 at tt, ss and ff with the same
   frequency to 1e-7 (designer's runs of the lane's ring deck).
+- **The mismatch bench's supply operating point.** What failed: with the bleed cut to 78 x 3
+  fins the bench's op of one slice's bias_gen, chargepump and cps_bleed stopped at tt on seed
+  2 ("Timestep too small" at the seeded slice's nb_vco, then NaNs) and at ff on the slice
+  without mismatch (CI run of 37f5433, 2026-12-23, cut off by a machine restart). Cause: in
+  TRACK cps_en holds the bleed's 78-device stack off, so its internal nodes have no DC path
+  but leakage, and the op's Newton steps wander on them. Nodesets from the nominal op and
+  gmin 1e-15 did not help, nor did the sparse solver. Fix: `.option rshunt=1e12` in that op
+  deck only. On the slice without mismatch at tt it moves nb_cp by 17 uV (0.4210875 ->
+  0.4210701 V) and the off stack's inner nodes by about 7 mV, and seed 2 converges
+  (designer's runs of the op deck at tt, 2026-12-23).
