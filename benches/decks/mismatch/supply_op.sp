@@ -8,8 +8,9 @@
 * stacks in several ns, both longer than the first decisions or the lock point's first
 * window wait.
 * rshunt: the bleed's off stack (cps_en on vss) leaves internal nodes held by leakage
-* alone; 1 Tohm to ground gives the op a solution there and moves the bias lines < 20 uV.
-.option klu rshunt=1e12
+* alone; 1 Gohm to ground gives the op a solution there (1 Tohm left 55 of 65 slices
+* unsolved at ff) and moves the bias lines by about 2 uV.
+.option klu rshunt=1e9
 .include @SLICES@
 VSUP vdd 0 {vdd}
 @DEFS@

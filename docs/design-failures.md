@@ -829,7 +829,9 @@ blocks bench and the model's own runs); each names its run folder's tag.
   without mismatch (CI run of 37f5433, 2026-12-23, cut off by a machine restart). Cause: in
   TRACK cps_en holds the bleed's 78-device stack off, so its internal nodes have no DC path
   but leakage, and the op's Newton steps wander on them. Nodesets from the nominal op and
-  gmin 1e-15 did not help, nor did the sparse solver. Fix: `.option rshunt=1e12` in that op
-  deck only. On the slice without mismatch at tt it moves nb_cp by 17 uV (0.4210875 ->
-  0.4210701 V) and the off stack's inner nodes by about 7 mV, and seed 2 converges
-  (designer's runs of the op deck at tt, 2026-12-23).
+  gmin 1e-15 did not help, nor did the sparse solver. `.option rshunt=1e12` solved tt's seed
+  2 but not ff's nominal slice; without KLU it solved ff's nominal slice and failed 55 of the
+  65 slices. Fix: `.option klu rshunt=1e9` in that op deck only: all 65 slices solved at ff,
+  the bias lines within 2 uV of the 1e12 solution (nb_cp 0.4230487 -> 0.4230468 V), the off
+  stack's inner nodes within 70 mV (leakage-only nodes that stay off in TRACK; designer's
+  runs of the op decks of the ff folder, 2026-12-23).
