@@ -78,5 +78,35 @@ def pulse(vs_diff_t, dt, which=(1, 0), fmax=100e9):
     return np.fft.irfft(vs * h / 2, n)
 
 
+# Touchstone grid: 20 MHz steps (an impulse taken from it repeats every 50 ns, past the
+# line's delay and echoes) to 60 GHz, where the victim's Sdd21 is -142 dB
+TS_DF = 20e6
+TS_FMAX = 60e9
+
+
+def write_touchstone(path, df=TS_DF, fmax=TS_FMAX):
+    """Write the channel's single-ended 8-port S-parameters (50 ohm) as a Touchstone file
+    (the form a board team loads beside the AMI model); path ends in .s8p. Returns the
+    Network written."""
+    path = Path(path)
+    if path.suffix != ".s8p":
+        raise ValueError(f"{path}: an 8-port Touchstone file ends in .s8p")
+    f = np.arange(1, int(round(fmax / df)) + 1) * df
+    nw = network(f)
+    nw.name = path.stem
+    nw.comments = ("ara-lock board channel: two coupled differential striplines (model/channel.py)\n"
+                   "ports: 1 n_vp, 2 n_vn (victim, far-end side), 3 r_vp, 4 r_vn (victim, receiver side),\n"
+                   "5 n_ap, 6 n_an (aggressor, far-end side), 7 r_ap, 8 r_an (aggressor, receiver side)")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    nw.write_touchstone(path.stem, dir=path.parent, form="ri", skrf_comment=False,
+                        format_spec_A="{:.9e}", format_spec_B="{:.9e}")
+    return nw
+
+
 if __name__ == "__main__":
-    print(figures())
+    if sys.argv[1:2] == ["--touchstone"]:
+        nw = write_touchstone(sys.argv[2])
+        print(f"wrote {sys.argv[2]}: {nw.nports} ports, {len(nw.f)} points "
+              f"{nw.f[0]/1e6:.0f} MHz to {nw.f[-1]/1e9:.0f} GHz")
+    else:
+        print(figures())
