@@ -109,7 +109,8 @@ def transfers(f, zin, near_on):
 
 
 def pulses(ctle_fit, zin, ui, near_on=False, amp=0.45, ramp=50e-12):
-    """Pulse responses at the latch inputs of one bit of each source."""
+    """Pulse responses at the latch inputs of one bit of each source (at the pads, before
+    the CTLE, when ctle_fit is None)."""
     f = np.fft.rfftfreq(NFFT, DT)
     keep = (f > 0) & (f <= F_MAX)
     tr = transfers(f[keep], zin, near_on)
@@ -117,7 +118,7 @@ def pulses(ctle_fit, zin, ui, near_on=False, amp=0.45, ramp=50e-12):
     tr0 = transfers(f_dc, zin, near_on)
     src = amp * ui * np.sinc(f * ui) * np.sinc(f * ramp) * np.exp(-1j * np.pi * f * ui)
     src = src * np.exp(-2j * np.pi * f * T_PRE)
-    hc = ctle_fit.h(f)
+    hc = ctle_fit.h(f) if ctle_fit is not None else np.ones(len(f))
     res = {}
     for name in ("victim", "far", "near"):
         h = np.zeros(len(f), complex)
@@ -148,6 +149,12 @@ def waveform(p, streams, tstop):
         v += fftconvolve(_train(np.asarray(bits), t0, ui, n), pulse)[:n]
     t = np.arange(n) * DT - T_PRE
     return t, v
+
+
+def pad_waveform(zin, ui, streams, tstop, near_on=False):
+    """The pads' differential waveform (t, v) for the same streams as waveform(), before the
+    CTLE: the input of the AMI model's GetWave."""
+    return waveform(pulses(None, zin, ui, near_on=near_on), streams, tstop)
 
 
 def eye_height(t, v, ts, bits):
