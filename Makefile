@@ -1,10 +1,13 @@
 # ara-lock: 8 Gb/s NRZ receiver slice on ASAP7.
-#   make lane   set up, run one whole lane at tt through signoff, print its figures, plot
-#   make test   set up, check the runner and the logic, run the whole sign-off (signoff
-#               run), print the pending list; fails on SIGNOFF FAIL or ERROR (SIGNOFF OPEN
-#               lists only pending items)
+#   make lane   set up, build the AMI model, run one whole lane at tt through signoff, print
+#               its figures (the AMI eye among them), plot
+#   make test   set up, check the runner, the AMI model (through pyibis-ami) and the
+#               logic, run the whole sign-off (signoff run), print the pending list; fails
+#               on SIGNOFF FAIL or ERROR (SIGNOFF OPEN lists only pending items)
 #   make rtl    synthesise rx_logic with Yosys (read_slang): no error, no latch
-#   make channel  write channel/stripline.sp from its generator
+#   make channel  write channel/stripline.sp from its generator, and the channel's 8-port
+#               S-parameters as build/channel/stripline.s8p (Touchstone)
+#   make ami    build the IBIS-AMI model: build/ami/rx_ami.so beside rx.ami and rx.ibs
 SHELL := /bin/bash
 VENV  := $(CURDIR)/.venv
 PY    := $(VENV)/bin/python3
@@ -12,7 +15,9 @@ export PATH := $(VENV)/bin:$(PATH)
 export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: setup lane test rtl channel plots clean
+.PHONY: setup lane test rtl channel ami plots clean
+
+S8P := build/channel/stripline.s8p
 
 setup: $(VENV)/.done
 
@@ -28,12 +33,27 @@ $(VENV)/.done: requirements.txt
 
 channel: setup
 	$(PY) -m channel.stripline
+	$(PY) -m model.channel --touchstone $(S8P)
+
+$(S8P): model/channel.py channel/stripline.py $(VENV)/.done
+	$(PY) -m model.channel --touchstone $@
+
+# the AMI model: g++ alone, from the committed corner tables (ami/corners_gen.py writes them)
+ami: build/ami/rx_ami.so build/ami/rx.ami build/ami/rx.ibs
+
+build/ami/rx_ami.so: ami/rx_ami.cpp ami/corners.h
+	@mkdir -p build/ami
+	g++ -O2 -fPIC -shared -std=c++17 -Wall -o $@ ami/rx_ami.cpp
+
+build/ami/rx.ami build/ami/rx.ibs: build/ami/%: ami/%
+	@mkdir -p build/ami
+	cp $< $@
 
 rtl:
 	@mkdir -p build
 	yosys -q -l build/rtl_synth.log -s rtl/synth.ys && echo "rtl: rx_logic synthesised, no latch"
 
-lane: setup
+lane: setup ami
 	@mkdir -p build
 	set -o pipefail; signoff sim signoff/rx.toml lane --corner tt --at near_aggressor=0 \
 	  --out build/signoff/lane | tee build/lane_tt.txt
@@ -42,6 +62,8 @@ lane: setup
 test: setup
 	@mkdir -p build
 	$(PY) -m tests.runner_checks
+	$(MAKE) --no-print-directory ami $(S8P)
+	$(PY) -m tests.ami_checks
 	$(MAKE) --no-print-directory rtl
 	signoff run signoff/rx.toml 2>&1 | tee build/signoff_run.txt; \
 	echo "---- signoff/pending (items not met or not built yet)"; cat signoff/pending; \
