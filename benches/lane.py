@@ -22,6 +22,13 @@
    and zeros to it; model/pda.py takes the same victim and aggressor bits through the
    channel and the fitted CTLE and samples them at this run's mean sampling phase:
    model_eye_height_mv, model_eye_error_pct, and the peak-distortion budgets (pda_*).
+5. The AMI eye (row ami_eye): the built IBIS-AMI library (build/ami, `make ami`) through
+   pyibis-ami, at this corner, on the pads' waveform of the same bits (model/pda.py's
+   pad_waveform: the channel and this run's measured input impedance, before the CTLE); its
+   GetWave output folded on its own clock times over the lane's counted bits:
+   ami_eye_height_mv, ami_eye_error_pct (ami/eye.py). ami_ctle_err_db holds the library's
+   CTLE (its Init impulse) to this run's measured response; beyond FIT_MAX_DB, or when the
+   library cannot run, no AMI figure is printed (the row has no figure and fails).
 
 A saved run folder's figures are recomputed with `python3 -m benches.lane --from RUNDIR`
 (a designer's entry; see offline()).
@@ -270,8 +277,10 @@ def lane(rd):
     figs["cpu_decision_s"] = dc
     _print(figs)
     # the model's eye on the same bits (Specification, Part 2, model_eye)
-    mfigs, dc, _ = model_eye(rd, c, ov, w, samp, nb, figs["eye_height_mv"])
+    mfigs, dc, detail = model_eye(rd, c, ov, w, samp, nb, figs["eye_height_mv"])
     _print(mfigs)
+    # the AMI model's eye on the same bits (Specification, Part 2, ami_eye)
+    _print_ami(c, detail, samp, nb, figs["eye_height_mv"])
     return cpu + dc
 
 
@@ -349,8 +358,69 @@ def model_eye(rd, c, ov, w, samp, nb, h_lane, ac_dat=None):
     hp = np.array([2 * (h0 - isi - xt) for h0, isi, xt in
                    (pda.peak_distortion(p, x, off) for x in taus)])
     detail = dict(fit=fit, f=f, h=h, lane=(w["time"], w["vd"]), model=(tm, vm), ts_lane=ts,
-                  ts_model=start + tau, scan=(taus - tau, hl, hs, hp))
+                  ts_model=start + tau, scan=(taus - tau, hl, hs, hp),
+                  zin=zf, streams=streams, tstop=float(w["time"][-1]),
+                  near_on=bool(c["near_aggressor"]))
     return figs, cpu, detail
+
+
+AMI_IMPULSE_N = 1 << 14    # Init's impulse for the CTLE check: 4.1 ns at pda.DT, 244 MHz a bin
+
+
+def ami_eye(c, detail, samp, nb, h_lane):
+    """The IBIS-AMI model's eye against the lane's (row ami_eye). The built library (through
+    pyibis-ami, at this corner, started at 4 GHz as the lane starts from the model's band
+    and vctrl) takes the pads' differential waveform of the same victim and aggressor bits
+    (model/pda.py's pad_waveform: the channel and this run's measured input impedance, no
+    CTLE) at pda.DT; its GetWave output is folded on its own clock times, and the inner eye
+    over the lane's counted bits is ami_eye_height_mv (ami/eye.py). First the library's CTLE,
+    its AMI_Init on an ideal impulse, is held to this run's measured response up to 8 GHz
+    (ami_ctle_err_db, within FIT_MAX_DB as the model's fit). Returns (figures, detail for
+    the plot); raises ami.eye.AmiError when the model cannot run or its CTLE is not this
+    corner's."""
+    from ami import eye as ami
+    t0 = os.times()
+    dt = pda.DT
+    ui = sources.ui_of("victim")
+    model, cfg = ami.load()
+    imp = np.zeros(AMI_IMPULSE_N)
+    imp[0] = 1 / dt
+    rows, _ = ami.init(model, cfg, dt, c["name"], ui, impulse=imp)
+    f, h = detail["f"], detail["h"]
+    band = (f > 0) & (f <= ctle_model.F_BAND)
+    h_lib = np.interp(f[band], np.fft.rfftfreq(AMI_IMPULSE_N, dt), np.fft.rfft(rows) * dt)
+    ctle_err = float(np.max(np.abs(20 * np.log10(np.abs(h_lib / h[band])))))
+    if not ctle_err <= FIT_MAX_DB:
+        raise ami.AmiError(f"the library's CTLE at {c['name']} misses this run's measured response "
+                           f"by {ctle_err:.2f} dB (> {FIT_MAX_DB} dB) below 8 GHz: corners.h is "
+                           f"not this corner's CTLE (python3 -m ami.corners_gen)")
+    t, v = pda.pad_waveform(detail["zin"], ui, detail["streams"], detail["tstop"],
+                            near_on=detail["near_on"])
+    r = ami.eye_height(v, dt, c["name"], sources.bits_for("victim", nb), idx=samp["idx"],
+                       t_bit0=sources.IDLE, t0=float(t[0]), ui=ui, start_tuned=True)
+    ts, vs, k = r["samples"]
+    h_ami = r["eye_height"]
+    t1 = os.times()
+    figs = dict(ami_ctle_err_db=ctle_err,
+                ami_eye_height_mv=h_ami * 1e3,
+                ami_eye_error_pct=abs(h_ami * 1e3 - h_lane) / h_lane * 100,
+                ami_sample_phase_ps=float(np.mean(ts - (sources.IDLE + k * ui))) * 1e12,
+                ami_bits_counted=float(r["counted"]),
+                ami_cpu_s=(t1.user - t0.user) + (t1.system - t0.system))
+    print(f"lane: AMI {r['msg']}; {r['params_out']}", file=sys.stderr)
+    return figs, dict(pads=(t, v), out=r["out"], ts_ami=ts, h=h_ami, corner=c["name"])
+
+
+def _print_ami(c, detail, samp, nb, h_lane):
+    """ami_eye's figures, or none (the row then has no figure and fails) with the reason on
+    stderr: the lane's other figures stand. Returns ami_eye's detail, or None."""
+    try:
+        figs, d = ami_eye(c, detail, samp, nb, h_lane)
+    except Exception as e:      # any failure of the AMI step: its row fails, the others stand
+        print(f"lane: ami_eye: FAILED, no AMI figure: {type(e).__name__}: {e}", file=sys.stderr)
+        return None
+    _print(figs)
+    return d
 
 
 def _crossings(t, v, level=0.0, direction=0):
@@ -782,14 +852,18 @@ def offline(argv):
         SIGNOFF_CORNER=tt python3 -m benches.lane --from RUNDIR [--ac] [--plot DIR]
 
     RUNDIR holds the lane's lane.dat; the AC deck runs in RUNDIR/model (again with --ac,
-    else its saved ctle_ac.dat is used when there). Run it under the stimulus knobs and
-    corner of the lane run it reads."""
+    else the saved ctle_ac.dat of RUNDIR/model or RUNDIR is used when there). Run it under the stimulus knobs and
+    corner of the lane run it reads. With --plot, the AMI eye over the lane's too
+    (ami_eye_<corner>.png; the library from `make ami`)."""
     import argparse
     ap = argparse.ArgumentParser(description=offline.__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--from", dest="rundir", required=True)
     ap.add_argument("--ac", action="store_true", help="run the AC deck even if saved")
-    ap.add_argument("--plot", default=None, help="folder for model_eye_<corner>.png")
+    ap.add_argument("--plot", default=None,
+                    help="folder for model_eye_<corner>.png and ami_eye_<corner>.png")
+    ap.add_argument("--note", default="",
+                    help="the lane run that ami_eye's plot names (command, commit, date)")
     a = ap.parse_args(argv)
     if os.environ.get("SIGNOFF_NETLIST"):
         print("lane --from is a designer's entry, never under signoff", file=sys.stderr)
@@ -807,9 +881,12 @@ def offline(argv):
         figs.update(decision_eye(w, samp, dec))
         _print(figs)
         saved = md / "ctle_ac.dat"
+        if not saved.exists() and (src / "ctle_ac.dat").exists():
+            saved = src / "ctle_ac.dat"          # the lane run's own AC deck (bench lane)
         mfigs, _, detail = model_eye(md, c, _behavioural(), w, samp, nb, figs["eye_height_mv"],
                                      ac_dat=None if a.ac or not saved.exists() else saved)
         _print(mfigs)
+        d_ami = _print_ami(c, detail, samp, nb, figs["eye_height_mv"])
         if a.plot:
             from benches import plots
             out = Path(a.plot)
@@ -817,6 +894,10 @@ def offline(argv):
             plots.model_eye(out, c["name"], detail,
                             f"lane {figs['eye_height_mv']:.1f} mV, model "
                             f"{mfigs['model_eye_height_mv']:.1f} mV ({c['name']})")
+            if d_ami is not None:
+                plots.ami_eye(out, c["name"], detail, d_ami,
+                              f"lane {figs['eye_height_mv']:.1f} mV, AMI {d_ami['h'] * 1e3:.1f} mV "
+                              f"({c['name']}, same bits)" + (f"\n{a.note}" if a.note else ""))
     except spice.SimError as e:
         print(f"lane: FAILED: {e}", file=sys.stderr)
         return 1

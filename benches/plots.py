@@ -129,6 +129,29 @@ def model_eye(out, corner, d, title):
     plt.close(fig)
 
 
+def ami_eye(out, corner, d, a, title):
+    """The IBIS-AMI model's eye (GetWave's output folded on its own clock times) over the
+    lane's (its latch inputs folded on its recovered clock), the same counted bits; d:
+    model_eye's detail, a: ami_eye's (benches/lane.py)."""
+    ui = sources.ui_of("victim")
+    tau = np.linspace(-ui, ui, 201)
+    fig, ax = plt.subplots(figsize=(5, 3.4), dpi=80)
+    for ts, (t, v), col, name in ((d["ts_lane"], d["lane"], "tab:blue", "lane (transistors)"),
+                                  (a["ts_ami"], a["out"], "tab:orange", "AMI GetWave")):
+        for x in ts[::2]:
+            ax.plot(tau * 1e12, np.interp(x + tau, t, v) * 1e3, color=col, lw=0.3, alpha=0.2)
+        ax.plot([], [], color=col, label=f"{name}, on its own clock")
+    ax.axvline(0, color="k", lw=0.6)
+    ax.axhline(0, color="k", lw=0.6)
+    ax.set_xlabel("time from the sampling instant (ps)")
+    ax.set_ylabel("latch inputs, differential (mV)")
+    ax.legend(fontsize=7, loc="lower left")
+    ax.set_title(title, fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out / f"ami_eye_{corner}.png")
+    plt.close(fig)
+
+
 if __name__ == "__main__":
     rd, out = Path(sys.argv[1]), Path(sys.argv[2])
     out.mkdir(parents=True, exist_ok=True)
