@@ -365,12 +365,18 @@ def model_eye(rd, c, ov, w, samp, nb, h_lane, ac_dat=None):
 
 
 AMI_IMPULSE_N = 1 << 14    # Init's impulse for the CTLE check: 4.1 ns at pda.DT, 244 MHz a bin
+AMI_START_PHASE = 0.5      # UI: the AMI ring's first rising crossing. On this channel a start at
+                           # 0 samples within 10 ps of the eye's centre, so a loop that did
+                           # nothing would still give the lane's eye; from half a UI off, the
+                           # loop must pull in before the counted bits (on the model's waveform
+                           # it does so before bit 200, the eye within 0.3 % of a start at 0;
+                           # with the loop opened the eye closes: designer's runs of 2026-12-23)
 
 
 def ami_eye(c, detail, samp, nb, h_lane):
     """The IBIS-AMI model's eye against the lane's (row ami_eye). The built library (through
     pyibis-ami, at this corner, started at 4 GHz as the lane starts from the model's band
-    and vctrl) takes the pads' differential waveform of the same victim and aggressor bits
+    and vctrl, half a UI off its lock: AMI_START_PHASE) takes the pads' differential waveform of the same victim and aggressor bits
     (model/pda.py's pad_waveform: the channel and this run's measured input impedance, no
     CTLE) at pda.DT; its GetWave output is folded on its own clock times, and the inner eye
     over the lane's counted bits is ami_eye_height_mv (ami/eye.py). First the library's CTLE,
@@ -397,7 +403,8 @@ def ami_eye(c, detail, samp, nb, h_lane):
     t, v = pda.pad_waveform(detail["zin"], ui, detail["streams"], detail["tstop"],
                             near_on=detail["near_on"])
     r = ami.eye_height(v, dt, c["name"], sources.bits_for("victim", nb), idx=samp["idx"],
-                       t_bit0=sources.IDLE, t0=float(t[0]), ui=ui, start_tuned=True)
+                       t_bit0=sources.IDLE, t0=float(t[0]), ui=ui, start_tuned=True,
+                       start_phase=AMI_START_PHASE)
     ts, vs, k = r["samples"]
     h_ami = r["eye_height"]
     t1 = os.times()
