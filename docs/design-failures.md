@@ -823,3 +823,22 @@ blocks bench and the model's own runs); each names its run folder's tag.
   band 10001 to band 10010 at tt (`signoff sim` lane run of 76aaa6d); gmin alone failed at
   10001. Fix: KLU, which solved every band from 01100 to 10111 at tt, ss and ff with the same
   frequency to 1e-7 (designer's runs of the lane's ring deck).
+
+## IBIS-AMI model (2026-12-23)
+- **The AMI ring's reach was twice the measured one.** The first GetWave ran the ring
+  linear in Kvco about vhold: 2.7 to 5.2 GHz over the pump's window at tt, where the
+  measured fine-tune curve gives 3.5 to 4.4 GHz (the ring saturates inside the window).
+  Cause: Kvco taken for the curve. Fix: corners.h carries the curve, and GetWave
+  interpolates it as `model/cdr.py`'s Lane does.
+- **A clock that slipped could pass the check.** The first check held the mean spacing
+  after Ignore_Bits to 2 UI within 1e-4. Over 9500 periods that allows about 2 UI of slip.
+  Fix: every clock time must lie within 0.1 UI of the 2 UI grid through their mean. A
+  working loop stays within +-3.5 ps. With the loop opened, the times left the grid by up
+  to 68 UI, while every single spacing stayed within 1 %.
+- **The lane's AMI eye did not need the loop.** The ring was tuned to 4 GHz with its first
+  rising crossing at t = 0. On the synthetic lane (the model's waveform in place of the
+  lane's), the AMI eye came within 0.3 % (ss) of a working loop's with the loop opened.
+  Cause: on this channel, a start at 0 samples within 10 ps of the eye's centre. Fix: the
+  ring starts half a UI away (start_phase 0.5). The working loop pulls in before bit 200,
+  with the eye within 0.3 % of a start at 0. With the loop opened, the eye closes (148 to
+  293 %).
