@@ -837,7 +837,8 @@ blocks bench and the model's own runs); each names its run folder's tag.
   to 68 UI, while every single spacing stayed within 1 %.
 - **The lane's AMI eye did not need the loop.** The ring was tuned to 4 GHz with its first
   rising crossing at t = 0. On the synthetic lane (the model's waveform in place of the
-  lane's), the AMI eye came within 0.3 % (ss) of a working loop's with the loop opened.
+  lane's), with the loop opened, the AMI eye still matched that lane's within 0.3 % (ss)
+  and 1.0 % (tt).
   Cause: on this channel, a start at 0 samples within 10 ps of the eye's centre. Fix: the
   ring starts half a UI away (start_phase 0.5). The working loop pulls in before bit 200,
   with the eye within 0.3 % of a start at 0. With the loop opened, the eye closes (148 to
