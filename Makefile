@@ -4,6 +4,8 @@
 #               run), print the pending list; fails on SIGNOFF FAIL or ERROR (SIGNOFF OPEN
 #               lists only pending items)
 #   make rtl    synthesise rx_logic with Yosys (read_slang): no error, no latch
+#   make flow   rx_logic through OpenROAD's flow on ASAP7 (flow/) into build/flow; print its
+#               slacks, DRC count, period and CPU seconds (the signoff bench `flow`)
 #   make channel  write channel/stripline.sp from its generator
 SHELL := /bin/bash
 VENV  := $(CURDIR)/.venv
@@ -12,7 +14,7 @@ export PATH := $(VENV)/bin:$(PATH)
 export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: setup lane test rtl channel plots clean
+.PHONY: setup lane test rtl flow channel plots clean
 
 setup: $(VENV)/.done
 
@@ -32,6 +34,10 @@ channel: setup
 rtl:
 	@mkdir -p build
 	yosys -q -l build/rtl_synth.log -s rtl/synth.ys && echo "rtl: rx_logic synthesised, no latch"
+
+flow:
+	@mkdir -p build
+	python3 -m benches.flow build/flow
 
 lane: setup
 	@mkdir -p build
