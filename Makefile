@@ -5,6 +5,8 @@
 #               logic, run the whole sign-off (signoff run), print the pending list; fails
 #               on SIGNOFF FAIL or ERROR (SIGNOFF OPEN lists only pending items)
 #   make rtl    synthesise rx_logic with Yosys (read_slang): no error, no latch
+#   make flow   rx_logic through OpenROAD's flow on ASAP7 (flow/) into build/flow; print its
+#               slacks, DRC count, period and CPU seconds (the signoff bench `flow`)
 #   make channel  write channel/stripline.sp from its generator, and the channel's 8-port
 #               S-parameters as build/channel/stripline.s8p (Touchstone)
 #   make ami    build the IBIS-AMI model: build/ami/rx_ami.so beside rx.ami and rx.ibs
@@ -15,7 +17,7 @@ export PATH := $(VENV)/bin:$(PATH)
 export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: setup lane test rtl channel ami plots clean
+.PHONY: setup lane test rtl flow channel ami plots clean
 
 S8P := build/channel/stripline.s8p
 
@@ -52,6 +54,10 @@ build/ami/rx.ami build/ami/rx.ibs: build/ami/%: ami/%
 rtl:
 	@mkdir -p build
 	yosys -q -l build/rtl_synth.log -s rtl/synth.ys && echo "rtl: rx_logic synthesised, no latch"
+
+flow:
+	@mkdir -p build
+	python3 -m benches.flow build/flow
 
 lane: setup ami
 	@mkdir -p build
