@@ -855,3 +855,14 @@ blocks bench and the model's own runs); each names its run folder's tag.
   ring starts half a UI away (start_phase 0.5). The working loop pulls in before bit 200,
   with the eye within 0.3 % of a start at 0. With the loop opened, the eye closes (148 to
   293 %).
+
+## The logic's OpenROAD flow (2026-12-23)
+- **A crossing bound that was too tight.** What failed: after synthesis, rx_prbs_check's
+  ref_clk adders (err_count, bit_count) missed the one-word-period bound on the
+  clk_word-to-ref_clk crossings by 60-124 ps. Cause: those registers are the data side of
+  handshakes and load on the third ref_clk edge after their flag toggles, so their source has
+  been still for two ref periods; one word period was the synchronisers' first stages' bound,
+  not theirs. Fix: the handshakes' ref_clk data registers (u_freq.count, u_vote.decision,
+  u_prbs.err_count, bit_count, prbs_locked) get one ref period, half of what the protocol
+  allows; every other crossing keeps one word period, and the SDC stops if a name matches
+  nothing (`signoff sim` flow run of e10e8b4: setup slack 0.123 ns, hold 0.019 ns, 0 DRC).
