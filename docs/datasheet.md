@@ -500,11 +500,18 @@ measured input impedance, at 0.25 ps steps. The bench then works as follows:
 - If that step fails, it prints no AMI figure and gives the reason on stderr, so the row
   fails; the lane's other figures stand.
 
-The lane bench was not run here: it costs about 25 CPU-min, and no lane run folder exists
-on this machine, so ami_eye_error_pct has no signed-off figure yet.
+One lane at ss, near-end aggressor off, ran with the AMI step (`signoff sim signoff/rx.toml
+lane --corner ss --at near_aggressor=0` of db88673, 2026-12-23, lane cpu_s 1397.5, the AMI
+step 0.36 CPU-s). It gave ami_eye_error_pct 10.0 %: the AMI eye 187.2 mV against the lane's
+170.1 mV at its clock pins' crossing (183.7 mV at its decision instant), over 769 counted
+bits, with the library's CTLE within 0.057 dB of the run's measured response. The signoff
+run in the README's Results gives the figure at every corner.
+`docs/plots/ami_eye_ss.png` lays the AMI eye over the lane's on the same bits, from that
+run, drawn by `SIGNOFF_CORNER=ss python3 -m benches.lane --from RUNDIR --plot docs/plots
+--note "RUN"`.
 
-The same code path (`model_eye` and `ami_eye` of `benches/lane.py`) did run, on a synthetic
-lane (designer's runs of 64370a9, 2026-12-23). Setup:
+Before any lane ran, the same code path (`model_eye` and `ami_eye` of `benches/lane.py`) ran
+on a synthetic lane (designer's runs of 64370a9, 2026-12-23). Setup:
 - The stand-in for the lane's latch-input waveform is the model's waveform: the same
   960-bit streams, through the channel and the fitted CTLE.
 - Its "clock" samples it at the model's best phase.
@@ -519,18 +526,11 @@ lane (designer's runs of 64370a9, 2026-12-23). Setup:
 | AMI sampling phase after the stand-in's best (ps) | +9.1 | +9.1 | +0.7 |
 | ami_cpu_s (pad waveform, Init, GetWave, fold) | 0.36 | 0.36 | 0.36 |
 
-Results of that run:
-- The AMI clock samples about 9 ps late of the eye's centre at tt and ss. The lane does
-  the same, 7.5 and 12.5 ps late (section "Eye model against the transistor lane").
-- The earlier lanes' eyes (214.5 / 180.2 / 184.3 mV, designer's lane runs of 3a1b1c8)
-  would put ami_eye_error_pct near 2.3 / 3.9 / 4.5 %. This is an estimate across runs, not
-  a figure.
-- With the loop opened, the same path gave a closed AMI eye, with errors of 148 / 293 /
-  171 %.
-
-No `docs/plots/ami_eye_ss.png` is committed yet, since no ss lane run folder exists. The
-command `SIGNOFF_CORNER=ss python3 -m benches.lane --from RUNDIR --plot docs/plots --note
-"RUN"` draws it from a lane run folder: the AMI eye over the lane's, on the same bits.
+With the loop opened, the same path gave a closed AMI eye, with errors of 148 / 293 /
+171 %. The AMI model samples the stand-in about 9 ps late of its centre at tt and ss, and
+the transistor lane's eye at ss is 17 mV lower than the AMI eye: the AMI model has no
+latch, clock-path or supply noise, and its clock follows the model's loop, not the
+transistors' lock point.
 
 ## Jitter tolerance (rows jtol_hf, rj_stated, ber_bits)
 The blocks bench steps the loop of `model/cdr.py` with the corner's measured parameters in
