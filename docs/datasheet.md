@@ -186,6 +186,37 @@ designer's run of 2026-12-20: R2 locks at +-3 and +-4 % ring offset with the rin
 0.0001 % when cps_en falls; R11 trains on all 32 bands (4 % steps, +-300 ppm) in 11.1 to
 15.7 us with no retry; a +-0.5 % step is flagged 19.2 / 16.6 us after it.
 
+## The logic's OpenROAD flow (rows flow_setup, flow_hold, flow_drc, flow_period)
+We take rx_logic through OpenROAD-flow-scripts on its asap7 platform (`flow/config.mk`,
+`flow/constraint.sdc`, in ps and fF). Synthesis runs at the slow corner (CORNER = WC), and
+placement, the clock tree and routing are repaired at the slow and fast corners together
+(CORNERS = slow fast, from the platform's WC and BC Liberty lists), with 20 ps of setup and
+hold margin. clk_word has a 1.0 ns period and ref_clk 10 ns. Every path between the two
+clocks ends on the first stage of a two-flop synchroniser, bounded by one word period, or
+on a handshake's data register on ref_clk, bounded by one ref period (design failures,
+"The logic's OpenROAD flow"). cksel, vcm_ok and rst_n are asynchronous inputs with a
+one-word-period bound and no hold check.
+
+The bench `flow` (`benches/flow.py`) runs the flow to its final report on one thread and
+reads each figure from the flow's own files. The slacks are the worst over both corners,
+from the final metrics of the session that holds both Liberty corners, checked against the
+final report's path sections. The DRC count is the detailed router's report of the routed
+design, checked against the router's metrics. A missing report or an unparsed line stops
+the bench.
+
+In the `signoff sim` flow run of e10e8b4 (2026-12-23, 666.7 CPU-s alone on the host) the
+worst setup slack was 0.123 ns (slow corner) and the worst hold slack 0.019 ns (fast
+corner), with 0 DRC violations at 1.0 ns. The design has 4193 cells (579 flip-flops) on
+521 um2 of cells in a 1036 um2 core; fmax at the slow corner is 1.14 GHz on clk_word. A
+fresh timer with one corner loaded at a time on the final layout gave 122.9 ps of setup
+slack at SS and 20.1 ps of hold slack at FF. The signoff run's figures are in the README's
+Results.
+
+Two of the flow's own checks are not counted. The flow's `make lvs` fails as installed,
+so no LVS figure is given. The platform's KLayout DRC deck asks for eight threads, which
+the one-thread rule of our runs does not allow, and was stopped unfinished after
+10 CPU-min; the router's DRC report stands in.
+
 ## The lane on other stimuli (design review L7, T7)
 Five stimuli with both aggressors on (the near-end PRBS31 at another seed, the far-end
 aggressor at another seed and bit offset, the far end a few hundred ppm off 8 Gb/s), set
