@@ -6,6 +6,10 @@ simulator process; the bench prints each test with its result, then `tests = N`,
 the bench exits non-zero only when the tests could not run (no RTL, a failed build, a
 simulator that stopped, a test missing from the results).
 
+The test r1_s2_track_ppm also writes its 0 ppm case's training from reset (state, band,
+locked, the model's vctrl and cksel; ~3000 rows) to cocotb/training_logic.csv in the run
+folder: `python3 -m benches.plots training-logic CSV PNG` draws it.
+
     python3 -m benches.logic          (signoff runs it once: no corner bears on the logic)
 """
 import os

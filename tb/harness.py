@@ -351,6 +351,50 @@ class EdgeLog:
         return sum(a != b for a, b in zip(rising, rising[1:]))
 
 
+def probes(*ps):
+    """One LaneDriver probe that calls each of ps in turn."""
+    def call(edge, lane):
+        for p in ps:
+            p(edge, lane)
+    return call
+
+
+class TrainingTrace:
+    """A probe for LaneDriver that keeps a decimated training trace for the datasheet's
+    plot: at every `every`-th edge of the first `edges`, the model's time, vctrl, cksel
+    and cksel's toggle count so far. An edge made again after a rewind overwrites its row,
+    so the rows are the edges as played. write_csv adds rx_logic's state, band and locked
+    (a History) at each row's time. It only reads the lane: no test's result changes."""
+
+    COLUMNS = ("t_us", "state", "band", "locked", "vctrl_v", "cksel", "cksel_toggles")
+
+    def __init__(self, every=8, edges=24000):
+        self.every = every
+        self.edges = edges
+        self.at = {}
+
+    def __call__(self, edge, lane):
+        if edge < self.edges and edge % self.every == 0:
+            self.at[edge] = (lane.t, lane.vctrl, lane.cksel, lane.cksel_toggles)
+
+    def write_csv(self, path, drv, hist, note=""):
+        """Rows against time from reset release (us); the lane's time is taken as the
+        simulator's from the driver's origin (no clock stop in the traced run)."""
+        lines = [f"# {note}" if note else "# training trace", ",".join(self.COLUMNS)]
+        for e in sorted(self.at):
+            t, vc, ck, tog = self.at[e]
+            t_ns = drv.origin_ns + t * 1e9
+            if t_ns > now_ns():
+                break                           # made ahead of the player: not played yet
+            vals = [hist.value_at(n, t_ns) for n in ("state", "band", "locked")]
+            lines.append(f"{(t_ns - drv.release_ns) / 1000:.4f},"
+                         + ",".join("" if v is None else str(v) for v in vals)
+                         + f",{vc:.5f},{ck},{tog}")
+        with open(path, "w") as f:
+            f.write("\n".join(lines) + "\n")
+        return len(lines) - 2
+
+
 async def start_bench(dut, lane, name, seed=1, vcm_ok=True, inject=None, reset_ns=200.0,
                       hold=False, probe=None):
     """Common start of a test: a reset of the whole bench (previous tests' players idle),

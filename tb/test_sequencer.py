@@ -24,6 +24,7 @@ CORNERS = ("tt", "ss", "ff")
 LOCK_LIMIT_NS = (16 + 400 + 7 * 72 + 4 * (2048 + 8 * 72)) * REF_NS
 TRACK_NS = 200_000.0             # design review R1: 200 us in TRACK
 MON_NS = 1024 * REF_NS           # one monitor window
+TRACE_CSV = "training_logic.csv"  # in the run folder (the simulator's working directory)
 
 
 def params(corner="tt"):
@@ -403,8 +404,12 @@ async def r1_s2_track_ppm(dut):
     for k, ppm in enumerate((0.0, 300.0, -300.0)):
         lane = cdr.Lane(p, data_ppm=ppm, seed=41 + k)
         meter = harness.EdgeLog()
-        drv, hist, apb, _ = await harness.start_bench(dut, lane, f"r1_s2_track_ppm_{k}",
-                                                      probe=meter)
+        # the 0 ppm case's training from reset is the datasheet's training trace (first
+        # 24 us, every 8th edge; benches/plots.py training-logic draws it)
+        trace = harness.TrainingTrace() if k == 0 else None
+        drv, hist, apb, _ = await harness.start_bench(
+            dut, lane, f"r1_s2_track_ppm_{k}",
+            probe=harness.probes(meter, trace) if trace else meter)
         counts = watch_counts(dut)
         t0 = now_ns()
         t_lock = await to_track(dut, what=f"{ppm:+.0f} ppm: lock")
@@ -419,6 +424,11 @@ async def r1_s2_track_ppm(dut):
             f"{ppm:+.0f} ppm: counters not cleared at TRACK's entry: {e0} errors in {b0} bits "
             f"{(t_b0 - t_clr) / REF_NS:.0f} ref periods after the clear")
         await sleep_until(t_lock + TRACK_NS)
+        if trace:
+            n = trace.write_csv(TRACE_CSV, drv, hist, note=(
+                f"r1_s2_track_ppm case 0: {ppm:+.0f} ppm, lane seed 41, loop parameters "
+                f"{p.corner} ({p.run}); lock at {(t_lock - drv.release_ns) / 1000:.3f} us"))
+            dut._log.info("training trace: %d rows in %s", n, TRACE_CSV)
         st = await apb.read(regmap.STATUS)
         freq = await apb.read(regmap.FREQ)
         errs = await apb.read(regmap.ERR_COUNT)
