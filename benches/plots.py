@@ -1,6 +1,8 @@
 """Plots of ara-lock from a lane run: the folded eye at the latch inputs and the channel.
 
     python3 -m benches.plots RUNDIR OUTDIR
+    python3 -m benches.plots training-logic CSV PNG --note "RUN"
+    python3 -m benches.plots bathtub BLOCKS_RUNDIR PNG --note "RUN"
 
 RUNDIR is the lane bench's run folder (it holds lane.dat, written by the lane deck, and
 lane.log); OUTDIR receives eye_<corner>.png, lane_training_<corner>.png (vctrl and the
@@ -8,7 +10,14 @@ recovered clock's phase against the sent bits, from power-up through settling) a
 channel.png. The channel plot is the model's Sdd21 and far-end crosstalk
 (model/channel.py, the same RLGC as the netlist). Run it under the stimulus knobs of the
 lane run it plots (benches/sources.py), as the phase is taken against that run's bits.
+
+training-logic draws the logic bench's training trace (training_logic.csv, written by the
+cocotb test r1_s2_track_ppm in the bench's cocotb/ folder); bathtub draws the model's
+bathtub at zero SJ (model/jtol.py, bathtub) from a blocks run's jitter budget: the stated
+RJ and the eye at the latch inputs from its jtol_points.txt, the loop from its
+loop_params.txt. RUN names the run that made the input (command, commit, date).
 """
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -152,11 +161,137 @@ def ami_eye(out, corner, d, a, title):
     plt.close(fig)
 
 
-if __name__ == "__main__":
-    rd, out = Path(sys.argv[1]), Path(sys.argv[2])
+def training_logic(csv, png, note=""):
+    """The logic's training from reset against the model of the lane (the logic bench's
+    cocotb run): the sequencer's state and band, the model's vctrl, cksel and locked."""
+    from tb import regmap
+    lines = Path(csv).read_text().splitlines()
+    head = lines[0][2:] if lines[0].startswith("#") else ""
+    cols = lines[1 if head else 0].split(",")
+    rows = [l.split(",") for l in lines[2 if head else 1:] if l]
+    d = {c: np.array([float(r[i]) if r[i] else np.nan for r in rows]) for i, c in enumerate(cols)}
+    t = d["t_us"]
+    fig, ax = plt.subplots(5, 1, figsize=(6.4, 5.6), dpi=100, sharex=True,
+                           gridspec_kw=dict(height_ratios=(2.2, 1.6, 1.6, 0.7, 0.7)))
+    names = regmap.STATE_NAME
+    ax[0].step(t, d["state"], where="post", lw=0.9)
+    ax[0].set_yticks(sorted(names), [names[k] for k in sorted(names)], fontsize=6)
+    ax[0].set_ylabel("state", fontsize=8)
+    ax[1].step(t, d["band"], where="post", lw=0.9, color="tab:green")
+    ax[1].set_ylabel("band", fontsize=8)
+    ax[1].yaxis.get_major_locator().set_params(integer=True)
+    ax[2].plot(t, d["vctrl_v"] * 1e3, lw=0.8, color="tab:orange")
+    ax[2].set_ylabel("vctrl (mV)", fontsize=8)
+    ax[3].step(t, d["cksel"], where="post", lw=0.8, color="tab:purple")
+    ax[3].set_ylabel("cksel", fontsize=8)
+    n_tog = int(d["cksel_toggles"][-1])
+    ax[3].text(0.99, 0.5, f"{n_tog} toggle{'' if n_tog == 1 else 's'} in all", transform=ax[3].transAxes,
+               ha="right", va="center", fontsize=7)
+    ax[4].step(t, d["locked"], where="post", lw=0.9, color="tab:red")
+    ax[4].set_ylabel("locked", fontsize=8)
+    for a in ax[3:]:
+        a.set_ylim(-0.2, 1.2)
+        a.set_yticks([0, 1])
+    for a in ax:
+        a.tick_params(labelsize=7)
+        a.grid(alpha=0.3)
+        for tc in t[1:][np.diff(d["state"]) != 0]:
+            a.axvline(tc, color="0.6", lw=0.4, ls=":")
+    ax[-1].set_xlabel("time from reset release (us)", fontsize=8)
+    case = re.sub(r" \(.*?\)", "", head)          # the loop parameters' source left out
+    ax[0].set_title("rx_logic trains the model's lane from reset (cocotb on Icarus)\n" + case,
+                    fontsize=7)
+    if note:
+        fig.text(0.01, 0.005, note, fontsize=6, color="0.3")
+    fig.tight_layout(rect=(0, 0.025, 1, 1))
+    fig.savefig(png)
+    plt.close(fig)
+
+
+def bathtub(rd, png, note=""):
+    """BER against the sampling instant across the UI at zero SJ (model/jtol.py, bathtub),
+    from a blocks run's jitter budget: its stated RJ and the eye it measured at the latch
+    inputs (jtol_points.txt), and where its loop samples at lock (loop_params.txt). The
+    Specification's narrowest eye (0.45 UI) at the same RJ is drawn beside it."""
+    from model import jtol
+    from model.params_gen import read_run
+    rd = Path(rd)
+    text = (rd / "jtol_points.txt").read_text().splitlines()
+    head = dict(w.split("=", 1) for w in text[0][2:].split(" ") if "=" in w)
+    p, _ = read_run(rd)
+    if p.corner != head["corner"]:
+        raise SystemExit(f"bathtub: loop_params.txt is of {p.corner}, jtol_points.txt of {head['corner']}")
+    ui = jtol.UI
+    rj = float(head["rj_ps"]) * 1e-12
+    x = np.linspace(0, ui, 1001)
+    xl = jtol.lock_instant(p)
+    fig, ax = plt.subplots(figsize=(5.6, 4.2), dpi=100)
+    out = []
+    for eye_ui, col, ls, tag in ((float(head["eye_ui"]), "tab:blue", "-", "measured"),
+                                 (float(head["limit_eye_ui"]), "tab:orange", "--", "Specification's narrowest")):
+        lb = jtol.bathtub(x, rj, eye_ui / 2) / np.log(10)
+        o = jtol.bathtub_opening(rj, eye_ui / 2)
+        w = (o[1] - o[0]) if o else 0.0
+        out.append((eye_ui, o, w))
+        ax.plot((x - ui / 2) / ui, lb, ls, color=col, lw=1,
+                label=f"eye {eye_ui:.3f} UI ({tag}): {w / ui:.3f} UI ({w * 1e12:.1f} ps) at 1e-12")
+        if o:
+            for xo in o:
+                ax.plot([(xo - ui / 2) / ui], [-12], "o", color=col, ms=3)
+    ax.axhline(-12, color="k", lw=0.6, ls=":")
+    lb_l = float(jtol.bathtub(xl, rj, float(head["eye_ui"]) / 2)) / np.log(10)
+    ax.axvline((xl - ui / 2) / ui, color="k", lw=0.7,
+               label=f"the loop's sampling instant at lock, {(xl - ui / 2) * 1e12:+.1f} ps "
+                     f"(log10 BER {lb_l:.0f} on the measured eye)")
+    ax.set_ylim(-20, 0.5)
+    ax.set_xlim(-0.5, 0.5)
+    ax.set_xlabel("sampling instant from the eye's centre (UI)")
+    ax.set_ylabel("log10 BER")
+    ax.grid(alpha=0.3)
+    ax.legend(fontsize=6, loc="upper center", bbox_to_anchor=(0.5, -0.2))
+    ax.set_title(f"{head['corner']}: bathtub at zero SJ, RJ {rj * 1e12:.3f} ps rms, "
+                 "model/jtol.py (Q tails of RJ about the eye's edges)", fontsize=7)
+    if note:
+        fig.text(0.01, 0.01, note, fontsize=6, color="0.3")
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.savefig(png)
+    plt.close(fig)
+    return dict(corner=head["corner"], rj=rj, lock=xl, eyes=out, ber_lock=lb_l)
+
+
+def main(argv):
+    import argparse
+    if argv and argv[0] in ("training-logic", "bathtub"):
+        ap = argparse.ArgumentParser(prog="python3 -m benches.plots " + argv[0])
+        ap.add_argument("src", help="the trace's CSV" if argv[0] == "training-logic"
+                        else "a blocks bench run folder (jtol_points.txt, loop_params.txt)")
+        ap.add_argument("png")
+        ap.add_argument("--note", default="", help="the run that made the input, printed on the plot")
+        a = ap.parse_args(argv[1:])
+        Path(a.png).parent.mkdir(parents=True, exist_ok=True)
+        if argv[0] == "training-logic":
+            training_logic(a.src, a.png, a.note)
+            return 0
+        from model import jtol
+        half = jtol.UI / 2
+        r = bathtub(a.src, a.png, a.note)
+        print(f"bathtub {r['corner']}: RJ {r['rj'] * 1e12:.3f} ps rms; the loop samples "
+              f"{(r['lock'] - half) * 1e12:+.2f} ps from the centre, log10 BER there "
+              f"{r['ber_lock']:.1f}")
+        for eye_ui, o, w in r["eyes"]:
+            edges = f"{(o[0] - half) * 1e12:+.2f} to {(o[1] - half) * 1e12:+.2f} ps" if o else "none"
+            print(f"bathtub eye {eye_ui:.3f} UI: opening at 1e-12 {w / (2 * half):.4f} UI "
+                  f"= {w * 1e12:.2f} ps ({edges} from the centre)")
+        return 0
+    rd, out = Path(argv[0]), Path(argv[1])
     out.mkdir(parents=True, exist_ok=True)
     corner = next((c for c in ("tt", "ss", "ff") if rd.name.split("_")[0] == c), "tt")   # signoff names a folder tt or tt_near_aggressor_0.0
-    title = sys.argv[3] if len(sys.argv) > 3 else f"folded eye at the latch inputs, {corner}"
+    title = argv[2] if len(argv) > 2 else f"folded eye at the latch inputs, {corner}"
     eye(rd, out, corner, title)
     training(rd, out, corner)
     channel(out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

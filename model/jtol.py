@@ -52,6 +52,12 @@ interpolated in Q^-1(BER) between the amplitudes that bracket it. The same sum w
 sigma = the source RJ that the chains carry (and the coin's 1/2) predicts the counted
 errors: the bench prints both at the largest amplitude with counted errors and no slip.
 
+Bathtub (zero SJ; docs/plots/bathtub_tt.png, drawn by benches/plots.py): the same
+extrapolation with the sampling instant x held, x from the mean data crossing across the
+UI, each side's closed zone z and the stated RJ: BER(x) = rho [Q((x - z) / sigma) +
+Q((UI - x - z) / sigma)], rho = 64 / 127 (PRBS7's transitions). The loop samples at lock
+at UI/2 - x* - pd_lead.
+
 Random jitter (rj_stated):
   source  0.5 ps rms (benches/sources.py).
   ring    measured: the free-running ring at lock, with a seeded noise source across each of
@@ -69,7 +75,7 @@ Random jitter (rj_stated):
 import math
 
 import numpy as np
-from scipy.special import erfc, erfcinv
+from scipy.special import erfc, erfcinv, log_ndtr
 
 from model import cdr
 
@@ -496,6 +502,47 @@ def vector_point(p, amp, f_sj, phases, n_warm=WARM, n_count=2000, seed=11):
     mean = r["s1"].sum() / n_ok
     return dict(bits=nb, errors=int(r["err"].sum()), slipped=int(r["slip"].sum()),
                 track_rms=math.sqrt(max(r["s2"].sum() / n_ok - mean * mean, 0)), track_mean=mean)
+
+
+# ---------------------------------------------------------------- bathtub
+def transition_density():
+    """The fraction of PRBS7's bits that differ from the bit before: 64 / 127."""
+    b = prbs7(127)
+    return float(np.mean(b != np.roll(b, 1)))
+
+
+def bathtub(x, sigma, eye_half_ui, ui=UI):
+    """BER with no SJ at sampling instants x (s after the mean data crossing, 0 to UI):
+    the sweep's extrapolation with the sampling instant held. The eye's closed zone
+    z = (1/2 - eye_half_ui) UI about each crossing (ISI and crosstalk: the DJ), and an
+    edge moved into it by the stated RJ counts an error, at either side of the UI:
+
+        BER(x) = rho [ Q((x - z) / sigma) + Q((UI - x - z) / sigma) ],   rho = 64 / 127
+
+    Returned as ln BER (the tails reach far below a double's range)."""
+    z = (0.5 - eye_half_ui) * ui
+    x = np.asarray(x, float)
+    ln_q = lambda m: log_ndtr(-m / sigma)          # ln Q(m / sigma)
+    return math.log(transition_density()) + np.logaddexp(ln_q(x - z), ln_q(ui - x - z))
+
+
+def bathtub_opening(sigma, eye_half_ui, target=1e-12, ui=UI):
+    """(x_left, x_right): the sampling instants where the bathtub crosses target; None if
+    the centre does not reach it."""
+    from scipy.optimize import brentq
+    z = (0.5 - eye_half_ui) * ui
+    f = lambda x: float(bathtub(x, sigma, eye_half_ui, ui)) - math.log(target)
+    if f(ui / 2) >= 0:
+        return None
+    return brentq(f, z, ui / 2, xtol=1e-17), brentq(f, ui / 2, ui - z, xtol=1e-17)
+
+
+def lock_instant(p):
+    """Where the loop samples at lock, s after the data crossing: the detector nets zero
+    with the crossing x* after the clock's UI/2 mark, and the latches decide pd_lead
+    before the clock crosses, so x = UI/2 - x* - pd_lead (Chains' start at lock)."""
+    _, _, xs = lock_point(p)
+    return UI / 2 - xs - p.pd_lead
 
 
 # ---------------------------------------------------------------- record and plot
