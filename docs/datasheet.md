@@ -131,7 +131,15 @@ the lane's and the model's eyes on the same bits, designer's lane runs of 3a1b1c
 `docs/plots/ring_vctrl.png` (the ring's tuning against the pump's window, designer's runs
 of 704baf4); `docs/plots/loop_start_ff.png` (the three loop attempts' ff lanes from
 power-up); `docs/plots/training_tt.png` (the model's training from reset, designer's run of
-2026-12-20); `docs/plots/channel.png` (the model's loss and crosstalk). The datasheet is
+2026-12-20); `docs/plots/channel.png` (the model's loss and crosstalk);
+`docs/plots/training_logic.png` (rx_logic training the model's lane from reset, cocotb test
+r1_s2_track_ppm at 0 ppm, `signoff sim` logic run of 62ef664, 2026-12-23);
+`docs/plots/bathtub_tt.png` (BER against the sampling instant at zero SJ, `model/jtol.py`'s
+extrapolation on the jitter budget of a `signoff sim` blocks run at tt of 7d152cd,
+2026-12-23: RJ 1.460 ps rms and the measured eye of 0.790 UI give 0.628 UI (78.5 ps) open at
+1e-12, the Specification's narrowest eye 0.288 UI; the loop samples 1.4 ps before the
+centre. That run printed rj_rms_ps 1.460 and jtol_hf 0.442 UIpp, against the Results'
+0.861 ps and 0.410 UIpp from the CI run of c3d9b54). The datasheet is
 `docs/datasheet.md`; the design review's findings and their tests are in
 `docs/review.md`.
 
@@ -164,7 +172,14 @@ capture_neg equal ring_fine_hi and -ring_fine_lo within 0.1 % at every corner (1
 against 10.2 / 9.4 % at tt; `signoff sim` blocks runs of 394e926), so the capture range is
 set by the ring's tuning, not by the selector's pull. The training trace at tt, from the
 model with the sequencer's steps (`model/sequencer.py`), is `docs/plots/training_tt.png`
-(designer's run of 2026-12-20 on the working tree, `python3 -m model.cdr tt --plot`).
+(designer's run of 2026-12-20 on the working tree, `python3 -m model.cdr tt --plot`). The
+same training run by the logic itself, rx_logic on Icarus against the model (cocotb test
+r1_s2_track_ppm, 0 ppm, lane seed 41), is `docs/plots/training_logic.png`: calibration
+ends at 4.3 us, the band search settles on band 18, ACQUIRE starts at 9.5 us (one cksel
+toggle) and TRACK and locked follow at 13.5 us (`signoff sim` logic run of 62ef664,
+2026-12-23: 16 tests, 0 failures, 279.3 CPU-s; the test writes `training_logic.csv` in the
+bench's `cocotb/` folder, and `python3 -m benches.plots training-logic CSV PNG --note RUN`
+draws it).
 
 The cocotb tests of the logic against the model (`tb/`, logic bench): 16 tests, 0 failures,
 302.9 CPU-s in a designer's run of c63ca66 (2026-12-22; the signoff run's figures are in
