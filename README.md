@@ -1,16 +1,13 @@
 # ara-lock
 
-ara-lock is an 8 Gb/s NRZ receiver slice for ASAP7 (7 nm predictive FinFET models) at
-0.7 V ± 5 % and 0 to 105 °C. It takes the signal from the pad to a 16-bit word. Clock
-recovery is a half-rate ring-oscillator CDR, and its frequency acquisition is clock phase
-selection. The IP is pre-layout, with hand-written SPICE blocks, SystemVerilog logic that
-trains the lane (offset calibration, band search against the 100 MHz reference,
-acquisition by clock phase selection, lock detect, tracking) and a Python model of the
-loop that the logic is tested against. An IBIS-AMI model (`ami/`: GetWave in C++ with
-each corner's measured CTLE and the loop's clock times, `rx.ami`, `rx.ibs`) comes with it
-for board and package teams.
-
-The logic goes through OpenROAD's flow on ASAP7 (`flow/`, `make flow`) at a 1.0 ns word clock.
+ara-lock is an 8 Gb/s NRZ receiver slice on ASAP7 (7 nm predictive FinFET models) at
+0.7 V ± 5 % and 0 to 105 °C. It takes the signal from the pad to a 16-bit word, and its
+clock recovery is a half-rate ring-oscillator CDR with clock phase selection for frequency
+acquisition. The IP is pre-layout. It holds hand-written SPICE blocks, SystemVerilog logic
+that trains the lane, a Python model of the loop that the logic is tested against, and an
+IBIS-AMI model for board and package teams. The logic goes through OpenROAD's flow on
+ASAP7 at a 1.0 ns word clock. The [datasheet](docs/datasheet.md) gives the pins, the
+registers, the operating conditions and the characterisation.
 
 ## Block diagram
 
@@ -36,15 +33,15 @@ far end (50 ohm/side, 0.45 Vppd, 30 ps, RJ 0.5 ps)     channel: two coupled diff
 
 ## Results
 
-Run: `bash .ci/run` (that is `make test`: the runner checks, the logic's synthesis, then
-`signoff run signoff/rx.toml`) on a clean clone of commit c3d9b54 beside a copy of
-`shared/`, empty HOME, CI=true, 2026-12-22 14:59:54 to 16:14:26 UTC on 8 cores, with nothing
-else of this project running (the "signoff run" below). It ended SIGNOFF OPEN after 74.5
-minutes: spec 41 of 48 items passed, every failing item on `signoff/pending`; the lock
-check passed and the five faults were caught. The lane ran 960 bits a corner with 4 ps
-largest steps, the settle rule on the phase's 256-bit mean (design review T7), and the
-loop filter of R 1.15 kohm, C1 10 pF and C2 0.65 pF.
+The table is from the signoff run of commit c3d9b54: `bash .ci/run` on a clean clone,
+2026-12-22, on 8 cores. It ended SIGNOFF OPEN after 74.5 minutes, with 41 of the
+Specification's 48 items passed and every failing item on `signoff/pending`. The rows
+ami_eye and flow_* were pending in that run; the datasheet's sections "IBIS-AMI model" and
+"The logic's OpenROAD flow" give their later runs. The datasheet's Results give the run in
+full, the figures the benches print beside the rows, and the plots with the runs that made
+them.
 
+<!-- results:begin -->
 | row (Specification; project's rows marked) | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
 | eye_height (latch inputs, FEXT aggressor on) | >= 40 mV | 214.6 | 179.6 | 184.5 | met |
@@ -90,34 +87,7 @@ loop filter of R 1.15 kohm, C1 10 pF and C2 0.65 pF.
 | model_eye (model against the lane, same bits) | <= 20 % | 2.85 | 1.61 | 3.61 | met (near-end lanes 3.25 / 1.56 / 2.67) |
 | ami_eye (AMI GetWave against the lane, same bits) | <= 20 % | | | | pending: built, not yet measured by a lane run (datasheet, "IBIS-AMI model") |
 | flow_setup, flow_hold, flow_drc, flow_period | | | | | pending: the flow is not built yet |
-
-Figures the benches also print (signoff run): lane cpu_s 1444 / 1357 / 1471 (plain) and
-1586 / 1499 / 1628 (near-end aggressor), tt / ss / ff, for 150-181 thousand solver
-iterations, settled at edges 200 / 241 / 284 and 268 / 223 / 261; blocks: detector lock
-+1.06 / +0.01 / +1.67 ps with wraps -71.5 / +54.4 ps at tt, loop fn 31.9 / 21.5 / 43.0 MHz
-with damping 1.15 / 1.03 / 1.12, jitter-transfer bandwidth 105 / 64 / 139 MHz; cps: fd_gain
-at +4 % 0.217 / 0.259 / 0.197 and at -4 % 0.209 / 0.210 / 0.226, cps_model 0.050 / 0.037 /
-0.025, cpu_s 1833 / 1747 / 1886; mismatch cpu_s 1461 / 1416 / 1476 (offset_residual 3.5 /
-8.5 / 3.5 mV, max_trim_code 28 / 24 / 28, lock_offset 3.93 / 6.17 / 2.93 ps); vco cpu_s
-206-238 a run (nine runs), latch 14-17 (six), blocks 292-301 (jitter tolerance adds about
-40), logic 376 (16 tests). The signoff run took 370 CPU-min over its 31 bench runs and
-74.5 minutes: inside the 75 minutes that the corners' issue allows, over its 240 CPU-min
-and over the Architecture's 45 minutes (pending: run_budget). The run before, of e00e9cd,
-took 418 CPU-min and 79.5 minutes for the same benches less the eye model and jitter
-tolerance.
-
-Plots: `docs/plots/eye_tt.png`, `eye_ss.png`, `eye_ff.png` (folded eye at the latch inputs,
-on the crossings of the latches' clock pins) and `docs/plots/lane_training_tt.png` (vctrl
-and clock phase from power-up) from the lane runs of the signoff run of e00e9cd, on the loop
-before its new values; `docs/plots/model_eye_tt.png` and `model_eye_ss.png` (the CTLE's fit,
-the lane's and the model's eyes on the same bits, designer's lane runs of 3a1b1c8);
-`docs/plots/jtol_tt.png` (BER against SJ amplitude, `signoff sim` blocks run of 9b01d8b);
-`docs/plots/ring_vctrl.png` (the ring's tuning against the pump's window, designer's runs
-of 704baf4); `docs/plots/loop_start_ff.png` (the three loop attempts' ff lanes from
-power-up); `docs/plots/training_tt.png` (the model's training from reset, designer's run of
-2026-12-20); `docs/plots/channel.png` (the model's loss and crosstalk). The datasheet is
-`docs/datasheet.md`; the design review's findings and their tests are in
-`docs/review.md`.
+<!-- results:end -->
 
 ## Use
 
@@ -146,7 +116,8 @@ unknown corner or an unset `PDK_ROOT` stops it). Use
 `signoff sim signoff/rx.toml BENCH --corner tt` for one bench, `make rtl` for the logic's
 synthesis check and `make -C tb` for the cocotb tests alone. `make ami` builds the IBIS-AMI
 model into `build/ami/` (`rx_ami.so` beside `rx.ami` and `rx.ibs`, the set a board team
-loads); `make channel` also writes the channel as `build/channel/stripline.s8p`.
+loads); `make channel` also writes the channel as `build/channel/stripline.s8p`. `make flow`
+runs the logic's OpenROAD flow into `build/flow`.
 
 ## Layout of the repository
 
@@ -154,12 +125,12 @@ loads); `make channel` also writes the channel as `build/channel/stripline.s8p`.
 |---|---|
 | `rx/` | one `.subckt` a file: leaf blocks (the signoff cells) and the parents `ctle`, `ring`, `pd`, `demux`, `rx_lane`; the IP's own values (loop filter, pump, latch-trim LSB) are `rx_lane`'s defaults |
 | `channel/` | `stripline.py`, which states the stack-up and writes `stripline.sp` (a generated file, committed with its generator: scikit-rf's vector fit behind lossless T lines) |
-| `benches/` | one script a signoff bench (`blocks.py`, `lane.py`, `cps.py`, `mismatch.py`, `logic.py`, `latch.py`, `vco.py`, `flow.py`), `ring_jitter.py` (the ring's jitter with seeded device noise, outside CI), `spice.py` (the shared runner), `sources.py` (far-end PWL), `plots.py`, `decks/BENCH/` (a deck folder a bench; `decks/design/` holds the designers' block decks), `behavioural/` (stand-ins used while closing the lane, never signed off) |
-| `model/` | a package: `channel.py` (S-parameters with scikit-rf), `vco.py` (band and vctrl choice), `calibration.py` (the calibration's steps and codes), `cdr.py` (the phase-domain loop), `sequencer.py` (the sequencer's steps and time-outs), `jtol.py` (jitter tolerance), `ring_jitter.py` (the ring's measured jitter, generated by `ring_jitter_gen.py`), `params.py` (the loop's parameters, generated by `params_gen.py`) |
+| `benches/` | one script a signoff bench (`blocks.py`, `lane.py`, `cps.py`, `mismatch.py`, `logic.py`, `latch.py`, `vco.py`, `flow.py`), `ring_jitter.py` (the ring's jitter with seeded device noise, outside CI), `spice.py` (the shared runner), `sources.py` (far-end PWL), `loopfit.py` (the loop model's detector and selector measured on transistors), `plots.py`, `margin_plots.py` (the ring's tuning against the pump's window), `decks/BENCH/` (a deck folder a bench; `decks/design/` holds the designers' block decks), `behavioural/` (stand-ins used while closing the lane, never signed off) |
+| `model/` | a package: `channel.py` (S-parameters with scikit-rf), `vco.py` (band and vctrl choice), `calibration.py` (the calibration's steps and codes), `cdr.py` (the phase-domain loop), `ctle.py` (the CTLE's poles and zeros fitted to its measured response), `pda.py` (the peak-distortion eye at the latch inputs), `sequencer.py` (the sequencer's steps and time-outs), `jtol.py` (jitter tolerance), `ring_jitter.py` (the ring's measured jitter, generated by `ring_jitter_gen.py`), `params.py` (the loop's parameters, generated by `params_gen.py`) |
 | `ami/` | the IBIS-AMI model: `rx_ami.cpp` (AMI_Init, AMI_GetWave, AMI_Close), `corners.h` (each corner's CTLE and loop, generated by `corners_gen.py`), `rx.ami`, `rx.ibs`, `eye.py` (its eye through pyibis-ami, for the lane bench and the checks) |
 | `flow/` | OpenROAD-flow-scripts design of rx_logic on ASAP7: `config.mk` (synthesis at the slow corner, repair at slow and fast), `constraint.sdc` (ps and fF: clk_word 1.0 ns, ref_clk 10 ns, the crossings' bounds); run by the bench `flow` (`benches/flow.py`) |
 | `rtl/` | the logic in SystemVerilog, one module a file; `synth.ys` (Yosys check) |
 | `tb/` | cocotb tests of the logic against the model, on Icarus |
-| `tests/` | checks of the bench runner (no silent kit or corner) and of the AMI model as a board team loads it (`ami_checks.py`); `planted/` (deliberate test bugs, applied once to copies) |
+| `tests/` | checks of the bench runner (`runner_checks.py`: no silent kit or corner) and of the AMI model as a board team loads it (`ami_checks.py`); `planted/` (deliberate test bugs, applied once to copies) |
 | `signoff/` | `rx.toml` (benches, cells, the project's rows, faults), `rx.limits.toml` (locked copy of the specification's limits), `pending`, `faults/` (deliberate test bugs, applied to copies only) |
 | `docs/` | `blocks.md` (interfaces and levels), `datasheet.md`, `review.md` (design-review findings and their tests), `design-failures.md`, `plots/` |

@@ -1,32 +1,125 @@
 # ara-lock datasheet (pre-layout transistors, logic and loop model)
 
-8 Gb/s NRZ receiver slice for the host port of an inference accelerator. ASAP7
-predictive FinFET models, 0.7 V ± 5 %, 0 to 105 °C. The slice takes the signal from the
-pad to d<7:0> at 1 GHz with a 500 MHz word clock. Clock recovery is a half-rate ring CDR
-with clock-phase-selection frequency acquisition. Limits are those of the Specification.
-Each figure names the run that made it.
+ara-lock is an 8 Gb/s NRZ receiver slice for the host port of an inference accelerator, on
+ASAP7 predictive FinFET models at 0.7 V ± 5 % and 0 to 105 °C. The transistor lane,
+`rx_lane`, takes the signal from the pads to d<7:0> at 1 GHz with a 500 MHz word clock, and
+the logic, `rx_logic`, trains the lane and builds the 16-bit word. Clock recovery is a
+half-rate ring-oscillator CDR whose frequency acquisition is clock phase selection. The
+limits are those of the Specification.
 
-## Conditions
+This sheet first gives what a user of the IP needs: the pins of `rx_lane`, the registers
+of `rx_regs` and the operating conditions. The characterisation follows. Every figure
+names the run that made it, and "the signoff run" is the run named in the README's
+Results, whose table holds each row's figure at every corner.
+
+## Pins
+The pins of `rx_lane`, in the order of its `.subckt` line. The logic drives every control
+pin from flops on ref_clk (`rx_sequencer`); the lane treats them as static levels. The
+levels are those of "Block interfaces of ara-lock", section "Levels".
+
+| pin | direction | domain | level | function |
+|---|---|---|---|---|
+| padp, padn | in | analog, 8 Gb/s | differential, AC-coupled on the board (100 nF a leg); terminated by 2 x 50 Ω to vcm = 11/14 vdd, 150 fF a pad | the receiver's input |
+| vdd | supply | | 0.700 V (0.665 to 0.735 V over the corners) | the supply of every block |
+| vss | ground | | 0 V | |
+| band0 .. band4 | in | ref_clk | CMOS, 1 = vdd | the ring's band code band<4:0>, band4 the most significant bit. The 32 bands are ratio-weighted and the ring rises with the code. Reset and training start at 10000. |
+| ctrim_s, ctrim0 .. ctrim4 | in | ref_clk | CMOS, 1 = vdd | the CTLE's offset trim on its first stage, a sign and a 5-bit magnitude (ctrim4 the most significant bit). A sign of 1 moves the output difference negative; code 0 adds nothing. |
+| etrim_s, etrim0 .. etrim4 | in | ref_clk | CMOS, 1 = vdd | the offset trim of latch L1, which samples the even bits, coded as ctrim |
+| otrim_s, otrim0 .. otrim4 | in | ref_clk | CMOS, 1 = vdd | the offset trim of latch L2, which samples the odd bits, coded as ctrim |
+| cal_en | in | ref_clk | CMOS, 1 = vdd | 1 in reset and calibration. `rx_term` then isolates the CTLE's input from the pads, ties it to vcm, and drives vcm against the coupling capacitors' charging current. 0 in mission mode. |
+| cps_en | in | ref_clk | CMOS, 1 = vdd | 1 turns on clock phase selection (`cps_sel`) and the pump's bleed (`cps_bleed`). 0 freezes cksel at its last value. The logic raises it only in ACQUIRE. |
+| lf_hold | in | ref_clk | CMOS, 1 = vdd | 1 ties vctrl to vhold, vco_tune's reference at vdd/2, through the loop filter's switch. The logic holds it from reset until ACQUIRE. |
+| d0 .. d7 | out | 1 GHz, from the recovered clock | CMOS, 1 = vdd | the recovered bits, d0 the earliest of each byte. They are launched on the 1 GHz edge opposite the one that toggles clk_word, and `rx_deser16` takes them on both edges of clk_word. |
+| clk_word | out | recovered clock | CMOS, 1 = vdd; the ring / 8, 500 MHz at 8 Gb/s | the word clock of `rx_logic` |
+| cksel | out | asynchronous | CMOS; 0 = I, 1 = Q | the selector's choice of clock phase. `rx_freq_count` watches it through a two-flop synchroniser on clk_word, and a window with a swap does not count towards lock. |
+| vctrl | analog | | 0 to vdd; the pump's compliance window lies inside it | the loop's control voltage on the loop filter. It is a pin so that benches can start the loop at the model's voltage and watch it; in mission mode it carries no load. |
+| vcm_ok | out | asynchronous | CMOS, 1 = vdd | 1 while vcm lies within about ±40 mV of its target. `rx_sequencer` synchronises it on ref_clk, and calibration and retries wait for it. |
+
+"Block interfaces of ara-lock" gives each block's ports and the clocking, and the section
+"Blocks as built (tt)" below gives each block's form and current.
+
+## Registers
+`rx_regs` is an APB-style slave on ref_clk with 32-bit registers at word addresses. It has
+no wait states, so pready is always 1. prdata follows paddr while psel is high, and a write
+takes effect in the access phase (psel, penable and pwrite high). An address that is not
+word-aligned or not in the map, or a write to a read-only register, answers pslverr = 1 in
+the access phase and writes nothing. The registers are reset by rst_n only; a dead word
+clock (clk_dead) does not reset them.
+
+| address | name | bits | access | reset | meaning |
+|---|---|---|---|---|---|
+| 0x00 | CTRL | [0] restart | write 1 | 0 | Writing 1 restarts the training with a one-period pulse. It reads 0. |
+| | | [1] prbs_mode | rw | 0 | The checker's pattern: 0 is PRBS7, 1 is PRBS31. |
+| | | [2] band_ovr_en | rw | 0 | 1 drives band<4:0> from BAND_OVR in place of the sequencer. |
+| | | [3] trim_ovr_en | rw | 0 | 1 drives the three trims from TRIM_OVR in place of the sequencer. |
+| | | [4] cps_ovr_en | rw | 0 | 1 drives cps_en from bit 5 in place of the sequencer. |
+| | | [5] cps_ovr_val | rw | 0 | The value of cps_en while bit 4 is set. |
+| | | [6] clear counters | write 1 | 0 | Writing 1 clears the PRBS counters with a one-period pulse. It reads 0. |
+| 0x04 | BAND_OVR | [4:0] band | rw | 10000 | The band code used while band_ovr_en is set. |
+| 0x08 | TRIM_OVR | [4:0] ctrim, [5] ctrim_s | rw | 0 | The CTLE trim used while trim_ovr_en is set. |
+| | | [12:8] etrim, [13] etrim_s | rw | 0 | The trim of latch L1 (even bits), likewise. |
+| | | [20:16] otrim, [21] otrim_s | rw | 0 | The trim of latch L2 (odd bits), likewise. |
+| 0x0C | STATUS | [3:0] state | ro | 0 | The sequencer's state: 0 RESET, 1 CAL_CTLE, 2 CAL_ODD, 3 CAL_EVEN, 4 BAND, 5 ACQUIRE, 6 TRACK, 7 FAIL. |
+| | | [6:4] fail_code | ro | 0 | 0 none, 1 vcm_ok never high, 2 no lock after the retries, 3 lock lost again after the retries. |
+| | | [8] locked | ro | 0 | Lock detected. |
+| | | [9] clk_dead | ro | 0 | No clk_word toggle in 16 ref periods (`rx_clk_alive`). |
+| | | [10] prbs_locked | ro | 0 | The PRBS checker has locked to the pattern. |
+| | | [20:16] band | ro | 10000 | The band code as driven on band<4:0>. |
+| | | [25:24] retries | ro | 0 | The retries taken. The first good monitor window in TRACK clears the count. |
+| 0x10 | TRIMS | as TRIM_OVR | ro | 0 | The sequencer's calibrated codes. |
+| 0x14 | ERR_COUNT | [31:0] | ro | 0 | PRBS errors, saturating. |
+| 0x18 | BIT_COUNT | [31:0] | ro | 0 | PRBS bits checked, saturating. |
+| 0x1C | FREQ | [15:0] | ro | 0 | The last count of `rx_freq_count`: clk_word periods in a window of ref_clk periods. |
+
+The read-only registers show the logic's own state, so their reset column is the state
+that the logic's reset gives. The bits not listed read 0. Every input of `rx_regs` is
+already in the ref_clk domain: the counters and prbs_locked reach it through the PRBS
+checker's handshake.
+
+## Operating conditions
+These come from the Specification, "Part 1: the requirement" and "Part 2: the check",
+section "Corners and conditions".
+
+| condition | value |
+|---|---|
+| supply vdd | 0.7 V ± 5 % |
+| temperature | 0 to 105 °C |
+| data rate | 8 Gb/s NRZ. The lane runs at exactly 8 Gb/s; the logic and the model also take ±300 ppm between the far end and the reference. |
+| reference clock ref_clk | 100 MHz |
+| word clock clk_word | 500 MHz at 8 Gb/s; the logic is signed off at a 1.0 ns period, so that every band's word clock is timed |
+| input | a far end of 50 Ω a side and 0.45 Vppd into a matched 100 Ω load, through the board channel and 100 nF coupling capacitors in each leg |
+| wire load | every net carries 0.15 fF × wire, with wire = 1 (wire = 2 stands in for layout) |
+
+| corner | transistors | vdd | temperature | R and C |
+|---|---|---|---|---|
+| tt | tt | 0.700 V | 25 °C | nominal |
+| ss | ss | 0.665 V | 105 °C | +15 % |
+| ff | ff | 0.735 V | 0 °C | -15 % |
+
+The ring's rows hold at 0 °C and at 105 °C at each corner. The crossed corners are in the
+section "Crossed corners".
+
+## Test conditions
 - Far end: 50 Ω a side, 0.45 Vppd into 100 Ω, 30 ps 20-80 % edges, 0.5 ps rms RJ, and
-  150 fF pads. Victim PRBS7. Aggressor PRBS15 with another seed, 0.37 UI later.
+  150 fF pads. The victim sends PRBS7. The aggressor sends PRBS15 with another seed, 0.37 UI
+  later.
 - Channel: two coupled differential striplines on a lossy laminate (tan δ 0.035), 345 mm
-  long, about 100 Ω differential. The stack-up is in `channel/stripline.py`, which writes
+  long, about 100 Ω differential. The stack-up is in `channel/stripline.py`. It writes
   the netlist `channel/stripline.sp` as scikit-rf's vector fit of the model's 8-port
-  S-parameters: the delay (2090 ps) taken out before fitting and carried by lossless T
-  lines, the same-side terms split at 4033 ps with their far-end echo behind a second T
-  line (design review L6). Differential loss at 4 GHz is 13.93 dB for the line
-  (`python3 -m model.channel`); the netlist's figures are the blocks bench's, in Results.
-  Over 1100 bits the fitted netlist cost 64.6 CPU-s against the former 276-section
-  ladder's 391.2 (designer's runs of 2026-12-20). Board coupling is 100 nF in each leg.
-- Corners: tt 0.700 V 25 °C; ss 0.665 V 105 °C with R and C +15 %; ff 0.735 V 0 °C
-  with R and C -15 %. Every net carries 0.15 fF × wire.
+  S-parameters. The delay (2090 ps) is taken out before fitting and carried by lossless T
+  lines, and the same-side terms are split at 4033 ps, with their far-end echo behind a
+  second T line (design review L6). The line's differential loss at 4 GHz is 13.93 dB
+  (`python3 -m model.channel`); the netlist's figures are the blocks bench's, in the
+  README's Results. Over 1100 bits the fitted netlist cost 64.6 CPU-s against the former
+  276-section ladder's 391.2 (designer's runs of 2026-12-20). Board coupling is 100 nF in
+  each leg.
 
 ## Blocks as built (tt)
-Forms are as in `rx/`. Currents below are from each designer's block deck in
-`benches/decks/design/` and the benches' decks, run at tt on the working tree of
-2026-12-20 (before the commit that the README's Results name) unless a commit is named;
-the first cut's figures (commit 20842a7) are kept where a block did not change. The whole
-lane's supply current is the lane bench's, in Results.
+Each block's form is as written in `rx/`. The currents come from each designer's block
+deck (`benches/decks/design/`) and from the benches' decks, run at tt on the working tree
+of 2026-12-20, before the commit that the README's Results name, unless a commit is named.
+Where a block did not change, we keep the first cut's figures (commit 20842a7). The whole
+lane's supply current is the lane bench's (row energy in the README's Results).
 
 | block | form | current |
 |---|---|---|
@@ -46,94 +139,57 @@ lane's supply current is the lane bench's, in Results.
 | clk_buf x 2 (ckrec) | CML, 950 Ω loads | 0.35 mA each |
 | demux (3 cml2cmos, div2 x 3, 19 dff) | 24-fin comparator converters (sigma 11.3 mV), TSPC with keepers | 0.19 mA |
 
-Interfaces and levels: `docs/blocks.md`.
-
 ## Results
+The README's Results table gives each row's figure at every corner. This section names the
+run that made it, and gives the figures that the benches print beside the rows, the run's
+cost and the plots.
 
-The README's Results, repeated: the figures below are from the runs named there.
-
-Run: `bash .ci/run` (that is `make test`: the runner checks, the logic's synthesis, then
+We ran `bash .ci/run` (that is `make test`: the runner checks, the logic's synthesis, then
 `signoff run signoff/rx.toml`) on a clean clone of commit c3d9b54 beside a copy of
-`shared/`, empty HOME, CI=true, 2026-12-22 14:59:54 to 16:14:26 UTC on 8 cores, with nothing
-else of this project running (the "signoff run" below). It ended SIGNOFF OPEN after 74.5
-minutes: spec 41 of 48 items passed, every failing item on `signoff/pending`; the lock
-check passed and the five faults were caught. The lane ran 960 bits a corner with 4 ps
-largest steps, the settle rule on the phase's 256-bit mean (design review T7), and the
-loop filter of R 1.15 kohm, C1 10 pF and C2 0.65 pF.
+`shared/`, with an empty HOME and CI=true. It ran from 2026-12-22 14:59:54 to 16:14:26 UTC
+on 8 cores, with nothing else of this project running; this is "the signoff run". It
+ended SIGNOFF OPEN after 74.5 minutes. Of the Specification's 48 items, 41 passed, and
+every failing item is on `signoff/pending`. The lock check passed and the five faults
+were caught. The lane ran 960 bits a corner with 4 ps largest steps, with the settle rule
+on the phase's 256-bit mean (design review T7) and the loop filter of R 1.15 kohm, C1
+10 pF and C2 0.65 pF.
 
-| row (Specification; project's rows marked) | limit | tt | ss | ff | status |
-|---|---|---|---|---|---|
-| eye_height (latch inputs, FEXT aggressor on) | >= 40 mV | 214.6 | 179.6 | 184.5 | met |
-| eye_width (at 0 V) | >= 0.45 UI | 0.809 | 0.812 | 0.800 | met |
-| energy | <= 2.0 pJ/bit (tt) | 0.711 | (0.516) | (0.989) | met |
-| prbs_typical, bit_errors | 0 | 0 | 0 | 0 | met |
-| bits_checked | >= 508 | 672 | 640 | 592 | met (near-end lanes 608 / 656 / 616) |
-| lane_settled | <= 2 ps | 0.30 | 0.85 | 0.23 | met (near-end lanes 0.70 / 1.52 / 0.23) |
-| word_timing | >= 250 ps | 482 | 475 | 484 | met |
-| eye_height_near (stretch, near-end PRBS31 added) | >= 30 mV | 210.5 | 174.1 | 180.9 | met |
-| capture_range (model on the measured detector and selector) | >= 4 % | 9.3 | 7.5 | 10.2 | met |
-| lock_time (stretch, model) | <= 20 us | 7.79 | 7.80 | 7.86 | met |
-| sel_fit (project's, review T1) | <= 12 % | 0 | 0.9 | 0.8 | met |
-| cps_pull | >= 0.1 | 0.209 | 0.210 | 0.197 | met |
-| cps_model (project's, review T1) | <= 0.03 | 0.050 | 0.037 | 0.025 | missed at tt and ss (pending, three attempts) |
-| cps_swaps (project's, review T4) | 0 | 0 | 0 | 0 | met |
-| cps_frozen | 0 | 0 | 0 | 0 | met |
-| cps_pulse | >= 50 ps | 59.8 | 61.1 | 60.2 | met |
-| cps_quiet (project's, review L2) | 0 | (0) | (0) | (0) | not measured under signoff (~3 CPU-h a corner; pending); in brackets the designer's quiet runs of 2026-12-21 over 2.56 us, on the selector before its mending |
-| offset_residual | <= 12 mV | 3.5 | 8.5 | 3.5 | met |
-| offset_seeds, offset_sigma | >= 64, >= 30 mV | 64, 30.30 | 64, 30.30 | 64, 30.30 | met |
-| lock_offset (project's, review L1) | <= 10 ps | 3.93 | 6.17 | 2.93 | met |
-| vco_low (worst of 0 and 105 C) | <= 3.8 GHz | 2.39 | 2.48 | 2.30 | met |
-| vco_high (worst of 0 and 105 C) | >= 4.2 GHz | 6.41 | 6.23 | 6.40 | met |
-| vco_top (worst of 0 and 105 C) | <= 8 GHz | 6.47 | 6.38 | 6.43 | met |
-| vco_step (worst of 0 and 105 C) | <= 4 % | 3.27 | 2.91 | 3.55 | met |
-| vco_overlap (worst of 0 and 105 C) | >= 1 % | 15.1 | 14.3 | 15.5 | met |
-| vco_start (worst of 0 and 105 C) | <= 10 ns | 0.92 | 2.41 | 0.61 | met |
-| vco_low_wire2, vco_high_wire2 | <= 3.8, >= 4.2 GHz | 2.18, 6.42 | 2.45, 6.18 | 1.99, 6.39 | met |
-| latch_resolve | <= 100 ps | 16.9 | 26.5 | 12.8 | met |
-| latch_resolve_wire2 | <= 100 ps | 19.2 | 30.7 | 14.0 | met |
-| logic_tests, logic_failures | >= 10, 0 | 16, 0 | | | met (the issue of the logic's tests asks for >= 16) |
-| channel_loss (netlist, 4 GHz) | 13.8 to 14.2 dB | 13.93 | 13.93 | 13.93 | met |
-| fext (netlist, 4 GHz) | >= -35 dB | -30.4 | -30.4 | -30.4 | met |
-| pulse_match | <= 5 % | 0.009 | 0.009 | 0.009 | met |
-| tx_swing | 440 to 460 mVppd | 450 | 450 | 450 | met |
-| tx_edge (20-80 %) | 27 to 33 ps | 30.1 | 30.1 | 30.1 | met |
-| vcm_startup (project's, second review case 1) | <= 10 mV | 4.7 | 6.8 | 3.9 | met |
-| vcm_window (project's, second review case 1) | >= 20 mV | 37.4 | 33.6 | 40.7 | met |
-| jtol_hf (model, SJ at ten times the loop bandwidth, 1e-12) | >= 0.25 UIpp | 0.410 | 0.394 | 0.394 | met |
-| rj_stated (source, ring, input noise, rss) | >= 0.5 ps | 0.861 | 1.166 | 0.840 | met |
-| ber_bits | >= 1e6 | 1e6 | 1e6 | 1e6 | met |
-| model_eye (model against the lane, same bits) | <= 20 % | 2.85 | 1.61 | 3.61 | met (near-end lanes 3.25 / 1.56 / 2.67) |
-| ami_eye (AMI GetWave against the lane, same bits) | <= 20 % | | | | pending: built, not yet measured by a lane run (section "IBIS-AMI model") |
-| flow_setup, flow_hold, flow_drc, flow_period | | | | | pending: the flow is not built yet |
+The benches also printed these figures in the signoff run:
 
-Figures the benches also print (signoff run): lane cpu_s 1444 / 1357 / 1471 (plain) and
-1586 / 1499 / 1628 (near-end aggressor), tt / ss / ff, for 150-181 thousand solver
-iterations, settled at edges 200 / 241 / 284 and 268 / 223 / 261; blocks: detector lock
-+1.06 / +0.01 / +1.67 ps with wraps -71.5 / +54.4 ps at tt, loop fn 31.9 / 21.5 / 43.0 MHz
-with damping 1.15 / 1.03 / 1.12, jitter-transfer bandwidth 105 / 64 / 139 MHz; cps: fd_gain
-at +4 % 0.217 / 0.259 / 0.197 and at -4 % 0.209 / 0.210 / 0.226, cps_model 0.050 / 0.037 /
-0.025, cpu_s 1833 / 1747 / 1886; mismatch cpu_s 1461 / 1416 / 1476 (offset_residual 3.5 /
-8.5 / 3.5 mV, max_trim_code 28 / 24 / 28, lock_offset 3.93 / 6.17 / 2.93 ps); vco cpu_s
-206-238 a run (nine runs), latch 14-17 (six), blocks 292-301 (jitter tolerance adds about
-40), logic 376 (16 tests). The signoff run took 370 CPU-min over its 31 bench runs and
-74.5 minutes: inside the 75 minutes that the corners' issue allows, over its 240 CPU-min
-and over the Architecture's 45 minutes (pending: run_budget). The run before, of e00e9cd,
-took 418 CPU-min and 79.5 minutes for the same benches less the eye model and jitter
-tolerance.
+| bench: figure | tt | ss | ff |
+|---|---|---|---|
+| lane: cpu_s, plain / near-end aggressor | 1444 / 1586 | 1357 / 1499 | 1471 / 1628 |
+| lane: settled at edge, plain / near-end aggressor | 200 / 268 | 241 / 223 | 284 / 261 |
+| blocks: detector lock (ps) | +1.06 | +0.01 | +1.67 |
+| blocks: loop fn (MHz) / damping | 31.9 / 1.15 | 21.5 / 1.03 | 43.0 / 1.12 |
+| blocks: jitter-transfer bandwidth (MHz) | 105 | 64 | 139 |
+| cps: fd_gain at +4 % / at -4 % | 0.217 / 0.209 | 0.259 / 0.210 | 0.197 / 0.226 |
+| cps: cps_model / cpu_s | 0.050 / 1833 | 0.037 / 1747 | 0.025 / 1886 |
+| mismatch: cpu_s | 1461 | 1416 | 1476 |
+| mismatch: offset_residual (mV) / max_trim_code | 3.5 / 28 | 8.5 / 24 | 3.5 / 28 |
+| mismatch: lock_offset (ps) | 3.93 | 6.17 | 2.93 |
 
-Plots: `docs/plots/eye_tt.png`, `eye_ss.png`, `eye_ff.png` (folded eye at the latch inputs,
-on the crossings of the latches' clock pins) and `docs/plots/lane_training_tt.png` (vctrl
-and clock phase from power-up) from the lane runs of the signoff run of e00e9cd, on the loop
-before its new values; `docs/plots/model_eye_tt.png` and `model_eye_ss.png` (the CTLE's fit,
-the lane's and the model's eyes on the same bits, designer's lane runs of 3a1b1c8);
-`docs/plots/jtol_tt.png` (BER against SJ amplitude, `signoff sim` blocks run of 9b01d8b);
-`docs/plots/ring_vctrl.png` (the ring's tuning against the pump's window, designer's runs
-of 704baf4); `docs/plots/loop_start_ff.png` (the three loop attempts' ff lanes from
-power-up); `docs/plots/training_tt.png` (the model's training from reset, designer's run of
-2026-12-20); `docs/plots/channel.png` (the model's loss and crosstalk). The datasheet is
-`docs/datasheet.md`; the design review's findings and their tests are in
-`docs/review.md`.
+The lane runs took 150-181 thousand solver iterations each. At tt the detector's
+characteristic wraps at -71.5 / +54.4 ps. The other benches' cpu_s were 206-238 a vco run
+(nine runs), 14-17 a latch run (six runs), 292-301 a blocks run (jitter tolerance adds
+about 40) and 376 for the logic's 16 tests.
+
+The signoff run took 370 CPU-min over its 31 bench runs and 74.5 minutes. That is inside
+the 75 minutes that the corners' issue allows, but over its 240 CPU-min and over the
+Architecture's 45 minutes (pending: run_budget). The run before, of e00e9cd, took 418
+CPU-min and 79.5 minutes for the same benches less the eye model and jitter tolerance.
+
+| plot | what it shows | run |
+|---|---|---|
+| `docs/plots/eye_tt.png`, `eye_ss.png`, `eye_ff.png` | the folded eye at the latch inputs, on the crossings of the latches' clock pins | the lane runs of the signoff run of e00e9cd, on the loop before its new values |
+| `docs/plots/lane_training_tt.png` | vctrl and the clock phase from power-up | the same runs |
+| `docs/plots/model_eye_tt.png`, `model_eye_ss.png` | the CTLE's fit, and the lane's and the model's eyes on the same bits | designer's lane runs of 3a1b1c8 |
+| `docs/plots/ami_eye_ss.png` | the AMI eye laid over the lane's on the same bits | the `signoff sim` lane run of db88673 at ss (section "IBIS-AMI model") |
+| `docs/plots/jtol_tt.png` | BER against SJ amplitude | `signoff sim` blocks run of 9b01d8b |
+| `docs/plots/ring_vctrl.png` | the ring's tuning against the pump's window | designer's runs of 704baf4 |
+| `docs/plots/loop_start_ff.png` | the three loop attempts' ff lanes from power-up | designer's lane runs of 7a1e50a, ba21d59 and deeca96 (section "The loop's bandwidth and damping") |
+| `docs/plots/training_tt.png` | the model's training from reset | designer's run of 2026-12-20 |
+| `docs/plots/channel.png` | the model's loss and crosstalk | committed with the results of the signoff run of 22c9344 (commit 5e77ed9) |
 
 ## Training: logic and model
 The logic (`rtl/`) runs on ref_clk (sequencer, registers) and clk_word (word, checker,
