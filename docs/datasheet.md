@@ -920,7 +920,8 @@ every band, so band 10000 at tt falls from 4.00 to 3.80 GHz and the start band m
 16 to 18. The lane, cps, mismatch and blocks runs of the locked corners would have to be
 redone with it, so these failures stay listed here and on `signoff/pending`
 (crossed_corners). The designer's runs are vco_*_mendABT and blocks_*_mendABT of
-2026-12-22.
+2026-12-22. This mend was applied later (design review P6); the section "The lock
+point and the ring's jitter" gives the ring's rows at X3 and X4 with it.
 
 ## How the lane was closed
 The lane was first closed on behavioural stand-ins (`benches/behavioural/`). Transistor
@@ -948,43 +949,49 @@ The whole lane at ss and ff with 1 ps steps (commit 95fe6e6, same runs) gave 0 e
 168 and 181 mV, 0.80 and 0.79 UI, and drifts of 0.18 and 1.60 ps.
 
 ## Known limits
-- cps_model misses at tt and ss: under the pull runs' conditions the loop model holds the
-  transistors within 0.01 at +4 % but runs 0.025-0.05 high at -4 % (0.259 / 0.247 / 0.251
-  against 0.209 / 0.210 / 0.226 in the CI run of cc62a0a), so its capture range on the slow side may read high by
-  a similar share. cps_quiet is measured only outside signoff, and its 2.56 us were not
-  rerun on the mended selector, whose release zone lies only on the late side.
-- The lane deck runs at a charge tolerance of 1e-15 (ngspice's default 1e-14): with the
-  mended selector the start from power-up stopped at ff otherwise. It moved the plain
-  lane's eye width at tt from 0.815 to 0.840 UI (+3.1 %, over the 2 % that design review
-  L7 allows a solver option); every other eye figure moved by 0.3 % or less (`signoff sim` lane runs of e278af8
-  against the CI run of cc62a0a; README).
-- The lane's eye is taken at the crossing of the latches' clock pins, while the latches
-  decide about 11 ps before it (designer's static runs): the eye at the decision instant
-  is not yet reported.
-- The lane costs 23-27 CPU-min a run at 960 bits against the 20 of design review L6, the
-  mismatch bench 24-25 CPU-min a corner against the Architecture's 8, the cps bench 29-31
-  against 4; one signoff run took 370 CPU-min and 74.5 minutes against 240 and 45 (CI run
-  of c3d9b54; 418 CPU-min and 79.5 minutes in the CI run of e00e9cd). The mismatch bench's calibration replayed on operating points did not hold to
-  its transient replay (design review T8, design failures).
-- The latch trim's step at ss averages 1.78 mV (target <= 1.5) and its DAC's full-scale
-  sigma is 5.7 / 6.0 % at tt / ff (target 5 %); the CTLE trim's step at ff is 3.15 mV
-  (target 3). The loop's natural frequency is 31.9 / 21.5 / 43.0 MHz at tt / ss / ff with damping 1.15 / 1.03 / 1.12 (section "The loop's bandwidth and damping"): the Architecture's 30-50 MHz is missed at ss, and no loop value alone can meet it at every corner.
+- cps_model misses at tt and ss. Under the pull runs' conditions the loop model holds the
+  transistors within 0.01 at +4 %, but runs 0.025-0.05 high at -4 % (0.259 / 0.247 / 0.251
+  against 0.209 / 0.210 / 0.226 in the CI run of cc62a0a). Its capture range on the slow
+  side may therefore read high by a similar share. cps_quiet is measured only outside
+  signoff, and its 2.56 us were not rerun on the mended selector, whose release zone lies
+  only on the late side.
+- The lane deck runs at a charge tolerance of 1e-15 (ngspice's default is 1e-14), because
+  with the mended selector the start from power-up stopped at ff otherwise. The tolerance
+  moved the plain lane's eye width at tt from 0.815 to 0.840 UI (+3.1 %), over the 2 % that
+  design review L7 allows a solver option. Every other eye figure moved by 0.3 % or less
+  (`signoff sim` lane runs of e278af8 against the CI run of cc62a0a).
+- The lane's eye rows are taken at the crossing of the latches' clock pins, while the
+  latches decide about 11 ps before it (designer's static runs). The eye at the decision
+  instant is not yet reported.
+- The lane costs 23-27 CPU-min a run at 960 bits, against the 20 of design review L6. The
+  mismatch bench costs 24-25 CPU-min a corner against the Architecture's 8, and the cps
+  bench 29-31 against 4. One signoff run took 370 CPU-min and 74.5 minutes against 240 and
+  45 (CI run of c3d9b54; 418 CPU-min and 79.5 minutes in the CI run of e00e9cd). The
+  mismatch bench's calibration, replayed on operating points, did not hold to its
+  transient replay (design review T8, design failures).
+- The latch trim's step at ss averages 1.78 mV (target <= 1.5), and its DAC's full-scale
+  sigma is 5.7 / 6.0 % at tt / ff (target 5 %). The CTLE trim's step at ff is 3.15 mV
+  (target 3).
+- The loop's natural frequency is 31.9 / 21.5 / 43.0 MHz at tt / ss / ff, with damping
+  1.15 / 1.03 / 1.12 (section "The loop's bandwidth and damping"). The Architecture's
+  30-50 MHz is missed at ss, and no loop value alone can meet it at every corner.
 - The model's latches decide at random within 0.275 UI of a transition, and in TRACK at
-  tt its loop wanders enough to give a bit error rate of ~1.5e-3 in the logic's tests
-  (the transistor lane has no errors): the model's phase noise is not yet checked against
-  the lane.
+  tt its loop wanders enough to give a bit error rate of ~1.5e-3 in the logic's tests,
+  where the transistor lane has no errors. The model's phase noise is not yet checked
+  against the lane.
 - At ss/105 C the ring's differential peak at band 11111 is 82 mV (106 and 123 mV at 11110
-  and 11101) at the top of the pump's window, under the 0.12 V that clk_buf's notes ask of
-  its input (vco bench; the lane runs at band 10000 or 10001, where the swing is larger).
-  No row covers it; the top bands at ss/105 C are a margin to mend.
-- Crossed corners (section "Crossed corners"): at X4 the ring stalls at its top bands
-  (no start at 11111 with vctrl at vhold or vdd) and vcm_startup misses by 0.5 mV; at X3
-  vco_step reads 4.35 %. A mend of vco_cell for both was measured on a copy and not
-  applied. The CTLE leaves its gain, peaking or trim budget at every crossing. The
+  and 11101) at the top of the pump's window. That is under the 0.12 V that clk_buf's
+  notes ask of its input (vco bench). The lane runs at band 10000 or 10001, where the
+  swing is larger. No row covers it, and the top bands at ss/105 C are a margin to mend.
+- At the crossed corners (section "Crossed corners"), the ring stalled at its top bands at
+  X4 (no start at 11111 with vctrl at vhold or vdd) and vcm_startup missed by 0.5 mV; at X3
+  vco_step read 4.35 %. The mend of vco_cell for both ring failures was first measured on
+  a copy and has since been applied (design review P6, section "The lock point and the
+  ring's jitter"). The CTLE leaves its gain, peaking or trim budget at every crossing. The
   selector with its detector, the mismatch bench and the whole lane were not run at the
   crossings.
 - The CTLE compresses by 1 dB at 0.19-0.20 V differential (DC), below the planned
   ±0.25 V, and its DC gain at ss is -3.36 dB against the budget's -3 to 0 dB.
 - The eye model leaves out the CTLE's compression and reads 1.5-3.8 % high. Jitter
-  tolerance uses the eye measured at the latch inputs; at the Specification's narrowest
+  tolerance uses the eye measured at the latch inputs. At the Specification's narrowest
   eye of 0.45 UI it would be 0.14-0.17 UIpp, because the loop samples 8.5-11 ps early.
