@@ -13,7 +13,7 @@ names the run that made it, and "the signoff run" is the run named in the README
 Results, whose table holds each row's figure at every corner.
 
 ## Pins
-The pins of `rx_lane`, in the order of its `.subckt` line. The logic drives every control
+The table lists the pins of `rx_lane` in the order of its `.subckt` line. The logic drives every control
 pin from flops on ref_clk (`rx_sequencer`); the lane treats them as static levels. The
 levels are those of "Block interfaces of ara-lock", section "Levels".
 
