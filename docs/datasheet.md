@@ -1,32 +1,125 @@
 # ara-lock datasheet (pre-layout transistors, logic and loop model)
 
-8 Gb/s NRZ receiver slice for the host port of an inference accelerator. ASAP7
-predictive FinFET models, 0.7 V ± 5 %, 0 to 105 °C. The slice takes the signal from the
-pad to d<7:0> at 1 GHz with a 500 MHz word clock. Clock recovery is a half-rate ring CDR
-with clock-phase-selection frequency acquisition. Limits are those of the Specification.
-Each figure names the run that made it.
+ara-lock is an 8 Gb/s NRZ receiver slice for the host port of an inference accelerator, on
+ASAP7 predictive FinFET models at 0.7 V ± 5 % and 0 to 105 °C. The transistor lane,
+`rx_lane`, takes the signal from the pads to d<7:0> at 1 GHz with a 500 MHz word clock, and
+the logic, `rx_logic`, trains the lane and builds the 16-bit word. Clock recovery is a
+half-rate ring-oscillator CDR whose frequency acquisition is clock phase selection. The
+limits are those of the Specification.
 
-## Conditions
+This sheet first gives what a user of the IP needs: the pins of `rx_lane`, the registers
+of `rx_regs` and the operating conditions. The characterisation follows. Every figure
+names the run that made it, and "the signoff run" is the run named in the README's
+Results, whose table holds each row's figure at every corner.
+
+## Pins
+The table lists the pins of `rx_lane` in the order of its `.subckt` line. The logic drives every control
+pin from flops on ref_clk (`rx_sequencer`); the lane treats them as static levels. The
+levels are those of "Block interfaces of ara-lock", section "Levels".
+
+| pin | direction | domain | level | function |
+|---|---|---|---|---|
+| padp, padn | in | analog, 8 Gb/s | differential, AC-coupled on the board (100 nF a leg); terminated by 2 x 50 Ω to vcm = 11/14 vdd, 150 fF a pad | the receiver's input |
+| vdd | supply | | 0.700 V (0.665 to 0.735 V over the corners) | the supply of every block |
+| vss | ground | | 0 V | |
+| band0 .. band4 | in | ref_clk | CMOS, 1 = vdd | the ring's band code band<4:0>, band4 the most significant bit. The 32 bands are ratio-weighted and the ring rises with the code. Reset and training start at 10000. |
+| ctrim_s, ctrim0 .. ctrim4 | in | ref_clk | CMOS, 1 = vdd | the CTLE's offset trim on its first stage, a sign and a 5-bit magnitude (ctrim4 the most significant bit). A sign of 1 moves the output difference negative; code 0 adds nothing. |
+| etrim_s, etrim0 .. etrim4 | in | ref_clk | CMOS, 1 = vdd | the offset trim of latch L1, which samples the even bits, coded as ctrim |
+| otrim_s, otrim0 .. otrim4 | in | ref_clk | CMOS, 1 = vdd | the offset trim of latch L2, which samples the odd bits, coded as ctrim |
+| cal_en | in | ref_clk | CMOS, 1 = vdd | 1 in reset and calibration. `rx_term` then isolates the CTLE's input from the pads, ties it to vcm, and drives vcm against the coupling capacitors' charging current. 0 in mission mode. |
+| cps_en | in | ref_clk | CMOS, 1 = vdd | 1 turns on clock phase selection (`cps_sel`) and the pump's bleed (`cps_bleed`). 0 freezes cksel at its last value. The logic raises it only in ACQUIRE. |
+| lf_hold | in | ref_clk | CMOS, 1 = vdd | 1 ties vctrl to vhold, vco_tune's reference at vdd/2, through the loop filter's switch. The logic holds it from reset until ACQUIRE. |
+| d0 .. d7 | out | 1 GHz, from the recovered clock | CMOS, 1 = vdd | the recovered bits, d0 the earliest of each byte. They are launched on the 1 GHz edge opposite the one that toggles clk_word, and `rx_deser16` takes them on both edges of clk_word. |
+| clk_word | out | recovered clock | CMOS, 1 = vdd; the ring / 8, 500 MHz at 8 Gb/s | the word clock of `rx_logic` |
+| cksel | out | asynchronous | CMOS; 0 = I, 1 = Q | the selector's choice of clock phase. `rx_freq_count` watches it through a two-flop synchroniser on clk_word, and a window with a swap does not count towards lock. |
+| vctrl | analog | | 0 to vdd; the pump's compliance window lies inside it | the loop's control voltage on the loop filter. It is a pin so that benches can start the loop at the model's voltage and watch it; in mission mode it carries no load. |
+| vcm_ok | out | asynchronous | CMOS, 1 = vdd | 1 while vcm lies within about ±40 mV of its target. `rx_sequencer` synchronises it on ref_clk, and calibration and retries wait for it. |
+
+"Block interfaces of ara-lock" gives each block's ports and the clocking, and the section
+"Blocks as built (tt)" below gives each block's form and current.
+
+## Registers
+`rx_regs` is an APB-style slave on ref_clk with 32-bit registers at word addresses. It has
+no wait states, so pready is always 1. prdata follows paddr while psel is high, and a write
+takes effect in the access phase (psel, penable and pwrite high). An address that is not
+word-aligned or not in the map, or a write to a read-only register, answers pslverr = 1 in
+the access phase and writes nothing. The registers are reset by rst_n only; a dead word
+clock (clk_dead) does not reset them.
+
+| address | name | bits | access | reset | meaning |
+|---|---|---|---|---|---|
+| 0x00 | CTRL | [0] restart | write 1 | 0 | Writing 1 restarts the training with a one-period pulse. It reads 0. |
+| | | [1] prbs_mode | rw | 0 | The checker's pattern: 0 is PRBS7, 1 is PRBS31. |
+| | | [2] band_ovr_en | rw | 0 | 1 drives band<4:0> from BAND_OVR in place of the sequencer. |
+| | | [3] trim_ovr_en | rw | 0 | 1 drives the three trims from TRIM_OVR in place of the sequencer. |
+| | | [4] cps_ovr_en | rw | 0 | 1 drives cps_en from bit 5 in place of the sequencer. |
+| | | [5] cps_ovr_val | rw | 0 | The value of cps_en while bit 4 is set. |
+| | | [6] clear counters | write 1 | 0 | Writing 1 clears the PRBS counters with a one-period pulse. It reads 0. |
+| 0x04 | BAND_OVR | [4:0] band | rw | 10000 | The band code used while band_ovr_en is set. |
+| 0x08 | TRIM_OVR | [4:0] ctrim, [5] ctrim_s | rw | 0 | The CTLE trim used while trim_ovr_en is set. |
+| | | [12:8] etrim, [13] etrim_s | rw | 0 | The trim of latch L1 (even bits), likewise. |
+| | | [20:16] otrim, [21] otrim_s | rw | 0 | The trim of latch L2 (odd bits), likewise. |
+| 0x0C | STATUS | [3:0] state | ro | 0 | The sequencer's state: 0 RESET, 1 CAL_CTLE, 2 CAL_ODD, 3 CAL_EVEN, 4 BAND, 5 ACQUIRE, 6 TRACK, 7 FAIL. |
+| | | [6:4] fail_code | ro | 0 | 0 none, 1 vcm_ok never high, 2 no lock after the retries, 3 lock lost again after the retries. |
+| | | [8] locked | ro | 0 | Lock detected. |
+| | | [9] clk_dead | ro | 0 | No clk_word toggle in 16 ref periods (`rx_clk_alive`). |
+| | | [10] prbs_locked | ro | 0 | The PRBS checker has locked to the pattern. |
+| | | [20:16] band | ro | 10000 | The band code as driven on band<4:0>. |
+| | | [25:24] retries | ro | 0 | The retries taken. The first good monitor window in TRACK clears the count. |
+| 0x10 | TRIMS | as TRIM_OVR | ro | 0 | The sequencer's calibrated codes. |
+| 0x14 | ERR_COUNT | [31:0] | ro | 0 | PRBS errors, saturating. |
+| 0x18 | BIT_COUNT | [31:0] | ro | 0 | PRBS bits checked, saturating. |
+| 0x1C | FREQ | [15:0] | ro | 0 | The last count of `rx_freq_count`: clk_word periods in a window of ref_clk periods. |
+
+The read-only registers show the logic's own state, so their reset column is the state
+that the logic's reset gives. The bits not listed read 0. Every input of `rx_regs` is
+already in the ref_clk domain: the counters and prbs_locked reach it through the PRBS
+checker's handshake.
+
+## Operating conditions
+These come from the Specification, "Part 1: the requirement" and "Part 2: the check",
+section "Corners and conditions".
+
+| condition | value |
+|---|---|
+| supply vdd | 0.7 V ± 5 % |
+| temperature | 0 to 105 °C |
+| data rate | 8 Gb/s NRZ. The lane runs at exactly 8 Gb/s; the logic and the model also take ±300 ppm between the far end and the reference. |
+| reference clock ref_clk | 100 MHz |
+| word clock clk_word | 500 MHz at 8 Gb/s; the logic is signed off at a 1.0 ns period, so that every band's word clock is timed |
+| input | a far end of 50 Ω a side and 0.45 Vppd into a matched 100 Ω load, through the board channel and 100 nF coupling capacitors in each leg |
+| wire load | every net carries 0.15 fF × wire, with wire = 1 (wire = 2 stands in for layout) |
+
+| corner | transistors | vdd | temperature | R and C |
+|---|---|---|---|---|
+| tt | tt | 0.700 V | 25 °C | nominal |
+| ss | ss | 0.665 V | 105 °C | +15 % |
+| ff | ff | 0.735 V | 0 °C | -15 % |
+
+The ring's rows hold at 0 °C and at 105 °C at each corner. The crossed corners are in the
+section "Crossed corners".
+
+## Test conditions
 - Far end: 50 Ω a side, 0.45 Vppd into 100 Ω, 30 ps 20-80 % edges, 0.5 ps rms RJ, and
-  150 fF pads. Victim PRBS7. Aggressor PRBS15 with another seed, 0.37 UI later.
+  150 fF pads. The victim sends PRBS7. The aggressor sends PRBS15 with another seed, 0.37 UI
+  later.
 - Channel: two coupled differential striplines on a lossy laminate (tan δ 0.035), 345 mm
-  long, about 100 Ω differential. The stack-up is in `channel/stripline.py`, which writes
+  long, about 100 Ω differential. The stack-up is in `channel/stripline.py`. It writes
   the netlist `channel/stripline.sp` as scikit-rf's vector fit of the model's 8-port
-  S-parameters: the delay (2090 ps) taken out before fitting and carried by lossless T
-  lines, the same-side terms split at 4033 ps with their far-end echo behind a second T
-  line (design review L6). Differential loss at 4 GHz is 13.93 dB for the line
-  (`python3 -m model.channel`); the netlist's figures are the blocks bench's, in Results.
-  Over 1100 bits the fitted netlist cost 64.6 CPU-s against the former 276-section
-  ladder's 391.2 (designer's runs of 2026-12-20). Board coupling is 100 nF in each leg.
-- Corners: tt 0.700 V 25 °C; ss 0.665 V 105 °C with R and C +15 %; ff 0.735 V 0 °C
-  with R and C -15 %. Every net carries 0.15 fF × wire.
+  S-parameters. The delay (2090 ps) is taken out before fitting and carried by lossless T
+  lines, and the same-side terms are split at 4033 ps, with their far-end echo behind a
+  second T line (design review L6). The line's differential loss at 4 GHz is 13.93 dB
+  (`python3 -m model.channel`); the netlist's figures are the blocks bench's, in the
+  README's Results. Over 1100 bits the fitted netlist cost 64.6 CPU-s against the former
+  276-section ladder's 391.2 (designer's runs of 2026-12-20). Board coupling is 100 nF in
+  each leg.
 
 ## Blocks as built (tt)
-Forms are as in `rx/`. Currents below are from each designer's block deck in
-`benches/decks/design/` and the benches' decks, run at tt on the working tree of
-2026-12-20 (before the commit that the README's Results name) unless a commit is named;
-the first cut's figures (commit 20842a7) are kept where a block did not change. The whole
-lane's supply current is the lane bench's, in Results.
+Each block's form is as written in `rx/`. The currents come from each designer's block
+deck (`benches/decks/design/`) and from the benches' decks, run at tt on the working tree
+of 2026-12-20, before the commit that the README's Results name, unless a commit is named.
+Where a block did not change, we keep the first cut's figures (commit 20842a7). The whole
+lane's supply current is the lane bench's (row energy in the README's Results).
 
 | block | form | current |
 |---|---|---|
@@ -46,145 +139,106 @@ lane's supply current is the lane bench's, in Results.
 | clk_buf x 2 (ckrec) | CML, 950 Ω loads | 0.35 mA each |
 | demux (3 cml2cmos, div2 x 3, 19 dff) | 24-fin comparator converters (sigma 11.3 mV), TSPC with keepers | 0.19 mA |
 
-Interfaces and levels: `docs/blocks.md`.
-
 ## Results
+The README's Results table gives each row's figure at every corner. This section names the
+run that made it, and gives the figures that the benches print beside the rows, the run's
+cost and the plots.
 
-The README's Results, repeated: the figures below are from the runs named there.
-
-Run: `bash .ci/run` (that is `make test`: the runner checks, the logic's synthesis, then
+We ran `bash .ci/run` (that is `make test`: the runner checks, the logic's synthesis, then
 `signoff run signoff/rx.toml`) on a clean clone of commit c3d9b54 beside a copy of
-`shared/`, empty HOME, CI=true, 2026-12-22 14:59:54 to 16:14:26 UTC on 8 cores, with nothing
-else of this project running (the "signoff run" below). It ended SIGNOFF OPEN after 74.5
-minutes: spec 41 of 48 items passed, every failing item on `signoff/pending`; the lock
-check passed and the five faults were caught. The lane ran 960 bits a corner with 4 ps
-largest steps, the settle rule on the phase's 256-bit mean (design review T7), and the
-loop filter of R 1.15 kohm, C1 10 pF and C2 0.65 pF.
+`shared/`, with an empty HOME and CI=true. It ran from 2026-12-22 14:59:54 to 16:14:26 UTC
+on 8 cores, with nothing else of this project running; this is "the signoff run". It
+ended SIGNOFF OPEN after 74.5 minutes. Of the Specification's 48 items, 41 passed, and
+every failing item is on `signoff/pending`. The lock check passed and the five faults
+were caught. The lane ran 960 bits a corner with 4 ps largest steps, with the settle rule
+on the phase's 256-bit mean (design review T7) and the loop filter of R 1.15 kohm, C1
+10 pF and C2 0.65 pF.
 
-| row (Specification; project's rows marked) | limit | tt | ss | ff | status |
-|---|---|---|---|---|---|
-| eye_height (latch inputs, FEXT aggressor on) | >= 40 mV | 214.6 | 179.6 | 184.5 | met |
-| eye_width (at 0 V) | >= 0.45 UI | 0.809 | 0.812 | 0.800 | met |
-| energy | <= 2.0 pJ/bit (tt) | 0.711 | (0.516) | (0.989) | met |
-| prbs_typical, bit_errors | 0 | 0 | 0 | 0 | met |
-| bits_checked | >= 508 | 672 | 640 | 592 | met (near-end lanes 608 / 656 / 616) |
-| lane_settled | <= 2 ps | 0.30 | 0.85 | 0.23 | met (near-end lanes 0.70 / 1.52 / 0.23) |
-| word_timing | >= 250 ps | 482 | 475 | 484 | met |
-| eye_height_near (stretch, near-end PRBS31 added) | >= 30 mV | 210.5 | 174.1 | 180.9 | met |
-| capture_range (model on the measured detector and selector) | >= 4 % | 9.3 | 7.5 | 10.2 | met |
-| lock_time (stretch, model) | <= 20 us | 7.79 | 7.80 | 7.86 | met |
-| sel_fit (project's, review T1) | <= 12 % | 0 | 0.9 | 0.8 | met |
-| cps_pull | >= 0.1 | 0.209 | 0.210 | 0.197 | met |
-| cps_model (project's, review T1) | <= 0.03 | 0.050 | 0.037 | 0.025 | missed at tt and ss (pending, three attempts) |
-| cps_swaps (project's, review T4) | 0 | 0 | 0 | 0 | met |
-| cps_frozen | 0 | 0 | 0 | 0 | met |
-| cps_pulse | >= 50 ps | 59.8 | 61.1 | 60.2 | met |
-| cps_quiet (project's, review L2) | 0 | (0) | (0) | (0) | not measured under signoff (~3 CPU-h a corner; pending); in brackets the designer's quiet runs of 2026-12-21 over 2.56 us, on the selector before its mending |
-| offset_residual | <= 12 mV | 3.5 | 8.5 | 3.5 | met |
-| offset_seeds, offset_sigma | >= 64, >= 30 mV | 64, 30.30 | 64, 30.30 | 64, 30.30 | met |
-| lock_offset (project's, review L1) | <= 10 ps | 3.93 | 6.17 | 2.93 | met |
-| vco_low (worst of 0 and 105 C) | <= 3.8 GHz | 2.39 | 2.48 | 2.30 | met |
-| vco_high (worst of 0 and 105 C) | >= 4.2 GHz | 6.41 | 6.23 | 6.40 | met |
-| vco_top (worst of 0 and 105 C) | <= 8 GHz | 6.47 | 6.38 | 6.43 | met |
-| vco_step (worst of 0 and 105 C) | <= 4 % | 3.27 | 2.91 | 3.55 | met |
-| vco_overlap (worst of 0 and 105 C) | >= 1 % | 15.1 | 14.3 | 15.5 | met |
-| vco_start (worst of 0 and 105 C) | <= 10 ns | 0.92 | 2.41 | 0.61 | met |
-| vco_low_wire2, vco_high_wire2 | <= 3.8, >= 4.2 GHz | 2.18, 6.42 | 2.45, 6.18 | 1.99, 6.39 | met |
-| latch_resolve | <= 100 ps | 16.9 | 26.5 | 12.8 | met |
-| latch_resolve_wire2 | <= 100 ps | 19.2 | 30.7 | 14.0 | met |
-| logic_tests, logic_failures | >= 10, 0 | 16, 0 | | | met (the issue of the logic's tests asks for >= 16) |
-| channel_loss (netlist, 4 GHz) | 13.8 to 14.2 dB | 13.93 | 13.93 | 13.93 | met |
-| fext (netlist, 4 GHz) | >= -35 dB | -30.4 | -30.4 | -30.4 | met |
-| pulse_match | <= 5 % | 0.009 | 0.009 | 0.009 | met |
-| tx_swing | 440 to 460 mVppd | 450 | 450 | 450 | met |
-| tx_edge (20-80 %) | 27 to 33 ps | 30.1 | 30.1 | 30.1 | met |
-| vcm_startup (project's, second review case 1) | <= 10 mV | 4.7 | 6.8 | 3.9 | met |
-| vcm_window (project's, second review case 1) | >= 20 mV | 37.4 | 33.6 | 40.7 | met |
-| jtol_hf (model, SJ at ten times the loop bandwidth, 1e-12) | >= 0.25 UIpp | 0.410 | 0.394 | 0.394 | met |
-| rj_stated (source, ring, input noise, rss) | >= 0.5 ps | 0.861 | 1.166 | 0.840 | met |
-| ber_bits | >= 1e6 | 1e6 | 1e6 | 1e6 | met |
-| model_eye (model against the lane, same bits) | <= 20 % | 2.85 | 1.61 | 3.61 | met (near-end lanes 3.25 / 1.56 / 2.67) |
-| ami_eye (AMI GetWave against the lane, same bits) | <= 20 % | | | | pending: built, not yet measured by a lane run (section "IBIS-AMI model") |
-| flow_setup, flow_hold, flow_drc, flow_period | | | | | pending: the flow is not built yet |
+The benches also printed these figures in the signoff run:
 
-Figures the benches also print (signoff run): lane cpu_s 1444 / 1357 / 1471 (plain) and
-1586 / 1499 / 1628 (near-end aggressor), tt / ss / ff, for 150-181 thousand solver
-iterations, settled at edges 200 / 241 / 284 and 268 / 223 / 261; blocks: detector lock
-+1.06 / +0.01 / +1.67 ps with wraps -71.5 / +54.4 ps at tt, loop fn 31.9 / 21.5 / 43.0 MHz
-with damping 1.15 / 1.03 / 1.12, jitter-transfer bandwidth 105 / 64 / 139 MHz; cps: fd_gain
-at +4 % 0.217 / 0.259 / 0.197 and at -4 % 0.209 / 0.210 / 0.226, cps_model 0.050 / 0.037 /
-0.025, cpu_s 1833 / 1747 / 1886; mismatch cpu_s 1461 / 1416 / 1476 (offset_residual 3.5 /
-8.5 / 3.5 mV, max_trim_code 28 / 24 / 28, lock_offset 3.93 / 6.17 / 2.93 ps); vco cpu_s
-206-238 a run (nine runs), latch 14-17 (six), blocks 292-301 (jitter tolerance adds about
-40), logic 376 (16 tests). The signoff run took 370 CPU-min over its 31 bench runs and
-74.5 minutes: inside the 75 minutes that the corners' issue allows, over its 240 CPU-min
-and over the Architecture's 45 minutes (pending: run_budget). The run before, of e00e9cd,
-took 418 CPU-min and 79.5 minutes for the same benches less the eye model and jitter
-tolerance.
+| bench: figure | tt | ss | ff |
+|---|---|---|---|
+| lane: cpu_s, plain / near-end aggressor | 1444 / 1586 | 1357 / 1499 | 1471 / 1628 |
+| lane: settled at edge, plain / near-end aggressor | 200 / 268 | 241 / 223 | 284 / 261 |
+| blocks: detector lock (ps) | +1.06 | +0.01 | +1.67 |
+| blocks: loop fn (MHz) / damping | 31.9 / 1.15 | 21.5 / 1.03 | 43.0 / 1.12 |
+| blocks: jitter-transfer bandwidth (MHz) | 105 | 64 | 139 |
+| cps: fd_gain at +4 % / at -4 % | 0.217 / 0.209 | 0.259 / 0.210 | 0.197 / 0.226 |
+| cps: cps_model / cpu_s | 0.050 / 1833 | 0.037 / 1747 | 0.025 / 1886 |
+| mismatch: cpu_s | 1461 | 1416 | 1476 |
+| mismatch: offset_residual (mV) / max_trim_code | 3.5 / 28 | 8.5 / 24 | 3.5 / 28 |
+| mismatch: lock_offset (ps) | 3.93 | 6.17 | 2.93 |
 
-Plots: `docs/plots/eye_tt.png`, `eye_ss.png`, `eye_ff.png` (folded eye at the latch inputs,
-on the crossings of the latches' clock pins) and `docs/plots/lane_training_tt.png` (vctrl
-and clock phase from power-up) from the lane runs of the signoff run of e00e9cd, on the loop
-before its new values; `docs/plots/model_eye_tt.png` and `model_eye_ss.png` (the CTLE's fit,
-the lane's and the model's eyes on the same bits, designer's lane runs of 3a1b1c8);
-`docs/plots/jtol_tt.png` (BER against SJ amplitude, `signoff sim` blocks run of 9b01d8b);
-`docs/plots/ring_vctrl.png` (the ring's tuning against the pump's window, designer's runs
-of 704baf4); `docs/plots/loop_start_ff.png` (the three loop attempts' ff lanes from
-power-up); `docs/plots/training_tt.png` (the model's training from reset, designer's run of
-2026-12-20); `docs/plots/channel.png` (the model's loss and crosstalk);
-`docs/plots/training_logic.png` (rx_logic training the model's lane from reset, cocotb test
-r1_s2_track_ppm at 0 ppm, `signoff sim` logic run of 62ef664, 2026-12-23);
-`docs/plots/bathtub_tt.png` (BER against the sampling instant at zero SJ, `model/jtol.py`'s
-extrapolation on the jitter budget of a `signoff sim` blocks run at tt of 7d152cd,
-2026-12-23: RJ 1.460 ps rms and the measured eye of 0.790 UI give 0.628 UI (78.5 ps) open at
-1e-12, the Specification's narrowest eye 0.288 UI; the loop samples 1.4 ps before the
-centre. That run printed rj_rms_ps 1.460 and jtol_hf 0.442 UIpp, against the Results'
-0.861 ps and 0.410 UIpp from the CI run of c3d9b54). The datasheet is
-`docs/datasheet.md`; the design review's findings and their tests are in
-`docs/review.md`.
+The lane runs took 150-181 thousand solver iterations each. At tt the detector's
+characteristic wraps at -71.5 / +54.4 ps. The other benches' cpu_s were 206-238 a vco run
+(nine runs), 14-17 a latch run (six runs), 292-301 a blocks run (jitter tolerance adds
+about 40) and 376 for the logic's 16 tests.
+
+The signoff run took 370 CPU-min over its 31 bench runs and 74.5 minutes. That is inside
+the 75 minutes that the corners' issue allows, but over its 240 CPU-min and over the
+Architecture's 45 minutes (pending: run_budget). The run before, of e00e9cd, took 418
+CPU-min and 79.5 minutes for the same benches less the eye model and jitter tolerance.
+
+| plot | what it shows | run |
+|---|---|---|
+| `docs/plots/eye_tt.png`, `eye_ss.png`, `eye_ff.png` | the folded eye at the latch inputs, on the crossings of the latches' clock pins | the lane runs of the signoff run of e00e9cd, on the loop before its new values |
+| `docs/plots/lane_training_tt.png` | vctrl and the clock phase from power-up | the same runs |
+| `docs/plots/model_eye_tt.png`, `model_eye_ss.png` | the CTLE's fit, and the lane's and the model's eyes on the same bits | designer's lane runs of 3a1b1c8 |
+| `docs/plots/ami_eye_ss.png` | the AMI eye laid over the lane's on the same bits | the `signoff sim` lane run of db88673 at ss (section "IBIS-AMI model") |
+| `docs/plots/jtol_tt.png` | BER against SJ amplitude | `signoff sim` blocks run of 9b01d8b |
+| `docs/plots/ring_vctrl.png` | the ring's tuning against the pump's window | designer's runs of 704baf4 |
+| `docs/plots/loop_start_ff.png` | the three loop attempts' ff lanes from power-up | designer's lane runs of 7a1e50a, ba21d59 and deeca96 (section "The loop's bandwidth and damping") |
+| `docs/plots/training_tt.png` | the model's training from reset | designer's run of 2026-12-20 |
+| `docs/plots/channel.png` | the model's loss and crosstalk | committed with the results of the signoff run of 22c9344 (commit 5e77ed9) |
+| `docs/plots/training_logic.png` | rx_logic training the model's lane from reset (state, band, vctrl, cksel, locked): calibration ends at 4.3 us, the search settles on band 18, ACQUIRE at 9.5 us with one cksel toggle, TRACK and locked at 13.5 us | cocotb test r1_s2_track_ppm at 0 ppm (lane seed 41), `signoff sim` logic run of 62ef664, 2026-12-23 (16 tests, 0 failures); drawn by `python3 -m benches.plots training-logic CSV PNG --note RUN` from the test's `training_logic.csv` |
+| `docs/plots/bathtub_tt.png` | BER against the sampling instant at zero SJ, `model/jtol.py`'s Q-function tails on the jitter budget: RJ 1.460 ps rms and the measured 0.790 UI eye give 0.628 UI (78.5 ps) open at 1e-12, the Specification's narrowest eye 0.288 UI; the loop samples 1.4 ps before the centre | `signoff sim` blocks run at tt of 7d152cd, 2026-12-23 |
 
 ## Training: logic and model
-The logic (`rtl/`) runs on ref_clk (sequencer, registers) and clk_word (word, checker,
-counts, calibration vote). Sequence from reset (Architecture, "Logic"): RESET (band
-10000, lf_hold, cal_en; waits for vcm in range) -> CAL_CTLE -> CAL_ODD -> CAL_EVEN (sign
-then five bits a trim, each decision a vote over 64 words, `model/calibration.py`) ->
-BAND (bisection over 64-period counts, both final neighbours counted) -> ACQUIRE
-(selection on; lock = two 128-period windows of 640 +- 2 with no cksel change) -> TRACK
-(selection off; 1024-period windows of 5120 +- 6, loss after two misses, at most three
-retries on the neighbouring band, then FAIL with a code). A retry waits for vcm in range
-as calibration does; vcm_ok falling during calibration returns the sequencer to RESET with
-trims 0, and calibration starts again once vcm is in range (FAIL code 1 as in RESET).
-`rtl/` synthesises with Yosys (read_slang): 2819 generic cells, 579 flops, no latch (`make rtl` on the logic of c63ca66, 2026-12-22).
+The logic (`rtl/`) runs on two clocks. The sequencer and the registers run on ref_clk;
+the word, the PRBS checker, the counts and the calibration's vote run on clk_word. From
+reset the sequencer steps through these states (Architecture, "Logic"):
+- RESET holds band 10000, lf_hold and cal_en, and waits for vcm in range.
+- CAL_CTLE, CAL_ODD and CAL_EVEN each set one trim, the sign first and then five bits.
+  Each decision is a vote over 64 words, as `model/calibration.py` states it.
+- BAND bisects the band code on 64-period counts and then counts both final neighbours.
+- ACQUIRE turns selection on. Lock is two 128-period windows of 640 +- 2 with no cksel
+  change.
+- TRACK turns selection off and checks 1024-period windows of 5120 +- 6. Two misses are a
+  loss. After at most three retries on the neighbouring band the sequencer goes to FAIL
+  with a code.
 
-The loop model (`model/cdr.py`) steps the phase-domain loop at every I or Q edge with the
-corner's measured ring curve, the detector's measured characteristic over a whole UI (each
-transition adds the table's charge at its phase; the latches decide 8.1 / 8.5 / 9.4 ps
-before their clock crosses, so the characteristic wraps at -71.5 / +54.4 ps at tt; `signoff sim` blocks runs of
-394e926), pump
-current and window, the bleed, the loop filter, and the selector's rule with its read
-times and latency fitted at +4 % and -4 % in the closed clock loop; the blocks bench
-measures these at its corner and prints capture_range and lock_time (Results), and the
-cps bench runs the same model under its pull conditions beside the transistors (row
-cps_model). The cocotb tests read `model/params.py`, generated by `python3 -m
-model.params_gen` from the blocks bench's runs (its header names them). On the mended selector the model
-locks every offset inside the band's fine-tune reach over the pump's window: capture_pos and
-capture_neg equal ring_fine_hi and -ring_fine_lo within 0.1 % at every corner (10.1 / 9.3 %
-against 10.2 / 9.4 % at tt; `signoff sim` blocks runs of 394e926), so the capture range is
-set by the ring's tuning, not by the selector's pull. The training trace at tt, from the
-model with the sequencer's steps (`model/sequencer.py`), is `docs/plots/training_tt.png`
-(designer's run of 2026-12-20 on the working tree, `python3 -m model.cdr tt --plot`). The
-same training run by the logic itself, rx_logic on Icarus against the model (cocotb test
-r1_s2_track_ppm, 0 ppm, lane seed 41), is `docs/plots/training_logic.png`: calibration
-ends at 4.3 us, the band search settles on band 18, ACQUIRE starts at 9.5 us (one cksel
-toggle) and TRACK and locked follow at 13.5 us (`signoff sim` logic run of 62ef664,
-2026-12-23: 16 tests, 0 failures, 279.3 CPU-s; the test writes `training_logic.csv` in the
-bench's `cocotb/` folder, and `python3 -m benches.plots training-logic CSV PNG --note RUN`
-draws it).
+A retry waits for vcm in range, as calibration does. If vcm_ok falls during calibration,
+the sequencer returns to RESET with the trims at 0, and calibration starts again once vcm
+is in range (FAIL code 1 as in RESET). `rtl/` synthesises with Yosys (read_slang) to 2819
+generic cells and 579 flops, with no latch (`make rtl` on the logic of c63ca66,
+2026-12-22).
 
-The cocotb tests of the logic against the model (`tb/`, logic bench): 16 tests, 0 failures,
-302.9 CPU-s in a designer's run of c63ca66 (2026-12-22; the signoff run's figures are in
-the Results). Each test added for design review T5 was run once on a copy with its feature
-broken, and failed there:
+The loop model (`model/cdr.py`) steps the phase-domain loop at every I or Q edge. It holds
+the corner's measured ring curve, the pump's current and window, the bleed, the loop
+filter, and the detector's measured characteristic over a whole UI, in which each
+transition adds the table's charge at its phase. The latches decide 8.1 / 8.5 / 9.4 ps
+before their clock crosses, so the characteristic wraps at -71.5 / +54.4 ps at tt
+(`signoff sim` blocks runs of 394e926). The model also holds the selector's rule, with its
+read times and latency fitted at +4 % and -4 % in the closed clock loop. The blocks bench
+measures all of these at its corner and prints capture_range and lock_time (README's
+Results). The cps bench runs the same model under its pull conditions beside the
+transistors (row cps_model). The cocotb tests read `model/params.py`, which `python3 -m
+model.params_gen` generates from the blocks bench's runs; its header names them.
+
+On the mended selector the model locks every offset inside the band's fine-tune reach over
+the pump's window. capture_pos and capture_neg equal ring_fine_hi and -ring_fine_lo within
+0.1 % at every corner (10.1 / 9.3 % against 10.2 / 9.4 % at tt; `signoff sim` blocks runs
+of 394e926). The capture range is therefore set by the ring's tuning, not by the
+selector's pull. The training trace at tt, from the model with the sequencer's steps
+(`model/sequencer.py`), is `docs/plots/training_tt.png` (designer's run of 2026-12-20 on
+the working tree, `python3 -m model.cdr tt --plot`). The same training run by the logic
+itself, rx_logic on Icarus against the model, is `docs/plots/training_logic.png` (cocotb
+test r1_s2_track_ppm at 0 ppm, `signoff sim` logic run of 62ef664, 2026-12-23).
+
+The cocotb tests of the logic against the model (`tb/`, the logic bench) gave 16 tests and
+0 failures in 302.9 CPU-s, in a designer's run of c63ca66 (2026-12-22). The signoff run's
+figures are in the README's Results. We ran each test added for design review T5 once on a
+copy with its feature broken, and each failed there:
 
 | test | asserts | failed on a copy with |
 |---|---|---|
@@ -196,10 +250,10 @@ broken, and failed there:
 | s1_vcm_in_cal | vcm_ok falling in CAL_ODD: RESET within 3 periods with trims 0, then CAL_CTLE -> CAL_ODD -> CAL_EVEN -> BAND once it rises; vcm_ok falling in CAL_EVEN for good: FAIL code 1 1040 periods later | vcm_ok ignored in calibration (the logic before this session) |
 
 With every fix of finding R11 undone at once, r11_next_band, r11_retry_to_fail and
-r1_retry_cleared fail (designer's runs of 2026-12-22). The older figures, from the
-designer's run of 2026-12-20: R2 locks at +-3 and +-4 % ring offset with the ring within
-0.0001 % when cps_en falls; R11 trains on all 32 bands (4 % steps, +-300 ppm) in 11.1 to
-15.7 us with no retry; a +-0.5 % step is flagged 19.2 / 16.6 us after it.
+r1_retry_cleared fail (designer's runs of 2026-12-22). The older figures are from the
+designer's run of 2026-12-20. R2 locks at +-3 and +-4 % ring offset, with the ring within
+0.0001 % when cps_en falls. R11 trains on all 32 bands (4 % steps, +-300 ppm) in 11.1 to
+15.7 us with no retry. A +-0.5 % step is flagged 19.2 / 16.6 us after it.
 
 ## The logic's OpenROAD flow (rows flow_setup, flow_hold, flow_drc, flow_period)
 We take rx_logic through OpenROAD-flow-scripts on its asap7 platform (`flow/config.mk`,
@@ -304,11 +358,11 @@ the tree of d1e36b2), beside the same lane at wire = 1 in the same session:
 
 ## The loop's bandwidth and damping
 The loop values are rx_lane's defaults: R 1.15 kohm, C1 10 pF, C2 0.65 pF and two pump
-units (before: 700 ohm, 13.5 pF, 1 pF).
-The type-2 loop from the blocks bench's measured gains (detector gain with PRBS7, Kvco at
-vhold on band 10000, Icp from bias_gen): wn^2 = kpd (Kvco / f0) / C1, zeta = R C1 wn / 2.
-Designer's `signoff sim` blocks runs of commit deeca96, 2026-12-22
-(runs blocks3_tt, blocks3_ss, blocks3_ff):
+units. Before, they were 700 ohm, 13.5 pF and 1 pF. We size the type-2 loop from the
+blocks bench's measured gains, which are the detector's gain with PRBS7, Kvco at vhold on
+band 10000 and Icp from bias_gen. Then wn^2 = kpd (Kvco / f0) / C1 and zeta = R C1 wn / 2.
+The table is from designer's `signoff sim` blocks runs of commit deeca96 on 2026-12-22
+(runs blocks3_tt, blocks3_ss and blocks3_ff).
 
 | | tt | ss | ff |
 |---|---|---|---|
@@ -320,54 +374,58 @@ Designer's `signoff sim` blocks runs of commit deeca96, 2026-12-22
 | blocks cpu_s | 188.9 | 183.4 | 190.4 |
 | (R 700 ohm, C1 13.5 pF, as before: fn / damping) | 27.4 / 0.81 | 18.5 / 0.73 | 37.0 / 0.79 |
 
-Capture range and lock time read the same in all three attempts' blocks runs (capture is
-the band's fine-tune reach over the pump's window, datasheet). From the same measured gains
-(designer's calculation): gain crossover 67 / 42 / 89 MHz, phase margin 62 degrees at each
-corner with C2, closed-loop peaking 1.4 / 1.6 / 1.4 dB (was 2.2 / 2.5 / 2.3 dB), -3 dB
-jitter transfer 105 / 64 / 139 MHz (was 66 / 41 / 88). The overdamped loop's slow pole is
-69 / 75 / 48 bits (the 13.5 pF loop's ringing decayed in 57 / 95 / 43 bits).
+Capture range and lock time read the same in all three attempts' blocks runs, since the
+capture is the band's fine-tune reach over the pump's window (section "Training: logic and
+model"). A designer's calculation from the same measured gains gives a gain crossover of
+67 / 42 / 89 MHz and a phase margin of 62 degrees at each corner with C2. The closed-loop
+peaking is 1.4 / 1.6 / 1.4 dB (it was 2.2 / 2.5 / 2.3 dB), and the -3 dB jitter transfer
+105 / 64 / 139 MHz (it was 66 / 41 / 88). The overdamped loop's slow pole is 69 / 75 / 48
+bits; the 13.5 pF loop's ringing decayed in 57 / 95 / 43 bits.
 
-Budget row "loop" (Architecture: 30 to 50 MHz, damping >= 1): damping met at every corner;
-bandwidth met at tt (31.9) and ff (43.0), not at ss (21.5). Two limits:
+The Architecture's budget row "loop" asks for 30 to 50 MHz with a damping of at least 1.
+The damping is met at every corner. The bandwidth is met at tt (31.9) and ff (43.0), but
+not at ss (21.5). Two limits stand in the way:
 - Kvco x kpd / cscale grows 4.0 x from ss to ff, so fn spreads 2.0 x over the corners
-  whatever R, C1 or the number of pump units; 30 to 50 MHz is 1.67 x. No loop value fits
-  all three corners.
-- The lane's start: before the first data edge the detector, with no input, nets about
-  +Icp into vctrl, and the charge's offset on C1 must stay under the phase-only pull-in
-  (selection is off in the lane) at ff. C1 = 6.2 pF (fn 40.5 / 27.3 / 54.6 MHz) ran away
-  at ff (design failures); 10 pF keeps the 13.5 pF loop's margin in the model (only 6.2
-  and 10 pF were run as lanes). This sets the ceiling on fn, not the 50 MHz.
-Crossed corners (gains of the crossed-corner blocks runs of d1e36b2, scaled to the new
-values; not rerun): ss transistors with fast passives 24.3 MHz / 0.63 (was 20.9 / 0.45),
-ff at 105 C and 0.665 V 32.0 / 0.83 (was 27.5 / 0.59), ss at 0 C 25.2 / 1.20 (was 21.7 /
-0.85), ff with slow passives 37.0 / 1.77 (phase margin 53 degrees, was 59).
+  whatever R, C1 or the number of pump units. 30 to 50 MHz is 1.67 x, so no loop value
+  fits all three corners.
+- The lane's start sets the ceiling on fn, not the 50 MHz. Before the first data edge the
+  detector, with no input, nets about +Icp into vctrl, and that charge's offset on C1 must
+  stay under the phase-only pull-in at ff (selection is off in the lane). C1 = 6.2 pF
+  (fn 40.5 / 27.3 / 54.6 MHz) ran away at ff (design failures). 10 pF keeps the 13.5 pF
+  loop's margin in the model; only 6.2 and 10 pF were run as lanes.
+
+At the crossed corners we scaled the gains of the crossed-corner blocks runs of d1e36b2 to
+the new values and did not rerun them. Ss transistors with fast passives give 24.3 MHz /
+0.63 (was 20.9 / 0.45), and ff at 105 C and 0.665 V gives 32.0 / 0.83 (was 27.5 / 0.59).
+Ss at 0 C gives 25.2 / 1.20 (was 21.7 / 0.85), and ff with slow passives 37.0 / 1.77, with
+a phase margin of 53 degrees (was 59).
 
 Ripple: each transition's ERR (2 Icp for ~UI/2) and REF (Icp for ~UI) move C2 by
-2 Icp (UI/2) / C2 = 4.6 mV at tt (3.0 mV with 1 pF) before R shares it with C1; the
+2 Icp (UI/2) / C2 = 4.6 mV at tt (3.0 mV with 1 pF) before R shares it with C1. The
 ring's phase follows by Kvco/f0 times that triangle's area, ~0.9 / 0.4 / 1.6 ps peak at
-tt / ss / ff after each transition (was 0.6 / 0.25 / 1.0 ps), gone within the ripple
-pole's 0.70 ns. The phase model steps each decision's net charge and does not show it;
-the lane's eye width at 0 V moved 0.831 -> 0.809, 0.813 -> 0.812, 0.803 -> 0.800 UI
-(not shown to be this wobble alone).
+tt / ss / ff after each transition (was 0.6 / 0.25 / 1.0 ps), and the wobble is gone
+within the ripple pole's 0.70 ns. The phase model steps each decision's net charge and
+does not show it. The lane's eye width at 0 V moved 0.831 -> 0.809, 0.813 -> 0.812 and
+0.803 -> 0.800 UI, which is not shown to be this wobble alone.
 
-Capacitor area: C1 10 pF is 74 % of the 13.5 pF before; C2 0.65 pF. ASAP7 has no MIM
-capacitor, so both would be MOS capacitors in a drawn layout.
+Capacitor area: C1's 10 pF is 74 % of the 13.5 pF before, and C2 is 0.65 pF. ASAP7 has
+no MIM capacitor, so both would be MOS capacitors in a drawn layout.
 
 The lane prints its own loop_fn_mhz / loop_damping (32.2 / 1.16 at tt, 24.4 / 1.17 at ss,
-37.9 / 0.99 at ff) from its start-point Kvco and a fixed 0.1 uA/ps a pump unit; the blocks
+37.9 / 0.99 at ff) from its start-point Kvco and a fixed 0.1 uA/ps a pump unit. The blocks
 bench's figures above use the detector's measured gain at each corner (ff's is 0.259, not
-0.2 uA/ps), so the lane's printed ff damping under 1 is the print's assumption.
+0.2 uA/ps), so the lane's printed ff damping under 1 comes from the print's assumption.
 
-cps bench: cp_n and Icp did not change, and its pull runs hold vctrl with a source (no
-loop filter), so none of its figures should move; it was not run.
+We did not run the cps bench for the new loop. cp_n and Icp did not change, and its pull
+runs hold vctrl with a source and no loop filter, so none of its figures should move.
 
 Plot: docs/plots/loop_start_ff.png (vctrl and the recovered clock's rate from power-up,
 the three attempts' ff lanes).
 
-Lanes of the three attempts against the unchanged lane:
-Designer's runs (`SIGNOFF_CORNER=X SIGNOFF_DIR=... python3 -m benches.lane`, 960 bits, the
-project's stimulus), 2026-12-22, three at once on a host shared with other sessions. The
-unchanged lane: CI run of e00e9cd (datasheet).
+The table below sets the lanes of the three attempts against the unchanged lane. They are
+designer's runs (`SIGNOFF_CORNER=X SIGNOFF_DIR=... python3 -m benches.lane`, 960 bits, the
+project's stimulus) of 2026-12-22, three at once on a host shared with other sessions. The
+unchanged lane is the CI run of e00e9cd.
 
 | figure | tt: e00e9cd / 1 / 2 / 3 | ss: e00e9cd / 1 / 2 / 3 | ff: e00e9cd / 1 / 2 / 3 |
 |---|---|---|---|
@@ -866,7 +924,8 @@ every band, so band 10000 at tt falls from 4.00 to 3.80 GHz and the start band m
 16 to 18. The lane, cps, mismatch and blocks runs of the locked corners would have to be
 redone with it, so these failures stay listed here and on `signoff/pending`
 (crossed_corners). The designer's runs are vco_*_mendABT and blocks_*_mendABT of
-2026-12-22.
+2026-12-22. This mend was applied later (design review P6); the section "The lock
+point and the ring's jitter" gives the ring's rows at X3 and X4 with it.
 
 ## How the lane was closed
 The lane was first closed on behavioural stand-ins (`benches/behavioural/`). Transistor
@@ -894,43 +953,49 @@ The whole lane at ss and ff with 1 ps steps (commit 95fe6e6, same runs) gave 0 e
 168 and 181 mV, 0.80 and 0.79 UI, and drifts of 0.18 and 1.60 ps.
 
 ## Known limits
-- cps_model misses at tt and ss: under the pull runs' conditions the loop model holds the
-  transistors within 0.01 at +4 % but runs 0.025-0.05 high at -4 % (0.259 / 0.247 / 0.251
-  against 0.209 / 0.210 / 0.226 in the CI run of cc62a0a), so its capture range on the slow side may read high by
-  a similar share. cps_quiet is measured only outside signoff, and its 2.56 us were not
-  rerun on the mended selector, whose release zone lies only on the late side.
-- The lane deck runs at a charge tolerance of 1e-15 (ngspice's default 1e-14): with the
-  mended selector the start from power-up stopped at ff otherwise. It moved the plain
-  lane's eye width at tt from 0.815 to 0.840 UI (+3.1 %, over the 2 % that design review
-  L7 allows a solver option); every other eye figure moved by 0.3 % or less (`signoff sim` lane runs of e278af8
-  against the CI run of cc62a0a; README).
-- The lane's eye is taken at the crossing of the latches' clock pins, while the latches
-  decide about 11 ps before it (designer's static runs): the eye at the decision instant
-  is not yet reported.
-- The lane costs 23-27 CPU-min a run at 960 bits against the 20 of design review L6, the
-  mismatch bench 24-25 CPU-min a corner against the Architecture's 8, the cps bench 29-31
-  against 4; one signoff run took 370 CPU-min and 74.5 minutes against 240 and 45 (CI run
-  of c3d9b54; 418 CPU-min and 79.5 minutes in the CI run of e00e9cd). The mismatch bench's calibration replayed on operating points did not hold to
-  its transient replay (design review T8, design failures).
-- The latch trim's step at ss averages 1.78 mV (target <= 1.5) and its DAC's full-scale
-  sigma is 5.7 / 6.0 % at tt / ff (target 5 %); the CTLE trim's step at ff is 3.15 mV
-  (target 3). The loop's natural frequency is 31.9 / 21.5 / 43.0 MHz at tt / ss / ff with damping 1.15 / 1.03 / 1.12 (section "The loop's bandwidth and damping"): the Architecture's 30-50 MHz is missed at ss, and no loop value alone can meet it at every corner.
+- cps_model misses at tt and ss. Under the pull runs' conditions the loop model holds the
+  transistors within 0.01 at +4 %, but runs 0.025-0.05 high at -4 % (0.259 / 0.247 / 0.251
+  against 0.209 / 0.210 / 0.226 in the CI run of cc62a0a). Its capture range on the slow
+  side may therefore read high by a similar share. cps_quiet is measured only outside
+  signoff, and its 2.56 us were not rerun on the mended selector, whose release zone lies
+  only on the late side.
+- The lane deck runs at a charge tolerance of 1e-15 (ngspice's default is 1e-14), because
+  with the mended selector the start from power-up stopped at ff otherwise. The tolerance
+  moved the plain lane's eye width at tt from 0.815 to 0.840 UI (+3.1 %), over the 2 % that
+  design review L7 allows a solver option. Every other eye figure moved by 0.3 % or less
+  (`signoff sim` lane runs of e278af8 against the CI run of cc62a0a).
+- The lane's eye rows are taken at the crossing of the latches' clock pins, while the
+  latches decide about 11 ps before it (designer's static runs). The eye at the decision
+  instant is not yet reported.
+- The lane costs 23-27 CPU-min a run at 960 bits, against the 20 of design review L6. The
+  mismatch bench costs 24-25 CPU-min a corner against the Architecture's 8, and the cps
+  bench 29-31 against 4. One signoff run took 370 CPU-min and 74.5 minutes against 240 and
+  45 (CI run of c3d9b54; 418 CPU-min and 79.5 minutes in the CI run of e00e9cd). The
+  mismatch bench's calibration, replayed on operating points, did not hold to its
+  transient replay (design review T8, design failures).
+- The latch trim's step at ss averages 1.78 mV (target <= 1.5), and its DAC's full-scale
+  sigma is 5.7 / 6.0 % at tt / ff (target 5 %). The CTLE trim's step at ff is 3.15 mV
+  (target 3).
+- The loop's natural frequency is 31.9 / 21.5 / 43.0 MHz at tt / ss / ff, with damping
+  1.15 / 1.03 / 1.12 (section "The loop's bandwidth and damping"). The Architecture's
+  30-50 MHz is missed at ss, and no loop value alone can meet it at every corner.
 - The model's latches decide at random within 0.275 UI of a transition, and in TRACK at
-  tt its loop wanders enough to give a bit error rate of ~1.5e-3 in the logic's tests
-  (the transistor lane has no errors): the model's phase noise is not yet checked against
-  the lane.
+  tt its loop wanders enough to give a bit error rate of ~1.5e-3 in the logic's tests,
+  where the transistor lane has no errors. The model's phase noise is not yet checked
+  against the lane.
 - At ss/105 C the ring's differential peak at band 11111 is 82 mV (106 and 123 mV at 11110
-  and 11101) at the top of the pump's window, under the 0.12 V that clk_buf's notes ask of
-  its input (vco bench; the lane runs at band 10000 or 10001, where the swing is larger).
-  No row covers it; the top bands at ss/105 C are a margin to mend.
-- Crossed corners (section "Crossed corners"): at X4 the ring stalls at its top bands
-  (no start at 11111 with vctrl at vhold or vdd) and vcm_startup misses by 0.5 mV; at X3
-  vco_step reads 4.35 %. A mend of vco_cell for both was measured on a copy and not
-  applied. The CTLE leaves its gain, peaking or trim budget at every crossing. The
+  and 11101) at the top of the pump's window. That is under the 0.12 V that clk_buf's
+  notes ask of its input (vco bench). The lane runs at band 10000 or 10001, where the
+  swing is larger. No row covers it, and the top bands at ss/105 C are a margin to mend.
+- At the crossed corners (section "Crossed corners"), the ring stalled at its top bands at
+  X4 (no start at 11111 with vctrl at vhold or vdd) and vcm_startup missed by 0.5 mV; at X3
+  vco_step read 4.35 %. The mend of vco_cell for both ring failures was first measured on
+  a copy and has since been applied (design review P6, section "The lock point and the
+  ring's jitter"). The CTLE leaves its gain, peaking or trim budget at every crossing. The
   selector with its detector, the mismatch bench and the whole lane were not run at the
   crossings.
 - The CTLE compresses by 1 dB at 0.19-0.20 V differential (DC), below the planned
   ±0.25 V, and its DC gain at ss is -3.36 dB against the budget's -3 to 0 dB.
 - The eye model leaves out the CTLE's compression and reads 1.5-3.8 % high. Jitter
-  tolerance uses the eye measured at the latch inputs; at the Specification's narrowest
+  tolerance uses the eye measured at the latch inputs. At the Specification's narrowest
   eye of 0.45 UI it would be 0.14-0.17 UIpp, because the loop samples 8.5-11 ps early.
