@@ -1,189 +1,32 @@
-"""Board channel of ara-lock: two coupled differential striplines (victim and aggressor).
-
-This file states the stack-up and turns it into per-unit-length RLGC matrices.
-`model/channel.py` takes the same per-unit-length impedance and admittance from here and
-computes the line's S-parameters with scikit-rf; this file then writes the ngspice
-netlist `channel/stripline.sp` (generated: run `python3 channel/stripline.py`) as
-scikit-rf's vector fit of those S-parameters, with the line's delay taken out and
-realised by lossless T lines (design review L6: the RLGC ladder of 276 sections cost
-~390 CPU-s over a lane's 1100 bits, the fit ~65 CPU-s, and the ladder's own cut-off put
-its loss 0.14 dB and its pulse 3.2 % off the line it stood for). So the netlist and the
-model share one set of numbers, and pulse_match holds the one to the other.
-`python3 channel/stripline.py --ladder FILE` still writes the ladder, for comparison.
-
-Stack-up (symmetric stripline, inhomogeneous dielectric):
-    plane
-    prepreg  h_pp, er_pp   (resin-rich, fills between the traces)
-    traces   w, t; order vp -- s -- vn -- d -- ap -- s -- an
-    core     h_core, er_core
-    plane
-Capacitance: zero-thickness coupled-stripline formulas of Cohn (even and odd mode
-impedances from complete elliptic integrals) give the vacuum capacitance matrix C0 of
-each neighbouring pair; the ground part of the field sees the mean of core and prepreg,
-the edge-coupled part between traces sees mostly the prepreg (er_mut), so the
-capacitive coupling ratio is below the inductive one and far-end crosstalk appears, as
-it does in a real inhomogeneous stack. L = mu0 eps0 inv(C0).
-Conductor loss: R(f) = Rdc + k_r * sqrt(pi f mu0 rho) / (2 (w + t)) per trace, the factor
-k_r covering the return current in the planes and roughness. Dielectric loss: tan_d on
-every capacitance. Both are realised as causal branch networks (R||L series branches for
-the skin effect, series R-C shunt branches for the dielectric) fitted once over
-50 MHz to 30 GHz; those branch values ARE the channel (model and netlist use them).
-"""
+"""Writes channel/stripline.sp: a vector fit of model/channel.py's S-parameters of the stack-up."""
 import math
 import os
 import sys
 from pathlib import Path
 
+if __name__ == "__main__" and __package__ in (None, ""):
+    # run as a file (`python3 channel/stripline.py`): run again as a module from the root
+    import subprocess
+    root = Path(__file__).resolve().parents[1]
+    sys.exit(subprocess.call([sys.executable, "-m", "channel.stripline", *sys.argv[1:]], cwd=root))
+
 # One BLAS thread, set before numpy loads: the vector fit's poles depend on the order of
-# the sums, and with several threads the fit of block A came out with other poles
-# (83.2 GHz top pole with one thread, 238 GHz with eight; 2026-12-20), so the netlist
-# would depend on the machine that wrote it.
+# the sums, so with several threads the netlist would depend on the machine that wrote it.
 for _v in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
     os.environ[_v] = "1"
 
 import numpy as np
-from scipy.optimize import nnls
-from scipy.special import ellipk
 
-MU0 = 4e-7 * math.pi
-EPS0 = 8.8541878128e-12
-C_LIGHT = 1 / math.sqrt(MU0 * EPS0)
-
-# ---- stack-up (SI units) ----
-STACK = dict(
-    w=80e-6,          # trace width: 3.1 mil, for about 100 ohm differential
-    t=17e-6,          # half-ounce copper
-    s=100e-6,         # spacing inside a pair
-    d=80e-6,          # spacing between the victim and aggressor pairs (dense routing)
-    h_core=75e-6,     # core below the traces
-    h_pp=75e-6,       # prepreg above the traces
-    er_core=3.9,
-    er_pp=3.4,
-    er_mut=2.9,       # effective permittivity of the trace-to-trace (edge) field: resin-rich gap
-    tan_d=0.035,      # loss tangent of both layers (a lossy, low-cost laminate)
-    rho=1.72e-8,      # copper resistivity
-    k_r=1.7,          # skin-effect factor: plane return current and roughness
-    length=None,      # set by LENGTH below, solved for 14.0 dB at 4 GHz
-)
-LENGTH = 0.3453       # m; the line (and its fitted netlist) loses 13.93 dB at 4 GHz (the old 8 ps ladder 14.07 dB)
-F_REF = 4e9
-N_COND = 4            # vp vn ap an
-NAMES = ["vp", "vn", "ap", "an"]
-
-SKIN_POLES = [0.12e9, 0.8e9, 5e9, 35e9]          # corner frequencies of R||L branches
-DIEL_POLES = [0.2e9, 3e9, 40e9]                 # corner frequencies of R-C branches
+from channel.stackup import LENGTH, N_COND, NAMES
+from model import channel as chm
 
 
-def _cohn(w, gap, b):
-    """Even/odd vacuum capacitances per length of a zero-thickness coupled stripline."""
-    a = math.pi * w / (2 * b)
-    c = math.pi * (w + gap) / (2 * b)
-    ke = math.tanh(a) * math.tanh(c)
-    ko = math.tanh(a) / math.tanh(c)
-
-    def z(k):
-        kp = math.sqrt(1 - k * k)
-        return 30 * math.pi * ellipk(kp * kp) / ellipk(k * k)
-    ze, zo = z(ke), z(ko)
-    return 1 / (C_LIGHT * ze), 1 / (C_LIGHT * zo)
-
-
-def _single(w, b):
-    k = math.tanh(math.pi * w / (2 * b))     # Cohn: the isolated line is the s -> inf limit
-    kp = math.sqrt(1 - k * k)
-    z0 = 30 * math.pi * ellipk(kp * kp) / ellipk(k * k)
-    return 1 / (C_LIGHT * z0)
-
-
-def geometry(st=STACK):
-    """Vacuum capacitance matrix C0 split into ground and mutual parts (F/m)."""
-    b = st["h_core"] + st["h_pp"] + st["t"]
-    cg = _single(st["w"], b)
-    gaps = [st["s"], st["d"], st["s"]]
-    cm = np.zeros((N_COND, N_COND))
-    for i, g in enumerate(gaps):
-        ce, co = _cohn(st["w"], g, b)
-        cm[i, i + 1] = cm[i + 1, i] = (co - ce) / 2
-    return cg, cm
-
-
-def rlgc_static(st=STACK):
-    """Per-length L (H/m), C at the reference (F/m) and DC resistance (ohm/m)."""
-    cg, cm = geometry(st)
-    c0 = np.diag([cg] * N_COND) + np.diag(cm.sum(1)) - cm
-    l = MU0 * EPS0 * np.linalg.inv(c0)
-    er_g = 0.5 * (st["er_core"] + st["er_pp"])
-    cgnd = er_g * cg
-    cmut = st["er_mut"] * cm
-    c = np.diag([cgnd] * N_COND) + np.diag(cmut.sum(1)) - cmut
-    rdc = st["rho"] / (st["w"] * st["t"])
-    return l, c, rdc, cgnd, cmut
-
-
-def _fit_skin(st):
-    """R||L branches (per length) whose series sum gives k_r*sqrt(pi f mu0 rho)/(2(w+t))."""
-    f = np.logspace(np.log10(50e6), np.log10(30e9), 200)
-    w = 2 * np.pi * f
-    ks = st["k_r"] * math.sqrt(math.pi * MU0 * st["rho"]) / (2 * (st["w"] + st["t"]))
-    target = ks * np.sqrt(f)                 # real part; the imaginary part follows causally
-    cols = []
-    for fp in SKIN_POLES:
-        # branch R||L with R = 1 and L = 1/(2 pi fp): Re Z = (wL)^2 R / (R^2 + (wL)^2)
-        x = w / (2 * np.pi * fp)
-        cols.append(x * x / (1 + x * x))
-    a = np.array(cols).T
-    r, _ = nnls(a / target[:, None], np.ones_like(f))
-    return [(ri, ri / (2 * np.pi * fp)) for ri, fp in zip(r, SKIN_POLES) if ri > 0]
-
-
-def _fit_diel(st):
-    """Series R-C shunt branches (per unit of capacitance) with Re Y = w C tan_d."""
-    f = np.logspace(np.log10(50e6), np.log10(30e9), 200)
-    w = 2 * np.pi * f
-    cols = []
-    for fp in DIEL_POLES:
-        tau = 1 / (2 * np.pi * fp)
-        # branch of capacitance 1 F behind R = tau: Re Y = w^2 tau / (1 + (w tau)^2)
-        cols.append(w * w * tau / (1 + (w * tau) ** 2))
-    a = np.array(cols).T
-    target = w * st["tan_d"]
-    ck, _ = nnls(a / target[:, None], np.ones_like(f))
-    br = [(c, 1 / (2 * np.pi * fp)) for c, fp in zip(ck, DIEL_POLES) if c > 0]
-    # keep the capacitance at the 4 GHz reference equal to the geometric one
-    wr = 2 * np.pi * F_REF
-    extra = sum(c * (1 / (1 + (wr * tau) ** 2)) for c, tau in br)
-    return br, 1.0 - extra
-
-
-def line(st=STACK):
-    """Everything the netlist and the model need, per unit length."""
-    l, c, rdc, cgnd, cmut = rlgc_static(st)
-    skin = _fit_skin(st)
-    diel, chf_frac = _fit_diel(st)
-    return dict(L=l, C=c, Rdc=rdc, Cgnd=cgnd, Cmut=cmut, skin=skin, diel=diel,
-                chf_frac=chf_frac, length=LENGTH)
-
-
-def zy(f, ln=None):
-    """Per-length series impedance and shunt admittance matrices (4x4) at frequencies f."""
-    ln = ln or line()
-    f = np.atleast_1d(f)
-    w = 2 * np.pi * f
-    z = np.zeros((len(f), N_COND, N_COND), complex)
-    y = np.zeros_like(z)
-    zs = ln["Rdc"] + sum(r * 1j * w * lk / (r + 1j * w * lk) for r, lk in ln["skin"])
-    yfac = 1j * w * (ln["chf_frac"] + sum(ck / (1 + 1j * w * tau) for ck, tau in ln["diel"]))
-    for k in range(len(f)):
-        z[k] = 1j * w[k] * ln["L"] + np.eye(N_COND) * zs[k]
-        y[k] = ln["C"] * yfac[k]
-    return z, y
-
-
+# ---------------------------------------------------------------- RLGC ladder (for comparison)
 def write_ladder(path, td_sec=8e-12, lump=4):
     """Ladder of sections of about td_sec delay each; the loss networks of `lump`
     consecutive sections are lumped into the last of them (loss per section is small,
     so lumping changes the response far less than the ladder's own cut-off does)."""
-    ln = line()
+    ln = chm.line()
     l, length = ln["L"], ln["length"]
     td = length * math.sqrt(l[0, 0] * ln["C"][0, 0])
     nsec = int(math.ceil(td / td_sec / lump)) * lump
@@ -243,21 +86,9 @@ def write_ladder(path, td_sec=8e-12, lump=4):
     return nsec, td
 
 
-# ---------------------------------------------------------------- vector fit (design review L6)
-# The netlist the benches use is not the ladder but a rational fit of the line's own
-# S-parameters (model/channel.py, from the RLGC above), with the delay taken out.
-# A 4-conductor line between 50 ohm ports has, by its symmetry and reciprocity, two 4x4
-# blocks: through (transmitter side to receiver side, and back) and same-side (reflection
-# and near-end crosstalk). The through block arrives after the line's delay; the same-side
-# block has a part at once and an echo from the far end after two delays (the trailing
-# edge of the near-end crosstalk and the far end's reflection). So
-#     S_through(s) = T(s) exp(-s TAU)
-#     S_same(s)    = A(s) + E(s) exp(-s T_ECHO)
-# with T, A, E rational (scikit-rf's vector fit, common poles a block) and the delays
-# realised by lossless T lines (rel=10). A and E are split in time: A is the same-side
-# impulse response before T_ECHO, continued by an exponential so that it stays smooth;
-# E is the rest, from T_ECHO on. What lies beyond 3 TAU (the third transit, below 1e-3)
-# is left out; pulse_match holds the netlist to the model.
+# ---------------------------------------------------------------- vector fit
+#     S_through(s) = T(s) exp(-s TAU),   S_same(s) = A(s) + E(s) exp(-s T_ECHO)
+# T, A, E rational (common poles a block); the delays are lossless T lines (rel=10).
 Z_REF = 50.0
 FIT_FMAX = 30e9          # fit band: the far end's 50 ps ramps carry nothing above it
 FIT_DF = 5e6             # grid of the impulse response: 200 ns period, well past the settling
@@ -273,8 +104,8 @@ def _fit_grid():
 
 def fastest_delay():
     """The fastest mode's delay over the whole line at 30 GHz (from eig(L C))."""
-    ln = line()
-    _, y = zy([FIT_FMAX], ln)
+    ln = chm.line()
+    _, y = chm.zy([FIT_FMAX], ln)
     c_hf = (y[0] / (2j * math.pi * FIT_FMAX)).real
     ev = np.linalg.eigvals(ln["L"] @ c_hf).real
     return float(np.sqrt(ev.min()) * ln["length"])
@@ -283,7 +114,6 @@ def fastest_delay():
 def split_model():
     """(TAU, T_ECHO, f, T, A, E): the three 4x4 blocks on the fit grid (ports in the order
     vp vn ap an; same for both ends by the line's symmetry)."""
-    from model import channel as chm            # the S-parameters of this same RLGC
     tau = math.floor((fastest_delay() - 20e-12) / 10e-12) * 10e-12
     t_echo = 2 * tau - 150e-12
     near = [chm._ORDER.index(f"n_{x}") for x in NAMES]
@@ -363,7 +193,6 @@ def fitted():
 
 def fit_s(fitd, f):
     """8-port S (model/channel.py's port order) of the fitted netlist, for checks."""
-    from model import channel as chm
     near = [chm._ORDER.index(f"n_{x}") for x in NAMES]
     far = [chm._ORDER.index(f"r_{x}") for x in NAMES]
     s = 2j * np.pi * np.asarray(f)
@@ -398,6 +227,7 @@ def write_fit(path):
     out.append("* GENERATED by channel/stripline.py: do not edit; run `python3 channel/stripline.py`.")
     out.append("* Two coupled differential striplines (victim vp/vn, aggressor ap/an), "
                f"{LENGTH*1e3:.1f} mm, 14 dB at 4 GHz:")
+    # the committed netlist's header names the RLGC's old place: kept, so stripline.sp does not change
     out.append("* scikit-rf's vector fit of the S-parameters that model/channel.py computes from the")
     out.append("* RLGC of channel/stripline.py (design review L6), 50 ohm ports:")
     out.append(f"*   through   = T(s) exp(-s {tau*1e12:.0f}p)      (lossless T lines, rel=10, carry the delay)")
@@ -470,7 +300,6 @@ def write_fit(path):
 def check_fit(fd):
     """Largest error of the fitted 8-port against the model over the fit band, and the
     largest singular value (passivity) over a dense grid up to 60 GHz."""
-    from model import channel as chm
     f = fd["f"]
     fe = f.copy()
     fe[0] = 1e5
@@ -483,12 +312,6 @@ def check_fit(fd):
 
 
 if __name__ == "__main__":
-    if __package__ in (None, ""):
-        # run as a file (`python3 channel/stripline.py`): the fit needs model/, so run this
-        # module again as part of the project's package tree, from the project's root
-        import subprocess
-        root = Path(__file__).resolve().parents[1]
-        sys.exit(subprocess.call([sys.executable, "-m", "channel.stripline", *sys.argv[1:]], cwd=root))
     args = sys.argv[1:]
     if args[:1] == ["--ladder"]:
         # the RLGC ladder (the netlist before the fit), for a designer's comparison only
