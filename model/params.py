@@ -1,11 +1,7 @@
 """Loop parameters of each corner for the cocotb tests (model/cdr.py, corner_params).
 
-GENERATED: do not edit. Written by
+GENERATED: do not edit. Written from each run's loop_params.txt by
     python3 -m model.params_gen /work/runs/p22/r3/blocks_tt/spec/blocks/tt /work/runs/p22/r3/blocks_ss/spec/blocks/ss /work/runs/p22/r3/blocks_ff/spec/blocks/ff
-from the blocks bench's own written parameters:
-    /work/runs/p22/r3/blocks_tt/spec/blocks/tt/loop_params.txt
-    /work/runs/p22/r3/blocks_ss/spec/blocks/ss/loop_params.txt
-    /work/runs/p22/r3/blocks_ff/spec/blocks/ff/loop_params.txt
 """
 from model.cdr import LoopParams
 
