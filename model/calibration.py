@@ -1,30 +1,8 @@
 """Offset calibration of ara-lock: the steps, codes and order that the sequencer runs.
 
-This module is the one statement of the calibration. The mismatch bench replays it on the
-transistors (one latch decision a step, the bench being noiseless), and the cocotb tests
-hold rx_sequencer's codes to it for the same decisions (Architecture, "Logic").
-
-Order (design review R7): with the input isolated (cal_en = 1, inp = inn = vcm),
-    1. CAL_CTLE: the CTLE trim, decided on the even bits (L1): nulls CTLE + L1;
-    2. CAL_ODD:  L2's trim (otrim), decided on the odd bits;
-    3. CAL_EVEN: L1's trim (etrim), decided on the even bits.
-
-A trim is sign plus five bits (s, b4..b0): magnitude m = 0..31 LSB. Sign convention of
-every trim in rx/ (trim_dac): s = 1 moves its host's differential output negative, so a
-latch that reads 1 with zero input is corrected by s = 1.
-
-One trim, successive approximation on the magnitude with the sign read first:
-    d0 = decision at code 0 (s = 0, m = 0); s = d0
-    for bit k = 4, 3, 2, 1, 0:
-        try m' = m + 2^k with sign s; d = decision
-        keep m' while d == d0 (the offset is not yet crossed), else leave m
-That is 1 + 5 = 6 decisions a trim, 18 in all, and leaves |residual| < 1 LSB for a
-monotone DAC whose full scale covers the offset.
-
-A decision is a majority vote: the sequencer counts the chosen latch's bits over 64 words
-(8 bits a word of that latch, 512 in all) and decides 1 when more than 256 are 1.
+The CTLE's trim, then the odd and the even latch's, with the input isolated; each trim its
+sign, then five magnitude bits by successive approximation, each decision a 64-word vote.
 """
-
 ORDER = ("ctle", "odd", "even")      # trims in the order they are calibrated
 LATCH_OF = {"ctle": "even", "odd": "odd", "even": "even"}   # whose bits decide each step
 BITS = 5

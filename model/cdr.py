@@ -1,74 +1,9 @@
-"""Phase-domain model of ara-lock's clock recovery (Architecture, "Model": cdr.py).
+"""Phase-domain model of ara-lock's clock recovery, stepped at every quarter period of the ring.
 
-The loop is stepped at every quarter period of the ring, that is at each edge of I or Q,
-with the quantities that the blocks bench measures at a corner (LoopParams):
-
-ring      theta (cycles of I) grows at f(band, vctrl) (1 + ring_offset). Q is I a quarter
-          period later. ckrec is I (sel = 0) or Q (sel = 1); its edges, at theta = k/2 (I)
-          or k/2 + 1/4 (Q), are the sampling instants: rising -> L2 (odd bit), falling ->
-          L1 (even bit). f(band, vctrl) = F(band) g(vctrl): F from the bands measured at
-          vhold (log-linear between them: the bands are ratio-weighted), g the measured
-          fine-tune curve of band 10000 over its value at vhold.
-detector  the half-rate linear detector (Savoj-Razavi) as built, from its measured
-          characteristic (the cps bench's detector deck): i_tab(x), the mean pump current
-          at one transition a UI against the data edge's phase x, over one period between
-          its wraps. Its latches decide L = UI/2 - x_wrap before their clock crosses, so a
-          transition at e is decided at the first ckrec edge t_c with e < t_c - L, and adds
-              q = UI i_tab(x),   x = e - (t_c - UI/2)
-          at t_c: the charge of its ERR pulse (up, 2 Icp) and its REF pulse (down, Icp).
-          The table holds for half periods of UI; otherwise each pulse's width follows the
-          clock (REF lasts from t_c to the next ckrec edge t_n; ERR, for an edge before
-          x_pin, is pinned to the previous ckrec edge t_p and lasts to t_c):
-              q += -Icp (t_n - t_c - UI)  +  2 Icp (t_c - t_p - UI) [x < x_pin]
-          Two transitions decided at one edge (a swap's longer half period) leave the bit
-          as it was: no REF, and ERR between them, q = 2 Icp (e2 - e1). The data latches
-          sample at t_c - L too. kpd and pd_offset (the slope near lock at PRBS7's density
-          and the clock lateness at zero current) summarise i_tab for the linear loop.
-bleed     with cps_en, a constant current `bleed` sunk from vctrl.
-filter    R + C1 in series and C2 shunt on vctrl (rx_lane's values x rscale / cscale),
-          exact for a constant current over each interval:
-              Ct = C1 + C2,  tau = R C1 C2 / Ct,  u = vctrl - v(C1)
-              d vavg / dt = i / Ct,   du / dt = i / C2 - u / tau
-              vctrl = vavg + u C1 / Ct,   v(C1) = vavg - u C2 / Ct
-          vctrl and C1 clamp to the pump's compliance window [vlo, vhi] (the pump gives no
-          current beyond it); lf_hold ties both to vhold.
-selector  with cps_en, at each data edge (either direction), on sinusoidal I' and Q' (Q'
-          a quarter period behind) of the latches' clock, each read its own time before
-          the edge (sel_adv_a, sel_adv_c, sel_adv_k: cps_sel's comparators are slower than
-          its data path):
-              a = (I' > Q'),   c = (I' + Q' > 0),   k = (ckrec > 0)
-          and the rule sel_rule (select_next):
-              "old"     next = a xor k      (Jalali et al., "An 8mW frequency detector for
-                        10Gb/s half-rate CDR using clock phase selection", CICC 2013, III)
-              "late45"  I selected: next = a xor k;  Q selected: next = not (c xor k)
-                        (a clock is released only in the last 45 degrees before its own
-                        crossing, on the late side)
-          cksel takes next sel_latency later (cps_sel's measured delay), under "late45" only
-          while cksel agrees with the clock ckrec followed at the edge; clk_mux takes cksel
-          at each Q edge and swaps in the quarter period after it, in which I and Q agree,
-          so a swap moves ckrec by a quarter period and never adds or drops an edge. From
-          data edge to swap: sel_latency plus up to half a period.
-data      PRBS7 (or PRBS31) at 8 Gb/s (1 + data_ppm 1e-6), random jitter rj on every edge
-          and, for jitter tolerance (model/jtol.py), sinusoidal jitter sj.
-          A latch gives the sent bit when its sampling instant lies more than
-          (1/2 - eye_half_ui) UI from a transition; nearer, either bit at random. With
-          cal_en the input is isolated and each latch decides the sign of its offsets
-          less its trims, plus noise (model/calibration.py's convention: s = 1 moves the
-          output negative). The ring's own jitter is not modelled.
-
-Open-loop pull (pull; the cps bench's conditions): the ring at exactly 4 GHz x (1 + foff),
-vctrl held, selection on, PRBS7 at 8 Gb/s without jitter; fd_gain is the mean pump charge
-over 100 ns after 2 ns, over Icp, signed so that correcting is positive.
-
-Capture range (Specification, Part 2): the ring at its band's centre (the band the search
-picks for 4 GHz, vctrl = vhold), selection on, data at 2 f_centre (1 + offset); locked is
-the sequencer's rule, two consecutive 128-period windows each with a count of 640 +- 2 and
-no cksel change, with the reference taken at the data rate / 80 (so that 640 means the
-ring locked to the data), within 20 us, for each of three seeds. An offset beyond the
-band's reach over the pump's window cannot lock; a run whose vctrl sits at a rail for
-3 us has run away and stops. Lock time: reset release to the first word of the
-error-free run that lasts to the end (TRACK + 2.56 us), the sequencer of
-model/sequencer.py driving the lane.
+The ring, the half-rate linear detector, the pump with its bleed, the loop filter, the
+phase selector and the data's edges are each stated from what the blocks bench measures at
+a corner (LoopParams). The lane driven by model/sequencer.py gives the lock time; the module
+also gives the open-loop pull of the cps bench and the capture range.
 """
 import math
 import random
@@ -203,9 +138,7 @@ def from_measurements(corner, ring, vdd, pump, det, sel, lane, rscale, cscale,
         sel_adv_k=float(sel["adv_k"]), bleed=float(bleed), run=run)
 
 
-# The loop parameters of each corner for the cocotb tests only (never for a signoff figure:
-# a bench measures its own corner each run), from the module that model/params_gen.py
-# writes from the blocks bench's runs (loop_params.txt).
+# for the cocotb tests only: a bench measures its own corner each run
 def corner_params(name):
     """The corner's LoopParams as generated from the blocks bench's runs (model/params.py)."""
     from model import params
@@ -219,7 +152,7 @@ SEL_RULES = ("old", "late45")
 
 
 def __getattr__(name):
-    """cdr.MEASURED: the generated table (model/params.py), read when first asked for."""
+    """cdr.MEASURED: model/params.py's table, read when first asked for."""
     if name == "MEASURED":
         from model import params
         return params.MEASURED
@@ -237,7 +170,10 @@ def comparisons(th_a, th_c, th_k, sel):
 
 
 def select_next(rule, sel, a, c, k):
-    """cksel's next value under the rule (see the module's text)."""
+    """cksel's next value: "old" a xor k (Jalali et al., "An 8mW frequency detector for
+    10Gb/s half-rate CDR using clock phase selection", CICC 2013, III); "late45" the same
+    while I is selected and not (c xor k) while Q is (a clock is released only in the last
+    45 degrees before its own crossing)."""
     if rule == "old" or sel == 0:
         return int(a != k)
     if rule == "late45":
@@ -246,7 +182,7 @@ def select_next(rule, sel, a, c, k):
 
 
 class Lane:
-    """The lane's loop, sampled at each clk_word edge (see the module's text).
+    """The lane's loop, read at each clk_word edge.
 
     params: LoopParams. data_ppm: far end against 8 Gb/s (the reference's rate).
     ring_offset: the ring's frequency off its measured curve (0.02 = 2 % fast).
@@ -371,7 +307,8 @@ class Lane:
         return self._g[i] + (x - i) * (self._g[i + 1] - self._g[i])
 
     def _integrate(self, i, dt):
-        """The loop filter under a constant current i for dt."""
+        """The loop filter under a constant current i for dt, exactly: with Ct = C1 + C2,
+        tau = R C1 C2 / Ct and u = vctrl - v(C1), d vavg/dt = i / Ct, du/dt = i / C2 - u / tau."""
         if dt <= 0:
             return
         self.q_pump += i * dt
@@ -413,7 +350,9 @@ class Lane:
         return 1 if v > 0 else 0
 
     def _detect(self, t):
-        """A ckrec edge at t: the charge of the transitions its latch decides."""
+        """A ckrec edge at t: the charge of the transitions its latch decides, q = UI i_tab(x)
+        at x = e - (t - UI/2), REF and a pinned ERR widened to the clock's half period; two
+        transitions at one edge give ERR between them only."""
         p = self.params
         if self._ref_open:                      # REF lasted from the last edge to this one
             self._charge(-p.icp * (t - self._t_ck - UI))
@@ -434,7 +373,8 @@ class Lane:
 
     def _ck_edge(self, rising):
         """A sampling edge of ckrec at self.t: the detector's latches (deciding L before
-        the edge) and the bit given."""
+        the edge) and the bit given, the sent bit unless a transition lies within
+        (1/2 - eye_half_ui) UI of the instant (then either bit at random)."""
         t = self.t
         self._detect(t)
         if self.cal_en:

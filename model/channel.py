@@ -188,7 +188,7 @@ def pulse(vs_diff_t, dt, which=(1, 0), fmax=100e9):
 
 
 # Touchstone grid: 20 MHz steps (an impulse taken from it repeats every 50 ns, past the
-# line's delay and echoes) to 60 GHz, where the victim's Sdd21 is -142 dB
+# line's delay and echoes) to 60 GHz, where the victim's Sdd21 is negligible
 TS_DF = 20e6
 TS_FMAX = 60e9
 

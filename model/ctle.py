@@ -1,17 +1,4 @@
-"""CTLE model of ara-lock: poles and zeros fitted to one corner's measured AC response.
-
-The measured response is H(f) = (dp - dn) / (padp - padn) from the lane's AC deck
-(benches/decks/lane/ctle_ac.sp): rx_term, both CTLE stages and the latch inputs' loads.
-The model is a rational function with real zeros z_i, real poles p_j and complex pole
-pairs (w_k, q_k), all in the left half plane:
-
-    H(s) = K  prod_i (1 + s / z_i)  /  ( prod_j (1 + s / p_j)  prod_k (1 + s / (w_k q_k) + s^2 / w_k^2) )
-
-K is the measured DC gain (read at the lowest frequency, where the response is flat).
-The frequencies are found by least squares on the complex logarithm of H_fit / H_meas,
-ln|H_fit / H_meas| and its phase difference in radians, at the measured points up to
-F_FIT; both weigh alike, so the fit holds magnitude and group delay. The error printed is
-the worst over F_BAND (2x Nyquist at 8 Gb/s): |H| in dB and phase in degrees.
+"""CTLE model of ara-lock: zeros and poles fitted to a corner's measured AC response.
 
     python3 -m model.ctle RUNDIR     (fits RUNDIR/ctle_ac.dat and prints the fit)
 """
@@ -92,8 +79,7 @@ def _unpack(x, nz, npl, nc):
 def fit(f, h, nz=2, npl=4, nc=0, corner="", source=""):
     """Least-squares fit of K, nz real zeros, npl real poles and nc complex pole pairs.
     Default order: two stages of one zero (Rs Cs) and two poles (degeneration, output)
-    each; at tt, ss and ff it holds the measured response within 0.07 dB and 0.6 degrees
-    up to 8 GHz."""
+    each."""
     f, h = np.asarray(f), np.asarray(h)
     k = h[0].real                     # DC gain: the lowest measured point (flat there)
     sel = f <= F_FIT

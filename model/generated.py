@@ -1,4 +1,4 @@
-"""The generated data modules' common part: reading a run's result, writing or checking the module."""
+"""What the generators of model/ share: read a run's result, write or check the module."""
 import argparse
 from pathlib import Path
 

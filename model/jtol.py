@@ -1,70 +1,7 @@
-"""Jitter tolerance of ara-lock's clock recovery from counted bits (Architecture, "Model").
+"""Jitter tolerance of ara-lock's clock recovery: cdr.py's loop stepped for many chains at once.
 
-The loop is model/cdr.py's, with the same LoopParams and equations (quarter periods of the
-ring, the detector's table, the filter, the latch rule), stepped here for many independent
-chains at once as numpy arrays: selection off (ckrec = I), the band the search picks and
-vctrl where the ring runs at 4 GHz, each chain started at lock (the data edge decided at
-each ckrec edge at the table's zero x*) with its own PRBS7 state, random jitter and SJ
-phase. Data edge k of a chain:
-
-    e_k = t0 + k UI + a sin(2 pi f_sj k UI + phi) + rj g_k,   t0 = x* - UI/2,  g_k ~ N(0, 1)
-
-The loop bandwidth f_bw is the -3 dB frequency of the jitter transfer H = G / (1 + G) of
-the linearised loop with the measured values, C2 included:
-
-    G(s) = kpd (Kvco / 4 GHz) Z(s) / s,   Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s tau)),
-    tau = R C1 C2 / (C1 + C2)
-
-and the SJ is at f_sj = 10 f_bw. The stepped loop's own |H| (transfer: small SJ, no RJ,
-the sampling instants fitted to the SJ) is printed beside it at f_bw and f_sj. Each chain runs WARM ckrec edges before it counts, so the
-loop's response to the SJ has settled (its slowest time constant, 1 / (zeta wn), is a few
-ns).
-
-The eye. cdr.Lane's latch rule closes (1/2 - eye_half_ui) UI about each transition. For
-jitter tolerance eye_half_ui is this corner's eye at the latch inputs as the blocks bench
-measures it (benches/blocks.py, eye_half): PRBS7's zero crossings built from the pulse at
-the latch inputs (the channel model times the front end's measured AC response), each
-crossing's distance from their mean plus the far-end aggressor's peak distortion over the
-crossing's slope, the largest of these. The capture range and lock time keep the
-Specification's narrowest eye (0.45 UI); the bench also prints the tolerance at that eye.
-
-Counting. Sample n of a chain is meant for bit k_n = k_0 + n (k_0 from the lock start).
-The latch's output (cdr.Lane's rule: the sent bit, or a coin within (1/2 - eye_half_ui)
-UI of a transition) against b(k_n) gives the counted errors. Over the same samples the
-deterministic margins are kept: with ts the sampling instant, d_k = e_k without its rj
-term and z = (1/2 - eye_half_ui) UI,
-
-    mL = ts - d_k - z      (if bit k_n - 1 differs from bit k_n),
-    mR = d_{k+1} - ts - z  (if bit k_n + 1 differs),
-
-the timing left before an edge's own RJ brings it into the eye's closed zone. A chain
-whose sample leaves its bit (a cycle slip) counts an error and BER 1 at every sample after.
-
-Extrapolation to 1e-12. An edge moved by the stated random jitter (sigma = rj_stated, the
-rss of the far-end source, the ring and the input noise over the eye's slope) into the
-closed zone is counted as an error (conservative: the latch rule's coin makes it half):
-
-    BER(A) = (1 / N) sum_n [ Q(mL_n / sigma) + Q(mR_n / sigma) ],   Q(x) = erfc(x / sqrt 2) / 2
-
-over the N >= 1e6 counted samples at SJ amplitude A (UIpp). BER(A) rises with A; the
-tolerance is the A at which it reaches 1e-12 (Q^-1(1e-12) = 7.03: a margin of 7.03 sigma),
-interpolated in Q^-1(BER) between the amplitudes that bracket it. The same sum with
-sigma = the source RJ that the chains carry (and the coin's 1/2) predicts the counted
-errors: the bench prints both at the largest amplitude with counted errors and no slip.
-
-Random jitter (rj_stated):
-  source  0.5 ps rms (benches/sources.py).
-  ring    measured: the free-running ring at lock, with a seeded noise source across each of
-          its devices sized from that device's .noise at the ring's balanced operating point
-          (benches/ring_jitter.py, deck design/ring_jitter.sp; design review P3), gives the
-          accumulated jitter sigma(N)^2 = kappa^2 N T over 2000 cycles; the corner's kappa^2
-          is model/ring_jitter.py's (generated from the named runs). The type-2 loop
-          high-passes the ring's random walk: sigma_ring^2 = kappa^2 / (4 zeta wn), with the
-          loop's fn and zeta at this corner.
-  noise   the front end's output noise (rx_term + CTLE + the latches' input load, .noise
-          at the corner) over the eye's slope at the crossing, rms over PRBS7's crossings
-          of the pulse at the latch inputs (channel x the measured AC response): the
-          input-referred noise over the slope referred to the same input.
+Errors are counted at SJ of ten times the loop bandwidth and extrapolated to 1e-12 with the
+stated random jitter (source, ring, front-end noise over the eye's slope).
 """
 import math
 
@@ -251,6 +188,7 @@ class Chains:
         return arr[self.rows, k % NB]
 
     def _charge(self, q, mask=None):
+        """cdr.Lane's loop filter, for all chains at once."""
         if mask is not None:
             q = np.where(mask, q, 0.0)
         self.vavg += q / self.ct

@@ -1,37 +1,4 @@
-"""Peak-distortion eye of ara-lock at the latch inputs (Architecture, "Model": pda.py).
-
-Chain, linear, in the frequency domain:
-  source   far end as benches/sources.py defines it: open-circuit differential Vs behind
-           50 ohm a side, 150 fF pad a side, so each port sees Vth = (+-Vs/2) / (1 + s R C)
-           behind Zs = R / (1 + s R C)
-  channel  model/channel.py's 8-port S(f) (50 ohm) of the coupled striplines, each port
-           closed by its termination; with pseudo-waves a = (V + 50 I) / (2 sqrt 50),
-           b = (V - 50 I) / (2 sqrt 50) and V = Vth - Zt I at a port:
-               a = G b + c,   G = (Zt - 50) / (Zt + 50),   c = sqrt(50) Vth / (Zt + 50)
-               b = (1 - S G)^-1 S c,   V = sqrt(50) (a + b)
-  pads     the receiver's differential input impedance Zin (measured by the lane's AC deck,
-           fitted as G + s C), Zin / 2 a side; the 100 nF board coupling (16 kHz corner)
-           is a short over the pulse's window
-  aggressor far end as the victim's source; its receiver end 50 ohm a side, or with
-           SIGNOFF_NEAR_AGGRESSOR the near-end source (50 ohm and 150 fF a side) there
-  CTLE     model/ctle.py's fitted H(s) from (padp - padn) to (dp - dn)
-Pulse response of one bit: the source's trapezoid (amplitude A = 0.45 V open circuit,
-linear edges of RAMP 0-100 % centred on the bit's boundaries), spectrum
-    A T sinc(f T) sinc(f RAMP) exp(-j pi f T),   T = one UI,
-times the chain; p_v (victim), p_f (far-end aggressor to the victim), p_n (near end).
-The NRZ source is the sum of such trapezoids with d_k = +-1, so for any bits
-    v(t) = sum_k d_k p_v(t - t_k) + sum_j a_j p_f(t - t_j) + sum_m n_m p_n(t - t_m)
-(superposition; bit start times on the pulse's 0.25 ps grid; the sources' 0.5 ps rms edge
-jitter is left to the timing budget).
-Peak distortion at a sampling instant tau after a victim bit's start:
-    h_n = p_v(tau + n T)                 main cursor h_0, ISI sum_{n != 0} |h_n|
-    x_n = p_f(tau - o T + n T)           far-end crosstalk (bit clock o = 0.37 UI later)
-    worst inner eye = 2 (h_0 - sum |h_n| - sum |x_n|)
-Voltage budget (half eye, mV at the latch inputs): main cursor h_0 less ISI, crosstalk,
-offset, sensitivity / 2 and noise (NOISE_Q sigma). Timing budget (UI at 0 V threshold):
-ISI and crosstalk from the peak-distortion eye's width against the phase (DJ), RJ as
-2 NOISE_Q sigma of the source's and the clock's jitter.
-"""
+"""Peak-distortion eye of ara-lock at the latch inputs: source, channel, pads and CTLE, linear."""
 from dataclasses import dataclass
 
 import numpy as np
@@ -51,7 +18,7 @@ Z0 = 50.0
 # offset_residual at the pads after trim (datasheet, Results: mismatch bench), mV
 OFFSET_PADS_MV = {"tt": 3.5, "ss": 8.5, "ff": 3.5}
 # the latch's sensitivity: the 10 mV that row latch_resolve resolves within 100 ps at 4 GHz
-# (Specification, Part 2; the latch bench resolves it in 13-27 ps)
+# (Specification, Part 2)
 SENSITIVITY_MV = 10.0
 # noise and random jitter as the Architecture's budgets count them: 3 sigma ("Budgets":
 # noise 3 sigma; CDR RJ 1 ps x 2 x 3); source RJ 0.5 ps rms (Specification, Part 2)

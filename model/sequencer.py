@@ -1,47 +1,11 @@
-"""The sequencer of ara-lock as the model sees it (Architecture, "Logic": rx_sequencer).
+"""The sequencer of ara-lock as the model sees it: rx_sequencer's states, constants and steps.
 
-The same states, constants, steps and time-outs as rx_sequencer, in Python, for the loop
-model's lock time (model/cdr.py). It is driven by two kinds of event in time order:
-
-    ref_tick(cksel)        each rising edge of ref_clk (100 MHz); cksel as it stands then
-    word_edge(bits8)       each clk_word edge (rising and falling, 1 GHz in all) with the
-                           demultiplexer's d[7:0] (bit i = d[i], d[0] earliest)
-
-and gives the lane's controls through controls(). All times are in ref periods of 10 ns
-unless said; counts are clk_word cycles (rising edges). The model counts exactly: it has
-no synchroniser delay, so its counts can differ from the logic's by one.
-
-States (the 4-bit `state` of rx_logic):
-    0 RESET     band 10000, lf_hold 1, cal_en 1, cps_en 0, trims 0. Leaves RESET_REF periods
-                after reset release while clk_word is alive and vcm_ok is high; while vcm_ok
-                stays low it waits, and VCM_WAIT_REF periods of waiting give FAIL code 1.
-    1 CAL_CTLE  the CTLE trim on the even latch's bits    \\  cal_en 1, lf_hold 1, band 10000;
-    2 CAL_ODD   L2's trim on the odd latch's bits          >  model/calibration.py: sign first,
-    3 CAL_EVEN  L1's trim on the even latch's bits        /   then b4..b0, 6 decisions a trim
-                A decision: after a code change wait SETTLE_WORDS words, then count the
-                latch's bits over VOTE_WORDS words (8 bits of that latch a word), 1 when
-                more than half are 1. vcm_ok low in any of them: back to RESET with the
-                trims 0 and RESET's wait from 0 (case S1; rx_sequencer's header).
-    4 BAND      cal_en 0, lf_hold 1. Bisection on band[4:0] from 10000: for b4..b0 the bit
-                is kept when the count is not above BAND_TARGET; then both final neighbours
-                (lo, lo + 1; 30 and 31 at the top) are counted and the one nearer to
-                BAND_TARGET kept, lo on a tie (review R11). Each count: band set,
-                SETTLE_REF periods, then a BAND_REF window. A retry enters BAND with the
-                neighbouring band (below if the last count was above its target, else
-                above; held at 0 and 31), counted once, no bisection. A retry waits there,
-                before its count, until vcm_ok is high (case S1); VCM_WAIT_REF periods of
-                waiting give FAIL code 1.
-    5 ACQUIRE   lf_hold 0, cps_en 1. Back-to-back LOCK_REF windows; lock = two consecutive
-                windows each with a count of LOCK_TARGET +- LOCK_TOL and no cksel change
-                (review R1, R2). ACQ_TIMEOUT periods without lock: retry.
-    6 TRACK     cps_en 0, locked 1. MON_REF windows, MON_TARGET +- MON_TOL; two misses in a
-                row: retry; a good window clears the retry count.
-    7 FAIL      cal_en 0, lf_hold 1, cps_en 0; holds its code (1 vcm, 2 acquire, 3 track).
-Retry: at most MAX_RETRIES, then FAIL. cps_en falls on every exit from ACQUIRE; the
-selection it leaves stays.
+Driven in time order by ref_tick(cksel) and word_edge(bits8); controls() gives the lane's
+controls. Its counts have no synchroniser delay, so they can differ from the logic's by one.
 """
 from model import calibration
 
+# rx_logic's 4-bit state; FAIL holds its code (1 vcm, 2 acquire, 3 track)
 RESET, CAL_CTLE, CAL_ODD, CAL_EVEN, BAND, ACQUIRE, TRACK, FAIL = range(8)
 STATE_NAMES = ("RESET", "CAL_CTLE", "CAL_ODD", "CAL_EVEN", "BAND", "ACQUIRE", "TRACK", "FAIL")
 CAL_STATES = {CAL_CTLE: "ctle", CAL_ODD: "odd", CAL_EVEN: "even"}
@@ -177,7 +141,7 @@ class Sequencer:
                     if self.wait >= VCM_WAIT_REF:
                         self._fail(1)
         elif st in CAL_STATES and not self.vcm_ok:
-            # vcm_ok low in calibration: its decisions are void; RESET again (case S1)
+            # vcm_ok low in calibration: its decisions are void; RESET again
             self._goto(RESET)
             self.wait = 0
             self.band = BAND_START
@@ -288,7 +252,7 @@ class Sequencer:
                 self._band_phase = "count"
                 self._start_window()
             elif retry and self.ticks >= SETTLE_REF + VCM_WAIT_REF - 1:
-                self._fail(1)                   # a retry waits for vcm (case S1)
+                self._fail(1)                   # a retry waits for vcm
             return
         if self.ticks < BAND_REF:
             return

@@ -1,10 +1,4 @@
-"""Ring oscillator model of ara-lock: band and fine-tune choice from measured points.
-
-The ring's frequency f(band, vctrl) rises with the band code (32 ratio-weighted bands) and
-with vctrl. The lane starts where the sequencer would leave it: the band chosen by
-bisection at mid vctrl with both final neighbours compared (review finding R11), then
-vctrl on that band's measured curve where f = f_target (linear between measured points).
-"""
+"""Ring oscillator model of ara-lock: band and fine-tune choice from measured points."""
 import numpy as np
 
 NBANDS = 32
