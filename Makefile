@@ -37,7 +37,7 @@ channel: setup
 	$(PY) -m channel.stripline
 	$(PY) -m model.channel --touchstone $(S8P)
 
-$(S8P): model/channel.py channel/stripline.py $(VENV)/.done
+$(S8P): model/channel.py channel/stackup.py $(VENV)/.done
 	$(PY) -m model.channel --touchstone $@
 
 # the AMI model: g++ alone, from the committed corner tables (ami/corners_gen.py writes them)

@@ -104,7 +104,7 @@ section "Crossed corners".
   150 fF pads. The victim sends PRBS7. The aggressor sends PRBS15 with another seed, 0.37 UI
   later.
 - Channel: two coupled differential striplines on a lossy laminate (tan δ 0.035), 345 mm
-  long, about 100 Ω differential. The stack-up is in `channel/stripline.py`. It writes
+  long, about 100 Ω differential. The stack-up is in `channel/stackup.py`, and `channel/stripline.py` writes
   the netlist `channel/stripline.sp` as scikit-rf's vector fit of the model's 8-port
   S-parameters. The delay (2090 ps) is taken out before fitting and carried by lossless T
   lines, and the same-side terms are split at 4033 ps, with their far-end echo behind a
