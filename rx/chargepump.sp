@@ -1,52 +1,10 @@
-* chargepump: half-rate linear detector's pump, phase error = 2 ERR - REF.
-* Ports: err errb ref refb vctrl nb vdd vss
-*
-* err/errb and ref/refb are CMOS (0 / vdd) from pd_xor. While err = 1 the pump SOURCES
-* 2 Icp into vctrl; while ref = 1 it SINKS Idn = (dnfin / (32 ncp)) Icp from vctrl. Sign:
-* the recovered clock late against the data widens ERR, the net current is positive, vctrl
-* rises and the ring (faster with vctrl up) speeds up.
-*
-* Design ratio up / (2 down) = 32 ncp / dnfin = 64 / 77 = 0.831 at ncp = 2 (design review
-* P2). The lock balances 2 Icp t_ERR against Idn UI, so ERR nets zero at
-* t_ERR = (UI/2)(Idn / Icp): the lock moves later by about the latches' lead (~10 ps at
-* tt, ~11 ps at ss), and the decision lands near the eye's centre. 77 interpolates the two
-* ratios measured in the lane: at 0.865 (74) the lane decided 1.8 / 4.6 ps before the eye's
-* centre at tt / ss, at 0.810 (79) 3.6 / 0.6 / 4.3 ps after it at tt / ss / ff, about
-* 1.1 ps a fin of dnfin. The down current is raised rather than the up current lowered,
-* since the detector's gain follows the up current and the loop's damping at ss is only
-* 1.05. To retune the ratio, change dnfin alone (fins of each of the down stack's 32
-* devices; 64 gives 1.000).
-*
-* Both currents flow all the time and are steered (to vctrl, or dumped to the far rail),
-* so the sources never turn off and the 62.5 ps pulses keep their width.
-* Icp = ncp x 12.5 uA from nb (nb carries 12.5 uA a fin in bias_gen's 4-fin diode);
-* rx_lane uses ncp = 2, Icp = 25 uA (its reason is in rx_lane). The PMOS source, the dump
-* switches and dnfin are sized for ncp = 2.
-*
-* Matching (design review P1): the ratio rests on four mirror devices, NBN against NDN
-* (both off nb; bias_gen's diode is common to both and drops out) and NPU against NPB.
-* Each is a series stack: a device of a stack draws its own offset, so k devices of m fins
-* in series average over about k x m fins. All gates of a stack are common, so it is one
-* long device (k x 20 nm), saturated from Vds ~ Vov like one. At nb's Vgs (0.42 V at tt) a
-* 1-fin column of k in series carries 12.4 / k uA, at gm/Id 9.2 / 8.0 / 9.9 per V at tt /
-* ss / ff; the PMOS stacks run at 6.25 uA per fin-column, Vsg ~0.33 V at tt (designer's
-* characterisation of stacks of 1 to 64 devices). The drain-end devices weigh most (a
-* uniform stack of 32 gives 0.72 % of current sigma where equal weights would give 0.60 %).
-* At dnfin = 74: over the 64 seeds (latch bench, pump_ratio, every device of bias_gen, chargepump and
-* cps_bleed drawn) up / (2 down) has sigma 1.12 / 1.01 / 1.16 % at tt / ss / ff, worst
-* -4.0 / -3.3 / -4.1 %; the 2 / 4 / 8-fin minimum-length mirrors that were here gave
-* sigma 26 %, -51 to +81 % (design review P1).
-* At dnfin = 74: compliance window (each steered current within 10 % of its value at vhold): 0.19-0.51 /
-* 0.21-0.44 / 0.19-0.555 V (was 0.21-0.465 / 0.215-0.425 / 0.22-0.49 V).
-* At dnfin = 74, switching (pump_centre deck, at vhold): a 62.5 ps up pulse carries +0.0 / +2.8 / -0.6 %
-* more than its current times its width, a 125 ps down pulse -1.1 / -2.0 / -0.9 % (was
-* -2.9 / -3.2 / -2.8 % and -1.0 / -1.1 / -0.9 %); the ratio of the pulses' charges is
-* 0.874 / 0.901 / 0.868 (was 0.978 / 0.971 / 0.989).
-* Current: Icp (bias) + 2 Icp (up) + 1.20 Icp (down) from vdd = 4.20 Icp at ncp = 2.
+* chargepump: steered-current pump for the half-rate detector; sources 2 Icp on err, sinks
+* (dnfin / (32 ncp)) Icp on ref. Icp = ncp x 12.5 uA from nb; sized for ncp = 2. dnfin = 77
+* sets the design ratio up / (2 down) = 0.831, so the lock lands at the eye's centre; to
+* retune it, change dnfin alone (64 gives 1.000). The mirrors are long series stacks for matching.
 .subckt chargepump err errb ref refb vctrl nb vdd vss params: ncp=2 dnfin=77
 * --- bias: NBN (32 in series of 32 ncp fins, gates on nb) makes Icp into the PMOS diode
-* NPB (24 in series of 48 ncp fins): its Vsg leaves NBN's drain at pb about where NDN's
-* drain sits (sd ~0.29 V at tt), so the two NMOS stacks see the same Vds
+* NPB (24 in series of 48 ncp fins), whose Vsg puts pb near sd: both NMOS stacks see one Vds
 NBN1 pb nb bn1 vss nmos_lvt l=20n nfin={32*ncp}
 NBN2 bn1 nb bn2 vss nmos_lvt l=20n nfin={32*ncp}
 NBN3 bn2 nb bn3 vss nmos_lvt l=20n nfin={32*ncp}
@@ -103,8 +61,7 @@ NPB21 pb21 pb pb20 vdd pmos_slvt l=20n nfin={48*ncp}
 NPB22 pb22 pb pb21 vdd pmos_slvt l=20n nfin={48*ncp}
 NPB23 pb23 pb pb22 vdd pmos_slvt l=20n nfin={48*ncp}
 NPB24 pb pb pb23 vdd pmos_slvt l=20n nfin={48*ncp}
-* --- up: PMOS source NPU, 24 in series of 96 ncp fins: twice NPB's width at the same
-* length -> 2 Icp at node su
+* --- up: PMOS source NPU, 24 in series of 96 ncp fins: twice NPB's width -> 2 Icp at su
 NPU1 pu1 pb vdd vdd pmos_slvt l=20n nfin={96*ncp}
 NPU2 pu2 pb pu1 vdd pmos_slvt l=20n nfin={96*ncp}
 NPU3 pu3 pb pu2 vdd pmos_slvt l=20n nfin={96*ncp}
@@ -129,18 +86,11 @@ NPU21 pu21 pb pu20 vdd pmos_slvt l=20n nfin={96*ncp}
 NPU22 pu22 pb pu21 vdd pmos_slvt l=20n nfin={96*ncp}
 NPU23 pu23 pb pu22 vdd pmos_slvt l=20n nfin={96*ncp}
 NPU24 su pb pu23 vdd pmos_slvt l=20n nfin={96*ncp}
-* steering: NSU1 to vctrl while errb is low (err = 1), NSU2 dumps to vss while err is low.
-* NSU1 slvt 8 fins drops ~0.03 V at 50 uA and the source stays saturated. NSU2 only 3 fins:
-* its Vsg at 2 Icp holds su while dumping near where NSU1 holds it while steering to vctrl,
-* so the source stack's drain (96 ncp fins, several fF) swings little at each edge. A
-* 62.5 ps up pulse at vhold carries +0.0 / +2.8 / -0.6 % of its current times its width at
-* tt / ss / ff (8 fins: -7.5 % at tt; 4 fins: -3.4 / -7.3 / -3.0 %; the 8-fin source that
-* was here: -2.9 / -3.2 / -2.8 %; pump_centre deck). Over vctrl it moves like the old one:
-* +3.8 / -7.5 % at 0.28 / 0.42 V at tt (was +0.2 / -7.8 %)
+* steering: NSU1 slvt 8 fins to vctrl (~0.03 V drop, source saturated); NSU2 3 fins dumps to
+* vss, holding su near where NSU1 holds it, so the stack's drain swings little at each edge
 NSU1 vctrl errb su vdd pmos_slvt l=20n nfin=8
 NSU2 vss err su vdd pmos_slvt l=20n nfin=3
-* --- down: NMOS sink NDN, 32 in series of dnfin fins, gates on nb: dnfin / (32 ncp) Icp
-* (77 fins: 1.20 Icp at ncp = 2) at node sd
+* --- down: NMOS sink NDN, 32 in series of dnfin fins on nb: dnfin / (32 ncp) Icp at sd
 NDN1 sd nb dn1 vss nmos_lvt l=20n nfin={dnfin}
 NDN2 dn1 nb dn2 vss nmos_lvt l=20n nfin={dnfin}
 NDN3 dn2 nb dn3 vss nmos_lvt l=20n nfin={dnfin}
@@ -173,10 +123,8 @@ NDN29 dn28 nb dn29 vss nmos_lvt l=20n nfin={dnfin}
 NDN30 dn29 nb dn30 vss nmos_lvt l=20n nfin={dnfin}
 NDN31 dn30 nb dn31 vss nmos_lvt l=20n nfin={dnfin}
 NDN32 dn31 nb vss vss nmos_lvt l=20n nfin={dnfin}
-* steering: NSD1 from vctrl while ref = 1, NSD2 from vdd while refb = 1. NSD1 slvt 4 fins
-* drops ~0.06 V at 29 uA, leaving the sink ~0.29 V at vhold. NSD2 only 2 fins: its Vgs
-* holds sd while dumping near where NSD1 holds it (4 fins put sd 0.1 V higher, and the
-* sink's drain lost 2.9 % of a 125 ps down pulse's charge at tt, 2 fins 1.1 %)
+* steering: NSD1 slvt 4 fins from vctrl (~0.06 V drop); NSD2 2 fins dumps from vdd, holding sd
+* near where NSD1 holds it, so the sink's drain loses little of a down pulse's charge
 NSD1 vctrl ref sd vss nmos_slvt l=20n nfin=4
 NSD2 vdd refb sd vss nmos_slvt l=20n nfin=2
 * wire load on every net

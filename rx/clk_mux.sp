@@ -1,36 +1,26 @@
-* clk_mux: CML 2:1 clock mux, ckrec = I (cksel = 0) or Q (cksel = 1), output to clk_buf.
-* Select retimed inside: a double-edge flip-flop clocked by Q takes cksel on every Q edge
-* and the tails swap about 30 ps later. Q lags I by 90 degrees, so each Q edge opens a
-* window in which I and Q agree (Q rising: both high until I falls; Q falling: both low
-* until I rises), a quarter period (62.5 ps at 4 GHz) long; the swap lands inside it, so
-* ckrec moves by a quarter period and no high or low pulse is shorter than a quarter
-* period. Latency cksel -> swap: at most half a period plus about 30 ps.
-* Ports: ip in qp qn CML (each side vdd .. vdd-0.3 V), cksel CMOS (0 = I, 1 = Q),
-* outp outn CML into clk_buf inputs (designed for 2 x 2 fF a side), vdd vss.
-* No bias port: the tails mirror a resistor-defined reference (I*R holds over rscale).
+* clk_mux: CML 2:1 clock mux, its select retimed on Q so a swap moves ckrec a quarter period.
 .subckt clk_mux ip in qp qn cksel outp outn vdd vss
 
 * ---- output stage: two clock pairs on shared loads, one tail on at a time ----
-* 0.2 mA x 1.5 kohm = 0.3 V swing a side
+* 0.2 mA x 1.5 kohm = 0.3 V a side
 RLp outp vdd {1.5k*rscale}
 RLn outn vdd {1.5k*rscale}
-* clock pairs, slvt: nfin=12 carries the whole 0.2 mA at ~0.45 V Vgs, so the source stays
-* ~0.2 V above vss for the tail, and 0.3 V a side steers it fully
+* clock pairs slvt 12 fins: 0.2 mA at ~0.45 V Vgs, source ~0.2 V above vss for the tail
 NI1 outn ip si vss nmos_slvt l=20n nfin=12
 NI2 outp in si vss nmos_slvt l=20n nfin=12
 NQ1 outn qp sq vss nmos_slvt l=20n nfin=12
 NQ2 outp qn sq vss nmos_slvt l=20n nfin=12
-* switched tails: the select moves the mirror gate, not a series switch, so the pair keeps
-* its headroom at 0.665 V; nfin=16 = 8 x the reference -> 0.2 mA, Vdsat ~0.1 V
+* switched tails 16 fins (8 x the reference, 0.2 mA): the select moves the mirror gate,
+* so no series switch eats headroom at 0.665 V
 NTI si gi vss vss nmos_lvt l=20n nfin=16
 NTQ sq gq vss vss nmos_lvt l=20n nfin=16
-* reference: 25 uA = (vdd - Vgs) / R into a diode nfin=2 (same density as the tails)
+* reference: 25 uA = (vdd - Vgs) / R into a 2-fin diode (the tails' density)
 RB vdd nb {12k*rscale}
 NB0 nb nb vss vss nmos_lvt l=20n nfin=2
-* decoupling: 20 fF holds nb within ~20 mV while a tail gate (~1 fF) is switched onto it
+* 20 fF holds nb within ~20 mV while a tail gate is switched onto it
 CB nb vss {20f*cscale}
-* gate steering: a transmission gate passes nb to the selected tail's gate, an NMOS grounds
-* the other one; nfin=2 charges ~1 fF in a few ps
+* gate steering: a TG passes nb to the selected tail, an NMOS grounds the other; 2 fins
+* charge ~1 fF in a few ps
 NGI1 nb seli gi vss nmos_lvt l=20n nfin=2
 NGI2 nb selq gi vdd pmos_lvt l=20n nfin=2
 NGI3 gi selq vss vss nmos_lvt l=20n nfin=2
@@ -38,9 +28,8 @@ NGQ1 nb selq gq vss nmos_lvt l=20n nfin=2
 NGQ2 nb seli gq vdd pmos_lvt l=20n nfin=2
 NGQ3 gq seli vss vss nmos_lvt l=20n nfin=2
 
-* ---- Q -> CMOS retiming clock: AC-coupled self-biased inverters on qp and qn ----
-* 10 fF coupling and 100 kohm feedback: 1 ns time constant, far below 4 GHz; the inverter
-* input sits at its own trip point, so process moves no edge; minimum inverters (~5 uA)
+* ---- Q to CMOS: AC-coupled self-biased inverters on qp and qn ----
+* 10 fF and 100 kohm (1 ns); the input sits at the inverter's own trip; minimum inverters
 CCP qp xp {10f*cscale}
 RFP xp n1 {100k*rscale}
 NX1 n1 xp vss vss nmos_lvt l=20n nfin=1
@@ -49,14 +38,14 @@ CCN qn xn {10f*cscale}
 RFN xn n2 {100k*rscale}
 NX3 n2 xn vss vss nmos_lvt l=20n nfin=1
 NX4 n2 xn vdd vdd pmos_lvt l=20n nfin=1
-* second inverters square the edges; k = Q, kb = not Q; nfin 2/2 drive six TG gates each
+* second inverters: k = Q, kb = not Q; 2/2 fins drive six TG gates each
 NK1 k n1 vss vss nmos_lvt l=20n nfin=2
 NK2 k n1 vdd vdd pmos_lvt l=20n nfin=2
 NK3 kb n2 vss vss nmos_lvt l=20n nfin=2
 NK4 kb n2 vdd vdd pmos_lvt l=20n nfin=2
 
 * ---- double-edge flip-flop on Q: latch A open while Q low, latch B open while Q high ----
-* transmission gates and latch inverters minimum size (they drive one gate or two)
+* minimum gates (each drives one gate or two)
 * latch A (transparent k = 0, holds k = 1)
 NTA1 cksel kb a vss nmos_lvt l=20n nfin=1
 NTA2 cksel k a vdd pmos_lvt l=20n nfin=1
@@ -84,8 +73,8 @@ NZA1 a k z vss nmos_lvt l=20n nfin=1
 NZA2 a kb z vdd pmos_lvt l=20n nfin=1
 NZB1 b kb z vss nmos_lvt l=20n nfin=1
 NZB2 b k z vdd pmos_lvt l=20n nfin=1
-* select drivers, one inverter each from complementary nodes, so selq and seli cross
-* together and the tails hand over without a gap; nfin 2/2 drive four TG gates
+* select drivers from complementary nodes, so selq and seli cross together; 2/2 fins
+* drive four TG gates
 NDQ1 selq y vss vss nmos_lvt l=20n nfin=2
 NDQ2 selq y vdd vdd pmos_lvt l=20n nfin=2
 NDI1 seli z vss vss nmos_lvt l=20n nfin=2

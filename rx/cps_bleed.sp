@@ -1,27 +1,14 @@
-* cps_bleed: the charge pump's bleed while clock phase selection is on. It sinks a fixed
-* fraction of Icp from vctrl while cps_en = 1, so the detector's pull under selection is
-* balanced between a fast and a slow ring; with cps_en = 0 it is off (leakage only) and
-* the lane's lock point in TRACK does not move.
-* Ports: cps_en (CMOS), vctrl, nb (bias_gen's nb_cp: 12.5 uA a fin), vdd, vss.
+* cps_bleed: sinks a fixed ~0.015 of the down current from vctrl while cps_en = 1 (off in TRACK).
 .subckt cps_bleed cps_en vctrl nb vdd vss
 * enable: minimum inverter for the gate switch's complement
 NE1 enb cps_en vss vss nmos_lvt l=20n nfin=1
 NE2 enb cps_en vdd vdd pmos_lvt l=20n nfin=1
-* the stack's gate line: nb through a transmission gate while enabled (no DC current, so
-* ng = nb), grounded while disabled so that the stack is off
+* gate line: nb through a transmission gate while enabled, grounded while disabled
 NT1 nb cps_en ng vss nmos_lvt l=20n nfin=1
 NT2 nb enb ng vdd pmos_lvt l=20n nfin=1
 NT3 ng enb vss vss nmos_lvt l=20n nfin=1
-* sink: 78 NMOS of 3 fins in series on nb, one device 78 x 20 nm long: 12.4 uA x 3 / 78
-* = 0.48 uA, about 0.015 of the down current. The pump's design ratio (0.831, chargepump)
-* adds a down current on every transition that acts while selection is on too, and it
-* takes over most of the balance that this bleed gave: b = (fd_gain(-4 %) - fd_gain(+4 %)) / 2
-* was 0.096 / 0.081 / 0.103 Icp with a ratio of 1 and no bleed, and with the ratio at 0.810
-* the pull read 0.107 at -4 % and 0.220 at +4 % with this bleed, 0.043 and 0.284 with the
-* 2.5 uA bleed of 16 fins (cps bench at tt, 40 ns pulls).
-* Matching against the down sink (design review P1): each device draws its own offset, so
-* the stack averages over about 234 fins (bleed / down sigma about 2.6 %, which moves the
-* selection's balance by 0.0004 of the down current).
+* sink: 78 NMOS of 3 fins in series on nb (one 78 x 20 nm device): 12.4 uA x 3 / 78 = 0.48 uA;
+* a stack of 234 fins, so its mismatch against the down sink stays ~2.6 %
 NB1 vctrl ng s1 vss nmos_lvt l=20n nfin=3
 NB2 s1 ng s2 vss nmos_lvt l=20n nfin=3
 NB3 s2 ng s3 vss nmos_lvt l=20n nfin=3

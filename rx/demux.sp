@@ -1,41 +1,10 @@
-* demux (parent): 2 x 4 Gb/s CML (even, odd) and the 4 GHz CML recovered clock to 8 CMOS bits
-* at 1 GHz (d0..d7, d0 earliest) and clk_word at 500 MHz. Instantiates the leaves cml2cmos,
-* div2 and dff by name (never includes them).
-* Ports: evp evn odp odn ckp ckn d0 d1 d2 d3 d4 d5 d6 d7 clk_word vdd vss.
-*
-* Input timing (half-rate detector): the even bit changes shortly after ckrec falls (its latch
-* is open while ckrec is low) and is stable while ckrec is high; the odd bit changes shortly
-* after ckrec rises and is stable while ckrec is low. In time: even n, odd n, even n+1, ...
-*
-* Clock plan (every edge named after the CMOS clocks ck4 = ckrec, ck2, ck1):
-*   odd retime   dff on ck4 falling (ck4b): odd is sampled mid-eye and now changes with even,
-*                shortly after ck4 falls; at each ck4 rising edge the pair (odr, ev) holds
-*                odd n-1 then even n (odd first in time).
-*   div4to2      toggles on ck4 rising: ck2 edges sit mid-eye of ev and odr.
-*   1:2 at 2G    A on ck2 rising, B on ck2 falling, B retimed (C) on ck2 rising: four streams
-*                that change after ck2 rising; in time o1c, e1c, o1a, e1a.
-*   div2to1      toggles on ck2 falling (clocked by ck2b): ck1 edges sit mid-eye of stage 1.
-*   1:2 at 1G    same, on ck1: the B-retimed four are d0..d3, the A four are d4..d7;
-*                every d changes shortly after ck1 RISES (the launching edge).
-*   div1to05     clk_word toggles on ck1 FALLING (clocked by ck1b): the edge opposite the
-*                launching one (review R6), so clk_word edges sit 500 ps from d transitions
-*                less the difference of two clock-to-output delays.
-* Bit map, earliest first: d0 d1 d2 d3 d4 d5 d6 d7 = odd, even, odd, even, odd, even, odd, even:
-* d0 is always an odd-latch bit. The byte boundary against the sent data is set by the start
-* states of the 4->2 and 2->1 dividers (4 choices, 2 bits apart); the logic aligns.
-* The dividers' rst pins are tied to vss: they start by themselves (div2.sp).
-* Measured (demux_timing deck, PRBS7, 1 fF on each d, 2 fF on clk_word; with the 24-fin
-* cml2cmos of design review L1): every d transition at least 485.7 / 478.1 / 489.4 ps from a
-* clk_word edge at tt / ss / ff; 0 bit errors; 0.187 / 0.154 / 0.261 mA (0.087 / 0.074 at
-* tt / ss with the 2-fin converters); a quarter-period swap of ckrec (one 62.5 ps
-* half-cycle) costs no bit and no divider slip, and moves one clk_word edge by ~65 ps
-* (margin 423.7 / 416.3 / 427.9 ps across it).
+* demux (parent): even and odd CML bits and ckrec to d<7:0> at 1 GHz and clk_word at 500 MHz.
 .subckt demux evp evn odp odn ckp ckn d0 d1 d2 d3 d4 d5 d6 d7 clk_word vdd vss
 * converters: the same cell on clock and data, so their delays cancel in the sampling
 Xcev evp evn ev vdd vss cml2cmos
 Xcod odp odn od vdd vss cml2cmos
 Xcck ckp ckn ck4 vdd vss cml2cmos
-* local clock inverter for the odd retimer: nfin=2 drives one dff clock (5 fins) plus wire
+* local clock inverter for the odd retimer: 2 fins drive one dff clock plus wire
 Nmp1 ck4b ck4 vdd vdd pmos_lvt l=20n nfin=2
 Nmn1 ck4b ck4 vss vss nmos_lvt l=20n nfin=2
 * odd retimed onto even's phase (sampled on ck4 falling, mid-eye of odd)
@@ -65,7 +34,7 @@ Xc2 s2 ck1 d2 vdd vss dff
 Xa3 e1a ck1 d7 vdd vss dff
 Xb3 e1a ck1b s3 vdd vss dff
 Xc3 s3 ck1 d3 vdd vss dff
-* wire load on every net (vss is the reference of these capacitors)
+* wire load on every net
 Cw_evp evp vss {0.15f*wire}
 Cw_evn evn vss {0.15f*wire}
 Cw_odp odp vss {0.15f*wire}

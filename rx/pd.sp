@@ -1,15 +1,4 @@
-* pd: half-rate linear phase detector (Savoj-Razavi), parent of 4 cml_latch + 2 pd_xor.
-* Ports: d db ck ckb evp evn odp odn err errb ref refb t1p t1n t2p t2n nb vdd vss
-*
-* L1 (transparent on ck) and L2 (on ckb) take the data; L3 (ckb) retimes L1 into the even
-* bit, L4 (ck) retimes L2 into the odd bit. ERR = L1 xor L2 lasts from a data edge to the
-* next clock edge; REF = L3 xor L4 lasts half a clock period (one UI) for each data edge.
-* The chargepump (instantiated by rx_lane) nets 2 ERR - REF, zero when the sampling edge
-* is half a UI after the data edge: the eye centre.
-* Even bit: L1 samples on the ck falling edge (ck - ckb crossing 0 downward); odd bit: L2
-* samples on the ck rising edge. evp/evn and odp/odn are CML (held by L3/L4 for one
-* clock half, then tracking); err/errb, ref/refb are CMOS into the chargepump.
-* t1p/t1n are L1's trim nodes, t2p/t2n L2's; L3 and L4 need no trim (they see full swing).
+* pd (parent): half-rate linear phase detector (Savoj-Razavi), four cml_latch and two pd_xor.
 .subckt pd d db ck ckb evp evn odp odn err errb ref refb t1p t1n t2p t2n nb vdd vss
 XL1 d db ck ckb l1p l1n t1p t1n nb vdd vss cml_latch
 XL2 d db ckb ck l2p l2n t2p t2n nb vdd vss cml_latch

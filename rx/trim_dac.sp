@@ -1,50 +1,23 @@
-* trim_dac: 5-bit sign-magnitude offset trim by current steering.
-* Code k = b4..b0 (binary) sinks k LSB from outp when s = 1, from outn when s = 0
-* (CMOS inputs, 1 = vdd); k = 0 sinks nothing. Sinking from outp lowers outp, so
-* s = 1 moves the host's output difference (outp - outn) negative.
-* lsb: the code-1 current in uA at tt (nominal). The local diode stack has
-* P = nint(368/lsb) fins a device, so a unit (a 2-fin, 4-high stack) copies I_loc / P;
-* measured (trim_dac_fs, outputs at vdd - 0.2 V): lsb = 4.8 (the CTLE's) gives 4.73 uA at
-* code 1 and 142 uA at code 31 at tt (3.52 / 102 at ss, 6.34 / 191 at ff); lsb = 1.7
-* gives 1.77 / 54.2 uA at tt (full scale / 31 = 1.75). The current follows nb, as the
-* hosts' tails do.
-* Reference (design review L3): Nr1/Nr2 on nb and the PMOS mirror Nrp1/Nrp1b -> Nrp2/Nrp2b,
-* every device 32 fins (>= 8), two high. Full-scale sigma (trim_dac_fs: +10 mV on each
-* device in turn, 30 mV/sqrt(nfin) a device, variances summed) at lsb = 4.8: 4.5 % at tt,
-* 3.1 % at ss, 5.0 % at ff (16.6 % at tt with the 1-fin mirrors). The largest shares at tt
-* are the top devices of the three stacks, 1.8 to 2.1 % each, then Nd4 1.2 %. The sigma
-* goes about as one over the root of the reference current: 16-fin stacks (half the
-* current) gave 6.0 % at tt and 6.7 % at ff. At the latch trims' lsb = 1.7 the units sit
-* near weak inversion and the full-scale sigma is 5.7 % at tt, 4.8 % at ss, 6.0 % at ff
-* (reference devices 4.8 %, units and local stack 3.6 % at ff): over the 5 % target.
-* Cells: every unit a 4-high stack of 2-fin devices (1-fin units needed vbl ~0.48 V at
-* 5 uA, which left the PMOS output in triode at ss and compressed the CTLE's range).
-* Headroom: the outputs must stay above ~0.4 V (4-high stack + switches); vdd - vbl
-* >= 0.28 V keeps the PMOS output stack saturated (0.285 V at ss).
-* Current at tt: 0.38 mA at code 0 (reference and local bias), plus the code's current
-* (0.14 mA at code 31 with lsb = 4.8).
+* trim_dac: 5-bit sign-magnitude current-steering offset trim; lsb = code-1 current in uA at tt.
 .subckt trim_dac s b0 b1 b2 b3 b4 outp outn nb vdd vss lsb=1
 .param npd={floor(368/lsb+0.5)}
-* reference (design review L3): every reference-mirror device 32 fins (>= 8), stacked
-* two high: the lower device degenerates the upper one, which then carries most of the
-* sensitivity (trim_dac_fs at tt: Nr1 2.1 % of full scale a sigma, Nr2 less than half).
-* Nr1/Nr2: on nb (the bias diode is one 4-fin lvt at 50 uA)
+* reference: every mirror device 32 fins (>= 8, for the full-scale sigma), two high so the
+* lower device degenerates the upper
+* Nr1/Nr2 on nb
 Nr1 rp nb r1 vss nmos_lvt l=20n nfin=32
 Nr2 r1 nb vss vss nmos_lvt l=20n nfin=32
-* PMOS mirror 1:1, both sides a stack of two lvt 32-fin devices: the diode Nrp1/Nrp1b
-* and the output Nrp2/Nrp2b, which sources I_loc into the local diode stack (its output
-* keeps 0.285 V at ss above vbl, enough for the stack to stay saturated)
+* PMOS mirror 1:1, two 32-fin lvt devices a side; its output sources I_loc into the local stack
 Nrp1 rp rp p1 vdd pmos_lvt l=20n nfin=32
 Nrp1b p1 rp vdd vdd pmos_lvt l=20n nfin=32
 Nrp2 vbl rp p2 vdd pmos_lvt l=20n nfin=32
 Nrp2b p2 rp vdd vdd pmos_lvt l=20n nfin=32
-* local diode stack: 4 high, P = nint(368/lsb) fins each: a unit cell (2 fins, 4 high)
-* copies I_loc / P
+* local diode stack: 4 high, P = nint(368 / lsb) fins each, so a unit copies I_loc / P
 Nd4 vbl vbl d3 vss nmos_lvt l=20n nfin={npd}
 Nd3 d3 vbl d2 vss nmos_lvt l=20n nfin={npd}
 Nd2 d2 vbl d1 vss nmos_lvt l=20n nfin={npd}
 Nd1 d1 vbl vss vss nmos_lvt l=20n nfin={npd}
-* binary cells: bit k is a 4-high stack of 2^(k+1)-fin devices (2^k unit cells)
+* binary cells: bit k is a 4-high stack of 2^(k+1)-fin devices (2^k units); 2-fin units, since
+* 1-fin units left the PMOS output in triode at ss
 Nc04 y0 vbl c03 vss nmos_lvt l=20n nfin=2
 Nc03 c03 vbl c02 vss nmos_lvt l=20n nfin=2
 Nc02 c02 vbl c01 vss nmos_lvt l=20n nfin=2
@@ -65,15 +38,13 @@ Nc44 y4 vbl c43 vss nmos_lvt l=20n nfin=32
 Nc43 c43 vbl c42 vss nmos_lvt l=20n nfin=32
 Nc42 c42 vbl c41 vss nmos_lvt l=20n nfin=32
 Nc41 c41 vbl vss vss nmos_lvt l=20n nfin=32
-* bit switches (gate = bit, 0.7 V): fins grow with the bit's current (b4 carries 16
-* units: 76 uA at tt with the CTLE's lsb = 4.8, 101 uA at ff)
+* bit switches (gate = bit): fins grow with the bit's current
 Nb0 y b0 y0 vss nmos_lvt l=20n nfin=1
 Nb1 y b1 y1 vss nmos_lvt l=20n nfin=1
 Nb2 y b2 y2 vss nmos_lvt l=20n nfin=2
 Nb3 y b3 y3 vss nmos_lvt l=20n nfin=4
 Nb4 y b4 y4 vss nmos_lvt l=20n nfin=8
-* sign steering: the summed current goes to outp (s = 1) or outn (s = 0); slvt 8 fins
-* for the CTLE's full scale (0.14 mA at tt, 0.19 mA at ff), gate at vdd
+* sign steering slvt 8 fins: the CTLE's full scale (0.14 mA at tt, 0.19 mA at ff), gate at vdd
 Nsp outp s y vss nmos_slvt l=20n nfin=8
 Nsn outn sb y vss nmos_slvt l=20n nfin=8
 * inverse of s: minimum inverter (static control)
