@@ -275,7 +275,7 @@ NH7 dd cselb hp1 vdd pmos_lvt l=20n nfin=2
 NH8 dd tb hp1 vdd pmos_lvt l=20n nfin=2
 
 * ---- select register: a deff on dr delayed by eighteen minimum inverters, so it loads
-* >= 20 ps after dd settles at every corner and before the next edge moves dd ----
+* >= 20 ps after dd settles (tt and ss) and before the next edge moves dd ----
 NC1 c1 dr vss vss nmos_lvt l=20n nfin=1
 NC2 c1 dr vdd vdd pmos_lvt l=20n nfin=1
 NC3 c2 c1 vss vss nmos_lvt l=20n nfin=1
