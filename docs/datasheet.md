@@ -927,6 +927,29 @@ redone with it, so these failures stay listed here and on `signoff/pending`
 2026-12-22. This mend was applied later (design review P6); the section "The lock
 point and the ring's jitter" gives the ring's rows at X3 and X4 with it.
 
+## Block figures from the designers' block decks (outside CI, not rerun)
+The netlists used to carry the figures below beside their devices. They came from the
+designers' block decks (`benches/decks/design/`) on earlier trees between 2026-12-19 and
+2026-12-22, at tt / ss / ff where three figures are given, and were moved here on
+2026-12-23 without a new run. The signed-off figures are those of the benches in the
+README's Results; these explain the sizes.
+
+| block | figures |
+|---|---|
+| cml2cmos | offset sigma 11.2 / 11.4 mV at ss / ff; supply 0.077 / 0.049 / 0.093 mA |
+| cml_latch | trim sensitivity 1.23 / 0.78 / 1.71 uA a mV, step 1.50 / 1.78 / 1.47 mV, range 47.4 / 55.5 / 46.2 mV, first step 2.4 / 2.3 / 2.3 mV, zero step 1.1 / 0.6 / 0.9 mV; held level 0.325 V at ss; tracking 0.350 / 0.311 / 0.370 V for +-0.3 V in and 0.192 / 0.164 / 0.210 V for +-0.1 V in; gain 2.8 / 2.1 / 4.0; resolve 11.6 / 16.7 / 8.4 ps; regeneration pair 0.64 / 0.87 / 0.56 mV a mV; offset sigma 12.5 / 11.4 mV at ss / ff; current 0.199 / 0.331 mA at ss / ff |
+| ctle | first trim step 3.01 / 2.87 / 3.27 mV; ctle_ac supply 1.53 mA |
+| ctle_stage | -0.75 dB at DC, +4.7 dB at 4 GHz, 5.4 dB of peaking near 8 GHz (tt) |
+| demux | timing margins 485.7 / 478.1 / 489.4 ps; supply 0.154 / 0.261 mA at ss / ff; odd retiming swap about 65 ps, margin 423.7 / 416.3 / 427.9 ps |
+| pd_xor | offset sigma 11.1 / 11.4 mV at ss / ff; current 0.11 / 0.21 mA at ss / ff; gain 0.39 / 0.31 / 0.51 uA a ps; lock point -0.2 / +0.9 / -1.1 ps |
+| rx_lane (loop) | ripple pole 0.70 ns (227 MHz); phase margin 62 degrees; phase wobble 0.9 / 0.4 / 1.6 ps; natural frequency spread 4.0 x in Kvco kpd / cscale, 2.0 x against the window's 1.67 x |
+| rx_term | vcm within 4.7 mV (tt, sourcing 10 mA) and 6.8 mV (ss) 1 us after power-up |
+| trim_dac | full scale 4.73 / 142 uA (tt), 3.52 / 102 (ss), 6.34 / 191 (ff); 1.77 / 54.2 uA at lsb 1.7; sigma 3.1 / 5.0 % at ss / ff (16.6 % with 1-fin mirrors, 6.0 / 6.7 % with 16-fin stacks, 4.8 / 6.0 % at lsb 1.7) |
+| chargepump | gm/Id 9.2 / 8.0 / 9.9; stack sigma 0.72 against 0.60 %; pulse charge ratio 0.874 / 0.901 / 0.868; decisions 1.8 / 4.6 ps before the eye's centre at ratio 0.865 and 3.6 / 0.6 / 4.3 ps after it at 0.810, about 1.1 ps a fin of the down stack |
+| cps_bleed | bleed 0.096 / 0.081 / 0.103 Icp; with a 2.5 uA bleed the pulls read 0.043 / 0.284 |
+| cps_sel | front-stage gains 2.0 / 1.5 and 3.5 / 2.6 (tt / ss); select-register timings 101 / 130, 121 / 135 and 158 / 179 ps, 132 / 152 ps with fourteen inverters |
+| vco_cell, vco_tune | fine range +-10 % at tt, -8 / +9 % at ss; loop gain 0.51 with a 2-fin tail; about 3 V/V; 84 uA; common mode 50 mV below vctrl at 0.25 V |
+
 ## How the lane was closed
 The lane was first closed on behavioural stand-ins (`benches/behavioural/`). Transistor
 blocks were then swapped in, and the lane was run at tt after each swap. These runs were
