@@ -1,48 +1,9 @@
-// rx_sequencer: the lane's training on ref_clk (Architecture, "Logic"; design review R1,
-// R2, R7, R10, R11; second review, cases S1 and S2). All times in ref periods of 10 ns.
-//
-// state  0 RESET     band 10000, lf_hold 1, cal_en 1, cps_en 0, trims 0. Leaves to
-//                    CAL_CTLE once RESET_REF periods have passed, clk_word is alive
-//                    (clk_ok) and vcm_ok is high (case S1). While vcm_ok stays low it
-//                    waits; VCM_WAIT_REF periods of waiting after the first RESET_REF give
-//                    FAIL code 1.
-//        1 CAL_CTLE  cal_en 1, lf_hold 1: the CTLE trim, decided on the even latch (L1).
-//        2 CAL_ODD   L2's trim (otrim), decided on the odd latch.
-//        3 CAL_EVEN  L1's trim (etrim), decided on the even latch.
-//                    Each trim as model/calibration.py states it: sign read first at code
-//                    0 (s = first decision d0), then b4..b0 in turn, a bit kept while the
-//                    decision equals d0; 6 decisions a trim, each a vote of rx_cal_vote
-//                    asked one ref period after the code reached the output.
-//                    vcm_ok low (after its synchroniser) in any CAL_* state abandons the
-//                    calibration, whose decisions a dead common mode has made void (case
-//                    S1): back to RESET with the trims 0 and RESET's timer from 0, so the
-//                    calibration starts again at CAL_CTLE once vcm_ok is high, or FAIL
-//                    code 1 follows as in RESET. A vote in flight is let finish and its
-//                    decision dropped (a new vote starts only once it is done).
-//        4 BAND      cal_en 0, lf_hold 1. Bisection on band[4:0] from 10000: for b4..b0
-//                    the bit is kept when the count is not above BAND_TARGET (the ring
-//                    rises with the band code). Then both final neighbours (lo = result,
-//                    hi = lo + 1; 30 and 31 at the top) are counted and the one nearer to
-//                    BAND_TARGET kept, lo on a tie (R11). Each count: band set, SETTLE_REF
-//                    periods, then a BAND_REF window. A retry enters BAND with the
-//                    neighbouring band instead (below if the last count was above its
-//                    target, else above; held at 0 and 31), counts it once, no bisection.
-//                    A retry waits in BAND, before its count, until vcm_ok is high (case
-//                    S1); VCM_WAIT_REF periods of waiting there give FAIL code 1.
-//        5 ACQUIRE   lf_hold 0, cps_en 1. Back-to-back LOCK_REF windows; lock = two
-//                    consecutive windows each with a count of LOCK_TARGET +- LOCK_TOL and no
-//                    cksel change seen (R1, R2). ACQ_TIMEOUT periods without lock: retry.
-//        6 TRACK     lf_hold 0, cps_en 0, locked 1. MON_REF windows, MON_TARGET +- MON_TOL;
-//                    two misses in a row: retry; a good window clears the retry count.
-//        7 FAIL      cal_en 0, lf_hold 1, cps_en 0; holds fail_code until reset or restart.
-// Retry: back to BAND on the neighbouring band; at most MAX_RETRIES, then FAIL with code 2
-// (from ACQUIRE) or 3 (from TRACK). cps_en falls on every exit from ACQUIRE; the selection
-// it leaves stays (the selector holds cksel).
-//
-// seq_rst_n is asynchronous: rst_n synchronised, and low while clk_dead (rx_clk_alive), so
-// a dead word clock holds RESET at once. restart (a register write) is synchronous.
-// The analog controls are flops (no decoder glitch reaches the ring or the loop filter);
-// the register overrides are applied in those flops.
+// rx_sequencer: the lane's training on ref_clk (10 ns a period). From reset it calibrates
+// the CTLE, odd-latch and even-latch trims, finds the ring's band by bisection, acquires
+// lock with the charge pump on, then tracks the rate; a failed lock retries on the
+// neighbouring band a few times before FAIL. The state and fail codes are the register
+// map's. seq_rst_n is asynchronous (rst_n synchronised, or a dead word clock); restart is
+// synchronous. The analog controls are flops, with the register overrides applied there.
 module rx_sequencer #(
   parameter int RESET_REF     = 16,    // periods in RESET before calibration may start
   parameter int VCM_WAIT_REF  = 1024,  // periods to wait for vcm_ok, then FAIL code 1
@@ -50,16 +11,16 @@ module rx_sequencer #(
   parameter int BAND_REF      = 64,    // band window: 64 x 10 ns x 500 MHz = 320
   parameter int BAND_TARGET   = 320,
   parameter int LOCK_REF      = 128,   // lock window: 640; one count is 1563 ppm, so
-  parameter int LOCK_TARGET   = 640,   // +-2 holds the +-300 ppm of the far end (R1)
+  parameter int LOCK_TARGET   = 640,   // +-2 holds the +-300 ppm of the far end
   parameter int LOCK_TOL      = 2,
   parameter int MON_REF       = 1024,  // monitor window: 5120, +-6 = +-1000 ppm and one
-  parameter int MON_TARGET    = 5120,  // count (R1)
+  parameter int MON_TARGET    = 5120,  // count
   parameter int MON_TOL       = 6,
   parameter int ACQ_TIMEOUT   = 2048,  // ACQUIRE time-out: ~15 lock windows
   parameter int MAX_RETRIES   = 3
 ) (
   input  logic        ref_clk,
-  input  logic        seq_rst_n,       // asynchronous, active low (see above)
+  input  logic        seq_rst_n,       // asynchronous, active low
   input  logic        restart,         // pulse from the registers
   input  logic        clk_ok,          // rx_clk_alive
   input  logic        vcm_ok,          // asynchronous
@@ -106,293 +67,391 @@ module rx_sequencer #(
   output logic [5:0]  etrim_cal,
   output logic [5:0]  otrim_cal
 );
-  localparam logic [3:0] S_RESET = 4'd0, S_CAL_CTLE = 4'd1, S_CAL_ODD = 4'd2,
-                         S_CAL_EVEN = 4'd3, S_BAND = 4'd4, S_ACQUIRE = 4'd5,
-                         S_TRACK = 4'd6, S_FAIL = 4'd7;
-  // phases within a state
-  localparam logic [1:0] P_SET = 2'd0,   // CAL: code just set; BAND: settling
-                         P_ASK = 2'd1,   // start a vote or a count when its block is free
-                         P_WAIT = 2'd2;  // wait for its result
+  // The values are the register map's (STATUS.state).
+  typedef enum logic [3:0] {
+    RESET    = 4'd0,
+    CAL_CTLE = 4'd1,   // the CTLE trim, decided on the even latch
+    CAL_ODD  = 4'd2,   // the odd latch's trim
+    CAL_EVEN = 4'd3,   // the even latch's trim
+    BAND     = 4'd4,
+    ACQUIRE  = 4'd5,
+    TRACK    = 4'd6,
+    FAIL     = 4'd7
+  } state_t;
+
+  // the phase of a state's current vote or count
+  typedef enum logic [1:0] {
+    SETTLE  = 2'd0,    // CAL: the code was just set; BAND: the band settles
+    REQUEST = 2'd1,    // start a vote or a count once its block is free
+    AWAIT   = 2'd2     // wait for its result
+  } phase_t;
+
   // what a BAND count is for
-  localparam logic [2:0] B_SAR4 = 3'd0,  // B_SAR4..B_SAR0: bisection steps b4..b0
-                         B_LO = 3'd5, B_HI = 3'd6, B_RETRY = 3'd7;
+  typedef enum logic [2:0] {
+    BISECT_B4 = 3'd0,  // BISECT_B4 .. BISECT_B0: the bisection's trial of band[4] .. band[0]
+    BISECT_B3 = 3'd1,
+    BISECT_B2 = 3'd2,
+    BISECT_B1 = 3'd3,
+    BISECT_B0 = 3'd4,
+    LOWER     = 3'd5,  // the lower final neighbour
+    UPPER     = 3'd6,  // the upper final neighbour
+    RETRY     = 3'd7   // a retry's single count
+  } band_step_t;
 
-  logic [1:0]  vcm_ok_sync;            // two-flop synchroniser of vcm_ok
-  logic [1:0]  ph;
-  logic [11:0] tmr;
-  logic [4:0]  band_i, band_sar, band_lo;
-  logic [2:0]  bstep;
-  logic [15:0] dist_lo;
-  logic [2:0]  cal_step;               // decision 0..5 of the current trim
-  logic        cal_d0;
-  logic [4:0]  cal_m;                  // magnitude kept so far
-  logic        prev_ok, miss, last_above, abort_q;
+  localparam logic [2:0]  FAIL_NO_VCM     = 3'd1;
+  localparam logic [2:0]  FAIL_NO_LOCK    = 3'd2;
+  localparam logic [2:0]  FAIL_LOCK_LOST  = 3'd3;
+  localparam logic [2:0]  LAST_CAL_STEP   = 3'd5;   // a trim: the sign, then 5 magnitude bits
+  localparam logic [4:0]  BAND_START      = 5'b10000;
 
-  wire in_cal = (state == S_CAL_CTLE) || (state == S_CAL_ODD) || (state == S_CAL_EVEN);
+  // ---- registers (current) and their next values
+  state_t      current_state, next_state;
+  phase_t      phase, phase_next;
+  band_step_t  band_step, band_step_next;
+  logic [11:0] timer, timer_next;
+  logic [4:0]  band_code, band_code_next;          // the band the sequencer asks for
+  logic [4:0]  band_bisect, band_bisect_next;      // the bits kept by the bisection so far
+  logic [4:0]  band_lower, band_lower_next;        // the lower final neighbour
+  logic [15:0] lower_distance, lower_distance_next;
+  logic [2:0]  cal_step, cal_step_next;            // decision 0..5 of the current trim
+  logic        cal_first, cal_first_next;          // the trim's first decision (its sign)
+  logic [4:0]  cal_magnitude, cal_magnitude_next;  // magnitude kept so far
+  logic [5:0]  ctrim_code, ctrim_code_next;        // {sign, magnitude}: trial or final
+  logic [5:0]  etrim_code, etrim_code_next;
+  logic [5:0]  otrim_code, otrim_code_next;
+  logic        window_ok_before, window_ok_before_next;   // ACQUIRE: the last window was good
+  logic        missed_once, missed_once_next;             // TRACK: the last window missed
+  logic        above_last, above_last_next;               // the last count was above target
+  logic        abort_count, abort_count_next;
+  logic [1:0]  retries_next;
+  logic [2:0]  fail_code_next;
+  logic [1:0]  vcm_ok_sync;                        // two-flop synchroniser of vcm_ok
 
-  // --- counts against their windows
-  function automatic logic [15:0] count_dist(input logic [15:0] c, input int t);
-    return (c > t) ? (c - t[15:0]) : (t[15:0] - c);
+  assign state     = current_state;
+  assign ctrim_cal = ctrim_code;
+  assign etrim_cal = etrim_code;
+  assign otrim_cal = otrim_code;
+
+  wire vcm_ok_synced = vcm_ok_sync[1];
+  wire in_cal = (current_state == CAL_CTLE) || (current_state == CAL_ODD) ||
+                (current_state == CAL_EVEN);
+
+  // ---- counts against their windows
+  function automatic logic [15:0] count_distance(input logic [15:0] count, input int target);
+    return (count > target) ? (count - target[15:0]) : (target[15:0] - count);
   endfunction
-  wire [15:0] band_dist = count_dist(fc_count, BAND_TARGET);
-  // lock window: count in range and no cksel change seen in the window (R1, R2)
-  wire lock_win_ok = (count_dist(fc_count, LOCK_TARGET) <= LOCK_TOL) && !fc_moved;
-  wire mon_win_ok  = (count_dist(fc_count, MON_TARGET) <= MON_TOL);
+  wire [15:0] band_distance = count_distance(fc_count, BAND_TARGET);
+  // a lock window: the count in range and no cksel change seen during the window
+  wire lock_window_ok    = (count_distance(fc_count, LOCK_TARGET) <= LOCK_TOL) && !fc_moved;
+  wire monitor_window_ok = (count_distance(fc_count, MON_TARGET) <= MON_TOL);
   logic [15:0] target_now;
   always_comb
-    case (state)
-      S_ACQUIRE: target_now = LOCK_TARGET[15:0];
-      S_TRACK:   target_now = MON_TARGET[15:0];
-      default:   target_now = BAND_TARGET[15:0];
+    case (current_state)
+      ACQUIRE: target_now = LOCK_TARGET[15:0];
+      TRACK:   target_now = MON_TARGET[15:0];
+      default: target_now = BAND_TARGET[15:0];
     endcase
 
-  assign fc_nref    = (state == S_ACQUIRE) ? LOCK_REF[10:0] :
-                      (state == S_TRACK)   ? MON_REF[10:0]  : BAND_REF[10:0];
-  assign fc_start   = (state == S_BAND || state == S_ACQUIRE || state == S_TRACK) &&
-                      (ph == P_ASK) && !fc_busy;
-  assign fc_abort   = abort_q || (state == S_RESET) || (state == S_FAIL);
-  assign vote_start = in_cal && (ph == P_ASK) && !vote_busy;
-  assign vote_odd   = (state == S_CAL_ODD);          // CTLE and L1 trims on the even latch
+  assign fc_nref    = (current_state == ACQUIRE) ? LOCK_REF[10:0] :
+                      (current_state == TRACK)   ? MON_REF[10:0]  : BAND_REF[10:0];
+  assign fc_start   = (current_state == BAND || current_state == ACQUIRE ||
+                       current_state == TRACK) && (phase == REQUEST) && !fc_busy;
+  assign fc_abort   = abort_count || (current_state == RESET) || (current_state == FAIL);
+  assign vote_start = in_cal && (phase == REQUEST) && !vote_busy;
+  assign vote_odd   = (current_state == CAL_ODD);   // the CTLE and even trims: even latch
 
-  // --- the code of the trim under calibration: trial or final
-  logic [5:0] ctrim_i, etrim_i, otrim_i;   // {sign, magnitude}
-  assign ctrim_cal = ctrim_i;
-  assign etrim_cal = etrim_i;
-  assign otrim_cal = otrim_i;
-
-  function automatic logic [4:0] sar_bit(input logic [2:0] k);   // k = 1..5 -> b4..b0
-    return 5'b10000 >> (k - 3'd1);
+  // ---- one decision of the trim under calibration (model/calibration.py): the sign is
+  // the first decision, read at code 0; then each magnitude bit, b4 first, is kept while
+  // the decision equals the first
+  function automatic logic [4:0] trial_bit(input logic [2:0] step);   // 1..5 -> b4..b0
+    return 5'b10000 >> (step - 3'd1);
   endfunction
 
-  // one decision of the trim under calibration (model/calibration.py): the code applied
-  // now, the sign and magnitude kept after this decision, the code to apply next
+  wire  [5:0] cal_code = (current_state == CAL_CTLE) ? ctrim_code :
+                         (current_state == CAL_ODD)  ? otrim_code : etrim_code;
+  wire        cal_code_sign      = cal_code[5];
+  wire  [4:0] cal_code_magnitude = cal_code[4:0];
+  logic       cal_sign_kept;
+  logic [4:0] cal_magnitude_kept;
   logic [5:0] cal_code_next;
-  logic       cal_s_new;
-  logic [4:0] cal_m_new;
-  wire  [5:0] cal_code = (state == S_CAL_CTLE) ? ctrim_i :
-                         (state == S_CAL_ODD)  ? otrim_i : etrim_i;
-  wire        cal_code_s = cal_code[5];
-  wire  [4:0] cal_code_m = cal_code[4:0];
   always_comb begin
-    if (cal_step == 3'd0) begin                   // the sign, read at code 0: s = d0
-      cal_s_new = vote_bit;
-      cal_m_new = 5'd0;
-    end else begin                                // keep the trial bit while d == d0
-      cal_s_new = cal_code_s;
-      cal_m_new = (vote_bit == cal_d0) ? cal_code_m : cal_m;
+    if (cal_step == 3'd0) begin
+      cal_sign_kept      = vote_bit;
+      cal_magnitude_kept = 5'd0;
+    end else begin
+      cal_sign_kept      = cal_code_sign;
+      cal_magnitude_kept = (vote_bit == cal_first) ? cal_code_magnitude : cal_magnitude;
     end
-    if (cal_step == 3'd5) cal_code_next = {cal_s_new, cal_m_new};              // final
-    else                  cal_code_next = {cal_s_new, cal_m_new | sar_bit(cal_step + 3'd1)};
+    if (cal_step == LAST_CAL_STEP) cal_code_next = {cal_sign_kept, cal_magnitude_kept};
+    else cal_code_next = {cal_sign_kept, cal_magnitude_kept | trial_bit(cal_step + 3'd1)};
   end
 
-  // bisection: keep the trial bit unless the count is above the target
-  wire [4:0] sar = (fc_count > BAND_TARGET) ? band_sar : band_i;
+  // ---- the band search: keep the trial bit unless the count is above the target
+  wire [4:0] band_kept = (fc_count > BAND_TARGET) ? band_bisect : band_code;
+  wire [4:0] band_final_lower = (band_kept == 5'd31) ? 5'd30 : band_kept;
 
-  // next band of a retry: below if the last count was above its target, else above; a
-  // count that arrives in the same period is the last one
-  wire       above     = fc_done ? (fc_count > target_now) : last_above;
-  wire [4:0] band_next = above ? ((band_i == 5'd0)  ? band_i : band_i - 5'd1)
-                               : ((band_i == 5'd31) ? band_i : band_i + 5'd1);
+  // a retry's band: below if the last count was above its target, else above (held at 0
+  // and 31); a count that returns in the same period is the last one
+  wire       above_target = fc_done ? (fc_count > target_now) : above_last;
+  wire [4:0] band_neighbour = above_target ? ((band_code == 5'd0)  ? band_code : band_code - 5'd1)
+                                           : ((band_code == 5'd31) ? band_code : band_code + 5'd1);
 
-  always_ff @(posedge ref_clk or negedge seq_rst_n)
-    if (!seq_rst_n) begin
-      vcm_ok_sync <= '0;
-      state      <= S_RESET;
-      ph         <= P_SET;
-      tmr        <= '0;
-      band_i     <= 5'b10000;
-      band_sar   <= '0;
-      band_lo    <= '0;
-      bstep      <= B_SAR4;
-      dist_lo    <= '0;
-      cal_step   <= '0;
-      cal_d0     <= 1'b0;
-      cal_m      <= '0;
-      ctrim_i    <= '0;
-      etrim_i    <= '0;
-      otrim_i    <= '0;
-      prev_ok    <= 1'b0;
-      miss       <= 1'b0;
-      last_above <= 1'b0;
-      abort_q    <= 1'b0;
-      retries    <= '0;
-      fail_code  <= '0;
+  // ---- named transitions
+  wire reset_done      = (timer >= RESET_REF) && clk_ok && vcm_ok_synced;
+  wire reset_vcm_gone  = (timer >= RESET_REF + VCM_WAIT_REF - 1) && !vcm_ok_synced;
+  wire cal_vcm_lost    = !vcm_ok_synced;
+  wire band_settled    = (timer >= SETTLE_REF) && (band_step != RETRY || vcm_ok_synced);
+  wire retry_vcm_gone  = (band_step == RETRY) && (timer >= SETTLE_REF + VCM_WAIT_REF - 1);
+  wire count_returned  = (phase == AWAIT) && fc_done;
+  wire lock_reached    = count_returned && lock_window_ok && window_ok_before;
+  wire acquire_timeout = (timer >= ACQ_TIMEOUT - 1);
+  wire track_lost      = count_returned && !monitor_window_ok && missed_once;
+  wire retries_used    = (retries == MAX_RETRIES);
+
+  logic retry;                                     // leave ACQUIRE or TRACK for a retry
+  always_comb begin
+    next_state          = current_state;
+    phase_next          = phase;
+    band_step_next      = band_step;
+    timer_next          = timer;
+    band_code_next      = band_code;
+    band_bisect_next    = band_bisect;
+    band_lower_next     = band_lower;
+    lower_distance_next = lower_distance;
+    cal_step_next       = cal_step;
+    cal_first_next      = cal_first;
+    cal_magnitude_next  = cal_magnitude;
+    ctrim_code_next     = ctrim_code;
+    etrim_code_next     = etrim_code;
+    otrim_code_next     = otrim_code;
+    window_ok_before_next = window_ok_before;
+    missed_once_next    = missed_once;
+    above_last_next     = above_target;
+    abort_count_next    = 1'b0;
+    retries_next        = retries;
+    fail_code_next      = fail_code;
+    retry               = 1'b0;
+
+    if (restart) begin
+      next_state       = RESET;
+      phase_next       = SETTLE;
+      timer_next       = '0;
+      band_code_next   = BAND_START;
+      ctrim_code_next  = '0;
+      etrim_code_next  = '0;
+      otrim_code_next  = '0;
+      retries_next     = '0;
+      fail_code_next   = '0;
+      abort_count_next = 1'b1;
     end else begin
-      vcm_ok_sync <= {vcm_ok_sync[0], vcm_ok};
-      abort_q     <= 1'b0;
-      last_above  <= above;
-
-      if (restart) begin
-        state     <= S_RESET;
-        ph        <= P_SET;
-        tmr       <= '0;
-        band_i    <= 5'b10000;
-        ctrim_i   <= '0;
-        etrim_i   <= '0;
-        otrim_i   <= '0;
-        retries   <= '0;
-        fail_code <= '0;
-        abort_q   <= 1'b1;
-      end else begin
-        case (state)
-          // ------------------------------------------------------------------ RESET
-          S_RESET: begin
-            if (tmr != 12'hFFF) tmr <= tmr + 12'd1;
-            if (tmr >= RESET_REF && clk_ok && vcm_ok_sync[1]) begin
-              state    <= S_CAL_CTLE;
-              ph       <= P_SET;
-              cal_step <= '0;
-            end else if (tmr >= RESET_REF + VCM_WAIT_REF - 1 && !vcm_ok_sync[1]) begin
-              state     <= S_FAIL;
-              fail_code <= 3'd1;
-            end
+      case (current_state)
+        RESET: begin
+          if (timer != 12'hFFF) timer_next = timer + 12'd1;
+          if (reset_done) begin
+            next_state    = CAL_CTLE;
+            phase_next    = SETTLE;
+            cal_step_next = '0;
+          end else if (reset_vcm_gone) begin
+            next_state     = FAIL;
+            fail_code_next = FAIL_NO_VCM;
           end
-          // ---------------------------------------------------- CAL_CTLE, ODD, EVEN
-          S_CAL_CTLE, S_CAL_ODD, S_CAL_EVEN: begin
-            if (!vcm_ok_sync[1]) begin                 // common mode lost: start again (S1)
-              state    <= S_RESET;
-              ph       <= P_SET;
-              tmr      <= '0;
-              cal_step <= '0;
-              ctrim_i  <= '0;
-              etrim_i  <= '0;
-              otrim_i  <= '0;
-            end else
-            case (ph)
-              P_SET:  ph <= P_ASK;                     // the code reaches the output flop
-              P_ASK:  if (!vote_busy) ph <= P_WAIT;    // vote_start is high this period
+        end
+
+        CAL_CTLE, CAL_ODD, CAL_EVEN: begin
+          if (cal_vcm_lost) begin
+            // a dead common mode voids the decisions: start again from RESET; a vote in
+            // flight finishes and its decision is dropped
+            next_state      = RESET;
+            phase_next      = SETTLE;
+            timer_next      = '0;
+            cal_step_next   = '0;
+            ctrim_code_next = '0;
+            etrim_code_next = '0;
+            otrim_code_next = '0;
+          end else
+            case (phase)
+              SETTLE:  phase_next = REQUEST;         // the code reaches the output flop
+              REQUEST: if (!vote_busy) phase_next = AWAIT;   // vote_start is high now
               default:
                 if (vote_done) begin
-                  cal_m <= cal_m_new;
-                  ph    <= P_SET;
-                  if (cal_step == 3'd0) cal_d0 <= vote_bit;
-                  case (state)
-                    S_CAL_CTLE: ctrim_i <= cal_code_next;
-                    S_CAL_ODD:  otrim_i <= cal_code_next;
-                    default:    etrim_i <= cal_code_next;
+                  cal_magnitude_next = cal_magnitude_kept;
+                  phase_next         = SETTLE;
+                  if (cal_step == 3'd0) cal_first_next = vote_bit;
+                  case (current_state)
+                    CAL_CTLE: ctrim_code_next = cal_code_next;
+                    CAL_ODD:  otrim_code_next = cal_code_next;
+                    default:  etrim_code_next = cal_code_next;
                   endcase
-                  if (cal_step == 3'd5) begin          // trim done: its final code is set
-                    cal_step <= '0;
-                    case (state)
-                      S_CAL_CTLE: state <= S_CAL_ODD;
-                      S_CAL_ODD:  state <= S_CAL_EVEN;
+                  if (cal_step == LAST_CAL_STEP) begin      // the trim's final code is set
+                    cal_step_next = '0;
+                    case (current_state)
+                      CAL_CTLE: next_state = CAL_ODD;
+                      CAL_ODD:  next_state = CAL_EVEN;
                       default: begin
-                        state    <= S_BAND;
-                        bstep    <= B_SAR4;
-                        band_sar <= '0;
-                        band_i   <= 5'b10000;
-                        tmr      <= '0;
+                        next_state       = BAND;
+                        band_step_next   = BISECT_B4;
+                        band_bisect_next = '0;
+                        band_code_next   = BAND_START;
+                        timer_next       = '0;
                       end
                     endcase
                   end else begin
-                    cal_step <= cal_step + 3'd1;
+                    cal_step_next = cal_step + 3'd1;
                   end
                 end
             endcase
-          end
-          // ------------------------------------------------------------------- BAND
-          S_BAND: begin
-            case (ph)
-              P_SET: begin                             // settle after the band change;
-                tmr <= tmr + 12'd1;                    // a retry also waits for vcm_ok (S1)
-                if (tmr >= SETTLE_REF && (bstep != B_RETRY || vcm_ok_sync[1])) begin
-                  ph <= P_ASK;
-                end else if (bstep == B_RETRY && tmr >= SETTLE_REF + VCM_WAIT_REF - 1) begin
-                  state     <= S_FAIL;                 // vcm never came back: code 1
-                  fail_code <= 3'd1;
-                end
+        end
+
+        BAND: begin
+          case (phase)
+            SETTLE: begin                            // a retry also waits for vcm_ok
+              timer_next = timer + 12'd1;
+              if (band_settled) begin
+                phase_next = REQUEST;
+              end else if (retry_vcm_gone) begin
+                next_state     = FAIL;
+                fail_code_next = FAIL_NO_VCM;
               end
-              P_ASK: if (!fc_busy) ph <= P_WAIT;       // fc_start is high this period
-              default:
-                if (fc_done) begin
-                  ph  <= P_SET;
-                  tmr <= '0;
-                  if (bstep <= 3'd4) begin             // bisection, b4 .. b0
-                    band_sar <= sar;
-                    if (bstep == 3'd4) begin           // then the final neighbours
-                      band_lo <= (sar == 5'd31) ? 5'd30 : sar;
-                      band_i  <= (sar == 5'd31) ? 5'd30 : sar;
-                      bstep   <= B_LO;
-                    end else begin
-                      band_i <= sar | (5'b01000 >> bstep);
-                      bstep  <= bstep + 3'd1;
-                    end
-                  end else if (bstep == B_LO) begin
-                    dist_lo <= band_dist;
-                    band_i  <= band_lo + 5'd1;
-                    bstep   <= B_HI;
-                  end else begin                       // B_HI or B_RETRY: to ACQUIRE
-                    if (bstep == B_HI && !(band_dist < dist_lo)) band_i <= band_lo;
-                    state   <= S_ACQUIRE;
-                    ph      <= P_ASK;
-                    prev_ok <= 1'b0;
+            end
+            REQUEST: if (!fc_busy) phase_next = AWAIT;   // fc_start is high now
+            default:
+              if (fc_done) begin
+                phase_next = SETTLE;
+                timer_next = '0;
+                if (band_step <= BISECT_B0) begin
+                  band_bisect_next = band_kept;
+                  if (band_step == BISECT_B0) begin       // then the final neighbours
+                    band_lower_next = band_final_lower;
+                    band_code_next  = band_final_lower;
+                    band_step_next  = LOWER;
+                  end else begin
+                    band_code_next = band_kept | (5'b01000 >> band_step);
+                    band_step_next = band_step_t'(band_step + 3'd1);
                   end
+                end else if (band_step == LOWER) begin
+                  lower_distance_next = band_distance;
+                  band_code_next      = band_lower + 5'd1;
+                  band_step_next      = UPPER;
+                end else begin                           // UPPER or RETRY: to ACQUIRE
+                  // the nearer neighbour, the lower one on a tie
+                  if (band_step == UPPER && !(band_distance < lower_distance))
+                    band_code_next = band_lower;
+                  next_state            = ACQUIRE;
+                  phase_next            = REQUEST;
+                  window_ok_before_next = 1'b0;
                 end
-            endcase
-          end
-          // ---------------------------------------------------------------- ACQUIRE
-          S_ACQUIRE: begin
-            tmr <= tmr + 12'd1;
-            if (ph == P_ASK && !fc_busy) ph <= P_WAIT;
-            if (ph == P_WAIT && fc_done && lock_win_ok && prev_ok) begin
-              state <= S_TRACK;                        // two good windows in a row
-              ph    <= P_ASK;
-              miss  <= 1'b0;
-            end else if (tmr >= ACQ_TIMEOUT - 1) begin
-              abort_q <= 1'b1;
-              if (retries == MAX_RETRIES) begin
-                state     <= S_FAIL;
-                fail_code <= 3'd2;
-              end else begin
-                retries <= retries + 2'd1;
-                band_i  <= band_next;
-                bstep   <= B_RETRY;
-                state   <= S_BAND;
-                ph      <= P_SET;
-                tmr     <= '0;
               end
-            end else if (ph == P_WAIT && fc_done) begin
-              prev_ok <= lock_win_ok;
-              ph      <= P_ASK;                        // next window at once
+          endcase
+        end
+
+        ACQUIRE: begin                               // back-to-back lock windows
+          timer_next = timer + 12'd1;
+          if (phase == REQUEST && !fc_busy) phase_next = AWAIT;
+          if (lock_reached) begin                    // two good windows in a row
+            next_state       = TRACK;
+            phase_next       = REQUEST;
+            missed_once_next = 1'b0;
+          end else if (acquire_timeout) begin
+            abort_count_next = 1'b1;
+            retry            = 1'b1;
+          end else if (count_returned) begin
+            window_ok_before_next = lock_window_ok;
+            phase_next            = REQUEST;         // the next window at once
+          end
+        end
+
+        TRACK: begin
+          if (phase == REQUEST && !fc_busy) phase_next = AWAIT;
+          if (count_returned) begin
+            phase_next = REQUEST;
+            if (monitor_window_ok) begin             // a good window clears the retries
+              missed_once_next = 1'b0;
+              retries_next     = '0;
+            end else if (!track_lost) begin
+              missed_once_next = 1'b1;
+            end else begin                           // two misses in a row
+              retry = 1'b1;
             end
           end
-          // ------------------------------------------------------------------ TRACK
-          S_TRACK: begin
-            if (ph == P_ASK && !fc_busy) ph <= P_WAIT;
-            if (ph == P_WAIT && fc_done) begin
-              ph <= P_ASK;
-              if (mon_win_ok) begin
-                miss    <= 1'b0;
-                retries <= '0;
-              end else if (!miss) begin
-                miss <= 1'b1;
-              end else if (retries == MAX_RETRIES) begin
-                state     <= S_FAIL;
-                fail_code <= 3'd3;
-              end else begin
-                retries <= retries + 2'd1;
-                band_i  <= band_next;
-                bstep   <= B_RETRY;
-                state   <= S_BAND;
-                ph      <= P_SET;
-                tmr     <= '0;
-              end
-            end
-          end
-          // ------------------------------------------------------------------- FAIL
-          default: ;                                   // hold until reset or restart
-        endcase
+        end
+
+        default: ;                                   // FAIL: hold until reset or restart
+      endcase
+
+      // a retry: back to BAND on the neighbouring band, or FAIL once the retries are used
+      if (retry) begin
+        if (retries_used) begin
+          next_state     = FAIL;
+          fail_code_next = (current_state == ACQUIRE) ? FAIL_NO_LOCK : FAIL_LOCK_LOST;
+        end else begin
+          retries_next   = retries + 2'd1;
+          band_code_next = band_neighbour;
+          band_step_next = RETRY;
+          next_state     = BAND;
+          phase_next     = SETTLE;
+          timer_next     = '0;
+        end
       end
     end
+  end
 
-  // --- the lane's controls: flops, overrides applied here
-  wire cal_en_i  = (state == S_RESET) || in_cal;
-  wire lf_hold_i = !(state == S_ACQUIRE || state == S_TRACK);
-  wire cps_en_i  = (state == S_ACQUIRE);
+  // ---- state register
+  always_ff @(posedge ref_clk or negedge seq_rst_n)
+    if (!seq_rst_n) begin
+      vcm_ok_sync      <= '0;
+      current_state    <= RESET;
+      phase            <= SETTLE;
+      band_step        <= BISECT_B4;
+      timer            <= '0;
+      band_code        <= BAND_START;
+      band_bisect      <= '0;
+      band_lower       <= '0;
+      lower_distance   <= '0;
+      cal_step         <= '0;
+      cal_first        <= 1'b0;
+      cal_magnitude    <= '0;
+      ctrim_code       <= '0;
+      etrim_code       <= '0;
+      otrim_code       <= '0;
+      window_ok_before <= 1'b0;
+      missed_once      <= 1'b0;
+      above_last       <= 1'b0;
+      abort_count      <= 1'b0;
+      retries          <= '0;
+      fail_code        <= '0;
+    end else begin
+      vcm_ok_sync      <= {vcm_ok_sync[0], vcm_ok};
+      current_state    <= next_state;
+      phase            <= phase_next;
+      band_step        <= band_step_next;
+      timer            <= timer_next;
+      band_code        <= band_code_next;
+      band_bisect      <= band_bisect_next;
+      band_lower       <= band_lower_next;
+      lower_distance   <= lower_distance_next;
+      cal_step         <= cal_step_next;
+      cal_first        <= cal_first_next;
+      cal_magnitude    <= cal_magnitude_next;
+      ctrim_code       <= ctrim_code_next;
+      etrim_code       <= etrim_code_next;
+      otrim_code       <= otrim_code_next;
+      window_ok_before <= window_ok_before_next;
+      missed_once      <= missed_once_next;
+      above_last       <= above_last_next;
+      abort_count      <= abort_count_next;
+      retries          <= retries_next;
+      fail_code        <= fail_code_next;
+    end
+
+  // ---- the lane's controls: flops, so that no decoder glitch reaches the ring or the loop
+  // filter; the overrides are applied here. cps_en falls on every exit from ACQUIRE.
+  wire cal_en_now  = (current_state == RESET) || in_cal;
+  wire lf_hold_now = !(current_state == ACQUIRE || current_state == TRACK);
+  wire cps_en_now  = (current_state == ACQUIRE);
 
   always_ff @(posedge ref_clk or negedge seq_rst_n)
     if (!seq_rst_n) begin
-      band    <= 5'b10000;
+      band    <= BAND_START;
       ctrim_s <= 1'b0;  ctrim <= '0;
       etrim_s <= 1'b0;  etrim <= '0;
       otrim_s <= 1'b0;  otrim <= '0;
@@ -401,13 +460,68 @@ module rx_sequencer #(
       cps_en  <= 1'b0;
       locked  <= 1'b0;
     end else begin
-      band                <= band_ovr_en ? band_ovr : band_i;
-      {ctrim_s, ctrim}    <= trim_ovr_en ? ctrim_ovr : ctrim_i;
-      {etrim_s, etrim}    <= trim_ovr_en ? etrim_ovr : etrim_i;
-      {otrim_s, otrim}    <= trim_ovr_en ? otrim_ovr : otrim_i;
-      cal_en              <= cal_en_i;
-      lf_hold             <= lf_hold_i;
-      cps_en              <= cps_ovr_en ? cps_ovr_val : cps_en_i;
-      locked              <= (state == S_TRACK);
+      band             <= band_ovr_en ? band_ovr : band_code;
+      {ctrim_s, ctrim} <= trim_ovr_en ? ctrim_ovr : ctrim_code;
+      {etrim_s, etrim} <= trim_ovr_en ? etrim_ovr : etrim_code;
+      {otrim_s, otrim} <= trim_ovr_en ? otrim_ovr : otrim_code;
+      cal_en           <= cal_en_now;
+      lf_hold          <= lf_hold_now;
+      cps_en           <= cps_ovr_en ? cps_ovr_val : cps_en_now;
+      locked           <= (current_state == TRACK);
     end
+
+`ifndef SYNTHESIS
+  // ---- invariants, checked in simulation; each failure counts in assertion_failures,
+  // which the cocotb bench reads after every test
+  int          assertion_failures = 0;
+  state_t      state_before;          // current_state one period earlier
+  logic [2:0]  fail_code_before;
+  logic        cps_allowed_before;    // ACQUIRE or the override, one period earlier
+  logic [1:0]  good_windows;          // lock windows in a row in ACQUIRE, counted here
+
+  wire window_good = (count_distance(fc_count, LOCK_TARGET) <= LOCK_TOL) && !fc_moved;
+
+  always_ff @(posedge ref_clk or negedge seq_rst_n)
+    if (!seq_rst_n) begin
+      state_before       <= RESET;
+      fail_code_before   <= '0;
+      cps_allowed_before <= 1'b0;
+      good_windows       <= '0;
+    end else begin
+      state_before       <= current_state;
+      fail_code_before   <= fail_code;
+      cps_allowed_before <= (current_state == ACQUIRE) || cps_ovr_en;
+      if (current_state != ACQUIRE || restart)
+        good_windows <= '0;
+      else if (count_returned)
+        good_windows <= !window_good ? 2'd0 : (good_windows == 2'd3) ? 2'd3 : good_windows + 2'd1;
+    end
+
+  always @(posedge ref_clk)
+    if (seq_rst_n) begin
+      // the charge pump runs only in ACQUIRE, unless the register override drives it
+      assert (!cps_en || cps_allowed_before) else begin
+        $error("rx_sequencer: cps_en high outside ACQUIRE without the override");
+        assertion_failures++;
+      end
+      // one FAIL code a failure: set on the way into FAIL and held there, zero elsewhere
+      assert ((current_state == FAIL) == (fail_code >= FAIL_NO_VCM && fail_code <= FAIL_LOCK_LOST)
+              && (state_before != FAIL || current_state != FAIL || fail_code == fail_code_before))
+      else begin
+        $error("rx_sequencer: fail_code %0d in state %0d", fail_code, current_state);
+        assertion_failures++;
+      end
+      // TRACK only after two lock windows in a row, each in range with no cksel change
+      assert (!(current_state == TRACK && state_before == ACQUIRE) || good_windows >= 2'd2)
+      else begin
+        $error("rx_sequencer: TRACK entered without two good lock windows");
+        assertion_failures++;
+      end
+      // locked follows TRACK by one period
+      assert (!locked || state_before == TRACK) else begin
+        $error("rx_sequencer: locked outside TRACK");
+        assertion_failures++;
+      end
+    end
+`endif
 endmodule

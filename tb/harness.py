@@ -351,6 +351,19 @@ class EdgeLog:
         return sum(a != b for a, b in zip(rising, rising[1:]))
 
 
+async def watch_assertions(dut):
+    """rx_sequencer's invariants are simulation-only assertions that count their failures
+    in assertion_failures: any new failure fails the test in progress."""
+    h = dut.dut.u_seq.assertion_failures
+    base = uint(h, "rx_sequencer's assertion count")
+    while True:
+        await h.value_change
+        n = uint(h, "rx_sequencer's assertion count")
+        if n != base:
+            raise AssertionError(f"rx_sequencer: {n - base} assertion failure(s) at {now_ns():.1f} ns;"
+                                 " see the simulator's log")
+
+
 async def start_bench(dut, lane, name, seed=1, vcm_ok=True, inject=None, reset_ns=200.0,
                       hold=False, probe=None):
     """Common start of a test: a reset of the whole bench (previous tests' players idle),
@@ -359,6 +372,7 @@ async def start_bench(dut, lane, name, seed=1, vcm_ok=True, inject=None, reset_n
     rng = test_rng(name, seed)
     while _ACTIVE:                          # the previous run's driver and monitors end
         _ACTIVE.pop().cancel()
+    keep_task(cocotb.start_soon(watch_assertions(dut)))
     dut.rst_n.value = 0
     dut.ref_run.value = 0
     dut.psel.value = 0
