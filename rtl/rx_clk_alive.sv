@@ -1,23 +1,13 @@
-// rx_clk_alive: watchdog of the word clock (design review R10; second review, case S2).
-//
-// The sequencer runs on ref_clk but tunes the ring that makes clk_word. A locked 500 MHz
-// clk_word sampled directly by 100 MHz flops can alias to a constant (case S2), so clk_word
-// is first divided by 32 in its own domain: a toggle every DIV_HALF = 16 clk_word cycles.
-// Three ref_clk flops watch that toggle (tog_sync[1:0] synchronise, tog_seen finds its
-// edges). No edge in DEAD_REF = 16 ref periods = dead: clk_dead rises; the top holds the
-// sequencer in RESET through its asynchronous reset (band 10000, lf_hold 1) while it is
-// high. The first edge that returns clears clk_dead, and the sequencer starts normally.
-//
-// clk_ok: an edge has been seen since reset and the clock is not dead. It gates the exit
-// from RESET, so the sequencer never leaves RESET before the word clock has shown itself.
+// rx_clk_alive: watchdog of the word clock. clk_word is divided by 32 in its own domain, so
+// that ref_clk never samples it directly (a 500 MHz clock can alias to a constant at
+// 100 MHz), and ref_clk watches the toggle's edges through tog_sync: none in DEAD_REF ref
+// periods raises clk_dead, which holds the sequencer in RESET; clk_ok gates RESET's exit.
 module rx_clk_alive #(
-  // clk_word cycles between toggles. At the fastest word clock (1 GHz, the 1.0 ns sign-off
-  // period) each level of the toggle lasts 16 ns, longer than one ref period (10 ns), so
-  // every level is sampled at least once and no toggle is missed.
+  // clk_word cycles between toggles: at the fastest word clock (1 GHz, the 1.0 ns sign-off
+  // period) each level lasts 16 ns, more than a ref period, so no toggle is missed.
   parameter int DIV_HALF = 16,
-  // Ref periods without a toggle edge that make the clock dead: 160 ns, i.e. a word clock
-  // slower than 16 cycles in 160 ns = 100 MHz (ring below 0.8 GHz), far below any band of
-  // a running ring (3.8 to 4.2 GHz must lie inside the band range: Specification, Part 1).
+  // Ref periods without a toggle edge that make the clock dead: 160 ns, a word clock below
+  // 100 MHz (ring below 0.8 GHz), far below any band of a running ring (3.8 to 4.2 GHz).
   parameter int DEAD_REF = 16
 ) (
   input  logic clk_word,
@@ -27,47 +17,47 @@ module rx_clk_alive #(
   output logic clk_dead,    // status pin; high while clk_word is dead
   output logic clk_ok       // edges seen since reset, and not dead
 );
-  // ---- clk_word domain: divide by 32
-  logic [$clog2(DIV_HALF)-1:0] div;
+  // ---- clk_word domain: divide by 2 x DIV_HALF
+  logic [$clog2(DIV_HALF)-1:0] divider;
   logic                        tog;
 
   always_ff @(posedge clk_word or negedge rst_word_n)
     if (!rst_word_n) begin
-      div <= '0;
-      tog <= 1'b0;
+      divider <= '0;
+      tog     <= 1'b0;
     end else begin
-      div <= div + 1'b1;                    // wraps every DIV_HALF cycles (a power of 2)
-      if (div == DIV_HALF - 1) tog <= ~tog;
+      divider <= divider + 1'b1;                // wraps every DIV_HALF cycles (a power of 2)
+      if (divider == DIV_HALF - 1) tog <= ~tog;
     end
 
   // ---- ref_clk domain: three flops watch the toggle
-  logic [1:0] tog_sync;    // two-flop synchroniser of tog
-  logic       tog_seen;    // third flop: the last synchronised level
-  logic [$clog2(DEAD_REF)-1:0] quiet;   // ref periods since the last edge
-  logic       seen;
+  logic [1:0] tog_sync;                       // two-flop synchroniser of tog
+  logic       tog_seen;                       // third flop: the last synchronised level
+  logic [$clog2(DEAD_REF)-1:0] quiet_periods; // ref periods since the last edge
+  logic       edge_seen;                      // an edge since reset
 
   wire tog_edge = tog_sync[1] ^ tog_seen;
 
   always_ff @(posedge ref_clk or negedge rst_ref_n)
     if (!rst_ref_n) begin
-      tog_sync <= '0;
-      tog_seen <= 1'b0;
-      quiet    <= '0;
-      seen     <= 1'b0;
-      clk_dead <= 1'b0;
+      tog_sync      <= '0;
+      tog_seen      <= 1'b0;
+      quiet_periods <= '0;
+      edge_seen     <= 1'b0;
+      clk_dead      <= 1'b0;
     end else begin
-      tog_sync <= {tog_sync[0], tog};
-      tog_seen <= tog_sync[1];
+      tog_sync      <= {tog_sync[0], tog};
+      tog_seen      <= tog_sync[1];
       if (tog_edge) begin
-        quiet    <= '0;
-        seen     <= 1'b1;
-        clk_dead <= 1'b0;
-      end else if (quiet == DEAD_REF - 1) begin
-        clk_dead <= 1'b1;                   // 16 ref periods with no edge
+        quiet_periods <= '0;
+        edge_seen     <= 1'b1;
+        clk_dead      <= 1'b0;
+      end else if (quiet_periods == DEAD_REF - 1) begin
+        clk_dead <= 1'b1;                       // DEAD_REF periods with no edge
       end else begin
-        quiet <= quiet + 1'b1;
+        quiet_periods <= quiet_periods + 1'b1;
       end
     end
 
-  assign clk_ok = seen & ~clk_dead;
+  assign clk_ok = edge_seen & ~clk_dead;
 endmodule

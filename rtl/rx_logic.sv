@@ -1,19 +1,9 @@
-// rx_logic: the lane's logic, top (Architecture, "Logic"). Two clock domains:
-//   ref_clk  100 MHz reference: rx_sequencer, rx_regs, and the ref_clk sides of
-//            rx_clk_alive, rx_freq_count, rx_cal_vote (the calibration's vote) and
-//            rx_prbs_check;
-//   clk_word the recovered word clock, ring / 8 (500 MHz at 8 Gb/s; signed off at a
-//            1.0 ns period): rx_deser16 and the clk_word sides of the others.
-// Every crossing is a two-flop synchroniser named *_sync (single bits) or a handshake
-// whose flag passes such a synchroniser (multi-bit counts and status).
-//
-// Resets: rst_n is asynchronous; each domain asserts it at once and releases it on its own
-// clock through rst_ref_sync / rst_word_sync. The sequencer's reset is also held while
-// clk_dead (rx_clk_alive, design review R10, second review S2): a dead word clock holds it
-// in RESET asynchronously (band 10000, lf_hold 1). clk_dead is a ref_clk flop, so that
-// reset is released synchronously too.
-// Asynchronous inputs: cksel (synchronised in rx_freq_count on clk_word), vcm_ok
-// (synchronised in rx_sequencer on ref_clk).
+// rx_logic: the lane's logic, top. ref_clk (100 MHz) runs the sequencer and the registers;
+// clk_word (ring / 8, signed off at a 1.0 ns period) runs the 8:16 stage and the clk_word
+// sides of the clock watchdog, frequency counter, calibration vote and PRBS checker. Every
+// crossing is a two-flop synchroniser named *_sync or a handshake whose flag passes one.
+// rst_n is asserted at once and released on each clock through rst_ref_sync and
+// rst_word_sync; the sequencer's reset is also held while clk_dead.
 module rx_logic (
   input  logic        ref_clk,
   input  logic        rst_n,

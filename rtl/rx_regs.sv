@@ -1,31 +1,7 @@
-// rx_regs: APB-style register slave on ref_clk (Architecture, "Logic").
-//
-// No wait states: pready is always 1. prdata and pslverr follow paddr combinationally while
-// psel is high (pslverr only in the access phase). Writes take effect at the access phase
-// (psel & penable & pwrite). pslverr = 1, and nothing is written, for an address that is
-// not word-aligned or not in the map, or a write to a read-only register.
-//
-// Word address  register   bits
-//   0x00  CTRL      (rw) [0] restart: write 1 for a one-period pulse, reads 0
-//                        [1] prbs_mode: 0 = PRBS7, 1 = PRBS31
-//                        [2] band_ovr_en  [3] trim_ovr_en  [4] cps_ovr_en  [5] cps_ovr_val
-//                        [6] clear counters: write 1 for a pulse, reads 0
-//   0x04  BAND_OVR  (rw) [4:0] band
-//   0x08  TRIM_OVR  (rw) [4:0] ctrim [5] ctrim_s  [12:8] etrim [13] etrim_s
-//                        [20:16] otrim [21] otrim_s
-//   0x0C  STATUS    (ro) [3:0] state [6:4] fail_code [8] locked [9] clk_dead
-//                        [10] prbs_locked [20:16] band (as driven) [25:24] retries
-//   0x10  TRIMS     (ro) the sequencer's calibrated codes, laid out as TRIM_OVR
-//   0x14  ERR_COUNT (ro) PRBS errors, saturating
-//   0x18  BIT_COUNT (ro) PRBS bits checked, saturating
-//   0x1C  FREQ      (ro) [15:0] the last count of rx_freq_count
-// state: 0 RESET, 1 CAL_CTLE, 2 CAL_ODD, 3 CAL_EVEN, 4 BAND, 5 ACQUIRE, 6 TRACK, 7 FAIL.
-// fail_code: 0 none, 1 vcm_ok never high, 2 no lock after the retries, 3 lock lost again
-// after the retries.
-//
-// Every input here is already in the ref_clk domain: the counters and prbs_locked come
-// from rx_prbs_check's handshake, clk_dead from rx_clk_alive, the rest from rx_sequencer
-// and rx_freq_count. The registers are reset by rst_n only (not by clk_dead).
+// rx_regs: the APB-style register slave on ref_clk, with no wait states (pready is 1).
+// prdata follows paddr while psel is high; a write takes effect in the access phase. An
+// address that is not word-aligned or not in the map, or a write to a read-only register,
+// gives pslverr and writes nothing. The map and its fields are the datasheet's.
 module rx_regs (
   input  logic        ref_clk,
   input  logic        rst_ref_n,
@@ -64,16 +40,23 @@ module rx_regs (
   input  logic [31:0] bit_count,
   input  logic [15:0] freq
 );
-  localparam logic [5:0] A_CTRL = 6'h00, A_BAND_OVR = 6'h01, A_TRIM_OVR = 6'h02,
-                         A_STATUS = 6'h03, A_TRIMS = 6'h04, A_ERR_COUNT = 6'h05,
-                         A_BIT_COUNT = 6'h06, A_FREQ = 6'h07;
+  // word addresses (byte address / 4)
+  localparam logic [5:0] A_CTRL      = 6'h00,   // rw: restart, prbs_mode, the overrides, clear
+                         A_BAND_OVR  = 6'h01,   // rw
+                         A_TRIM_OVR  = 6'h02,   // rw
+                         A_STATUS    = 6'h03,   // ro: state, fail_code, locked, clk_dead ...
+                         A_TRIMS     = 6'h04,   // ro: the sequencer's codes, as TRIM_OVR
+                         A_ERR_COUNT = 6'h05,   // ro: PRBS errors, saturating
+                         A_BIT_COUNT = 6'h06,   // ro: PRBS bits checked, saturating
+                         A_FREQ      = 6'h07;   // ro: the last count of rx_freq_count
 
-  wire [5:0] widx    = paddr[7:2];
-  wire       aligned = (paddr[1:0] == 2'b00);
-  wire       mapped  = aligned && (widx <= A_FREQ);
-  wire       rw_reg  = (widx == A_CTRL) || (widx == A_BAND_OVR) || (widx == A_TRIM_OVR);
-  wire       err     = !mapped || (pwrite && !rw_reg);
-  wire       wr      = psel && penable && pwrite && !err;
+  wire [5:0] word_index   = paddr[7:2];
+  wire       aligned      = (paddr[1:0] == 2'b00);
+  wire       mapped       = aligned && (word_index <= A_FREQ);
+  wire       writable     = (word_index == A_CTRL) || (word_index == A_BAND_OVR) ||
+                            (word_index == A_TRIM_OVR);
+  wire       bad_access   = !mapped || (pwrite && !writable);
+  wire       write_access = psel && penable && pwrite && !bad_access;
 
   function automatic logic [31:0] trims_word(input logic [5:0] c, input logic [5:0] e,
                                              input logic [5:0] o);
@@ -94,10 +77,10 @@ module rx_regs (
       etrim_ovr   <= '0;
       otrim_ovr   <= '0;
     end else begin
-      restart   <= wr && (widx == A_CTRL) && pwdata[0];
-      clear_cnt <= wr && (widx == A_CTRL) && pwdata[6];
-      if (wr) begin
-        case (widx)
+      restart   <= write_access && (word_index == A_CTRL) && pwdata[0];
+      clear_cnt <= write_access && (word_index == A_CTRL) && pwdata[6];
+      if (write_access) begin
+        case (word_index)
           A_CTRL: begin
             prbs_mode   <= pwdata[1];
             band_ovr_en <= pwdata[2];
@@ -116,23 +99,23 @@ module rx_regs (
       end
     end
 
-  logic [31:0] rd;
+  logic [31:0] read_word;
   always_comb
-    case (widx)
-      A_CTRL:      rd = {26'h0, cps_ovr_val, cps_ovr_en, trim_ovr_en, band_ovr_en,
+    case (word_index)
+      A_CTRL:      read_word = {26'h0, cps_ovr_val, cps_ovr_en, trim_ovr_en, band_ovr_en,
                          prbs_mode, 1'b0};
-      A_BAND_OVR:  rd = {27'h0, band_ovr};
-      A_TRIM_OVR:  rd = trims_word(ctrim_ovr, etrim_ovr, otrim_ovr);
-      A_STATUS:    rd = {6'h00, retries, 3'b000, band, 5'b00000, prbs_locked, clk_dead,
+      A_BAND_OVR:  read_word = {27'h0, band_ovr};
+      A_TRIM_OVR:  read_word = trims_word(ctrim_ovr, etrim_ovr, otrim_ovr);
+      A_STATUS:    read_word = {6'h00, retries, 3'b000, band, 5'b00000, prbs_locked, clk_dead,
                          locked, 1'b0, fail_code, state};
-      A_TRIMS:     rd = trims_word(ctrim_cal, etrim_cal, otrim_cal);
-      A_ERR_COUNT: rd = err_count;
-      A_BIT_COUNT: rd = bit_count;
-      A_FREQ:      rd = {16'h0000, freq};
-      default:     rd = 32'h0000_0000;
+      A_TRIMS:     read_word = trims_word(ctrim_cal, etrim_cal, otrim_cal);
+      A_ERR_COUNT: read_word = err_count;
+      A_BIT_COUNT: read_word = bit_count;
+      A_FREQ:      read_word = {16'h0000, freq};
+      default:     read_word = 32'h0000_0000;
     endcase
 
-  assign prdata  = (psel && aligned) ? rd : 32'h0000_0000;
+  assign prdata  = (psel && aligned) ? read_word : 32'h0000_0000;
   assign pready  = 1'b1;
-  assign pslverr = psel && penable && err;
+  assign pslverr = psel && penable && bad_access;
 endmodule
