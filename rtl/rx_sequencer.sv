@@ -98,11 +98,12 @@ module rx_sequencer #(
     RETRY     = 3'd7   // a retry's single count
   } band_step_t;
 
-  localparam logic [2:0]  FAIL_NO_VCM     = 3'd1;
-  localparam logic [2:0]  FAIL_NO_LOCK    = 3'd2;
-  localparam logic [2:0]  FAIL_LOCK_LOST  = 3'd3;
-  localparam logic [2:0]  LAST_CAL_STEP   = 3'd5;   // a trim: the sign, then 5 magnitude bits
-  localparam logic [4:0]  BAND_START      = 5'b10000;
+  // fail codes (STATUS.fail_code)
+  localparam logic [2:0] FAIL_NO_VCM    = 3'd1;   // vcm_ok never came high
+  localparam logic [2:0] FAIL_NO_LOCK   = 3'd2;   // no lock after the retries
+  localparam logic [2:0] FAIL_LOCK_LOST = 3'd3;   // lock lost again after the retries
+  localparam logic [2:0] LAST_CAL_STEP  = 3'd5;   // a trim: the sign, then 5 magnitude bits
+  localparam logic [4:0] BAND_START     = 5'b10000;
 
   // ---- registers (current) and their next values
   state_t      current_state, next_state;
@@ -209,6 +210,7 @@ module rx_sequencer #(
   wire retries_used    = (retries == MAX_RETRIES);
 
   logic retry;                                     // leave ACQUIRE or TRACK for a retry
+  logic to_reset;                                  // back to RESET with the trims at 0
   always_comb begin
     next_state          = current_state;
     phase_next          = phase;
@@ -231,15 +233,11 @@ module rx_sequencer #(
     retries_next        = retries;
     fail_code_next      = fail_code;
     retry               = 1'b0;
+    to_reset            = 1'b0;
 
     if (restart) begin
-      next_state       = RESET;
-      phase_next       = SETTLE;
-      timer_next       = '0;
+      to_reset         = 1'b1;
       band_code_next   = BAND_START;
-      ctrim_code_next  = '0;
-      etrim_code_next  = '0;
-      otrim_code_next  = '0;
       retries_next     = '0;
       fail_code_next   = '0;
       abort_count_next = 1'b1;
@@ -261,13 +259,8 @@ module rx_sequencer #(
           if (cal_vcm_lost) begin
             // a dead common mode voids the decisions: start again from RESET; a vote in
             // flight finishes and its decision is dropped
-            next_state      = RESET;
-            phase_next      = SETTLE;
-            timer_next      = '0;
-            cal_step_next   = '0;
-            ctrim_code_next = '0;
-            etrim_code_next = '0;
-            otrim_code_next = '0;
+            to_reset      = 1'b1;
+            cal_step_next = '0;
           end else
             case (phase)
               SETTLE:  phase_next = REQUEST;         // the code reaches the output flop
@@ -392,6 +385,15 @@ module rx_sequencer #(
           timer_next     = '0;
         end
       end
+    end
+
+    if (to_reset) begin
+      next_state      = RESET;
+      phase_next      = SETTLE;
+      timer_next      = '0;
+      ctrim_code_next = '0;
+      etrim_code_next = '0;
+      otrim_code_next = '0;
     end
   end
 

@@ -1,12 +1,7 @@
-"""Testbench pieces shared by the cocotb tests of rx_logic (Architecture, "Logic").
-
-- LaneDriver plays a lane (the model's cdr.Lane, or a plain bit source) into tb_top's
-  player a chunk of edges at a time, and gives the lane rx_logic's controls at the edge
-  at which they change (the player stops there; the lane is rewound to that edge).
-- Apb is the register bus master on ref_clk.
-- Monitors record every change of state, locked, clk_dead, cps_en and fail_code with its
-  time, so that a test checks whole histories, not samples.
-"""
+"""Testbench pieces shared by the cocotb tests of rx_logic: LaneDriver plays a lane into
+tb_top's player a chunk of edges at a time and rewinds it to each change of rx_logic's
+controls; Apb is the register bus master; History records every change of a few status
+signals; watch_assertions fails a test on rx_sequencer's assertions."""
 import copy
 import random
 

@@ -1,11 +1,7 @@
-"""Build rx_logic with tb_top on Icarus and run the cocotb tests against the model.
-
+"""Build rx_logic with tb_top on Icarus and run the cocotb tests in one simulator process:
     python3 -m tb.runner --dir RUNDIR [--tests NAME,NAME]
-
-One simulator process runs every test in turn (one cocotb regression). The results come
-from cocotb's xUnit file; a test that is missing from it, a build that fails or a
-simulator that stops early is an error, never a pass.
-"""
+The results come from cocotb's xUnit file; a missing test, a failed build or a simulator
+that stops early is an error, never a pass."""
 import argparse
 import os
 import sys

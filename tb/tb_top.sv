@@ -1,18 +1,6 @@
-// tb_top: the cocotb testbench around rx_logic (not synthesised).
-//
-// The model of the lane (the Python phase-domain model) makes clk_word, d[7:0] and cksel
-// edge by edge. Calling Python at every clk_word edge costs ~80 us of CPU in cocotb, so
-// the model hands this wrapper a chunk of up to CHUNK edges at a time and the player
-// below plays them on its own, in femtoseconds. The model must see rx_logic's controls
-// as they are at each edge: the player samples them at every edge (before it drives
-// the edge) and stops after the first edge at which they differ from the ones the chunk
-// was made with. The Python side then rewinds the model to that edge, applies the new
-// controls and makes the next chunk, so the model sees each control change at the same
-// edge as if it were called at every edge.
-//
-// ref_clk is 100 MHz from this wrapper, started at a phase that each test draws from
-// its seed. The word recorder keeps the words that rx_logic puts out, with their
-// word_valid, for the tests of the 8:16 stage and the checker.
+// tb_top: the cocotb testbench around rx_logic (not synthesised). It makes ref_clk at a
+// phase each test draws from its seed, plays the model's clk_word, d[7:0] and cksel edges
+// a chunk at a time (the player below), and records the words rx_logic puts out.
 `timescale 1fs / 1fs
 
 module tb_top;
@@ -71,8 +59,12 @@ module tb_top;
                       cal_en, cps_en, lf_hold};
 
   // ---- the player ----
-  // Icarus runs each procedural statement here at every edge, so the loop keeps to the
-  // few it needs: the delay, d and cksel, the clock, the position and the check.
+  // Calling Python at every clk_word edge costs ~80 us of CPU in cocotb, so the model hands
+  // over up to CHUNK edges at a time. The player samples rx_logic's controls before each
+  // edge and stops after the first edge at which they differ from the chunk's; the model is
+  // then rewound to that edge, so it sees each control change at the same edge as if it
+  // were called at every edge. Icarus runs each statement here at every edge, so the loop
+  // keeps to the few it needs.
   logic [CHUNK*EDGE_W-1:0] chunk;
   logic [15:0] n_edges = 16'd0;
   logic        req = 1'b0;           // toggled by the test: play the chunk

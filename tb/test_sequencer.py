@@ -1,11 +1,7 @@
-"""rx_sequencer, rx_freq_count, rx_cal_vote and rx_clk_alive against the model of the lane.
-
-The lane is the model's (model/cdr.py: Lane, with the loop parameters that the blocks
-bench last measured, cdr.corner_params). It makes clk_word, d[7:0] and cksel; rx_logic's
-controls go back to it at the edge at which they change (tb.harness.LaneDriver). Each
-test names the design-review finding it shows mended (Design review: R1, R2, R10, R11;
-second review: S1, S2).
-"""
+"""rx_sequencer, rx_freq_count, rx_cal_vote and rx_clk_alive against the model of the lane
+(model/cdr.py's Lane with the measured loop parameters), which makes clk_word, d[7:0] and
+cksel and follows rx_logic's controls edge by edge (tb.harness.LaneDriver). A test's name
+keeps the review finding it checks, as the sign-off's fault list names it."""
 import dataclasses
 
 import cocotb
@@ -22,7 +18,7 @@ CORNERS = ("tt", "ss", "ff")
 # band search (7 counts of 68 periods, ~4.8 us) + ACQUIRE (>= 2 windows of 1.28 us; a
 # time-out of 20.48 us and up to 3 retries). A test that waits for lock waits this long.
 LOCK_LIMIT_NS = (16 + 400 + 7 * 72 + 4 * (2048 + 8 * 72)) * REF_NS
-TRACK_NS = 200_000.0             # design review R1: 200 us in TRACK
+TRACK_NS = 200_000.0             # 200 us in TRACK
 MON_NS = 1024 * REF_NS           # one monitor window
 
 
@@ -162,7 +158,7 @@ async def one_calibration(dut, p, k, offsets):
 # ------------------------------------------------------------------------------------------
 @cocotb.test()
 async def s1_vcm_wait(dut):
-    """Second review S1: with vcm_ok low the sequencer waits in RESET (cal_en 1, band
+    """With vcm_ok low the sequencer waits in RESET (cal_en 1, band
     10000, lf_hold 1, cps_en 0, trims 0) and, after 1024 ref periods of waiting (from the
     16th period after reset release), goes to FAIL with code 1, which it holds; a restart
     through CTRL with vcm_ok high then starts the calibration. Then from a new reset with
@@ -208,7 +204,7 @@ async def s1_vcm_wait(dut):
                      "calibration once vcm_ok rose (two synchronising flops)")
     dut._log.info("FAIL code 1 at %.1f ref periods; calibration %.1f periods after vcm_ok rose",
                   periods, (now_ns() - t_up) / REF_NS)
-    # (c) a retry waits for vcm_ok too (S1: "calibration and retries"): the far end 5000 ppm
+    # (c) a retry waits for vcm_ok too: the far end 5000 ppm
     # fast is outside the lock window's 640 +- 2, so ACQUIRE times out and retries from
     # BAND; vcm_ok falls during ACQUIRE, and the retry's count must wait for it
     lane = cdr.Lane(p, data_ppm=5000.0, seed=12)
@@ -231,7 +227,7 @@ async def s1_vcm_wait(dut):
 # ------------------------------------------------------------------------------------------
 @cocotb.test()
 async def r10_clock_stop(dut):
-    """Design review R10 and second review S2: (a) clk_word dead from reset: clk_dead
+    """(a) clk_word dead from reset: clk_dead
     rises, the sequencer stays in RESET (band 10000, lf_hold 1) with no FAIL for 12 us, and
     starts normally to TRACK when the clock comes; (b) clk_word stopped while locked:
     clk_dead rises within 16 ref periods of the last toggle (plus the synchroniser), the
@@ -285,7 +281,7 @@ async def r10_clock_stop(dut):
 
 # ------------------------------------------------------------------------------------------
 def smallest_icp_params():
-    """The measured corner with the smallest Icp (design review R2: at minimum Icp)."""
+    """The measured corner with the smallest Icp."""
     have = [c for c in CORNERS if c in cdr.MEASURED]
     assert have, "model/cdr.py has no measured loop parameters"
     return min((cdr.corner_params(c) for c in have), key=lambda q: q.icp)
@@ -293,7 +289,7 @@ def smallest_icp_params():
 
 @cocotb.test()
 async def r2_lock_needs_ring(dut):
-    """Design review R2: the model's ring 3 % and 4 % off (fast and slow) at the smallest
+    """The model's ring 3 % and 4 % off (fast and slow) at the smallest
     Icp (the measured corner with the least), band held at 10000 by the register override
     so that ACQUIRE starts that far off:
     rx_logic locks within the time-outs of the first ACQUIRE, cps_en falls only with the
@@ -346,8 +342,8 @@ async def r2_lock_needs_ring(dut):
 
 # ------------------------------------------------------------------------------------------
 def stepped_params(p, step=0.04):
-    """The measured ring with its bands re-spaced to `step` (design review R11: the vco
-    row's worst allowed step), centred on band 10000's measured frequency."""
+    """The measured ring with its bands re-spaced to `step` (the vco row's worst allowed
+    step), centred on band 10000's measured frequency."""
     f16 = p.f_band(16)
     return dataclasses.replace(p, band_codes=tuple(range(32)),
                                band_f=tuple(f16 * (1 + step) ** (b - 16) for b in range(32)))
@@ -355,7 +351,7 @@ def stepped_params(p, step=0.04):
 
 @cocotb.test()
 async def r11_every_band(dut):
-    """Design review R11: a ring with 4 % band steps, moved (ring_offset) so that every
+    """A ring with 4 % band steps, moved (ring_offset) so that every
     band code in turn is the one nearest the data, with the data half-way to the next band
     (2 % off the band's centre, the bisection's worst) and the far end at +-300 ppm: every
     case reaches TRACK with the nearest band and without FAIL."""
@@ -392,7 +388,7 @@ async def r11_every_band(dut):
 # ------------------------------------------------------------------------------------------
 @cocotb.test()
 async def r1_s2_track_ppm(dut):
-    """Design review R1 and second review S2: the far end at 0, +300 and -300 ppm against
+    """The far end at 0, +300 and -300 ppm against
     the reference, a random ref_clk phase each. At the entry to TRACK the PRBS7 counters
     are cleared (CTRL, clear_counters) and read back as cleared, so the acquisition's
     errors do not count. Then 200 us in TRACK: every monitor window counts 5120 +- 6 (no
@@ -466,7 +462,7 @@ def watch_windows(dut):
 
 @cocotb.test()
 async def r1_rate_step(dut):
-    """Design review R1: locked at 0 ppm, the data rate steps by +0.5 % (then, from a new
+    """Locked at 0 ppm, the data rate steps by +0.5 % (then, from a new
     lock, by -0.5 %) at a time drawn within a monitor window: the monitor flags it
     (locked falls, a retry from BAND) at the end of the second window that counts the
     step, or of the third when the first held too little of it to miss (under a quarter:
@@ -501,7 +497,7 @@ async def r1_rate_step(dut):
 
 
 # ------------------------------------------------------------------------------------------
-# Design review of the trained lane, T5: tests that fail when their feature breaks.
+# Tests that fail when their feature breaks.
 def watch_counts(dut):
     """rx_freq_count's completed windows as (done time ns, state that asked, count, moved):
     the state is read as done rises, before the sequencer acts on the count."""
@@ -550,7 +546,7 @@ async def first_window_after(gates, t_ns, limit_ns=4 * REF_NS + 1):
 
 @cocotb.test()
 async def r11_next_band(dut):
-    """Design review R11 (the neighbour comparison): a ring with 4 % band steps, the data
+    """The neighbour comparison: a ring with 4 % band steps, the data
     3 % above band b (1 % below band b + 1) at +-300 ppm. The bisection ends on b (b + 1
     counts above the target); the two final neighbours b and b + 1 are counted and the
     nearer, b + 1, is kept. Asserted: the last two counts of the search were on b and
@@ -596,7 +592,7 @@ async def r11_next_band(dut):
 
 @cocotb.test()
 async def r11_retry_to_fail(dut):
-    """Design review R11 (retries): the far end 5000 ppm fast, outside the lock window's
+    """Retries: the far end 5000 ppm fast, outside the lock window's
     640 +- 2 at any band, so ACQUIRE can never lock. Asserted: four ACQUIREs, each ended by
     its time-out (2048 ref periods); each retry enters BAND on the neighbour of the band
     before it, below when that ACQUIRE's last count was above 640, else above (its BAND
@@ -662,7 +658,7 @@ async def r11_retry_to_fail(dut):
 
 @cocotb.test()
 async def r1_one_miss(dut):
-    """Design review R1 (loss after two misses): locked at 0 ppm, the far end steps by
+    """Loss after two misses: locked at 0 ppm, the far end steps by
     +0.5 % for the middle half of the first monitor window in TRACK and back to 0 ppm, so
     that window counts ~13 over 5120 (outside +-6) and the next counts 5120. Asserted:
     that window missed and the next was good, and the one miss flagged nothing: TRACK and
@@ -693,7 +689,7 @@ async def r1_one_miss(dut):
 
 @cocotb.test()
 async def r1_retry_cleared(dut):
-    """Design review R1 (the retry count clears after a good window): locked at 0 ppm, the
+    """The retry count clears after a good window: locked at 0 ppm, the
     far end steps by +0.5 % early in the first monitor window and stays there until the
     loss is flagged (two misses), then returns to 0 ppm. Asserted: the retry (retries 1)
     goes to the band below (the counts were above), the lane locks again in that retry's
@@ -742,7 +738,7 @@ async def r1_retry_cleared(dut):
 
 @cocotb.test()
 async def s1_vcm_in_cal(dut):
-    """Second review S1 (vcm_ok falling during calibration): the sequencer abandons the
+    """vcm_ok falling during calibration: the sequencer abandons the
     calibration (rx_sequencer's header, states 1-3). (a) vcm_ok falls in CAL_ODD: within
     3 ref periods (two synchronising flops and the state flop) the state is RESET, and one
     period later the controls are RESET's (cal_en 1, lf_hold 1, cps_en 0, band 10000, trims
