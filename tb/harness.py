@@ -1,12 +1,7 @@
-"""Testbench pieces shared by the cocotb tests of rx_logic (Architecture, "Logic").
-
-- LaneDriver plays a lane (the model's cdr.Lane, or a plain bit source) into tb_top's
-  player a chunk of edges at a time, and gives the lane rx_logic's controls at the edge
-  at which they change (the player stops there; the lane is rewound to that edge).
-- Apb is the register bus master on ref_clk.
-- Monitors record every change of state, locked, clk_dead, cps_en and fail_code with its
-  time, so that a test checks whole histories, not samples.
-"""
+"""Testbench pieces shared by the cocotb tests of rx_logic: LaneDriver plays a lane into
+tb_top's player a chunk of edges at a time and rewinds it to each change of rx_logic's
+controls; Apb is the register bus master; History records every change of a few status
+signals; watch_assertions fails a test on rx_sequencer's assertions."""
 import copy
 import random
 
@@ -395,6 +390,19 @@ class TrainingTrace:
         return len(lines) - 2
 
 
+async def watch_assertions(dut):
+    """rx_sequencer's invariants are simulation-only assertions that count their failures
+    in assertion_failures: any new failure fails the test in progress."""
+    h = dut.dut.u_seq.assertion_failures
+    base = uint(h, "rx_sequencer's assertion count")
+    while True:
+        await h.value_change
+        n = uint(h, "rx_sequencer's assertion count")
+        if n != base:
+            raise AssertionError(f"rx_sequencer: {n - base} assertion failure(s) at {now_ns():.1f} ns;"
+                                 " see the simulator's log")
+
+
 async def start_bench(dut, lane, name, seed=1, vcm_ok=True, inject=None, reset_ns=200.0,
                       hold=False, probe=None):
     """Common start of a test: a reset of the whole bench (previous tests' players idle),
@@ -403,6 +411,7 @@ async def start_bench(dut, lane, name, seed=1, vcm_ok=True, inject=None, reset_n
     rng = test_rng(name, seed)
     while _ACTIVE:                          # the previous run's driver and monitors end
         _ACTIVE.pop().cancel()
+    keep_task(cocotb.start_soon(watch_assertions(dut)))
     dut.rst_n.value = 0
     dut.ref_run.value = 0
     dut.psel.value = 0
