@@ -42,12 +42,11 @@ figure as `name = number` and cpu_s, and exits non-zero when a simulation fails 
 figure cannot be measured. Nothing is cached and no other bench's output is read.
 """
 import os
-import re
 import sys
 
 import numpy as np
 
-from benches import loopfit, sources, spice
+from benches import loopfit, signals, sources, spice
 from model import cdr
 from model import channel as chmodel
 
@@ -55,17 +54,17 @@ CHANNEL = spice.ROOT / "channel" / "stripline.sp"
 
 
 # ---------------------------------------------------------------- blocks
-def blocks(rd):
+def blocks(rd, c):
     cpu = 0.0
     # channel: loss and far-end crosstalk at 4 GHz
-    d = spice.write_deck(rd, "channel_ac", spice.deck_text("blocks", "channel_ac", CHANNEL=CHANNEL), cells=False)
+    d = spice.write_deck(rd, "channel_ac", spice.deck_text("blocks", "channel_ac", CHANNEL=CHANNEL), c, cells=False)
     f, _, c = spice.run(rd, d)
     cpu += c
     spice.fig("channel_loss_db", f.get("channel_loss_db"))
     spice.fig("fext_db", f.get("fext_db"))
 
     # channel pulse against the model's S21 (inverse FFT), same source waveform
-    d = spice.write_deck(rd, "channel_pulse", spice.deck_text("blocks", "channel_pulse", CHANNEL=CHANNEL), cells=False)
+    d = spice.write_deck(rd, "channel_pulse", spice.deck_text("blocks", "channel_pulse", CHANNEL=CHANNEL), c, cells=False)
     _, _, c = spice.run(rd, d)
     cpu += c
     w = spice.read_wrdata(rd / "pulse.dat")
@@ -86,7 +85,7 @@ def blocks(rd):
     src = rd / "tx_source.inc"
     src.write_text(sources.spice_source("victim", "svp", "svn", nb))
     tstop = sources.IDLE + (nb + 2) * sources.UI
-    d = spice.write_deck(rd, "tx", spice.deck_text("blocks", "tx", SOURCE=src, TSTOP=f"{tstop:.4e}"), cells=False)
+    d = spice.write_deck(rd, "tx", spice.deck_text("blocks", "tx", SOURCE=src, TSTOP=f"{tstop:.4e}"), c, cells=False)
     _, _, c = spice.run(rd, d)
     cpu += c
     w = spice.read_wrdata(rd / "tx.dat")
@@ -96,7 +95,7 @@ def blocks(rd):
 
     # second review, case 1: power-up with discharged coupling capacitors; rx_term's
     # driver must hold vcm while cal_en = 1 (deck rx_term_startup)
-    d = spice.write_deck(rd, "rx_term_startup", spice.deck_text("blocks", "rx_term_startup"))
+    d = spice.write_deck(rd, "rx_term_startup", spice.deck_text("blocks", "rx_term_startup"), c)
     f, _, c = spice.run(rd, d)
     cpu += c
     spice.fig("vcm_err_mv", f.get("vcm_err_mv"))
@@ -104,7 +103,7 @@ def blocks(rd):
 
     # second review, case 1: vcm_det, the in-range flag that holds calibration and
     # retries (deck vcm_window: vcm swept across the window, both ways)
-    d = spice.write_deck(rd, "vcm_window", spice.deck_text("blocks", "vcm_window"))
+    d = spice.write_deck(rd, "vcm_window", spice.deck_text("blocks", "vcm_window"), c)
     f, _, c = spice.run(rd, d)
     cpu += c
     for k in ("vcm_ok_lo_mv", "vcm_ok_hi_mv", "vcm_ok_lo_down_mv", "vcm_ok_hi_down_mv",
@@ -112,7 +111,7 @@ def blocks(rd):
         spice.fig(k, f.get(k))
 
     # the loop model: its inputs measured here, then capture range and lock time
-    cpu += loop_model(rd, spice.corner_params())
+    cpu += loop_model(rd, c)
     return cpu
 
 
@@ -178,34 +177,6 @@ SEL_RULE = "late45"         # the rule cps_sel implements (model/cdr.py, SEL_RUL
 UI = 125e-12
 
 
-def _si(x):
-    mult = {"k": 1e3, "meg": 1e6, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-    m = re.fullmatch(r"([-+0-9.eE]+)([a-z]*)", x.strip().lower())
-    if not m or (m.group(2) and m.group(2) not in mult):
-        raise spice.SimError(f"rx_lane default '{x}' is not a number")
-    return float(m.group(1)) * (mult[m.group(2)] if m.group(2) else 1.0)
-
-
-def rx_lane_defaults():
-    """The IP's own loop values: rx_lane's parameter defaults (design review L4)."""
-    text = (spice.ROOT / "rx" / "rx_lane.sp").read_text()
-    m = re.search(r"params:\s*(.*)", text)
-    if not m:
-        raise spice.SimError("rx_lane.sp states no parameter defaults")
-    vals = {k: _si(v) for k, v in re.findall(r"(\w+)=(\S+)", m.group(1))}
-    for k in ("lf_r", "lf_c1", "lf_c2", "cp_n", "lt_lsb"):
-        if k not in vals:
-            raise spice.SimError(f"rx_lane.sp states no default for {k}")
-    return vals
-
-
-def _crossings(t, v, level=0.0):
-    """Times where v crosses level, either direction, linearly interpolated."""
-    s = v - level
-    i = np.nonzero((np.sign(s[:-1]) != np.sign(s[1:])) & (s[:-1] != 0))[0]
-    return t[i] - s[i] * (t[i + 1] - t[i]) / (s[i + 1] - s[i])
-
-
 def ring_points(vdd, vlo, vhi):
     pts = [(16, vlo)] + [(16, vdd / 2 + dv) for dv in RING_DV] + [(16, vhi)]
     pts += [(b, vdd / 2) for b in RING_BANDS]
@@ -250,21 +221,20 @@ def measure_ring(rd, c, pump):
     (RING_PLAN_MARGIN), then the 11 points on the plan it leaves."""
     vdd = c["vdd"]
     pre = [(16, pump["vlo"]), (0, vdd / 2)]
-    f, _, cpu = ring_run(rd, pre, lambda b: RING_PLAN_FLOOR, "ring_plan", RING_PLAN_TMAX)
+    f, _, cpu = ring_run(rd, c, pre, lambda b: RING_PLAN_FLOOR, "ring_plan", RING_PLAN_TMAX)
     k = min(1.0, min(f[p] / (RING_PLAN_MARGIN * ring_plan_f(p[0])) for p in pre))
     print(f"blocks: ring_plan {cpu:.1f} CPU-s; band 10000 at vlo {f[pre[0]] / 1e9:.3f} GHz, "
           f"band 00000 at vhold {f[pre[1]] / 1e9:.3f} GHz: plan x {k:.3f}",
           file=sys.stderr, flush=True)
-    out, settle, dc = ring_run(rd, ring_points(vdd, pump["vlo"], pump["vhi"]),
+    out, settle, dc = ring_run(rd, c, ring_points(vdd, pump["vlo"], pump["vhi"]),
                                lambda b: ring_plan_f(b, k), "ring_curve")
     spice.fig("ring_settle_pct", settle)
     return out, cpu + dc
 
 
-def ring_run(rd, pts, plan, name, tmax=1e-12):
-    """One transient of deck blocks/ring_curve over pts, holds sized by plan(band), largest
-    step tmax: ({(band, vctrl): Hz}, largest settling in %, CPU-s)."""
-    c = spice.corner_params()
+def ring_run(rd, c, pts, plan, name, tmax=1e-12):
+    """One transient of deck common/ring_curve over pts (gear), holds sized by plan(band),
+    largest step tmax: ({(band, vctrl): Hz}, largest settling in %, CPU-s)."""
     vdd = c["vdd"]
     starts, ends = ring_schedule(pts, plan)
     pwl = [_pwl("Vvc", "vctrl", [p[1] for p in pts], starts)]
@@ -275,17 +245,17 @@ def ring_run(rd, pts, plan, name, tmax=1e-12):
         a = RING_SWING * np.cos(np.pi / 4 * k)
         ic.append(f"v(xring.{s}p)={vdd - RING_SWING / 2 + a / 2:.3f} "
                   f"v(xring.{s}n)={vdd - RING_SWING / 2 - a / 2:.3f}")
-    body = spice.deck_text("blocks", "ring_curve", PWL="\n".join(pwl), IC=" ".join(ic),
-                           TSTOP=f"{ends[-1]:.4e}", NPTS=len(pts), DAT=f"{name}.dat",
-                           TMAX=f"{tmax * 1e12:g}p")
-    d = spice.write_deck(rd, name, body, parents=["ring"])
+    body = spice.deck_text("common", "ring_curve", STIMULUS="\n".join(pwl), IC=" ".join(ic),
+                           SOLVER="method=gear", TSTOP=f"{ends[-1]:.4e}",
+                           TMAX=f"{tmax * 1e12:g}p", DAT=f"{name}.dat", SAVE="vi v(vctrl)")
+    d = spice.write_deck(rd, name, body, c, parents=["ring"])
     (rd / f"{name}.dat").unlink(missing_ok=True)
     _, _, cpu = spice.run(rd, d)
     if not (rd / f"{name}.dat").exists():
         raise spice.Unmeasured(f"{name}: no waveform written")
     w = spice.read_wrdata(rd / f"{name}.dat")
     t, vi = w["time"], w["vi"]
-    tc = _crossings(t, vi)
+    tc = signals.crossings(t, vi)
     out, settle = {}, 0.0
     for p, t0, t1 in zip(pts, starts, ends):
         x = tc[(tc > t0 + RING_SKIP) & (tc < t1)]
@@ -302,26 +272,9 @@ def ring_run(rd, pts, plan, name, tmax=1e-12):
 
 def measure_pump(rd, c, lp):
     """Icp, up/down balance and the compliance window around vhold = vdd/2."""
-    vdd = c["vdd"]
-    body = spice.deck_text("blocks", "pump_window", NCP=int(lp["cp_n"]), VDD=f"{vdd:.4f}")
-    d = spice.write_deck(rd, "pump_window", body)
-    _, _, cpu = spice.run(rd, d)
-    w = spice.read_wrdata(rd / "pump_window.dat")
-    v = w[[k for k in w if k not in ("iup", "idn")][0]]
-    iup, idn = w["iup"], w["idn"]
-    m = int(np.argmin(np.abs(v - vdd / 2)))
-    u0, d0 = iup[m], idn[m]
-    if not (u0 > 0 and d0 > 0):
-        raise spice.Unmeasured("pump_window: no pump current at vhold")
-    ok = (np.abs(iup / u0 - 1) <= 0.1) & (np.abs(idn / d0 - 1) <= 0.1)
-    lo = m
-    while lo > 0 and ok[lo - 1]:
-        lo -= 1
-    hi = m
-    while hi < len(v) - 1 and ok[hi + 1]:
-        hi += 1
-    return dict(icp=d0, iup=u0, vlo=float(v[lo]), vhi=float(v[hi]),
-                updn_pct=(u0 / (2 * d0) - 1) * 100), cpu
+    win, cpu = signals.pump_window(rd, c, lp["cp_n"])
+    return dict(icp=win["icp"], iup=win["iup"], vlo=win["vlo"], vhi=win["vhi"],
+                updn_pct=(win["iup"] / (2 * win["icp"]) - 1) * 100), cpu
 
 
 EYE_HALF_UI = 0.225         # the model's eye: half the Specification's eye_width limit
@@ -331,7 +284,7 @@ LOCK_SEEDS = ((1, 0.0), (2, +300.0), (3, -300.0))   # (seed, far end in ppm): lo
 
 def loop_model(rd, c):
     """Measure the loop's inputs at this corner, then the model's figures."""
-    lp = rx_lane_defaults()
+    lp = signals.rx_lane_params()
     cpu = 0.0
     pump, dc = measure_pump(rd, c, lp)
     cpu += dc
@@ -420,7 +373,7 @@ RING_READ = 1.5e-9
 
 def front_end(rd, c):
     """Deck front_noise: output noise (V rms) and H(f), source to latch inputs."""
-    d = spice.write_deck(rd, "front_noise", spice.deck_text("blocks", "front_noise"),
+    d = spice.write_deck(rd, "front_noise", spice.deck_text("blocks", "front_noise"), c,
                          parents=["ctle"])
     f, _, cpu = spice.run(rd, d)
     if "front_onoise_v" not in f:
@@ -469,11 +422,11 @@ def ring_at_lock(rd, c, p, band, vctrl):
     bands = "\n".join(f"Vb{k} b{k} 0 {vdd if (band >> k) & 1 else 0.0:.4f}" for k in range(5))
     body = spice.deck_text("blocks", "ring_noise", VCTRL=f"{vctrl:.5f}", BANDS=bands,
                            IC=" ".join(ic), TSTOP=f"{RING_TSTOP:.4e}")
-    d = spice.write_deck(rd, "ring_noise", body)
+    d = spice.write_deck(rd, "ring_noise", body, c)
     _, _, cpu = spice.run(rd, d)
     w = spice.read_wrdata(rd / "ring_noise.dat")
     t, v, i = w["time"], w["vs1"], w["icell"]
-    tc = _crossings(t, v)
+    tc = signals.crossings(t, v)
     tc = tc[tc > RING_TSTOP - RING_READ]
     if len(tc) < 5:
         raise spice.Unmeasured(f"ring_noise: {len(tc)} crossings (stalled)")

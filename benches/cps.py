@@ -52,7 +52,7 @@ import threading
 
 import numpy as np
 
-from benches import loopfit, spice
+from benches import loopfit, signals, spice
 from model import cdr
 
 UI = 125e-12
@@ -90,16 +90,6 @@ SWAP_BUSY = 3 * UI         # after a cksel change: clk_mux's latency (<= 155 ps)
 DATA_RC = 0.0              # (no filter on the data source: its 100 ohm adds ~0.3 ps)
 
 
-def prbs7(n, state=0x7F):
-    """PRBS7 (x^7 + x^6 + 1), n bits."""
-    out = []
-    for _ in range(n):
-        b = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | b) & 0x7F
-        out.append(b)
-    return np.array(out)
-
-
 def data_pwl(path, bits, t0, offsets=None):
     """Differential data source dsrc (+-AMP) with linear EDGE ramps; bit k starts at
     t0 + k UI (+ offsets[k] at an edge). Returns the edge crossing times."""
@@ -124,12 +114,6 @@ def data_pwl(path, bits, t0, offsets=None):
     return np.array(edges)
 
 
-def xings(t, v, th=0.0):
-    s = v > th
-    i = np.nonzero(s[1:] != s[:-1])[0]
-    return t[i] + (th - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i]), s[i + 1]
-
-
 def triggers(t_sel, edges):
     """Index of the data edge that triggered each cksel change: the latest edge at least
     TRIG_MIN before it (edges come >= 125 ps apart); -1 when there is none."""
@@ -146,7 +130,7 @@ def edge_phases(t, ckd, edges):
     """Phase of each data edge against the centre of the latches' clock (midpoint of the
     crossings of ckp - ckn around it; positive = after the centre), and the centre's
     polarity (True: ckp - ckn high there). NaN outside the clock's crossings."""
-    tck, _ = xings(t, ckd)
+    tck, _ = signals.threshold_crossings(t, ckd)
     k = np.searchsorted(tck, edges)
     ok = (k > 0) & (k < len(tck))
     ph = np.full(len(edges), np.nan)
@@ -181,37 +165,37 @@ def swap_zone(t, w, edges, tsel):
     return ph, pos, selq, sw, busy
 
 
-def run_pull(rd, foff, name, pull_ns):
+def run_pull(rd, c, foff, name, pull_ns):
     nb = int(np.ceil((T0 + pull_ns * 1e-9) / UI)) + 2
-    bits = prbs7(nb)
+    bits = signals.prbs(7, nb, 0x7F)
     inc = rd / f"{name}_data.inc"
     edges = data_pwl(inc, bits, 0.0)
     tstop = T0 + pull_ns * 1e-9
     body = spice.deck_text("cps", "pull", FOFF=foff, EN="{vdd}", DATA=inc, NAME=name,
                            TSTOP=f"{tstop * 1e9:.3f}n", T0=f"{T0 * 1e9:.3f}n", TMAX=TMAX)
-    d = spice.write_deck(rd, name, body, parents=["pd"])
+    d = spice.write_deck(rd, name, body, c, parents=["pd"])
     f, _, cpu = spice.run(rd, d)
     w = spice.read_wrdata(rd / f"{name}.dat")
     return f, w, edges, cpu
 
 
 def pulses(t, v, tmin):
-    tc, _ = xings(t, v)
+    tc, _ = signals.threshold_crossings(t, v)
     tc = tc[tc > tmin]
     if len(tc) < 3:
         return None
     return float(np.min(np.diff(tc)))
 
 
-def pulls(rd, pull_ns, pull_only):
+def pulls(rd, c, pull_ns, pull_only):
     """The pull runs (+-4 %) and the frozen run: CPU seconds."""
     cpu = 0.0
     gains, minp, minp_latch, lats, means, zones = [], [], [], [], [], []
     icp = None
     for foff, tag in ((0.04, "p4"), (-0.04, "m4")):
-        f, w, edges, c = run_pull(rd, foff, f"pull_{tag}", pull_ns)
-        cpu += c
-        spice.fig(f"cpu_pull_{tag}_s", c)
+        f, w, edges, dc = run_pull(rd, c, foff, f"pull_{tag}", pull_ns)
+        cpu += dc
+        spice.fig(f"cpu_pull_{tag}_s", dc)
         icp = f.get("icp_ua")
         if icp is None or not icp > 0:
             raise spice.Unmeasured(f"pull_{tag}: Icp not measured")
@@ -237,14 +221,14 @@ def pulls(rd, pull_ns, pull_only):
         minp.append(mp)
         minp_latch.append(ml)
         vh = 0.5 * float(np.max(w["v(cksel)"]))
-        tsel, _ = xings(t, w["v(cksel)"], vh)
+        tsel, _ = signals.threshold_crossings(t, w["v(cksel)"], vh)
         tsel = tsel[tsel > T0]
         spice.fig(f"toggles_{tag}", len(tsel))
         lats.extend(latencies(tsel, edges))
         zones.append(swap_zone(t, w, edges, tsel))
         # phase of each counted data edge against the centre of the latches' clock (midpoint
         # of the crossings of ckp - ckn around it): its mean, for the detector's lock point
-        tck, _ = xings(t, w["v(ckd)"])
+        tck, _ = signals.threshold_crossings(t, w["v(ckd)"])
         e = edges[(edges > T0) & (edges < t[-1])]
         k = np.searchsorted(tck, e)
         ok = (k > 0) & (k < len(tck))
@@ -252,7 +236,7 @@ def pulls(rd, pull_ns, pull_only):
         spice.fig(f"mean_phase_ps_{tag}", float(np.mean(ph)) * 1e12)
         means.append((float(np.mean(ph)), ip * 1e-6))
         # the divider chain divides: clk_word (ckw) edges every 4 ckrec periods on average
-        tw, _ = xings(t, w["v(ckw)"], vh)
+        tw, _ = signals.threshold_crossings(t, w["v(ckw)"], vh)
         tw = tw[tw > T0]
         if len(tw) < 3:
             raise spice.Unmeasured(f"pull_{tag}: the div2 chain gives no clk_word")
@@ -318,14 +302,14 @@ def pulls(rd, pull_ns, pull_only):
     tstop = 4.5e-9 + pull_ns * 1e-9
     nb = int(np.ceil(tstop / UI)) + 2
     inc = rd / "frozen_data.inc"
-    data_pwl(inc, prbs7(nb), 0.0)
+    data_pwl(inc, signals.prbs(7, nb, 0x7F), 0.0)
     b = spice.deck_text("cps", "sel_only", FOFF=0.04, EN="pwl(0 {vdd} 4n {vdd} 4.02n 0)",
                         DATA=inc, NAME="frozen", TSTOP=f"{tstop * 1e9:.3f}n", TMAX=TMAX,
                         TCNT="4.5n", WR="* (no waveform)")
-    d = spice.write_deck(rd, "frozen", b)
-    f, _, c = spice.run(rd, d)
-    cpu += c
-    spice.fig("cpu_frozen_s", c)
+    d = spice.write_deck(rd, "frozen", b, c)
+    f, _, dc = spice.run(rd, d)
+    cpu += dc
+    spice.fig("cpu_frozen_s", dc)
     spice.fig("toggles_disabled", f.get("toggles"))
     return cpu
 
@@ -347,8 +331,8 @@ def model_pull(rd, c):
     """The detector and selector decks at this corner, the loop model built on them, and
     the model's pull under this bench's pull conditions: (fd_gain by sign, the detector's
     figures, CPU seconds)."""
-    lp = rx_lane_ncp()
-    det = loopfit.detector(rd, c, lp)
+    ncp = int(signals.rx_lane_params()["cp_n"])
+    det = loopfit.detector(rd, c, ncp)
     loopfit.detector_figures(det)
     loopfit.write_table(rd / "detector_table.txt", det)
     sel = loopfit.selector_fit(rd, c, SEL_RULE)
@@ -373,20 +357,9 @@ def model_pull(rd, c):
     return g, det, det["cpu"] + sel["cpu"]
 
 
-def rx_lane_ncp():
-    """rx_lane's pump size (its parameter cp_n)."""
-    import re
-    text = (spice.ROOT / "rx" / "rx_lane.sp").read_text()
-    m = re.search(r"\bcp_n=(\d+)", text)
-    if not m:
-        raise spice.SimError("rx_lane.sp states no default for cp_n")
-    return int(m.group(1))
-
-
-def body(rd, pull_ns=PULL_NS, quiet_ns=QUIET_NS, pull_only=False, quiet=False, quiet_only=False,
+def body(rd, c, pull_ns=PULL_NS, quiet_ns=QUIET_NS, pull_only=False, quiet=False, quiet_only=False,
          model_only=False):
-    c = spice.corner_params()
-    cpu = 0.0 if (quiet_only or model_only) else pulls(rd, pull_ns, pull_only)
+    cpu = 0.0 if (quiet_only or model_only) else pulls(rd, c, pull_ns, pull_only)
     if pull_only:
         return cpu
     g, det, dc = model_pull(rd, c)
@@ -397,19 +370,19 @@ def body(rd, pull_ns=PULL_NS, quiet_ns=QUIET_NS, pull_only=False, quiet=False, q
     if not quiet_only and g is not None:
         tr = pull_figures(rd)
         spice.fig("fd_gain_model_diff", max(abs(g[k] - tr[k]) for k in g))
-    vh = spice.corner_params()["vdd"] / 2      # cksel's CMOS threshold
+    vh = c["vdd"] / 2      # cksel's CMOS threshold
     # clock: the latches' clock against I at this corner, selection off (cksel = I)
     inc = rd / "clock_data.inc"
-    data_pwl(inc, prbs7(30), 0.0)
+    data_pwl(inc, signals.prbs(7, 30, 0x7F), 0.0)
     b = spice.deck_text("cps", "sel_only", FOFF=0.0, EN="0", DATA=inc, NAME="clock",
                         TSTOP="3n", TMAX=TMAX, TCNT="1n",
                         WR="linearize v(ckd) v(cksel)\nwrdata clock.dat v(ckd) v(cksel)")
-    d = spice.write_deck(rd, "clock", b)
-    _, _, c = spice.run(rd, d)
-    cpu += c
+    d = spice.write_deck(rd, "clock", b, c)
+    _, _, dc = spice.run(rd, d)
+    cpu += dc
     w = spice.read_wrdata(rd / "clock.dat")
     t = w["time"]
-    tck, up = xings(t, w["v(ckd)"])
+    tck, up = signals.threshold_crossings(t, w["v(ckd)"])
     m = tck > 1e-9
     # I = sin: its zero crossings at n x 125 ps; the latches' clock follows I or Q
     dl = (tck[m] - UI * np.round(tck[m] / UI))
@@ -438,7 +411,7 @@ def body(rd, pull_ns=PULL_NS, quiet_ns=QUIET_NS, pull_only=False, quiet=False, q
     # repeats after lcm(127, 61) = 7747 bits, and bit g of the run is bit g mod 7747
     per = 127 * 61
     k = np.arange(per)
-    pattern = prbs7(per)
+    pattern = signals.prbs(7, per, 0x7F)
     tri = 2 * np.abs(((k / 61.0) % 1.0) - 0.5) * 2 - 1       # -1 .. 1, period 61 bits
     spread = centre - EDGE / 2 - GRID_OFF - DATA_RC + SPREAD_PS * 1e-12 * tri
     # QUIET_SEGS consecutive segments of quiet_ns / QUIET_SEGS, one process each; a segment
@@ -457,7 +430,7 @@ def body(rd, pull_ns=PULL_NS, quiet_ns=QUIET_NS, pull_only=False, quiet=False, q
         b = spice.deck_text("cps", "sel_only", FOFF=0.0, EN="{vdd}", DATA=inc,
                             NAME=f"quiet_{j}", TSTOP=f"{tq * 1e9:.3f}n", TMAX=TMAX,
                             TCNT=f"{T0 * 1e9:.3f}n", WR="* (no waveform)")
-        decks.append(spice.write_deck(rd, f"quiet_{j}", b))
+        decks.append(spice.write_deck(rd, f"quiet_{j}", b, c))
     res = [None] * QUIET_SEGS
 
     def one(j):
@@ -500,8 +473,8 @@ def timing(path):
     latches' clock (the midpoint of the clock crossings around the edge)."""
     w = spice.read_wrdata(path)
     t, ph, ck, cs = w["time"], w["v(ph)"] * 1e-12, w["v(ckd)"], w["v(cksel)"]
-    tck, _ = xings(t, ck)
-    tcs, up = xings(t, cs, 0.5 * float(np.max(cs)))
+    tck, _ = signals.threshold_crossings(t, ck)
+    tcs, up = signals.threshold_crossings(t, cs, 0.5 * float(np.max(cs)))
     te = []
     for n in range(int(t[-1] / UI) + 2):
         x = n * UI + np.interp(n * UI, t, ph)
@@ -547,7 +520,7 @@ def main():
     if a.timing:
         timing(a.timing)
         return 0
-    return spice.bench_main("cps", lambda rd: body(rd, a.pull_ns, a.quiet_ns, a.pull_only,
+    return spice.bench_main("cps", lambda rd, c: body(rd, c, a.pull_ns, a.quiet_ns, a.pull_only,
                                                        a.quiet or a.quiet_only, a.quiet_only,
                                                        a.model_only))
 

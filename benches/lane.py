@@ -44,7 +44,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import sources, spice
+from benches import signals, sources, spice
 from model import ctle as ctle_model
 from model import pda
 from model import vco as vco_model
@@ -84,22 +84,6 @@ RING_STAGES = ["s1", "s2", "s3", "s4"]
 SWING = 0.30
 
 
-def _si(x):
-    x = str(x)
-    mult = {"k": 1e3, "p": 1e-12, "n": 1e-9, "u": 1e-6, "f": 1e-15}
-    return float(x[:-1]) * mult[x[-1]] if x[-1] in mult else float(x)
-
-
-def lane_defaults():
-    """The IP's own loop values, read from rx_lane's parameter defaults (design review L4:
-    they live in rx/, and the bench overrides none of them)."""
-    text = (ROOT / "rx" / "rx_lane.sp").read_text()
-    m = re.search(r"params:\s*(.*)", text)
-    if not m:
-        raise spice.SimError("rx_lane.sp states no parameter defaults")
-    return {k: _si(v) for k, v in re.findall(r"(\w+)=(\S+)", m.group(1))}
-
-
 def _behavioural():
     """Cells taken from benches/behavioural/ (a designer's run only, never under signoff)."""
     names = [c for c in os.environ.get("ARA_BEHAVIOURAL", "").split(",") if c]
@@ -128,12 +112,15 @@ SWEEP_SETTLE = 0.3e-9      # after each 30 ps step of vctrl, before periods are 
 
 def _ring_deck(rd, name, code, vctrl_src, tstop, c, ov):
     band = "\n".join(f"Vb{i} b{i} 0 {c['vdd'] if (code >> i) & 1 else 0}" for i in range(5))
-    body = spice.deck_text("lane", "ring_curve", VCTRL=vctrl_src, BAND=band,
-                           IC=_ic_ring("xring", c["vdd"], ov), TSTOP=f"{tstop:.4e}")
-    d = spice.write_deck(rd, name, body, parents=["ring"], overrides=ov)
+    # KLU: the default solver's operating point failed at nb_cml at some bands. Largest
+    # step 4 ps, the whole lane's own, so that the start point is read at the lane's step.
+    body = spice.deck_text("common", "ring_curve", STIMULUS=f"Vvc vctrl 0 {vctrl_src}\n{band}",
+                           IC=_ic_ring("xring", c["vdd"], ov), SOLVER="klu",
+                           TSTOP=f"{tstop:.4e}", TMAX="4p", DAT="ring.dat", SAVE="vi")
+    d = spice.write_deck(rd, name, body, c, parents=["ring"], overrides=ov)
     _, _, cpu = spice.run(rd, d)
     w = spice.read_wrdata(rd / "ring.dat")
-    return _crossings(w["time"], w["vi"], 0.0, +1), cpu
+    return signals.crossings(w["time"], w["vi"], 0.0, +1), cpu
 
 
 def _freq(tc, a, b, what):
@@ -201,8 +188,7 @@ def _knob(name):
     return v or None
 
 
-def lane(rd):
-    c = spice.corner_params()
+def lane(rd, c):
     ov = _behavioural()
     try:
         stim = sources.describe()
@@ -216,7 +202,7 @@ def lane(rd):
     print(f"kvco_ghz_per_v = {kvco/1e9:.3f}")
     # detector gain: 0.2 uA/ps per pump unit with alternating data (detector bench),
     # half that with PRBS7's transition density
-    lp = lane_defaults()
+    lp = signals.rx_lane_params()
     kpd = 0.1e-6 / 1e-12 * lp["cp_n"]
     fn, zeta = vco_model.loop(kvco, F_TARGET, kpd, lp["lf_r"] * c["rscale"],
                               lp["lf_c1"] * c["cscale"])
@@ -248,7 +234,7 @@ def lane(rd):
                 BAND=band, IC=" ".join(ic), TSTOP=f"{tstop:.5e}",
                 SOLVER="klu" if solver == "klu" else "")
     body = spice.deck_text("lane", "lane", **subs)
-    d = spice.write_deck(rd, "lane", body,
+    d = spice.write_deck(rd, "lane", body, c,
                          parents=["ctle", "ring", "pd", "demux", "rx_lane"], overrides=ov)
     _, log, dc = spice.run(rd, d, timeout_s=4 * 3600)
     if solver == "klu" and "Using KLU" not in log:
@@ -304,7 +290,7 @@ def model_eye(rd, c, ov, w, samp, nb, h_lane, ac_dat=None):
     the plots)."""
     cpu = 0.0
     if ac_dat is None:
-        d = spice.write_deck(rd, "ctle_ac", spice.deck_text("lane", "ctle_ac"),
+        d = spice.write_deck(rd, "ctle_ac", spice.deck_text("lane", "ctle_ac"), c,
                              parents=["ctle", "pd"], overrides=ov)
         acf, _, cpu = spice.run(rd, d)
         ac_dat = rd / "ctle_ac.dat"
@@ -430,21 +416,13 @@ def _print_ami(c, detail, samp, nb, h_lane):
     return d
 
 
-def _crossings(t, v, level=0.0, direction=0):
-    s = v - level
-    i = np.nonzero((s[:-1] < 0) & (s[1:] >= 0) if direction > 0 else
-                   (s[:-1] > 0) & (s[1:] <= 0) if direction < 0 else
-                   (np.sign(s[:-1]) != np.sign(s[1:])) & (s[:-1] != 0))[0]
-    return t[i] - s[i] * (t[i + 1] - t[i]) / (s[i + 1] - s[i])
-
-
 def measure(w, c, nb):
     ui = sources.ui_of("victim")
     t = w["time"]
     vd, vck = w["vd"], w["vck"]
     sent = sources.bits_for("victim", nb)
     # sampling edges: every zero crossing of ckrec (L1 samples on falling, L2 on rising)
-    te = _crossings(t, vck)
+    te = signals.crossings(t, vck)
     te = te[te > sources.IDLE + 4e-9]
     if len(te) < SETTLE_MEAN + SETTLE_WINDOW + SETTLE_HOLD + 2 * SETTLE_WINDOW:
         raise spice.SimError("lane: too few recovered-clock edges")
@@ -453,7 +431,7 @@ def measure(w, c, nb):
     # start frequency error: the ring's half-period before the first data edge reaches the
     # receiver (idle 2 ns plus the channel's 2.2 ns; no data edges, so the pump is quiet),
     # after the bias lines have come up, against one UI
-    t_idle = _crossings(t, vck)
+    t_idle = signals.crossings(t, vck)
     t_idle = t_idle[(t_idle > sources.IDLE + 0.5e-9) & (t_idle < sources.IDLE + 2.0e-9)]
     if len(t_idle) < 4:
         raise spice.SimError("lane: the ring did not run during the idle time")
@@ -482,7 +460,7 @@ def measure(w, c, nb):
     # spreads its edges over this range): every zero crossing of the latches' input over
     # the counted edges, against the centre between the two recovered-clock crossings
     # around it (+ = after the centre)
-    td = _crossings(t, vd)
+    td = signals.crossings(t, vd)
     td = td[(td > cnt[0]) & (td < cnt[-1])]
     kk = np.searchsorted(te, td)
     edge_off = td - 0.5 * (te[kk - 1] + te[kk])
@@ -546,7 +524,7 @@ def measure(w, c, nb):
     eye_w_inner = (taus[hi] - taus[lo]) / ui if hgt[i0] > 0 else 0.0
     # demultiplexed bits at every clk_word edge (d0 earliest), against the sent PRBS7
     vdd = c["vdd"]
-    cw = _crossings(t, w["v(clk_word)"], vdd / 2)
+    cw = signals.crossings(t, w["v(clk_word)"], vdd / 2)
     cw = cw[(cw > tc0 + 6e-9) & (cw < t[-1] - 0.3e-9)]
     if len(cw) < 8:
         raise spice.SimError("lane: too few word-clock edges after settling")
@@ -562,7 +540,7 @@ def measure(w, c, nb):
         errs.append(int(np.sum(seg[:len(rx)] != rx)))
     bit_errors = min(errs)
     # word timing: clk_word edges against d transitions over the counted words
-    trans = np.concatenate([_crossings(t, w[f"v(d{i})"], vdd / 2) for i in range(8)])
+    trans = np.concatenate([signals.crossings(t, w[f"v(d{i})"], vdd / 2) for i in range(8)])
     trans = trans[(trans > cw[0] - 1e-9) & (trans < cw[-1] + 1e-9)]
     margin = min(np.min(np.abs(trans[:, None] - cw[None, :])) if len(trans) else 1e-9, 1e-9)
     # energy over the counted bits
@@ -654,8 +632,8 @@ def _dec_plan(offsets, centre, path):
 def _dec_body(data, amp, amp_note, tstop, step):
     return spice.deck_text("lane", "decision", DATA=data, AMP=amp, AMP_NOTE=amp_note,
                            TSTOP=f"{tstop:.5e}", TMAX=DEC_TMAX, T0=f"{DEC_T0 * 1e9:g} ns",
-                           STEP=step, LSB=f"{lane_defaults()['lt_lsb']:g}",
-                           NCP=int(lane_defaults()["cp_n"]))
+                           STEP=step, LSB=f"{signals.rx_lane_params()['lt_lsb']:g}",
+                           NCP=int(signals.rx_lane_params()["cp_n"]))
 
 
 def _dec_clock(rd, c, ov, target):
@@ -670,12 +648,12 @@ def _dec_clock(rd, c, ov, target):
         t += DEC_AMP_HOLD
     amp = " ".join(f"{a:.5e} {v:.4f}" for a, v in pts)
     body = _dec_body("0 0.1", amp, "swing stepped", t, "(none)")
-    d = spice.write_deck(rd, "decision_clock", body, parents=["pd"], overrides=ov)
+    d = spice.write_deck(rd, "decision_clock", body, c, parents=["pd"], overrides=ov)
     _, _, cpu = spice.run(rd, d)
     w = spice.read_wrdata(rd / "decision.dat")
     (rd / "decision.dat").rename(rd / "decision_clock.dat")
     tt, ck = w["time"], w["v(ckd)"]
-    tx = _crossings(tt, ck)
+    tx = signals.crossings(tt, ck)
     g = np.gradient(ck, tt)
     sl = []
     for k in range(len(DEC_AMPS)):
@@ -700,14 +678,14 @@ def _dec_run(rd, c, ov, name, offsets, centre, path, level, slope, amp):
     body = _dec_body(_dec_pwl(plan, level, slope), f"0 {amp:.4f}",
                      f"{amp:.3f} V a side, set for the lane's clock slope", tstop,
                      f"{(offsets[1] - offsets[0]) * 1e12:g} ps")
-    d = spice.write_deck(rd, name, body, parents=["pd"], overrides=ov)
+    d = spice.write_deck(rd, name, body, c, parents=["pd"], overrides=ov)
     _, _, cpu = spice.run(rd, d)
     w = spice.read_wrdata(rd / "decision.dat")
     (rd / "decision.dat").rename(rd / f"{name}.dat")
     t, ck, dd = w["time"], w["v(ckd)"], w["v(dd)"]
     tp = 1 / F_TARGET
-    tcr, tcf = _crossings(t, ck, 0.0, +1), _crossings(t, ck, 0.0, -1)
-    tdr, tdf = _crossings(t, dd, 0.0, +1), _crossings(t, dd, 0.0, -1)
+    tcr, tcf = signals.crossings(t, ck, 0.0, +1), signals.crossings(t, ck, 0.0, -1)
+    tdr, tdf = signals.crossings(t, dd, 0.0, +1), signals.crossings(t, dd, 0.0, -1)
     pts = {k: [] for k in DEC_KEYS}
     for te, latch, sign, tc in plan:
         cr = tcf if latch == "l1" else tcr
@@ -856,7 +834,7 @@ def decision_eye(w, samp, dec):
 def offline(argv):
     """A designer's entry: the lane's figures and the model's eye from a saved run folder.
 
-        SIGNOFF_CORNER=tt python3 -m benches.lane --from RUNDIR [--ac] [--plot DIR]
+        python3 -m benches.lane --from RUNDIR --corner tt [--ac] [--plot DIR]
 
     RUNDIR holds the lane's lane.dat; the AC deck runs in RUNDIR/model (again with --ac,
     else the saved ctle_ac.dat of RUNDIR/model or RUNDIR is used when there). Run it under the stimulus knobs and
@@ -866,6 +844,7 @@ def offline(argv):
     ap = argparse.ArgumentParser(description=offline.__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--from", dest="rundir", required=True)
+    ap.add_argument("--corner", default=None, help="tt, ss or ff: the corner of the run read")
     ap.add_argument("--ac", action="store_true", help="run the AC deck even if saved")
     ap.add_argument("--plot", default=None,
                     help="folder for model_eye_<corner>.png and ami_eye_<corner>.png")
@@ -876,7 +855,7 @@ def offline(argv):
         print("lane --from is a designer's entry, never under signoff", file=sys.stderr)
         return 2
     try:
-        c = spice.corner_params()
+        c = spice.read_corner(a.corner)
         src = Path(a.rundir).resolve()
         w = spice.read_wrdata(src / "lane.dat")
         nb = int(round((w["time"][-1] - sources.IDLE) / sources.ui_of("victim"))) - 1

@@ -39,7 +39,7 @@ import sys
 
 import numpy as np
 
-from benches import mismatch, spice
+from benches import mismatch, signals, spice
 
 VIN = 0.010                # Specification, Part 2: 10 mV differential input
 PERIOD = 250e-12           # 4 GHz clock
@@ -48,15 +48,6 @@ T_L2 = 12.5e-12            # ... upward at T_L2 + n PERIOD (L2 samples)
 TSTOP = 2.4e-9
 T_READ = 1.3e-9            # edges read after the bias and the latches' tails have settled
 FRACTION = 0.8             # Specification: to 80 % of full output swing
-
-
-def rx_lane_params():
-    """rx_lane's own parameter defaults (trim LSB, pump units): the IP's values, from rx/."""
-    text = (spice.ROOT / "rx" / "rx_lane.sp").read_text()
-    m = re.search(r"params:\s*(.*)", text)
-    if not m:
-        raise spice.SimError("rx_lane.sp states no parameter defaults")
-    return dict(re.findall(r"(\w+)=(\S+)", m.group(1)))
 
 
 def resolve(t, q, d, edges):
@@ -90,7 +81,7 @@ PUMP_CELLS = ("bias_gen", "chargepump", "cps_bleed")   # rx_lane's pump, all dra
 def pump_copies(c, ncp):
     """Instances and drawn subcircuits of the 65 pump copies: tag n without mismatch (the
     cells as given), tag sK with seed K. Returns (netlist text, tags, fins, delvtrand)."""
-    subs = mismatch.parse_subckts(mismatch.leaf_text())
+    subs = mismatch.parse_subckts(mismatch.leaf_text(c))
     missing = [x for x in PUMP_CELLS if x not in subs]
     if missing:
         raise spice.SimError(f"latch: the leaf netlist lacks {missing}")
@@ -139,9 +130,8 @@ def pump_copies(c, ncp):
     return text, tags, np.array(fins), dvt
 
 
-def pump(rd, p):
+def pump(rd, c, p):
     """The pump's ratio and bleed over the 64 seeds, and its compliance window."""
-    c = spice.corner_params()
     ncp = int(p["cp_n"])
     text, tags, fins, dvt = pump_copies(c, ncp)
     rd_up = "\n".join(f"let u{t} = i(vc{t})\nlet b{t} = -i(vb{t})\n"
@@ -149,7 +139,7 @@ def pump(rd, p):
     rd_dn = "\n".join(f"let d{t} = -i(vc{t})\necho \"dn_{t} = $&d{t}\"" for t in tags)
     vdd = f"{c['vdd']:.4f}"
     b = spice.deck_text("latch", "pump_ratio", VDD=vdd, COPIES=text, READ_UP=rd_up, READ_DN=rd_dn)
-    deck = spice.write_deck(rd, "pump_ratio", b)
+    deck = spice.write_deck(rd, "pump_ratio", b, c)
     figs, _, cpu = spice.run(rd, deck)
     try:
         up = np.array([figs[f"up_{t}"] for t in tags])
@@ -177,49 +167,31 @@ def pump(rd, p):
     spice.fig("bleed_ua", bl[0] * 1e6)
     spice.fig("bleed_icp", bl[0] / (up[0] / 2))
     # compliance window of the pump without mismatch
-    b = spice.deck_text("latch", "pump_window", NCP=ncp, VDD=vdd)
-    deck = spice.write_deck(rd, "pump_window", b)
-    _, _, c2 = spice.run(rd, deck)
-    w = spice.read_wrdata(rd / "pump_window.dat")
-    v = w[[k for k in w if k not in ("iup", "idn")][0]]
-    iup, idn = w["iup"], w["idn"]
-    m = int(np.argmin(np.abs(v - c["vdd"] / 2)))
-    u0, d0 = iup[m], idn[m]
-    if not (u0 > 0 and d0 > 0):
-        raise spice.Unmeasured("pump_window: no pump current at vhold")
-    ok = (np.abs(iup / u0 - 1) <= 0.1) & (np.abs(idn / d0 - 1) <= 0.1)
-    lo = hi = m
-    while lo > 0 and ok[lo - 1]:
-        lo -= 1
-    while hi < len(v) - 1 and ok[hi + 1]:
-        hi += 1
-    spice.fig("cp_vlo_v", float(v[lo]))
-    spice.fig("cp_vhi_v", float(v[hi]))
+    win, c2 = signals.pump_window(rd, c, ncp)
+    spice.fig("cp_vlo_v", win["vlo"])
+    spice.fig("cp_vhi_v", win["vhi"])
     return cpu + c2
 
 
-def body(rd):
-    p = rx_lane_params()
-    cpu = pump(rd, p)
+def body(rd, c):
+    p = signals.rx_lane_params()
+    cpu = pump(rd, c, p)
     res, helds, fulls, gains = [], [], [], []
     for name, td, t0, qp, qn in (("l1", "190p", T_L1, "xpd.l1p", "xpd.l1n"),
                                  ("l2", "65p", T_L2, "xpd.l2p", "xpd.l2n")):
-        b = spice.deck_text("latch", "resolve", VIN=VIN, TD=td, LSB=p["lt_lsb"], NCP=p["cp_n"],
+        b = spice.deck_text("latch", "resolve", VIN=VIN, TD=td, LSB=f"{p['lt_lsb']:g}", NCP=int(p["cp_n"]),
                             TSTOP=f"{TSTOP * 1e9:.2f}n")
-        deck = spice.write_deck(rd, f"resolve_{name}", b, parents=["pd"])
-        _, _, c = spice.run(rd, deck)
-        cpu += c
+        deck = spice.write_deck(rd, f"resolve_{name}", b, c, parents=["pd"])
+        _, _, c_run = spice.run(rd, deck)
+        cpu += c_run
         w = spice.read_wrdata(rd / "latch.dat")
         t = w["time"]
         ckd = w["v(ck)"] - w["v(ckb)"]
         q = w[f"v({qp})"] - w[f"v({qn})"]
         d = w["v(d)"] - w["v(db)"]
         # sampling edges: crossings of ck - ckb through 0 in the latch's direction
-        s = ckd > 0
-        i = np.nonzero(s[1:] != s[:-1])[0]
-        tc = t[i] - ckd[i] * (t[i + 1] - t[i]) / (ckd[i + 1] - ckd[i])
-        down = s[i]
-        tc = tc[down] if name == "l1" else tc[~down]
+        tc, up = signals.threshold_crossings(t, ckd)
+        tc = tc[~up] if name == "l1" else tc[up]
         tc = tc[(tc > T_READ) & (tc < TSTOP - PERIOD / 2)]
         if len(tc) < 3:
             raise spice.Unmeasured(f"latch {name}: {len(tc)} sampling edges")

@@ -15,7 +15,7 @@ from benches import spice
 from tb import runner
 
 
-def body(rd):
+def body(rd, c):
     t0 = os.times()
     try:
         res = runner.run(rd / "cocotb")

@@ -22,7 +22,7 @@ Each bench runs these decks itself: no bench reads another's results.
 """
 import numpy as np
 
-from benches import spice
+from benches import signals, spice
 from model import cdr
 
 UI = cdr.UI
@@ -59,21 +59,6 @@ SEL_MAX_MISS = 0.12        # the fit is ok when at most this share of the decisi
                            # decisions leaves 17.5 % at tt, run fit/m3_tt)
 
 
-def crossings(t, v, level=0.0):
-    """Times where v crosses level, either direction, linearly interpolated; and the
-    direction (True: rising)."""
-    s = v - level
-    i = np.nonzero((np.sign(s[:-1]) != np.sign(s[1:])) & (s[:-1] != 0))[0]
-    return t[i] - s[i] * (t[i + 1] - t[i]) / (s[i + 1] - s[i]), s[i + 1] > 0
-
-
-def _zero(x, y, rising):
-    """Zero crossings of y(x) in the given direction (linear between points)."""
-    s = (y[:-1] < 0) & (y[1:] >= 0) if rising else (y[:-1] >= 0) & (y[1:] < 0)
-    j = np.nonzero(s)[0]
-    return x[j] - y[j] * (x[j + 1] - x[j]) / (y[j + 1] - y[j])
-
-
 # ---------------------------------------------------------------- detector
 def detector(rd, c, ncp):
     """The detector's characteristic at this corner (see the module's text)."""
@@ -94,7 +79,7 @@ def detector(rd, c, ncp):
                            XSTART=f"{DET_X0 * 1e12:+.0f} ps", XEND=f"{DET_X1 * 1e12:+.0f} ps",
                            TSTOP=f"{tstop * 1e9:.4f}n", T0=f"{DET_T0 * 1e9:.3f}n",
                            TMAX=TMAX, NAME="detector")
-    d = spice.write_deck(rd, "detector", body, parents=["pd"])
+    d = spice.write_deck(rd, "detector", body, c, parents=["pd"])
     f, _, cpu = spice.run(rd, d)
     return detector_analyse(rd, f, nbits, cpu)
 
@@ -107,9 +92,9 @@ def detector_analyse(rd, f, nbits, cpu):
     icp *= 1e-6
     w = spice.read_wrdata(rd / "detector.dat")
     t, ck, dd, ip = w["time"], w["v(ckd)"], w["v(dd)"], w["ipump"]
-    tck, _ = crossings(t, ck)
+    tck, _ = signals.crossings(t, ck, with_direction=True)
     tck = tck[tck > DET_T0 / 2]
-    ted, _ = crossings(t, dd)
+    ted, _ = signals.crossings(t, dd, with_direction=True)
     ted = ted[(ted > DET_T0) & (ted < tck[-1])]
     if len(ted) < nbits // 2:
         raise spice.Unmeasured(f"detector: {len(ted)} data edges, planned {nbits}")
@@ -126,11 +111,11 @@ def detector_analyse(rd, f, nbits, cpu):
     qe = np.interp(ted, t, q)
     i = (qe[2:] - qe[:-2]) / 2 / UI
     x = x[1:-1]
-    lock = _zero(x, i, rising=False)
+    lock = signals.crossings(x, i, 0.0, -1, zero_above=True)
     if not len(lock):
         raise spice.Unmeasured("detector: the pump current never falls through zero")
     lock = float(lock[np.argmin(np.abs(lock))])
-    wraps = _zero(x, i, rising=True)
+    wraps = signals.crossings(x, i, 0.0, +1)
     lo = wraps[wraps < lock]
     hi = wraps[wraps > lock]
     if not len(lo) or not len(hi):
@@ -198,7 +183,7 @@ def write_table(path, det):
 
 
 # ---------------------------------------------------------------- selector
-def _selector_run(rd, foff):
+def _selector_run(rd, c, foff):
     """One selector_fit deck at 4 GHz x (1 + foff), the selector in its clock loop: for each
     data edge fitted, the clock ckrec followed then (sel) and the next selection (got: sel,
     changed when the edge triggered a cksel change); the latencies, clock frequency and the
@@ -221,17 +206,17 @@ def _selector_run(rd, foff):
     body = spice.deck_text("cps", "selector_fit", FOFF=f"{foff:g}", DATA=inc,
                            SPREAD=f"{SEL_SPREAD / 2 * 1e12:g} ps", TSTOP=f"{tstop:.5e}",
                            TMAX=TMAX, NAME=tag)
-    d = spice.write_deck(rd, tag, body)
+    d = spice.write_deck(rd, tag, body, c)
     try:
         _, _, cpu = spice.run(rd, d)
         w = spice.read_wrdata(rd / f"{tag}.dat")
     except (spice.SimError, OSError) as ex:
         raise spice.Unmeasured(f"{tag}: the deck failed: {ex}") from ex
     t, ck, dd, ks = w["time"], w["v(ckd)"], w["v(dd)"], w["v(cksel)"]
-    vh = 0.5 * spice.corner_params()["vdd"]
-    ted, _ = crossings(t, dd)
+    vh = 0.5 * c["vdd"]
+    ted, _ = signals.crossings(t, dd, with_direction=True)
     ted = ted[ted > SEL_IDLE - UI / 2]
-    tsel, _ = crossings(t, ks, vh)
+    tsel, _ = signals.crossings(t, ks, vh, with_direction=True)
     tsel = tsel[tsel > SEL_IDLE]
     if len(tsel) == 0:
         raise spice.Unmeasured(f"{tag}: no cksel change after {SEL_IDLE * 1e9:g} ns")
@@ -243,9 +228,9 @@ def _selector_run(rd, foff):
     def dist(x):                                    # distance from 0 modulo a half cycle
         return np.abs(np.mod(x + 0.25, 0.5) - 0.25)
 
-    p_i = cmean(fck * crossings(t, w["v(vi)"])[0])
-    p_q = cmean(fck * crossings(t, w["v(vq)"])[0])
-    tl, _ = crossings(t, ck)
+    p_i = cmean(fck * signals.crossings(t, w["v(vi)"], with_direction=True)[0])
+    p_q = cmean(fck * signals.crossings(t, w["v(vq)"], with_direction=True)[0])
+    tl, _ = signals.crossings(t, ck, with_direction=True)
     tl = tl[tl > SEL_IDLE / 2]
     ph = fck * tl
     # lead: first from the crossings before the data starts (no decision, cksel still), then
@@ -317,7 +302,7 @@ def selector_fit(rd, c, rule):
         raise spice.SimError(f"selector_fit: unknown rule '{rule}' (have {cdr.SEL_RULES})")
     runs, cpu = [], 0.0
     for foff in SEL_FOFFS:
-        r, dc = _selector_run(rd, foff)
+        r, dc = _selector_run(rd, c, foff)
         runs.append(r)
         cpu += dc
     g = SEL_GRID

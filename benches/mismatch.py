@@ -105,7 +105,7 @@ import queue
 
 import numpy as np
 
-from benches import spice
+from benches import signals, spice
 from model import calibration as cal
 
 SEEDS = list(range(1, 65))            # Specification, Part 2: seeds 1 to 64, fixed
@@ -170,16 +170,7 @@ UI = 125e-12
 
 
 # ------------------------------------------------------------------ netlist reading
-_SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-           "p": 1e-12, "f": 1e-15}
-_NUM = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.I)
-
-
-def num(tok):
-    m = _NUM.match(tok.strip())
-    if not m:
-        raise ValueError(tok)
-    return float(m.group(1)) * _SUFFIX.get((m.group(2) or "").lower(), 1.0)
+num = signals.si                     # a SPICE number with its scale suffix
 
 
 def evaluate(expr, ctx):
@@ -263,9 +254,9 @@ def split_instance(line):
     return tok[0], [n.lower() for n in tok[1:-1]], tok[-1].lower(), params
 
 
-def leaf_text():
-    """The leaf cells as this run has them: $SIGNOFF_NETLIST under signoff, else rx/."""
-    net = os.environ.get("SIGNOFF_NETLIST")
+def leaf_text(c):
+    """The leaf cells as this run has them at corner c: signoff's netlist, else rx/."""
+    net = c["netlist"]
     if net:
         return open(net).read()
     return "".join((spice.ROOT / "rx" / f"{c}.sp").read_text() for c in spice.leaf_cells())
@@ -440,7 +431,7 @@ def build_netlists(rd, c):
     """Write slices_VARIANT_gK.sp (variant cal: no XOR, no pump; lock: all) holding the
     copies of session K's slices. Returns ({variant: [path of session K]}, {variant:
     instance paths left out}); slices_lock_all.sp holds every drawn value (offset_sigma)."""
-    leaves = parse_subckts(leaf_text())
+    leaves = parse_subckts(leaf_text(c))
     missing = [x for x in CUT + ("bias_gen", "chargepump") if x not in leaves]
     if missing:
         raise spice.SimError(f"mismatch: the leaf netlist lacks {missing}")
@@ -685,7 +676,7 @@ class Bench:
         self.bias = {}               # node -> V: each slice's supply cells (supply_op)
 
     def run(self, name, text):
-        d = spice.write_deck(self.rd, name, text)
+        d = spice.write_deck(self.rd, name, text, self.c)
         figs, _, cpu = spice.run(self.rd, d)
         self.cpu += cpu
         return figs
@@ -789,7 +780,7 @@ class Bench:
                                    VCM=f"{self.vcm[True]:.6f}", CLOCK=clock(),
                                    INSTANCES="\n".join(body), IC="\n".join(ic),
                                    SAVE=".save " + " ".join(save))
-            decks.append((spice.write_deck(self.rd, f"offset_session_{k}", text), grp))
+            decks.append((spice.write_deck(self.rd, f"offset_session_{k}", text, c), grp))
         # every deck written before any session starts: outside signoff, write_deck
         # rewrites the leaf netlist that a starting session reads ("unknown subckt
         # bias_gen" in session 0, designer's run of 2026-12-22)
@@ -929,7 +920,7 @@ class Bench:
                                    INSTANCES="\n".join(body), IC="\n".join(ic),
                                    SAVE=".save " + " ".join(save), TSTEP=TSTEP, TMAX=TMAX,
                                    TSTOP=f"{win[-1][1]:.6e}", MEAS="\n".join(meas))
-            decks.append((spice.write_deck(self.rd, f"{name}_{g}", text), grp))
+            decks.append((spice.write_deck(self.rd, f"{name}_{g}", text, c), grp))
         res, errs = {}, []
 
         def one(deck, grp):
@@ -1086,8 +1077,7 @@ def lock_points(B, paths, dropped, state, codes):
 
 
 # ------------------------------------------------------------------ bench
-def mismatch(rd):
-    c = spice.corner_params()
+def mismatch(rd, c):
     B = Bench(rd, c)
     # delvtrand on the instance line moves the threshold (one device of each type)
     f = B.run("delvtrand_check", spice.deck_text("mismatch", "delvtrand_check", DVT="0.03"))

@@ -23,14 +23,13 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from benches import sources, spice  # noqa: E402
-from benches.lane import _crossings  # noqa: E402
+from benches import signals, sources, spice  # noqa: E402
 
 
 def eye(rd, out, corner, title):
     w = spice.read_wrdata(rd / "lane.dat")
     t, vd, vck = w["time"], w["vd"], w["vck"]
-    te = _crossings(t, vck)
+    te = signals.crossings(t, vck)
     te = te[te > t[-1] - 70e-9][:-2]          # the last 70 ns: well after settling
     ui = sources.UI
     fig, ax = plt.subplots(figsize=(5, 3.4), dpi=80)
@@ -50,7 +49,7 @@ def training(rd, out, corner):
     w = spice.read_wrdata(rd / "lane.dat")
     t, vck, vc = w["time"], w["vck"], w["v(vctrl)"]
     ui = sources.ui_of("victim")
-    te = _crossings(t, vck)
+    te = signals.crossings(t, vck)
     te = te[te > sources.IDLE + 4e-9]
     ph = np.unwrap(((te - sources.IDLE) % ui) / ui * 2 * np.pi) / (2 * np.pi) * ui
     fig, ax = plt.subplots(2, 1, figsize=(5, 4.2), dpi=80, sharex=True)

@@ -144,7 +144,7 @@ def run_op(rd, c, band, vctrl):
     body = DECK.read_text()
     body = re.sub(r"\.control.*?\.endc", ".control\nop\nprint all\n.endc", body, flags=re.S)
     body = body.replace(".option method=gear klu", "")
-    d = spice.write_deck(rd, "ring_jitter_op", body)
+    d = spice.write_deck(rd, "ring_jitter_op", body, c)
     _, log, cpu = spice.run(rd, d)
     v = {}
     for m in re.finditer(r"^\s*(?:v\()?([A-Za-z0-9_.#]+)\)?\s*=\s*([-+0-9.eE]+)\s*$", log, re.M):
@@ -180,7 +180,7 @@ def run_noise(rd, c, devs, v):
             "* operating point (default solver: KLU breaks .noise)\n"
             + "\n".join(jig) + "\n.control\nset wr_singlescale\nset wr_vecnames\nop\n"
             + "\n".join(ctl) + "\n.endc\n.end\n")
-    d = spice.write_deck(rd, "ring_jitter_noise", body)
+    d = spice.write_deck(rd, "ring_jitter_noise", body, c)
     _, _, cpu = spice.run(rd, d)
     spec = {}
     for key, j in keys.items():
@@ -273,12 +273,11 @@ def main():
     if a.corner not in spice.CORNERS:
         print(f"ring_jitter: unknown corner '{a.corner}'", file=sys.stderr)
         return 2
-    os.environ["SIGNOFF_CORNER"] = a.corner
     os.environ["OMP_NUM_THREADS"] = "1"
     TS, STEP = a.ts, a.step
     rd = Path(a.dir).resolve()
     rd.mkdir(parents=True, exist_ok=True)
-    c = spice.corner_params()
+    c = spice.read_corner(a.corner)
     try:
         v, cpu = run_op(rd, c, a.band, a.vctrl)
         devs = devices(c)
@@ -291,7 +290,7 @@ def main():
         tstop = START + (a.cycles + 4) / 4.0e9 * 1.05
         (rd / "ring_jitter_lock.inc").write_text(lock_inc(c, a.band, a.vctrl, tstop))
         (rd / "ring_jitter_noise.inc").write_text(noise_inc(devs, a.k, a.seed))
-        d = spice.write_deck(rd, "ring_jitter", DECK.read_text())
+        d = spice.write_deck(rd, "ring_jitter", DECK.read_text(), c)
         _, _, c3 = spice.run(rd, d, timeout_s=6 * 3600)
         cpu += c3
         w = spice.read_wrdata(rd / "ring_jitter.dat")

@@ -17,7 +17,6 @@ import os
 import re
 import subprocess
 import sys
-import time
 import tomllib
 from pathlib import Path
 
@@ -57,12 +56,12 @@ def leaf_cells():
     return list(cfg["library"]["cells"])
 
 
-def corner_params():
-    """The corner this run is at: signoff's environment (SIGNOFF_CORNER with its
-    SIGNOFF_* values), or a designer's --corner, which must name a corner of the
-    Specification's table. An unset or unknown corner stops the run."""
+def read_corner(designer=None):
+    """The corner of this run, read once at a bench's entry: signoff's (SIGNOFF_CORNER and
+    its SIGNOFF_* values, header and leaf netlist), else the designer's --corner, which must
+    be in the Specification's table. An unset or unknown corner stops the run."""
     env = os.environ
-    name = env.get("SIGNOFF_CORNER")
+    name = env.get("SIGNOFF_CORNER") or designer
     if not name:
         raise SetupError("no corner: run under signoff, or give --corner tt|ss|ff")
     if name not in CORNERS and not env.get("SIGNOFF_HEADER"):
@@ -82,6 +81,8 @@ def corner_params():
         wire=float(env.get("SIGNOFF_WIRE", 1)),
         near_aggressor=int(float(env.get("SIGNOFF_NEAR_AGGRESSOR", 0))),
         process=env.get("SIGNOFF_PROCESS", base.get("process", "")).upper(),
+        header=env.get("SIGNOFF_HEADER") or None,
+        netlist=env.get("SIGNOFF_NETLIST") or None,
     )
     return out
 
@@ -114,15 +115,14 @@ def _dev_netlist(rd, overrides):
     return p
 
 
-def write_deck(rd, name, body, parents=(), title=None, overrides=None, cells=True):
-    """Write deck NAME.sp in run folder rd: header, leaves (unless cells=False: a deck of
-    board parts only), parents, body."""
-    c = corner_params()
-    hdr = os.environ.get("SIGNOFF_HEADER") or str(_dev_header(rd, c))
+def write_deck(rd, name, body, c, parents=(), title=None, overrides=None, cells=True):
+    """Write deck NAME.sp in run folder rd at corner c: header, leaves (unless cells=False:
+    a deck of board parts only), parents, body."""
+    hdr = c["header"] or str(_dev_header(rd, c))
     if not cells:
         net = None
-    elif os.environ.get("SIGNOFF_NETLIST") and not overrides:
-        net = os.environ["SIGNOFF_NETLIST"]
+    elif c["netlist"] and not overrides:
+        net = c["netlist"]
     else:
         net = str(_dev_netlist(rd, overrides or {}))
     inc = [f".include {hdr}"] + ([f".include {net}"] if cells else [])
@@ -188,15 +188,17 @@ def fig(name, value, fmt="{:.5g}"):
     print(f"{name} = {fmt.format(value)}", flush=True)
 
 
-def bench_main(name, body):
-    """Entry of a signoff bench: run body(run_folder) -> CPU seconds of its simulations,
-    print cpu_s (own plus ngspice's), exit non-zero on any failure."""
+def bench_main(name, body, designer_corner=None):
+    """Entry of a signoff bench: read the corner, run body(run_folder, corner) -> CPU
+    seconds of its simulations, print cpu_s (own plus ngspice's), exit non-zero on any
+    failure."""
     for v in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
         os.environ[v] = "1"          # one thread a run: the model's linear algebra too
     t0 = os.times()
     try:
-        rd = run_dir(f"{name}_{corner_params()['name']}")
-        cpu_children = body(rd)
+        c = read_corner(designer_corner)
+        rd = run_dir(f"{name}_{c['name']}")
+        cpu_children = body(rd, c)
     except SimError as e:
         print(f"{name}: FAILED: {e}", file=sys.stderr)
         return 1
@@ -234,18 +236,21 @@ def main():
     ap.add_argument("--parents", default="")
     ap.add_argument("--behavioural", default="", help="cells taken from benches/behavioural/")
     a = ap.parse_args()
-    if "SIGNOFF_CORNER" not in os.environ:
-        if a.corner not in CORNERS:
-            print(f"spice: unknown corner '{a.corner}': the Specification names tt, ss and ff",
-                  file=sys.stderr)
-            return 2
-        os.environ["SIGNOFF_CORNER"] = a.corner
-    rd = Path(a.dir).resolve() if a.dir else run_dir(Path(a.deck).stem + "_" + os.environ["SIGNOFF_CORNER"])
+    if "SIGNOFF_CORNER" not in os.environ and a.corner not in CORNERS:
+        print(f"spice: unknown corner '{a.corner}': the Specification names tt, ss and ff",
+              file=sys.stderr)
+        return 2
+    try:
+        c = read_corner(a.corner)
+    except SimError as e:
+        print(e, file=sys.stderr)
+        return 1
+    rd = Path(a.dir).resolve() if a.dir else run_dir(Path(a.deck).stem + "_" + c["name"])
     rd.mkdir(parents=True, exist_ok=True)
-    ov = {c: ROOT / "benches" / "behavioural" / f"{c}.sp" for c in a.behavioural.split(",") if c}
+    ov = {n: ROOT / "benches" / "behavioural" / f"{n}.sp" for n in a.behavioural.split(",") if n}
     body = Path(a.deck).read_text()
     try:
-        deck = write_deck(rd, Path(a.deck).stem, body,
+        deck = write_deck(rd, Path(a.deck).stem, body, c,
                           parents=[p for p in a.parents.split(",") if p], overrides=ov)
         figs, log, cpu = run(rd, deck)
     except SimError as e:

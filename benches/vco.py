@@ -43,7 +43,7 @@ import sys
 
 import numpy as np
 
-from benches import spice
+from benches import signals, spice
 
 # ---------------------------------------------------------------- integration
 # Largest step 4 ps, trapezoidal rule (decks' comments: the comparison against 1 ps).
@@ -102,45 +102,6 @@ START_FIRST = 2 * START_CHUNK
 START_WINDOW = 15e-9        # the longest a case may run (>= 12 ns)
 START_SETTLED = 0.01        # last chunk's peak within 1 % of the chunk before
 START_FLOOR = 0.02          # and above 20 mV
-
-
-def rx_lane_ncp():
-    """rx_lane's pump units cp_n (its params line): the IP's own value."""
-    text = (spice.ROOT / "rx" / "rx_lane.sp").read_text()
-    m = re.search(r"params:\s*(.*)", text)
-    if not m:
-        raise spice.SimError("rx_lane.sp states no parameter defaults")
-    vals = dict(re.findall(r"(\w+)=(\S+)", m.group(1)))
-    if "cp_n" not in vals or not re.fullmatch(r"\d+", vals["cp_n"]):
-        raise spice.SimError("rx_lane.sp states no whole cp_n")
-    return int(vals["cp_n"])
-
-
-# ---------------------------------------------------------------- pump window
-def measure_pump(rd, c, ncp):
-    """The compliance window (vlo, vhi): each steered current within 10 % of its value at
-    vhold = vdd/2, as the blocks bench reads it."""
-    vdd = c["vdd"]
-    body = spice.deck_text("vco", "pump_window", NCP=ncp, VDD=f"{vdd:.4f}")
-    d = spice.write_deck(rd, "pump_window", body)
-    _, _, cpu = spice.run(rd, d)
-    w = spice.read_wrdata(rd / "pump_window.dat")
-    v = w[[k for k in w if k not in ("iup", "idn")][0]]
-    iup, idn = w["iup"], w["idn"]
-    m = int(np.argmin(np.abs(v - vdd / 2)))
-    u0, d0 = iup[m], idn[m]
-    if not (u0 > 0 and d0 > 0):
-        raise spice.Unmeasured("pump_window: no pump current at vhold")
-    ok = (np.abs(iup / u0 - 1) <= 0.1) & (np.abs(idn / d0 - 1) <= 0.1)
-    lo = m
-    while lo > 0 and ok[lo - 1]:
-        lo -= 1
-    hi = m
-    while hi < len(v) - 1 and ok[hi + 1]:
-        hi += 1
-    if lo == 0 or hi == len(v) - 1:
-        raise spice.Unmeasured("pump_window: the window reaches the sweep's end")
-    return float(v[lo]), float(v[hi]), cpu
 
 
 # ---------------------------------------------------------------- ring sweep
@@ -211,12 +172,6 @@ def _pwl(name, node, values, starts, tend):
     return "\n".join(lines)
 
 
-def crossings(t, v):
-    """Times where v crosses 0, either direction, linearly interpolated."""
-    i = np.nonzero((np.sign(v[:-1]) != np.sign(v[1:])) & (v[:-1] != 0))[0]
-    return t[i] - v[i] * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
-
-
 def measure_sweep(rd, c, vlo, vhi, pts, plan, name="ring_sweep"):
     """{(band, level): (Hz, differential peak V, drift, f / plan)} over the points pts, each
     window sized by plan(b, lv); deck vco/ring_sweep, run as NAME."""
@@ -236,7 +191,7 @@ def measure_sweep(rd, c, vlo, vhi, pts, plan, name="ring_sweep"):
     body = spice.deck_text("vco", "ring_sweep", SRC="\n".join(src), IC=" ".join(ic),
                            TSTOP=f"{ends[-1]:.5e}", TMAX=f"{TMAX * 1e12:g}p", NPTS=len(pts),
                            DAT=f"{name}.dat")
-    d = spice.write_deck(rd, name, body, parents=["ring"])
+    d = spice.write_deck(rd, name, body, c, parents=["ring"])
     (rd / f"{name}.dat").unlink(missing_ok=True)
     _, _, cpu = spice.run(rd, d)
     if not (rd / f"{name}.dat").exists():
@@ -246,7 +201,7 @@ def measure_sweep(rd, c, vlo, vhi, pts, plan, name="ring_sweep"):
     if t[-1] < ends[-1] * (1 - 1e-6):
         raise spice.SimError(f"{name} stopped at {t[-1]:.4e} s of {ends[-1]:.4e} s")
     vd = [w[f"v{k}"] for k in range(1, 5)]
-    tc = [crossings(t, v) for v in vd]
+    tc = [signals.crossings(t, v) for v in vd]
     out = {}
     for p, t0, t1 in zip(pts, reads, ends):
         halves = []          # (midpoint, length) of every whole half period in the window
@@ -350,7 +305,7 @@ def measure_start(rd, c):
     body = spice.deck_text("vco", "ring_start", KICK=f"{KICK * 1e3:g}m", CASES=start_control(cases),
                            CHUNK=f"{START_CHUNK * 1e9:g} ns", SETTLED=f"{START_SETTLED:.0%}",
                            FLOOR=START_FLOOR, WINDOW=f"{START_WINDOW * 1e9:g} ns")
-    d = spice.write_deck(rd, "ring_start", body, parents=["ring"])
+    d = spice.write_deck(rd, "ring_start", body, c, parents=["ring"])
     _, log, cpu = spice.run(rd, d)
     rest = dict(re.findall(r"^rest(\d+):\s*(.*)$", log, re.M))
     res = []
@@ -384,11 +339,11 @@ def measure_start(rd, c):
 
 
 # ---------------------------------------------------------------- bench
-def body(rd):
-    c = spice.corner_params()
+def body(rd, c):
     cpu = 0.0
-    ncp = rx_lane_ncp()
-    vlo, vhi, cp = measure_pump(rd, c, ncp)
+    ncp = int(signals.rx_lane_params()["cp_n"])
+    win, cp = signals.pump_window(rd, c, ncp, inside=True)
+    vlo, vhi = win["vlo"], win["vhi"]
     cpu += cp
     print(f"vco: pump window {vlo:.3f} .. {vhi:.3f} V at cp_n = {ncp} ({cp:.1f} CPU-s)",
           file=sys.stderr)

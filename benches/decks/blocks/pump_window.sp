@@ -1,22 +1,0 @@
-* Charge pump's current and compliance window for the loop model (Architecture, "Model"):
-* two copies of the chargepump at rx_lane's ncp, biased from bias_gen's nb_cp, with static
-* inputs: XU with err = 1 (sources 2 Icp into its vctrl), XN with ref = 1 (sinks Icp).
-* One DC sweep of vctrl from 0 to vdd through two 0 V ammeters; the bench reads the
-* currents from the wrdata file (window: each current within 10 % of its value at
-* vhold = vdd/2, the level vco_tune's reference parks vctrl at).
-Vdd vdd 0 {vdd}
-Xb nb_cml nb_vco nb_cp vdd 0 bias_gen
-XU vdd 0 0 vdd vu nb_cp vdd 0 chargepump ncp=@NCP@
-XN 0 vdd vdd 0 vn nb_cp vdd 0 chargepump ncp=@NCP@
-Vs vs 0 {vdd/2}
-VU vs vu 0
-VN vs vn 0
-.control
-set wr_singlescale
-set wr_vecnames
-dc Vs 0 @VDD@ 0.005
-let iup = -i(VU)
-let idn = i(VN)
-wrdata pump_window.dat iup idn
-.endc
-.end
