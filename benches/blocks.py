@@ -1,45 +1,7 @@
-"""Bench `blocks` of ara-lock (Architecture, "Benches"): the channel netlist against the
-model, the far-end source, rx_term's start-up and vcm_det's window (second review,
-case 1), and the loop model's inputs and figures, at the corner that signoff gives.
-
-Loop model (Architecture, "Model"; Specification, Part 2, rows capture_range and
-lock_time): four short decks measure at this corner what model/cdr.py needs, each block
-biased from bias_gen (design review L4) and run with rx_lane's own defaults:
-    pump_window       Icp, up/down balance and the pump's compliance window (DC sweep)
-    detector          (deck cps/detector, benches/loopfit.py) detector + pump: mean pump
-                      current against the data edge's phase over a whole UI and past both
-                      wraps: the model's table, its lock point, gain and wraps
-    selector_fit      (deck cps/selector_fit) cps_sel at +4 % and -4 %, clk_mux on cksel:
-                      its decisions against the rule SEL_RULE, each comparison's read time
-                      and the latency
-    ring_curve        the ring with the lane's loads: f(band, vctrl) at 11 points (band
-                      10000 over the pump's window, six more bands at vhold), one transient,
-                      its holds planned from a short first run (ring_plan) of its two
-                      slowest points
-then the model's phase-domain loop (model/cdr.py, with model/sequencer.py) gives
-capture_range_pct (three seeds at each offset) and lock_time_us (worst of three seeds,
-the far end at 0 and +-300 ppm). The model's eye is half the Specification's eye_width
-limit (EYE_HALF_UI); the loop filter is rx_lane's, scaled by rscale and cscale.
-
-Jitter tolerance (model/jtol.py; rows jtol_hf, rj_stated, ber_bits): two more decks,
-    front_noise       rx_term + CTLE + the latches' input load: AC response from the
-                      source to the latch inputs, and the output noise (.noise)
-    ring_noise        the ring at the loop's lock (band, vctrl): the cells' current, the
-                      slew at a stage's crossings, the frequency at lock
-give the random jitter (source; ring: its measured kappa from model/ring_jitter.py, run by
-benches/ring_jitter.py at this corner's lock, through the loop; input noise over the eye's
-slope: rj_rms_ps; the bench fails if the file lacks the corner or was measured at another
-band or vctrl) and the
-eye at the latch inputs (channel model x the measured response: ISI and the far-end
-aggressor); the loop stepped with sinusoidal jitter at ten times its bandwidth, 1e6
-counted bits an amplitude, gives jtol_hf_uipp. The chains are held to cdr.py's scalar
-loop at one point (hold_*).
+"""Bench `blocks`: the channel, far-end source, rx_term's start-up, vcm_det's window, and the
+loop model's inputs (pump, detector, selector, ring curve) and figures at signoff's corner.
 
     python3 -m benches.blocks
-
-It runs real ngspice decks ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR), prints every
-figure as `name = number` and cpu_s, and exits non-zero when a simulation fails or a
-figure cannot be measured. Nothing is cached and no other bench's output is read.
 """
 import os
 import sys
@@ -150,8 +112,8 @@ def tx_figures(t, v, bits):
 
 
 # ---------------------------------------------------------------- loop model
-# The loop model's inputs, measured at this corner (Architecture, "Model"; design review
-# L4: bias_gen, rx_lane's own values). Each deck is short; the ring's points share one
+# The loop model's inputs, measured at this corner (Architecture, "Model"), biased from
+# bias_gen with rx_lane's own values. Each deck is short; the ring's points share one
 # transient (band and vctrl stepped by PWL, each held just long enough).
 RING_HOLD0 = 1.0e-9         # first point: the ring starts from its .ic
 RING_SKIP = 0.15e-9         # after each step (the ring settles within a half period: tt,
@@ -164,11 +126,8 @@ RING_SWING = 0.30
 # The holds are planned for 4 GHz at band 10000 less 10 %, 3 % a code (ring_plan_f). A
 # short first run (ring_plan) measures the two points that run slowest against that plan,
 # band 10000 at vlo and band 00000 at vhold, with holds sized for RING_PLAN_FLOOR; where
-# either runs below RING_PLAN_MARGIN x its plan, the whole plan is lowered by that ratio.
-# At the locked corners (the blocks runs of the IP's model table) those points run at
-# 0.966 / 1.051 (ff), 0.998 / 1.129 (tt) and 1.013 / 1.216 (ss) x the plan, so there the
-# holds are the ones above. At X3 (ff transistors, R and C +15 %) the ring ran so much
-# slower that band 10000 at vlo gave 2 crossings in its hold.
+# either runs below RING_PLAN_MARGIN x its plan, the whole plan is lowered by that ratio
+# (the crossed corners, where the ring runs slower).
 RING_PLAN_FLOOR = 1.0e9     # the plan run's holds: 3.5 half periods at 1 GHz
 RING_PLAN_TMAX = 4e-12      # the plan run's largest step (4 ps reads up to ~1 % low; the
                             # curve itself is read at 1 ps)
@@ -185,7 +144,7 @@ def ring_points(vdd, vlo, vhi):
 
 def ring_plan_f(b, k=1.0):
     """The frequency that sizes band b's hold: 3 % a band code from 4 GHz at band 10000,
-    less 10 % (band 00000 ran at 2.38 GHz at ff, 3.2 % a code), times k (ring_plan)."""
+    less 10 %, times k (ring_plan)."""
     return k * 4e9 * 1.03 ** (b - 16) / 1.1
 
 
@@ -356,7 +315,7 @@ def loop_model(rd, c):
 # front_noise), the ring at lock (deck ring_noise), the pulse at the latch inputs from the
 # channel model and that response.
 JTOL_AMPS = tuple(round(0.10 + 0.05 * i, 2) for i in range(15))   # SJ, UIpp: 0.10 .. 0.80
-# at the Specification's narrowest eye (0.45 UI; row jtol_narrow, design review P2): up to
+# at the Specification's narrowest eye (0.45 UI; row jtol_narrow): up to
 # 0.45 UIpp, so that a decision at the eye's centre (~0.35 UIpp) is still bracketed
 JTOL_LIMIT_AMPS = tuple(round(0.05 + 0.025 * i, 3) for i in range(17))   # 0.05 .. 0.45
 JTOL_CHAINS = 1000          # chains a point, each counting JTOL_BITS after jtol.WARM
@@ -459,7 +418,7 @@ def jitter_tolerance(rd, c, p):
     rj_noise = jtol.noise_rj(von, slope)
     ring, dc = ring_at_lock(rd, c, p, band, vlock)
     cpu += dc
-    # the ring's term from its measured jitter (model/ring_jitter.py, design review P3): the
+    # the ring's term from its measured jitter (model/ring_jitter.py): the
     # corner must be there, measured at this lock's band, or the estimate stops
     try:
         kappa2, meas = jtol.ring_kappa2(c["name"])
@@ -536,8 +495,8 @@ def jitter_tolerance(rd, c, p):
     spice.fig("jtol_check_predicted_errors", chk[-1]["pred_errors"])
     spice.fig("jtol_track_mean_ps", pts[0]["track_mean"] * 1e12)
     spice.fig("bits_counted", min(d["bits"] for d in pts + lim))
-    # jitter tolerance at the Specification's narrowest eye (row jtol_narrow, design review
-    # P2; jtol_limit_eye_uipp is its earlier name, printed beside it): no figure unless the
+    # jitter tolerance at the Specification's narrowest eye (row jtol_narrow;
+    # jtol_limit_eye_uipp is its earlier name, printed beside it): no figure unless the
     # sweep brackets 1e-12, so the row fails rather than reads a guess
     a_lim = jtol.tolerance(lim)
     if a_lim is None:

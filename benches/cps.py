@@ -1,49 +1,7 @@
-"""Bench `cps` of ara-lock (Specification, Part 2: rows cps_pull, cps_frozen, cps_pulse;
-the project's row cps_quiet, design review L2): the transistor clock phase selector with
-the detector, charge pump, clock mux, clock buffers and the demultiplexer's clock path, on
-ideal I and Q, at the corner that signoff gives.
+"""Bench `cps`: the clock phase selector with detector, pump, clock mux and buffers on ideal I
+and Q (pull, frozen, clock and, with --quiet, quiet runs) and the loop model on them.
 
-    python3 -m benches.cps
-
-Runs (decks in benches/decks/cps/, all through $SIGNOFF_HEADER and $SIGNOFF_NETLIST):
-  pull  +4 % and -4 %: I and Q at 4 GHz x (1 +- 4 %), PRBS7 at 8 Gb/s, selection on,
-        102 ns; mean pump current over the last 100 ns over Icp, signed so that correcting
-        is positive (+4 %: the ring is fast, so a current out of vctrl corrects): fd_gain is
-        the smaller. Same runs: narrowest high or low pulse of ckrec (clk_mux's output, 0 V
-        differential = 50 % of its swing) after 2 ns: min_pulse_ps; the selector's latency
-        from a data edge to a cksel change: sel_latency_ps (largest), sel_latency_mean_ps;
-        for every cksel change, the phase of the data edge that triggered it against the
-        centre of the latches' clock then selected: swaps_outside_zone (changes whose edge
-        lay outside the release zone, design review T4), swaps_counted, and the zone's
-        boundaries for each clock and each polarity of its centre (bnd_*); the pump's
-        bleed (cps_bleed) alone: ibleed_ua, ibleed_icp.
-  frozen +4 %, selection on for 4 ns, then cps_en low: cksel toggles over the next 100 ns
-        (from 4.5 ns): toggles_disabled.
-  clock  0 %, 3 ns, selection off: the latches' clock against I (the delay of clk_mux and
-        clk_buf at this corner), to place the quiet run's data edges.
-  detector  the loop model's detector (benches/loopfit.py, deck detector): mean pump
-        current against the data edge's phase over a whole UI and past both wraps, clk_mux
-        at I; its lock point, gain, wraps and the latches' lead (det_*).
-  selector  the loop model's selector (deck selector_fit) at +4 % and -4 %: cps_sel's
-        decisions with clk_mux on cksel, against the rule SEL_RULE with each comparison read
-        its own time before the data edge; latency (sel_*).
-  model  the loop model (model/cdr.py) on those two and Icp, under the pull runs'
-        conditions: model_fd_gain_p4 / _m4 and fd_gain_model_diff, the larger difference
-        from the transistors' fd_gain_p4 / _m4 (design review T1).
-  quiet  0 %, selection on, QUIET_NS in QUIET_SEGS consecutive segments: data edges
-        spread over +-SPREAD_PS around the detector's lock point (its deck, above):
-        quiet_toggles (row cps_quiet: 0). Only with --quiet: about 3 CPU-hours a corner,
-        so signoff's run leaves it out and the row stands on signoff/pending.
-The detector's gain and lock point (kpd_ua_per_ps, lock_ps: data edge against the centre of
-the latches' clock) come from the two pull runs: each gives the mean phase of its edges and
-the mean pump current, and the pump current is -K (phase - lock) on the average. They are
-apparent figures, not the static ones: the latches decide 10-11 ps before their clock
-crosses, so edges in those last ps before a crossing pull as if they came after it, and
-under selection at +-4 % the edges sweep through them: the static lock point (selection
-off, phase held) is +1.3 ps at tt while these runs gave lock_ps = +16.7 ps (designer's
-static runs of 2026-12-20 and the signoff run of c87379f).
-Prints every figure as `name = number` and cpu_s; exits non-zero when a simulation fails or
-a figure cannot be measured. Nothing is cached and no other bench's output is read.
+    python3 -m benches.cps [--quiet] [--pull-only] [--model-only] [--timing DAT]
 """
 import argparse
 import os
@@ -61,29 +19,20 @@ PULL_NS = 100.0            # Specification, Part 2: mean over 100 ns
 EDGE = 30e-12              # data edges, 0-100 % (ideal source)
 AMP = 0.1                  # data, volts a side (0.2 V differential peak, as at the CTLE output)
 QUIET_NS = 2560.0          # project's row cps_quiet: two lock windows of 128 reference periods
-SPREAD_PS = 15.0           # design review L2: the quiet run's edges, +- around the detector's
-                           # lock point (this bench's detector deck)
+SPREAD_PS = 15.0           # the quiet run's edges, +- around the detector's lock point
 SEL_RULE = "late45"        # the rule cps_sel implements (model/cdr.py, SEL_RULES)
 QUIET_SEGS = 8             # the quiet run in 8 consecutive segments, one process each
-TMAX = "2p"                # largest time step. 4 ps stopped at 5.4 ps with "Timestep too small"
-                           # at bias_gen's nb_cml (tt). 3 ps ran at tt (designer's run of
-                           # 2026-12-21: fd_gain -0.0086 / 0.2229 at +4 / -4 % for -0.0102 /
-                           # 0.2258, min_pulse 59.76 ps for 59.85, 25-30 % less CPU) but was
-                           # not kept: with 3 ps the mismatch bench stopped at ff ("Timestep
-                           # too small", signoff run of 33c8fa9), and 3 ps was not shown at
-                           # ss and ff here
-# Data edges sit 0.37 ps off the 0.5 ps grid of the runs' time points: with every PWL
-# breakpoint on that grid, ngspice stopped at 15.875 ns with "Timestep too small" (tt, ss).
+TMAX = "2p"                # largest time step: at 4 ps ngspice stopped with "Timestep too
+                           # small" at bias_gen's nb_cml
+# Data edges sit 0.37 ps off the 0.5 ps grid of the time points: with every breakpoint on
+# that grid ngspice stopped with "Timestep too small".
 GRID_OFF = 0.37e-12
-TRIG_MIN = 90e-12          # cps_sel's select register loads >= 121 ps after its data edge
-                           # at tt (T4; designer's run dbg4_tt) and edges come >= 125 ps
-                           # apart: the edge that triggered a change is the latest at least
-                           # this far before it (latencies up to 215 ps are read right)
-# Release zone of the rule (design review T2): the last 45 degrees before the selected
-# clock's crossing on the late side, (+31.25, +62.5) ps against its centre as the latches'
-# clock carries it, widened by ZONE_TOL on each side for the boundaries' measured offsets
-# (selector_timing: the I' = Q' boundary within 3.3 ps of +-31.25 ps at tt / ss / ff; the
-# ckrec comparator's delay 4-5 ps off the data clocks' before T3's fix)
+TRIG_MIN = 90e-12          # the edge that triggered a cksel change: the latest at least this
+                           # far before it (the select register loads >= 121 ps after its
+                           # data edge, and edges come >= 125 ps apart)
+# Release zone of the rule: the last 45 degrees before the selected clock's crossing on
+# the late side, (+31.25, +62.5) ps against its centre, widened by ZONE_TOL on each side
+# for the boundaries' offsets (deck design/selector_timing).
 ZONE_TOL = 6e-12
 SWAP_BUSY = 3 * UI         # after a cksel change: clk_mux's latency (<= 155 ps) and a
                            # crossing of ckrec before the rule acts again
@@ -250,7 +199,7 @@ def pulls(rd, c, pull_ns, pull_only):
         raise spice.Unmeasured("no cksel change in the pull runs: no latency")
     spice.fig("sel_latency_ps", float(np.max(lats)) * 1e12)
     spice.fig("sel_latency_mean_ps", float(np.mean(lats)) * 1e12)
-    # swaps against the release zone (design review T2, T4), both pull runs
+    # swaps against the release zone, both pull runs
     ph, pos, selq, sw, busy = (np.concatenate(x) for x in zip(*zones))
     lo, hi = UI / 4 - ZONE_TOL, UI / 2 + ZONE_TOL
     out = sw & ~((ph > lo) & (ph < hi))
@@ -262,7 +211,7 @@ def pulls(rd, c, pull_ns, pull_only):
               f"{ph[j] * 1e12:+.1f} ps from a {'high' if pos[j] else 'low'} centre",
               file=sys.stderr)
     # the boundaries for each selected clock and each polarity of its centre (the crossing
-    # ahead: ckrec falling after a high centre, rising after a low one; T3): the zone's
+    # ahead: ckrec falling after a high centre, rising after a low one): the zone's
     # lower edge lies between the latest holding edge below the earliest swap and that
     # swap; its upper edge between the latest swap and the earliest holding edge after it
     # (edges within SWAP_BUSY of a cksel change are not counted as holding)
@@ -393,11 +342,9 @@ def body(rd, c, pull_ns=PULL_NS, quiet_ns=QUIET_NS, pull_only=False, quiet=False
         raise spice.Unmeasured(f"clock: the latches' clock delay {dly * 1e12:.1f} ps is out of range")
     spice.fig("clock_delay_ps", dly * 1e12)
 
-    # quiet: 0 %, selection on, the data edges where the lane's loop holds them.
-    # Made only on request (--quiet): 2.56 us of this deck costs about 3 CPU-hours a
-    # corner (eight segments of ~1300 CPU-s, designer's runs of 2026-12-21), past any
-    # bench limit, so under signoff the row cps_quiet is not measured and
-    # stands on signoff/pending with that reason.
+    # quiet: 0 %, selection on, the data edges where the lane's loop holds them. Made only
+    # on request (--quiet): about 3 CPU-hours a corner, so signoff does not measure row
+    # cps_quiet.
     if not quiet:
         print("cps: the quiet run (row cps_quiet, 2.56 us) was not made: about 3 CPU-hours "
               "a corner; run with --quiet", file=sys.stderr, flush=True)

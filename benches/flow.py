@@ -1,34 +1,7 @@
-"""Bench `flow`: the logic (rx_logic) through OpenROAD-flow-scripts on ASAP7 (flow/config.mk,
-flow/constraint.sdc), rows flow_setup, flow_hold, flow_drc and flow_period (Specification,
-Part 2). It runs the flow from synthesis to the final report in one folder, then prints
-from the flow's own reports, one per line:
+"""Bench `flow`: the logic (rx_logic) through OpenROAD-flow-scripts on ASAP7; prints setup and
+hold slack, DRC violations and clock period from the flow's own reports (never a guess).
 
-    setup_slack_ns, hold_slack_ns   worst over the slow and fast corners (below)
-    drc_violations                  the detailed router's DRC report of the routed design
-    clock_period_ns                 clk_word's period in the final SDC
-    cpu_s                           CPU seconds of the run, the flow's tools included
-
-A report that is missing, or a line that can't be parsed, makes the bench exit 1: it never
-prints a guess.
-
-    python3 -m benches.flow             under signoff: the flow runs in $SIGNOFF_DIR
-    python3 -m benches.flow DIR         by hand: the flow runs in DIR (`make flow`: build/flow)
-    python3 -m benches.flow DIR --reports-only   read the reports of a finished run again
-
-Worst slack over both corners: the flow times its two corners (CORNERS = slow fast, the
-Liberty of WC_NLDM_LIB_FILES and BC_NLDM_LIB_FILES) in one OpenSTA session on the
-extracted final layout, and its worst slack with no corner named is the least over every
-path at both corners. The bench reads that from the final metrics (finish__timing__setup__ws,
-finish__timing__hold__ws), and checks each against the final report: the least slack of
-its `report_checks -path_delay max` / `min` paths (the worst of each path group, each
-naming its corner), and for setup its `worst slack max` line too. The report's times are in the kit's unit, which the bench
-derives from the report's clk_word period_min and the metrics' fmax in Hz (ps on ASAP7).
-
-Not run: the flow's `make lvs` fails as installed, so no figure comes from it. KLayout's
-DRC deck (`make drc`) is not run either: the platform's runset asks for 8 threads, and
-on this design it ran past 10 CPU-minutes without ending (try of 2026-12-23); the
-detailed router's own DRC report is the figure. There is no transistor corner: signoff
-runs the bench once (no_corners).
+    python3 -m benches.flow [DIR [--reports-only]]     (under signoff: in $SIGNOFF_DIR)
 """
 import argparse
 import json

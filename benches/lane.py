@@ -1,41 +1,7 @@
-"""Bench `lane` of ara-lock: the whole transistor lane at the corner that signoff gives.
+"""Bench `lane`: the whole transistor lane at signoff's corner (start point, closed-loop run,
+eye, decision point, the model's and the AMI model's eyes).
 
-    python3 -m benches.lane
-
-1. Start: the ring's frequency with the lane's loads is measured at this corner over
-   band codes at mid vctrl (one short deck ring_curve a band that the bisection visits)
-   and over vctrl on the chosen band (one deck, vctrl stepped); model/vco.py picks band
-   and vctrl for 4.000 GHz.
-2. The whole deck (deck lane: sources, channel, coupling, rx_lane) runs closed-loop with
-   selection off for NBITS bits.
-3. Figures, as the Specification, Part 2 defines them: eye_height_mv, eye_width_ui,
-   energy_pj_per_bit, bit_errors, bits_checked, phase_drift_ps, word_margin_ps; and for
-   the review (finding R4) settle_bit and start_ferr_pct.
-   Where the lane decides (design review P2; row sample_offset): the deck decision (the
-   detector as rx_lane loads it, its clock through clk_mux and clk_buf, at this corner)
-   sweeps data edges of this lane's slope and level across L1's and L2's crossings, both
-   data signs: the edge time at which each latch's decision flips. sample_offset_ps is the
-   decision instant against the centre of the folded eye's open span at 0 V;
-   eye_height_decision_mv and eye_width_decision_ui are the eye there (decision_eye()).
-4. The model's eye (row model_eye): the AC deck ctle_ac (pads to latch inputs, at this
-   corner) measures the CTLE's response and the pads' impedance; model/ctle.py fits poles
-   and zeros to it; model/pda.py takes the same victim and aggressor bits through the
-   channel and the fitted CTLE and samples them at this run's mean sampling phase:
-   model_eye_height_mv, model_eye_error_pct, and the peak-distortion budgets (pda_*).
-5. The AMI eye (row ami_eye): the built IBIS-AMI library (build/ami, `make ami`) through
-   pyibis-ami, at this corner, on the pads' waveform of the same bits (model/pda.py's
-   pad_waveform: the channel and this run's measured input impedance, before the CTLE); its
-   GetWave output folded on its own clock times over the lane's counted bits:
-   ami_eye_height_mv, ami_eye_error_pct (ami/eye.py). ami_ctle_err_db holds the library's
-   CTLE (its Init impulse) to this run's measured response; beyond FIT_MAX_DB, or when the
-   library cannot run, no AMI figure is printed (the row has no figure and fails).
-
-A saved run folder's figures are recomputed with `python3 -m benches.lane --from RUNDIR`
-(a designer's entry; see offline()).
-
-Designer's knobs, read only outside signoff (under signoff each must be unset): ARA_NBITS
-(bits simulated), ARA_SOLVER (klu or sparse), ARA_BEHAVIOURAL (stand-in cells), and the
-stimulus knobs of benches/sources.py (aggressor seed and offset, near-end seed, ppm).
+    python3 -m benches.lane                 (a saved run: --from RUNDIR --corner tt, offline())
 """
 import os
 import re
@@ -53,26 +19,18 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 DECKS = HERE / "decks" / "lane"
 
-# Bits simulated (design review L6, T7): counting starts 6 ns (the demultiplexer's pipeline)
-# after the settle edge and needs 64 word-clock edges (>= 508 bits, four PRBS7 periods);
-# the first edge is read 4 ns after the idle. With 960 bits the run ends at 122.0 ns, so a
-# settle up to edge ~370 still counts >= 508 bits. Under the settle rule below, the six
-# lanes of the designer's `signoff sim` runs of e278af8 settle at edges 200-282, and five
-# other stimuli with both aggressors on (three at tt, two at ss, far end -300 to +400 ppm;
-# designer's runs of bc685f4, 2026-12-22, datasheet) at 259-313, each measured again on
-# its 896-bit waveform: 960 leaves ~60 edges over the latest, inside the Architecture's
-# settle budget of 400 bits and run budget of 1000 bits.
+# Bits simulated: counting starts 6 ns (the demultiplexer's pipeline) after the settle edge
+# and needs 64 word-clock edges (>= 508 bits); with 960 bits a settle up to edge ~370 still
+# counts them, inside the Architecture's settle budget of 400 bits and run budget of 1000.
 NBITS = 960
-# Linear solver of the lane deck: ngspice's default, Sparse 1.3. KLU (ARA_SOLVER=klu) was
-# tried beside Sparse on the same deck at tt (design review L6) and stopped unfinished
-# after 33 CPU-minutes; its effect on the eye is not shown under 2 %, so it is not kept.
+# Linear solver of the lane deck: ngspice's default, Sparse 1.3 (KLU, ARA_SOLVER=klu, is a
+# designer's option: it is not shown to leave the eye unchanged).
 SOLVER = "sparse"
 F_TARGET = 4.0e9
 SETTLE_WINDOW = 128        # bits: counting starts once the phase drifts < 1 ps over 128 bits
 SETTLE_MEAN = 256          # bits: the phase is taken as its mean over this window, centred on
-                           # each edge (design review T7: with both aggressors on, the 128-bit
-                           # mean wanders +-1.5 ps after lock, and the rule on it settled at
-                           # edges 387 and 423 on two of five other stimuli)
+                           # each edge (with both aggressors on, a 128-bit mean wanders
+                           # +-1.5 ps after lock)
 SETTLE_HOLD = 64           # edges: the rule must hold this long (not a single flat window at
                            # the turn of an overshoot)
 SETTLE_PS = 1.0
@@ -240,7 +198,7 @@ def lane(rd, c):
     if solver == "klu" and "Using KLU" not in log:
         raise spice.SimError("lane: the deck asked for KLU and ngspice did not use it")
     cpu += dc
-    # the solver's own counts (design review L6), from the deck's rusage: the cost record
+    # the solver's own counts, from the deck's rusage: the cost record
     # of every run; and the time-step control the deck's comparison was made with (ngspice's
     # trtol, not the 1 that XSPICE 'A' devices impose: see the deck)
     if "Reducing trtol to 1" in log:
@@ -253,7 +211,7 @@ def lane(rd, c):
         print(f"{name} = {int(m.group(1))}", flush=True)
     w = spice.read_wrdata(rd / "lane.dat")
     figs, samp = measure(w, c, nb)
-    # where the latches decide (design review P2): the decision deck at this corner, at
+    # where the latches decide: the decision deck at this corner, at
     # this lane's edge slope and level; no figure is printed unless it and the eye's centre
     # are measured
     f = samp["fold"]
@@ -355,8 +313,7 @@ AMI_START_PHASE = 0.5      # UI: the AMI ring's first rising crossing. On this c
                            # 0 samples within 10 ps of the eye's centre, so a loop that did
                            # nothing would still give the lane's eye; from half a UI off, the
                            # loop must pull in before the counted bits (on the model's waveform
-                           # it does so before bit 200, the eye within 0.3 % of a start at 0;
-                           # with the loop opened the eye closes: designer's runs of 2026-12-23)
+                           # it does so before bit 200)
 
 
 def ami_eye(c, detail, samp, nb, h_lane):
@@ -436,7 +393,7 @@ def measure(w, c, nb):
     if len(t_idle) < 4:
         raise spice.SimError("lane: the ring did not run during the idle time")
     start_ferr = (sources.UI / np.mean(np.diff(t_idle)) - 1) * 100   # against 8 Gb/s
-    # settle (Specification, Part 2, bits_checked; design review T7): the phase's mean over
+    # settle (Specification, Part 2, bits_checked): the phase's mean over
     # SETTLE_MEAN bits centred on an edge moves < 1 ps over the next SETTLE_WINDOW bits, at
     # every one of SETTLE_HOLD edges in a row; the settle edge is the centre of the first
     # of those windows. m[k] is the mean of ph[k : k + SETTLE_MEAN], centred on k + 128.
@@ -456,8 +413,8 @@ def measure(w, c, nb):
     if len(cnt) < 2 * SETTLE_WINDOW:
         raise spice.SimError(f"lane: settled at edge {n0}, too late to count")
     phase_drift = abs(np.mean(phc[-SETTLE_WINDOW:]) - np.mean(phc[:SETTLE_WINDOW]))
-    # where the loop holds the data edges (design review L2; the cps bench's quiet run
-    # spreads its edges over this range): every zero crossing of the latches' input over
+    # where the loop holds the data edges (the cps bench's quiet run spreads its edges over
+    # this range): every zero crossing of the latches' input over
     # the counted edges, against the centre between the two recovered-clock crossings
     # around it (+ = after the centre)
     td = signals.crossings(t, vd)
@@ -486,7 +443,7 @@ def measure(w, c, nb):
     bits = sent[idx[good]]
     cg = cnt[good]
     # eye height: inner opening (lowest 1 minus highest 0) at the sampling edge;
-    # eye width (design review L5): the span of phase around the sampling edge over which
+    # eye width: the span of phase around the sampling edge over which
     # the eye stays open at 0 V, i.e. the lowest 1 above 0 and the highest 0 below 0
     # (Specification, Part 2), its ends interpolated between 1/125 UI steps. The fold spans
     # +-0.75 UI so that an eye 0.8 UI wide whose centre lies 10-15 ps from the crossing
@@ -513,8 +470,8 @@ def measure(w, c, nb):
         eye_w = (t_hi - t_lo) / ui
     else:
         eye_w = 0.0
-    # the width as measured before L5 (inner opening positive at any threshold), printed
-    # beside it for comparison with earlier runs only
+    # the width as inner opening positive at any threshold, printed beside it for
+    # comparison only
     hgt = lo1 - hi0
     lo = hi = i0
     while hgt[i0] > 0 and lo > 0 and hgt[lo - 1] > 0:
@@ -566,7 +523,7 @@ def measure(w, c, nb):
 
 
 # ---------------------------------------------------------------- the decision instant
-# Design review P2: the latches decide before their clock pins cross, so the lane's eye
+# The latches decide before their clock pins cross, so the lane's eye
 # read at the crossing is not the eye the lane decides on. A short deck (decision: the pd
 # as rx_lane loads it, the clock through clk_mux and clk_buf) sweeps data edges across each
 # latch's sampling crossing, one offset a crossing, at this lane's own edge slope and level;
@@ -585,8 +542,7 @@ DEC_FINE = (-3e-12, 3e-12, 0.5e-12)      # second sweep, around each flip the fi
                                          # first places it within about half its step)
 DEC_READ = 0.25            # the held decision is read this many clock periods after the
                            # crossing (mid-hold: the latch holds half a period)
-DEC_TMAX = "2p"            # largest time step: 1 ps and 0.5 ps moved each flip by
-                           # < 0.03 ps at tt and cost 2 and 4 times as much
+DEC_TMAX = "2p"            # largest time step (smaller steps move no flip noticeably)
 DEC_RAMP_MAX = 0.8         # the data ramp (2 level / slope) may take at most this many UI:
                            # each ramp ends before the next edge's begins
 DEC_KEYS = (("l1", +1), ("l1", -1), ("l2", +1), ("l2", -1))
@@ -782,8 +738,8 @@ def _open_span(taus, lo1, hi0):
 
 
 def decision_eye(w, samp, dec):
-    """The eye at the decision instant against the eye at the clock pins' crossing (design
-    review P2). The eye's centre: the midpoint of the span over which the folded eye (the
+    """The eye at the decision instant against the eye at the clock pins' crossing. The
+    eye's centre: the midpoint of the span over which the folded eye (the
     fold of eye_width, on the latches' clock crossings) is open at 0 V. The decision
     instant: each crossing plus its own latch's decision offset (L1 on falling crossings,
     L2 on rising; each the mean of its two data signs), from the decision deck at this

@@ -1,38 +1,7 @@
-"""Bench `latch` of ara-lock: the data latches' resolve time at the corner that signoff gives
-(Specification, Part 2, row latch_resolve; with wire = 2, row latch_resolve_wire2).
+"""Bench `latch`: the data latches' resolve time, the pump's ratio over the 64 mismatch seeds
+and its compliance window, at signoff's corner.
 
     python3 -m benches.latch
-
-Deck latch/resolve: the detector (pd) as rx_lane loads it (trim DACs at code 0, the
-demultiplexer's converters, the charge pump), bias from bias_gen, an ideal 4 GHz CML clock
-and a +-10 mV differential input that flips during the measured latch's hold and is
-settled 167.5 ps before its sampling edge. Two runs: one for L1 (samples as ck - ckb
-crosses 0 downward), one for L2 (upward).
-
-Figures, over the last four sampling edges of each latch (after 1.3 ns):
-  resolve_ps     sampling edge (ck - ckb = 0) to 80 % of the full differential output,
-                 worst over both latches and both signs (row latch_resolve)
-  full_swing_v   the full differential output: mean of the held extremes' magnitudes
-  held_swing_v   the smaller held extreme |q - qb| (design review L1: >= 0.3 V)
-  track_gain     |q - qb| / |d - db| at the sampling edge (small-signal, 10 mV)
-Deck latch/pump_ratio (design review P1, project row pump_ratio): 65 copies of the pump as
-rx_lane wires it (bias_gen's nb_cp into chargepump and cps_bleed), one without mismatch and
-one for each of the Specification's seeds 1 to 64, in which every transistor of the three
-cells carries delvtrand drawn with the mismatch bench's law (its draw(): sigma 30 mV /
-sqrt(nfin nf), the pooled one-fin-scaled set scaled to 30.3 mV). DC at vctrl = vhold =
-vdd/2: up (err = 1), down (ref = 1) and the bleed (cps_en = 1). Deck latch/pump_window: the
-compliance window of the pump without mismatch (DC sweep of vctrl).
-  pump_ratio_pct        worst over the seeds of |r_seed / r_nominal - 1|, r = up / (2 down),
-                        r_nominal the copy without mismatch (row pump_ratio: matching)
-  pump_ratio_sigma_pct  their standard deviation (ddof = 1); pump_ratio_lo_pct, _hi_pct the
-                        extremes with their signs
-  pump_ratio_nominal    r_nominal, the design ratio (judged by the lane's sample_offset row)
-  bleed_ratio_pct       the same for bleed / down (bleed_ratio_sigma_pct beside it)
-  icp_ua, idn_ua, bleed_ua, bleed_icp   Icp = up / 2, the down and bleed currents, bleed / Icp
-  cp_vlo_v, cp_vhi_v    the window: each steered current within 10 % of its value at vhold
-  pump_seeds, pump_sigma_mv   seeds run; sigma of the written offsets x sqrt(nfin nf)
-Prints every figure as `name = number` and cpu_s; exits non-zero when a simulation fails,
-a latch decides the wrong sign, or a figure cannot be measured.
 """
 import re
 import sys

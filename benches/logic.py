@@ -1,12 +1,6 @@
 """Bench `logic`: cocotb on Icarus, the logic (rx_logic) against the model of the lane.
 
-Rows logic_tests and logic_failures (Specification, Part 2): every test of tb/ runs in one
-simulator process; the bench prints each test with its result, then `tests = N`,
-`failures = N` and cpu_s. A failing test is a listed miss and the bench still exits 0;
-the bench exits non-zero only when the tests could not run (no RTL, a failed build, a
-simulator that stopped, a test missing from the results).
-
-    python3 -m benches.logic          (signoff runs it once: no corner bears on the logic)
+    python3 -m benches.logic          (prints each test, then tests, failures and cpu_s)
 """
 import os
 import sys

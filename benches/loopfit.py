@@ -1,25 +1,4 @@
-"""The loop model's detector and selector, measured on transistors (decks in benches/decks/cps/).
-
-detector(rd, c, ncp): decks cps/detector. Alternating data slides through a whole UI
-    and more against the latches' clock (clk_mux at I, clk_buf), with the pump's vctrl
-    held; the mean pump current i(x) at one transition a UI against the data edge's phase
-    x (edge minus the centre of the latches' clock half period it falls in, unwrapped
-    along the sweep). Figures of i(x):
-        lock   x where i falls through zero (nearest 0): the detector's lock point
-        slope  -di/dx near lock (A per s at one transition a UI)
-        wraps  x where i rises through zero: the edge meets the latches' decision and its
-               charge wraps from -Icp UI to +Icp UI; two, a UI apart
-        lead   UI/2 - upper wrap: how long before its clock crosses a latch decides
-selector_fit(rd, c, rule): decks cps/selector_fit, at +4 % and -4 %. cps_sel decides on
-    alternating data in its clock loop (cksel drives clk_mux, as in the lane); at each data
-    edge the clock ckrec follows (from the latches' clock crossings against I and Q) and
-    whether the edge changed cksel, edges left out while a swap is in flight; each decision
-    against the rule (model/cdr.py, select_next) with each comparison read a fixed time
-    before the data edge on the latches' clock:
-        adv_a  (I' > Q'),  adv_c  (I' + Q' > 0, rule "late45" only),  adv_k  (ckrec > 0)
-    and the latency, data edge to cksel change. A poor fit does not fail (ok, misses).
-Each bench runs these decks itself: no bench reads another's results.
-"""
+"""The loop model's detector (detector()) and selector (selector_fit()), measured on transistors."""
 import numpy as np
 
 from benches import signals, spice
@@ -45,18 +24,14 @@ SEL_BITS = 72              # a bit is one data edge, one decision; 5..6 swaps a 
 SEL_IDLE = 1.5e-9          # from power-up: bias_gen and the clock path settle
 SEL_START = 4              # decisions fitted from this many bits after SEL_IDLE
 SEL_TRIG = 90e-12          # a cksel change's edge: the latest at least this far before it
-                           # (edges 125 ps apart: latencies of 90..215 ps are read right; data
-                           # edge to cksel 107..200 ps over tt / ss / ff, runs fit/m_* and
-                           # fit/m3_* of 2026-12-21)
+                           # (edges 125 ps apart: latencies of 90..215 ps are read right)
 SEL_MIN_DEC = 20           # fewer decisions a sign: no fit
 SEL_SPREAD = 4.8e-12       # edges spread over this (a bit's drift at 4 %, 0.02 cycles) off
                            # the 125 ps grid by a golden-ratio sequence: on the grid the edges
-                           # meet each boundary on a lattice, and the read times' spans were
-                           # 4.7 ps at tt / ss / ff (runs fit/m2_*); spread, 2.2..2.8 (fit/m3_*)
+                           # meet each boundary on a lattice and the read times spread wider
 SEL_GRID = np.arange(-0.125, 0.125, 1 / 800)   # read times searched (cycles)
 SEL_MAX_MISS = 0.12        # the fit is ok when at most this share of the decisions is
-                           # unexplained (<= 1 % at tt / ss / ff; rule "old" on the same
-                           # decisions leaves 17.5 % at tt, run fit/m3_tt)
+                           # unexplained (row sel_fit)
 
 
 # ---------------------------------------------------------------- detector

@@ -1,11 +1,6 @@
-"""The ring's frequency over vctrl against the charge pump's compliance window, per corner.
+"""The ring's frequency over vctrl against the pump's compliance window, a plot a corner.
 
     python3 -m benches.margin_plots OUT.png CORNER=RINGDIR,PUMPDIR ...
-
-RINGDIR is a run folder of deck design/ring_vctrl (its log holds `f_ghz_at_NNNmv = f` and
-span_98_lo_v / span_98_hi_v), PUMPDIR one of deck design/pump_centre (cp_vlo_v, cp_vhi_v),
-both at the same corner. The plot marks the pump's window (shaded) and, dashed, the vctrl
-at which the ring reaches 2 % and 98 % of its tuning span.
 """
 import re
 import sys

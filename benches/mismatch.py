@@ -1,99 +1,7 @@
-"""Bench `mismatch` of ara-lock: offsets after trim and the detector's lock point over 64
-mismatch seeds, at the corner that signoff gives (Specification, Part 2: offset_residual,
-offset_seeds, offset_sigma; design review L1, L3, R5, R7; the project's row lock_offset).
+"""Bench `mismatch`: offsets after trim and the detector's lock point over the 64 mismatch seeds
+(delvtrand on every device of the drawn slice), at signoff's corner.
 
     python3 -m benches.mismatch
-
-1. Mismatch. The circuit under test is rx_lane's path from the CTLE input to the charge
-   pump: the slice's bias_gen, both ctle_stage, the three trim_dac (CTLE, L1, L2), the
-   four cml_latch, both pd_xor, the chargepump, its cps_bleed (on vctrl and nb_cp as
-   rx_lane connects it, cps_en = 0 as in TRACK: off, its leakage only) and the
-   demultiplexer's data converters (cml2cmos on even and odd; the clock's converter
-   decides no bit and sets no lock point, so it is left out). Each of their
-   transistors gets delvtrand drawn from a normal law, sigma = 30 mV / sqrt(nfin * nf),
-   seed by seed (numpy's default_rng(seed), seeds 1 to 64, devices in netlist order). The
-   pooled set of one-fin-scaled offsets is then scaled so that its sample standard
-   deviation (ddof = 1) is 30.3 mV (design review R5), and those values are written.
-   Signoff hands the leaf cells over once, so each seed gets its own copy of every leaf
-   instance (renamed per seed and instance path) made from $SIGNOFF_NETLIST as given; the
-   parents (ctle, pd) and the slice of rx_lane around them are copied from rx/ with the
-   leaf names replaced, and rx_lane's own parameter values. Deck delvtrand_check shows on
-   one device of each type that BSIM-CMG through OSDI takes delvtrand on the instance line
-   and moves the threshold by that amount (+x lowers |Vt| by x).
-2. No operating point is searched for a slice. Deck start powers the slice without
-   mismatch up from 0 V (supply ramped in 100 ps, `uic`) with its 4 GHz clock running,
-   trims at code 0 and the input isolated, for T_START (40 clock periods); start_settle_mv
-   is the largest change of a node inside the CTLE stages, trims, latches and converters
-   over its last clock period (the latches' tail gates, RB x CC ~1 ns, settle last), and
-   the bench stops if it exceeds START_SETTLE. (Deck vcm_level still takes rx_term's
-   operating point: rx_term alone, no seed, no latch.)
-   Every other deck starts all its slices (`uic`) from that state, node by node (.ic of
-   every node but the devices' internal ones; the supply and clock nodes included, as
-   ngspice takes capacitor charges from the .ic values), at the same clock phase; each
-   slice's own mismatch then settles in the first periods (SETTLE_FIRST). The nodes of
-   bias_gen, chargepump and cps_bleed are the exception: a drawn bias_gen moves its lines
-   by up to ~31 mV, and the pump's series stacks take several ns on their own currents,
-   so they start at the operating point of each slice's own three cells alone (deck
-   supply_op, the pump's err and ref at 1, vctrl at vdd/2), each of those nodes held there
-   through 1 ohm for the first T_HOLD (with `uic` the devices' internal nodes start at
-   0 V and pulled the stacks off their .ic). bias_shift_max_mv: the largest move of a
-   bias line from the slice without mismatch.
-3. Calibration replayed. The 65 slices (64 seeds and one without mismatch) run in two
-   ngspice sessions (at most two processes), each one transient driven through ngspice's
-   pipe mode: the bench stops the transient, reads the converters' outputs, `alter`s the
-   trim sources, and resumes; the clock runs throughout (ideal 4 GHz CML, each side
-   between vdd and vdd - 0.3 V, 25 ps edges, as clk_buf gives the latches; L1 samples at
-   12.5 ps + n 250 ps, L2 at 137.5 ps + n 250 ps). model/calibration.py's calibrate()
-   runs once a seed, in lock step: each of its 18 decisions is one latch decision of
-   every slice, the deciding latch's bit as the demultiplexer sees it (L1 through L3 and
-   its converter for "ctle" and "even", L2 through L4 for "odd"), read on the converter's
-   output 87.5 ps after the sample (and 10 ps before, where it must already hold the same
-   CMOS level). The input is isolated as rx_term holds it with cal_en = 1 (inp = inn =
-   vcm, at the level that rx_term makes with cal_en = 1, deck vcm_level). A decision is
-   the first sample of its latch at least SETTLE_SHORT after the trims change, or
-   SETTLE_LONG when a trim moves by BIG_CODE LSB or more: settling measured on the slice
-   without mismatch at tt (designer's runs of 2026-12-20: a 16-LSB CTLE-trim step is 5 %
-   from its final value at the latch input 162 ps after the change, 0.2 % after 412 ps;
-   an 8 mV input step 8 % and 0.5 %), so no trial is decided more than ~0.5 mV at the
-   latch input from its settled value. The calibration's slices leave out the XOR, the
-   pump and the bleed (nothing of the decision passes through them); their bias_gen is
-   drawn.
-   Then, with cal_en = 0 (vcm at rx_term's mission level), for each seed and data latch,
-   the differential input at which that latch flips is found by bisection over a fixed
-   count of steps, applied at the CTLE's input around rx_term's mission vcm, which equals
-   the pads at DC (rx_term's series switches carry no DC current); an input move of BIG_VIN
-   or more waits SETTLE_LONG. offset_residual_mv: worst magnitude over latches and seeds;
-   max_trim_code: the largest trim magnitude used (R7: none may be at full scale).
-4. Lock point (design review L1, P1). The slices with their XOR, drawn charge pump and
-   bleed, trims at the calibrated codes, 8 Gb/s alternating data (100 mVppd, 30 ps edges)
-   at the CTLE input, each charge pump into its own ideal vctrl source at vdd/2 (deck
-   lock_point), one batch transient a session from the start state, each slice's data
-   taking its phases one after the other: the slice without mismatch first, alone, then
-   the seeds around its lock point (lock_points). The lock point is the data phase at which the
-   pump's mean current over one data period (after LOCK_SETTLE, or LOCK_SWITCH after a
-   change of phase) is zero, interpolated between two phases that bracket it, never
-   extrapolated (lock_points below). lock_offset_ps: worst shift from the slice without
-   mismatch; lock_shift_min_ps / lock_shift_max_ps the extremes, lock_points_none the
-   slices with no zero inside the reach (their shift a bound), lock_passes the passes run.
-The slices without XOR and pump (calibration) and with them (lock point) carry the same
-drawn values, device by device.
-Not replayed on operating points (design review T8): two attempts at tt against this
-replay's own codes (`signoff sim` run of bc685f4, 2026-12-22: cpu_s 1709.7, 1417 CPU-s to the end
-of the flip points). (1) Every latch held tracking (each clocked tail gate an ideal source
-at nb plus its offset at the end of a tracking half), slices settled to DC by a
-transient with no clock edge, the decision the sign of L1's or L2's differential output:
-codes equal on 4 of 64 seeds, the odd trim more than one code off on 43 (the
-regeneration pair's mismatch, which decides a near-zero tracked input, is left out),
-max_trim_code 31 (one at full scale), 396 CPU-s. (2) The same DC settle, then one 25 ps
-sampling edge on gates that follow the held clock: codes equal on 43 seeds, off by one
-on 8, more on 13, worst flip 8.5 mV, cpu_s 2675.7 (trapezoidal, sparse solver, 10 ps
-steps and 2 ps breakpoints over every clock edge: with larger steps or without those
-breakpoints, clock edges and stops after large steps ended the held-clock sessions with
-'Timestep too small', mostly at nb_cml; with KLU or gear sooner). Designer's runs of
-2026-12-22, commits 6360698 and d343f9a.
-A session or deck that fails (ngspice's error, a time step too small, a value not read)
-stops the bench with its name and ngspice's words; nothing is retried and no slice is
-skipped.
 """
 import math
 import os
@@ -110,7 +18,7 @@ from model import calibration as cal
 
 SEEDS = list(range(1, 65))            # Specification, Part 2: seeds 1 to 64, fixed
 SIGMA_1FIN = 0.030                    # V: sigma of one fin (30 mV / sqrt(nfin nf))
-POOLED_SIGMA = 0.0303                 # V: the pooled set is scaled to this (R5)
+POOLED_SIGMA = 0.0303                 # V: the pooled set is scaled to this
 SESSIONS = 2                          # ngspice processes at a time (slices split in two)
 CUT = ("bias_gen", "ctle_stage", "trim_dac", "cml_latch", "pd_xor", "cml2cmos",
        "chargepump", "cps_bleed")                                      # drawn leaves
@@ -124,12 +32,9 @@ TRIM_OF = {"ctle": "ctrim", "even": "etrim", "odd": "otrim"}
 FULL_SCALE = 2 ** cal.BITS - 1
 
 TSTEP = "2p"                          # print step of the transients
-TMAX = "2p"                           # largest time step of the transients (4 to 8 ps
-                                      # end in "Timestep too small" at bias_gen's nb_cml;
-                                      # 3 ps gave tt's figures within one trim code and
-                                      # 1 mV of 2 ps's at 27 % less CPU, but stopped at ff
-                                      # 0.28 ns into offset_session_0, signoff run of
-                                      # 33c8fa9, 2026-12-21)
+TMAX = "2p"                           # largest time step of the transients (3 ps and
+                                      # more end in "Timestep too small" at bias_gen's
+                                      # nb_cml at some corner)
 PERIOD = 250e-12                      # 4 GHz clock
 T_SAMPLE = {"even": 12.5e-12, "odd": 137.5e-12}   # L1 / L2 sample at these + n PERIOD
 T_READ = 87.5e-12                     # converter output read this long after the sample,
@@ -146,20 +51,15 @@ RES_RANGE = 0.016                     # V: bisection range at the pads, +-
 RES_STEPS = 5                         # 32 mV / 2^5 = 1 mV at the end; the middle is taken
 
 LOCK_PHASES = (65e-12, 95e-12)        # s: first pass of the slice without mismatch, data
-                                      # edge at the pads against the clock (it locks at
-                                      # 78.8 / 71.5 / 85.6 ps at tt / ss / ff)
+                                      # edge at the pads against the clock
 LOCK_WINDOW = (50e-12, 118e-12)       # s: its reach: the detector is linear there at
                                       # every corner (sweeps below)
 LOCK_SPAN = (14e-12, 16e-12)          # s: the seeds' first pass, before / after its lock
-                                      # (with the pump not drawn every seed lay within 6 ps)
+                                      # (with the pump not drawn every seed lies within)
 T_HOLD = 20e-12                       # s: mirror references held after a uic start
 LOCK_REACH = (28e-12, 30e-12)         # s: phases searched before / after the nominal lock:
-                                      # the detector's current is linear from ~33-37 ps
-                                      # before it (ERR saturates) to ~41-47 ps after it
-                                      # (the wrap) at tt / ss / ff, a drawn pump's slices
-                                      # alike (designer's phase sweeps, 6-10 ps steps);
-                                      # a pump ratio of 0.87 (design review P2)
-                                      # moves the lock ~9 ps nearer the wrap
+                                      # the detector's current is linear from where ERR
+                                      # saturates before it to the wrap after it
 LOCK_HALF = 6e-12                     # s: half the bracket of a later pass
 LOCK_PASSES = 3                       # passes at most (each a batch transient of its slices)
 LOCK_SETTLE = 500e-12                 # before the first average; LOCK_SWITCH after the
@@ -733,7 +633,7 @@ class Bench:
         With `uic` the devices' internal nodes start at 0 V, and the first step pulled
         the pump's stacks off their .ic (its down sink's drain sd from 0.29 to 0.02 V, its
         PMOS reference pb from 0.37 to 0.57-0.93 V), whence the stacks' capacitance took
-        several ns back on their own currents (designer's runs)."""
+        several ns back on their own currents."""
         out = [f"Vhold hold 0 pwl(0 1 {T_HOLD:.4e} 1 {T_HOLD + 5e-12:.4e} 0)"]
         for tag in tags:
             for k, (node, v) in enumerate(n for n in self.bias.items() if n[0].startswith(f"x{tag}.")):
@@ -782,8 +682,7 @@ class Bench:
                                    SAVE=".save " + " ".join(save))
             decks.append((spice.write_deck(self.rd, f"offset_session_{k}", text, c), grp))
         # every deck written before any session starts: outside signoff, write_deck
-        # rewrites the leaf netlist that a starting session reads ("unknown subckt
-        # bias_gen" in session 0, designer's run of 2026-12-22)
+        # rewrites the leaf netlist that a starting session reads
         for deck, grp in decks:
             s = Session(self.rd, deck.stem, deck)
             s.tags = grp

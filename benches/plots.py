@@ -1,13 +1,6 @@
-"""Plots of ara-lock from a lane run: the folded eye at the latch inputs and the channel.
+"""Plots from a lane run: the folded eye, the training trace and the channel.
 
-    python3 -m benches.plots RUNDIR OUTDIR
-
-RUNDIR is the lane bench's run folder (it holds lane.dat, written by the lane deck, and
-lane.log); OUTDIR receives eye_<corner>.png, lane_training_<corner>.png (vctrl and the
-recovered clock's phase against the sent bits, from power-up through settling) and
-channel.png. The channel plot is the model's Sdd21 and far-end crosstalk
-(model/channel.py, the same RLGC as the netlist). Run it under the stimulus knobs of the
-lane run it plots (benches/sources.py), as the phase is taken against that run's bits.
+    python3 -m benches.plots RUNDIR OUTDIR     (under the stimulus knobs of the lane run)
 """
 import subprocess
 import sys

@@ -1,33 +1,8 @@
-"""The ring's jitter at lock from its devices' noise (design review P3; deck
-benches/decks/design/ring_jitter.sp). A designer's run at one corner, outside CI (about
-about 45 CPU-min a corner for 2000 cycles).
+"""The ring's jitter at lock from its devices' noise (op, per-device .noise, a transient with
+seeded noise sources, kappa from sigma(N)): a designer's run at one corner, outside CI.
 
     python3 -m benches.ring_jitter --corner tt --band 16 --vctrl 0.3512 --k 10 --dir RUNDIR
-
-Steps, each an ngspice run in RUNDIR:
-  1. op      the ring (as ring_jitter.sp builds it) at its balanced operating point: with
-             no initial condition the DC solution has every stage's inputs equal, which is
-             each stage at its crossing. Every node voltage is read.
-  2. noise   each noisy device alone on a jig at its terminal voltages from step 1 (gate,
-             drain, source and bulk held by ideal sources, the drain current read by a 0 V
-             source into a 1 V/A CCVS): .noise gives the device's short-circuit drain
-             current noise S(f), A^2/Hz one-sided, 1 kHz to 100 GHz. Default solver (KLU
-             breaks .noise). Resistors: 4 k T / R. Noisy devices: every resistor and every
-             transistor whose drain and source are different nets, in the four vco_cell,
-             both clk_buf, vco_tune, and bias_gen's nb_vco line (its resistor and diode);
-             the MOS capacitors (drain = source) carry none. The white level is S at
-             F_WHITE; the 1/f corner is where S is twice it.
-  3. tran    ring_jitter.sp with one TRRANDOM current source (gaussian, held TS) across
-             each device: sigma = K sqrt(S_white / (2 TS)), K the stated scale (0: the
-             solver's numerical floor). Seed fixed (.options seed).
-  4. read    rising crossings of v(ip) - v(in) (the I buffer's output) after START:
-             period jitter (rms of the periods), the absolute jitter's growth
-             sigma(N) = rms(t[k+N] - t[k] - N T) for N = 1 .. NMAX, and kappa from the fit
-             sigma(N)^2 = a + kappa^2 N T (a: the buffer's and solver's additive part).
-
-Figures (name = number) are printed as measured, not divided by K; model/ring_jitter_gen.py
-takes them from the runs (K and the floor run) and writes model/ring_jitter.py.
-"""
+Figures are printed as measured (not divided by K); model/ring_jitter_gen.py reads them."""
 import argparse
 import math
 import os

@@ -1,21 +1,6 @@
-"""Far-end sources of ara-lock (Specification, Part 2, "Corners and conditions").
-
-Each source is a 50 ohm-per-side Thevenin driver whose open-circuit differential voltage
-is twice the 0.45 Vppd it gives into a matched 100 ohm differential load, with 150 fF of
-pad capacitance per side (in the deck), linear edges whose 20-80 % time into that load is
-30 ps, and 0.5 ps rms random jitter on every edge drawn from a seeded generator. Every
-source idles at 0 V differential for 2 ns before its first bit. The victim sends PRBS7,
-the far-end aggressor PRBS15 from another seed with its bit clock 0.37 UI later, the
-near-end aggressor PRBS31.
-
-Other stimuli (design review L7: the lane must run to the end on stimuli other than the
-project's own) come from designer's knobs, read from the environment only outside
-signoff; under signoff every knob must be unset and the stimulus is the project's own:
-    ARA_AGG_SEED=N      far-end aggressor: LFSR start state and jitter seed from N
-    ARA_AGG_OFFSET=X    far-end aggressor: bit clock X UI after the victim's (0.37)
-    ARA_NEAR_SEED=N     near-end aggressor: LFSR start state and jitter seed from N
-    ARA_PPM=N           the far end (victim and far-end aggressor) N ppm off 8 Gb/s
-"""
+"""Far-end sources: 50 ohm Thevenin drivers, 0.45 Vppd, 30 ps edges, 0.5 ps rms seeded jitter;
+victim PRBS7, far-end aggressor PRBS15 0.37 UI later, near-end aggressor PRBS31. Designer's
+knobs (ARA_AGG_SEED, ARA_AGG_OFFSET, ARA_NEAR_SEED, ARA_PPM) are refused under signoff."""
 import os
 
 import numpy as np

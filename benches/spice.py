@@ -1,17 +1,8 @@
-"""Run one ngspice deck of ara-lock at one corner, in one run folder, on one thread.
+"""Run one ngspice deck at one corner, in one run folder, on one thread.
 
-Under signoff the corner comes from $SIGNOFF_HEADER (models, .temp, vdd and the corner's
-parameters) and the leaf blocks from $SIGNOFF_NETLIST. Outside signoff (a designer at
-work on one block) the same two files are written here from the corner table of the
-Specification, Part 2, and the leaf blocks are read from rx/. Parents (ctle, ring, pd,
-demux, rx_lane) are never cells: a deck includes them after the leaves.
-
-A deck body is a plain ngspice deck without title, models or cells. It prints figures as
-`name = number` and writes waveforms with wrdata into the run folder.
-
-Command line (a designer's run of one deck at one corner):
     python3 -m benches.spice DECK --corner tt|ss|ff [--dir RUNDIR] [--parents ctle,pd]
-"""
+
+Under signoff the header and leaf cells are signoff's; outside it they are written here."""
 import argparse
 import os
 import re
@@ -131,12 +122,9 @@ def write_deck(rd, name, body, c, parents=(), title=None, overrides=None, cells=
     text = (title or f"* ara-lock {name} at {c['name']}") + "\n" + "\n".join(inc) + "\n" + body
     if not text.rstrip().endswith(".end"):
         text += "\n.end\n"
-    # ngspice reads .spiceinit (one thread; the kit's BSIM-CMG through OSDI) when it starts.
-    # A bench that starts a session and then writes its next deck (mismatch: two pipe-mode
-    # sessions in one folder) must not empty the file under a starting ngspice: a rewrite
-    # truncated it, and one session came up without the OSDI model ("Unknown model type
-    # bsimcmg_va", signoff run of e0ad408, mismatch at tt). So it is written only when its
-    # text changes, and then whole (a new file renamed over the old).
+    # .spiceinit (one thread; BSIM-CMG through OSDI) is read by every starting ngspice: it
+    # is written only when its text changes, and then whole (renamed over the old), so that
+    # a session starting beside the next deck's writing never reads it empty.
     init = rd / ".spiceinit"
     want = ("set num_threads=1\n"
             f"osdi {pdk_root()}/asap7/models/osdi/bsimcmg.osdi\n")

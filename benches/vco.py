@@ -1,42 +1,7 @@
-"""Bench `vco` of ara-lock: the ring's frequency over its band codes and fine-tune range,
-and its start-up from rest, at the corner that signoff gives (Specification, Part 2, rows
-vco_low, vco_high, vco_top, vco_step, vco_overlap and vco_start, which hold at 0 and 105 C;
-with wire = 2, rows vco_low_wire2 and vco_high_wire2).
+"""Bench `vco`: the ring's frequency over band codes and the pump's compliance window, and its
+start-up from rest, at signoff's corner.
 
     python3 -m benches.vco
-
-Three decks, each the ring loaded as in rx_lane (clk_mux on I and Q, its two clk_buf,
-cps_sel with selection off, the latches' and demultiplexer's clock inputs as capacitance)
-and biased from bias_gen:
-  vco/pump_window  the charge pump's compliance window (vlo, vhi) at rx_lane's cp_n: one
-                   DC sweep, each current within 10 % of its value at vdd/2
-  vco/ring_plan    band 00000 at vlo, vdd/2 and vhi, windows sized for PLAN_FLOOR: sets the
-                   sweep's frequency plan where the ring runs below it (crossed corners)
-  vco/ring_sweep   every band code 0..31 at vctrl = vlo, vdd/2 and vhi (96 points) in ONE
-                   transient, band code and vctrl stepped by B sources (piecewise-linear
-                   functions of time, 20 ps ramps); in each hold's window the half period
-                   from the four stages' zero crossings and stage 1's swing
-  vco/ring_start   from rest (balanced operating point) with a 1 mV kick on stage 1, band
-                   codes 00000, 10000, 11111 at vctrl = 0, vhold (vdd/2) and vdd: time
-                   until |v(s1p) - v(s1n)| first reaches 80 % of its final peak
-
-Figures (stdout, `name = number`):
-  fmin_ghz         lowest frequency over all 96 points (rows vco_low, vco_low_wire2)
-  fmax_ghz         highest frequency over all 96 points (rows vco_high, vco_top,
-                   vco_high_wire2)
-  band_step_pct    largest f(k+1)/f(k) - 1 over adjacent band codes at vctrl = vdd/2
-                   (row vco_step)
-  overlap_pct      smallest f_hi(k)/f_lo(k+1) - 1 over k, f_hi at vhi, f_lo at vlo
-                   (row vco_overlap)
-  ring_swing_v     smallest differential peak |v(s1p) - v(s1n)| of ring stage 1 over
-                   the 96 points (the wire-load report)
-  start_ns         worst start-up time over the nine cases (row vco_start)
-  vlo_v, vhi_v     the pump's compliance window the sweep used
-  ring_settle_pct  largest change of the half period across a point's window, first
-                   whole half period against the last (how settled the points were read)
-and cpu_s. Every band's three frequencies and each start-up case go to stderr. The bench
-exits non-zero when a simulation fails or a figure cannot be measured; nothing is cached
-and no other bench's output is read.
 """
 import re
 import sys
@@ -53,18 +18,9 @@ TMAX = 4e-12
 # Each point is held for a settling time, then a window of WINDOW_HALVES half periods at
 # the planned frequency (f_plan, below every corner's), in which the zero crossings of the
 # four stages' differential outputs give the half period.
-# After a band code step the ring settles slowly: each switched band cell connects a tail
-# gate to nb_vco, whose 200 fF decoupling in bias_gen recovers in ~0.5 ns, and at the top
-# codes the swing settles at the pace of the ring's small excess gain. In runs with long
-# holds (designer's runs of 2026-12-21 at tt and ss, ten half periods a point) a point read
-# 0.15 ns after its step was up to 0.3 % (tt) / 0.35 % (ss) slow after a band step and up
-# to 1.3 % off after a vctrl step at band 11111 (ss). With the skips below every point was
-# within 0.056 % (tt) / 0.083 % (ss, 105 C) of those runs' settled values, and the figures
-# read band_step_pct 3.126 for 3.127 (tt) and 2.671 for 2.673 (ss), overlap_pct 15.99 for
-# 15.92 and 14.32 for 14.26, fmax_ghz 6.459 for 6.458 and 6.230 for 6.235; the sweep is
-# 62 ns of simulated time. (A shorter schedule, 0.2 ns after a vctrl step and the vdd/2
-# points reached from vlo at even codes and from vhi at odd ones, read up to 0.24 % off at
-# ss and band_step_pct 2.89 for 2.67: settling left with opposite signs at neighbours.)
+# After a band code step the ring settles slowly: each switched band cell kicks nb_vco,
+# whose decoupling in bias_gen recovers in ~0.5 ns, and at the top codes the swing settles
+# at the pace of the ring's small excess gain; the skips below leave each point settled.
 RAMP = 20e-12               # band and vctrl edges
 SWEEP_FIRST = 0.8e-9        # the first point: the ring starts from its .ic at full swing
 SKIP_BAND0 = 0.4e-9         # after a band code step (and vctrl from vhi down to vlo):
@@ -116,10 +72,7 @@ def sweep_points():
 
 
 def f_plan(b, lv, scale=(1.0, 1.0, 1.0)):
-    """A frequency below every corner's at this point: it sizes the windows only. Measured
-    (designer's runs of 2026-12-21): band 00000 at vlo / vdd/2 / vhi at 2.19 / 2.56 / 2.86
-    GHz at tt, 2.48 / 2.76 / 2.99 at ss (105 C), 2.00 / 2.38 / 2.71 at ff (0 C); 2.4 to
-    3.0 % a code. A window of WINDOW_HALVES planned half periods holds at least two whole
+    """A frequency below every corner's at this point: it sizes the windows only. A window of WINDOW_HALVES planned half periods holds at least two whole
     half periods while the point runs at f_plan or faster; a point slower than that may
     fail the bench (too few half periods), and stderr names the slowest point against
     the plan."""
@@ -232,9 +185,9 @@ def start_control(cases):
     """The control text. For each band code its operating point at vctrl = vhold (the
     balanced state: every stage's two sides equal) gives each stage's common level; then
     for each of its cases a transient from that level on both sides of every stage, stage
-    1's sides KICK apart, run in chunks until the swing has settled. (At vctrl = 0 and vdd
-    the balanced level differs from vhold's by at most 1.3 mV at tt, 0.541 to 0.577 V over
-    the bands; one operating point a band saves six of nine, ~1.3 CPU-s each.)"""
+    1's sides KICK apart, run in chunks until the swing has settled (at vctrl = 0 and vdd
+    the balanced level is within a few mV of vhold's, so one operating point a band serves
+    its three cases)."""
     out = []
     bands = sorted({b for b, _, _ in cases})
     vhold = [vc for _, name, vc in cases if name == "vhold"][0]
