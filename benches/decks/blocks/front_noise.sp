@@ -1,12 +1,6 @@
-* front_noise: input-referred noise of the front end for the jitter-tolerance estimate
-* (model/jtol.py): rx_term (cal_en = 0) and the ctle parent, biased from bias_gen's
-* nb_cml, 4 fF a side at the output for the latch inputs (two data latches and the
-* selector's samplers), driven as the far end drives the pads: 50 ohm a side behind the
-* board's 100 nF coupling capacitors. Default solver: KLU breaks .noise.
-* ac:    H(f) = (outp - outn) / (sp - sn), the open-circuit source to the latch inputs,
-*        written for the bench (the pulse at the latch inputs: channel x H).
-* noise: output noise (outp - outn) integrated 1 MHz to 40 GHz, every device and the
-*        source's 50 ohm; input-referred to the source.
+* front_noise: rx_term (cal_en = 0) and the ctle parent with the latch inputs' 4 fF a side,
+* driven through the board's 100 nF from 50 ohm a side: H(f) from source to latch inputs
+* and the output noise, 1 MHz to 40 GHz. Default solver: KLU breaks .noise.
 Vdd vdd 0 {vdd}
 Xb nbc nbv nbp vdd 0 bias_gen
 * source: 1 V differential AC behind 50 ohm a side, 0 V common mode

@@ -1,10 +1,6 @@
-* ring_noise: what the ring's jitter estimate needs (model/jtol.py), at the loop's lock:
-* band and vctrl where the loop settles at 8 Gb/s. The ring built from its leaves as the
-* ring parent builds it (vco_tune, four vco_cell crossed into a loop, clk_buf on stage 1
-* and stage 3), with the four cells on their own supply through a 0 V ammeter so that
-* the cells' current is read alone; the buffers carry the mux's and selector's ~4 fF a
-* side. One short transient; the bench reads the wrdata file: stage 1's differential
-* output (its crossings' slew and the period) and the cells' supply current.
+* ring_noise: the ring built from its leaves at the loop's lock (band, vctrl), its four cells
+* on their own supply through a 0 V ammeter: stage 1's output (slew at its crossings, the
+* period) and the cells' current, one short transient.
 Vdd vdd 0 {vdd}
 Vcell vdd vddr 0
 Xb nb_cml nb_vco nb_cp vdd 0 bias_gen

@@ -1,13 +1,6 @@
-* rx_term_startup: power-up with both 100 nF board coupling capacitors discharged,
-* far end 50 ohm per side at 0 V (worst case: far-end common mode 0 V), cal_en = 1
-* from time 0. The driver must hold vcm at its target while it charges the
-* capacitors through the 50 ohm terminations (tau = 100 nF x 100 ohm = 10 us a leg).
-* Figures: vcm_target_v (divider alone, cal_en = 0, caps settled), vcm_at_1us_v,
-* vcm_err_mv (goal <= 10), inp_cm_at_1us_v, pad_cm_at_20us_v, i_drv_ma (rx_term's
-* supply current at 1 us, cal_en = 1), i_drv_20us_ma (same at 20 us), i_off_ma
-* (cal_en = 0: the divider alone).
-* power-up: supply and cal_en (held at 1 = vdd) ramp from 0 in 10 ns; every node
-* and both coupling capacitors start at 0 V (uic)
+* rx_term_startup: power-up with both 100 nF coupling capacitors discharged and the far end
+* at 0 V, cal_en = 1 from time 0: vcm against its target while the driver charges them.
+* Supply and cal_en ramp from 0 in 10 ns; every node starts at 0 V (uic).
 Vdt vddt 0 dc {vdd} pwl(0 0 10n {vdd})
 Vcal cal 0 dc {vdd} pwl(0 0 10n {vdd})
 * far end: 50 ohm per side to 0 V

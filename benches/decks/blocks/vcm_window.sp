@@ -1,9 +1,5 @@
-* vcm_window: vcm_det (second review, case 1) biased from bias_gen, vcm swept slowly
-* from 0.40 V up to 0.70 V and back (1 us each way, 0.3 mV/ns: the comparators follow
-* within a fraction of a mV). Figures against rx_term's target, 11/14 of vdd:
-* vcm_ok_lo_mv (vcm_ok rises on the way up), vcm_ok_hi_mv (it falls on the way up),
-* the same two on the way down (hysteresis, if any), and vcm_window_mv, the smaller
-* side of the window.
+* vcm_window: vcm_det biased from bias_gen, vcm swept slowly from 0.40 to 0.70 V and back
+* (1 us each way): where vcm_ok rises and falls against rx_term's target, both ways.
 Vdd vdd 0 {vdd}
 Vtg tgt 0 {vdd*11/14}
 Vcm vcm 0 pwl(0 0.40 0.1u 0.40 1.1u 0.70 2.1u 0.40)

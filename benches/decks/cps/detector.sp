@@ -1,15 +1,8 @@
 * cps/detector: the detector's pump current against the data edge's phase over a whole UI.
-* Ideal CML I and Q at 4 GHz (as in the pull deck) -> clk_mux with cksel = 0 -> two clk_buf
-* as in rx_lane: one drives the detector's latches, the other the demultiplexer's clock
-* converter and cps_sel's ckrec input (its front stage as 2 fF a side). The detector (pd:
-* four cml_latch, two pd_xor) drives the chargepump at rx_lane's ncp (@NCP@), whose vctrl
-* is held at vdd/2 by VCT, so its current is read: i(VCT) > 0 while the pump sources into
-* vctrl. Two pumps on their own supply with static inputs give Icp (down) and 2 Icp (up),
-* and a cps_bleed on its own source with cps_en high gives the bleed.
-* Bias from bias_gen. Data as in the pull deck (+-0.1 V a side around vdd - 0.15 V, 30 ps
-* edges, 100 ohm a side) but alternating, one transition a bit, with a bit time @SLIP@
-* longer than the clock's half period: the edges slide @STEP@ a bit against the latches'
-* clock, from @XSTART@ to @XEND@ against the centre of its half period (past both wraps).
+* Ideal I and Q -> clk_mux (I) -> two clk_buf; pd drives the pump at @NCP@ units into vctrl
+* held at vdd/2 (i(VCT) > 0 sourcing); two more pumps and a bleed give Icp, 2 Icp and the
+* bleed. Alternating data whose bit is @SLIP@ longer than the clock's half period slides
+* @STEP@ a bit from @XSTART@ to @XEND@ (past both wraps).
 .option reltol=1e-3 method=gear
 VSUP vdd 0 {vdd}
 VSUP2 vdd2 0 {vdd}

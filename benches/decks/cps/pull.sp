@@ -1,17 +1,7 @@
-* cps/pull: the transistor selector, detector and charge pump on ideal clocks (Specification,
-* Part 2, rows cps_pull, cps_frozen and cps_pulse).
-* Ideal CML I and Q at 4 GHz x (1 + @FOFF@) (Q lags I by 90 degrees; each side vdd - 0.15
-* +- 0.15 V) -> clk_mux -> two clk_buf as in rx_lane: one drives the detector's latches, the
-* other cps_sel's rp/rn and the demultiplexer's clock path (cml2cmos, the local inverter and
-* the div2 chain 4 -> 2 -> 1 -> 0.5 GHz). PRBS7 data at 8 Gb/s exactly (@DATA@). The
-* detector (pd: four cml_latch, two pd_xor) drives the chargepump, whose vctrl is held at
-* vdd/2 (vco_tune's reference, where lf_hold parks vctrl) by VCT, so its current is
-* measured: i(VCT) > 0 when the pump sources into vctrl (the ring speeds up). Two more pumps
-* on their own supply, with static inputs, give Icp (REF steering, down) and 2 Icp (ERR, up).
-* The pump's bleed (cps_bleed) sinks from vctrl while cps_en is high, as in rx_lane; a
-* second one on its own source (VBM) gives its current. Bias from bias_gen. cps_en: @EN@.
-* The run starts from power-up (uic: every node at 0 V,
-* the supplies applied): the div2 chain has no static operating point; T0 lets it settle.
+* cps/pull: selector, detector and pump on ideal I and Q at 4 GHz x (1 + @FOFF@), PRBS7 data
+* (@DATA@), vctrl held at vdd/2 (i(VCT) > 0 sourcing), the demultiplexer's clock path on the
+* second clk_buf; two more pumps and a bleed give Icp, 2 Icp and the bleed. cps_en: @EN@.
+* From power-up (uic): the div2 chain has no static operating point; T0 lets it settle.
 .option reltol=1e-3 method=gear
 VSUP vdd 0 {vdd}
 VSUP2 vdd2 0 {vdd}

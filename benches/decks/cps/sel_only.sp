@@ -1,12 +1,6 @@
-* cps/sel_only: the transistor selector in its clock loop, without the detector (rows
-* cps_frozen and cps_quiet, and the latches' clock delay that places the quiet run's edges).
-* Ideal CML I and Q at 4 GHz x (1 + @FOFF@) (Q lags I by 90 degrees; each side vdd - 0.15
-* +- 0.15 V) -> clk_mux -> two clk_buf as in rx_lane: one drives the latches' clock pins
-* (four cml_latch clock inputs, as in pd, their data inputs on the same data), the other
-* cps_sel's rp/rn and the demultiplexer's clock converter. Data: @DATA@. Bias from
-* bias_gen. cps_en: @EN@. The run starts from power-up (uic, as the pull deck): with the
-* selector of design review T2-T4 the operating point failed ("Timestep too small" at
-* nb_cml, I and Q at a zero crossing at t = 0; signoff run so_cps_tt of 2026-12-21).
+* cps/sel_only: the selector in its clock loop without the detector, on ideal I and Q at
+* 4 GHz x (1 + @FOFF@); data @DATA@, cps_en @EN@. From power-up (uic): the operating point
+* fails ("Timestep too small" at nb_cml, I and Q at a zero crossing at t = 0).
 .option reltol=1e-3 method=gear
 VSUP vdd 0 {vdd}
 VEN cps_en 0 @EN@

@@ -1,14 +1,7 @@
-* cps/selector_fit: cps_sel's decisions in its clock loop, for the loop model's selector.
-* Ideal CML I and Q at 4 GHz x (1 + @FOFF@) (as in the pull deck; Q lags I by 90 degrees)
-* -> clk_mux, its select driven by cps_sel's cksel (the closed clock loop, as in rx_lane and
-* the pull deck) -> two clk_buf as in rx_lane: one drives the latches' clock pins (four
-* cml_latch as in pd, on the same data), the other cps_sel's rp/rn and the demultiplexer's
-* clock converter. Alternating data at 8 Gb/s (@DATA@: +-0.1 V a side, 30 ps edges,
-* 100 ohm a side, as in the pull deck), a decision at every edge, each edge moved by up to
-* +-@SPREAD@ off its 125 ps grid; the clock's drift against the data (@FOFF@) carries the
-* edges through the rule's regions and the selector swaps as in the loop. Bias from
-* bias_gen; cps_en high. From power-up (uic): cps_sel has no operating point with cps_en
-* high.
+* cps/selector_fit: cps_sel's decisions in its clock loop (cksel drives clk_mux) on ideal I
+* and Q at 4 GHz x (1 + @FOFF@), alternating data (@DATA@) with edges spread up to
+* +-@SPREAD@ off their grid. From power-up (uic): cps_sel has no operating point with
+* cps_en high.
 .option reltol=1e-3 method=gear
 VSUP vdd 0 {vdd}
 VEN cps_en 0 {vdd}

@@ -1,12 +1,6 @@
-* ctle_ac (lane): small-signal response from the pads to the latch inputs, as rx_lane loads them.
-* The model's CTLE (model/ctle.py) is fitted to H = (dp - dn) / (padp - padn); the model's
-* receiver end (model/pda.py) takes the pads' differential impedance Zin = (padp - padn) / i.
-* As in the lane: board coupling 100 nF a side, rx_term with cal_en = 0, the ctle parent at
-* trim code 0, every bias from bias_gen. On dp/dn, what rx_lane puts there: the pd parent
-* (latches L1 and L2, with their trim_dacs at code 0) and cps_sel with cps_en = 0
-* (selection off, as in the lane: its data pair's gates only). The latch and selector
-* clocks stand at their CML common mode (AC-coupled to the tails, so both tails sit at nb).
-* Also the output noise at the latch inputs (.noise), for the model's voltage budget.
+* ctle_ac (lane): small-signal response from the pads to the latch inputs as rx_lane loads
+* them (pd at trim code 0, cps_sel off), for the model's CTLE fit, the pads' impedance and
+* the output noise at the latch inputs.
 Vdd vdd 0 {vdd}
 Xb nbc nbv nbp vdd 0 bias_gen
 * source: 1 V differential AC behind 50 ohm a side (the lane's far-end source impedance)

@@ -1,26 +1,7 @@
-* decision (lane): where the lane's latches decide against their clock pins' crossing
-* (design review P2). The detector pd as rx_lane loads it: latch trims L1 and L2 at code 0
-* (trim_dac at lt_lsb), the pump at rx_lane's ncp on err/ref with vctrl held, and the
-* demultiplexer's input converters (cml2cmos, the demux's first stage) on evp/evn, odp/odn
-* and the second clock buffer. On dp/dn, beside the latches, cps_sel's data front stage
-* as rx_lane has it with selection off (20 fins a side, its tail off: the only part of
-* the selector on those nets); the rest of the selector and of the demultiplexer loads
-* neither the data nor the latches' clock.
-* The clock as rx_lane gives it: the ring's stages 1 and 3 (near-sinusoidal at 4 GHz, from
-* vdd down, @AMP_NOTE@) -> the ring's output clk_buf (XbI, XbQ) -> clk_mux (cksel = 0, I) ->
-* clk_buf (Xcbl, the latches' own buffer) -> ckp/ckn; a second clk_buf (Xcbs) on the same
-* mux output, as in rx_lane. Bias from bias_gen. The stages' swing is chosen by the bench
-* so that the clock's slope at the latches' pins is the lane's own (a first run of this
-* deck steps the swing with the data held).
-* Data: a PWL differential source (written by benches/lane.py) behind the CTLE's output
-* resistance into dp/dn, its edges at the lane's own slope and level, one edge at each
-* clock crossing, each pair of edges @STEP@ later against its crossing than the pair before
-* (alternating data, one UI of history before each edge): first L2 sees falling and L1
-* rising edges, then, after one crossing without an edge, L1 falling and L2 rising.
-* The bench reads each latch's held output a quarter period after its crossing.
-* The run starts from 0 V (uic), as the lane does at power-up (the pump's and converters'
-* nodes give the netlist no reliable operating point); the bias and the clock path settle
-* before the first edge (@T0@).
+* decision (lane): where the latches decide against their clock pins' crossing. pd as rx_lane
+* loads it, the clock from ring stages (@AMP_NOTE@) through clk_buf, clk_mux and clk_buf;
+* data edges at the lane's slope and level, each pair @STEP@ later against its crossing.
+* From 0 V (uic): no reliable operating point; bias and clock settle before @T0@.
 .option method=gear reltol=1e-3
 Vdd vdd 0 {vdd}
 Xbias nb_cml nb_vco nb_cp vdd 0 bias_gen

@@ -1,12 +1,7 @@
-* Whole lane at the corner (Specification, Part 2; Architecture, "Benches"): far-end
-* victim and aggressor sources (50 ohm per side, 150 fF pads), the coupled channel,
-* 100 nF board coupling in each victim leg, the aggressor's receiver end terminated (or
-* driven by the near-end aggressor), and rx_lane with band and vctrl from the model,
-* selection off, trims at code 0, lf_hold low. The run starts from the initial conditions
-* (uic), as at power-up: ring nodes at full swing, the loop filter's capacitors at the
-* model's vctrl, vcm and the pads at vcm, the coupling capacitors charged to it; every other
-* node starts at 0 V and settles within the 2 ns of idle (the whole netlist has no reliable
-* DC operating point: TSPC storage nodes and the selector's comparators at 0 V input).
+* Whole lane at the corner: far-end victim and aggressor sources, the coupled channel, board
+* coupling, rx_lane with band and vctrl from the model, selection off, trims at code 0.
+* From the initial conditions (uic), as at power-up: the whole netlist has no reliable DC
+* operating point (TSPC storage nodes, the selector's comparators at 0 V input).
 .include @CHANNEL@
 .include @SOURCES@
 Vdd vdd 0 {vdd}
@@ -27,11 +22,8 @@ Xrx padp padn vdd 0 band0 band1 band2 band3 band4
 + otrim_s otrim0 otrim1 otrim2 otrim3 otrim4 cal_en cps_en lf_hold
 + d0 d1 d2 d3 d4 d5 d6 d7 clk_word cksel vctrl vcm_ok rx_lane
 * The IP's control pins (band, trims, cal_en, cps_en, lf_hold) are driven as the logic
-* drives them: each by a CMOS inverter from vdd (design review L7: the aborts named the
-* branch currents of the ideal sources that sat straight on lf_hold's and cps_en's gates,
-* the sum of gate-charge currents of pass devices whose drain and source cross; driven
-* so, each pin is a node held through a driver's conductance, and no branch current of
-* a source on gates is left for the solver to converge on).
+* drives them: each by a CMOS inverter from vdd (ideal sources straight on the gates left
+* the solver branch currents to converge on, and the run aborted).
 .subckt ctl_drv in out vdd vss
 NP out in vdd vdd pmos_lvt l=20n nfin=2
 NN out in vss vss nmos_lvt l=20n nfin=2
@@ -65,38 +57,9 @@ Xlfh vdd lf_hold vdd 0 ctl_drv
 * with the near-end aggressor stopped 4.7 ps in at ff ("Timestep too small"); a tighter
 * charge tolerance passes it (design failures)
 .option method=gear chgtol=1e-15 @SOLVER@
-* Time step (design review L6). The channel's poly(2) E sources are XSPICE 'A' devices in
-* ngspice, and with any 'A' device ngspice cuts trtol to 1 for the whole circuit ("Reducing
-* trtol to 1 for xspice 'A' devices"): every lane run before this deck ran at trtol 1.
-* The channel's generator now writes those sources as linear E sources (no 'A' device);
-* `set xtrtol=7` (in .control, before run) stays as a guard and gives ngspice's default
-* trtol should an 'A' device return. Compared on 320 bits (same stimulus, netlist, start and
-* corner a pair; eye over the recovered-clock edges 120 to the end; CPU-s on a shared host):
-*   tt, rx/ of 2026-12-20:
-*     trtol 1, 2 ps (before)  213.37 mV 0.8449 UI  24539 points (799 rejected) 85370 iterations 1092 CPU-s
-*     trtol 7, 2 ps           213.32 mV 0.8449 UI  23024 points (1 rejected)   81042 iterations  948 CPU-s
-*     trtol 7, 4 ps           214.87 mV 0.8403 UI  12729 points (40 rejected)  50370 iterations  595 CPU-s
-*   ss, rx/ with a detector change that was not kept (ERR shortened; same netlist a pair):
-*     trtol 1, 2 ps (before)  145.01 mV 0.4837 UI  24544 points (802 rejected) 81471 iterations 1050 CPU-s
-*     trtol 7, 2 ps           145.27 mV 0.4850 UI  23024 points (1 rejected)   77391 iterations 1214 CPU-s
-*     trtol 7, 4 ps           139.07 mV 0.4643 UI  12729 points (40 rejected)  47916 iterations  539 CPU-s
-* Compared again on the design as landed at 4827eaf (C1 13.5 pF), 400 bits, every corner,
-* trtol 7, eye over edges 250 to the end (117 bits; over 150 to the end in brackets), eight
-* runs at once (designer's runs of 2026-12-21):
-*     tt  2 ps  219.44 mV 0.848 UI (0.848)  vctrl 349.8 mV  28491 points 100559 iterations
-*     tt  4 ps  217.96 mV 0.848 UI (0.840)  vctrl 351.0 mV  15754 points  62605 iterations
-*     ss  2 ps  188.95 mV 0.832 UI (0.816)  vctrl 335.1 mV  28491 points  93404 iterations
-*     ss  3 ps  188.50 mV 0.824 UI (0.792)  vctrl 335.9 mV  19920 points  71327 iterations
-*     ss  4 ps  187.96 mV 0.824 UI (0.776)  vctrl 336.9 mV  15754 points  58653 iterations
-*     ff  2 ps  197.52 mV 0.840 UI (0.840)  vctrl 365.3 mV  28492 points 101491 iterations
-*     ff  3 ps  197.35 mV 0.840 UI (0.832)  vctrl 365.7 mV  19920 points  76260 iterations
-*     ff  4 ps  196.89 mV 0.840 UI (0.832)  vctrl 366.3 mV  15754 points  65199 iterations
-* With 4 ps the eye height moves 0.3-0.7 % and the width one 1/125 UI step on settled bits;
-* vctrl settles 1.2-1.8 mV higher (the ring runs ~0.3 % slower at the larger step and the
-* loop corrects it), and at ss the phase was still moving over edges 150-250, where the
-* width read 4.9 % lower. The largest step is 4 ps (36-38 % fewer iterations than 2 ps); the
-* whole lane's figures at 4 ps are the signoff run's. With 8 ps the run stopped at 22 ps
-* ("Timestep too small").
+* Time step: largest step 4 ps (8 ps stops with "Timestep too small"). The channel's sources
+* are linear E sources, not XSPICE 'A' devices, which would cut trtol to 1 for the whole
+* circuit; `set xtrtol=7` below is a guard should one return.
 .tran 1p @TSTOP@ 0 4p uic
 .control
 set wr_singlescale

@@ -1,16 +1,6 @@
-* latch/resolve: the data latches as the lane loads them (Specification, Part 2, row
-* latch_resolve). The whole detector (pd: L1 to L4 and both pd_xor) with rx_lane's trim DACs
-* on L1's and L2's trim nodes at code 0, the demultiplexer's converters on the even and odd
-* bits, and the charge pump on ERR and REF into an ideal vctrl at vdd/2; bias from bias_gen.
-* Clock: ideal 4 GHz CML as clk_buf gives the latches, each side between vdd and vdd - 0.3 V,
-* 25 ps edges; ck high 0..125 ps, so ck - ckb crosses 0 downward (L1 samples) at
-* 137.5 ps + n x 250 ps and upward (L2 samples) at 12.5 ps + n x 250 ps.
-* Data: common mode vdd - 0.15 V, @VIN@ V differential, its sign flipping every 250 ps (20 ps
-* ramps) from @TD@: with 190 ps the flips end 167.5 ps before each of L1's sampling edges,
-* with 65 ps 167.5 ps before each of L2's; the measured latch samples +, -, +, ...
-* Largest step 1 ps at ngspice's default reltol: at tt the same figures within 0.02 ps and
-* 0.1 mV as 0.5 ps at reltol 1e-4 (resolve 16.94 ps for 16.96; designer's runs of
-* 2026-12-21), at 20 CPU-s for both runs instead of 34
+* latch/resolve: the detector (pd) as the lane loads it (trims at code 0, converters, pump),
+* ideal 4 GHz CML clock (L1 samples at 137.5 ps + n 250 ps, L2 at 12.5 ps + n 250 ps), and
+* @VIN@ V of data flipping every 250 ps from @TD@, settled 167.5 ps before the sampling edge.
 .option method=gear
 VSUP vdd 0 {vdd}
 Xbias nb nbv nbp vdd 0 bias_gen

@@ -1,9 +1,6 @@
-* delvtrand_check: does ASAP7's BSIM-CMG (through OSDI) take delvtrand on the instance
-* line, and does it move the threshold by that amount? One-fin devices of each type,
-* drain at vdd (source at vss for the NMOS, at vdd for the PMOS); each pair is one device
-* with delvtrand = 0 and one with delvtrand = @DVT@ V. The gate voltage at which the
-* shifted device carries the reference device's current at |Vgs| = 0.35 V is read from a
-* DC sweep; dvt_nmos_mv and dvt_pmos_mv are that gate shift (expect @DVT@ V x 1000).
+* delvtrand_check: does BSIM-CMG through OSDI take delvtrand on the instance line and move
+* the threshold by it? One-fin devices with delvtrand 0 and @DVT@ V; the gate shift at the
+* reference's current at |Vgs| = 0.35 V (expect @DVT@ V x 1000 mV).
 VSUP vdd 0 {vdd}
 VG g 0 0
 * pmos gate: vdd - v(g), so both types see |Vgs| = v(g)

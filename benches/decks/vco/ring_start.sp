@@ -1,24 +1,8 @@
-* vco/ring_start: the ring's start-up from rest with a 1 mV kick (Specification, Part 2,
-* row vco_start), worst over band codes 00000, 10000 and 11111 and vctrl at 0, vhold
-* (vdd/2) and vdd: nine cases in one session, the ring loaded and biased as in ring_sweep
-* (clk_mux, its two clk_buf, cps_sel off, the latches' and demultiplexer's clock inputs as
-* capacitance, bias_gen).
-* From rest: for each band code an operating point at vctrl = vhold with every stage's two
-* sides started equal (.nodeset) gives the balanced state (the bench fails if any stage's
-* sides differ by more than 1 uV in all); each of the band's three transients then starts
-* with every stage's two outputs held at that state's common level by .ic, except stage
-* 1, whose sides are kick = @KICK@ (volts) apart; every other node starts at the transient's
-* own operating point with those outputs held. (At vctrl = 0 and vdd the balanced level is
-* within 1.3 mV of vhold's at tt.)
-* Stop: the transient runs in chunks of @CHUNK@ and is cut once the peak of
-* |v(s1p) - v(s1n)| over the last chunk is within @SETTLED@ of the peak over the chunk before
-* (and above @FLOOR@ V); at most @WINDOW@. The bench reads the time to 80 % of the last
-* chunk's peak from each case's wrdata file. At each stop ngspice prints "pause requested"
-* or, for some first stops, "Too many iterations without convergence", and "simulation
-* interrupted": the transient paused there and resumed (the waveforms are continuous, and
-* runs first stopped at 0.6, 0.8 and 1.2 ns gave the same start times within 1 ps).
-* Largest step 4 ps, trapezoidal rule: against 1 ps (designer's runs at tt of 2026-12-21)
-* the nine start times agree within 1.5 ps (0.166 to 0.450 ns), for a third of the CPU.
+* vco/ring_start: the ring's start-up from rest with a @KICK@ V kick, band codes 00000, 10000,
+* 11111 at vctrl 0, vhold and vdd, the ring loaded as in ring_sweep: a balanced operating
+* point a band, then each case in chunks of @CHUNK@ until the peak settles within @SETTLED@
+* (above @FLOOR@ V, at most @WINDOW@). Each stop prints "pause requested" or "simulation
+* interrupted": the transient pauses and resumes there. Largest step 4 ps, trapezoidal.
 .param b0=0 b1=0 b2=0 b3=0 b4=0 vc=0 v1=0.5 v2=0.5 v3=0.5 v4=0.5 kick=@KICK@
 Vdd vdd 0 {vdd}
 Xb nb_cml nb_vco nb_cp vdd 0 bias_gen
