@@ -1,18 +1,8 @@
-* comparator_offset: input-referred offset sigma of the comparators after the data
-* latches (design review L1): pd_xor's comparator on input a (b held high, so y follows
-* a xnor... y = not a) and one cml2cmos. For each, a DC sweep of the differential input
-* at the latches' output common mode finds the input at which the CMOS output crosses
-* vdd/2 (a slow ramp, 5 mV/ns, in a transient: a DC sweep through the comparator's
-* high-gain point failed to converge); then each transistor of the cell in turn gets a
-* threshold offset of +10 mV (delvtrand) and the sweep is repeated. With s_i the input shift per volt of device i's
-* offset, the cell's input-referred sigma is sqrt(sum (s_i x 30 mV / sqrt(nfin_i nf_i))^2),
-* the Specification's mismatch law applied device by device (linear sum of variances).
-* Devices of the comparator for b and of the XOR gates are not in pd_xor's sum for a:
-* a's comparator alone decides where the a edge lands (b's has the same sizes and sigma).
-* Figures: xor_thr_mv, xor_sigma_mv, c2c_thr_mv, c2c_sigma_mv, and each device's
-* contribution (xs_NAME, cs_NAME, in mV of sigma) for the sizing comments.
-* Common mode: vdd - 0.17 V (a latch output between tracking and holding).
-* Also i_xor_ma and i_c2c_ma: supply current of each cell at balance (vd = 0).
+* comparator_offset: input-referred offset sigma of the comparators after the data latches
+* (pd_xor's comparator on input a, one cml2cmos): the threshold from a slow ramp (a DC sweep
+* through the high-gain point failed to converge), then +10 mV of delvtrand on each device
+* in turn, summed as variances with the law 30 mV / sqrt(nfin nf).
+*   python3 -m benches.spice benches/decks/design/comparator_offset.sp --corner tt --dir RUNDIR
 .option reltol=1e-5
 VDD vdd 0 {vdd}
 VDD2 vdd2 0 {vdd}

@@ -1,12 +1,7 @@
-* ctle_ac: AC response of the front end, pads to CTLE output, and the CTLE trim.
-* A differential source behind 50 ohm per side drives the pads through the board's
-* 100 nF coupling capacitors; rx_term (cal_en = 0: pad capacitance and series
-* switches in) feeds the ctle parent, biased by bias_gen's nb_cml; 4 fF per side
-* loads the output (two data-latch inputs and the selector's samplers).
-* Gains are from the pad difference (padp - padn) to (outp - outn); DC is read at
-* 1 MHz (the coupling capacitors' corner is 16 kHz).
-* Trim: DC operating points with the trim code as CMOS sources; the output offset
-* divided by the DC gain is the offset referred to the pads.
+* ctle_ac: AC response of the front end, pads through the board's 100 nF and rx_term
+* (cal_en = 0) to the ctle's output with 4 fF a side, DC gain read at 1 MHz; and the CTLE
+* trim's offset at the pads from DC operating points.
+*   python3 -m benches.spice benches/decks/design/ctle_ac.sp --corner tt --dir RUNDIR --parents ctle
 Vdd vdd 0 {vdd}
 Xb nbc nbv nbp vdd 0 bias_gen
 * source: 1 V differential AC behind 50 ohm per side, 0 V common mode

@@ -1,16 +1,6 @@
-* ctle_compress: the CTLE's 1 dB compression point, input amplitude (differential, peak).
-* Run: python3 -m benches.spice benches/decks/design/ctle_compress.sp --corner tt --dir RUNDIR --parents ctle
-*
-* As ctle_ac: rx_term (cal_en = 0) feeds the ctle parent, biased by bias_gen's nb_cml, 4 fF a
-* side on the output, trim code 0. Two measurements:
-*  DC    the CTLE's inputs driven from rx_term's vcm +- vd/2 (ideal sources; the pads are
-*        AC coupled, and below ~0.5 GHz the response is flat): vd swept 0 .. +-0.5 V; the
-*        small-signal gain from the first 2.5 mV; compression = out / (gain x vd).
-*  4 GHz a sine behind 50 ohm a side through the board's 100 nF into the pads (as ctle_ac);
-*        amplitude at the pads against the output's fundamental (Fourier integral over 8
-*        periods after 1 ns), each amplitude against the 10 mV run's gain.
-* Figures: p1db_dc_pos_v / p1db_dc_neg_v (input vd where the DC gain is 1 dB down), the
-* 4 GHz gains (dB) at each pad amplitude, and p1db_4g_v by linear interpolation in dB.
+* ctle_compress: the CTLE's 1 dB compression point (input, differential peak), from a DC
+* sweep of its inputs and from a 4 GHz sine at the pads (fundamental over 8 periods).
+*   python3 -m benches.spice benches/decks/design/ctle_compress.sp --corner tt --dir RUNDIR --parents ctle
 Vdd vdd 0 {vdd}
 Xb nbc nbv nbp vdd 0 bias_gen
 Vcal cal 0 0

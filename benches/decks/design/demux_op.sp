@@ -1,13 +1,6 @@
-* demux_op: the demultiplexer's DC operating point with static CML inputs.
-* Run: python3 -m benches.spice benches/decks/design/demux_op.sp --corner ss --dir RUNDIR --parents demux
-*
-* ckrec, even and odd held static at full CML levels (each side vdd - 0.3 V or vdd), 1 fF on
-* each d and 2 fF on clk_word as in demux_timing. Three tries in turn, each reported:
-*  1. Newton from the default start (gmin and source stepping off)
-*  2. gmin stepping (ngspice's default ladder)
-*  3. source stepping
-* For each, in the log: converged or not, and where it converged the supply current (mA)
-* and the dividers' outputs (a defined state: every CMOS node near a rail).
+* demux_op: the demultiplexer's DC operating point with static CML inputs, tried by Newton,
+* gmin stepping and source stepping in turn; each try's result and currents in the log.
+*   python3 -m benches.spice benches/decks/design/demux_op.sp --corner ss --dir RUNDIR --parents demux
 .param ckh=1 evh=1 odh=0
 Vdd vdd 0 {vdd}
 Vckp ckp 0 {vdd-0.3+0.3*ckh}

@@ -1,42 +1,8 @@
-* demux_timing: bench of the demultiplexer (the demux parent) with ideal CML sources.
-* Run: python3 -m benches.spice benches/decks/design/demux_timing.sp --corner tt --dir RUNDIR --parents demux
-*
-* Stimulus (ideal, behavioural sources are bench-only):
-*   ckrec: CML 4 GHz, each side vdd-0.3 V .. vdd, 20 ps edges; ckp rises (mid) at 10 ps + k*250 ps.
-*   even/odd: CML 4 Gb/s from PRBS7 (x^7 + x^6 + 1, register seeded 1111111; sent bit b[2n] is
-*   even n, b[2n+1] is odd n), as a half-rate detector delivers them: even n changes 25 ps after
-*   ckrec falls (valid from (n-1)*250+160 ps), odd n changes 25 ps after ckrec rises (valid from
-*   n*250+35 ps). The PWL below was written by a few lines of python from that sequence (256 bits
-*   a stream); the post-step regenerates PRBS7 itself to count errors.
-*   Load: d0..d7 1 fF each, clk_word 2 fF (the logic's input pins plus wire; assumed).
-*
-* Two runs in one deck, largest time step 2 ps. With 5 ps the run had aborted at ff with
-* the 2-fin converters, and it did again with the 24-fin ones ("Timestep too small", step
-* 6e-24 s, at the even converter's node d1, 1.8 to 6.2 ns into run 1, trap and gear alike),
-* while that converter alone, driven the same way from uic at ff, ran through; with 2 ps
-* the whole deck runs at ff (CPU 656 s at tt against 408 s with 5 ps).
-* Both start with uic, from every node of the demux at 0 V and vdd applied (a power-up: the
-* dividers must start by themselves). The operating point of the whole demux is not used: at
-* ss it does not converge (many dynamic nodes; see the report).
-*   1. 60 ns, steady clock.
-*   2. 40 ns, two quarter-period swaps of ckrec, as clk_mux makes them: at 20.052 ns the clock
-*      (and the data latched on it) jumps a quarter period early while ckrec is low, leaving one
-*      62.5 ps low half-cycle; at 30.116 ns again while ckrec is high, leaving one 62.5 ps high
-*      half-cycle.
-*      Made from three frames of the same stimulus delayed 125, 62.5 and 0 ps, switched at
-*      instants where the frames show the same clock level and the same bits.
-*
-* Post-step (python, embedded below as '*demuxpy' lines; the deck writes it into the run
-* folder as demux_post.py and runs it on the wrdata files):
-*   word_margin_ps  smallest |t(clk_word edge) - t(d transition)| over all edges after 10 ns,
-*                   edges at vdd/2 by linear interpolation.
-*   bit_errors      d0..d7 sampled at every clk_word edge after 10 ns (both edges, as the logic
-*                   captures), streamed d0 first, compared with PRBS7 at the best of its 127
-*                   offsets (one offset for the whole run: a divider slip at a swap would show).
-*   d0_is_odd_bit, d0_latency_ps, d0_sent_index_mod127: the byte alignment found.
-*   clk_word_half_min_ps / max: the spacing of clk_word edges (1000 ps; a swap moves one by 62.5).
-* Figures of run 2 carry the prefix swap_. i_demux_ma is the mean supply current of the demux
-* over 10..60 ns of run 1 (swap_i_demux_ma over 10..40 ns of run 2).
+* demux_timing: the demultiplexer with ideal CML clock and PRBS7 even/odd data from power-up
+* (uic: its operating point does not converge at ss), steady and with two quarter-period
+* clock swaps; an embedded post-step ('*demuxpy' lines) gives word margin and bit errors.
+* Largest step 2 ps: 5 ps aborted at ff ("Timestep too small" at the even converter).
+*   python3 -m benches.spice benches/decks/design/demux_timing.sp --corner tt --dir RUNDIR --parents demux
 
 Vdd vdd 0 {vdd}
 * swap instants in ns (0: no swap); run 2 sets them with alter

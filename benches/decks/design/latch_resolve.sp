@@ -1,16 +1,6 @@
-* latch_resolve: one cml_latch, 4 GHz CML clock, nb from bias_gen (design review L4).
-* Figures:
-*   resolve_ps      ck - ckb crossing 0 downward to 80 % of the full differential output,
-*                   +-10 mV input settled before the sampling edge (sign flips every cycle)
-*   swing_v         single-ended swing of q over the same run (held levels)
-*   held_swing_v    |q - qb| held: smaller of the two hold phases' extremes
-*   track_swing_v   |q - qb| at the end of the tracking phase (12.5 ps before the sampling
-*                   edge) with a full-scale input of +-0.3 V differential (the CTLE's largest
-*                   swing); track_swing_0p1_v the same with +-0.1 V (a typical bit at ss)
-*   track_gain      small-signal (q - qb) / (d - db) at the end of tracking, +-10 mV input
-*   i_latch_ma      mean supply current of the latch over 4 whole periods (bias_gen apart)
-* The latch's threshold, trims and offset sigma are in the latch_trim deck (bisections,
-* too slow for this one).
+* latch_resolve: one cml_latch, 4 GHz CML clock, nb from bias_gen: resolve time, swings,
+* tracking gain and supply current (threshold and trims: deck latch_trim).
+*   python3 -m benches.spice benches/decks/design/latch_resolve.sp --corner tt --dir RUNDIR
 .option method=gear reltol=1e-4
 VSUP vdd 0 {vdd}
 * bias_gen on a supply of its own, so that i_latch_ma is the latch alone

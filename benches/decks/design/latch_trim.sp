@@ -1,21 +1,7 @@
-* latch_trim: one cml_latch with its trim_dac as rx_lane has them, 4 GHz CML clock, nb
-* from bias_gen. The latch's input threshold is found by bisection (14 runs of 0.72 ns a
-* threshold): decisions at 137.5 and 387.5 ps take a preconditioning input of +-60 mV,
-* the third at 637.5 ps takes the test input; its sign is read 80 ps later. Each
-* threshold is the mean of the two preconditionings (hyst_mv their difference).
-* Figures:
-*   thr_mv          threshold at trim code 0 (s = 0), mV of d - db
-*   trim_ua_per_mv  uA sunk at trimp (an ideal 10 uA) per mV of threshold shift
-*   trim_code1_mv   threshold shift at code +1 against code 0 (s = 0): one step plus the
-*                   sign switch of the DAC's leakage (zero_step_mv)
-*   zero_step_mv    shift between code 0 with s = 0 and with s = 1 (off-cell leakage)
-*   trim_lsb_mv     average step, (code +31 - code +1) / 30
-*   trim_range_mv   shift at code +31 against code 0 (s = 0)
-*   s_track, s_regen  threshold shift per volt of threshold offset (delvtrand) on ND1, NX1
-*   sigma_track_pair_mv, sigma_regen_pair_mv, sigma_latch_mv  input-referred offset
-*                   sigma from both pairs with the Specification's law 30 mV/sqrt(nfin nf):
-*                   sqrt(2 (s_track sigma(ND1))^2 + 2 (s_regen sigma(NX1))^2)
-* lt_lsb: rx_lane's default for the latch trims, copied here (one value; keep it equal).
+* latch_trim: one cml_latch with its trim_dac as rx_lane has them: the input threshold by
+* bisection (preconditioned decisions), the trim's step and range, and the offset sigma
+* from delvtrand on the input and regeneration pairs. lt_lsb is rx_lane's default, copied.
+*   python3 -m benches.spice benches/decks/design/latch_trim.sp --corner tt --dir RUNDIR
 .option method=gear reltol=1e-4
 .param lt_lsb=1.7
 VSUP vdd 0 {vdd}

@@ -1,21 +1,13 @@
-* pd_gain: pd + chargepump with ideal CML sources. 4 GHz clock, 8 Gb/s alternating data
-* (a transition every UI), vctrl held at mid-window by an ideal source. The clock's lateness
-* against the ideal eye centre is swept from -0.5 UI to +0.5 UI; at each step the mean pump
-* current into vctrl over 4 whole data periods (1 ns) is printed (positive = sourcing =
-* vctrl rising = ring speeding up). Then: kpd_ua_per_ps near lock, lock_ps (clock lateness
-* at zero mean current; 0 = sampling edges at the eye centre), the pump's compliance
-* window (cp_vlo, cp_vhi) from a DC sweep of two more pumps with static inputs, and
-* i_total_ma (pd + chargepump supply).
-*
-* Timing: ck - ckb crosses 0 downward at 137.5 ps + n x 250 ps (L1 samples, even bit) and
-* upward at 12.5 ps + n x 250 ps (L2 samples, odd bit): sampling instants 12.5 + 125 k ps.
-* With the clock late by x, data edges sit at -50 + 125 k - x ps (eye centres at the
-* sampling instants when x = 0).
+* pd_gain: pd and chargepump on ideal CML sources, 4 GHz clock and alternating 8 Gb/s data,
+* vctrl held: mean pump current against the clock's lateness (-0.5 to +0.5 UI), gain and
+* lock point, the pump's window and the supply current. L1 samples at 137.5 ps + n 250 ps,
+* L2 at 12.5 ps + n 250 ps.
+*   python3 -m benches.spice benches/decks/design/pd_gain.sp --corner tt --dir RUNDIR --parents pd
 .option method=gear reltol=1e-4
 VSUP vdd 0 {vdd}
 * second supply for the two DC-swept pumps, so that i_total_ma counts pd + one pump
 VSUP2 vdd2 0 {vdd}
-* bias lines from bias_gen, as rx_lane has them (design review L4: no ideal nb)
+* bias lines from bias_gen, as rx_lane has them (no ideal nb)
 Xb nb vnb_vco nb_cp vdd 0 bias_gen
 * clock: each side between vdd and vdd - 0.3 V, 25 ps edges
 VCK ck 0 pulse({vdd-0.3} {vdd} 0 25p 25p 100p 250p)

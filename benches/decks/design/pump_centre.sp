@@ -1,16 +1,6 @@
-* pump_centre: the charge pump's up current (2 Icp, err = 1) against twice its down current
-* (ref = 1) over vctrl, with its bias from bias_gen (nb_cp) and ncp as rx_lane uses it, and
-* the charge of its steered pulses.
-* Prints, at vhold (vdd/2, vco_tune's reference): iup_ua, idn_ua, pump_ratio = iup / (2 idn)
-* (the design ratio, 0.865 by chargepump's sizes: design review P2) and up_dn_mismatch_pct
-* = (pump_ratio - 1) x 100; the compliance window cp_vlo_v, cp_vhi_v (each steered current
-* within 10 % of its value at vhold), from one DC sweep of two pumps with static inputs
-* (XU: err = 1, XN: ref = 1); and, from a transient of a third pump XP into vctrl held at
-* vhold: the charge of a 62.5 ps up pulse and of a 125 ps down pulse (CMOS inputs, 15 ps
-* edges, widths at half vdd) against its current times its width, q_up_pct and q_dn_pct
-* (0 % when the steered pulse carries its DC current for its width: the switched nodes' charge
-* shows here), and q_ratio, the ratio their charges give (up charge over 62.5 ps against
-* twice the down charge over 125 ps, in units of the DC ratio's currents).
+* pump_centre: the pump's up current against twice its down current over vctrl (bias from
+* bias_gen, rx_lane's ncp), its compliance window from a DC sweep, and the charge of its
+* steered up and down pulses against current times width.
 *   python3 -m benches.spice benches/decks/design/pump_centre.sp --corner tt --dir RUNDIR
 .param cp_n=2
 VSUP vdd 0 {vdd}

@@ -1,19 +1,7 @@
-* ring_loop: the ring opened at stage 1's input: one stage's operating point and the loop gain.
-* Run: python3 -m benches.spice benches/decks/design/ring_loop.sp --corner ss --dir RUNDIR
-* (a crossed corner: SIGNOFF_CORNER=ss SIGNOFF_RSCALE=0.85 SIGNOFF_CSCALE=0.85 ... before it)
-*
-* The four vco_cell stages and vco_tune as in rx/ring.sp, biased from bias_gen's nb_vco, with
-* the ring's clock buffers (4 fF a side behind them). The loop is cut at stage 1's input:
-* stage 1 is driven by a differential AC source around stage 4's output common mode (a B
-* source closes the common mode as the ring does, so the operating point is the ring's
-* balanced one), and a fifth cell stands in for stage 1's input load on stage 4.
-* T(f) = (v(s4p) - v(s4n)) / (v(i1p) - v(i1n)) is the four stages' gain; with the crossed
-* return (the loop's one inversion) the ring can start where T's phase reaches -180 degrees
-* (45 a stage) with |T| > 1: the figures are that frequency and |T| there.
-* Where gm_cc x R > 1 (the bottom codes) a stage is bistable and T has no -180 degree point:
-* the AC figures then fail to measure and only the operating point is read.
-* Operating point (stage 1): each tail's and pair's current, drain voltages, gm of the
-* input and cross-coupled pairs, gm x R of each, and the stage's DC gain.
+* ring_loop: the ring opened at stage 1's input: the four stages' gain T(f) with the ring's
+* balanced operating point, the frequency where its phase reaches -180 degrees and |T| there,
+* and one stage's operating point (where gm_cc x R > 1 the AC figures do not exist).
+*   python3 -m benches.spice benches/decks/design/ring_loop.sp --corner ss --dir RUNDIR
 .param code=31 vc={vdd/2}
 Vdd vdd 0 {vdd}
 * the stage's load resistor's value, read back by the control block

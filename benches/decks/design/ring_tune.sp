@@ -1,14 +1,11 @@
 * ring_tune: frequency, band steps, fine range, Kvco, swing, start-up and current of the
-* ring (rx/ring.sp) with the lane's clock loads. Run:
+* ring with the lane's clock loads; each point an operating point and a transient from it.
 *   python3 -m benches.spice benches/decks/design/ring_tune.sp --corner tt --dir RUNDIR --parents ring
-* Each point: operating point, then a transient started from it with stage 1's outputs
-* pulled apart by a small .ic imbalance; frequency from 3 periods of ip - in after 2.5 ns.
-* Start-up points use a 1 mV kick and 12 ns. One thread; nothing random.
 .param code=16 vc=0.35 v0=0.5 kick=20m
 * supply of the ring alone (its current is i_ring); the bias stand-in has its own
 Vdd vdd 0 {vdd}
 Vdb vddb 0 {vdd}
-* nb from bias_gen's nb_vco line, as in rx_lane (design review L4), on its own supply
+* nb from bias_gen's nb_vco line, as in rx_lane, on its own supply
 Xb nbc nb nbcp vddb 0 bias_gen
 * a start for Newton near the balanced point (the ring's outputs, the tune lines)
 .nodeset v(nb)=0.42 v(xr.s1p)=0.56 v(xr.s1n)=0.56 v(xr.s2p)=0.56 v(xr.s2n)=0.56

@@ -1,18 +1,6 @@
-* ring_vctrl: the ring's frequency over the whole vctrl range (0 to vdd) at one band code,
-* to find where it stops following vctrl (vco_tune and the cells' tune pairs saturated).
-* Run: python3 -m benches.spice benches/decks/design/ring_vctrl.sp --corner tt --dir RUNDIR --parents ring
-*
-* The ring loaded and biased as in vco/ring_sweep (clk_mux, two clk_buf, cps_sel off, the
-* latches' and demultiplexer's clock pins as capacitance, bias_gen). vctrl is a staircase
-* from a B source: step k holds k x 25 mV (up to vdd) from k x 0.9 ns, 20 ps ramps. In
-* each step the half period is read from the four stages' zero crossings after 0.3 ns
-* (post-step below, written into the run folder as ring_vctrl_post.py). Largest step 4 ps,
-* trapezoidal, as the vco bench.
-* Figures: f at every step; kvco_max_ghz_per_v (largest slope, centred differences);
-* follow_lo_v / follow_hi_v: the lowest and highest vctrl at which the slope is at least
-* 10 % of its largest (the ring follows vctrl there); f_sat_lo_ghz / f_sat_hi_ghz, the
-* frequencies it saturates at; span_98_lo_v / span_98_hi_v: vctrl at 2 % and 98 % of the
-* span between them (linear interpolation).
+* ring_vctrl: the ring's frequency over vctrl from 0 to vdd (25 mV steps) at one band code,
+* loaded as in vco/ring_sweep: where it stops following vctrl, and the 2 % / 98 % span.
+*   python3 -m benches.spice benches/decks/design/ring_vctrl.sp --corner tt --dir RUNDIR --parents ring
 .param code=16 nstep=30 tstep=0.9n dv=0.025
 .option method=trap klu
 Vdd vdd 0 {vdd}

@@ -1,19 +1,8 @@
-* selector_timing: where the selector's swap boundary sits on the latches' clock (design
-* review L2). The designer's deck of cps_sel; the cps bench measures the rows.
-* Ideal CML I and Q at 4 GHz exactly (Q lags I by 90 degrees; each side vdd-0.15 +- 0.15 V),
-* through the transistor clk_mux and two clk_buf as in rx_lane: one drives the four
-* detector latches (their clock pins are the latches' clock, ckp - ckn), the other drives
-* cps_sel's rp/rn and the demultiplexer's cml2cmos. Bias from bias_gen.
-* Data: 1010 at 8 Gb/s, +-0.1 V a side around vdd - 0.15 V, edges ~28 ps (20-80 %), made as
-* tanh(2 sin(2 pi 4 GHz (t - dly))): its edges sit at dly + n x 125 ps. dly ramps from I's
-* peak + 25 ps up to I's peak + 59 ps (at 10 ns) and back (at 18.5 ns), 0.5 ps a bit, so
-* the edges cross the rule's 45-degree boundary (I' = Q') going up: I -> Q. Under the rule
-* of design review T2 Q is then held: the edges stay 3.5-37.5 ps before Q's centre, outside
-* its release zone. wrdata writes the data delay, the latches' clock, cksel and ckrec
-* (mux output); `python3 -m benches.cps --timing RUNDIR/sel_timing.dat` prints each swap
-* with the phase of the data edge that triggered it, against the centre of the latches'
-* clock (ideal boundary: +31.25 ps with I selected). The run starts from power-up (uic):
-* the selector's registers have no unique operating point, and the current is read from 1.5 ns.
+* selector_timing: where cps_sel's swap boundary sits on the latches' clock (the cps bench
+* measures the rows): ideal I and Q, 1010 data whose delay ramps across the 45-degree
+* boundary and back; `python3 -m benches.cps --timing RUNDIR/sel_timing.dat` prints each swap.
+* From power-up (uic): the selector's registers have no unique operating point.
+*   python3 -m benches.spice benches/decks/design/selector_timing.sp --corner tt --dir RUNDIR
 .option reltol=1e-3 method=gear
 Vc vddc 0 {vdd}
 Vm vddm 0 {vdd}

@@ -1,14 +1,7 @@
-* trim_dac_fs: full-scale current of one trim_dac and its sigma (design review L3).
-* nb from bias_gen; outputs held at vdd - 0.2 V (a latch's trim node or a CTLE stage's
-* output). DC operating points: code +31 (s = 1, all bits) gives i_fs_ua at outp; code +1
-* gives i_code1_ua; i_ref_ma is the DAC's supply current at code 0 (reference and local
-* bias), i_leak_ua the current at outp at code 0 with s = 1 (leakage of the
-* off bits). Then each transistor in turn gets a threshold offset of +10 mV (delvtrand): the
-* relative change of the full-scale current per volt, times the device's sigma
-* (30 mV / sqrt(nfin nf)), summed as variances, is fs_sigma_pct. The largest single
-* contributions are printed as fs_NAME (% of full scale).
-* lsbd: the DAC's lsb parameter as a host sets it; the designer's copy sets it (the ctle's
-* value here).
+* trim_dac_fs: one trim_dac's full-scale and code-1 currents, reference current and leakage
+* (outputs at vdd - 0.2 V), and the full scale's sigma from delvtrand on each device.
+* lsbd: the DAC's lsb parameter as a host sets it (the ctle's value here).
+*   python3 -m benches.spice benches/decks/design/trim_dac_fs.sp --corner tt --dir RUNDIR
 .param lsbd=4.8
 VDD vdd 0 {vdd}
 VSB vddb 0 {vdd}
