@@ -208,11 +208,7 @@ def ring_run(rd, c, pts, plan, name, tmax=1e-12):
                            SOLVER="method=gear", TSTOP=f"{ends[-1]:.4e}",
                            TMAX=f"{tmax * 1e12:g}p", DAT=f"{name}.dat", SAVE="vi v(vctrl)")
     d = spice.write_deck(rd, name, body, c, parents=["ring"])
-    (rd / f"{name}.dat").unlink(missing_ok=True)
-    _, _, cpu = spice.run(rd, d)
-    if not (rd / f"{name}.dat").exists():
-        raise spice.Unmeasured(f"{name}: no waveform written")
-    w = spice.read_wrdata(rd / f"{name}.dat")
+    w, cpu = spice.run_wave(rd, d, f"{name}.dat")
     t, vi = w["time"], w["vi"]
     tc = signals.crossings(t, vi)
     out, settle = {}, 0.0

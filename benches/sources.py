@@ -5,14 +5,13 @@ import os
 
 import numpy as np
 
+from benches.signals import prbs
+
 UI = 125e-12            # 8 Gb/s exactly
 SWING_PPD = 0.45        # into the matched load
 IDLE = 2e-9
 RJ_RMS = 0.5e-12
 RAMP = 50e-12           # linear ramp, 0-100 %; 20-80 % into the loaded pads is 30 ps (row tx_edge)
-
-# (polynomial taps, register length) for x^n + x^m + 1
-PRBS = {7: (7, 6), 15: (15, 14), 31: (31, 28)}
 
 SOURCES = {
     # name: (PRBS order, LFSR start state, jitter seed, offset in UI)
@@ -67,17 +66,6 @@ def describe():
     k = _knobs()
     return ("project's own" if not k else
             ", ".join(f"{x.lower().replace('ara_', '')}={k[x]}" for x in KNOBS if x in k))
-
-
-def prbs(order, nbits, state):
-    n, m = PRBS[order]
-    s = state & ((1 << n) - 1) or 1
-    out = np.empty(nbits, np.int8)
-    for i in range(nbits):
-        b = ((s >> (n - 1)) ^ (s >> (m - 1))) & 1
-        s = ((s << 1) | b) & ((1 << n) - 1)
-        out[i] = b
-    return out
 
 
 def edges(bits, t0, seed, ramp=RAMP, rj=RJ_RMS, ui=UI):

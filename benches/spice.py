@@ -215,6 +215,15 @@ def read_wrdata(path):
     return {n: data[:, i] for i, n in enumerate(names)}
 
 
+def run_wave(rd, deck, dat):
+    """Run a deck that writes wrdata file dat (an old one removed first): (columns, CPU-s)."""
+    (rd / dat).unlink(missing_ok=True)
+    _, _, cpu = run(rd, deck)
+    if not (rd / dat).exists():
+        raise Unmeasured(f"{deck.stem}: no waveform written")
+    return read_wrdata(rd / dat), cpu
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("deck")

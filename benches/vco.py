@@ -145,11 +145,7 @@ def measure_sweep(rd, c, vlo, vhi, pts, plan, name="ring_sweep"):
                            TSTOP=f"{ends[-1]:.5e}", TMAX=f"{TMAX * 1e12:g}p", NPTS=len(pts),
                            DAT=f"{name}.dat")
     d = spice.write_deck(rd, name, body, c, parents=["ring"])
-    (rd / f"{name}.dat").unlink(missing_ok=True)
-    _, _, cpu = spice.run(rd, d)
-    if not (rd / f"{name}.dat").exists():
-        raise spice.Unmeasured(f"{name}: no waveform written")
-    w = spice.read_wrdata(rd / f"{name}.dat")
+    w, cpu = spice.run_wave(rd, d, f"{name}.dat")
     t = w["time"]
     if t[-1] < ends[-1] * (1 - 1e-6):
         raise spice.SimError(f"{name} stopped at {t[-1]:.4e} s of {ends[-1]:.4e} s")
