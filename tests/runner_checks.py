@@ -1,10 +1,7 @@
-"""Checks of the project's shared bench runner (benches/spice.py): it never falls back to a
-default kit path or corner (Issue "the lane trains itself", item Structure).
+"""Checks of the benches' runner (benches/spice.py): no default kit path or corner, and the
+corner read by the runner alone. Prints a line a case; exits 1 if any failed.
 
     python3 -m tests.runner_checks
-
-Each case runs the runner or a bench in a subprocess and expects it to stop with a clear
-message. Prints one line a case and 'N passed, N failed'; exits 1 if any case failed.
 """
 import os
 import subprocess
@@ -46,6 +43,13 @@ def main():
          "unknown corner 'nokit'"),
     ]
     passed = failed = 0
+    # the corner is read once, by the runner: no other bench file reads or writes it
+    readers = [f.name for f in sorted((ROOT / "benches").glob("*.py"))
+               if f.name != "spice.py" and "SIGNOFF_CORNER" in f.read_text()]
+    passed += not readers
+    failed += bool(readers)
+    print(f"{'FAIL' if readers else 'PASS'}: only the runner reads signoff's corner"
+          + (f" (also {', '.join(readers)})" if readers else ""))
     for name, call, says in cases:
         pr = call()
         out = pr.stdout + pr.stderr
