@@ -108,7 +108,8 @@ def _dev_netlist(rd, overrides):
 
 def write_deck(rd, name, body, c, parents=(), title=None, overrides=None, cells=True):
     """Write deck NAME.sp in run folder rd at corner c: header, leaves (unless cells=False:
-    a deck of board parts only), parents, body."""
+    a deck of board parts only), parents (ctle, ring, pd, demux, rx_lane: never cells),
+    body (a plain deck without title, models or cells)."""
     hdr = c["header"] or str(_dev_header(rd, c))
     if not cells:
         net = None
@@ -176,7 +177,7 @@ def fig(name, value, fmt="{:.5g}"):
     print(f"{name} = {fmt.format(value)}", flush=True)
 
 
-def bench_main(name, body, designer_corner=None):
+def bench_main(name, body):
     """Entry of a signoff bench: read the corner, run body(run_folder, corner) -> CPU
     seconds of its simulations, print cpu_s (own plus ngspice's), exit non-zero on any
     failure."""
@@ -184,7 +185,7 @@ def bench_main(name, body, designer_corner=None):
         os.environ[v] = "1"          # one thread a run: the model's linear algebra too
     t0 = os.times()
     try:
-        c = read_corner(designer_corner)
+        c = read_corner()
         rd = run_dir(f"{name}_{c['name']}")
         cpu_children = body(rd, c)
     except SimError as e:
