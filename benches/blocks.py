@@ -1,53 +1,14 @@
-"""Bench `blocks` of ara-lock (Architecture, "Benches"): the channel netlist against the
-model, the far-end source, rx_term's start-up and vcm_det's window (second review,
-case 1), and the loop model's inputs and figures, at the corner that signoff gives.
-
-Loop model (Architecture, "Model"; Specification, Part 2, rows capture_range and
-lock_time): four short decks measure at this corner what model/cdr.py needs, each block
-biased from bias_gen (design review L4) and run with rx_lane's own defaults:
-    pump_window       Icp, up/down balance and the pump's compliance window (DC sweep)
-    detector          (deck cps/detector, benches/loopfit.py) detector + pump: mean pump
-                      current against the data edge's phase over a whole UI and past both
-                      wraps: the model's table, its lock point, gain and wraps
-    selector_fit      (deck cps/selector_fit) cps_sel at +4 % and -4 %, clk_mux on cksel:
-                      its decisions against the rule SEL_RULE, each comparison's read time
-                      and the latency
-    ring_curve        the ring with the lane's loads: f(band, vctrl) at 11 points (band
-                      10000 over the pump's window, six more bands at vhold), one transient,
-                      its holds planned from a short first run (ring_plan) of its two
-                      slowest points
-then the model's phase-domain loop (model/cdr.py, with model/sequencer.py) gives
-capture_range_pct (three seeds at each offset) and lock_time_us (worst of three seeds,
-the far end at 0 and +-300 ppm). The model's eye is half the Specification's eye_width
-limit (EYE_HALF_UI); the loop filter is rx_lane's, scaled by rscale and cscale.
-
-Jitter tolerance (model/jtol.py; rows jtol_hf, rj_stated, ber_bits): two more decks,
-    front_noise       rx_term + CTLE + the latches' input load: AC response from the
-                      source to the latch inputs, and the output noise (.noise)
-    ring_noise        the ring at the loop's lock (band, vctrl): the cells' current, the
-                      slew at a stage's crossings, the frequency at lock
-give the random jitter (source; ring: its measured kappa from model/ring_jitter.py, run by
-benches/ring_jitter.py at this corner's lock, through the loop; input noise over the eye's
-slope: rj_rms_ps; the bench fails if the file lacks the corner or was measured at another
-band or vctrl) and the
-eye at the latch inputs (channel model x the measured response: ISI and the far-end
-aggressor); the loop stepped with sinusoidal jitter at ten times its bandwidth, 1e6
-counted bits an amplitude, gives jtol_hf_uipp. The chains are held to cdr.py's scalar
-loop at one point (hold_*).
+"""Bench `blocks`: the channel, far-end source, rx_term's start-up, vcm_det's window, and the
+loop model's inputs (pump, detector, selector, ring curve) and figures at signoff's corner.
 
     python3 -m benches.blocks
-
-It runs real ngspice decks ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR), prints every
-figure as `name = number` and cpu_s, and exits non-zero when a simulation fails or a
-figure cannot be measured. Nothing is cached and no other bench's output is read.
 """
 import os
-import re
 import sys
 
 import numpy as np
 
-from benches import loopfit, sources, spice
+from benches import loopfit, signals, sources, spice
 from model import cdr
 from model import channel as chmodel
 
@@ -55,17 +16,17 @@ CHANNEL = spice.ROOT / "channel" / "stripline.sp"
 
 
 # ---------------------------------------------------------------- blocks
-def blocks(rd):
+def blocks(rd, c):
     cpu = 0.0
     # channel: loss and far-end crosstalk at 4 GHz
-    d = spice.write_deck(rd, "channel_ac", spice.deck_text("blocks", "channel_ac", CHANNEL=CHANNEL), cells=False)
+    d = spice.write_deck(rd, "channel_ac", spice.deck_text("blocks", "channel_ac", CHANNEL=CHANNEL), c, cells=False)
     f, _, c = spice.run(rd, d)
     cpu += c
     spice.fig("channel_loss_db", f.get("channel_loss_db"))
     spice.fig("fext_db", f.get("fext_db"))
 
     # channel pulse against the model's S21 (inverse FFT), same source waveform
-    d = spice.write_deck(rd, "channel_pulse", spice.deck_text("blocks", "channel_pulse", CHANNEL=CHANNEL), cells=False)
+    d = spice.write_deck(rd, "channel_pulse", spice.deck_text("blocks", "channel_pulse", CHANNEL=CHANNEL), c, cells=False)
     _, _, c = spice.run(rd, d)
     cpu += c
     w = spice.read_wrdata(rd / "pulse.dat")
@@ -86,7 +47,7 @@ def blocks(rd):
     src = rd / "tx_source.inc"
     src.write_text(sources.spice_source("victim", "svp", "svn", nb))
     tstop = sources.IDLE + (nb + 2) * sources.UI
-    d = spice.write_deck(rd, "tx", spice.deck_text("blocks", "tx", SOURCE=src, TSTOP=f"{tstop:.4e}"), cells=False)
+    d = spice.write_deck(rd, "tx", spice.deck_text("blocks", "tx", SOURCE=src, TSTOP=f"{tstop:.4e}"), c, cells=False)
     _, _, c = spice.run(rd, d)
     cpu += c
     w = spice.read_wrdata(rd / "tx.dat")
@@ -96,7 +57,7 @@ def blocks(rd):
 
     # second review, case 1: power-up with discharged coupling capacitors; rx_term's
     # driver must hold vcm while cal_en = 1 (deck rx_term_startup)
-    d = spice.write_deck(rd, "rx_term_startup", spice.deck_text("blocks", "rx_term_startup"))
+    d = spice.write_deck(rd, "rx_term_startup", spice.deck_text("blocks", "rx_term_startup"), c)
     f, _, c = spice.run(rd, d)
     cpu += c
     spice.fig("vcm_err_mv", f.get("vcm_err_mv"))
@@ -104,7 +65,7 @@ def blocks(rd):
 
     # second review, case 1: vcm_det, the in-range flag that holds calibration and
     # retries (deck vcm_window: vcm swept across the window, both ways)
-    d = spice.write_deck(rd, "vcm_window", spice.deck_text("blocks", "vcm_window"))
+    d = spice.write_deck(rd, "vcm_window", spice.deck_text("blocks", "vcm_window"), c)
     f, _, c = spice.run(rd, d)
     cpu += c
     for k in ("vcm_ok_lo_mv", "vcm_ok_hi_mv", "vcm_ok_lo_down_mv", "vcm_ok_hi_down_mv",
@@ -112,7 +73,7 @@ def blocks(rd):
         spice.fig(k, f.get(k))
 
     # the loop model: its inputs measured here, then capture range and lock time
-    cpu += loop_model(rd, spice.corner_params())
+    cpu += loop_model(rd, c)
     return cpu
 
 
@@ -151,8 +112,8 @@ def tx_figures(t, v, bits):
 
 
 # ---------------------------------------------------------------- loop model
-# The loop model's inputs, measured at this corner (Architecture, "Model"; design review
-# L4: bias_gen, rx_lane's own values). Each deck is short; the ring's points share one
+# The loop model's inputs, measured at this corner (Architecture, "Model"), biased from
+# bias_gen with rx_lane's own values. Each deck is short; the ring's points share one
 # transient (band and vctrl stepped by PWL, each held just long enough).
 RING_HOLD0 = 1.0e-9         # first point: the ring starts from its .ic
 RING_SKIP = 0.15e-9         # after each step (the ring settles within a half period: tt,
@@ -165,45 +126,14 @@ RING_SWING = 0.30
 # The holds are planned for 4 GHz at band 10000 less 10 %, 3 % a code (ring_plan_f). A
 # short first run (ring_plan) measures the two points that run slowest against that plan,
 # band 10000 at vlo and band 00000 at vhold, with holds sized for RING_PLAN_FLOOR; where
-# either runs below RING_PLAN_MARGIN x its plan, the whole plan is lowered by that ratio.
-# At the locked corners (the blocks runs of the IP's model table) those points run at
-# 0.966 / 1.051 (ff), 0.998 / 1.129 (tt) and 1.013 / 1.216 (ss) x the plan, so there the
-# holds are the ones above. At X3 (ff transistors, R and C +15 %) the ring ran so much
-# slower that band 10000 at vlo gave 2 crossings in its hold.
+# either runs below RING_PLAN_MARGIN x its plan, the whole plan is lowered by that ratio
+# (the crossed corners, where the ring runs slower).
 RING_PLAN_FLOOR = 1.0e9     # the plan run's holds: 3.5 half periods at 1 GHz
 RING_PLAN_TMAX = 4e-12      # the plan run's largest step (4 ps reads up to ~1 % low; the
                             # curve itself is read at 1 ps)
 RING_PLAN_MARGIN = 0.9      # 3.5 x 0.9 = 3.15 half periods: >= 3 crossings in a hold
 SEL_RULE = "late45"         # the rule cps_sel implements (model/cdr.py, SEL_RULES)
 UI = 125e-12
-
-
-def _si(x):
-    mult = {"k": 1e3, "meg": 1e6, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-    m = re.fullmatch(r"([-+0-9.eE]+)([a-z]*)", x.strip().lower())
-    if not m or (m.group(2) and m.group(2) not in mult):
-        raise spice.SimError(f"rx_lane default '{x}' is not a number")
-    return float(m.group(1)) * (mult[m.group(2)] if m.group(2) else 1.0)
-
-
-def rx_lane_defaults():
-    """The IP's own loop values: rx_lane's parameter defaults (design review L4)."""
-    text = (spice.ROOT / "rx" / "rx_lane.sp").read_text()
-    m = re.search(r"params:\s*(.*)", text)
-    if not m:
-        raise spice.SimError("rx_lane.sp states no parameter defaults")
-    vals = {k: _si(v) for k, v in re.findall(r"(\w+)=(\S+)", m.group(1))}
-    for k in ("lf_r", "lf_c1", "lf_c2", "cp_n", "lt_lsb"):
-        if k not in vals:
-            raise spice.SimError(f"rx_lane.sp states no default for {k}")
-    return vals
-
-
-def _crossings(t, v, level=0.0):
-    """Times where v crosses level, either direction, linearly interpolated."""
-    s = v - level
-    i = np.nonzero((np.sign(s[:-1]) != np.sign(s[1:])) & (s[:-1] != 0))[0]
-    return t[i] - s[i] * (t[i + 1] - t[i]) / (s[i + 1] - s[i])
 
 
 def ring_points(vdd, vlo, vhi):
@@ -214,7 +144,7 @@ def ring_points(vdd, vlo, vhi):
 
 def ring_plan_f(b, k=1.0):
     """The frequency that sizes band b's hold: 3 % a band code from 4 GHz at band 10000,
-    less 10 % (band 00000 ran at 2.38 GHz at ff, 3.2 % a code), times k (ring_plan)."""
+    less 10 %, times k (ring_plan)."""
     return k * 4e9 * 1.03 ** (b - 16) / 1.1
 
 
@@ -250,21 +180,20 @@ def measure_ring(rd, c, pump):
     (RING_PLAN_MARGIN), then the 11 points on the plan it leaves."""
     vdd = c["vdd"]
     pre = [(16, pump["vlo"]), (0, vdd / 2)]
-    f, _, cpu = ring_run(rd, pre, lambda b: RING_PLAN_FLOOR, "ring_plan", RING_PLAN_TMAX)
+    f, _, cpu = ring_run(rd, c, pre, lambda b: RING_PLAN_FLOOR, "ring_plan", RING_PLAN_TMAX)
     k = min(1.0, min(f[p] / (RING_PLAN_MARGIN * ring_plan_f(p[0])) for p in pre))
     print(f"blocks: ring_plan {cpu:.1f} CPU-s; band 10000 at vlo {f[pre[0]] / 1e9:.3f} GHz, "
           f"band 00000 at vhold {f[pre[1]] / 1e9:.3f} GHz: plan x {k:.3f}",
           file=sys.stderr, flush=True)
-    out, settle, dc = ring_run(rd, ring_points(vdd, pump["vlo"], pump["vhi"]),
+    out, settle, dc = ring_run(rd, c, ring_points(vdd, pump["vlo"], pump["vhi"]),
                                lambda b: ring_plan_f(b, k), "ring_curve")
     spice.fig("ring_settle_pct", settle)
     return out, cpu + dc
 
 
-def ring_run(rd, pts, plan, name, tmax=1e-12):
-    """One transient of deck blocks/ring_curve over pts, holds sized by plan(band), largest
-    step tmax: ({(band, vctrl): Hz}, largest settling in %, CPU-s)."""
-    c = spice.corner_params()
+def ring_run(rd, c, pts, plan, name, tmax=1e-12):
+    """One transient of deck common/ring_curve over pts (gear), holds sized by plan(band),
+    largest step tmax: ({(band, vctrl): Hz}, largest settling in %, CPU-s)."""
     vdd = c["vdd"]
     starts, ends = ring_schedule(pts, plan)
     pwl = [_pwl("Vvc", "vctrl", [p[1] for p in pts], starts)]
@@ -275,17 +204,13 @@ def ring_run(rd, pts, plan, name, tmax=1e-12):
         a = RING_SWING * np.cos(np.pi / 4 * k)
         ic.append(f"v(xring.{s}p)={vdd - RING_SWING / 2 + a / 2:.3f} "
                   f"v(xring.{s}n)={vdd - RING_SWING / 2 - a / 2:.3f}")
-    body = spice.deck_text("blocks", "ring_curve", PWL="\n".join(pwl), IC=" ".join(ic),
-                           TSTOP=f"{ends[-1]:.4e}", NPTS=len(pts), DAT=f"{name}.dat",
-                           TMAX=f"{tmax * 1e12:g}p")
-    d = spice.write_deck(rd, name, body, parents=["ring"])
-    (rd / f"{name}.dat").unlink(missing_ok=True)
-    _, _, cpu = spice.run(rd, d)
-    if not (rd / f"{name}.dat").exists():
-        raise spice.Unmeasured(f"{name}: no waveform written")
-    w = spice.read_wrdata(rd / f"{name}.dat")
+    body = spice.deck_text("common", "ring_curve", STIMULUS="\n".join(pwl), IC=" ".join(ic),
+                           SOLVER="method=gear", TSTOP=f"{ends[-1]:.4e}",
+                           TMAX=f"{tmax * 1e12:g}p", DAT=f"{name}.dat", SAVE="vi v(vctrl)")
+    d = spice.write_deck(rd, name, body, c, parents=["ring"])
+    w, cpu = spice.run_wave(rd, d, f"{name}.dat")
     t, vi = w["time"], w["vi"]
-    tc = _crossings(t, vi)
+    tc = signals.crossings(t, vi)
     out, settle = {}, 0.0
     for p, t0, t1 in zip(pts, starts, ends):
         x = tc[(tc > t0 + RING_SKIP) & (tc < t1)]
@@ -302,26 +227,9 @@ def ring_run(rd, pts, plan, name, tmax=1e-12):
 
 def measure_pump(rd, c, lp):
     """Icp, up/down balance and the compliance window around vhold = vdd/2."""
-    vdd = c["vdd"]
-    body = spice.deck_text("blocks", "pump_window", NCP=int(lp["cp_n"]), VDD=f"{vdd:.4f}")
-    d = spice.write_deck(rd, "pump_window", body)
-    _, _, cpu = spice.run(rd, d)
-    w = spice.read_wrdata(rd / "pump_window.dat")
-    v = w[[k for k in w if k not in ("iup", "idn")][0]]
-    iup, idn = w["iup"], w["idn"]
-    m = int(np.argmin(np.abs(v - vdd / 2)))
-    u0, d0 = iup[m], idn[m]
-    if not (u0 > 0 and d0 > 0):
-        raise spice.Unmeasured("pump_window: no pump current at vhold")
-    ok = (np.abs(iup / u0 - 1) <= 0.1) & (np.abs(idn / d0 - 1) <= 0.1)
-    lo = m
-    while lo > 0 and ok[lo - 1]:
-        lo -= 1
-    hi = m
-    while hi < len(v) - 1 and ok[hi + 1]:
-        hi += 1
-    return dict(icp=d0, iup=u0, vlo=float(v[lo]), vhi=float(v[hi]),
-                updn_pct=(u0 / (2 * d0) - 1) * 100), cpu
+    win, cpu = signals.pump_window(rd, c, lp["cp_n"])
+    return dict(icp=win["icp"], iup=win["iup"], vlo=win["vlo"], vhi=win["vhi"],
+                updn_pct=(win["iup"] / (2 * win["icp"]) - 1) * 100), cpu
 
 
 EYE_HALF_UI = 0.225         # the model's eye: half the Specification's eye_width limit
@@ -331,7 +239,7 @@ LOCK_SEEDS = ((1, 0.0), (2, +300.0), (3, -300.0))   # (seed, far end in ppm): lo
 
 def loop_model(rd, c):
     """Measure the loop's inputs at this corner, then the model's figures."""
-    lp = rx_lane_defaults()
+    lp = signals.rx_lane_params()
     cpu = 0.0
     pump, dc = measure_pump(rd, c, lp)
     cpu += dc
@@ -403,7 +311,7 @@ def loop_model(rd, c):
 # front_noise), the ring at lock (deck ring_noise), the pulse at the latch inputs from the
 # channel model and that response.
 JTOL_AMPS = tuple(round(0.10 + 0.05 * i, 2) for i in range(15))   # SJ, UIpp: 0.10 .. 0.80
-# at the Specification's narrowest eye (0.45 UI; row jtol_narrow, design review P2): up to
+# at the Specification's narrowest eye (0.45 UI; row jtol_narrow): up to
 # 0.45 UIpp, so that a decision at the eye's centre (~0.35 UIpp) is still bracketed
 JTOL_LIMIT_AMPS = tuple(round(0.05 + 0.025 * i, 3) for i in range(17))   # 0.05 .. 0.45
 JTOL_CHAINS = 1000          # chains a point, each counting JTOL_BITS after jtol.WARM
@@ -420,7 +328,7 @@ RING_READ = 1.5e-9
 
 def front_end(rd, c):
     """Deck front_noise: output noise (V rms) and H(f), source to latch inputs."""
-    d = spice.write_deck(rd, "front_noise", spice.deck_text("blocks", "front_noise"),
+    d = spice.write_deck(rd, "front_noise", spice.deck_text("blocks", "front_noise"), c,
                          parents=["ctle"])
     f, _, cpu = spice.run(rd, d)
     if "front_onoise_v" not in f:
@@ -469,11 +377,11 @@ def ring_at_lock(rd, c, p, band, vctrl):
     bands = "\n".join(f"Vb{k} b{k} 0 {vdd if (band >> k) & 1 else 0.0:.4f}" for k in range(5))
     body = spice.deck_text("blocks", "ring_noise", VCTRL=f"{vctrl:.5f}", BANDS=bands,
                            IC=" ".join(ic), TSTOP=f"{RING_TSTOP:.4e}")
-    d = spice.write_deck(rd, "ring_noise", body)
+    d = spice.write_deck(rd, "ring_noise", body, c)
     _, _, cpu = spice.run(rd, d)
     w = spice.read_wrdata(rd / "ring_noise.dat")
     t, v, i = w["time"], w["vs1"], w["icell"]
-    tc = _crossings(t, v)
+    tc = signals.crossings(t, v)
     tc = tc[tc > RING_TSTOP - RING_READ]
     if len(tc) < 5:
         raise spice.Unmeasured(f"ring_noise: {len(tc)} crossings (stalled)")
@@ -506,7 +414,7 @@ def jitter_tolerance(rd, c, p):
     rj_noise = jtol.noise_rj(von, slope)
     ring, dc = ring_at_lock(rd, c, p, band, vlock)
     cpu += dc
-    # the ring's term from its measured jitter (model/ring_jitter.py, design review P3): the
+    # the ring's term from its measured jitter (model/ring_jitter.py): the
     # corner must be there, measured at this lock's band, or the estimate stops
     try:
         kappa2, meas = jtol.ring_kappa2(c["name"])
@@ -583,8 +491,8 @@ def jitter_tolerance(rd, c, p):
     spice.fig("jtol_check_predicted_errors", chk[-1]["pred_errors"])
     spice.fig("jtol_track_mean_ps", pts[0]["track_mean"] * 1e12)
     spice.fig("bits_counted", min(d["bits"] for d in pts + lim))
-    # jitter tolerance at the Specification's narrowest eye (row jtol_narrow, design review
-    # P2; jtol_limit_eye_uipp is its earlier name, printed beside it): no figure unless the
+    # jitter tolerance at the Specification's narrowest eye (row jtol_narrow;
+    # jtol_limit_eye_uipp is its earlier name, printed beside it): no figure unless the
     # sweep brackets 1e-12, so the row fails rather than reads a guess
     a_lim = jtol.tolerance(lim)
     if a_lim is None:

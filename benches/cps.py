@@ -1,49 +1,7 @@
-"""Bench `cps` of ara-lock (Specification, Part 2: rows cps_pull, cps_frozen, cps_pulse;
-the project's row cps_quiet, design review L2): the transistor clock phase selector with
-the detector, charge pump, clock mux, clock buffers and the demultiplexer's clock path, on
-ideal I and Q, at the corner that signoff gives.
+"""Bench `cps`: the clock phase selector with detector, pump, clock mux and buffers on ideal I
+and Q (pull, frozen, clock and, with --quiet, quiet runs) and the loop model on them.
 
-    python3 -m benches.cps
-
-Runs (decks in benches/decks/cps/, all through $SIGNOFF_HEADER and $SIGNOFF_NETLIST):
-  pull  +4 % and -4 %: I and Q at 4 GHz x (1 +- 4 %), PRBS7 at 8 Gb/s, selection on,
-        102 ns; mean pump current over the last 100 ns over Icp, signed so that correcting
-        is positive (+4 %: the ring is fast, so a current out of vctrl corrects): fd_gain is
-        the smaller. Same runs: narrowest high or low pulse of ckrec (clk_mux's output, 0 V
-        differential = 50 % of its swing) after 2 ns: min_pulse_ps; the selector's latency
-        from a data edge to a cksel change: sel_latency_ps (largest), sel_latency_mean_ps;
-        for every cksel change, the phase of the data edge that triggered it against the
-        centre of the latches' clock then selected: swaps_outside_zone (changes whose edge
-        lay outside the release zone, design review T4), swaps_counted, and the zone's
-        boundaries for each clock and each polarity of its centre (bnd_*); the pump's
-        bleed (cps_bleed) alone: ibleed_ua, ibleed_icp.
-  frozen +4 %, selection on for 4 ns, then cps_en low: cksel toggles over the next 100 ns
-        (from 4.5 ns): toggles_disabled.
-  clock  0 %, 3 ns, selection off: the latches' clock against I (the delay of clk_mux and
-        clk_buf at this corner), to place the quiet run's data edges.
-  detector  the loop model's detector (benches/loopfit.py, deck detector): mean pump
-        current against the data edge's phase over a whole UI and past both wraps, clk_mux
-        at I; its lock point, gain, wraps and the latches' lead (det_*).
-  selector  the loop model's selector (deck selector_fit) at +4 % and -4 %: cps_sel's
-        decisions with clk_mux on cksel, against the rule SEL_RULE with each comparison read
-        its own time before the data edge; latency (sel_*).
-  model  the loop model (model/cdr.py) on those two and Icp, under the pull runs'
-        conditions: model_fd_gain_p4 / _m4 and fd_gain_model_diff, the larger difference
-        from the transistors' fd_gain_p4 / _m4 (design review T1).
-  quiet  0 %, selection on, QUIET_NS in QUIET_SEGS consecutive segments: data edges
-        spread over +-SPREAD_PS around the detector's lock point (its deck, above):
-        quiet_toggles (row cps_quiet: 0). Only with --quiet: about 3 CPU-hours a corner,
-        so signoff's run leaves it out and the row stands on signoff/pending.
-The detector's gain and lock point (kpd_ua_per_ps, lock_ps: data edge against the centre of
-the latches' clock) come from the two pull runs: each gives the mean phase of its edges and
-the mean pump current, and the pump current is -K (phase - lock) on the average. They are
-apparent figures, not the static ones: the latches decide 10-11 ps before their clock
-crosses, so edges in those last ps before a crossing pull as if they came after it, and
-under selection at +-4 % the edges sweep through them: the static lock point (selection
-off, phase held) is +1.3 ps at tt while these runs gave lock_ps = +16.7 ps (designer's
-static runs of 2026-12-20 and the signoff run of c87379f).
-Prints every figure as `name = number` and cpu_s; exits non-zero when a simulation fails or
-a figure cannot be measured. Nothing is cached and no other bench's output is read.
+    python3 -m benches.cps [--quiet] [--pull-only] [--model-only] [--timing DAT]
 """
 import argparse
 import os
@@ -52,7 +10,7 @@ import threading
 
 import numpy as np
 
-from benches import loopfit, spice
+from benches import loopfit, signals, spice
 from model import cdr
 
 UI = 125e-12
@@ -61,43 +19,24 @@ PULL_NS = 100.0            # Specification, Part 2: mean over 100 ns
 EDGE = 30e-12              # data edges, 0-100 % (ideal source)
 AMP = 0.1                  # data, volts a side (0.2 V differential peak, as at the CTLE output)
 QUIET_NS = 2560.0          # project's row cps_quiet: two lock windows of 128 reference periods
-SPREAD_PS = 15.0           # design review L2: the quiet run's edges, +- around the detector's
-                           # lock point (this bench's detector deck)
+SPREAD_PS = 15.0           # the quiet run's edges, +- around the detector's lock point
 SEL_RULE = "late45"        # the rule cps_sel implements (model/cdr.py, SEL_RULES)
 QUIET_SEGS = 8             # the quiet run in 8 consecutive segments, one process each
-TMAX = "2p"                # largest time step. 4 ps stopped at 5.4 ps with "Timestep too small"
-                           # at bias_gen's nb_cml (tt). 3 ps ran at tt (designer's run of
-                           # 2026-12-21: fd_gain -0.0086 / 0.2229 at +4 / -4 % for -0.0102 /
-                           # 0.2258, min_pulse 59.76 ps for 59.85, 25-30 % less CPU) but was
-                           # not kept: with 3 ps the mismatch bench stopped at ff ("Timestep
-                           # too small", signoff run of 33c8fa9), and 3 ps was not shown at
-                           # ss and ff here
-# Data edges sit 0.37 ps off the 0.5 ps grid of the runs' time points: with every PWL
-# breakpoint on that grid, ngspice stopped at 15.875 ns with "Timestep too small" (tt, ss).
+TMAX = "2p"                # largest time step: at 4 ps ngspice stopped with "Timestep too
+                           # small" at bias_gen's nb_cml
+# Data edges sit 0.37 ps off the 0.5 ps grid of the time points: with every breakpoint on
+# that grid ngspice stopped with "Timestep too small".
 GRID_OFF = 0.37e-12
-TRIG_MIN = 90e-12          # cps_sel's select register loads >= 121 ps after its data edge
-                           # at tt (T4; designer's run dbg4_tt) and edges come >= 125 ps
-                           # apart: the edge that triggered a change is the latest at least
-                           # this far before it (latencies up to 215 ps are read right)
-# Release zone of the rule (design review T2): the last 45 degrees before the selected
-# clock's crossing on the late side, (+31.25, +62.5) ps against its centre as the latches'
-# clock carries it, widened by ZONE_TOL on each side for the boundaries' measured offsets
-# (selector_timing: the I' = Q' boundary within 3.3 ps of +-31.25 ps at tt / ss / ff; the
-# ckrec comparator's delay 4-5 ps off the data clocks' before T3's fix)
+TRIG_MIN = 90e-12          # the edge that triggered a cksel change: the latest at least this
+                           # far before it (the select register loads >= 121 ps after its
+                           # data edge, and edges come >= 125 ps apart)
+# Release zone of the rule: the last 45 degrees before the selected clock's crossing on
+# the late side, (+31.25, +62.5) ps against its centre, widened by ZONE_TOL on each side
+# for the boundaries' offsets (deck design/selector_timing).
 ZONE_TOL = 6e-12
 SWAP_BUSY = 3 * UI         # after a cksel change: clk_mux's latency (<= 155 ps) and a
                            # crossing of ckrec before the rule acts again
 DATA_RC = 0.0              # (no filter on the data source: its 100 ohm adds ~0.3 ps)
-
-
-def prbs7(n, state=0x7F):
-    """PRBS7 (x^7 + x^6 + 1), n bits."""
-    out = []
-    for _ in range(n):
-        b = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | b) & 0x7F
-        out.append(b)
-    return np.array(out)
 
 
 def data_pwl(path, bits, t0, offsets=None):
@@ -124,12 +63,6 @@ def data_pwl(path, bits, t0, offsets=None):
     return np.array(edges)
 
 
-def xings(t, v, th=0.0):
-    s = v > th
-    i = np.nonzero(s[1:] != s[:-1])[0]
-    return t[i] + (th - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i]), s[i + 1]
-
-
 def triggers(t_sel, edges):
     """Index of the data edge that triggered each cksel change: the latest edge at least
     TRIG_MIN before it (edges come >= 125 ps apart); -1 when there is none."""
@@ -146,7 +79,7 @@ def edge_phases(t, ckd, edges):
     """Phase of each data edge against the centre of the latches' clock (midpoint of the
     crossings of ckp - ckn around it; positive = after the centre), and the centre's
     polarity (True: ckp - ckn high there). NaN outside the clock's crossings."""
-    tck, _ = xings(t, ckd)
+    tck, _ = signals.threshold_crossings(t, ckd)
     k = np.searchsorted(tck, edges)
     ok = (k > 0) & (k < len(tck))
     ph = np.full(len(edges), np.nan)
@@ -181,37 +114,37 @@ def swap_zone(t, w, edges, tsel):
     return ph, pos, selq, sw, busy
 
 
-def run_pull(rd, foff, name, pull_ns):
+def run_pull(rd, c, foff, name, pull_ns):
     nb = int(np.ceil((T0 + pull_ns * 1e-9) / UI)) + 2
-    bits = prbs7(nb)
+    bits = signals.prbs(7, nb, 0x7F)
     inc = rd / f"{name}_data.inc"
     edges = data_pwl(inc, bits, 0.0)
     tstop = T0 + pull_ns * 1e-9
     body = spice.deck_text("cps", "pull", FOFF=foff, EN="{vdd}", DATA=inc, NAME=name,
                            TSTOP=f"{tstop * 1e9:.3f}n", T0=f"{T0 * 1e9:.3f}n", TMAX=TMAX)
-    d = spice.write_deck(rd, name, body, parents=["pd"])
+    d = spice.write_deck(rd, name, body, c, parents=["pd"])
     f, _, cpu = spice.run(rd, d)
     w = spice.read_wrdata(rd / f"{name}.dat")
     return f, w, edges, cpu
 
 
 def pulses(t, v, tmin):
-    tc, _ = xings(t, v)
+    tc, _ = signals.threshold_crossings(t, v)
     tc = tc[tc > tmin]
     if len(tc) < 3:
         return None
     return float(np.min(np.diff(tc)))
 
 
-def pulls(rd, pull_ns, pull_only):
+def pulls(rd, c, pull_ns, pull_only):
     """The pull runs (+-4 %) and the frozen run: CPU seconds."""
     cpu = 0.0
     gains, minp, minp_latch, lats, means, zones = [], [], [], [], [], []
     icp = None
     for foff, tag in ((0.04, "p4"), (-0.04, "m4")):
-        f, w, edges, c = run_pull(rd, foff, f"pull_{tag}", pull_ns)
-        cpu += c
-        spice.fig(f"cpu_pull_{tag}_s", c)
+        f, w, edges, dc = run_pull(rd, c, foff, f"pull_{tag}", pull_ns)
+        cpu += dc
+        spice.fig(f"cpu_pull_{tag}_s", dc)
         icp = f.get("icp_ua")
         if icp is None or not icp > 0:
             raise spice.Unmeasured(f"pull_{tag}: Icp not measured")
@@ -237,14 +170,14 @@ def pulls(rd, pull_ns, pull_only):
         minp.append(mp)
         minp_latch.append(ml)
         vh = 0.5 * float(np.max(w["v(cksel)"]))
-        tsel, _ = xings(t, w["v(cksel)"], vh)
+        tsel, _ = signals.threshold_crossings(t, w["v(cksel)"], vh)
         tsel = tsel[tsel > T0]
         spice.fig(f"toggles_{tag}", len(tsel))
         lats.extend(latencies(tsel, edges))
         zones.append(swap_zone(t, w, edges, tsel))
         # phase of each counted data edge against the centre of the latches' clock (midpoint
         # of the crossings of ckp - ckn around it): its mean, for the detector's lock point
-        tck, _ = xings(t, w["v(ckd)"])
+        tck, _ = signals.threshold_crossings(t, w["v(ckd)"])
         e = edges[(edges > T0) & (edges < t[-1])]
         k = np.searchsorted(tck, e)
         ok = (k > 0) & (k < len(tck))
@@ -252,7 +185,7 @@ def pulls(rd, pull_ns, pull_only):
         spice.fig(f"mean_phase_ps_{tag}", float(np.mean(ph)) * 1e12)
         means.append((float(np.mean(ph)), ip * 1e-6))
         # the divider chain divides: clk_word (ckw) edges every 4 ckrec periods on average
-        tw, _ = xings(t, w["v(ckw)"], vh)
+        tw, _ = signals.threshold_crossings(t, w["v(ckw)"], vh)
         tw = tw[tw > T0]
         if len(tw) < 3:
             raise spice.Unmeasured(f"pull_{tag}: the div2 chain gives no clk_word")
@@ -266,7 +199,7 @@ def pulls(rd, pull_ns, pull_only):
         raise spice.Unmeasured("no cksel change in the pull runs: no latency")
     spice.fig("sel_latency_ps", float(np.max(lats)) * 1e12)
     spice.fig("sel_latency_mean_ps", float(np.mean(lats)) * 1e12)
-    # swaps against the release zone (design review T2, T4), both pull runs
+    # swaps against the release zone, both pull runs
     ph, pos, selq, sw, busy = (np.concatenate(x) for x in zip(*zones))
     lo, hi = UI / 4 - ZONE_TOL, UI / 2 + ZONE_TOL
     out = sw & ~((ph > lo) & (ph < hi))
@@ -278,7 +211,7 @@ def pulls(rd, pull_ns, pull_only):
               f"{ph[j] * 1e12:+.1f} ps from a {'high' if pos[j] else 'low'} centre",
               file=sys.stderr)
     # the boundaries for each selected clock and each polarity of its centre (the crossing
-    # ahead: ckrec falling after a high centre, rising after a low one; T3): the zone's
+    # ahead: ckrec falling after a high centre, rising after a low one): the zone's
     # lower edge lies between the latest holding edge below the earliest swap and that
     # swap; its upper edge between the latest swap and the earliest holding edge after it
     # (edges within SWAP_BUSY of a cksel change are not counted as holding)
@@ -318,14 +251,14 @@ def pulls(rd, pull_ns, pull_only):
     tstop = 4.5e-9 + pull_ns * 1e-9
     nb = int(np.ceil(tstop / UI)) + 2
     inc = rd / "frozen_data.inc"
-    data_pwl(inc, prbs7(nb), 0.0)
+    data_pwl(inc, signals.prbs(7, nb, 0x7F), 0.0)
     b = spice.deck_text("cps", "sel_only", FOFF=0.04, EN="pwl(0 {vdd} 4n {vdd} 4.02n 0)",
                         DATA=inc, NAME="frozen", TSTOP=f"{tstop * 1e9:.3f}n", TMAX=TMAX,
                         TCNT="4.5n", WR="* (no waveform)")
-    d = spice.write_deck(rd, "frozen", b)
-    f, _, c = spice.run(rd, d)
-    cpu += c
-    spice.fig("cpu_frozen_s", c)
+    d = spice.write_deck(rd, "frozen", b, c)
+    f, _, dc = spice.run(rd, d)
+    cpu += dc
+    spice.fig("cpu_frozen_s", dc)
     spice.fig("toggles_disabled", f.get("toggles"))
     return cpu
 
@@ -347,8 +280,8 @@ def model_pull(rd, c):
     """The detector and selector decks at this corner, the loop model built on them, and
     the model's pull under this bench's pull conditions: (fd_gain by sign, the detector's
     figures, CPU seconds)."""
-    lp = rx_lane_ncp()
-    det = loopfit.detector(rd, c, lp)
+    ncp = int(signals.rx_lane_params()["cp_n"])
+    det = loopfit.detector(rd, c, ncp)
     loopfit.detector_figures(det)
     loopfit.write_table(rd / "detector_table.txt", det)
     sel = loopfit.selector_fit(rd, c, SEL_RULE)
@@ -373,20 +306,9 @@ def model_pull(rd, c):
     return g, det, det["cpu"] + sel["cpu"]
 
 
-def rx_lane_ncp():
-    """rx_lane's pump size (its parameter cp_n)."""
-    import re
-    text = (spice.ROOT / "rx" / "rx_lane.sp").read_text()
-    m = re.search(r"\bcp_n=(\d+)", text)
-    if not m:
-        raise spice.SimError("rx_lane.sp states no default for cp_n")
-    return int(m.group(1))
-
-
-def body(rd, pull_ns=PULL_NS, quiet_ns=QUIET_NS, pull_only=False, quiet=False, quiet_only=False,
+def body(rd, c, pull_ns=PULL_NS, quiet_ns=QUIET_NS, pull_only=False, quiet=False, quiet_only=False,
          model_only=False):
-    c = spice.corner_params()
-    cpu = 0.0 if (quiet_only or model_only) else pulls(rd, pull_ns, pull_only)
+    cpu = 0.0 if (quiet_only or model_only) else pulls(rd, c, pull_ns, pull_only)
     if pull_only:
         return cpu
     g, det, dc = model_pull(rd, c)
@@ -397,19 +319,19 @@ def body(rd, pull_ns=PULL_NS, quiet_ns=QUIET_NS, pull_only=False, quiet=False, q
     if not quiet_only and g is not None:
         tr = pull_figures(rd)
         spice.fig("fd_gain_model_diff", max(abs(g[k] - tr[k]) for k in g))
-    vh = spice.corner_params()["vdd"] / 2      # cksel's CMOS threshold
+    vh = c["vdd"] / 2      # cksel's CMOS threshold
     # clock: the latches' clock against I at this corner, selection off (cksel = I)
     inc = rd / "clock_data.inc"
-    data_pwl(inc, prbs7(30), 0.0)
+    data_pwl(inc, signals.prbs(7, 30, 0x7F), 0.0)
     b = spice.deck_text("cps", "sel_only", FOFF=0.0, EN="0", DATA=inc, NAME="clock",
                         TSTOP="3n", TMAX=TMAX, TCNT="1n",
                         WR="linearize v(ckd) v(cksel)\nwrdata clock.dat v(ckd) v(cksel)")
-    d = spice.write_deck(rd, "clock", b)
-    _, _, c = spice.run(rd, d)
-    cpu += c
+    d = spice.write_deck(rd, "clock", b, c)
+    _, _, dc = spice.run(rd, d)
+    cpu += dc
     w = spice.read_wrdata(rd / "clock.dat")
     t = w["time"]
-    tck, up = xings(t, w["v(ckd)"])
+    tck, up = signals.threshold_crossings(t, w["v(ckd)"])
     m = tck > 1e-9
     # I = sin: its zero crossings at n x 125 ps; the latches' clock follows I or Q
     dl = (tck[m] - UI * np.round(tck[m] / UI))
@@ -420,11 +342,9 @@ def body(rd, pull_ns=PULL_NS, quiet_ns=QUIET_NS, pull_only=False, quiet=False, q
         raise spice.Unmeasured(f"clock: the latches' clock delay {dly * 1e12:.1f} ps is out of range")
     spice.fig("clock_delay_ps", dly * 1e12)
 
-    # quiet: 0 %, selection on, the data edges where the lane's loop holds them.
-    # Made only on request (--quiet): 2.56 us of this deck costs about 3 CPU-hours a
-    # corner (eight segments of ~1300 CPU-s, designer's runs of 2026-12-21), past any
-    # bench limit, so under signoff the row cps_quiet is not measured and
-    # stands on signoff/pending with that reason.
+    # quiet: 0 %, selection on, the data edges where the lane's loop holds them. Made only
+    # on request (--quiet): about 3 CPU-hours a corner, so signoff does not measure row
+    # cps_quiet.
     if not quiet:
         print("cps: the quiet run (row cps_quiet, 2.56 us) was not made: about 3 CPU-hours "
               "a corner; run with --quiet", file=sys.stderr, flush=True)
@@ -438,7 +358,7 @@ def body(rd, pull_ns=PULL_NS, quiet_ns=QUIET_NS, pull_only=False, quiet=False, q
     # repeats after lcm(127, 61) = 7747 bits, and bit g of the run is bit g mod 7747
     per = 127 * 61
     k = np.arange(per)
-    pattern = prbs7(per)
+    pattern = signals.prbs(7, per, 0x7F)
     tri = 2 * np.abs(((k / 61.0) % 1.0) - 0.5) * 2 - 1       # -1 .. 1, period 61 bits
     spread = centre - EDGE / 2 - GRID_OFF - DATA_RC + SPREAD_PS * 1e-12 * tri
     # QUIET_SEGS consecutive segments of quiet_ns / QUIET_SEGS, one process each; a segment
@@ -457,7 +377,7 @@ def body(rd, pull_ns=PULL_NS, quiet_ns=QUIET_NS, pull_only=False, quiet=False, q
         b = spice.deck_text("cps", "sel_only", FOFF=0.0, EN="{vdd}", DATA=inc,
                             NAME=f"quiet_{j}", TSTOP=f"{tq * 1e9:.3f}n", TMAX=TMAX,
                             TCNT=f"{T0 * 1e9:.3f}n", WR="* (no waveform)")
-        decks.append(spice.write_deck(rd, f"quiet_{j}", b))
+        decks.append(spice.write_deck(rd, f"quiet_{j}", b, c))
     res = [None] * QUIET_SEGS
 
     def one(j):
@@ -500,8 +420,8 @@ def timing(path):
     latches' clock (the midpoint of the clock crossings around the edge)."""
     w = spice.read_wrdata(path)
     t, ph, ck, cs = w["time"], w["v(ph)"] * 1e-12, w["v(ckd)"], w["v(cksel)"]
-    tck, _ = xings(t, ck)
-    tcs, up = xings(t, cs, 0.5 * float(np.max(cs)))
+    tck, _ = signals.threshold_crossings(t, ck)
+    tcs, up = signals.threshold_crossings(t, cs, 0.5 * float(np.max(cs)))
     te = []
     for n in range(int(t[-1] / UI) + 2):
         x = n * UI + np.interp(n * UI, t, ph)
@@ -547,7 +467,7 @@ def main():
     if a.timing:
         timing(a.timing)
         return 0
-    return spice.bench_main("cps", lambda rd: body(rd, a.pull_ns, a.quiet_ns, a.pull_only,
+    return spice.bench_main("cps", lambda rd, c: body(rd, c, a.pull_ns, a.quiet_ns, a.pull_only,
                                                        a.quiet or a.quiet_only, a.quiet_only,
                                                        a.model_only))
 

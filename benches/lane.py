@@ -1,41 +1,7 @@
-"""Bench `lane` of ara-lock: the whole transistor lane at the corner that signoff gives.
+"""Bench `lane`: the whole transistor lane at signoff's corner (start point, closed-loop run,
+eye, decision point, the model's and the AMI model's eyes).
 
-    python3 -m benches.lane
-
-1. Start: the ring's frequency with the lane's loads is measured at this corner over
-   band codes at mid vctrl (one short deck ring_curve a band that the bisection visits)
-   and over vctrl on the chosen band (one deck, vctrl stepped); model/vco.py picks band
-   and vctrl for 4.000 GHz.
-2. The whole deck (deck lane: sources, channel, coupling, rx_lane) runs closed-loop with
-   selection off for NBITS bits.
-3. Figures, as the Specification, Part 2 defines them: eye_height_mv, eye_width_ui,
-   energy_pj_per_bit, bit_errors, bits_checked, phase_drift_ps, word_margin_ps; and for
-   the review (finding R4) settle_bit and start_ferr_pct.
-   Where the lane decides (design review P2; row sample_offset): the deck decision (the
-   detector as rx_lane loads it, its clock through clk_mux and clk_buf, at this corner)
-   sweeps data edges of this lane's slope and level across L1's and L2's crossings, both
-   data signs: the edge time at which each latch's decision flips. sample_offset_ps is the
-   decision instant against the centre of the folded eye's open span at 0 V;
-   eye_height_decision_mv and eye_width_decision_ui are the eye there (decision_eye()).
-4. The model's eye (row model_eye): the AC deck ctle_ac (pads to latch inputs, at this
-   corner) measures the CTLE's response and the pads' impedance; model/ctle.py fits poles
-   and zeros to it; model/pda.py takes the same victim and aggressor bits through the
-   channel and the fitted CTLE and samples them at this run's mean sampling phase:
-   model_eye_height_mv, model_eye_error_pct, and the peak-distortion budgets (pda_*).
-5. The AMI eye (row ami_eye): the built IBIS-AMI library (build/ami, `make ami`) through
-   pyibis-ami, at this corner, on the pads' waveform of the same bits (model/pda.py's
-   pad_waveform: the channel and this run's measured input impedance, before the CTLE); its
-   GetWave output folded on its own clock times over the lane's counted bits:
-   ami_eye_height_mv, ami_eye_error_pct (ami/eye.py). ami_ctle_err_db holds the library's
-   CTLE (its Init impulse) to this run's measured response; beyond FIT_MAX_DB, or when the
-   library cannot run, no AMI figure is printed (the row has no figure and fails).
-
-A saved run folder's figures are recomputed with `python3 -m benches.lane --from RUNDIR`
-(a designer's entry; see offline()).
-
-Designer's knobs, read only outside signoff (under signoff each must be unset): ARA_NBITS
-(bits simulated), ARA_SOLVER (klu or sparse), ARA_BEHAVIOURAL (stand-in cells), and the
-stimulus knobs of benches/sources.py (aggressor seed and offset, near-end seed, ppm).
+    python3 -m benches.lane                 (a saved run: --from RUNDIR --corner tt, offline())
 """
 import os
 import re
@@ -44,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import sources, spice
+from benches import signals, sources, spice
 from model import ctle as ctle_model
 from model import pda
 from model import vco as vco_model
@@ -53,26 +19,18 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 DECKS = HERE / "decks" / "lane"
 
-# Bits simulated (design review L6, T7): counting starts 6 ns (the demultiplexer's pipeline)
-# after the settle edge and needs 64 word-clock edges (>= 508 bits, four PRBS7 periods);
-# the first edge is read 4 ns after the idle. With 960 bits the run ends at 122.0 ns, so a
-# settle up to edge ~370 still counts >= 508 bits. Under the settle rule below, the six
-# lanes of the designer's `signoff sim` runs of e278af8 settle at edges 200-282, and five
-# other stimuli with both aggressors on (three at tt, two at ss, far end -300 to +400 ppm;
-# designer's runs of bc685f4, 2026-12-22, datasheet) at 259-313, each measured again on
-# its 896-bit waveform: 960 leaves ~60 edges over the latest, inside the Architecture's
-# settle budget of 400 bits and run budget of 1000 bits.
+# Bits simulated: counting starts 6 ns (the demultiplexer's pipeline) after the settle edge
+# and needs 64 word-clock edges (>= 508 bits); with 960 bits a settle up to edge ~370 still
+# counts them, inside the Architecture's settle budget of 400 bits and run budget of 1000.
 NBITS = 960
-# Linear solver of the lane deck: ngspice's default, Sparse 1.3. KLU (ARA_SOLVER=klu) was
-# tried beside Sparse on the same deck at tt (design review L6) and stopped unfinished
-# after 33 CPU-minutes; its effect on the eye is not shown under 2 %, so it is not kept.
+# Linear solver of the lane deck: ngspice's default, Sparse 1.3 (KLU, ARA_SOLVER=klu, is a
+# designer's option: it is not shown to leave the eye unchanged).
 SOLVER = "sparse"
 F_TARGET = 4.0e9
 SETTLE_WINDOW = 128        # bits: counting starts once the phase drifts < 1 ps over 128 bits
 SETTLE_MEAN = 256          # bits: the phase is taken as its mean over this window, centred on
-                           # each edge (design review T7: with both aggressors on, the 128-bit
-                           # mean wanders +-1.5 ps after lock, and the rule on it settled at
-                           # edges 387 and 423 on two of five other stimuli)
+                           # each edge (with both aggressors on, a 128-bit mean wanders
+                           # +-1.5 ps after lock)
 SETTLE_HOLD = 64           # edges: the rule must hold this long (not a single flat window at
                            # the turn of an overshoot)
 SETTLE_PS = 1.0
@@ -82,22 +40,6 @@ FIT_MAX_DB = 0.5           # the CTLE's pole-zero fit must hold the measured res
 # Ring start state: stage k (1..4) at full swing with 45 degrees a stage.
 RING_STAGES = ["s1", "s2", "s3", "s4"]
 SWING = 0.30
-
-
-def _si(x):
-    x = str(x)
-    mult = {"k": 1e3, "p": 1e-12, "n": 1e-9, "u": 1e-6, "f": 1e-15}
-    return float(x[:-1]) * mult[x[-1]] if x[-1] in mult else float(x)
-
-
-def lane_defaults():
-    """The IP's own loop values, read from rx_lane's parameter defaults (design review L4:
-    they live in rx/, and the bench overrides none of them)."""
-    text = (ROOT / "rx" / "rx_lane.sp").read_text()
-    m = re.search(r"params:\s*(.*)", text)
-    if not m:
-        raise spice.SimError("rx_lane.sp states no parameter defaults")
-    return {k: _si(v) for k, v in re.findall(r"(\w+)=(\S+)", m.group(1))}
 
 
 def _behavioural():
@@ -128,12 +70,15 @@ SWEEP_SETTLE = 0.3e-9      # after each 30 ps step of vctrl, before periods are 
 
 def _ring_deck(rd, name, code, vctrl_src, tstop, c, ov):
     band = "\n".join(f"Vb{i} b{i} 0 {c['vdd'] if (code >> i) & 1 else 0}" for i in range(5))
-    body = spice.deck_text("lane", "ring_curve", VCTRL=vctrl_src, BAND=band,
-                           IC=_ic_ring("xring", c["vdd"], ov), TSTOP=f"{tstop:.4e}")
-    d = spice.write_deck(rd, name, body, parents=["ring"], overrides=ov)
+    # KLU: the default solver's operating point failed at nb_cml at some bands. Largest
+    # step 4 ps, the whole lane's own, so that the start point is read at the lane's step.
+    body = spice.deck_text("common", "ring_curve", STIMULUS=f"Vvc vctrl 0 {vctrl_src}\n{band}",
+                           IC=_ic_ring("xring", c["vdd"], ov), SOLVER="klu",
+                           TSTOP=f"{tstop:.4e}", TMAX="4p", DAT="ring.dat", SAVE="vi")
+    d = spice.write_deck(rd, name, body, c, parents=["ring"], overrides=ov)
     _, _, cpu = spice.run(rd, d)
     w = spice.read_wrdata(rd / "ring.dat")
-    return _crossings(w["time"], w["vi"], 0.0, +1), cpu
+    return signals.crossings(w["time"], w["vi"], 0.0, +1), cpu
 
 
 def _freq(tc, a, b, what):
@@ -201,8 +146,7 @@ def _knob(name):
     return v or None
 
 
-def lane(rd):
-    c = spice.corner_params()
+def lane(rd, c):
     ov = _behavioural()
     try:
         stim = sources.describe()
@@ -216,7 +160,7 @@ def lane(rd):
     print(f"kvco_ghz_per_v = {kvco/1e9:.3f}")
     # detector gain: 0.2 uA/ps per pump unit with alternating data (detector bench),
     # half that with PRBS7's transition density
-    lp = lane_defaults()
+    lp = signals.rx_lane_params()
     kpd = 0.1e-6 / 1e-12 * lp["cp_n"]
     fn, zeta = vco_model.loop(kvco, F_TARGET, kpd, lp["lf_r"] * c["rscale"],
                               lp["lf_c1"] * c["cscale"])
@@ -248,13 +192,13 @@ def lane(rd):
                 BAND=band, IC=" ".join(ic), TSTOP=f"{tstop:.5e}",
                 SOLVER="klu" if solver == "klu" else "")
     body = spice.deck_text("lane", "lane", **subs)
-    d = spice.write_deck(rd, "lane", body,
+    d = spice.write_deck(rd, "lane", body, c,
                          parents=["ctle", "ring", "pd", "demux", "rx_lane"], overrides=ov)
     _, log, dc = spice.run(rd, d, timeout_s=4 * 3600)
     if solver == "klu" and "Using KLU" not in log:
         raise spice.SimError("lane: the deck asked for KLU and ngspice did not use it")
     cpu += dc
-    # the solver's own counts (design review L6), from the deck's rusage: the cost record
+    # the solver's own counts, from the deck's rusage: the cost record
     # of every run; and the time-step control the deck's comparison was made with (ngspice's
     # trtol, not the 1 that XSPICE 'A' devices impose: see the deck)
     if "Reducing trtol to 1" in log:
@@ -267,7 +211,7 @@ def lane(rd):
         print(f"{name} = {int(m.group(1))}", flush=True)
     w = spice.read_wrdata(rd / "lane.dat")
     figs, samp = measure(w, c, nb)
-    # where the latches decide (design review P2): the decision deck at this corner, at
+    # where the latches decide: the decision deck at this corner, at
     # this lane's edge slope and level; no figure is printed unless it and the eye's centre
     # are measured
     f = samp["fold"]
@@ -304,7 +248,7 @@ def model_eye(rd, c, ov, w, samp, nb, h_lane, ac_dat=None):
     the plots)."""
     cpu = 0.0
     if ac_dat is None:
-        d = spice.write_deck(rd, "ctle_ac", spice.deck_text("lane", "ctle_ac"),
+        d = spice.write_deck(rd, "ctle_ac", spice.deck_text("lane", "ctle_ac"), c,
                              parents=["ctle", "pd"], overrides=ov)
         acf, _, cpu = spice.run(rd, d)
         ac_dat = rd / "ctle_ac.dat"
@@ -369,8 +313,7 @@ AMI_START_PHASE = 0.5      # UI: the AMI ring's first rising crossing. On this c
                            # 0 samples within 10 ps of the eye's centre, so a loop that did
                            # nothing would still give the lane's eye; from half a UI off, the
                            # loop must pull in before the counted bits (on the model's waveform
-                           # it does so before bit 200, the eye within 0.3 % of a start at 0;
-                           # with the loop opened the eye closes: designer's runs of 2026-12-23)
+                           # it does so before bit 200)
 
 
 def ami_eye(c, detail, samp, nb, h_lane):
@@ -430,21 +373,13 @@ def _print_ami(c, detail, samp, nb, h_lane):
     return d
 
 
-def _crossings(t, v, level=0.0, direction=0):
-    s = v - level
-    i = np.nonzero((s[:-1] < 0) & (s[1:] >= 0) if direction > 0 else
-                   (s[:-1] > 0) & (s[1:] <= 0) if direction < 0 else
-                   (np.sign(s[:-1]) != np.sign(s[1:])) & (s[:-1] != 0))[0]
-    return t[i] - s[i] * (t[i + 1] - t[i]) / (s[i + 1] - s[i])
-
-
 def measure(w, c, nb):
     ui = sources.ui_of("victim")
     t = w["time"]
     vd, vck = w["vd"], w["vck"]
     sent = sources.bits_for("victim", nb)
     # sampling edges: every zero crossing of ckrec (L1 samples on falling, L2 on rising)
-    te = _crossings(t, vck)
+    te = signals.crossings(t, vck)
     te = te[te > sources.IDLE + 4e-9]
     if len(te) < SETTLE_MEAN + SETTLE_WINDOW + SETTLE_HOLD + 2 * SETTLE_WINDOW:
         raise spice.SimError("lane: too few recovered-clock edges")
@@ -453,12 +388,12 @@ def measure(w, c, nb):
     # start frequency error: the ring's half-period before the first data edge reaches the
     # receiver (idle 2 ns plus the channel's 2.2 ns; no data edges, so the pump is quiet),
     # after the bias lines have come up, against one UI
-    t_idle = _crossings(t, vck)
+    t_idle = signals.crossings(t, vck)
     t_idle = t_idle[(t_idle > sources.IDLE + 0.5e-9) & (t_idle < sources.IDLE + 2.0e-9)]
     if len(t_idle) < 4:
         raise spice.SimError("lane: the ring did not run during the idle time")
     start_ferr = (sources.UI / np.mean(np.diff(t_idle)) - 1) * 100   # against 8 Gb/s
-    # settle (Specification, Part 2, bits_checked; design review T7): the phase's mean over
+    # settle (Specification, Part 2, bits_checked): the phase's mean over
     # SETTLE_MEAN bits centred on an edge moves < 1 ps over the next SETTLE_WINDOW bits, at
     # every one of SETTLE_HOLD edges in a row; the settle edge is the centre of the first
     # of those windows. m[k] is the mean of ph[k : k + SETTLE_MEAN], centred on k + 128.
@@ -478,11 +413,11 @@ def measure(w, c, nb):
     if len(cnt) < 2 * SETTLE_WINDOW:
         raise spice.SimError(f"lane: settled at edge {n0}, too late to count")
     phase_drift = abs(np.mean(phc[-SETTLE_WINDOW:]) - np.mean(phc[:SETTLE_WINDOW]))
-    # where the loop holds the data edges (design review L2; the cps bench's quiet run
-    # spreads its edges over this range): every zero crossing of the latches' input over
+    # where the loop holds the data edges (the cps bench's quiet run spreads its edges over
+    # this range): every zero crossing of the latches' input over
     # the counted edges, against the centre between the two recovered-clock crossings
     # around it (+ = after the centre)
-    td = _crossings(t, vd)
+    td = signals.crossings(t, vd)
     td = td[(td > cnt[0]) & (td < cnt[-1])]
     kk = np.searchsorted(te, td)
     edge_off = td - 0.5 * (te[kk - 1] + te[kk])
@@ -508,7 +443,7 @@ def measure(w, c, nb):
     bits = sent[idx[good]]
     cg = cnt[good]
     # eye height: inner opening (lowest 1 minus highest 0) at the sampling edge;
-    # eye width (design review L5): the span of phase around the sampling edge over which
+    # eye width: the span of phase around the sampling edge over which
     # the eye stays open at 0 V, i.e. the lowest 1 above 0 and the highest 0 below 0
     # (Specification, Part 2), its ends interpolated between 1/125 UI steps. The fold spans
     # +-0.75 UI so that an eye 0.8 UI wide whose centre lies 10-15 ps from the crossing
@@ -535,8 +470,8 @@ def measure(w, c, nb):
         eye_w = (t_hi - t_lo) / ui
     else:
         eye_w = 0.0
-    # the width as measured before L5 (inner opening positive at any threshold), printed
-    # beside it for comparison with earlier runs only
+    # the width as inner opening positive at any threshold, printed beside it for
+    # comparison only
     hgt = lo1 - hi0
     lo = hi = i0
     while hgt[i0] > 0 and lo > 0 and hgt[lo - 1] > 0:
@@ -546,7 +481,7 @@ def measure(w, c, nb):
     eye_w_inner = (taus[hi] - taus[lo]) / ui if hgt[i0] > 0 else 0.0
     # demultiplexed bits at every clk_word edge (d0 earliest), against the sent PRBS7
     vdd = c["vdd"]
-    cw = _crossings(t, w["v(clk_word)"], vdd / 2)
+    cw = signals.crossings(t, w["v(clk_word)"], vdd / 2)
     cw = cw[(cw > tc0 + 6e-9) & (cw < t[-1] - 0.3e-9)]
     if len(cw) < 8:
         raise spice.SimError("lane: too few word-clock edges after settling")
@@ -562,7 +497,7 @@ def measure(w, c, nb):
         errs.append(int(np.sum(seg[:len(rx)] != rx)))
     bit_errors = min(errs)
     # word timing: clk_word edges against d transitions over the counted words
-    trans = np.concatenate([_crossings(t, w[f"v(d{i})"], vdd / 2) for i in range(8)])
+    trans = np.concatenate([signals.crossings(t, w[f"v(d{i})"], vdd / 2) for i in range(8)])
     trans = trans[(trans > cw[0] - 1e-9) & (trans < cw[-1] + 1e-9)]
     margin = min(np.min(np.abs(trans[:, None] - cw[None, :])) if len(trans) else 1e-9, 1e-9)
     # energy over the counted bits
@@ -588,7 +523,7 @@ def measure(w, c, nb):
 
 
 # ---------------------------------------------------------------- the decision instant
-# Design review P2: the latches decide before their clock pins cross, so the lane's eye
+# The latches decide before their clock pins cross, so the lane's eye
 # read at the crossing is not the eye the lane decides on. A short deck (decision: the pd
 # as rx_lane loads it, the clock through clk_mux and clk_buf) sweeps data edges across each
 # latch's sampling crossing, one offset a crossing, at this lane's own edge slope and level;
@@ -607,8 +542,7 @@ DEC_FINE = (-3e-12, 3e-12, 0.5e-12)      # second sweep, around each flip the fi
                                          # first places it within about half its step)
 DEC_READ = 0.25            # the held decision is read this many clock periods after the
                            # crossing (mid-hold: the latch holds half a period)
-DEC_TMAX = "2p"            # largest time step: 1 ps and 0.5 ps moved each flip by
-                           # < 0.03 ps at tt and cost 2 and 4 times as much
+DEC_TMAX = "2p"            # largest time step (smaller steps move no flip noticeably)
 DEC_RAMP_MAX = 0.8         # the data ramp (2 level / slope) may take at most this many UI:
                            # each ramp ends before the next edge's begins
 DEC_KEYS = (("l1", +1), ("l1", -1), ("l2", +1), ("l2", -1))
@@ -654,8 +588,8 @@ def _dec_plan(offsets, centre, path):
 def _dec_body(data, amp, amp_note, tstop, step):
     return spice.deck_text("lane", "decision", DATA=data, AMP=amp, AMP_NOTE=amp_note,
                            TSTOP=f"{tstop:.5e}", TMAX=DEC_TMAX, T0=f"{DEC_T0 * 1e9:g} ns",
-                           STEP=step, LSB=f"{lane_defaults()['lt_lsb']:g}",
-                           NCP=int(lane_defaults()["cp_n"]))
+                           STEP=step, LSB=f"{signals.rx_lane_params()['lt_lsb']:g}",
+                           NCP=int(signals.rx_lane_params()["cp_n"]))
 
 
 def _dec_clock(rd, c, ov, target):
@@ -670,12 +604,12 @@ def _dec_clock(rd, c, ov, target):
         t += DEC_AMP_HOLD
     amp = " ".join(f"{a:.5e} {v:.4f}" for a, v in pts)
     body = _dec_body("0 0.1", amp, "swing stepped", t, "(none)")
-    d = spice.write_deck(rd, "decision_clock", body, parents=["pd"], overrides=ov)
+    d = spice.write_deck(rd, "decision_clock", body, c, parents=["pd"], overrides=ov)
     _, _, cpu = spice.run(rd, d)
     w = spice.read_wrdata(rd / "decision.dat")
     (rd / "decision.dat").rename(rd / "decision_clock.dat")
     tt, ck = w["time"], w["v(ckd)"]
-    tx = _crossings(tt, ck)
+    tx = signals.crossings(tt, ck)
     g = np.gradient(ck, tt)
     sl = []
     for k in range(len(DEC_AMPS)):
@@ -700,14 +634,14 @@ def _dec_run(rd, c, ov, name, offsets, centre, path, level, slope, amp):
     body = _dec_body(_dec_pwl(plan, level, slope), f"0 {amp:.4f}",
                      f"{amp:.3f} V a side, set for the lane's clock slope", tstop,
                      f"{(offsets[1] - offsets[0]) * 1e12:g} ps")
-    d = spice.write_deck(rd, name, body, parents=["pd"], overrides=ov)
+    d = spice.write_deck(rd, name, body, c, parents=["pd"], overrides=ov)
     _, _, cpu = spice.run(rd, d)
     w = spice.read_wrdata(rd / "decision.dat")
     (rd / "decision.dat").rename(rd / f"{name}.dat")
     t, ck, dd = w["time"], w["v(ckd)"], w["v(dd)"]
     tp = 1 / F_TARGET
-    tcr, tcf = _crossings(t, ck, 0.0, +1), _crossings(t, ck, 0.0, -1)
-    tdr, tdf = _crossings(t, dd, 0.0, +1), _crossings(t, dd, 0.0, -1)
+    tcr, tcf = signals.crossings(t, ck, 0.0, +1), signals.crossings(t, ck, 0.0, -1)
+    tdr, tdf = signals.crossings(t, dd, 0.0, +1), signals.crossings(t, dd, 0.0, -1)
     pts = {k: [] for k in DEC_KEYS}
     for te, latch, sign, tc in plan:
         cr = tcf if latch == "l1" else tcr
@@ -804,8 +738,8 @@ def _open_span(taus, lo1, hi0):
 
 
 def decision_eye(w, samp, dec):
-    """The eye at the decision instant against the eye at the clock pins' crossing (design
-    review P2). The eye's centre: the midpoint of the span over which the folded eye (the
+    """The eye at the decision instant against the eye at the clock pins' crossing. The
+    eye's centre: the midpoint of the span over which the folded eye (the
     fold of eye_width, on the latches' clock crossings) is open at 0 V. The decision
     instant: each crossing plus its own latch's decision offset (L1 on falling crossings,
     L2 on rising; each the mean of its two data signs), from the decision deck at this
@@ -856,7 +790,7 @@ def decision_eye(w, samp, dec):
 def offline(argv):
     """A designer's entry: the lane's figures and the model's eye from a saved run folder.
 
-        SIGNOFF_CORNER=tt python3 -m benches.lane --from RUNDIR [--ac] [--plot DIR]
+        python3 -m benches.lane --from RUNDIR --corner tt [--ac] [--plot DIR]
 
     RUNDIR holds the lane's lane.dat; the AC deck runs in RUNDIR/model (again with --ac,
     else the saved ctle_ac.dat of RUNDIR/model or RUNDIR is used when there). Run it under the stimulus knobs and
@@ -866,6 +800,7 @@ def offline(argv):
     ap = argparse.ArgumentParser(description=offline.__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--from", dest="rundir", required=True)
+    ap.add_argument("--corner", default=None, help="tt, ss or ff: the corner of the run read")
     ap.add_argument("--ac", action="store_true", help="run the AC deck even if saved")
     ap.add_argument("--plot", default=None,
                     help="folder for model_eye_<corner>.png and ami_eye_<corner>.png")
@@ -876,7 +811,7 @@ def offline(argv):
         print("lane --from is a designer's entry, never under signoff", file=sys.stderr)
         return 2
     try:
-        c = spice.corner_params()
+        c = spice.read_corner(a.corner)
         src = Path(a.rundir).resolve()
         w = spice.read_wrdata(src / "lane.dat")
         nb = int(round((w["time"][-1] - sources.IDLE) / sources.ui_of("victim"))) - 1

@@ -1,16 +1,6 @@
 """Bench `logic`: cocotb on Icarus, the logic (rx_logic) against the model of the lane.
 
-Rows logic_tests and logic_failures (Specification, Part 2): every test of tb/ runs in one
-simulator process; the bench prints each test with its result, then `tests = N`,
-`failures = N` and cpu_s. A failing test is a listed miss and the bench still exits 0;
-the bench exits non-zero only when the tests could not run (no RTL, a failed build, a
-simulator that stopped, a test missing from the results).
-
-The test r1_s2_track_ppm also writes its 0 ppm case's training from reset (state, band,
-locked, the model's vctrl and cksel; ~3000 rows) to cocotb/training_logic.csv in the run
-folder: `python3 -m benches.plots training-logic CSV PNG` draws it.
-
-    python3 -m benches.logic          (signoff runs it once: no corner bears on the logic)
+    python3 -m benches.logic          (prints each test, then tests, failures and cpu_s)
 """
 import os
 import sys
@@ -19,7 +9,7 @@ from benches import spice
 from tb import runner
 
 
-def body(rd):
+def body(rd, c):
     t0 = os.times()
     try:
         res = runner.run(rd / "cocotb")

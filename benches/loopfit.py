@@ -1,28 +1,7 @@
-"""The loop model's detector and selector, measured on transistors (decks in benches/decks/cps/).
-
-detector(rd, c, ncp): decks cps/detector. Alternating data slides through a whole UI
-    and more against the latches' clock (clk_mux at I, clk_buf), with the pump's vctrl
-    held; the mean pump current i(x) at one transition a UI against the data edge's phase
-    x (edge minus the centre of the latches' clock half period it falls in, unwrapped
-    along the sweep). Figures of i(x):
-        lock   x where i falls through zero (nearest 0): the detector's lock point
-        slope  -di/dx near lock (A per s at one transition a UI)
-        wraps  x where i rises through zero: the edge meets the latches' decision and its
-               charge wraps from -Icp UI to +Icp UI; two, a UI apart
-        lead   UI/2 - upper wrap: how long before its clock crosses a latch decides
-selector_fit(rd, c, rule): decks cps/selector_fit, at +4 % and -4 %. cps_sel decides on
-    alternating data in its clock loop (cksel drives clk_mux, as in the lane); at each data
-    edge the clock ckrec follows (from the latches' clock crossings against I and Q) and
-    whether the edge changed cksel, edges left out while a swap is in flight; each decision
-    against the rule (model/cdr.py, select_next) with each comparison read a fixed time
-    before the data edge on the latches' clock:
-        adv_a  (I' > Q'),  adv_c  (I' + Q' > 0, rule "late45" only),  adv_k  (ckrec > 0)
-    and the latency, data edge to cksel change. A poor fit does not fail (ok, misses).
-Each bench runs these decks itself: no bench reads another's results.
-"""
+"""The loop model's detector (detector()) and selector (selector_fit()), measured on transistors."""
 import numpy as np
 
-from benches import spice
+from benches import signals, spice
 from model import cdr
 
 UI = cdr.UI
@@ -45,33 +24,14 @@ SEL_BITS = 72              # a bit is one data edge, one decision; 5..6 swaps a 
 SEL_IDLE = 1.5e-9          # from power-up: bias_gen and the clock path settle
 SEL_START = 4              # decisions fitted from this many bits after SEL_IDLE
 SEL_TRIG = 90e-12          # a cksel change's edge: the latest at least this far before it
-                           # (edges 125 ps apart: latencies of 90..215 ps are read right; data
-                           # edge to cksel 107..200 ps over tt / ss / ff, runs fit/m_* and
-                           # fit/m3_* of 2026-12-21)
+                           # (edges 125 ps apart: latencies of 90..215 ps are read right)
 SEL_MIN_DEC = 20           # fewer decisions a sign: no fit
 SEL_SPREAD = 4.8e-12       # edges spread over this (a bit's drift at 4 %, 0.02 cycles) off
                            # the 125 ps grid by a golden-ratio sequence: on the grid the edges
-                           # meet each boundary on a lattice, and the read times' spans were
-                           # 4.7 ps at tt / ss / ff (runs fit/m2_*); spread, 2.2..2.8 (fit/m3_*)
+                           # meet each boundary on a lattice and the read times spread wider
 SEL_GRID = np.arange(-0.125, 0.125, 1 / 800)   # read times searched (cycles)
 SEL_MAX_MISS = 0.12        # the fit is ok when at most this share of the decisions is
-                           # unexplained (<= 1 % at tt / ss / ff; rule "old" on the same
-                           # decisions leaves 17.5 % at tt, run fit/m3_tt)
-
-
-def crossings(t, v, level=0.0):
-    """Times where v crosses level, either direction, linearly interpolated; and the
-    direction (True: rising)."""
-    s = v - level
-    i = np.nonzero((np.sign(s[:-1]) != np.sign(s[1:])) & (s[:-1] != 0))[0]
-    return t[i] - s[i] * (t[i + 1] - t[i]) / (s[i + 1] - s[i]), s[i + 1] > 0
-
-
-def _zero(x, y, rising):
-    """Zero crossings of y(x) in the given direction (linear between points)."""
-    s = (y[:-1] < 0) & (y[1:] >= 0) if rising else (y[:-1] >= 0) & (y[1:] < 0)
-    j = np.nonzero(s)[0]
-    return x[j] - y[j] * (x[j + 1] - x[j]) / (y[j + 1] - y[j])
+                           # unexplained (row sel_fit)
 
 
 # ---------------------------------------------------------------- detector
@@ -94,7 +54,7 @@ def detector(rd, c, ncp):
                            XSTART=f"{DET_X0 * 1e12:+.0f} ps", XEND=f"{DET_X1 * 1e12:+.0f} ps",
                            TSTOP=f"{tstop * 1e9:.4f}n", T0=f"{DET_T0 * 1e9:.3f}n",
                            TMAX=TMAX, NAME="detector")
-    d = spice.write_deck(rd, "detector", body, parents=["pd"])
+    d = spice.write_deck(rd, "detector", body, c, parents=["pd"])
     f, _, cpu = spice.run(rd, d)
     return detector_analyse(rd, f, nbits, cpu)
 
@@ -107,9 +67,9 @@ def detector_analyse(rd, f, nbits, cpu):
     icp *= 1e-6
     w = spice.read_wrdata(rd / "detector.dat")
     t, ck, dd, ip = w["time"], w["v(ckd)"], w["v(dd)"], w["ipump"]
-    tck, _ = crossings(t, ck)
+    tck, _ = signals.crossings(t, ck, with_direction=True)
     tck = tck[tck > DET_T0 / 2]
-    ted, _ = crossings(t, dd)
+    ted, _ = signals.crossings(t, dd, with_direction=True)
     ted = ted[(ted > DET_T0) & (ted < tck[-1])]
     if len(ted) < nbits // 2:
         raise spice.Unmeasured(f"detector: {len(ted)} data edges, planned {nbits}")
@@ -126,11 +86,11 @@ def detector_analyse(rd, f, nbits, cpu):
     qe = np.interp(ted, t, q)
     i = (qe[2:] - qe[:-2]) / 2 / UI
     x = x[1:-1]
-    lock = _zero(x, i, rising=False)
+    lock = signals.crossings(x, i, 0.0, -1, zero_above=True)
     if not len(lock):
         raise spice.Unmeasured("detector: the pump current never falls through zero")
     lock = float(lock[np.argmin(np.abs(lock))])
-    wraps = _zero(x, i, rising=True)
+    wraps = signals.crossings(x, i, 0.0, +1)
     lo = wraps[wraps < lock]
     hi = wraps[wraps > lock]
     if not len(lo) or not len(hi):
@@ -198,7 +158,7 @@ def write_table(path, det):
 
 
 # ---------------------------------------------------------------- selector
-def _selector_run(rd, foff):
+def _selector_run(rd, c, foff):
     """One selector_fit deck at 4 GHz x (1 + foff), the selector in its clock loop: for each
     data edge fitted, the clock ckrec followed then (sel) and the next selection (got: sel,
     changed when the edge triggered a cksel change); the latencies, clock frequency and the
@@ -221,17 +181,17 @@ def _selector_run(rd, foff):
     body = spice.deck_text("cps", "selector_fit", FOFF=f"{foff:g}", DATA=inc,
                            SPREAD=f"{SEL_SPREAD / 2 * 1e12:g} ps", TSTOP=f"{tstop:.5e}",
                            TMAX=TMAX, NAME=tag)
-    d = spice.write_deck(rd, tag, body)
+    d = spice.write_deck(rd, tag, body, c)
     try:
         _, _, cpu = spice.run(rd, d)
         w = spice.read_wrdata(rd / f"{tag}.dat")
     except (spice.SimError, OSError) as ex:
         raise spice.Unmeasured(f"{tag}: the deck failed: {ex}") from ex
     t, ck, dd, ks = w["time"], w["v(ckd)"], w["v(dd)"], w["v(cksel)"]
-    vh = 0.5 * spice.corner_params()["vdd"]
-    ted, _ = crossings(t, dd)
+    vh = 0.5 * c["vdd"]
+    ted, _ = signals.crossings(t, dd, with_direction=True)
     ted = ted[ted > SEL_IDLE - UI / 2]
-    tsel, _ = crossings(t, ks, vh)
+    tsel, _ = signals.crossings(t, ks, vh, with_direction=True)
     tsel = tsel[tsel > SEL_IDLE]
     if len(tsel) == 0:
         raise spice.Unmeasured(f"{tag}: no cksel change after {SEL_IDLE * 1e9:g} ns")
@@ -243,9 +203,9 @@ def _selector_run(rd, foff):
     def dist(x):                                    # distance from 0 modulo a half cycle
         return np.abs(np.mod(x + 0.25, 0.5) - 0.25)
 
-    p_i = cmean(fck * crossings(t, w["v(vi)"])[0])
-    p_q = cmean(fck * crossings(t, w["v(vq)"])[0])
-    tl, _ = crossings(t, ck)
+    p_i = cmean(fck * signals.crossings(t, w["v(vi)"], with_direction=True)[0])
+    p_q = cmean(fck * signals.crossings(t, w["v(vq)"], with_direction=True)[0])
+    tl, _ = signals.crossings(t, ck, with_direction=True)
     tl = tl[tl > SEL_IDLE / 2]
     ph = fck * tl
     # lead: first from the crossings before the data starts (no decision, cksel still), then
@@ -317,7 +277,7 @@ def selector_fit(rd, c, rule):
         raise spice.SimError(f"selector_fit: unknown rule '{rule}' (have {cdr.SEL_RULES})")
     runs, cpu = [], 0.0
     for foff in SEL_FOFFS:
-        r, dc = _selector_run(rd, foff)
+        r, dc = _selector_run(rd, c, foff)
         runs.append(r)
         cpu += dc
     g = SEL_GRID

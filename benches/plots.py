@@ -1,21 +1,8 @@
-"""Plots of ara-lock from a lane run: the folded eye at the latch inputs and the channel.
+"""Plots from a lane run: the folded eye, the training trace and the channel.
 
-    python3 -m benches.plots RUNDIR OUTDIR
+    python3 -m benches.plots RUNDIR OUTDIR     (under the stimulus knobs of the lane run)
     python3 -m benches.plots training-logic CSV PNG --note "RUN"
     python3 -m benches.plots bathtub BLOCKS_RUNDIR PNG --note "RUN"
-
-RUNDIR is the lane bench's run folder (it holds lane.dat, written by the lane deck, and
-lane.log); OUTDIR receives eye_<corner>.png, lane_training_<corner>.png (vctrl and the
-recovered clock's phase against the sent bits, from power-up through settling) and
-channel.png. The channel plot is the model's Sdd21 and far-end crosstalk
-(model/channel.py, the same RLGC as the netlist). Run it under the stimulus knobs of the
-lane run it plots (benches/sources.py), as the phase is taken against that run's bits.
-
-training-logic draws the logic bench's training trace (training_logic.csv, written by the
-cocotb test r1_s2_track_ppm in the bench's cocotb/ folder); bathtub draws the model's
-bathtub at zero SJ (model/jtol.py, bathtub) from a blocks run's jitter budget: the stated
-RJ and the eye at the latch inputs from its jtol_points.txt, the loop from its
-loop_params.txt. RUN names the run that made the input (command, commit, date).
 """
 import re
 import subprocess
@@ -32,14 +19,13 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from benches import sources, spice  # noqa: E402
-from benches.lane import _crossings  # noqa: E402
+from benches import signals, sources, spice  # noqa: E402
 
 
 def eye(rd, out, corner, title):
     w = spice.read_wrdata(rd / "lane.dat")
     t, vd, vck = w["time"], w["vd"], w["vck"]
-    te = _crossings(t, vck)
+    te = signals.crossings(t, vck)
     te = te[te > t[-1] - 70e-9][:-2]          # the last 70 ns: well after settling
     ui = sources.UI
     fig, ax = plt.subplots(figsize=(5, 3.4), dpi=80)
@@ -59,7 +45,7 @@ def training(rd, out, corner):
     w = spice.read_wrdata(rd / "lane.dat")
     t, vck, vc = w["time"], w["vck"], w["v(vctrl)"]
     ui = sources.ui_of("victim")
-    te = _crossings(t, vck)
+    te = signals.crossings(t, vck)
     te = te[te > sources.IDLE + 4e-9]
     ph = np.unwrap(((te - sources.IDLE) % ui) / ui * 2 * np.pi) / (2 * np.pi) * ui
     fig, ax = plt.subplots(2, 1, figsize=(5, 4.2), dpi=80, sharex=True)

@@ -1,33 +1,17 @@
-"""Far-end sources of ara-lock (Specification, Part 2, "Corners and conditions").
-
-Each source is a 50 ohm-per-side Thevenin driver whose open-circuit differential voltage
-is twice the 0.45 Vppd it gives into a matched 100 ohm differential load, with 150 fF of
-pad capacitance per side (in the deck), linear edges whose 20-80 % time into that load is
-30 ps, and 0.5 ps rms random jitter on every edge drawn from a seeded generator. Every
-source idles at 0 V differential for 2 ns before its first bit. The victim sends PRBS7,
-the far-end aggressor PRBS15 from another seed with its bit clock 0.37 UI later, the
-near-end aggressor PRBS31.
-
-Other stimuli (design review L7: the lane must run to the end on stimuli other than the
-project's own) come from designer's knobs, read from the environment only outside
-signoff; under signoff every knob must be unset and the stimulus is the project's own:
-    ARA_AGG_SEED=N      far-end aggressor: LFSR start state and jitter seed from N
-    ARA_AGG_OFFSET=X    far-end aggressor: bit clock X UI after the victim's (0.37)
-    ARA_NEAR_SEED=N     near-end aggressor: LFSR start state and jitter seed from N
-    ARA_PPM=N           the far end (victim and far-end aggressor) N ppm off 8 Gb/s
-"""
+"""Far-end sources: 50 ohm Thevenin drivers, 0.45 Vppd, 30 ps edges, 0.5 ps rms seeded jitter;
+victim PRBS7, far-end aggressor PRBS15 0.37 UI later, near-end aggressor PRBS31. Designer's
+knobs (ARA_AGG_SEED, ARA_AGG_OFFSET, ARA_NEAR_SEED, ARA_PPM) are refused under signoff."""
 import os
 
 import numpy as np
+
+from benches.signals import prbs
 
 UI = 125e-12            # 8 Gb/s exactly
 SWING_PPD = 0.45        # into the matched load
 IDLE = 2e-9
 RJ_RMS = 0.5e-12
 RAMP = 50e-12           # linear ramp, 0-100 %; 20-80 % into the loaded pads is 30 ps (row tx_edge)
-
-# (polynomial taps, register length) for x^n + x^m + 1
-PRBS = {7: (7, 6), 15: (15, 14), 31: (31, 28)}
 
 SOURCES = {
     # name: (PRBS order, LFSR start state, jitter seed, offset in UI)
@@ -82,17 +66,6 @@ def describe():
     k = _knobs()
     return ("project's own" if not k else
             ", ".join(f"{x.lower().replace('ara_', '')}={k[x]}" for x in KNOBS if x in k))
-
-
-def prbs(order, nbits, state):
-    n, m = PRBS[order]
-    s = state & ((1 << n) - 1) or 1
-    out = np.empty(nbits, np.int8)
-    for i in range(nbits):
-        b = ((s >> (n - 1)) ^ (s >> (m - 1))) & 1
-        s = ((s << 1) | b) & ((1 << n) - 1)
-        out[i] = b
-    return out
 
 
 def edges(bits, t0, seed, ramp=RAMP, rj=RJ_RMS, ui=UI):

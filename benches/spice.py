@@ -1,23 +1,13 @@
-"""Run one ngspice deck of ara-lock at one corner, in one run folder, on one thread.
+"""Run one ngspice deck at one corner, in one run folder, on one thread.
 
-Under signoff the corner comes from $SIGNOFF_HEADER (models, .temp, vdd and the corner's
-parameters) and the leaf blocks from $SIGNOFF_NETLIST. Outside signoff (a designer at
-work on one block) the same two files are written here from the corner table of the
-Specification, Part 2, and the leaf blocks are read from rx/. Parents (ctle, ring, pd,
-demux, rx_lane) are never cells: a deck includes them after the leaves.
-
-A deck body is a plain ngspice deck without title, models or cells. It prints figures as
-`name = number` and writes waveforms with wrdata into the run folder.
-
-Command line (a designer's run of one deck at one corner):
     python3 -m benches.spice DECK --corner tt|ss|ff [--dir RUNDIR] [--parents ctle,pd]
-"""
+
+Under signoff the header and leaf cells are signoff's; outside it they are written here."""
 import argparse
 import os
 import re
 import subprocess
 import sys
-import time
 import tomllib
 from pathlib import Path
 
@@ -57,12 +47,12 @@ def leaf_cells():
     return list(cfg["library"]["cells"])
 
 
-def corner_params():
-    """The corner this run is at: signoff's environment (SIGNOFF_CORNER with its
-    SIGNOFF_* values), or a designer's --corner, which must name a corner of the
-    Specification's table. An unset or unknown corner stops the run."""
+def read_corner(designer=None):
+    """The corner of this run, read once at a bench's entry: signoff's (SIGNOFF_CORNER and
+    its SIGNOFF_* values, header and leaf netlist), else the designer's --corner, which must
+    be in the Specification's table. An unset or unknown corner stops the run."""
     env = os.environ
-    name = env.get("SIGNOFF_CORNER")
+    name = env.get("SIGNOFF_CORNER") or designer
     if not name:
         raise SetupError("no corner: run under signoff, or give --corner tt|ss|ff")
     if name not in CORNERS and not env.get("SIGNOFF_HEADER"):
@@ -82,6 +72,8 @@ def corner_params():
         wire=float(env.get("SIGNOFF_WIRE", 1)),
         near_aggressor=int(float(env.get("SIGNOFF_NEAR_AGGRESSOR", 0))),
         process=env.get("SIGNOFF_PROCESS", base.get("process", "")).upper(),
+        header=env.get("SIGNOFF_HEADER") or None,
+        netlist=env.get("SIGNOFF_NETLIST") or None,
     )
     return out
 
@@ -114,15 +106,15 @@ def _dev_netlist(rd, overrides):
     return p
 
 
-def write_deck(rd, name, body, parents=(), title=None, overrides=None, cells=True):
-    """Write deck NAME.sp in run folder rd: header, leaves (unless cells=False: a deck of
-    board parts only), parents, body."""
-    c = corner_params()
-    hdr = os.environ.get("SIGNOFF_HEADER") or str(_dev_header(rd, c))
+def write_deck(rd, name, body, c, parents=(), title=None, overrides=None, cells=True):
+    """Write deck NAME.sp in run folder rd at corner c: header, leaves (unless cells=False:
+    a deck of board parts only), parents (ctle, ring, pd, demux, rx_lane: never cells),
+    body (a plain deck without title, models or cells)."""
+    hdr = c["header"] or str(_dev_header(rd, c))
     if not cells:
         net = None
-    elif os.environ.get("SIGNOFF_NETLIST") and not overrides:
-        net = os.environ["SIGNOFF_NETLIST"]
+    elif c["netlist"] and not overrides:
+        net = c["netlist"]
     else:
         net = str(_dev_netlist(rd, overrides or {}))
     inc = [f".include {hdr}"] + ([f".include {net}"] if cells else [])
@@ -131,12 +123,9 @@ def write_deck(rd, name, body, parents=(), title=None, overrides=None, cells=Tru
     text = (title or f"* ara-lock {name} at {c['name']}") + "\n" + "\n".join(inc) + "\n" + body
     if not text.rstrip().endswith(".end"):
         text += "\n.end\n"
-    # ngspice reads .spiceinit (one thread; the kit's BSIM-CMG through OSDI) when it starts.
-    # A bench that starts a session and then writes its next deck (mismatch: two pipe-mode
-    # sessions in one folder) must not empty the file under a starting ngspice: a rewrite
-    # truncated it, and one session came up without the OSDI model ("Unknown model type
-    # bsimcmg_va", signoff run of e0ad408, mismatch at tt). So it is written only when its
-    # text changes, and then whole (a new file renamed over the old).
+    # .spiceinit (one thread; BSIM-CMG through OSDI) is read by every starting ngspice: it
+    # is written only when its text changes, and then whole (renamed over the old), so that
+    # a session starting beside the next deck's writing never reads it empty.
     init = rd / ".spiceinit"
     want = ("set num_threads=1\n"
             f"osdi {pdk_root()}/asap7/models/osdi/bsimcmg.osdi\n")
@@ -189,14 +178,16 @@ def fig(name, value, fmt="{:.5g}"):
 
 
 def bench_main(name, body):
-    """Entry of a signoff bench: run body(run_folder) -> CPU seconds of its simulations,
-    print cpu_s (own plus ngspice's), exit non-zero on any failure."""
+    """Entry of a signoff bench: read the corner, run body(run_folder, corner) -> CPU
+    seconds of its simulations, print cpu_s (own plus ngspice's), exit non-zero on any
+    failure."""
     for v in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
         os.environ[v] = "1"          # one thread a run: the model's linear algebra too
     t0 = os.times()
     try:
-        rd = run_dir(f"{name}_{corner_params()['name']}")
-        cpu_children = body(rd)
+        c = read_corner()
+        rd = run_dir(f"{name}_{c['name']}")
+        cpu_children = body(rd, c)
     except SimError as e:
         print(f"{name}: FAILED: {e}", file=sys.stderr)
         return 1
@@ -225,6 +216,15 @@ def read_wrdata(path):
     return {n: data[:, i] for i, n in enumerate(names)}
 
 
+def run_wave(rd, deck, dat):
+    """Run a deck that writes wrdata file dat (an old one removed first): (columns, CPU-s)."""
+    (rd / dat).unlink(missing_ok=True)
+    _, _, cpu = run(rd, deck)
+    if not (rd / dat).exists():
+        raise Unmeasured(f"{deck.stem}: no waveform written")
+    return read_wrdata(rd / dat), cpu
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("deck")
@@ -234,18 +234,21 @@ def main():
     ap.add_argument("--parents", default="")
     ap.add_argument("--behavioural", default="", help="cells taken from benches/behavioural/")
     a = ap.parse_args()
-    if "SIGNOFF_CORNER" not in os.environ:
-        if a.corner not in CORNERS:
-            print(f"spice: unknown corner '{a.corner}': the Specification names tt, ss and ff",
-                  file=sys.stderr)
-            return 2
-        os.environ["SIGNOFF_CORNER"] = a.corner
-    rd = Path(a.dir).resolve() if a.dir else run_dir(Path(a.deck).stem + "_" + os.environ["SIGNOFF_CORNER"])
+    if "SIGNOFF_CORNER" not in os.environ and a.corner not in CORNERS:
+        print(f"spice: unknown corner '{a.corner}': the Specification names tt, ss and ff",
+              file=sys.stderr)
+        return 2
+    try:
+        c = read_corner(a.corner)
+    except SimError as e:
+        print(e, file=sys.stderr)
+        return 1
+    rd = Path(a.dir).resolve() if a.dir else run_dir(Path(a.deck).stem + "_" + c["name"])
     rd.mkdir(parents=True, exist_ok=True)
-    ov = {c: ROOT / "benches" / "behavioural" / f"{c}.sp" for c in a.behavioural.split(",") if c}
+    ov = {n: ROOT / "benches" / "behavioural" / f"{n}.sp" for n in a.behavioural.split(",") if n}
     body = Path(a.deck).read_text()
     try:
-        deck = write_deck(rd, Path(a.deck).stem, body,
+        deck = write_deck(rd, Path(a.deck).stem, body, c,
                           parents=[p for p in a.parents.split(",") if p], overrides=ov)
         figs, log, cpu = run(rd, deck)
     except SimError as e:
