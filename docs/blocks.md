@@ -260,3 +260,246 @@ parameter defaults are the IP's values, and every bench simulates this same rx_l
 - `cp_n` = 2 (Icp = 25 uA). More units would change neither the ripple nor the start, since
   for the same loop C1 and C2 grow with Icp.
 - `lt_lsb` = 1.7 uA sizes the latch trims' step for the latch's uA per mV.
+
+## The logic, module by module
+The logic runs on ref_clk, the 100 MHz reference, and clk_word, the ring divided by 8,
+timed at a 1.0 ns period so that every band is covered. Every crossing is a two-flop
+synchroniser named `*_sync` or a handshake whose flag passes one; no multi-bit value
+crosses on its own.
+
+### rx_logic
+The top connects the modules and owns the resets. rst_n is asserted at once and released
+on each clock through `rst_ref_sync` and `rst_word_sync`. The sequencer's reset is also
+held while `clk_dead` is high, so a dead word clock puts it in RESET at once; `clk_dead` is
+a ref_clk flop, so that release is synchronous too. The asynchronous inputs are `cksel`,
+synchronised in `rx_freq_count`, and `vcm_ok`, synchronised in `rx_sequencer`.
+
+### rx_sequencer
+The sequencer trains the lane on ref_clk. Its states, valued 0 to 7 as in STATUS, are
+RESET, CAL_CTLE, CAL_ODD, CAL_EVEN, BAND, ACQUIRE, TRACK and FAIL; inside a state, `phase`
+follows the current vote or count and `band_step` says what a BAND count is for.
+
+RESET drives band 10000, lf_hold 1, cal_en 1, cps_en 0 and the trims 0. It moves to
+CAL_CTLE once RESET_REF periods have passed, the word clock has shown itself (`clk_ok`)
+and `vcm_ok` is high; if `vcm_ok` is still low VCM_WAIT_REF periods later, it goes to FAIL
+with code 1.
+
+The CAL states set the CTLE's trim, then the odd latch L2's, then the even latch L1's, as
+`model/calibration.py` states it; the CTLE's and L1's trims are decided on L1's bits. A trim
+takes six decisions: the first, at code 0, gives the sign, then b4 to b0 are tried in turn,
+each kept while the decision still equals the first. Each decision is asked of
+`rx_cal_vote` one period after the code reached its output flop. If `vcm_ok` falls during
+calibration, the decisions are void: the sequencer returns to RESET with the trims at 0 and
+calibrates again once `vcm_ok` is back; a vote in flight finishes and is dropped.
+
+BAND bisects the band code from 10000: for b4 to b0 it counts with the bit set and keeps
+the bit when the count is not above BAND_TARGET, since the ring runs faster as the code
+rises. It then counts both final neighbours, the result (30 if it is 31) and the band
+above, and keeps the one nearer to BAND_TARGET, the lower on a tie. Each count waits
+SETTLE_REF periods after the band changes, then runs a BAND_REF window.
+
+ACQUIRE frees the loop (lf_hold 0) and turns selection on (cps_en 1). It runs LOCK_REF
+windows back to back; two in a row, each within LOCK_TARGET +- LOCK_TOL with no cksel
+change seen, make the lock (while the selector swaps, clk_word is not the ring divided
+by 8, and a count can look right with the ring off frequency). ACQ_TIMEOUT periods without lock give a retry. TRACK turns selection off and
+raises `locked`, and checks MON_REF windows against MON_TARGET +- MON_TOL. A good window
+clears `missed_once` and the retry count; a second miss in a row gives a retry.
+
+A retry goes back to BAND on the neighbouring band, one below if the last count was above
+its target and one above otherwise, held at 0 and 31. It waits there until `vcm_ok` is high
+(FAIL code 1 after VCM_WAIT_REF periods), counts that band once and returns to ACQUIRE.
+Once MAX_RETRIES are used, the next retry goes to FAIL instead, with code 2 from ACQUIRE or
+3 from TRACK. FAIL drives cal_en 0, lf_hold 1 and cps_en 0 and holds its code until reset
+or restart. A register restart returns synchronously to RESET with everything cleared.
+
+The lane's controls are flops, so no decoder glitch reaches the ring or the loop filter,
+and the register overrides are applied in them. cps_en falls on every exit from ACQUIRE,
+and the selector keeps the cksel it had. In simulation, assertions on these rules (cps_en,
+the fail code, the entry to TRACK, `locked`) count failures in `assertion_failures`, which
+the cocotb bench reads after every test.
+
+### rx_cal_vote
+One majority decision. On ref_clk, `start` toggles `req`, holds `sel_odd` and raises
+`busy`. On clk_word, once `req_sync` shows the request, the vote waits SETTLE_WORDS words
+for the new code to settle, counts the chosen latch's eight bits of each word over
+VOTE_WORDS words (L2's are the word's even indices, L1's the odd), and decides 1 when more
+than THRESHOLD of the 512 are 1. It then holds the result and returns `ack`; ref_clk sees
+it through `ack_sync`, reads the result, drops `busy` and pulses `done`.
+
+### rx_freq_count
+The counter measures clk_word cycles in a window of `nref` ref periods: 64 in BAND, 128 in
+ACQUIRE and 1024 in TRACK, whose targets at 4 GHz are 320, 640 and 5120. ref_clk holds
+`gate` high for `nref` periods, and clk_word counts the cycles in which `gate_sync` is
+high; both gate edges pass the same synchroniser, so the count is right within one cycle.
+ref_clk copies the held count only after `done_tog` has crossed through `done_sync`. A watcher samples `cksel` on
+clk_word, where a 100 MHz sampler could alias a swap away, and stretches each change beyond
+a ref period before it crosses through `chg_sync`; `moved` reports a change seen from the
+gate's rise until the count returns. `abort` drops the gate at once, with no result; if
+clk_word stops, the window ends with count 0 after WAIT_MAX ref periods.
+
+### rx_prbs_check, rx_byte_counter and rx_count_ones
+The checker follows PRBS7 (x^7 + x^6 + 1) or PRBS31 (x^31 + x^28 + 1). Until it locks, it
+predicts each bit from the received bits before it, and LOCK_WORDS clean words in a row,
+with a history that is not all zero, lock it. Locked, its history runs on its own
+predictions, so it is a free-running copy of the far end's generator and each wrong bit
+counts once. LOSE_WORDS words in a row with at least BAD_BITS mismatches, or a change of
+`prbs_mode`, drop the lock. Three clk_word stages follow: the mismatches, their count
+(`rx_count_ones`), and the counters, which count only words predicted while locked. Each counter is an
+`rx_byte_counter`: 32 saturating bits kept as four bytes with registered carries, so no
+carry chain is longer than a byte in a cycle; ref_clk adds the bytes and pending carries.
+A snapshot handshake (`snap_req`, `snap_ack`) brings them to ref_clk.
+
+### rx_deser16
+The 8:16 stage. The demultiplexer presents d<7:0> at each clk_word edge, d[0] earliest, the
+even indices from L2 and the odd from L1, launched on the 1 GHz edge opposite the one that
+toggles clk_word so that it has settled at both. The falling edge's byte goes into `d_neg`,
+which has no reset, so that no reset release is timed against that edge. The rising edge
+forms word = {d, d_neg}, word[0] earliest. `word_valid` rises at the second rising edge
+after reset and stays high.
+
+### rx_clk_alive
+The watchdog of the word clock. The sequencer runs on ref_clk but tunes the ring that makes
+clk_word, and a 500 MHz clock sampled at 100 MHz can alias to a constant. So clk_word is
+divided by 32 in its own domain, and ref_clk watches that toggle's edges through
+`tog_sync`. DEAD_REF periods without an edge, a word clock below 100 MHz and far below any
+band, raise `clk_dead`, which holds the sequencer in RESET until the clock returns.
+`clk_ok`, an edge seen since reset and not dead, gates the exit from RESET.
+
+### rx_regs
+An APB-style slave on ref_clk with no wait states. prdata follows paddr while psel is
+high, and a write takes effect in the access phase. An address that is unaligned or outside
+the map, or a write to a read-only register, gives pslverr and writes nothing. restart and
+clear counters are one-period pulses. The datasheet's register map gives the fields. The
+registers are reset by rst_n only, so a dead word clock keeps the overrides.
+
+## The loop model and the channel
+`model/` states each part of the loop as its equations, with its values from what a bench
+measured at the corner (`LoopParams`). `channel/` holds the board line that both the model
+and the netlists use.
+
+### model/cdr.py
+The phase-domain model of the clock recovery, stepped at every quarter period of the ring,
+that is at each edge of I or Q.
+
+The ring's frequency is F(band) g(vctrl): F log-linear between the bands measured at
+vhold (the bands are ratio-weighted), g band 16's measured fine-tune curve over its value
+at vhold. ckrec is I or Q; its rising edges are L2's sampling instants
+and its falling edges L1's.
+
+The detector is its measured table i_tab(x): the mean pump current at one transition a UI
+against the data edge's phase x. The latches decide L = UI/2 - pd_wrap before their clock
+crosses, so a transition at e is decided at the first ckrec edge t_c with e < t_c - L and
+adds
+
+    q = UI i_tab(x),   x = e - (t_c - UI/2).
+
+When a half period is not one UI, REF lasts from t_c to the next edge t_n, and the ERR of
+a transition with x < pd_pin is pinned to the previous edge t_p:
+
+    q += -I_dn (t_n - t_c - UI) + I_up (t_c - t_p - UI) [x < pd_pin]
+
+with I_up and I_dn the pump's measured currents (`iup`, `icp`). Two transitions decided at
+one edge, which a swap's longer half period allows, leave the bit as it was: no REF, and
+q = I_up (e2 - e1). With cps_en the bleed sinks a constant current from vctrl.
+
+The filter, R in series with C1, and C2, is solved exactly for a constant current over
+each step:
+
+    Ct = C1 + C2,  tau = R C1 C2 / Ct,  u = vctrl - v(C1)
+    d vavg / dt = i / Ct,  du / dt = i / C2 - u / tau,  vctrl = vavg + u C1 / Ct
+
+vctrl and C1 stay inside the pump's window, and lf_hold parks both at vhold. The linear
+loop has wn^2 = kpd (Kvco / f0) / C1 and zeta = R C1 wn / 2, where kpd is the table's slope
+near lock times PRBS7's transition density.
+
+With cps_en, at each data transition, the selector compares sinusoidal I' and Q' of the
+latches' clock, each read its own time before the edge: a = (I' > Q'), c = (I' + Q' > 0),
+k = (ckrec > 0). The built rule, "late45", selects a xor k while I is selected and
+not (c xor k) while Q is; "old" is the rule of Jalali et al. (CICC 2013, Section III),
+a xor k. cksel takes the result sel_latency later, only while it still agrees with the
+clock that ckrec followed at the edge, and the mux swaps in the quarter period after a Q
+edge, so a swap moves ckrec by a quarter period and never adds or drops an edge.
+
+The data carry random jitter and, optionally, sinusoidal jitter. A latch gives the sent bit unless a transition lies within (1/2 - eye_half_ui) UI
+of its instant t_c - L, where it gives a random bit. With cal_en, each latch decides the
+sign of its offsets less its trims, plus noise. The ring's own jitter is not modelled here.
+
+The lock time runs `model/sequencer.py` on the lane from reset release to the first word
+of the error-free run that lasts to 2.56 us into TRACK. For the capture range, the ring
+starts at the centre of the band picked for 4 GHz, with the data offset from twice that
+frequency; an offset locks when the sequencer's rule holds within 20 us for each of three
+seeds. `pull` gives the cps bench's open-loop pull, with vctrl held.
+
+### model/sequencer.py
+rx_sequencer's states, constants, steps and time-outs in Python, which drive the model's
+lane. It is fed `ref_tick(cksel)` at each ref_clk edge and `word_edge(bits8, rising)` at
+each clk_word edge, and `controls()` gives the lane's controls. Its counts have no
+synchroniser delay, so they can differ from the logic's by one.
+
+### model/calibration.py
+The one statement of the offset calibration: the mismatch bench replays it on the
+transistors, and the cocotb tests hold rx_sequencer's codes to it. With the input isolated,
+the CTLE's trim is decided on L1's bits, nulling the CTLE and L1 together, then L2's trim
+on L2's bits and L1's on L1's. A trim is a sign and five bits, and s = 1 moves its block's
+output negative. A decision is 1 when more than 256 of a latch's 512 bits over 64 words
+are 1.
+
+### model/jtol.py
+Jitter tolerance from counted bits. It steps cdr.py's loop for many chains at once as numpy
+arrays, with selection off, each chain started at lock with its own PRBS7 state, random
+jitter and SJ phase. The SJ is at ten times the loop bandwidth, the -3 dB point of
+H = G / (1 + G), G(s) = kpd (Kvco / f0) Z(s) / s, Z(s) = (1 + s R C1) / (s (C1 + C2)
+(1 + s tau)). Over the counted samples it sums BER = (1/N) sum [Q(mL / sigma) +
+Q(mR / sigma)], mL and mR being each sample's margins to the eye's closed zone, and sigma
+the stated random jitter: the source's, the ring's after the loop
+(sigma^2 = kappa^2 / (4 zeta wn)) and the front end's noise over the eye's slope. The tolerance is the SJ amplitude at which the sum reaches 1e-12; the same
+sum at the chains' own jitter predicts the counted errors, a check on the extrapolation.
+
+### model/pda.py
+The peak-distortion eye at the latch inputs, linear, in the frequency domain: the far-end
+source behind 50 ohm and 150 fF a side, channel.py's 8-port with each port closed by its
+termination, the pads' measured impedance fitted as G + sC, and ctle.py's fit. Superposing
+each bit's pulse gives the waveform for any bits; `pad_waveform` feeds the AMI model. The eye is 2 (h0 - sum |h_n| - sum |x_n|) from the victim's and aggressor's
+cursors; the voltage budget also takes away the offset, half the latch's sensitivity and
+three sigma of noise, and the timing budget the DJ and a three-sigma RJ each side.
+
+### model/ctle.py
+Fits the CTLE's measured AC response, from the pads to the latch inputs in the lane's AC
+deck, with a DC gain, real zeros, real poles and optional complex pairs. The gain is read
+at the lowest frequency; the frequencies come from least squares on the complex logarithm
+of fit over measurement, so magnitude and phase weigh alike and the group delay holds. The
+default, two zeros and four poles, is each stage's degeneration zero and two poles.
+
+### model/vco.py
+Chooses the ring's start band and vctrl from measured points. `pick_band` bisects the band code at mid vctrl and keeps the nearer
+final neighbour; it compares frequency ratios where the logic compares counts, so the two
+can differ only at a near tie. `vctrl_for` finds where the fine-tune curve meets the
+target.
+
+### model/channel.py, channel/stackup.py and channel/stripline.py
+`channel/stackup.py` states the board, two coupled differential striplines between planes,
+with the length solved for 14 dB of loss at 4 GHz; the two other files read it.
+
+`model/channel.py` turns it into per-length RLGC. Cohn's coupled-stripline formulas give
+the vacuum capacitances and L = mu0 eps0 C0^-1. The edge field between traces sees a lower
+permittivity than the ground field, so capacitive coupling is below inductive and far-end
+crosstalk appears, as in a real inhomogeneous stack. Skin and dielectric loss are causal
+branch networks. The chain matrix expm(-M l) gives the 8-port, which scikit-rf turns into
+S-parameters and mixed-mode loss and crosstalk.
+
+`channel/stripline.py` writes `channel/stripline.sp`, the netlist the benches use: a
+vector fit of those S-parameters rather than a ladder. The line has a through block,
+T(s) exp(-s TAU), and a same-side block, A(s) + E(s) exp(-s T_ECHO), whose echo returns
+from the far end. The fits are realised as RC states and transconductances, the delays as lossless T
+lines; one BLAS thread keeps the netlist the same on every machine. Row pulse_match holds the netlist to the model, and `--ladder`
+still writes the RLGC ladder for comparison.
+
+### model/params_gen.py and model/ring_jitter_gen.py
+Two generators write the measured tables that the code reads (shared code in
+`model/generated.py`); `--check` fails if a table differs from what its runs give, so
+neither is edited by hand. `params_gen`
+writes `model/params.py`, each corner's LoopParams from a blocks run, for the cocotb tests.
+`ring_jitter_gen` writes `model/ring_jitter.py` from runs of `benches/ring_jitter.py`: at
+each corner it takes the run of the smallest noise scale K > 0, removes the floor run's
+(K = 0) variance, divides by K and fits sigma(N)^2 = a + kappa^2 N T. The corner's other
+runs check linearity, and a run of a modified tree is refused.
