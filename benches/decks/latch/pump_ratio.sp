@@ -8,8 +8,9 @@ VREF ref 0 0
 VREFB refb 0 @VDD@
 VEN cps_en 0 @VDD@
 @COPIES@
-* KLU: the 65 copies' operating points solve far faster than with Sparse
-.option klu
+* KLU: the 65 copies' operating points solve far faster than with Sparse. rshunt: with
+* err low the up stack's inner nodes float, and ff's down op found no solution without it.
+.option klu rshunt=1e12
 .control
 op
 @READ_UP@

@@ -866,3 +866,12 @@ blocks bench and the model's own runs); each names its run folder's tag.
   u_prbs.err_count, bit_count, prbs_locked) get one ref period, half of what the protocol
   allows; every other crossing keeps one word period, and the SDC stops if a name matches
   nothing (`signoff sim` flow run of e10e8b4: setup slack 0.123 ns, hold 0.019 ns, 0 DRC).
+- **The pump_ratio deck's down operating point at ff.** What failed: in the CI run of
+  21c06a5 (2026-12-23) the latch bench stopped at ff and ff with wire = 2 ("DC solution
+  failed" in the second op, err low), so latch_resolve and pump_ratio had no figure there.
+  Cause: with err low the up stack's 24 series devices are off and their inner nodes float,
+  as the bleed's did in the mismatch bench's op. Fix: `.option klu rshunt=1e12` in that
+  deck. 1e12, 1e10 and 1e9 all solved ff; 1e12 leaves the currents within 1e-5 of the
+  sparse solver's with the same shunt, while 1e9 moved the bleed's current by 2 %
+  (designer's runs of the ff deck). `signoff sim` latch runs after the fix: pump_ratio
+  4.093 % at ff, and 3.934 % at tt as in the CI run.
