@@ -279,7 +279,11 @@ corner), with 0 DRC violations at 1.0 ns. The design has 4193 cells (579 flip-fl
 521 um2 of cells in a 1036 um2 core; fmax at the slow corner is 1.14 GHz on clk_word. A
 fresh timer with one corner loaded at a time on the final layout gave 122.9 ps of setup
 slack at SS and 20.1 ps of hold slack at FF. The signoff run's figures are in the README's
-Results.
+Results. The RTL with typed states and whole-word names (proven equivalent to the
+earlier RTL module by module with Yosys's equivalence checker) synthesises to a slightly
+different netlist: 4206 cells with 579 flip-flops, setup slack 0.176 ns, hold slack
+0.019 ns and 0 DRC violations at 1.0 ns (`signoff sim` flow run of 12ad8d0, 2026-12-23,
+704.8 CPU-s).
 
 Two of the flow's own checks are not counted. The flow's `make lvs` fails as installed,
 so no LVS figure is given. The platform's KLayout DRC deck asks for eight threads, which
