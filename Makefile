@@ -1,15 +1,7 @@
-# ara-lock: 8 Gb/s NRZ receiver slice on ASAP7.
-#   make lane   set up, build the AMI model, run one whole lane at tt through signoff, print
-#               its figures (the AMI eye among them), plot
-#   make test   set up, check the runner, the AMI model (through pyibis-ami) and the
-#               logic, run the whole sign-off (signoff run), print the pending list; fails
-#               on SIGNOFF FAIL or ERROR (SIGNOFF OPEN lists only pending items)
-#   make rtl    synthesise rx_logic with Yosys (read_slang): no error, no latch
-#   make flow   rx_logic through OpenROAD's flow on ASAP7 (flow/) into build/flow; print its
-#               slacks, DRC count, period and CPU seconds (the signoff bench `flow`)
-#   make channel  write channel/stripline.sp from its generator, and the channel's 8-port
-#               S-parameters as build/channel/stripline.s8p (Touchstone)
-#   make ami    build the IBIS-AMI model: build/ami/rx_ami.so beside rx.ami and rx.ibs
+# ara-lock: 8 Gb/s NRZ receiver slice on ASAP7 (README, "Use").
+#   make lane | test      one lane at tt | the runner and AMI checks, then signoff run
+#   make rtl | flow       Yosys's latch-free check | OpenROAD's flow of rx_logic
+#   make channel | ami    stripline.sp and its Touchstone file | the IBIS-AMI model
 SHELL := /bin/bash
 VENV  := $(CURDIR)/.venv
 PY    := $(VENV)/bin/python3

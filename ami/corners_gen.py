@@ -1,16 +1,6 @@
 """Writes ami/corners.h, the AMI model's corner tables, from three AC runs and model/params.py.
 
-    python3 -m ami.corners_gen RUNDIR RUNDIR RUNDIR [--check]
-
-Each RUNDIR holds the output of the lane's AC deck (ctle_ac.dat, ctle_ac.log) at one corner:
-a lane run's folder, or a designer's run of that deck alone,
-    python3 -m benches.spice benches/decks/lane/ctle_ac.sp --corner C --dir RUNDIR --parents ctle,pd
-(about 8 CPU-s); the log's circuit title names its corner. The CTLE of each corner is
-model/ctle.py's fit of that response (K, real zeros, real poles, complex pairs); the loop of
-each corner is model/params.py's MEASURED (the blocks runs it names): the ring's start band
-(the band the search picks for 4 GHz at vhold) and its frequency at vhold, the fine-tune
-curve over its value at vhold, the pump's currents and window, the loop filter and the
-detector's table. --check fails if ami/corners.h differs.
+    python3 -m ami.corners_gen RUNDIR RUNDIR RUNDIR [--check]     (docs/blocks.md, "ami")
 """
 import argparse
 import hashlib

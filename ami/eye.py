@@ -1,14 +1,6 @@
 """The AMI model's eye: GetWave of the built library (through pyibis-ami) folded on its own clock.
 
-GetWave takes the pads' differential waveform and returns the CTLE output and one clock time
-a ring period (2 UI), the rising ckrec crossing less UI/2. Each clock time c gives two
-samples: c + UI/2 (the rising edge's latch) and c + 3 UI/2 (the other half-rate edge). The
-sampled bit of each is found as the lane finds it: the nearest bit start plus the lag,
-over 0 to -40 bits, that gives the fewest wrong decisions. The eye height is the inner
-opening, lowest 1 minus highest 0.
-
-    from ami import eye
-    r = eye.eye_height(v_pads, dt, "tt", bits, idx, t_bit0)
+    from ami import eye; r = eye.eye_height(v_pads, dt, "tt", bits, idx, t_bit0)
 """
 from ctypes import c_double
 from pathlib import Path

@@ -1,12 +1,6 @@
 // ara-lock's receiver as an IBIS-AMI model (IBIS 7 AMI API): CTLE and half-rate clock recovery.
-// AMI_Init builds the corner's CTLE as a cascade of biquads (bilinear transform at the sample
-// interval) and filters the impulse responses with it; AMI_GetWave filters the pad waveform
-// and steps the loop of model/cdr.py's Lane in TRACK (selection off, lf_hold off) a quarter
-// ring period at a time, on the filtered waveform's zero crossings, and returns one clock
-// time a ring period: the rising ckrec crossing less UI/2 (IBIS's pre-edge-aligned times,
-// from the first sample of the first call), -1 after the last. The other latch samples on
-// the falling crossing, one ring half period later. The ring runs at f_centre g(vctrl), g the
-// measured fine-tune curve (linear between its points, flat beyond), as cdr.py's Lane.
+// GetWave filters the pads' waveform with the corner's CTLE and steps model/cdr.py's loop on it,
+// returning one pre-edge-aligned clock time a ring period, -1 after the last (docs/blocks.md).
 #include <cctype>
 #include <cmath>
 #include <cstdio>

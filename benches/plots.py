@@ -1,5 +1,4 @@
 """Plots from a lane run: the folded eye, the training trace and the channel.
-
     python3 -m benches.plots RUNDIR OUTDIR     (under the stimulus knobs of the lane run)
     python3 -m benches.plots training-logic CSV PNG --note "RUN"
     python3 -m benches.plots bathtub BLOCKS_RUNDIR PNG --note "RUN"

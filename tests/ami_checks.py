@@ -1,13 +1,6 @@
 """Checks of the IBIS-AMI model as a board team loads it: build/ami/ through pyibis-ami.
 
-    python3 -m tests.ami_checks          (after `make ami` and the channel's Touchstone file)
-
-The channel is build/channel/stripline.s8p (model/channel.py's 8-port network): its victim
-differential through-response Sdd21 and far-end crosstalk Sdd23, as impulses at the sample
-interval UI/32, go to AMI_Init; the pads see PRBS7 through Sdd21 plus a PRBS15 aggressor
-(bit clock 0.37 UI later) through Sdd23, both 0.45 Vppd into a matched load. At each corner
-GetWave runs over NBITS bits in one call and in calls of BLOCK samples. Prints one line a
-check, the figures, and 'N passed, N failed'; exits 1 if any check failed or could not run.
+    python3 -m tests.ami_checks     (after `make ami`; prints a line a check, exits 1 on a miss)
 """
 import os
 import sys
