@@ -749,7 +749,7 @@ Specification measures them; the lane prints the eye at the decision beside them
 | 1.000 (before): sample_offset (ps) | -7.52 | | | `signoff sim` lane of 213e861, vco_cell before P6 |
 | 0.865 (attempt 1) | -1.77 | -4.56 | | lanes of 539a7c9, vco_cell before P6 |
 | 0.810 (attempt 2) | +3.64 | +0.62 | +4.27 | lanes of 76aaa6d (ss, ff) and 544955a (tt), recomputed with the lane's offline entry after the fold was widened to +-0.75 UI |
-| 0.831 (attempt 3, kept) | CI_TT | CI_SS | CI_FF | the signoff run in the README's Results |
+| 0.831 (attempt 3, kept) | +1.66 | -1.07 | +2.36 | the CI run of 21c06a5 (2026-12-23), lanes with the near-end aggressor off |
 
 The third ratio interpolates the first two at about 1.1 ps a fin of dnfin. At 0.810 the eye
 at the decision was 212.2 / 182.2 / 188.1 mV and the eye at the crossing 201.9 / 167.3 /

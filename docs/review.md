@@ -42,7 +42,7 @@ Figures name their run; "signoff run" is the run named in the README's Results.
 | T6 | the cocotb tests' parameter table was hand-edited and stale | `python3 -m model.params_gen RUNDIRS --check` regenerates it and compares | built: model/params.py is generated from the blocks bench's own loop_params.txt of the `signoff sim` blocks runs of 394e926 at tt, ss and ff, its header naming the command and runs; the cocotb suite runs on it. Regenerated after the loop's new values from the `signoff sim` blocks runs of deeca96 (only R, C1 and C2 moved; the generator's check passes, and the logic bench ran 16 tests with 0 failures on it) |
 | T7 | the lane's bit budget was tuned to its own stimulus: on other aggressor patterns with the near-end aggressor on it settled late or never | rows bits_checked and eye_height_near at every corner in CI (near-end aggressor on); outside CI, five stimuli with both aggressors on, three at tt and two at ss (datasheet) | built: the settle rule takes the phase's mean over 256 bits centred on each edge (drift < 1 ps over 128 bits at 64 edges in a row), and the lane runs 960 bits. On five stimuli (other near and far seeds, aggressor at 0.05-0.82 UI, far end -300 to +400 ppm) the lane settled at edges 259-313 and counted 568-616 bits with no error (designer's runs of 392f7c6). Under the earlier rule on the 128-bit mean, two of the same five counted 424 and 392 bits. One of the five (m5, ss) drifted 2.34 ps between its first and last counted bits, over row lane_settled's 2 ps; that row is measured on the project's stimulus |
 | T8 | one sign-off run cost 298-364 CPU-min against 240 and 54-100 minutes against 45; the mismatch bench 1616-2095 CPU-s a corner against 8 CPU-min | each bench's cpu_s; `make test` prints the run's total; the README gives the run's CPU and minutes | not met, pending (run_budget, mismatch_cost, cps_cost, lane_cost). The calibration replayed on operating points did not hold to the transient replay's trim codes at tt: with the latches held tracking, all three codes matched on 4 of 64 seeds; with a sampling edge after the DC settle, 43 of 64, at 2676 CPU-s (designer's runs of 2026-12-22, design failures). So the transient replay stays: mismatch 1629 / 1585 / 1633 CPU-s. The whole run took 418 CPU-min and 79.5 minutes (CI run of e00e9cd); every bench's cpu_s rose 10-20 % on that host against the run of cc62a0a, and the lanes run 960 bits for T7. In the CI run of c3d9b54, with jitter tolerance and the eye model added, the run took 370 CPU-min and 74.5 minutes (lanes 1357-1628, cps 1747-1886, mismatch 1416-1476 CPU-s) |
-| P1 | the pump's 2:1 ratio rested on minimum-length 2 / 4 / 8-fin mirrors (sigma 26 %, -51 to +81 % over 64 seeds) and the mismatch bench drew no offset on chargepump, cps_bleed or bias_gen | project row pump_ratio (latch bench: worst \|up/(2 down) / nominal - 1\| over the Specification's 64 seeds, every device of bias_gen, chargepump and cps_bleed drawn, <= 5 %, every corner); row lock_offset with the pump, bleed and bias drawn; fault `pump_mirrors_minimum` (the mirrors back to 2 / 4 / 8 fins) caught by pump_ratio | built: the ratio's four mirrors are series stacks (NBN 32 x 64 fins, NDN 32 x 77, NPB 24 x 96, NPU 24 x 192 at ncp = 2); the bleed was matched as 78 x 16 fins (bleed against down within 4.0 % worst) and is now 78 x 3 fins, since the design ratio (P2) took over its balance. pump_ratio 3.96 / 3.34 / 4.12 % (sigma 1.12 / 1.01 / 1.16 %) at tt / ss / ff (`signoff sim` latch runs of 3d43208), 3.92 % at tt at the design ratio 0.810 (run of 76aaa6d), CI_PUMP at 0.831 (the signoff run in the README's Results); the fault read 94.4 % (sigma 30.2 %) on a patched copy. lock_offset with the pump drawn 4.08 ps at tt (`signoff sim` mismatch run of 6bba335, design ratio 0.865); with the former pump drawn 30 ps or more (runs of ffe9ac0 and df611eb). The stacks add about 185 devices to every bench that holds the pump and the bleed (see T8) |
-| P2 | the latches decide 8-10 ps before their clock pins cross, so the loop sampled 7.5 ps before the eye's centre at tt, and jitter tolerance at the Specification's narrowest eye (0.45 UI) read 0.14-0.17 UIpp | project rows sample_offset (lane: the decision instant, the clock pins' crossing plus the latch's own decision offset measured by the lane's decision deck at the lane's slopes, against the centre of the folded eye's open span, \|offset\| <= 3 ps) and jtol_narrow (blocks: jitter tolerance at the 0.45 UI eye >= 0.25 UIpp), every corner; the lane prints the eye at the decision beside the crossing's | built, jtol_narrow pending: the pump's design ratio moves the lock later (0.831 after two measured attempts, 0.865 and 0.810, interpolated at about 1.1 ps a fin of the down stack); the lane's decision deck measures the latches' lead in the lane (9.6-11.2 ps). sample_offset at 0.831: CI_SAMPLE (the signoff run). jtol_narrow 0.206 / 0.161 / 0.206 UIpp at 0.831 (`signoff sim` blocks runs of 918cb48), pending after three attempts (0.865, 0.810, a faster loop at ncp 3): the measured ring jitter (P3) takes 20-25 ps of the 56 ps eye. The ratio also balances the selection's pull, so the bleed shrank |
+| P1 | the pump's 2:1 ratio rested on minimum-length 2 / 4 / 8-fin mirrors (sigma 26 %, -51 to +81 % over 64 seeds) and the mismatch bench drew no offset on chargepump, cps_bleed or bias_gen | project row pump_ratio (latch bench: worst \|up/(2 down) / nominal - 1\| over the Specification's 64 seeds, every device of bias_gen, chargepump and cps_bleed drawn, <= 5 %, every corner); row lock_offset with the pump, bleed and bias drawn; fault `pump_mirrors_minimum` (the mirrors back to 2 / 4 / 8 fins) caught by pump_ratio | built: the ratio's four mirrors are series stacks (NBN 32 x 64 fins, NDN 32 x 77, NPB 24 x 96, NPU 24 x 192 at ncp = 2); the bleed was matched as 78 x 16 fins (bleed against down within 4.0 % worst) and is now 78 x 3 fins, since the design ratio (P2) took over its balance. pump_ratio 3.96 / 3.34 / 4.12 % (sigma 1.12 / 1.01 / 1.16 %) at tt / ss / ff (`signoff sim` latch runs of 3d43208), 3.92 % at tt at the design ratio 0.810 (run of 76aaa6d), 3.93 / 3.29 % at tt / ss at 0.831 (CI run of 21c06a5, 2026-12-23; ff's op did not solve there, see design failures) and 4.09 % at ff (`signoff sim` latch run of 3d14e64); the fault read 94.4 % (sigma 30.2 %) on a patched copy. lock_offset with the pump drawn 4.08 ps at tt (`signoff sim` mismatch run of 6bba335, design ratio 0.865); with the former pump drawn 30 ps or more (runs of ffe9ac0 and df611eb). The stacks add about 185 devices to every bench that holds the pump and the bleed (see T8) |
+| P2 | the latches decide 8-10 ps before their clock pins cross, so the loop sampled 7.5 ps before the eye's centre at tt, and jitter tolerance at the Specification's narrowest eye (0.45 UI) read 0.14-0.17 UIpp | project rows sample_offset (lane: the decision instant, the clock pins' crossing plus the latch's own decision offset measured by the lane's decision deck at the lane's slopes, against the centre of the folded eye's open span, \|offset\| <= 3 ps) and jtol_narrow (blocks: jitter tolerance at the 0.45 UI eye >= 0.25 UIpp), every corner; the lane prints the eye at the decision beside the crossing's | built, jtol_narrow pending: the pump's design ratio moves the lock later (0.831 after two measured attempts, 0.865 and 0.810, interpolated at about 1.1 ps a fin of the down stack); the lane's decision deck measures the latches' lead in the lane (9.6-11.2 ps). sample_offset at 0.831: +1.66 / -1.07 / +2.36 ps at tt / ss / ff (CI run of 21c06a5, 2026-12-23), met. jtol_narrow 0.206 / 0.161 / 0.206 UIpp at 0.831 (`signoff sim` blocks runs of 918cb48), pending after three attempts (0.865, 0.810, a faster loop at ncp 3): the measured ring jitter (P3) takes 20-25 ps of the 56 ps eye. The ratio also balances the selection's pull, so the bleed shrank |
 | P3 | rj_stated's ring term used an excess-noise factor of 3 that nothing measured | the blocks bench takes the ring's term from `model/ring_jitter.py`, generated by `model/ring_jitter_gen.py` from named ring_jitter runs, and fails when its corner, band or lock vctrl is missing or another's; rows rj_stated and jtol_hf | built: the ring at lock with 231 seeded device noise sources sized from each device's `.noise`, 2000 cycles: period jitter 634 / 636 / 631 fs, kappa 1229 / 1235 / 1320 fs/sqrt(ns) at tt / ss / ff, 3.1 / 2.2 / 4.0 times the stated factor's (ring_jitter runs of 38dab4b and 3c4f43d, about 42 CPU-min a corner, outside CI). rj_stated 1.45 / 1.78 / 1.44 ps and jtol_hf 0.465 / 0.407 / 0.444 UIpp, met (`signoff sim` blocks runs of 76aaa6d) |
 | P6 | at X4 the ring did not start at band 11111; at X3 vco_step read 4.35 % | project rows vco_start_x3, vco_step_x3 (ff, R and C +15 %), vco_start_x4, vco_step_x4 (ss, R and C -15 %), each at 0 and 105 C, on the vco bench | built: vco_cell N9 2 -> 8, N3 24 -> 28, N6 6 -> 8 fins. Start 0.25 / 0.29 ns at X3 and 0.36 / 0.96 ns at X4, step 3.50 / 2.87 % at X3 and 1.99 / 1.74 % at X4 (0 / 105 C; `signoff sim` vco run of ad2b571, 13 runs); with N9 back at 2 fins on a copy, vco_start_x4 read 15 ns (the ring did not start). Every band moved down about 5 % (band 10000 at tt 3.77 / 3.88 GHz at 0 / 105 C) |
