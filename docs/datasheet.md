@@ -131,9 +131,9 @@ lane's supply current is the lane bench's (row energy in the README's Results).
 | cml_latch x 4 | track pair (12-fin track tail: +-0.35 V tracking with +-0.3 V in), regeneration pair 32 fins on a 20-fin tail (0.354 V held); offset sigma 11.7 mV with both pairs; resolves 10 mV in 16.9 ps at 4 GHz loaded as in the lane (latch bench, signoff run of the Results; 11.6 ps into 1 fF in the designer's deck) | 0.256 mA each |
 | pd_xor x 2 | 24-fin NMOS pair into a 24-fin PMOS mirror with a self-biased tail (sigma 11.3 mV), slvt/rvt first inverter, static CMOS XOR | 0.14 mA each (both comparators at balance) |
 | chargepump | steered 2 Icp (ERR) and 1.20 Icp (REF), Icp = 12.5 uA x ncp, ncp = 2; the ratio's mirrors series stacks (design ratio up / (2 down) 0.831; section "The lock point and the ring's jitter") | 4.2 Icp = 0.1 mA |
-| loop_filter | R 700 Ω + C1 13.5 pF, C2 1 pF (rx_lane's defaults; C1 was 27 pF until 2026-12-21), NMOS hold switch to vhold = vco_tune's reference | 0 |
+| loop_filter | R 1.15 kΩ + C1 10 pF, C2 0.65 pF (rx_lane's defaults; section "The loop's bandwidth and damping"), NMOS hold switch to vhold = vco_tune's reference | 0 |
 | ring (4 x vco_cell, vco_tune, 2 x clk_buf) | resistor-loaded pairs, cross-coupled pair steered by the tune pair, 32 ratio-weighted bands | 3.4 mA |
-| cps_sel | I - Q and I + Q, each through a quarter-current replica of clk_mux + clk_buf, one comparator a polarity (sigma 11.3 mV per volt of I +- Q; ckrec 10.5 mV), double-edge sample registers; the selected clock released only in the last 45 degrees before its crossing on the late side, the rule run on the clock ckrec follows; select register 18 inverters after the data edge, fed by static gates (sigma from the device sizes, stated in cps_sel) | 1.14 / 0.88 / 1.50 mA on (tt / ss / ff; selector_timing deck, designer's runs st3_tt, st3_ss, st3_ff of 2026-12-21 on the selector of 967cbb8), leakage off |
+| cps_sel | I - Q and I + Q, each through a quarter-current replica of clk_mux + clk_buf, one comparator a polarity (sigma 11.3 mV per volt of I +- Q; ckrec 10.5 mV), double-edge sample registers; the selected clock released only in the last 45 degrees before its crossing on the late side, the rule run on the clock ckrec follows; select register 18 inverters after the data edge, fed by static gates (sigma from the device sizes, docs/blocks.md, section cps_sel) | 1.14 / 0.88 / 1.50 mA on (tt / ss / ff; selector_timing deck, designer's runs st3_tt, st3_ss, st3_ff of 2026-12-21 on the selector of 967cbb8), leakage off |
 | cps_bleed | 78 NMOS of 3 fins in series on nb_cp, switched by cps_en: about 0.5 uA (0.02 Icp) from vctrl while selection is on; the pump's design ratio takes over the balance it gave (section "The lock point and the ring's jitter") | about 0.5 uA on, leakage off |
 | clk_mux | CML mux with mirrored switched tails, select retimed on Q | 0.21 mA |
 | clk_buf x 2 (ckrec) | CML, 950 Ω loads | 0.35 mA each |
@@ -615,7 +615,7 @@ step 0.36 CPU-s). It gave ami_eye_error_pct 10.0 %: the AMI eye 187.2 mV against
 bits, with the library's CTLE within 0.057 dB of the run's measured response. The signoff
 run in the README's Results gives the figure at every corner.
 `docs/plots/ami_eye_ss.png` lays the AMI eye over the lane's on the same bits, from that
-run, drawn by `SIGNOFF_CORNER=ss python3 -m benches.lane --from RUNDIR --plot docs/plots
+run, drawn by `python3 -m benches.lane --from RUNDIR --corner ss --plot docs/plots
 --note "RUN"`.
 
 Before any lane ran, the same code path (`model_eye` and `ami_eye` of `benches/lane.py`) ran
@@ -685,8 +685,13 @@ jtol_hf 0.410 / 0.394 / 0.394 UIpp, rj_rms_ps 0.861 / 1.166 / 0.840, 1e6 bits co
 point, a jitter-transfer bandwidth of 105 / 64 / 139 MHz (SJ at ten times that), and
 0.162 / 0.165 / 0.141 UIpp at the narrowest eye. The table above is the loop before.
 
-At the Specification's narrowest eye the tolerance misses (last row): the loop locks with
-the latches sampling 8.5-11 ps before the eye's centre. Plot: `docs/plots/jtol_tt.png`
+At the Specification's narrowest eye the tolerance misses (last row). In the CI run of
+c3d9b54 the loop locked with the latches sampling 8.5-11 ps before the eye's centre. With
+the pump's design ratio at 0.831 the decision lies within 3 ps of the centre (row
+sample_offset), and the CI run of 21c06a5 (2026-12-23) gives jtol_hf 0.442 / 0.386 /
+0.441 UIpp and jtol_narrow 0.206 / 0.161 / 0.206 UIpp at tt / ss / ff, with rj_rms_ps
+1.460 / 1.789 / 1.441 from the ring's measured jitter (section "The lock point and the
+ring's jitter"): the narrow eye stays pending. Plot: `docs/plots/jtol_tt.png`
 (BER against SJ amplitude at tt, from run blocks3_tt). Jitter tolerance adds about 40
 CPU-s to a blocks run (3.7-3.9 CPU-min a corner).
 
@@ -992,8 +997,9 @@ The whole lane at ss and ff with 1 ps steps (commit 95fe6e6, same runs) gave 0 e
   design review L7 allows a solver option. Every other eye figure moved by 0.3 % or less
   (`signoff sim` lane runs of e278af8 against the CI run of cc62a0a).
 - The lane's eye rows are taken at the crossing of the latches' clock pins, while the
-  latches decide about 11 ps before it (designer's static runs). The eye at the decision
-  instant is not yet reported.
+  latches decide about 10 ps before it. The lane prints the eye at the decision instant
+  beside it (eye_height_decision_mv, 213.2 / 183.7 / 188.1 mV at tt / ss / ff in the CI run
+  of 21c06a5, against 205.0 / 170.1 / 180.2 mV at the crossing).
 - The lane costs 23-27 CPU-min a run at 960 bits, against the 20 of design review L6. The
   mismatch bench costs 24-25 CPU-min a corner against the Architecture's 8, and the cps
   bench 29-31 against 4. One signoff run took 370 CPU-min and 74.5 minutes against 240 and
