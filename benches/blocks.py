@@ -20,15 +20,15 @@ def blocks(rd, c):
     cpu = 0.0
     # channel: loss and far-end crosstalk at 4 GHz
     d = spice.write_deck(rd, "channel_ac", spice.deck_text("blocks", "channel_ac", CHANNEL=CHANNEL), c, cells=False)
-    f, _, c = spice.run(rd, d)
-    cpu += c
+    f, _, dc = spice.run(rd, d)
+    cpu += dc
     spice.fig("channel_loss_db", f.get("channel_loss_db"))
     spice.fig("fext_db", f.get("fext_db"))
 
     # channel pulse against the model's S21 (inverse FFT), same source waveform
     d = spice.write_deck(rd, "channel_pulse", spice.deck_text("blocks", "channel_pulse", CHANNEL=CHANNEL), c, cells=False)
-    _, _, c = spice.run(rd, d)
-    cpu += c
+    _, _, dc = spice.run(rd, d)
+    cpu += dc
     w = spice.read_wrdata(rd / "pulse.dat")
     t, vrx, vsrc = w["time"], w["vrx"], w["vsrc"]
     dt = t[1] - t[0]
@@ -48,8 +48,8 @@ def blocks(rd, c):
     src.write_text(sources.spice_source("victim", "svp", "svn", nb))
     tstop = sources.IDLE + (nb + 2) * sources.UI
     d = spice.write_deck(rd, "tx", spice.deck_text("blocks", "tx", SOURCE=src, TSTOP=f"{tstop:.4e}"), c, cells=False)
-    _, _, c = spice.run(rd, d)
-    cpu += c
+    _, _, dc = spice.run(rd, d)
+    cpu += dc
     w = spice.read_wrdata(rd / "tx.dat")
     swing, rise = tx_figures(w["time"], w["vtx"], sources.bits_for("victim", nb))
     spice.fig("tx_swing_mvppd", swing * 1e3)
@@ -58,16 +58,16 @@ def blocks(rd, c):
     # second review, case 1: power-up with discharged coupling capacitors; rx_term's
     # driver must hold vcm while cal_en = 1 (deck rx_term_startup)
     d = spice.write_deck(rd, "rx_term_startup", spice.deck_text("blocks", "rx_term_startup"), c)
-    f, _, c = spice.run(rd, d)
-    cpu += c
+    f, _, dc = spice.run(rd, d)
+    cpu += dc
     spice.fig("vcm_err_mv", f.get("vcm_err_mv"))
     spice.fig("vcm_at_1us_v", f.get("vcm_at_1us_v"))
 
     # second review, case 1: vcm_det, the in-range flag that holds calibration and
     # retries (deck vcm_window: vcm swept across the window, both ways)
     d = spice.write_deck(rd, "vcm_window", spice.deck_text("blocks", "vcm_window"), c)
-    f, _, c = spice.run(rd, d)
-    cpu += c
+    f, _, dc = spice.run(rd, d)
+    cpu += dc
     for k in ("vcm_ok_lo_mv", "vcm_ok_hi_mv", "vcm_ok_lo_down_mv", "vcm_ok_hi_down_mv",
               "vcm_window_mv"):
         spice.fig(k, f.get(k))
