@@ -875,3 +875,12 @@ blocks bench and the model's own runs); each names its run folder's tag.
   sparse solver's with the same shunt, while 1e9 moved the bleed's current by 2 %
   (designer's runs of the ff deck). `signoff sim` latch runs after the fix: pump_ratio
   4.093 % at ff, and 3.934 % at tt as in the CI run.
+
+## Reads as a chip team's IP (2026-12-23)
+- **The blocks bench after the corner was passed along.** What failed: in the CI run of
+  4c7358a the blocks bench stopped at every corner after its first deck with "'float'
+  object is not subscriptable". Cause: the refactor passed the corner into `blocks(rd, c)`,
+  whose body had always named each deck's CPU seconds `c` (`f, _, c = spice.run(...)`), so
+  the second deck got a number for its corner. The latch and vco benches, compared before
+  and after the refactor, do not share that body. Fix: the CPU seconds are `dc`; a scan of
+  every bench function for a rebound corner or run folder found no other.
