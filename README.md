@@ -33,60 +33,70 @@ far end (50 ohm/side, 0.45 Vppd, 30 ps, RJ 0.5 ps)     channel: two coupled diff
 
 ## Results
 
-The table is from the signoff run of commit c3d9b54: `bash .ci/run` on a clean clone,
-2026-12-22, on 8 cores. It ended SIGNOFF OPEN after 74.5 minutes, with 41 of the
-Specification's 48 items passed and every failing item on `signoff/pending`. The rows
-ami_eye and flow_* were pending in that run; the datasheet's sections "IBIS-AMI model" and
-"The logic's OpenROAD flow" give their later runs. The datasheet's Results give the run in
-full, the figures the benches print beside the rows, and the plots with the runs that made
-them.
+The table is from the signoff run of commit 1fa7c9f: `bash .ci/run` on a clean clone beside a copy of `shared/`, empty HOME, 2026-12-23 from 03:56:43 UTC, on 8 cores. Its spec check ended OPEN (52 of 55 items passed, the three misses on `signoff/pending`) after 90.4 minutes. The run ended SIGNOFF FAIL at 05:41 UTC (105 minutes) on one fault: with tune_degeneration planted, the blocks bench stopped on its check that the ring's jitter was measured on the lock's band, so capture_range had no figure instead of failing. The bench now leaves only the jitter rows without a figure in that case (design failures); that mend came after this run. Its 36 bench runs took 531 CPU-min, on a host that ran the same vco runs 25-40 % slower than two hours before (pending: run_budget). `make test` prints the pending list and the run's CPU after the verdict. The datasheet's Results give the figures the benches print beside the rows, and the plots with the runs that made them.
 
 <!-- results:begin -->
-| row (Specification; project's rows marked) | limit | tt | ss | ff | status |
+Written by `python3 -m benches.results` from the CI run of 1fa7c9f (2026-12-23). A row's figure at a corner is the worst over the runs its conditions name (for example 0 and 105 C).
+
+| row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| eye_height (latch inputs, FEXT aggressor on) | >= 40 mV | 214.6 | 179.6 | 184.5 | met |
-| eye_width (at 0 V) | >= 0.45 UI | 0.809 | 0.812 | 0.800 | met |
-| energy | <= 2.0 pJ/bit (tt) | 0.711 | (0.516) | (0.989) | met |
-| prbs_typical, bit_errors | 0 | 0 | 0 | 0 | met |
-| bits_checked | >= 508 | 672 | 640 | 592 | met (near-end lanes 608 / 656 / 616) |
-| lane_settled | <= 2 ps | 0.30 | 0.85 | 0.23 | met (near-end lanes 0.70 / 1.52 / 0.23) |
-| word_timing | >= 250 ps | 482 | 475 | 484 | met |
-| eye_height_near (stretch, near-end PRBS31 added) | >= 30 mV | 210.5 | 174.1 | 180.9 | met |
-| capture_range (model on the measured detector and selector) | >= 4 % | 9.3 | 7.5 | 10.2 | met |
-| lock_time (stretch, model) | <= 20 us | 7.79 | 7.80 | 7.86 | met |
-| sel_fit (project's, review T1) | <= 12 % | 0 | 0.9 | 0.8 | met |
-| cps_pull | >= 0.1 | 0.209 | 0.210 | 0.197 | met |
-| cps_model (project's, review T1) | <= 0.03 | 0.050 | 0.037 | 0.025 | missed at tt and ss (pending, three attempts) |
-| cps_swaps (project's, review T4) | 0 | 0 | 0 | 0 | met |
-| cps_frozen | 0 | 0 | 0 | 0 | met |
-| cps_pulse | >= 50 ps | 59.8 | 61.1 | 60.2 | met |
-| cps_quiet (project's, review L2) | 0 | (0) | (0) | (0) | not measured under signoff (~3 CPU-h a corner; pending); in brackets the designer's quiet runs of 2026-12-21 over 2.56 us, on the selector before its mending |
-| offset_residual | <= 12 mV | 3.5 | 8.5 | 3.5 | met |
-| offset_seeds, offset_sigma | >= 64, >= 30 mV | 64, 30.30 | 64, 30.30 | 64, 30.30 | met |
-| lock_offset (project's, review L1) | <= 10 ps | 3.93 | 6.17 | 2.93 | met |
-| vco_low (worst of 0 and 105 C) | <= 3.8 GHz | 2.39 | 2.48 | 2.30 | met |
-| vco_high (worst of 0 and 105 C) | >= 4.2 GHz | 6.41 | 6.23 | 6.40 | met |
-| vco_top (worst of 0 and 105 C) | <= 8 GHz | 6.47 | 6.38 | 6.43 | met |
-| vco_step (worst of 0 and 105 C) | <= 4 % | 3.27 | 2.91 | 3.55 | met |
-| vco_overlap (worst of 0 and 105 C) | >= 1 % | 15.1 | 14.3 | 15.5 | met |
-| vco_start (worst of 0 and 105 C) | <= 10 ns | 0.92 | 2.41 | 0.61 | met |
-| vco_low_wire2, vco_high_wire2 | <= 3.8, >= 4.2 GHz | 2.18, 6.42 | 2.45, 6.18 | 1.99, 6.39 | met |
-| latch_resolve | <= 100 ps | 16.9 | 26.5 | 12.8 | met |
-| latch_resolve_wire2 | <= 100 ps | 19.2 | 30.7 | 14.0 | met |
-| logic_tests, logic_failures | >= 10, 0 | 16, 0 | | | met (the issue of the logic's tests asks for >= 16) |
-| channel_loss (netlist, 4 GHz) | 13.8 to 14.2 dB | 13.93 | 13.93 | 13.93 | met |
-| fext (netlist, 4 GHz) | >= -35 dB | -30.4 | -30.4 | -30.4 | met |
-| pulse_match | <= 5 % | 0.009 | 0.009 | 0.009 | met |
+| eye_height | >= 40 mV | 205 | 170.1 | 180.2 | met |
+| eye_width | >= 0.45 UI | 0.8118 | 0.812 | 0.7988 | met |
+| offset_residual | <= 12 mV | 8.5 | 8.5 | 3.5 | met |
+| offset_seeds | >= 64 | 64 | 64 | 64 | met |
+| offset_sigma | >= 30 mV | 30.3 | 30.3 | 30.3 | met |
+| vco_low (temp [0, 105]) | <= 3.8 GHz | 2.44 | 2.527 | 2.35 | met |
+| vco_high (temp [0, 105]) | >= 4.2 GHz | 5.795 | 5.637 | 5.816 | met |
+| vco_step (temp [0, 105]) | <= 4 % | 2.604 | 2.344 | 2.788 | met |
+| energy | <= 2 pJ/bit | 0.751 |  |  | met |
+| capture_range | >= 4 % | 10.9 | 8.2 | 12 | met |
+| jtol_hf | >= 0.25 UIpp | 0.4424 | 0.3865 | 0.4412 | met |
+| rj_stated | >= 0.5 ps | 1.46 | 1.789 | 1.441 | met |
+| ber_bits | >= 1e+06 | 1e+06 | 1e+06 | 1e+06 | met |
+| model_eye | <= 20 % | 3.157 | 0.5935 | 5.499 | met |
+| ami_eye | <= 20 % | 7.021 | 10.09 | 6.919 | met |
+| eye_height_near (near_aggressor 1) | >= 30 mV | 202.1 | 174.7 | 174.9 | met |
+| lock_time | <= 20 us | 7.955 | 7.925 | 8.034 | met |
+| prbs_typical | <= 0 | 0 |  |  | met |
+| bit_errors | <= 0 | 0 | 0 | 0 | met |
+| bits_checked | >= 508 | 600 | 720 | 640 | met |
+| channel_loss | 13.8 to 14.2 dB | 13.93 | 13.93 | 13.93 | met |
+| fext | >= -35 dB | -30.38 | -30.38 | -30.38 | met |
+| pulse_match | <= 5 % | 0.009081 | 0.009081 | 0.009081 | met |
 | tx_swing | 440 to 460 mVppd | 450 | 450 | 450 | met |
-| tx_edge (20-80 %) | 27 to 33 ps | 30.1 | 30.1 | 30.1 | met |
-| vcm_startup (project's, second review case 1) | <= 10 mV | 4.7 | 6.8 | 3.9 | met |
-| vcm_window (project's, second review case 1) | >= 20 mV | 37.4 | 33.6 | 40.7 | met |
-| jtol_hf (model, SJ at ten times the loop bandwidth, 1e-12) | >= 0.25 UIpp | 0.410 | 0.394 | 0.394 | met |
-| rj_stated (source, ring, input noise, rss) | >= 0.5 ps | 0.861 | 1.166 | 0.840 | met |
-| ber_bits | >= 1e6 | 1e6 | 1e6 | 1e6 | met |
-| model_eye (model against the lane, same bits) | <= 20 % | 2.85 | 1.61 | 3.61 | met (near-end lanes 3.25 / 1.56 / 2.67) |
-| ami_eye (AMI GetWave against the lane, same bits) | <= 20 % | | | | pending: built, not yet measured by a lane run (datasheet, "IBIS-AMI model") |
-| flow_setup, flow_hold, flow_drc, flow_period | | | | | pending: the flow is not built yet |
+| tx_edge | 27 to 33 ps | 30.1 | 30.1 | 30.1 | met |
+| vco_overlap (temp [0, 105]) | >= 1 % | 17.8 | 16.7 | 18.33 | met |
+| vco_top (temp [0, 105]) | <= 8 GHz | 5.871 | 5.764 | 5.836 | met |
+| vco_low_wire2 (wire 2) | <= 3.8 GHz | 2.18 | 2.506 | 1.976 | met |
+| vco_high_wire2 (wire 2) | >= 4.2 GHz | 5.816 | 5.593 | 5.806 | met |
+| latch_resolve | <= 100 ps | 16.94 | 26.46 | 12.83 | met |
+| latch_resolve_wire2 (wire 2) | <= 100 ps | 19.19 | 30.68 | 13.98 | met |
+| cps_pull | >= 0.1 | 0.1609 | 0.1773 | 0.1653 | met |
+| cps_frozen | <= 0 | 0 | 0 | 0 | met |
+| vco_start (temp [0, 105]) | <= 10 ns | 0.3391 | 0.444 | 0.329 | met |
+| cps_pulse | >= 50 ps | 59.84 | 61.05 | 60.22 | met |
+| lane_settled | <= 2 ps | 1.073 | 0.3733 | 0.9461 | met |
+| word_timing | >= 250 ps | 481.9 | 475.2 | 484.4 | met |
+| logic_failures | <= 0 | 0 |  |  | met |
+| logic_tests | >= 10 | 16 |  |  | met |
+| flow_setup | >= 0 ns | 0.1756 |  |  | met |
+| flow_hold | >= 0 ns | 0.0188 |  |  | met |
+| flow_drc | <= 0 | 0 |  |  | met |
+| flow_period | <= 1 ns | 1 |  |  | met |
+| vcm_startup (project's) | <= 10 mV | 4.691 | 6.792 | 3.924 | met |
+| pump_ratio (project's) | <= 5 % | 3.934 | 3.294 | 4.093 | met |
+| cps_quiet (project's) | <= 0 | no figure | no figure | no figure | pending |
+| lock_offset (project's) | <= 10 ps | 4.131 | 6.186 | 4.566 | met |
+| cps_model (project's) | <= 0.03 | 0.043 | 0.04619 | 0.03644 | pending |
+| cps_swaps (project's) | <= 0 | 0 | 0 | 0 | met |
+| sel_fit (project's) | <= 12 | 0 | 0.8621 | 0.8265 | met |
+| vcm_window (project's) | >= 20 mV | 37.35 | 33.59 | 40.65 | met |
+| vco_start_x3 (project's) (rscale 1.15, cscale 1.15, temp [0, 105]) | <= 10 ns |  |  | 0.2944 | met |
+| vco_step_x3 (project's) (rscale 1.15, cscale 1.15, temp [0, 105]) | <= 4 % |  |  | 3.512 | met |
+| vco_start_x4 (project's) (rscale 0.85, cscale 0.85, temp [0, 105]) | <= 10 ns |  | 0.9623 |  | met |
+| vco_step_x4 (project's) (rscale 0.85, cscale 0.85, temp [0, 105]) | <= 4 % |  | 1.991 |  | met |
+| sample_offset (project's) | <= 3 ps | 1.663 | 1.068 | 2.358 | met |
+| jtol_narrow (project's) | >= 0.25 UIpp | 0.2062 | 0.1611 | 0.206 | pending |
 <!-- results:end -->
 
 ## Use

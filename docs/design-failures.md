@@ -884,3 +884,10 @@ blocks bench and the model's own runs); each names its run folder's tag.
   the second deck got a number for its corner. The latch and vco benches, compared before
   and after the refactor, do not share that body. Fix: the CPU seconds are `dc`; a scan of
   every bench function for a rebound corner or run folder found no other.
+- **A fault that the ring-jitter check hid.** What failed: in the CI run of 1fa7c9f the
+  fault tune_degeneration was not caught: with it planted the lock moved to another band,
+  the blocks bench stopped on its check that model/ring_jitter.py was measured on the lock's
+  band, and capture_range had no figure instead of going from pass to fail. Cause: the
+  check, added with the measured ring jitter, failed the whole bench. Fix: a stale ring
+  measurement now leaves only the jitter rows (jtol_hf, rj_stated, ber_bits, jtol_narrow)
+  without a figure, so they fail, while the loop's figures stand.
