@@ -301,8 +301,17 @@ def loop_model(rd, c):
         spice.fig(f"lock_time_us_seed{seed}", tl * 1e6)
         worst = max(worst, tl)
     spice.fig("lock_time_us", worst * 1e6)
-    cpu += jitter_tolerance(rd, c, p)
+    # A stale ring-jitter measurement leaves the jitter rows without a figure (they fail),
+    # while the loop's own figures above stand.
+    try:
+        cpu += jitter_tolerance(rd, c, p)
+    except RingJitterStale as e:
+        print(f"blocks: jitter tolerance not measured: {e}", file=sys.stderr, flush=True)
     return cpu
+
+
+class RingJitterStale(spice.Unmeasured):
+    """model/ring_jitter.py's run for this corner is not of this lock's band or vctrl."""
 
 
 # ---------------------------------------------------------------- jitter tolerance
@@ -421,10 +430,10 @@ def jitter_tolerance(rd, c, p):
     except KeyError as e:
         raise spice.Unmeasured(f"rj_ring: {e}") from e
     if meas["band"] != band:
-        raise spice.Unmeasured(f"rj_ring: model/ring_jitter.py's {c['name']} run is of band "
+        raise RingJitterStale(f"rj_ring: model/ring_jitter.py's {c['name']} run is of band "
                                f"{meas['band']}, the loop locks on band {band}: measure it again")
     if abs(meas["vctrl"] - vlock) > RING_MEAS_DV:
-        raise spice.Unmeasured(f"rj_ring: model/ring_jitter.py's {c['name']} run is at vctrl "
+        raise RingJitterStale(f"rj_ring: model/ring_jitter.py's {c['name']} run is at vctrl "
                                f"{meas['vctrl']:.4f} V, the lock at {vlock:.4f} V: measure it again")
     print(f"blocks: ring jitter from {meas['run']}", flush=True)
     rj_ring = jtol.ring_rj(p, kappa2)
