@@ -538,7 +538,7 @@ The eye itself keeps a wide margin over its row. Plots: `docs/plots/model_eye_tt
 same bits, and the margin scan against phase; from the runs above).
 
 ## IBIS-AMI model (row ami_eye)
-`make ami` builds `build/ami/rx_ami.so` (g++ -O2 -fPIC -shared, no -march=native) beside
+`make ami` builds `build/ami/rx_ami.so` (g++ -O2 -fPIC -shared, no host-specific tuning flags) beside
 `rx.ami` and `rx.ibs`. The IBIS file holds the pad: C_comp 150 fF and the 50 ohm termination
 to vcm, written as two linear clamps (233.3 ohm to ground, 63.64 ohm to vdd; x1.15 at min =
 ss, x0.85 at max = ff). The AMI parameter `corner` (tt, ss, ff) picks one of the tables in
