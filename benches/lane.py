@@ -146,6 +146,17 @@ def _knob(name):
     return v or None
 
 
+# the deck's cps_en (selection off: its driver's input at vdd) and its run to the end
+CPS_OFF = "Xcps vdd cps_en vdd 0 ctl_drv"
+RUN = """run
+let vd = v(xrx.dp) - v(xrx.dn)
+let vck = v(xrx.ckp) - v(xrx.ckn)
+let idd = -i(vdd)
+wrdata lane.dat vd vck idd v(vctrl) v(cksel) v(clk_word) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
+* the solver's own counts (time points, rejected points, iterations) for the cost record
+rusage all"""
+
+
 def lane(rd, c):
     ov = _behavioural()
     try:
@@ -190,7 +201,7 @@ def lane(rd, c):
     tstop = sources.IDLE + (nb + 1) * sources.ui_of("victim")
     subs = dict(CHANNEL=ROOT / "channel" / "stripline.sp", SOURCES=src, AGG_RX=agg_rx,
                 BAND=band, IC=" ".join(ic), TSTOP=f"{tstop:.5e}",
-                SOLVER="klu" if solver == "klu" else "")
+                SOLVER="klu" if solver == "klu" else "", CPS=CPS_OFF, RUN=RUN)
     body = spice.deck_text("lane", "lane", **subs)
     d = spice.write_deck(rd, "lane", body, c,
                          parents=["ctle", "ring", "pd", "demux", "rx_lane"], overrides=ov)

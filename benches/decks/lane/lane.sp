@@ -1,5 +1,6 @@
 * Whole lane at the corner: far-end victim and aggressor sources, the coupled channel, board
-* coupling, rx_lane with band and vctrl from the model, selection off, trims at code 0.
+* coupling, rx_lane with band and vctrl from the model, cps_en as the bench drives it
+* (selection off in the lane bench), trims at code 0.
 * From the initial conditions (uic), as at power-up: the whole netlist has no reliable DC
 * operating point (TSPC storage nodes, the selector's comparators at 0 V input).
 .include @CHANNEL@
@@ -48,7 +49,7 @@ Xo2 vdd otrim2 vdd 0 ctl_drv
 Xo3 vdd otrim3 vdd 0 ctl_drv
 Xo4 vdd otrim4 vdd 0 ctl_drv
 Xcal vdd cal_en vdd 0 ctl_drv
-Xcps vdd cps_en vdd 0 ctl_drv
+@CPS@
 Xlfh vdd lf_hold vdd 0 ctl_drv
 .ic @IC@
 .save v(xrx.dp) v(xrx.dn) v(xrx.ckp) v(xrx.ckn) v(vctrl) i(vdd) v(cksel) v(clk_word)
@@ -65,12 +66,6 @@ Xlfh vdd lf_hold vdd 0 ctl_drv
 set wr_singlescale
 set wr_vecnames
 set xtrtol=7
-run
-let vd = v(xrx.dp) - v(xrx.dn)
-let vck = v(xrx.ckp) - v(xrx.ckn)
-let idd = -i(vdd)
-wrdata lane.dat vd vck idd v(vctrl) v(cksel) v(clk_word) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
-* the solver's own counts (time points, rejected points, iterations) for the cost record
-rusage all
+@RUN@
 .endc
 .end
