@@ -384,14 +384,16 @@ def _print_ami(c, detail, samp, nb, h_lane):
     return d
 
 
-def measure(w, c, nb):
+def measure(w, c, nb, t_from=None):
+    """The lane's figures from its waveforms w over nb sent bits; the settle rule is applied
+    to the clock edges after t_from (default: 4 ns after the data starts)."""
     ui = sources.ui_of("victim")
     t = w["time"]
     vd, vck = w["vd"], w["vck"]
     sent = sources.bits_for("victim", nb)
     # sampling edges: every zero crossing of ckrec (L1 samples on falling, L2 on rising)
     te = signals.crossings(t, vck)
-    te = te[te > sources.IDLE + 4e-9]
+    te = te[te > (sources.IDLE + 4e-9 if t_from is None else t_from)]
     if len(te) < SETTLE_MEAN + SETTLE_WINDOW + SETTLE_HOLD + 2 * SETTLE_WINDOW:
         raise spice.SimError("lane: too few recovered-clock edges")
     ph = ((te - sources.IDLE) % ui) / ui * 2 * np.pi

@@ -177,16 +177,17 @@ def fig(name, value, fmt="{:.5g}"):
     print(f"{name} = {fmt.format(value)}", flush=True)
 
 
-def bench_main(name, body):
-    """Entry of a signoff bench: read the corner, run body(run_folder, corner) -> CPU
-    seconds of its simulations, print cpu_s (own plus ngspice's), exit non-zero on any
-    failure."""
+def bench_main(name, body, designer=None, folder=None):
+    """Entry of a signoff bench: read the corner (signoff's, else the designer's), run
+    body(run_folder, corner) -> CPU seconds of its simulations, print cpu_s (own plus
+    ngspice's), exit non-zero on any failure."""
     for v in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
         os.environ[v] = "1"          # one thread a run: the model's linear algebra too
     t0 = os.times()
     try:
-        c = read_corner()
-        rd = run_dir(f"{name}_{c['name']}")
+        c = read_corner(designer)
+        rd = Path(folder).resolve() if folder else run_dir(f"{name}_{c['name']}")
+        rd.mkdir(parents=True, exist_ok=True)
         cpu_children = body(rd, c)
     except SimError as e:
         print(f"{name}: FAILED: {e}", file=sys.stderr)
