@@ -106,12 +106,17 @@ class Sequencer:
         self._goto(FAIL)
 
     def _retry(self, code):
+        """code: FAIL's code once the retries are used (2 from ACQUIRE, 3 from TRACK).
+        An ACQUIRE time-out retries on the neighbouring band, below if the last count was
+        above its target; a loss in TRACK on the band it was locked on (design review P5).
+        Either counts in retries; a good monitor window clears them."""
         if self.retries >= MAX_RETRIES:
             self._fail(code)
             return
         self.retries += 1
-        above = self.last_count is not None and self.last_count[0] > self.last_count[1]
-        self.band = max(0, self.band - 1) if above else min(31, self.band + 1)
+        if self.state != TRACK:
+            above = self.last_count is not None and self.last_count[0] > self.last_count[1]
+            self.band = max(0, self.band - 1) if above else min(31, self.band + 1)
         self._band_plan = [("once", self.band)]
         self._goto(BAND)
         self._band_phase = "settle"

@@ -1,9 +1,13 @@
 // rx_sequencer: the lane's training on ref_clk (10 ns a period). From reset it calibrates
 // the CTLE, odd-latch and even-latch trims, finds the ring's band by bisection, acquires
-// lock with the charge pump on, then tracks the rate; a failed lock retries on the
-// neighbouring band a few times before FAIL. The state and fail codes are the register
-// map's. seq_rst_n is asynchronous (rst_n synchronised, or a dead word clock); restart is
-// synchronous. The analog controls are flops, with the register overrides applied there.
+// lock with the charge pump on, then tracks the rate. An ACQUIRE time-out retries on the
+// neighbouring band; a loss of lock in TRACK (e.g. the far end idle, design review P5)
+// first retries on the band it was locked on, with the loop held in BAND, and moves to a
+// neighbour only if that ACQUIRE times out. After three retries with no good monitor
+// window since, the next time-out or loss is FAIL. The state and fail codes are the
+// register map's. seq_rst_n is asynchronous (rst_n synchronised, or a dead word clock);
+// restart is synchronous. The analog controls are flops, with the register overrides
+// applied there.
 module rx_sequencer #(
   parameter int RESET_REF     = 16,    // periods in RESET before calibration may start
   parameter int VCM_WAIT_REF  = 1024,  // periods to wait for vcm_ok, then FAIL code 1
@@ -191,8 +195,9 @@ module rx_sequencer #(
   wire [4:0] band_kept = (fc_count > BAND_TARGET) ? band_bisect : band_code;
   wire [4:0] band_final_lower = (band_kept == 5'd31) ? 5'd30 : band_kept;
 
-  // a retry's band: below if the last count was above its target, else above (held at 0
-  // and 31); a count that returns in the same period is the last one
+  // the band of an ACQUIRE time-out's retry: below if the last count was above its
+  // target, else above (held at 0 and 31); a count that returns in the same period is the
+  // last one
   wire       above_target = fc_done ? (fc_count > target_now) : above_last;
   wire [4:0] band_neighbour = above_target ? ((band_code == 5'd0)  ? band_code : band_code - 5'd1)
                                            : ((band_code == 5'd31) ? band_code : band_code + 5'd1);
@@ -371,14 +376,18 @@ module rx_sequencer #(
         default: ;                                   // FAIL: hold until reset or restart
       endcase
 
-      // a retry: back to BAND on the neighbouring band, or FAIL once the retries are used
+      // a retry, or FAIL once the retries are used: back to BAND (lf_hold 1 parks the
+      // loop) for one count, then ACQUIRE. From an ACQUIRE time-out on the neighbouring
+      // band; from a loss in TRACK on the band it was locked on (P5), so that a far end
+      // gone idle and back relocks where it was. Either counts in retries, which a good
+      // monitor window clears, so losses with a good window between them never reach FAIL
       if (retry) begin
         if (retries_used) begin
           next_state     = FAIL;
           fail_code_next = (current_state == ACQUIRE) ? FAIL_NO_LOCK : FAIL_LOCK_LOST;
         end else begin
           retries_next   = retries + 2'd1;
-          band_code_next = band_neighbour;
+          band_code_next = (current_state == TRACK) ? band_code : band_neighbour;
           band_step_next = RETRY;
           next_state     = BAND;
           phase_next     = SETTLE;
@@ -480,6 +489,7 @@ module rx_sequencer #(
   logic [2:0]  fail_code_before;
   logic        cps_allowed_before;    // ACQUIRE or the override, one period earlier
   logic [1:0]  good_windows;          // lock windows in a row in ACQUIRE, counted here
+  logic [4:0]  band_code_before;
 
   wire window_good = (count_distance(fc_count, LOCK_TARGET) <= LOCK_TOL) && !fc_moved;
 
@@ -489,8 +499,10 @@ module rx_sequencer #(
       fail_code_before   <= '0;
       cps_allowed_before <= 1'b0;
       good_windows       <= '0;
+      band_code_before   <= BAND_START;
     end else begin
       state_before       <= current_state;
+      band_code_before   <= band_code;
       fail_code_before   <= fail_code;
       cps_allowed_before <= (current_state == ACQUIRE) || cps_ovr_en;
       if (current_state != ACQUIRE || restart)
@@ -517,6 +529,13 @@ module rx_sequencer #(
       assert (!(current_state == TRACK && state_before == ACQUIRE) || good_windows >= 2'd2)
       else begin
         $error("rx_sequencer: TRACK entered without two good lock windows");
+        assertion_failures++;
+      end
+      // a loss in TRACK retries on the band it was locked on (P5)
+      assert (!(state_before == TRACK && current_state == BAND) || band_code == band_code_before)
+      else begin
+        $error("rx_sequencer: a loss in TRACK moved the band from %0d to %0d",
+               band_code_before, band_code);
         assertion_failures++;
       end
       // locked follows TRACK by one period

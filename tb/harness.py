@@ -1,12 +1,16 @@
 """Testbench pieces shared by the cocotb tests of rx_logic: LaneDriver plays a lane into
 tb_top's player a chunk of edges at a time and rewinds it to each change of rx_logic's
 controls; Apb is the register bus master; History records every change of a few status
-signals; watch_assertions fails a test on rx_sequencer's assertions."""
+signals; watch_assertions fails a test on rx_sequencer's assertions; IdleLane and
+set_far_end_idle make the far end idle (design review P5)."""
 import copy
+import math
 import random
 
 import cocotb
 from cocotb.triggers import Event, FallingEdge, RisingEdge, Timer
+
+from model import cdr
 
 CHUNK = 256                 # as tb_top's CHUNK
 EDGE_W = 64
@@ -312,6 +316,36 @@ def set_data_ppm(drv, ppm):
         new = cdr.UI / (1 + ppm * 1e-6)
         lane.t0 += (lane._k + 1) * (lane.ui_d - new)
         lane.ui_d = new
+    drv.call_soon(step)
+
+
+class IdleLane(cdr.Lane):
+    """cdr.Lane whose far end can go idle (design review P5). A stand-in in the test bench
+    until model/cdr.py models the idle input from a transistor run: while idle, no data
+    edge comes, so the latches give the last bit (they resolve on their offsets, a constant
+    here), and the detector nets idle_i (P5: about Icp, so Icp here) into vctrl, which runs
+    to the pump window's top unless lf_hold parks it."""
+
+    idle = False
+    idle_i = 0.0
+
+    def _integrate(self, i, dt):
+        super()._integrate(i + (self.idle_i if self.idle else 0.0), dt)
+
+
+def set_far_end_idle(drv, idle):
+    """The far end of an IdleLane goes idle (idle=True) or sends again at the next chunk
+    boundary. Its data resumes at a phase drawn from the lane's own seeded source, the bits
+    on from where the LFSR stopped."""
+    def step(lane):
+        if idle:
+            lane.idle, lane.idle_i = True, lane.params.icp
+            lane.e_next = math.inf            # no data edge while idle
+        else:
+            lane.idle = False
+            # edge k + 1 comes within a UI from now, and the grid t0 + k ui_d follows it
+            lane.t0 = lane.t + lane.rng.uniform(0.1, 0.9) * lane.ui_d - (lane._k + 1) * lane.ui_d
+            lane.e_next = lane._edge(lane._k + 1)
     drv.call_soon(step)
 
 

@@ -29,6 +29,8 @@ TESTS = [
     ("tb.test_sequencer", "r1_rate_step"),
     ("tb.test_sequencer", "r1_one_miss"),
     ("tb.test_sequencer", "r1_retry_cleared"),
+    ("tb.test_sequencer", "p5_idle_in_track"),
+    ("tb.test_sequencer", "p5_idle_thrice"),
 ]
 
 RANDOM_SEED = 1     # cocotb's own random module; the tests draw from their own seeded sources

@@ -702,9 +702,10 @@ async def r1_retry_cleared(dut):
     """The retry count clears after a good window: locked at 0 ppm, the
     far end steps by +0.5 % early in the first monitor window and stays there until the
     loss is flagged (two misses), then returns to 0 ppm. Asserted: the retry (retries 1)
-    goes to the band below (the counts were above), the lane locks again in that retry's
-    ACQUIRE with retries still 1, and the first good monitor window of the new TRACK
-    clears the count to 0 (read within 4 ref periods of that window's count)."""
+    counts on the band it was locked on (a loss in TRACK, design review P5), the lane
+    locks again in that retry's ACQUIRE with retries still 1, and the first good monitor
+    window of the new TRACK clears the count to 0 (read within 4 ref periods of that
+    window's count)."""
     p = params()
     lane = cdr.Lane(p, data_ppm=0.0, seed=330)
     drv, hist, apb, _ = await harness.start_bench(dut, lane, "r1_retry_cleared")
@@ -736,8 +737,8 @@ async def r1_retry_cleared(dut):
                   "retries %d; first window %d, then retries %d", band0, t_loss / 1000,
                   regmap.field(st1, "band"), (t_re - t_loss) / 1000,
                   regmap.field(st1, "retries"), c2, regmap.field(st2, "retries"))
-    assert regmap.field(st1, "band") == max(0, band0 - 1), \
-        f"the retry locked on band {regmap.field(st1, 'band')}, not {band0} - 1"
+    assert regmap.field(st1, "band") == band0, \
+        f"the retry locked on band {regmap.field(st1, 'band')}, not its own {band0}"
     assert regmap.field(st1, "retries") == 1, \
         f"retries {regmap.field(st1, 'retries')} on entering TRACK again, not 1"
     assert abs(c2 - 5120) <= 6, f"the first window of the new TRACK counted {c2}"
@@ -801,3 +802,148 @@ async def s1_vcm_in_cal(dut):
     assert uint(dut.fail_code) == 1, f"fail_code {uint(dut.fail_code)}, not 1"
     assert 16 + 1024 - 1 <= n <= 16 + 1024 + 1, f"FAIL {n:.1f} ref periods after the abort"
     dut._log.info("(b) FAIL code 1 %.1f ref periods after the abort in CAL_EVEN", n)
+
+
+# ------------------------------------------------------------------------------------------
+# Loss of signal in TRACK (design review P5). The far end's idle is the harness's stand-in
+# (harness.IdleLane: no data edges, about Icp into vctrl) until model/cdr.py models it.
+IDLE_NS = 2000.0                 # one idle: 2 us
+IDLE_APART_NS = 100_000.0        # p5_idle_thrice: idles 100 us apart, start to start
+
+
+class IdlePeak:
+    """A probe for LaneDriver: the highest vctrl at the edges made while the far end is
+    idle, since the last reset()."""
+
+    def __init__(self):
+        self.peak = None
+
+    def reset(self):
+        self.peak = None
+
+    def __call__(self, edge, lane):
+        if lane.idle:
+            self.peak = lane.vctrl if self.peak is None else max(self.peak, lane.vctrl)
+
+
+async def idle_then_relock(dut, drv, hist, apb, gates, counts, peak, band0, t_idle, what):
+    """From TRACK on band0 with no retry counted: the far end idle for IDLE_NS from
+    t_idle, then sending again. Asserted: vctrl ran to the pump window's top during the
+    idle, the monitor flagged the loss, the loop was held (lf_hold 1) in the retry's BAND,
+    the retry (retries 1) counted and acquired on band0 (the band output never left it),
+    the states after the loss were BAND, ACQUIRE, TRACK (no FAIL, one ACQUIRE), and the
+    first good monitor window of the new TRACK cleared the retry count to 0. Returns
+    (idle start, loss, TRACK again, count cleared) in ns and vctrl's peak."""
+    p = drv.lane.params
+    await sleep_until(t_idle)
+    st = await apb.read(regmap.STATUS)
+    assert uint(dut.state) == regmap.TRACK and regmap.field(st, "retries") == 0, \
+        f"{what}: not in TRACK with retries 0 before the idle ({states_text(hist)})"
+    t_track0 = max(t for t, v in hist.changes("state") if v == regmap.TRACK)
+    peak.reset()
+    harness.set_far_end_idle(drv, True)
+    t0 = now_ns()
+    await sleep_until(t0 + IDLE_NS)
+    harness.set_far_end_idle(drv, False)
+    await Timer(1, "ns")
+    v_peak = peak.peak
+    assert v_peak is not None and v_peak >= p.vhi - 0.005, (
+        f"{what}: vctrl peaked at {v_peak} V in the idle, not the pump window's top "
+        f"{p.vhi:.3f} V: the idle stand-in did not act")
+    await wait_until(dut, lambda: uint(dut.locked) == 0, 3 * MON_NS + 20 * REF_NS,
+                     f"{what}: the loss flagged after the idle")
+    t_loss = now_ns()
+    await Timer(3 * REF_NS, "ns")
+    st = await apb.read(regmap.STATUS)
+    assert uint(dut.state) == regmap.BAND and regmap.field(st, "retries") == 1, \
+        f"{what}: after the loss {states_text(hist, t_track0)}, STATUS 0x{st:08x}"
+    t_re = await to_track(dut, limit_ns=(72 + 2048 + 20) * REF_NS,
+                          what=f"{what}: lock again after the idle")
+    st1 = await apb.read(regmap.STATUS)
+    t_w2 = await first_window_after(gates, t_re)
+    await sleep_until(t_w2 + MON_NS + 4 * REF_NS)
+    while not [1 for t, s, _, _ in counts if s == regmap.TRACK and t > t_w2]:
+        await Timer(REF_NS, "ns")
+    c2 = [c for t, s, c, _ in counts if s == regmap.TRACK and t > t_w2][0]
+    st2 = await apb.read(regmap.STATUS)
+    t_clr = now_ns()
+    after = [v for t, v in hist.changes("state", t_track0 + 1e-3)]
+    t_band = [t for t, v in hist.changes("state", t_track0 + 1e-3) if v == regmap.BAND]
+    t_acq = [t for t, v in hist.changes("state", t_track0 + 1e-3) if v == regmap.ACQUIRE]
+    dut._log.info("%s: idle %.2f us after reset release (vctrl to %.3f V), loss flagged "
+                  "%.2f us after it, states %s, TRACK again %.2f us after the loss on band %d "
+                  "with retries %d; first window %d, then retries %d", what,
+                  (t0 - drv.release_ns) / 1000, v_peak,
+                  (t_loss - t0) / 1000, states_text(hist, t_track0 + 1e-3),
+                  (t_re - t_loss) / 1000, regmap.field(st1, "band"),
+                  regmap.field(st1, "retries"), c2, regmap.field(st2, "retries"))
+    assert after == [regmap.BAND, regmap.ACQUIRE, regmap.TRACK], \
+        f"{what}: states after the loss {states_text(hist, t_track0 + 1e-3)}, not BAND ACQUIRE TRACK"
+    bands = {hist.value_at("band", t_track0)} | {v for t, v in hist.changes("band", t_track0)}
+    assert bands == {band0}, \
+        f"{what}: the band output took {sorted(bands)} from the loss to TRACK again, not {band0} alone"
+    assert regmap.field(st1, "band") == band0, \
+        f"{what}: TRACK again on band {regmap.field(st1, 'band')}, not {band0}"
+    eps = 1e-3
+    holds = {hist.value_at("lf_hold", t_band[0] + REF_NS + eps)} | \
+        {v for t, v in hist.changes("lf_hold", t_band[0] + REF_NS + eps) if t < t_acq[0]}
+    assert holds == {1}, f"{what}: lf_hold took {holds} in the retry's BAND, not 1"
+    assert regmap.field(st1, "retries") == 1, \
+        f"{what}: retries {regmap.field(st1, 'retries')} on entering TRACK again, not 1"
+    assert abs(c2 - 5120) <= 6, f"{what}: the first window of the new TRACK counted {c2}"
+    assert uint(dut.state) == regmap.TRACK and regmap.field(st2, "retries") == 0, (
+        f"{what}: retries {regmap.field(st2, 'retries')} after a good window of the new "
+        f"TRACK, not 0 ({states_text(hist, t_re)})")
+    return t0, t_loss, t_re, t_clr, v_peak
+
+
+@cocotb.test()
+async def p5_idle_in_track(dut):
+    """Loss of signal in TRACK: locked at 0 ppm, the far end idle for 2 us from the middle
+    of the second monitor window of TRACK, then sending again; the idle runs vctrl to the
+    pump window's top, beyond the phase-only loop's pull, so the monitor flags a loss.
+    Asserted (idle_then_relock): the loop held and the retry on the band it was locked on,
+    TRACK again on that band with no FAIL, the retry count back to 0 after a good window."""
+    p = params()
+    lane = harness.IdleLane(p, data_ppm=0.0, seed=350)
+    peak = IdlePeak()
+    drv, hist, apb, _ = await harness.start_bench(dut, lane, "p5_idle_in_track", probe=peak)
+    counts = watch_counts(dut)
+    gates = watch_windows(dut)
+    t_lock = await to_track(dut, what="lock at 0 ppm")
+    band0 = uint(dut.band)
+    t_w = await first_window_after(gates, t_lock)
+    await idle_then_relock(dut, drv, hist, apb, gates, counts, peak, band0,
+                           t_w + 1.5 * MON_NS, "2 us idle")
+    assert not [v for t, v in hist.changes("fail_code") if v], "fail_code set"
+
+
+@cocotb.test()
+async def p5_idle_thrice(dut):
+    """Losses far apart never reach FAIL: locked at 0 ppm, three 2 us idles of the far
+    end, 100 us apart (the first from the middle of the second monitor window of TRACK).
+    Asserted: each one as in p5_idle_in_track (a loss, the retry on the locked band, TRACK
+    again there, the retry count back to 0), fail_code never set, and TRACK held to the
+    end of a good window after the third."""
+    p = params()
+    lane = harness.IdleLane(p, data_ppm=0.0, seed=360)
+    peak = IdlePeak()
+    drv, hist, apb, _ = await harness.start_bench(dut, lane, "p5_idle_thrice", probe=peak)
+    counts = watch_counts(dut)
+    gates = watch_windows(dut)
+    t_lock = await to_track(dut, what="lock at 0 ppm")
+    band0 = uint(dut.band)
+    t_w = await first_window_after(gates, t_lock)
+    done = []
+    for k in range(3):
+        t_idle = t_w + 1.5 * MON_NS + k * IDLE_APART_NS
+        assert now_ns() < t_idle, f"idle {k + 1}: the lane had not relocked {IDLE_APART_NS / 1000:.0f} us after the last idle"
+        done.append(await idle_then_relock(dut, drv, hist, apb, gates, counts, peak, band0,
+                                           t_idle, f"idle {k + 1}"))
+    st = await apb.read(regmap.STATUS)
+    dut._log.info("three idles at %s us after reset release: TRACK again on band %d each "
+                  "time, retries %d at the end",
+                  [round((d[0] - drv.release_ns) / 1000, 2) for d in done], band0,
+                  regmap.field(st, "retries"))
+    assert not [v for t, v in hist.changes("fail_code") if v], "fail_code set"
+    assert uint(dut.state) == regmap.TRACK and regmap.field(st, "retries") == 0
