@@ -173,9 +173,10 @@ def settled_end(w, t_from, ui):
     return t_set + PIPE_S + (COUNT_BITS + 24) * ui     # three words beyond the count
 
 
-def model_pull_in(c, sign, pct):
+def model_pull_in(c, sign, pct, trace=None):
     """The loop model's pull-in at this corner from the same start (ring pct off, selection
-    on, the bench's rule): (ns from the data's first edge, cksel toggles), or (None, ...)."""
+    on, the bench's rule): (ns from the data's first edge, cksel toggles), or (None, ...).
+    trace: a list that takes (ns from the first edge, vctrl, cksel) at every ring period."""
     from model import cdr
     try:
         p = cdr.corner_params(c["name"])
@@ -197,6 +198,8 @@ def model_pull_in(c, sign, pct):
         ts.append(L.t)
         cyc.append(L.m / 4 - L.sel / 4)          # the recovered clock's cycles
         tog.append(L.cksel_toggles)
+        if trace is not None:
+            trace.append(((L.t - max(L.t0, 0.0)) * 1e9, L.vctrl, L.cksel))
         if len(ts) > n and abs((cyc[-1] - cyc[-1 - n]) / (ts[-1] - ts[-1 - n]) /
                                lane.F_TARGET - 1) < RULE_PPM * 1e-6 and \
                 tog[-1] == tog[-1 - n // 2]:
@@ -207,6 +210,7 @@ def model_pull_in(c, sign, pct):
 def acquire(rd, c, sign=None):
     ov = lane._behavioural()
     ui = sources.ui_of("victim")
+    (rd / "figures.txt").unlink(missing_ok=True)
     code, vc, curve, cpu = lane.start_point(rd, c, ov)
     if sign is None:
         # the sign that the loop model finds harder at this corner (the longer pull-in)
@@ -215,10 +219,7 @@ def acquire(rd, c, sign=None):
         sign = -1 if (tm or 1e9) > (tp or 1e9) else +1
     v0, pct, dc = place_start(rd, c, ov, code, curve, sign)
     cpu += dc
-    print(f"sign = {sign:+d}")
-    print(f"start_band = {code}")
-    print(f"start_vctrl_v = {v0:.4f}")
-    print(f"start_offset_pct = {pct:.3f}")
+    show(rd, dict(sign=sign, start_band=code, start_vctrl_v=v0, start_offset_pct=pct))
 
     nb = PULL_MAX_BITS + AFTER_MAX_BITS
     src = rd / "acquire_sources.inc"
@@ -292,7 +293,7 @@ def acquire(rd, c, sign=None):
     if t_rule is None:
         figs["cksel_toggles_pull"] = float(np.sum(tsel > t_arr))
         figs["vctrl_end_v"] = float(w["v(vctrl)"][-1])
-        lane._print(figs)
+        show(rd, figs)
         raise spice.SimError(f"acquire: no pull-in by bit {PULL_MAX_BITS} (the rule never held)")
     tc, fall = signals.threshold_crossings(t, w["v(cps_en)"], vh)
     t_fall = float(tc[(tc > t_drop) & ~fall][0]) if np.any((tc > t_drop) & ~fall) else None
@@ -303,7 +304,7 @@ def acquire(rd, c, sign=None):
                 cksel_toggles_after=float(np.sum((tsel > t_rule) & (tsel <= t_fall))))
     figs.update(handover(w, t_fall, ui))
     if t_end is None or t[-1] < t_end:
-        lane._print(figs)
+        show(rd, figs)
         raise spice.SimError(f"acquire: the lane did not settle and count {COUNT_BITS} bits within "
                              f"{AFTER_MAX_BITS} bits of the handover")
     m, _ = lane.measure(w, c, nb, t_from=t_drop)
@@ -311,8 +312,17 @@ def acquire(rd, c, sign=None):
                 eye_height_mv=m["eye_height_mv"], eye_width_ui=m["eye_width_ui"],
                 settle_ns=_settle_ns(w, t_drop, m["settle_bit"]) + (t_drop - t_fall) * 1e9,
                 phase_drift_ps=m["phase_drift_ps"])
-    lane._print(figs)
+    show(rd, figs)
     return cpu
+
+
+def show(rd, figs):
+    """Print figures as signoff reads them, and add them to the run folder's figures.txt
+    (the datasheet's plot reads it)."""
+    lane._print(figs)
+    with open(rd / "figures.txt", "a") as f:
+        for k, v in figs.items():
+            f.write(f"{k} = {v:.6g}\n")
 
 
 def _settle_ns(w, t_from, n0):

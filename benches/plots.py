@@ -2,6 +2,7 @@
     python3 -m benches.plots RUNDIR OUTDIR     (under the stimulus knobs of the lane run)
     python3 -m benches.plots training-logic CSV PNG --note "RUN"
     python3 -m benches.plots bathtub BLOCKS_RUNDIR PNG --note "RUN"
+    python3 -m benches.plots acquire PNG RUNDIR... --note "RUN"   (acquire runs' traces)
 """
 import re
 import subprocess
@@ -244,8 +245,69 @@ def bathtub(rd, png, note=""):
     return dict(corner=head["corner"], rj=rj, lock=xl, eyes=out, ber_lock=lb_l)
 
 
+def acquire(dirs, png, note=""):
+    """The transistor lane's pull-in from 4 % off with selection on (acquire runs, one a
+    corner and sign): vctrl, the clock's phase against the data and cksel against time from
+    the data's arrival at the latches, cps_en's fall marked; the loop model's vctrl from the
+    same start dashed."""
+    from benches import acquire as acq
+    cols = {"tt": "tab:blue", "ss": "tab:red", "ff": "tab:green"}
+    fig, ax = plt.subplots(3, 2, figsize=(7.2, 5.4), dpi=90, sharex=True,
+                           gridspec_kw=dict(height_ratios=(2, 2, 1)))
+    for rd in dirs:
+        rd = Path(rd)
+        figs = dict((k, float(v)) for k, v in re.findall(r"^(\w+) = ([-+0-9.eE]+)$",
+                    (rd / "figures.txt").read_text(), re.M))
+        lines = (rd / "acquire_trace.csv").read_text().splitlines()
+        corner = re.search(r"at (\w+);", lines[0]).group(1)
+        t_arr = float(re.search(r"from ([-0-9.e]+) ns", lines[0]).group(1))
+        d = np.loadtxt(rd / "acquire_trace.csv", delimiter=",", comments="#")
+        t = d[:, 0] - t_arr
+        sign = int(figs["sign"])
+        j = 0 if sign > 0 else 1
+        col = cols[corner]
+        ax[0, j].plot(t, d[:, 1] * 1e3, lw=0.6, color=col, label=corner)
+        ph = d[:, 4]
+        k = t > figs.get("cps_en_fall_ns", t[-1] + t_arr) - t_arr
+        ax[1, j].plot(t, ph - (np.mean(ph[k][-400:]) if k.sum() > 400 else 0), lw=0.6, color=col)
+        ax[2, j].plot(t, d[:, 2] + {"tt": 0, "ss": 1.5, "ff": 3}[corner], lw=0.5, color=col)
+        if "cps_en_fall_ns" in figs:
+            for a in ax[:, j]:
+                a.axvline(figs["cps_en_fall_ns"] - t_arr, color=col, lw=0.5, ls=":")
+        tr = []
+        acq.model_pull_in(dict(name=corner), sign, figs["start_offset_pct"], trace=tr)
+        if tr:
+            m = np.array(tr)
+            ax[0, j].plot(m[:, 0], m[:, 1] * 1e3, lw=0.6, color=col, ls="--", alpha=0.7)
+    for j, s_ in enumerate(("ring 4 % fast at the start", "ring 4 % slow at the start")):
+        ax[0, j].set_title(s_, fontsize=8)
+        ax[2, j].set_xlabel("time from the data's arrival at the latches (ns)", fontsize=7)
+    ax[0, 0].set_ylabel("vctrl (mV)\n(dashed: the loop model)", fontsize=7)
+    ax[1, 0].set_ylabel("clock phase vs data,\nfrom its final value (UI)", fontsize=7)
+    ax[2, 0].set_ylabel("cksel\n(tt, ss, ff)", fontsize=7)
+    ax[0, 0].legend(fontsize=6, loc="best")
+    for a in ax.flat:
+        a.tick_params(labelsize=6)
+        a.grid(alpha=0.3)
+    fig.suptitle("the transistor lane pulls in with clock phase selection, then hands over "
+                 "(dotted: cps_en falls)", fontsize=8)
+    if note:
+        fig.text(0.01, 0.005, note, fontsize=5.5, color="0.3")
+    fig.tight_layout(rect=(0, 0.02, 1, 1))
+    fig.savefig(png)
+    plt.close(fig)
+
+
 def main(argv):
     import argparse
+    if argv and argv[0] == "acquire":
+        ap = argparse.ArgumentParser(prog="python3 -m benches.plots acquire")
+        ap.add_argument("png")
+        ap.add_argument("dirs", nargs="+", help="acquire run folders (figures.txt, acquire_trace.csv)")
+        ap.add_argument("--note", default="", help="the runs that made the traces")
+        a = ap.parse_args(argv[1:])
+        acquire(a.dirs, a.png, a.note)
+        return 0
     if argv and argv[0] in ("training-logic", "bathtub"):
         ap = argparse.ArgumentParser(prog="python3 -m benches.plots " + argv[0])
         ap.add_argument("src", help="the trace's CSV" if argv[0] == "training-logic"

@@ -305,9 +305,14 @@ by 8, and a count can look right with the ring off frequency). ACQ_TIMEOUT perio
 raises `locked`, and checks MON_REF windows against MON_TARGET +- MON_TOL. A good window
 clears `missed_once` and the retry count; a second miss in a row gives a retry.
 
-A retry goes back to BAND on the neighbouring band, one below if the last count was above
-its target and one above otherwise, held at 0 and 31. It waits there until `vcm_ok` is high
-(FAIL code 1 after VCM_WAIT_REF periods), counts that band once and returns to ACQUIRE.
+A loss in TRACK (two missed monitor windows in a row, for example a far end gone idle,
+design review P5) goes back to BAND on the band the lane was locked on, with lf_hold holding
+the loop, and ACQUIRE runs on that band again. Only an ACQUIRE time-out moves to the
+neighbouring band, one below if the last count was above its target and one above
+otherwise, held at 0 and 31. A retry waits in BAND until `vcm_ok` is high (FAIL code 1 after
+VCM_WAIT_REF periods), counts the band once and returns to ACQUIRE. Every retry adds one to
+the retry count and a good monitor window clears it, so losses with a good window between
+them never reach FAIL.
 Once MAX_RETRIES are used, the next retry goes to FAIL instead, with code 2 from ACQUIRE or
 3 from TRACK. FAIL drives cal_en 0, lf_hold 1 and cps_en 0 and holds its code until reset
 or restart. A register restart returns synchronously to RESET with everything cleared.
@@ -315,7 +320,7 @@ or restart. A register restart returns synchronously to RESET with everything cl
 The lane's controls are flops, so no decoder glitch reaches the ring or the loop filter,
 and the register overrides are applied in them. cps_en falls on every exit from ACQUIRE,
 and the selector keeps the cksel it had. In simulation, assertions on these rules (cps_en,
-the fail code, the entry to TRACK, `locked`) count failures in `assertion_failures`, which
+the fail code, the entry to TRACK, `locked`, and a loss in TRACK keeping its band) count failures in `assertion_failures`, which
 the cocotb bench reads after every test.
 
 ### rx_cal_vote

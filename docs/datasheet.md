@@ -204,8 +204,10 @@ reset the sequencer steps through these states (Architecture, "Logic"):
 - ACQUIRE turns selection on. Lock is two 128-period windows of 640 +- 2 with no cksel
   change.
 - TRACK turns selection off and checks 1024-period windows of 5120 +- 6. Two misses are a
-  loss. After at most three retries on the neighbouring band the sequencer goes to FAIL
-  with a code.
+  loss. A loss retries ACQUIRE on the band the lane was locked on, with the loop held in
+  BAND (design review P5); an ACQUIRE time-out retries on the neighbouring band. A good
+  window clears the retry count. After three retries the next time-out or loss goes to
+  FAIL with a code (2 from ACQUIRE, 3 from TRACK).
 
 A retry waits for vcm in range, as calibration does. If vcm_ok falls during calibration,
 the sequencer returns to RESET with the trims at 0, and calibration starts again once vcm
@@ -235,10 +237,11 @@ the working tree, `python3 -m model.cdr tt --plot`). The same training run by th
 itself, rx_logic on Icarus against the model, is `docs/plots/training_logic.png` (cocotb
 test r1_s2_track_ppm at 0 ppm, `signoff sim` logic run of 62ef664, 2026-12-23).
 
-The cocotb tests of the logic against the model (`tb/`, the logic bench) gave 16 tests and
-0 failures in 302.9 CPU-s, in a designer's run of c63ca66 (2026-12-22). The signoff run's
-figures are in the README's Results. We ran each test added for design review T5 once on a
-copy with its feature broken, and each failed there:
+The cocotb tests of the logic against the model (`tb/`, the logic bench) gave 18 tests and
+0 failures in 321.3 CPU-s with the loss rule of design review P5 (`signoff sim` logic run of
+63ce92d, 2026-12-23; 16 tests in 302.9 CPU-s before it, designer's run of c63ca66). The
+signoff run's figures are in the README's Results. We ran each test added for design
+reviews T5 and P5 once on a copy with its feature broken, and each failed there:
 
 | test | asserts | failed on a copy with |
 |---|---|---|
@@ -246,7 +249,9 @@ copy with its feature broken, and each failed there:
 | r11_retry_to_fail | data +5000 ppm (cannot lock): four ACQUIREs of 2048 +- 1 periods, each retry to the neighbour its last count names (16, 15, 14, 13), cps_en low within 10 ns of every ACQUIRE exit, FAIL code 2 after the third retry with cps_en 0 and lf_hold 1, held | a retry on the same band (the fault retry_same_band); cps_en held after a time-out; no retry limit |
 | r1_s2_track_ppm | at 0 and +-300 ppm: the counters cleared at TRACK's entry, then over 200 us every window 5120 +- 6, no loss, no retry, clk_dead low, 0 PRBS7 errors in ~1.6 M bits | the counters' clear never pulsing (2074 errors counted) |
 | r1_one_miss | a +0.5 % step over half of one monitor window: that window missed, the next good, no loss flagged | a loss flagged on one miss |
-| r1_retry_cleared | a loss in TRACK, a retry to band - 1, TRACK again with retries 1, and the first good window clears the count to 0 | a good window leaving the retry count |
+| r1_retry_cleared | a loss in TRACK, a retry on its own band, TRACK again with retries 1, and the first good window clears the count to 0 | a good window leaving the retry count |
+| p5_idle_in_track | the far end idle for 2 us in TRACK, then data: the loss flagged, BAND with lf_hold 1 and ACQUIRE on the same band, TRACK again with retries 1, cleared to 0 by the first good window, no FAIL | a loss in TRACK retrying on the neighbouring band (the fault track_loss_neighbour) |
+| p5_idle_thrice | three idles of 2 us, 100 us apart: each relocks on its band with the retry count back to 0, fail_code never set, TRACK at the end | FAIL at the third loss whatever the good windows between (a throw-away copy) |
 | s1_vcm_in_cal | vcm_ok falling in CAL_ODD: RESET within 3 periods with trims 0, then CAL_CTLE -> CAL_ODD -> CAL_EVEN -> BAND once it rises; vcm_ok falling in CAL_EVEN for good: FAIL code 1 1040 periods later | vcm_ok ignored in calibration (the logic before this session) |
 
 With every fix of finding R11 undone at once, r11_next_band, r11_retry_to_fail and
