@@ -1,12 +1,12 @@
 """Bench `cps`: the clock phase selector with detector, pump, clock mux and buffers on ideal I
-and Q (pull, frozen, clock and, with --quiet, quiet runs) and the loop model on them.
+and Q (pull, frozen, clock and, with --quiet, quiet runs) and the loop model on them. Its
+decks run side by side, at most SIDE at once, one thread each.
 
     python3 -m benches.cps [--quiet] [--pull-only] [--model-only] [--timing DAT]
 """
 import argparse
-import os
 import sys
-import threading
+from functools import partial
 
 import numpy as np
 
@@ -22,6 +22,8 @@ QUIET_NS = 2560.0          # project's row cps_quiet: two lock windows of 128 re
 SPREAD_PS = 15.0           # the quiet run's edges, +- around the detector's lock point
 SEL_RULE = "late45"        # the rule cps_sel implements (model/cdr.py, SEL_RULES)
 QUIET_SEGS = 8             # the quiet run in 8 consecutive segments, one process each
+SIDE = 4                   # decks run side by side, at most this many at once (one thread each)
+PULLS = ((0.04, "p4"), (-0.04, "m4"))
 TMAX = "2p"                # largest time step: at 4 ps ngspice stopped with "Timestep too
                            # small" at bias_gen's nb_cml
 # Data edges sit 0.37 ps off the 0.5 ps grid of the time points: with every breakpoint on
@@ -114,7 +116,8 @@ def swap_zone(t, w, edges, tsel):
     return ph, pos, selq, sw, busy
 
 
-def run_pull(rd, c, foff, name, pull_ns):
+def pull_deck(rd, c, foff, name, pull_ns):
+    """Pull deck NAME at 4 GHz x (1 + foff) and its data: (deck, the data's edge times)."""
     nb = int(np.ceil((T0 + pull_ns * 1e-9) / UI)) + 2
     bits = signals.prbs(7, nb, 0x7F)
     inc = rd / f"{name}_data.inc"
@@ -122,10 +125,35 @@ def run_pull(rd, c, foff, name, pull_ns):
     tstop = T0 + pull_ns * 1e-9
     body = spice.deck_text("cps", "pull", FOFF=foff, EN="{vdd}", DATA=inc, NAME=name,
                            TSTOP=f"{tstop * 1e9:.3f}n", T0=f"{T0 * 1e9:.3f}n", TMAX=TMAX)
-    d = spice.write_deck(rd, name, body, c, parents=["pd"])
-    f, _, cpu = spice.run(rd, d)
-    w = spice.read_wrdata(rd / f"{name}.dat")
-    return f, w, edges, cpu
+    return spice.write_deck(rd, name, body, c, parents=["pd"]), edges
+
+
+def frozen_deck(rd, c, pull_ns):
+    """Frozen deck: +4 %, cps_en falls at 4 ns."""
+    tstop = 4.5e-9 + pull_ns * 1e-9
+    nb = int(np.ceil(tstop / UI)) + 2
+    inc = rd / "frozen_data.inc"
+    data_pwl(inc, signals.prbs(7, nb, 0x7F), 0.0)
+    b = spice.deck_text("cps", "sel_only", FOFF=0.04, EN="pwl(0 {vdd} 4n {vdd} 4.02n 0)",
+                        DATA=inc, NAME="frozen", TSTOP=f"{tstop * 1e9:.3f}n", TMAX=TMAX,
+                        TCNT="4.5n", WR="* (no waveform)")
+    return spice.write_deck(rd, "frozen", b, c)
+
+
+def clock_deck(rd, c):
+    """Clock deck: the latches' clock against I, selection off (cksel = I)."""
+    inc = rd / "clock_data.inc"
+    data_pwl(inc, signals.prbs(7, 30, 0x7F), 0.0)
+    b = spice.deck_text("cps", "sel_only", FOFF=0.0, EN="0", DATA=inc, NAME="clock",
+                        TSTOP="3n", TMAX=TMAX, TCNT="1n",
+                        WR="linearize v(ckd) v(cksel)\nwrdata clock.dat v(ckd) v(cksel)")
+    return spice.write_deck(rd, "clock", b, c)
+
+
+def run_read(rd, deck):
+    """Run a deck that writes DECK.dat: (figures, its columns, CPU seconds)."""
+    f, _, cpu = spice.run(rd, deck)
+    return f, spice.read_wrdata(rd / f"{deck.stem}.dat"), cpu
 
 
 def pulses(t, v, tmin):
@@ -136,14 +164,14 @@ def pulses(t, v, tmin):
     return float(np.min(np.diff(tc)))
 
 
-def pulls(rd, c, pull_ns, pull_only):
-    """The pull runs (+-4 %) and the frozen run: CPU seconds."""
-    cpu = 0.0
+def pulls(res, data_edges, pull_ns, pull_only):
+    """Figures of the pull runs (+-4 %) and the frozen run (res: their results by deck,
+    data_edges: the pull runs' edge times by tag)."""
     gains, minp, minp_latch, lats, means, zones = [], [], [], [], [], []
     icp = None
-    for foff, tag in ((0.04, "p4"), (-0.04, "m4")):
-        f, w, edges, dc = run_pull(rd, c, foff, f"pull_{tag}", pull_ns)
-        cpu += dc
+    for foff, tag in PULLS:
+        f, w, dc = res[f"pull_{tag}"]
+        edges = data_edges[tag]
         spice.fig(f"cpu_pull_{tag}_s", dc)
         icp = f.get("icp_ua")
         if icp is None or not icp > 0:
@@ -245,29 +273,17 @@ def pulls(rd, c, pull_ns, pull_only):
         spice.fig("lock_ps", lock * 1e12)
     if pull_only:
         spice.fig("pull_only", 1)
-        return cpu
-
-    # frozen: +4 %, cps_en falls at 4 ns
-    tstop = 4.5e-9 + pull_ns * 1e-9
-    nb = int(np.ceil(tstop / UI)) + 2
-    inc = rd / "frozen_data.inc"
-    data_pwl(inc, signals.prbs(7, nb, 0x7F), 0.0)
-    b = spice.deck_text("cps", "sel_only", FOFF=0.04, EN="pwl(0 {vdd} 4n {vdd} 4.02n 0)",
-                        DATA=inc, NAME="frozen", TSTOP=f"{tstop * 1e9:.3f}n", TMAX=TMAX,
-                        TCNT="4.5n", WR="* (no waveform)")
-    d = spice.write_deck(rd, "frozen", b, c)
-    f, _, dc = spice.run(rd, d)
-    cpu += dc
+        return
+    f, _, dc = res["frozen"]
     spice.fig("cpu_frozen_s", dc)
     spice.fig("toggles_disabled", f.get("toggles"))
-    return cpu
 
 
 def pull_figures(rd):
     """The transistors' fd_gain at +4 % and -4 %, from the pull runs' logs in this run
     folder (the same figures pulls() printed)."""
     out = {}
-    for foff, tag in ((0.04, "p4"), (-0.04, "m4")):
+    for foff, tag in PULLS:
         log = rd / f"pull_{tag}.log"
         f = {k: float(v) for k, v in spice._FIG.findall(log.read_text())} if log.exists() else {}
         if not f.get("icp_ua") or "ipump_ua" not in f:
@@ -276,22 +292,19 @@ def pull_figures(rd):
     return out
 
 
-def model_pull(rd, c):
-    """The detector and selector decks at this corner, the loop model built on them, and
-    the model's pull under this bench's pull conditions: (fd_gain by sign, the detector's
-    figures, CPU seconds)."""
-    ncp = int(signals.rx_lane_params()["cp_n"])
-    det = loopfit.detector(rd, c, ncp)
+def model_pull(rd, c, det, sel):
+    """The loop model built on the detector and selector decks at this corner (det, sel:
+    loopfit's results) and the model's pull under this bench's pull conditions: fd_gain
+    by sign."""
     loopfit.detector_figures(det)
     loopfit.write_table(rd / "detector_table.txt", det)
-    sel = loopfit.selector_fit(rd, c, SEL_RULE)
     loopfit.selector_figures(sel)
     if not sel["ok"]:
         # the model would run on a selector that its rule does not describe: no model
         # figures, and the row cps_model fails as not measured
         print(f"cps: the selector's decisions do not follow rule '{SEL_RULE}': no model pull",
               file=sys.stderr, flush=True)
-        return None, det, det["cpu"] + sel["cpu"]
+        return None
     p = cdr.pull_params(c["name"], c["vdd"], det["icp"], 2 * det["icp_up"], det, sel,
                         rule=SEL_RULE, bleed=det["ibleed"],
                         run=f"cps bench at {c['name']}, {rd}")
@@ -299,20 +312,38 @@ def model_pull(rd, c):
     # delay after I's; bit k of the pull runs crosses at k UI + GRID_OFF + EDGE / 2
     t_first = GRID_OFF + EDGE / 2 + DATA_RC - sel["lead"]
     g = {}
-    for foff, tag in ((0.04, "p4"), (-0.04, "m4")):
+    for foff, tag in PULLS:
         g[tag] = cdr.pull(p, foff, t_first, t_start=T0, t_meas=PULL_NS * 1e-9)
         spice.fig(f"model_fd_gain_{tag}", g[tag])
     spice.fig("model_fd_gain", min(g.values()))
-    return g, det, det["cpu"] + sel["cpu"]
+    return g
 
 
 def body(rd, c, pull_ns=PULL_NS, quiet_ns=QUIET_NS, pull_only=False, quiet=False, quiet_only=False,
          model_only=False):
-    cpu = 0.0 if (quiet_only or model_only) else pulls(rd, c, pull_ns, pull_only)
+    # every deck of the run but the quiet one is independent of the others: all of them
+    # run side by side (SIDE at once, the longest first); their figures are then printed
+    # in the order of the decks one after another
+    jobs, data_edges = {}, {}
+    if not (quiet_only or model_only):
+        for foff, tag in PULLS:
+            d, data_edges[tag] = pull_deck(rd, c, foff, f"pull_{tag}", pull_ns)
+            jobs[f"pull_{tag}"] = partial(run_read, rd, d)
+        if not pull_only:
+            jobs["frozen"] = partial(spice.run, rd, frozen_deck(rd, c, pull_ns))
+    if not pull_only:
+        ncp = int(signals.rx_lane_params()["cp_n"])
+        jobs["selector_fit"] = partial(loopfit.selector_fit, rd, c, SEL_RULE)
+        jobs["detector"] = partial(loopfit.detector, rd, c, ncp)
+        if not model_only:
+            jobs["clock"] = partial(run_read, rd, clock_deck(rd, c))
+    res, cpu = spice.side_by_side(rd, jobs, SIDE)
+    if not (quiet_only or model_only):
+        pulls(res, data_edges, pull_ns, pull_only)
     if pull_only:
         return cpu
-    g, det, dc = model_pull(rd, c)
-    cpu += dc
+    det = res["detector"]
+    g = model_pull(rd, c, det, res["selector_fit"])
     if model_only:
         spice.fig("model_only", 1)
         return cpu
@@ -321,15 +352,7 @@ def body(rd, c, pull_ns=PULL_NS, quiet_ns=QUIET_NS, pull_only=False, quiet=False
         spice.fig("fd_gain_model_diff", max(abs(g[k] - tr[k]) for k in g))
     vh = c["vdd"] / 2      # cksel's CMOS threshold
     # clock: the latches' clock against I at this corner, selection off (cksel = I)
-    inc = rd / "clock_data.inc"
-    data_pwl(inc, signals.prbs(7, 30, 0x7F), 0.0)
-    b = spice.deck_text("cps", "sel_only", FOFF=0.0, EN="0", DATA=inc, NAME="clock",
-                        TSTOP="3n", TMAX=TMAX, TCNT="1n",
-                        WR="linearize v(ckd) v(cksel)\nwrdata clock.dat v(ckd) v(cksel)")
-    d = spice.write_deck(rd, "clock", b, c)
-    _, _, dc = spice.run(rd, d)
-    cpu += dc
-    w = spice.read_wrdata(rd / "clock.dat")
+    _, w, _ = res["clock"]
     t = w["time"]
     tck, up = signals.threshold_crossings(t, w["v(ckd)"])
     m = tck > 1e-9
@@ -378,29 +401,12 @@ def body(rd, c, pull_ns=PULL_NS, quiet_ns=QUIET_NS, pull_only=False, quiet=False
                             NAME=f"quiet_{j}", TSTOP=f"{tq * 1e9:.3f}n", TMAX=TMAX,
                             TCNT=f"{T0 * 1e9:.3f}n", WR="* (no waveform)")
         decks.append(spice.write_deck(rd, f"quiet_{j}", b, c))
-    res = [None] * QUIET_SEGS
-
-    def one(j):
-        try:
-            res[j] = spice.run(rd, decks[j], timeout_s=8 * 3600)
-        except spice.SimError as e:
-            res[j] = e
-    # CPU over the whole block, as the mismatch bench counts its threads: the runner's
-    # own figure for one run counts every child that ends while that run is open, so
-    # under threads its sum counts a segment once for each segment that ends after it
-    t0 = os.times()
-    th = [threading.Thread(target=one, args=(j,)) for j in range(QUIET_SEGS)]
-    for x in th:
-        x.start()
-    for x in th:
-        x.join()
-    t1 = os.times()
-    cq = (t1.children_user - t0.children_user) + (t1.children_system - t0.children_system)
+    qres, cq = spice.side_by_side(
+        rd, {f"quiet_{j}": partial(spice.run, rd, d, timeout_s=8 * 3600)
+             for j, d in enumerate(decks)}, SIDE)
     tog = 0.0
-    for j, r in enumerate(res):
-        if not isinstance(r, tuple):
-            raise spice.SimError(f"quiet_{j}: {r}")
-        f = r[0]
+    for j in range(QUIET_SEGS):
+        f = qres[f"quiet_{j}"][0]
         if f.get("toggles") is None:
             raise spice.Unmeasured(f"quiet_{j}: toggles not printed")
         tog += f["toggles"]

@@ -6,6 +6,7 @@ Under signoff the header and leaf cells are signoff's; outside it they are writt
 import argparse
 import os
 import re
+import signal
 import subprocess
 import sys
 import tomllib
@@ -123,6 +124,13 @@ def write_deck(rd, name, body, c, parents=(), title=None, overrides=None, cells=
     text = (title or f"* ara-lock {name} at {c['name']}") + "\n" + "\n".join(inc) + "\n" + body
     if not text.rstrip().endswith(".end"):
         text += "\n.end\n"
+    write_spiceinit(rd)
+    deck = rd / f"{name}.sp"
+    deck.write_text(text)
+    return deck
+
+
+def write_spiceinit(rd):
     # .spiceinit (one thread; BSIM-CMG through OSDI) is read by every starting ngspice: it
     # is written only when its text changes, and then whole (renamed over the old), so that
     # a session starting beside the next deck's writing never reads it empty.
@@ -133,9 +141,6 @@ def write_deck(rd, name, body, c, parents=(), title=None, overrides=None, cells=
         tmp = rd / ".spiceinit.new"
         tmp.write_text(want)
         os.replace(tmp, init)
-    deck = rd / f"{name}.sp"
-    deck.write_text(text)
-    return deck
 
 
 _ERR = re.compile(r"(^|\s)(error|Error|ERROR)\b|aborted|Timestep too small|Traceback|"
@@ -163,6 +168,71 @@ def run(rd, deck, timeout_s=3600):
                        f"{', saw: ' + m.group(0).strip() if m else ''}); log {rd / (deck.stem + '.log')}\n{tail}")
     figs = {k: float(v) for k, v in _FIG.findall(log)}
     return figs, log, cpu
+
+
+def _job(tx, fn):
+    """One job of side_by_side() in its forked process: its result or its error, sent back."""
+    # stopped by side_by_side (SIGTERM): SystemExit, on which subprocess.run kills its ngspice
+    signal.signal(signal.SIGTERM, lambda *_: sys.exit(1))
+    try:
+        msg = (True, fn())
+    except BaseException as e:          # every error goes back to the parent, never lost
+        msg = (False, e)
+    try:
+        tx.send(msg)
+    except Exception as e:              # an error that does not pickle: its text
+        tx.send((False, SimError(f"{msg[1]!r} ({e})")))
+    tx.close()
+
+
+def side_by_side(rd, jobs, most):
+    """Run jobs (name -> function without arguments, which runs its decks of run folder rd
+    with run(), one after another) side by side, at most `most` at once (a count), each in
+    a forked process of its own, so that run()'s CPU figure of a deck is that deck's ngspice
+    alone. Returns ({name: result}, CPU seconds of all jobs: their own and their ngspice
+    children's). The first failure fails the whole: no job starts after it, the running
+    ones are stopped (their ngspice killed) and its error is raised; a job that ends
+    without a result is a SimError."""
+    import multiprocessing as mp
+    from multiprocessing.connection import wait
+    ctx = mp.get_context("fork")
+    write_spiceinit(rd)                 # before any job: no job writes it beside another
+    sys.stdout.flush()
+    sys.stderr.flush()
+    todo, running, out, err = list(jobs), {}, {}, None
+    t0 = os.times()
+    try:
+        while running or (todo and err is None):
+            while todo and err is None and len(running) < most:
+                name = todo.pop(0)
+                rx, tx = ctx.Pipe(duplex=False)
+                p = ctx.Process(target=_job, args=(tx, jobs[name]), name=name)
+                p.start()
+                tx.close()
+                running[rx] = (name, p)
+            for rx in wait(list(running)):
+                name, p = running.pop(rx)
+                try:
+                    ok, val = rx.recv()
+                except EOFError:
+                    ok, val = False, SimError(f"{name}: its process ended without a result")
+                rx.close()
+                p.join()
+                if ok:
+                    out[name] = val
+                elif err is None:
+                    err = val
+                    for _, q in running.values():
+                        q.terminate()
+    finally:                            # also on an interrupt of the parent
+        for _, q in running.values():
+            q.terminate()
+            q.join()
+    t1 = os.times()
+    if err is not None:
+        raise err
+    cpu = (t1.children_user - t0.children_user) + (t1.children_system - t0.children_system)
+    return out, cpu
 
 
 class Unmeasured(SimError):
