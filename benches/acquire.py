@@ -26,6 +26,7 @@ CHUNK_BITS = 32            # the bench reads the run every 32 bits (4 ns)
 RULE_BITS = 256            # rule: the recovered clock within RULE_PPM of the data's half
 RULE_PPM = 1000            # rate over 256 bits ...
 QUIET_BITS = 128           # ... and no cksel change over the last 128
+AT_FALL_BITS = 32          # the phase at cps_en's fall: its mean over the 32 bits before
 PULL_MAX_BITS = 1600       # no pull-in by this bit: the lane did not pull in (a finding)
 COUNT_BITS = 508           # bits counted after the settle that follows the handover
 AFTER_MAX_BITS = 1000      # from the handover to the end of the count, at most
@@ -89,7 +90,10 @@ class Session:
         self.cmd(*LETS, f"wrdata {name} {vecs}")
         if not (self.rd / name).exists():
             raise spice.Unmeasured(f"acquire: {name} not written")
-        return spice.read_wrdata(self.rd / name)
+        w = spice.read_wrdata(self.rd / name)
+        # each stop and resume repeats a time point: keep the later one
+        keep = np.append(np.diff(w["time"]) > 0, True)
+        return {k: v[keep] for k, v in w.items()}
 
     def close(self):
         """Quit; return the session's CPU seconds."""
@@ -207,7 +211,7 @@ def model_pull_in(c, sign, pct, trace=None):
     return None, L.cksel_toggles
 
 
-def acquire(rd, c, sign=None):
+def acquire(rd, c, sign=None, hold=False):
     ov = lane._behavioural()
     ui = sources.ui_of("victim")
     (rd / "figures.txt").unlink(missing_ok=True)
@@ -260,8 +264,10 @@ def acquire(rd, c, sign=None):
                         break
                     continue
                 # the rule holds: cps_en's driver input to vdd, as the logic drops it
+                # (held: the designer's run without the handover, for its counterfactual)
                 t_drop = t_chk
-                s.cmd(f"alter vcpsin dc = {c['vdd']:.4f}")
+                if not hold:
+                    s.cmd(f"alter vcpsin dc = {c['vdd']:.4f}")
                 continue
             if t_end is None:
                 t_end = settled_end(w, t_drop, ui)
@@ -297,7 +303,11 @@ def acquire(rd, c, sign=None):
         raise spice.SimError(f"acquire: no pull-in by bit {PULL_MAX_BITS} (the rule never held)")
     tc, fall = signals.threshold_crossings(t, w["v(cps_en)"], vh)
     t_fall = float(tc[(tc > t_drop) & ~fall][0]) if np.any((tc > t_drop) & ~fall) else None
-    if t_fall is None:
+    if hold:
+        t_fall = t_drop                  # where the handover would have been
+        figs["held_selection"] = 1.0
+        figs["cksel_toggles_held"] = float(np.sum(tsel > t_drop))
+    elif t_fall is None:
         raise spice.SimError("acquire: cps_en did not fall after the bench dropped its input")
     figs.update(pull_in_ns=(t_rule - t_arr) * 1e9, cps_en_fall_ns=t_fall * 1e9,
                 cksel_toggles_pull=float(np.sum((tsel > t_arr) & (tsel <= t_rule))),
@@ -350,15 +360,19 @@ def _phase(w, ui):
 
 
 def handover(w, t_fall, ui):
-    """The phase and vctrl steps that follow cps_en falling: the phase's mean over the 128
-    bits before, against its mean over bits 256-512 after (the new lock point) and its
-    largest excursion in the 256 bits after; vctrl's 1 ns mean the same way."""
+    """The phase and vctrl steps that follow cps_en falling: the phase at the fall (its mean
+    over the AT_FALL_BITS before it, shorter than the loop's time constant) against its mean
+    over bits 256-512 after (the new lock point), and its largest excursion in the 256 bits
+    after; the phase's move over the 128 bits before the fall (the pull-in still settling);
+    vctrl's 1 ns mean against its mean over the 128 bits before."""
     te, ph = _phase(w, ui)
     te, ph = te[te > t_fall - 400 * ui], ph[te > t_fall - 400 * ui]
-    pre = ph[(te > t_fall - QUIET_BITS * ui) & (te <= t_fall)]
+    pre = ph[(te > t_fall - AT_FALL_BITS * ui) & (te <= t_fall)]
+    earlier = ph[(te > t_fall - (QUIET_BITS + AT_FALL_BITS) * ui) & (te <= t_fall - QUIET_BITS * ui)]
     post = ph[(te > t_fall + 256 * ui) & (te <= t_fall + 512 * ui)]
     near = ph[(te > t_fall) & (te <= t_fall + 256 * ui)]
-    if len(pre) < 64 or len(post) < 64 or len(near) < 64:
+    if len(pre) < AT_FALL_BITS // 2 or len(earlier) < AT_FALL_BITS // 2 or len(post) < 64 \
+            or len(near) < 64:
         raise spice.Unmeasured("acquire: too few clock edges around the handover")
     p0 = float(np.mean(pre))
     t, v = w["time"], w["v(vctrl)"]
@@ -370,6 +384,7 @@ def handover(w, t_fall, ui):
     after = (g > t_fall) & (g <= t_fall + 256 * ui)
     dv = vm[after] - v0
     return dict(handover_step_ps=(float(np.mean(post)) - p0) * 1e12,
+                handover_drift_ps=(p0 - float(np.mean(earlier))) * 1e12,
                 handover_peak_ps=float(np.max(np.abs(near - p0))) * 1e12,
                 handover_vctrl_mv=float(dv[np.argmax(np.abs(dv))]) * 1e3,
                 handover_vctrl_settled_mv=(float(np.mean(vg[(g > t_fall + 256 * ui)])) - v0) * 1e3)
@@ -397,9 +412,16 @@ def main():
                          "loop model finds harder at the corner")
     ap.add_argument("--corner", default=None, help="tt, ss or ff outside signoff")
     ap.add_argument("--dir", default=None, help="run folder outside signoff")
+    ap.add_argument("--hold-selection", action="store_true",
+                    help="a designer's run: cps_en kept high after the rule holds (the "
+                         "handover's counterfactual); refused under signoff")
     a = ap.parse_args()
     sign = None if a.sign is None else (+1 if a.sign == "+" else -1)
-    return spice.bench_main("acquire", lambda rd, c: acquire(rd, c, sign), designer=a.corner,
+    if a.hold_selection and os.environ.get("SIGNOFF_NETLIST"):
+        print("acquire: --hold-selection is a designer's run, never under signoff", file=sys.stderr)
+        return 2
+    return spice.bench_main("acquire", lambda rd, c: acquire(rd, c, sign, a.hold_selection),
+                            designer=a.corner,
                             folder=None if "SIGNOFF_DIR" in os.environ else a.dir)
 
 
