@@ -269,7 +269,7 @@ def acquire(dirs, png, note=""):
         ax[0, j].plot(t, d[:, 1] * 1e3, lw=0.6, color=col, label=corner)
         ph = d[:, 4]
         k = t > figs.get("cps_en_fall_ns", t[-1] + t_arr) - t_arr
-        ax[1, j].plot(t, ph - (np.mean(ph[k][-400:]) if k.sum() > 400 else 0), lw=0.6, color=col)
+        ax[1, j].plot(t, ph - (np.mean(ph[k][-100:]) if k.sum() > 100 else ph[-1]), lw=0.6, color=col)
         ax[2, j].plot(t, d[:, 2] + {"tt": 0, "ss": 1.5, "ff": 3}[corner], lw=0.5, color=col)
         if "cps_en_fall_ns" in figs:
             for a in ax[:, j]:

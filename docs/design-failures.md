@@ -891,3 +891,41 @@ blocks bench and the model's own runs); each names its run folder's tag.
   check, added with the measured ring jitter, failed the whole bench. Fix: a stale ring
   measurement now leaves only the jitter rows (jtol_hf, rj_stated, ber_bits, jtol_narrow)
   without a figure, so they fail, while the loop's figures stand.
+
+## Clock phase selection closed-loop in the transistor lane (2026-12-23)
+- **The handover's step read from a lagging reference.** What failed: the first acquire
+  runs (0b6923a) took the phase before the handover as its mean over the 128 bits before
+  cps_en fell, and read a step of -15.7 ps at ss with the ring 4 % slow, over the issue's
+  0.1 UI. Cause: the bench's rule (256 bits within 0.1 %, 128 bits with no cksel change)
+  holds while the pull-in's phase transient still runs: the phase moved -13.9 ps over the
+  128 bits before the fall at ss (-11.0 at tt), so a 16 ns mean lags the phase at the fall
+  by about half that. Fix: the step is taken from the phase at the fall (its mean over the
+  32 bits before, shorter than the loop's time constant), and the bench prints the drift
+  before the fall beside it (handover_drift_ps): -11.6 ps at ss. Runs with selection held
+  on from the same start (--hold-selection, designer's runs) separate what the handover
+  itself moves from the transient that goes on without it (datasheet, "Training in
+  transistors").
+- **A repeated time point read as figures.** What failed: the `signoff sim` acquire run at
+  tt printed numpy's divide-by-zero warnings into its log, and signoff read three of their
+  lines ("a = -(dx2) / ...") as figures a, b and c with no value. Cause: each stop and
+  resume of the interactive session repeats one time point, and the lane's measure takes a
+  gradient over time. Fix: the bench drops repeated time points when it reads a waveform.
+- **The start meets the data off its charged offset.** What was seen: before the data
+  reaches the latches (4.2 ns after power-up), the detector with no data edges moves vctrl,
+  so the lane's own clock meets the data at +3.7 / -7.8 % at tt, +3.7 / -4.5 % at ss and
+  -2.3 / -4.3 % at ff (start_lane_pct) for starts charged at +-4.0-4.15 % (start_offset_pct,
+  measured on the ring deck). The row acquire_start holds the charged start, as the issue
+  defines it; the lane's own offset is printed beside it. Not mended: it is the idle
+  detector of design review P5 at power-up, which the lane bench shows too (its start
+  frequency error of -0.4 to -6.2 %).
+- **At tt with the ring 4 % fast the phase loop alone pulls in.** What was seen: on a copy
+  with cps_en held low for the whole run (tests/planted/acquire_selection_off.patch, run at
+  tt, +4 %), the bench's rule held 49.7 ns after the data's arrival (46.5 with selection)
+  and 560 bits were counted after it with no error; the bench failed only on its check that
+  cps_en falls. The loop model agrees (39.7 ns with selection off, 60.0 with it on). The
+  same copy at tt with the ring 4 % slow and at ss 4 % fast did not pull in by bit 1600
+  (200 ns; the clock stayed about -4.7 % and +3.2 % off, vctrl 326 and 359 mV at the end),
+  where the lane with selection pulled in within 70 and 84 ns. So the rows at tt on the model's harder sign (+4 %) do not show
+  that selection is needed; the slow start at tt and the fast start at ss do (designer's
+  runs, outside CI). Not changed: the issue puts the CI's rows on the sign that the model
+  finds harder, and the model, which has no idle detector, finds +4 % harder.
