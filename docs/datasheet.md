@@ -191,6 +191,7 @@ CPU-min and 79.5 minutes for the same benches less the eye model and jitter tole
 | `docs/plots/training_tt.png` | the model's training from reset | designer's run of 2026-12-20 |
 | `docs/plots/channel.png` | the model's loss and crosstalk | committed with the results of the signoff run of 22c9344 (commit 5e77ed9) |
 | `docs/plots/training_logic.png` | rx_logic training the model's lane from reset (state, band, vctrl, cksel, locked): calibration ends at 4.3 us, the search settles on band 18, ACQUIRE at 9.5 us with one cksel toggle, TRACK and locked at 13.5 us | cocotb test r1_s2_track_ppm at 0 ppm (lane seed 41), `signoff sim` logic run of 62ef664, 2026-12-23 (16 tests, 0 failures); drawn by `python3 -m benches.plots training-logic CSV PNG --note RUN` from the test's `training_logic.csv` |
+| `docs/plots/acquire.png` | the transistor lane's training: vctrl (the loop model's dashed, same start), the clock's phase and cksel from 4 % off with selection on, cps_en's fall dotted, both signs at tt, ss and ff | acquire runs of 0b6923a, 2026-12-23 (tt +4 %: `signoff sim`; the others designer's runs), section "Training in transistors"; drawn by `python3 -m benches.plots acquire PNG RUNDIRS` |
 | `docs/plots/bathtub_tt.png` | BER against the sampling instant at zero SJ, `model/jtol.py`'s Q-function tails on the jitter budget: RJ 1.460 ps rms and the measured 0.790 UI eye give 0.628 UI (78.5 ps) open at 1e-12, the Specification's narrowest eye 0.288 UI; the loop samples 1.4 ps before the centre | `signoff sim` blocks run at tt of 7d152cd, 2026-12-23 |
 
 ## Training: logic and model
@@ -259,6 +260,79 @@ r1_retry_cleared fail (designer's runs of 2026-12-22). The older figures are fro
 designer's run of 2026-12-20. R2 locks at +-3 and +-4 % ring offset, with the ring within
 0.0001 % when cps_en falls. R11 trains on all 32 bands (4 % steps, +-300 ppm) in 11.1 to
 15.7 us with no retry. A +-0.5 % step is flagged 19.2 / 16.6 us after it.
+
+## Training in transistors: pull-in and handover (bench acquire, design review P4)
+The acquire bench (`benches/acquire.py`) runs the whole transistor lane of the lane bench
+(same deck, same victim and aggressor bits, no near-end aggressor) from power-up with C1
+and C2 charged to the vctrl that puts the ring 4 % off the data's half rate. The band is
+the one `model/vco.py` picks from the ring decks at the corner, and the start's offset is
+measured on the ring deck at that band and vctrl (start_offset_pct). cps_en is high from
+the start, driven through its inverter as the logic drives it. ngspice runs as one
+interactive session, and the bench reads the run every 32 bits. When the recovered clock
+has been within 0.1 % of 4 GHz over 256 bits with no cksel change over the last 128, the
+bench drops cps_en's driver input (pull_in_ns is that instant, from the data's arrival at
+the latches). The run then goes on until the lane's settle rule holds after the handover
+and 508 bits more are counted. The handover's step is the clock's phase against the data,
+its mean over bits 256 to 512 after cps_en falls, against its mean over the 32 bits before
+the fall; handover_drift_ps is how far the phase moved over the 128 bits before the fall.
+The same bench runs the loop model from the same start and rule (model_pull_in_ns, from
+model/params.py's parameters of the corner).
+
+All six runs pulled in, handed over and counted with no error (runs of 0b6923a,
+2026-12-23: tt + is the `signoff sim` acquire run at tt; the other five are designer's runs,
+`python3 -m benches.acquire --corner C --sign S --dir RUNDIR`, with the same leaf cells;
+the handover's step and drift recomputed from their saved waveforms by the bench's
+handover function of 111db05, which the CI's run prints):
+
+| figure | tt, +4 % | tt, -4 % | ss, +4 % | ss, -4 % | ff, +4 % | ff, -4 % |
+|---|---|---|---|---|---|---|
+| start_offset_pct (ring deck, %) | +4.07 | -4.07 | +4.03 | -4.15 | +4.07 | -4.04 |
+| start_lane_pct (the lane's clock as the data arrives, %) | +3.7 | -7.8 | +3.7 | -4.5 | -2.3 | -4.3 |
+| pull_in_ns | 46.5 | 69.6 | 83.8 | 102.8 | 33.2 | 37.8 |
+| model_pull_in_ns (loop model, same start and rule) | 60.0 | 49.6 | 104.4 | 80.2 | 43.9 | 34.9 |
+| cksel toggles in pull-in (model's) | 5 (11) | 17 (5) | 14 (26) | 28 (18) | 1 (5) | 4 (1) |
+| cksel toggles after the rule, cps_en still high | 0 | 0 | 0 | 0 | 0 | 0 |
+| handover_step_ps (from the phase at the fall) | -0.2 | -7.8 | +4.3 | -11.7 | -4.2 | -3.8 |
+| handover_drift_ps (the 128 bits before the fall) | +10.9 | -11.0 | +15.4 | -13.9 | +4.6 | -5.6 |
+| handover_peak_ps | 5.2 | 10.6 | 5.8 | 12.9 | 8.5 | 7.2 |
+| handover_vctrl_mv (peak of vctrl's 1 ns mean) | +2.4 | -2.2 | +2.0 | -1.8 | +2.6 | -2.6 |
+| settle_ns after the fall | 16.0 | 16.0 | 16.0 | 30.1 | 16.0 | 16.0 |
+| bits_checked / bit_errors | 552 / 0 | 560 / 0 | 560 / 0 | 536 / 0 | 552 / 0 | 560 / 0 |
+| eye after the handover (mV / UI) | 206.8 / 0.818 | 206.2 / 0.816 | 169.8 / 0.798 | 170.8 / 0.796 | 180.4 / 0.810 | 187.0 / 0.800 |
+| cpu_s | 1892 | 2097 | 2173 | 2485 | 1726 | 1851 |
+
+The first reading of the step took the phase before the fall as its mean over 128 bits and
+gave -15.7 ps at ss with the ring slow, over 0.1 UI (design failures). The drift row shows
+why: when the bench's 256-bit rule holds, the pull-in's phase transient is still running,
+and its sign follows the start's. Two runs from the same starts with selection kept on
+after the rule (`--hold-selection`, designer's runs of 111db05) separate the handover from
+that transient. With the same solver path up to the rule (the same pull_in_ns), the phase
+moved -5.3 ps at tt and -9.4 ps at ss without the handover, against -7.8 and -11.7 ps with
+it. The handover itself (the bleed stopping, the selector's tails off, the bleed switch's
+charge) therefore moves the lock point by about -2.5 ps at tt and -2.3 ps at ss, and
+vctrl's peak excursion is within +-2.6 mV at every run. No run showed an error, a settle
+past the counted window, or a step from the fall over 0.1 UI, so the handover is measured
+as built (design review P4) and not mended. The bleed is now 78 x 3 fins (0.016 Icp, cps
+bench), so its own step is about 1.5 ps against the 12.7 ps that P4 estimated for the
+former 0.103-0.108 Icp. With selection kept on, the eye was 201.5 / 166.9 mV (tt / ss)
+against 206.2 / 170.8 mV after the handover.
+
+The start meets the data off its charged offset (start_lane_pct). Before the data reaches
+the latches, 4.2 ns after power-up, the detector with no data edges moves vctrl. The lane
+bench shows the same at its own start (design failures).
+
+Selection is what pulls the lane in at tt with the ring slow and at ss with it fast: on a
+copy with cps_en held low (tests/planted/acquire_selection_off.patch), those two runs did
+not pull in by bit 1600 (the clock stayed about -4.7 % and +3.2 % off). At tt with the ring
+fast, the phase loop alone pulled in, 49.7 ns after the data's arrival, with 560 bits and
+no error counted after it. The loop model agrees: with selection off it pulls in from
++-4 % at tt (39.7 / 54.7 ns) and ff, and not from +4 % at ss within 400 ns. The CI's rows
+run at tt on the sign that the model finds harder, +4 %, where the bench fails without
+selection only on its check that cps_en falls (design failures).
+
+`docs/plots/acquire.png` draws vctrl (the loop model's dashed), the clock's phase and
+cksel against time from the data's arrival, with cps_en's fall dotted (the same runs;
+`python3 -m benches.plots acquire PNG RUNDIRS`).
 
 ## The logic's OpenROAD flow (rows flow_setup, flow_hold, flow_drc, flow_period)
 We take rx_logic through OpenROAD-flow-scripts on its asap7 platform (`flow/config.mk`,
