@@ -69,15 +69,17 @@ def describe():
 
 
 def edges(bits, t0, seed, ramp=RAMP, rj=RJ_RMS, ui=UI):
-    """PWL points (t, v_diff_open) for bits starting at t0; first bit at t0 + IDLE."""
+    """PWL points (t, v_diff_open) for bits starting at t0; first bit at t0 + IDLE. A bit
+    of None is an idle bit time (0 V differential, the far end not driving): the source
+    ramps to 0 V at its start and out again at the next bit's."""
     rng = np.random.default_rng(seed)
     amp = SWING_PPD          # open-circuit differential: +-0.45 V (2 x 0.225 V)
-    lv = lambda b: amp if b else -amp
+    lv = lambda b: 0.0 if b is None else (amp if b else -amp)
     pts = [(0.0, 0.0), (t0 + IDLE - ramp / 2, 0.0)]
     prev = None
     for i, b in enumerate(bits):
         t = t0 + IDLE + i * ui + rng.normal(0, rj)
-        if prev is None:
+        if i == 0:
             pts.append((t + ramp / 2, lv(b)))
         elif b != prev:
             pts.append((t - ramp / 2, lv(prev)))
@@ -91,15 +93,29 @@ def bits_for(name, nbits):
     return prbs(order, nbits, state)
 
 
-def pwl_points(name, nbits):
+def with_gap(name, nbits, gap):
+    """The source's bits with an idle gap: gap = (k0, n), bits k0 .. k0 + n - 1 idle (None),
+    then the pattern again from its start state (bit k0 + n is the pattern's bit 0), on the
+    same bit grid; nbits in all."""
+    order, state, _, _ = source(name)
+    k0, n = gap
+    if not (0 < k0 and 0 < n and k0 + n < nbits):
+        raise ValueError(f"{name}: gap {gap} is not inside {nbits} bits")
+    return (list(prbs(order, k0, state)) + [None] * n +
+            list(prbs(order, nbits - k0 - n, state)))
+
+
+def pwl_points(name, nbits, gap=None):
     order, state, seed, off = source(name)
     ui = ui_of(name)
-    return edges(prbs(order, nbits, state), off * ui, seed, ui=ui)
+    bits = prbs(order, nbits, state) if gap is None else with_gap(name, nbits, gap)
+    return edges(bits, off * ui, seed, ui=ui)
 
 
-def spice_source(name, nodep, noden, nbits, cm=0.0):
-    """Two PWL voltage sources (one per side) of the open-circuit source, as deck text."""
-    pts = pwl_points(name, nbits)
+def spice_source(name, nodep, noden, nbits, cm=0.0, gap=None):
+    """Two PWL voltage sources (one per side) of the open-circuit source, as deck text.
+    gap: (k0, n) bits idle at 0 V differential (with_gap); None, the lane's stimulus."""
+    pts = pwl_points(name, nbits, gap)
     lines = []
     for node, sign in ((nodep, 1), (noden, -1)):
         body = " ".join(f"{t:.5e} {cm + sign * v / 2:.5f}" for t, v in pts)
