@@ -45,8 +45,27 @@ def _run_text(t_mid):
             "* the solver's own counts (time points, rejected points, iterations)\nrusage all")
 
 
-def deck(rd, c, ov, code, vc, tstop, t_mid):
-    """The lane's deck with the gap in both far-end sources, as lane.lane() fills it."""
+def _trim_lines(body, trims):
+    """The deck's trim drivers of the two sampling latches set to trims = (etrim, otrim),
+    signed LSB counts (model/calibration.py's signed: + moves the latch output negative);
+    each driver's line must be in the deck once (input 0 V gives a 1)."""
+    for name, code in zip(("e", "o"), trims):
+        s, m = (1 if code > 0 else 0), abs(int(code))
+        if m > 31:
+            raise spice.SimError(f"idle: trim {code} is outside the 5-bit magnitude")
+        bits = [("t", f"{name}trim_s", s)] + [(str(k), f"{name}trim{k}", (m >> k) & 1) for k in range(5)]
+        for tag, pin, b in bits:
+            old = f"X{name}{tag} vdd {pin} vdd 0 ctl_drv"
+            if body.count(old) != 1:
+                raise spice.SimError(f"idle: the deck's line '{old}' is not there once")
+            if b:
+                body = body.replace(old, f"X{name}{tag} 0 {pin} vdd 0 ctl_drv")
+    return body
+
+
+def deck(rd, c, ov, code, vc, tstop, t_mid, trims=None):
+    """The lane's deck with the gap in both far-end sources, as lane.lane() fills it; trims:
+    the sampling latches' trim codes (etrim, otrim), else code 0 as in the lane."""
     src = rd / "lane_sources.inc"
     gap = (SPAN1, GAP)
     text = sources.spice_source("victim", "vsp", "vsn", NB, gap=gap)
@@ -69,6 +88,8 @@ def deck(rd, c, ov, code, vc, tstop, t_mid):
                 BAND=band, IC=" ".join(ic), TSTOP=f"{tstop:.5e}",
                 SOLVER="klu" if solver == "klu" else "", CPS=lane.CPS_OFF, RUN=_run_text(t_mid))
     body = spice.deck_text("lane", "lane", **subs)
+    if trims is not None:
+        body = _trim_lines(body, trims)
     return spice.write_deck(rd, "idle", body, c,
                             parents=["ctle", "ring", "pd", "demux", "rx_lane"], overrides=ov), solver
 
@@ -184,6 +205,9 @@ def main(argv=None):
     ap.add_argument("--dir", required=True, help="run folder")
     ap.add_argument("--check-ns", type=float, default=None,
                     help="run the deck only this far (ns): a check of the deck, no figures")
+    ap.add_argument("--latch-trims", default=None, metavar="E,O",
+                    help="etrim and otrim (L1's and L2's trims) as signed LSB counts, e.g. 1,-1: "
+                         "residual offsets of opposite signs (the lane's own: 0,0)")
     a = ap.parse_args(argv)
     if os.environ.get("SIGNOFF_NETLIST"):
         print("idle: a designer's run, never under signoff", file=sys.stderr)
@@ -208,7 +232,13 @@ def main(argv=None):
         if a.check_ns is not None:
             tstop = a.check_ns * 1e-9
             t_mid = tstop / 2
-        d, solver = deck(rd, c, ov, code, vc, tstop, t_mid)
+        trims = None
+        if a.latch_trims:
+            trims = tuple(int(x) for x in a.latch_trims.split(","))
+            if len(trims) != 2:
+                raise spice.SimError("idle: --latch-trims takes two codes, E,O")
+            print(f"latch_trims = {trims[0]}, {trims[1]}", file=sys.stderr)
+        d, solver = deck(rd, c, ov, code, vc, tstop, t_mid, trims)
         _, log, dc = spice.run(rd, d, timeout_s=4 * 3600)
         cpu += dc
         if solver == "klu" and "Using KLU" not in log:
