@@ -2,7 +2,8 @@
 end idle at 0 V differential mid-run (design review "Review of the lane that pulls both ways",
 finding P5).
 
-    .venv/bin/python3 -m benches.idle --corner tt --dir RUNDIR [--check-ns 10]
+    .venv/bin/python3 -m benches.idle --corner tt --dir RUNDIR [--latch-trims E,O] [--check-ns 10]
+    .venv/bin/python3 -m benches.idle --compare RUNDIR --corner tt [--latch-trims E,O] [--mid]
 
 Far-end data for SPAN1 bits, both far-end sources idle (0 V differential) for GAP bits, then
 data again for SPAN2 bits (each source's pattern from its start state, on the same bit grid).
@@ -10,7 +11,9 @@ The deck is benches/lane.py's, filled as lane.lane() fills it, with CPS = lane.C
 Prints the detector's drift over the idle, whether the phase loop alone relocks after the data
 returns (lane.measure's settle rule on the part after the return) and, if it does, the bit
 errors there; cpu_s. --check-ns runs the same deck only that far (a check of the deck).
-Never under signoff: no row reads it.
+--latch-trims sets L1's and L2's trims (the lane's own: code 0). --compare reads a saved run's
+figures again and prints model/cdr.py's Lane on the same timeline beside them. Never under
+signoff: no row reads it.
 """
 import argparse
 import os
@@ -29,7 +32,13 @@ NB = SPAN1 + GAP + SPAN2
 SKIP = 2e-9                # the slope fit starts this long into the idle at the receiver (the
                            # channel's tail and the filter's R step), and runs FIT long
 FIT = 30e-9
-FWIN = 2e-9                # ring frequency read over this long (ckrec's half periods)
+FWIN = 8e-9                # ring frequency read over this long (ckrec's half periods: four
+                           # word-clock periods)
+FEND = 4e-9                # the idle's end read FEND before the data reach the latches (the
+                           # ring reads 0.1 % slow over the idle at a constant vctrl, every step
+                           # at the deck's 4 ps, and moves back from 3 ns before the data's
+                           # return: the ring deck alone reads 0.09 % slower at 4 ps than at
+                           # 2 ps, so it is the integration's step, not the circuit)
 # vectors of the bench's own file: the lane's, and the detector's ERR and REF outputs
 SAVE = "save v(xrx.err) v(xrx.errb) v(xrx.ref) v(xrx.refb)"
 VECS = ("vd vck idd v(vctrl) v(cksel) v(clk_word) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) "
@@ -138,7 +147,8 @@ def idle_figures(w, c, delay):
     a, b = t_gap + SKIP, t_gap + SKIP + FIT
     sel = (t >= a) & (t <= b)
     k, _ = np.polyfit(t[sel], vc[sel], 1)
-    v0 = float(np.interp(t_gap, t, vc))
+    sel_d = (t >= t_gap - FIT) & (t <= t_gap)
+    v0 = float(np.mean(vc[sel_d]))          # the pump's kicks through R averaged
     v1 = float(np.interp(t_end, t, vc))
     sel_i = (t >= t_gap) & (t <= t_end)
     # how long ERR and REF stand high over the idle (time fractions)
@@ -146,7 +156,6 @@ def idle_figures(w, c, delay):
     err = (w["v(xrx.err)"] > w["v(xrx.errb)"])[sel_i][:-1]
     ref = (w["v(xrx.ref)"] > w["v(xrx.refb)"])[sel_i][:-1]
     # data-on reference: the last FIT before the idle (the loop locked on data)
-    sel_d = (t >= t_gap - FIT) & (t <= t_gap)
     k_d, _ = np.polyfit(t[sel_d], vc[sel_d], 1)
     te, ph = _phase(t, vck, t_gap - 256 * ui, t_gap)
     return dict(
@@ -161,7 +170,8 @@ def idle_figures(w, c, delay):
         idle_vctrl_end_v=v1,
         idle_vctrl_max_v=float(np.max(vc[sel_i])),
         idle_vctrl_min_v=float(np.min(vc[sel_i])),
-        idle_ring_ferr_end_pct=_ring_ferr(t, vck, t_end - FWIN, t_end, "at the idle's end"),
+        idle_ring_ferr_end_pct=_ring_ferr(t, vck, t_end - FEND - FWIN, t_end - FEND,
+                                          "at the idle's end"),
         idle_err_high_frac=float(np.sum(dt[err]) / np.sum(dt)),
         idle_ref_high_frac=float(np.sum(dt[ref]) / np.sum(dt))), (t_gap, t_end, k, v0)
 
@@ -274,6 +284,44 @@ def main(argv=None):
     return 0
 
 
+def model_run(corner, trims=None, seed=1):
+    """model/cdr.py's Lane on this bench's timeline: TRACK (selection off, the filter free) at
+    the start band, SPAN1 bits, set_idle for GAP bits, SPAN2 bits; trims as --latch-trims.
+    The same figures as the run's idle (no channel: the idle starts at the source's time)."""
+    from model import cdr
+    p = cdr.corner_params(corner)
+    lane = cdr.Lane(p, seed=seed)
+    lane.set_controls(band=cdr.start_band(p), cps_en=False, lf_hold=False)
+    if trims is not None:
+        lane.set_controls(trims={"even": (1 if trims[0] > 0 else 0, abs(trims[0])),
+                                 "odd": (1 if trims[1] > 0 else 0, abs(trims[1]))})
+    ui = cdr.UI
+    t_gap, t_end = SPAN1 * ui, (SPAN1 + GAP) * ui
+    tr = []
+    while lane.t < (NB + 1) * ui:
+        if not lane.idle and t_gap <= lane.t < t_end:
+            lane.set_idle(True)
+        elif lane.idle and lane.t >= t_end:
+            lane.set_idle(False)
+        lane._quarter()
+        tr.append((lane.t, lane.vctrl, lane.f_ring(), lane.phase_ui))
+    t, vc, f, ph = np.array(tr).T
+    sel = (t >= t_gap + SKIP) & (t <= t_gap + SKIP + FIT)
+    k, _ = np.polyfit(t[sel], vc[sel], 1)
+    v0 = float(np.mean(vc[(t >= t_gap - FIT) & (t <= t_gap)]))
+    v1 = float(np.interp(t_end, t, vc))
+    ct = p.c1 + p.c2
+    late = t >= t[-1] - 32e-9
+    return dict(model_idle_vctrl_start_v=v0, model_idle_slope_mv_per_ns=k * 1e-6,
+                model_idle_pump_ua=k * ct * 1e6,
+                model_idle_mean_slope_mv_per_ns=(v1 - v0) / (t_end - t_gap) * 1e-6,
+                model_idle_vctrl_end_v=v1,
+                model_idle_ring_ferr_end_pct=(np.interp(t_end, t, f) / cdr.F_TARGET - 1) * 100,
+                model_end_ring_ferr_pct=(np.mean(f[late]) / cdr.F_TARGET - 1) * 100,
+                model_end_phase_drift_ps=float(np.ptp(np.convolve(ph[late], np.ones(64) / 64,
+                                                                  "valid"))) * ui * 1e12)
+
+
 def offline(rundir, corner, dat="idle.dat"):
     """The figures from a saved run folder (idle.dat, or idle_mid.dat for the idle only)."""
     c = spice.read_corner(corner)
@@ -285,5 +333,24 @@ def offline(rundir, corner, dat="idle.dat"):
     return figs
 
 
+def compare(argv):
+    """The model beside a saved run: .venv/bin/python3 -m benches.idle --compare RUNDIR
+    --corner tt [--latch-trims E,O] [--mid] (--mid: the run's idle_mid.dat, the idle only)."""
+    ap = argparse.ArgumentParser(description=compare.__doc__)
+    ap.add_argument("--compare", required=True)
+    ap.add_argument("--corner", required=True)
+    ap.add_argument("--latch-trims", default=None)
+    ap.add_argument("--mid", action="store_true")
+    a = ap.parse_args(argv)
+    trims = tuple(int(x) for x in a.latch_trims.split(",")) if a.latch_trims else None
+    try:
+        _print(offline(a.compare, a.corner, "idle_mid.dat" if a.mid else "idle.dat"))
+    except spice.SimError as e:
+        print(f"idle: FAILED: {e}", file=sys.stderr)
+        return 1
+    _print(model_run(a.corner, trims))
+    return 0
+
+
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(compare(sys.argv[1:]) if "--compare" in sys.argv else main())

@@ -29,7 +29,19 @@ RAIL_STOP = 3e-6             # a run whose vctrl stays at a rail this long has f
 # and the noise that makes the 64-word vote a majority
 TRIM_LSB_MV = {"ctle": 2.5, "odd": 1.5, "even": 1.5}
 CAL_NOISE_MV = 1.0
-
+# The detector with the far end idle (0 V differential at the latches; design review "Review
+# of the lane that pulls both ways", P5): the pump's net current, over Iup - Icp, when the two
+# sampling latches' idle decisions differ (ERR and REF stand high) and agree (both low).
+# Measured on the transistor lane at tt in TRACK, far end idle 200 ns after 60 ns of data
+# (benches/idle.py, 2026-12-23): slope of vctrl 2-32 ns into the idle on C1 + C2.
+#   agree: trims 0, no offsets (`.venv/bin/python3 -m benches.idle --corner tt --dir
+#     /work/runs/i23/idle/tt`, commit 6b57574): ERR high 0.08 % of the idle, 0.003 uA
+#   differ: etrim +1, otrim -1 LSB (the same with `--latch-trims 1,-1`, commit 99bce21): ERR
+#     and REF high 99.8 %, 1.814 mV/ns = 19.32 uA against Iup - Icp = 19.81 uA at vhold
+# Measured at tt only: other corners take the same ratio of their own currents. Above the
+# pump's window the transistor vctrl goes on (0.586 V at the idle's end) while the model's
+# holds at vhi.
+IDLE_PUMP = {"agree": 0.0, "differ": 0.975}
 
 @dataclass(frozen=True)
 class LoopParams:
@@ -251,6 +263,8 @@ class Lane:
         self.t_word = 0.0
         self._aligned = False
         self.word_edges = 0
+        # the far end idle (set_idle): no data edges, the pump nets idle_current()
+        self.idle = False
 
     # ------------------------------------------------------------ controls
     def set_controls(self, band=None, cps_en=None, lf_hold=None, cal_en=None, trims=None):
@@ -269,6 +283,12 @@ class Lane:
         if trims is not None:
             for k, v in trims.items():
                 self.trims[k] = (int(v[0]) & 1, int(v[1]) & 31)
+
+    def set_idle(self, on=True):
+        """The far end idle (True: 0 V differential from the next quarter period on, no data
+        edges reach the latches or the selector) or sending again (False: its bits on the
+        same grid, the pattern running on)."""
+        self.idle = bool(on)
 
     def f_ring(self):
         return self._fb[self.band] * self._g_of(self.vctrl) * self.ring_k
@@ -349,6 +369,22 @@ class Lane:
              self.rng.gauss(0, CAL_NOISE_MV))
         return 1 if v > 0 else 0
 
+    def _idle_bit(self, latch):
+        """A latch's decision with the far end idle: the sign of its residual offset (offsets
+        less trims, no noise); 0 at no offset, as the transistor lane's latches decide."""
+        o, tr = self.offsets, self.trims
+        v = (o["ctle"] - TRIM_LSB_MV["ctle"] * calibration.signed(*tr["ctle"]) +
+             o[latch] - TRIM_LSB_MV[latch] * calibration.signed(*tr[latch]))
+        return 1 if v > 0 else 0
+
+    def idle_current(self):
+        """The pump's net current into vctrl with the far end idle: L1 (even) and L2 (odd)
+        hold their idle decisions and L3, L4 copy them, so ERR = L1 ^ L2 and REF = L3 ^ L4
+        stand high together when the two differ and low when they agree (IDLE_PUMP)."""
+        p = self.params
+        differ = self._idle_bit("odd") != self._idle_bit("even")
+        return IDLE_PUMP["differ" if differ else "agree"] * (p.iup - p.icp)
+
     def _detect(self, t):
         """A ckrec edge at t: the charge of the transitions its latch decides, q = UI i_tab(x)
         at x = e - (t - UI/2), REF and a pinned ERR widened to the clock's half period; two
@@ -379,6 +415,8 @@ class Lane:
         self._detect(t)
         if self.cal_en:
             return self._latch_cal("odd" if rising else "even")
+        if self.idle:
+            return self._idle_bit("odd" if rising else "even")
         ts = t - self._lead
         zone = (0.5 - self.params.eye_half_ui) * self.ui_d
         if self.e_cur > ts:                     # the latest transition came after it
@@ -415,7 +453,7 @@ class Lane:
         while self.e_next < t_end:
             e = self.e_next
             nb = self.b_next
-            if nb != self.b_cur:
+            if nb != self.b_cur and not self.idle:
                 self._undecided.append(e)
                 if self.cps_en:
                     self._select(e, f, t)
@@ -424,7 +462,10 @@ class Lane:
             self._k += 1
             self.b_next = self._gen_bit()
             self.e_next = self._edge(self._k + 1)
-        self._integrate(-p.bleed if self.cps_en else 0.0, dt)
+        i = -p.bleed if self.cps_en else 0.0
+        if self.idle:
+            i += self.idle_current()
+        self._integrate(i, dt)
         self.t = t_end
         self.m += 1
         pend = self._pend
