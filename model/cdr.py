@@ -38,10 +38,13 @@ CAL_NOISE_MV = 1.0
 #     /work/runs/i23/idle/tt`, commit 6b57574): ERR high 0.08 % of the idle, 0.003 uA
 #   differ: etrim +1, otrim -1 LSB (the same with `--latch-trims 1,-1`, commit 99bce21): ERR
 #     and REF high 99.8 %, 1.814 mV/ns = 19.32 uA against Iup - Icp = 19.81 uA at vhold
-# Measured at tt only: other corners take the same ratio of their own currents. Above the
-# pump's window the transistor vctrl goes on (0.586 V at the idle's end) while the model's
-# holds at vhi.
+# Measured at tt only: other corners take the same ratio of their own currents. The model's
+# vctrl follows the run's within 4 mV to the pump window's top (`python3 -m benches.idle
+# --compare RUNDIR --corner tt --latch-trims 1,-1`); there the model's holds at vhi while the
+# transistor's goes on to 0.586 V, and the ring ends +11.2 % fast against the run's +10.5 % (the
+# model's fine-tune curve, not the detector).
 IDLE_PUMP = {"agree": 0.0, "differ": 0.975}
+
 
 @dataclass(frozen=True)
 class LoopParams:
