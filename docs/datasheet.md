@@ -334,6 +334,39 @@ selection only on its check that cps_en falls (design failures).
 cksel against time from the data's arrival, with cps_en's fall dotted (the same runs;
 `python3 -m benches.plots acquire PNG RUNDIRS`).
 
+## Loss of signal in TRACK (design review P5)
+The idle bench (`benches/idle.py`, a designer's run outside CI) runs the whole transistor
+lane of the lane bench in TRACK (selection off) for 60 ns of data, then both far-end
+sources idle at 0 V differential for 200 ns, then 100 ns of data again. It ran twice at tt
+(`python3 -m benches.idle --corner tt --dir RUNDIR`, 2026-12-23): run A with the trims at
+code 0 (commit 6b57574, 3605 CPU-s), and run B with the sampling latches' trims at +1 and
+-1 LSB, which gives them residual offsets of opposite sign (`--latch-trims 1,-1`, commit
+99bce21, 3374 CPU-s). The figures were read again from the saved runs by the bench's
+`--compare` (commit d137ba8), which also prints the loop model's lane under the same idle.
+
+| figure | A: trims 0 | B: trims +1 / -1 | model, B's trims |
+|---|---|---|---|
+| time ERR / REF stand high over the idle | 0.08 % / 0.12 % | 99.8 % / 99.8 % | |
+| vctrl's slope, 2-32 ns into the idle | 0.0003 mV/ns | 1.814 mV/ns | 1.819 mV/ns |
+| net pump current on C1 + C2 | 0.003 uA | 19.32 uA (0.975 of Iup - Icp) | 19.37 uA |
+| vctrl at the idle's start and end | 0.3547 -> 0.3545 V | 0.3547 -> 0.586 V | 0.353 -> 0.510 V (its window's top) |
+| the ring at the idle's end | -0.11 % | +10.53 % | +11.19 % |
+| the phase loop alone relocks | yes, 26 ns after the data return, 0 errors in 528 bits, eye 207 mV | no, within the 100 ns of data | no |
+
+With both latches deciding the same way on the idle input, nothing moves. With offsets of
+opposite sign, ERR and REF stand high together and the pump nets Iup - Icp, so vctrl
+leaves the pump's window in about 35 ns and the ring ends 10.5 % fast, out of the phase
+loop's reach: P5 holds on transistors. That case is what the logic's rule is for: the
+monitor flags the loss, BAND holds the loop with lf_hold and ACQUIRE retries on the band
+the lane was locked on (section "Training: logic and model"). The loop model's lane now
+takes the idle (`Lane.set_idle`): each latch decides the sign of its offset less its trim,
+and when the two differ the pump nets 0.975 (Iup - Icp), the ratio that run B measured;
+other corners take the same ratio of their own currents (not measured there). The
+cocotb tests p5_idle_in_track and p5_idle_thrice still make the far end idle with the
+harness's own stand-in (the detector netting +Icp into vctrl), which runs vctrl to the
+window's top about as fast. Not run: other corners, other trims or mismatch seeds, and
+run B past 100 ns of data.
+
 ## The logic's OpenROAD flow (rows flow_setup, flow_hold, flow_drc, flow_period)
 We take rx_logic through OpenROAD-flow-scripts on its asap7 platform (`flow/config.mk`,
 `flow/constraint.sdc`, in ps and fF). Synthesis runs at the slow corner (CORNER = WC), and

@@ -929,3 +929,9 @@ blocks bench and the model's own runs); each names its run folder's tag.
   that selection is needed; the slow start at tt and the fast start at ss do (designer's
   runs, outside CI). Not changed: the issue puts the CI's rows on the sign that the model
   finds harder, and the model, which has no idle detector, finds +4 % harder.
+- **The idle run with no offsets showed nothing.** What was seen: the first idle run at tt
+  (trims at 0, commit 6b57574) kept vctrl within 0.3 mV over 200 ns of idle. Cause: the
+  deck draws no mismatch, so both sampling latches decide 0 on the idle input and ERR and
+  REF stand low together. Fix: a second run with the latches' trims at +1 and -1 LSB, which
+  gives them residual offsets of opposite sign; it showed P5's runaway (vctrl to 0.586 V,
+  ring +10.5 %, no relock within 100 ns).
