@@ -33,10 +33,10 @@ far end (50 ohm/side, 0.45 Vppd, 30 ps, RJ 0.5 ps)     channel: two coupled diff
 
 ## Results
 
-The table is from the signoff run of commit 1fa7c9f: `bash .ci/run` on a clean clone beside a copy of `shared/`, empty HOME, 2026-12-23 from 03:56:43 UTC, on 8 cores. Its spec check ended OPEN (52 of 55 items passed, the three misses on `signoff/pending`) after 90.4 minutes. The run ended SIGNOFF FAIL at 05:41 UTC (105 minutes) on one fault: with tune_degeneration planted, the blocks bench stopped on its check that the ring's jitter was measured on the lock's band, so capture_range had no figure instead of failing. The bench now leaves only the jitter rows without a figure in that case (design failures); that mend came after this run. Its 36 bench runs took 531 CPU-min, on a host that ran the same vco runs 25-40 % slower than two hours before (pending: run_budget). `make test` prints the pending list and the run's CPU after the verdict. The datasheet's Results give the figures the benches print beside the rows, and the plots with the runs that made them.
+The table is from the signoff run of commit fc0b1ce: `bash .ci/run` on a clean clone beside a copy of `shared/`, empty HOME, 2026-12-23 from 09:50:15 to 11:16:13 UTC (86 minutes), on 8 cores with nothing else running. It ended SIGNOFF OPEN: the spec check passed 55 of 58 items in 73 minutes (the three misses, cps_quiet, cps_model and jtol_narrow, on `signoff/pending`), the lock check passed and the faults check caught all 7 planted faults in 736 s. Its 37 bench runs took 481 CPU-min (pending: run_budget); the acquire run at tt, the lane started 4 % off with selection on, took 1648 CPU-s, about one lane. `make test` prints the pending list and the run's CPU after the verdict. The datasheet's Results give the figures the benches print beside the rows, and the plots with the runs that made them.
 
 <!-- results:begin -->
-Written by `python3 -m benches.results` from the CI run of 1fa7c9f (2026-12-23). A row's figure at a corner is the worst over the runs its conditions name (for example 0 and 105 C).
+Written by `python3 -m benches.results` from the CI run of fc0b1ce (2026-12-23). A row's figure at a corner is the worst over the runs its conditions name (for example 0 and 105 C).
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
@@ -78,11 +78,14 @@ Written by `python3 -m benches.results` from the CI run of 1fa7c9f (2026-12-23).
 | lane_settled | <= 2 ps | 1.073 | 0.3733 | 0.9461 | met |
 | word_timing | >= 250 ps | 481.9 | 475.2 | 484.4 | met |
 | logic_failures | <= 0 | 0 |  |  | met |
-| logic_tests | >= 10 | 16 |  |  | met |
-| flow_setup | >= 0 ns | 0.1756 |  |  | met |
-| flow_hold | >= 0 ns | 0.0188 |  |  | met |
+| logic_tests | >= 10 | 18 |  |  | met |
+| flow_setup | >= 0 ns | 0.2006 |  |  | met |
+| flow_hold | >= 0 ns | 0.0182 |  |  | met |
 | flow_drc | <= 0 | 0 |  |  | met |
 | flow_period | <= 1 ns | 1 |  |  | met |
+| acquire_errors (project's) | <= 0 | 0 |  |  | met |
+| acquire_bits (project's) | >= 508 | 552 |  |  | met |
+| acquire_start (project's) | >= 4 | 4.073 |  |  | met |
 | vcm_startup (project's) | <= 10 mV | 4.691 | 6.792 | 3.924 | met |
 | pump_ratio (project's) | <= 5 % | 3.934 | 3.294 | 4.093 | met |
 | cps_quiet (project's) | <= 0 | no figure | no figure | no figure | pending |

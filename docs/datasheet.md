@@ -144,40 +144,38 @@ The README's Results table gives each row's figure at every corner. This section
 run that made it, and gives the figures that the benches print beside the rows, the run's
 cost and the plots.
 
-We ran `bash .ci/run` (that is `make test`: the runner checks, the logic's synthesis, then
-`signoff run signoff/rx.toml`) on a clean clone of commit c3d9b54 beside a copy of
-`shared/`, with an empty HOME and CI=true. It ran from 2026-12-22 14:59:54 to 16:14:26 UTC
-on 8 cores, with nothing else of this project running; this is "the signoff run". It
-ended SIGNOFF OPEN after 74.5 minutes. Of the Specification's 48 items, 41 passed, and
-every failing item is on `signoff/pending`. The lock check passed and the five faults
-were caught. The lane ran 960 bits a corner with 4 ps largest steps, with the settle rule
-on the phase's 256-bit mean (design review T7) and the loop filter of R 1.15 kohm, C1
-10 pF and C2 0.65 pF.
+We ran `bash .ci/run` (that is `make test`: the runner checks, the AMI checks, the logic's
+synthesis, then `signoff run signoff/rx.toml`) on a clean clone of commit fc0b1ce beside a
+copy of `shared/`, with an empty HOME. It ran from 2026-12-23 09:50:15 to 11:16:13 UTC on
+8 cores, with nothing else running; this is "the signoff run". It ended SIGNOFF OPEN after
+86 minutes. The spec check passed 55 of its 58 items in 73 minutes, and the three misses
+(cps_quiet, cps_model, jtol_narrow) are on `signoff/pending`. The lock check passed and
+all 7 faults were caught (736 s).
 
 The benches also printed these figures in the signoff run:
 
 | bench: figure | tt | ss | ff |
 |---|---|---|---|
-| lane: cpu_s, plain / near-end aggressor | 1444 / 1586 | 1357 / 1499 | 1471 / 1628 |
-| lane: settled at edge, plain / near-end aggressor | 200 / 268 | 241 / 223 | 284 / 261 |
-| blocks: detector lock (ps) | +1.06 | +0.01 | +1.67 |
-| blocks: loop fn (MHz) / damping | 31.9 / 1.15 | 21.5 / 1.03 | 43.0 / 1.12 |
-| blocks: jitter-transfer bandwidth (MHz) | 105 | 64 | 139 |
-| cps: fd_gain at +4 % / at -4 % | 0.217 / 0.209 | 0.259 / 0.210 | 0.197 / 0.226 |
-| cps: cps_model / cpu_s | 0.050 / 1833 | 0.037 / 1747 | 0.025 / 1886 |
-| mismatch: cpu_s | 1461 | 1416 | 1476 |
-| mismatch: offset_residual (mV) / max_trim_code | 3.5 / 28 | 8.5 / 24 | 3.5 / 28 |
-| mismatch: lock_offset (ps) | 3.93 | 6.17 | 2.93 |
+| lane: cpu_s, plain / near-end aggressor | 1541 / 1627 | 1435 / 1532 | 1576 / 1667 |
+| lane: settled at edge, plain / near-end aggressor | 275 / 165 | 157 / 412 | 237 / 241 |
+| lane: solver iterations (thousands), plain / near-end | 158 / 174 | 149 / 165 | 165 / 181 |
+| blocks: detector lock (ps) | -6.54 | -3.96 | -8.39 |
+| blocks: loop fn (MHz) / damping | 31.9 / 1.15 | 21.9 / 1.05 | 42.2 / 1.10 |
+| blocks: jitter-transfer bandwidth (MHz) | 106 | 66 | 134 |
+| cps: fd_gain at +4 % / at -4 % | 0.185 / 0.161 | 0.208 / 0.177 | 0.175 / 0.165 |
+| cps: cps_model / cpu_s (decks side by side) | 0.043 / 2717 | 0.046 / 2600 | 0.036 / 2777 |
+| mismatch: cpu_s | 1655 | 1594 | 1675 |
+| mismatch: offset_residual (mV) / max_trim_code | 8.5 / 24 | 8.5 / 24 | 3.5 / 25 |
+| mismatch: lock_offset (ps) | 4.13 | 6.19 | 4.57 |
+| acquire (+4 %): pull_in_ns / handover_step_ps / bits / errors / cpu_s | 46.5 / -0.15 / 552 / 0 / 1648 | | |
 
-The lane runs took 150-181 thousand solver iterations each. At tt the detector's
-characteristic wraps at -71.5 / +54.4 ps. The other benches' cpu_s were 206-238 a vco run
-(nine runs), 14-17 a latch run (six runs), 292-301 a blocks run (jitter tolerance adds
-about 40) and 376 for the logic's 16 tests.
-
-The signoff run took 370 CPU-min over its 31 bench runs and 74.5 minutes. That is inside
-the 75 minutes that the corners' issue allows, but over its 240 CPU-min and over the
-Architecture's 45 minutes (pending: run_budget). The run before, of e00e9cd, took 418
-CPU-min and 79.5 minutes for the same benches less the eye model and jitter tolerance.
+The other benches' cpu_s were 172-212 a vco run (thirteen runs), 40-69 a latch run (six
+runs), 290-332 a blocks run, 704 for the flow and 325 for the logic's 18 tests. The
+signoff run took 481 CPU-min over its 37 bench runs and 86 minutes: over the 240 CPU-min
+and the Architecture's 45 minutes, and over the release issue's 75 minutes (its
+spec check alone took 73; pending: run_budget). The cps bench's decks now run side by side, so its
+three corners ended 39-41 minutes into the run instead of its tail; the acquire run, which
+starts after every row of the locked limits has its run, was the last to end.
 
 | plot | what it shows | run |
 |---|---|---|
