@@ -103,7 +103,7 @@ module rx_sequencer #(
   } band_step_t;
 
   // fail codes (STATUS.fail_code)
-  localparam logic [2:0] FAIL_NO_VCM    = 3'd1;   // vcm_ok never came high
+  localparam logic [2:0] FAIL_NO_VCM    = 3'd1;   // vcm_ok low for VCM_WAIT_REF (1024) periods, in RESET or at a retry
   localparam logic [2:0] FAIL_NO_LOCK   = 3'd2;   // no lock after the retries
   localparam logic [2:0] FAIL_LOCK_LOST = 3'd3;   // lock lost again after the retries
   localparam logic [2:0] LAST_CAL_STEP  = 3'd5;   // a trim: the sign, then 5 magnitude bits

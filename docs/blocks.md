@@ -65,7 +65,8 @@ The pads carry 50 ohm terminations to `vcm`, which a 3k/11k divider sets to 11/1
 vdd - 0.15 V, the input common mode that the CTLE's slvt pair wants, equal to the CTLE's
 own output common mode. In mission (`cal_en` = 0) PMOS series switches of 96 fins (about
 80 ohm) pass the pads to the CTLE and the divider alone holds `vcm` with 20 pF of
-decoupling. During reset and calibration (`cal_en` = 1) the series switches open, shunt
+decoupling once the coupling capacitors have charged (datasheet, "Training: logic and
+model"). During reset and calibration (`cal_en` = 1) the series switches open, shunt
 switches tie the CTLE inputs to `vcm`, and a class-AB driver holds `vcm` against the
 coupling capacitors' charging current (up to about 11 mA when both 100 nF capacitors start
 discharged). The driver is two five-transistor OTAs on a switched reference ladder: the one

@@ -60,7 +60,7 @@ clock (clk_dead) does not reset them.
 | | | [12:8] etrim, [13] etrim_s | rw | 0 | The trim of latch L1 (even bits), likewise. |
 | | | [20:16] otrim, [21] otrim_s | rw | 0 | The trim of latch L2 (odd bits), likewise. |
 | 0x0C | STATUS | [3:0] state | ro | 0 | The sequencer's state: 0 RESET, 1 CAL_CTLE, 2 CAL_ODD, 3 CAL_EVEN, 4 BAND, 5 ACQUIRE, 6 TRACK, 7 FAIL. |
-| | | [6:4] fail_code | ro | 0 | 0 none, 1 vcm_ok never high, 2 no lock after the retries, 3 lock lost again after the retries. |
+| | | [6:4] fail_code | ro | 0 | 0 none, 1 vcm_ok low for 1024 periods, in RESET or at a retry, 2 no lock after the retries, 3 lock lost again after the retries. |
 | | | [8] locked | ro | 0 | Lock detected. |
 | | | [9] clk_dead | ro | 0 | No clk_word toggle in 16 ref periods (`rx_clk_alive`). |
 | | | [10] prbs_locked | ro | 0 | The PRBS checker has locked to the pattern. |
@@ -208,11 +208,16 @@ reset the sequencer steps through these states (Architecture, "Logic"):
   window clears the retry count. After three retries the next time-out or loss goes to
   FAIL with a code (2 from ACQUIRE, 3 from TRACK).
 
-A retry waits for vcm in range, as calibration does. If vcm_ok falls during calibration,
-the sequencer returns to RESET with the trims at 0, and calibration starts again once vcm
-is in range (FAIL code 1 as in RESET). `rtl/` synthesises with Yosys (read_slang) to 2819
-generic cells and 579 flops, with no latch (`make rtl` on the logic of c63ca66,
-2026-12-22).
+A retry waits for vcm in range, as calibration does. After a power-up with both coupling
+capacitors discharged and the far end's common mode away from vcm, calibration ends before
+the capacitors have charged. vcm then lies below its window, with vcm_ok low, until the
+divider has charged them through the board. The lane carries data meanwhile, with a smaller
+eye, but a retry in that time ends in FAIL code 1. To avoid it, hold rst_n low until the
+capacitors have charged, or restart the training once vcm_ok is high. If vcm_ok falls
+during calibration, the sequencer returns to RESET with the trims at 0, and calibration
+starts again once vcm is in range (FAIL code 1 as in RESET). `rtl/` synthesises with
+Yosys (read_slang) to 2819 generic cells and 579 flops, with no latch (`make rtl` on the
+logic of c63ca66, 2026-12-22).
 
 The loop model (`model/cdr.py`) steps the phase-domain loop at every I or Q edge. It holds
 the corner's measured ring curve, the pump's current and window, the bleed, the loop

@@ -30,6 +30,18 @@ each swap from behavioural stand-in to transistors that broke the lane.
   put the tail at 0.25 V and the pair in triode. Fix: rvt pair (tail about 0.14 V).
 - **Mission vcm rose 13 mV at ss/105 C.** Cause: leakage of a 2400-fin lvt source device.
   Fix: 4800-fin rvt device (4 mV left at ss).
+- **A retry soon after a power-up with the coupling capacitors discharged ends in FAIL
+  code 1, which the register map called "vcm_ok never high".** Cause: rx_term's driver
+  holds vcm only while cal_en is high, and calibration ends before the two 100 nF
+  capacitors have charged through the board; the divider alone (3k/11k, about 2.4 kohm)
+  cannot carry their remaining charging current, so vcm lies below vcm_det's window, and a
+  retry waiting in BAND for vcm_ok times out. No bench shows it: the start-up deck holds
+  cal_en high throughout and checks its fall at DC only, and the lane starts with the
+  capacitors charged. Fix (documents and comments only; circuit and logic unchanged): the
+  datasheet's training section says how to avoid it (rst_n held low until the capacitors
+  have charged, or a restart once vcm_ok is high), fail code 1 reads "vcm_ok low for 1024
+  periods, in RESET or at a retry", and rx_term's block notes and design review S1 limit
+  the divider's and the driver's claims to what holds.
 - **CTLE trim range 67 mV, then 79 mV, at the pads.** Cause: the one-fin mirror runs at a
   lower drain voltage and gives about 10 % under 12.5 uA. Fix: a 1:5 mirror and an 11-fin
   reference stack.

@@ -25,7 +25,7 @@ Figures name their run; "signoff run" is the run named in the README's Results.
 | R9 | ring spread: linear band cells, resistor spread | rows vco_step, vco_overlap, vco_top (vco bench, nine runs: every corner at 0 and 105 C, and wire = 2) | built: bias_gen (I*R holds) and 32 ratio-weighted bands. vco bench built: band_step_pct 2.67-3.55 % (<= 4), overlap_pct 14.3-16.3 % (>= 1), fmax 6.18-6.47 GHz (<= 8); the ff/0 C top over the ss/105 C/wire 2 top 6.427 / 6.181 = 1.04 (<= 1.45) (`signoff sim` runs of the bench of 39e3dbb, 2026-12-21; the README names the signoff run's) |
 | R10 | the sequencer runs on the ring it tunes; power-up state | row vco_start; cocotb `r10_clock_stop` | logic built: reset band 10000 and lf_hold = 1 until ACQUIRE; rx_clk_alive holds the sequencer in RESET and raises clk_dead while clk_word is dead, then a normal start (`r10_clock_stop` passes). Row vco_start met: worst 0.92 / 2.41 / 0.61 ns at tt / ss / ff over 0 and 105 C (band 11111 at ss/105 C the slowest; `signoff sim` runs of 39e3dbb's bench) |
 | R11 | bisection leaves a whole band step; retries repeat the band; cps_en stays on in FAIL | cocotb `r11_every_band` (rates across all 32 bands, 4 % steps, +-300 ppm) | built: both final neighbours counted and the nearer kept; a retry tries the neighbouring band; cps_en falls on every exit from ACQUIRE. The R11 part "vctrl inside the pump's window after the 0 to 105 C drift": from the vco bench's tables (same runs), the band nearest 4 GHz at mid vctrl at 0 C still holds 4 GHz inside the pump's window at 105 C, and the other way round, at every corner, with at least 6.7 % to either end |
-| S1 | discharged 100 nF coupling capacitors: calibration sees a dead common mode | rows vcm_startup and vcm_window (blocks bench); cocotb `s1_vcm_wait` (calibration waits in RESET; FAIL code 1 after 1024 periods; a retry waits in BAND until vcm_ok rises) | rx_term's switched vcm driver built (row vcm_startup met: 4.7 / 6.8 / 3.9 mV, signoff run); the sequencer's gate of calibration and retries built. vcm_det built (a window comparator on vcm, +-40 mV around the target, its output rx_lane's vcm_ok pin): project row vcm_window (blocks bench, vcm swept both ways), window 37.4 / 33.6 / 40.7 mV, the smaller side (signoff run) |
+| S1 | discharged 100 nF coupling capacitors: calibration sees a dead common mode | rows vcm_startup and vcm_window (blocks bench); cocotb `s1_vcm_wait` (calibration waits in RESET; FAIL code 1 after 1024 periods; a retry waits in BAND until vcm_ok rises) | rx_term's switched vcm driver built, for calibration only (row vcm_startup met: 4.7 / 6.8 / 3.9 mV, signoff run); the sequencer's gate of calibration and retries built. A retry before the coupling capacitors have charged ends in FAIL code 1: not mended, covered by the datasheet's advice ("Training: logic and model": hold rst_n low until they charge, or restart once vcm_ok is high). vcm_det built (a window comparator on vcm, +-40 mV around the target, its output rx_lane's vcm_ok pin): project row vcm_window (blocks bench, vcm swept both ways), window 37.4 / 33.6 / 40.7 mV, the smaller side (signoff run) |
 | S2 | ref_clk flops sampling a 500 MHz clk_word read it constant | cocotb `r1_s2_track_ppm` (locked at 0 and +-300 ppm for 200 us: clk_dead never rises) and `r10_clock_stop` (a stopped clock raises it) | built: rx_clk_alive divides clk_word by 32 in its own domain; three ref_clk flops watch that toggle |
 | L1 | comparators after the latches see +-88 mV with sigma ~50 mV; lock point moves ~7 ps a sigma | project row lock_offset (mismatch bench: worst shift of the detector's lock point over 64 seeds <= 10 ps, every corner) | built: latch track tail 4 -> 12 fins (tracking swing 0.350 / 0.311 / 0.370 V with +-0.3 V in, held 0.354 / 0.325 / 0.354 V, tt / ss / ff); pd_xor and cml2cmos comparators 24-fin pair and mirror, sigma 11.3 / 11.1 / 11.4 mV; the selector's comparators: 11.6 mV worst (cps_sel, designer's runs). Row lock_offset met: 3.93 / 6.17 / 2.93 ps (signoff run; no operating point searched, lock bracketed at 65 and 95 ps). The latch bench (built this session) holds the latches as the lane loads them: held |q - qb| 0.351 / 0.319 / 0.352 V, 0.348 / 0.314 / 0.351 V with wire = 2 (`signoff sim`, 2026-12-21) |
 | L2 | selector's swap boundary 10-11 ps off the latches' clock: cksel toggles at lock, lock never declared | project row cps_quiet (cps bench: no cksel toggle over >= 2.56 us at 0 % offset with the lane's data-edge spread, every corner) | built: I - Q passes a quarter-current replica of clk_mux + clk_buf; swap boundaries +32.0/-31.0, +34.5/-28.5, +30.7/-32.4 ps against the latches' clock (tt / ss / ff, selector_timing deck, designer's runs). Row cps_quiet: 0 cksel toggles at tt, ss and ff over 2.56 us, data edges at the lane's measured mean (-2.07 / -4.28 / -1.10 ps) +- 15 ps (designer's quiet runs of 2026-12-21, eight 320 ns segments each, outside signoff); not measured under signoff (~3 CPU-h a corner), so it stays on pending with those figures. Row cps_pull misses at every corner (pending, three attempts): the latches decide 10-11 ps before their clock crosses, so the detector's characteristic wraps early and edges swept through that zone under selection pull the wrong way; a CMOS ERR shortener met cps_pull but cost the lane's ss eye, not kept |
