@@ -33,10 +33,10 @@ far end (50 ohm/side, 0.45 Vppd, 30 ps, RJ 0.5 ps)     channel: two coupled diff
 
 ## Results
 
-The table is from the signoff run of commit fc0b1ce: `bash .ci/run` on a clean clone beside a copy of `shared/`, empty HOME, 2026-12-23 from 09:50:15 to 11:16:13 UTC (86 minutes), on 8 cores with nothing else running. It ended SIGNOFF OPEN: the spec check passed 55 of 58 items in 73 minutes (the three misses, cps_quiet, cps_model and jtol_narrow, on `signoff/pending`), the lock check passed and the faults check caught all 7 planted faults in 736 s. Its 37 bench runs took 481 CPU-min (pending: run_budget); the acquire run at tt, the lane started 4 % off with selection on, took 1648 CPU-s, about one lane. `make test` prints the pending list and the run's CPU after the verdict. The datasheet's Results give the figures the benches print beside the rows, and the plots with the runs that made them.
+The table is from the signoff run of commit 8ddcad1: `bash .ci/run` on a clean clone beside a copy of `shared/`, an empty HOME folder, 2026-12-24 from 04:22:44 to 06:13:24 UTC (111 minutes), on 8 cores with nothing else of the project running. It ended SIGNOFF OPEN: the spec check passed 55 of 58 items in 92 minutes (the three misses, cps_quiet, cps_model and jtol_narrow, on `signoff/pending`), the lock check passed and the faults check caught all 7 planted faults in 1078 s. The stretch rows eye_height_near and bits_checked_near read the lane's second count, with the near-end aggressor switched on mid-run, which is not built yet (pending: near_count); signoff lists them as not measured, and the lane runs once a corner. Every other figure equals the previous CI run's (fc0b1ce, 2026-12-23) to the digit. Its 34 bench runs took 567.6 CPU-min (pending: run_budget): cps 11728 CPU-s (3740-4054 a corner), mismatch 6506, lane 6428 (2051-2197 a corner), vco 3856 over 13 runs, acquire 2469, blocks 1233, flow 935, latch 466 over 6 runs, logic 432; on this host each bench's runs took 25-60 % more CPU than the same runs in fc0b1ce's. `make test` prints the pending list and the run's CPU after the verdict. The datasheet's Results give the figures the benches printed beside the rows in fc0b1ce's run, and the plots with the runs that made them.
 
 <!-- results:begin -->
-Written by `python3 -m benches.results` from the CI run of fc0b1ce (2026-12-23). A row's figure at a corner is the worst over the runs its conditions name (for example 0 and 105 C).
+Written by `python3 -m benches.results` from the CI run of 8ddcad1 (2026-12-24). A row's figure at a corner is the worst over the runs its conditions name (for example 0 and 105 C).
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
@@ -55,7 +55,8 @@ Written by `python3 -m benches.results` from the CI run of fc0b1ce (2026-12-23).
 | ber_bits | >= 1e+06 | 1e+06 | 1e+06 | 1e+06 | met |
 | model_eye | <= 20 % | 3.157 | 0.5935 | 5.499 | met |
 | ami_eye | <= 20 % | 7.021 | 10.09 | 6.919 | met |
-| eye_height_near (near_aggressor 1) | >= 30 mV | 202.1 | 174.7 | 174.9 | met |
+| eye_height_near | >= 30 mV | no figure | no figure | no figure | not measured |
+| bits_checked_near | >= 508 | no figure | no figure | no figure | not measured |
 | lock_time | <= 20 us | 7.955 | 7.925 | 8.034 | met |
 | prbs_typical | <= 0 | 0 |  |  | met |
 | bit_errors | <= 0 | 0 | 0 | 0 | met |

@@ -177,6 +177,14 @@ spec check alone took 73; pending: run_budget). The cps bench's decks now run si
 three corners ended 39-41 minutes into the run instead of its tail; the acquire run, which
 starts after every row of the locked limits has its run, was the last to end.
 
+A later CI run, of commit 8ddcad1 (clean clone, empty HOME folder, 2026-12-24 04:22:44 to
+06:13:24 UTC, 8 cores), came after the lock moved eye_height_near to the lane's second
+count, which is not built (pending: near_count), so the lane ran once a corner. It ended
+SIGNOFF OPEN with the same three misses and all 7 faults caught; every row's figure equals
+this run's to the digit, and eye_height_near and bits_checked_near were not measured. It
+took 567.6 CPU-min over 34 bench runs and 111 minutes, each bench 25-60 % more CPU than
+here (README's Results).
+
 | plot | what it shows | run |
 |---|---|---|
 | `docs/plots/eye_tt.png`, `eye_ss.png`, `eye_ff.png` | the folded eye at the latch inputs, on the crossings of the latches' clock pins | the lane runs of the signoff run of e00e9cd, on the loop before its new values |

@@ -33,14 +33,14 @@ Figures name their run; "signoff run" is the run named in the README's Results.
 | L4 | the IP's loop values live in a bench; vhold ideal; pump centred for ncp 3; block decks on an ideal nb | every bench simulates the same rx_lane; block decks use bias_gen | built: lf_r, lf_c1, lf_c2, cp_n, lt_lsb are rx_lane's defaults with their reasons, and the lane reads them from rx_lane; vhold is vco_tune's reference through the ring's vhold port; the up source sized for ncp = 2 (-0.2 / -0.7 / +0.8 % at tt / ss / ff, pump_centre deck); the designer decks pd_gain, ring_tune and latch_resolve take nb from bias_gen |
 | L5 | eye_width taken where the inner opening is positive at any threshold; bits_checked limit 500 | rows eye_width (at 0 V) and bits_checked (>= 508) | built: eye_width taken at 0 V (0.834 / 0.807 / 0.811 UI, signoff run; the old definition printed beside it as eye_width_inner_ui); bits_checked 704 / 744 / 576 against 508 |
 | L6 | the lane cost 2664 CPU-s (95-100 CPU-min on another host) | each bench's cpu_s; `make test` prints the run's total | partly: the channel is scikit-rf's vector fit behind lossless T lines (its own cost over 1100 bits 391 -> 65 CPU-s; pulse_match 0.009 %); KLU gave no gain; the channel's poly sources had cut ngspice's trtol to 1 for the whole lane, now linear; the largest step is 4 ps (eye height within 0.3-0.7 % of 2 ps's at tt / ss / ff on 400 bits, 36-38 % fewer iterations) and the run 896 bits. The start's ring decks run at the lane's 4 ps (start ~40 CPU-s for ~130). The lane costs 1427-1580 CPU-s a run in the signoff run of 39e3dbb and 2250-2725 in that of e0ad408 on a busier host, for the same solver iteration counts, against 1200: pending (lane_cost, eight attempts). The landing host's run of 4827eaf failed with one bench run short of cpu_s after 115.5 minutes: a lane at its 115-minute limit or the runner's .spiceinit race (design failures), inferred |
-| L7 | the lane aborts ("Timestep too small") on other stimuli | the lane at tt on five stimuli of the project's choosing, once, outside CI (datasheet); the near-end variant at every corner in CI | built: the control pins are driven by CMOS inverters as the logic drives them; outside CI the lane at tt as signed off (commit a225773: C1 13.5 pF, 896 bits, 4 ps steps) ran to the end with no error on all five other stimuli (the two reviewed aborts, far end -300 ppm, another aggressor seed and offset, the near-end aggressor with the far end +150 ppm), counting 624-704 bits, drift 0.41-0.94 ps (datasheet, designer's runs of 2026-12-21); the near-end variant ran at every corner in the signoff run. On the loop's earlier C1 (27 pF) two of them had drifted over row lane_settled (2.04, 2.22 ps), which led to C1 = 13.5 pF |
+| L7 | the lane aborts ("Timestep too small") on other stimuli | the lane at tt on five stimuli of the project's choosing, once, outside CI (datasheet); the near-end variant at every corner in CI up to the CI run of fc0b1ce, not since the lock moved eye_height_near to the lane's second count (pending: near_count) | built: the control pins are driven by CMOS inverters as the logic drives them; outside CI the lane at tt as signed off (commit a225773: C1 13.5 pF, 896 bits, 4 ps steps) ran to the end with no error on all five other stimuli (the two reviewed aborts, far end -300 ppm, another aggressor seed and offset, the near-end aggressor with the far end +150 ppm), counting 624-704 bits, drift 0.41-0.94 ps (datasheet, designer's runs of 2026-12-21); the near-end variant ran at every corner in the CI run of fc0b1ce. On the loop's earlier C1 (27 pF) two of them had drifted over row lane_settled (2.04, 2.22 ps), which led to C1 = 13.5 pF |
 | T1 | the loop model's detector had ideal latches (wrap at +-62.5 ps) where the transistors' spans -76 / +49 ps around lock; selector read times fitted at +4 % only; model fd_gain +0.10 where the transistors gave -0.01 | project row cps_model (cps bench: the model on the detector and selector that the bench measures, under its own pull conditions, against the transistors' fd_gain, <= 0.03 at both signs); project row sel_fit (blocks bench: the selector's decisions that the model's rule does not explain, <= 12 %); row capture_range on that model, with the fault `tune_degeneration` (vco_tune's degeneration ten times too large: capture_range 1.7 / 1.3 / 1.7 % on patched copies) | built, row cps_model pending: the detector is measured over a whole UI past both wraps (lock +1.06 / +0.01 / +1.67 ps, wraps -71.5 / +54.4, -70.0 / +54.0, -72.9 / +53.1 ps at tt / ss / ff) and the model runs on its table; the selector's read times and latency are fitted at +4 % and -4 % in the closed clock loop (sel_fit 0 / 0.9 / 0.8 %). The model gives fd_gain 0.224 / 0.259, 0.269 / 0.247, 0.199 / 0.251 (+4 % / -4 %) against the transistors' 0.217 / 0.209, 0.259 / 0.210, 0.196 / 0.226: cps_model 0.050 / 0.037 / 0.025, pending with three attempts. capture_range 9.3 / 7.5 / 10.2 %, lock_time 7.79 / 7.80 / 7.86 us (`signoff sim` blocks runs of 394e926, 2026-12-21) |
 | T2 | with Q selected the rule held Q until its own crossing and the swap landed past the detector's wrap: cps_pull -0.010 / -0.015 / -0.007 at +4 % | row cps_pull; the lane's eye within 5 % of its figures before the change; fault `selector_rule_inverted` (its patch on the new netlist) on project row sel_fit | built: the selected clock is released only when the data edge lies in the last 45 degrees before its crossing on the late side (an I + Q comparison beside I - Q, the rule run on the clock that ckrec follows); a pump bleed of 0.103-0.108 Icp sinks from vctrl only while cps_en is high (cps_bleed), balancing the two signs. cps_pull 0.209 / 0.210 / 0.196 (fd_gain_p4 0.217 / 0.259 / 0.196, fd_gain_m4 0.209 / 0.210 / 0.226; `signoff sim` cps runs of c5896b0); cps_frozen 0, cps_pulse 59.8 / 61.1 / 60.2 ps. The lane's eye 214.4 / 180.1 / 184.4 mV, 0.815 / 0.817 / 0.811 UI, no error, energy 0.711 pJ/bit at tt (`signoff sim` lane runs of 97bf949, near-end aggressor off). The inverted rule leaves 23.2 % of the selector's decisions unexplained at ss (blocks bench on a patched copy) and gave fd_gain -0.026 at +4 % at tt (40 ns pull run); entered as a fault on sel_fit, not on cps_pull, whose catch would rerun the cps bench (~1600 CPU-s) at every corner |
 | T3 | the ckrec comparator was one-sided: b followed ckrec 21.4 ps after a rising crossing and 30.0 ps after a falling one | the cps bench prints the swap boundaries for both polarities (bnd_*); T4's row | built: a second comparator (kn = ckrec < 0), so each crossing is timed by a rising comparator output. Lower boundaries (I selected, high and low centres) +31.0 / +35.9 ps at tt, +40.1 / +35.3 at ss, +31.7 / +36.5 at ff; upper boundaries 59.9-67.4 ps (`signoff sim` cps runs of c5896b0) |
 | T4 | the select register loaded 60-75 ps after the data edge while the rule settled at 50-60 ps; a stale input loaded wrong swaps | project row cps_swaps (cksel changes in the pull runs whose data edge lay outside the release zone +25.25..+68.5 ps, = 0) | built: the select register is clocked through eighteen inverters (it loads at 121-135 / 158-179 ps, its input settles by 101 / 130 ps at tt / ss) and fed by static gates. cps_swaps 0 of 127 / 125 / 127 (`signoff sim` cps runs of c5896b0) |
 | T5 | the logic's tests were weaker than their names: with every R11 fix undone all 11 passed; no test reached FAIL code 2, asserted TRACK's errors, kept a one-miss window from flagging, cleared the retry count with a good window, or dropped vcm_ok in calibration | logic bench (logic_tests >= 16): r11_next_band, r11_retry_to_fail, r1_s2_track_ppm (counters cleared at TRACK's entry, zero errors over 200 us at 0 and +-300 ppm), r1_one_miss, r1_retry_cleared, s1_vcm_in_cal; the fault `retry_same_band` (a retry repeats its band) caught by r11_retry_to_fail in the signoff run | built: 16 tests, 0 failures, 302.9 CPU-s (designer's run of c63ca66); each new test failed on a copy with its feature broken, and with every R11 fix undone three of them fail (datasheet). The sequencer had no answer to vcm_ok falling in calibration: it now returns to RESET with trims 0 (s1_vcm_in_cal) |
 | T6 | the cocotb tests' parameter table was hand-edited and stale | `python3 -m model.params_gen RUNDIRS --check` regenerates it and compares | built: model/params.py is generated from the blocks bench's own loop_params.txt of the `signoff sim` blocks runs of 394e926 at tt, ss and ff, its header naming the command and runs; the cocotb suite runs on it. Regenerated after the loop's new values from the `signoff sim` blocks runs of deeca96 (only R, C1 and C2 moved; the generator's check passes, and the logic bench ran 16 tests with 0 failures on it) |
-| T7 | the lane's bit budget was tuned to its own stimulus: on other aggressor patterns with the near-end aggressor on it settled late or never | rows bits_checked and eye_height_near at every corner in CI (near-end aggressor on); outside CI, five stimuli with both aggressors on, three at tt and two at ss (datasheet) | built: the settle rule takes the phase's mean over 256 bits centred on each edge (drift < 1 ps over 128 bits at 64 edges in a row), and the lane runs 960 bits. On five stimuli (other near and far seeds, aggressor at 0.05-0.82 UI, far end -300 to +400 ppm) the lane settled at edges 259-313 and counted 568-616 bits with no error (designer's runs of 392f7c6). Under the earlier rule on the 128-bit mean, two of the same five counted 424 and 392 bits. One of the five (m5, ss) drifted 2.34 ps between its first and last counted bits, over row lane_settled's 2 ps; that row is measured on the project's stimulus |
+| T7 | the lane's bit budget was tuned to its own stimulus: on other aggressor patterns with the near-end aggressor on it settled late or never | row bits_checked at every corner in CI (far-end aggressor only); eye_height_near and bits_checked_near, with the near-end aggressor on, wait for the lane's second count (pending: near_count; the near-end runs were in CI up to the run of fc0b1ce); outside CI, five stimuli with both aggressors on, three at tt and two at ss (datasheet) | built: the settle rule takes the phase's mean over 256 bits centred on each edge (drift < 1 ps over 128 bits at 64 edges in a row), and the lane runs 960 bits. On five stimuli (other near and far seeds, aggressor at 0.05-0.82 UI, far end -300 to +400 ppm) the lane settled at edges 259-313 and counted 568-616 bits with no error (designer's runs of 392f7c6). Under the earlier rule on the 128-bit mean, two of the same five counted 424 and 392 bits. One of the five (m5, ss) drifted 2.34 ps between its first and last counted bits, over row lane_settled's 2 ps; that row is measured on the project's stimulus |
 | T8 | one sign-off run cost 298-364 CPU-min against 240 and 54-100 minutes against 45; the mismatch bench 1616-2095 CPU-s a corner against 8 CPU-min | each bench's cpu_s; `make test` prints the run's total; the README gives the run's CPU and minutes | not met, pending (run_budget, mismatch_cost, cps_cost, lane_cost). The calibration replayed on operating points did not hold to the transient replay's trim codes at tt: with the latches held tracking, all three codes matched on 4 of 64 seeds; with a sampling edge after the DC settle, 43 of 64, at 2676 CPU-s (designer's runs of 2026-12-22, design failures). So the transient replay stays: mismatch 1629 / 1585 / 1633 CPU-s. The whole run took 418 CPU-min and 79.5 minutes (CI run of e00e9cd); every bench's cpu_s rose 10-20 % on that host against the run of cc62a0a, and the lanes run 960 bits for T7. In the CI run of c3d9b54, with jitter tolerance and the eye model added, the run took 370 CPU-min and 74.5 minutes (lanes 1357-1628, cps 1747-1886, mismatch 1416-1476 CPU-s) |
 | P1 | the pump's 2:1 ratio rested on minimum-length 2 / 4 / 8-fin mirrors (sigma 26 %, -51 to +81 % over 64 seeds) and the mismatch bench drew no offset on chargepump, cps_bleed or bias_gen | project row pump_ratio (latch bench: worst \|up/(2 down) / nominal - 1\| over the Specification's 64 seeds, every device of bias_gen, chargepump and cps_bleed drawn, <= 5 %, every corner); row lock_offset with the pump, bleed and bias drawn; fault `pump_mirrors_minimum` (the mirrors back to 2 / 4 / 8 fins) caught by pump_ratio | built: the ratio's four mirrors are series stacks (NBN 32 x 64 fins, NDN 32 x 77, NPB 24 x 96, NPU 24 x 192 at ncp = 2); the bleed was matched as 78 x 16 fins (bleed against down within 4.0 % worst) and is now 78 x 3 fins, since the design ratio (P2) took over its balance. pump_ratio 3.96 / 3.34 / 4.12 % (sigma 1.12 / 1.01 / 1.16 %) at tt / ss / ff (`signoff sim` latch runs of 3d43208), 3.92 % at tt at the design ratio 0.810 (run of 76aaa6d), 3.93 / 3.29 % at tt / ss at 0.831 (CI run of 21c06a5, 2026-12-23; ff's op did not solve there, see design failures) and 4.09 % at ff (`signoff sim` latch run of 3d14e64); the fault read 94.4 % (sigma 30.2 %) on a patched copy. lock_offset with the pump drawn 4.08 ps at tt (`signoff sim` mismatch run of 6bba335, design ratio 0.865); with the former pump drawn 30 ps or more (runs of ffe9ac0 and df611eb). The stacks add about 185 devices to every bench that holds the pump and the bleed (see T8) |
 | P2 | the latches decide 8-10 ps before their clock pins cross, so the loop sampled 7.5 ps before the eye's centre at tt, and jitter tolerance at the Specification's narrowest eye (0.45 UI) read 0.14-0.17 UIpp | project rows sample_offset (lane: the decision instant, the clock pins' crossing plus the latch's own decision offset measured by the lane's decision deck at the lane's slopes, against the centre of the folded eye's open span, \|offset\| <= 3 ps) and jtol_narrow (blocks: jitter tolerance at the 0.45 UI eye >= 0.25 UIpp), every corner; the lane prints the eye at the decision beside the crossing's | built, jtol_narrow pending: the pump's design ratio moves the lock later (0.831 after two measured attempts, 0.865 and 0.810, interpolated at about 1.1 ps a fin of the down stack); the lane's decision deck measures the latches' lead in the lane (9.6-11.2 ps). sample_offset at 0.831: +1.66 / -1.07 / +2.36 ps at tt / ss / ff (CI run of 21c06a5, 2026-12-23), met. jtol_narrow 0.206 / 0.161 / 0.206 UIpp at 0.831 (`signoff sim` blocks runs of 918cb48), pending after three attempts (0.865, 0.810, a faster loop at ncp 3): the measured ring jitter (P3) takes 20-25 ps of the 56 ps eye. The ratio also balances the selection's pull, so the bleed shrank |
