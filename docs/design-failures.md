@@ -948,7 +948,7 @@ blocks bench and the model's own runs); each names its run folder's tag.
   gives them residual offsets of opposite sign; it showed P5's runaway (vctrl to 0.586 V,
   ring +10.5 %, no relock within 100 ns).
 
-## The lock's near-end rows and the vcm start-up documents (2026-12-24)
+## The lock's near-end rows (2026-12-24)
 - **CI run of 40d70c4 failed its spec check on two pending rows.** Cause: after the lock
   moved eye_height_near to the lane's second count and added bits_checked_near, both went on
   `signoff/pending` as `rx:spec:` rows; both are stretch rows, which gate nothing, so nothing
